@@ -1,0 +1,15 @@
+* Bench aid, never part of the IP: the oscillator and feedback divider as a phase integrator,
+* fitted to the transistor VCO at the corner (f0 at v0, slope kv, curvature kv2) and dividing by ratio.
+.subckt vco_divider vddl vss vc fb params: f0=16e9 v0=0.9 kv=500e6 kv2=0 fnom=16e9 ratio=32 phase0=0 tfb=0
+
+* FREQUENCY OFFSET INTEGRATOR
+* The node holds the VCO phase lead over fnom in cycles, scaled by 1 nF, so time itself carries
+* the large phase and the node stays small enough for the solver's tolerances.
+bdrift drift vss i = -1e-9 * (({f0} - {fnom}) + {kv} * (v(vc) - {v0}) + {kv2} * (v(vc) - {v0}) ** 2)
+cdrift drift vss 1n ic={phase0}
+rdrift drift vss 1e15
+
+* DIVIDED OUTPUT WITH FINITE EDGES
+bfb raw vss v = v(vddl, vss) * (0.5 + 0.5 * tanh(sin(2 * pi * ({fnom} * (time - {tfb}) + v(drift)) / {ratio}) / 0.03))
+rfb raw fb 200
+.ends vco_divider

@@ -1,0 +1,93 @@
+"""Writing and running ngspice decks for the project's benches."""
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def corner_table():
+    with open(ROOT / "signoff/goulitclock.limits.toml", "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner, temp=None, vdd=None):
+    """Model header of a corner, as signoff writes it, for runs outside signoff."""
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    lines = [
+        f"* {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    """Every block and the kit's standard cells, for runs outside signoff."""
+    parts = [f".include {STDCELL}"]
+    parts += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.sp"))]
+    return "\n".join(parts) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="deck"):
+    """Run a deck in its own folder; return the log text, or raise on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env)
+    text = (folder / f"{name}.log").read_text()
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{folder / name}.sp failed (exit {result.returncode}): {bad[:3]}")
+    return text
+
+
+LEAVES = ["coil", "choke", "vco_core", "bias", "divq", "lanebuf", "div2", "cml2cmos", "tspc_div8",
+          "refbuf", "pfd", "cp", "lf", "pkdet", "counter"]
+
+
+def signoff_environment(corner_name, folder):
+    """Header, leaf netlist and SIGNOFF_* variables of a corner, as signoff sets them for a command bench."""
+    corner = corner_table()[corner_name]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(
+        "".join(f".include {ROOT / 'spice' / name}.sp\n" for name in LEAVES))
+    params = corner.get("params", {})
+    return dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                SIGNOFF_CORNER=corner_name, SIGNOFF_VDD=str(corner["vdd"]),
+                SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_VDDL=str(params["vddl"]))

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Tuning curves of every band of the transistor VCO at one corner, written to a CSV for the plots."""
+import argparse
+import csv
+import sys
+
+import deckrun
+from lock import Bench
+
+CONTROL = [0.4, 0.65, 0.9, 1.15, 1.4]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--workers", type=int, default=8)
+    args = parser.parse_args()
+
+    folder = deckrun.ROOT / "build/tuning" / args.corner
+    env = deckrun.signoff_environment(args.corner, folder)
+    corner = deckrun.corner_table()[args.corner]
+    bench = Bench(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.corner,
+                  corner["vdd"], corner["params"]["vddl"], args.workers)
+    jobs = {}
+    for band in range(16):
+        jobs.update(bench.vco_decks(band, CONTROL))
+    logs = bench.run_many(jobs)
+    rows = []
+    for name, log in sorted(logs.items()):
+        value = [line for line in log.splitlines() if line.strip().startswith("1/period")]
+        if not value:
+            sys.exit(f"tuning: {name} printed no frequency")
+        band = int(name.split("_b")[1].split("_")[0])
+        vc = float(name.split("_v")[1].replace("p", "."))
+        rows.append((band, vc, float(value[-1].split("=")[1])))
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vc", "hz"])
+        writer.writerows(sorted(rows))
+    print(f"tuning: {len(rows)} points in {folder / 'tuning.csv'}")
+
+
+if __name__ == "__main__":
+    main()

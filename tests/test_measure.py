@@ -1,0 +1,118 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(time, period, delay, high=1.2, rise=20e-12):
+    phase = np.mod(time - delay, period) / period
+    return np.where(phase < 0.5, high, 0.0)
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata_columns_and_edges():
+    wave = measure.read_wrdata(CASES / "wrdata_two_edges.txt")
+    assert set(wave) == {"time", "v(ref)", "v(fb)"}
+    ref = measure.crossings(wave["time"], wave["v(ref)"], 0.6)
+    fb = measure.crossings(wave["time"], wave["v(fb)"], 0.6)
+    assert ref == pytest.approx([0.5e-10, 2.05e-9], abs=1e-15)
+    assert fb == pytest.approx([1.5e-10, 2.15e-9], abs=1e-15)
+    errors = measure.phase_errors(ref, fb, 2e-9)
+    assert errors == pytest.approx([100e-12, 100e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "absent.txt"])
+def test_read_wrdata_refuses_bad_input(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+# EDGES
+
+def test_crossings_of_sine_give_its_period():
+    time = np.linspace(0, 10e-9, 200001)
+    value = np.sin(2 * np.pi * 1.6e9 * time)
+    rising = measure.crossings(time, value, 0.0, "rise")
+    falling = measure.crossings(time, value, 0.0, "fall")
+    assert np.mean(np.diff(rising)) == pytest.approx(1 / 1.6e9, rel=1e-6)
+    assert falling[0] == pytest.approx(0.5 / 1.6e9, rel=1e-4)
+    assert rising[0] == pytest.approx(1 / 1.6e9, rel=1e-4)
+
+
+def test_crossings_refuses_unknown_edge_and_unequal_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_phase_error_sign_follows_which_edge_is_late():
+    time = np.linspace(0, 20e-9, 400001)
+    ref = measure.crossings(time, square(time, 2e-9, 0.1e-9), 0.6)
+    late = measure.crossings(time, square(time, 2e-9, 0.16e-9), 0.6)
+    early = measure.crossings(time, square(time, 2e-9, 0.07e-9), 0.6)
+    assert np.all(measure.phase_errors(ref, late, 2e-9) == pytest.approx(60e-12, abs=1e-13))
+    assert np.all(measure.phase_errors(ref, early, 2e-9) == pytest.approx(-30e-12, abs=1e-13))
+
+
+def test_phase_errors_refuse_empty_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([], [1.0], 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([1.0], [1.0], 0.0)
+
+
+def test_edges_per_window_counts_32_and_catches_31():
+    vco = np.arange(0, 64 * 62.5e-12, 62.5e-12) + 1e-12
+    windows = np.array([0.0, 2e-9, 4e-9])
+    assert list(measure.edges_per_window(vco, windows)) == [32, 32]
+    assert list(measure.edges_per_window(vco[1:], windows)) == [31, 32]
+
+
+def test_worst_abs_in_both_orders():
+    assert measure.worst_abs([3e-12, -7e-12, 5e-12]) == -7e-12
+    assert measure.worst_abs([5e-12, -7e-12, 3e-12][::-1]) == -7e-12
+    assert measure.worst_abs([-2.0, 9.0]) == 9.0
+    assert measure.worst_abs([9.0, -2.0]) == 9.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs([])
+
+
+# LOCK
+
+def test_lock_decision_settled_and_not():
+    settled = np.full(20, 12e-12)
+    ones = np.ones(20, dtype=int)
+    locked, error = measure.lock_decision(settled, ones)
+    assert locked and error == pytest.approx(12e-12)
+
+    drifting = np.linspace(0, 40e-12, 20)
+    assert not measure.lock_decision(drifting, ones)[0]
+
+    outside = np.full(20, 80e-12)
+    assert not measure.lock_decision(outside, ones)[0]
+
+    slipped = ones.copy()
+    slipped[-3] = 2
+    assert not measure.lock_decision(settled, slipped)[0]
+
+
+def test_lock_decision_needs_enough_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_decision(np.zeros(5), np.ones(5))
+
+
+# POWER
+
+def test_mean_power_of_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 10e-3, 30e-3)
+    assert measure.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(1.8 * 20e-3, rel=1e-3)
+    assert measure.mean_power(time, current, 1.8, 6e-9, 9e-9) == pytest.approx(1.8 * 30e-3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, current, 1.8, 5e-9, 20e-9)
