@@ -27,7 +27,7 @@ lock-whole:
 tuning:
 	$(PYTHON) benches/tuning.py --corner $(CORNER)
 
-plots: tuning
+plots:
 	$(PYTHON) benches/plots.py
 
 clean:

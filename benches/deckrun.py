@@ -56,21 +56,40 @@ def spiceinit():
 
 
 def run(deck, folder, name="deck"):
-    """Run a deck in its own folder; return the log text, or raise on any failure."""
+    """Run a deck in its own folder; return the log text, or raise on any failure.
+
+    ngspice falls back to a transient operating point when Newton, gmin and source stepping fail,
+    and that fallback drops the deck's .ic and .nodeset values. Such a run is stopped and counted
+    as a failed operating point.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
-    text = (folder / f"{name}.log").read_text()
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=env)
+        while True:
+            try:
+                process.wait(timeout=2)
+                break
+            except subprocess.TimeoutExpired:
+                if "transient op started" in log_path.read_text(errors="replace").lower():
+                    process.kill()
+                    process.wait()
+                    raise SimulationError(f"{folder / name}.sp: the operating point could not be "
+                                          "simulated without the transient fallback")
+    text = log_path.read_text(errors="replace")
+    if "transient op started" in text.lower():
+        raise SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
+                              "without the transient fallback")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{folder / name}.sp failed (exit {result.returncode}): {bad[:3]}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{folder / name}.sp failed (exit {process.returncode}): {bad[:3]}")
     return text
 
 
@@ -81,7 +100,7 @@ LEAVES = ["coil", "choke", "vco_core", "bias", "divq", "lanebuf", "div2", "cml2c
 def signoff_environment(corner_name, folder):
     """Header, leaf netlist and SIGNOFF_* variables of a corner, as signoff sets them for a command bench."""
     corner = corner_table()[corner_name]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(

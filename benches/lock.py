@@ -27,8 +27,18 @@ VB_CODE, IT_CODE, ICP_CODE, THR_CODE = 8, 8, 2, 16
 V_START = 0.9                           # vpre, middle of the control window
 PHASE_STEP = 100e-12                    # initial phase error of the settling runs
 NUDGE = 40e-12                          # phase offset of the started-in-lock runs
-WARM = 10e-9                            # oscillator start-up before the pump is enabled
+WARM_REF = 3e-9                         # first reference edge of the warm-up run, after the first fb edge
+EARLIEST_REF = 0.45e-9                  # first regular reference edge, clear of the reset pulse
 CYCLES = 10
+KICK = "ikick 0 tp pulse(0 2m 0 5p 5p 10p 1) ; start-up kick, stands for the noise that starts the tank"
+OP_RETRIES = [
+    ("the deck as written", lambda deck: deck),
+    ("rshunt 1e10", lambda deck: deck.replace(".options rshunt=1e9", ".options rshunt=1e10")),
+    ("rshunt 1e8", lambda deck: deck.replace(".options rshunt=1e9", ".options rshunt=1e8")),
+    ("gmin 1e-11", lambda deck: deck.replace("\n.end\n", "\n.options gmin=1e-11\n.end\n")),
+    ("no nodeset", lambda deck: "\n".join(line for line in deck.split("\n")
+                                           if not line.startswith(".nodeset"))),
+]
 
 
 def bits(value, width):
@@ -44,6 +54,7 @@ class Bench:
         self.vdd = vdd
         self.vddl = vddl
         self.workers = workers
+        self.nodes = {}
 
     # DECKS
 
@@ -57,6 +68,10 @@ class Bench:
             "vsupply vdd 0 {vdd}",
             "vlogic vddl 0 {vddl}",
             "vdrive vddb 0 {vddl} ; kit cells that stand for the logic, outside the IP's power",
+            "* The kit's MOS models add no gmin, and a node between off switches then has no DC path,",
+            "* so the operating point of the whole deck can fail. 1 Gohm to ground on every node gives",
+            "* it one and leaks at most 2 nA a node, against 10 uA and more in every bias branch.",
+            ".options rshunt=1e9",
         ]
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
@@ -76,16 +91,27 @@ class Bench:
                 pins[f"{name}{index}"] = level[bit]
         return "\n".join(body), pins
 
-    def driven(self, name, pwl):
-        """A logic pin driven from a bench waveform through a kit buffer."""
-        return (f"v{name}_src {name}_src 0 pwl({pwl})\n"
-                f"x{name}_buf {name} {name}_src vddb 0 sg13g2_buf_1")
+    def reference(self, delay, stop):
+        """500 MHz square reference through 50 ohm with 30 ps edges, first rising edge at `delay`.
 
-    def reference(self, delay):
-        """500 MHz square reference through 50 ohm with 30 ps edges."""
-        half = T_REF / 2 - 30e-12
-        return (f"vrefsrc refsrc 0 pulse(0 {self.vddl} {delay:.6e} 30p 30p {half:.6e} {T_REF:.6e})\n"
-                "rrefsrc refsrc refin 50")
+        The source starts at its mean level, where the AC-coupled buffer's operating point puts its
+        input, so the first edges are squared as in steady state. The kit flip-flops of the PFD come
+        out of the operating point with dn set, which would pump vc down until the first reference
+        edge. One early reference pulse at 50 ps resets them, so every run starts from an idle PFD.
+        """
+        edge = 30e-12
+        middle = self.vddl / 2
+        points = [(0.0, middle), (0.05e-9, middle), (0.05e-9 + edge, self.vddl), (0.3e-9, self.vddl),
+                  (0.3e-9 + edge, 0.0)]
+        start = delay
+        if start < EARLIEST_REF:
+            raise measure.MeasureError(f"reference edge at {start:.3e} s collides with the reset pulse")
+        while start < stop:
+            points += [(start, 0.0), (start + edge, self.vddl), (start + T_REF / 2, self.vddl),
+                       (start + T_REF / 2 + edge, 0.0)]
+            start += T_REF
+        pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        return f"vrefsrc refsrc 0 pwl({pwl})\nrrefsrc refsrc refin 50"
 
     def lane_loads(self):
         lines = []
@@ -98,9 +124,56 @@ class Bench:
 
     def run_many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {name: pool.submit(deckrun.run, deck, self.folder / name, name)
-                       for name, deck in jobs.items()}
+            futures = {name: pool.submit(self.run_one, deck, name) for name, deck in jobs.items()}
             return {name: future.result() for name, future in futures.items()}
+
+    def run_one(self, deck, name):
+        """Run a deck, retrying a failed operating point with the next fixed solver setting.
+
+        Newton's method on the whole deck fails or passes on small changes of the deck, with the
+        counter's and comparator's latches and the dynamic TSPC nodes in it. Each retry is logged,
+        and any other failure ends the bench.
+        """
+        for label, change in OP_RETRIES:
+            try:
+                return deckrun.run(change(deck), self.folder / name, name)
+            except deckrun.SimulationError as error:
+                if "operating point could not be simulated" not in str(error).lower() + (
+                        self.folder / name / f"{name}.log").read_text(errors="replace").lower():
+                    raise
+                print(f"# {name}: operating point failed with {label}, retrying", flush=True)
+                failure = error
+        raise failure
+
+    def bias_nodeset(self):
+        """Operating point of the bias block alone, as a starting guess for the decks that hold it.
+
+        The bandgap in the whole deck did not converge from ngspice's own starting point.
+        """
+        codes, pins = self.codes(0)
+        body = f"""{codes}
+xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
+xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+.control
+op
+set width=200
+print all > bias_op.txt
+.endc"""
+        self.run_many({"bias_op": self.deck("bias operating point", body)})
+        values = {}
+        for line in (self.folder / "bias_op/bias_op.txt").read_text().splitlines():
+            fields = line.split()
+            if len(fields) == 3 and fields[1] == "=" and fields[0].startswith("xbias."):
+                values[fields[0]] = float(fields[2])
+        if len(values) < 10:
+            raise measure.MeasureError("the bias block's operating point printed too few nodes")
+        self.nodes = values
+
+    def nodeset(self, prefix=""):
+        if not self.nodes:
+            return ""
+        return ".nodeset " + " ".join(f"v({prefix}{name})={value:.6g}" for name, value in self.nodes.items())
 
     def vco_decks(self, band, vcs, stop=3e-9):
         """The transistor VCO with its bias, quadrature divider and detector as loads, vc forced."""
@@ -116,7 +189,8 @@ xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low
 xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
 vcontrol vcsrc 0 {vc}
 rcontrol vcsrc vc 100
-.ic v(tp)=1.4 v(tn)=1.2
+{KICK}
+{self.nodeset()}
 .options method=trap
 .tran {STEP:.4e} {stop:.4e}
 .control
@@ -168,21 +242,46 @@ print 1/period
         v_lock = float(roots[np.argmin(np.abs(roots - V_START))])
         return dict(f0=f0, kv=kv, kv2=kv2, v_lock=v_lock, points=points)
 
-    def settle_deck(self, band, fit, stop):
+    def buffer_deck(self):
+        """Reference buffer with its real loads, to find its delay."""
+        body = f"""{self.reference(1e-9, 4e-9)}
+xrefbuf vddl 0 refin ref refbuf
+xpfd vddl 0 ref 0 up upb dn dnb 0 outwin pfd
+xlogicdiv vddl 0 ref clk_logic tspc_div8
+cwref ref 0 8f ; estimate, as in pll
+.options method=trap
+.tran 2p 2.5e-9
+.control
+run
+meas tran tsrc when v(refsrc)={self.vddl / 2} rise=1 td=0.9e-9
+meas tran tbuf when v(ref)={self.vddl / 2} rise=1 td=0.9e-9
+print tbuf-tsrc
+.endc"""
+        return self.deck("reference buffer delay", body)
+
+    def buffer_delay(self):
+        log = self.run_many({"buffer": self.buffer_deck()})["buffer"]
+        value = [line for line in log.splitlines() if line.strip().startswith("tbuf-tsrc")]
+        if not value:
+            raise measure.MeasureError("the reference buffer run printed no delay")
+        return float(value[-1].split("=")[1])
+
+    def settle_deck(self, band, fit, buffer_delay, stop):
         codes, pins = self.codes(band)
         ref_delay = 1e-9
         body = f"""{codes}
-{self.reference(ref_delay)}
+{self.reference(ref_delay, stop)}
 xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
 xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
 xrefbuf vddl 0 refin ref refbuf
 xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
 xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
 xlf vdd vddl 0 vc vi vpre low lf
-xosc vddl 0 vc fb vco_divider f0={fit['f0']:.6e} v0={V_START} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={ref_delay + PHASE_STEP:.6e}
+xosc vddl 0 vc fb vco_divider f0={fit['f0']:.6e} v0={V_START} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={ref_delay + buffer_delay + PHASE_STEP:.6e}
 cfbload fb 0 6f ; estimate of the pfd and counter inputs
 .ic v(vc)={fit['v_lock']:.5f} v(vi)={fit['v_lock']:.5f}
-.options method=trap reltol=1e-4
+{self.nodeset()}
+.options method=trap
 .tran 2p {stop:.4e} 0 20p
 .control
 set wr_singlescale
@@ -192,23 +291,22 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi)
 .endc"""
         return self.deck("lock settling run, behavioural oscillator and dividers", body, behavioural=True)
 
-    def pll_deck(self, band, vc, vi, ref_delay, enable_at, stop, save_tank=True):
+    def pll_deck(self, band, vc, vi, ref_delay, stop, save_tank=True, pump=True):
         codes, pins = self.codes(band)
         code_pins = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
         code_pins += " " + " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0))
         code_pins += " " + " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
         code_pins += f" {pins['icp1']} {pins['icp0']}"
         thr = " ".join(pins[f"thr{i}"] for i in (4, 3, 2, 1, 0))
-        enable = ("0 0" if enable_at is None
-                  else f"0 0 {enable_at:.6e} 0 {enable_at + 30e-12:.6e} {self.vddl}")
         body = f"""{codes}
-{self.reference(ref_delay)}
-{self.driven('cpen', enable)}
+{self.reference(ref_delay, stop)}
 xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
-xpll vdd vddl 0 refin high {code_pins} cpen low {thr} pkclk low low low
+xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok pll
 {self.lane_loads()}
-.ic v(vc)={vc:.5f} v(vi)={vi:.5f} v(tp)=1.4 v(tn)=1.2
+.ic v(vc)={vc:.5f} v(vi)={vi:.5f}
+{KICK}
+{self.nodeset("xpll.")}
 .options method=trap
 .tran {STEP:.4e} {stop:.4e}
 .control
@@ -222,11 +320,12 @@ wrdata pll.dat v(xpll.ref) v(fb) v(vc) v(vi) {'v(tp) v(tn)' if save_tank else ''
 
 # MEASUREMENTS ON RUNS
 
-def loop_edges(wave, vddl, start=0.0):
+def loop_edges(wave, vddl):
+    """Reference and fb rising edges at the PFD, without the reset pulse's reference edge."""
     ref = measure.crossings(wave["time"], wave["v(ref)"] if "v(ref)" in wave else wave["v(xpll.ref)"],
                             vddl / 2)
     fb = measure.crossings(wave["time"], wave["v(fb)"], vddl / 2)
-    return ref[ref >= start], fb[fb >= start]
+    return ref[ref >= EARLIEST_REF], fb
 
 
 def judge_lock(ref, fb):
@@ -239,8 +338,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true",
                         help="settle on the whole transistor deck (hours) instead of the bench aid")
-    parser.add_argument("--settle-ns", type=float, default=600)
-    parser.add_argument("--whole-ns", type=float, default=400)
+    parser.add_argument("--settle-ns", type=float, default=300)
+    parser.add_argument("--whole-ns", type=float, default=300)
     parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args()
 
@@ -255,6 +354,7 @@ def main():
     clock = time.time()
 
     # BAND AND VCO FIT
+    bench.bias_nodeset()
     band, searched = bench.band_search()
     fit = bench.fit(band)
     print(f"# vco: transistor VCO with bias, divq and pkdet loads at {corner}, vc forced")
@@ -263,81 +363,112 @@ def main():
     print(f"vco_kv_mhz_per_v = {fit['kv'] / 1e6:.1f}")
     print(f"vco_v_lock = {fit['v_lock']:.4f}")
 
-    # SETTLING RUN
+    # WARM-UP ON TRANSISTORS, WITH THE SETTLING RUN ALONGSIDE
+    # The warm-up gives the first fb edge of the transistor deck, which the reference is then placed
+    # against, and the oscillator frequency at the fitted lock voltage.
+    buffer_delay = bench.buffer_delay()
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.workers)
     if not args.whole:
-        stop = args.settle_ns * 1e-9
-        bench.run_many({"settle": bench.settle_deck(band, fit, stop)})
+        settle_stop = args.settle_ns * 1e-9
+        settle_job = pool.submit(bench.run_one, bench.settle_deck(band, fit, buffer_delay, settle_stop),
+                                 "settle")
+    warm_stop = WARM_REF + 1.5e-9
+    bench.run_one(bench.pll_deck(band, fit["v_lock"], fit["v_lock"], WARM_REF, warm_stop, pump=False),
+                  "warm")
+
+    warm = measure.read_wrdata(bench.folder / "warm/pll.dat")
+    src_w = measure.crossings(warm["time"], warm["v(refsrc)"], vddl / 2)
+    ref_w = measure.crossings(warm["time"], warm["v(xpll.ref)"], vddl / 2)
+    src_w, ref_w = src_w[src_w > WARM_REF - T_REF / 4], ref_w[ref_w > WARM_REF - T_REF / 4]
+    if src_w.size < 1 or ref_w.size < 1:
+        raise measure.MeasureError("the warm-up's reference edge did not pass the buffer")
+    buffer_delay = float(ref_w[0] - src_w[0])
+
+    # The first fb edge whose reference, at the largest offset used, clears the reset pulse.
+    fb_w = measure.crossings(warm["time"], warm["v(fb)"], vddl / 2)
+    fb_w = fb_w[fb_w - max(NUDGE, PHASE_STEP) - buffer_delay >= EARLIEST_REF]
+    if fb_w.size < 1:
+        raise measure.MeasureError("the transistor deck gave no fb edge in the warm-up")
+    first_fb = float(fb_w[0])
+    tank = measure.crossings(warm["time"], warm["v(tp)"] - warm["v(tn)"], 0.0)
+    tank = tank[tank > 0.5e-9]
+    if tank.size < 20:
+        raise measure.MeasureError("the oscillator did not start in the warm-up")
+    f_warm = (tank.size - 1) / (tank[-1] - tank[0])
+    vc_start = fit["v_lock"] + (F_VCO - f_warm) / fit["kv"]
+    print(f"# warm-up: whole transistor deck at vc {fit['v_lock']:.4f} V, pump disabled")
+    print(f"warm_first_fb_ns = {first_fb * 1e9:.4f}")
+    print(f"warm_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
+    print(f"warm_vco_ghz = {f_warm / 1e9:.4f}")
+    print(f"cycles_vc_start = {vc_start:.4f}")
+
+    def aligned(offset):
+        """Source delay that puts the first buffered ref edge `offset` ahead of the first fb edge."""
+        return first_fb - offset - buffer_delay
+
+    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+    stop = first_fb + (CYCLES + 0.5) * T_REF
+    runs = {"lead": bench.pll_deck(band, vc_start, vc_start, aligned(NUDGE), stop),
+            "lag": bench.pll_deck(band, vc_start, vc_start, aligned(-NUDGE), stop)}
+    if args.whole:
+        whole_stop = first_fb + args.whole_ns * 1e-9
+        runs["whole"] = bench.pll_deck(band, vc_start, vc_start, aligned(PHASE_STEP), whole_stop,
+                                       save_tank=False)
+    started = time.time()
+    jobs = {name: pool.submit(bench.run_one, deck, name) for name, deck in runs.items()}
+
+    if not args.whole:
+        settle_job.result()
         wave = measure.read_wrdata(bench.folder / "settle/settle.dat")
         ref, fb = loop_edges(wave, vddl)
         (locked, settled), errors = judge_lock(ref, fb)
-        vc_end = float(np.interp(stop - 2e-9, wave["time"], wave["v(vc)"]))
-        vi_end = float(np.interp(stop - 2e-9, wave["time"], wave["v(vi)"]))
         print("# settling run: behavioural oscillator and dividers fitted above; "
               "transistor bias, refbuf, pfd, cp and lf")
         print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
         print(f"locked = {int(locked)}")
         print(f"settled_phase_error_ps = {settled * 1e12:.2f}")
-        print(f"settle_vc = {vc_end:.4f}")
         print("whole_transistor_run = 0")
-    else:
-        vc_end = vi_end = fit["v_lock"]
 
-    # WARM-UP ON TRANSISTORS, PUMP DISABLED
-    bench.run_many({"warm": bench.pll_deck(band, vc_end, vi_end, 1e-9, None, WARM, save_tank=False)})
-    warm = measure.read_wrdata(bench.folder / "warm/pll.dat")
-    ref_w, fb_w = loop_edges(warm, vddl, start=WARM / 2)
-    src_w = measure.crossings(warm["time"], warm["v(refsrc)"], vddl / 2)
-    if fb_w.size < 2 or ref_w.size < 1:
-        raise measure.MeasureError("the divider gave no feedback edges in the warm-up run")
-    buffer_delay = float(np.median(ref_w - src_w[np.searchsorted(src_w, ref_w) - 1]))
-    fb_period = float(np.mean(np.diff(fb_w)))
-    first_fb = fb_w[-1] + fb_period * np.ceil((WARM - fb_w[-1]) / fb_period)
-
-    def aligned(offset):
-        """Source delay that puts the buffered ref edge `offset` ahead of the fb edge after WARM."""
-        return float(np.mod(first_fb - offset - buffer_delay, T_REF))
-
-    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-    stop = WARM + (CYCLES + 0.5) * T_REF
-    runs = {"lead": bench.pll_deck(band, vc_end, vi_end, aligned(NUDGE), WARM - 0.2e-9, stop),
-            "lag": bench.pll_deck(band, vc_end, vi_end, aligned(-NUDGE), WARM - 0.2e-9, stop)}
-    bench.run_many(runs)
-    ok = True
+    for job in jobs.values():
+        job.result()
+    pool.shutdown()
     counts = []
+    drift = {}
+    pulled = {}
     for name, sign in (("lead", 1), ("lag", -1)):
         wave = measure.read_wrdata(bench.folder / f"{name}/pll.dat")
-        ref, fb = loop_edges(wave, vddl, start=WARM)
+        ref, fb = loop_edges(wave, vddl)
         tank = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
         counts += list(measure.edges_per_window(tank, fb))
         errors = measure.phase_errors(ref, fb, T_REF)
-        vi = np.interp([WARM, stop - 0.2e-9], wave["time"], wave["v(vi)"])
-        pulled = sign * (vi[1] - vi[0]) > 0
-        closing = sign * (errors[-1] - errors[0]) < 0
+        vi = np.interp([first_fb, stop - 0.2e-9], wave["time"], wave["v(vi)"])
+        drift[name] = errors[-1] - errors[0]
+        pulled[name] = vi[1] - vi[0]
         print(f"# {name}: ten cycles on transistors, ref {'leading' if sign > 0 else 'lagging'} "
-              f"fb by {NUDGE * 1e12:.0f} ps at the start")
+              f"the first fb edge by {NUDGE * 1e12:.0f} ps")
         print(f"cycles_{name}_first_error_ps = {errors[0] * 1e12:.1f}")
         print(f"cycles_{name}_last_error_ps = {errors[-1] * 1e12:.1f}")
-        print(f"cycles_{name}_vi_change_mv = {(vi[1] - vi[0]) * 1e3:.3f}")
-        ok = ok and pulled and closing
+        print(f"cycles_{name}_vi_change_mv = {pulled[name] * 1e3:.3f}")
         if name == "lead":
-            window = (WARM + T_REF, stop - 0.2e-9)
+            window = (first_fb + T_REF, stop - 0.2e-9)
             power = (measure.mean_power(wave["time"], -wave["i(vsupply)"], vdd, *window)
                      + measure.mean_power(wave["time"], -wave["i(vlogic)"], vddl, *window))
-    ok = ok and len(counts) >= 2 * (CYCLES - 1) and all(count == RATIO for count in counts)
+
+    # The two runs are equal up to the first regular reference edge, so their difference is the
+    # pump's correction alone: with ref leading, up pulses raise vi and speed the oscillator, so
+    # fb gains on the lagging run.
+    right_sign = pulled["lead"] > pulled["lag"] and drift["lead"] < drift["lag"]
+    right_count = len(counts) >= 2 * CYCLES and all(count == RATIO for count in counts)
     print(f"cycles_vco_count_min = {min(counts)}")
     print(f"cycles_vco_count_max = {max(counts)}")
-    print(f"cycles_ok = {int(ok)}")
+    print(f"cycles_ok = {int(right_sign and right_count)}")
     print("# power: both supplies of the IP, lane loads, from the lead run on transistors")
     print(f"power_mw = {power * 1e3:.2f}")
 
     # WHOLE TRANSISTOR SETTLING
     if args.whole:
-        stop = WARM + args.whole_ns * 1e-9
-        started = time.time()
-        bench.run_many({"whole": bench.pll_deck(band, vc_end, vi_end, aligned(PHASE_STEP),
-                                                WARM - 0.2e-9, stop, save_tank=False)})
         wave = measure.read_wrdata(bench.folder / "whole/pll.dat")
-        ref, fb = loop_edges(wave, vddl, start=WARM)
+        ref, fb = loop_edges(wave, vddl)
         (locked, settled), errors = judge_lock(ref, fb)
         print("# whole transistor settling run")
         print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")

@@ -1,0 +1,78 @@
+bias block: DAC codes, pump reference, preset voltage and start-up
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vdrv vdrv 0 {vddl}
+
+* CONTROL PINS
+* Standard-cell buffers on their own 1.2 V supply drive every control pin, so the block's vddl current stays separate.
+ven en_in 0 pwl(0 0 1u 0 1.0001u {vddl})
+vvb3 vb3_in 0 pwl(0 {vddl} 10u {vddl} 10.0001u 0 15u 0 15.0001u {vddl})
+vvb2 vb2_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vvb1 vb1_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vvb0 vb0_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vit3 it3_in 0 pwl(0 {vddl} 10u {vddl} 10.0001u 0 15u 0 15.0001u {vddl})
+vit2 it2_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vit1 it1_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vit0 it0_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+xben en en_in vdrv 0 sg13g2_buf_1
+xbvb3 vb3 vb3_in vdrv 0 sg13g2_buf_1
+xbvb2 vb2 vb2_in vdrv 0 sg13g2_buf_1
+xbvb1 vb1 vb1_in vdrv 0 sg13g2_buf_1
+xbvb0 vb0 vb0_in vdrv 0 sg13g2_buf_1
+xbit3 it3 it3_in vdrv 0 sg13g2_buf_1
+xbit2 it2 it2_in vdrv 0 sg13g2_buf_1
+xbit1 it1 it1_in vdrv 0 sg13g2_buf_1
+xbit0 it0 it0_in vdrv 0 sg13g2_buf_1
+
+xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre bias
+
+* LOADS
+* estimate of the VCO tail mirror input, 1:40 to 6.4 mA at 160 uA
+vmt itail itail_m 0
+xtail itail_m itail_m 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* estimate of the pump reference diode
+vmr iref iref_m 0
+xpump iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* estimate of the pair's base current (20 uA at 1.29 V) and the centre-tap decoupling (5 pF)
+xbase vbase 0 0 rppd w=0.5u l=125u
+xdecap vbase 0 cap_cmim w=58u l=58u
+* estimate of the preset switch into the 35 pF integrating capacitor
+xpreset vpre preset_gate vi 0 sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+vpg preset_gate 0 {vdd}
+xci vi 0 cap_cmim w=153u l=153u
+
+.control
+tran 5n 20u
+
+meas tran ivdd_off avg i(vvdd) from=0.2u to=0.9u
+meas tran iref_pin avg i(vmr) from=9u to=10u
+meas tran vpre_out avg v(vpre) from=9u to=10u
+meas tran vbase_8 avg v(vbase) from=9u to=10u
+meas tran itail_8 avg i(vmt) from=9u to=10u
+meas tran ivdd avg i(vvdd) from=9u to=10u
+meas tran ivddl avg i(vvddl) from=9u to=10u
+meas tran vbase_0 avg v(vbase) from=14u to=15u
+meas tran itail_0 avg i(vmt) from=14u to=15u
+meas tran vbase_15 avg v(vbase) from=19u to=20u
+meas tran itail_15 avg i(vmt) from=19u to=20u
+meas tran vbase_peak max v(vbase) from=1u to=10u
+meas tran itail_peak max i(vmt) from=1u to=10u
+
+let vbase_error = abs(v(vbase) - vbase_8)
+let itail_error = abs(i(vmt) - itail_8)
+let vbase_band = 0.01 * vbase_8
+let itail_band = 0.01 * itail_8
+meas tran vbase_settled when vbase_error=vbase_band cross=last from=1u to=10u
+meas tran itail_settled when itail_error=itail_band cross=last from=1u to=10u
+let t_start_vbase = vbase_settled - 1u
+let t_start_itail = itail_settled - 1u
+let supply_off = -ivdd_off
+let supply_vdd = -ivdd
+let supply_vddl = -ivddl
+
+echo "RESULTS"
+print iref_pin vpre_out vbase_0 vbase_8 vbase_15 itail_0 itail_8 itail_15
+print supply_vdd supply_vddl supply_off t_start_vbase t_start_itail vbase_peak itail_peak
+.endc
+.end

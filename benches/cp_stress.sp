@@ -1,0 +1,86 @@
+cp device ratings at the fast corner moved to 125 C
+.options method=trap
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+iref vdd iref 15u
+
+* STEERING INPUTS, UP ON THEN DN ON
+vupsrc ups 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
+vupbsrc upbs 0 pwl(0 0 2n 0 2.03n {vddl})
+vdnsrc dns 0 pwl(0 0 2n 0 2.03n {vddl})
+vdnbsrc dnbs 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
+rup ups up 50
+rupb upbs upb 50
+rdn dns dn 50
+rdnb dnbs dnb 50
+
+* STRONGEST CODE, DISABLED AFTER 4 NS
+vicp1 icp1 0 {vddl}
+vicp0 icp0 0 {vddl}
+ven en 0 pwl(0 {vddl} 4n {vddl} 4.03n 0)
+
+* VC AND VI FORCED TO A RAIL
+.param vforce=0
+vvc vc 0 {vforce*vdd}
+vvi vi 0 {vforce*vdd}
+
+x1 vdd vddl 0 up upb dn dnb iref icp1 icp0 en vc vi cp
+
+.control
+define big(a, b) (a + b + abs(a - b)) / 2
+define pair(a, b) vecmax(abs(a - b))
+define span(d, g, s, b) big(big(big(pair(g, s), pair(g, d)), big(pair(d, s), pair(g, b))), big(pair(d, b), pair(s, b)))
+let total = 0
+foreach rail 0 1
+  alterparam vforce = $rail
+  reset
+  tran 2p 8n 0 2p
+  let worst = 0
+  let worst = big(worst, span(v(x1.enb), v(en), v(vddl), 0))
+  let worst = big(worst, span(v(x1.icp0b), v(icp0), v(vddl), 0))
+  let worst = big(worst, span(v(x1.icp1b), v(icp1), v(vddl), 0))
+  let worst = big(worst, span(v(iref), v(iref), 0, 0))
+  let worst = big(worst, span(v(iref), v(x1.enb), 0, 0))
+  let worst = big(worst, span(v(iref), v(icp0), v(x1.vn0), 0))
+  let worst = big(worst, span(v(x1.vn0), v(x1.icp0b), 0, 0))
+  let worst = big(worst, span(v(iref), v(icp1), v(x1.vn1), 0))
+  let worst = big(worst, span(v(x1.vn1), v(x1.icp1b), 0, 0))
+  let worst = big(worst, span(v(x1.bp), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.vcasn), v(x1.enb), 0, 0))
+  let worst = big(worst, span(v(x1.bq), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.tpup), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.tpup), v(x1.vn0), 0, 0))
+  let worst = big(worst, span(v(x1.tpup), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.tpdn), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.tpdn), v(x1.vn0), 0, 0))
+  let worst = big(worst, span(v(x1.tpdn), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.opdn), v(dn), v(x1.tpdn), 0))
+  let worst = big(worst, span(v(x1.dpdn), v(dnb), v(x1.tpdn), 0))
+  let worst = big(worst, span(v(x1.opup), v(up), v(x1.tpup), 0))
+  let worst = big(worst, span(v(x1.dpup), v(upb), v(x1.tpup), 0))
+  let worst = big(worst, span(v(x1.kpa), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.kpb), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.xpi), v(x1.gp), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.xpo), v(x1.gp), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.tiup), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.tiup), v(x1.vn0), 0, 0))
+  let worst = big(worst, span(v(x1.tiup), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.tidn), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.tidn), v(x1.vn0), 0, 0))
+  let worst = big(worst, span(v(x1.tidn), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.oidn), v(dn), v(x1.tidn), 0))
+  let worst = big(worst, span(v(x1.didn), v(dnb), v(x1.tidn), 0))
+  let worst = big(worst, span(v(x1.oiup), v(up), v(x1.tiup), 0))
+  let worst = big(worst, span(v(x1.diup), v(upb), v(x1.tiup), 0))
+  let worst = big(worst, span(v(x1.kia), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.kib), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.xii), v(x1.gi), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.xio), v(x1.gi), v(vdd), v(vdd)))
+  echo "lv_mos_max_v_rail_$rail = $&worst"
+  let total = big(total, worst)
+end
+echo "lv_mos_max_v = $&total"
+.endc
+.end

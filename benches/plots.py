@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet: typical tuning curves and the lock transient, from saved runs."""
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+
+LOCK_RUN = ROOT / "build/signoff/goulitclock.sim.lock/spec/lock/typ/lock"
+
+
+def tuning(source, target):
+    rows = list(csv.DictReader(open(source)))
+    if not rows:
+        sys.exit(f"plots: {source} is empty")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted({int(row["band"]) for row in rows}):
+        points = sorted((float(row["vc"]), float(row["hz"])) for row in rows if int(row["band"]) == band)
+        volts, hertz = zip(*points)
+        axes.plot(volts, np.array(hertz) / 1e9, marker=".", linewidth=1, label=f"{band}")
+    axes.axhspan(15.6, 16.4, color="0.9", zorder=0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("VCO frequency (GHz)")
+    axes.set_title("Tuning curves at typ, make tuning (schematic)")
+    axes.legend(title="band", fontsize=6, ncol=2, loc="center left", bbox_to_anchor=(1, 0.5))
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock(folder, target):
+    wave = measure.read_wrdata(folder / "settle/settle.dat")
+    ref = measure.crossings(wave["time"], wave["v(ref)"], 0.6)
+    fb = measure.crossings(wave["time"], wave["v(fb)"], 0.6)
+    errors = measure.phase_errors(ref, fb, 2e-9)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    top.plot(ref[:errors.size] * 1e9, errors * 1e12, linewidth=1)
+    top.axhline(0, color="0.6", linewidth=0.5)
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title("Lock at typ, settling run of the lock bench (behavioural VCO and dividers)")
+    step = max(1, wave["time"].size // 20000)
+    bottom.plot(wave["time"][::step] * 1e9, wave["v(vc)"][::step], linewidth=0.5, label="vc")
+    bottom.plot(wave["time"][::step] * 1e9, wave["v(vi)"][::step], linewidth=1, label="vi")
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("V")
+    bottom.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tuning", default=str(ROOT / "build/tuning/typ/tuning.csv"))
+    parser.add_argument("--lock", default=str(LOCK_RUN))
+    args = parser.parse_args()
+    out = ROOT / "doc/plots"
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(Path(args.tuning), out / "tuning_typ.png")
+    lock(Path(args.lock), out / "lock_typ.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+.subckt lf vdd vddl vss vc vi vpre preset
+
+* FILTER
+xr vc vi vss rppd w=2u l=77u ; 10 kohm, wide for matching and low 1/f
+xc1a vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1b vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1c vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1d vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1e vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1f vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1g vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc1h vi vss cap_cmim w=54u l=54u ; one eighth of C1
+xc2 vc vss cap_cmim w=18.2u l=18.2u ; 0.5 pF ripple capacitor
+
+* PRESET LEVEL SHIFTER
+xpreinv preb preset vddl vss sg13g2_inv_1 ; static
+xlsn1 onb preset vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u ; pulls down against the weak cross pair
+xlsn2 on preb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=1.2p as=1.2p pd=5.2u ps=5.2u ; pulls down against the weak cross pair
+xlsp1 onb on vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.2u ; weak so a 1.14 V input flips it
+xlsp2 on onb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.2u ; weak so a 1.14 V input flips it
+
+* PRESET SWITCHES
+xswin vi on vpre vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; about 5 kohm at 0.9 V, 0.2 us into C1
+xswip vi onb vpre vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; helps the nMOS near vpre
+xswcn vc on vpre vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; small, C2 only
+xswcp vc onb vpre vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; helps the nMOS near vpre
+.ends

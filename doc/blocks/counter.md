@@ -1,0 +1,51 @@
+# counter
+
+The counter measures the feedback frequency for the band search and watches the reference. It runs on vddl and is built from hand-written TSPC and static flip-flops, with kit gates (inv, nor2, nand2, buf) for the glue logic.
+
+| port | direction | level |
+|---|---|---|
+| vddl, vss | supply | 1.2 V, 0 V |
+| fb | input | vddl CMOS, 500 MHz feedback clock from tspc_div8 |
+| ref | input | vddl CMOS, 500 MHz from refbuf |
+| start | input | 1.2 V level or pulse from the logic, at least two ref periods long |
+| clr | input | 1.2 V, active high, at least 4 ref periods long |
+| q9 ... q0 | output | count, MSB first, held until clr |
+| done | output | high once the window has ended and q is final |
+| refok | output | low after 16 to 20 fb cycles without a reference edge |
+
+## Window
+
+start is synchronised by two TSPC flip-flops on ref and sets a run latch, which clr resets. run opens a clock gate on ref (a latch transparent while ref is low, then nor2), and the gated ref drives a ripple counter of ten TSPC stages. clr leaves this counter at 1, so its MSB w9 rises after 511 gated edges. A nand2 latch keeps w9 as stop, because the TSPC stages may drift once the gated ref has stopped. stop closes the ref gate and is sampled on the next rising ref edge.
+
+The window signal win is a TSPC flip-flop clocked on the falling ref edge (run and not sampled stop), so it opens and closes half a ref period away from the edges of a locked fb. It opens on the first falling edge after run and closes exactly 512 ref periods later. The ripple from the gated edge to w9 must settle within one ref period. done is another falling-edge flip-flop (sampled stop and not win) and rises 1.5 ref periods after the window closes.
+
+## Feedback count
+
+fb reaches the count chain through a clock gate whose latch is transparent while fb is low, so a window edge never cuts an fb pulse. Stages q0 to q2 are TSPC and stages q3 to q9 are static master-slave toggle flip-flops (16 transistors: transmission gates, weak keepers, a nor2 for clr). Each TSPC bit goes through a readout latch that closes when done rises, and the clock into q3 is nor(q2, done), so a TSPC stage drifting during the hold cannot change q (see counter-tspc-hold).
+
+## Reference monitor
+
+A static toggle flip-flop halves ref on its falling edge. Two TSPC flip-flops on fb sample it, and every rising edge of the sampled copy clears a TSPC counter of fb cycles. The fifth stage of that counter is set by the 16th fb edge and stays set until the next clear, and refok is its buffered complement. Sampling the halved reference keeps the sampling point half a ref period from the toggling edge in lock.
+
+## Size
+
+The block has 462 transistors: 244 in the 25 TSPC stages (with their clear devices), 128 in the eight static flip-flops and 90 in clock gates, latches and kit gates.
+
+## Results (schematic)
+
+All figures come from counter_typ. ref and fb come from pulse sources with 50 ps edges through 50 ohm, fb 20 ps behind ref as in lock. start is one 16 ns logic cycle and clr and start reach the block through kit buffers. The logic inputs are 3.4 fF kit capacitors (estimate).
+
+| figure | typ | slow, 125 C |
+|---|---|---|
+| count, fb = ref | 512 | SLOW_COUNT |
+| count, fb = ref x 511/512 | 511 | SLOW_511 |
+| count, fb = ref x 513/512 | 513 | SLOW_513 |
+| window length (win at vddl/2) | 511.97 ref periods | SLOW_WIN |
+| done after the window closes | DONE_TYP | SLOW_DONE |
+| q when done rises | COUNT_AT_DONE_TYP | SLOW_AT_DONE |
+| refok fall after the last ref edge | 17.8 fb cycles | SLOW_FALL |
+| refok rise after the first ref edge | 1.7 fb cycles | SLOW_RISE |
+| q during the 2 us hold (reference stopped for 200 ns inside it) | 512 throughout | SLOW_HOLD |
+| vddl current while counting | 111 uA | SLOW_I1 |
+| vddl current while holding | 62 uA | SLOW_I2 |
+| testbench CPU time | 99 min | SLOW_CPU |
