@@ -55,6 +55,7 @@ class Bench:
         self.vddl = vddl
         self.workers = workers
         self.nodes = {}
+        self.op_start = 0                # first solver setting tried on a whole deck
 
     # DECKS
 
@@ -132,11 +133,17 @@ class Bench:
 
         Newton's method on the whole deck fails or passes on small changes of the deck, with the
         counter's and comparator's latches and the dynamic TSPC nodes in it. Each retry is logged,
-        and any other failure ends the bench.
+        and any other failure ends the bench. A whole deck starts from the setting that last worked
+        on a whole deck.
         """
-        for label, change in OP_RETRIES:
+        first = self.op_start
+        for index in list(range(first, len(OP_RETRIES))) + list(range(first)):
+            label, change = OP_RETRIES[index]
             try:
-                return deckrun.run(change(deck), self.folder / name, name)
+                log = deckrun.run(change(deck), self.folder / name, name)
+                if "xpll" in deck:
+                    self.op_start = index
+                return log
             except deckrun.SimulationError as error:
                 if "operating point could not be simulated" not in str(error).lower() + (
                         self.folder / name / f"{name}.log").read_text(errors="replace").lower():
@@ -408,8 +415,8 @@ def main():
 
     # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
     stop = first_fb + (CYCLES + 0.5) * T_REF
-    runs = {"lead": bench.pll_deck(band, vc_start, vc_start, aligned(NUDGE), stop),
-            "lag": bench.pll_deck(band, vc_start, vc_start, aligned(-NUDGE), stop)}
+    runs = {"early": bench.pll_deck(band, vc_start, vc_start, aligned(NUDGE), stop),
+            "late": bench.pll_deck(band, vc_start, vc_start, aligned(-NUDGE), stop)}
     if args.whole:
         whole_stop = first_fb + args.whole_ns * 1e-9
         runs["whole"] = bench.pll_deck(band, vc_start, vc_start, aligned(PHASE_STEP), whole_stop,
@@ -435,7 +442,7 @@ def main():
     counts = []
     drift = {}
     pulled = {}
-    for name, sign in (("lead", 1), ("lag", -1)):
+    for name, sign in (("early", 1), ("late", -1)):
         wave = measure.read_wrdata(bench.folder / f"{name}/pll.dat")
         ref, fb = loop_edges(wave, vddl)
         tank = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
@@ -444,25 +451,25 @@ def main():
         vi = np.interp([first_fb, stop - 0.2e-9], wave["time"], wave["v(vi)"])
         drift[name] = errors[-1] - errors[0]
         pulled[name] = vi[1] - vi[0]
-        print(f"# {name}: ten cycles on transistors, ref {'leading' if sign > 0 else 'lagging'} "
+        print(f"# {name}: ten cycles on transistors, ref {'ahead of' if sign > 0 else 'behind'} "
               f"the first fb edge by {NUDGE * 1e12:.0f} ps")
         print(f"cycles_{name}_first_error_ps = {errors[0] * 1e12:.1f}")
         print(f"cycles_{name}_last_error_ps = {errors[-1] * 1e12:.1f}")
         print(f"cycles_{name}_vi_change_mv = {pulled[name] * 1e3:.3f}")
-        if name == "lead":
+        if name == "early":
             window = (first_fb + T_REF, stop - 0.2e-9)
             power = (measure.mean_power(wave["time"], -wave["i(vsupply)"], vdd, *window)
                      + measure.mean_power(wave["time"], -wave["i(vlogic)"], vddl, *window))
 
     # The two runs are equal up to the first regular reference edge, so their difference is the
-    # pump's correction alone: with ref leading, up pulses raise vi and speed the oscillator, so
-    # fb gains on the lagging run.
-    right_sign = pulled["lead"] > pulled["lag"] and drift["lead"] < drift["lag"]
+    # pump's correction alone: with ref early, up pulses raise vi and speed the oscillator, so
+    # fb gains on the late-reference run.
+    right_sign = pulled["early"] > pulled["late"] and drift["early"] < drift["late"]
     right_count = len(counts) >= 2 * CYCLES and all(count == RATIO for count in counts)
     print(f"cycles_vco_count_min = {min(counts)}")
     print(f"cycles_vco_count_max = {max(counts)}")
     print(f"cycles_ok = {int(right_sign and right_count)}")
-    print("# power: both supplies of the IP, lane loads, from the lead run on transistors")
+    print("# power: both supplies of the IP, lane loads, from the early-reference run on transistors")
     print(f"power_mw = {power * 1e3:.2f}")
 
     # WHOLE TRANSISTOR SETTLING

@@ -45,7 +45,7 @@ def lock(folder, target):
     top.plot(ref[:errors.size] * 1e9, errors * 1e12, linewidth=1)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title("Lock at typ, settling run of the lock bench (behavioural VCO and dividers)")
+    top.set_title("Lock at typ, settling run of the lock bench (schematic)", fontsize=10)
     step = max(1, wave["time"].size // 20000)
     bottom.plot(wave["time"][::step] * 1e9, wave["v(vc)"][::step], linewidth=0.5, label="vc")
     bottom.plot(wave["time"][::step] * 1e9, wave["v(vi)"][::step], linewidth=1, label="vi")

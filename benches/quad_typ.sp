@@ -69,7 +69,7 @@ let vi = v(lip) - v(lin)
 let vq = v(lqp) - v(lqn)
 
 * EDGES
-* Each lag is taken to the next Q edge after an I edge, so a Q that leads shows up as 270 deg.
+* Each lag is taken to the next Q edge after an I edge, so a Q ahead of I shows up as 270 deg.
 let sum_lag_rise = 0
 let sum_lag_fall = 0
 let sum_high_i = 0

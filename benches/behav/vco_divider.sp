@@ -3,7 +3,7 @@
 .subckt vco_divider vddl vss vc fb params: f0=16e9 v0=0.9 kv=500e6 kv2=0 fnom=16e9 ratio=32 tfb=0
 
 * FREQUENCY OFFSET INTEGRATOR
-* The node holds the VCO phase lead over fnom in cycles, scaled by 1 nF, so time itself carries
+* The node holds the VCO phase advance over fnom in cycles, scaled by 1 nF, so time itself carries
 * the large phase and the node stays small enough for the solver's tolerances. The integrator is
 * held at zero in the operating point, where it has no finite solution.
 bdrift drift vss i = -1e-9 * min(time * 1e15, 1) * (({f0} - {fnom}) + {kv} * (v(vc) - {v0})

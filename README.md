@@ -27,7 +27,28 @@ block as transistors, closed and locking at the typical corner.
 
 Each figure names the run that made it. Every figure here comes from the schematic (no block is drawn yet).
 
-RESULTS_TABLE
+The table comes from `signoff run signoff/goulitclock.toml` on a clean clone of the first-loop commit
+(the lock bench at each corner, and the pump's rail check). Every figure is from the schematic.
+
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| locked (rows lock_typ, lock_corners) | 1 | 1 | 1 | settling run |
+| phase error at the start, fb minus ref | 108.0 ps | 115.0 ps | 103.4 ps | settling run |
+| settled phase error, last 16 cycles | -13.75 ps | -15.13 ps | -19.80 ps | settling run |
+| ten cycles on transistors, count and sign (row lock_cycles) | 1 | 1 | 1 | early and late runs |
+| VCO cycles in every fb cycle | 32 | 32 | 32 | early and late runs |
+| power, both supplies, lane loads (row power at typ) | 45.48 mW | 36.07 mW | 57.40 mW | early run |
+| band found, frequency at vc 0.9 V | 7, 16.024 GHz | 3, 16.003 GHz | 12, 16.015 GHz | band search |
+| K_v at 16 GHz | 616 MHz/V | 570 MHz/V | 554 MHz/V | VCO fit |
+| thin-oxide pump devices, vc and vi at a rail (row cp_rail_stress) | | | 1.32 V at 125 C | `benches/cp_stress.sp` |
+
+The settling run uses the same transistor bias, reference buffer, PFD, pumps and filter as the whole deck.
+The early and late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of
+4 x 15 fF plus 30 fF a leg in kit capacitors, reference through 50 ohm with 30 ps edges) for ten reference
+cycles. They start with vc and vi at the lock voltage found on the same deck and the reference 40 ps
+ahead of, or behind, the first fb edge. In both runs every reference cycle holds exactly 32 VCO cycles, and
+vi and the phase error move the right way relative to each other. The tuning curves in
+`doc/plots/tuning_typ.png` come from `make tuning` at typ.
 
 The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the lock
 bench uses the two runs that the specification allows:
@@ -38,7 +59,11 @@ bench uses the two runs that the specification allows:
   first fb edge by 40 ps and once lagging it, which must show 32 VCO cycles in every reference cycle and a
   correction of the right sign.
 
-WHOLE_RUN
+`make lock-whole` runs the settling on the whole transistor deck instead: the same warm-up, then 160 ns
+from a reference 100 ps ahead of the first fb edge. It takes well over an hour on one core and is not
+part of CI. Its result is recorded below.
+
+WHOLE_RESULT
 
 ## Set-up
 
@@ -54,8 +79,8 @@ Tests, the unit tests and then `signoff run` over the whole configuration:
 
     make deps test
 
-`make lock-whole` runs the whole transistor settling run (well over an hour), `make tuning plots` redraws the
-tuning curves and the lock transient in `doc/plots/` from fresh runs. `python3 benches/hand.py DECK --corner
+`make lock-whole` runs the whole transistor settling run (well over an hour). `make tuning` and then
+`make lock plots` redraw the tuning curves and the lock transient in `doc/plots/` from fresh runs. `python3 benches/hand.py DECK --corner
 typ` runs any block bench by hand.
 
 ## Layout of the repository

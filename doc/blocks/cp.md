@@ -64,4 +64,4 @@ then the pump disabled.
 | vdd current at lock (iref not included) | 0.46 mA | pump_typ, typ |
 | largest voltage between two terminals of a thin-oxide device | 1.32 V | cp_stress, fast at 125 C |
 
-A positive null offset means ref must lead fb for zero net charge.
+A positive null offset means ref must come before fb for zero net charge.

@@ -9,8 +9,8 @@ no dead zone.
 |---|---|---|
 | vddl, vss | supply | 1.2 V, 0 V |
 | ref, fb | input | vddl CMOS, rising edges compared |
-| up, upb | output | up asserted while ref leads, complementary, to the pump steering gates |
-| dn, dnb | output | dn asserted while fb leads, complementary |
+| up, upb | output | up asserted while ref is ahead, complementary, to the pump steering gates |
+| dn, dnb | output | dn asserted while fb is ahead, complementary |
 | clr | input | 1.2 V, active high, clears outwin |
 | outwin | output | sticky out-of-window flag |
 
@@ -26,7 +26,7 @@ pump's pMOS mirror. This lowers the ripple on vc and does not change the pulse w
 A flop per side samples the phase flop's output on a copy of it delayed by two dlygate4sd3 and one
 dlygate4sd1. Its D input is an or2 of the phase flop's output and its own Q, so it stays set until clr.
 outwin is the or2 of both sides. In a PFD-only run at typ, with both clocks from 50 ohm, the flag stayed
-clear at 250 ps of ref lead and set at 350 ps. With fb leading it already set at 250 ps, because the dn
+clear at 250 ps of ref ahead of fb and set at 350 ps. With fb leading it already set at 250 ps, because the dn
 pulses come out about 60 ps wider than the up pulses at the same error. We have not traced that yet.
 
 ## Results (typ, schematic)
