@@ -55,7 +55,6 @@ class Bench:
         self.vddl = vddl
         self.workers = workers
         self.nodes = {}
-        self.op_start = 0                # first solver setting tried on a whole deck
 
     # DECKS
 
@@ -133,17 +132,11 @@ class Bench:
 
         Newton's method on the whole deck fails or passes on small changes of the deck, with the
         counter's and comparator's latches and the dynamic TSPC nodes in it. Each retry is logged,
-        and any other failure ends the bench. A whole deck starts from the setting that last worked
-        on a whole deck.
+        and any other failure ends the bench.
         """
-        first = self.op_start
-        for index in list(range(first, len(OP_RETRIES))) + list(range(first)):
-            label, change = OP_RETRIES[index]
+        for label, change in OP_RETRIES:
             try:
-                log = deckrun.run(change(deck), self.folder / name, name)
-                if "xpll" in deck:
-                    self.op_start = index
-                return log
+                return deckrun.run(change(deck), self.folder / name, name)
             except deckrun.SimulationError as error:
                 if "operating point could not be simulated" not in str(error).lower() + (
                         self.folder / name / f"{name}.log").read_text(errors="replace").lower():

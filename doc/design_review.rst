@@ -21,16 +21,18 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - high
      - Sized to the closed-loop -3 dB bandwidth with both pumps' charge in C1. I_p 150 uA, I_i 15 uA,
        R 10 kohm (rppd), C1 35 pF, C2 0.5 pF (``spice/cp.sp``, ``spice/lf.sp``). No per-band pump code.
-     - Lock bench settling run at typ. The model's bandwidth and peaking rows and the closed-form unit
-       test come with the model, which is not built yet.
+     - Lock bench settling run at typ, slow and fast (locks, settles to -14 to -20 ps). The model's
+       bandwidth and peaking rows and the closed-form unit test come with the model, which is not built
+       yet.
    * - R2
      - Band search leaves the target outside the varactor's reach (bands 180 MHz apart, 1.6 steps of
        reach, count resolution 62.5 MHz), so vc rails and the loop never locks.
      - high
      - Tank of at least 15 % in 16 bands of about 150 MHz, varactor reach of at least 2.5 band steps
        over 0.4 to 1.4 V (``spice/vco_core.sp``). Counter window of 512 reference cycles.
-     - Lock bench band search and VCO fit at typ. The vco bench's overlap row and the logic bench's
-       band-edge cases are not built yet.
+     - Lock bench band search and VCO fit at every corner (bands 7, 3 and 12 reach 16 GHz near vc
+       0.9 V) and ``make tuning`` at typ. The vco bench's overlap row and the logic bench's band-edge
+       cases are not built yet.
    * - R3
      - Loss of the reference freezes the logic with lock asserted.
      - high
@@ -66,8 +68,9 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
        then runs ten reference cycles on the whole transistor deck started in lock. The whole
        transistor settling run is ``make lock-whole``, run by hand and recorded in the README.
-     - Rows lock_typ, lock_corners and lock_cycles. The phase-step comparison (model_agreement) comes
-       with the model.
+     - Rows lock_typ, lock_corners and lock_cycles, met at every corner; ``make lock-whole`` for the
+       whole transistor settling run. The phase-step comparison (model_agreement) comes with the
+       model.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium
@@ -79,5 +82,6 @@ Where the covering test belongs to a part that is not built yet, the row says so
        locked loop alone never shows it.
      - high
      - Thick-oxide cascodes between the thin-oxide steering pairs and vc and vi (``spice/cp.sp``).
-     - ``benches/cp_stress.sp`` with vc and vi at both rails at fast and 125 C, a row of the project's
-       own configuration. The stress bench's acquisition run is not built yet.
+     - ``benches/cp_stress.sp`` with vc and vi at both rails at fast and 125 C, row cp_rail_stress of
+       the project's own configuration (1.32 V). The uncascoded pump of the plan was not simulated. The
+       stress bench's acquisition run is not built yet.

@@ -61,7 +61,8 @@ block's own bench.
 | divq, lanebuf | `benches/quad_typ.sp` | Q lags I by 89.998 deg; duty 49.998 to 51.07 %; 0.366 V peak to peak a leg at the lane loads | divq 2.34 mA, lanebuf 5.40 mA each |
 | div2, cml2cmos, tspc_div8 | `benches/fbdiv_typ.sp`, `benches/tspc_toggle.sp` | divides by 16 at 8 and 8.2 GHz with 440 ps of delay; first TSPC stage toggles up to 5.3 GHz at slow, 125 C and -40 C | div2 1.74 mA; cml2cmos 0.58 mA vdd and 0.19 mA vddl; tspc_div8 0.12 mA |
 | refbuf, pfd, cp, lf | `benches/pump_typ.sp`, `benches/cp_stress.sp` | static phase error 20.8 ps, worst of vc at 0.4, 0.9 and 1.4 V; up and dn 447 and 456 ps wide at zero error; vc ripple 12.5 mV peak to peak; thin-oxide devices of cp at most 1.32 V with vc and vi at either rail (fast, 125 C) | cp 0.46 mA vdd; pfd 0.32 mA vddl; refbuf 0.16 to 0.46 mA vddl |
-PKDET_COUNTER_ROWS
+| pkdet | `benches/pkdet_typ.sp` | amplitude codes 3, 9, 19 and 29 at 0.3, 0.6, 1.0 and 1.4 V differential peak; settles in 63 to 163 ns; 2.4 fF on each tank node | vdd 15.4 uA, vddl 42.7 uA |
+| counter | `benches/counter_typ.sp` | counts 512, 511 and 513 with fb at 1, 511/512 and 513/512 of ref; refok falls 17.8 fb cycles after the last reference edge and returns 1.7 fb cycles after the first | vddl 111 uA while counting |
 
 ## Start-up and calibration
 
@@ -73,7 +74,11 @@ preset. The register map follows the logic.
 
 ## Loop results
 
-LOOP_TABLE
+The lock bench closes the loop at every corner. Its figures, from `signoff run` on the schematic, are in
+the README's results table: the loop locks at typ, slow and fast, settles to a phase error of -14 to
+-20 ps, keeps 32 VCO cycles in every reference cycle on the whole transistor deck, and draws 45.5 mW at typ
+with all lane loads. The lock transient at typ is in `doc/plots/lock_typ.png` and the tuning curves in
+`doc/plots/tuning_typ.png`.
 
 ## Known limits of this release
 
@@ -85,3 +90,9 @@ LOOP_TABLE
   the gain of vc.
 - K_v falls to about 200 MHz/V in the outer 0.1 V of the control window, so its 2 to 1 spread holds only
   from 0.5 to 1.3 V.
+- The peak detector has been run at typ only. The counter's done, win and stop_d are TSPC cells refreshed
+  by ref, so a reference that stays away for microseconds during a held count is not covered by any run.
+- The counter bench takes about 100 minutes of CPU and the peak detector bench 25, so neither is in CI
+  yet.
+- The whole deck's operating point needs 1 Gohm node shunts, the bias block's node set and solver retries
+  (`doc/notes/lock-operating-point.md`).

@@ -37,15 +37,17 @@ All figures come from counter_typ. ref and fb come from pulse sources with 50 ps
 
 | figure | typ | slow, 125 C |
 |---|---|---|
-| count, fb = ref | 512 | SLOW_COUNT |
-| count, fb = ref x 511/512 | 511 | SLOW_511 |
-| count, fb = ref x 513/512 | 513 | SLOW_513 |
-| window length (win at vddl/2) | 511.97 ref periods | SLOW_WIN |
-| done after the window closes | DONE_TYP | SLOW_DONE |
-| q when done rises | COUNT_AT_DONE_TYP | SLOW_AT_DONE |
-| refok fall after the last ref edge | 17.8 fb cycles | SLOW_FALL |
-| refok rise after the first ref edge | 1.7 fb cycles | SLOW_RISE |
-| q during the 2 us hold (reference stopped for 200 ns inside it) | 512 throughout | SLOW_HOLD |
-| vddl current while counting | 111 uA | SLOW_I1 |
-| vddl current while holding | 62 uA | SLOW_I2 |
-| testbench CPU time | 99 min | SLOW_CPU |
+| count, fb = ref | 512 | 512 |
+| count, fb = ref x 511/512 | 511 | 511 |
+| count, fb = ref x 513/512 | 513 | 513 |
+| window length (win at vddl/2) | 511.97 ref periods | 511.96 ref periods |
+| done after the window closes | 2.04 ns | 2.06 ns |
+| q when done rises | 512 | 512 |
+| refok fall after the last ref edge | 17.8 fb cycles | 17.9 fb cycles |
+| refok rise after the first ref edge | 1.7 fb cycles | 1.7 fb cycles |
+| q during the 2 us hold (reference stopped for 200 ns inside it) | 512 throughout | 512 throughout |
+| vddl current while counting | 111 uA | 96 uA |
+| vddl current while holding | 62 uA | 51 uA |
+| testbench CPU time | 99 min | 105 min |
+
+The done delay and the count at done at typ come from a second typ run of the same bench, stopped after its first window.
