@@ -114,10 +114,15 @@ class Bench:
         return f"vrefsrc refsrc 0 pwl({pwl})\nrrefsrc refsrc refin 50"
 
     def lane_loads(self):
+        """Four 15 fF lane inputs and 30 fF of route on every leg, as two kit capacitors.
+
+        They come to 74 fF and 25 fF at 1.5 fF/um2 and 40 aF/um, 99 fF a leg against the 90 fF that
+        the lanes and route present.
+        """
         lines = []
         for leg in ("lip", "lin", "lqp", "lqn"):
-            lines.append(f"xlane_{leg} {leg} 0 cap_cmim w=6.99u l=6.99u ; four 15 fF lane inputs")
-            lines.append(f"xroute_{leg} {leg} 0 cap_cmim w=4.0u l=4.0u ; 30 fF of route")
+            lines.append(f"xlane_{leg} {leg} 0 cap_cmim w=6.99u l=6.99u ; lane inputs")
+            lines.append(f"xroute_{leg} {leg} 0 cap_cmim w=4.0u l=4.0u ; route")
         return "\n".join(lines)
 
     # RUNS
@@ -355,7 +360,7 @@ def main():
 
     # BAND AND VCO FIT
     bench.bias_nodeset()
-    band, searched = bench.band_search()
+    band, _ = bench.band_search()
     fit = bench.fit(band)
     print(f"# vco: transistor VCO with bias, divq and pkdet loads at {corner}, vc forced")
     print(f"vco_band = {band}")

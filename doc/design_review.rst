@@ -68,9 +68,9 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
        then runs ten reference cycles on the whole transistor deck started in lock. The whole
        transistor settling run is ``make lock-whole``, run by hand and recorded in the README.
-     - Rows lock_typ, lock_corners and lock_cycles, met at every corner; ``make lock-whole`` for the
-       whole transistor settling run. The phase-step comparison (model_agreement) comes with the
-       model.
+     - Rows lock_typ, lock_corners and lock_cycles, met at every corner. ``make lock-whole`` ran the
+       whole transistor settling run once at typ (93 minutes for 160 ns), which had not settled when it
+       ended. The phase-step comparison (model_agreement) comes with the model.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium

@@ -44,7 +44,7 @@ The table comes from `signoff run signoff/goulitclock.toml` on a clean clone of 
 
 The settling run uses the same transistor bias, reference buffer, PFD, pumps and filter as the whole deck.
 The early and late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of
-4 x 15 fF plus 30 fF a leg in kit capacitors, reference through 50 ohm with 30 ps edges) for ten reference
+99 fF a leg in kit capacitors, against the 90 fF of four 15 fF lane inputs and 30 fF of route, reference through 50 ohm with 30 ps edges) for ten reference
 cycles. They start with vc and vi at the lock voltage found on the same deck and the reference 40 ps
 ahead of, or behind, the first fb edge. In both runs every reference cycle holds exactly 32 VCO cycles, and
 vi and the phase error move the right way relative to each other. The tuning curves in
@@ -63,7 +63,20 @@ bench uses the two runs that the specification allows:
 from a reference 100 ps ahead of the first fb edge. It takes well over an hour on one core and is not
 part of CI. Its result is recorded below.
 
-WHOLE_RESULT
+| whole transistor settling run at typ | value |
+|---|---|
+| run | `make lock-whole`, 2026-12-20, 92.9 minutes for the 160 ns transient on one core of a loaded 8-core machine |
+| phase error, fb minus ref, first reference cycle | +82.7 ps |
+| phase error after 160 ns | -84 ps, still moving about 0.8 ps a cycle |
+| cycles slipped | none, one fb edge in every reference cycle |
+| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 0 |
+
+The whole transistor loop stayed frequency-locked and pulled the phase error through zero at about 85 ns,
+but it overshot to -84 ps and had not settled when the run ended. The settling run with the behavioural
+oscillator, started the same way, settled within about 100 ns. That difference is open
+(`doc/notes/lock-whole-settling.md`), and a longer whole run is the next step. The run predates the
+renaming of the started-in-lock runs, and its log prints the first phase error with the reset pulse's
+reference edge in it (619 ps), which the bench now leaves out.
 
 ## Set-up
 

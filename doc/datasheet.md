@@ -96,3 +96,5 @@ with all lane loads. The lock transient at typ is in `doc/plots/lock_typ.png` an
   yet.
 - The whole deck's operating point needs 1 Gohm node shunts, the bias block's node set and solver retries
   (`doc/notes/lock-operating-point.md`).
+- The one whole transistor settling run at typ (`make lock-whole`, 160 ns) stayed frequency-locked but had
+  not settled: the phase error went from +83 ps through zero to -84 ps (`doc/notes/lock-whole-settling.md`).
