@@ -4,7 +4,7 @@ cp device ratings at the fast corner moved to 125 C
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-iref vdd iref 15u
+iref vdd iref 20u
 
 * STEERING INPUTS, UP ON THEN DN ON
 vupsrc ups 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)

@@ -29,7 +29,7 @@ cfb fb 0 10f ; estimate, counter input and route on the divider output
 vclr clr 0 pwl(0 0 {clron} 0 {clron+30p} {vddl} {clroff} {vddl} {clroff+30p} 0)
 xpfd vlpfd 0 ref fb up upb dn dnb clr outwin pfd
 cwin outwin 0 5f ; estimate, lock detector input
-iref vbias iref 15u
+iref vbias iref 20u
 xcp vddcp vlcp 0 up upb dn dnb iref vllogic 0 vllogic vc vi cp
 vpre vpre 0 0.9
 xlf vddlf vllf 0 vc vi vpre 0 lf

@@ -99,7 +99,7 @@ xnst vdd x y vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fo
 xnsx x enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x low when off
 
 * PUMP REFERENCE
-xmr iref g vdd vdd sg13_hv_pmos w=1u l=2u m=30 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 30 units, 15 uA
+xmr iref g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 40 units, 20 uA, a tenth of the proportional pump
 
 * TAIL CURRENT DAC
 * Switched units here and in the base bias DAC steer to ground when off rather than being cut off, so that no node floats and the operating point converges.

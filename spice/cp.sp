@@ -22,15 +22,15 @@ xcode1off vn1 icp1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 * CASCODE BIAS
 * The cascode gates come from replica diodes at the output current density, stacked on a
 * resistor drop that tracks iref, so the sources and mirrors keep about 0.2 V across them.
-xbn1 bp iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 15 uA for the nMOS cascode bias
+xbn1 bp iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 20 uA for the nMOS cascode bias
 xbp1 bp bp vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.4p as=4.8p pd=9.2u ps=18.4u ; thick, vcasn falls to 0 V while disabled
 xbp2 vcasn bp vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.4p as=4.8p pd=9.2u ps=18.4u ; thick, vcasn falls to 0 V while disabled
 xbcn vcasn vcasn sbn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; a tenth of the proportional cascode
-xrbn sbn vss vss rppd w=1u l=50u ; about 0.2 V at 15 uA
+xrbn sbn vss vss rppd w=1u l=37.5u ; about 0.2 V at 20 uA
 xbcnoff vcasn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascodes off while disabled
-xbn2 bq iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 15 uA for the pMOS cascode bias
+xbn2 bq iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 20 uA for the pMOS cascode bias
 xbcp bq bq sbp vdd sg13_hv_pmos w=6u l=0.4u ng=2 ad=1.8p as=3.6p pd=7.2u ps=14.4u ; a tenth of the proportional cascode
-xrbp vdd sbp vss rppd w=1u l=50u ; about 0.2 V at 15 uA
+xrbp vdd sbp vss rppd w=1u l=37.5u ; about 0.2 V at 20 uA
 xcasn vcasn vss cap_cmim w=30u l=30u ; holds the cascode gates against switching kicks
 xcasp vdd bq cap_cmim w=30u l=30u ; holds the cascode gates against switching kicks
 xbcpoff bq enh vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; cascodes off while disabled

@@ -22,8 +22,8 @@ xcap1 cp gpp cap_cmim w=28u l=28u ; coupling, about four times the slice
 xcap2 cn gpn cap_cmim w=28u l=28u ; coupling, about four times the slice
 xmvp1 vdd gpp vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=56 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; main slice, single fingers for low gate resistance
 xmvp2 vdd gpn vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=56 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; main slice, single fingers for low gate resistance
-xrgp1 vctrl gpp vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xrgp2 vctrl gpn vss rppd w=0.5u l=38.3u ; 20 kohm isolation
+xrgp1 vctrl gpp vss rppd w=1u l=3.6u ; 1 kohm, gate pole near 110 MHz with the 1.45 pF gate node
+xrgp2 vctrl gpn vss rppd w=1u l=3.6u ; 1 kohm, gate pole near 110 MHz with the 1.45 pF gate node
 
 xcan1 cp gnp cap_cmim w=16.3u l=16.3u ; coupling, about five times the slice
 xcan2 cn gnn cap_cmim w=16.3u l=16.3u ; coupling, about five times the slice
@@ -31,7 +31,7 @@ xmvn1 vt gnp vt vss sg13_lv_nmos w=2u l=0.3u ng=1 m=8 rfmode=1 ad=0.58p as=0.58p
 xmvn2 vt gnn vt vss sg13_lv_nmos w=2u l=0.3u ng=1 m=8 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; low slice
 xrgn1 vgn gnp vss rppd w=0.5u l=38.3u ; 20 kohm isolation
 xrgn2 vgn gnn vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xrt vctrl vt vss rppd w=0.5u l=19.1u ; 10 kohm isolation
+xrt vctrl vt vss rppd w=2u l=3.6u ; 500 ohm, feeds both low slices, so half the gate isolation
 
 * LOW SLICE GATE BIAS
 xrv1 vdd vgn vss rppd w=0.5u l=76.8u ; 40 kohm, vgn = 0.6 vdd
