@@ -68,23 +68,26 @@ def run(deck, folder, name="deck"):
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
+    fallback = SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
+                               "without the transient fallback")
+    with open(log_path, "w") as log, open(log_path, errors="replace") as tail:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
+        seen = ""
         while True:
             try:
                 process.wait(timeout=2)
                 break
             except subprocess.TimeoutExpired:
-                if "transient op started" in log_path.read_text(errors="replace").lower():
+                # only the text written since the last look, with a line's overlap for a split match
+                seen = seen[-80:] + tail.read()
+                if "transient op started" in seen.lower():
                     process.kill()
                     process.wait()
-                    raise SimulationError(f"{folder / name}.sp: the operating point could not be "
-                                          "simulated without the transient fallback")
+                    raise fallback from None
     text = log_path.read_text(errors="replace")
     if "transient op started" in text.lower():
-        raise SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
-                              "without the transient fallback")
+        raise fallback
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower()]

@@ -30,6 +30,7 @@ NUDGE = 40e-12                          # phase offset of the started-in-lock ru
 WARM_REF = 3e-9                         # first reference edge of the warm-up run, after the first fb edge
 EARLIEST_REF = 0.45e-9                  # first regular reference edge, clear of the reset pulse
 CYCLES = 10
+PORT_FREQUENCY = 10e6                   # where the control port is read as C behind R
 KICK = "ikick 0 tp pulse(0 2m 0 5p 5p 10p 1) ; start-up kick, stands for the noise that starts the tank"
 OP_RETRIES = [
     ("the deck as written", lambda deck: deck),
@@ -211,14 +212,7 @@ print 1/period
 
     def vco_frequency(self, band, vcs):
         logs = self.run_many(self.vco_decks(band, vcs))
-        result = {}
-        for name, log in logs.items():
-            value = [line for line in log.splitlines() if line.strip().startswith("1/period")]
-            if not value:
-                raise measure.MeasureError(f"{name}: no frequency printed")
-            vc = float(name.split("_v")[1].replace("p", "."))
-            result[vc] = float(value[-1].split("=")[1])
-        return result
+        return {vco_point(name)[1]: vco_hertz(name, log) for name, log in logs.items()}
 
     def band_search(self):
         """The band whose frequency at V_START lies nearest F_VCO; frequency falls as the band rises."""
@@ -246,6 +240,38 @@ print 1/period
         roots = np.roots([kv2, kv, f0 - F_VCO]).real + V_START
         v_lock = float(roots[np.argmin(np.abs(roots - V_START))])
         return dict(f0=f0, kv=kv, kv2=kv2, v_lock=v_lock, points=points)
+
+    def port_deck(self, band, vc):
+        """AC run of the VCO's control port at its operating point, with the loads of the VCO decks."""
+        codes, pins = self.codes(band)
+        body = f"""{codes}
+xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
+xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xdivq vdd 0 cp cn ip in qp qn divq
+xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+vcontrol vc 0 dc {vc} ac 1
+{self.nodeset()}
+.control
+op
+ac lin 1 {PORT_FREQUENCY:g} {PORT_FREQUENCY:g}
+let yport = -i(vcontrol)
+let greal = real(yport)
+let bimag = imag(yport)
+print greal bimag
+.endc"""
+        return self.deck(f"control port at band {band}, vc {vc}", body)
+
+    def port_fit(self, band):
+        log = self.run_many({"port": self.port_deck(band, V_START)})["port"]
+        values = {}
+        for line in log.splitlines():
+            fields = line.split()
+            if len(fields) == 3 and fields[0] in ("greal", "bimag") and fields[1] == "=":
+                values[fields[0]] = float(fields[2])
+        if len(values) != 2:
+            raise measure.MeasureError("the control port's AC run printed no admittance")
+        return measure.port_rc(PORT_FREQUENCY, complex(values["greal"], values["bimag"]))
 
     def buffer_deck(self):
         """Reference buffer with its real loads, to find its delay."""
@@ -283,6 +309,7 @@ xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
 xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
 xlf vdd vddl 0 vc vi vpre low lf
 xosc vddl 0 vc fb vco_divider f0={fit['f0']:.6e} v0={V_START} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={ref_delay + buffer_delay + PHASE_STEP:.6e}
++ rport={fit['rport']:.6g} cport={fit['cport']:.6g}
 cfbload fb 0 6f ; estimate of the pfd and counter inputs
 .ic v(vc)={fit['v_lock']:.5f} v(vi)={fit['v_lock']:.5f}
 {self.nodeset()}
@@ -325,6 +352,19 @@ wrdata pll.dat v(xpll.ref) v(fb) v(vc) v(vi) {'v(tp) v(tn)' if save_tank else ''
 
 # MEASUREMENTS ON RUNS
 
+def vco_point(name):
+    """Band and control voltage of a VCO deck's name, as vco_decks writes it."""
+    band, vc = name.removeprefix("vco_b").split("_v")
+    return int(band), float(vc.replace("p", "."))
+
+
+def vco_hertz(name, log):
+    value = [line for line in log.splitlines() if line.strip().startswith("1/period")]
+    if not value:
+        raise measure.MeasureError(f"{name}: no frequency printed")
+    return float(value[-1].split("=")[1])
+
+
 def loop_edges(wave, vddl):
     """Reference and fb rising edges at the PFD, without the reset pulse's reference edge."""
     ref = measure.crossings(wave["time"], wave["v(ref)"] if "v(ref)" in wave else wave["v(xpll.ref)"],
@@ -362,11 +402,16 @@ def main():
     bench.bias_nodeset()
     band, _ = bench.band_search()
     fit = bench.fit(band)
+    fit["rport"], fit["cport"] = bench.port_fit(band)
     print(f"# vco: transistor VCO with bias, divq and pkdet loads at {corner}, vc forced")
     print(f"vco_band = {band}")
     print(f"vco_f_at_vpre_ghz = {fit['f0'] / 1e9:.4f}")
     print(f"vco_kv_mhz_per_v = {fit['kv'] / 1e6:.1f}")
     print(f"vco_v_lock = {fit['v_lock']:.4f}")
+    print(f"# control port: AC run at vc {V_START} V, read at {PORT_FREQUENCY / 1e6:g} MHz as C behind R")
+    print(f"vco_port_c_pf = {fit['cport'] * 1e12:.3f}")
+    print(f"vco_port_r_ohm = {fit['rport']:.0f}")
+    print(f"vco_port_pole_mhz = {1 / (2 * np.pi * fit['rport'] * fit['cport']) / 1e6:.1f}")
 
     # WARM-UP ON TRANSISTORS, WITH THE SETTLING RUN ALONGSIDE
     # The warm-up gives the first fb edge of the transistor deck, which the reference is then placed
@@ -431,7 +476,7 @@ def main():
               "transistor bias, refbuf, pfd, cp and lf")
         print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
         print(f"locked = {int(locked)}")
-        print(f"settled_phase_error_ps = {settled * 1e12:.2f}")
+        print(f"settling_residual_ps = {settled * 1e12:.2f}")
         print("whole_transistor_run = 0")
 
     for job in jobs.values():
@@ -478,7 +523,7 @@ def main():
         print("# whole transistor settling run")
         print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
         print(f"locked = {int(locked)}")
-        print(f"settled_phase_error_ps = {settled * 1e12:.2f}")
+        print(f"settling_residual_ps = {settled * 1e12:.2f}")
         print("whole_transistor_run = 1")
         print(f"whole_run_minutes = {(time.time() - started) / 60:.1f}")
     print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")

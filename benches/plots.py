@@ -13,9 +13,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
+from lock import T_REF, loop_edges  # noqa: E402
 
 LOCK_RUN = ROOT / "build/signoff/goulitclock.sim.lock/spec/lock/typ/lock"
+WHOLE_RUN = ROOT / "build/whole/typ/lock"
 
 
 def tuning(source, target):
@@ -36,19 +39,30 @@ def tuning(source, target):
     figure.savefig(target)
 
 
-def lock(folder, target):
+def phase_trace(wave, vddl=1.2):
+    ref, fb = loop_edges(wave, vddl)
+    errors = measure.phase_errors(ref, fb, T_REF)
+    return ref[:errors.size], errors
+
+
+def lock(folder, whole, target):
     wave = measure.read_wrdata(folder / "settle/settle.dat")
-    ref = measure.crossings(wave["time"], wave["v(ref)"], 0.6)
-    fb = measure.crossings(wave["time"], wave["v(fb)"], 0.6)
-    errors = measure.phase_errors(ref, fb, 2e-9)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    top.plot(ref[:errors.size] * 1e9, errors * 1e12, linewidth=1)
+    times, errors = phase_trace(wave)
+    top.plot(times * 1e9, errors * 1e12, linewidth=1, label="settling run, behavioural VCO and dividers")
+    if whole is not None:
+        whole_wave = measure.read_wrdata(whole / "whole/pll.dat")
+        whole_times, whole_errors = phase_trace(whole_wave)
+        # the whole run's reference starts at another time, so both are drawn from their first edge
+        top.plot((whole_times - whole_times[0] + times[0]) * 1e9, whole_errors * 1e12, linewidth=1,
+                 label="make lock-whole, every block as transistors")
+        top.legend(fontsize=7)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title("Lock at typ, settling run of the lock bench (schematic)", fontsize=10)
+    top.set_title("Lock at typ from a 100 ps phase error (schematic)", fontsize=10)
     step = max(1, wave["time"].size // 20000)
-    bottom.plot(wave["time"][::step] * 1e9, wave["v(vc)"][::step], linewidth=0.5, label="vc")
-    bottom.plot(wave["time"][::step] * 1e9, wave["v(vi)"][::step], linewidth=1, label="vi")
+    bottom.plot(wave["time"][::step] * 1e9, wave["v(vc)"][::step], linewidth=0.5, label="vc, settling run")
+    bottom.plot(wave["time"][::step] * 1e9, wave["v(vi)"][::step], linewidth=1, label="vi, settling run")
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("V")
     bottom.legend(fontsize=7)
@@ -60,11 +74,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", default=str(ROOT / "build/tuning/typ/tuning.csv"))
     parser.add_argument("--lock", default=str(LOCK_RUN))
+    parser.add_argument("--whole", default=str(WHOLE_RUN), help="a make lock-whole run, or 'none'")
     args = parser.parse_args()
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     tuning(Path(args.tuning), out / "tuning_typ.png")
-    lock(Path(args.lock), out / "lock_typ.png")
+    lock(Path(args.lock), None if args.whole == "none" else Path(args.whole), out / "lock_typ.png")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,9 @@
 """Tuning curves of every band of the transistor VCO at one corner, written to a CSV for the plots."""
 import argparse
 import csv
-import sys
 
 import deckrun
-from lock import Bench
+from lock import Bench, vco_hertz, vco_point
 
 CONTROL = [0.4, 0.65, 0.9, 1.15, 1.4]
 
@@ -25,14 +24,7 @@ def main():
     for band in range(16):
         jobs.update(bench.vco_decks(band, CONTROL))
     logs = bench.run_many(jobs)
-    rows = []
-    for name, log in sorted(logs.items()):
-        value = [line for line in log.splitlines() if line.strip().startswith("1/period")]
-        if not value:
-            sys.exit(f"tuning: {name} printed no frequency")
-        band = int(name.split("_b")[1].split("_")[0])
-        vc = float(name.split("_v")[1].replace("p", "."))
-        rows.append((band, vc, float(value[-1].split("=")[1])))
+    rows = [(*vco_point(name), vco_hertz(name, log)) for name, log in logs.items()]
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vc", "hz"])

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
-C1. Each row gives the failing case, its severity, what we changed and the test or run that covers it.
+C1. The first loop was reviewed in turn (R9 to R15), and only R9, R12 and R15 are fixed so far. Each row gives the failing case, its severity, what we changed and the test or run that covers it.
 Where the covering test belongs to a part that is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
@@ -19,11 +19,11 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - Loop sized by crossover with the proportional charge left out of C1: zero at 2 MHz, 5.6 to
        10.3 MHz of bandwidth and 2.1 to 3.0 dB of peaking.
      - high
-     - Sized to the closed-loop -3 dB bandwidth with both pumps' charge in C1. I_p 150 uA, I_i 15 uA,
-       R 10 kohm (rppd), C1 35 pF, C2 0.5 pF (``spice/cp.sp``, ``spice/lf.sp``). No per-band pump code.
-     - Lock bench settling run at typ, slow and fast (locks, settles to -14 to -20 ps). The model's
-       bandwidth and peaking rows and the closed-form unit test come with the model, which is not built
-       yet.
+     - Sized to the closed-loop -3 dB bandwidth with both pumps' charge in C1. No per-band pump code.
+       The first values (I_p 150 uA, I_i 15 uA, R 10 kohm, C1 35 pF) left the VCO's control port out
+       and were replaced under R9.
+     - Lock bench settling run at typ, slow and fast. The model's bandwidth and peaking rows and the
+       closed-form unit test come with the model, which is not built yet.
    * - R2
      - Band search leaves the target outside the varactor's reach (bands 180 MHz apart, 1.6 steps of
        reach, count resolution 62.5 MHz), so vc rails and the loop never locks.
@@ -85,3 +85,52 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - ``benches/cp_stress.sp`` with vc and vi at both rails at fast and 125 C, row cp_rail_stress of
        the project's own configuration (1.32 V). The uncascoded pump of the plan was not simulated. The
        stress bench's acquisition run is not built yet.
+   * - R9
+     - The varactor gates sit behind 20 kohm, so the control port loads vc with 2.93 pF behind a
+       5.8 MHz pole. The closed-form loop then has 29 to 39 degrees of phase margin, and the whole
+       transistor run rang to -84 ps while the settling run, whose oscillator read vc with no load,
+       settled cleanly.
+     - high
+     - Gate isolation cut to 1 kohm (500 ohm for the low slice, which feeds both sides), so the port
+       reads 3.02 pF behind 478 ohm with its pole at 110 MHz (``spice/vco_core.sp``). Loop re-sized with
+       the port counted in C2: I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF (``spice/bias.sp``,
+       ``spice/cp.sp``, ``spice/lf.sp``). The settling run's oscillator presents the port as fitted at the
+       corner and takes its frequency from the gate node (``benches/behav/vco_divider.sp``).
+     - ``benches/vco_port.sp`` at typ. The lock bench fits the port by an AC run at every corner and
+       prints it. ``make lock-whole`` at typ, recorded in the README. The VCO bench's own port rows and the
+       model's bandwidth and peaking rows are not built yet.
+   * - R10
+     - K_v falls to 190 to 220 MHz/V at the ends of the window in band 7 at typ, a 4.1 to 1 spread.
+     - high
+     - Not fixed yet. Staggered varactor slices are planned.
+     - The VCO bench's K_v span row is not built yet.
+   * - R11
+     - At slow the pump's null offset reaches +87 ps at vc 1.4 V, and the PFD's pulses are 450 to 640 ps
+       wide.
+     - high
+     - Not fixed yet. The re-sized pump (200 uA) leaves less headroom than the first one, and
+       ``benches/pump_typ.sp`` at typ now reads +27.2 ps at 1.4 V.
+     - The pump bench over corners with mismatch is not built yet.
+   * - R12
+     - The settling run's residual was printed as if it were static phase error.
+     - medium
+     - The lock bench prints it as ``settling_residual_ps``. Static phase error comes only from the pump
+       bench.
+     - Lock bench output and the README table.
+   * - R13
+     - A 2 to 1 K_v span in every band is impossible, because K_v grows as f cubed over the bank.
+     - high
+     - The span, bandwidth and peaking are judged over the locking range, as the copied limits now say.
+     - The VCO bench's span row and the model rows are not built yet.
+   * - R14
+     - An up mirror without keep-alive can't pass 100 to 150 ps pulses, and the keep-alive current reaches
+       vc the whole cycle.
+     - high
+     - Not fixed yet. The pump still has a mirrored up current with a keep-alive.
+     - The pump bench's spur at slow is not built yet.
+   * - R15
+     - 2 kohm of gate isolation puts the gate pole at 8.3 times the bandwidth at slow.
+     - medium
+     - 1 kohm nominal, as for R9.
+     - The lock bench prints the port's pole at every corner. The model's peaking at slow is not built
+       yet.

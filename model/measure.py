@@ -116,3 +116,20 @@ def mean_power(time, current, volts, start, stop):
         raise MeasureError(f"window {start}..{stop} outside the run {time[0]}..{time[-1]}")
     grid = np.linspace(start, stop, 20001)
     return float(volts * np.mean(np.interp(grid, time, current)))
+
+
+# CONTROL PORT
+
+def port_rc(frequency, admittance):
+    """Series R and shunt C of a port read as one capacitor behind one resistor, from Y at one frequency."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError("the port's frequency must be positive")
+    admittance = complex(admittance)
+    if not np.isfinite(admittance.real) or not np.isfinite(admittance.imag) or admittance == 0:
+        raise MeasureError("the port's admittance is not a finite, non-zero number")
+    impedance = 1 / admittance
+    resistance = impedance.real
+    capacitance = -1 / (2 * np.pi * frequency * impedance.imag) if impedance.imag else -1.0
+    if resistance < 0 or capacitance <= 0:
+        raise MeasureError(f"admittance {admittance} is not a capacitor behind a resistor")
+    return float(resistance), float(capacitance)

@@ -116,3 +116,32 @@ def test_mean_power_of_known_current():
     assert measure.mean_power(time, current, 1.8, 6e-9, 9e-9) == pytest.approx(1.8 * 30e-3, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.mean_power(time, current, 1.8, 5e-9, 20e-9)
+
+
+# CONTROL PORT
+
+def test_port_rc_recovers_capacitor_behind_resistor():
+    resistance, capacitance = 480.0, 3.0e-12
+    for frequency in (1e6, 10e6, 200e6):
+        omega = 2 * np.pi * frequency
+        admittance = 1j * omega * capacitance / (1 + 1j * omega * resistance * capacitance)
+        assert measure.port_rc(frequency, admittance) == pytest.approx((resistance, capacitance), rel=1e-9)
+
+
+def test_port_rc_frequency_scale():
+    # the same admittance read at twice the frequency is half the capacitance
+    admittance = 1j * 2 * np.pi * 1e6 * 2e-12
+    assert measure.port_rc(1e6, admittance)[1] == pytest.approx(2e-12)
+    assert measure.port_rc(2e6, admittance)[1] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("frequency, admittance", [
+    (1e6, -1j * 2 * np.pi * 1e6 * 2e-12),    # an inductor, not a capacitor
+    (1e6, 1e-3 - 1e-4j),                      # inductive with loss
+    (1e6, 0),
+    (0, 1j),
+    (1e6, complex(float("nan"), 1)),
+])
+def test_port_rc_refuses_other_ports(frequency, admittance):
+    with pytest.raises(measure.MeasureError):
+        measure.port_rc(frequency, admittance)

@@ -12,17 +12,17 @@ The sources draw their current at all times.
 |---|---|---|
 | vdd, vddl, vss | supply | 1.8 V, 1.2 V, 0 V |
 | up, upb, dn, dnb | input | 1.2 V complementary pairs from the PFD |
-| iref | input | 15 uA into the pin, sunk by a diode-connected nMOS |
+| iref | input | 20 uA into the pin, sunk by a diode-connected nMOS |
 | icp1, icp0 | input | 1.2 V code, scales both pumps |
 | en | input | 1.2 V, active high |
 | vc, vi | output | proportional and integral pump outputs |
 
 | icp1 icp0 | proportional | integral |
 |---|---|---|
-| 00 | 75 uA | 7.5 uA |
-| 01 | 112.5 uA | 11.25 uA |
-| 10 | 150 uA | 15 uA |
-| 11 | 187.5 uA | 18.75 uA |
+| 00 | 100 uA | 10 uA |
+| 01 | 150 uA | 15 uA |
+| 10 | 200 uA | 20 uA |
+| 11 | 250 uA | 25 uA |
 
 ## Bias and codes
 
@@ -33,8 +33,8 @@ shifted to vdd (thick-oxide cross-coupled shifter) for the thick pMOS pull-ups t
 and cascodes. The reference diode is 8 % narrower than four units, because the sources run at about
 0.2 V drain voltage and the diode at 0.4 V.
 
-The cascode gates are set by replica diodes at the output current density, each stacked on a 13.5 kohm
-rppd carrying 15 uA. The mirrors and sources keep about 0.2 V across them, and because iref is a
+The cascode gates are set by replica diodes at the output current density, each stacked on a 10 kohm
+rppd carrying 20 uA. The mirrors and sources keep about 0.2 V across them, and because iref is a
 bandgap voltage over an rppd, that drop does not move with the resistor corner. The mirror is a
 wide-swing cascode mirror, so its input and output devices see the same drain voltage. Up and dn stay
 within 3 % of each other from 0.4 to 1.4 V (DC, typ).
@@ -55,13 +55,13 @@ then the pump disabled.
 
 | figure | value | bench |
 |---|---|---|
-| static phase error, worst of 0.4, 0.9, 1.4 V | 20.8 ps (at 1.4 V) | pump_typ, typ |
-| null offset at 0.4, 0.9, 1.4 V | -18.1, -2.4, +20.8 ps | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 0.4 V | +2.61 fC, +0.28 fC | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 0.9 V | +0.36 fC, +0.04 fC | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 1.4 V | -3.18 fC, -0.31 fC | pump_typ, typ |
-| vc ripple at lock, free | 12.5 mV pp | pump_typ, typ |
-| vdd current at lock (iref not included) | 0.46 mA | pump_typ, typ |
+| static phase error, worst of 0.4, 0.9, 1.4 V | 27.2 ps (at 1.4 V) | pump_typ, typ |
+| null offset at 0.4, 0.9, 1.4 V | -20.7, -2.4, +27.2 ps | pump_typ, typ |
+| net charge per cycle at zero offset, vc and vi, 0.4 V | +3.92 fC, +0.40 fC | pump_typ, typ |
+| net charge per cycle at zero offset, vc and vi, 0.9 V | +0.47 fC, +0.05 fC | pump_typ, typ |
+| net charge per cycle at zero offset, vc and vi, 1.4 V | -5.45 fC, -0.52 fC | pump_typ, typ |
+| vc ripple at lock, free, filter alone (no VCO port) | 10.0 mV pp | pump_typ, typ |
+| vdd current at lock (iref not included) | 0.61 mA | pump_typ, typ |
 | largest voltage between two terminals of a thin-oxide device | 1.32 V | cp_stress, fast at 125 C |
 
 A positive null offset means ref must come before fb for zero net charge.

@@ -36,11 +36,22 @@ under 1.65 V.
 ## Varactors
 
 Two slices are AC-coupled across the collectors. The main slice is a thick-oxide pMOS (56 x 2/0.45 um a
-side) with source, drain and well at vdd and its gate at vctrl through 20 kohm. Its capacitance falls almost
+side) with source, drain and well at vdd and its gate at vctrl through 1 kohm. Its capacitance falls almost
 linearly from 0.6 to 1.3 V of vctrl. The low slice is a thin-oxide nMOS (8 x 2/0.3 um a side, rfmode=1) with
-its gate at 0.6 vdd and source/drain at vctrl through 10 kohm, which adds gain between 0.4 and 0.8 V. Every
+its gate at 0.6 vdd and source/drain at vctrl through 500 ohm, which adds gain between 0.4 and 0.8 V. Every
 varactor is built from single-finger units with m, because the kit's RF gate and bulk resistances do not
 scale down with ng.
+
+The gate nodes and their coupling capacitors load vctrl, and that load is part of the loop filter. The
+first cut isolated the gates by 20 kohm, which put a pole at 5.8 MHz inside the loop. At 1 kohm the port
+reads as one capacitor behind one resistor (`benches/vco_port.sp`, typ, band 7, vctrl 0.9 V, schematic):
+
+| isolation | C at 1 MHz | pole | equivalent series R |
+|---|---|---|---|
+| 20 kohm (first cut) | 2.93 pF | 5.8 MHz | |
+| 1 kohm, 500 ohm for the low slice | 3.02 pF | 110 MHz | 478 ohm |
+
+The lower isolation costs a few percent of tank amplitude (band 7 at 0.9 V: 0.74 to 0.72 V).
 
 ## Results
 
@@ -49,29 +60,32 @@ loads estimated as 20 fF and 5 fF cap_cmim. Amplitudes are differential peak val
 
 | band | f at 0.4 V | f at 0.9 V | f at 1.4 V | K_v 0.4-0.9 | K_v 0.9-1.4 | tank | collector |
 |---|---|---|---|---|---|---|---|
-| 0 | 16.952 | 17.236 | 17.519 | 568 | 566 | 0.90 | 0.40 |
-| 5 | 16.092 | 16.339 | 16.614 | 494 | 550 | 0.78 | 0.35 |
-| 6 | 15.928 | 16.168 | 16.440 | 480 | 544 | 0.76 | 0.34 |
-| 7 | 15.784 | 16.018 | 16.287 | 468 | 538 | 0.74 | 0.34 |
-| 8 | 15.631 | 15.859 | 16.126 | 456 | 534 | 0.72 | 0.33 |
-| 15 | 14.688 | 14.880 | 15.119 | 384 | 478 | 0.62 | 0.29 |
+| 0 | 16.956 | 17.241 | 17.535 | 570 | 588 | 0.87 | 0.39 |
+| 5 | 16.094 | 16.342 | 16.624 | 496 | 564 | 0.76 | 0.34 |
+| 6 | 15.930 | 16.170 | 16.450 | 480 | 560 | 0.74 | 0.33 |
+| 7 | 15.786 | 16.020 | 16.296 | 468 | 552 | 0.72 | 0.33 |
+| 8 | 15.633 | 15.861 | 16.134 | 456 | 546 | 0.70 | 0.32 |
+| 15 | 14.691 | 14.882 | 15.124 | 382 | 484 | 0.60 | 0.28 |
 
 Frequencies are in GHz, K_v in MHz/V and amplitudes in V.
 
-- Range 14.69 to 17.52 GHz (17.6 %), mean band step 157 MHz, step from code 7 to 8 159 MHz, overlap of
-  bands 7 and 8 342 MHz. The varactor spans 2.7 (band 15) to 3.6 (band 0) band steps.
-- 16.0 GHz lies in band 7 at vctrl 0.9 V (16.018 GHz), which is the preset band at typ.
+- Range 14.69 to 17.54 GHz (17.7 %), mean band step 157 MHz, step from code 7 to 8 159 MHz, overlap of
+  bands 7 and 8 348 MHz. The varactor spans 2.7 (band 15) to 3.6 (band 0) band steps.
+- 16.0 GHz lies in band 7 at vctrl 0.9 V (16.020 GHz), which is the preset band at typ.
 - vdd draws 6.8 mA (12.3 mW), including the 160 uA mirror input and 18 uA of varactor bias. vddl draws 20 uA
   for each band bit that is off.
-- Mean V_CE of the pair is 1.17 V. At vbase 1.05 V, fast, 125 C and vdd 1.89 V it is 1.32 V, with a peak of
+- Mean V_CE of the pair is 1.18 V. At vbase 1.05 V, fast, 125 C and vdd 1.89 V it is 1.32 V, with a peak of
   1.56 V.
 - The bench takes 46 s of CPU, and a 2 ns transient of the VCO alone takes 1.5 s.
 
-The two-segment slopes hide the window's edges. Measured in 0.1 V steps on band 7, K_v stays between 400 and
+The two-segment slopes hide the window's edges. Measured in 0.1 V steps on band 7 with the first cut's 20 kohm
+isolation, K_v stays between 400 and
 780 MHz/V from 0.5 to 1.3 V (500 to 640 MHz/V around 0.9 V) but falls to 220 MHz/V from 0.4 to 0.5 V and to
 190 MHz/V from 1.3 to 1.4 V.
 
 ## Corners
+
+The corner runs below are from the first cut, with 20 kohm of gate isolation.
 
 | corner | f_low | f_high | band 0 at 0.9 V | band 15 at 0.9 V | band step | K_v band 7 |
 |---|---|---|---|---|---|---|
