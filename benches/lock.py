@@ -181,18 +181,22 @@ print all > bias_op.txt
             return ""
         return ".nodeset " + " ".join(f"v({prefix}{name})={value:.6g}" for name, value in self.nodes.items())
 
-    def vco_decks(self, band, vcs, stop=3e-9):
-        """The transistor VCO with its bias, quadrature divider and detector as loads, vc forced."""
+    def loaded_vco(self, band):
+        """The transistor VCO at a band with its bias, and the quadrature divider and detector as loads."""
         codes, pins = self.codes(band)
-        decks = {}
-        for vc in vcs:
-            name = f"vco_b{band}_v{vc:.3f}".replace(".", "p")
-            body = f"""{codes}
+        return f"""{codes}
 xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
 xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
 xdivq vdd 0 cp cn ip in qp qn divq
 xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
-xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input"""
+
+    def vco_decks(self, band, vcs, stop=3e-9):
+        """The transistor VCO with its bias, quadrature divider and detector as loads, vc forced."""
+        decks = {}
+        for vc in vcs:
+            name = f"vco_b{band}_v{vc:.3f}".replace(".", "p")
+            body = f"""{self.loaded_vco(band)}
 vcontrol vcsrc 0 {vc}
 rcontrol vcsrc vc 100
 {KICK}
@@ -243,13 +247,7 @@ print 1/period
 
     def port_deck(self, band, vc):
         """AC run of the VCO's control port at its operating point, with the loads of the VCO decks."""
-        codes, pins = self.codes(band)
-        body = f"""{codes}
-xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
-xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
-xdivq vdd 0 cp cn ip in qp qn divq
-xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
-xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+        body = f"""{self.loaded_vco(band)}
 vcontrol vc 0 dc {vc} ac 1
 {self.nodeset()}
 .control
