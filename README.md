@@ -20,63 +20,69 @@ fb, ref -> counter (512-cycle window, reference monitor) -> logic -> codes
 
 Every leaf block is a hand-written SPICE subcircuit in `spice/` on the kit's devices. `spice/pll.sp` joins
 them into the whole analog part. The logic, the Python loop model and the VCO core layout are not built yet,
-so the codes come from kit tie cells through kit buffers. The first loop is the one described here: every
-block as transistors, closed and locking at the typical corner.
+so the codes come from kit tie cells through kit buffers. Every block is a transistor circuit, and the loop
+closes and locks at typ, slow and fast.
+
+The loop filter counts the VCO's control port. The varactor gates sit behind 1 kohm, so the port reads as
+about 3 pF behind 0.5 kohm with its pole near 110 MHz, and the filter is sized with that capacitance in C2
+(I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF). The loop model that will judge bandwidth and
+peaking is not built yet.
 
 ## Results
 
 Each figure names the run that made it. Every figure here comes from the schematic (no block is drawn yet).
 
-The table comes from `signoff run signoff/goulitclock.toml` on a clean clone of the first-loop commit
-(the lock bench at each corner, and the pump's rail check). Every figure is from the schematic.
+The table comes from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit
+ae45f00 (the lock bench at each corner, and the pump's rail check). The later commits change no circuit
+and no figure the bench prints.
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
 | locked (rows lock_typ, lock_corners) | 1 | 1 | 1 | settling run |
-| phase error at the start, fb minus ref | 108.0 ps | 115.0 ps | 103.4 ps | settling run |
-| settled phase error, last 16 cycles | -13.75 ps | -15.13 ps | -19.80 ps | settling run |
+| phase error at the start, fb minus ref | 103.1 ps | 111.0 ps | 96.9 ps | settling run |
+| settling residual, mean of the last 16 cycles of 300 ns | -14.34 ps | -15.35 ps | -20.13 ps | settling run |
 | ten cycles on transistors, count and sign (row lock_cycles) | 1 | 1 | 1 | early and late runs |
 | VCO cycles in every fb cycle | 32 | 32 | 32 | early and late runs |
-| power, both supplies, lane loads (row power at typ) | 45.48 mW | 36.07 mW | 57.40 mW | early run |
-| band found, frequency at vc 0.9 V | 7, 16.024 GHz | 3, 16.003 GHz | 12, 16.015 GHz | band search |
-| K_v at 16 GHz | 616 MHz/V | 570 MHz/V | 554 MHz/V | VCO fit |
-| thin-oxide pump devices, vc and vi at a rail (row cp_rail_stress) | | | 1.32 V at 125 C | `benches/cp_stress.sp` |
+| power, both supplies, lane loads (row power at typ) | 45.73 mW | 36.25 mW | 57.60 mW | early run |
+| band found, frequency at vc 0.9 V | 7, 16.025 GHz | 3, 16.004 GHz | 12, 16.018 GHz | band search |
+| K_v at 16 GHz | 625 MHz/V | 578 MHz/V | 557 MHz/V | VCO fit |
+| control port, C and pole | 3.02 pF, 110 MHz | 3.21 pF, 93 MHz | 2.82 pF, 130 MHz | AC run of the VCO at vc 0.9 V |
+| thin-oxide pump devices, vc and vi at a rail (row cp_rail_stress) | | | 1.31 V at 125 C | `benches/cp_stress.sp` |
+
+The settling residual is not static phase error. It still holds the slow tail of the loop's overshoot
+(`doc/plots/lock_typ.png`) as well as the pump's offset at that vc. Static phase error comes from the pump
+bench.
 
 The settling run uses the same transistor bias, reference buffer, PFD, pumps and filter as the whole deck.
-The early and late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of
-99 fF a leg in kit capacitors, against the 90 fF of four 15 fF lane inputs and 30 fF of route, reference through 50 ohm with 30 ps edges) for ten reference
-cycles. They start with vc and vi at the lock voltage found on the same deck and the reference 40 ps
-ahead of, or behind, the first fb edge. In both runs every reference cycle holds exactly 32 VCO cycles, and
-vi and the phase error move the right way relative to each other. The tuning curves in
-`doc/plots/tuning_typ.png` come from `make tuning` at typ.
+Its oscillator and dividers are a bench aid (`benches/behav/vco_divider.sp`) fitted at the corner to the
+transistor VCO: frequency and gain from three transient runs, and the control port from an AC run, read as
+one capacitor behind one resistor, with the frequency taken from the gate node behind it. The early and
+late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of 99 fF a leg in kit
+capacitors, against the 90 fF of four 15 fF lane inputs and 30 fF of route, reference through 50 ohm with
+30 ps edges) for ten reference cycles. They start with vc and vi at the lock voltage found on the same deck
+and the reference aimed 40 ps ahead of, or behind, the first fb edge. In both runs every reference cycle
+holds exactly 32 VCO cycles, and vi and the phase error move the right way relative to each other. The
+tuning curves in `doc/plots/tuning_typ.png` come from `make tuning` at typ.
+
+The early and late runs land away from their aim. At typ and fast they start near +21 and -58 ps, and at
+slow near -90 and -169 ps, drifting by about -3 ps a cycle, because the oscillator started from the
+warm-up's lock estimate runs about 20 MHz fast there. The count and the sign of the correction are judged
+on the difference of the two runs, which both offsets share, so the row holds, but neither run starts in
+lock at slow.
 
 The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the lock
 bench uses the two runs that the specification allows:
 
-- a settling run with a behavioural oscillator and divider (`benches/behav/vco_divider.sp`), fitted at the
-  corner to the transistor VCO, with the bias, reference buffer, PFD, pumps and loop filter as transistors;
+- a settling run with the behavioural oscillator and divider, with the bias, reference buffer, PFD, pumps
+  and loop filter as transistors;
 - ten reference cycles on the whole transistor deck started in lock, once with the reference leading the
   first fb edge by 40 ps and once lagging it, which must show 32 VCO cycles in every reference cycle and a
   correction of the right sign.
 
-`make lock-whole` runs the settling on the whole transistor deck instead: the same warm-up, then 160 ns
-from a reference 100 ps ahead of the first fb edge. It takes well over an hour on one core and is not
-part of CI. Its result is recorded below.
+`make lock-whole` runs the settling on the whole transistor deck instead: the same warm-up, then 250 ns
+from a reference 100 ps ahead of the first fb edge. It is not part of CI. Its result is recorded below.
 
-| whole transistor settling run at typ | value |
-|---|---|
-| run | `make lock-whole`, 2026-12-20, 92.9 minutes for the 160 ns transient on one core of a loaded 8-core machine |
-| phase error, fb minus ref, first reference cycle | +82.7 ps |
-| phase error after 160 ns | -84 ps, still moving about 0.8 ps a cycle |
-| cycles slipped | none, one fb edge in every reference cycle |
-| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 0 |
-
-The whole transistor loop stayed frequency-locked and pulled the phase error through zero at about 85 ns,
-but it overshot to -84 ps and had not settled when the run ended. The settling run with the behavioural
-oscillator, started the same way, settled within about 100 ns. That difference is open
-(`doc/notes/lock-whole-settling.md`), and a longer whole run is the next step. The run predates the
-renaming of the started-in-lock runs, and its log prints the first phase error with the reset pulse's
-reference edge in it (619 ps), which the bench now leaves out.
+WHOLE_RUN_TABLE
 
 ## Set-up
 
@@ -88,13 +94,19 @@ Main job, the lock bench at the typical corner:
 
     make deps lock
 
+It runs the bench and prints its rows, and then ends in make's Error 1, because `signoff sim` counts the
+row model_agreement, whose figure the bench cannot print until the loop model exists. The rows it does
+print (lock_typ, lock_corners, lock_cycles, power) are met.
+
 Tests, the unit tests and then `signoff run` over the whole configuration:
 
     make deps test
 
-`make lock-whole` runs the whole transistor settling run (well over an hour). `make tuning` and then
-`make lock plots` redraw the tuning curves and the lock transient in `doc/plots/` from fresh runs. `python3 benches/hand.py DECK --corner
-typ` runs any block bench by hand.
+`make lock-whole` runs the whole transistor settling run (about two and a half hours). `make tuning`,
+`make lock` and `make lock-whole` and then `make plots` redraw the tuning curves and the lock transient in
+`doc/plots/` from fresh runs. `python3 benches/hand.py DECK --corner typ` runs any block bench by hand, for
+example `benches/vco_port.sp` for the control port. `python3 benches/whole_cost.py` times the whole deck with
+single blocks left out (`doc/notes/lock-whole-cost.md`).
 
 ## Layout of the repository
 

@@ -19,7 +19,7 @@ temperature. Every current source on g is an array of one unit (hv pMOS 1u/2u, 0
 | it3..it0 | in, 1.2 V | tail code, I(itail) = (80 + 10 it) uA out of the pin |
 | vbase | out | buffered base bias for the tank centre tap |
 | itail | out | current into the VCO tail mirror input |
-| iref | out | 15 uA into the pump's reference diode |
+| iref | out | 20 uA into the pump's reference diode |
 | vpre | out | buffered 0.90 V for the loop-filter preset |
 
 We use these building blocks:
@@ -42,16 +42,20 @@ From the schematic, benches/bias_typ.sp, nominal codes vb = it = 8 unless stated
 block with estimates of its next stages (lv nMOS diodes on itail and iref, 64 kohm and 5 pF on vbase, an
 hv nMOS switch and 35 pF on vpre) and drives every control pin through a standard-cell buffer.
 
+The typ column is from the run after the pump reference was raised from 30 to 40 units (15 to 20 uA). The
+slow and fast columns are from the 30-unit block and were not rerun, and the cells left blank moved with
+the change. The other figures at typ did not move by more than the last digit.
+
 | figure | typ | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| iref | 15.01 uA | 13.34 uA | 16.77 uA |
+| iref | 20.01 uA | | |
 | vpre | 0.901 V | 0.900 V | 0.898 V |
 | vbase at vb = 0, 8, 15 | 1.055, 1.294, 1.503 V | 1.052, 1.289, 1.497 V | 1.052, 1.290, 1.499 V |
 | itail at it = 0, 8, 15 | 80.1, 159.8, 229.6 uA | 71.1, 142.0, 204.0 uA | 89.5, 178.6, 256.5 uA |
-| vdd current, en high | 496 uA | 439 uA | 557 uA |
+| vdd current, en high | 501 uA | | |
 | vdd current, en low | 7 pA | 8 nA | 6 pA |
 | vddl current | 0.4 nA | 2 nA | 0.4 nA |
-| en to vbase within 1 % | 1.33 us | 2.72 us | 0.88 us |
+| en to vbase within 1 % | 1.34 us | 2.72 us | 0.88 us |
 | en to itail within 1 % | 1.19 us | 2.53 us | 0.75 us |
 | vbase and itail peak at enable | 1.351 V, 172 uA | no overshoot | 1.708 V, 266 uA |
 
