@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
-C1. The first loop was reviewed in turn (R9 to R15), and only R9, R12 and R15 are fixed so far. Each row gives the failing case, its severity, what we changed and the test or run that covers it.
+C1. The first loop was reviewed in turn (R9 to R15), and only R9, R12 and R15 are fixed so far. Row L1
+comes from the whole transistor settling run of the repaired loop. Each row gives the failing case, its severity, what we changed and the test or run that covers it.
 Where the covering test belongs to a part that is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
@@ -69,8 +70,9 @@ Where the covering test belongs to a part that is not built yet, the row says so
        then runs ten reference cycles on the whole transistor deck started in lock. The whole
        transistor settling run is ``make lock-whole``, run by hand and recorded in the README.
      - Rows lock_typ, lock_corners and lock_cycles, met at every corner. ``make lock-whole`` ran the
-       whole transistor settling run once at typ (93 minutes for 160 ns), which had not settled when it
-       ended. The phase-step comparison (model_agreement) comes with the model.
+       whole transistor settling run at typ: the first cut (160 ns) had not settled, and the repaired loop
+       (250 ns, 140 minutes) locked by the bench's rule, recorded in the README. The phase-step comparison
+       (model_agreement) comes with the model.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium
@@ -134,3 +136,12 @@ Where the covering test belongs to a part that is not built yet, the row says so
      - 1 kohm nominal, as for R9.
      - The lock bench prints the port's pole at every corner. The model's peaking at slow is not built
        yet.
+   * - L1
+     - The TSPC divider's fb edge takes 151 ps from 10 to 90 % at the PFD. The whole transistor run at typ
+       settles 27 ps below the settling run, whose bench aid gives a 29 ps edge, and the pump bench with
+       a matching fb ramp moves the null at vc 0.9 V from -2.4 to -40.9 ps, and to -60.5 ps at 0.4 V.
+     - high
+     - Not fixed yet. A kit buffer on fb sized for an edge near the reference's, and the divider's
+       measured edge in the pump bench and the bench aid.
+     - ``make lock-whole`` at typ and ``benches/pump_typ.sp`` with 190 ps fb ramps
+       (``doc/notes/pfd-fb-edge.md``). The pump bench over corners is not built yet.

@@ -33,8 +33,8 @@ peaking is not built yet.
 Each figure names the run that made it. Every figure here comes from the schematic (no block is drawn yet).
 
 The table comes from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit
-ae45f00 (the lock bench at each corner, and the pump's rail check). The later commits change no circuit
-and no figure the bench prints.
+19e4f67 (the lock bench at each corner, and the pump's rail check), which ended SIGNOFF OPEN in 31 minutes
+on 8 cores. An earlier clean-clone run of the same circuits printed the same figures.
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
@@ -56,7 +56,8 @@ bench.
 The settling run uses the same transistor bias, reference buffer, PFD, pumps and filter as the whole deck.
 Its oscillator and dividers are a bench aid (`benches/behav/vco_divider.sp`) fitted at the corner to the
 transistor VCO: frequency and gain from three transient runs, and the control port from an AC run, read as
-one capacitor behind one resistor, with the frequency taken from the gate node behind it. The early and
+one capacitor behind one resistor, with the frequency taken from the gate node behind it. Its fb edge is
+faster than the TSPC divider's, which the whole transistor run below shows to matter. The early and
 late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of 99 fF a leg in kit
 capacitors, against the 90 fF of four 15 fF lane inputs and 30 fF of route, reference through 50 ohm with
 30 ps edges) for ten reference cycles. They start with vc and vi at the lock voltage found on the same deck
@@ -82,7 +83,24 @@ bench uses the two runs that the specification allows:
 `make lock-whole` runs the settling on the whole transistor deck instead: the same warm-up, then 250 ns
 from a reference 100 ps ahead of the first fb edge. It is not part of CI. Its result is recorded below.
 
-WHOLE_RUN_TABLE
+| whole transistor settling run at typ | value |
+|---|---|
+| run | `make lock-whole` from commit b47cf5e (the repaired loop), 2026-12-20, 139.9 minutes for the 250 ns transient on one core of the 8-core machine, 146.6 minutes for the whole bench |
+| phase error, fb minus ref, first reference cycle | +80.3 ps |
+| zero crossing | after about 32 reference cycles (64 ns) |
+| largest overshoot | -44.5 ps, near 180 ns |
+| settling residual, mean of the last 16 cycles | -41.51 ps (printed as `settled_phase_error_ps` by the bench of that commit) |
+| cycles slipped | none, one fb edge in every reference cycle |
+| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 1 |
+
+The whole transistor loop locks at typ. It crosses zero after about 64 ns and comes to rest without
+ringing, as the settling run does, but about 27 ps lower (`doc/plots/lock_typ.png`). The offset comes from
+the feedback edge. The TSPC divider's fb edge takes 151 ps from 10 to 90 % at the PFD, against 29 ps for
+the bench aid's, and the PFD responds later to the slower edge. The pump bench at typ with its fb source's
+edges slowed to match (190 ps ramps) moves the null offset at vc 0.9 V from -2.4 to -40.9 ps
+(`doc/notes/pfd-fb-edge.md`). The whole run also shows an alternation of about 3 ps between even and odd
+reference cycles, which the settling run does not. The first cut with 20 kohm of gate isolation stayed
+unsettled after 160 ns (`doc/notes/lock-whole-settling.md`).
 
 ## Set-up
 

@@ -78,8 +78,8 @@ preset. The register map follows the logic.
 The lock bench closes the loop at every corner. Its figures, from `signoff run` on the schematic, are in
 the README's results table: the loop locks at typ, slow and fast, with a settling residual of -14 to
 -20 ps after 300 ns, keeps 32 VCO cycles in every reference cycle on the whole transistor deck, and draws
-45.7 mW at typ with all lane loads. The whole transistor deck also settled at typ on its own
-(`make lock-whole`, recorded in the README). The lock transient at typ is in `doc/plots/lock_typ.png` and
+45.7 mW at typ with all lane loads. The whole transistor deck also locked at typ on its own
+(`make lock-whole`, 250 ns, recorded in the README), with a residual of -41.5 ps. The lock transient at typ is in `doc/plots/lock_typ.png` and
 the tuning curves in `doc/plots/tuning_typ.png`.
 
 ## Known limits of this release
@@ -88,6 +88,8 @@ the tuning curves in `doc/plots/tuning_typ.png`.
   about 300 ps to reset. This sets the pump noise and the ripple on vc (10.0 mV peak to peak at typ).
 - The static phase error is 27.2 ps at typ at the top of the window (`benches/pump_typ.sp`). The slow corner
   has not been run with the 200 uA pump, and the first pump read +87 ps there.
+- The TSPC divider's fb edge is slow (151 ps from 10 to 90 % at typ), and the PFD's null moves with it, by
+  -38.5 ps at vc 0.9 V in the pump bench (`doc/notes/pfd-fb-edge.md`).
 - The up current passes a mirror with a keep-alive current, whose mismatch reaches vc the whole cycle.
 - The pMOS varactor has its source, drain and well on vdd, so supply noise reaches the frequency with about
   the gain of vc.
