@@ -57,6 +57,14 @@ class Bench:
         self.workers = workers
         self.nodes = {}
 
+    @classmethod
+    def outside_signoff(cls, corner_name, folder, workers):
+        """A bench at a corner of the locked table, with the header and netlist that signoff would give."""
+        env = deckrun.signoff_environment(corner_name, folder)
+        corner = deckrun.corner_table()[corner_name]
+        return cls(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corner_name, corner["vdd"],
+                   corner["params"]["vddl"], workers)
+
     # DECKS
 
     def deck(self, title, body, behavioural=False):

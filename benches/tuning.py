@@ -16,10 +16,7 @@ def main():
     args = parser.parse_args()
 
     folder = deckrun.ROOT / "build/tuning" / args.corner
-    env = deckrun.signoff_environment(args.corner, folder)
-    corner = deckrun.corner_table()[args.corner]
-    bench = Bench(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.corner,
-                  corner["vdd"], corner["params"]["vddl"], args.workers)
+    bench = Bench.outside_signoff(args.corner, folder, args.workers)
     jobs = {}
     for band in range(16):
         jobs.update(bench.vco_decks(band, CONTROL))

@@ -28,10 +28,7 @@ def main():
     args = parser.parse_args()
 
     folder = deckrun.ROOT / "build/whole_cost" / args.corner
-    env = deckrun.signoff_environment(args.corner, folder)
-    corner = deckrun.corner_table()[args.corner]
-    bench = Bench(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.corner,
-                  corner["vdd"], corner["params"]["vddl"], args.workers)
+    bench = Bench.outside_signoff(args.corner, folder, args.workers)
     bench.bias_nodeset()
     base = bench.pll_deck(args.band, args.vc, args.vc, 3e-9, args.ns * 1e-9, pump=False)
     base = base.replace("wrdata pll.dat", "rusage trantime traniter tranpoints\nwrdata pll.dat")

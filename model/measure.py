@@ -128,8 +128,6 @@ def port_rc(frequency, admittance):
     if not np.isfinite(admittance.real) or not np.isfinite(admittance.imag) or admittance == 0:
         raise MeasureError("the port's admittance is not a finite, non-zero number")
     impedance = 1 / admittance
-    resistance = impedance.real
-    capacitance = -1 / (2 * np.pi * frequency * impedance.imag) if impedance.imag else -1.0
-    if resistance < 0 or capacitance <= 0:
+    if impedance.real < 0 or impedance.imag >= 0:
         raise MeasureError(f"admittance {admittance} is not a capacitor behind a resistor")
-    return float(resistance), float(capacitance)
+    return float(impedance.real), float(-1 / (2 * np.pi * frequency * impedance.imag))
