@@ -33,8 +33,8 @@ peaking is not built yet.
 Each figure names the run that made it. Every figure here comes from the schematic (no block is drawn yet).
 
 The table comes from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit
-19e4f67 (the lock bench at each corner, and the pump's rail check), which ended SIGNOFF OPEN in 31 minutes
-on 8 cores. An earlier clean-clone run of the same circuits printed the same figures.
+60534ad (the lock bench at each corner, and the pump's rail check), which ended SIGNOFF OPEN in 30 minutes
+on 8 cores. Two earlier clean-clone runs of the same circuits printed the same figures.
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
