@@ -30,16 +30,12 @@ op
 ac dec 20 100k 10g
 let yport = -i(vct)
 let cport = imag(yport) / (2 * pi * frequency)
-let gport = real(yport)
+let rport = real(1 / yport)
 meas ac c1m find cport at=1e6
-meas ac g1m find gport at=1e6
-meas ac c10m find cport at=10e6
-
-meas ac g10m find gport at=10e6
+meas ac rgate find rport at=10e6
 let chalf = c1m / 2
 meas ac fpole when cport=chalf
 let cpf = c1m * 1e12
-let rgate = g10m / (2 * pi * 10e6 * c1m) ^ 2
 echo "port_c_pf = $&cpf"
 echo "port_pole_hz = $&fpole"
 echo "port_r_ohm = $&rgate"

@@ -94,7 +94,7 @@ Where the covering test belongs to a part that is not built yet, the row says so
        settled cleanly.
      - high
      - Gate isolation cut to 1 kohm (500 ohm for the low slice, which feeds both sides), so the port
-       reads 3.02 pF behind 478 ohm with its pole at 110 MHz (``spice/vco_core.sp``). Loop re-sized with
+       reads 3.02 pF behind 482 ohm with its pole at 110 MHz (``spice/vco_core.sp``). Loop re-sized with
        the port counted in C2: I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF (``spice/bias.sp``,
        ``spice/cp.sp``, ``spice/lf.sp``). The settling run's oscillator presents the port as fitted at the
        corner and takes its frequency from the gate node (``benches/behav/vco_divider.sp``).

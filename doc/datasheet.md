@@ -57,7 +57,7 @@ block's own bench.
 
 | block | bench | figures at typ | current |
 |---|---|---|---|
-| vco (coil, choke, vco_core) | `benches/vco_tune.sp`, `benches/vco_port.sp` | 14.69 to 17.54 GHz in 16 bands, about 157 MHz a band; K_v 510 MHz/V in band 7 from 0.4 to 1.4 V; tank 0.72 V differential peak; k 2.2; control port 3.02 pF behind 478 ohm | vdd 6.79 mA |
+| vco (coil, choke, vco_core) | `benches/vco_tune.sp`, `benches/vco_port.sp` | 14.69 to 17.54 GHz in 16 bands, about 157 MHz a band; K_v 510 MHz/V in band 7 from 0.4 to 1.4 V; tank 0.72 V differential peak; k 2.2; control port 3.02 pF behind 482 ohm | vdd 6.79 mA |
 | bias | `benches/bias_typ.sp` | iref 20.0 uA; vbase 1.055, 1.294 and 1.503 V at vb 0, 8 and 15; itail 80, 160 and 230 uA at it 0, 8 and 15; vpre 0.901 V; 1.3 us from en to within 1 % | vdd 0.50 mA, with the currents it delivers |
 | divq, lanebuf | `benches/quad_typ.sp` | Q lags I by 89.998 deg; duty 49.998 to 51.07 %; 0.366 V peak to peak a leg at the lane loads | divq 2.34 mA, lanebuf 5.40 mA each |
 | div2, cml2cmos, tspc_div8 | `benches/fbdiv_typ.sp`, `benches/tspc_toggle.sp` | divides by 16 at 8 and 8.2 GHz with 440 ps of delay; first TSPC stage toggles up to 5.3 GHz at slow, 125 C and -40 C | div2 1.74 mA; cml2cmos 0.58 mA vdd and 0.19 mA vddl; tspc_div8 0.12 mA |

@@ -49,7 +49,7 @@ reads as one capacitor behind one resistor (`benches/vco_port.sp`, typ, band 7, 
 | isolation | C at 1 MHz | pole | equivalent series R |
 |---|---|---|---|
 | 20 kohm (first cut) | 2.93 pF | 5.8 MHz | |
-| 1 kohm, 500 ohm for the low slice | 3.02 pF | 110 MHz | 478 ohm |
+| 1 kohm, 500 ohm for the low slice | 3.02 pF | 110 MHz | 482 ohm |
 
 The lower isolation costs a few percent of tank amplitude (band 7 at 0.9 V: 0.74 to 0.72 V).
 
