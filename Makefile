@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/goulitclock.toml
 CORNER ?= typ
 
-.PHONY: deps test unit signoff lock lock-whole plots tuning clean
+.PHONY: deps test unit signoff lock lock-whole plots tuning logic cold-start rtl-check quad fit noise-plots model vco pump stress clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,6 +26,39 @@ lock-whole:
 
 tuning:
 	$(PYTHON) benches/tuning.py --corner $(CORNER)
+
+# logic against the loop model: cocotb cases and the Icarus reset test
+logic:
+	signoff sim $(CONFIG) logic --corner typ
+
+# phase-noise table and predictor package over corners, bands and codes; about an hour on 3 processes
+fit:
+	$(PYTHON) model/fit.py --workers 3
+
+noise-plots:
+	$(PYTHON) benches/noise_plots.py --run --corner $(CORNER)
+
+# one bench at one corner while designing
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+vco:
+	signoff sim $(CONFIG) vco vcogain --corner $(CORNER)
+
+pump:
+	signoff sim $(CONFIG) pump --corner $(CORNER)
+
+stress:
+	signoff sim $(CONFIG) stress --corner fast --at temp=125
+
+quad:
+	signoff sim $(CONFIG) quad --corner slow
+
+cold-start:
+	$(PYTHON) tb/cold_start.py
+
+rtl-check:
+	yosys -q -p "read_slang rtl/*.sv; synth -top ctrl_top; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
 
 plots:
 	$(PYTHON) benches/plots.py

@@ -28,14 +28,18 @@ xbit0 it0 it0_in vdrv 0 sg13g2_buf_1
 xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre bias
 
 * LOADS
-* estimate of the VCO tail mirror input, 1:40 to 6.4 mA at 160 uA
+* The VCO's tail mirror and pair as drawn in vco_core, collectors on their own supply. The pair's base
+* current is the vbase load, and with en low it draws nothing, as in the VCO.
+vpair vpair 0 {vdd}
 vmt itail itail_m 0
-xtail itail_m itail_m 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtail itail_m itail_m 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u
+xmirror tail itail_m 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u
+xpair1 vpair vbase tail 0 npn13G2 Nx=4
+xpair2 vpair vbase tail 0 npn13G2 Nx=4
 * estimate of the pump reference diode
 vmr iref iref_m 0
 xpump iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimate of the pair's base current (20 uA at 1.29 V) and the centre-tap decoupling (5 pF)
-xbase vbase 0 0 rppd w=0.5u l=125u
+* estimate of the centre-tap decoupling (5 pF)
 xdecap vbase 0 cap_cmim w=58u l=58u
 * estimate of the preset switch into the 35 pF integrating capacitor
 xpreset vpre preset_gate vi 0 sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 iref vdd iref 20u
 
-* STEERING INPUTS, UP ON THEN DN ON
-vupsrc ups 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
-vupbsrc upbs 0 pwl(0 0 2n 0 2.03n {vddl})
+* STEERING INPUTS, IDLE, UP ON, THEN DN ON
+* The up gates are AC coupled, so up is turned on from the idle state, as the pfd does.
+vupsrc ups 0 pwl(0 0 0.5n 0 0.53n {vddl} 2n {vddl} 2.03n 0)
+vupbsrc upbs 0 pwl(0 {vddl} 0.5n {vddl} 0.53n 0 2n 0 2.03n {vddl})
 vdnsrc dns 0 pwl(0 0 2n 0 2.03n {vddl})
 vdnbsrc dnbs 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
 rup ups up 50
@@ -49,35 +50,28 @@ foreach rail 0 1
   let worst = big(worst, span(v(x1.vn1), v(x1.icp1b), 0, 0))
   let worst = big(worst, span(v(x1.bp), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.vcasn), v(x1.enb), 0, 0))
-  let worst = big(worst, span(v(x1.bq), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.tpup), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.tpup), v(x1.vn0), 0, 0))
-  let worst = big(worst, span(v(x1.tpup), v(x1.vn1), 0, 0))
   let worst = big(worst, span(v(x1.tpdn), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.tpdn), v(x1.vn0), 0, 0))
   let worst = big(worst, span(v(x1.tpdn), v(x1.vn1), 0, 0))
   let worst = big(worst, span(v(x1.opdn), v(dn), v(x1.tpdn), 0))
   let worst = big(worst, span(v(x1.dpdn), v(dnb), v(x1.tpdn), 0))
-  let worst = big(worst, span(v(x1.opup), v(up), v(x1.tpup), 0))
-  let worst = big(worst, span(v(x1.dpup), v(upb), v(x1.tpup), 0))
-  let worst = big(worst, span(v(x1.kpa), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.kpb), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.xpi), v(x1.gp), v(vdd), v(vdd)))
-  let worst = big(worst, span(v(x1.xpo), v(x1.gp), v(vdd), v(vdd)))
-  let worst = big(worst, span(v(x1.tiup), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.tiup), v(x1.vn0), 0, 0))
-  let worst = big(worst, span(v(x1.tiup), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.ubs), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.ubs), v(x1.vn0), 0, 0))
+  let worst = big(worst, span(v(x1.ubs), v(x1.vn1), 0, 0))
+  let worst = big(worst, span(v(x1.opup), v(x1.gupon), v(x1.tpup), v(vdd)))
+  let worst = big(worst, span(v(x1.dpup), v(x1.gupoff), v(x1.tpup), v(vdd)))
+  let worst = big(worst, span(v(x1.gupon), v(x1.gupoff), v(x1.tpup), v(vdd)))
+  let worst = big(worst, span(v(x1.gupoff), v(x1.gupon), v(x1.tpup), v(vdd)))
   let worst = big(worst, span(v(x1.tidn), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.tidn), v(x1.vn0), 0, 0))
   let worst = big(worst, span(v(x1.tidn), v(x1.vn1), 0, 0))
   let worst = big(worst, span(v(x1.oidn), v(dn), v(x1.tidn), 0))
   let worst = big(worst, span(v(x1.didn), v(dnb), v(x1.tidn), 0))
-  let worst = big(worst, span(v(x1.oiup), v(up), v(x1.tiup), 0))
-  let worst = big(worst, span(v(x1.diup), v(upb), v(x1.tiup), 0))
-  let worst = big(worst, span(v(x1.kia), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.kib), v(iref), 0, 0))
-  let worst = big(worst, span(v(x1.xii), v(x1.gi), v(vdd), v(vdd)))
-  let worst = big(worst, span(v(x1.xio), v(x1.gi), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.oiup), v(x1.giupon), v(x1.tiup), v(vdd)))
+  let worst = big(worst, span(v(x1.diup), v(x1.giupoff), v(x1.tiup), v(vdd)))
+  let worst = big(worst, span(v(x1.giupon), v(x1.giupoff), v(x1.tiup), v(vdd)))
+  let worst = big(worst, span(v(x1.giupoff), v(x1.giupon), v(x1.tiup), v(vdd)))
+  let worst = big(worst, span(v(x1.ntail), v(iref), 0, 0))
   echo "lv_mos_max_v_rail_$rail = $&worst"
   let total = big(total, worst)
 end

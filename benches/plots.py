@@ -70,6 +70,52 @@ def lock(folder, whole, target):
     figure.savefig(target)
 
 
+def read_columns(path):
+    rows = list(csv.DictReader(open(path)))
+    if not rows:
+        sys.exit(f"plots: {path} is empty")
+    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+
+
+def model_step(folder, target):
+    """The early and late runs on transistors and the model started from their first errors."""
+    data = read_columns(folder / "model_step.csv")
+    cycles = data["cycle"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    for name, colour in (("early", "C0"), ("late", "C1")):
+        top.plot(cycles, data[f"{name}_ps"], color=colour, marker="o", markersize=3, linewidth=1,
+                 label=f"{name} run, transistors")
+        top.plot(cycles, data[f"model_{name}_ps"], color=colour, linestyle="--", linewidth=1,
+                 label=f"{name}, model")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title("Started in lock at typ: transistors and model", fontsize=10)
+    top.legend(fontsize=7, ncol=2)
+    bottom.plot(cycles, data["early_ps"] - data["late_ps"], marker="o", markersize=3, linewidth=1,
+                label="early minus late, transistors")
+    bottom.plot(cycles, data["model_early_ps"] - data["model_late_ps"], linestyle="--", linewidth=1,
+                label="early minus late, model")
+    bottom.set_xlabel("reference cycle")
+    bottom.set_ylabel("step response (ps)")
+    bottom.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def model_settle(folder, name, title, target):
+    data = read_columns(folder / f"model_{name}.csv")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(data["cycle"] * T_REF * 1e9, data[f"{name}_ps"], linewidth=1, label=title)
+    axes.plot(data["cycle"] * T_REF * 1e9, data["model_ps"], linestyle="--", linewidth=1,
+              label="model, same start")
+    axes.axhline(0, color="0.6", linewidth=0.5)
+    axes.set_xlabel("time after the first reference edge (ns)")
+    axes.set_ylabel("fb - ref (ps)")
+    axes.set_title("Phase error after the step at typ", fontsize=10)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", default=str(ROOT / "build/tuning/typ/tuning.csv"))
@@ -80,6 +126,12 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     tuning(Path(args.tuning), out / "tuning_typ.png")
     lock(Path(args.lock), None if args.whole == "none" else Path(args.whole), out / "lock_typ.png")
+    model_step(Path(args.lock), out / "lock_model_step_typ.png")
+    model_settle(Path(args.lock), "settle", "settling run, behavioural VCO and dividers",
+                 out / "lock_model_settle_typ.png")
+    if args.whole != "none" and (Path(args.whole) / "model_whole.csv").is_file():
+        model_settle(Path(args.whole), "whole", "make lock-whole, every block as transistors",
+                     out / "lock_model_whole_typ.png")
 
 
 if __name__ == "__main__":

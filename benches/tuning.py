@@ -4,24 +4,22 @@ import argparse
 import csv
 
 import deckrun
-from lock import Bench, vco_hertz, vco_point
-
-CONTROL = [0.4, 0.65, 0.9, 1.15, 1.4]
+import vco
+from lock import Bench
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args()
 
     folder = deckrun.ROOT / "build/tuning" / args.corner
     bench = Bench.outside_signoff(args.corner, folder, args.workers)
-    jobs = {}
-    for band in range(16):
-        jobs.update(bench.vco_decks(band, CONTROL))
-    logs = bench.run_many(jobs)
-    rows = [(*vco_point(name), vco_hertz(name, log)) for name, log in logs.items()]
+    bench.bias_nodeset()
+    held = vco.hold_bias(bench)
+    table, _ = vco.tuning(bench, vco.BANDS, vco.grid(*vco.WINDOW, 0.25), held)
+    rows = [(band, vc, hz) for band, points in table.items() for vc, hz in points.items()]
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vc", "hz"])

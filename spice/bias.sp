@@ -148,7 +148,18 @@ xcc1 x1 z1 cap_cmim w=26u l=26u ; 1 pF Miller
 xrz1 z1 vbase vss rppd w=0.5u l=6u ; zero near the output pole
 xrf1 vbase fm1 vss rppd w=0.5u l=97u ; gain of 3
 xrf2 fm1 fb1 vss rppd w=0.5u l=97u ; gain of 3
-xrg1 fb1 vss vss rppd w=0.5u l=97u ; gain of 3
+xrg1 fb1 sg1 vss rppd w=0.5u l=96.5u ; gain of 3 with the switch below
+xsg1 sg1 en_h vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.3 kohm, opens the divider when off
+
+* base held high
+* While en is low or the start-up is active, vbase is held at vdd and x1 is held low. The tail current then
+* never flows with the pair's emitters near ground, where its V_CE would pass BVCEO, and an idle pair sees
+* no more than its V_BE of leakage. Off, the open divider leaves vbase no DC path to ground.
+xpxb xb x vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up flag inverted
+xnxb xb x vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up flag inverted
+xphf vbase en_h vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds vbase at vdd when off
+xphs vbase xb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds vbase at vdd during start-up
+xnxs x1 x vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x1 low during start-up
 
 * PRESET VOLTAGE
 xmp vp g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA

@@ -20,89 +20,108 @@ xcode1 iref icp1 vn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xcode1off vn1 icp1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the unused segments off
 
 * CASCODE BIAS
-* The cascode gates come from replica diodes at the output current density, stacked on a
-* resistor drop that tracks iref, so the sources and mirrors keep about 0.2 V across them.
+* The nMOS cascode gates come from a replica diode at the output current density, stacked on a
+* resistor drop that tracks iref, so the down sources keep about 0.2 V across them.
 xbn1 bp iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 20 uA for the nMOS cascode bias
 xbp1 bp bp vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.4p as=4.8p pd=9.2u ps=18.4u ; thick, vcasn falls to 0 V while disabled
 xbp2 vcasn bp vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.4p as=4.8p pd=9.2u ps=18.4u ; thick, vcasn falls to 0 V while disabled
 xbcn vcasn vcasn sbn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; a tenth of the proportional cascode
 xrbn sbn vss vss rppd w=1u l=37.5u ; about 0.2 V at 20 uA
 xbcnoff vcasn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascodes off while disabled
-xbn2 bq iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u ; 20 uA for the pMOS cascode bias
-xbcp bq bq sbp vdd sg13_hv_pmos w=6u l=0.4u ng=2 ad=1.8p as=3.6p pd=7.2u ps=14.4u ; a tenth of the proportional cascode
-xrbp vdd sbp vss rppd w=1u l=37.5u ; about 0.2 V at 20 uA
 xcasn vcasn vss cap_cmim w=30u l=30u ; holds the cascode gates against switching kicks
-xcasp vdd bq cap_cmim w=30u l=30u ; holds the cascode gates against switching kicks
-xbcpoff bq enh vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; cascodes off while disabled
 
-* PROPORTIONAL PUMP SOURCES
-xpups tpup iref vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; base, two quarters of the full current
-xpups0 tpup vn0 vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.08u ; icp0 adds a quarter
-xpups1 tpup vn1 vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; icp1 adds two quarters
+* PROPORTIONAL DOWN SOURCE
 xpdns tpdn iref vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; base, two quarters of the full current
 xpdns0 tpdn vn0 vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.08u ; icp0 adds a quarter
 xpdns1 tpdn vn1 vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; icp1 adds two quarters
 
-* PROPORTIONAL STEERING
+* PROPORTIONAL DOWN STEERING
 xpdnon opdn dn tpdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 40 mV on, small gate load
 xpdnoff dpdn dnb tpdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches its pair
-xpupon opup up tpup vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 40 mV on, small gate load
-xpupoff dpup upb tpup vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches its pair
-
-* PROPORTIONAL CASCODES
 xpdnc vc vcasn opdn vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; shields the pair from the output
-xpdndc vdd vcasn dpdn vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; dump side equal to the output side
-xpupc gp vcasn opup vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; shields the pair from the mirror
-xpupdc vdd vcasn dpup vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; dump side equal to the output side
+xpdndc dump vcasn dpdn vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; dump side equal to the output side
 
-* PROPORTIONAL UP MIRROR KEEP-ALIVE
-* A quarter of the full current always flows in the mirror, so it never turns fully off
-* and follows the up pulse quickly. An equal sink takes the same current back out of the output.
-xpka kpa iref vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.08u ; a quarter of the nominal current
-xpkac gp vcasn kpa vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; same density as the pump cascodes
-xpkb kpb iref vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=2.04p pd=13.4u ps=16.08u ; equal to the keep-alive source
-xpkbc vc vcasn kpb vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; equal to the keep-alive cascode
+* UP SOURCE BIAS
+* A tenth of the down source, with the same code segments, feeds the diode at vbp, and the
+* replica amplifier adds or takes up to about a third of it. The amplifier's current goes into a
+* low-impedance node, so the trim loop has one pole and no start-up slewing.
+xubs ubs iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; base, as the integral source
+xubs0 ubs vn0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; icp0
+xubs1 ubs vn1 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; icp1
+xubc vbp vcasn ubs vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; vbp reaches vdd while disabled
+xubd vbp vbp vdd vdd sg13_hv_pmos w=18u l=0.5u ng=3 ad=7.2p as=7.2p pd=26.4u ps=26.4u ; a tenth of the proportional source
 
-* PROPORTIONAL UP MIRROR
-xpmi xpi gp vdd vdd sg13_lv_pmos w=16u l=0.15u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; 0.2 V saturation at the full current
-xpci gp bq xpi vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; input side equal to the output side
-xpmo xpo gp vdd vdd sg13_lv_pmos w=16u l=0.15u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u ; equal to the input device
-xpco vc bq xpo vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; shields the mirror from the output
-xpoff gp enh vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; mirror off while disabled
+* PROPORTIONAL UP SOURCE
+xpups tpup vbp vdd vdd sg13_hv_pmos w=180u l=0.5u ng=30 ad=27p as=28.8p pd=207u ps=220.8u ; wide, saturated down to 0.2 V, which vc 1.4 V leaves at slow
 
-* INTEGRAL PUMP SOURCES
-xiups tiup iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; base, two quarters of the full current
-xiups0 tiup vn0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; icp0 adds a quarter
-xiups1 tiup vn1 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; icp1 adds two quarters
+* PROPORTIONAL UP STEERING
+xpupon opup gupon tpup vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p as=2.38p pd=14.04u ps=16.38u ; about 60 mV on at slow
+xpupoff dpup gupoff tpup vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p as=2.38p pd=14.04u ps=16.38u ; matches its pair
+xpupc vc vss opup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; gate at vss for headroom, still holds opup above 0.6 V
+xpupdc dump vss dpup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; dump side equal to the output side
+
+* UP GATE COUPLING
+* The up gates sit near vdd, so up and upb reach them through capacitors. Each gate is pulled up to
+* the pair's own source by the other gate while that one is low. The off gate then rests at exactly
+* zero gate-source voltage and the switch turns at mid swing of upb, as the down pair does, at any vc.
+xcupon upb gupon cap_cmim w=9u l=9u ; about 120 fF, four times the gates
+xcupoff up gupoff cap_cmim w=9u l=9u ; matches its pair
+xrupon gupon gupoff tpup vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, restores between pulses
+xrupoff gupoff gupon tpup vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, restores between pulses
+* Both gates high is also a steady state of the cross pair, with every up current blocked. A weak
+* pull towards bp, near the on level, leaves only the idle state at the operating point.
+xrupdc gupoff bp vss rhigh w=0.5u l=1000u ; about 2.7 Mohm, weak against the restore
+
+* INTEGRAL DOWN SOURCE
 xidns tidn iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; base, two quarters of the full current
 xidns0 tidn vn0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; icp0 adds a quarter
 xidns1 tidn vn1 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; icp1 adds two quarters
 
-* INTEGRAL STEERING
+* INTEGRAL DOWN STEERING
 xidnon oidn dn tidn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 40 mV on, small gate load
 xidnoff didn dnb tidn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches its pair
-xiupon oiup up tiup vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 40 mV on, small gate load
-xiupoff diup upb tiup vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches its pair
-
-* INTEGRAL CASCODES
 xidnc vi vcasn oidn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; shields the pair from the output
-xidndc vdd vcasn didn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; dump side equal to the output side
-xiupc gi vcasn oiup vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; shields the pair from the mirror
-xiupdc vdd vcasn diup vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; dump side equal to the output side
+xidndc dump vcasn didn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; dump side equal to the output side
 
-* INTEGRAL UP MIRROR KEEP-ALIVE
-* A quarter of the full current always flows in the mirror, so it never turns fully off
-* and follows the up pulse quickly. An equal sink takes the same current back out of the output.
-xika kia iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a quarter of the nominal current
-xikac gi vcasn kia vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; same density as the pump cascodes
-xikb kib iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; equal to the keep-alive source
-xikbc vi vcasn kib vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; equal to the keep-alive cascode
+* INTEGRAL UP SOURCE AND STEERING
+xiups tiup vbp vdd vdd sg13_hv_pmos w=18u l=0.5u ng=3 ad=7.2p as=7.2p pd=26.4u ps=26.4u ; a tenth of the proportional source
+xiupon oiup giupon tiup vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u ; a tenth of the proportional pair
+xiupoff diup giupoff tiup vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u ; matches its pair
+xiupc vi vss oiup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; shields the pair from the output
+xiupdc dump vss diup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; dump side equal to the output side
+xciupon upb giupon cap_cmim w=2.6u l=2.6u ; about 10 fF, as the proportional coupling
+xciupoff up giupoff cap_cmim w=2.6u l=2.6u
+xriupon giupon giupoff tiup vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; restores to the pair's source
+xriupoff giupoff giupon tiup vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xriupdc giupoff bp vss rhigh w=0.5u l=1000u ; same as the proportional pair
 
-* INTEGRAL UP MIRROR
-ximi xii gi vdd vdd sg13_lv_pmos w=1.6u l=0.15u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 0.2 V saturation at the full current
-xici gi bq xii vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; input side equal to the output side
-ximo xio gi vdd vdd sg13_lv_pmos w=1.6u l=0.15u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; equal to the input device
-xico vi bq xio vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; shields the mirror from the output
-xioff gi enh vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; mirror off while disabled
+* DUMP NODE
+* Every pair dumps its current here while it is off. Up and down dump currents cancel, and the
+* amplifier below trims the up sources until this node sits at vc.
+xcdump dump vss cap_cmim w=73u l=73u ; 8 pF, trim loop near 40 MHz by hand, soaks up unbalanced pulses
+
+* REPLICA AMPLIFIER
+* Two input pairs of opposite type, so that one of them works wherever vc lies in the window,
+* each feeding mirrors that sum their current into vbp. Every device is thick oxide, because vc and
+* the dump node can reach either rail.
+xant ntail iref vss vss sg13_lv_nmos w=6u l=4u ng=3 ad=1.02p as=1.36p pd=7.36u ps=10.72u ; about 7.5 uA, gain and range of the trim
+xan1 pa dump ntail vss sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=9p pd=23u ps=34.5u ; wide, weak inversion keeps the tail in saturation
+xan2 pb vc ntail vss sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=9p pd=23u ps=34.5u
+xapd1 pa pa vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; wide, leaves the pair 0.4 V at the top of the window
+xapd2 pb pb vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xapt ptail bp vdd vdd sg13_hv_pmos w=3u l=1u ng=1 ad=1.8p as=1.8p pd=7.2u ps=7.2u ; about 7.5 uA
+xap1 na dump ptail vdd sg13_hv_pmos w=20u l=1u ng=4 ad=6p as=9p pd=23u ps=34.5u
+xap2 nb vc ptail vdd sg13_hv_pmos w=20u l=1u ng=4 ad=6p as=9p pd=23u ps=34.5u
+xand1 na na vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xand2 nb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xamb mb pb vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; vc side of the nMOS pair, turned down
+xambd mb mb vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xanb ma nb vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; vc side of the pMOS pair, turned up
+xanbd ma ma vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xaop1 vbp pa vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; raises vbp as the dump node rises
+xaop2 vbp ma vdd vdd sg13_hv_pmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xaon1 vbp mb vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u ; lowers vbp as vc rises
+xaon2 vbp na vss vss sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=6p pd=11.2u ps=22.4u
+xaoff vbp enh vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; up sources off while disabled
 
 .ends

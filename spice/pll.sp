@@ -17,7 +17,8 @@ xlaneq vdd vss qp qn lqp lqn lanebuf
 xdiv2 vdd vss ip in d2p d2n div2
 xdiv2dummy vdd vss qp qn d2qp d2qn div2 ; equal load on Q, outputs left open
 xcml vdd vddl vss d2p d2n fbck cml2cmos
-xfbdiv vddl vss fbck fb tspc_div8
+xfbdiv vddl vss fbck fbdiv tspc_div8
+xfbbuf fb fbdiv vddl vss sg13g2_buf_4 ; pfd, counter and route, edge near the reference's
 
 * REFERENCE
 xrefbuf vddl vss refin ref refbuf

@@ -1,7 +1,10 @@
 .subckt refbuf vddl vss refin out
 
 * INPUT COUPLING
-xcin refin in cap_cmim w=45u l=45u ; 3 pF, about four times the first stage gate
+xcin refin ac cap_cmim w=45u l=45u ; 3 pF, about four times the first stage gate
+* A full-swing square with 30 ps edges kicked mid through the first stage's gate-drain capacitance and
+* the squaring stage's drain past 1.65 V at fast and 125 C. The series resistor slows the edge at the gates.
+xrg ac in vss rppd w=4u l=3.6u ; about 250 ohm
 
 * SELF-BIASED FIRST STAGE
 xn1 mid in vss vss sg13_lv_nmos w=32u l=0.39u ng=16 ad=5.44p as=6.12p pd=38.7u ps=43.5u ; large area for low flicker, about 0.45 mA at trip

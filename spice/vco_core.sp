@@ -5,38 +5,93 @@ xq1 cp tp tail vss npn13G2 Nx=4 ; 6.4 mA peak, low V_BE spread
 xq2 cn tn tail vss npn13G2 Nx=4 ; 6.4 mA peak, low V_BE spread
 
 * CAPACITIVE DIVIDER
-xcc1 cp tn cap_cmim w=17.62u l=17.62u ; Cc, k about 2.2 with Cd and varactor
-xcc2 cn tp cap_cmim w=17.62u l=17.62u ; Cc, k about 2.2 with Cd and varactor
-xcd1 cp vss cap_cmim w=16.93u l=16.93u ; Cd, absorbs the choke susceptance
-xcd2 cn vss cap_cmim w=16.93u l=16.93u ; Cd, absorbs the choke susceptance
+xcc1 cp tn cap_cmim w=17.62u l=17.62u ; Cc, k about 1.9 with Cd and the varactor slices
+xcc2 cn tp cap_cmim w=17.62u l=17.62u ; Cc, k about 1.9 with Cd and the varactor slices
+xcd1 cp vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
+xcd2 cn vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 
 * TAIL MIRROR
 xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; 160 uA at low overdrive
 xmt tail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; x40, saturated at 0.3 V
 
 * VARACTORS
-* A thick-oxide pMOS with source, drain and well at vdd and its gate at vctrl
-* falls smoothly over the window but flattens below about 0.8 V. A thin-oxide
-* nMOS slice with its step near 0.6 V restores the gain there.
-xcap1 cp gpp cap_cmim w=28u l=28u ; coupling, about four times the slice
-xcap2 cn gpn cap_cmim w=28u l=28u ; coupling, about four times the slice
-xmvp1 vdd gpp vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=56 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; main slice, single fingers for low gate resistance
-xmvp2 vdd gpn vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=56 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; main slice, single fingers for low gate resistance
-xrgp1 vctrl gpp vss rppd w=1u l=3.6u ; 1 kohm, gate pole near 110 MHz with the 1.45 pF gate node
-xrgp2 vctrl gpn vss rppd w=1u l=3.6u ; 1 kohm, gate pole near 110 MHz with the 1.45 pF gate node
+* Five slices of pMOS varactors, each AC-coupled from the collectors. Their gates share
+* one node at vctrl, which the two sides hold as a virtual ground, and their wells sit
+* on a ladder so that the slices' steps are staggered over the window. A slice's width
+* sets its share of K_v and its coupling cap is four times its capacitance.
+* The upper three slices are thin oxide with wells near vdd. With vctrl at 0 V their
+* gates would see the whole well level plus the swing, so a small thick pMOS per side
+* pulls the well down to about 1.1 V above vctrl. Over the window it is off wherever
+* its slice is in its step.
+xrl0 vdd tap1 vss rppd w=0.5u l=6.08u ; 20 kohm ladder, tap1 = 0.842 vdd
+xrl1 tap1 tap2 vss rppd w=0.5u l=2.77u ; tap2 = 0.77 vdd
+xrl2 tap2 tap3 vss rppd w=0.5u l=4.31u ; tap3 = 0.658 vdd
+xrl3 tap3 tap4 vss rppd w=0.5u l=6.08u ; tap4 = 0.5 vdd
+xrl4 tap4 vss vss rppd w=0.5u l=19.23u
+xct1 tap1 vss cap_cmim w=20u l=20u ; decoupling
+xct2 tap2 vss cap_cmim w=20u l=20u ; decoupling
+xct3 tap3 vss cap_cmim w=20u l=20u ; decoupling
+xct4 tap4 vss cap_cmim w=20u l=20u ; decoupling
 
-xcan1 cp gnp cap_cmim w=16.3u l=16.3u ; coupling, about five times the slice
-xcan2 cn gnn cap_cmim w=16.3u l=16.3u ; coupling, about five times the slice
-xmvn1 vt gnp vt vss sg13_lv_nmos w=2u l=0.3u ng=1 m=8 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; low slice
-xmvn2 vt gnn vt vss sg13_lv_nmos w=2u l=0.3u ng=1 m=8 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; low slice
-xrgn1 vgn gnp vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xrgn2 vgn gnn vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xrt vctrl vt vss rppd w=2u l=3.6u ; 500 ohm, feeds both low slices, so half the gate isolation
+xrg1 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
+xrg2 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
+xcg gate vss cap_cmim w=35.4u l=35.4u ; 1.88 pF, port near 3 pF with the slices
 
-* LOW SLICE GATE BIAS
-xrv1 vdd vgn vss rppd w=0.5u l=76.8u ; 40 kohm, vgn = 0.6 vdd
-xrv2 vgn vss vss rppd w=0.5u l=115.2u ; 60 kohm
-xcvn vgn vss cap_cmim w=20u l=20u ; decoupling
+* slice 1, step near vdd less 0.5 V
+xcv1p cp well1p cap_cmim w=27.72u l=27.72u
+xcv1n cn well1n cap_cmim w=27.72u l=27.72u
+xrw1p vdd well1p vss rhigh w=0.5u l=73.53u ; 200 kohm
+xrw1n vdd well1n vss rhigh w=0.5u l=73.53u ; 200 kohm
+xmc1p vss gate well1p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc1n vss gate well1n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmv1p well1p gate well1p well1p sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; top of the window, Q above 20
+xmv1n well1n gate well1n well1n sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; top of the window, Q above 20
+cwell1p well1p vss 54f ; estimate, n-well to substrate
+cwell1n well1n vss 54f ; estimate, n-well to substrate
+
+* slice 2, tap1
+xcv2p cp well2p cap_cmim w=21.95u l=21.95u
+xcv2n cn well2n cap_cmim w=21.95u l=21.95u
+xrw2p tap1 well2p vss rhigh w=0.5u l=73.53u ; 200 kohm
+xrw2n tap1 well2n vss rhigh w=0.5u l=73.53u ; 200 kohm
+xmc2p vss gate well2p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc2n vss gate well2n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+cwell2p well2p vss 34f ; estimate, n-well to substrate
+cwell2n well2n vss 34f ; estimate, n-well to substrate
+
+* slice 3, tap2
+xcv3p cp well3p cap_cmim w=10.95u l=10.95u
+xcv3n cn well3n cap_cmim w=10.95u l=10.95u
+xrw3p tap2 well3p vss rhigh w=0.5u l=73.53u ; 200 kohm
+xrw3n tap2 well3n vss rhigh w=0.5u l=73.53u ; 200 kohm
+xmc3p vss gate well3p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc3n vss gate well3n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
+xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
+cwell3p well3p vss 5f ; estimate, n-well to substrate
+cwell3n well3n vss 5f ; estimate, n-well to substrate
+
+* slice 4, tap3
+xcv4p cp well4p cap_cmim w=17.89u l=17.89u
+xcv4n cn well4n cap_cmim w=17.89u l=17.89u
+xrw4p tap3 well4p vss rppd w=0.5u l=96.15u ; 50 kohm
+xrw4n tap3 well4n vss rppd w=0.5u l=96.15u ; 50 kohm
+xmv4p well4p gate well4p well4p sg13_lv_pmos w=2u l=0.3u ng=1 m=16 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+xmv4n well4n gate well4n well4n sg13_lv_pmos w=2u l=0.3u ng=1 m=16 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+cwell4p well4p vss 13f ; estimate, n-well to substrate
+cwell4n well4n vss 13f ; estimate, n-well to substrate
+
+* slice 5, tap4, bottom of the window
+xcv5p cp well5p cap_cmim w=15.49u l=15.49u
+xcv5n cn well5n cap_cmim w=15.49u l=15.49u
+xrw5p tap4 well5p vss rppd w=0.5u l=96.15u ; 50 kohm
+xrw5n tap4 well5n vss rppd w=0.5u l=96.15u ; 50 kohm
+xmv5p well5p gate well5p well5p sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+xmv5n well5n gate well5n well5n sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
+cwell5p well5p vss 10f ; estimate, n-well to substrate
+cwell5n well5n vss 10f ; estimate, n-well to substrate
 
 * BANK
 * Switch gates swing between vss and vddl. A gate at vdd over the grounded

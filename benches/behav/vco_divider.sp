@@ -3,7 +3,7 @@
 * The control port is the fitted admittance of the varactor gates, cport behind rport, and the
 * frequency follows the gate node, as it does in the transistor VCO.
 .subckt vco_divider vddl vss vc fb params: f0=16e9 v0=0.9 kv=500e6 kv2=0 fnom=16e9 ratio=32 tfb=0
-+ cport=1e-15 rport=1
++ cport=1e-15 rport=1 edge=62p
 
 * CONTROL PORT
 rport vc gate {rport}
@@ -19,6 +19,10 @@ cdrift drift vss 1n
 rdrift drift vss 1e15
 
 * DIVIDED OUTPUT WITH FINITE EDGES
-bfb raw vss v = v(vddl, vss) * (0.5 + 0.5 * tanh(sin(2 * pi * ({fnom} * (time - {tfb}) + v(drift)) / {ratio}) / 0.03))
+* edge is the 10 to 90 % rise of the buffered divider output at the pfd, measured on transistors
+* at typ. The tanh reaches 10 and 90 % at 1.0986 times its scale. The scale is a parameter of its
+* own because a brace on a continuation line of the source was not evaluated in the subcircuit.
+.param sharp = {edge * 3.14159265 * fnom / ratio / 1.0986}
+bfb raw vss v = v(vddl, vss) * (0.5 + 0.5 * tanh(sin(2 * pi * ({fnom} * (time - {tfb}) + v(drift)) / {ratio}) / {sharp}))
 rfb raw fb 200
 .ends vco_divider

@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import copy
+import heapq
+import itertools
+import os
+import resource
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import deckrun  # noqa: E402
+import lock  # noqa: E402
+from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
+from model import measure, ratings  # noqa: E402
+
+IP_CELLS = set(deckrun.LEAVES) | {"vco", "pll"}
+SWEEP_BAND = 0                          # every bank switch off: the largest swing and the most stressed switches
+STRONGEST = 15
+VCO_STOP = 3e-9
+LOOP_CYCLES = 3
+PUMP_CYCLES = 5
+ENABLE_AT = 20e-9
+ENABLE_STOP = 3e-6
+RAMP = 1e-6
+MEAN_CYCLES = 4                         # whole cycles of the tank, the 8 GHz outputs and the 4 GHz div2 alike
+FAR = 0.75                              # share of the reference period that up or dn stays on, clear of the reset
+
+
+class Slots:
+    """At most `count` simulations at a time. A waiting run of lower priority number starts first."""
+
+    def __init__(self, count):
+        self.count = count
+        self.busy = 0
+        self.waiting = []
+        self.order = itertools.count()
+        self.changed = threading.Condition()
+
+    def take(self, priority):
+        with self.changed:
+            ticket = (priority, next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            while self.busy >= self.count or self.waiting[0] != ticket:
+                self.changed.wait()
+            heapq.heappop(self.waiting)
+            self.busy += 1
+
+    def give(self):
+        with self.changed:
+            self.busy -= 1
+            self.changed.notify_all()
+
+
+class StressBench(Bench):
+    vb = STRONGEST
+    it = STRONGEST
+    icp = lock.ICP_CODE
+    priority = 1
+    slots = None
+
+    def run_one(self, deck, name):
+        """A run in its turn. A time step that collapses under trap is retried once with gear, and logged.
+
+        The pump decks stopped at 1e-23 s steps in the bandgap diode under trap at fast and 125 C, while
+        the same decks under gear ran through, so they use gear from the start.
+        """
+        self.slots.take(self.priority)
+        try:
+            try:
+                return super().run_one(deck, name)
+            except deckrun.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or ".options method=trap" not in deck:
+                    raise
+                print(f"# {name}: time step too small with trap, retrying with gear", flush=True)
+                return super().run_one(deck.replace(".options method=trap", ".options method=gear"), name)
+        finally:
+            self.slots.give()
+
+    def run_many(self, jobs):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = {name: pool.submit(self.run_one, deck, name) for name, deck in jobs.items()}
+            return {name: future.result() for name, future in futures.items()}
+
+    def with_codes(self, vb=None, it=None, icp=None):
+        other = copy.copy(self)
+        other.vb = self.vb if vb is None else vb
+        other.it = self.it if it is None else it
+        other.icp = self.icp if icp is None else icp
+        return other
+
+    def codes(self, band):
+        body, pins = super().codes(band)
+        for name, value, width in (("vb", self.vb, 4), ("it", self.it, 4), ("icp", self.icp, 2)):
+            for index, bit in zip(reversed(range(width)), bits(value, width)):
+                pins[f"{name}{index}"] = "high" if bit else "low"
+        return body, pins
+
+    # DECKS
+
+    def bias_line(self, pins, enable="high"):
+        return (f"xbias vdd 0 vddl {enable} {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} "
+                f"{' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias")
+
+    def saved(self, title, body, pll=None):
+        """A deck that saves the terminals of every rated device of the IP and writes them to stress.raw."""
+        control = """
+.control
+set filetype=binary
+run
+write stress.raw
+.endc"""
+        deck = self.deck(title, body + control)
+        if pll is not None:
+            whole = f".include {deckrun.ROOT / 'spice' / 'pll.sp'}\n"
+            if whole not in deck:
+                raise measure.MeasureError("the deck does not include pll.sp")
+            deck = deck.replace(whole, f".include {pll}\n")
+        devices = ip_devices(deck)
+        saves = [f".save v({node})" for node in ratings.nodes_of(devices)]
+        saves += [".save v(tp) v(tn)"]
+        deck = deck.replace("\n.control\nset filetype=binary", "\n" + "\n".join(saves)
+                            + "\n.control\nset filetype=binary", 1)
+        return dict(deck=deck, devices=devices)
+
+    def vco_run(self, band, vc):
+        body = f"""{self.loaded_vco(band)}
+vcontrol vcsrc 0 {vc}
+rcontrol vcsrc vc 100
+{KICK}
+{self.nodeset()}
+.options method=trap
+.tran {STEP:.4e} {VCO_STOP:.4e}"""
+        return self.saved(f"stress: vco at band {band}, vb {self.vb}, it {self.it}, vc {vc}", body)
+
+    def enable_run(self, band, ramp):
+        """Bias enable with the supplies up, or both supplies ramping with en high.
+
+        divq is left out and its input stands as a capacitor: undriven it free-runs near 13 GHz, which
+        would hold the step at picoseconds for microseconds. The tank gets no kick, so it stays at its
+        DC point while the bias comes up. The oscillating states are the code sweep's.
+        """
+        codes, pins = self.codes(band)
+        enable = "high" if ramp else "en"
+        body = f"""{codes}
+{self.bias_line(pins, enable)}
+xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
+xdivn cn 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
+vcontrol vcsrc 0 {V_START}
+rcontrol vcsrc vc 100
+{'' if ramp else f'venable enraw 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 50e-12:.3e} {self.vddl})'}
+{'' if ramp else 'xenable en enraw vddb 0 sg13g2_buf_1 ; the logic drives en'}
+.options method=trap
+.tran 1n {ENABLE_STOP:.3e} 0 2n"""
+        run = self.saved("stress: supplies ramping" if ramp else "stress: bias enable", body)
+        if ramp:
+            deck = run["deck"]
+            for source in ("vsupply vdd 0 {vdd}", "vlogic vddl 0 {vddl}", "vdrive vddb 0 {vddl}"):
+                if source not in deck:
+                    raise measure.MeasureError(f"the deck has no line {source!r} to ramp")
+                name, node, ground, level = source.split()
+                deck = deck.replace(source, f"{name} {node} {ground} pwl(0 0 {RAMP:.3e} {level})")
+            run["deck"] = deck
+        return run
+
+    def loop_run(self, band, chain=False):
+        """The whole deck started near lock, or with chain set, the same deck without pfd, cp and counter.
+
+        At fast models above -40 C the whole deck's operating point fails once fb from the divider chain
+        drives the pfd or the counter, while the deck without them converges. The chain run covers every
+        other block on transistors, and the pump runs cover pfd, cp and counter.
+        """
+        ref_delay = 1e-9
+        stop = ref_delay + (LOOP_CYCLES + 0.5) * T_REF
+        deck = self.pll_deck(band, V_START, V_START, ref_delay, stop)
+        body = deck.split("\n", 1)[1]
+        body = body[body.index("xtiehi"):body.index("\n.control")]
+        if not chain:
+            return self.saved(f"stress: whole loop at band {band}, vc {V_START}", body)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        subset = self.folder / "pll_chain.sp"
+        left_out = ("xpfd", "xcp", "xcounter")
+        lines = (deckrun.ROOT / "spice/pll.sp").read_text().splitlines()
+        kept = [line for line in lines if line.split()[:1] not in [[name] for name in left_out]]
+        if len(lines) - len(kept) != len(left_out):
+            raise measure.MeasureError(f"pll.sp does not hold exactly one each of {left_out}")
+        subset.write_text("\n".join(kept) + "\n")
+        return self.saved(f"stress: divider chain and lanes at band {band}, vc {V_START}", body, subset)
+
+    def square(self, first, stop, early=False):
+        """PWL of a vddl square at the reference period with 30 ps edges, low until `first`.
+
+        With early set, one pulse at 50 ps meets the reference's early pulse, so the PFD leaves its
+        operating point idle whichever of its flops came out set.
+        """
+        edge = 30e-12
+        points = [(0.0, 0.0)]
+        if early:
+            points += [(0.05e-9, 0.0), (0.05e-9 + edge, self.vddl), (0.3e-9, self.vddl), (0.3e-9 + edge, 0.0)]
+        start = first
+        while start < stop:
+            points += [(start, 0.0), (start + edge, self.vddl), (start + T_REF / 2, self.vddl),
+                       (start + T_REF / 2 + edge, 0.0)]
+            start += T_REF
+        return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+    def counter_run(self):
+        """The counter with its window running, ref through refbuf and fb 100 ps behind it."""
+        codes, _ = self.codes(0)
+        ref_delay = 1e-9
+        stop = ref_delay + PUMP_CYCLES * T_REF
+        body = f"""{codes}
+{self.reference(ref_delay, stop)}
+xrefbuf vddl 0 refin ref refbuf
+xlogicdiv vddl 0 ref clk_logic tspc_div8
+vfbsrc fbsrc 0 pwl({self.square(ref_delay + 0.3e-9, stop)})
+rfbsrc fbsrc fb 50
+xcounter vddl 0 fb ref high low q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
+cwref ref 0 8f ; estimate, as in pll
+cwfb fb 0 6f ; estimate of the pfd input and route
+.options method=trap
+.tran 2p {stop:.4e} 0 10p"""
+        return self.saved("stress: counter with its window running", body)
+
+    def pump_run(self, band, ahead, force):
+        """PFD, pumps and filter from a phase error of FAR of a period, vc and vi free or held at a rail."""
+        codes, pins = self.codes(band)
+        # The leading input gets one period to itself before the other starts. A pending pulse from the
+        # operating point is then cleared or joined, and the PFD settles to the wanted side.
+        buffer_delay = 0.2e-9
+        if ahead:
+            ref_delay = 0.5e-9
+            fb_first = ref_delay + buffer_delay + (1 + FAR) * T_REF
+        else:
+            fb_first = 1.0e-9
+            ref_delay = fb_first + (1 + FAR) * T_REF - buffer_delay
+        stop = max(ref_delay, fb_first) + PUMP_CYCLES * T_REF
+        fb_pwl = self.square(fb_first, stop, early=True)
+        if force is None:
+            hold = f".ic v(vc)={V_START} v(vi)={V_START}"
+        else:
+            level = "0" if force == 0 else "{vdd}"
+            hold = f"""vholdc holdc 0 {level}
+rholdc holdc vc 10
+vholdi holdi 0 {level}
+rholdi holdi vi 10"""
+        body = f"""{codes}
+{self.reference(ref_delay, stop)}
+{self.bias_line(pins)}
+xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
+xdivn cn 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
+xrefbuf vddl 0 refin ref refbuf
+xlogicdiv vddl 0 ref clk_logic tspc_div8
+vfbsrc fbsrc 0 pwl({fb_pwl})
+rfbsrc fbsrc fb 50
+cfbload fb 0 6f ; estimate of the counter input and route
+cwref ref 0 8f ; estimate, as in pll
+xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
+xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
+xlf vdd vddl 0 vc vi vpre low lf
+{hold}
+{self.nodeset()}
+* Gear, because trap let the step collapse in the bandgap diode in every pump deck at fast and 125 C.
+.options method=gear
+.tran 2p {stop:.4e} 0 10p"""
+        where = "free from vpre" if force is None else f"held at {'0 V' if force == 0 else 'vdd'}"
+        return self.saved(f"stress: pump with ref {'ahead of' if ahead else 'behind'} fb, vc and vi {where}",
+                          body)
+
+
+def ip_devices(deck):
+    """Rated devices inside the IP's own blocks, not the tie cells and buffers that stand for the logic."""
+    devices = [device for device in ratings.flatten(ratings.expand_includes(deck))
+               if device.top in IP_CELLS]
+    if not devices:
+        raise measure.MeasureError("the deck holds no device of the IP")
+    return devices
+
+
+def tank_window(wave):
+    """MEAN_CYCLES periods of the tank where it oscillates, else of the nominal 16 GHz."""
+    if "tp" in wave and "tn" in wave:
+        edges = measure.crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
+        edges = edges[edges > wave["time"][-1] / 2]
+        if edges.size >= 10:
+            return MEAN_CYCLES * float(np.mean(np.diff(edges)))
+    return MEAN_CYCLES / F_VCO
+
+
+def measure_run(bench, name, run):
+    wave = ratings.read_raw(bench.folder / name / "stress.raw")
+    window = tank_window(wave)
+    if name.startswith("pump"):
+        time_points = wave["time"]
+        late = time_points[:-1] > time_points[-1] - (PUMP_CYCLES - 1) * T_REF
+        wanted = "up" if "ahead" in name else "dn"
+        for pulse in ("up", "dn"):
+            high = (wave[pulse][:-1] > bench.vddl / 2) & late
+            share = float(np.sum(np.diff(time_points)[high]) / ((PUMP_CYCLES - 1) * T_REF))
+            print(f"# {name}: {pulse} on for {100 * share:.0f} % of the last {PUMP_CYCLES - 1} cycles")
+            if pulse == wanted and share < FAR - 0.15:
+                raise measure.MeasureError(f"{name}: {pulse} was on for {100 * share:.0f} % of the cycle, "
+                                           f"not about {100 * FAR:.0f} %")
+    return ratings.worst(run["devices"], wave, window, name)
+
+
+def chosen(runs, keys):
+    if not keys:
+        return runs
+    return {name: run for name, run in runs.items() if any(name.startswith(key) for key in keys)}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--only", nargs="*", help="run names or prefixes, while designing")
+    parser.add_argument("--band", type=int, help="skip the band search, while designing")
+    parser.add_argument("--loop", action="store_true",
+                        help="run the whole loop in place of the chain, once its operating point converges")
+    args = parser.parse_args()
+
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            sys.exit(f"stress: {name} is not set; run through signoff")
+    corner = os.environ["SIGNOFF_CORNER"]
+    bench = StressBench(Path(os.environ["SIGNOFF_DIR"]) / "stress", os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"], corner, float(os.environ["SIGNOFF_VDD"]),
+                        float(os.environ["SIGNOFF_VDDL"]), args.workers)
+    bench.slots = Slots(args.workers)
+    clock = time.time()
+
+    # CODE SWEEP, ALONGSIDE THE BAND SEARCH
+    bench.bias_nodeset()
+    runs = {}
+    for vb in range(16):
+        runs[f"vco_vb{vb}"] = bench.with_codes(vb, STRONGEST).vco_run(SWEEP_BAND, V_START)
+    for rail, vc in (("0", 0.0), ("vdd", bench.vdd)):
+        runs[f"vco_vc{rail}"] = bench.vco_run(SWEEP_BAND, vc)
+    runs = chosen(runs, args.only)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=64)
+    jobs = {name: pool.submit(bench.run_one, run["deck"], name) for name, run in runs.items()}
+
+    # The band search runs one deck at a time and goes ahead of every waiting run.
+    searching = bench.with_codes(lock.VB_CODE, lock.IT_CODE)
+    searching.priority = 0
+    if args.band is None:
+        band, measured = searching.band_search()
+        print(f"# band search at vb {lock.VB_CODE}, it {lock.IT_CODE}, vc {V_START} V: "
+              + ", ".join(f"band {code} {hertz / 1e9:.3f} GHz" for code, hertz in sorted(measured.items())))
+    else:
+        band = args.band
+        print(f"# band {band} given, no band search")
+    print(f"band = {band}")
+
+    # ENABLE, LOOP AND PUMP
+    locking = bench.with_codes(lock.VB_CODE, lock.IT_CODE)
+    if args.loop:
+        later = {"loop": locking.loop_run(band)}
+    else:
+        later = {"chain": locking.loop_run(band, chain=True)}
+        print("# chain: the whole loop without pfd, cp and counter, whose operating point fails at fast above -40 C")
+    later["counter"] = locking.counter_run()
+    later["enable"] = locking.enable_run(band, ramp=False)
+    later["ramp"] = locking.enable_run(band, ramp=True)
+    pumping = locking.with_codes(icp=3)
+    for ahead in (True, False):
+        for force in (None, 0, 1):
+            tag = "free" if force is None else ("vc0" if force == 0 else "vcvdd")
+            later[f"pump_{'ahead' if ahead else 'behind'}_{tag}"] = pumping.pump_run(band, ahead, force)
+    later = chosen(later, args.only)
+    jobs.update({name: pool.submit(bench.run_one, run["deck"], name) for name, run in later.items()})
+    runs.update(later)
+    for job in jobs.values():
+        job.result()
+    pool.shutdown()
+    results = {name: measure_run(bench, name, run) for name, run in runs.items()}
+
+    # FIGURES
+    total = ratings.merge(results.values())
+    print(f"# ratings over {len(runs)} runs at {corner}")
+    print(f"runs = {len(runs)}")
+    for name in ratings.FIGURES:
+        if name not in total:
+            raise measure.MeasureError(f"no run measured {name}")
+        volts, path, pair, run = total[name]
+        print(f"# {name}: {path} ({pair}) in run {run}")
+        print(f"{name} = {volts:.4f}")
+    for name, result in results.items():
+        print(f"# {name}: " + ", ".join(f"{figure} {result[figure][0]:.3f}" for figure in ratings.FIGURES
+                                         if figure in result))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu minutes of the simulations: {(used.ru_utime + used.ru_stime) / 60:.1f}")
+    print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()

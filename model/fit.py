@@ -1,0 +1,336 @@
+import argparse
+import concurrent.futures
+import csv
+import math
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import noise  # noqa: E402
+
+TABLE = ROOT / "model" / "pn_table.csv"
+PACKAGE = ROOT / "rtl" / "pn_coef_pkg.sv"
+COLUMNS = ("corner", "band", "vb", "it", "amp", "pn_dbc_hz")
+
+# SWEEP
+# Three bands at typ, and the band that holds 16 GHz at slow and fast, each at four base-bias codes and
+# two tail codes.
+CORNERS = ("typ", "slow", "fast")
+SWEEP = (("typ", (0, 7, 15)), ("slow", (3,)), ("fast", (12,)))
+VB_CODES = (0, 5, 10, 15)
+IT_CODES = (6, 10)
+CONTROL = 0.9                           # middle of the window, where the band search leaves vc
+# A lighter ISF run than the jitter estimate's, so that the sweep fits in an hour on three processes.
+SWEEP_RUN = dict(kicks=12, spacing=9, steps=60, bias_points=8)
+SMALL_SWEEP = ((("typ", (7,)),), (0, 4, 8, 12, 15), (6, 10))
+
+# FIXED POINT
+FRACTION = 128                          # 1/128 dB a unit
+WORD = 16
+ACCUMULATOR = 20
+CODE_LIMITS = {"amp": 31, "it": 15, "band": 15, "vb": 15}
+
+# PEAK DETECTOR
+# Filtered detector output (pb - db) against the differential peak at the pins, and the comparator's
+# decisions, from the pkdet_typ bench. The ladder is 10.5 mV a code with code 0 one step low, but the
+# decisions of that bench sit on a slightly steeper line, so the thresholds are fitted to them.
+DETECTOR_VOLTS = (0.0, 0.293, 0.586, 0.976, 1.367)
+DETECTOR_OUTPUT = (0.0, 24.8e-3, 92.5e-3, 200.0e-3, 315.1e-3)
+DETECTOR_CODES = (3, 9, 19, 29)         # highest code with cmp = 1 at the four driven amplitudes
+
+
+class FitError(ValueError):
+    """A sweep, table or fit that cannot be used."""
+
+
+# AMPLITUDE CODE
+
+def threshold_line():
+    """Threshold of code c as offset + step c, by least squares through the bench's decision midpoints."""
+    midpoints = np.array(DETECTOR_CODES, dtype=float) + 0.5
+    step, offset = np.polyfit(midpoints, DETECTOR_OUTPUT[1:], 1)
+    return float(offset), float(step)
+
+
+def detector_output(amplitude):
+    if not math.isfinite(amplitude) or amplitude < 0:
+        raise FitError(f"tank amplitude {amplitude} is not a peak value")
+    volts, output = DETECTOR_VOLTS, DETECTOR_OUTPUT
+    if amplitude <= volts[-1]:
+        return float(np.interp(amplitude, volts, output))
+    slope = (output[-1] - output[-2]) / (volts[-1] - volts[-2])
+    return output[-1] + slope * (amplitude - volts[-1])
+
+
+def amplitude_code(amplitude):
+    """Code that the 5-step search of the threshold returns: the highest code whose threshold lies below."""
+    offset, step = threshold_line()
+    level = detector_output(amplitude)
+    code = math.floor((level - offset) / step)
+    return int(min(max(code, 0), CODE_LIMITS["amp"]))
+
+
+# LEAST SQUARES AND FIXED POINT
+
+def design_matrix(rows):
+    return np.array([[1.0, row["amp"], row["it"], row["band"], row["vb"]] for row in rows])
+
+
+def least_squares(rows):
+    """Coefficients C0..C4 in dB and dB a code, and the rms error in dB, of PN = C0 + C1 amp + C2 it + C3 band + C4 vb.
+
+    A code that does not vary over the rows gets no coefficient (zero), and C0 takes its mean.
+    """
+    if len(rows) < 2:
+        raise FitError("fewer than two rows to fit")
+    matrix = design_matrix(rows)
+    target = np.array([row["pn_dbc_hz"] for row in rows], dtype=float)
+    if not np.all(np.isfinite(target)):
+        raise FitError("a phase noise in the table is not finite")
+    varied = [0] + [column for column in range(1, 5) if np.ptp(matrix[:, column]) > 0]
+    if len(rows) < len(varied):
+        raise FitError(f"{len(rows)} rows cannot fit {len(varied)} coefficients")
+    solution = np.linalg.lstsq(matrix[:, varied], target, rcond=None)[0]
+    coefficients = np.zeros(5)
+    coefficients[varied] = solution
+    residual = target - matrix @ coefficients
+    return coefficients, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def saturate(value, bits):
+    high = (1 << (bits - 1)) - 1
+    return int(min(max(value, -high - 1), high))
+
+
+def to_fixed(value):
+    """dB (or dB a code) to 1/128 dB, rounded half away from zero and saturated to the 16-bit word."""
+    if not math.isfinite(value):
+        raise FitError(f"coefficient {value} is not finite")
+    scaled = abs(value) * FRACTION
+    rounded = math.floor(scaled + 0.5)
+    return saturate(rounded if value >= 0 else -rounded, WORD)
+
+
+def predict_fixed(coefficients, amp, it, band, vb):
+    """Integer prediction in 1/128 dB: the exact sum, which must fit the accumulator, saturated to 16 bits."""
+    codes = dict(amp=amp, it=it, band=band, vb=vb)
+    for name, value in codes.items():
+        if not 0 <= value <= CODE_LIMITS[name] or int(value) != value:
+            raise FitError(f"{name} code {value} is out of range")
+    total = coefficients[0] + coefficients[1] * amp + coefficients[2] * it + coefficients[3] * band \
+        + coefficients[4] * vb
+    if saturate(total, ACCUMULATOR) != total:
+        raise FitError(f"the sum {total} overflows the {ACCUMULATOR}-bit accumulator")
+    return saturate(total, WORD)
+
+
+def accumulator_fits(coefficients):
+    """True when every code combination keeps the sum inside the accumulator."""
+    low = high = coefficients[0]
+    for coefficient, name in zip(coefficients[1:], ("amp", "it", "band", "vb")):
+        ends = (0, coefficient * CODE_LIMITS[name])
+        low += min(ends)
+        high += max(ends)
+    return saturate(low, ACCUMULATOR) == low and saturate(high, ACCUMULATOR) == high
+
+
+# FILES
+
+def read_table(path=TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no table {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise FitError(f"{path}: columns {reader.fieldnames}, expected {list(COLUMNS)}")
+        rows = []
+        for number, raw in enumerate(reader, start=2):
+            try:
+                row = dict(corner=raw["corner"], band=int(raw["band"]), vb=int(raw["vb"]), it=int(raw["it"]),
+                           amp=int(raw["amp"]), pn_dbc_hz=float(raw["pn_dbc_hz"]))
+            except (TypeError, ValueError):
+                raise FitError(f"{path}: line {number} is not a row of integers and a number") from None
+            if not math.isfinite(row["pn_dbc_hz"]):
+                raise FitError(f"{path}: line {number} has no finite phase noise")
+            rows.append(row)
+    if not rows:
+        raise FitError(f"{path}: no rows")
+    return rows
+
+
+def write_table(rows, path=TABLE):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in sorted(rows, key=lambda r: (CORNERS.index(r["corner"]) if r["corner"] in CORNERS else 9,
+                                               r["band"], r["it"], r["vb"])):
+            writer.writerow([row["corner"], row["band"], row["vb"], row["it"], row["amp"],
+                             f"{row['pn_dbc_hz']:.2f}"])
+
+
+def package_text(fixed, rms, fixed_rms, rows, sweep):
+    lines = [
+        "// Phase-noise predictor coefficients, generated by model/fit.py with model/pn_table.csv.",
+        f"// Fitted to {len(rows)} rows ({sweep}), rms error {rms:.2f} dB, {fixed_rms:.2f} dB in fixed point.",
+        "// Units of 1/128 dB (dBc/Hz at 1 MHz) and 1/128 dB a code step.",
+        "package pn_coef_pkg;",
+    ]
+    for index, value in enumerate(fixed):
+        sign = "-" if value < 0 else ""
+        lines.append(f"  localparam logic signed [15:0] PN_COEF{index} = {sign}16'sd{abs(value)};")
+    lines.append("endpackage")
+    return "\n".join(lines) + "\n"
+
+
+# SWEEP
+
+def snapshot_cells(folder):
+    """Copy the leaf blocks, so that every point of a sweep runs the same circuits."""
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    import deckrun
+    copies = folder / "spice"
+    copies.mkdir(parents=True, exist_ok=True)
+    for name in deckrun.LEAVES:
+        shutil.copy(ROOT / "spice" / f"{name}.sp", copies / f"{name}.sp")
+    (folder / "cells.spice").write_text("".join(f".include {copies / name}.sp\n" for name in deckrun.LEAVES))
+    return folder / "cells.spice"
+
+
+def run_point(folder, cells, corner, band, vb, it):
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    import deckrun
+    table = deckrun.corner_table()[corner]
+    point = folder / corner / f"b{band}_vb{vb}_it{it}"
+    point.mkdir(parents=True, exist_ok=True)
+    header = point / "header.spice"
+    header.write_text(deckrun.header(table))
+    bench = noise.vco_bench(point, header, cells, corner, table["vdd"], table["params"]["vddl"], vb, it)
+    result = noise.vco_noise(bench, band, CONTROL, "vco", vb_code=vb, it_code=it, **SWEEP_RUN)
+    bias = noise.bias_point(bench, result.tail_volts, "bias")
+    return dict(corner=corner, band=band, vb=vb, it=it, amp=amplitude_code(result.amplitude),
+                white_dbc_hz=result.dbc_hz(), frequency=result.frequency, amplitude=result.amplitude,
+                seconds=result.seconds + bias.pop("seconds"), **bias)
+
+
+def add_bias_noise(rows, offset=noise.OFFSET):
+    """Add the bias pins' low-frequency noise to every row's white phase noise, as pn_dbc_hz.
+
+    Within each corner and band the frequency is fitted by least squares as a + b vbase + c tail, and
+    b and c (the pushing) turn the noise densities of vbase and the tail current into frequency noise.
+    """
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["corner"], row["band"]), []).append(row)
+    for (corner, band), members in groups.items():
+        matrix = np.array([[1.0, row["vbase_volts"], row["tail_amps"]] for row in members])
+        if len(members) < 4 or np.linalg.matrix_rank(matrix) < 3:
+            raise FitError(f"{corner} band {band}: too few independent points to fit the pushing")
+        hertz = np.array([row["frequency"] for row in members])
+        _, push_vbase, push_tail = np.linalg.lstsq(matrix, hertz, rcond=None)[0]
+        for row in members:
+            frequency_noise = push_vbase ** 2 * row["vbase_density"] + push_tail ** 2 * row["tail_density"]
+            bias = frequency_noise / offset ** 2 / 2
+            row.update(push_vbase=float(push_vbase), push_tail=float(push_tail),
+                       bias_dbc_hz=float(10 * math.log10(bias)),
+                       pn_dbc_hz=float(10 * math.log10(10 ** (row["white_dbc_hz"] / 10) + bias)))
+    return rows
+
+
+def sweep_text(groups, vb_codes, it_codes):
+    places = "; ".join(f"{corner} band {'/'.join(map(str, bands))}" for corner, bands in groups)
+    return (f"{places}; vb {'/'.join(map(str, vb_codes))}, it {'/'.join(map(str, it_codes))}, "
+            f"vc {CONTROL} V")
+
+
+def sweep(folder, groups, vb_codes, it_codes, workers):
+    cells = snapshot_cells(folder)
+    points = [(corner, band, vb, it) for corner, bands in groups for band in bands for it in it_codes
+              for vb in vb_codes]
+    rows = []
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {pool.submit(run_point, folder, cells, *point): point for point in points}
+        for job in concurrent.futures.as_completed(jobs):
+            point = jobs[job]
+            try:
+                row = job.result()
+            except Exception as error:  # noqa: BLE001 - every failed point is listed, then the sweep fails
+                failed.append((point, error))
+                print(f"# point {point} failed: {error}", flush=True)
+                continue
+            rows.append(row)
+            print(f"# {row['corner']} band {row['band']} vb {row['vb']} it {row['it']}: "
+                  f"{row['frequency'] / 1e9:.3f} GHz, {row['amplitude']:.3f} V, amp {row['amp']}, "
+                  f"white {row['white_dbc_hz']:.2f} dBc/Hz, {row['seconds']:.0f} s", flush=True)
+    if failed:
+        raise FitError(f"{len(failed)} of {len(points)} sweep points failed, first {failed[0]}")
+    add_bias_noise(rows)
+    write_points(rows, folder / "points.csv")
+    return rows
+
+
+def write_points(rows, path):
+    extra = ("white_dbc_hz", "bias_dbc_hz", "frequency", "amplitude", "vbase_volts", "tail_amps", "push_vbase",
+             "push_tail", "seconds")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS + extra)
+        for row in rows:
+            writer.writerow([row[name] for name in COLUMNS + extra])
+
+
+def fit_and_write(rows, sweep_text, table=TABLE, package=PACKAGE):
+    coefficients, rms = least_squares(rows)
+    fixed = [to_fixed(value) for value in coefficients]
+    if not accumulator_fits(fixed):
+        raise FitError(f"coefficients {fixed} can overflow the accumulator")
+    errors = [predict_fixed(fixed, row["amp"], row["it"], row["band"], row["vb"]) / FRACTION - row["pn_dbc_hz"]
+              for row in rows]
+    fixed_rms = float(np.sqrt(np.mean(np.square(errors))))
+    write_table(rows, table)
+    Path(package).parent.mkdir(parents=True, exist_ok=True)
+    Path(package).write_text(package_text(fixed, rms, fixed_rms, rows, sweep_text))
+    return coefficients, fixed, rms, fixed_rms
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--small", action="store_true", help="typ, band 7 only, five vb codes at two it codes")
+    parser.add_argument("--refit", action="store_true", help="fit the committed table again, no simulation")
+    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--dir", default=str(ROOT / "build/noise/fit"))
+    args = parser.parse_args()
+
+    started = time.time()
+    spec = SMALL_SWEEP if args.small else (SWEEP, VB_CODES, IT_CODES)
+    text = sweep_text(*spec)
+    if args.refit:
+        rows = read_table()
+    else:
+        folder = Path(args.dir).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = sweep(folder, *spec, workers=args.workers)
+    coefficients, fixed, rms, fixed_rms = fit_and_write(rows, text)
+    print(f"# phase-noise predictor, {noise.LABEL}")
+    print(f"# sweep: {text}, {len(rows)} rows")
+    for index, (value, word) in enumerate(zip(coefficients, fixed)):
+        print(f"coef{index} = {value:.4f} dB, {word} in 1/128 dB")
+    print(f"fit_rms_db = {rms:.3f}")
+    print(f"fit_rms_fixed_db = {fixed_rms:.3f}")
+    print(f"fit_minutes = {(time.time() - started) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()

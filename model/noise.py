@@ -1,0 +1,869 @@
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+LABEL = "estimate from the impulse sensitivity function and .noise (ngspice has no periodic noise analysis)"
+
+# ISF RUN
+STEPS_PER_CYCLE = 100                   # trap, default of the ISF run
+WARM_CYCLES = 20                        # tank and bias settle before the first kick
+SETTLE_CYCLES = 5                       # amplitude and AM-to-PM transient after a kick
+KICK_CHARGE = 10e-15                    # about 0.03 rad, inside the linear range and well above the solver's phase noise
+KICK_WIDTH = 4e-12                      # triangle at the base, a fifteenth of a cycle
+BIAS_POINTS = 16                        # frozen points of the cycle for .noise
+ISF_ORDER = 3                           # harmonics kept in the fitted ISF
+GAIN_SCALE = 1e12                       # rad/C carried as volts, so the weighted node stays near 1 V
+
+# JITTER BAND
+F_LOW = 1e4
+F_HIGH = 1e8
+OFFSET = 1e6                            # offset of the table's phase noise
+
+
+class NoiseError(measure.MeasureError):
+    """An ngspice noise or ISF run whose output cannot be read."""
+
+
+# ISF EXTRACTION
+
+@dataclass
+class Kick:
+    time: float                         # centre of the charge pulse, s
+    charge: float                       # C into the node
+    node: str
+
+
+@dataclass
+class KickResult:
+    node: str
+    phase: float                        # cycles after the rising zero crossing of tp - tn
+    sensitivity: float                  # phase advance per charge, rad/C
+
+
+def isf_from_crossings(crossings, kicks, width=KICK_WIDTH, settle=SETTLE_CYCLES, degree=6):
+    """Phase step of every kick, from one least-squares fit to all the rising crossings.
+
+    The crossing times are a smooth trend in the cycle index, which absorbs the slow drift of the
+    oscillator as its bias settles, plus one step for every kick before them. The first `settle`
+    crossings after each kick still hold its amplitude transient and are left out.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    kicks = sorted(kicks, key=lambda kick: kick.time)
+    if crossings.ndim != 1 or crossings.size < degree + 2 * len(kicks) + 4:
+        raise NoiseError("too few zero crossings for an ISF")
+    periods = np.diff(crossings)
+    typical = float(np.median(periods))
+    if typical <= 0 or np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):
+        raise NoiseError("irregular zero crossings: the oscillator stopped or a crossing was missed")
+    if not kicks or kicks[0].time < crossings[0] or kicks[-1].time > crossings[-1]:
+        raise NoiseError("every kick must lie between the first and last crossing")
+    if any(kick.charge == 0 for kick in kicks):
+        raise NoiseError("a kick of zero charge has no sensitivity")
+
+    index = np.arange(crossings.size)
+    first_after = [int(np.searchsorted(crossings, kick.time + width / 2)) for kick in kicks]
+    used = np.ones(crossings.size, dtype=bool)
+    for kick, after in zip(kicks, first_after):
+        used[(crossings > kick.time - width / 2) & (index < after + settle)
+             & (crossings < kick.time + (settle + 1) * typical)] = False
+    steps = np.column_stack([(index >= after).astype(float) for after in first_after])
+    for column, after in enumerate(first_after):
+        seen = used & (index >= after)
+        if column + 1 < len(first_after):
+            seen &= index < first_after[column + 1]
+        if np.count_nonzero(seen) < 2:
+            raise NoiseError(f"kick at {kicks[column].time:.4e} s: too few clean crossings after it")
+    scaled = (index - index.mean()) / max(np.ptp(index), 1)
+    trend = np.column_stack([scaled ** power for power in range(degree + 1)])
+    design = np.column_stack([trend, steps])[used]
+    solution = np.linalg.lstsq(design, crossings[used] - crossings[0], rcond=None)[0]
+    shifts = solution[degree + 1:]
+
+    # Phase and period come from the fitted crossings, because the crossing nearest a kick may be
+    # moved by the pulse itself.
+    slope = np.polynomial.polynomial.polyder(solution[:degree + 1]) / max(np.ptp(index), 1)
+    results = []
+    for number, (kick, shift) in enumerate(zip(kicks, shifts)):
+        last = int(np.searchsorted(crossings, kick.time)) - 1
+        if last < 0:
+            raise NoiseError("a kick before the first crossing")
+        position = scaled[last]
+        fitted = crossings[0] + np.polynomial.polynomial.polyval(position, solution[:degree + 1]) \
+            + float(np.sum(shifts[:number]))
+        period = float(np.polynomial.polynomial.polyval(position, slope))
+        phase = (kick.time - fitted) / period
+        results.append(KickResult(kick.node, float(phase % 1.0),
+                                  float(-2 * math.pi * shift / period / kick.charge)))
+    return results
+
+
+def fit_isf(phases, values, order=ISF_ORDER):
+    """Fourier series of the ISF by least squares: [c0, a1, b1, ..., a_order, b_order]."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.size < 2 * order + 3:
+        raise NoiseError(f"{phases.size} kicks cannot fit {order} harmonics")
+    return np.linalg.lstsq(_fourier_basis(phases, order), values, rcond=None)[0]
+
+
+def _fourier_basis(phases, order):
+    columns = [np.ones_like(phases)]
+    for harmonic in range(1, order + 1):
+        columns += [np.cos(2 * math.pi * harmonic * phases), np.sin(2 * math.pi * harmonic * phases)]
+    return np.column_stack(columns)
+
+
+def isf_value(series, phases):
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    order = (len(series) - 1) // 2
+    return _fourier_basis(phases, order) @ np.asarray(series)
+
+
+# SPECTRA AND INTEGRATION
+
+def integrate_power_law(freqs, density, low=F_LOW, high=F_HIGH):
+    """Integral of a one-sided density from low to high, read as a power law between grid points."""
+    freqs = np.asarray(freqs, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freqs.shape != density.shape or freqs.size < 2:
+        raise NoiseError("frequency and density must be equal arrays of two points or more")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] > low or freqs[-1] < high:
+        raise NoiseError(f"the grid {freqs[0]:.3g}..{freqs[-1]:.3g} Hz must rise and cover {low:g}..{high:g} Hz")
+    if np.any(~np.isfinite(density)) or np.any(density <= 0):
+        raise NoiseError("a density is not finite and positive")
+    inside = (freqs > low) & (freqs < high)
+    grid = np.concatenate([[low], freqs[inside], [high]])
+    values = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(density)))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def jitter_seconds(freqs, ssb_dbc, carrier, low=F_LOW, high=F_HIGH):
+    """Rms jitter from single-sideband phase noise L(f) in dBc/Hz of a carrier in Hz."""
+    if carrier <= 0:
+        raise NoiseError("the carrier must be positive")
+    density = 2 * 10 ** (np.asarray(ssb_dbc, dtype=float) / 10)
+    return math.sqrt(integrate_power_law(freqs, density, low, high)) / (2 * math.pi * carrier)
+
+
+def dbc(phase_density):
+    """L(f) in dBc/Hz from the one-sided phase density in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(phase_density, dtype=float) / 2)
+
+
+# NGSPICE OUTPUT
+
+def printed_values(log, name):
+    """Every `name = value` line that ngspice printed, in order."""
+    values = []
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.IGNORECASE)
+    for line in log.splitlines():
+        hit = pattern.match(line)
+        if hit:
+            try:
+                values.append(float(hit.group(1)))
+            except ValueError:
+                raise NoiseError(f"unparsed value in {line.strip()!r}") from None
+    return values
+
+
+def run_seconds(log):
+    """Analysis time of a single-threaded ngspice run, as `rusage time` prints it."""
+    return float(expect_values(log, "Total analysis time (seconds)", 1)[0])
+
+
+def expect_values(log, name, count):
+    values = printed_values(log, name)
+    if len(values) != count:
+        raise NoiseError(f"ngspice printed {len(values)} values of {name}, {count} expected")
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError(f"a value of {name} is not finite")
+    return np.array(values)
+
+
+# VCO DECKS
+
+def _bench_module():
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    import lock
+    return lock
+
+
+def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=8, it_code=8, workers=1):
+    """The lock bench's loaded VCO at other base-bias and tail codes."""
+    lock = _bench_module()
+
+    class CodedBench(lock.Bench):
+        def codes(self, band):
+            text, pins = super().codes(band)
+            for name, value in (("vb", vb_code), ("it", it_code)):
+                for index, bit in zip(reversed(range(4)), lock.bits(value, 4)):
+                    pins[f"{name}{index}"] = "high" if bit else "low"
+            return text, pins
+
+    return CodedBench(folder, header, netlist, corner, vdd, vddl, workers)
+
+
+def kick_plan(period, count, spacing):
+    """Kicks into tp and cp in turn, their phases spread evenly over the cycle for each node."""
+    kicks = []
+    per_node = count // 2
+    for number in range(count):
+        node = ("tp", "cp")[number % 2]
+        slot = number // 2
+        phase = (slot + 0.5 * (number % 2)) / per_node
+        start = (WARM_CYCLES + number * spacing + phase) * period
+        kicks.append(Kick(start, KICK_CHARGE, node))
+    return kicks
+
+
+def _pulse_source(name, node, kicks):
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for kick in kicks:
+        points.append(f"{kick.time - KICK_WIDTH / 2:.6e} 0 {kick.time:.6e} {peak:.6g} "
+                      f"{kick.time + KICK_WIDTH / 2:.6e} 0")
+    return f"{name} 0 {node} pwl({' '.join(points)})"
+
+
+def period_deck(bench, band, vc, period, steps=40):
+    """40 cycles of the loaded VCO; the period is read over cycles 20 to 36.
+
+    The pushing is the difference of two such runs, so their common error from the coarse step cancels.
+    """
+    lock = _bench_module()
+    stop = 40 * period
+    body = f"""{bench.loaded_vco(band)}
+vcontrol vc 0 {vc}
+{lock.KICK}
+.options method=trap
+.tran {period / steps:.4e} {stop:.4e} 0 {period / steps:.4e}
+.control
+run
+meas tran t1 when v(tp)=v(tn) rise=20
+meas tran t2 when v(tp)=v(tn) rise=36
+let period = (t2 - t1) / 16
+print period
+rusage time
+.endc"""
+    return bench.deck(f"vco period at band {band}, vc {vc}", body)
+
+
+def isf_deck(bench, band, vc, kicks, stop, period, steps=STEPS_PER_CYCLE):
+    lock = _bench_module()
+    step = period / steps
+    sources = [_pulse_source(f"ikick{node}", node, [kick for kick in kicks if kick.node == node])
+               for node in ("tp", "cp")]
+    body = f"""{bench.loaded_vco(band)}
+vcontrol vc 0 {vc}
+{lock.KICK}
+{chr(10).join(sources)}
+.options method=trap
+.tran {step:.4e} {stop:.4e} 0 {step:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata isf.dat v(tp) v(tn) v(cp) v(cn) v(vbase) v(xvco.xcore.tail)
+rusage time
+.endc"""
+    return bench.deck(f"vco isf kicks at band {band}, vc {vc}", body)
+
+
+def frozen_deck(bench, band, vc, points, frequency):
+    """.noise of the VCO held at each frozen point of the cycle, weighted by the ISF of every node.
+
+    tp, tn, cp, cn and vbase are held by sources. The coil and choke are a few ohms at DC, so any
+    node left free would carry amperes between a held node and the bias. The output is
+    the sum of the currents into the held tank nodes times their ISF, in units of GAIN_SCALE rad/s.
+    """
+    lines = [bench.loaded_vco(band), f"vcontrol vc 0 dc {vc} ac 1"]
+    first = points[0]
+    for node in ("tp", "tn", "cp", "cn", "vbase"):
+        lines.append(f"vhold{node} {node}h 0 dc {first['v'][node]:.6f}")
+        lines.append(f"vsense{node} {node} {node}h 0")
+    for node in ("tp", "tn", "cp", "cn"):
+        lines.append(f"vgain{node} gain{node} 0 dc {first['h'][node] / GAIN_SCALE:.6e}")
+    lines.append("bweighted weighted 0 v = " + " + ".join(
+        f"v(gain{node}) * i(vsense{node})" for node in ("tp", "tn", "cp", "cn")))
+    control = [".control"]
+    for number, point in enumerate(points):
+        for node in ("tp", "tn", "cp", "cn", "vbase"):
+            control.append(f"alter vhold{node} dc = {point['v'][node]:.6f}")
+        for node in ("tp", "tn", "cp", "cn"):
+            control.append(f"alter vgain{node} dc = {point['h'][node] / GAIN_SCALE:.6e}")
+        control.append(f"noise v(weighted) vcontrol lin 1 {frequency:.6e} {frequency:.6e}")
+        control.append("print onoise_spectrum")
+    control += ["rusage time", ".endc"]
+    body = "\n".join(lines) + "\n" + "\n".join(control)
+    return bench.deck(f"vco frozen-point noise at band {band}, vc {vc}", body)
+
+
+# VCO PHASE NOISE
+
+@dataclass
+class VcoNoise:
+    band: int
+    vc: float
+    vb_code: int
+    it_code: int
+    frequency: float                    # Hz
+    amplitude: float                    # differential peak of tp - tn, V
+    kicks: list = field(default_factory=list)
+    series: dict = field(default_factory=dict)
+    weighted_density: float = 0.0       # cycle mean of the ISF-weighted noise, (rad/s)^2/Hz
+    seconds: float = 0.0
+    tail_volts: float = 0.3             # mean of the pair's common emitter node
+
+    def phase_density(self, offset):
+        """One-sided phase density of the free-running VCO in rad^2/Hz, white sources only."""
+        return self.weighted_density / (2 * math.pi * np.asarray(offset, dtype=float)) ** 2
+
+    def dbc_hz(self, offset=OFFSET):
+        return float(dbc(self.phase_density(offset)))
+
+
+def cycle_points(wave, before, count=BIAS_POINTS):
+    """Node voltages at `count` evenly spaced phases of the last full cycle ending before `before`."""
+    rising = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
+    rising = rising[rising < before]
+    if rising.size < 2:
+        raise NoiseError("no full cycle before the first kick")
+    start, stop = rising[-2], rising[-1]
+    points = []
+    for number in range(count):
+        phase = (number + 0.5) / count
+        moment = start + phase * (stop - start)
+        volts = {node: float(np.interp(moment, wave["time"], wave[f"v({node})"]))
+                 for node in ("tp", "tn", "cp", "cn", "vbase")}
+        points.append(dict(phase=phase, v=volts))
+    return points
+
+
+def differential_amplitude(wave, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 50:
+        raise NoiseError("too few samples to read the tank amplitude")
+    swing = wave["v(tp)"][inside] - wave["v(tn)"][inside]
+    return float((np.max(swing) - np.min(swing)) / 2)
+
+
+def vco_noise(bench, band, vc, name, kicks=24, spacing=10, steps=STEPS_PER_CYCLE, bias_points=BIAS_POINTS,
+              vb_code=8, it_code=8, period_guess=1 / 16e9):
+    """ISF and frozen-point .noise of the loaded VCO at one band, control voltage and code set."""
+    log = bench.run_one(period_deck(bench, band, vc, period_guess), f"{name}_period")
+    seconds = run_seconds(log)
+    period = expect_values(log, "period", 1)[0]
+    if not 0.5 * period_guess < period < 2 * period_guess:
+        raise NoiseError(f"{name}: period {period:.4e} s is not an oscillation near {1 / period_guess:.3g} Hz")
+
+    plan = kick_plan(period, kicks, spacing)
+    stop = plan[-1].time + (spacing + 1) * period
+    seconds += run_seconds(bench.run_one(isf_deck(bench, band, vc, plan, stop, period, steps), f"{name}_isf"))
+    wave = measure.read_wrdata(bench.folder / f"{name}_isf/isf.dat")
+    rising = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
+    rising = rising[rising > (WARM_CYCLES - 8) * period]
+    results = isf_from_crossings(rising, plan)
+    series = {}
+    for node in ("tp", "cp"):
+        mine = [result for result in results if result.node == node]
+        order = min(ISF_ORDER, (len(mine) - 3) // 2)
+        series[node] = fit_isf([r.phase for r in mine], [r.sensitivity for r in mine], order)
+
+    warm_end = plan[0].time - KICK_WIDTH
+    points = cycle_points(wave, warm_end, bias_points)
+    for point in points:
+        phase = point["phase"]
+        point["h"] = {"tp": float(isf_value(series["tp"], phase)[0]),
+                      "tn": float(isf_value(series["tp"], phase + 0.5)[0]),
+                      "cp": float(isf_value(series["cp"], phase)[0]),
+                      "cn": float(isf_value(series["cp"], phase + 0.5)[0])}
+    frequency = 1 / period
+    log = bench.run_one(frozen_deck(bench, band, vc, points, frequency), f"{name}_noise")
+    seconds += run_seconds(log)
+    density = expect_values(log, "onoise_spectrum", len(points)) ** 2 * GAIN_SCALE ** 2
+
+    result = VcoNoise(band, vc, vb_code, it_code, frequency,
+                      differential_amplitude(wave, warm_end - 8 * period, warm_end),
+                      results, series, float(np.mean(density)))
+    inside = (wave["time"] >= warm_end - 8 * period) & (wave["time"] <= warm_end)
+    result.tail_volts = float(np.mean(wave["v(xvco.xcore.tail)"][inside]))
+    result.seconds = seconds
+    return result
+
+
+# BLOCK NOISE DECKS
+# Each block is held at the point of its cycle where its output crosses: the balanced or self-biased
+# operating point of the input stage. A short transient with the same loads gives the slope or
+# amplitude there. The sources that stand for the previous stage carry no noise of their own.
+
+NOISE_SWEEP = "dec 10 1e3 1e11"
+
+
+def _noise_control(output, source, name, extra=""):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+op
+{extra}
+noise {output} {source} {NOISE_SWEEP}
+setplot previous
+wrdata {name}.dat onoise_spectrum
+rusage time
+.endc"""
+
+
+def refbuf_decks(bench, f_ref, swing):
+    """Reference buffer with the PFD and logic divider as loads, driven by a sine from 50 ohm."""
+    loads = """xrefbuf vddl 0 refin ref refbuf
+xpfd vddl 0 ref 0 up upb dn dnb 0 outwin pfd
+xlogicdiv vddl 0 ref clk_logic tspc_div8
+cwref ref 0 8f ; estimate, as in pll"""
+    period = 1 / f_ref
+    transient = f"""vrefsrc refsrc 0 dc 0 sin(0 {swing / 2} {f_ref})
+rrefsrc refsrc refin 50 noisy=0
+{loads}
+.options method=trap
+.tran {period / 100:.4e} {6 * period:.4e} 0 {period / 100:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata refbuf_tran.dat v(xrefbuf.mid)
+rusage time
+.endc"""
+    noise_body = f"""vrefsrc refsrc 0 dc 0 ac 1
+rrefsrc refsrc refin 50 noisy=0
+{loads}
+{_noise_control("v(xrefbuf.mid)", "vrefsrc", "refbuf_noise")}"""
+    return (bench.deck("reference buffer slope", transient),
+            bench.deck("reference buffer noise at its trip point", noise_body))
+
+
+def cml2cmos_decks(bench, frequency, swing, common):
+    """Feedback converter driven like the divide-by-2's output, with the TSPC divider as its load."""
+    loads = """rsrcp drvp inp 440 noisy=0 ; the divider's load resistor
+rsrcn drvn inn 440 noisy=0 ; the divider's load resistor
+xcml vdd vddl 0 inp inn fbck cml2cmos
+xfbdiv vddl 0 fbck fb tspc_div8"""
+    period = 1 / frequency
+    transient = f"""vdrvp drvp 0 dc {common} sin({common} {swing / 2} {frequency})
+vdrvn drvn 0 dc {common} sin({common} {-swing / 2} {frequency})
+{loads}
+.options method=trap
+.tran {period / 200:.4e} {12 * period:.4e} 0 {period / 200:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata cml_tran.dat v(xcml.xp)
+rusage time
+.endc"""
+    noise_body = f"""vdrvp drvp 0 dc {common} ac 0.5
+vdrvn drvn 0 dc {common} ac 0.5 180
+{loads}
+{_noise_control("v(xcml.xp)", "vdrvp", "cml_noise")}"""
+    return (bench.deck("feedback converter slope", transient),
+            bench.deck("feedback converter noise at its trip point", noise_body))
+
+
+def lanebuf_decks(bench, frequency, swing, common):
+    """Lane buffer with its lane loads, driven like the quadrature divider's output."""
+    lanes = bench.lane_loads()
+    loads = f"""rsrcp drvp inp 200 noisy=0 ; the quadrature divider's load, estimate
+rsrcn drvn inn 200 noisy=0
+xlane vdd 0 inp inn lip lin lanebuf
+{lanes}"""
+    period = 1 / frequency
+    transient = f"""vdrvp drvp 0 dc {common} sin({common} {swing / 2} {frequency})
+vdrvn drvn 0 dc {common} sin({common} {-swing / 2} {frequency})
+{loads}
+.options method=trap
+.tran {period / 200:.4e} {12 * period:.4e} 0 {period / 200:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lane_tran.dat v(lip) v(lin)
+rusage time
+.endc"""
+    noise_body = f"""vdrvp drvp 0 dc {common} ac 0.5
+vdrvn drvn 0 dc {common} ac 0.5 180
+{loads}
+{_noise_control("v(lip,lin)", "vdrvp", "lane_noise")}"""
+    return (bench.deck("lane buffer amplitude", transient),
+            bench.deck("lane buffer noise at its crossing", noise_body))
+
+
+def pump_deck(bench, volts):
+    """Both pumps on, as at zero phase error, with vc and vi held; noise current into each."""
+    codes, pins = bench.codes(0)
+    bias_pins = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0)) + " " + " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
+    body = f"""{codes}
+xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre bias
+xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
+rvbase vbase 0 64k noisy=0 ; estimate of the VCO's base load
+vup up 0 {{vddl}}
+vupb upb 0 0
+vdn dn 0 {{vddl}}
+vdnb dnb 0 0
+xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vcs vis cp
+vsensevc vcs vch 0
+vholdvc vch 0 dc {volts} ac 1
+vsensevi vis vih 0
+vholdvi vih 0 dc {volts}
+bpvc pvc 0 v = i(vsensevc)
+bpvi pvi 0 v = i(vsensevi)
+{bench.nodeset()}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+noise v(pvc) vholdvc {NOISE_SWEEP}
+setplot previous
+wrdata pump_vc_noise.dat onoise_spectrum
+noise v(pvi) vholdvc {NOISE_SWEEP}
+setplot previous
+wrdata pump_vi_noise.dat onoise_spectrum
+rusage time
+.endc"""
+    return bench.deck("pump noise with up and dn on", body)
+
+
+def bias_deck(bench, tail_volts, spectra=True):
+    """Bias block with the VCO's tail mirror: vbase voltage noise and tail current noise."""
+    codes, pins = bench.codes(0)
+    bias_pins = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0)) + " " + " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
+    spectra_lines = f"""noise v(vbase) vholdtail {NOISE_SWEEP}
+setplot previous
+wrdata bias_vbase_noise.dat onoise_spectrum
+noise v(ptail) vholdtail {NOISE_SWEEP}
+setplot previous
+wrdata bias_tail_noise.dat onoise_spectrum""" if spectra else ""
+    body = f"""{codes}
+xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre bias
+xmd itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
+xmt tail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
+vsensetail tailh tail 0
+vholdtail tailh 0 dc {tail_volts:.4f} ac 1
+btail ptail 0 v = i(vsensetail)
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+rvbase vbase 0 64k noisy=0 ; estimate of the VCO's base load
+{bench.nodeset()}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vbase_volts = v(vbase)
+let tail_amps = i(vsensetail)
+print vbase_volts tail_amps
+{spectra_lines}
+rusage time
+.endc"""
+    return bench.deck("bias noise at vbase and the VCO tail", body)
+
+
+def read_spectrum(path, column="onoise_spectrum"):
+    wave = measure.read_wrdata(path)
+    if "frequency" not in wave or column not in wave:
+        raise NoiseError(f"{path}: no {column} against frequency")
+    freqs, density = wave["frequency"], wave[column] ** 2
+    if freqs.size < 20 or np.any(density <= 0):
+        raise NoiseError(f"{path}: too few points or a density that is not positive")
+    return freqs, density
+
+
+def edge_slope(wave, node, level=None):
+    """Mean magnitude of the slope where a node crosses its mean (or `level`), V/s, both edges."""
+    time, value = wave["time"], wave[node]
+    settled = time > time[-1] / 3
+    level = float(np.mean(value[settled])) if level is None else level
+    slopes = []
+    for edge in ("rise", "fall"):
+        for moment in measure.crossings(time[settled], value[settled], level, edge):
+            index = np.searchsorted(time, moment)
+            slopes.append(abs((value[index] - value[index - 1]) / (time[index] - time[index - 1])))
+    if len(slopes) < 4:
+        raise NoiseError(f"{node} crossed its mean fewer than four times")
+    return float(np.mean(slopes))
+
+
+def sampled_jitter_density(freqs, volts_density, slope, rate, grid):
+    """One-sided PSD (s^2/Hz) of edge times sampled once a period of 1/rate, on `grid` below rate/2.
+
+    The voltage noise of the node, divided by the slope, is the edge's timing noise. What lies above
+    rate/2 aliases into the band, white to a good approximation.
+    """
+    timing = volts_density / slope ** 2
+    above = integrate_power_law(freqs, timing, rate / 2, freqs[-1])
+    inband = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(timing)))
+    return inband + 2 * above / rate
+
+
+# JITTER AT A CORNER
+
+SOURCES = {
+    "vco": "VCO (ISF and frozen-point .noise)",
+    "refbuf": "reference buffer, 0.4 Vpp sine from 50 ohm",
+    "feedback": "feedback converter (cml2cmos front end)",
+    "pumps": "pumps, loop R and varactor gate resistors",
+    "bias": "bias and DACs (vbase, tail current)",
+    "lanes": "lane buffer",
+}
+NOT_COVERED = ("div2 and divq latches, TSPC divider and PFD flip-flops: no frozen point was simulated for them",)
+REF_SWING = 0.4
+DIV2_SWING = 0.35                       # a leg, peak to peak, 440 ohm at 0.8 mA
+DIVQ_SWING = 0.36                       # a leg, peak to peak, from the divq notes
+PUSH_STEP = 4                           # code step of the pushing runs
+JITTER_RUN = dict(kicks=20, spacing=8, steps=60, bias_points=8)
+
+
+@dataclass
+class JitterEstimate:
+    corner: str
+    band: int
+    vc: float
+    kv: float
+    total_ps: float
+    shares_ps: dict
+    freqs: list
+    spectra: dict                       # one-sided phase density at the VCO, rad^2/Hz, by source
+    vco_dbc_hz: float                   # free-running VCO at 1 MHz
+    ngspice_seconds: float              # analysis time that ngspice reports, summed over the runs
+    cpu_seconds: float                  # CPU of every child process while the estimate ran
+    not_covered: tuple = NOT_COVERED
+    label: str = LABEL
+
+    def fractions(self):
+        total = self.total_ps ** 2
+        return {name: value ** 2 / total for name, value in self.shares_ps.items()}
+
+    def to_dict(self):
+        return {name: getattr(self, name) for name in self.__dataclass_fields__}
+
+
+def header_values(header):
+    """Corner name, vdd, vddl and temperature from a signoff model header."""
+    text = Path(header).read_text()
+    values = {}
+    for line in text.splitlines():
+        hit = re.match(r"\.param\s+(vddl|vdd)\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+        if hit:
+            values[hit.group(1).lower()] = float(hit.group(2))
+        hit = re.match(r"\.temp\s+(\S+)", line.strip(), re.IGNORECASE)
+        if hit:
+            values["temp"] = float(hit.group(1))
+    first = text.splitlines()[0] if text else ""
+    values["corner"] = first.lstrip("* ").split()[0] if first.startswith("*") and first[1:].strip() else "corner"
+    missing = {"vdd", "vddl", "temp"} - set(values)
+    if missing:
+        raise NoiseError(f"{header}: no {sorted(missing)} in the header")
+    return values
+
+
+def lock_point(parameters):
+    """Band nearest the target at 0.9 V, and the control voltage where it reaches the target."""
+    target = parameters.ratio * parameters.f_ref
+    measured = parameters.tuning.measured() if hasattr(parameters.tuning, "measured") else range(16)
+    if not measured:
+        raise NoiseError("the tuning table holds no band")
+    band = min(measured, key=lambda code: abs(parameters.frequency(code, 0.9) - target))
+    low, high = 0.4, 1.4
+    if not parameters.frequency(band, low) <= target <= parameters.frequency(band, high):
+        raise NoiseError(f"band {band} does not reach {target:.4g} Hz inside {low} to {high} V")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if parameters.frequency(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return band, 0.5 * (low + high)
+
+
+def loop_transfers(parameters, kv, freqs):
+    """Closed-loop H, error 1/(1+L) and the two pump paths, from the model's linear loop."""
+    from numpy.polynomial import polynomial as poly
+
+    from model import closed_form
+    num, den = closed_form.loop_gain(parameters, kv)
+    s = 2j * math.pi * np.asarray(freqs, dtype=float)
+    denominator = poly.polyval(s, den)
+    gain = poly.polyval(s, num) / denominator
+    p = parameters
+    proportional = kv * p.r * p.ip * (1 + s * p.r * p.c1) / denominator
+    integral = kv * p.r * p.ii / denominator
+    return dict(closed=gain / (1 + gain), error=1 / (1 + gain), proportional=proportional, integral=integral)
+
+
+def _white_floor(freqs, density, low=1e8, high=1e9):
+    inside = (freqs >= low) & (freqs <= high)
+    if not np.any(inside):
+        raise NoiseError("no points between 100 MHz and 1 GHz for the white floor")
+    return float(np.median(density[inside]))
+
+
+def estimate_jitter(header, netlist, folder, parameters, workers=3):
+    """Random jitter from 10 kHz to 100 MHz at one corner, an estimate from the ISF and .noise.
+
+    Returns a JitterEstimate with the total in ps rms and the share of every source.
+    """
+    import concurrent.futures
+    import resource
+
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = header_values(header)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    band, vc = lock_point(parameters)
+    kv = float(parameters.gain(band, vc))
+    target = parameters.ratio * parameters.f_ref
+    f_vco = float(parameters.frequency(band, vc))
+    if not 0.8 * target < f_vco < 1.2 * target:
+        raise NoiseError(f"the tuning table gives {f_vco:.4g} Hz at band {band}, far from {target:.4g} Hz")
+
+    def bench_at(vb, it):
+        return vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], vb, it)
+
+    base = bench_at(8, 8)
+    seconds = []
+
+    def vco_part():
+        result = vco_noise(base, band, vc, "vco", period_guess=1 / f_vco, **JITTER_RUN)
+        seconds.append(result.seconds)
+        logs = {}
+        for name, bench, spectra in (("bias", base, True), ("bias_vb", bench_at(8 + PUSH_STEP, 8), False),
+                                     ("bias_it", bench_at(8, 8 + PUSH_STEP), False)):
+            logs[name] = bench.run_one(bias_deck(bench, result.tail_volts, spectra), name)
+            seconds.append(run_seconds(logs[name]))
+        return result, logs
+
+    def pushing_part():
+        periods = {}
+        for name, bench in (("push_vb", bench_at(8 + PUSH_STEP, 8)), ("push_it", bench_at(8, 8 + PUSH_STEP))):
+            log = bench.run_one(period_deck(bench, band, vc, 1 / f_vco), name)
+            seconds.append(run_seconds(log))
+            periods[name] = expect_values(log, "period", 1)[0]
+        return periods
+
+    def block_part():
+        decks = {}
+        decks["refbuf_tran"], decks["refbuf_noise"] = refbuf_decks(base, parameters.f_ref, REF_SWING)
+        decks["cml_tran"], decks["cml_noise"] = cml2cmos_decks(base, f_vco / 4, DIV2_SWING,
+                                                                values["vdd"] - DIV2_SWING / 2)
+        decks["lane_tran"], decks["lane_noise"] = lanebuf_decks(base, f_vco / 2, DIVQ_SWING,
+                                                                values["vdd"] - DIVQ_SWING / 2)
+        decks["pump"] = pump_deck(base, vc)
+        for name, deck in decks.items():
+            seconds.append(run_seconds(base.run_one(deck, name)))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, 3))) as pool:
+        vco_job = pool.submit(vco_part)
+        push_job = pool.submit(pushing_part)
+        block_job = pool.submit(block_part)
+        (vco, bias_logs), periods, _ = vco_job.result(), push_job.result(), block_job.result()
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    return assemble(values, parameters, band, vc, kv, f_vco, base.folder, vco, bias_logs, periods,
+                    float(sum(seconds)), cpu)
+
+
+def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, periods, seconds, cpu=0.0):
+    """Loop-shaped phase noise of every source at the VCO, and its jitter."""
+    grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 81)
+    folder = Path(folder)
+    loop = loop_transfers(parameters, kv, grid)
+    ratio = parameters.ratio
+    kelvin = values["temp"] + 273.15
+    spectra = {}
+
+    # VCO
+    spectra["vco"] = vco.phase_density(grid) * np.abs(loop["error"]) ** 2
+
+    # REFERENCE AND FEEDBACK EDGES
+    reference_scale = ratio ** 2 * np.abs(loop["closed"]) ** 2 * (2 * math.pi * parameters.f_ref) ** 2
+    for name, node, tran, noise_file in (("refbuf", "v(xrefbuf.mid)", "refbuf_tran", "refbuf_noise"),
+                                         ("feedback", "v(xcml.xp)", "cml_tran", "cml_noise")):
+        wave = measure.read_wrdata(folder / tran / f"{tran}.dat")
+        freqs, density = read_spectrum(folder / noise_file / f"{noise_file}.dat")
+        timing = sampled_jitter_density(freqs, density, edge_slope(wave, node), parameters.f_ref, grid)
+        spectra[name] = reference_scale * timing
+
+    # PUMPS, R AND GATE RESISTORS
+    duty = min(parameters.pulse * parameters.f_ref, 1.0)
+    pumps = np.zeros_like(grid)
+    for side, path, current in (("vc", "proportional", parameters.ip), ("vi", "integral", parameters.ii)):
+        freqs, density = read_spectrum(folder / "pump" / f"pump_{side}_noise.dat")
+        gated = duty ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs), np.log(density))) \
+            + (duty - duty ** 2) * _white_floor(freqs, density)
+        transfer = ratio * 2 * math.pi / current * np.abs(loop[path]) * np.abs(loop["error"])
+        pumps += transfer ** 2 * gated
+    resistor = 4 * BOLTZMANN * kelvin / parameters.r
+    difference = loop["integral"] / parameters.ii - loop["proportional"] / parameters.ip
+    pumps += (ratio * 2 * math.pi * np.abs(difference * loop["error"])) ** 2 * resistor
+    tau = parameters.rport * parameters.cport
+    gate = 4 * BOLTZMANN * kelvin * parameters.rport / np.abs(1 + 2j * math.pi * grid * tau) ** 2
+    pumps += gate * (kv / grid) ** 2 * np.abs(loop["error"]) ** 2
+    spectra["pumps"] = pumps
+
+    # BIAS
+    nominal = {key: expect_values(bias_logs["bias"], key, 1)[0] for key in ("vbase_volts", "tail_amps")}
+    moved_vb = expect_values(bias_logs["bias_vb"], "vbase_volts", 1)[0]
+    moved_it = expect_values(bias_logs["bias_it"], "tail_amps", 1)[0]
+    if moved_vb == nominal["vbase_volts"] or moved_it == nominal["tail_amps"]:
+        raise NoiseError("the bias codes did not move vbase or the tail current")
+    push_vb = (1 / periods["push_vb"] - vco.frequency) / (moved_vb - nominal["vbase_volts"])
+    push_it = (1 / periods["push_it"] - vco.frequency) / (moved_it - nominal["tail_amps"])
+    freqs, vbase_density = read_spectrum(folder / "bias" / "bias_vbase_noise.dat")
+    freqs_tail, tail_density = read_spectrum(folder / "bias" / "bias_tail_noise.dat")
+    frequency_noise = push_vb ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs), np.log(vbase_density))) \
+        + push_it ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs_tail), np.log(tail_density)))
+    spectra["bias"] = frequency_noise / grid ** 2 * np.abs(loop["error"]) ** 2
+
+    # LANE BUFFER
+    wave = measure.read_wrdata(folder / "lane_tran" / "lane_tran.dat")
+    settled = wave["time"] > wave["time"][-1] / 3
+    amplitude = float(np.ptp(wave["v(lip)"][settled] - wave["v(lin)"][settled]) / 2)
+    freqs, density = read_spectrum(folder / "lane_noise" / "lane_noise.dat")
+    at_carrier = float(np.exp(np.interp(math.log(f_vco / 2), np.log(freqs), np.log(density))))
+    spectra["lanes"] = np.full_like(grid, 4 * 2 * at_carrier / amplitude ** 2)   # referred to the VCO
+
+    shares = {name: math.sqrt(integrate_power_law(grid, density)) / (2 * math.pi * f_vco) * 1e12
+              for name, density in spectra.items()}
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    estimate = JitterEstimate(values["corner"], band, vc, kv, total, shares, grid.tolist(),
+                              {name: density.tolist() for name, density in spectra.items()},
+                              vco.dbc_hz(), seconds, cpu)
+    estimate.details = dict(push_vb_hz_per_v=push_vb, push_tail_hz_per_a=push_it, duty=duty,
+                            lane_amplitude_v=amplitude, vco_amplitude_v=vco.amplitude,
+                            vco_frequency_hz=vco.frequency)
+    import json
+    (folder / "jitter.json").write_text(json.dumps(dict(estimate.to_dict(), details=estimate.details), indent=1))
+    return estimate
+
+
+def bias_point(bench, tail_volts, name, offset=OFFSET):
+    """vbase, tail current and their noise densities at `offset`, from the bias deck at the bench's codes."""
+    log = bench.run_one(bias_deck(bench, tail_volts, True), name)
+    freqs, vbase = read_spectrum(bench.folder / name / "bias_vbase_noise.dat")
+    freqs_tail, tail = read_spectrum(bench.folder / name / "bias_tail_noise.dat")
+    return dict(vbase_volts=float(expect_values(log, "vbase_volts", 1)[0]),
+                tail_amps=float(expect_values(log, "tail_amps", 1)[0]),
+                vbase_density=float(np.exp(np.interp(math.log(offset), np.log(freqs), np.log(vbase)))),
+                tail_density=float(np.exp(np.interp(math.log(offset), np.log(freqs_tail), np.log(tail)))),
+                seconds=run_seconds(log))

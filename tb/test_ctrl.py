@@ -1,0 +1,401 @@
+import dataclasses
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model.loop import LoopParameters
+from tb.plant import VPRE, NoiseTable, Plant, expected_calibration, to_signed
+
+# REGISTERS
+CTRL, STATUS, BAND, VBIAS, ITAIL, ICP, THR, PN_TARGET = range(8)
+COEF0, COEF1, COEF2, COEF3, COEF4, AMP, PN_PRED, COUNT, LOCK_CFG = range(8, 17)
+OVERRIDE = 0x8000
+CTRL_RESET = 0x003c                    # band search, calibration, lock detection, manual preset
+STATE_LOCKED = 5
+
+COLD_START_LIMIT = 30e-6
+
+
+def parameters_under_test():
+    path = os.environ.get("LOGIC_PARAMETERS")
+    return LoopParameters.load(path) if path else LoopParameters.planned()
+
+
+def table_under_test():
+    return NoiseTable(os.environ["LOGIC_TABLE"], os.environ.get("LOGIC_CORNER", "typ"))
+
+
+# BENCH HELPERS
+
+class Bench:
+    def __init__(self, dut, f_ref=None):
+        base = parameters_under_test()
+        self.parameters = base if f_ref is None else dataclasses.replace(base, f_ref=f_ref)
+        self.table = table_under_test()
+        self.dut = dut
+        self.plant = Plant(dut, self.parameters, self.table)
+
+    async def reset(self, writes=()):
+        """Hold reset for a few cycles, then release it and make the given register writes."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.we.value = 0
+        dut.q.value = 0
+        dut.done.value = 0
+        dut.refok.value = 1
+        dut.cmp.value = 0
+        dut.outwin.value = 0
+        cocotb.start_soon(self.plant.clock())
+        for _ in range(4):
+            await FallingEdge(dut.clk_logic)
+        dut.rst_n.value = 1
+        self.released = get_sim_time("ps")
+        # two edges through the reset synchroniser
+        for _ in range(3):
+            await FallingEdge(dut.clk_logic)
+        for address, data in writes:
+            await self.write(address, data)
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_logic)
+        dut.addr.value = address
+        dut.wdata.value = data & 0xffff
+        dut.we.value = 1
+        await FallingEdge(dut.clk_logic)
+        dut.we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_logic)
+        dut.addr.value = address
+        await FallingEdge(dut.clk_logic)
+        await FallingEdge(dut.clk_logic)
+        return int(dut.rdata.value)
+
+    async def wait_for(self, predicate, limit, what):
+        start = self.plant.time_s()
+        while not predicate():
+            await FallingEdge(self.dut.clk_logic)
+            if self.plant.time_s() - start > limit:
+                raise AssertionError(f"{what} not seen within {limit * 1e6:.1f} us")
+        return self.plant.time_s() - start
+
+    def locked(self):
+        return int(self.dut.lock.value) == 1
+
+    async def wait_lock(self, limit=COLD_START_LIMIT):
+        await self.wait_for(self.locked, limit, "lock")
+        return (get_sim_time("ps") - self.released) * 1e-12
+
+    def nearest_bands(self, target):
+        """Bands whose frequency at vpre is within one count of the nearest one."""
+        tuning = self.parameters.tuning
+        step = self.parameters.f_ref * self.parameters.ratio / 512
+        distance = {band: abs(tuning.frequency(band, VPRE) - target) for band in tuning.measured()}
+        best = min(distance.values())
+        return {band for band, value in distance.items() if value <= best + step}
+
+    def check_locked_state(self):
+        vc = self.plant.loop.vc
+        assert 0.4 <= vc <= 1.4, f"vc {vc:.3f} V outside the window"
+        assert int(self.dut.preset.value) == 0 and int(self.dut.cpen.value) == 1
+
+
+def coefficients_from(values):
+    return [to_signed(value) for value in values]
+
+
+async def read_coefficients(bench):
+    return coefficients_from([await bench.read(address) for address in range(COEF0, COEF4 + 1)])
+
+
+# BAND SEARCH
+
+@cocotb.test()
+@cocotb.parametrize(f_ref=[487.5e6, 512.5e6])
+async def band_search_reference_extremes(dut, f_ref):
+    bench = Bench(dut, f_ref)
+    await bench.reset()
+    elapsed = await bench.wait_lock()
+    band = int(dut.band.value)
+    allowed = bench.nearest_bands(32 * f_ref)
+    dut._log.info("f_ref %.1f MHz: band %d (nearest %s), lock after %.2f us",
+                  f_ref / 1e6, band, sorted(allowed), elapsed * 1e6)
+    assert band in allowed, f"band {band} kept, nearest are {sorted(allowed)}"
+    assert elapsed <= COLD_START_LIMIT
+    bench.check_locked_state()
+
+
+def band_edge_targets():
+    tuning = LoopParameters.planned().tuning
+    middle = 0.5 * (tuning.frequency(6, VPRE) + tuning.frequency(7, VPRE))
+    return [middle - 10e6, middle + 10e6,
+            tuning.frequency(0, VPRE) + 50e6, tuning.frequency(15, VPRE) - 50e6]
+
+
+@cocotb.test()
+@cocotb.parametrize(target=band_edge_targets())
+async def band_search_band_edges(dut, target):
+    bench = Bench(dut, target / 32)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    elapsed = await bench.wait_lock()
+    band = int(dut.band.value)
+    allowed = bench.nearest_bands(target)
+    dut._log.info("target %.3f GHz: band %d (nearest %s), lock after %.2f us",
+                  target / 1e9, band, sorted(allowed), elapsed * 1e6)
+    assert band in allowed, f"band {band} kept, nearest are {sorted(allowed)}"
+    assert elapsed <= COLD_START_LIMIT
+    bench.check_locked_state()
+
+
+# CALIBRATION
+
+async def calibrate(bench, choose_target, adjust):
+    """Cold start with coefficients written through their registers and a target chosen from the predictions."""
+    dut = bench.dut
+    await bench.reset()
+    (band,) = bench.nearest_bands(32 * bench.parameters.f_ref)
+    itail = int(dut.it.value)
+    coefficients = adjust(await read_coefficients(bench), band, itail)
+    target = choose_target(expected_calibration(coefficients, -32768, bench.table, band, itail)[2])
+    kept, failed, predictions = expected_calibration(coefficients, target, bench.table, band, itail)
+    for index, value in enumerate(coefficients):
+        await bench.write(COEF0 + index, value)
+    await bench.write(PN_TARGET, target)
+    await bench.write(CTRL, CTRL_RESET | 0x01)
+    elapsed = await bench.wait_lock()
+
+    vb = int(dut.vb.value)
+    dut._log.info("band %d: predictions %s, target %d, kept vb %d, cal_fail %d, lock after %.2f us",
+                  bench.plant.cal_band, predictions, target, vb, int(dut.cal_fail.value), elapsed * 1e6)
+    assert bench.plant.cal_band == band, f"calibrated in band {bench.plant.cal_band}, expected {band}"
+    assert vb == kept, f"vb {vb} kept, expected {kept}"
+    assert int(dut.cal_fail.value) == int(failed)
+    status = await bench.read(STATUS)
+    assert (status >> 5) & 1 == int(failed)
+
+    last = len(predictions) - 1
+    amp = await bench.read(AMP)
+    pn_pred = to_signed(await bench.read(PN_PRED))
+    assert amp == bench.table.amp(band, last, itail), "AMP is not the last amplitude code"
+    assert pn_pred == predictions[last], "PN_PRED is not the last prediction"
+    assert int(dut.band.value) == band, "the re-check moved the band"
+    bench.check_locked_state()
+    dut._log.info("table phase noise at the kept code: %.2f dBc/Hz", bench.table.pn(band, vb, itail))
+    return kept, failed, predictions
+
+
+def fitted(coefficients, band, itail):
+    return coefficients
+
+
+def one_db_worse(coefficients, band, itail):
+    return [coefficients[0] + 128] + coefficients[1:]
+
+
+def interior_minimum(table):
+    """Coefficients whose lowest prediction lies at a code inside the sweep, from the table's amplitudes.
+
+    The amplitude rises in steps with vb, so a strong amplitude term against a rising vb term has its
+    minimum just after one of the steps.
+    """
+    def adjust(coefficients, band, itail):
+        for amp_term in (-512, -256, -128, -64):
+            for vb_term in range(10, 400, 10):
+                trial = [coefficients[0], amp_term, coefficients[2], coefficients[3], vb_term]
+                predictions = expected_calibration(trial, -32768, table, band, itail)[2]
+                lowest = min(predictions)
+                if predictions.count(lowest) == 1 and 0 < predictions.index(lowest) < 15:
+                    return trial
+        raise AssertionError("the table's amplitudes give no coefficients with a minimum inside the sweep")
+    return adjust
+
+
+@cocotb.test()
+async def calibration_meets_target(dut):
+    bench = Bench(dut)
+    kept, failed, predictions = await calibrate(bench, lambda values: values[6], one_db_worse)
+    assert not failed
+    assert predictions[kept] <= predictions[6]
+
+
+@cocotb.test()
+@cocotb.parametrize(coefficients=["fitted", "interior minimum"])
+async def calibration_cannot_meet_target(dut, coefficients):
+    bench = Bench(dut)
+    adjust = interior_minimum(bench.table) if coefficients == "interior minimum" else fitted
+    kept, failed, predictions = await calibrate(bench, lambda values: min(values) - 1, adjust)
+    assert failed and int(dut.cal_fail.value) == 1
+    assert predictions[kept] == min(predictions)
+    if adjust is not fitted:
+        assert 0 < kept < 15, f"the lowest prediction is at code {kept}, not inside the sweep"
+
+
+# LOCK
+
+@cocotb.test()
+async def loss_of_lock_and_relock(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    await bench.wait_lock()
+    first_band = int(dut.band.value)
+
+    # A 2 % reference step moves the target beyond the varactor's reach in this band.
+    bench.plant.set_reference(dataclasses.replace(bench.parameters, f_ref=510e6))
+    bench.parameters = bench.plant.parameters
+    await bench.wait_for(lambda: not bench.locked(), 2e-6, "loss of lock")
+    await bench.wait_lock()
+    band = int(dut.band.value)
+    status = await bench.read(STATUS)
+    dut._log.info("band %d before the step, %d after, status 0x%04x", first_band, band, status)
+    assert status >> 8 == 1, "loss-of-lock count is not 1"
+    assert status & 0xf == STATE_LOCKED
+    assert band in bench.nearest_bands(32 * 510e6)
+    bench.check_locked_state()
+
+
+@cocotb.test()
+async def counts_511_and_513(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    await bench.wait_lock()
+    plant = bench.plant
+
+    # counts one off either way hold the lock
+    plant.forced_counts = [511, 513, 511, 513]
+    await bench.wait_for(lambda: not plant.forced_counts, 10e-6, "forced windows")
+    for _ in range(80):
+        await FallingEdge(dut.clk_logic)
+        assert bench.locked(), "lock dropped at a count of 511 or 513"
+    assert (await bench.read(STATUS)) >> 8 == 0
+
+    # two off is a loss
+    plant.forced_counts = [514]
+    await bench.wait_for(lambda: not bench.locked(), 3e-6, "loss at a count of 514")
+
+    # and lock is taken again on windows of 511 and 513
+    await bench.wait_for(lambda: int(dut.preset.value) == 0, 30e-6, "release of the preset")
+    plant.forced_counts = [511, 513] * 4
+    await bench.wait_lock()
+    count = await bench.read(COUNT)
+    dut._log.info("lock taken again with COUNT = %d", count)
+    assert count in (511, 513)
+    assert (await bench.read(STATUS)) >> 8 == 1
+
+
+# REFERENCE
+
+@cocotb.test()
+async def reference_removed_and_restored(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    await bench.wait_lock()
+    plant = bench.plant
+
+    # clk_logic stops with the reference, and refok falls 18 fb cycles later
+    plant.reference_on = False
+    await Timer(100, "ns")
+    assert int(dut.refok.value) == 0
+    assert int(dut.preset.value) == 1, "preset not forced without a clock"
+    assert int(dut.cpen.value) == 0
+    assert int(dut.lock.value) == 0
+    await Timer(2, "us")
+    assert int(dut.preset.value) == 1 and int(dut.lock.value) == 0
+
+    returned = plant.time_s()
+    plant.reference_on = True
+    restored = get_sim_time("ps")
+    await bench.wait_lock()
+    elapsed = (get_sim_time("ps") - restored) * 1e-12
+    searched = [band for started, band, _, preset in plant.counts if started >= returned and preset]
+    dut._log.info("relock %.2f us after the reference returned, bands counted %s", elapsed * 1e6, searched)
+    assert searched[0] == 8, "the band search did not restart"
+    bench.check_locked_state()
+
+
+# REGISTERS
+
+@cocotb.test()
+async def register_override_of_every_code(dut):
+    bench = Bench(dut)
+    await bench.reset()
+
+    # every code, one at a time, with the sequencer held in preset
+    codes = {BAND: ("band", 3), VBIAS: ("vb", 11), ITAIL: ("it", 5), ICP: ("icp", 1), THR: ("thr", 21)}
+    for address, (pin, value) in codes.items():
+        await bench.write(address, OVERRIDE | value)
+        await FallingEdge(dut.clk_logic)
+        assert int(getattr(dut, pin).value) == value, f"{pin} does not follow its override"
+        assert await bench.read(address) == OVERRIDE | value
+
+    # coefficients, target and lock settings
+    settings = {PN_TARGET: 0xc5a0, COEF0: 0xd000, COEF1: 0xffc0, COEF2: 0x0012, COEF3: 0x8001,
+                COEF4: 0x7fff, LOCK_CFG: 0x60d2}
+    for address, value in settings.items():
+        await bench.write(address, value)
+    for address, value in settings.items():
+        assert await bench.read(address) == value, f"register {address} reads back wrong"
+    await bench.write(LOCK_CFG, 0xa0d1)
+
+    # manual mode drives the preset and pump enable from CTRL
+    await bench.write(CTRL, 0x0042 | 0x10)
+    await FallingEdge(dut.clk_logic)
+    await FallingEdge(dut.clk_logic)
+    assert int(dut.preset.value) == 0 and int(dut.cpen.value) == 1
+    assert (await bench.read(STATUS)) & 0xf == 7
+
+    # back to the sequence with band 7 and vb 9 forced: no search and no calibration
+    await bench.write(THR, 0)
+    await bench.write(ICP, 0)
+    await bench.write(ITAIL, 0)
+    await bench.write(BAND, OVERRIDE | 7)
+    await bench.write(VBIAS, OVERRIDE | 9)
+    start = len(bench.plant.counts)
+    pulses = bench.plant.pkclk_pulses
+    await bench.write(CTRL, CTRL_RESET | 0x01)
+    await bench.wait_lock()
+    bands = {band for _, band, _, _ in bench.plant.counts[start:]}
+    assert bands == {7}, f"bands counted {bands}"
+    assert bench.plant.pkclk_pulses == pulses, "the calibration ran with vb overridden"
+    assert int(dut.vb.value) == 9 and int(dut.it.value) == 8 and int(dut.icp.value) == 2
+    assert await bench.read(BAND) == OVERRIDE | 7
+
+    # overrides released: the codes in use come back from the sequencer
+    await bench.write(BAND, 0)
+    await bench.write(VBIAS, 0)
+    await FallingEdge(dut.clk_logic)
+    assert await bench.read(BAND) == 8 and await bench.read(VBIAS) == 8
+
+
+# COLD START
+
+STATE_NAMES = ["preset", "search", "calibrate", "recheck", "acquire", "locked", "run", "manual"]
+
+
+@cocotb.test(skip=os.environ.get("LOGIC_COLD_START") is None)
+async def cold_start(dut):
+    bench = Bench(dut)
+    phases = []
+
+    async def watch_states():
+        state = None
+        while True:
+            await FallingEdge(dut.clk_logic)
+            now = int(dut.u_seq.state_code.value)
+            if now != state:
+                phases.append([STATE_NAMES[now], (get_sim_time("ps") - bench.released) * 1e-6])
+                state = now
+
+    await bench.reset()
+    cocotb.start_soon(watch_states())
+    elapsed = await bench.wait_lock(limit=100e-6)
+    result = {"cold_start_us": elapsed * 1e6, "band": int(dut.band.value), "vb": int(dut.vb.value),
+              "cal_fail": int(dut.cal_fail.value), "vc": bench.plant.loop.vc, "phases_us": phases}
+    Path(os.environ["LOGIC_COLD_START"]).write_text(json.dumps(result) + "\n")

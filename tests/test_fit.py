@@ -1,0 +1,170 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import fit
+
+CASES = Path(__file__).parent / "cases"
+KNOWN = (-98.0, -0.45, -0.30, 0.20, 0.15)
+
+
+def rows_from(coefficients, scatter=None):
+    rows = []
+    points = [(amp, it, band, vb) for amp in (4, 12, 20) for it in (6, 10) for band in (0, 7, 15)
+              for vb in (0, 7, 15)]
+    for number, (amp, it, band, vb) in enumerate(points):
+        pn = coefficients[0] + coefficients[1] * amp + coefficients[2] * it + coefficients[3] * band \
+            + coefficients[4] * vb
+        if scatter is not None:
+            pn += scatter[number % len(scatter)]
+        rows.append(dict(corner="typ", band=band, vb=vb, it=it, amp=amp, pn_dbc_hz=pn))
+    return rows
+
+
+# LEAST SQUARES
+
+def test_least_squares_recovers_known_coefficients():
+    coefficients, rms = fit.least_squares(rows_from(KNOWN))
+    assert coefficients == pytest.approx(KNOWN, abs=1e-9)
+    assert rms == pytest.approx(0.0, abs=1e-9)
+
+
+def test_least_squares_rms_of_a_known_residual():
+    # +-0.5 dB alternating over 54 rows is orthogonal enough to the codes to stay in the residual
+    rows = rows_from(KNOWN, scatter=(0.5, -0.5))
+    coefficients, rms = fit.least_squares(rows)
+    assert rms == pytest.approx(0.5, abs=0.02)
+    assert coefficients[1] == pytest.approx(KNOWN[1], abs=0.02)
+
+
+def test_a_code_that_never_moves_gets_no_coefficient():
+    rows = [row for row in rows_from(KNOWN) if row["band"] == 7]
+    coefficients, rms = fit.least_squares(rows)
+    assert coefficients[3] == 0.0
+    assert coefficients[0] == pytest.approx(KNOWN[0] + 7 * KNOWN[3], abs=1e-9)
+    assert rms == pytest.approx(0.0, abs=1e-9)
+
+
+def test_least_squares_needs_rows():
+    with pytest.raises(fit.FitError):
+        fit.least_squares(rows_from(KNOWN)[:1])
+
+
+# FIXED POINT
+
+def test_fixed_point_rounding():
+    assert fit.to_fixed(-100.0) == -12800
+    assert fit.to_fixed(0.5 / 128) == 1
+    assert fit.to_fixed(-0.5 / 128) == -1
+    assert fit.to_fixed(0.49 / 128) == 0
+    assert fit.to_fixed(-0.45) == -58
+    assert fit.to_fixed(0.15) == 19
+
+
+def test_fixed_point_saturation():
+    assert fit.to_fixed(300.0) == 32767
+    assert fit.to_fixed(-300.0) == -32768
+    with pytest.raises(fit.FitError):
+        fit.to_fixed(float("nan"))
+
+
+def test_prediction_saturates_to_16_bits_both_ways():
+    assert fit.predict_fixed([30000, 100, 0, 0, 0], 31, 0, 0, 0) == 32767
+    assert fit.predict_fixed([-30000, -100, 0, 0, 0], 31, 0, 0, 0) == -32768
+    assert fit.predict_fixed([-12544, -58, -38, 26, 19], 12, 8, 7, 4) == -12544 - 696 - 304 + 182 + 76
+
+
+def test_prediction_that_overflows_the_accumulator_raises():
+    with pytest.raises(fit.FitError):
+        fit.predict_fixed([32767, 32767, 32767, 32767, 32767], 31, 15, 15, 15)
+    assert not fit.accumulator_fits([32767, 32767, 32767, 32767, 32767])
+    assert fit.accumulator_fits([-12544, -58, -38, 26, 19])
+
+
+def test_prediction_rejects_codes_out_of_range():
+    with pytest.raises(fit.FitError):
+        fit.predict_fixed([0, 0, 0, 0, 0], 32, 0, 0, 0)
+    with pytest.raises(fit.FitError):
+        fit.predict_fixed([0, 0, 0, 0, 0], 0, 16, 0, 0)
+
+
+# AMPLITUDE CODE
+
+def test_amplitude_code_matches_the_detector_bench():
+    assert [fit.amplitude_code(volts) for volts in (0.293, 0.586, 0.976, 1.367)] == [3, 9, 19, 29]
+
+
+def test_amplitude_code_rises_with_amplitude_and_clips():
+    codes = [fit.amplitude_code(volts) for volts in np.linspace(0.0, 2.0, 81)]
+    assert all(later >= earlier for earlier, later in zip(codes, codes[1:]))
+    # no swing sits between the thresholds of codes 0 and 1, which lie one step below and at zero
+    assert codes[0] in (0, 1)
+    assert codes[-1] == 31
+
+
+def test_amplitude_code_rejects_a_bad_amplitude():
+    with pytest.raises(fit.FitError):
+        fit.amplitude_code(-0.1)
+    with pytest.raises(fit.FitError):
+        fit.amplitude_code(float("nan"))
+
+
+# FILES
+
+def test_table_and_package_round_trip(tmp_path):
+    table = tmp_path / "pn_table.csv"
+    package = tmp_path / "pn_coef_pkg.sv"
+    coefficients, fixed, rms, fixed_rms = fit.fit_and_write(rows_from(KNOWN), "test rows", table, package)
+    assert fixed == [fit.to_fixed(value) for value in KNOWN]
+    assert fixed_rms < 0.5 / 128 * 40
+    back = fit.read_table(table)
+    assert len(back) == 54
+    text = package.read_text()
+    assert "package pn_coef_pkg;" in text
+    assert f"localparam logic signed [15:0] PN_COEF0 = -16'sd{-fixed[0]};" in text
+    assert f"localparam logic signed [15:0] PN_COEF4 = 16'sd{fixed[4]};" in text
+
+
+def test_garbled_table_raises():
+    with pytest.raises(fit.FitError, match="line 3"):
+        fit.read_table(CASES / "fit_table_garbled.csv")
+
+
+def test_table_without_amplitude_raises():
+    with pytest.raises(fit.FitError, match="columns"):
+        fit.read_table(CASES / "fit_table_no_amp.csv")
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_table(tmp_path / "none.csv")
+
+
+# BIAS NOISE THROUGH PUSHING
+
+def bias_rows():
+    rows = []
+    for vb, it in ((0, 6), (5, 6), (10, 6), (15, 6), (0, 10), (15, 10)):
+        volts, amps = 1.05 + 0.03 * vb, 40 * (80e-6 + 10e-6 * it)
+        rows.append(dict(corner="typ", band=7, vb=vb, it=it, amp=10, white_dbc_hz=-106.0,
+                         frequency=16e9 - 2e7 * volts + 8e9 * amps, vbase_volts=volts, tail_amps=amps,
+                         vbase_density=1e-12, tail_density=4e-18))
+    return rows
+
+
+def test_bias_noise_adds_to_the_white_part():
+    rows = fit.add_bias_noise(bias_rows())
+    # (2e7^2 1e-12 + 8e9^2 4e-18) / 1e12 / 2 = (400 + 256) / 2e12
+    bias = 10 * np.log10(656 / 2e12)
+    for row in rows:
+        assert row["push_vbase"] == pytest.approx(-2e7, rel=1e-6)
+        assert row["push_tail"] == pytest.approx(8e9, rel=1e-6)
+        assert row["bias_dbc_hz"] == pytest.approx(bias, abs=1e-6)
+        assert row["pn_dbc_hz"] == pytest.approx(10 * np.log10(10 ** -10.6 + 10 ** (bias / 10)), abs=1e-6)
+
+
+def test_pushing_needs_both_codes_to_move():
+    rows = [row for row in bias_rows() if row["it"] == 6]
+    with pytest.raises(fit.FitError):
+        fit.add_bias_noise(rows)

@@ -1,0 +1,159 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tb import run
+from tb.plant import NoiseTable, PlantError, expected_calibration, predict, to_signed
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+COEFFICIENTS = [-12800, -64, -38, 26, -26]
+
+
+# PHASE-NOISE TABLE
+
+def test_table_gives_simulated_points_and_interpolates_in_vb():
+    table = NoiseTable(CASES / "logic_pn_table.csv", "typ")
+    assert table.lookup(7, 4, 8) == (10, -104.0)
+    assert table.lookup(7, 2, 8) == (6, pytest.approx(-102.0))
+    assert table.lookup(7, 6, 8) == (14, pytest.approx(-105.25))
+    assert table.lookup(7, 15, 8) == (18, -106.5)
+
+
+def test_table_interpolates_in_band():
+    table = NoiseTable(CASES / "logic_pn_table.csv", "typ")
+    assert table.lookup(8, 0, 8) == (2, pytest.approx(-99.5))
+    assert table.lookup(8, 8, 8) == (16, pytest.approx(-105.75))
+    assert table.amp(12, 0, 8) == 1
+    assert table.amp(3, 0, 8) == 2
+
+
+def test_table_falls_back_to_the_nearest_column_of_a_sparse_grid():
+    table = NoiseTable(CASES / "logic_pn_table.csv", "typ")
+    # band 9 has no it 12 column, so band 8 at it 10 takes band 7 at it 8
+    assert table.lookup(8, 0, 10) == (2, -100.0)
+    assert table.lookup(7, 0, 10) == (4, pytest.approx(-100.5))
+
+
+def test_table_rows_of_another_corner_are_ignored():
+    assert NoiseTable(CASES / "logic_pn_table.csv", "slow").amp(7, 0, 8) == 0
+
+
+@pytest.mark.parametrize("name, corner", [("logic_pn_table_no_amp.csv", "typ"),
+                                          ("logic_pn_table_garbled.csv", "typ"),
+                                          ("absent.csv", "typ"),
+                                          ("logic_pn_table.csv", "fast")])
+def test_table_refuses_bad_input(name, corner):
+    with pytest.raises(PlantError):
+        NoiseTable(CASES / name, corner)
+
+
+# PREDICTOR
+
+def test_prediction_in_fixed_point():
+    assert predict(COEFFICIENTS, 10, 8, 7, 5) == -12800 - 640 - 304 + 182 - 130
+    assert predict([0, 1, 0, 0, 0], 3, 15, 15, 15) == 3
+
+
+def test_prediction_saturates_both_ways():
+    assert predict([32767, 32767, 0, 0, 0], 31, 0, 0, 0) == 32767
+    assert predict([-32768, -32768, 0, 0, 0], 31, 0, 0, 0) == -32768
+
+
+def test_signed_register_values():
+    assert to_signed(0xffc0) == -64
+    assert to_signed(0x7fff) == 32767
+    assert to_signed(0x8000) == -32768
+
+
+class Amplitudes:
+    def __init__(self, codes):
+        self.codes = codes
+
+    def amp(self, band, vb, it):
+        return self.codes[vb]
+
+
+def test_calibration_stops_at_the_first_code_that_meets_the_target():
+    table = Amplitudes([2 * vb for vb in range(16)])
+    coefficients = [0, -10, 0, 0, 0]
+    kept, failed, predictions = expected_calibration(coefficients, -95, table, 7, 8)
+    assert (kept, failed) == (5, False)
+    assert predictions == [0, -20, -40, -60, -80, -100]
+
+
+@pytest.mark.parametrize("codes, best", [([31 - vb for vb in range(16)], 0),
+                                         ([vb for vb in range(16)], 15),
+                                         ([5] * 4 + [9] + [5] * 11, 4)])
+def test_failed_calibration_keeps_the_lowest_prediction(codes, best):
+    kept, failed, predictions = expected_calibration([0, -10, 0, 0, 0], -1000, Amplitudes(codes), 7, 8)
+    assert failed
+    assert kept == best
+    assert len(predictions) == 16
+
+
+def test_failed_calibration_keeps_the_first_of_equal_predictions():
+    kept, failed, _ = expected_calibration([0, 0, 0, 0, 0], -1, Amplitudes([3] * 16), 7, 8)
+    assert (kept, failed) == (0, True)
+
+
+# RESULTS FILE
+
+def test_results_file_gives_each_case(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="all">'
+                    '<testcase name="one"/>'
+                    '<testcase name="two"><failure message="no lock"/></testcase>'
+                    '<testcase name="three"><skipped/></testcase>'
+                    '</testsuite></testsuites>')
+    assert run.read_results(path) == {"one": True, "two": False}
+
+
+def test_missing_results_file_fails(tmp_path):
+    with pytest.raises(run.BenchError):
+        run.read_results(tmp_path / "results.xml")
+
+
+# RESET TEST
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@needs_icarus
+def test_reset_test_passes_the_logic(tmp_path):
+    assert run.run_reset(tmp_path) == 0
+
+
+@needs_icarus
+def test_reset_test_finds_a_register_without_reset(tmp_path):
+    copies = []
+    for source in run.sources():
+        text = source.read_text()
+        if source.name == "seq.sv":
+            assert "      en                 <= 1'b0;\n" in text
+            text = text.replace("      en                 <= 1'b0;\n", "")
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        copies.append(copy)
+    assert run.run_reset(tmp_path, copies) == 1
+
+
+def test_bench_fails_without_icarus(tmp_path):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "python3").symlink_to(sys.executable)
+    env = dict(os.environ, PATH=str(bin_dir), SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([str(bin_dir / "python3"), str(ROOT / "benches" / "logic.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "Icarus" in done.stderr
+
+
+def test_bench_fails_without_cocotb(monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb", None)
+    with pytest.raises(run.BenchError, match="cocotb"):
+        run.check_tools()

@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from model import loop_fit
+from model.loop import LoopParameters, Tuning
+from model.measure import MeasureError
+
+
+# PUMPS
+
+def charge_rows(up=200e-6, dn=180e-6, pulse=100e-12, delta=50e-12, vcs=(0.4, 0.9, 1.4)):
+    rows = {}
+    for vc in vcs:
+        zero = up * pulse - dn * pulse
+        rows[(vc, "zero")] = (zero, zero / 10)
+        rows[(vc, "late")] = (zero + up * delta, (zero + up * delta) / 10)
+        rows[(vc, "early")] = (zero - dn * delta, (zero - dn * delta) / 10)
+    return rows
+
+
+def test_pump_charges_give_each_gain():
+    values = loop_fit.pump_charges(charge_rows(), 50e-12)[0.9]
+    assert values["ip_up"] == pytest.approx(200e-6)
+    assert values["ip_dn"] == pytest.approx(180e-6)
+    assert values["ii_up"] == pytest.approx(20e-6)
+    assert values["ii_dn"] == pytest.approx(18e-6)
+    # the same charges explain themselves with no leak
+    assert loop_fit.leaks(values, 100e-12, 0.0, 2e-9) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_pump_charges_refuse_swapped_errors():
+    rows = charge_rows()
+    for vc in (0.4, 0.9, 1.4):
+        rows[(vc, "late")], rows[(vc, "early")] = rows[(vc, "early")], rows[(vc, "late")]
+    with pytest.raises(MeasureError):
+        loop_fit.pump_charges(rows, 50e-12)
+
+
+def test_leaks_take_the_skew_into_account():
+    values = loop_fit.pump_charges(charge_rows(up=200e-6, dn=200e-6), 50e-12)[0.9]
+    # a skew of +20 ps widens up by 20 ps in the model, which the leak must take back
+    leak_vc, _ = loop_fit.leaks(values, 100e-12, 20e-12, 2e-9)
+    assert leak_vc == pytest.approx(-200e-6 * 20e-12 / 2e-9)
+    leak_vc, _ = loop_fit.leaks(values, 100e-12, -20e-12, 2e-9)
+    assert leak_vc == pytest.approx(200e-6 * 20e-12 / 2e-9)
+
+
+def test_pump_at_interpolates_and_holds():
+    rows = charge_rows(vcs=(0.4,))
+    rows.update(charge_rows(up=100e-6, vcs=(1.4,)))
+    currents = loop_fit.pump_charges(rows, 50e-12)
+    assert loop_fit.pump_at(currents, 0.9)["ip_up"] == pytest.approx(150e-6)
+    assert loop_fit.pump_at(currents, 0.2)["ip_up"] == pytest.approx(200e-6)
+    assert loop_fit.pump_at(currents, 1.6)["ip_up"] == pytest.approx(100e-6)
+
+
+# PFD
+
+@pytest.mark.parametrize("up, dn, lag, pulse, skew", [
+    (120e-12, 80e-12, 0.0, 80e-12, 40e-12),
+    (80e-12, 120e-12, 0.0, 80e-12, -40e-12),
+    (130e-12, 100e-12, 10e-12, 100e-12, 20e-12),
+])
+def test_pulse_and_skew(up, dn, lag, pulse, skew):
+    assert loop_fit.pulse_and_skew(up, dn, lag) == pytest.approx((pulse, skew))
+
+
+def test_pulse_refuses_a_missing_width():
+    with pytest.raises(MeasureError):
+        loop_fit.pulse_and_skew(float("nan"), 80e-12, 0.0)
+
+
+def test_window_threshold_each_side():
+    offsets = [100e-12, 200e-12, 300e-12, -100e-12, -200e-12, -300e-12]
+    flags = [False, False, True, False, True, True]
+    assert loop_fit.window_threshold(offsets, flags) == pytest.approx((250e-12, 150e-12))
+    assert loop_fit.window_threshold(offsets[::-1], flags[::-1]) == pytest.approx((250e-12, 150e-12))
+
+
+@pytest.mark.parametrize("flags", [[False] * 6, [True] * 6, [True, True, True, False, True, True]])
+def test_window_threshold_refuses_an_open_sweep(flags):
+    with pytest.raises(MeasureError):
+        loop_fit.window_threshold([100e-12, 200e-12, 300e-12, -100e-12, -200e-12, -300e-12], flags)
+
+
+# TUNING TABLE
+
+def tank(band, vc):
+    """1/f^2 linear in the bank code, with a varactor term whose weight falls with the band."""
+    return (1 / 17.5e9 ** 2 + band * 2.4e-23) - (1 - 0.02 * band) * 3.5e-22 * (vc - 0.4) ** 1.3
+
+
+def test_tuning_table_from_two_ends_of_each_band():
+    grid = [0.4, 0.65, 0.9, 1.15, 1.4]
+    points = {(7, vc): tank(7, vc) ** -0.5 for vc in grid}
+    for band in (5, 6, 8, 9):
+        points.update({(band, vc): tank(band, vc) ** -0.5 for vc in (0.4, 1.4)})
+    tuning, extrapolated = loop_fit.tuning_table(points, grid, 7)
+    assert extrapolated == [0, 1, 2, 3, 4, 10, 11, 12, 13, 14, 15]
+    for band in (5, 9):
+        assert tuning.frequency(band, 0.9) == pytest.approx(tank(band, 0.9) ** -0.5, rel=2e-5)
+    assert tuning.frequency(12, 0.9) == pytest.approx(tank(12, 0.9) ** -0.5, rel=2e-4)
+    assert tuning.frequency(5, 0.9) > tuning.frequency(9, 0.9)
+
+
+def test_tuning_table_needs_the_reference_over_the_grid():
+    points = {(7, 0.4): 16e9, (7, 1.4): 16.4e9, (8, 0.4): 15.9e9, (8, 1.4): 16.3e9}
+    with pytest.raises(MeasureError):
+        loop_fit.tuning_table(points, [0.4, 0.9, 1.4], 7)
+
+
+def test_locking_range_keeps_the_points_inside():
+    tuning = Tuning.linear(16.0e9, 500e6, band_step=150e6)
+    points = loop_fit.locking_range(tuning, [0, 1], step=0.1)
+    # band 0 runs 15.75 to 16.25 GHz over the window, band 1 from 15.6 to 16.1 GHz
+    assert sum(point.band == 0 for point in points) == 11
+    assert sum(point.band == 1 for point in points) == 11
+    slower = Tuning.linear(16.0e9, 400e6, band_step=150e6)
+    points = loop_fit.locking_range(slower, [3], step=0.1)        # 15.6 GHz at 1.025 V
+    assert [round(point.vc, 1) for point in points] == [1.1, 1.2, 1.3, 1.4]
+    assert all(point.kv == pytest.approx(400e6, rel=1e-6) for point in points)
+
+
+# LOOP FIGURES
+
+def test_loop_over_range_follows_the_gain():
+    tuning = Tuning.linear(16.0e9, 500e6)
+    p = LoopParameters.planned(tuning)
+    currents = loop_fit.pump_charges(charge_rows(up=200e-6, dn=200e-6), 50e-12)
+    points = [loop_fit.RangePoint(0, 0.9, 16e9, 400e6), loop_fit.RangePoint(0, 1.0, 16.05e9, 800e6)]
+    rows = loop_fit.loop_over_range(p, points, currents)
+    assert rows[0][1] < rows[1][1]
+    narrow, wide, _ = loop_fit.extremes(rows)
+    assert narrow[0].kv == 400e6 and wide[0].kv == 800e6
+    narrow, wide, _ = loop_fit.extremes(rows[::-1])
+    assert narrow[0].kv == 400e6 and wide[0].kv == 800e6
+
+
+def test_extremes_pick_peaking_in_both_orders():
+    a = (loop_fit.RangePoint(0, 0.5, 16e9, 1), 3e6, 1.2)
+    b = (loop_fit.RangePoint(1, 0.6, 16e9, 1), 5e6, 0.4)
+    assert loop_fit.extremes([a, b])[2] is a
+    assert loop_fit.extremes([b, a])[2] is a
+    with pytest.raises(MeasureError):
+        loop_fit.extremes([])
+
+
+# STEP AGREEMENT
+
+def test_step_share():
+    transistor = np.array([80.0, 70.0, 60.0])
+    assert loop_fit.step_share(transistor + [0, 8, -4], transistor, 80.0) == pytest.approx(0.1)
+    assert loop_fit.step_share(transistor - [0, 8, -4], transistor, -80.0) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("model, step", [([80.0, 70.0], 80.0), ([80.0, 70.0, np.nan], 80.0),
+                                         ([80.0, 70.0, 60.0], 0.0)])
+def test_step_share_refuses_bad_runs(model, step):
+    with pytest.raises(MeasureError):
+        loop_fit.step_share(model, [80.0, 70.0, 60.0], step)

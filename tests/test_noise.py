@@ -1,0 +1,183 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 62.5e-12
+
+
+def kicked_crossings(sensitivity, kicks, count=200, drift=0.02e-15, ringing=0.0):
+    """Rising crossings of an ideal oscillator with a slow drift of its period and a phase step at every kick.
+
+    A kick of charge q at a point of sensitivity h advances every later crossing by h q T / (2 pi).
+    `ringing` adds a decaying wobble to the first few crossings after each kick. Returns the crossings
+    and the phase of every kick, in cycles after the crossing before it.
+    """
+    index = np.arange(count)
+    crossings = index * PERIOD + drift * index ** 2
+    phases = []
+    for kick in kicks:
+        last = int(np.searchsorted(crossings, kick.time)) - 1
+        phase = (kick.time - crossings[last]) / (crossings[last + 1] - crossings[last])
+        phases.append(phase)
+        after = index > last
+        crossings[after] -= sensitivity(kick.node, phase) * kick.charge * PERIOD / (2 * math.pi)
+        crossings[last + 1:last + 5] += ringing * np.exp(-np.arange(4))
+    return crossings, phases
+
+
+def cosine(node, phase):
+    amplitude = 3.5e12 if node == "tp" else -1.2e12
+    return amplitude * math.cos(2 * math.pi * phase) + 0.4e12 * math.sin(4 * math.pi * phase)
+
+
+def plan(count=16, spacing=10):
+    kicks = []
+    for number in range(count):
+        node = ("tp", "cp")[number % 2]
+        phase = (number // 2 + 0.5 * (number % 2)) / (count // 2)
+        kicks.append(noise.Kick((noise.WARM_CYCLES + number * spacing + phase) * PERIOD,
+                                noise.KICK_CHARGE, node))
+    return kicks
+
+
+# ISF EXTRACTION
+
+@pytest.mark.parametrize("count, spacing", [(16, 10), (20, 8)])
+def test_isf_recovers_known_steps_through_drift_and_ringing(count, spacing):
+    kicks = plan(count, spacing)
+    crossings, phases = kicked_crossings(cosine, kicks, ringing=50e-15)
+    results = noise.isf_from_crossings(crossings, kicks)
+    assert len(results) == len(kicks)
+    for kick, result, expected_phase in zip(kicks, results, phases):
+        assert result.node == kick.node
+        assert abs((result.phase - expected_phase + 0.5) % 1.0 - 0.5) < 2e-3
+        assert result.sensitivity == pytest.approx(cosine(kick.node, expected_phase), abs=0.02e12)
+
+
+def test_isf_sign_follows_the_step():
+    kicks = plan()
+    advance = noise.isf_from_crossings(kicked_crossings(lambda node, phase: 2e12, kicks)[0], kicks)
+    delay = noise.isf_from_crossings(kicked_crossings(lambda node, phase: -2e12, kicks)[0], kicks)
+    assert all(result.sensitivity == pytest.approx(2e12, rel=1e-3) for result in advance)
+    assert all(result.sensitivity == pytest.approx(-2e12, rel=1e-3) for result in delay)
+
+
+def test_isf_series_and_rms():
+    phases = np.linspace(0, 1, 12, endpoint=False) + 0.01
+    values = [cosine("tp", phase) for phase in phases]
+    series = noise.fit_isf(phases, values, order=2)
+    assert series[1] == pytest.approx(3.5e12, rel=1e-9)
+    assert series[4] == pytest.approx(0.4e12, rel=1e-9)
+    assert noise.isf_value(series, 0.1)[0] == pytest.approx(cosine("tp", 0.1), rel=1e-9)
+
+
+def test_isf_missing_crossing_raises():
+    kicks = plan()
+    crossings = kicked_crossings(cosine, kicks)[0]
+    with pytest.raises(noise.NoiseError, match="irregular"):
+        noise.isf_from_crossings(np.delete(crossings, 90), kicks)
+
+
+def test_isf_too_few_crossings_raises():
+    kicks = plan()
+    with pytest.raises(noise.NoiseError):
+        noise.isf_from_crossings(kicked_crossings(cosine, kicks)[0][:40], kicks)
+
+
+def test_isf_too_few_kicks_for_the_series_raises():
+    with pytest.raises(noise.NoiseError):
+        noise.fit_isf([0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0, 4.0], order=3)
+
+
+# INTEGRATION
+
+def test_integration_of_minus_20_db_a_decade_against_the_closed_form():
+    # L(f) = -100 dBc/Hz at 1 MHz falling 20 dB a decade: S(f) = 2e-10 (1e6/f)^2 rad^2/Hz
+    freqs = np.logspace(3, 9, 13)
+    ssb = -100 - 20 * np.log10(freqs / 1e6)
+    closed = 2e-10 * 1e12 * (1 / 1e4 - 1 / 1e8)
+    assert noise.integrate_power_law(freqs, 2 * 10 ** (ssb / 10)) == pytest.approx(closed, rel=1e-9)
+    jitter = math.sqrt(closed) / (2 * math.pi * 16e9)
+    assert noise.jitter_seconds(freqs, ssb, 16e9) == pytest.approx(jitter, rel=1e-9)
+    assert noise.jitter_seconds(freqs, ssb, 8e9) == pytest.approx(2 * jitter, rel=1e-9)
+
+
+def test_integration_of_a_flat_and_a_minus_10_db_spectrum():
+    freqs = np.array([1e3, 1e5, 1e9])
+    assert noise.integrate_power_law(freqs, np.full(3, 1e-12)) == pytest.approx(1e-12 * (1e8 - 1e4), rel=1e-9)
+    assert noise.integrate_power_law(freqs, 1e-9 / freqs) == pytest.approx(1e-9 * math.log(1e4), rel=1e-9)
+
+
+def test_integration_needs_the_whole_band():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_power_law([1e5, 1e9], [1.0, 1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.integrate_power_law([1e3, 1e9], [1.0, -1.0])
+
+
+# NGSPICE OUTPUT
+
+def test_printed_values_in_order():
+    log = "onoise_spectrum = 1.5e-11\nother = 3\n  onoise_spectrum = 2.5e-11\n"
+    assert list(noise.expect_values(log, "onoise_spectrum", 2)) == [1.5e-11, 2.5e-11]
+
+
+def test_garbled_noise_output_raises():
+    with pytest.raises(noise.NoiseError, match="unparsed"):
+        noise.expect_values((CASES / "noise_frozen_garbled.log").read_text(), "onoise_spectrum", 3)
+
+
+def test_short_noise_output_raises():
+    with pytest.raises(noise.NoiseError, match="2 values"):
+        noise.expect_values((CASES / "noise_frozen_short.log").read_text(), "onoise_spectrum", 3)
+
+
+def test_missing_noise_output_raises():
+    with pytest.raises(noise.NoiseError):
+        noise.expect_values("", "onoise_spectrum", 1)
+    with pytest.raises(noise.NoiseError):
+        noise.run_seconds("Note: Simulation executed from .control section\n")
+
+
+def test_nan_noise_output_raises():
+    with pytest.raises(noise.NoiseError, match="finite"):
+        noise.expect_values("onoise_spectrum = nan\n", "onoise_spectrum", 1)
+
+
+# SAMPLED EDGES AND HEADERS
+
+def test_sampled_white_noise_folds_into_the_band():
+    # 1e-16 V^2/Hz flat to 10 GHz on a 1 V/ns edge sampled at 500 MHz: in-band 1e-34 s^2/Hz plus the
+    # aliased power 2 * 1e-34 * (1e10 - 2.5e8) / 5e8
+    freqs = np.logspace(3, 10, 29)
+    grid = np.array([1e4, 1e6, 1e8])
+    density = noise.sampled_jitter_density(freqs, np.full(freqs.size, 1e-16), 1e9, 5e8, grid)
+    expected = 1e-34 * (1 + 2 * (1e10 - 2.5e8) / 5e8)
+    assert density == pytest.approx(np.full(3, expected), rel=1e-9)
+    steeper = noise.sampled_jitter_density(freqs, np.full(freqs.size, 1e-16), 2e9, 5e8, grid)
+    assert steeper == pytest.approx(density / 4, rel=1e-9)
+
+
+def test_header_values_and_a_header_without_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.lib models mos_ss\n.temp 125\n.param vdd=1.71\n.param vddl=1.14\n")
+    assert noise.header_values(header) == dict(corner="slow", vdd=1.71, vddl=1.14, temp=125.0)
+    header.write_text("* slow\n.temp 125\n")
+    with pytest.raises(noise.NoiseError):
+        noise.header_values(header)
+
+
+def test_lock_point_on_straight_tuning_lines():
+    from model.loop import LoopParameters, Tuning
+    parameters = LoopParameters.planned(Tuning.linear(16.9e9, 600e6, band_step=150e6))
+    band, vc = noise.lock_point(parameters)
+    assert band == 6
+    assert parameters.frequency(band, vc) == pytest.approx(16e9, rel=1e-9)
+    parameters = LoopParameters.planned(Tuning.linear(18.9e9, 100e6, band_step=10e6))
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point(parameters)

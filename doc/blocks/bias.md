@@ -35,34 +35,64 @@ We use these building blocks:
   twice the current because it charges 35 pF.
 - Start-up: while the core current is below about 60 % of nominal, node x stays high and a weak follower
   lifts y. An enable of 0 parks g at vdd and holds y, x, nb, x1 and x2 low.
+- Base hold: vbase is pulled to vdd while en is low and while x is high, and x1 is held low while x is
+  high. The tail current therefore arrives with the pair's emitters already high, and the amplifier takes
+  vbase down to its code only once the core runs. An nMOS switch at the foot of the gain divider opens
+  when en is low, so the held vbase has no DC path to ground. The switch (about 0.3 kohm) is counted in
+  the divider's lower leg.
 
 ## Results
 
 From the schematic, benches/bias_typ.sp, nominal codes vb = it = 8 unless stated. The bench loads the
-block with estimates of its next stages (lv nMOS diodes on itail and iref, 64 kohm and 5 pF on vbase, an
-hv nMOS switch and 35 pF on vpre) and drives every control pin through a standard-cell buffer.
+block with the VCO's own tail mirror and pair (collectors on a separate supply, so the pair's base
+current is the vbase load), 5 pF on vbase (estimate), an lv nMOS diode on iref, and an hv nMOS switch and
+35 pF on vpre. Every control pin is driven through a standard-cell buffer.
 
-The typ column is from the run after the pump reference was raised from 30 to 40 units (15 to 20 uA). The
-slow and fast columns are from the 30-unit block and were not rerun, and the cells left blank moved with
-the change. The other figures at typ did not move by more than the last digit.
+All columns are from runs of the block with the base hold. Start-up is the time from en to vbase (and
+itail) within 1 % of their final value. The vbase peak at enable is the hold itself (vdd).
 
 | figure | typ | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| iref | 20.01 uA | | |
+| iref | 20.01 uA | 17.78 uA | 22.36 uA |
 | vpre | 0.901 V | 0.900 V | 0.898 V |
-| vbase at vb = 0, 8, 15 | 1.055, 1.294, 1.503 V | 1.052, 1.289, 1.497 V | 1.052, 1.290, 1.499 V |
+| vbase at vb = 0, 8, 15 | 1.056, 1.294, 1.503 V | 1.051, 1.286, 1.492 V | 1.053, 1.292, 1.501 V |
 | itail at it = 0, 8, 15 | 80.1, 159.8, 229.6 uA | 71.1, 142.0, 204.0 uA | 89.5, 178.6, 256.5 uA |
-| vdd current, en high | 501 uA | | |
-| vdd current, en low | 7 pA | 8 nA | 6 pA |
-| vddl current | 0.4 nA | 2 nA | 0.4 nA |
-| en to vbase within 1 % | 1.34 us | 2.72 us | 0.88 us |
-| en to itail within 1 % | 1.19 us | 2.53 us | 0.75 us |
-| vbase and itail peak at enable | 1.351 V, 172 uA | no overshoot | 1.708 V, 266 uA |
+| vdd current, en high | 501 uA | 443 uA | 563 uA |
+| vdd current, en low | 0.33 nA | 15 nA | 0.07 nA |
+| vddl current | 0.4 nA | 2.1 nA | 0.4 nA |
+| en to vbase within 1 % | 1.35 us | 2.75 us | 0.93 us |
+| en to itail within 1 % | 1.13 us | 2.57 us | 0.72 us |
+| itail peak at enable | 173 uA | no overshoot | 270 uA |
 
 iref and itail move by -11 % at slow and +12 % at fast, as the rppd sheet resistance and its temperature
-coefficient move. iref times the rppd resistance stays within 0.7 % of typ at both corners, and within
-0.7 % from -40 to 125 C at typ. The vdd current includes the currents delivered to itail and iref.
+coefficient move. iref times the rppd resistance stays within 0.7 % of typ at both corners. The vdd
+current includes the currents delivered to itail and iref.
 
-The crossings slow at -40 C and fast at 125 C also work (vbase within 3 mV of code, start-up 2.3 and 1.6 us).
-The operating point with en high and with en low converges without gmin or source stepping at every
-corner and crossing we ran.
+### Ratings of the VCO pair
+
+The stress bench (fast, 125 C, 1.89 V, schematic, it = 15, band 0) sweeps every base code with the tank
+running. The largest cycle-mean V_CE of the pair is 1.499 V at vb = 0, at the DC point before the tank
+starts, and falls by about 30 mV a code. The floor of 1.05 V therefore keeps the emitters at 0.38 V and
+the pair 0.1 V under BVCEO. The enable and supply-ramp runs give 1.36 V with the base hold.
+
+### Crossings
+
+One run each of bias_typ, outside CI, with headers written for the crossing (the kit's corner libraries,
+temperature and both supplies). The passives crossings keep tt transistors and the typ HBT.
+
+| figure | slow, -40 C | fast, 125 C, 1.71/1.14 V | typ, passives wcs | typ, passives bcs |
+|---|---|---|---|---|
+| iref | 18.33 uA | 21.35 uA | 18.18 uA | 22.24 uA |
+| vpre | 0.900 V | 0.886 V | 0.901 V | 0.902 V |
+| vbase at vb = 0, 8, 15 | 1.054, 1.292, 1.501 V | 1.039, 1.267, 1.471 V | 1.055, 1.293, 1.502 V | 1.057, 1.295, 1.504 V |
+| itail at it = 0, 8, 15 | 73.3, 146.3, 210.2 uA | 85.4, 170.6, 245.1 uA | 72.7, 145.2, 208.6 uA | 89.0, 177.6, 255.2 uA |
+| vdd current, en high | 458 uA | 533 uA | 456 uA | 556 uA |
+| vdd current, en low | 0.01 nA | 37 nA | 0.33 nA | 0.33 nA |
+| en to vbase within 1 % | 2.31 us | 1.47 us | 1.53 us | 1.15 us |
+
+Every crossing starts and holds its codes. At fast, 125 C and 1.71 V both buffers read about 2 % low
+(vbase 27 mV under typ at vb = 8, vpre 15 mV low). We did not look for the cause. The emitter floor of the
+VCO pair is judged at 1.89 V, where vb = 0 gives 1.05 V, so the low reading does not touch it.
+
+The initial operating point of bias_typ (en low) converged at every corner and crossing we ran, each
+time through dynamic gmin stepping.

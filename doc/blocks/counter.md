@@ -51,3 +51,28 @@ All figures come from counter_typ. ref and fb come from pulse sources with 50 ps
 | testbench CPU time | 99 min | 105 min |
 
 The done delay and the count at done at typ come from a second typ run of the same bench, stopped after its first window.
+
+## Crossings
+
+The full bench takes about 100 CPU minutes, so the crossings use a shortened copy, run once outside CI
+with headers written for the crossing. The copy keeps the first run of counter_typ (one window with fb
+equal to ref, the reference stopped from 1200 to 1400 ns) and every check of that run. It stops at
+1.5 us instead of 3.11 us, so the hold is judged over 0.4 us, it leaves out the runs with fb at 511/512 and
+513/512 of ref, and it takes a 20 ps maximum step instead of 10 ps.
+
+| figure | fast, 125 C, 1.71/1.14 V |
+|---|---|
+| count, fb = ref | 106 (fails, 512 expected) |
+| window length | 105.98 ref periods (fails) |
+| done after the window closes | 2.04 ns |
+| q when done rises | 106 |
+| refok fall after the last ref edge | 16.8 fb cycles |
+| refok rise after the first ref edge | 0.6 fb cycles |
+| q during the hold | 106 throughout |
+| vddl current while counting, holding | 110 uA, 95 uA |
+| CPU time | 20.4 min |
+
+The window closes early at fast, 125 C and 1.14 V (see the note on the window at fast and hot), and the block is not
+mended yet. The slow, -40 C crossing was not run, for lack of time. The block holds no kit resistor or
+capacitor, so the passives crossings would move only the testbench's 3.4 fF load capacitors, and they
+were not run either.

@@ -1,12 +1,20 @@
 # cp
 
-The pump holds two current-steering pumps on vdd, the proportional pump into vc and the integral pump
-into vi, with a tenth of the current. Both are built alike. A thin-oxide nMOS source feeds a thin-oxide
-nMOS pair for dn and another for up, and each pair is driven straight from the PFD at 1.2 V. The dn pair
-sinks its current from vc through a thick-oxide nMOS cascode. The up pair sinks its current from the input
-of a pMOS mirror, and the mirror sources it into vc through a thick-oxide pMOS cascode. The off side of
-every pair goes through an equal cascode to vdd, so the source node does not move when the pair switches.
-The sources draw their current at all times.
+The block holds two current-steering pumps on vdd, the proportional pump into vc and the integral pump into
+vi with a tenth of the current. Both are built alike, and both steer their up and their down current at the
+output, so no standing current reaches vc or vi between the pulses.
+
+- Down: a thin-oxide nMOS source feeds a thin-oxide nMOS pair driven straight from the PFD at 1.2 V (dn,
+  dnb). The on side sinks from vc through a thick-oxide nMOS cascode, the off side from the dump node
+  through an equal cascode.
+- Up: a thick-oxide pMOS source feeds a thin-oxide pMOS pair. Its gates sit near vdd, so up and upb reach
+  them through cap_cmim capacitors. The on side sources into vc through a thick-oxide pMOS cascode whose
+  gate is at vss, the off side into the dump node through an equal cascode.
+- The dump node takes every off current. Up and down dump currents cancel there, and an 8 pF cap_cmim
+  soaks up what is left during unequal pulses.
+- A replica amplifier compares the dump node with vc and trims the up sources until the two are equal.
+  The dump branches are then replicas of the output branches at vc, so the up current into vc follows the
+  down current over the window.
 
 | port | direction | level |
 |---|---|---|
@@ -24,44 +32,123 @@ The sources draw their current at all times.
 | 10 | 200 uA | 20 uA |
 | 11 | 250 uA | 25 uA |
 
+Only code 2 has been run on the steered pump.
+
 ## Bias and codes
 
-Each source is three segments of one unit (1 um / 1 um, a quarter of iref): a base of two quarters of the
-full current, icp0 adds a quarter and icp1 adds two. The codes switch the segment gates between the
-mirror gate and vss with thin nMOS devices at vddl levels, so they need no level shifter. Only en is
-shifted to vdd (thick-oxide cross-coupled shifter) for the thick pMOS pull-ups that turn off the mirrors
-and cascodes. The reference diode is 8 % narrower than four units, because the sources run at about
-0.2 V drain voltage and the diode at 0.4 V.
+Each down source is three segments of one unit (1 um / 1 um, a quarter of iref): a base of two quarters of
+the full current, icp0 adds a quarter and icp1 adds two. The codes switch the segment gates between the
+mirror gate and vss with thin nMOS devices at vddl levels, so they need no level shifter. The nMOS cascode
+gates (vcasn) come from a replica diode at the output current density on a 10 kohm rppd carrying 20 uA, so
+the down sources keep about 0.2 V across them.
 
-The cascode gates are set by replica diodes at the output current density, each stacked on a 10 kohm
-rppd carrying 20 uA. The mirrors and sources keep about 0.2 V across them, and because iref is a
-bandgap voltage over an rppd, that drop does not move with the resistor corner. The mirror is a
-wide-swing cascode mirror, so its input and output devices see the same drain voltage. Up and dn stay
-within 3 % of each other from 0.4 to 1.4 V (DC, typ).
+The up sources take their gate (vbp) from a thick pMOS diode at a tenth of the proportional source. A tenth
+of the down source, with the same code segments, feeds that diode, so the codes scale the up current as they
+scale the down current. The up source is wide (180 um) so that it stays saturated with the 0.2 V that vc at
+1.4 V leaves it at slow.
 
-## Keep-alive
+Only en is shifted to vdd, by a thick-oxide cross-coupled shifter. Disabled, the pump turns off its
+references and cascodes and pulls vbp to vdd.
 
-A quarter of the nominal current flows in the up mirror at all times and an equal cascoded sink takes it
-back out of vc (and a tenth of that for vi). Without it the mirror turned off between pulses and its
-current reached vc 400 ps late with a long tail (see the mirror speed note).
+## Up gate coupling
+
+Each up gate is pulled up to the pair's own source (tpup) by the other gate while that one is low. The off
+gate therefore rests at zero gate-source voltage and the on gate about 1 V below it, whatever the duty cycle,
+and the pair turns at mid swing of upb, as the down pair does at mid swing of dn. A 2.7 Mohm rhigh from the
+dump-side gate to bp removes the state with both gates high at the operating point (see the gate restore note).
+
+## Replica amplifier
+
+The amplifier has a thick nMOS pair and a thick pMOS pair on the dump node and vc, so one of them works
+wherever vc lies in the window. Each pair feeds mirrors that sum its current into vbp. vbp is a low-impedance
+node, so the trim loop has one pole at the dump node and starts settled from the operating point. By hand
+its crossover lies near 40 MHz. It was not simulated as a loop. Every amplifier device is thick oxide, because vc and the dump node can reach either rail.
 
 ## Ratings
 
-The thick-oxide cascodes hold every thin-oxide device below its rating with vc and vi at either rail.
-The stress bench forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), with up on, then dn on,
-then the pump disabled.
+The thick-oxide cascodes, sources and amplifier hold every thin-oxide device below its rating with vc and vi
+at either rail. The stress bench forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), turns up on
+from the idle state, then dn on, then disables the pump, and reads every thin-oxide device of the block. It
+reads 1.53 V against 1.65 V (`signoff sim` of cpstress at fast and 125 C, build/pump/so_stress). An up level
+held high from power-up is not covered (see the ratings note).
 
 ## Results (schematic)
 
-| figure | value | bench |
-|---|---|---|
-| static phase error, worst of 0.4, 0.9, 1.4 V | 27.2 ps (at 1.4 V) | pump_typ, typ |
-| null offset at 0.4, 0.9, 1.4 V | -20.7, -2.4, +27.2 ps | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 0.4 V | +3.92 fC, +0.40 fC | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 0.9 V | +0.47 fC, +0.05 fC | pump_typ, typ |
-| net charge per cycle at zero offset, vc and vi, 1.4 V | -5.45 fC, -0.52 fC | pump_typ, typ |
-| vc ripple at lock, free, filter alone (no VCO port) | 10.0 mV pp | pump_typ, typ |
-| vdd current at lock (iref not included) | 0.61 mA | pump_typ, typ |
-| largest voltage between two terminals of a thin-oxide device | 1.32 V | cp_stress, fast at 125 C |
+The pump bench holds vc and vi at 0.4, 0.9 and 1.4 V with refbuf (loaded by the logic divider), pfd, cp
+(code 2, iref 20 uA) and lf on transistors. ref comes from 50 ohm with 30 ps edges through the reference
+buffer, and fb from 200 ohm with the buffered divider's edge at the corner (62, 84 and 46 ps at typ, slow
+and fast). The null offset is the lead of ref over fb at the PFD inputs for which the net charge per cycle
+into vc and vi is zero. A positive null means ref must lead.
 
-A positive null offset means ref must come before fb for zero net charge.
+| figure | typ | slow | fast |
+|---|---|---|---|
+| null offset at vc 0.4 V | -23.8 ps | -14.2 ps | -35.0 ps |
+| null offset at vc 0.9 V | -22.3 ps | -7.0 ps | -34.8 ps |
+| null offset at vc 1.4 V | +14.8 ps | +33.6 ps | -0.6 ps |
+| static phase error (worst), limit 30 ps | 23.8 ps | 33.6 ps (missed) | 35.0 ps (missed) |
+| up and dn widths at zero error | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps |
+| K_v at 16 GHz, transistor VCO (band 3) | | 662.9 MHz/V | |
+| ripple fundamental on vc in lock | | 1.67 mV | |
+| reference spur, limit -40 dBc | | -59.1 dBc | |
+| bench CPU time | 1.5 min | 5.1 min | 1.3 min |
+
+The columns come from build/pump/k_typ, build/pump/j_slow and build/pump/k_fast, each a run of
+`benches/pump.py` outside signoff at the corner of the locked table. For the spur the ripple run starts
+in lock at the fitted lock voltage (0.854 V at slow) with ref leading by the null offset interpolated
+there, and loads vc with the control port as the VCO's AC run fits it (3.21 pF behind 551 ohm at slow).
+
+| ref lead at the pfd, slow, vc 0.9 V | net charge per cycle |
+|---|---|
+| -22.6 ps | -4.934 fC |
+| +2.4 ps | +2.874 fC |
+| +27.4 ps | +10.939 fC |
+
+The charge rises by 312 uA per second of lead from the first point to the second and by 323 uA from the
+second to the third, so it passes through zero error linearly and there is no dead zone. Both gains lie
+above the 220 uA of the two pumps because the later pulse shortens near zero error (see the reset gain
+note).
+
+The static phase error is missed at slow (at vc 1.4 V) and at fast (at vc 0.4 V). The up branch delivers
+more charge at low vc than at high vc, because its output node idles at vc and is charged to its loaded
+level in every pulse, and at the top of the window at slow the up source runs out of headroom. The attempts
+so far are in the up headroom note. Mismatch samples and crossings are below.
+
+## Mismatch samples
+
+The bench `pumpmm` runs the same null search at slow with the kit's mismatch models. signoff loads the
+mismatch sections of the kit's corner libraries (lv and hv MOS, resistors, capacitors and HBT) and sets
+`.option seed` to the sample's number, and the kit's models draw each device's parameters with agauss from
+that seed. Every deck of one sample sees the same draw. The buffer's reference edge moves by up to 130 ps in
+the first cycles of some samples, so each sample first runs the reference buffer alone and places fb
+against the edge it measures.
+
+| figure (slow, 20 samples) | value |
+|---|---|
+| static phase error, smallest and largest | 26.7 ps (sample 1), 41.4 ps (sample 13) |
+| mean and standard deviation | 34.1 ps, 3.8 ps |
+| samples above 30 ps | 17 |
+| null at vc 1.4 V, sample 1 and sample 2 | +26.7 ps, +30.6 ps |
+| CPU time a sample | 0.95 to 1.90 min |
+
+The worst vc is 1.4 V in every sample. Samples 1 to 4 and 6 to 20 come from `signoff sim` with 20 samples
+(build/pump/so_mm). Sample 5 failed there, because its reference buffer came out of the operating point
+high and the first source edge left no rising edge, which the bench then counted wrong. The bench now finds
+the edge by its cycle, and sample 5 was rerun by hand with signoff's header for that sample (29.2 ps,
+build/pump/mm5). The CPU time of a sample was measured on a shared machine and rose with its load.
+
+## Crossings
+
+The pump bench was run once outside CI at the crossings that the specification's ranges allow, with the
+fb edge and null search of the nearest corner (build/pump/x_NAME, schematic).
+
+| crossing | null at 0.4, 0.9, 1.4 V | static phase error | up, dn width |
+|---|---|---|---|
+| ss, wcs passives and HBT, 1.71/1.14 V, -40 C | -7.3, -6.9, +30.2 ps | 30.2 ps (missed) | 128.3, 142.9 ps |
+| ff, bcs passives and HBT, 1.71/1.14 V, 125 C | -21.7, -12.4, +23.0 ps | 23.0 ps | 77.7, 95.5 ps |
+| tt transistors, wcs passives, 1.8/1.2 V, 27 C | -24.5, -22.7, +14.2 ps | 24.5 ps | 93.1, 107.9 ps |
+| tt transistors, bcs passives, 1.8/1.2 V, 27 C | -22.8, -21.7, +15.7 ps | 22.8 ps | 94.2, 108.0 ps |
+
+Nothing stopped working at the crossings. Slow and cold misses the static phase error by 0.2 ps at vc 1.4 V,
+for the same reason as the slow corner. Its spur is -54.3 dBc with K_v 745.5 MHz/V (band 4). The first slow
+and cold run lost its spur because the operating point of the ripple deck failed, and the bench now retries
+a failed operating point once with 10 Gohm from every node to ground.

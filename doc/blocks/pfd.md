@@ -1,40 +1,65 @@
 # pfd
 
-The PFD is made of kit standard cells on vddl. Two sg13g2_dfrbp_1 with D tied high (tiehi) are clocked by
-ref and fb. A nand2 and a buf_1 reset both flops about 120 ps after both are set. The flop's own
-reset-to-Q delay is about 300 ps, so both outputs pulse for about 450 ps at zero phase error and there is
-no dead zone.
+The PFD is a tri-state detector of transistors on vddl. Each side has a dynamic phase flop with D tied
+high. Its precharge node (xu, xd) is charged while the clock input is low, and the output node (qbu, qbd)
+falls on the rising clock edge while the precharge node is still high. One nor of both output nodes drives
+rst, which discharges both precharge nodes together, and each output node then rises through the pMOS that
+the precharge node drives. A weak keeper holds each output node between the edges, so up stays set after
+ref falls and stays reset until the next rising edge of ref.
+
+At zero phase error the outputs pulse for 123 and 143 ps at slow, so both pumps turn fully on in every cycle
+and there is no dead zone. The kit flip-flops of the first cut needed about 450 ps at typ for the same
+reset.
 
 | port | direction | level |
 |---|---|---|
 | vddl, vss | supply | 1.2 V, 0 V |
 | ref, fb | input | vddl CMOS, rising edges compared |
-| up, upb | output | up asserted while ref is ahead, complementary, to the pump steering gates |
-| dn, dnb | output | dn asserted while fb is ahead, complementary |
+| up, upb | output | up asserted while ref is ahead, complementary, to the pump's up coupling capacitors |
+| dn, dnb | output | dn asserted while fb is ahead, complementary, to the pump's down steering gates |
 | clr | input | 1.2 V, active high, clears outwin |
 | outwin | output | sticky out-of-window flag |
 
 ## Outputs
 
-Each output pair comes from Q alone. The true output goes through two inverters, and the complement
-through a pass gate (always on) and one inverter, so the two cross within 15 ps. The dn pair is held back
-by two buf_1 (about 130 ps) to line the dn current up with the up current, which reaches vc through the
-pump's pMOS mirror. This lowers the ripple on vc and does not change the pulse widths.
+Each output pair comes from the flop's output node alone. The true output goes through an inv_8, an inv_4
+and an inv_8, and the complement through the same first inverter, a pass gate that is always on, and an
+inv_8, so the two cross together (see the output skew note). The inv_8 drivers carry the up coupling
+capacitors of the pump (about 130 fF a line).
+
+## Reset
+
+The nor's pull-up is built as two series pairs in opposite order. With a single pair the pulses ended about
+15 ps sooner when up was set first than when dn was, which put a step into the charge at zero error. The
+charge per cycle still rises faster than the pump current through zero error, because the later flop's
+pulse shortens while both output nodes are still falling (see the reset gain note).
 
 ## Out-of-window flag
 
-A flop per side samples the phase flop's output on a copy of it delayed by two dlygate4sd3 and one
-dlygate4sd1. Its D input is an or2 of the phase flop's output and its own Q, so it stays set until clr.
-outwin is the or2 of both sides. In a PFD-only run at typ, with both clocks from 50 ohm, the flag stayed
-clear at 250 ps of ref ahead of fb and set at 350 ps. With fb leading it already set at 250 ps, because the dn
-pulses come out about 60 ps wider than the up pulses at the same error. We have not traced that yet.
+A flop per side samples its output on a copy delayed by one dlygate4sd3 and one dlygate4sd1. Its D input
+is an or2 of the output and its own Q, so it stays set until clr. outwin is the or2 of both sides. The delay
+is counted from the new 130 ps pulse.
 
-## Results (typ, schematic)
+| ref lead at the pfd | outwin, typ |
+|---|---|
+| +250 ps | clear |
+| +300 ps | set |
+| -200 ps | clear |
+| -250 ps | set |
 
-| figure | value | bench |
-|---|---|---|
-| up and dn widths at zero phase error | 447 ps, 456 ps | pump_typ |
-| outwin at 50 ps of error | 0 V | pump_typ |
-| outwin at 500 ps of error | 1.2 V | pump_typ |
-| outwin 0.8 ns after clr rises | 0 V | pump_typ |
-| vddl current at lock | 0.32 mA | pump_typ |
+These come from a run of the PFD alone at typ (schematic, ref through 50 ohm, fb through 200 ohm with 50 ps
+edges, output loads of 130 fF and 10 fF). In the same run a start at -300 ps settled into 1.7 ns up pulses,
+the other order of the same edges, and the flag was not set by the end of the run. That case was not traced.
+
+## Results (schematic)
+
+From the pump bench, vc held at 0.9 V, widths at the PFD outputs at mid swing, interpolated to zero phase
+error at the PFD inputs.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| up width at zero error | 93.7 ps | 122.9 ps | 70.9 ps |
+| dn width at zero error | 108.0 ps | 143.4 ps | 80.1 ps |
+| charge gain through zero error | | 312 to 323 uA | |
+
+The slow widths are the project's own row (100 to 150 ps).

@@ -47,3 +47,27 @@ The amplitude code is the highest code with cmp = 1, which is what the binary se
 | vddl current, clock running | 42.7 uA |
 | MOS devices | 62 instances, 120 transistors counting multipliers |
 | testbench CPU time | 24.5 min |
+
+## Crossings
+
+One run each, outside CI, of a shortened copy of pkdet_typ with headers written for the crossing. The
+copy keeps the 0.3 V and 1.4 V instances (the ends of the four), the AC run and every check of the full
+bench, and starts the code sequence 96 ns earlier (threshold codes from 193.3 ns, the settled output
+averaged from 194 to 204 ns, stop at 284 ns). At typ it reproduces the full bench within 2 mV and with the
+same codes, and it took 10 to 12 CPU minutes against 24.5.
+
+| crossing | 0.3 V: output, settling, code | 1.4 V: output, settling, code | vdd, vddl current |
+|---|---|---|---|
+| typ (shortened copy) | 24.8 mV, 62 ns, 3 | 313.4 mV, 151 ns, 29 | 15.4, 42.6 uA |
+| slow, -40 C | 31.6 mV, 82 ns, 4 or more | 336.7 mV, 164 ns, 31 (top code) | 12.7, 31.7 uA |
+| fast, 125 C, 1.71/1.14 V | 17.7 mV, 47 ns, 2 | 280.4 mV, 140 ns, 27 or less | 16.1, 46.7 uA |
+| typ, passives wcs | 25.8 mV, 76 ns, 3 | 319.4 mV, 165 ns, 29 | 14.2, 39.7 uA |
+| typ, passives bcs | 23.4 mV, 50 ns, 3 | 305.2 mV, 131 ns, 29 | 16.9, 46.0 uA |
+
+The code is the highest of the four judged codes with cmp = 1, so "4 or more" and "27 or less" mean that all
+four decisions came out 1 or 0. Every crossing settles within 165 ns and decides monotonically. The
+detector's output moves by -10 % to +7 % between the transistor crossings, so the amplitude code of a
+given swing moves by up to two or three codes, and at slow and -40 C a 1.4 V swing reads at the top code.
+The passives crossings do not move the codes. We have not changed the block for this, because the
+predictor's coefficients are fitted over corners. The fit must see the code's spread, and at slow and
+cold a 1.4 V swing and any larger one read the same code.

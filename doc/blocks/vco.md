@@ -2,10 +2,9 @@
 
 The VCO is an npn13G2 LiT pair (B. Sadhu et al., "A Linearized, Low-Phase-Noise VCO-Based 25-GHz PLL With
 Autonomic Biasing", IEEE J. Solid-State Circuits, 2013, Section II). The bases are the tank nodes tp/tn. Each
-collector is coupled to the opposite base by Cc (about 470 fF) and to vss by Cd (about 430 fF). With the
-varactors, the divq load and the choke's susceptance, the collector carries about 1.2 Cc at 16 GHz, so
-k = (Cc + Cd)/Cc is 2.2 at mid window and runs from 2.3 to 2.1 over it. The emitters share a tail made by a
-x40 nMOS mirror of the current entering itail.
+collector is coupled to the opposite base by Cc (about 470 fF). The collector's own capacitance to AC
+ground is now mostly the varactor slices behind their coupling caps, so Cd is cut to 24 fF. The emitters
+share a tail made by a x40 nMOS mirror of the current entering itail.
 
 | port | direction | level |
 |---|---|---|
@@ -29,69 +28,148 @@ Each bit has two cap_cmim units, one from each tank node, joined by a thin-oxide
 14 um per unit, L = 0.13 um, Q about 33). The switch gates are driven between vss and vddl by two kit
 inverters. A gate at vdd would put 1.8 V on a thin-oxide gate over the grounded substrate, and a thick-oxide
 switch has several times the on-resistance for its off capacitance. A 25/35 kohm divider from the inverted
-bit biases both switch nodes at 0 V when on and at 0.7 V when off, through 20 kohm each. In the runs at fast
-and 125 C an off node stayed between 0.33 and 1.37 V, which keeps the switch off and every terminal pair
-under 1.65 V.
+bit biases both switch nodes at 0 V when on and at 0.7 V when off, through 20 kohm each.
 
 ## Varactors
 
-Two slices are AC-coupled across the collectors. The main slice is a thick-oxide pMOS (56 x 2/0.45 um a
-side) with source, drain and well at vdd and its gate at vctrl through 1 kohm. Its capacitance falls almost
-linearly from 0.6 to 1.3 V of vctrl. The low slice is a thin-oxide nMOS (8 x 2/0.3 um a side, rfmode=1) with
-its gate at 0.6 vdd and source/drain at vctrl through 500 ohm, which adds gain between 0.4 and 0.8 V. Every
-varactor is built from single-finger units with m, because the kit's RF gate and bulk resistances do not
-scale down with ng.
+The varactor is five slices of lv pMOS, each built from single-finger units with m because the kit's RF
+gate and well resistances do not fall with ng. Every slice has its well (with source and drain) coupled to
+a collector by a cap_cmim of four times its capacitance, and every gate sits on one node, `gate`, fed from
+vctrl through two 1 kohm rppd in parallel. The two sides drive `gate` in antiphase, so it is a virtual
+ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. The wells are fed from taps of a
+20 kohm rppd ladder, which staggers the slices' steps across the window. A slice's capacitance falls as
+vctrl rises through its well level less about 0.5 V.
 
-The gate nodes and their coupling capacitors load vctrl, and that load is part of the loop filter. The
-first cut isolated the gates by 20 kohm, which put a pole at 5.8 MHz inside the loop. At 1 kohm the port
-reads as one capacitor behind one resistor (`benches/vco_port.sp`, typ, band 7, vctrl 0.9 V, schematic):
+| slice | fingers a side (W/L) | well level | coupling cap | well feed | step at typ |
+|---|---|---|---|---|---|
+| 1 | 67 (2/0.13 um) | vdd | 1.15 pF | 200 kohm rhigh, clamped | 1.3 V |
+| 2 | 42 (2/0.13 um) | 0.842 vdd | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
+| 3 | 6 (2/0.3 um) | 0.77 vdd | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
+| 4 | 16 (2/0.3 um) | 0.658 vdd | 0.48 pF | 50 kohm rppd | 0.7 V |
+| 5 | 12 (2/0.3 um) | 0.5 vdd | 0.36 pF | 50 kohm rppd | 0.4 V |
 
-| isolation | C at 1 MHz | pole | equivalent series R |
-|---|---|---|---|
-| 20 kohm (first cut) | 2.93 pF | 5.8 MHz | |
-| 1 kohm, 500 ohm for the low slice | 3.02 pF | 110 MHz | 482 ohm |
+The two upper slices use the 0.13 um length for its Q above 20 and the sharp upper edge of its step, which slice 1
+needs to reach the top of the window at slow, where vdd is 1.71 V. The lower slices use L = 0.3 um, whose
+capacitance moves 2.3 to 1 over a wider step, so they add less fixed capacitance.
 
-The lower isolation costs a few percent of tank amplitude (band 7 at 0.9 V: 0.74 to 0.72 V).
+A thin-oxide gate at vctrl sees its well level less vctrl. For slices 1 to 3 that would exceed 1.65 V with
+vc at 0 V, where a loop that cannot lock may leave it. Each of their wells therefore has a thick pMOS
+clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss, bulk at vdd), which holds the well about
+1.1 V above vctrl. The clamp is off wherever its slice is in its step, and its current returns to vss, so
+no DC current flows into vctrl. In a run of the bare VCO at fast, 125 C, vdd 1.89 V with the strongest
+codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage was 1.40 V, on slice 4 with
+vc at 0 V. `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
+
+Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 90 uA.
+
+## Control port
+
+At loop frequencies the collectors and the wells are AC ground, so the port is the slices' gate
+capacitance and the 1.88 pF cap behind the two 1 kohm resistors. Bench `vcogain` reads it by an AC run of
+the loaded VCO at the band nearest 16 GHz (schematic).
+
+| corner | band | C at 1 MHz, vc 0.9 V | R at 10 MHz, vc 0.4 / 0.9 / 1.4 V | C halves at (lowest of the three vc) |
+|---|---|---|---|---|
+| typ, 27 C | 6 | 3.00 pF | 408 / 491 / 540 ohm | 105 MHz |
+| slow, 125 C | 3 | 3.18 pF | 495 / 551 / 583 ohm | 89 MHz |
+| fast, -40 C | 11 | 2.83 pF | 306 / 425 / 512 ohm | 124 MHz |
+
+The capacitance changes by less than 6 % over the window. The series R reads lower toward the bottom of
+the window, where the clamps begin to conduct.
 
 ## Results
 
-Bench `vco_tune`, typ (tt, 1.80/1.20 V, 27 C, coil_q 11), vbase 1.29 V, 160 uA into itail, divq and pkdet
-loads estimated as 20 fF and 5 fF cap_cmim. Amplitudes are differential peak values at vctrl 0.9 V.
+The benches run the loaded VCO of the lock bench (divq and pkdet as loads, band code from tie cells
+through kit buffers) with vc forced through 100 ohm. The bias block's outputs are held at its own operating
+point, read at the same corner from the loaded VCO with the bias block in place (vbase through 10 ohm,
+itail from a current source), because the bias block doubles the cost of each transient. Each point is a
+transient from a 10 mA, 10 ps kick at 50 steps a cycle with trap, and the period is read from the 6th to the
+18th rising crossing of tp - tn. That reads within 3 MHz of a 3 ns run (fast, band 11). Reading from the
+4th to the 11th crossing would have saved a third of the bench's time, but it read 18 MHz low at typ and
+moved local K_v by up to 5 %, so we kept the later window. The window's ends run for 1.5 ns, and the
+points between them stop two cycles after the 18th crossing at the band's lowest frequency.
 
-| band | f at 0.4 V | f at 0.9 V | f at 1.4 V | K_v 0.4-0.9 | K_v 0.9-1.4 | tank | collector |
-|---|---|---|---|---|---|---|---|
-| 0 | 16.956 | 17.241 | 17.535 | 570 | 588 | 0.87 | 0.39 |
-| 5 | 16.094 | 16.342 | 16.624 | 496 | 564 | 0.76 | 0.34 |
-| 6 | 15.930 | 16.170 | 16.450 | 480 | 560 | 0.74 | 0.33 |
-| 7 | 15.786 | 16.020 | 16.296 | 468 | 552 | 0.72 | 0.33 |
-| 8 | 15.633 | 15.861 | 16.134 | 456 | 546 | 0.70 | 0.32 |
-| 15 | 14.691 | 14.882 | 15.124 | 382 | 484 | 0.60 | 0.28 |
+### Tuning range, bench `vco` (schematic)
 
-Frequencies are in GHz, K_v in MHz/V and amplitudes in V.
+| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU |
+|---|---|---|---|---|---|
+| typ | -40 C | 14.584 | 17.495 | 366 | |
+| typ | 125 C | 14.529 | 17.339 | 282 (11, 12) | 3.5 |
+| slow | -40 C | 14.017 | 17.043 | 370 (13, 14) | 4.2 |
+| slow | 125 C | 13.940 | 16.894 | 339 (13, 14) | 2.6 |
+| fast | -40 C | 15.241 | 17.986 | 295 (11, 12) | 3.9 |
+| fast | 125 C | 15.204 | 17.863 | 232 (11, 12) | 3.2 |
 
-- Range 14.69 to 17.54 GHz (17.7 %), mean band step 157 MHz, step from code 7 to 8 159 MHz, overlap of
-  bands 7 and 8 348 MHz. The varactor spans 2.7 (band 15) to 3.6 (band 0) band steps.
-- 16.0 GHz lies in band 7 at vctrl 0.9 V (16.020 GHz), which is the preset band at typ.
-- vdd draws 6.8 mA (12.3 mW), including the 160 uA mirror input and 18 uA of varactor bias. vddl draws 20 uA
-  for each band bit that is off.
-- Mean V_CE of the pair is 1.18 V. At vbase 1.05 V, fast, 125 C and vdd 1.89 V it is 1.32 V, with a peak of
-  1.56 V.
-- The bench takes 46 s of CPU, and a 2 ns transient of the VCO alone takes 1.5 s.
+Frequencies are in GHz, overlaps in MHz and CPU in core-minutes of one invocation. The typ runs stopped at
+1.2 ns, the others at 1.5 ns, with the same crossings read. The typ run at -40 C printed its figures, but
+its log (with the CPU time and the pair of bands) was overwritten by the next run. Every corner covers
+15.6 to 16.4 GHz. The thinnest margin is the low end at fast and 125 C, where band 15 reaches down to
+15.20 GHz.
 
-The two-segment slopes hide the window's edges. Measured in 0.1 V steps on band 7 with the first cut's 20 kohm
-isolation, K_v stays between 400 and
-780 MHz/V from 0.5 to 1.3 V (500 to 640 MHz/V around 0.9 V) but falls to 220 MHz/V from 0.4 to 0.5 V and to
-190 MHz/V from 1.3 to 1.4 V.
+### Local gain over the locking range, bench `vcogain` (schematic)
 
-## Corners
+The locking range is every band and 0.1 V step of the window whose frequencies meet 15.6 to 16.4 GHz at
+the corner. The bench runs the window's ends from bands 6 to 8 outwards until the locking bands and their
+neighbours are known, then the points between that the range needs, judged by interpolating between the
+points run so far.
 
-The corner runs below are from the first cut, with 20 kohm of gate isolation.
-
-| corner | f_low | f_high | band 0 at 0.9 V | band 15 at 0.9 V | band step | K_v band 7 |
+| corner | locking bands | K_v min | K_v max | span | reach | CPU |
 |---|---|---|---|---|---|---|
-| slow, 125 C | 13.971 | 16.754 | 16.544 | 14.162 | 159 | 394 to 470 |
-| fast, -40 C | 15.463 | 18.281 | 17.925 | 15.636 | 153 | 418 to 654 |
+| typ, 27 C | 3 to 10 | 461 | 657 | 1.43 | 3.30 | 5.7 |
+| slow, 125 C | 0 to 6 | 471 | 733 | 1.56 | 3.30 | 7.0 |
+| fast, -40 C | 7 to 15 | 376 | 572 | 1.52 | 3.19 | 7.2 |
 
-Both corners cover 15.6 to 16.4 GHz. The thinnest margin is at the low end of fast, where only band 15
-below vctrl 0.9 V reaches 15.6 GHz. At the strongest codes (vbase 1.5 V, 230 uA) at fast and 125 C the
-base-collector junction reaches +0.7 V at its peak, so the pair runs into saturation there.
+K_v is in MHz/V, the reach in band steps and CPU in core-minutes of one invocation. The lowest K_v lies at
+the bottom of the window at fast (band 12, 0.4 to 0.7 V), 6 % under the 400 MHz/V the loop is sized
+for. The highest lies at slow (band 0, 0.6 to 0.7 V), and the lowest at slow is the top step of bands 5
+and 6. In band 7 at typ the steps from 0.4 to 1.4 V read 475, 461, 564, 623, 525, 532, 581, 540, 566 and
+643 MHz/V. The first loop's varactor read 188 to 807 MHz/V over the same steps in a run of the bare VCO.
+
+The reach is the smallest window range of a locking band over its mean distance to the adjacent bands.
+
+### Amplitude, k and current
+
+Runs of the bare VCO (vbase 1.29 V through 10 ohm, 160 uA from a current source, divq and pkdet loads as
+two cap_cmim each, band 7, 1.6 ns from a 0.5 V differential start, read from the 18th to the 24th
+crossing) compare the staggered varactor with the first loop's. k is the tank over the collector swing.
+
+| corner | varactor | tank amplitude, vc 0.4 to 1.4 V | k | vdd current |
+|---|---|---|---|---|
+| typ | first loop | 0.69 to 0.91 V | | 6.41 mA |
+| typ | staggered | 0.67 to 0.93 V | 1.94 to 1.85 | 6.43 mA |
+| slow | staggered | 0.55 to 0.75 V | 1.88 to 1.73 | 6.44 mA |
+| fast | staggered | 0.79 to 1.09 V | 2.25 to 2.08 | 6.44 mA |
+
+Amplitudes are differential peak values. The first loop's k was 2.3 to 2.1 at typ (`benches/vco_tune.sp`).
+The collectors now carry less capacitance than with the first loop's Cd and varactor, so k fell to about
+1.9 at typ, which leaves the pair more collector swing for its base swing. Putting k back at 2.2 needs about
+140 fF more Cd a side, which lowers the bank and K_v, and was not done.
+
+## Crossings
+
+Bench `vco` was run once, outside CI, at the crossings of process, supply, temperature and passives that
+the specification's ranges allow. The slow process at -40 C is the slow corner at -40 C in the table above.
+The others were run with `benches/vco.py` under headers written for them (schematic).
+
+| crossing | f_low | f_high | smallest overlap (bands) | CPU |
+|---|---|---|---|---|
+| slow process, -40 C (ss, wcs, 1.71/1.14 V) | 14.017 | 17.043 | 370 (13, 14) | 4.2 |
+| fast process, 125 C, low supply (ff, bcs, 1.71/1.14 V, coil_q 12) | 15.223 | 17.912 | 283 (11, 12) | 3.7 |
+| tt transistors, wcs passives (27 C, 1.80/1.20 V, coil_q 11) | 14.025 | 17.010 | 346 (13, 14) | 3.0 |
+| tt transistors, bcs passives (27 C, 1.80/1.20 V, coil_q 11) | 15.186 | 17.946 | 322 (11, 12) | 2.7 |
+
+Frequencies are in GHz, overlaps in MHz and CPU in core-minutes. Every crossing covers 15.6 to 16.4 GHz
+with overlapping bands, so none needed a mend. Bench `vcogain` was not run at the crossings.
+
+## Design history
+
+The first loop's varactor (one thick pMOS slice with its gate at vctrl and a thin nMOS slice near 0.6 V)
+gave 188 to 807 MHz/V over band 7 at typ in 0.1 V steps. Three staggered arrangements failed before this
+one, and each has a note:
+
+- slices coupled at their gates: the coupling caps count in the port, so K_v halved
+  ("vco varactor slices coupled at the gates");
+- wells coupled, all slices at L = 0.13 um: too much fixed capacitance, 187 to 452 MHz/V
+  ("vco varactor of short thin slices");
+- the top slice with its well at vdd and no clamp: 1.63 V on its gate at fast with vc 0.4 V and about
+  2.0 V with vc at 0 V ("vco top slice oxide stress").

@@ -16,3 +16,6 @@ We made two changes:
 The ripple on vc fell to about 12 mV peak to peak at typ. The rest comes from the shape of the up
 current, which is a low-passed copy of the pulse. The keep-alive pair adds a small standing current
 error to the static phase error (about 0.3 uA at 0.9 V).
+
+The pump no longer has an up mirror. The up current is now switched at the output as the down current is,
+and no keep-alive current flows (see cp.md).

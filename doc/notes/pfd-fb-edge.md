@@ -22,6 +22,16 @@ runs. The slower ref edge of the whole deck was not varied. With
 the divider's real edge the pump bench would read 60.5 ps at 0.4 V, against the 30 ps of the static phase
 error row.
 
-Fix, not built yet: drive fb into the PFD and the counter through a kit buffer sized for an edge near the
-reference's, and give the pump bench and the settling run's bench aid the divider's measured edge at
-each corner, as they already take its delay.
+The fix is built. A kit sg13g2_buf_4 on vddl now drives fb from the divider, into the PFD, the counter
+and the route. A run of div2, cml2cmos, tspc_div8 and the buffer with the PFD and the counter as loads gives
+the following edges at fb (schematic, 8 GHz input):
+
+| corner | 10 to 90 % rise | 90 to 10 % fall |
+|---|---|---|
+| typ | 62 ps | 45 ps |
+| slow | 84 ps | 60 ps |
+| fast | 46 ps | 33 ps |
+
+The settling run's bench aid now takes an edge parameter, 62 ps by default, and the pump bench drives fb
+with the edge of its corner. The slow run's operating point needed rshunt raised to 1e10 ohm. The aid's sharpness is a parameter of its own, because a brace expression on a
+continuation line of its B source was not evaluated in the subcircuit and gave a 5 ps edge.

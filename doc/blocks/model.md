@@ -1,0 +1,154 @@
+# model
+
+The loop model is an edge-by-edge time-domain model of the loop in Python (`model/loop.py`), with a
+linear phase-domain form of the same loop beside it (`model/closed_form.py`). Every parameter is taken
+from short transistor runs of the blocks at the corner (`model/loop_fit.py`, decks in
+`benches/lock.py`). The model bench judges bandwidth, peaking, jitter and cold start with it, and the
+lock bench compares it with the whole transistor deck after a phase step.
+
+## Time-domain model
+
+The state is the VCO's phase, the PFD's two flops and three node voltages: vc (C2), vi (C1) and the
+varactor gate behind the control port (cport behind rport). The VCO's frequency is read from the tuning
+table at the gate node's voltage, and the divider gives one fb edge every 32 VCO cycles.
+
+Between two events every pump current is constant, so the network is linear and is advanced exactly.
+We write it as C dx/dt = -G x + b and take the eigenvectors of C^-1/2 G C^-1/2, which gives real decaying
+modes (one of them at zero while the preset is open). The VCO's phase over the same span is the integral
+of the tuning table at the gate's voltage, taken by eight-point Gauss quadrature on the exact gate
+trajectory. An fb edge inside the span is found by Newton's method on that integral.
+
+The events are the ref edges (every 1/f_ref), the fb edges and the PFD's reset. A ref edge sets up and an
+fb edge sets dn, and once both are set they clear `pulse` later. Edges that arrive while the reset is
+pending are lost, as they are in the flops. `skew` delays the dn flop behind its fb edge (or the up flop,
+when negative), which is how the fitted model carries the PFD's null offset. While up is set the
+proportional pump drives ip_up into vc and the integral pump ii_up into vi, and while dn is set they draw
+ip_dn and ii_dn. leak_vc and leak_vi flow whenever the pumps are enabled. The out-of-window flag is set
+when the second edge of a pair comes more than `window` after the first, or when the same side is set
+twice.
+
+| call | does |
+|---|---|
+| `Loop(parameters, band, vc, vi, phase)` | starts with the gate at vc, the PFD idle and the first fb edge `phase` after the first ref edge (s, fb minus ref) |
+| `preset(volts)` | closes the preset switches (rpreset_vc, rpreset_vi) to volts and stops the pumps |
+| `release()` | opens them, and the pumps follow the PFD from the next edge |
+| `run(cycles)` | returns, at each ref edge, the phase error (s), vc, vi and whether the flag was raised in that cycle |
+| `count(cycles=512)` | fb edges from one ref edge to the one `cycles` later |
+| `clear()` | clears the sticky flag `outwin` |
+
+The phase error at a ref edge is the time by which the fb edge of the same index is late, taken from the
+VCO's phase and wrapped to half a cycle. It is measured as the lock bench measures transistor runs.
+
+| parameter | meaning | source at the corner |
+|---|---|---|
+| f_ref, ratio | 500 MHz, 32 | |
+| ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
+| leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what pulse and skew give |
+| pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
+| window | smallest error that sets the flag | pfd alone, errors of 150 to 450 ps each way |
+| r, c1, c2 | filter, with the idle pump and the 5 fF wire estimate in C2 | AC run of cp and lf at 10 MHz, each node driven in turn |
+| rpreset_vc, rpreset_vi, vpre | preset switches and level | DC run of lf with preset high, and the bias block's operating point |
+| rport, cport | control port | `Bench.port_fit`, AC run of the loaded VCO at 10 MHz |
+| tuning | frequency against band and vc | 1.2 ns runs of the loaded VCO (below) |
+
+The pump currents are taken at the vc of use, linear between the three measured voltages.
+
+## Closed form
+
+The closed form is the phase-domain loop with the PFD read as a continuous detector (I e / T_ref). The
+control port is included and sampling is left out, which holds while the bandwidth stays near a
+hundredth of the reference. With the gate voltage
+
+    gate = R (I_p (1 + s R C1) + I_i) / det(s)
+    det(s) = ((1 + s R C2)(1 + s tau) + s R C_port)(1 + s R C1) - (1 + s tau),   tau = R_port C_port
+
+the loop gain is L(s) = K_v gate / (N s), with I_p and I_i the means of the up and dn currents. Bandwidth
+is the -3 dB frequency of L/(1 + L) and peaking its largest gain. The step response of the phase error is
+the sum of residues of 1 / (s (1 + L)) at the closed loop's poles.
+
+The unit tests (`tests/test_loop.py`) hold the closed form to the figures of review finding R1 and to the
+slow port of R9, and hold the time-domain model to the closed form:
+
+| case | check |
+|---|---|
+| fixed filter of R1 (150 uA, 15 uA, 10 kohm, 35 pF, 0.5 pF) | 3.5 and 7.1 MHz, 1.03 and 0.60 dB at 375 and 750 MHz/V |
+| misplaced zero of R1 (225 uA each, 10 kohm, 16 pF, 0.8 pF) | 5.6 and 10.3 MHz, 3.0 and 2.1 dB at 300 and 600 MHz/V |
+| slow port of R9 (2.93 pF behind 10 kohm) | 3.7 and 5.9 dB of peaking |
+| 50 ps step, R1's filter and the present one | time-domain error within 1 % of the step of the closed form, shifted by half a cycle |
+| wrong pump (I_p 1.5 or 0.5 times, pumps swapped) | the same comparison misses by more than 5 % |
+| one pulse with R open | each node takes its own pump's charge |
+| pump mismatch, skew, leak | the settled error matches the charge balance in both signs |
+
+The time-domain response leads the closed form by half a reference cycle, because the pump's charge lands
+at each edge while the closed form spreads it over the cycle.
+
+## Model bench
+
+`python3 benches/lock.py --model` (bench `model`) measures the blocks at the corner, fits the
+parameters, writes them to `loop_parameters.json` in its folder and prints the figures below.
+
+The VCO is read in 1.2 ns runs with a 10 mA kick that starts the tank near its final swing, 12 cycles
+from the sixth. At typ this reads within 3 MHz of the 3 ns runs of the lock bench, and K_v over the
+window within 0.3 %. We read bands 4, 8 and 12 at 0.9 V and the bands next to the nearest estimate, then the band
+nearest 16 GHz at 0.4, 0.65, 0.9, 1.15 and 1.4 V. Every band that the varactor's reach may bring into 15.6
+to 16.4 GHz is read at 0.4 and 1.4 V, and one band beyond each end of the range is read at the end that
+proves it outside. In 1/f^2 every band is the nearest band's curve scaled and shifted, fitted to its own
+points. Bands that were not read over the window are extrapolated along the code. They serve only the
+band search of the cold start and never enter bandwidth or peaking.
+
+Bandwidth and peaking come from the closed form at every point of the locking range (every band read over
+the window and every vc in 25 mV steps whose frequency lies in 15.6 to 16.4 GHz), with local K_v from the
+table and the pumps at that vc. `bw_mhz` is printed twice, for the narrowest and the widest point, so
+both ends of the row are judged. Jitter comes from `model/noise.py` and cold start from
+`tb/cold_start.py` with the fitted parameters. A figure whose part is missing is not printed.
+
+## Model agreement
+
+The lock bench's early and late runs start on the whole transistor deck with the reference 40 ps ahead
+of and behind the first fb edge. Both carry the same start-up of the deck and the same oscillator offset,
+so their difference is the loop's response to the phase step between them. The model is run from each
+run's first phase error at vc_start, with the pumps, pulse and filter measured at the corner and the
+oscillator offset as the warm-up measured it. `step_error_pct` is the largest difference of the model's
+and the transistors' early-minus-late errors over the run, as a share of the first difference (about
+80 ps). Each run compared alone (`step_early_alone_error_pct`, `step_late_alone_error_pct`) also holds the
+start-up of the deck, which the model does not have.
+
+## Results
+
+The figures below come from one model bench run at typ (`benches/lock.py --model`, outside signoff, in
+`build/model/typ`) and one `make lock CORNER=typ`, both on the schematic of every block. The PFD, the
+pump and the VCO were being changed while they ran, so they describe that state of the circuit and not a
+finished loop.
+
+| figure | typ | run |
+|---|---|---|
+| VCO points read | 28 | model bench |
+| bands of the locking range | 3 to 11 | model bench |
+| points of band and vc in the locking range | 208 | model bench |
+| local K_v over the locking range | 468 to 633 MHz/V | model bench |
+| control port | 3.057 pF behind 491 ohm | model bench |
+| ip_up at 0.4, 0.9, 1.4 V | 341.4, 35.5, 91.8 uA | model bench |
+| ip_dn at 0.4, 0.9, 1.4 V | 189.9, 163.4, 262.5 uA | model bench |
+| ii_up at 0.4, 0.9, 1.4 V | 31.0, 17.3, 17.8 uA | model bench |
+| ii_dn at 0.4, 0.9, 1.4 V | 25.6, 16.5, 20.5 uA | model bench |
+| up and dn widths at zero error | 84.6 ps, 107.9 ps | model bench |
+| window of the flag | 225 ps | model bench |
+| R, C1, C2 | 5.979 kohm, 80.08 pF, 0.477 pF | model bench |
+| bandwidth, narrowest and widest | 2.31 MHz (band 9, 0.9 V), 5.85 MHz (band 3, 0.4 V) | model bench, closed form |
+| peaking, most | 1.52 dB (band 9, 0.9 V) | model bench, closed form |
+| jitter, 10 kHz to 100 MHz | 0.415 ps rms, an estimate from the ISF and .noise | model bench |
+| cold start | 24.96 us (band 6, calibration failed and kept the best code) | model bench, RTL against the model |
+| CPU of the model bench | 13.0 core-minutes (VCO 5.3, other blocks 4.3, jitter 3.2, cold start 0.2) | model bench |
+| step_error_pct | 259.4 % | `make lock`, early minus late, 11 cycles |
+
+The up gain at 0.9 V is a fifth of the down gain in this state of the pump, which makes the narrow end of
+the bandwidth and the most peaking. The lock bench's early and late runs did not start in lock. Their
+first fb edge came at 1.573 ns, 309 ps after the warm-up's, and vc had fallen from 1.040 V to 0.92 V by
+the first ref edge. The early run then drifted from +332 to +523 ps while vi fell, so the step agreement
+of that run says nothing about the model. That lock run read the pumps on the plateau of long pulses
+(`doc/notes/model-pump-currents.md`).
+
+The whole transistor settling run recorded in `README.md` was not compared. Its waveform file
+(`build/whole/typ/lock/whole/pll.dat`) is no longer in the tree, and that run predates the PFD and pump
+changes. `make lock-whole` now writes the model's trace beside it (`model_whole.csv`), and `make plots`
+draws the two together in `doc/plots/lock_model_whole_typ.png`.
