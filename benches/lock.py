@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import copy
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -52,6 +53,12 @@ OP_RETRIES = [
                                            if not line.startswith(".nodeset"))),
 ]
 
+TRAN_RETRIES = [
+    ("trap", lambda deck: deck),
+    ("gear", lambda deck: deck.replace(".options method=trap", ".options method=gear")),
+    ("gear and 5 ps steps", lambda deck: re.sub(r"(\.tran \S+ \S+ 0 )\S+", r"\g<1>5p",
+                                                deck.replace(".options method=trap", ".options method=gear"))),
+]
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
@@ -157,21 +164,32 @@ class Bench:
             return {name: future.result() for name, future in futures.items()}
 
     def run_one(self, deck, name):
-        """Run a deck, retrying a failed operating point with the next fixed solver setting.
+        """Run a deck, retrying a failed operating point or time step with the next fixed solver setting.
 
         Newton's method on the whole deck fails or passes on small changes of the deck, with the
-        counter's and comparator's latches and the dynamic TSPC nodes in it. Each retry is logged,
-        and any other failure ends the bench.
+        counter's and comparator's latches and the dynamic TSPC nodes in it. The settling run at slow
+        once stopped at 179 ns on a time step too small, so a failed transient is retried with gear
+        integration and then with a shorter largest step. Each retry is logged, and any other failure
+        ends the bench.
         """
+        failure = None
         for label, change in OP_RETRIES:
-            try:
-                return deckrun.run(change(deck), self.folder / name, name)
-            except deckrun.SimulationError as error:
-                if "operating point could not be simulated" not in str(error).lower() + (
-                        self.folder / name / f"{name}.log").read_text(errors="replace").lower():
-                    raise
-                print(f"# {name}: operating point failed with {label}, retrying", flush=True)
-                failure = error
+            for step_label, step_change in TRAN_RETRIES:
+                try:
+                    return deckrun.run(step_change(change(deck)), self.folder / name, name)
+                except deckrun.SimulationError as error:
+                    text = str(error).lower() + (self.folder / name / f"{name}.log").read_text(
+                        errors="replace").lower()
+                    failure = error
+                    if "timestep too small" in text:
+                        print(f"# {name}: time step too small with {step_label}, retrying", flush=True)
+                        continue
+                    if "operating point could not be simulated" not in text:
+                        raise
+                    print(f"# {name}: operating point failed with {label}, retrying", flush=True)
+                    break
+            else:
+                raise failure
         raise failure
 
     def bias_nodeset(self):
@@ -209,7 +227,9 @@ print all > bias_op.txt
 
         The operating point otherwise leaves the dynamic flops near mid-supply with both outputs
         high, and the first reference edge resets only the up flop. dn then pulls vc down for about a
-        nanosecond, and the AC-coupled up steering gates start in their inverted state.
+        nanosecond, and the AC-coupled up steering gates start in their inverted state. A deck with
+        the pump disabled leaves them out, because there they only cost the operating point its
+        convergence (the warm-up at typ failed every retry with them).
         """
         nodes = {"xu": self.vddl, "xd": self.vddl, "qbu": self.vddl, "qbd": self.vddl, "rst": 0.0}
         return " ".join(f"v({prefix}xpfd.{name})={value:g}" for name, value in nodes.items())
@@ -367,7 +387,7 @@ xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
 xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok pll
 {self.lane_loads()}
-.ic v(vc)={vc:.5f} v(vi)={vi:.5f} {self.pfd_idle("xpll.")}
+.ic v(vc)={vc:.5f} v(vi)={vi:.5f} {self.pfd_idle("xpll.") if pump else ""}
 {KICK}
 {self.nodeset("xpll.")}
 .options method=trap

@@ -394,11 +394,11 @@ def gain_sweep(bench, low=LOCK_LOW, high=LOCK_HIGH, held=None, start=(6, 7, 8)):
     the bias block's outputs are held at its operating point.
     """
     table = {}
-    todo = list(start)
-    while todo:
-        ends, _ = tuning(bench, todo, list(WINDOW), held)
+    remaining = list(start)
+    while remaining:
+        ends, _ = tuning(bench, remaining, list(WINDOW), held)
         table.update({band: dict(points) for band, points in ends.items()})
-        todo = probe_order(table, table, low, high)
+        remaining = probe_order(table, table, low, high)
     bands = locking_bands(table, low, high)
     vcs = grid(*WINDOW, GAIN_STEP)
     needed = needed_points(table, bands, vcs, low, high)

@@ -223,7 +223,7 @@ async def calibration_meets_target(dut):
     bench = Bench(dut)
     kept, failed, predictions = await calibrate(bench, lambda values: values[6], one_db_worse)
     assert not failed
-    assert predictions[kept] <= predictions[6]
+    assert kept == len(predictions) - 1 and kept <= 6, "the calibration went past the first code that met"
 
 
 @cocotb.test()
