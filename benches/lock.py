@@ -123,9 +123,9 @@ class Bench:
 
         The source starts at its mean level, where the AC-coupled buffer's operating point puts its
         input, so the first edges are squared as in steady state. With reset_pulse, one early
-        reference pulse at 50 ps meets a PFD that comes out of the operating point with dn set. The
-        loop decks start the PFD idle through pfd_idle instead, where such a pulse would set up until
-        the first fb edge.
+        reference pulse at 50 ps meets a PFD that comes out of the operating point with dn set, as it
+        does in the settling run, whose bench-aid fb starts high. The whole-deck runs start the PFD
+        idle through pfd_idle instead, where such a pulse would set up until the first fb edge.
         """
         edge = 30e-12
         middle = self.vddl / 2
@@ -352,7 +352,7 @@ print tbuf-tsrc
         codes, pins = self.codes(band)
         ref_delay = 1e-9
         body = f"""{codes}
-{self.reference(ref_delay, stop, reset_pulse=False)}
+{self.reference(ref_delay, stop)}
 xbias vdd 0 vddl high {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} {' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias
 xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
 xrefbuf vddl 0 refin ref refbuf
@@ -362,7 +362,7 @@ xlf vdd vddl 0 vc vi vpre low lf
 xosc vddl 0 vc fb vco_divider f0={fit['f0']:.6e} v0={V_START} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={ref_delay + buffer_delay + PHASE_STEP:.6e}
 + rport={fit['rport']:.6g} cport={fit['cport']:.6g}
 cfbload fb 0 6f ; estimate of the pfd and counter inputs
-.ic v(vc)={fit['v_lock']:.5f} v(vi)={fit['v_lock']:.5f} {self.pfd_idle()}
+.ic v(vc)={fit['v_lock']:.5f} v(vi)={fit['v_lock']:.5f}
 {self.nodeset()}
 .options method=trap
 .tran 2p {stop:.4e} 0 20p
