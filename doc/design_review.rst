@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
-C1. The first loop was reviewed in turn (R9 to R15), and only R9, R12 and R15 are fixed so far. Row L1
-comes from the whole transistor settling run of the repaired loop. Each row gives the failing case, its severity, what we changed and the test or run that covers it.
-Where the covering test belongs to a part that is not built yet, the row says so and the part stands in
-``signoff/pending``.
+C1. The first loop was reviewed in turn (R9 to R15). Row L1 comes from the whole transistor settling run of
+the repaired loop, and rows Q1, Q2, P1, S1 and N1 from the benches of every block that followed. Each row
+gives the failing case, its severity, what we changed and the test or run that covers it. Figures are from
+the schematic. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -21,98 +21,104 @@ Where the covering test belongs to a part that is not built yet, the row says so
        10.3 MHz of bandwidth and 2.1 to 3.0 dB of peaking.
      - high
      - Sized to the closed-loop -3 dB bandwidth with both pumps' charge in C1. No per-band pump code.
-       The first values (I_p 150 uA, I_i 15 uA, R 10 kohm, C1 35 pF) left the VCO's control port out
-       and were replaced under R9.
-     - Lock bench settling run at typ, slow and fast. The model's bandwidth and peaking rows and the
-       closed-form unit test come with the model, which is not built yet.
+       The first values left the VCO's control port out and were replaced under R9.
+     - ``tests/test_loop.py``: the closed form reproduces the review's figures (3.5 and 7.1 MHz,
+       1.03 dB; 5.6 and 10.3 MHz, 2.1 and 3.0 dB), and the edge-by-edge model's step response follows it
+       within 1 %, failing for a pump 1.5 or 0.5 times off or swapped. Model rows bandwidth and peaking
+       at every corner.
    * - R2
      - Band search leaves the target outside the varactor's reach (bands 180 MHz apart, 1.6 steps of
        reach, count resolution 62.5 MHz), so vc rails and the loop never locks.
      - high
-     - Tank of at least 15 % in 16 bands of about 150 MHz, varactor reach of at least 2.5 band steps
-       over 0.4 to 1.4 V (``spice/vco_core.sp``). Counter window of 512 reference cycles.
-     - Lock bench band search and VCO fit at every corner (bands 7, 3 and 12 reach 16 GHz near vc
-       0.9 V) and ``make tuning`` at typ. The vco bench's overlap row and the logic bench's band-edge
-       cases are not built yet.
+     - Tank of at least 15 % in 16 bands, varactor reach of at least 2.5 band steps over 0.4 to 1.4 V.
+       Counter window of 512 reference cycles. The band search counts both bracketing bands, keeps the
+       nearer and re-checks after calibration (``rtl/band_search.sv``).
+     - ``vcogain`` row vco_reach (3.19 to 3.30 band steps) and ``vco`` row vco_overlap (232 to 370 MHz)
+       at every corner. Logic bench cases with the reference at 487.5 and 512.5 MHz and with targets at
+       band edges.
    * - R3
      - Loss of the reference freezes the logic with lock asserted.
      - high
-     - Reference monitor in the counter, clocked by fb, drops refok after 16 fb cycles without a
-       reference edge (``spice/counter.sp``).
-     - Counter bench ``benches/counter_typ.sp`` (refok falls and returns). The logic case with the
-       reference removed and restored comes with the logic.
+     - Reference monitor in the counter drops refok after 16 fb cycles without a reference edge. In the
+       logic a flag set without a clock forces the preset, disables the pump and drops lock, and the
+       sequence restarts at the band search when the reference returns.
+     - ``benches/counter_typ.sp`` (refok falls and returns). Logic bench case
+       reference_removed_and_restored.
    * - R4
      - Level shifters in the per-cycle PFD to pump path give a dead zone and twice the shifter skew as
        static phase error.
      - high
-     - Pumps steered by thin-oxide pairs straight from the PFD at 1.2 V, up current through a mirror,
-       replica bias; only icp and en are level-shifted (``spice/cp.sp``).
-     - ``benches/pump_typ.sp`` (static phase error at typ over the window). The pump bench over
-       corners is not built yet.
+     - The per-cycle path stays at 1.2 V. The down pairs are driven straight from the PFD and the up pair
+       through coupling capacitors. Only icp and en are level-shifted (``spice/cp.sp``).
+     - ``pump`` bench at slow: the charge per cycle rises linearly through zero error (-4.9, +2.9 and
+       +10.9 fC at -22.6, +2.4 and +27.4 ps), so there is no dead zone.
    * - R5
      - Dynamic upper counter bits leak at 125 C, and a window launched in the logic clock domain is
        511 or 513 cycles long.
      - high
      - First three stages TSPC, upper stages static; window counted in the reference domain from a
-       synchronised start; fb gated by a latch transparent while fb is low (``spice/counter.sp``).
-     - ``benches/counter_typ.sp`` at typ and at slow (read-out held 2 us). Lock accepting 511 and 513
-       comes with the logic.
+       synchronised start. Lock accepts a count within one of 512 and takes phase from the PFD's flag.
+     - ``benches/counter_typ.sp`` at typ and slow. Logic bench case counts_511_and_513, which the planted
+       fault ``tests/faults/logic_lock_tolerance.patch`` breaks. A shortened counter run at fast, 125 C
+       and 1.71/1.14 V closed the window after 106 cycles, which is listed in ``signoff/pending``.
    * - R6
      - The first TSPC stage sees 4.1 GHz against an FO4 of 90 to 105 ps at slow.
      - medium
-     - First TSPC stage and the CML-to-CMOS converter sized to toggle at 5.1 GHz or more at slow,
-       1.14 V, 125 C and -40 C (``spice/tspc_div8.sp``, ``spice/cml2cmos.sp``).
-     - ``benches/tspc_toggle.sp`` at slow, 125 C and -40 C, toggle limit printed.
+     - First TSPC stage and the CML-to-CMOS converter sized to toggle at 5.1 GHz or more at slow.
+     - ``benches/tspc_toggle.sp``: 5.3 GHz at slow at 125 C and at -40 C, 7 GHz or more at fast, 125 C
+       and 1.71/1.14 V and with the passives at wcs and bcs.
    * - R7
      - The whole transistor loop cannot settle within 30 minutes a corner.
      - medium
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
-       then runs ten reference cycles on the whole transistor deck started in lock. The whole
-       transistor settling run is ``make lock-whole``, run by hand and recorded in the README.
-     - Rows lock_typ, lock_corners and lock_cycles, met at every corner. ``make lock-whole`` ran the
-       whole transistor settling run at typ: the first cut (160 ns) had not settled, and the repaired loop
-       (250 ns, 140 minutes) locked by the bench's rule, recorded in the README. The phase-step comparison
-       (model_agreement) comes with the model.
+       then runs ten reference cycles on the whole transistor deck started in lock. Those two runs are
+       also phase steps, which the loop model, fitted at the same corner, must follow.
+     - Rows lock_typ, lock_corners and lock_cycles at every corner, row model_agreement (1.1, 11.8 and
+       13.5 % at typ, slow and fast in the clean-clone run of fc88905). ``make lock-whole`` at typ, last
+       run before the PFD and pump changes, recorded in the README.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium
-     - Base-bias DAC floor of 1.05 V (vbase = 1.05 + 0.03 vb) in ``spice/bias.sp``.
-     - The stress bench, which sweeps every base-bias code and the enable sequence, is not built yet.
+     - Base-bias DAC floor of 1.05 V, and a base hold that keeps vbase at vdd while en is low or the
+       bias is starting (``spice/bias.sp``), so the tail current never arrives before vbase.
+     - ``stress`` bench at fast and 125 C: the vb 0 to 15 sweep gives a worst cycle-mean V_CE of
+       1.499 V, and the enable and supply-ramp runs give 1.36 V (1.89 V before the base hold).
    * - C1
      - At fast, 125 C and 1.89 V, acquisition from a 1.5 ns phase error drives vc to about 1.75 V,
-       and the thin-oxide down switch on vc then sees about 1.75 V gate to drain. A stress run of the
-       locked loop alone never shows it.
+       and the thin-oxide down switch on vc then sees about 1.75 V gate to drain.
      - high
      - Thick-oxide cascodes between the thin-oxide steering pairs and vc and vi (``spice/cp.sp``).
-     - ``benches/cp_stress.sp`` with vc and vi at both rails at fast and 125 C, row cp_rail_stress of
-       the project's own configuration (1.32 V). The uncascoded pump of the plan was not simulated. The
-       stress bench's acquisition run is not built yet.
+     - ``benches/cp_stress.sp`` (row cp_rail_stress, 1.53 V at fast and 125 C). The ``stress`` bench's
+       six pump runs from large phase errors with vc and vi free and at both rails find the integral up
+       switch at 1.93 V with vi at 0 V, so stress_lv_mos stays in ``signoff/pending``.
    * - R9
      - The varactor gates sit behind 20 kohm, so the control port loads vc with 2.93 pF behind a
-       5.8 MHz pole. The closed-form loop then has 29 to 39 degrees of phase margin, and the whole
-       transistor run rang to -84 ps while the settling run, whose oscillator read vc with no load,
-       settled cleanly.
+       5.8 MHz pole, and the settling run's oscillator read vc with no load.
      - high
-     - Gate isolation cut to 1 kohm (500 ohm for the low slice, which feeds both sides), so the port
-       reads 3.02 pF behind 482 ohm with its pole at 110 MHz (``spice/vco_core.sp``). Loop re-sized with
-       the port counted in C2: I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF (``spice/bias.sp``,
-       ``spice/cp.sp``, ``spice/lf.sp``). The settling run's oscillator presents the port as fitted at the
-       corner and takes its frequency from the gate node (``benches/behav/vco_divider.sp``).
-     - ``benches/vco_port.sp`` at typ. The lock bench fits the port by an AC run at every corner and
-       prints it. ``make lock-whole`` at typ, recorded in the README. The VCO bench's own port rows and the
-       model's bandwidth and peaking rows are not built yet.
+     - Gate isolation cut to about 500 ohm (two 1 kohm rppd to one gate node). The port reads 3.00 pF
+       behind 491 ohm at typ. The loop is sized with the port counted in C2: I_p 200 uA, I_i 20 uA,
+       R 6 kohm, C1 80 pF, C2 0.5 pF. The settling run's oscillator presents the fitted port and takes
+       its frequency from the gate node, and the loop model holds the same port.
+     - ``vcogain`` row vco_port_pole at every corner (105, 89 and 124 MHz). The lock bench fits the port
+       at every corner. Model rows bandwidth and peaking.
    * - R10
      - K_v falls to 190 to 220 MHz/V at the ends of the window in band 7 at typ, a 4.1 to 1 spread.
      - high
-     - Not fixed yet. Staggered varactor slices are planned.
-     - The VCO bench's K_v span row is not built yet.
+     - Five thin-oxide pMOS slices a side, their wells AC-coupled to the collectors and biased from a
+       ladder at vdd, 0.842, 0.77, 0.658 and 0.5 vdd, so their steps are staggered over the window. The
+       upper wells are clamped about 1.1 V above vctrl (``spice/vco_core.sp``).
+     - ``vcogain`` row vco_kv_span at every corner: 461 to 657 MHz/V (1.43) at typ, 471 to 733 (1.56) at
+       slow, 376 to 572 (1.52) at fast.
    * - R11
-     - At slow the pump's null offset reaches +87 ps at vc 1.4 V, and the PFD's pulses are 450 to 640 ps
-       wide.
+     - At slow the pump's null offset reached +87 ps at vc 1.4 V, and the PFD's pulses were 450 to
+       640 ps wide.
      - high
-     - Not fixed yet. The re-sized pump (200 uA) leaves less headroom than the first one, and
-       ``benches/pump_typ.sp`` at typ now reads +27.2 ps at 1.4 V.
-     - The pump bench over corners with mismatch is not built yet.
+     - A transistor PFD of two dynamic flops with one reset (``spice/pfd.sp``), and a pump whose up and
+       down currents are both switched at the output, with a replica amplifier that trims the up source
+       until the dump node sits at vc (``spice/cp.sp``).
+     - ``pump`` row pulse_width at slow (123 and 143 ps). Row static_phase: 23.8 ps at typ, but 33.6 ps
+       at slow and 35.0 ps at fast, and row static_phase_mismatch (26.7 to 41.4 ps over 20 samples at
+       slow), both in ``signoff/pending`` after three recorded attempts (``doc/notes/cp-up-headroom.md``).
    * - R12
      - The settling run's residual was printed as if it were static phase error.
      - medium
@@ -122,26 +128,69 @@ Where the covering test belongs to a part that is not built yet, the row says so
    * - R13
      - A 2 to 1 K_v span in every band is impossible, because K_v grows as f cubed over the bank.
      - high
-     - The span, bandwidth and peaking are judged over the locking range, as the copied limits now say.
-     - The VCO bench's span row and the model rows are not built yet.
+     - The span, bandwidth and peaking are judged over the locking range: every band and vc of the window
+       whose frequency lies in 15.6 to 16.4 GHz at the corner.
+     - ``benches/vco.py`` (locking_bands, gain_steps, with unit tests) for the ``vcogain`` span row, and the
+       model bench's bandwidth and peaking over the same points.
    * - R14
-     - An up mirror without keep-alive can't pass 100 to 150 ps pulses, and the keep-alive current reaches
+     - An up mirror without keep-alive can't pass 100 to 150 ps pulses, and the keep-alive current reached
        vc the whole cycle.
      - high
-     - Not fixed yet. The pump still has a mirrored up current with a keep-alive.
-     - The pump bench's spur at slow is not built yet.
+     - No mirror and no keep-alive: an AC-coupled thin-oxide pMOS pair steers the up source between vc and
+       the dump node, as the nMOS pair does for the down source.
+     - ``pump`` row ref_spur at slow: -59.1 dBc, with K_v 663 MHz/V measured on the VCO's netlist and a
+       ripple fundamental of 1.67 mV.
    * - R15
      - 2 kohm of gate isolation puts the gate pole at 8.3 times the bandwidth at slow.
      - medium
-     - 1 kohm nominal, as for R9.
-     - The lock bench prints the port's pole at every corner. The model's peaking at slow is not built
-       yet.
+     - About 500 ohm to the shared gate node, as for R9.
+     - ``vcogain`` row vco_port_pole at slow (89 MHz, ten times 8 MHz is 80 MHz). Model peaking at slow.
    * - L1
-     - The TSPC divider's fb edge takes 151 ps from 10 to 90 % at the PFD. The whole transistor run at typ
-       settles 27 ps below the settling run, whose bench aid gives a 29 ps edge, and the pump bench with
-       a matching fb ramp moves the null at vc 0.9 V from -2.4 to -40.9 ps, and to -60.5 ps at 0.4 V.
+     - The TSPC divider's fb edge took 151 ps from 10 to 90 % at the PFD, and the whole transistor run at
+       typ settled 27 ps below the settling run, whose bench aid gave a 29 ps edge.
      - high
-     - Not fixed yet. A kit buffer on fb sized for an edge near the reference's, and the divider's
-       measured edge in the pump bench and the bench aid.
-     - ``make lock-whole`` at typ and ``benches/pump_typ.sp`` with 190 ps fb ramps
-       (``doc/notes/pfd-fb-edge.md``). The pump bench over corners is not built yet.
+     - A kit sg13g2_buf_4 drives fb (``spice/pll.sp``): 62, 84 and 46 ps at typ, slow and fast. The
+       bench aid takes a 62 ps edge, and the pump bench drives each corner's measured edge.
+     - ``pump`` bench at every corner. The bench aid keeps the typ edge at slow and fast, which is
+       written down in ``doc/blocks/pfd.md``.
+   * - Q1
+     - With 20 mismatch samples at slow, the lane buffers' HBT pairs had 9 to 16 mV of offset, which
+       divq's slow edges turned into duty cycles of 46.6 to 53.4 %.
+     - high
+     - Four HBT units a side in both lane buffer stages, and the divq latches at 1.6 mA into 212 ohm
+       for steeper edges.
+     - ``quad`` rows duty_low and duty_high at slow, 20 samples: 48.67 to 51.33 %.
+   * - Q2
+     - With 20 mismatch samples at slow, the quadrature error reaches 3.07 deg. divq's clock pairs get
+       0.12 V a side from the collectors, so their offsets move I against Q by up to 2.04 deg, and the
+       lane buffers' delay mismatch adds up to 1.8 deg.
+     - high
+     - Not fixed. Two attempts are recorded in ``doc/notes/divq-quadrature-mismatch.md``.
+     - ``quad`` row quad_error, in ``signoff/pending``.
+   * - P1
+     - With vi held at 0 V and dn on for most of the cycle at fast and 125 C, the integral pump's
+       thin-oxide up switch sees 1.93 V from gate to drain. Its AC-coupled gate is restored to the up
+       source, near vdd, while its drain follows vi.
+     - high
+     - Not fixed.
+     - ``stress`` row stress_lv_mos, in ``signoff/pending``.
+   * - S1
+     - The transistor PFD comes out of the operating point with both flops near mid-supply. In the whole
+       deck the first reference edge reset only the up flop, dn pulled vc down by 130 mV, and the
+       AC-coupled up gates started inverted, with 2.7 V on a thin gate. The started-in-lock runs then
+       started 330 ps off and lock_cycles failed at typ.
+     - high
+     - The whole-deck runs with the pump enabled start the PFD idle through ``.ic`` on its flops and leave
+       out the early reference pulse. The settling run, whose bench-aid fb starts high, keeps the pulse
+       (``doc/notes/pfd-start-state.md``). A power-up of the IP with up held high is not covered.
+     - Lock bench at every corner (lock_cycles met at typ, slow and fast in the run of fc88905, though the
+       runs at typ start 290 ps after their aim). case-cp-up-held-at-start in ``signoff/pending``.
+   * - N1
+     - The bias core's noise sets the free-running VCO's phase noise at 1 MHz (12 to 17 dB above the
+       tank's own), and most of the pumps' in-band noise through iref, so the predictor's vb and it
+       coefficients come out positive and the calibration stops at its first code.
+     - medium
+     - Not fixed. A low-pass on the tail and pump reference lines and larger core amplifier loads are
+       proposed in ``doc/notes/noise-bias-pushing.md``.
+     - ``model/noise.py`` estimate at typ, slow and fast (0.246 to 0.263 ps outside CI), ``make fit``
+       (rms error 0.53 dB). noise-bias-core in ``signoff/pending``.

@@ -4,135 +4,145 @@ goulitclock is a 16 GHz integer-N clock generator IP on IHP SG13G2 for a multi-l
 500 MHz reference goes in, and quadrature 8 GHz CML clocks come out to four lane samplers. The oscillator is
 a linear-transconductance (LiT) LC VCO: an npn13G2 cross-coupled pair whose bases are driven from the tank
 through a capacitive divider, so the collector swing stays a ratio k below the base swing and the pair stays
-out of saturation. Its bias will be calibrated by the logic for the lowest power that meets a phase-noise
-target.
+out of saturation. The logic calibrates its base bias for the lowest power that meets a phase-noise target.
 
 ```
 ref -> refbuf -+-> pfd -> cp (proportional) -> vc --R-- vi <- cp (integral)     lf: R, C1 at vi, C2 at vc
                |    ^                           |
                |    | fb                        v
-               |  tspc_div8 <- cml2cmos <- div2 <- I    vco: vco_core + coil + choke <- bias (vbase, itail)
+               |  buf <- tspc_div8 <- cml2cmos <- div2 <- I   vco: vco_core + coil + choke <- bias
                |                           divq <------- collectors                   pkdet <- tank
                |                           I, Q -> lanebuf x 2 -> four lanes each
                +-> tspc_div8 -> clk_logic 62.5 MHz
-fb, ref -> counter (512-cycle window, reference monitor) -> logic -> codes
+fb, ref -> counter (512-cycle window, reference monitor) -> logic (rtl/) -> codes
 ```
 
-Every leaf block is a hand-written SPICE subcircuit in `spice/` on the kit's devices. `spice/pll.sp` joins
-them into the whole analog part. The logic, the Python loop model and the VCO core layout are not built yet,
-so the codes come from kit tie cells through kit buffers. Every block is a transistor circuit, and the loop
-closes and locks at typ, slow and fast.
+Every leaf block is a hand-written SPICE subcircuit in `spice/` on the kit's devices, and `spice/pll.sp`
+joins them into the whole analog part. The control logic is synthesisable SystemVerilog in `rtl/`, run in
+cocotb against the Python loop model in `model/`. In the transistor decks the codes still come from kit tie
+cells through kit buffers. The VCO core is not drawn yet, so every figure comes from the schematic or the
+model.
 
-The loop filter counts the VCO's control port. The varactor gates sit behind 1 kohm, so the port reads as
-about 3 pF behind 0.5 kohm with its pole near 110 MHz, and the filter is sized with that capacitance in C2
-(I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF). The loop model that will judge bandwidth and
-peaking is not built yet.
+The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
+(I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF). The varactor is split into five staggered slices,
+so that local K_v stays within 1.6 to 1 over the locking range of every corner. The PFD is built of
+transistors, with up and dn pulses of 123 and 143 ps at zero error at slow, and both pumps switch their up
+and down currents at the output, with a replica amplifier holding the dump node at vc.
 
 ## Results
 
-Each figure names the run that made it. Every figure here comes from the schematic (no block is drawn yet).
+Each figure names the run that made it and whether it comes from the schematic or the model. The figures
+come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit fc88905. It took
+50 minutes on 8 cores, 48 of them in `signoff run`, and ended SIGNOFF FAIL on one item only: the pending
+row of model_agreement, which that run met at every corner. The row was then removed from
+`signoff/pending`, which is the only change to what CI runs since, and the clean clone was not run again.
+Every other missed row stands in `signoff/pending` with its best figure.
 
-The table comes from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit
-60534ad (the lock bench at each corner, and the pump's rail check), which ended SIGNOFF OPEN in 30 minutes
-on 8 cores. Two earlier clean-clone runs of the same circuits printed the same figures.
+| row | limit | typ | slow | fast | run, source |
+|---|---|---|---|---|---|
+| lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | `lock`, settling run, schematic and bench aid |
+| settling residual, last 16 of 150 cycles | -35.06 ps | -24.78 ps | -42.76 ps | `lock`, settling run |
+| lock_cycles: 32 VCO cycles a reference cycle, right sign | 1 | 1 | 1 | `lock`, early and late runs, whole transistor deck |
+| model_agreement, step error | 1.1 % | 11.8 % | 13.5 % | `lock`, early minus late run against the model, 11 cycles |
+| power, both supplies, lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, early run, schematic (row at typ, at most 60 mW) |
+| band found, K_v at 16 GHz | 7, 561 MHz/V | 3, 660 MHz/V | 11, 469 MHz/V | `lock`, band search and VCO fit |
+| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.58 / 14.53 GHz | 14.02 / 13.94 GHz | 15.24 / 15.20 GHz | `vco`, schematic |
+| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.49 / 17.34 GHz | 17.04 / 16.89 GHz | 17.99 / 17.86 GHz | `vco`, schematic |
+| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 366 / 282 MHz | 370 / 339 MHz | 295 / 232 MHz | `vco`, schematic |
+| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.43 (461 to 657 MHz/V) | 1.56 (471 to 733 MHz/V) | 1.52 (376 to 572 MHz/V) | `vcogain`, schematic |
+| vco_reach (own), band steps over the window | at least 2.5 | 3.30 | 3.30 | 3.19 | `vcogain`, schematic |
+| vco_port_pole (own), control port | at least 80 MHz | 105 MHz (3.00 pF) | 89 MHz (3.18 pF) | 124 MHz (2.83 pF) | `vcogain`, AC run, schematic |
+| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 23.8 ps | 33.6 ps (missed) | 35.0 ps (missed) | `pump`, schematic |
+| static_phase_mismatch (own), 20 samples | at most 30 ps | | 26.7 to 41.4 ps (missed in 17) | | `pumpmm`, schematic |
+| pulse_width (own), up and dn at zero error | 100 to 150 ps | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps | `pump`, schematic (judged at slow) |
+| ref_spur | at most -40 dBc | | -59.1 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
+| quad_error, 20 samples | at most 2 deg | | 0.10 to 3.07 deg (missed in 4) | | `quad`, schematic |
+| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.67 / 51.33 % | | `quad`, schematic |
+| bandwidth, over the locking range | 3 to 8 MHz | 2.74 to 5.95 MHz (missed) | 5.12 to 10.08 MHz (missed) | 3.53 to 9.76 MHz (missed) | `model`, closed form with fitted parameters |
+| peaking, over the locking range | at most 1.5 dB | 1.42 dB | 2.65 dB (missed) | 1.30 dB | `model`, closed form with fitted parameters |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 ps | 0.172 ps | 0.148 ps | `model`, an estimate from the ISF and `.noise` |
+| cold_start | at most 30 us | 24.96 us | no lock (missed) | 24.96 us | `model`, logic RTL against the model |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.93 (missed) / 2.49 V at 125 C | `stress`, schematic |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.01 / 0.82 / 1.50 V at 125 C | `stress`, schematic |
+| cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.53 V at 125 C | `cpstress`, schematic |
+| logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 13 / 0 | | | `logic`, RTL in Icarus |
 
-| figure | typ | slow | fast | run |
-|---|---|---|---|---|
-| locked (rows lock_typ, lock_corners) | 1 | 1 | 1 | settling run |
-| phase error at the start, fb minus ref | 103.1 ps | 111.0 ps | 96.9 ps | settling run |
-| settling residual, mean of the last 16 cycles of 300 ns | -14.34 ps | -15.35 ps | -20.13 ps | settling run |
-| ten cycles on transistors, count and sign (row lock_cycles) | 1 | 1 | 1 | early and late runs |
-| VCO cycles in every fb cycle | 32 | 32 | 32 | early and late runs |
-| power, both supplies, lane loads (row power at typ) | 45.73 mW | 36.25 mW | 57.60 mW | early run |
-| band found, frequency at vc 0.9 V | 7, 16.025 GHz | 3, 16.004 GHz | 12, 16.018 GHz | band search |
-| K_v at 16 GHz | 625 MHz/V | 578 MHz/V | 557 MHz/V | VCO fit |
-| control port, C and pole | 3.02 pF, 110 MHz | 3.21 pF, 93 MHz | 2.82 pF, 130 MHz | AC run of the VCO at vc 0.9 V |
-| thin-oxide pump devices, vc and vi at a rail (row cp_rail_stress) | | | 1.31 V at 125 C | `benches/cp_stress.sp` |
+The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
+same netlists (`doc/blocks/model.md`). Their pump gains, read as charge per cycle of the PFD and pumps,
+scatter between vc points and corners far more than the pump bench shows, and the cause is not found yet.
+Bandwidth, peaking and the cold start at slow rest on those gains and are not yet design figures. The jitter
+estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops.
 
-The settling residual is not static phase error. It still holds the slow tail of the loop's overshoot
-(`doc/plots/lock_typ.png`) as well as the pump's offset at that vc. Static phase error comes from the pump
-bench.
+The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the
+lock bench uses the two runs that the specification allows. The settling run has the behavioural
+oscillator and divider (`benches/behav/vco_divider.sp`), fitted at the corner to the transistor VCO and
+presenting its control port, with the bias, reference buffer, PFD, pumps and loop filter as transistors.
+The early and late runs are the whole transistor deck for ten reference cycles, with vc and vi at the lock
+voltage found on the same deck and the reference aimed 40 ps ahead of, or behind, the first fb edge of a
+warm-up run. The lock bench took 30, 35 and 38 minutes at typ, slow and fast, under its 45-minute limit.
+The settling run at slow needed its gear retry after a time step too small.
 
-The settling run uses the same transistor bias, reference buffer, PFD, pumps and filter as the whole deck.
-Its oscillator and dividers are a bench aid (`benches/behav/vco_divider.sp`) fitted at the corner to the
-transistor VCO: frequency and gain from three transient runs, and the control port from an AC run, read as
-one capacitor behind one resistor, with the frequency taken from the gate node behind it. Its fb edge is
-faster than the TSPC divider's, which the whole transistor run below shows to matter. The early and
-late runs are the whole transistor deck (every block of `spice/pll.sp`, lane loads of 99 fF a leg in kit
-capacitors, against the 90 fF of four 15 fF lane inputs and 30 fF of route, reference through 50 ohm with
-30 ps edges) for ten reference cycles. They start with vc and vi at the lock voltage found on the same deck
-and the reference aimed 40 ps ahead of, or behind, the first fb edge. In both runs every reference cycle
-holds exactly 32 VCO cycles, and vi and the phase error move the right way relative to each other. The
-tuning curves in `doc/plots/tuning_typ.png` come from `make tuning` at typ.
+The early and late runs land away from their aim. At slow and fast they start near +18 and -62 ps, but at
+typ near +329 and +249 ps, after the first fb edge of the warm-up, whose pump is disabled and whose PFD has no
+`.ic`. The runs with the pump enabled and the PFD started idle come out of a different operating point, and
+their first fb edge at typ comes about 290 ps later. The cause in the divider's start is not confirmed
+(`doc/notes/pfd-start-state.md`). At fast both runs drift by about -35 ps a cycle. The count and the sign of
+the correction are judged on the difference of the two runs, which both offsets share, so the row holds,
+but the runs do not start in lock at typ.
 
-The early and late runs land away from their aim. At typ and fast they start near +21 and -58 ps, and at
-slow near -90 and -169 ps, drifting by about -3 ps a cycle, because the oscillator started from the
-warm-up's lock estimate runs about 20 MHz fast there. The count and the sign of the correction are judged
-on the difference of the two runs, which both offsets share, so the row holds, but neither run starts in
-lock at slow.
-
-The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the lock
-bench uses the two runs that the specification allows:
-
-- a settling run with the behavioural oscillator and divider, with the bias, reference buffer, PFD, pumps
-  and loop filter as transistors;
-- ten reference cycles on the whole transistor deck started in lock, once with the reference leading the
-  first fb edge by 40 ps and once lagging it, which must show 32 VCO cycles in every reference cycle and a
-  correction of the right sign.
-
-`make lock-whole` runs the settling on the whole transistor deck instead: the same warm-up, then 250 ns
-from a reference 100 ps ahead of the first fb edge. It is not part of CI. Its result is recorded below.
+`make lock-whole` runs the settling on the whole transistor deck instead. It was last run at typ from commit
+b47cf5e, before the staggered varactor, the transistor PFD, the steered pump and the fb buffer, and it is
+not part of CI:
 
 | whole transistor settling run at typ | value |
 |---|---|
-| run | `make lock-whole` from commit b47cf5e (the repaired loop), 2026-12-20, 139.9 minutes for the 250 ns transient on one core of the 8-core machine, 146.6 minutes for the whole bench |
+| run | `make lock-whole` from commit b47cf5e, 2026-12-20, 139.9 minutes for the 250 ns transient on one core |
 | phase error, fb minus ref, first reference cycle | +80.3 ps |
 | zero crossing | after about 32 reference cycles (64 ns) |
 | largest overshoot | -44.5 ps, near 180 ns |
-| settling residual, mean of the last 16 cycles | -41.51 ps (printed as `settled_phase_error_ps` by the bench of that commit) |
-| cycles slipped | none, one fb edge in every reference cycle |
+| settling residual, mean of the last 16 cycles | -41.51 ps |
+| cycles slipped | none |
 | locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 1 |
 
-The whole transistor loop locks at typ. It crosses zero after about 64 ns and comes to rest without
-ringing, as the settling run does, but about 27 ps lower (`doc/plots/lock_typ.png`). The offset comes from
-the feedback edge. The TSPC divider's fb edge takes 151 ps from 10 to 90 % at the PFD, against 29 ps for
-the bench aid's, and the PFD responds later to the slower edge. The pump bench at typ with its fb source's
-edges slowed to match (190 ps ramps) moves the null offset at vc 0.9 V from -2.4 to -40.9 ps
-(`doc/notes/pfd-fb-edge.md`). The whole run also shows an alternation of about 3 ps between even and odd
-reference cycles, which the settling run does not. The first cut with 20 kohm of gate isolation stayed
-unsettled after 160 ns (`doc/notes/lock-whole-settling.md`).
+It settled about 27 ps below the settling run of the same commit, which led to the fb buffer (row L1 of
+`doc/design_review.rst`). It has not been repeated on the present circuits, and its waveform file is no
+longer kept, so the model was not compared with it.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command of this machine's image, together with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until
-every part is built, CI ends with `SIGNOFF OPEN`, and everything that fails stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this machine's image, together with ngspice 45,
+Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, pytest,
+matplotlib and cocotb (`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. Until every part is built, CI ends with `SIGNOFF OPEN`, and everything that fails stands in
+`signoff/pending`.
 
 Main job, the lock bench at the typical corner:
 
     make deps lock
 
-It runs the bench and prints its rows, and then ends in make's Error 1, because `signoff sim` counts the
-row model_agreement, whose figure the bench cannot print until the loop model exists. The rows it does
-print (lock_typ, lock_corners, lock_cycles, power) are met.
+It runs the lock bench at typ and prints its rows, including the model's step agreement. In the
+clean-clone CI run of fc88905 every row that it prints was met at typ. `make deps lock` itself was not run
+on a fresh clone after the last change.
 
 Tests, the unit tests and then `signoff run` over the whole configuration:
 
     make deps test
 
-`make lock-whole` runs the whole transistor settling run (about two and a half hours). `make tuning`,
-`make lock` and `make lock-whole` and then `make plots` redraw the tuning curves and the lock transient in
-`doc/plots/` from fresh runs. `python3 benches/hand.py DECK --corner typ` runs any block bench by hand, for
-example `benches/vco_port.sp` for the control port. `python3 benches/whole_cost.py` times the whole deck with
-single blocks left out (`doc/notes/lock-whole-cost.md`).
+One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNER=slow` and so on),
+`make quad` (slow, 20 samples), `make stress` (fast, 125 C) and `make logic`. `make lock-whole` runs the
+whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
+`model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (about an hour on 3 processes). `make tuning`, `make
+noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make rtl-check` synthesises the logic with
+Yosys and fails on a latch. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, and the levels above them (`vco.sp`, `pll.sp`) |
-| benches/ | block benches (ngspice decks), the lock bench, bench aids in `behav/` |
-| model/ | measurement code used by the benches |
+| benches/ | block benches, the lock and model bench (`lock.py`), bench aids in `behav/` |
+| model/ | loop model, closed form, noise estimate, predictor fit and the benches' measurements |
+| rtl/, tb/ | logic, and its cocotb bench and Icarus reset test |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | datasheet, plots, design review table, block notes, design-failure notes |
-| tests/ | unit tests and their cases |
+| tests/ | unit tests, their cases and the planted faults |

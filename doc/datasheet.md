@@ -2,27 +2,33 @@
 
 goulitclock multiplies a 500 MHz reference by 32 to 16 GHz and delivers quadrature 8 GHz CML clocks to four
 lane samplers. It is a charge-pump PLL with separate proportional and integral pumps, a LiT LC VCO on
-npn13G2 and a 16-band capacitor bank. This release holds the whole analog part as schematics. The logic,
-the loop model and the layout of the VCO core follow.
+npn13G2 and a 16-band capacitor bank, run by a logic block that searches the band, calibrates the VCO's base
+bias against a phase-noise predictor and watches lock. The analog part is held as schematics, and the VCO
+core's layout follows.
 
-All figures here come from schematic simulations in ngspice 45 with the kit's models. Each names its run.
+Every figure names its run and says whether it comes from the schematic or the model. Schematic figures are
+ngspice 45 runs with the kit's models, model figures come from the Python loop model fitted to block runs at
+the same corner, and jitter is an estimate from the impulse sensitivity function and `.noise`.
 
 ## Operation
 
 The reference passes through an AC-coupled buffer (refbuf) to the PFD, and a TSPC divide-by-8 of it makes the
 62.5 MHz logic clock. The VCO's collectors clock the quadrature divider (divq), whose I and Q outputs drive a
-lane buffer each. I also feeds the feedback chain: a CML divide-by-2 (div2), a CML-to-CMOS converter and a
-TSPC divide-by-8, which gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
+lane buffer each. I also feeds the feedback chain: a CML divide-by-2 (div2), a CML-to-CMOS converter, a TSPC
+divide-by-8 and a kit buffer, which gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 
-The PFD drives two pumps straight at 1.2 V levels. The proportional pump (200 uA) feeds vc and the integral
-pump (20 uA) feeds vi. R (6 kohm) joins vc to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together
-with the VCO's control port, about 3 pF behind 0.5 kohm (pole near 110 MHz, measured by an AC run of the
-VCO at each corner in the lock bench). Both pumps' charge ends in C1, so the zero lies at
-(I_p + I_i) / (2 pi I_p R C1), about 0.36 MHz. The loop model, which will give bandwidth and peaking over
-the locking range, is not built yet.
+The PFD is built of two dynamic flops with one reset, and its up and dn pulses at zero error are 94 and
+108 ps wide at typ and 123 and 143 ps at slow. The proportional pump (200 uA) feeds vc and the integral pump
+(20 uA) feeds vi. In both, the down current is steered by an nMOS pair driven straight from the PFD and the
+up current by a thin-oxide pMOS pair whose gates are AC-coupled from up and upb. Between pulses both currents
+flow into a dump node, which a replica amplifier holds at vc by trimming the up source. R (6 kohm) joins vc
+to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 3.0 pF
+behind 491 ohm at typ (pole 105 MHz, `vcogain` bench).
 
-The frequency rises with vc. Raising the band code switches in more of the bank, so the frequency falls as
-the band rises.
+The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
+biased from a resistor ladder at five levels between 0.5 vdd and vdd, and their gates share one node fed
+from vctrl, so their capacitance steps are staggered over the 0.4 to 1.4 V window. The frequency rises with
+vc. Raising the band code switches in more of the bank, so the frequency falls as the band rises.
 
 ## Pins of `pll`
 
@@ -46,58 +52,75 @@ the band rises.
 | outwin, cmp | output | PFD out-of-window flag, peak-detector comparator |
 | q[9:0], done, refok | output | count, window done, reference present |
 
-Every control input takes 1.2 V CMOS levels and is level-shifted inside the block that needs it. The
-architecture's port lists were kept, with these additions: vddl on vco_core, cp and lf (their level
-shifters), vdd on lf (its thick-oxide preset switches), and vbase and itail as outputs of bias.
-
-## Blocks
-
-Each block's design is described in its note under `doc/blocks/`. The measured figures are at typ, from the
-block's own bench.
-
-| block | bench | figures at typ | current |
-|---|---|---|---|
-| vco (coil, choke, vco_core) | `benches/vco_tune.sp`, `benches/vco_port.sp` | 14.69 to 17.54 GHz in 16 bands, about 157 MHz a band; K_v 510 MHz/V in band 7 from 0.4 to 1.4 V; tank 0.72 V differential peak; k 2.2; control port 3.02 pF behind 482 ohm | vdd 6.79 mA |
-| bias | `benches/bias_typ.sp` | iref 20.0 uA; vbase 1.055, 1.294 and 1.503 V at vb 0, 8 and 15; itail 80, 160 and 230 uA at it 0, 8 and 15; vpre 0.901 V; 1.3 us from en to within 1 % | vdd 0.50 mA, with the currents it delivers |
-| divq, lanebuf | `benches/quad_typ.sp` | Q lags I by 89.998 deg; duty 49.998 to 51.07 %; 0.366 V peak to peak a leg at the lane loads | divq 2.34 mA, lanebuf 5.40 mA each |
-| div2, cml2cmos, tspc_div8 | `benches/fbdiv_typ.sp`, `benches/tspc_toggle.sp` | divides by 16 at 8 and 8.2 GHz with 440 ps of delay; first TSPC stage toggles up to 5.3 GHz at slow, 125 C and -40 C | div2 1.74 mA; cml2cmos 0.58 mA vdd and 0.19 mA vddl; tspc_div8 0.12 mA |
-| refbuf, pfd, cp, lf | `benches/pump_typ.sp`, `benches/cp_stress.sp` | static phase error 27.2 ps, worst of vc at 0.4, 0.9 and 1.4 V; up and dn 447 and 457 ps wide at zero error; vc ripple 10.0 mV peak to peak without the VCO's port; thin-oxide devices of cp at most 1.31 V with vc and vi at either rail (fast, 125 C) | cp 0.61 mA vdd; pfd 0.32 mA vddl; refbuf 0.16 to 0.46 mA vddl |
-| pkdet | `benches/pkdet_typ.sp` | amplitude codes 3, 9, 19 and 29 at 0.3, 0.6, 1.0 and 1.4 V differential peak; settles in 63 to 163 ns; 2.4 fF on each tank node | vdd 15.4 uA, vddl 42.7 uA |
-| counter | `benches/counter_typ.sp` | counts 512, 511 and 513 with fb at 1, 511/512 and 513/512 of ref; refok falls 17.8 fb cycles after the last reference edge and returns 1.7 fb cycles after the first | vddl 111 uA while counting |
+Every control input takes 1.2 V CMOS levels and is level-shifted inside the block that needs it. The logic
+(`ctrl_top` in `rtl/`) drives these pins from clk_logic, and its register port, ports and register map are
+in `doc/blocks/logic.md`.
 
 ## Start-up and calibration
 
-The logic is not built yet. The first loop starts from fixed codes (band from the lock bench's band search,
-vb = 8, it = 8, icp = 2, thr = 16) driven by kit tie cells through kit buffers, with vc and vi preset near
-their lock value. The planned sequence is bias enable and preset, a binary band search on the counter, the
-bias calibration on the peak detector and the phase-noise predictor, a band re-check and the release of the
-preset. The register map follows the logic.
+After reset the logic enables the bias, presets vc and vi to vpre with the pumps off and waits 3 us. It
+then searches the band in four binary steps of a 512-cycle count and keeps the nearer of the two bands that
+bracket 512. The calibration steps the base-bias code up from 0, finds the amplitude code at each by a
+5-step search of the peak detector's threshold, evaluates the predictor PN = C0 + C1 amp + C2 it + C3 band
++ C4 vb and keeps the first code at or below PN_TARGET. If no code meets it, cal_fail is raised and the code
+with the lowest prediction is kept. One more count re-checks the band, the preset is released and the pumps
+enabled, and lock is taken after two windows with counts of 511 to 513 and no out-of-window flag. Timing and
+the loss-of-lock and reference-loss behaviour are in `doc/blocks/logic.md`.
 
-## Loop results
+The predictor's coefficients are fitted by least squares (`make fit`) to phase-noise estimates of the VCO
+over corners, bands and codes, and written to `rtl/pn_coef_pkg.sv`. The fit's rms error is 0.53 dB over 40
+points (`doc/blocks/noise.md`). That sweep ran on the VCO before its varactor change, and it found the bias
+core's noise setting the VCO's phase noise at 1 MHz, so the fitted vb and it terms are positive and the
+calibration keeps vb 0 whenever code 0 meets the target.
 
-The lock bench closes the loop at every corner. Its figures, from `signoff run` on the schematic, are in
-the README's results table: the loop locks at typ, slow and fast, with a settling residual of -14 to
--20 ps after 300 ns, keeps 32 VCO cycles in every reference cycle on the whole transistor deck, and draws
-45.7 mW at typ with all lane loads. The whole transistor deck also locked at typ on its own
-(`make lock-whole`, 250 ns, recorded in the README), with a residual of -41.5 ps. The lock transient at typ is in `doc/plots/lock_typ.png` and
-the tuning curves in `doc/plots/tuning_typ.png`.
+## Results
+
+From `signoff run` in CI on a clean clone of commit fc88905. Limits are the specification's.
+
+| figure | typ | slow | fast | run, source |
+|---|---|---|---|---|
+| frequency range at -40 / 125 C | 14.58 to 17.49 / 14.53 to 17.34 GHz | 14.02 to 17.04 / 13.94 to 16.89 GHz | 15.24 to 17.99 / 15.20 to 17.86 GHz | `vco`, schematic |
+| smallest band overlap at -40 / 125 C | 366 / 282 MHz | 370 / 339 MHz | 295 / 232 MHz | `vco`, schematic |
+| local K_v over the locking range | 461 to 657 MHz/V | 471 to 733 MHz/V | 376 to 572 MHz/V | `vcogain`, schematic |
+| reach over the window | 3.30 band steps | 3.30 | 3.19 | `vcogain`, schematic |
+| control port | 3.00 pF, 491 ohm, 105 MHz | 3.18 pF, 551 ohm, 89 MHz | 2.83 pF, 425 ohm, 124 MHz | `vcogain`, AC run, schematic |
+| static phase error, worst of vc 0.4, 0.9, 1.4 V | 23.8 ps | 33.6 ps | 35.0 ps | `pump`, schematic |
+| static phase error, 20 mismatch samples | | 26.7 to 41.4 ps | | `pumpmm`, schematic |
+| up and dn width at zero error | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps | `pump`, schematic |
+| reference spur at 16 GHz | | -59.1 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
+| quadrature error, 20 mismatch samples | | 0.10 to 3.07 deg | | `quad`, schematic |
+| duty cycle, 20 mismatch samples | | 48.67 to 51.33 % | | `quad`, schematic |
+| closed-loop bandwidth over the locking range | 2.74 to 5.95 MHz | 5.12 to 10.08 MHz | 3.53 to 9.76 MHz | `model`, closed form |
+| peaking over the locking range | 1.42 dB | 2.65 dB | 1.30 dB | `model`, closed form |
+| random jitter, 10 kHz to 100 MHz | 0.201 ps | 0.172 ps | 0.148 ps | `model`, estimate from the ISF and `.noise` |
+| cold start to lock | 24.96 us | no lock | 24.96 us | `model`, logic RTL against the model |
+| largest thin / thick MOS voltage | | | 1.93 / 2.49 V at 125 C | `stress`, schematic |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.01, 0.82, 1.50 V at 125 C | `stress`, schematic |
+| settled and in lock, settling residual | 1, -35.06 ps | 1, -24.78 ps | 1, -42.76 ps | `lock`, settling run, schematic and bench aid |
+| 32 VCO cycles a reference cycle, correction of the right sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
+| step agreement of model and transistors | 1.1 % | 11.8 % | 13.5 % | `lock`, 11 cycles after an 80 ps step |
+| power, both supplies, all lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, whole transistor deck |
 
 ## Known limits of this release
 
-- The PFD's up and dn pulses are about 450 ps wide at zero phase error, because the kit flip-flop takes
-  about 300 ps to reset. This sets the pump noise and the ripple on vc (10.0 mV peak to peak at typ).
-- The static phase error is 27.2 ps at typ at the top of the window (`benches/pump_typ.sp`). The slow corner
-  has not been run with the 200 uA pump, and the first pump read +87 ps there.
-- The TSPC divider's fb edge is slow (151 ps from 10 to 90 % at typ), and the PFD's null moves with it, by
-  -38.5 ps at vc 0.9 V in the pump bench (`doc/notes/pfd-fb-edge.md`).
-- The up current passes a mirror with a keep-alive current, whose mismatch reaches vc the whole cycle.
-- The pMOS varactor has its source, drain and well on vdd, so supply noise reaches the frequency with about
-  the gain of vc.
-- K_v falls to about 200 MHz/V in the outer 0.1 V of the control window, so its 2 to 1 spread holds only
-  from 0.5 to 1.3 V.
-- The peak detector has been run at typ only. The counter's done, win and stop_d are TSPC cells refreshed
-  by ref, so a reference that stays away for microseconds during a held count is not covered by any run.
-- The counter bench takes about 100 minutes of CPU and the peak detector bench 25, so neither is in CI
-  yet.
+- Static phase error misses 30 ps at slow (33.6 ps at vc 1.4 V) and fast (35.0 ps at 0.4 V), and 17 of 20
+  mismatch samples at slow. The up output node idles at vc and is charged to its loaded level in every
+  pulse, and the up source runs out of headroom at 1.4 V at slow (`doc/notes/cp-up-headroom.md`).
+- Quadrature error reaches 3.07 deg in 4 of 20 mismatch samples at slow
+  (`doc/notes/divq-quadrature-mismatch.md`).
+- The loop model's pump gains, read as charge per cycle of the PFD and pumps, scatter between vc points and
+  corners, so the bandwidth, peaking and the slow cold start that rest on them are not yet a design
+  figure (`doc/notes/model-pump-currents.md`).
+- The integral pump's thin-oxide up switch sees 1.93 V with vi held at 0 V at fast and 125 C, over its
+  1.65 V rating, and a power-up with up held high puts the up coupling gate above its rating too
+  (`doc/notes/pfd-start-state.md`).
+- The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
+  starts them idle through `.ic`.
+- The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops. The bias
+  core's noise dominates the VCO's phase noise at 1 MHz and the pumps' in-band noise
+  (`doc/notes/noise-bias-pushing.md`).
+- The counter's window closes after 106 of 512 cycles at fast, 125 C and low supply
+  (`doc/notes/counter-window-fast-hot.md`).
 - The whole deck's operating point needs 1 Gohm node shunts, the bias block's node set and solver retries
-  (`doc/notes/lock-operating-point.md`).
+  (`doc/notes/lock-operating-point.md`), and fails at fast above -40 C once fb drives the PFD
+  (`doc/notes/stress-loop-operating-point.md`).

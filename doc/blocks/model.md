@@ -115,40 +115,42 @@ start-up of the deck, which the model does not have.
 
 ## Results
 
-The figures below come from one model bench run at typ (`benches/lock.py --model`, outside signoff, in
-`build/model/typ`) and one `make lock CORNER=typ`, both on the schematic of every block. The PFD, the
-pump and the VCO were being changed while they ran, so they describe that state of the circuit and not a
-finished loop.
+The figures below come from the model bench in the clean-clone CI run of commit e9b6c76 (`signoff run`,
+bench `model` at each corner), on the schematic of every block. The run of fc88905 printed the same
+figures.
 
-| figure | typ | run |
-|---|---|---|
-| VCO points read | 28 | model bench |
-| bands of the locking range | 3 to 11 | model bench |
-| points of band and vc in the locking range | 208 | model bench |
-| local K_v over the locking range | 468 to 633 MHz/V | model bench |
-| control port | 3.057 pF behind 491 ohm | model bench |
-| ip_up at 0.4, 0.9, 1.4 V | 341.4, 35.5, 91.8 uA | model bench |
-| ip_dn at 0.4, 0.9, 1.4 V | 189.9, 163.4, 262.5 uA | model bench |
-| ii_up at 0.4, 0.9, 1.4 V | 31.0, 17.3, 17.8 uA | model bench |
-| ii_dn at 0.4, 0.9, 1.4 V | 25.6, 16.5, 20.5 uA | model bench |
-| up and dn widths at zero error | 84.6 ps, 107.9 ps | model bench |
-| window of the flag | 225 ps | model bench |
-| R, C1, C2 | 5.979 kohm, 80.08 pF, 0.477 pF | model bench |
-| bandwidth, narrowest and widest | 2.31 MHz (band 9, 0.9 V), 5.85 MHz (band 3, 0.4 V) | model bench, closed form |
-| peaking, most | 1.52 dB (band 9, 0.9 V) | model bench, closed form |
-| jitter, 10 kHz to 100 MHz | 0.415 ps rms, an estimate from the ISF and .noise | model bench |
-| cold start | 24.96 us (band 6, calibration failed and kept the best code) | model bench, RTL against the model |
-| CPU of the model bench | 13.0 core-minutes (VCO 5.3, other blocks 4.3, jitter 3.2, cold start 0.2) | model bench |
-| step_error_pct | 259.4 % | `make lock`, early minus late, 11 cycles |
+| figure | typ | slow | fast |
+|---|---|---|---|
+| points of band and vc in the locking range | 208 | | |
+| local K_v over the locking range | 468 to 633 MHz/V | 504 to 686 MHz/V | 356 to 554 MHz/V |
+| control port | 3.057 pF behind 491 ohm | | |
+| ip_up at 0.4, 0.9, 1.4 V | 23.6, 253.3, 224.4 uA | 205.7, 493.4, 382.3 uA | 298.3, 307.3, 653.1 uA |
+| ip_dn at 0.4, 0.9, 1.4 V | 239.7, 218.3, 208.7 uA | 190.2, 359.7, 303.1 uA | 249.5, 251.4, 513.3 uA |
+| ii_up at 0.4, 0.9, 1.4 V | 30.4, 23.8, 16.1 uA | 19.6, 5.4, 36.8 uA | 28.4, 29.1, 70.0 uA |
+| ii_dn at 0.4, 0.9, 1.4 V | 28.0, 21.3, 18.9 uA | 18.6, 18.8, 25.7 uA | 24.0, 24.1, 42.1 uA |
+| pulse at zero error | 87.3 ps | 118.2 ps | 63.2 ps |
+| R, C1, C2 | 5.979 kohm, 80.08 pF, 0.477 pF | | |
+| bandwidth, narrowest and widest | 2.74 MHz (band 7, 0.4 V), 5.95 MHz | 5.12 MHz, 10.08 MHz (band 1, 0.9 V) | 3.53 MHz (band 12, 0.475 V), 9.76 MHz |
+| peaking, most | 1.42 dB | 2.65 dB (band 1, 0.9 V) | 1.30 dB |
+| jitter, 10 kHz to 100 MHz, an estimate from the ISF and .noise | 0.201 ps | 0.172 ps | 0.148 ps |
+| cold start, logic RTL against the model | 24.96 us | no lock | 24.96 us |
+| CPU of the model bench | 13.7 core-minutes | 13.6 | 14.1 |
 
-The up gain at 0.9 V is a fifth of the down gain in this state of the pump, which makes the narrow end of
-the bandwidth and the most peaking. The lock bench's early and late runs did not start in lock. Their
-first fb edge came at 1.573 ns, 309 ps after the warm-up's, and vc had fallen from 1.040 V to 0.92 V by
-the first ref edge. The early run then drifted from +332 to +523 ps while vi fell, so the step agreement
-of that run says nothing about the model. That lock run read the pumps on the plateau of long pulses
-(`doc/notes/model-pump-currents.md`).
+The pump gains scatter far more than the pump itself can: at typ the up gain at 0.4 V reads a tenth of
+the down gain, and the charge at zero error there is 548 fC a cycle into vc, while the pump bench finds the
+null at -23.8 ps at the same vc. At fast the gains at 1.4 V read twice those at 0.9 V. The cause has not
+been found, so the bandwidth, peaking and slow cold start above rest on gains that are not yet trusted
+(`doc/notes/model-pump-currents.md`). The integral up gain of 5.4 uA at slow, 0.9 V is why the model at slow
+does not lock in the cold start.
 
-The whole transistor settling run recorded in `README.md` was not compared. Its waveform file
-(`build/whole/typ/lock/whole/pll.dat`) is no longer in the tree, and that run predates the PFD and pump
-changes. `make lock-whole` now writes the model's trace beside it (`model_whole.csv`), and `make plots`
-draws the two together in `doc/plots/lock_model_whole_typ.png`.
+The jitter estimate at typ is led by the bias (0.161 ps), the pumps (0.093 ps), the VCO and the feedback
+chain (0.050 ps each).
+
+The lock bench's step agreement (row model_agreement) in the clean-clone CI run of fc88905 read 1.1 % at
+typ, 11.8 % at slow and 13.5 % at fast, each over 11 reference cycles after the 80 ps step between the early
+and late runs on the whole transistor deck. Each run compared alone, with the deck's own start-up in it,
+reads 9 to 889 %, because the runs do not start where the warm-up predicts (the README gives their first
+errors). The settling run against the model reads 71 to 229 %. The whole transistor settling run recorded in
+`README.md` was not compared, because its waveform file is no longer in the tree and that run predates the
+PFD and pump changes. `make lock-whole` now writes the model's trace beside its run (`model_whole.csv`), and
+`make plots` draws the two together.

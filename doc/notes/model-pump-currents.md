@@ -41,3 +41,12 @@ in `benches/lock.py`) every gain came out positive at typ:
 
 The weak up gain at 0.9 and 1.4 V agrees with the plateau reading, so it belongs to the pump as it stood
 and not to the method. It costs 2.3 core-minutes for the three voltages.
+
+That run's pump deck started its PFD from the operating point, which leaves the transistor PFD's flops near
+mid-supply and the AC-coupled up gates in whatever state that gives (`doc/notes/pfd-start-state.md`). The
+pump deck now starts the PFD idle through `.ic`. In the clean-clone CI run of e9b6c76 the gains at typ
+read 23.6, 253.3 and 224.4 uA up against 239.7, 218.3 and 208.7 uA down at 0.4, 0.9 and 1.4 V, and the
+charge at zero error at 0.4 V was 548 fC a cycle into vc. The pump bench, which holds vc through its own
+filter and fits the null from two offsets, reads -23.8 ps at 0.4 V at typ and a charge gain of 312 to
+323 uA at slow. The two benches disagree at 0.4 V, and the cause is not found yet. The next step is to run
+the model's pump deck with the up gate nodes and the dump node saved, at typ and 0.4 V.
