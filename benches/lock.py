@@ -169,14 +169,22 @@ class Bench:
         Newton's method on the whole deck fails or passes on small changes of the deck, with the
         counter's and comparator's latches and the dynamic TSPC nodes in it. The settling run at slow
         once stopped at 179 ns on a time step too small, so a failed transient is retried with gear
-        integration and then with a shorter largest step. Each retry is logged, and any other failure
+        integration and then, in a deck whose .tran gives a largest step, with a shorter one. A setting
+        that leaves the deck unchanged is not run again. Each retry is logged, and any other failure
         ends the bench.
         """
         failure = None
+        tried = set()
         for label, change in OP_RETRIES:
+            if change(deck) in tried:
+                continue
             for step_label, step_change in TRAN_RETRIES:
+                attempt = step_change(change(deck))
+                if attempt in tried:
+                    continue
+                tried.add(attempt)
                 try:
-                    return deckrun.run(step_change(change(deck)), self.folder / name, name)
+                    return deckrun.run(attempt, self.folder / name, name)
                 except deckrun.SimulationError as error:
                     text = str(error).lower() + (self.folder / name / f"{name}.log").read_text(
                         errors="replace").lower()
@@ -221,6 +229,19 @@ print all > bias_op.txt
         if not self.nodes:
             return ""
         return ".nodeset " + " ".join(f"v({prefix}{name})={value:.6g}" for name, value in self.nodes.items())
+
+    def cp_idle(self, prefix=""):
+        """.ic terms that start the pump's AC-coupled up gates idle: output-side gates off, dump-side on.
+
+        The cross-coupled restore pairs hold either gate low, and nothing holds the low one but its
+        charge. At typ and vc 0.4 V the operating point of the pump deck came out with the output-side
+        gate low, so the whole proportional up current flowed into vc between pulses and the dump
+        node fell to ground (548 fC a cycle at zero error). The off gates sit at the pair's source,
+        about vdd - 0.5 V, and the on gates near bp, about vdd - 1.1 V.
+        """
+        off, on = self.vdd - 0.5, self.vdd - 1.1
+        return " ".join(f"v({prefix}xcp.{name})={level:.3g}"
+                        for name, level in (("gupon", off), ("gupoff", on), ("giupon", off), ("giupoff", on)))
 
     def pfd_idle(self, prefix=""):
         """.ic terms that start the PFD idle, both flops precharged and reset.
@@ -454,7 +475,7 @@ rfbsrc fbs fb 50
 cwref ref 0 8f ; estimate, as in pll
 cwfb fb 0 6f ; estimate, as in pll
 xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
-.ic {self.pfd_idle()}
+.ic {self.pfd_idle()} {self.cp_idle()}
 xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
 vforcevc vc 0 0.9
 vforcevi vi 0 0.9
@@ -498,7 +519,7 @@ rclock clocksrc fbck 50
 {divider}
 xcounter vddl 0 fb ref low low q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
 xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
-.ic {self.pfd_idle()}
+.ic {self.pfd_idle()} {self.cp_idle()}
 xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
 vforcevc vc 0 {vc}
 vforcevi vi 0 {vc}

@@ -1,0 +1,65 @@
+# Up gates of the pump in their third state
+
+## What failed
+
+The model's pump gains, read as charge per cycle of pfd and cp with vc and vi held, scattered between vc
+points and corners. At typ and vc 0.4 V the pump deck read 548 fC a cycle into vc at zero error, an up
+gain of 23.6 uA against 240 uA down, while the pump bench found a null of -23.8 ps there.
+
+## Cause
+
+We reran the model's pump deck at typ and 0.4 V with the up gates, the up source node and the dump node
+saved (2026-12-20, schematic). From the operating point on, the proportional pair's output-side gate
+(gupon) sat at 0.06 V and its dump-side gate (gupoff) at the up source, 1.23 V: the output switch was on
+and the dump switch off, so the whole proportional up current flowed into vc between pulses, and the
+dump node fell to 0.02 V. The integral pair started idle.
+
+The up gates are AC coupled and restored by a cross-coupled pMOS pair, each gate pulled up to the pair's
+source while the other is low. Idle (output gate high, dump gate low) and this inverted state are both
+steady states of that pair. Nothing holds the low gate but its charge, so the pulses' edges move both
+gates and back again without flipping the pair. The 2.7 Mohm pull of the dump gate towards bp, added
+against the state with both gates high (`cp-gate-restore.md`), is far weaker than a restore pMOS that is
+on. In the operating point only rshunt (1 Gohm to ground) defines the low gate, so Newton's method can
+land in either state. The pump bench starts the dump node at vc through `.ic`, and the loop's decks
+started idle, which is why neither showed it.
+
+## Fix in the benches
+
+The model's pump deck and its phase-path deck now start both up pairs idle through `.ic` on the four
+gates (`Bench.cp_idle` in `benches/lock.py`), as they start the PFD idle. A run of the pump deck at the
+three corners and 0.4, 0.9 and 1.4 V (2026-12-20, schematic, outside signoff) then read:
+
+| corner | vc | charge at zero error, vc / vi | ip up | ip dn | ii up | ii dn |
+|---|---|---|---|---|---|---|
+| typ | 0.4 V | 9.5 / 0.48 fC | 243.2 uA | 224.3 uA | 23.4 uA | 21.3 uA |
+| typ | 0.9 V | 8.8 / 0.40 fC | 248.3 uA | 224.2 uA | 23.7 uA | 21.3 uA |
+| typ | 1.4 V | -1.2 / -0.96 fC | 223.5 uA | 214.2 uA | 16.2 uA | 19.0 uA |
+| slow | 0.4 V | 7.4 / 0.19 fC | 200.0 uA | 196.3 uA | 19.4 uA | 18.6 uA |
+| slow | 0.9 V | 5.6 / -0.03 fC | 206.3 uA | 198.0 uA | 19.6 uA | 18.7 uA |
+| slow | 1.4 V | -3.5 / -1.46 fC | 190.6 uA | 193.5 uA | 11.9 uA | 16.7 uA |
+| fast | 0.4 V | 12.0 / 0.75 fC | 292.0 uA | 251.6 uA | 28.0 uA | 24.0 uA |
+| fast | 0.9 V | 11.6 / 0.70 fC | 298.9 uA | 253.3 uA | 28.5 uA | 24.1 uA |
+| fast | 1.4 V | 0.5 / -0.58 fC | 258.8 uA | 237.7 uA | 20.2 uA | 21.0 uA |
+
+The gains now move smoothly with vc and corner, within the pump bench's range.
+
+## Not fixed in the circuit
+
+The inverted state is a fault of the pump, not only of the simulation: if the pair lands in it at
+power-up, the whole up current flows into vc and the loop cannot lock. Attempts, all on the schematic at
+typ unless named, none landed:
+
+1. A 0.54 Mohm rhigh from the output gate to the pair's source. Started inverted through `.ic` and run
+   for 240 ns at typ and 0.4 V, the pair left the inverted state after about 100 ns and was idle by
+   170 ns. The proportional gains did not move (231.1 against 231.8 uA up). The same pull on the
+   integral pair halved its up gain (10.1 against 21.4 uA, and 1.7 uA with 2.7 Mohm), because the
+   resistor's own capacitance, about 10 fF a 200 um, loads a gate fed through 10 fF.
+2. The integral coupling capacitors raised from 10 to 37 fF with both pulls: the integral gains came back
+   (27.7 / 25.0 uA at typ and 0.4 V, 22.8 / 22.8 uA at slow), but the operating point of the pump deck
+   failed at fast and 0.4 V at every retry, and a `.nodeset` on the gates helped with some guesses and not
+   with others.
+3. The same with `.ic` on the gates converged at fast, but the pump bench, the stress bench, the rail
+   stress deck, the noise decks and the whole deck would each need a start state, and none of those was
+   rerun.
+
+The case stays in `signoff/pending` as case-cp-up-gate-third-state.
