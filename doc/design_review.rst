@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
 C1. The first loop was reviewed in turn (R9 to R15). Row L1 comes from the whole transistor settling run of
-the repaired loop, and rows Q1, Q2, P1, S1 and N1 from the benches of every block that followed. Each row
+the repaired loop, and rows Q1, Q2, P1, P2, S1 and N1 from the benches of every block that followed. Each row
 gives the failing case, its severity, what we changed and the test or run that covers it. Figures are from
 the schematic. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
 
@@ -174,6 +174,18 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - high
      - Not fixed.
      - ``stress`` row stress_lv_mos, in ``signoff/pending``.
+   * - P2
+     - The pump's AC-coupled up gates have a third steady state: output-side gate low, dump-side gate
+       high. Nothing holds the low gate but its charge, so the operating point can land there, and then
+       the whole proportional up current flows into vc between pulses. The model's pump deck did at typ
+       and 0.4 V and read 548 fC a cycle at zero error, which scattered the model's pump gains.
+     - high
+     - The model's pump and phase-path decks start both up pairs idle through ``.ic``; the gains then
+       follow vc and corner smoothly (``doc/notes/cp-up-gate-state.md``). The circuit is not fixed: a
+       pull-up on the output gates leaves the state within 170 ns at typ, but it costs the integral pair
+       half its up gain unless its coupling grows, and then the pump deck's operating point failed at
+       fast and 0.4 V. Three attempts in the note.
+     - Model bench at typ, slow and fast. case-cp-up-gate-third-state in ``signoff/pending``.
    * - S1
      - The transistor PFD comes out of the operating point with both flops near mid-supply. In the whole
        deck the first reference edge reset only the up flop, dn pulled vc down by 130 mV, and the
