@@ -73,9 +73,9 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
        then runs ten reference cycles on the whole transistor deck started in lock. Those two runs are
        also phase steps, which the loop model, fitted at the same corner, must follow.
-     - Rows lock_typ, lock_corners and lock_cycles at every corner, row model_agreement (1.1, 11.8 and
-       13.5 % at typ, slow and fast in the clean-clone run of fc88905). ``make lock-whole`` at typ, last
-       run before the PFD and pump changes, recorded in the README.
+     - Rows lock_typ, lock_corners and lock_cycles at every corner, row model_agreement (1.4, 0.9 and
+       13.3 % at typ, slow and fast in the clean-clone run of 740d026). ``make lock-whole`` at typ,
+       recorded in the README.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium
@@ -100,7 +100,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        R 6 kohm, C1 80 pF, C2 0.5 pF. The settling run's oscillator presents the fitted port and takes
        its frequency from the gate node, and the loop model holds the same port.
      - ``vcogain`` row vco_port_pole at every corner (105, 89 and 124 MHz). The lock bench fits the port
-       at every corner. Model rows bandwidth and peaking.
+       at every corner. Model rows bandwidth (3.50 to 6.22 MHz over the three corners) and peaking
+       (at most 1.31 dB, at fast) in the clean-clone run of 740d026.
    * - R10
      - K_v falls to 190 to 220 MHz/V at the ends of the window in band 7 at typ, a 4.1 to 1 spread.
      - high
@@ -144,7 +145,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - 2 kohm of gate isolation puts the gate pole at 8.3 times the bandwidth at slow.
      - medium
      - About 500 ohm to the shared gate node, as for R9.
-     - ``vcogain`` row vco_port_pole at slow (89 MHz, ten times 8 MHz is 80 MHz). Model peaking at slow.
+     - ``vcogain`` row vco_port_pole at slow (89 MHz, ten times 8 MHz is 80 MHz). Model bench at slow in
+       the run of 740d026: widest bandwidth 5.86 MHz, 15 times below the pole, and 0.94 dB of peaking.
    * - L1
      - The TSPC divider's fb edge took 151 ps from 10 to 90 % at the PFD, and the whole transistor run at
        typ settled 27 ps below the settling run, whose bench aid gave a 29 ps edge.
@@ -195,7 +197,7 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - The whole-deck runs with the pump enabled start the PFD idle through ``.ic`` on its flops and leave
        out the early reference pulse. The settling run, whose bench-aid fb starts high, keeps the pulse
        (``doc/notes/pfd-start-state.md``). A power-up of the IP with up held high is not covered.
-     - Lock bench at every corner (lock_cycles met at typ, slow and fast in the run of fc88905, though the
+     - Lock bench at every corner (lock_cycles met at typ, slow and fast in the run of 740d026, though the
        runs at typ start 290 ps after their aim). case-cp-up-held-at-start in ``signoff/pending``.
    * - N1
      - The bias core's noise sets the free-running VCO's phase noise at 1 MHz (12 to 17 dB above the

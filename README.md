@@ -32,18 +32,17 @@ and down currents at the output, with a replica amplifier holding the dump node 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic or the model. The figures
-come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit fc88905. It took
-50 minutes on 8 cores, 48 of them in `signoff run`, and ended SIGNOFF FAIL on one item only: the pending
-row of model_agreement, which that run met at every corner. The row was then removed from
-`signoff/pending`, which is the only change to what CI runs since, and the clean clone was not run again.
-Every other missed row stands in `signoff/pending` with its best figure.
+come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit 740d026 with an
+empty HOME, on 8 cores. `.ci/run` took 53 minutes, 50 of them in `signoff run`, while `make lock-whole` ran
+on one more process beside it at the lowest priority. It ended SIGNOFF OPEN: every missed row stands in
+`signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | `lock`, settling run, schematic and bench aid |
 | settling residual, last 16 of 150 cycles | -35.06 ps | -24.78 ps | -42.76 ps | `lock`, settling run |
 | lock_cycles: 32 VCO cycles a reference cycle, right sign | 1 | 1 | 1 | `lock`, early and late runs, whole transistor deck |
-| model_agreement, step error | 1.1 % | 11.8 % | 13.5 % | `lock`, early minus late run against the model, 11 cycles |
+| model_agreement, step error | 1.4 % | 0.9 % | 13.3 % | `lock`, early minus late run against the model, 11 cycles |
 | power, both supplies, lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, early run, schematic (row at typ, at most 60 mW) |
 | band found, K_v at 16 GHz | 7, 561 MHz/V | 3, 660 MHz/V | 11, 469 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.58 / 14.53 GHz | 14.02 / 13.94 GHz | 15.24 / 15.20 GHz | `vco`, schematic |
@@ -58,20 +57,22 @@ Every other missed row stands in `signoff/pending` with its best figure.
 | ref_spur | at most -40 dBc | | -59.1 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
 | quad_error, 20 samples | at most 2 deg | | 0.10 to 3.07 deg (missed in 4) | | `quad`, schematic |
 | duty_low / duty_high, 20 samples | 48 to 52 % | | 48.67 / 51.33 % | | `quad`, schematic |
-| bandwidth, over the locking range | 3 to 8 MHz | 2.74 to 5.95 MHz (missed) | 5.12 to 10.08 MHz (missed) | 3.53 to 9.76 MHz (missed) | `model`, closed form with fitted parameters |
-| peaking, over the locking range | at most 1.5 dB | 1.42 dB | 2.65 dB (missed) | 1.30 dB | `model`, closed form with fitted parameters |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 ps | 0.172 ps | 0.148 ps | `model`, an estimate from the ISF and `.noise` |
-| cold_start | at most 30 us | 24.96 us | no lock (missed) | 24.96 us | `model`, logic RTL against the model |
+| bandwidth, over the locking range | 3 to 8 MHz | 4.68 to 6.22 MHz | 4.28 to 5.86 MHz | 3.50 to 5.52 MHz | `model`, closed form with fitted parameters |
+| peaking, over the locking range | at most 1.5 dB | 0.92 dB | 0.94 dB | 1.31 dB | `model`, closed form with fitted parameters |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 ps | 0.248 ps | 0.150 ps | `model`, an estimate from the ISF and `.noise` |
+| cold_start | at most 30 us | 24.96 us | 26.35 us | 24.96 us | `model`, logic RTL against the model |
 | stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.93 (missed) / 2.49 V at 125 C | `stress`, schematic |
 | stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.01 / 0.82 / 1.50 V at 125 C | `stress`, schematic |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.53 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 13 / 0 | | | `logic`, RTL in Icarus |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
-same netlists (`doc/blocks/model.md`). Their pump gains, read as charge per cycle of the PFD and pumps,
-scatter between vc points and corners far more than the pump bench shows, and the cause is not found yet.
-Bandwidth, peaking and the cold start at slow rest on those gains and are not yet design figures. The jitter
-estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops.
+same netlists (`doc/blocks/model.md`). Their pump gains are read as charge per cycle of the PFD and
+pumps, with both up pairs of the pump started idle. Without that start the operating point put the
+proportional up pair in a third steady state at typ and 0.4 V, with the whole up current flowing into vc,
+and the gains scattered (`doc/notes/cp-up-gate-state.md`, row P2 of `doc/design_review.rst`). That state is
+a fault of the pump that is not mended yet and stands in `signoff/pending`. The jitter estimate leaves out
+the div2 and divq latches, the TSPC divider and the PFD's flops.
 
 The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the
 lock bench uses the two runs that the specification allows. The settling run has the behavioural
@@ -79,8 +80,7 @@ oscillator and divider (`benches/behav/vco_divider.sp`), fitted at the corner to
 presenting its control port, with the bias, reference buffer, PFD, pumps and loop filter as transistors.
 The early and late runs are the whole transistor deck for ten reference cycles, with vc and vi at the lock
 voltage found on the same deck and the reference aimed 40 ps ahead of, or behind, the first fb edge of a
-warm-up run. The lock bench took 30, 35 and 38 minutes at typ, slow and fast, under its 45-minute limit.
-The settling run at slow needed its gear retry after a time step too small.
+warm-up run. The lock bench took 32, 35 and 38 minutes at typ, slow and fast, under its 45-minute limit.
 
 The early and late runs land away from their aim. At slow and fast they start near +18 and -62 ps, but at
 typ near +329 and +249 ps, after the first fb edge of the warm-up, whose pump is disabled and whose PFD has no

@@ -75,7 +75,7 @@ calibration keeps vb 0 whenever code 0 meets the target.
 
 ## Results
 
-From `signoff run` in CI on a clean clone of commit fc88905. Limits are the specification's.
+From `signoff run` in `.ci/run` on a clean clone of commit 740d026. Limits are the specification's.
 
 | figure | typ | slow | fast | run, source |
 |---|---|---|---|---|
@@ -90,15 +90,15 @@ From `signoff run` in CI on a clean clone of commit fc88905. Limits are the spec
 | reference spur at 16 GHz | | -59.1 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
 | quadrature error, 20 mismatch samples | | 0.10 to 3.07 deg | | `quad`, schematic |
 | duty cycle, 20 mismatch samples | | 48.67 to 51.33 % | | `quad`, schematic |
-| closed-loop bandwidth over the locking range | 2.74 to 5.95 MHz | 5.12 to 10.08 MHz | 3.53 to 9.76 MHz | `model`, closed form |
-| peaking over the locking range | 1.42 dB | 2.65 dB | 1.30 dB | `model`, closed form |
-| random jitter, 10 kHz to 100 MHz | 0.201 ps | 0.172 ps | 0.148 ps | `model`, estimate from the ISF and `.noise` |
-| cold start to lock | 24.96 us | no lock | 24.96 us | `model`, logic RTL against the model |
+| closed-loop bandwidth over the locking range | 4.68 to 6.22 MHz | 4.28 to 5.86 MHz | 3.50 to 5.52 MHz | `model`, closed form |
+| peaking over the locking range | 0.92 dB | 0.94 dB | 1.31 dB | `model`, closed form |
+| random jitter, 10 kHz to 100 MHz | 0.201 ps | 0.248 ps | 0.150 ps | `model`, estimate from the ISF and `.noise` |
+| cold start to lock | 24.96 us | 26.35 us | 24.96 us | `model`, logic RTL against the model |
 | largest thin / thick MOS voltage | | | 1.93 / 2.49 V at 125 C | `stress`, schematic |
 | npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.01, 0.82, 1.50 V at 125 C | `stress`, schematic |
 | settled and in lock, settling residual | 1, -35.06 ps | 1, -24.78 ps | 1, -42.76 ps | `lock`, settling run, schematic and bench aid |
 | 32 VCO cycles a reference cycle, correction of the right sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
-| step agreement of model and transistors | 1.1 % | 11.8 % | 13.5 % | `lock`, 11 cycles after an 80 ps step |
+| step agreement of model and transistors | 1.4 % | 0.9 % | 13.3 % | `lock`, 11 cycles after an 80 ps step |
 | power, both supplies, all lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, whole transistor deck |
 
 ## Known limits of this release
@@ -108,9 +108,10 @@ From `signoff run` in CI on a clean clone of commit fc88905. Limits are the spec
   pulse, and the up source runs out of headroom at 1.4 V at slow (`doc/notes/cp-up-headroom.md`).
 - Quadrature error reaches 3.07 deg in 4 of 20 mismatch samples at slow
   (`doc/notes/divq-quadrature-mismatch.md`).
-- The loop model's pump gains, read as charge per cycle of the PFD and pumps, scatter between vc points and
-  corners, so the bandwidth, peaking and the slow cold start that rest on them are not yet a design
-  figure (`doc/notes/model-pump-currents.md`).
+- The pump's AC-coupled up gates have a third steady state, with the output-side gate low, in which the
+  whole proportional up current flows into vc and the loop cannot lock. A simulator's operating point can
+  land there, so the model's pump decks start both up pairs idle through `.ic`. A power-up into that state
+  is not excluded yet (`doc/notes/cp-up-gate-state.md`).
 - The integral pump's thin-oxide up switch sees 1.93 V with vi held at 0 V at fast and 125 C, over its
   1.65 V rating, and a power-up with up held high puts the up coupling gate above its rating too
   (`doc/notes/pfd-start-state.md`).

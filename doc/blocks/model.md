@@ -115,42 +115,44 @@ start-up of the deck, which the model does not have.
 
 ## Results
 
-The figures below come from the model bench in the clean-clone CI run of commit e9b6c76 (`signoff run`,
-bench `model` at each corner), on the schematic of every block. The run of fc88905 printed the same
-figures.
+The figures below come from the model bench in the clean-clone CI run of commit 740d026 (`signoff run`,
+bench `model` at each corner), on the schematic of every block.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| points of band and vc in the locking range | 208 | | |
+| points of band and vc in the locking range | 208 | 178 | 239 |
 | local K_v over the locking range | 468 to 633 MHz/V | 504 to 686 MHz/V | 356 to 554 MHz/V |
-| control port | 3.057 pF behind 491 ohm | | |
-| ip_up at 0.4, 0.9, 1.4 V | 23.6, 253.3, 224.4 uA | 205.7, 493.4, 382.3 uA | 298.3, 307.3, 653.1 uA |
-| ip_dn at 0.4, 0.9, 1.4 V | 239.7, 218.3, 208.7 uA | 190.2, 359.7, 303.1 uA | 249.5, 251.4, 513.3 uA |
-| ii_up at 0.4, 0.9, 1.4 V | 30.4, 23.8, 16.1 uA | 19.6, 5.4, 36.8 uA | 28.4, 29.1, 70.0 uA |
-| ii_dn at 0.4, 0.9, 1.4 V | 28.0, 21.3, 18.9 uA | 18.6, 18.8, 25.7 uA | 24.0, 24.1, 42.1 uA |
-| pulse at zero error | 87.3 ps | 118.2 ps | 63.2 ps |
-| R, C1, C2 | 5.979 kohm, 80.08 pF, 0.477 pF | | |
-| bandwidth, narrowest and widest | 2.74 MHz (band 7, 0.4 V), 5.95 MHz | 5.12 MHz, 10.08 MHz (band 1, 0.9 V) | 3.53 MHz (band 12, 0.475 V), 9.76 MHz |
-| peaking, most | 1.42 dB | 2.65 dB (band 1, 0.9 V) | 1.30 dB |
-| jitter, 10 kHz to 100 MHz, an estimate from the ISF and .noise | 0.201 ps | 0.172 ps | 0.148 ps |
-| cold start, logic RTL against the model | 24.96 us | no lock | 24.96 us |
-| CPU of the model bench | 13.7 core-minutes | 13.6 | 14.1 |
+| control port | 3.057 pF behind 491 ohm | 3.207 pF behind 551 ohm | 2.917 pF behind 425 ohm |
+| ip_up at 0.4, 0.9, 1.4 V | 243.2, 248.3, 223.5 uA | 200.0, 206.3, 190.6 uA | 292.0, 298.9, 258.8 uA |
+| ip_dn at 0.4, 0.9, 1.4 V | 224.3, 224.2, 214.2 uA | 196.3, 198.0, 193.5 uA | 251.6, 253.3, 237.7 uA |
+| ii_up at 0.4, 0.9, 1.4 V | 23.4, 23.8, 16.2 uA | 19.4, 19.6, 12.0 uA | 28.0, 28.5, 20.2 uA |
+| ii_dn at 0.4, 0.9, 1.4 V | 21.3, 21.3, 19.0 uA | 18.6, 18.7, 16.7 uA | 24.0, 24.1, 21.0 uA |
+| charge into vc at zero error, 0.4, 0.9, 1.4 V | 9.45, 8.83, -1.20 fC | 7.37, 5.55, -3.46 fC | 12.00, 11.62, 0.53 fC |
+| pulse at zero error | 87.2 ps | 118.1 ps | 63.2 ps |
+| R, C1, C2 | 5.979 kohm, 80.08 pF, 0.477 pF | 6.131 kohm, 88.10 pF, 0.665 pF | 5.056 kohm, 72.05 pF, 0.364 pF |
+| bandwidth, narrowest and widest | 4.68 MHz (band 7, 0.475 V), 6.22 MHz | 4.28 MHz (band 7, 1.4 V), 5.86 MHz | 3.50 MHz (band 12, 0.475 V), 5.52 MHz |
+| peaking, most | 0.92 dB (band 7, 0.475 V) | 0.94 dB (band 1, 0.825 V) | 1.31 dB (band 12, 0.475 V) |
+| jitter, 10 kHz to 100 MHz, an estimate from the ISF and .noise | 0.201 ps | 0.248 ps | 0.150 ps |
+| cold start, logic RTL against the model | 24.96 us | 26.35 us | 24.96 us |
+| CPU of the model bench | 14.4 core-minutes | 20.4 | 15.1 |
 
-The pump gains scatter far more than the pump itself can: at typ the up gain at 0.4 V reads a tenth of
-the down gain, and the charge at zero error there is 548 fC a cycle into vc, while the pump bench finds the
-null at -23.8 ps at the same vc. At fast the gains at 1.4 V read twice those at 0.9 V. The cause has not
-been found, so the bandwidth, peaking and slow cold start above rest on gains that are not yet trusted
-(`doc/notes/model-pump-currents.md`). The integral up gain of 5.4 uA at slow, 0.9 V is why the model at slow
-does not lock in the cold start.
+The pump deck starts both up pairs of the pump idle through `.ic`, as it starts the PFD idle. Before that,
+its operating point put the proportional up pair in its inverted state at typ and 0.4 V: the up gain read
+a tenth of the down gain there, the charge at zero error 548 fC a cycle into vc, and the gains at slow and
+fast scattered as widely, so that bandwidth reached 10.08 MHz and peaking 2.65 dB at slow and the cold
+start at slow did not lock (clean-clone CI run of fc88905; `doc/notes/cp-up-gate-state.md`). In the run of
+740d026 the phase-path deck's operating point at slow passed only on a retry: with gmin 1e-11 at 0.9 V in
+the model bench, and without the bias nodeset at 0.854 V in the lock bench. Whether the gates' `.ic` made
+that deck harder to solve was not checked.
 
 The jitter estimate at typ is led by the bias (0.161 ps), the pumps (0.093 ps), the VCO and the feedback
 chain (0.050 ps each).
 
-The lock bench's step agreement (row model_agreement) in the clean-clone CI run of fc88905 read 1.1 % at
-typ, 11.8 % at slow and 13.5 % at fast, each over 11 reference cycles after the 80 ps step between the early
+The lock bench's step agreement (row model_agreement) in the clean-clone CI run of 740d026 read 1.4 % at
+typ, 0.9 % at slow and 13.3 % at fast, each over 11 reference cycles after the 80 ps step between the early
 and late runs on the whole transistor deck. Each run compared alone, with the deck's own start-up in it,
-reads 9 to 889 %, because the runs do not start where the warm-up predicts (the README gives their first
-errors). The settling run against the model reads 71 to 229 %. The whole transistor settling run recorded in
+reads 9.6 to 889.9 %, because the runs do not start where the warm-up predicts (the README gives their
+first errors). The settling run against the model reads 68.7, 129.1 and 90.3 % at typ, slow and fast. The whole transistor settling run recorded in
 `README.md` was not compared, because its waveform file is no longer in the tree and that run predates the
 PFD and pump changes. `make lock-whole` now writes the model's trace beside its run (`model_whole.csv`), and
 `make plots` draws the two together.

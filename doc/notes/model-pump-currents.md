@@ -50,3 +50,11 @@ charge at zero error at 0.4 V was 548 fC a cycle into vc. The pump bench, which 
 filter and fits the null from two offsets, reads -23.8 ps at 0.4 V at typ and a charge gain of 312 to
 323 uA at slow. The two benches disagree at 0.4 V, and the cause is not found yet. The next step is to run
 the model's pump deck with the up gate nodes and the dump node saved, at typ and 0.4 V.
+
+The cause was the start state of the pump's AC-coupled up gates, not the method: the operating point of the
+pump deck put the proportional pair in its inverted state, with the whole up current flowing into vc
+(`cp-up-gate-state.md`). The pump deck and the phase-path deck now start both pairs idle through `.ic`.
+The model bench then read, at 0.4, 0.9 and 1.4 V, proportional gains of 243, 248 and 223 uA up against
+224, 224 and 214 uA down at typ, 200 to 206 uA up against 194 to 198 uA down at slow, and 259 to 299 uA up
+against 238 to 253 uA down at fast (`signoff sim` of the model bench at each corner, 2026-12-21,
+schematic, outside CI).
