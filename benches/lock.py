@@ -236,10 +236,8 @@ print all > bias_op.txt
         The cross-coupled restore pairs hold either gate low, and nothing holds the low one but its
         charge. At typ and vc 0.4 V the operating point of the pump deck came out with the output-side
         gate low, so the whole proportional up current flowed into vc between pulses and the dump
-        node fell to ground (548 fC a cycle at zero error), and so did the whole deck's at fast, where
-        vc then ran to the rail within 10 ns. The off gates sit at the pair's source, about
-        vdd - 0.5 V, and the on gates near bp, about vdd - 1.1 V. The settling run keeps its own
-        operating point, which locks at every corner.
+        node fell to ground (548 fC a cycle at zero error). The off gates sit at the pair's source,
+        about vdd - 0.5 V, and the on gates near bp, about vdd - 1.1 V.
         """
         off, on = self.vdd - 0.5, self.vdd - 1.1
         return " ".join(f"v({prefix}xcp.{name})={level:.3g}"
@@ -410,7 +408,7 @@ xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
 xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok pll
 {self.lane_loads()}
-.ic v(vc)={vc:.5f} v(vi)={vi:.5f} {self.pfd_idle("xpll.") + " " + self.cp_idle("xpll.") if pump else ""}
+.ic v(vc)={vc:.5f} v(vi)={vi:.5f} {self.pfd_idle("xpll.") if pump else ""}
 {KICK}
 {self.nodeset("xpll.")}
 .options method=trap
