@@ -180,14 +180,19 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - The pump's AC-coupled up gates have a third steady state: output-side gate low, dump-side gate
        high. Nothing holds the low gate but its charge, so the operating point can land there, and then
        the whole proportional up current flows into vc between pulses. The model's pump deck did at typ
-       and 0.4 V and read 548 fC a cycle at zero error, which scattered the model's pump gains.
+       and 0.4 V and read 548 fC a cycle at zero error, which scattered the model's pump gains. The
+       lock bench's early and late runs did at fast, where vc ran to the rail within 10 ns, and
+       lock_cycles passed there only on the count and the difference of the two runs.
      - high
-     - The model's pump and phase-path decks start both up pairs idle through ``.ic``; the gains then
-       follow vc and corner smoothly (``doc/notes/cp-up-gate-state.md``). The circuit is not fixed: a
+     - The model's pump and phase-path decks start both up pairs idle through ``.ic``; the model's gains
+       then follow vc and corner smoothly (``doc/notes/cp-up-gate-state.md``). The same start in the
+       lock bench's whole-deck runs moved the slow runs' start by about 500 ps and failed lock_cycles
+       there, so it was taken back. The circuit is not fixed: a
        pull-up on the output gates leaves the state within 170 ns at typ, but it costs the integral pair
        half its up gain unless its coupling grows, and then the pump deck's operating point failed at
        fast and 0.4 V. Three attempts in the note.
-     - Model bench at typ, slow and fast. case-cp-up-gate-third-state in ``signoff/pending``.
+     - Model bench at typ, slow and fast. case-cp-up-gate-third-state and case-lock-cycles-fast-stuck-pump
+       in ``signoff/pending``.
    * - S1
      - The transistor PFD comes out of the operating point with both flops near mid-supply. In the whole
        deck the first reference edge reset only the up flop, dn pulled vc down by 130 mV, and the

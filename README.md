@@ -86,9 +86,13 @@ The early and late runs land away from their aim. At slow and fast they start ne
 typ near +329 and +249 ps, after the first fb edge of the warm-up, whose pump is disabled and whose PFD has no
 `.ic`. The runs with the pump enabled and the PFD started idle come out of a different operating point, and
 their first fb edge at typ comes about 290 ps later. The cause in the divider's start is not confirmed
-(`doc/notes/pfd-start-state.md`). At fast both runs drift by about -35 ps a cycle. The count and the sign of
-the correction are judged on the difference of the two runs, which both offsets share, so the row holds,
-but the runs do not start in lock at typ.
+(`doc/notes/pfd-start-state.md`). At fast both runs drift by about -35 ps a cycle, because their operating
+point puts the pump's proportional up pair in its third steady state and the up current flows into vc
+without stop: vc runs from 0.905 V to the rail within 10 ns (`doc/notes/cp-up-gate-state.md`). The count
+and the sign of the correction are judged on the difference of the two runs, which both offsets and that
+current share, so the row holds, but the runs do not start in lock at typ and do not show a working pump at
+fast. Starting the up gates idle through `.ic` mended fast but moved the slow runs' start by about 500 ps
+and failed the row at slow, so it was taken back, and the fast case stands in `signoff/pending`.
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It was last run at typ from commit
 b47cf5e, before the staggered varactor, the transistor PFD, the steered pump and the fb buffer, and it is

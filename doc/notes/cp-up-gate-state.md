@@ -20,8 +20,16 @@ steady states of that pair. Nothing holds the low gate but its charge, so the pu
 gates and back again without flipping the pair. The 2.7 Mohm pull of the dump gate towards bp, added
 against the state with both gates high (`cp-gate-restore.md`), is far weaker than a restore pMOS that is
 on. In the operating point only rshunt (1 Gohm to ground) defines the low gate, so Newton's method can
-land in either state. The pump bench starts the dump node at vc through `.ic`, and the loop's decks
-started idle, which is why neither showed it.
+land in either state. The pump bench starts the dump node at vc through `.ic`, and the settling run locks
+at every corner, which a stuck up current would not allow.
+
+The lock bench's early and late runs on the whole deck landed in it at fast. In the clean-clone CI run of
+740d026, vc in the early run at fast rose from 0.905 V to 1.8 V within 10 ns, vi by 52 mV over the run,
+and both runs drifted by about -35 ps a cycle. lock_cycles and model_agreement passed there only because
+they are judged on the count and on the difference of the two runs. A 4 ns run of the same deck with the
+gates saved (2026-12-21, outside CI) read the output gate at 0.13 V and the dump node at 0.02 V at fast,
+and idle gates at typ; with the gates started idle through `.ic`, vc stayed within 12 mV of its start at
+fast over the same 4 ns, and the gates were idle at typ and slow too.
 
 ## Fix in the benches
 
@@ -42,6 +50,19 @@ three corners and 0.4, 0.9 and 1.4 V (2026-12-20, schematic, outside signoff) th
 | fast | 1.4 V | 0.5 / -0.58 fC | 258.8 uA | 237.7 uA | 20.2 uA | 21.0 uA |
 
 The gains now move smoothly with vc and corner, within the pump bench's range.
+
+## The lock bench's whole-deck runs
+
+Commit 3d93916 started the up gates idle in the lock bench's whole-deck runs with the pump enabled too. In
+its clean-clone CI run the runs at fast then held: early from +18.3 to +7.4 ps, late from -61.7 to
+-61.6 ps, vi within 1.2 mV, and a step agreement of 2.1 %. Typ kept its start (+328.4 and +248.7 ps) and a
+step agreement of 1.5 %. But the early and late runs at slow started at -476.5 and -556.3 ps instead of
++18.3 and -61.6 ps, the step comparison there covered 10 reference cycles instead of 11, and lock_cycles
+failed at slow (cycles_ok 0). Every count was 32 and the printed vi changes and drifts have the right
+signs, so the failing term is the bench's demand for 20 fb windows over the two runs. The gates' `.ic` levels are guesses from vdd, not the levels that the deck
+settles to, and at slow their release moved vc by about -77 mV within the first nanosecond of the 4 ns
+run. Commit b55ccaa took that change back, so the early and late runs at fast still run with
+a stuck up current. Listed as case-lock-cycles-fast-stuck-pump in `signoff/pending`.
 
 ## Not fixed in the circuit
 
