@@ -111,7 +111,9 @@ From `signoff run` in `.ci/run` on a clean clone of commit 740d026. Limits are t
 - The pump's AC-coupled up gates have a third steady state, with the output-side gate low, in which the
   whole proportional up current flows into vc and the loop cannot lock. A simulator's operating point can
   land there, so the model's pump decks start both up pairs idle through `.ic`. A power-up into that state
-  is not excluded yet (`doc/notes/cp-up-gate-state.md`).
+  is not excluded yet (`doc/notes/cp-up-gate-state.md`). The lock bench's ten-cycle runs on the whole
+  deck at fast start in it, so their count and correction hold on the difference of two runs with a stuck
+  up current, not on a working pump.
 - The integral pump's thin-oxide up switch sees 1.93 V with vi held at 0 V at fast and 125 C, over its
   1.65 V rating, and a power-up with up held high puts the up coupling gate above its rating too
   (`doc/notes/pfd-start-state.md`).
