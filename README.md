@@ -125,8 +125,8 @@ Main job, the lock bench at the typical corner:
     make deps lock
 
 It runs the lock bench at typ and prints its rows, including the model's step agreement. On a fresh clone
-of 8ca802d with an empty HOME it took 20 minutes, met lock_typ, lock_corners, lock_cycles,
-model_agreement (1.1 %) and power (48.57 mW), and exited 0.
+of b55ccaa with an empty HOME it took 16 minutes, met lock_typ, lock_corners, lock_cycles,
+model_agreement (1.4 %) and power (48.57 mW), and exited 0.
 
 Tests, the unit tests and then `signoff run` over the whole configuration:
 
