@@ -152,7 +152,11 @@ The lock bench's step agreement (row model_agreement) in the clean-clone CI run 
 typ, 0.9 % at slow and 13.3 % at fast, each over 11 reference cycles after the 80 ps step between the early
 and late runs on the whole transistor deck. Each run compared alone, with the deck's own start-up in it,
 reads 9.6 to 889.9 %, because the runs do not start where the warm-up predicts (the README gives their
-first errors). The settling run against the model reads 68.7, 129.1 and 90.3 % at typ, slow and fast. The whole transistor settling run recorded in
+first errors). The settling run against the model reads 68.7, 129.1 and 90.3 % at typ, slow and fast. At typ
+the early-minus-late step falls from 79.8 to 64.7 ps over the 10 cycles on transistors and to 65.8 ps in
+the model (`doc/plots/lock_model_step_typ.png`, drawn by `make plots` from that run). The settling run
+undershoots to about -88 ps near 90 ns, where the model started from its first error reaches about -45 ps
+near 140 ns (`doc/plots/lock_model_settle_typ.png`); the cause of that gap is not found yet. The whole transistor settling run recorded in
 `README.md` was not compared, because its waveform file is no longer in the tree and that run predates the
 PFD and pump changes. `make lock-whole` now writes the model's trace beside its run (`model_whole.csv`), and
 `make plots` draws the two together.
