@@ -43,7 +43,7 @@ on one more process beside it at the lowest priority. It ended SIGNOFF OPEN: eve
 | settling residual, last 16 of 150 cycles | -35.06 ps | -24.78 ps | -42.76 ps | `lock`, settling run |
 | lock_cycles: 32 VCO cycles a reference cycle, right sign | 1 | 1 | 1 | `lock`, early and late runs, whole transistor deck |
 | model_agreement, step error | 1.4 % | 0.9 % | 13.3 % | `lock`, early minus late run against the model, 11 cycles |
-| power, both supplies, lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, early run, schematic (row at typ, at most 60 mW) |
+| power, both supplies, lane loads | 48.57 mW | 38.25 mW | 61.37 mW (run with a stuck up current, below) | `lock`, early run, schematic (row at typ, at most 60 mW) |
 | band found, K_v at 16 GHz | 7, 561 MHz/V | 3, 660 MHz/V | 11, 469 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.58 / 14.53 GHz | 14.02 / 13.94 GHz | 15.24 / 15.20 GHz | `vco`, schematic |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.49 / 17.34 GHz | 17.04 / 16.89 GHz | 17.99 / 17.86 GHz | `vco`, schematic |

@@ -99,7 +99,7 @@ From `signoff run` in `.ci/run` on a clean clone of commit 740d026. Limits are t
 | settled and in lock, settling residual | 1, -35.06 ps | 1, -24.78 ps | 1, -42.76 ps | `lock`, settling run, schematic and bench aid |
 | 32 VCO cycles a reference cycle, correction of the right sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
 | step agreement of model and transistors | 1.4 % | 0.9 % | 13.3 % | `lock`, 11 cycles after an 80 ps step |
-| power, both supplies, all lane loads | 48.57 mW | 38.25 mW | 61.37 mW | `lock`, whole transistor deck |
+| power, both supplies, all lane loads | 48.57 mW | 38.25 mW | 61.37 mW, with a stuck up current | `lock`, whole transistor deck |
 
 ## Known limits of this release
 
