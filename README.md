@@ -94,23 +94,24 @@ current share, so the row holds, but the runs do not start in lock at typ and do
 fast. Starting the up gates idle through `.ic` mended fast but moved the slow runs' start by about 500 ps
 and failed the row at slow, so it was taken back, and the fast case stands in `signoff/pending`.
 
-`make lock-whole` runs the settling on the whole transistor deck instead. It was last run at typ from commit
-b47cf5e, before the staggered varactor, the transistor PFD, the steered pump and the fb buffer, and it is
-not part of CI:
+`make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. It was run
+at typ from commit 95cf53f, whose circuits and whole deck are those of the present commit:
 
 | whole transistor settling run at typ | value |
 |---|---|
-| run | `make lock-whole` from commit b47cf5e, 2026-12-20, 139.9 minutes for the 250 ns transient on one core |
-| phase error, fb minus ref, first reference cycle | +80.3 ps |
-| zero crossing | after about 32 reference cycles (64 ns) |
-| largest overshoot | -44.5 ps, near 180 ns |
-| settling residual, mean of the last 16 cycles | -41.51 ps |
-| cycles slipped | none |
-| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 1 |
+| run | `make lock-whole` from commit 95cf53f, 2026-12-21, 201.1 minutes for the 250 ns transient on one core (beside a CI run for most of it) |
+| phase error, fb minus ref, first reference cycle | +388.3 ps (aimed at +100 ps; the same start offset as the early and late runs at typ) |
+| zero crossing | after 34 reference cycles (68 ns) |
+| largest overshoot | -81.0 ps, near 124 ns |
+| last 16 cycles | -51.5 to -43.3 ps, mean -47.19 ps, still rising by about 0.5 ps a cycle |
+| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 0: two of the last 16 cycles lie beyond -50 ps |
+| model from the run's first error, largest difference over 126 cycles | 10.0 % of the first error (38.8 ps) |
 
-It settled about 27 ps below the settling run of the same commit, which led to the fb buffer (row L1 of
-`doc/design_review.rst`). It has not been repeated on the present circuits, and its waveform file is no
-longer kept, so the model was not compared with it.
+The run had not settled by the bench's rule at 250 ns, because it started almost four times further out
+than aimed. The loop model, fitted at typ and started from the run's first error, follows it
+(`doc/plots/lock_model_whole_typ.png`); `doc/plots/lock_typ.png` draws it beside the settling run of the CI
+run of 740d026. The earlier run, from b47cf5e before the staggered varactor, the transistor PFD, the
+steered pump and the fb buffer, locked from +80.3 ps with a residual of -41.51 ps.
 
 ## Set-up
 

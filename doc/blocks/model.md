@@ -156,7 +156,6 @@ first errors). The settling run against the model reads 68.7, 129.1 and 90.3 % a
 the early-minus-late step falls from 79.8 to 64.7 ps over the 10 cycles on transistors and to 65.8 ps in
 the model (`doc/plots/lock_model_step_typ.png`, drawn by `make plots` from that run). The settling run
 undershoots to about -88 ps near 90 ns, where the model started from its first error reaches about -45 ps
-near 140 ns (`doc/plots/lock_model_settle_typ.png`); the cause of that gap is not found yet. The whole transistor settling run recorded in
-`README.md` was not compared, because its waveform file is no longer in the tree and that run predates the
-PFD and pump changes. `make lock-whole` now writes the model's trace beside its run (`model_whole.csv`), and
-`make plots` draws the two together.
+near 140 ns (`doc/plots/lock_model_settle_typ.png`); the cause of that gap is not found yet. The whole transistor settling run of `make lock-whole` at typ (commit 95cf53f, README) started at
++388.3 ps, and the model started from that error stays within 38.8 ps of it over its 126 cycles, 10.0 % of
+the first error (`doc/plots/lock_model_whole_typ.png`).
