@@ -102,6 +102,8 @@ module ctrl_top (
   logic [4:0] amp;
   logic signed [15:0] pn_pred;
   logic [9:0] count;
+  logic window_clear;
+  logic [15:0] window_status;
 
   regs u_regs (
     .clk           (clk),
@@ -118,6 +120,7 @@ module ctrl_top (
     .manual_preset (manual_preset),
     .manual_cpen   (manual_cpen),
     .loss_clear    (loss_clear),
+    .window_clear  (window_clear),
     .band_ovr      (band_ovr),
     .band_val      (band_val),
     .vb_ovr        (vb_ovr),
@@ -148,7 +151,8 @@ module ctrl_top (
     .thr_use       (thr),
     .amp           (amp),
     .pn_pred       (pn_pred),
-    .count         (count)
+    .count         (count),
+    .window_status (window_status)
   );
 
   // SEQUENCER
@@ -156,7 +160,7 @@ module ctrl_top (
   logic band_search_start, band_recheck_start, band_finished;
   logic cal_start, cal_finished;
   logic lock_start, lock_stop, lock_active, lock_loss, lock_timeout;
-  logic count_req, band_count_req, lock_count_req, count_valid;
+  logic count_req, band_count_req, lock_count_req, count_valid, count_fault;
 
   assign count_req = band_count_req || lock_count_req;
 
@@ -192,11 +196,14 @@ module ctrl_top (
     .lock_timeout       (lock_timeout),
     .count_req          (count_req),
     .count_valid        (count_valid),
+    .count_fault        (count_fault),
     .count              (count),
     .cntclr             (cntclr),
     .start              (start),
     .done_s             (done_pipe[1]),
     .q                  (q),
+    .window_clear       (window_clear),
+    .window_status      (window_status),
     .state_code         (state_code),
     .loss_count         (loss_count)
   );
@@ -258,6 +265,7 @@ module ctrl_top (
     .lock_windows (lock_cfg[15:14]),
     .count_req    (lock_count_req),
     .count_valid  (count_valid),
+    .count_fault  (count_fault),
     .count        (count),
     .outwin_s     (outwin_pipe[1]),
     .flagclr      (flagclr),

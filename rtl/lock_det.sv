@@ -11,6 +11,7 @@ module lock_det (
 
   output logic       count_req,
   input  logic       count_valid,
+  input  logic       count_fault,    // one cycle, in place of count_valid
   input  logic [9:0] count,
   input  logic       outwin_s,
   output logic       flagclr,
@@ -40,7 +41,7 @@ module lock_det (
   always_comb begin
     error = $signed({1'b0, count}) - $signed({1'b0, TARGET});
     distance = (error < 0) ? 11'(-error) : 11'(error);
-    good_window = distance <= 11'(lock_tol) && !outwin_s;
+    good_window = count_valid && distance <= 11'(lock_tol) && !outwin_s;
     // The flag needs three cycles to clear through its synchroniser.
     period = (flag_period < 4'd4) ? 4'd4 : flag_period;
   end
@@ -79,7 +80,7 @@ module lock_det (
 
           // Two windows in a row within lock_tol of 512, with the flag clear over each.
           ACQUIRE: begin
-            if (count_valid) begin
+            if (count_valid || count_fault) begin
               flagclr <= 1'b1;
               windows <= windows + 1'b1;
               good    <= good_window ? good + 1'b1 : 2'd0;
@@ -106,7 +107,7 @@ module lock_det (
             end
 
             if ((flag_timer == 0 && outwin_s) ||
-                (count_valid && distance >= 11'(loss_tol))) begin
+                (count_valid && distance >= 11'(loss_tol)) || count_fault) begin
               locked    <= 1'b0;
               loss      <= 1'b1;
               count_req <= 1'b0;

@@ -20,6 +20,7 @@ module regs
   output logic               manual_preset,
   output logic               manual_cpen,
   output logic               loss_clear,     // one cycle, from any write of STATUS
+  output logic               window_clear,   // one cycle, from any write of WINDOW
 
   // OVERRIDES
   output logic               band_ovr,
@@ -56,7 +57,8 @@ module regs
   input  logic [4:0]         thr_use,
   input  logic [4:0]         amp,
   input  logic signed [15:0] pn_pred,
-  input  logic [9:0]         count
+  input  logic [9:0]         count,
+  input  logic [15:0]        window_status
 );
 
   // ADDRESSES
@@ -77,6 +79,7 @@ module regs
   localparam logic [5:0] A_PN_PRED   = 6'h0e;
   localparam logic [5:0] A_COUNT     = 6'h0f;
   localparam logic [5:0] A_LOCK_CFG  = 6'h10;
+  localparam logic [5:0] A_WINDOW    = 6'h11;
 
   // RESET VALUES
   localparam logic signed [15:0] PN_TARGET_RESET = -16'sd13568;  // -106.0 dBc/Hz
@@ -93,6 +96,7 @@ module regs
       manual_preset <= 1'b1;
       manual_cpen   <= 1'b0;
       loss_clear    <= 1'b0;
+      window_clear  <= 1'b0;
       band_ovr      <= 1'b0;
       band_val      <= 4'd8;
       vb_ovr        <= 1'b0;
@@ -112,7 +116,8 @@ module regs
       lock_cfg      <= LOCK_CFG_RESET;
     end else begin
       restart    <= we && addr == A_CTRL && wdata[0];
-      loss_clear <= we && addr == A_STATUS;
+      loss_clear   <= we && addr == A_STATUS;
+      window_clear <= we && addr == A_WINDOW;
 
       if (we) begin
         case (addr)
@@ -164,6 +169,7 @@ module regs
       A_PN_PRED:   read_mux = pn_pred;
       A_COUNT:     read_mux = {6'd0, count};
       A_LOCK_CFG:  read_mux = lock_cfg;
+      A_WINDOW:    read_mux = window_status;
       default:     read_mux = 16'd0;
     endcase
   end

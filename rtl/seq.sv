@@ -39,6 +39,7 @@ module seq (
   // COUNTER
   input  logic       count_req,
   output logic       count_valid,
+  output logic       count_fault,    // one cycle, every try of a count failed
   output logic [9:0] count,
   output logic       cntclr,
   output logic       start,
@@ -46,14 +47,21 @@ module seq (
   input  logic [9:0] q,
 
   // STATUS
-  output logic [3:0] state_code,
-  output logic [7:0] loss_count
+  input  logic        window_clear,
+  output logic [15:0] window_status,
+  output logic [3:0]  state_code,
+  output logic [7:0]  loss_count
 );
 
   // 3 us of preset for C1 through its switch
   localparam int PRESET_CYCLES = 188;
-  // twice the 65 cycles from start to done
-  localparam int COUNT_TIMEOUT = 130;
+  // A good window gives done 66 cycles after start, through the counter's
+  // synchroniser and the done synchroniser, so one cycle either way is allowed.
+  localparam int WINDOW_CYCLES = 66;
+  localparam int WINDOW_SLACK  = 1;
+  // twice a good window
+  localparam int COUNT_TIMEOUT = 132;
+  localparam int COUNT_TRIES   = 3;
 
   typedef enum logic [3:0] {
     PRESET    = 4'd0,
@@ -63,7 +71,8 @@ module seq (
     ACQUIRE   = 4'd4,
     LOCKED    = 4'd5,
     RUN       = 4'd6,
-    MANUAL    = 4'd7
+    MANUAL    = 4'd7,
+    FAULT     = 4'd8
   } state_t;
 
   state_t state, next;
@@ -96,22 +105,34 @@ module seq (
     end else begin
       case (state)
         PRESET:    if (manual || timer == 0) next = after_preset;
-        SEARCH:    if (manual) next = MANUAL; else if (band_finished) next = after_search;
+        SEARCH: begin
+          if (manual)             next = MANUAL;
+          else if (count_fault)   next = FAULT;
+          else if (band_finished) next = after_search;
+        end
         CALIBRATE: if (manual) next = MANUAL; else if (cal_finished) next = after_cal;
-        RECHECK:   if (manual) next = MANUAL; else if (band_finished) next = release_state;
+        RECHECK: begin
+          if (manual)             next = MANUAL;
+          else if (count_fault)   next = FAULT;
+          else if (band_finished) next = release_state;
+        end
         ACQUIRE: begin
           if (manual)            next = MANUAL;
           else if (!lock_en)     next = RUN;
+          else if (count_fault)  next = FAULT;
           else if (lock_timeout) next = PRESET;
           else if (lock_locked)  next = LOCKED;
         end
         LOCKED: begin
-          if (manual)         next = MANUAL;
-          else if (!lock_en)  next = RUN;
-          else if (lock_loss) next = PRESET;
+          if (manual)           next = MANUAL;
+          else if (!lock_en)    next = RUN;
+          else if (count_fault) next = FAULT;
+          else if (lock_loss)   next = PRESET;
         end
         RUN:    if (manual) next = MANUAL; else if (lock_en) next = ACQUIRE;
         MANUAL: if (!manual) next = PRESET;
+        // held with the loop preset until CTRL.START, manual mode or a reference loss
+        FAULT:  if (manual) next = MANUAL;
         default: next = PRESET;
       endcase
     end
@@ -151,7 +172,8 @@ module seq (
       endcase
 
       ref_lost_clear     <= next == PRESET || next == MANUAL;
-      abort              <= (next == PRESET || next == MANUAL) && (entering || restart || ref_lost_s);
+      abort              <= (next == PRESET || next == MANUAL || next == FAULT) &&
+                            (entering || restart || ref_lost_s);
       band_search_start  <= next == SEARCH && entering;
       band_recheck_start <= next == RECHECK && entering;
       cal_start          <= next == CALIBRATE && entering;
@@ -168,44 +190,91 @@ module seq (
 
   // COUNT WINDOW
   // One cycle of cntclr, a gap, one cycle of start, then done through its synchroniser.
+  // A window whose done comes early, late or never is cleared and counted again, and
+  // after COUNT_TRIES such windows in a row count_fault is raised instead of count_valid.
   // A rest cycle after each count lets the requester drop count_req before it is seen again.
   typedef enum logic [2:0] {C_IDLE, C_CLEAR, C_GAP, C_START, C_WAIT, C_REST} count_state_t;
 
   count_state_t count_state;
   logic [7:0] count_timer;
+  logic [1:0] tries;
+  logic       window_early, window_late, done_missing, fault_seen;
+  logic [3:0] retries;
+  logic [7:0] window_length;
+  logic       window_bad, window_failed;
+
+  always_comb begin
+    window_bad = count_timer < 8'(WINDOW_CYCLES - WINDOW_SLACK) ||
+                 count_timer > 8'(WINDOW_CYCLES + WINDOW_SLACK);
+    window_failed = (done_s && window_bad) || (!done_s && count_timer == 8'(COUNT_TIMEOUT));
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count_state <= C_IDLE;
-      count_timer <= '0;
-      count_valid <= 1'b0;
-      count       <= '0;
-      cntclr      <= 1'b0;
-      start       <= 1'b0;
+      count_state   <= C_IDLE;
+      count_timer   <= '0;
+      tries         <= '0;
+      count_valid   <= 1'b0;
+      count_fault   <= 1'b0;
+      count         <= '0;
+      cntclr        <= 1'b0;
+      start         <= 1'b0;
+      window_early  <= 1'b0;
+      window_late   <= 1'b0;
+      done_missing  <= 1'b0;
+      fault_seen    <= 1'b0;
+      retries       <= '0;
+      window_length <= '0;
     end else begin
       count_valid <= 1'b0;
+      count_fault <= 1'b0;
       cntclr      <= 1'b0;
       start       <= 1'b0;
+
+      if (window_clear) begin
+        window_early <= 1'b0;
+        window_late  <= 1'b0;
+        done_missing <= 1'b0;
+        fault_seen   <= 1'b0;
+        retries      <= '0;
+      end
 
       if (abort || ref_lost_s) begin
         count_state <= C_IDLE;
       end else begin
         case (count_state)
-          C_IDLE:  if (count_req) begin cntclr <= 1'b1; count_state <= C_CLEAR; end
+          C_IDLE: begin
+            tries <= '0;
+            if (count_req) begin cntclr <= 1'b1; count_state <= C_CLEAR; end
+          end
           C_CLEAR: count_state <= C_GAP;
           C_GAP:   begin start <= 1'b1; count_state <= C_START; end
-          C_START: begin count_timer <= 8'(COUNT_TIMEOUT); count_state <= C_WAIT; end
+          C_START: begin count_timer <= 8'd1; count_state <= C_WAIT; end
           C_WAIT: begin
-            if (done_s) begin
+            if (done_s || count_timer == 8'(COUNT_TIMEOUT)) window_length <= done_s ? count_timer : 8'hff;
+
+            if (window_failed) begin
+              if (done_s && count_timer < 8'(WINDOW_CYCLES)) window_early <= 1'b1;
+              if (done_s && count_timer > 8'(WINDOW_CYCLES)) window_late  <= 1'b1;
+              if (!done_s)                                  done_missing <= 1'b1;
+              count <= done_s ? q : '0;
+
+              if (tries == 2'(COUNT_TRIES - 1)) begin
+                count_fault <= 1'b1;
+                fault_seen  <= 1'b1;
+                count_state <= C_REST;
+              end else begin
+                tries       <= tries + 1'b1;
+                cntclr      <= 1'b1;
+                count_state <= C_CLEAR;
+                if (retries != 4'hf) retries <= retries + 1'b1;
+              end
+            end else if (done_s) begin
               count       <= q;
               count_valid <= 1'b1;
               count_state <= C_REST;
-            end else if (count_timer == 0) begin
-              count       <= '0;
-              count_valid <= 1'b1;
-              count_state <= C_REST;
             end else begin
-              count_timer <= count_timer - 1'b1;
+              count_timer <= count_timer + 1'b1;
             end
           end
           C_REST:  count_state <= C_IDLE;
@@ -214,5 +283,7 @@ module seq (
       end
     end
   end
+
+  assign window_status = {retries, fault_seen, done_missing, window_late, window_early, window_length};
 
 endmodule

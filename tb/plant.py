@@ -148,6 +148,12 @@ class Plant:
         self.q = 0
         self.done = False
         self.forced_counts = []
+        # counter faults: lengths of the next windows in ref cycles, a length for every later
+        # window, and how many windows will never raise done
+        self.window_lengths = []
+        self.window_length = WINDOW
+        self.windows_without_done = 0
+        self.windows = 0
 
         # peak detector
         self.codes = (band, 8, 8)
@@ -254,10 +260,15 @@ class Plant:
             self.done = False
             self.q = 0
         elif start and self.window_open is None:
+            self.windows += 1
+            length = self.window_lengths.pop(0) if self.window_lengths else self.window_length
             self.window_open = self.ref + COUNT_SYNC
-            self.window_close = self.window_open + WINDOW
+            self.window_close = self.window_open + length
             self.done_at = self.window_close + DONE_DELAY
             self.started_at = self.time_s()
+            if self.windows_without_done:
+                self.windows_without_done -= 1
+                self.window_close = self.done_at = None
 
         # LOOP, EIGHT REFERENCE CYCLES
         stop = self.ref + 8

@@ -290,6 +290,111 @@ async def counts_511_and_513(dut):
     assert (await bench.read(STATUS)) >> 8 == 1
 
 
+# COUNTER FAULTS
+
+WINDOW = 0x11
+WINDOW_CYCLES = 66                     # logic cycles from start to the synchronised done
+EARLY, LATE, NO_DONE, FAULT = 0x100, 0x200, 0x400, 0x800
+STATE_FAULT = 8
+SHORT = 106                            # reference cycles of a window cut by a leaking stage
+FOREVER = 1 << 30
+
+
+def state(dut):
+    return int(dut.u_seq.state_code.value)
+
+
+async def expect_fault(bench, flags, limit, retries=2):
+    """The sequencer stops in FAULT with the loop preset, and WINDOW shows the flags and the retries."""
+    dut = bench.dut
+    await bench.wait_for(lambda: state(dut) == STATE_FAULT, limit, "the fault state")
+    for _ in range(200):
+        await FallingEdge(dut.clk_logic)
+        assert state(dut) == STATE_FAULT, "the fault state was left without a restart"
+    assert int(dut.preset.value) == 1 and int(dut.cpen.value) == 0 and int(dut.lock.value) == 0
+    status = await bench.read(STATUS)
+    window = await bench.read(WINDOW)
+    dut._log.info("STATUS 0x%04x, WINDOW 0x%04x, windows started %d", status, window, bench.plant.windows)
+    assert status & 0xf == STATE_FAULT
+    assert window & 0xff00 == flags | FAULT | (retries << 12), f"WINDOW reads 0x{window:04x}"
+    return window
+
+
+async def restart_mended(bench):
+    """A mended counter and a write of CTRL.START give lock again, and a write of WINDOW clears its flags."""
+    plant = bench.plant
+    plant.window_lengths = []
+    plant.window_length = 512
+    plant.windows_without_done = 0
+    await bench.write(WINDOW, 0)
+    await bench.write(CTRL, (CTRL_RESET & ~0x08) | 0x01)
+    await bench.wait_lock()
+    bench.check_locked_state()
+    window = await bench.read(WINDOW)
+    assert window == WINDOW_CYCLES, f"WINDOW reads 0x{window:04x} after a clean start"
+
+
+@cocotb.test()
+async def short_window_retried(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    bench.plant.window_lengths = [SHORT]
+    await bench.wait_lock()
+    window = await bench.read(WINDOW)
+    counts = [count for _, _, count, _ in bench.plant.counts]
+    dut._log.info("WINDOW 0x%04x, counts %s", window, counts)
+    assert window == EARLY | (1 << 12) | WINDOW_CYCLES, f"WINDOW reads 0x{window:04x}"
+    assert counts[0] < 200, "the first window was not the short one"
+    assert int(dut.band.value) in bench.nearest_bands(32 * bench.parameters.f_ref)
+    bench.check_locked_state()
+    await bench.write(WINDOW, 0)
+    assert await bench.read(WINDOW) == WINDOW_CYCLES
+
+
+@cocotb.test()
+async def short_windows_stop_the_search(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    bench.plant.window_length = SHORT
+    window = await expect_fault(bench, EARLY, 10e-6)
+    assert window & 0xff < WINDOW_CYCLES - 40
+    assert await bench.read(COUNT) < 200
+    await restart_mended(bench)
+
+
+@cocotb.test()
+async def done_never_comes_in_the_search(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    bench.plant.windows_without_done = FOREVER
+    window = await expect_fault(bench, NO_DONE, 15e-6)
+    assert window & 0xff == 0xff
+    await restart_mended(bench)
+
+
+@cocotb.test()
+async def done_lost_in_lock(dut):
+    bench = Bench(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    await bench.wait_lock()
+    plant = bench.plant
+
+    # one window without done is counted again, and lock holds
+    plant.windows_without_done = 1
+    begun = plant.windows
+    await bench.wait_for(lambda: plant.windows >= begun + 3, 10e-6, "two windows after the lost done")
+    assert bench.locked(), "lock dropped on one lost done"
+    window = await bench.read(WINDOW)
+    assert window == NO_DONE | (1 << 12) | WINDOW_CYCLES, f"WINDOW reads 0x{window:04x}"
+
+    # done lost for good drops the lock, and is not counted as a loss of lock
+    plant.windows_without_done = FOREVER
+    await bench.wait_for(lambda: not bench.locked(), 10e-6, "lock dropped")
+    await expect_fault(bench, NO_DONE, 2e-6, retries=3)
+    assert (await bench.read(STATUS)) >> 8 == 0
+    await restart_mended(bench)
+
+
 # REFERENCE
 
 @cocotb.test()
@@ -376,7 +481,8 @@ async def register_override_of_every_code(dut):
 
 # COLD START
 
-STATE_NAMES = ["preset", "search", "calibrate", "recheck", "acquire", "locked", "run", "manual"]
+STATE_NAMES = ["preset", "search", "calibrate", "recheck", "acquire", "locked", "run", "manual",
+               "fault"]
 
 
 @cocotb.test(skip=os.environ.get("LOGIC_COLD_START") is None)
