@@ -60,28 +60,26 @@ xgref gref refb lrefb vddl vss sg13g2_nor2_1
 
 * WINDOW COUNTER
 * Cleared to 1, so w9 rises after the 511th gated edge and is sampled on the
-* 512th ref edge. Every stage is TSPC because no stage holds for more than
-* 0.6 us inside the window and the end of the window is kept by a static latch.
+* 512th ref edge. Stages w5 to w9 are static toggle flip-flops, because their
+* clocks rest for 54 ns or more and a resting TSPC node flips 366 ns after its
+* last edge at fast and 125 C. With the logic's clear and start, w0 to w4 rest
+* for at most about 40 ns.
 xw0 gref wb0 wb0 wn0 vddl vss tspc
 xw1 wb0 wb1 wb1 wn1 vddl vss tspc
 xw2 wb1 wb2 wb2 wn2 vddl vss tspc
 xw3 wb2 wb3 wb3 wn3 vddl vss tspc
 xw4 wb3 wb4 wb4 wn4 vddl vss tspc
-xw5 wb4 wb5 wb5 wn5 vddl vss tspc
-xw6 wb5 wb6 wb6 wn6 vddl vss tspc
-xw7 wb6 wb7 wb7 wn7 vddl vss tspc
-xw8 wb7 wb8 wb8 wn8 vddl vss tspc
-xw9 wb8 wb9 wb9 wn9 vddl vss tspc
 xwr0 wb0 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; presets w0 with clock low
 xwr1 wb1 clrb vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w1 with clock low
 xwr2 wn2 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w2 with clock high
 xwr3 wn3 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w3 with clock high
 xwr4 wn4 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w4 with clock high
-xwr5 wn5 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w5 with clock high
-xwr6 wn6 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w6 with clock high
-xwr7 wn7 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w7 with clock high
-xwr8 wn8 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w8 with clock high
-xwr9 wn9 clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears w9 with clock high
+xiw4 w4 wb4 vddl vss sg13g2_inv_1
+xw5 wb4 w4 w5 wb5 clr vddl vss tff
+xw6 wb5 w5 w6 wb6 clr vddl vss tff
+xw7 wb6 w6 w7 wb7 clr vddl vss tff
+xw8 wb7 w7 w8 wb8 clr vddl vss tff
+xw9 wb8 w8 w9 wb9 clr vddl vss tff
 xstop1 stop wb9 stopn vddl vss sg13g2_nand2_1
 xstop2 stopn stop clrb vddl vss sg13g2_nand2_1
 

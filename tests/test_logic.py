@@ -3,11 +3,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from tb import run
-from tb.plant import NoiseTable, PlantError, expected_calibration, predict, to_signed
+from model.loop import LoopParameters
+from tb.plant import VPRE, NoiseTable, Plant, PlantError, expected_calibration, predict, to_signed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -99,6 +101,66 @@ def test_failed_calibration_keeps_the_lowest_prediction(codes, best):
 def test_failed_calibration_keeps_the_first_of_equal_predictions():
     kept, failed, _ = expected_calibration([0, 0, 0, 0, 0], -1, Amplitudes([3] * 16), 7, 8)
     assert (kept, failed) == (0, True)
+
+
+# PLANT COUNTER FAULTS
+
+class Level(int):
+    is_resolvable = True
+
+
+class Pins:
+    """The ctrl_top pins that the plant reads and drives, held at fixed levels."""
+
+    def __init__(self, **levels):
+        for name in ("band", "vb", "it", "thr", "pkclk", "start", "cntclr", "flagclr", "q", "done", "refok",
+                     "cmp", "outwin"):
+            setattr(self, name, SimpleNamespace(value=Level(levels.get(name, 0))))
+        self.preset = SimpleNamespace(value=Level(1))
+
+
+def one_window(plant, pins, cycles=80):
+    """Clear and start one window; return (count, logic cycles after start until done, or None)."""
+    pins.cntclr.value = Level(1)
+    plant.step()
+    pins.cntclr.value = Level(0)
+    pins.start.value = Level(1)
+    plant.step()
+    pins.start.value = Level(0)
+    for cycle in range(1, cycles + 1):
+        plant.step()
+        if plant.done:
+            return plant.q, cycle
+    return plant.q, None
+
+
+def plant_at_vpre():
+    pins = Pins(band=8, vb=8, it=8)
+    return Plant(pins, LoopParameters.planned(), NoiseTable(CASES / "logic_pn_table.csv", "typ")), pins
+
+
+def test_plant_window_of_512_cycles():
+    plant, pins = plant_at_vpre()
+    count, cycles = one_window(plant, pins)
+    expected = 512 * plant.parameters.tuning.frequency(8, VPRE) / (32 * plant.parameters.f_ref)
+    assert abs(count - expected) <= 1
+    assert cycles == 64
+
+
+def test_plant_window_that_ends_early():
+    plant, pins = plant_at_vpre()
+    normal, _ = one_window(plant, pins)
+    plant.window_lengths = [106]
+    count, cycles = one_window(plant, pins)
+    assert abs(count - normal * 106 / 512) <= 1
+    assert cycles == 13
+
+
+def test_plant_window_without_done():
+    plant, pins = plant_at_vpre()
+    plant.windows_without_done = 1
+    assert one_window(plant, pins, cycles=300)[1] is None
+    assert one_window(plant, pins)[1] == 64
 
 
 # RESULTS FILE

@@ -61,6 +61,7 @@ read 0 and ignore writes.
 | 0x0e | PN_PRED | r | last prediction, signed, 1/128 dB | 0 |
 | 0x0f | COUNT | r | last count of the counter | 0 |
 | 0x10 | LOCK_CFG | rw | bits 2:0 lock tolerance, 5:3 loss threshold, 9:6 re-check tolerance (counts), 13:10 flag period (cycles, at least 4), 15:14 lock windows | 0xa0d1 |
+| 0x11 | WINDOW | r, write clears bits 15:8 | bits 7:0 logic cycles from start to the synchronised done in the last window (255 when done never came), 8 early, 9 late, 10 no done, 11 count fault, 15:12 retried windows (saturates at 15) | 0 |
 
 The reset value of LOCK_CFG sets a lock tolerance of 1, a loss threshold of 2, a re-check tolerance of 3
 counts, a flag period of 8 cycles and 2 lock windows.
@@ -75,6 +76,7 @@ counts, a flag period of 8 cycles and 2 lock windows.
 | LOCKED | 5 | 0 | 1 |
 | RUN (lock detection off) | 6 | 0 | 1 |
 | MANUAL | 7 | CTRL.PRESET | CTRL.CPEN |
+| FAULT | 8 | 1 | 0 |
 
 ## Start-up sequence
 
@@ -133,6 +135,24 @@ PLL works, but its phase noise is only the best that the predictor expects, abov
 stays high until the next calibration starts. AMP and PN_PRED then hold the values of code 15, the last
 one tried.
 
+## Counter faults
+
+A good window gives the synchronised done exactly 66 logic cycles after start (512 reference cycles,
+the counter's start synchroniser and done, and the done synchroniser). A window whose done comes more
+than one cycle early or late, or not within 132 cycles, is not used. The logic sets WINDOW's early, late
+or no-done flag, clears the counter and counts again. A window that ends early is what a leaking window
+stage gives, and its count is too low by the same factor, so the band search would otherwise end in the
+lowest bands.
+
+After three failed windows of one count the logic raises the count fault instead of a count:
+
+- in SEARCH, RECHECK, ACQUIRE and LOCKED the sequencer goes to FAULT, where the filter is preset, the
+  pumps are off and lock is low, and it stays there until CTRL.START, manual mode or a reference loss;
+- in MANUAL the lock detector drops lock and starts again, and the sequencer stays in MANUAL.
+
+The flags and the fault bit hold until WINDOW is written. A fault is not counted as a loss of lock. One
+failed window in lock delays the next check by up to 2.1 us and keeps the lock flag.
+
 ## Reference loss
 
 clk_logic is derived from the reference, so it stops before refok falls. refok low sets the
@@ -156,7 +176,8 @@ THR holds the threshold during the amplitude search, so the calibration should t
 plant in `tb/plant.py`. The plant closes the logic's loops around the loop model (`model/loop.py`) at
 its planned parameters. It counts fb edges of the model over the counter's window, sets cmp from the
 amplitude code of the phase-noise table and the threshold on each rising pkclk edge (with the
-codes of 0.3 us earlier), and sets outwin from the model's out-of-window flag.
+codes of 0.3 us earlier), and sets outwin from the model's out-of-window flag. For the counter-fault cases it can end
+chosen windows early, end every window early, or leave done low.
 
 | case | what is checked |
 |---|---|
@@ -167,6 +188,10 @@ codes of 0.3 us earlier), and sets outwin from the model's out-of-window flag.
 | loss of lock and relock | reference stepped from 500 to 510 MHz, lock lost, loss count 1, new band and lock |
 | counts of 511 and 513 | lock held through windows of 511 and 513, lost at 514, taken again on windows of 511 and 513 |
 | reference removed and restored | preset, cpen and lock forced with the clock stopped, search restarted at band 8, lock again |
+| short window retried | the first window of the search ends after 106 reference cycles: WINDOW reads early and one retry, the nearest band is kept and lock is taken |
+| short windows stop the search | every window ends after 106 cycles: FAULT within 10 us and held for 200 cycles, preset high, cpen and lock low, WINDOW reads early, fault and two retries; after the counter is mended, CTRL.START gives lock and a clean WINDOW |
+| done never comes in the search | FAULT within 15 us with the no-done flag and a window length of 255, then the same restart |
+| done lost in lock | one window without done is counted again with lock held; done lost for good drops lock and gives FAULT with the loss-of-lock count still 0, then the same restart |
 | register override of every code | band, vb, it, icp and thr follow their overrides and read back, coefficients, target and LOCK_CFG read back, manual mode, sequence with band and vb forced |
 
 The reset test (`tb/reset_tb.sv`) holds rst_n low from power-up with no clock, then for four clock
@@ -186,10 +211,10 @@ them from its first small sweep (band 7 only).
 
 | figure | value | run |
 |---|---|---|
-| failed cases (row logic_bench) | 0 of 13 | `signoff sim build/cfg/logic.toml logic --corner typ` |
-| cases (row logic_cases) | 13 | same |
+| failed cases (row logic_bench) | 0 of 17 | `python3 benches/logic.py` |
+| cases (row logic_cases) | 17 | same |
 | outputs unknown after reset (row logic_reset) | 0 | same |
-| bench CPU time | 2.2 min | same |
+| bench CPU time | 1.5 min | same |
 | cold start, reset release to lock | 18.19 us | `python3 tb/cold_start.py` |
 | kept codes at that cold start | band 7, vb 7, cal_fail 0 | same |
 | reset release to lock, calibration through all 16 codes | 24.3 us | case calibration_cannot_meet_target (fitted coefficients), restarted by CTRL.START after the register writes |
@@ -198,5 +223,5 @@ The cold start spent its time as follows: preset 3.04 us, band search 5.70 us (f
 calibration 5.66 us (codes 0 to 7), re-check 1.44 us and acquisition 2.29 us (two windows). A search
 with the fifth count and a calibration through all 16 codes add about 1.4 and 5.6 us.
 
-Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top ctrl_top"` gives 2600 generic cells, 388 of
+Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top ctrl_top"` gives 2775 generic cells, 410 of
 them flip-flops, and no latch.
