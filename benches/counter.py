@@ -73,9 +73,15 @@ def results(wave):
     supply = float(np.median(wave["v(vddl)"][time > time[-1] / 2]))
     level = supply / 2
     opened, closed = window_edges(time, wave["v(xdut.win)"], level)
+
+    # done comes out of power-up in either state and is first cleared by a falling ref edge under
+    # clr, so only its edges after the window opens count
+    if np.interp(opened, time, wave["v(done)"]) > 0.2 * supply:
+        raise CounterError("done was high when the window opened")
     done = measure.crossings(time, wave["v(done)"], level, "rise")
+    done = done[done > opened]
     if done.size != 1:
-        raise CounterError(f"done rose {done.size} times, once expected")
+        raise CounterError(f"done rose {done.size} times after the window opened, once expected")
     if done[0] < closed:
         raise CounterError("done rose before the window closed")
     bits = [wave[f"v({bit})"] for bit in BITS]

@@ -87,6 +87,27 @@ def test_done_before_the_window_closes_is_refused():
         counter.results(wave)
 
 
+def test_done_from_power_up_before_the_window_is_ignored():
+    wave = run(512, 512)
+    wave["v(done)"] = wave["v(done)"] + step(wave["time"], 1.7e-9) - step(wave["time"], 3.7e-9)
+    assert counter.results(wave)["window_cycles"] == 512
+
+
+def test_done_high_when_the_window_opens_is_refused():
+    wave = run(512, 512)
+    wave["v(done)"] = wave["v(done)"] + step(wave["time"], 1.7e-9) - step(wave["time"], 100e-9)
+    with pytest.raises(counter.CounterError, match="high when the window opened"):
+        counter.results(wave)
+
+
+def test_done_that_rises_twice_is_refused():
+    wave = run(512, 512)
+    time = wave["time"]
+    wave["v(done)"] = step(time, 300e-9) - step(time, 320e-9) + wave["v(done)"]
+    with pytest.raises(counter.CounterError, match="2 times"):
+        counter.results(wave)
+
+
 # COUNT
 
 @pytest.mark.parametrize("value", [512, 511, 5, 640])

@@ -15,9 +15,11 @@ The counter measures the feedback frequency for the band search and watches the 
 
 ## Window
 
-start is synchronised by two TSPC flip-flops on ref and sets a run latch, which clr resets. run opens a clock gate on ref (a latch transparent while ref is low, then nor2), and the gated ref drives a ripple counter of ten TSPC stages. clr leaves this counter at 1, so its MSB w9 rises after 511 gated edges. A nand2 latch keeps w9 as stop, because the TSPC stages may drift once the gated ref has stopped. stop closes the ref gate and is sampled on the next rising ref edge.
+start is synchronised by two TSPC flip-flops on ref and sets a run latch, which clr resets. run opens a clock gate on ref (a latch transparent while ref is low, then nor2), and the gated ref drives a ripple counter of ten stages. clr leaves this counter at 1, so its MSB w9 rises after 511 gated edges. A nand2 latch keeps w9 as stop, because the TSPC stages may drift once the gated ref has stopped. stop closes the ref gate and is sampled on the next rising ref edge.
 
-The window signal win is a TSPC flip-flop clocked on the falling ref edge (run and not sampled stop), so it opens and closes half a ref period away from the edges of a locked fb. It opens on the first falling edge after run and closes exactly 512 ref periods later. The ripple from the gated edge to w9 must settle within one ref period. done is another falling-edge flip-flop (sampled stop and not win) and rises 1.5 ref periods after the window closes.
+Stages w0 to w4 are TSPC. Stages w5 to w9 are the static toggle flip-flops of the fb count, because their clocks rest for 54 ns or more (w9's for about 256 ref cycles after the clear), and a TSPC stage resting with its clock high flipped 366 ns after its last edge at fast and 125 C (see the note on the window at fast and hot). With the logic's clear and start, w0 to w4 rest for at most about 40 ns. The static stages clear only while their clocks are high, which the cleared TSPC stage w4 gives them.
+
+The window signal win is a TSPC flip-flop clocked on the falling ref edge (run and not sampled stop), so it opens and closes half a ref period away from the edges of a locked fb. It opens on the first falling edge after run and closes exactly 512 ref periods later. The ripple from the gated edge to w9 must settle within one ref period. done is another falling-edge flip-flop (sampled stop and not win) and rises 1.5 ref periods after the window closes. clr does not reach done directly, so done can come out of power-up high and stay so until the first falling ref edge (from 1.7 to 3.8 ns in the run at slow and -40 C). The logic looks at done only while it waits for a window.
 
 ## Feedback count
 
@@ -29,11 +31,32 @@ A static toggle flip-flop halves ref on its falling edge. Two TSPC flip-flops on
 
 ## Size
 
-The block has 462 transistors: 244 in the 25 TSPC stages (with their clear devices), 128 in the eight static flip-flops and 90 in clock gates, latches and kit gates.
+The block has 494 transistors: 194 in the 20 TSPC stages (with their clear devices), 208 in the 13 static flip-flops and 92 in clock gates, latches and kit gates.
 
 ## Results (schematic)
 
-All figures come from counter_typ. ref and fb come from pulse sources with 50 ps edges through 50 ohm, fb 20 ps behind ref as in lock. start is one 16 ns logic cycle and clr and start reach the block through kit buffers. The logic inputs are 3.4 fF kit capacitors (estimate).
+The counter bench (`benches/counter.py`, bench counter of the sign-off configuration) runs one whole
+window with fb equal to ref and 20 ps behind it, then holds for about 100 ns. It counts the rising ref
+edges while win is high and reads q9..q0 on the block's outputs at done and at the end of the run. ref and
+fb come from pulse sources with 50 ps edges through 50 ohm, clr and start reach the block through kit
+buffers, and start comes 31 ns after clr falls, 15 ns later than the logic's, so the stages rest longer.
+The rows hold the window to exactly 512 ref cycles and the count to exactly 512.
+
+| figure | fast, 125 C, 1.71/1.14 V | slow, -40 C, 1.89/1.26 V |
+|---|---|---|
+| ref cycles in the window (rows counter_window_*) | 512 | SLOWW |
+| window between the edges of win | 511.976 ref periods | SLOWP |
+| done after the window closes | 2.043 ns | SLOWD |
+| count at done, and about 100 ns later (rows counter_count_*) | 512, 512 | SLOWC |
+| vddl current over the window | 110.7 uA | SLOWI |
+| wall time, one ngspice | 9.2 min | SLOWT |
+
+The fast figures come from a run by hand with the same script (`python3 benches/counter.py --corner fast
+--temp 125 --vdd 1.71 --vddl 1.14`), and the slow ones from `signoff sim` of the bench. The same script
+run on the block before the change gave 103 ref cycles in the window and a count of 103 at the fast point.
+
+The table below comes from counter_typ on the block before w5 to w9 were made static. It was not run
+again after the change. Its ref and fb are as in the counter bench, and start is one 16 ns logic cycle.
 
 | figure | typ | slow, 125 C |
 |---|---|---|
@@ -54,25 +77,9 @@ The done delay and the count at done at typ come from a second typ run of the sa
 
 ## Crossings
 
-The full bench takes about 100 CPU minutes, so the crossings use a shortened copy, run once outside CI
-with headers written for the crossing. The copy keeps the first run of counter_typ (one window with fb
-equal to ref, the reference stopped from 1200 to 1400 ns) and every check of that run. It stops at
-1.5 us instead of 3.11 us, so the hold is judged over 0.4 us, it leaves out the runs with fb at 511/512 and
-513/512 of ref, and it takes a 20 ps maximum step instead of 10 ps.
-
-| figure | fast, 125 C, 1.71/1.14 V |
-|---|---|
-| count, fb = ref | 106 (fails, 512 expected) |
-| window length | 105.98 ref periods (fails) |
-| done after the window closes | 2.04 ns |
-| q when done rises | 106 |
-| refok fall after the last ref edge | 16.8 fb cycles |
-| refok rise after the first ref edge | 0.6 fb cycles |
-| q during the hold | 106 throughout |
-| vddl current while counting, holding | 110 uA, 95 uA |
-| CPU time | 20.4 min |
-
-The window closes early at fast, 125 C and 1.14 V (see the note on the window at fast and hot), and the block is not
-mended yet. The slow, -40 C crossing was not run, for lack of time. The block holds no kit resistor or
-capacitor, so the passives crossings would move only the testbench's 3.4 fF load capacitors, and they
-were not run either.
+Before the change, a shortened copy of counter_typ (hold to 1.5 us, only the run with fb equal to ref,
+20 ps maximum step) was run once at fast, 125 C and 1.71/1.14 V. Its window closed after 105.98 ref
+periods and the count read 106. The counter bench now covers this crossing and slow, -40 C and
+1.89/1.26 V as rows, with the figures above. The reference monitor and the hold with the reference
+stopped were not run at either crossing after the change. The block holds no kit resistor or capacitor,
+so the passives crossings would move only the testbench's 3.4 fF load capacitors, and they were not run.
