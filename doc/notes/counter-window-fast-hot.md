@@ -11,8 +11,10 @@ fall until the (2^(k-1) - 1)th gated edge, and stage 9 then waits about 256 refe
 high. In that phase the stage's precharged node n2 is held low by nothing: the pull-down stack is off,
 because its first stage's output is low, and the precharge pMOS is off but leaks. At fast and 125 C it
 leaks n2 up within a few hundred ns, which turns on the output's pull-down, drops wb9 and sets the stop
-latch. The bench saves no inner node, so this sequence comes from the circuit and the review finding, and
-the window's early close and its length are what the runs show.
+latch. A run of the bench's deck on that circuit, stopped at 320 ns and saving stage 9's nodes, showed
+it: n2 of stage 9 rose from 0 V at the end of clr (30 ns) at about 1.6 mV/ns, reaching 0.36 V at 250 ns
+while its first-stage node stayed at 0 V and its clock (wb8) high. wb9 then fell at 269.9 ns, stop rose
+0.1 ns later, and the window closed at 271.6 ns, 103 cycles after it opened.
 
 The fix makes stages w5 to w9 static toggle flip-flops, the same cell as q3 to q9 of the fb count, with an
 inverter for the complement clock of w5. Their rests start at about 54 ns after the logic's clear and
