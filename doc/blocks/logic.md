@@ -137,9 +137,11 @@ one tried.
 
 ## Counter faults
 
-A good window gives the synchronised done exactly 66 logic cycles after start (512 reference cycles,
-the counter's start synchroniser and done, and the done synchroniser). A window whose done comes more
-than one cycle early or late, or not within 132 cycles, is not used. The logic sets WINDOW's early, late
+A good window gives the synchronised done 66 logic cycles after start. In the counter bench the window
+opens about 4.4 ns after start rises and done rises 2.04 ns after the window closes, so done comes about
+1030.5 ns after start, 6.5 ns after one logic edge and 9.5 ns before the next, which samples it into the
+two-flop synchroniser. The plant gives the same 66. A window whose done comes more than one cycle early
+or late, or not within 132 cycles, is not used. The logic sets WINDOW's early, late
 or no-done flag, clears the counter and counts again. A window that ends early is what a leaking window
 stage gives, and its count is too low by the same factor, so the band search would otherwise end in the
 lowest bands.
