@@ -42,18 +42,20 @@ fb come from pulse sources with 50 ps edges through 50 ohm, clr and start reach 
 buffers, and start comes 31 ns after clr falls, 15 ns later than the logic's, so the stages rest longer.
 The rows hold the window to exactly 512 ref cycles and the count to exactly 512.
 
-| figure | fast, 125 C, 1.71/1.14 V | slow, -40 C, 1.89/1.26 V |
-|---|---|---|
-| ref cycles in the window (rows counter_window_*) | 512 | 512 |
-| window between the edges of win | 511.976 ref periods | 511.968 ref periods |
-| done after the window closes | 2.043 ns | 2.046 ns |
-| count at done, and about 100 ns later (rows counter_count_*) | 512, 512 | 512, 512 |
-| vddl current over the window | 110.7 uA | 115.1 uA |
-| wall time, one ngspice | 9.4 min | 9.0 min |
+| figure | fast, 125 C, 1.71/1.14 V | slow, -40 C, 1.89/1.26 V | typ |
+|---|---|---|---|
+| ref cycles in the window (rows counter_window_*) | 512 | 512 | 512 |
+| window between the edges of win | 511.976 ref periods | 511.968 ref periods | 511.969 ref periods |
+| done after the window closes | 2.043 ns | 2.046 ns | 2.046 ns |
+| count at done, and about 100 ns later (rows counter_count_*) | 512, 512 | 512, 512 | 512, 512 |
+| vddl current over the window | 110.7 uA | 115.1 uA | 111.8 uA |
+| wall time, one ngspice | 9.4 min | 9.0 min | 9.9 min |
 
-All figures come from `signoff sim signoff/goulitclock.toml counter -j 1`, one run at each point, and a
-run by hand of the same script at the fast point gave the same figures. The same script run on the block
-before the change gave 103 ref cycles in the window and a count of 103 at the fast point.
+The figures at the two crossings come from `signoff sim signoff/goulitclock.toml counter -j 1`, one run
+at each point, and a run by hand of the same script at the fast point gave the same figures. The typ
+column is a run by hand (`python3 benches/counter.py --corner typ`), outside the rows. The same script
+run on the block before the change gave 103 ref cycles in the window and a count of 103 at the fast
+point, and 512 with 111.4 uA at typ, so the static stages cost 0.4 uA at typ.
 
 The table below comes from counter_typ on the block before w5 to w9 were made static. It was not run
 again after the change. Its ref and fb are as in the counter bench, and start is one 16 ns logic cycle.

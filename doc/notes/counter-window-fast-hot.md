@@ -25,4 +25,6 @@ grew from 462 to 494 transistors.
 With the fix the counter bench read 512 reference cycles in the window (511.976 periods between the
 window's edges at vddl/2), done 2.043 ns after the window, and a count of 512 at done and 108 ns later,
 at fast, 125 C and 1.71/1.14 V. The vddl current averaged 110.7 uA over the window, against 111.5 uA on
-the circuit before the fix, whose counting stopped after 103 cycles.
+the circuit before the fix, whose counting stopped after 103 cycles. At typ the two circuits drew 111.8
+and 111.4 uA over the window. The slow, -40 C and 1.89/1.26 V run of the same bench also gave 512 and
+512.
