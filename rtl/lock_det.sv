@@ -37,14 +37,17 @@ module lock_det (
   logic signed [10:0] error;
   logic [10:0] distance;
   logic good_window;
+  logic good_count;
 
   always_comb begin
     error = $signed({1'b0, count}) - $signed({1'b0, TARGET});
     distance = (error < 0) ? 11'(-error) : 11'(error);
-    good_window = count_valid && distance <= 11'(lock_tol) && !outwin_s;
+    good_window = distance <= 11'(lock_tol) && !outwin_s;
     // The flag needs three cycles to clear through its synchroniser.
     period = (flag_period < 4'd4) ? 4'd4 : flag_period;
   end
+
+  assign good_count = count_valid && good_window;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -83,9 +86,9 @@ module lock_det (
             if (count_valid || count_fault) begin
               flagclr <= 1'b1;
               windows <= windows + 1'b1;
-              good    <= good_window ? good + 1'b1 : 2'd0;
+              good    <= good_count ? good + 1'b1 : 2'd0;
 
-              if (good_window && {1'b0, good} + 3'd1 >= {1'b0, lock_windows}) begin
+              if (good_count && {1'b0, good} + 3'd1 >= {1'b0, lock_windows}) begin
                 locked     <= 1'b1;
                 flag_timer <= period - 1'b1;
                 state      <= LOCKED;
