@@ -30,8 +30,24 @@ CYCLES = 2                              # the trim loop starts settled, so the s
 RIPPLE_CYCLES = 5
 STEP = 4e-12
 
-# 10 to 90 % rise of the buffered fb at the pfd, measured on the transistor divider (pfd fb edge note)
-FB_EDGE = {"typ": 62e-12, "slow": 84e-12, "fast": 46e-12}
+FEEDBACK_STOP = 6e-9
+FEEDBACK_SETTLE = 3e-9                  # the divider's first outputs after the operating point are left out
+
+# START-UP CASES
+# The pump's bias settles over about 100 ns after an enable edge or a supply ramp, so the PFD is
+# kept idle until RUN_AT. A stuck switch shows in the quiet window before it and in the one after
+# the last pulse. The switch nodes recover from each pulse with a subthreshold tail of a few uA that
+# falls off as 1/t, so the window after the pulses starts QUIET_GAP after the last one.
+EVENT_AT = 2e-9
+RAMP = 50e-9
+RELEASE_AT = 50e-9
+RUN_AT = 150e-9
+QUIET = 10e-9
+QUIET_GAP = 20e-9
+RUN_CYCLES = 3                          # at zero error, then as many with ref leading by LEAD
+LEAD = 300e-12
+HELD_FROM = 10e-9
+STARTUP_HOLD = 0.9
 
 
 class PumpError(measure.MeasureError):
@@ -175,6 +191,38 @@ def edge_10_90(time, value, low, high, after):
     return stop[0] - start[0]
 
 
+def mean_current(time, current, start, stop):
+    """Mean of current over start to stop, from its charge."""
+    return charge(time, current, start, stop) / (stop - start)
+
+
+def edge_90_10(time, value, low, high, after):
+    """90 to 10 % time of the first falling edge after `after`."""
+    span = high - low
+    start = measure.crossings(time, value, low + 0.9 * span, "fall")
+    start = start[start > after]
+    if start.size < 1:
+        raise PumpError("no falling edge after the given time")
+    stop = measure.crossings(time, value, low + 0.1 * span, "fall")
+    stop = stop[stop > start[0]]
+    if stop.size < 1:
+        raise PumpError("the falling edge does not reach 10 %")
+    return stop[0] - start[0]
+
+
+def quiet_current(time, current, pulses, start, stop, level):
+    """Mean current over start to stop, a window in which every pfd output given must stay low."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    for name, value in pulses.items():
+        value = np.asarray(value, dtype=float)
+        if value.shape != time.shape:
+            raise PumpError(f"{name} does not match the time points")
+        if np.any(value[inside] > level):
+            raise PumpError(f"{name} is high in the quiet window {start:.3e} to {stop:.3e} s")
+    return mean_current(time, current, start, stop)
+
+
 # DECKS
 
 class PumpBench:
@@ -186,7 +234,8 @@ class PumpBench:
         self.vdd = vdd
         self.vddl = vddl
         self.workers = workers
-        self.fb_edge = FB_EDGE.get(corner, FB_EDGE["typ"])
+        self.fb_rise = None
+        self.fb_fall = None
         self.ref_edge = None
 
     def deck(self, title, body):
@@ -194,22 +243,45 @@ class PumpBench:
                  ".options method=trap"]
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
+    @staticmethod
+    def clock_buffers(supply):
+        """The pfd's equal ref and fb buffers and the counter's and logic divider's own, as in pll."""
+        return f"""* CLOCK BUFFERS
+xrefpfd refp ref {supply} 0 sg13g2_buf_2
+xfbpfd fbp fb {supply} 0 sg13g2_buf_2
+xrefaux refx ref {supply} 0 sg13g2_buf_2
+xfbaux fbx fb {supply} 0 sg13g2_buf_2
+xlogicdiv {supply} 0 refx clk_logic tspc_div8
+cwref ref 0 6f ; estimate, route as in pll
+cwfb fb 0 6f ; estimate, route as in pll
+cwrefp refp 0 4f ; estimate
+cwfbp fbp 0 4f ; estimate
+cwrefx refx 0 8f ; estimate
+cwfbx fbx 0 6f ; estimate
+crefcnt refx 0 5f ; estimate, counter ref input
+cfbcnt fbx 0 5f ; estimate, counter fb input"""
+
     def reference(self):
-        """Reference source, buffer and the buffer's loads, shared by every deck."""
+        """Reference source and buffer, shared by every deck that compares edges."""
         return f"""* REFERENCE
 * The square steps from its mean, so the coupling capacitor starts settled.
 vrefsq refs 0 pulse(0 0.8 {FIRST_REF:.4e} 30p 30p 970p {T_REF:.4e})
 vrefmean refm refs pwl(0 0 {FIRST_REF:.4e} 0 {FIRST_REF + 30e-12:.4e} -0.4)
 rrefsrc refm refin 50
-xrefbuf vlref 0 refin ref refbuf
-xlogicdiv vllogic 0 ref clk_logic tspc_div8
-cwref ref 0 8f ; estimate, route as in pll
-cref ref 0 5f ; estimate, counter input"""
+xrefbuf vlref 0 refin ref refbuf"""
+
+    def feedback_source(self, first, stop=None, count=None):
+        """fb from a source with the rise and fall that the divider run measured at this corner."""
+        rise, fall = self.fb_rise / 0.8, self.fb_fall / 0.8
+        if count is None:
+            return (f"vfbsq fbs 0 pulse(0 {self.vddl} {first - rise / 2:.5e} {rise:.4e} {fall:.4e} "
+                    f"{T_REF / 2 - rise:.4e} {T_REF:.4e})\nrfbsrc fbs fb 200")
+        return (f"vfbsq fbs 0 pulse(0 {self.vddl} {first - rise / 2:.5e} {rise:.4e} {fall:.4e} "
+                f"{T_REF / 2 - rise:.4e} {T_REF:.4e} {count})\nrfbsrc fbs fb 200")
 
     def phase_path(self, offset, stop):
-        """refbuf, pfd, cp (code 2) and lf, both clocks from sources through real impedances."""
-        ramp = self.fb_edge / 0.8
-        fb_start = self.ref_edge - (CYCLES - 1) * T_REF + offset - ramp / 2
+        """refbuf, clock buffers, pfd, cp (code 2) and lf, both clocks from sources through real impedances."""
+        fb_start = self.ref_edge - (CYCLES - 1) * T_REF + offset
         return f"""* SUPPLIES
 vddcp vddcp 0 {self.vdd}
 vddlf vddlf 0 {self.vdd}
@@ -218,18 +290,17 @@ vlpfd vlpfd 0 {self.vddl}
 vlcp vlcp 0 {self.vddl}
 vllf vllf 0 {self.vddl}
 vcode vcode 0 {self.vddl} ; icp and en from the logic
-vllogic vllogic 0 {self.vddl}
 vbias vbias 0 {self.vdd}
 
 {self.reference()}
 
-* FEEDBACK CLOCK, EDGE OF THE BUFFERED DIVIDER
-vfbsq fbs 0 pulse(0 {self.vddl} {fb_start:.5e} {ramp:.4e} {ramp:.4e} {T_REF / 2 - ramp:.4e} {T_REF:.4e})
-rfbsrc fbs fb 200
-cfb fb 0 6f ; estimate, counter input and route
+* FEEDBACK CLOCK, EDGES OF THE DIVIDER RUN
+{self.feedback_source(fb_start)}
+
+{self.clock_buffers("vlpfd")}
 
 * PHASE PATH
-xpfd vlpfd 0 ref fb up upb dn dnb 0 outwin pfd
+xpfd vlpfd 0 refp fbp up upb dn dnb 0 outwin pfd
 cwin outwin 0 5f ; estimate, lock detector input
 iref vbias iref 20u
 xcp vddcp vlcp 0 up upb dn dnb iref vcode 0 vcode vc vi cp
@@ -237,33 +308,75 @@ vpre vpre 0 0.9
 xlf vddlf vllf 0 vc vi vpre 0 lf
 .tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}"""
 
+    def feedback_deck(self):
+        """div2, cml2cmos, tspc_div8 and the fb buffer from an 8 GHz quadrature output, loaded as in pll."""
+        step = 2.5e-12
+        body = f"""vdd vdd 0 {self.vdd}
+vddl vddl 0 {self.vddl}
+
+* QUADRATURE DIVIDER OUTPUT, THEVENIN SOURCE OF 0.35 V A SIDE
+vclkp clkp 0 sin(1.6 0.175 {F_REF * 16:.4e} 0 0 0)
+vclkn clkn 0 sin(1.6 0.175 {F_REF * 16:.4e} 0 0 180)
+rclkp clkp ip 300
+rclkn clkn in 300
+cwip ip 0 10f ; estimate, as in pll
+cwin in 0 10f ; estimate, as in pll
+
+* FEEDBACK DIVIDER
+xdiv2 vdd 0 ip in d2p d2n div2
+xcml vdd vddl 0 d2p d2n fbck cml2cmos
+xfbdiv vddl 0 fbck fbdiv tspc_div8
+xfbbuf fb fbdiv vddl 0 sg13g2_buf_4
+xfbpfd fbp fb vddl 0 sg13g2_buf_2
+xfbaux fbx fb vddl 0 sg13g2_buf_2
+xpfdload vddl 0 refp fbp up upb dn dnb 0 outwin pfd
+vrefp refp 0 0
+cwfb fb 0 6f ; estimate, as in pll
+cwfbp fbp 0 4f ; estimate
+cwfbx fbx 0 6f ; estimate
+cfbcnt fbx 0 5f ; estimate, counter fb input
+.tran {step:.3e} {FEEDBACK_STOP:.4e} 0 {step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata feedback.dat v(fb) v(fbp)
+.endc"""
+        return self.deck("feedback divider and buffers at 8 GHz", body)
+
     def reference_deck(self):
         stop = FIRST_REF + (CYCLES - 0.5) * T_REF + 0.6e-9
         body = f"""vlref vlref 0 {self.vddl}
 vlpfd vlpfd 0 {self.vddl}
-vllogic vllogic 0 {self.vddl}
 {self.reference()}
-xpfd vlpfd 0 ref 0 up upb dn dnb 0 outwin pfd
+{self.clock_buffers("vlpfd")}
+xpfd vlpfd 0 refp 0 up upb dn dnb 0 outwin pfd
 .tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ref.dat v(ref)
+wrdata ref.dat v(ref) v(refp)
 .endc"""
         return self.deck("reference buffer with its loads", body)
 
     def calibrate(self):
-        """Time of the measured cycle's reference edge at the pfd.
+        """Edges of ref and fb at the corner, and the time of the measured cycle's reference edge.
 
         A mismatch sample moves the buffer's trip point, and its coupling capacitor then settles over
         about 90 ns, so the edge can lie 100 ps or more from the typical delay in the first cycles.
         """
-        self.run_many({"reference": self.reference_deck()})
+        self.run_many({"reference": self.reference_deck(), "feedback": self.feedback_deck()})
+        wave = measure.read_wrdata(self.folder / "feedback" / "feedback.dat")
+        self.fb_rise = edge_10_90(wave["time"], wave["v(fb)"], 0, self.vddl, FEEDBACK_SETTLE)
+        self.fb_fall = edge_90_10(wave["time"], wave["v(fb)"], 0, self.vddl, FEEDBACK_SETTLE)
+        fbp_rise = edge_10_90(wave["time"], wave["v(fbp)"], 0, self.vddl, FEEDBACK_SETTLE)
         wave = measure.read_wrdata(self.folder / "reference" / "ref.dat")
         edges = measure.crossings(wave["time"], wave["v(ref)"], self.vddl / 2)
         self.ref_edge = cycle_edge(edges, CYCLES)
-        return self.ref_edge
+        ref_rise = edge_10_90(wave["time"], wave["v(ref)"], 0, self.vddl, self.ref_edge - T_REF / 4)
+        refp_rise = edge_10_90(wave["time"], wave["v(refp)"], 0, self.vddl, self.ref_edge - T_REF / 4)
+        return dict(fb=self.fb_rise, fb_fall=self.fb_fall, fbp=fbp_rise, ref=ref_rise, refp=refp_rise)
 
     def hold_deck(self, vhold, offset):
         # the measured cycle ends half a period after the reference edge of cycle CYCLES
@@ -280,7 +393,7 @@ rholdi holdi vi 1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata hold.dat v(ref) v(fb) v(up) v(dn) i(vholdc) i(vholdi)
+wrdata hold.dat v(refp) v(fbp) v(up) v(dn) i(vholdc) i(vholdi)
 .endc"""
         return self.deck(f"phase path with vc and vi held at {vhold} V", body)
 
@@ -297,9 +410,106 @@ cport gate 0 {cport:.6g}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ripple.dat v(ref) v(fb) v(vc) v(vi)
+wrdata ripple.dat v(refp) v(fb) v(vc) v(vi)
 .endc"""
         return self.deck("phase path in lock, vc and vi free", body)
+
+    def startup_deck(self, case):
+        """Enable edge, supply ramp or up held from the operating point, then pulses and quiet windows.
+
+        ref and fb come from sources through the pfd's buffers and stay low until RUN_AT, except the
+        single fb edge that releases a held up. No start state is given to the pump.
+        """
+        stop = RUN_AT + 2 * RUN_CYCLES * T_REF + QUIET_GAP + QUIET
+        rise = self.fb_rise / 0.8
+        ref_first = RUN_AT + T_REF / 4
+        ref = (f"vrefsq ref0 0 pulse(0 {self.vddl} {ref_first - rise / 2:.5e} {rise:.4e} {rise:.4e} "
+               f"{T_REF / 2 - rise:.4e} {T_REF:.4e} {2 * RUN_CYCLES})\nrrefsrc ref0 ref 200")
+        # the fb edges sit on the ref edges, then LEAD behind them
+        fb_edges = [ref_first + cycle * T_REF + (LEAD if cycle >= RUN_CYCLES else 0.0)
+                    for cycle in range(2 * RUN_CYCLES)]
+        points = [(0.0, 0.0)]
+        if case == "held":
+            points += [(RELEASE_AT - rise / 2, 0.0), (RELEASE_AT + rise / 2, self.vddl),
+                       (RELEASE_AT + T_REF / 2, self.vddl), (RELEASE_AT + T_REF / 2 + rise, 0.0)]
+        for edge in fb_edges:
+            points += [(edge - rise / 2, 0.0), (edge + rise / 2, self.vddl), (edge + T_REF / 2, self.vddl),
+                       (edge + T_REF / 2 + rise, 0.0)]
+        fb = "vfbsq fb0 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")\nrfbsrc fb0 fb 200"
+        if case == "ramp":
+            supplies = f"""vddcp vddcp 0 pwl(0 0 {EVENT_AT:.4e} 0 {EVENT_AT + RAMP:.4e} {self.vdd})
+vlcp vlcp 0 pwl(0 0 {EVENT_AT:.4e} 0 {EVENT_AT + RAMP:.4e} {self.vddl})
+iref vddcp iref pwl(0 0 {EVENT_AT:.4e} 0 {EVENT_AT + RAMP:.4e} 20u)
+ven en 0 pwl(0 0 {EVENT_AT:.4e} 0 {EVENT_AT + RAMP:.4e} {self.vddl})"""
+        else:
+            enable = (f"pwl(0 0 {EVENT_AT:.4e} 0 {EVENT_AT + 30e-12:.4e} {self.vddl})" if case == "enable"
+                      else f"{self.vddl}")
+            supplies = f"""vddcp vddcp 0 {self.vdd}
+vlcp vlcp 0 {self.vddl}
+iref vddcp iref 20u
+ven en 0 {enable}"""
+        # the pfd starts idle, or with up set for the held case
+        up_flop = 0 if case == "held" else self.vddl
+        start = f".ic v(xpfd.qbu)={up_flop} v(xpfd.xu)={self.vddl} v(xpfd.qbd)={self.vddl} v(xpfd.xd)={self.vddl}"
+        body = f"""* SUPPLIES AND ENABLE
+{supplies}
+vddlf vddlf 0 {self.vdd}
+vllf vllf 0 {self.vddl}
+vlpfd vlpfd 0 {self.vddl}
+
+* CLOCKS
+{ref}
+{fb}
+
+{self.clock_buffers("vlpfd")}
+
+* PHASE PATH, VC AND VI HELD
+xpfd vlpfd 0 refp fbp up upb dn dnb 0 outwin pfd
+cwin outwin 0 5f ; estimate, lock detector input
+xcp vddcp vlcp 0 up upb dn dnb iref vlcp 0 en vc vi cp
+vpre vpre 0 0.9
+xlf vddlf vllf 0 vc vi vpre 0 lf
+vholdc holdc 0 {STARTUP_HOLD}
+rholdc holdc vc 1
+vholdi holdi 0 {STARTUP_HOLD}
+rholdi holdi vi 1
+{start}
+.tran {STEP:.3e} {stop:.4e} 0 50p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.dat v(up) v(dn) v(refp) i(vholdc) i(vholdi)
+.endc"""
+        return self.deck(f"pump start-up case {case}, vc and vi held at {STARTUP_HOLD} V", body)
+
+    def startup_runs(self):
+        """Largest mean current into vc and vi in the quiet windows of every start-up case."""
+        cases = ("enable", "ramp", "held")
+        self.run_many({f"startup_{case}": self.startup_deck(case) for case in cases})
+        last = RUN_AT + T_REF / 4 + (2 * RUN_CYCLES - 1) * T_REF + LEAD + T_REF / 2
+        windows = {"before": (RUN_AT - QUIET, RUN_AT), "after": (last + QUIET_GAP, last + QUIET_GAP + QUIET)}
+        results = {}
+        for case in cases:
+            wave = measure.read_wrdata(self.folder / f"startup_{case}" / "startup.dat")
+            time = wave["time"]
+            # what the pump pushes into vc and vi flows on into the holding sources
+            into_vc, into_vi = wave["i(vholdc)"], wave["i(vholdi)"]
+            pulses = {"up": wave["v(up)"], "dn": wave["v(dn)"]}
+            for window, (start, stop) in windows.items():
+                for node, current in (("vc", into_vc), ("vi", into_vi)):
+                    results[(case, window, node)] = quiet_current(time, current, pulses, start, stop,
+                                                                  self.vddl / 2)
+            # the pump must have worked: charge per leading cycle, and the held up current
+            ref = measure.crossings(time, wave["v(refp)"], self.vddl / 2, "rise")
+            ref = ref[ref > RUN_AT]
+            if ref.size != 2 * RUN_CYCLES:
+                raise PumpError(f"startup_{case}: {ref.size} ref edges at the pfd, {2 * RUN_CYCLES} expected")
+            lead = charge(time, into_vc, ref[-1] - T_REF / 4, ref[-1] + 3 * T_REF / 4)
+            results[(case, "lead", "charge")] = lead
+            if case == "held":
+                results[(case, "held", "vc")] = mean_current(time, into_vc, HELD_FROM, RELEASE_AT - 1e-9)
+        return results
 
     def run_many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
@@ -324,8 +534,8 @@ wrdata ripple.dat v(ref) v(fb) v(vc) v(vi)
     def cycle(self, wave):
         """Measured fb lead of ref at the pfd and net charges of the last whole cycle."""
         middle = self.vddl / 2
-        ref = measure.crossings(wave["time"], wave["v(ref)"], middle)
-        fb = measure.crossings(wave["time"], wave["v(fb)"], middle)
+        ref = measure.crossings(wave["time"], wave["v(refp)"], middle)
+        fb = measure.crossings(wave["time"], wave["v(fbp)"], middle)
         if fb.size < CYCLES:
             raise PumpError("too few fb edges at the pfd")
         edge = cycle_edge(ref, CYCLES)
@@ -350,6 +560,30 @@ wrdata ripple.dat v(ref) v(fb) v(vc) v(vi)
             wave = measure.read_wrdata(self.folder / name / "hold.dat")
             results[(vhold, offset)] = self.cycle(wave)
         return results
+
+
+# START-UP FIGURES
+
+def quiet_figures(results):
+    """Print the start-up cases and the largest quiet current; refuse a pump that did not work."""
+    print(f"# start-up cases with vc and vi held at {STARTUP_HOLD} V: enable edge with the pfd idle, "
+          f"supply ramp over {RAMP * 1e9:.0f} ns, up held from the operating point to {RELEASE_AT * 1e9:.0f} ns")
+    for (case, window, node), value in sorted(results.items()):
+        if node == "charge":
+            print(f"# {case}: {value * 1e15:+.2f} fC into vc in the last cycle with ref leading by "
+                  f"{LEAD * 1e12:.0f} ps")
+            if value < LEAD * 100e-6:
+                raise PumpError(f"{case}: the pump gave {value * 1e15:.2f} fC for a {LEAD * 1e12:.0f} ps lead")
+        elif window == "held":
+            print(f"# {case}: {value * 1e6:+.2f} uA into vc while up is held")
+            if value < 100e-6:
+                raise PumpError(f"{case}: {value * 1e6:.2f} uA into vc while up is held")
+        else:
+            print(f"# {case}, quiet window {window} the pulses: {value * 1e9:+.3f} nA into {node}")
+    quiet = {key: value for key, value in results.items() if key[1] in ("before", "after")}
+    key, worst = worst_magnitude(quiet)
+    print(f"# largest in {key[0]}, window {key[1]} the pulses, into {key[2]}")
+    print(f"quiet_current_na = {abs(worst) * 1e9:.3f}")
 
 
 # VCO GAIN AT THE CORNER
@@ -388,15 +622,23 @@ def main():
     spur = corner == "slow" and not args.mismatch
     sweep = corner == "slow" and not args.mismatch
 
+    # EDGES AT THE CORNER
+    edges = bench.calibrate()
+    print("# 10 to 90 % edges: ref from refbuf, fb from the divider run; refp and fbp at the pfd inputs")
+    print(f"ref_rise_ps = {edges['ref'] * 1e12:.1f}")
+    print(f"fb_rise_ps = {edges['fb'] * 1e12:.1f}")
+    print(f"# fb fall {edges['fb_fall'] * 1e12:.1f} ps")
+    print(f"refp_rise_ps = {edges['refp'] * 1e12:.1f}")
+    print(f"fbp_rise_ps = {edges['fbp'] * 1e12:.1f}")
+
     # NULL OFFSET AT EACH HELD VC
-    bench.calibrate()
     points = [(vhold, offset) for vhold in VHOLDS for offset in OFFSETS]
     if sweep:
         points += [(0.9, offset) for offset in SWEEP]
     results = bench.hold_runs(points)
 
-    print(f"# held vc and vi, refbuf, pfd, cp and lf on transistors at {corner}; fb edge "
-          f"{bench.fb_edge * 1e12:.0f} ps 10-90 at the pfd")
+    print(f"# held vc and vi, refbuf, clock buffers, pfd, cp and lf on transistors at {corner}; "
+          "ref lead measured at the pfd inputs")
     nulls = {}
     for vhold in VHOLDS:
         cycles = [results[(vhold, offset)] for offset in OFFSETS]
@@ -435,7 +677,7 @@ def main():
         lock_offset = null_at(gain["v_lock"], nulls)
         bench.run_many({"ripple": bench.ripple_deck(lock_offset, gain["v_lock"], gain["rport"], gain["cport"])})
         wave = measure.read_wrdata(folder / "ripple" / "ripple.dat")
-        ref = measure.crossings(wave["time"], wave["v(ref)"], bench.vddl / 2)
+        ref = measure.crossings(wave["time"], wave["v(refp)"], bench.vddl / 2)
         start = cycle_edge(ref, RIPPLE_CYCLES - 2) - T_REF / 2
         v1 = fundamental(wave["time"], wave["v(vc)"], T_REF, start, 2)
         print(f"# vco at {corner}: band {gain['band']}, K_v at 16 GHz from transistor VCO decks, port "
@@ -444,6 +686,8 @@ def main():
         print(f"# ripple run in lock: vc and vi free from {gain['v_lock']:.3f} V, ref lead {lock_offset * 1e12:.1f} ps")
         print(f"vc_ripple_fundamental_uv = {v1 * 1e6:.2f}")
         print(f"spur_dbc = {spur_dbc(gain['kv'], v1):.2f}")
+    if not args.mismatch:
+        quiet_figures(bench.startup_runs())
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_minutes = {(time.time() - clock) / 60:.2f}")
     print(f"bench_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")

@@ -28,7 +28,7 @@ xbp2 vcasn bp vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ad=2.4p as=4.8p pd=9.2u ps=18.
 xbcn vcasn vcasn sbn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; a tenth of the proportional cascode
 xrbn sbn vss vss rppd w=1u l=37.5u ; about 0.2 V at 20 uA
 xbcnoff vcasn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascodes off while disabled
-xcasn vcasn vss cap_cmim w=30u l=30u ; holds the cascode gates against switching kicks
+xcasn vcasn vss cap_cmim w=15u l=15u ; holds the cascode gates against switching kicks, settled 30 ns after enable
 
 * PROPORTIONAL DOWN SOURCE
 xpdns tpdn iref vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; base, two quarters of the full current
@@ -36,8 +36,8 @@ xpdns0 tpdn vn0 vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.7p as=2.04p pd=13.4u 
 xpdns1 tpdn vn1 vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=26.8u ps=29.48u ; icp1 adds two quarters
 
 * PROPORTIONAL DOWN STEERING
-xpdnon opdn dn tpdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 40 mV on, small gate load
-xpdnoff dpdn dnb tpdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches its pair
+xpdnon opdn gdnon tpdn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u ; gate load equal to the up switch
+xpdnoff dpdn gdnoff tpdn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u ; matches its pair
 xpdnc vc vcasn opdn vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; shields the pair from the output
 xpdndc dump vcasn dpdn vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; dump side equal to the output side
 
@@ -51,26 +51,24 @@ xubs1 ubs vn1 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=
 xubc vbp vcasn ubs vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; vbp reaches vdd while disabled
 xubd vbp vbp vdd vdd sg13_hv_pmos w=18u l=0.5u ng=3 ad=7.2p as=7.2p pd=26.4u ps=26.4u ; a tenth of the proportional source
 
+* UP CASCODE BIAS
+* Mirror of the nMOS cascode bias. A pMOS diode at the cascode's current density sits on a resistor
+* drop below vdd, so the up switch drains idle near their loaded level and never follow vc or vi
+* down. A switch gate at vdd then sees at most the drop and the switch's overdrive to its drain.
+xbn2 bcp iref vss vss sg13_lv_nmos w=3.7u l=1u ng=4 ad=0.629p as=0.944p pd=5.06u ps=7.59u ; 20 uA, as xbn1
+xbcn2 vcasp vcasn bcp vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; off while disabled, keeps vdd off xbn2
+xbcp vcasp vcasp sbp vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; a tenth of the proportional cascode
+xrbp vdd sbp vss rppd w=1u l=56u ; about 0.3 V at 20 uA
+xcasp vdd vcasp cap_cmim w=15u l=15u ; as vcasn
+
 * PROPORTIONAL UP SOURCE
 xpups tpup vbp vdd vdd sg13_hv_pmos w=180u l=0.5u ng=30 ad=27p as=28.8p pd=207u ps=220.8u ; wide, saturated down to 0.2 V, which vc 1.4 V leaves at slow
 
 * PROPORTIONAL UP STEERING
-xpupon opup gupon tpup vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p as=2.38p pd=14.04u ps=16.38u ; about 60 mV on at slow
-xpupoff dpup gupoff tpup vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.04p as=2.38p pd=14.04u ps=16.38u ; matches its pair
-xpupc vc vss opup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; gate at vss for headroom, still holds opup above 0.6 V
-xpupdc dump vss dpup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; dump side equal to the output side
-
-* UP GATE COUPLING
-* The up gates sit near vdd, so up and upb reach them through capacitors. Each gate is pulled up to
-* the pair's own source by the other gate while that one is low. The off gate then rests at exactly
-* zero gate-source voltage and the switch turns at mid swing of upb, as the down pair does, at any vc.
-xcupon upb gupon cap_cmim w=9u l=9u ; about 120 fF, four times the gates
-xcupoff up gupoff cap_cmim w=9u l=9u ; matches its pair
-xrupon gupon gupoff tpup vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, restores between pulses
-xrupoff gupoff gupon tpup vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, restores between pulses
-* Both gates high is also a steady state of the cross pair, with every up current blocked. A weak
-* pull towards bp, near the on level, leaves only the idle state at the operating point.
-xrupdc gupoff bp vss rhigh w=0.5u l=1000u ; about 2.7 Mohm, weak against the restore
+xpupon opup gupon tpup tpup sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u ; small gate keeps the drive current down
+xpupoff dpup gupoff tpup tpup sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u ; matches its pair
+xpupc vc vcasp opup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; shields the pair from the output
+xpupdc dump vcasp dpup vdd sg13_hv_pmos w=60u l=0.4u ng=12 ad=18p as=21p pd=67.2u ps=78.4u ; dump side equal to the output side
 
 * INTEGRAL DOWN SOURCE
 xidns tidn iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; base, two quarters of the full current
@@ -78,22 +76,54 @@ xidns0 tidn vn0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u p
 xidns1 tidn vn1 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u ; icp1 adds two quarters
 
 * INTEGRAL DOWN STEERING
-xidnon oidn dn tidn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 40 mV on, small gate load
-xidnoff didn dnb tidn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches its pair
+xidnon oidn gdnon tidn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u ; a tenth of the proportional pair
+xidnoff didn gdnoff tidn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u ; matches its pair
 xidnc vi vcasn oidn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; shields the pair from the output
 xidndc dump vcasn didn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; dump side equal to the output side
 
 * INTEGRAL UP SOURCE AND STEERING
 xiups tiup vbp vdd vdd sg13_hv_pmos w=18u l=0.5u ng=3 ad=7.2p as=7.2p pd=26.4u ps=26.4u ; a tenth of the proportional source
-xiupon oiup giupon tiup vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u ; a tenth of the proportional pair
-xiupoff diup giupoff tiup vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u ; matches its pair
-xiupc vi vss oiup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; shields the pair from the output
-xiupdc dump vss diup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; dump side equal to the output side
-xciupon upb giupon cap_cmim w=2.6u l=2.6u ; about 10 fF, as the proportional coupling
-xciupoff up giupoff cap_cmim w=2.6u l=2.6u
-xriupon giupon giupoff tiup vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; restores to the pair's source
-xriupoff giupoff giupon tiup vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xriupdc giupoff bp vss rhigh w=0.5u l=1000u ; same as the proportional pair
+xiupon oiup gupon tiup tiup sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u ; a tenth of the proportional pair
+xiupoff diup gupoff tiup tiup sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u ; matches its pair
+xiupc vi vcasp oiup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; shields the pair from the output
+xiupdc dump vcasp diup vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=3.6p as=3.6p pd=13.2u ps=13.2u ; dump side equal to the output side
+
+* DRIVE TAIL BIAS
+* Both tails hang on diodes of their own, so their gate area stays off iref, which settles at enable.
+xbn3 bdl iref vss vss sg13_lv_nmos w=3.7u l=1u ng=4 ad=0.629p as=0.944p pd=5.06u ps=7.59u ; 20 uA
+xbdl bdl bdl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.68p as=1.02p pd=4.68u ps=7.02u ; thin, matches the down tail
+xbpu bun bdl vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.68p as=1.02p pd=4.68u ps=7.02u ; 20 uA into the up tail diode
+xbun bun bun vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same length as the up tail
+
+* UP DRIVE
+* Current-mode stage, DC coupled, so every gate level follows up and upb and none is held on charge.
+* The tail steers into one of two rppd loads to vdd, about 1 V of swing, so the off switch gate
+* rests at vdd, a little above the pair's source. The thick cascodes keep vdd off the thin pair.
+xutail utail bun vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=13.6p as=14.4p pd=96u ps=104u ; about 1 mA, its loads about 1 V at every corner
+xuon guponc up utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; steers fully with vddl at its gate
+xuoff gupoffc upb utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; matches its pair
+xuonc gupon vdd guponc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; wide, about 0.3 V at slow and 125 C
+xuoffc gupoff vdd gupoffc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u
+xrutop vdd gutop vss rppd w=4u l=1.5u ; about 100 ohm, the off gate about 0.1 V over the switch source
+xruon gutop gupon vss rppd w=2u l=7.6u ; 1 kohm, with the tail about 1 V
+xruoff gutop gupoff vss rppd w=2u l=7.6u
+
+* DOWN DRIVE
+* The same stage turned over. The pMOS pair has its gates at 0 and vddl, so its common source sits
+* near 1.1 V and the on device works in triode, which lets the load rise to about 1 V. No node of
+* this stage goes above about 1.3 V, so it needs no cascode.
+xdtail dtail bdl vdd vdd sg13_lv_pmos w=180u l=1u ng=36 ad=30.6p as=34p pd=216u ps=233u ; 45 units, about 1 mA, as the up tail
+xdon gdnon dnb dtail dtail sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; wide, triode at about 0.1 V
+xdoff gdnoff dn dtail dtail sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; matches its pair
+xrdon gdnon vss vss rppd w=2u l=7.6u ; 1 kohm, as the up loads
+xrdoff gdnoff vss vss rppd w=2u l=7.6u
+
+* INPUT LOAD BALANCE
+* Every pfd output sees one nMOS and one pMOS pair gate, so the four outputs are equally loaded.
+xupdum vddl up vddl vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; as the down pair
+xupbdum vddl upb vddl vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u
+xdndum vss dn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; as the up pair
+xdnbdum vss dnb vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u
 
 * DUMP NODE
 * Every pair dumps its current here while it is off. Up and down dump currents cancel, and the
