@@ -104,7 +104,7 @@ xuon guponc up utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7
 xuoff gupoffc upb utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; matches its pair
 xuonc gupon vdd guponc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; wide, about 0.3 V at slow and 125 C
 xuoffc gupoff vdd gupoffc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u
-xrutop vdd gutop vss rppd w=4u l=1.5u ; about 100 ohm, the off gate about 0.1 V over the switch source
+xrutop vdd gutop vss rppd w=4u l=2.3u ; about 150 ohm, the off gate just over the switch source
 xruon gutop gupon vss rppd w=2u l=7.6u ; 1 kohm, with the tail about 1 V
 xruoff gutop gupoff vss rppd w=2u l=7.6u
 
@@ -112,7 +112,7 @@ xruoff gutop gupoff vss rppd w=2u l=7.6u
 * The same stage turned over. The pMOS pair has its gates at 0 and vddl, so its common source sits
 * near 1.1 V and the on device works in triode, which lets the load rise to about 1 V. No node of
 * this stage goes above about 1.3 V, so it needs no cascode.
-xdtail dtail bdl vdd vdd sg13_lv_pmos w=180u l=1u ng=36 ad=30.6p as=34p pd=216u ps=233u ; 45 units, about 1 mA, as the up tail
+xdtail dtail bdl vdd vdd sg13_lv_pmos w=150u l=1u ng=30 ad=25.5p as=28.9p pd=180u ps=197u ; about 0.85 mA, so the pair crosses near the up pair's overdrive
 xdon gdnon dnb dtail dtail sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; wide, triode at about 0.1 V
 xdoff gdnoff dn dtail dtail sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; matches its pair
 xrdon gdnon vss vss rppd w=2u l=7.6u ; 1 kohm, as the up loads
