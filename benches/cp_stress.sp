@@ -6,10 +6,9 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 iref vdd iref 20u
 
-* STEERING INPUTS, IDLE, UP ON, THEN DN ON
-* The up gates are AC coupled, so up is turned on from the idle state, as the pfd does.
-vupsrc ups 0 pwl(0 0 0.5n 0 0.53n {vddl} 2n {vddl} 2.03n 0)
-vupbsrc upbs 0 pwl(0 {vddl} 0.5n {vddl} 0.53n 0 2n 0 2.03n {vddl})
+* STEERING INPUTS, UP HELD FROM THE OPERATING POINT, THEN DN ON
+vupsrc ups 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
+vupbsrc upbs 0 pwl(0 0 2n 0 2.03n {vddl})
 vdnsrc dns 0 pwl(0 0 2n 0 2.03n {vddl})
 vdnbsrc dnbs 0 pwl(0 {vddl} 2n {vddl} 2.03n 0)
 rup ups up 50
@@ -53,24 +52,35 @@ foreach rail 0 1
   let worst = big(worst, span(v(x1.tpdn), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.tpdn), v(x1.vn0), 0, 0))
   let worst = big(worst, span(v(x1.tpdn), v(x1.vn1), 0, 0))
-  let worst = big(worst, span(v(x1.opdn), v(dn), v(x1.tpdn), 0))
-  let worst = big(worst, span(v(x1.dpdn), v(dnb), v(x1.tpdn), 0))
+  let worst = big(worst, span(v(x1.opdn), v(x1.gdnon), v(x1.tpdn), 0))
+  let worst = big(worst, span(v(x1.dpdn), v(x1.gdnoff), v(x1.tpdn), 0))
   let worst = big(worst, span(v(x1.ubs), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.ubs), v(x1.vn0), 0, 0))
   let worst = big(worst, span(v(x1.ubs), v(x1.vn1), 0, 0))
-  let worst = big(worst, span(v(x1.opup), v(x1.gupon), v(x1.tpup), v(vdd)))
-  let worst = big(worst, span(v(x1.dpup), v(x1.gupoff), v(x1.tpup), v(vdd)))
-  let worst = big(worst, span(v(x1.gupon), v(x1.gupoff), v(x1.tpup), v(vdd)))
-  let worst = big(worst, span(v(x1.gupoff), v(x1.gupon), v(x1.tpup), v(vdd)))
+  let worst = big(worst, span(v(x1.bcp), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.opup), v(x1.gupon), v(x1.tpup), v(x1.tpup)))
+  let worst = big(worst, span(v(x1.dpup), v(x1.gupoff), v(x1.tpup), v(x1.tpup)))
   let worst = big(worst, span(v(x1.tidn), v(iref), 0, 0))
   let worst = big(worst, span(v(x1.tidn), v(x1.vn0), 0, 0))
   let worst = big(worst, span(v(x1.tidn), v(x1.vn1), 0, 0))
-  let worst = big(worst, span(v(x1.oidn), v(dn), v(x1.tidn), 0))
-  let worst = big(worst, span(v(x1.didn), v(dnb), v(x1.tidn), 0))
-  let worst = big(worst, span(v(x1.oiup), v(x1.giupon), v(x1.tiup), v(vdd)))
-  let worst = big(worst, span(v(x1.diup), v(x1.giupoff), v(x1.tiup), v(vdd)))
-  let worst = big(worst, span(v(x1.giupon), v(x1.giupoff), v(x1.tiup), v(vdd)))
-  let worst = big(worst, span(v(x1.giupoff), v(x1.giupon), v(x1.tiup), v(vdd)))
+  let worst = big(worst, span(v(x1.oidn), v(x1.gdnon), v(x1.tidn), 0))
+  let worst = big(worst, span(v(x1.didn), v(x1.gdnoff), v(x1.tidn), 0))
+  let worst = big(worst, span(v(x1.oiup), v(x1.gupon), v(x1.tiup), v(x1.tiup)))
+  let worst = big(worst, span(v(x1.diup), v(x1.gupoff), v(x1.tiup), v(x1.tiup)))
+  let worst = big(worst, span(v(x1.bdl), v(iref), 0, 0))
+  let worst = big(worst, span(v(x1.bdl), v(x1.bdl), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.bun), v(x1.bdl), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.bun), v(x1.bun), 0, 0))
+  let worst = big(worst, span(v(x1.utail), v(x1.bun), 0, 0))
+  let worst = big(worst, span(v(x1.guponc), v(up), v(x1.utail), 0))
+  let worst = big(worst, span(v(x1.gupoffc), v(upb), v(x1.utail), 0))
+  let worst = big(worst, span(v(x1.dtail), v(x1.bdl), v(vdd), v(vdd)))
+  let worst = big(worst, span(v(x1.gdnon), v(dnb), v(x1.dtail), v(x1.dtail)))
+  let worst = big(worst, span(v(x1.gdnoff), v(dn), v(x1.dtail), v(x1.dtail)))
+  let worst = big(worst, span(v(vddl), v(up), v(vddl), v(vdd)))
+  let worst = big(worst, span(v(vddl), v(upb), v(vddl), v(vdd)))
+  let worst = big(worst, span(0, v(dn), 0, 0))
+  let worst = big(worst, span(0, v(dnb), 0, 0))
   let worst = big(worst, span(v(x1.ntail), v(iref), 0, 0))
   echo "lv_mos_max_v_rail_$rail = $&worst"
   let total = big(total, worst)

@@ -182,3 +182,86 @@ def test_edge_10_90_refuses_a_missing_edge():
     time, value = pulse(1e-9, 1e-9, edge=50e-12)
     with pytest.raises(pump.PumpError):
         pump.edge_10_90(time, value, 0, 1.2, 1.5e-9)
+
+
+# FALLING EDGE
+
+def test_edge_90_10_of_a_known_ramp():
+    time = np.linspace(0, 2e-9, 20001)
+    value = 1.2 - 1.2 * np.clip((time - 1e-9) / 50e-12, 0, 1)
+    assert pump.edge_90_10(time, value, 0, 1.2, 0.5e-9) == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_edge_90_10_ignores_a_rising_edge():
+    time = np.linspace(0, 2e-9, 20001)
+    value = 1.2 * np.clip((time - 1e-9) / 50e-12, 0, 1)
+    with pytest.raises(pump.PumpError):
+        pump.edge_90_10(time, value, 0, 1.2, 0.5e-9)
+
+
+# QUIET CURRENT
+
+def test_mean_current_of_a_known_step():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time < 5e-9, 0.0, 40e-9)
+    assert pump.mean_current(time, current, 4e-9, 8e-9) == pytest.approx(30e-9, rel=1e-3)
+
+
+def test_quiet_current_keeps_the_sign():
+    time = np.linspace(0, 10e-9, 10001)
+    low = np.zeros_like(time)
+    assert pump.quiet_current(time, np.full_like(time, -3e-9), {"up": low}, 2e-9, 8e-9, 0.6) \
+        == pytest.approx(-3e-9)
+
+
+def test_quiet_current_refuses_a_pulse_in_the_window():
+    time = np.linspace(0, 10e-9, 10001)
+    up = np.where((time > 6e-9) & (time < 6.1e-9), 1.2, 0.0)
+    with pytest.raises(pump.PumpError):
+        pump.quiet_current(time, np.zeros_like(time), {"up": up}, 2e-9, 8e-9, 0.6)
+
+
+def test_quiet_current_refuses_a_window_outside_or_a_short_input():
+    time = np.linspace(0, 10e-9, 10001)
+    low = np.zeros_like(time)
+    with pytest.raises(pump.PumpError):
+        pump.quiet_current(time, low, {"up": low}, 8e-9, 12e-9, 0.6)
+    with pytest.raises(pump.PumpError):
+        pump.quiet_current(time, low, {"up": low[:-1]}, 2e-9, 8e-9, 0.6)
+
+
+def quiet_results(before=-2e-9, after=4e-9, lead=60e-15, held=200e-6):
+    results = {}
+    for case in ("enable", "ramp", "held"):
+        for node in ("vc", "vi"):
+            results[(case, "before", node)] = 0.0
+            results[(case, "after", node)] = 0.0
+        results[(case, "lead", "charge")] = lead
+    results[("held", "held", "vc")] = held
+    results[("ramp", "before", "vc")] = before
+    results[("held", "after", "vi")] = after
+    return results
+
+
+def figure(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1])
+
+
+def test_quiet_figures_print_the_largest_magnitude(capsys):
+    pump.quiet_figures(quiet_results())
+    assert figure(capsys.readouterr().out, "quiet_current_na") == pytest.approx(4.0)
+    pump.quiet_figures(quiet_results(before=-5e-9))
+    assert figure(capsys.readouterr().out, "quiet_current_na") == pytest.approx(5.0)
+
+
+def test_quiet_figures_catch_a_stuck_up_current(capsys):
+    pump.quiet_figures(quiet_results(after=160e-6))
+    assert figure(capsys.readouterr().out, "quiet_current_na") == pytest.approx(160e3)
+
+
+@pytest.mark.parametrize("lead, held", [(1e-15, 200e-6), (-60e-15, 200e-6), (60e-15, 5e-6)])
+def test_quiet_figures_refuse_a_dead_pump(lead, held):
+    with pytest.raises(pump.PumpError):
+        pump.quiet_figures(quiet_results(lead=lead, held=held))
