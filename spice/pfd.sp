@@ -41,7 +41,7 @@ xrstn2 rst qbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * UP OUTPUTS
 * The pass gate stands in for the inverter of the other path, so up and upb cross together.
 xupa upa qu vddl vss sg13g2_inv_4
-xupdrv up upa vddl vss sg13g2_inv_8 ; coupling capacitors of the up steering gates
+xupdrv up upa vddl vss sg13g2_inv_8 ; one nMOS and one pMOS pair gate of the pump drive, as on every output
 xupgn qu vddl upbp vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u ; delay of the inverter it replaces
 xupgp qu vss upbp vddl sg13_lv_pmos w=4.5u l=0.13u ng=2 ad=0.77p as=1.53p pd=5.18u ps=10.36u
 xupbdrv upb upbp vddl vss sg13g2_inv_8

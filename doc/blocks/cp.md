@@ -4,12 +4,12 @@ The block holds two current-steering pumps on vdd, the proportional pump into vc
 vi with a tenth of the current. Both are built alike, and both steer their up and their down current at the
 output, so no standing current reaches vc or vi between the pulses.
 
-- Down: a thin-oxide nMOS source feeds a thin-oxide nMOS pair driven straight from the PFD at 1.2 V (dn,
-  dnb). The on side sinks from vc through a thick-oxide nMOS cascode, the off side from the dump node
-  through an equal cascode.
-- Up: a thick-oxide pMOS source feeds a thin-oxide pMOS pair. Its gates sit near vdd, so up and upb reach
-  them through cap_cmim capacitors. The on side sources into vc through a thick-oxide pMOS cascode whose
-  gate is at vss, the off side into the dump node through an equal cascode.
+- Down: a thin-oxide nMOS source feeds a thin-oxide nMOS pair. The on side sinks from vc through a
+  thick-oxide nMOS cascode, the off side from the dump node through an equal cascode.
+- Up: a thick-oxide pMOS source feeds a thin-oxide pMOS pair. The on side sources into vc through a
+  thick-oxide pMOS cascode, the off side into the dump node through an equal cascode. Both cascode gates
+  come from replicas, so the switch drains idle near their loaded level.
+- Two current-mode stages, DC coupled, drive the switch gates of both pumps from up, upb, dn and dnb.
 - The dump node takes every off current. Up and down dump currents cancel there, and an 8 pF cap_cmim
   soaks up what is left during unequal pulses.
 - A replica amplifier compares the dump node with vc and trims the up sources until the two are equal.
@@ -50,12 +50,23 @@ scale the down current. The up source is wide (180 um) so that it stays saturate
 Only en is shifted to vdd, by a thick-oxide cross-coupled shifter. Disabled, the pump turns off its
 references and cascodes and pulls vbp to vdd.
 
-## Up gate coupling
+## Switch drive
 
-Each up gate is pulled up to the pair's own source (tpup) by the other gate while that one is low. The off
-gate therefore rests at zero gate-source voltage and the on gate about 1 V below it, whatever the duty cycle,
-and the pair turns at mid swing of upb, as the down pair does at mid swing of dn. A 2.7 Mohm rhigh from the
-dump-side gate to bp removes the state with both gates high at the operating point (see the gate restore note).
+The up stage is a thin nMOS pair on a 1 mA tail with 40 um thick nMOS cascodes (gates at vdd) and 1 kohm
+rppd loads. The loads hang from a 150 ohm rppd to vdd, so the off gate rests just above the switch source
+and the on gate about 1 V below it. The down stage is a thin pMOS pair on a 0.85 mA tail with 1 kohm loads to
+vss. Its common source sits near 1.1 V, so the on device works in triode and the on gate reaches about
+0.9 V. The integral switches share the gates of the proportional switches. The up and down switches are
+all 8 um (0.8 um integral), so the two stages carry equal gate loads, and each PFD output sees one nMOS and
+one pMOS pair gate, the second as a dummy. Both tails mirror iref through diodes of their own (bdl, bun).
+The drive draws about 1.9 mA from vdd at typ, about 3.4 mW.
+
+The up cascode gate (vcasp) comes from a thick pMOS diode at the cascode's current density on a 0.3 V rppd
+drop below vdd, the mirror image of vcasn. While disabled both tails are off, every up gate sits near vdd
+and every down gate at vss, so all switches are off.
+
+The stages hold no state, so an enable edge, a supply ramp or up held at power-up leave no switch on
+between pulses. The pump bench runs these three cases at every corner (see the drive note).
 
 ## Replica amplifier
 
@@ -67,10 +78,9 @@ its crossover lies near 40 MHz. It was not simulated as a loop. Every amplifier 
 ## Ratings
 
 The thick-oxide cascodes, sources and amplifier hold every thin-oxide device below its rating with vc and vi
-at either rail. The stress bench forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), turns up on
-from the idle state, then dn on, then disables the pump, and reads every thin-oxide device of the block. It
-reads 1.53 V against 1.65 V (`signoff sim` of cpstress at fast and 125 C, build/pump/so_stress). An up level
-held high from power-up is not covered (see the ratings note).
+at either rail. The rail stress deck forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), holds up high
+from the operating point, which covers a PFD that powers up set, then turns dn on, then disables the pump,
+and reads every thin-oxide device of the block.
 
 ## Results (schematic)
 

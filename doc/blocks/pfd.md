@@ -15,8 +15,8 @@ reset.
 |---|---|---|
 | vddl, vss | supply | 1.2 V, 0 V |
 | ref, fb | input | vddl CMOS, rising edges compared |
-| up, upb | output | up asserted while ref is ahead, complementary, to the pump's up coupling capacitors |
-| dn, dnb | output | dn asserted while fb is ahead, complementary, to the pump's down steering gates |
+| up, upb | output | up asserted while ref is ahead, complementary, to the pump's up drive stage |
+| dn, dnb | output | dn asserted while fb is ahead, complementary, to the pump's down drive stage |
 | clr | input | 1.2 V, active high, clears outwin |
 | outwin | output | sticky out-of-window flag |
 
@@ -24,8 +24,10 @@ reset.
 
 Each output pair comes from the flop's output node alone. The true output goes through an inv_8, an inv_4
 and an inv_8, and the complement through the same first inverter, a pass gate that is always on, and an
-inv_8, so the two cross together (see the output skew note). The inv_8 drivers carry the up coupling
-capacitors of the pump (about 130 fF a line).
+inv_8, so the two cross together (see the output skew note). Every output drives the same load in the pump,
+one gate of the up drive's nMOS pair and one of the down drive's pMOS pair, the unused one of each as a
+dummy. In `pll`, ref and fb reach the PFD through two equal sg13g2_buf_2 cells with equal wire estimates
+(refp, fbp), and the logic divider and the counter take their clocks from two further buf_2 cells.
 
 ## Reset
 

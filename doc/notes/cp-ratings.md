@@ -10,3 +10,7 @@ capacitors had charged with up high. The pump only ever sees up rise from the id
 bench now starts idle and turns up on at 0.5 ns. It reads 1.53 V at fast and 125 C. An up level that is
 high at power-up and then falls would still overstress the restore pair until the coupling settles, and no
 bench covers that case yet.
+
+With the DC-coupled drive the off up gates rest about 0.15 V below vdd and the up cascodes take their gates
+from a replica, so the switch drains stay near vdd - 0.3 V whatever vc and vi do. The rail stress deck now
+holds up high from the operating point.

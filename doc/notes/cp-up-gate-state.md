@@ -84,3 +84,12 @@ typ unless named, none landed:
    rerun.
 
 The case stays in `signoff/pending` as case-cp-up-gate-third-state.
+
+## Fixed in the circuit
+
+The coupling capacitors and the restore pairs are gone. Both up pairs and both down pairs are now driven
+by DC-coupled current-mode stages (see the drive note), so the gates follow up and upb at every instant and
+the third state no longer exists. The nodes gupon and gupoff remain, now driven, and giupon and giupoff no
+longer exist, because the integral switches share the proportional gates. The pump bench runs an enable
+edge with the PFD idle, a supply ramp and up held from the operating point at every corner, with no start
+state given to the pump, and reads the quiet current into vc and vi (typ 25.7 nA, fast 7.3 nA).

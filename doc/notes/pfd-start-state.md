@@ -37,3 +37,6 @@ coupling gate above its rating and inverts the up steering for a few nanoseconds
 pump when it releases the preset, after the band search and the calibration (`rtl/seq.sv`), so by then
 reference and fb have clocked the PFD for microseconds, but no bench covers a power-up with up held
 high. It stands in `signoff/pending` as case-cp-up-held-at-start.
+
+The pump's up gates are now DC coupled, so a PFD that powers up set only holds the up current on until
+the first fb edge. The pump bench's held case and the rail stress deck now cover it.
