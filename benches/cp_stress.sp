@@ -77,8 +77,8 @@ foreach rail 0 1
   let worst = big(worst, span(v(x1.dtail), v(x1.bdl), v(vdd), v(vdd)))
   let worst = big(worst, span(v(x1.gdnon), v(dnb), v(x1.dtail), v(x1.dtail)))
   let worst = big(worst, span(v(x1.gdnoff), v(dn), v(x1.dtail), v(x1.dtail)))
-  let worst = big(worst, span(v(vddl), v(up), v(vddl), v(vdd)))
-  let worst = big(worst, span(v(vddl), v(upb), v(vddl), v(vdd)))
+  let worst = big(worst, span(v(vddl), v(up), v(vddl), v(vddl)))
+  let worst = big(worst, span(v(vddl), v(upb), v(vddl), v(vddl)))
   let worst = big(worst, span(0, v(dn), 0, 0))
   let worst = big(worst, span(0, v(dnb), 0, 0))
   let worst = big(worst, span(v(x1.ntail), v(iref), 0, 0))

@@ -104,6 +104,10 @@ xuon guponc up utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7
 xuoff gupoffc upb utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; matches its pair
 xuonc gupon vdd guponc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u ; wide, about 0.3 V at slow and 125 C
 xuoffc gupoff vdd gupoffc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=44.8u ps=56u
+* A cascode whose pair is off would let its source creep to within a subthreshold drop of vdd, 1.66 V
+* over a grounded gate at fast and 125 C. A bleed to vss holds each source about 0.5 V lower.
+xbluon guponc vss vss rhigh w=0.5u l=40u ; about 100 kohm, on while disabled too
+xbluoff gupoffc vss vss rhigh w=0.5u l=40u
 xrutop vdd gutop vss rppd w=4u l=2.3u ; about 150 ohm, the off gate just over the switch source
 xruon gutop gupon vss rppd w=2u l=7.6u ; 1 kohm, with the tail about 1 V
 xruoff gutop gupoff vss rppd w=2u l=7.6u
@@ -120,8 +124,8 @@ xrdoff gdnoff vss vss rppd w=2u l=7.6u
 
 * INPUT LOAD BALANCE
 * Every pfd output sees one nMOS and one pMOS pair gate, so the four outputs are equally loaded.
-xupdum vddl up vddl vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; as the down pair
-xupbdum vddl upb vddl vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u
+xupdum vddl up vddl vddl sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u ; as the down pair
+xupbdum vddl upb vddl vddl sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.1p as=4.8p pd=27.5u ps=32u
 xdndum vss dn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; as the up pair
 xdnbdum vss dnb vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u
 

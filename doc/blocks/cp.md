@@ -92,36 +92,34 @@ into vc and vi is zero. A positive null means ref must lead.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| null offset at vc 0.4 V | -23.8 ps | -14.2 ps | -35.0 ps |
-| null offset at vc 0.9 V | -22.3 ps | -7.0 ps | -34.8 ps |
-| null offset at vc 1.4 V | +14.8 ps | +33.6 ps | -0.6 ps |
-| static phase error (worst), limit 30 ps | 23.8 ps | 33.6 ps (missed) | 35.0 ps (missed) |
-| up and dn widths at zero error | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps |
+| null offset at vc 0.4 V | -0.9 ps | +4.9 ps | -3.1 ps |
+| null offset at vc 0.9 V | -12.0 ps | -0.7 ps | -14.6 ps |
+| null offset at vc 1.4 V | -10.8 ps | +3.1 ps | -15.0 ps |
+| static phase error (worst), limit 30 ps | 12.0 ps | 4.9 ps | 15.0 ps |
+| up and dn widths at zero error | 96.8, 99.9 ps | 129.2, 133.2 ps | 72.3, 74.5 ps |
+| quiet current into vc or vi, limit 50 nA | 25.7 nA | 164.5 nA (missed) | 7.3 nA |
+| ref and fb 10 to 90 % rise at the pfd inputs | 49.4, 49.3 ps | 67.0, 66.8 ps | 36.0, 36.3 ps |
 | K_v at 16 GHz, transistor VCO (band 3) | | 662.9 MHz/V | |
-| ripple fundamental on vc in lock | | 1.67 mV | |
-| reference spur, limit -40 dBc | | -59.1 dBc | |
-| bench CPU time | 1.5 min | 5.1 min | 1.3 min |
+| ripple fundamental on vc in lock | | 2.37 mV | |
+| reference spur, limit -40 dBc | | -56.1 dBc | |
+| bench wall time, 2 workers | 1.6 min | 3.7 min | 1.5 min |
 
-The columns come from build/pump/k_typ, build/pump/j_slow and build/pump/k_fast, each a run of
-`benches/pump.py` outside signoff at the corner of the locked table. For the spur the ripple run starts
-in lock at the fitted lock voltage (0.854 V at slow) with ref leading by the null offset interpolated
-there, and loads vc with the control port as the VCO's AC run fits it (3.21 pF behind 551 ohm at slow).
+Each column is a run of `benches/pump.py --workers 2` outside signoff with signoff's header of the corner
+(build/dev/p_typ, p_slowf, p_fast). The bleed resistors on the up drive cascodes were added after these
+runs, and a rerun at typ of the null search alone then read -2.1, -13.3 and -12.1 ps. The slow and fast
+columns were not rerun. The fb edge comes from a run of div2, cml2cmos, tspc_div8 and the fb buffer in the
+same bench, and ref from refbuf, both through the PFD's equal buffers.
 
 | ref lead at the pfd, slow, vc 0.9 V | net charge per cycle |
 |---|---|
-| -22.6 ps | -4.934 fC |
-| +2.4 ps | +2.874 fC |
-| +27.4 ps | +10.939 fC |
+| -25.6 ps | -11.307 fC |
+| -0.5 ps | -1.227 fC |
+| +24.5 ps | +11.410 fC |
 
-The charge rises by 312 uA per second of lead from the first point to the second and by 323 uA from the
-second to the third, so it passes through zero error linearly and there is no dead zone. Both gains lie
-above the 220 uA of the two pumps because the later pulse shortens near zero error (see the reset gain
-note).
+The charge rises by 402 uA per second of lead from the first point to the second and by 505 uA from the
+second to the third, so there is no dead zone.
 
-The static phase error is missed at slow (at vc 1.4 V) and at fast (at vc 0.4 V). The up branch delivers
-more charge at low vc than at high vc, because its output node idles at vc and is charged to its loaded
-level in every pulse, and at the top of the window at slow the up source runs out of headroom. The attempts
-so far are in the up headroom note. Mismatch samples and crossings are below.
+The mismatch samples and crossings below were run on the AC-coupled drive and were not rerun.
 
 ## Mismatch samples
 
