@@ -34,17 +34,19 @@ FEEDBACK_STOP = 6e-9
 FEEDBACK_SETTLE = 3e-9                  # the divider's first outputs after the operating point are left out
 
 # START-UP CASES
-# The pump's bias settles over about 100 ns after an enable edge or a supply ramp, so the PFD is
-# kept idle until RUN_AT. A stuck switch shows in the quiet window before it and in the one after
-# the last pulse. The switch nodes recover from each pulse with a subthreshold tail of a few uA that
-# falls off as 1/t, so the window after the pulses starts QUIET_GAP after the last one.
+# The trim loop slews the dump node for up to 150 ns after a supply ramp at slow, and the replica
+# amplifier's input capacitance couples about 0.2 uA into vc meanwhile, so the pfd is kept idle until
+# RUN_AT. A stuck switch shows in the quiet window before it, in the zero-error cycles and in the
+# window after the last pulse. The switch nodes recover from each pulse with a subthreshold tail of a
+# few uA that falls off as 1/t, so that window starts QUIET_GAP after the last pulse.
 EVENT_AT = 2e-9
 RAMP = 50e-9
 RELEASE_AT = 50e-9
-RUN_AT = 150e-9
+RUN_AT = 250e-9
 QUIET = 10e-9
 QUIET_GAP = 20e-9
 RUN_CYCLES = 3                          # at zero error, then as many with ref leading by LEAD
+ZERO_CHARGE = 30e-15                    # a cycle at zero error, 20 times the static phase row's charge at slow
 LEAD = 300e-12
 HELD_FROM = 10e-9
 STARTUP_HOLD = 0.9
@@ -507,6 +509,8 @@ wrdata startup.dat v(up) v(dn) v(refp) i(vholdc) i(vholdi)
                 raise PumpError(f"startup_{case}: {ref.size} ref edges at the pfd, {2 * RUN_CYCLES} expected")
             lead = charge(time, into_vc, ref[-1] - T_REF / 4, ref[-1] + 3 * T_REF / 4)
             results[(case, "lead", "charge")] = lead
+            zero = [charge(time, into_vc, edge - T_REF / 4, edge + 3 * T_REF / 4) for edge in ref[:RUN_CYCLES]]
+            results[(case, "zero", "charge")] = max(zero, key=abs)
             if case == "held":
                 results[(case, "held", "vc")] = mean_current(time, into_vc, HELD_FROM, RELEASE_AT - 1e-9)
         return results
@@ -569,7 +573,11 @@ def quiet_figures(results):
     print(f"# start-up cases with vc and vi held at {STARTUP_HOLD} V: enable edge with the pfd idle, "
           f"supply ramp over {RAMP * 1e9:.0f} ns, up held from the operating point to {RELEASE_AT * 1e9:.0f} ns")
     for (case, window, node), value in sorted(results.items()):
-        if node == "charge":
+        if window == "zero":
+            print(f"# {case}: {value * 1e15:+.2f} fC into vc in the worst cycle at zero error at the sources")
+            if abs(value) > ZERO_CHARGE:
+                raise PumpError(f"{case}: {value * 1e15:.2f} fC in a cycle at zero error")
+        elif node == "charge":
             print(f"# {case}: {value * 1e15:+.2f} fC into vc in the last cycle with ref leading by "
                   f"{LEAD * 1e12:.0f} ps")
             if value < LEAD * 100e-6:

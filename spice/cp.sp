@@ -108,7 +108,7 @@ xuoffc gupoff vdd gupoffc vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=12p as=15p pd=4
 * over a grounded gate at fast and 125 C. A bleed to vss holds each source about 0.5 V lower.
 xbluon guponc vss vss rhigh w=0.5u l=40u ; about 100 kohm, on while disabled too
 xbluoff gupoffc vss vss rhigh w=0.5u l=40u
-xrutop vdd gutop vss rppd w=4u l=2.3u ; about 150 ohm, the off gate just over the switch source
+xrutop vdd gutop vss rppd w=4u l=1.5u ; about 100 ohm, the off gate about 0.1 V over the switch source at slow
 xruon gutop gupon vss rppd w=2u l=7.6u ; 1 kohm, with the tail about 1 V
 xruoff gutop gupoff vss rppd w=2u l=7.6u
 

@@ -230,13 +230,14 @@ def test_quiet_current_refuses_a_window_outside_or_a_short_input():
         pump.quiet_current(time, low, {"up": low[:-1]}, 2e-9, 8e-9, 0.6)
 
 
-def quiet_results(before=-2e-9, after=4e-9, lead=60e-15, held=200e-6):
+def quiet_results(before=-2e-9, after=4e-9, lead=60e-15, held=200e-6, zero=-3e-15):
     results = {}
     for case in ("enable", "ramp", "held"):
         for node in ("vc", "vi"):
             results[(case, "before", node)] = 0.0
             results[(case, "after", node)] = 0.0
         results[(case, "lead", "charge")] = lead
+        results[(case, "zero", "charge")] = zero
     results[("held", "held", "vc")] = held
     results[("ramp", "before", "vc")] = before
     results[("held", "after", "vi")] = after
@@ -265,3 +266,9 @@ def test_quiet_figures_catch_a_stuck_up_current(capsys):
 def test_quiet_figures_refuse_a_dead_pump(lead, held):
     with pytest.raises(pump.PumpError):
         pump.quiet_figures(quiet_results(lead=lead, held=held))
+
+
+@pytest.mark.parametrize("zero", [320e-15, -40e-15])
+def test_quiet_figures_refuse_a_stuck_current_in_the_pulsed_cycles(zero):
+    with pytest.raises(pump.PumpError):
+        pump.quiet_figures(quiet_results(zero=zero))
