@@ -92,31 +92,30 @@ into vc and vi is zero. A positive null means ref must lead.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| null offset at vc 0.4 V | -0.9 ps | +4.9 ps | -3.1 ps |
-| null offset at vc 0.9 V | -12.0 ps | -0.7 ps | -14.6 ps |
-| null offset at vc 1.4 V | -10.8 ps | +3.1 ps | -15.0 ps |
-| static phase error (worst), limit 30 ps | 12.0 ps | 4.9 ps | 15.0 ps |
-| up and dn widths at zero error | 96.8, 99.9 ps | 129.2, 133.2 ps | 72.3, 74.5 ps |
-| quiet current into vc or vi, limit 50 nA | 25.7 nA | 164.5 nA (missed) | 7.3 nA |
+| null offset at vc 0.4 V | +0.6 ps | +7.5 ps | -2.3 ps |
+| null offset at vc 0.9 V | -10.5 ps | +1.8 ps | -13.7 ps |
+| null offset at vc 1.4 V | -9.1 ps | +5.6 ps | -14.1 ps |
+| static phase error (worst), limit 30 ps | 10.5 ps | 7.5 ps | 14.1 ps |
+| up and dn widths at zero error | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps |
+| quiet current into vc or vi, limit 50 nA | 9.1 nA | 6.8 nA | 3.3 nA |
 | ref and fb 10 to 90 % rise at the pfd inputs | 49.4, 49.3 ps | 67.0, 66.8 ps | 36.0, 36.3 ps |
 | K_v at 16 GHz, transistor VCO (band 3) | | 662.9 MHz/V | |
-| ripple fundamental on vc in lock | | 2.37 mV | |
-| reference spur, limit -40 dBc | | -56.1 dBc | |
-| bench wall time, 2 workers | 1.6 min | 3.7 min | 1.5 min |
+| ripple fundamental on vc in lock | | 2.32 mV | |
+| reference spur, limit -40 dBc | | -56.3 dBc | |
+| bench wall time, 2 workers | 1.8 min | 4.0 min | 1.8 min |
 
-Each column is a run of `benches/pump.py --workers 2` outside signoff with signoff's header of the corner
-(build/dev/p_typ, p_slowf, p_fast). The bleed resistors on the up drive cascodes were added after these
-runs, and a rerun at typ of the null search alone then read -2.1, -13.3 and -12.1 ps. The slow and fast
-columns were not rerun. The fb edge comes from a run of div2, cml2cmos, tspc_div8 and the fb buffer in the
-same bench, and ref from refbuf, both through the PFD's equal buffers.
+Each column is a run of `benches/pump.py --workers 2` outside signoff with signoff's header and leaf
+netlist of the corner (build/dev/f_typ, f_slow and f_fast). The fb edge comes from a run of div2, cml2cmos,
+tspc_div8 and the fb buffer in the same bench, and ref from refbuf, both through the PFD's equal buffers. The
+quiet current is the largest of the start-up cases (see the drive note).
 
 | ref lead at the pfd, slow, vc 0.9 V | net charge per cycle |
 |---|---|
-| -25.6 ps | -11.307 fC |
-| -0.5 ps | -1.227 fC |
-| +24.5 ps | +11.410 fC |
+| -25.6 ps | -12.209 fC |
+| -0.5 ps | -2.394 fC |
+| +24.5 ps | +10.095 fC |
 
-The charge rises by 402 uA per second of lead from the first point to the second and by 505 uA from the
+The charge rises by 392 uA per second of lead from the first point to the second and by 499 uA from the
 second to the third, so there is no dead zone.
 
 The mismatch samples and crossings below were run on the AC-coupled drive and were not rerun.

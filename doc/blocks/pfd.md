@@ -55,13 +55,14 @@ the other order of the same edges, and the flag was not set by the end of the ru
 
 ## Results (schematic)
 
-From the pump bench, vc held at 0.9 V, widths at the PFD outputs at mid swing, interpolated to zero phase
-error at the PFD inputs.
+From the pump bench (build/dev/f_typ, f_slow and f_fast), vc held at 0.9 V, widths at the PFD outputs at
+mid swing, interpolated to zero phase error at the PFD inputs. With equal loads on the four outputs the up and
+dn widths lie within 4 ps of each other, against 14 to 20 ps with the pump's former coupling capacitors on up.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| up width at zero error | 93.7 ps | 122.9 ps | 70.9 ps |
-| dn width at zero error | 108.0 ps | 143.4 ps | 80.1 ps |
-| charge gain through zero error | | 312 to 323 uA | |
+| up width at zero error | 97.2 ps | 129.7 ps | 72.6 ps |
+| dn width at zero error | 99.9 ps | 133.2 ps | 74.5 ps |
+| charge gain through zero error | | 392 to 499 uA | |
 
 The slow widths are the project's own row (100 to 150 ps).

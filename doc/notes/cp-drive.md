@@ -26,6 +26,11 @@ The first cut followed the plan literally and failed in four ways, each found on
   below vdd, and the switch wells sit at their own source. The null at typ moved to +11 ps and at slow to
   +15 to +22 ps. The down tail was then cut from 1 to 0.85 mA, so the down gates cross at about the same
   overdrive as the up gates, and the slow nulls came to +4.9, -0.7 and +3.1 ps.
+- The rail stress deck at fast and 125 C then read 1.89 V on the dummy pMOS gates of up and upb, whose
+  wells were at vdd, and, with the wells at vddl, 1.658 V from gate to drain of the up pair device that
+  is off, whose drain crept to within a subthreshold drop of vdd behind its cascode. The dummy wells are
+  at vddl, and a 100 kohm rhigh bleed from each cascode source to vss holds it about 0.5 V lower. The
+  deck now reads 1.510 V.
 
 ## Switch nodes between pulses
 
@@ -35,3 +40,15 @@ after each pulse it returns through the cascode with a subthreshold tail of a fe
 (about 2 uA 0.7 ns after the pulse at slow). This charge belongs to the pulse and is counted in the charge
 per cycle. The pump bench therefore reads the quiet current 20 ns after the last pulse, where the tails have
 died down to a few nA.
+
+The first quiet window before the pulses ended 150 ns after the start, and at slow it read 164 nA in the
+supply-ramp case. A 600 ns run of that deck showed the dump node still rising from 0.46 to 0.9 V until about
+150 ns, while the trim loop slewed it, and the current into vc fell to 0.1 nA by 200 ns. A drop of 0.1 V
+instead of 0.15 V in the up loads' common resistor, which gives the off switches more margin, did not
+change it (176 nA). We take it to be the replica amplifier's input capacitance at vc moving with the
+tail nodes while the dump node slews, which was not traced further. The pulses now start at 250 ns, and the
+window before them reads 1.6 nA at slow. A stuck switch would still show there, in the zero-error cycles
+(each under 30 fC) and in the window after the pulses.
+
+The drive draws 1.94 mA more from vdd than the AC-coupled pump at typ (2.27 against 0.34 mA for the whole
+block, operating point with the PFD idle), 3.5 mW.

@@ -25,3 +25,7 @@ has a second cause besides headroom. The up output node idles at vc, because the
 and every pulse first charges it to its loaded level, which lies about 0.2 V above vc at low vc and only a
 few tens of mV above it at 1.4 V. That charge reaches vc after the pulse, so the up branch gives more charge
 at low vc. At fast this puts the nulls at 0.4 and 0.9 V near -35 ps (run k_fast).
+
+With the up cascode biased from a replica and the DC-coupled drive (see the drive note), the output node
+idles near its loaded level, and the nulls at slow are +7.5, +1.8 and +5.6 ps at 0.4, 0.9 and 1.4 V
+(build/dev/f_slow, schematic). The spread over the window is 11 ps at slow, 11 ps at typ and 12 ps at fast.
