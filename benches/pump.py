@@ -272,14 +272,11 @@ vrefmean refm refs pwl(0 0 {FIRST_REF:.4e} 0 {FIRST_REF + 30e-12:.4e} -0.4)
 rrefsrc refm refin 50
 xrefbuf vlref 0 refin ref refbuf"""
 
-    def feedback_source(self, first, stop=None, count=None):
+    def feedback_source(self, first):
         """fb from a source with the rise and fall that the divider run measured at this corner."""
         rise, fall = self.fb_rise / 0.8, self.fb_fall / 0.8
-        if count is None:
-            return (f"vfbsq fbs 0 pulse(0 {self.vddl} {first - rise / 2:.5e} {rise:.4e} {fall:.4e} "
-                    f"{T_REF / 2 - rise:.4e} {T_REF:.4e})\nrfbsrc fbs fb 200")
         return (f"vfbsq fbs 0 pulse(0 {self.vddl} {first - rise / 2:.5e} {rise:.4e} {fall:.4e} "
-                f"{T_REF / 2 - rise:.4e} {T_REF:.4e} {count})\nrfbsrc fbs fb 200")
+                f"{T_REF / 2 - rise:.4e} {T_REF:.4e})\nrfbsrc fbs fb 200")
 
     def phase_path(self, offset, stop):
         """refbuf, clock buffers, pfd, cp (code 2) and lf, both clocks from sources through real impedances."""

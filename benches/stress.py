@@ -261,12 +261,20 @@ xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (
 xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
 xdivn cn 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
 xrefbuf vddl 0 refin ref refbuf
-xlogicdiv vddl 0 ref clk_logic tspc_div8
 vfbsrc fbsrc 0 pwl({fb_pwl})
 rfbsrc fbsrc fb 50
-cfbload fb 0 6f ; estimate of the counter input and route
-cwref ref 0 8f ; estimate, as in pll
-xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
+* clock buffers as in pll
+xrefpfd refp ref vddl 0 sg13g2_buf_2
+xfbpfd fbp fb vddl 0 sg13g2_buf_2
+xrefaux refx ref vddl 0 sg13g2_buf_2
+xfbaux fbx fb vddl 0 sg13g2_buf_2
+xlogicdiv vddl 0 refx clk_logic tspc_div8
+cwref ref 0 6f ; estimate, as in pll
+cwfb fb 0 6f ; estimate, as in pll
+cwrefp refp 0 4f ; estimate
+cwfbp fbp 0 4f ; estimate
+cfbload fbx 0 11f ; estimate of the counter input and route
+xpfd vddl 0 refp fbp up upb dn dnb low outwin pfd
 xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
 xlf vdd vddl 0 vc vi vpre low lf
 {hold}

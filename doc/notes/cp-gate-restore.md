@@ -13,3 +13,4 @@ constant with the coupling capacitor is about 0.3 us, so it does not move the ga
 and the null offset at fast was 1.7 ps further from zero with it. The pump
 bench also sets the PFD's precharge and output nodes to their reset state in its operating point, and the
 charge per cycle is settled in the second cycle.
+The restore pair and its pull are gone with the DC-coupled drive (see the drive note).
