@@ -118,30 +118,27 @@ quiet current is the largest of the start-up cases (see the drive note).
 The charge rises by 392 uA per second of lead from the first point to the second and by 499 uA from the
 second to the third, so there is no dead zone.
 
-The mismatch samples and crossings below were run on the AC-coupled drive and were not rerun.
-
 ## Mismatch samples
 
 The bench `pumpmm` runs the same null search at slow with the kit's mismatch models. signoff loads the
 mismatch sections of the kit's corner libraries (lv and hv MOS, resistors, capacitors and HBT) and sets
 `.option seed` to the sample's number, and the kit's models draw each device's parameters with agauss from
-that seed. Every deck of one sample sees the same draw. The buffer's reference edge moves by up to 130 ps in
-the first cycles of some samples, so each sample first runs the reference buffer alone and places fb
-against the edge it measures.
+that seed. Every deck of one sample sees the same draw. Each sample first runs the reference buffer and the
+divider alone and places fb against the reference edge it measures.
+
+The 20 samples below were run outside signoff, by `benches/pump.py --mismatch --workers 1` with a header
+written the same way (mos_ss_mismatch for lv and hv MOS, res_wcs_mismatch, cap_wcs_mismatch,
+hbt_wcs_mismatch, seeds 1 to 20, build/dev/mm), two samples at a time.
 
 | figure (slow, 20 samples) | value |
 |---|---|
-| static phase error, smallest and largest | 26.7 ps (sample 1), 41.4 ps (sample 13) |
-| mean and standard deviation | 34.1 ps, 3.8 ps |
-| samples above 30 ps | 17 |
-| null at vc 1.4 V, sample 1 and sample 2 | +26.7 ps, +30.6 ps |
-| CPU time a sample | 0.95 to 1.90 min |
+| static phase error, smallest and largest | 3.3 ps (sample 11), 15.5 ps (sample 16) |
+| mean and standard deviation | 7.9 ps, 3.9 ps |
+| samples above 30 ps | 0 |
+| worst vc | 0.4 V in 9 samples, 0.9 V in 6, 1.4 V in 5 |
+| wall time a sample, one worker | 1.15 to 1.60 min |
 
-The worst vc is 1.4 V in every sample. Samples 1 to 4 and 6 to 20 come from `signoff sim` with 20 samples
-(build/pump/so_mm). Sample 5 failed there, because its reference buffer came out of the operating point
-high and the first source edge left no rising edge, which the bench then counted wrong. The bench now finds
-the edge by its cycle, and sample 5 was rerun by hand with signoff's header for that sample (29.2 ps,
-build/pump/mm5). The CPU time of a sample was measured on a shared machine and rose with its load.
+The crossings below were run on the AC-coupled drive and were not rerun.
 
 ## Crossings
 
