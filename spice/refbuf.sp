@@ -17,5 +17,5 @@ xp2 sq mid vddl vddl sg13_lv_pmos w=10u l=0.39u ng=4 ad=1.7p as=2.55p pd=11.7u p
 
 * OUTPUT DRIVERS
 x3 drv sq vddl vss sg13g2_inv_1 ; small load on the squaring stage
-x4 out drv vddl vss sg13g2_inv_4 ; pfd, tspc_div8 and route
+x4 out drv vddl vss sg13g2_inv_4 ; the two clock buffers and the route
 .ends

@@ -4,7 +4,8 @@ refbuf squares the 487.5 to 512.5 MHz reference (0.4 to 1.2 Vpp, sine or square,
 clock for the PFD and the logic divider. The input is AC-coupled by a 3 pF cap_cmim and a 250 ohm rppd into
 a self-biased inverter, whose 30 kohm rppd feedback holds its input at the trip point (about 0.55 V). A
 second inverter with the same n/p ratio and length squares the signal, and an inv_1 and inv_4 drive the
-load.
+load. In `pll` that load is two sg13g2_buf_2 cells, one for the PFD (equal to the one on fb) and one for the
+logic divider and the counter.
 
 | port | direction | level |
 |---|---|---|
@@ -47,8 +48,8 @@ places the reference.
 
 One run each, outside CI, of a short deck written for these runs and not kept in the project, with
 headers written for the crossing. One instance takes a 0.4 Vpp sine at 487.5 MHz and one a
-0.8 Vpp square at 500 MHz through 50 ohm, each loaded by a pfd input, a tspc_div8 and 8 fF of route. These
-runs include the input resistor.
+0.8 Vpp square at 500 MHz through 50 ohm, each loaded by a pfd input, a tspc_div8 and 8 fF of route, the
+load before the clock buffers were added. These runs include the input resistor.
 
 | crossing | duty cycle, 0.4 Vpp sine | output high, low | delay, 0.8 Vpp square | vddl current, both |
 |---|---|---|---|---|
