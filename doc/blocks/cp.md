@@ -105,7 +105,9 @@ into vc and vi is zero. A positive null means ref must lead.
 | bench wall time, 2 workers | 1.8 min | 4.0 min | 1.8 min |
 
 Each column is a run of `benches/pump.py --workers 2` outside signoff with signoff's header and leaf
-netlist of the corner (build/dev/f_typ, f_slow and f_fast). The fb edge comes from a run of div2, cml2cmos,
+netlist of the corner (build/dev/f_typ, f_slow and f_fast). `signoff sim` of pump at each corner, with the
+bench's command given `--workers 2` for that run only, printed the same figures and judged static_phase,
+pump_quiet_current, and at slow pulse_width and ref_spur, met (build/signoff/goulitclock.sim.pump). The fb edge comes from a run of div2, cml2cmos,
 tspc_div8 and the fb buffer in the same bench, and ref from refbuf, both through the PFD's equal buffers. The
 quiet current is the largest of the start-up cases (see the drive note).
 
@@ -138,21 +140,16 @@ hbt_wcs_mismatch, seeds 1 to 20, build/dev/mm), two samples at a time.
 | worst vc | 0.4 V in 9 samples, 0.9 V in 6, 1.4 V in 5 |
 | wall time a sample, one worker | 1.15 to 1.60 min |
 
-The crossings below were run on the AC-coupled drive and were not rerun.
-
 ## Crossings
 
-The pump bench was run once outside CI at the crossings that the specification's ranges allow, with the
-fb edge and null search of the nearest corner (build/pump/x_NAME, schematic).
+The null search of the pump bench (`--mismatch`, one worker) was run once outside CI at the two crossings
+that came closest to the row on the AC-coupled drive, with a header written for each (build/dev/x_NAME,
+schematic). The edges are measured in the same run.
 
-| crossing | null at 0.4, 0.9, 1.4 V | static phase error | up, dn width |
-|---|---|---|---|
-| ss, wcs passives and HBT, 1.71/1.14 V, -40 C | -7.3, -6.9, +30.2 ps | 30.2 ps (missed) | 128.3, 142.9 ps |
-| ff, bcs passives and HBT, 1.71/1.14 V, 125 C | -21.7, -12.4, +23.0 ps | 23.0 ps | 77.7, 95.5 ps |
-| tt transistors, wcs passives, 1.8/1.2 V, 27 C | -24.5, -22.7, +14.2 ps | 24.5 ps | 93.1, 107.9 ps |
-| tt transistors, bcs passives, 1.8/1.2 V, 27 C | -22.8, -21.7, +15.7 ps | 22.8 ps | 94.2, 108.0 ps |
+| crossing | null at 0.4, 0.9, 1.4 V | static phase error |
+|---|---|---|
+| ss, wcs passives and HBT, 1.71/1.14 V, -40 C | +3.2, -2.8, +7.5 ps | 7.5 ps |
+| ff, bcs passives and HBT, 1.71/1.14 V, 125 C | -1.0, -10.5, -7.7 ps | 10.5 ps |
 
-Nothing stopped working at the crossings. Slow and cold misses the static phase error by 0.2 ps at vc 1.4 V,
-for the same reason as the slow corner. Its spur is -54.3 dBc with K_v 745.5 MHz/V (band 4). The first slow
-and cold run lost its spur because the operating point of the ripple deck failed, and the bench now retries
-a failed operating point once with 10 Gohm from every node to ground.
+The AC-coupled drive read 30.2 and 23.0 ps there. The typical transistors with wcs and bcs passives were not
+rerun.
