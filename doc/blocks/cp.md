@@ -82,6 +82,12 @@ at either rail. The rail stress deck forces vc and vi to 0 V and to vdd at fast 
 from the operating point, which covers a PFD that powers up set, then turns dn on, then disables the pump,
 and reads every thin-oxide device of the block.
 
+| run at fast and 125 C (schematic) | largest thin-oxide terminal pair |
+|---|---|
+| rail stress deck, `signoff sim` of cpstress | 1.510 V (xbpu, drain to source) |
+| stress bench, six pump runs (`benches/stress.py --workers 2`, build/dev/stress) | 1.513 to 1.517 V |
+| stress bench, all 28 runs | 1.521 V, in the VCO (run vco_vc0) |
+
 ## Results (schematic)
 
 The pump bench holds vc and vi at 0.4, 0.9 and 1.4 V with refbuf (loaded by the logic divider), pfd, cp
