@@ -97,8 +97,10 @@ xbun bun bun vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 
 * UP DRIVE
 * Current-mode stage, DC coupled, so every gate level follows up and upb and none is held on charge.
-* The tail steers into one of two rppd loads to vdd, about 1 V of swing, so the off switch gate
-* rests at vdd, a little above the pair's source. The thick cascodes keep vdd off the thin pair.
+* The tail steers into one of two rppd loads, about 1 V of swing. The loads hang 0.1 V below vdd, so
+* the off gate rests just above the switch source and the gates cross where both switches still
+* conduct. With the loads at vdd the up source stalled at each edge and the null moved by +10 ps.
+* The thick cascodes keep vdd off the thin pair.
 xutail utail bun vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=13.6p as=14.4p pd=96u ps=104u ; about 1 mA, its loads about 1 V at every corner
 xuon guponc up utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; steers fully with vddl at its gate
 xuoff gupoffc upb utail vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.7p as=2.2p pd=11.7u ps=14.6u ; matches its pair

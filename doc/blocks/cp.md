@@ -53,8 +53,8 @@ references and cascodes and pulls vbp to vdd.
 ## Switch drive
 
 The up stage is a thin nMOS pair on a 1 mA tail with 40 um thick nMOS cascodes (gates at vdd) and 1 kohm
-rppd loads. The loads hang from a 150 ohm rppd to vdd, so the off gate rests just above the switch source
-and the on gate about 1 V below it. The down stage is a thin pMOS pair on a 0.85 mA tail with 1 kohm loads to
+rppd loads. The loads hang from a 100 ohm rppd to vdd, so the off gate rests about 0.1 V above the switch
+source and the on gate about 1 V below the off gate. The down stage is a thin pMOS pair on a 0.85 mA tail with 1 kohm loads to
 vss. Its common source sits near 1.1 V, so the on device works in triode and the on gate reaches about
 0.9 V. The integral switches share the gates of the proportional switches. The up and down switches are
 all 8 um (0.8 um integral), so the two stages carry equal gate loads, and each PFD output sees one nMOS and

@@ -21,11 +21,13 @@ The first cut followed the plan literally and failed in four ways, each found on
   hang on diodes of their own, and the two cascode capacitors are 15 by 15 um.
 - With the up loads at vdd the up gates cross 0.53 V below vdd, where the thin pMOS switches carry
   almost nothing, so the up source stalled for a few ps at each edge and the up branch lost charge. The
-  null at typ was +21 ps on all three vc points. A 150 ohm rppd from vdd to both up loads now lowers their
-  common level, so the off gate rests just above the switch source and the crossing lies about 0.65 V
-  below vdd, and the switch wells sit at their own source. The null at typ moved to +11 ps and at slow to
-  +15 to +22 ps. The down tail was then cut from 1 to 0.85 mA, so the down gates cross at about the same
-  overdrive as the up gates, and the slow nulls came to +4.9, -0.7 and +3.1 ps.
+  null at typ was +21 ps on all three vc points. A common rppd from vdd to both up loads now lowers their
+  level, so the off gate rests just above the switch source and the gates cross where both switches
+  conduct, and the switch wells sit at their own source. With 100 ohm the null at typ moved to +11 ps.
+  With 150 ohm the slow nulls were +15, +15 and +22 ps. The down tail was then cut from 1 to 0.85 mA, so
+  the down gates cross at about the same overdrive as the up gates, and the slow nulls came to +4.9,
+  -0.7 and +3.1 ps. The common resistor went back to 100 ohm for more margin on the off switches at slow
+  (see below), and the slow nulls are +7.5, +1.8 and +5.6 ps with it.
 - The rail stress deck at fast and 125 C then read 1.89 V on the dummy pMOS gates of up and upb, whose
   wells were at vdd, and, with the wells at vddl, 1.658 V from gate to drain of the up pair device that
   is off, whose drain crept to within a subthreshold drop of vdd behind its cascode. The dummy wells are
