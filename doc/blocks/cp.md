@@ -4,12 +4,12 @@ The block holds two current-steering pumps on vdd, the proportional pump into vc
 vi with a tenth of the current. Both are built alike, and both steer their up and their down current at the
 output, so no standing current reaches vc or vi between the pulses.
 
-- Down: a thin-oxide nMOS source feeds a thin-oxide nMOS pair driven straight from the PFD at 1.2 V (dn,
-  dnb). The on side sinks from vc through a thick-oxide nMOS cascode, the off side from the dump node
-  through an equal cascode.
-- Up: a thick-oxide pMOS source feeds a thin-oxide pMOS pair. Its gates sit near vdd, so up and upb reach
-  them through cap_cmim capacitors. The on side sources into vc through a thick-oxide pMOS cascode whose
-  gate is at vss, the off side into the dump node through an equal cascode.
+- Down: a thin-oxide nMOS source feeds a thin-oxide nMOS pair. The on side sinks from vc through a
+  thick-oxide nMOS cascode, the off side from the dump node through an equal cascode.
+- Up: a thick-oxide pMOS source feeds a thin-oxide pMOS pair. The on side sources into vc through a
+  thick-oxide pMOS cascode, the off side into the dump node through an equal cascode. Both cascode gates
+  come from replicas, so the switch drains idle near their loaded level.
+- Two current-mode stages, DC coupled, drive the switch gates of both pumps from up, upb, dn and dnb.
 - The dump node takes every off current. Up and down dump currents cancel there, and an 8 pF cap_cmim
   soaks up what is left during unequal pulses.
 - A replica amplifier compares the dump node with vc and trims the up sources until the two are equal.
@@ -50,12 +50,23 @@ scale the down current. The up source is wide (180 um) so that it stays saturate
 Only en is shifted to vdd, by a thick-oxide cross-coupled shifter. Disabled, the pump turns off its
 references and cascodes and pulls vbp to vdd.
 
-## Up gate coupling
+## Switch drive
 
-Each up gate is pulled up to the pair's own source (tpup) by the other gate while that one is low. The off
-gate therefore rests at zero gate-source voltage and the on gate about 1 V below it, whatever the duty cycle,
-and the pair turns at mid swing of upb, as the down pair does at mid swing of dn. A 2.7 Mohm rhigh from the
-dump-side gate to bp removes the state with both gates high at the operating point (see the gate restore note).
+The up stage is a thin nMOS pair on a 1 mA tail with 40 um thick nMOS cascodes (gates at vdd) and 1 kohm
+rppd loads. The loads hang from a 100 ohm rppd to vdd, so the off gate rests about 0.1 V above the switch
+source and the on gate about 1 V below the off gate. The down stage is a thin pMOS pair on a 0.85 mA tail with 1 kohm loads to
+vss. Its common source sits near 1.1 V, so the on device works in triode and the on gate reaches about
+0.9 V. The integral switches share the gates of the proportional switches. The up and down switches are
+all 8 um (0.8 um integral), so the two stages carry equal gate loads, and each PFD output sees one nMOS and
+one pMOS pair gate, the second as a dummy. Both tails mirror iref through diodes of their own (bdl, bun).
+The drive draws about 1.9 mA from vdd at typ, about 3.4 mW.
+
+The up cascode gate (vcasp) comes from a thick pMOS diode at the cascode's current density on a 0.3 V rppd
+drop below vdd, the mirror image of vcasn. While disabled both tails are off, every up gate sits near vdd
+and every down gate at vss, so all switches are off.
+
+The stages hold no state, so an enable edge, a supply ramp or up held at power-up leave no switch on
+between pulses. The pump bench runs these three cases at every corner (see the drive note).
 
 ## Replica amplifier
 
@@ -67,10 +78,15 @@ its crossover lies near 40 MHz. It was not simulated as a loop. Every amplifier 
 ## Ratings
 
 The thick-oxide cascodes, sources and amplifier hold every thin-oxide device below its rating with vc and vi
-at either rail. The stress bench forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), turns up on
-from the idle state, then dn on, then disables the pump, and reads every thin-oxide device of the block. It
-reads 1.53 V against 1.65 V (`signoff sim` of cpstress at fast and 125 C, build/pump/so_stress). An up level
-held high from power-up is not covered (see the ratings note).
+at either rail. The rail stress deck forces vc and vi to 0 V and to vdd at fast and 125 C (1.89 V), holds up high
+from the operating point, which covers a PFD that powers up set, then turns dn on, then disables the pump,
+and reads every thin-oxide device of the block.
+
+| run at fast and 125 C (schematic) | largest thin-oxide terminal pair |
+|---|---|
+| rail stress deck, `signoff sim` of cpstress | 1.510 V (xbpu, drain to source) |
+| stress bench, six pump runs (`benches/stress.py --workers 2`, build/dev/stress) | 1.513 to 1.517 V |
+| stress bench, all 28 runs | 1.521 V, in the VCO (run vco_vc0) |
 
 ## Results (schematic)
 
@@ -82,73 +98,64 @@ into vc and vi is zero. A positive null means ref must lead.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| null offset at vc 0.4 V | -23.8 ps | -14.2 ps | -35.0 ps |
-| null offset at vc 0.9 V | -22.3 ps | -7.0 ps | -34.8 ps |
-| null offset at vc 1.4 V | +14.8 ps | +33.6 ps | -0.6 ps |
-| static phase error (worst), limit 30 ps | 23.8 ps | 33.6 ps (missed) | 35.0 ps (missed) |
-| up and dn widths at zero error | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps |
+| null offset at vc 0.4 V | +0.6 ps | +7.5 ps | -2.3 ps |
+| null offset at vc 0.9 V | -10.5 ps | +1.8 ps | -13.7 ps |
+| null offset at vc 1.4 V | -9.1 ps | +5.6 ps | -14.1 ps |
+| static phase error (worst), limit 30 ps | 10.5 ps | 7.5 ps | 14.1 ps |
+| up and dn widths at zero error | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps |
+| quiet current into vc or vi, limit 50 nA | 9.1 nA | 6.8 nA | 3.3 nA |
+| ref and fb 10 to 90 % rise at the pfd inputs | 49.4, 49.3 ps | 67.0, 66.8 ps | 36.0, 36.3 ps |
 | K_v at 16 GHz, transistor VCO (band 3) | | 662.9 MHz/V | |
-| ripple fundamental on vc in lock | | 1.67 mV | |
-| reference spur, limit -40 dBc | | -59.1 dBc | |
-| bench CPU time | 1.5 min | 5.1 min | 1.3 min |
+| ripple fundamental on vc in lock | | 2.32 mV | |
+| reference spur, limit -40 dBc | | -56.3 dBc | |
+| bench wall time, 2 workers | 1.8 min | 4.0 min | 1.8 min |
 
-The columns come from build/pump/k_typ, build/pump/j_slow and build/pump/k_fast, each a run of
-`benches/pump.py` outside signoff at the corner of the locked table. For the spur the ripple run starts
-in lock at the fitted lock voltage (0.854 V at slow) with ref leading by the null offset interpolated
-there, and loads vc with the control port as the VCO's AC run fits it (3.21 pF behind 551 ohm at slow).
+Each column is a run of `benches/pump.py --workers 2` outside signoff with signoff's header and leaf
+netlist of the corner (build/dev/f_typ, f_slow and f_fast). `signoff sim` of pump at each corner, with the
+bench's command given `--workers 2` for that run only, printed the same figures and judged static_phase,
+pump_quiet_current, and at slow pulse_width and ref_spur, met (build/signoff/goulitclock.sim.pump). The fb edge comes from a run of div2, cml2cmos,
+tspc_div8 and the fb buffer in the same bench, and ref from refbuf, both through the PFD's equal buffers. The
+quiet current is the largest of the start-up cases (see the drive note).
 
 | ref lead at the pfd, slow, vc 0.9 V | net charge per cycle |
 |---|---|
-| -22.6 ps | -4.934 fC |
-| +2.4 ps | +2.874 fC |
-| +27.4 ps | +10.939 fC |
+| -25.6 ps | -12.209 fC |
+| -0.5 ps | -2.394 fC |
+| +24.5 ps | +10.095 fC |
 
-The charge rises by 312 uA per second of lead from the first point to the second and by 323 uA from the
-second to the third, so it passes through zero error linearly and there is no dead zone. Both gains lie
-above the 220 uA of the two pumps because the later pulse shortens near zero error (see the reset gain
-note).
-
-The static phase error is missed at slow (at vc 1.4 V) and at fast (at vc 0.4 V). The up branch delivers
-more charge at low vc than at high vc, because its output node idles at vc and is charged to its loaded
-level in every pulse, and at the top of the window at slow the up source runs out of headroom. The attempts
-so far are in the up headroom note. Mismatch samples and crossings are below.
+The charge rises by 392 uA per second of lead from the first point to the second and by 499 uA from the
+second to the third, so there is no dead zone.
 
 ## Mismatch samples
 
 The bench `pumpmm` runs the same null search at slow with the kit's mismatch models. signoff loads the
 mismatch sections of the kit's corner libraries (lv and hv MOS, resistors, capacitors and HBT) and sets
 `.option seed` to the sample's number, and the kit's models draw each device's parameters with agauss from
-that seed. Every deck of one sample sees the same draw. The buffer's reference edge moves by up to 130 ps in
-the first cycles of some samples, so each sample first runs the reference buffer alone and places fb
-against the edge it measures.
+that seed. Every deck of one sample sees the same draw. Each sample first runs the reference buffer and the
+divider alone and places fb against the reference edge it measures.
+
+The 20 samples below were run outside signoff, by `benches/pump.py --mismatch --workers 1` with a header
+written the same way (mos_ss_mismatch for lv and hv MOS, res_wcs_mismatch, cap_wcs_mismatch,
+hbt_wcs_mismatch, seeds 1 to 20, build/dev/mm), two samples at a time.
 
 | figure (slow, 20 samples) | value |
 |---|---|
-| static phase error, smallest and largest | 26.7 ps (sample 1), 41.4 ps (sample 13) |
-| mean and standard deviation | 34.1 ps, 3.8 ps |
-| samples above 30 ps | 17 |
-| null at vc 1.4 V, sample 1 and sample 2 | +26.7 ps, +30.6 ps |
-| CPU time a sample | 0.95 to 1.90 min |
-
-The worst vc is 1.4 V in every sample. Samples 1 to 4 and 6 to 20 come from `signoff sim` with 20 samples
-(build/pump/so_mm). Sample 5 failed there, because its reference buffer came out of the operating point
-high and the first source edge left no rising edge, which the bench then counted wrong. The bench now finds
-the edge by its cycle, and sample 5 was rerun by hand with signoff's header for that sample (29.2 ps,
-build/pump/mm5). The CPU time of a sample was measured on a shared machine and rose with its load.
+| static phase error, smallest and largest | 3.3 ps (sample 11), 15.5 ps (sample 16) |
+| mean and standard deviation | 7.9 ps, 3.9 ps |
+| samples above 30 ps | 0 |
+| worst vc | 0.4 V in 9 samples, 0.9 V in 6, 1.4 V in 5 |
+| wall time a sample, one worker | 1.15 to 1.60 min |
 
 ## Crossings
 
-The pump bench was run once outside CI at the crossings that the specification's ranges allow, with the
-fb edge and null search of the nearest corner (build/pump/x_NAME, schematic).
+The null search of the pump bench (`--mismatch`, one worker) was run once outside CI at the two crossings
+that came closest to the row on the AC-coupled drive, with a header written for each (build/dev/x_NAME,
+schematic). The edges are measured in the same run.
 
-| crossing | null at 0.4, 0.9, 1.4 V | static phase error | up, dn width |
-|---|---|---|---|
-| ss, wcs passives and HBT, 1.71/1.14 V, -40 C | -7.3, -6.9, +30.2 ps | 30.2 ps (missed) | 128.3, 142.9 ps |
-| ff, bcs passives and HBT, 1.71/1.14 V, 125 C | -21.7, -12.4, +23.0 ps | 23.0 ps | 77.7, 95.5 ps |
-| tt transistors, wcs passives, 1.8/1.2 V, 27 C | -24.5, -22.7, +14.2 ps | 24.5 ps | 93.1, 107.9 ps |
-| tt transistors, bcs passives, 1.8/1.2 V, 27 C | -22.8, -21.7, +15.7 ps | 22.8 ps | 94.2, 108.0 ps |
+| crossing | null at 0.4, 0.9, 1.4 V | static phase error |
+|---|---|---|
+| ss, wcs passives and HBT, 1.71/1.14 V, -40 C | +3.2, -2.8, +7.5 ps | 7.5 ps |
+| ff, bcs passives and HBT, 1.71/1.14 V, 125 C | -1.0, -10.5, -7.7 ps | 10.5 ps |
 
-Nothing stopped working at the crossings. Slow and cold misses the static phase error by 0.2 ps at vc 1.4 V,
-for the same reason as the slow corner. Its spur is -54.3 dBc with K_v 745.5 MHz/V (band 4). The first slow
-and cold run lost its spur because the operating point of the ripple deck failed, and the bench now retries
-a failed operating point once with 10 Gohm from every node to ground.
+The AC-coupled drive read 30.2 and 23.0 ps there. The typical transistors with wcs and bcs passives were not
+rerun.

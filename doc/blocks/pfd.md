@@ -15,8 +15,8 @@ reset.
 |---|---|---|
 | vddl, vss | supply | 1.2 V, 0 V |
 | ref, fb | input | vddl CMOS, rising edges compared |
-| up, upb | output | up asserted while ref is ahead, complementary, to the pump's up coupling capacitors |
-| dn, dnb | output | dn asserted while fb is ahead, complementary, to the pump's down steering gates |
+| up, upb | output | up asserted while ref is ahead, complementary, to the pump's up drive stage |
+| dn, dnb | output | dn asserted while fb is ahead, complementary, to the pump's down drive stage |
 | clr | input | 1.2 V, active high, clears outwin |
 | outwin | output | sticky out-of-window flag |
 
@@ -24,8 +24,10 @@ reset.
 
 Each output pair comes from the flop's output node alone. The true output goes through an inv_8, an inv_4
 and an inv_8, and the complement through the same first inverter, a pass gate that is always on, and an
-inv_8, so the two cross together (see the output skew note). The inv_8 drivers carry the up coupling
-capacitors of the pump (about 130 fF a line).
+inv_8, so the two cross together (see the output skew note). Every output drives the same load in the pump,
+one gate of the up drive's nMOS pair and one of the down drive's pMOS pair, the unused one of each as a
+dummy. In `pll`, ref and fb reach the PFD through two equal sg13g2_buf_2 cells with equal wire estimates
+(refp, fbp), and the logic divider and the counter take their clocks from two further buf_2 cells.
 
 ## Reset
 
@@ -53,13 +55,14 @@ the other order of the same edges, and the flag was not set by the end of the ru
 
 ## Results (schematic)
 
-From the pump bench, vc held at 0.9 V, widths at the PFD outputs at mid swing, interpolated to zero phase
-error at the PFD inputs.
+From the pump bench (build/dev/f_typ, f_slow and f_fast), vc held at 0.9 V, widths at the PFD outputs at
+mid swing, interpolated to zero phase error at the PFD inputs. With equal loads on the four outputs the up and
+dn widths lie within 4 ps of each other, against 14 to 20 ps with the pump's former coupling capacitors on up.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| up width at zero error | 93.7 ps | 122.9 ps | 70.9 ps |
-| dn width at zero error | 108.0 ps | 143.4 ps | 80.1 ps |
-| charge gain through zero error | | 312 to 323 uA | |
+| up width at zero error | 97.2 ps | 129.7 ps | 72.6 ps |
+| dn width at zero error | 99.9 ps | 133.2 ps | 74.5 ps |
+| charge gain through zero error | | 392 to 499 uA | |
 
 The slow widths are the project's own row (100 to 150 ps).
