@@ -48,8 +48,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - Level shifters in the per-cycle PFD to pump path give a dead zone and twice the shifter skew as
        static phase error.
      - high
-     - The per-cycle path stays at 1.2 V. The down pairs are driven straight from the PFD and the up pair
-       through coupling capacitors. Only icp and en are level-shifted (``spice/cp.sp``).
+     - The per-cycle path stays at 1.2 V up to the pump's drive stages, current-mode pairs whose tails and
+       loads sit on vdd (R16). Only icp and en are level-shifted (``spice/cp.sp``).
      - ``pump`` bench at slow: the charge per cycle rises linearly through zero error (-4.9, +2.9 and
        +10.9 fC at -22.6, +2.4 and +27.4 ps), so there is no dead zone.
    * - R5
@@ -59,8 +59,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - First three stages TSPC, upper stages static; window counted in the reference domain from a
        synchronised start. Lock accepts a count within one of 512 and takes phase from the PFD's flag.
      - ``benches/counter_typ.sp`` at typ and slow. Logic bench case counts_511_and_513, which the planted
-       fault ``tests/faults/logic_lock_tolerance.patch`` breaks. A shortened counter run at fast, 125 C
-       and 1.71/1.14 V closed the window after 106 cycles, which is listed in ``signoff/pending``.
+       fault ``tests/faults/logic_lock_tolerance.patch`` breaks. The window's leakage at fast and 125 C
+       is row R21.
    * - R6
      - The first TSPC stage sees 4.1 GHz against an FO4 of 90 to 105 ps at slow.
      - medium
@@ -88,9 +88,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        and the thin-oxide down switch on vc then sees about 1.75 V gate to drain.
      - high
      - Thick-oxide cascodes between the thin-oxide steering pairs and vc and vi (``spice/cp.sp``).
-     - ``benches/cp_stress.sp`` (row cp_rail_stress, 1.53 V at fast and 125 C). The ``stress`` bench's
-       six pump runs from large phase errors with vc and vi free and at both rails find the integral up
-       switch at 1.93 V with vi at 0 V, so stress_lv_mos stays in ``signoff/pending``.
+     - ``benches/cp_stress.sp`` (row cp_rail_stress) and the ``stress`` bench's six pump runs from large
+       phase errors with vc and vi free and at both rails (row stress_lv_mos), at fast and 125 C.
    * - R9
      - The varactor gates sit behind 20 kohm, so the control port loads vc with 2.93 pF behind a
        5.8 MHz pole, and the settling run's oscillator read vc with no load.
@@ -117,9 +116,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - A transistor PFD of two dynamic flops with one reset (``spice/pfd.sp``), and a pump whose up and
        down currents are both switched at the output, with a replica amplifier that trims the up source
        until the dump node sits at vc (``spice/cp.sp``).
-     - ``pump`` row pulse_width at slow (123 and 143 ps). Row static_phase: 23.8 ps at typ, but 33.6 ps
-       at slow and 35.0 ps at fast, and row static_phase_mismatch (26.7 to 41.4 ps over 20 samples at
-       slow), both in ``signoff/pending`` after three recorded attempts (``doc/notes/cp-up-headroom.md``).
+     - ``pump`` row pulse_width at slow. Rows static_phase and static_phase_mismatch, met since the
+       drive of R16 and R17.
    * - R12
      - The settling run's residual was printed as if it were static phase error.
      - medium
@@ -174,8 +172,10 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        thin-oxide up switch sees 1.93 V from gate to drain. Its AC-coupled gate is restored to the up
        source, near vdd, while its drain follows vi.
      - high
-     - Not fixed.
-     - ``stress`` row stress_lv_mos, in ``signoff/pending``.
+     - The AC-coupled gate is gone (R16). Every up gate is a resistor load of the up drive stage and
+       rests about 0.1 V above the switch's own source.
+     - ``stress`` row stress_lv_mos at fast and 125 C: 1.521 V, worst now in the VCO, and 1.513 to
+       1.517 V in the pump runs (pump branch, schematic, the stress bench's 28 runs).
    * - P2
      - The pump's AC-coupled up gates have a third steady state: output-side gate low, dump-side gate
        high. Nothing holds the low gate but its charge, so the operating point can land there, and then
@@ -213,3 +213,41 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        proposed in ``doc/notes/noise-bias-pushing.md``.
      - ``model/noise.py`` estimate at typ, slow and fast (0.246 to 0.263 ps outside CI), ``make fit``
        (rms error 0.53 dB). noise-bias-core in ``signoff/pending``.
+   * - R16
+     - The pump's AC-coupled up gates hold their state on charge. An enable edge with the PFD idle left
+       160 uA flowing into vc for about 200 ns, and the same state started the fast ten-cycle runs with
+       vc running to the rail.
+     - high
+     - Both pumps' switches are driven by DC-coupled current-mode stages, a thin nMOS pair with 40 um
+       thick cascodes and 1 kohm rppd loads for up and the same stage turned over for down, so every
+       switch gate is a resistor load and follows the PFD at every instant. The coupling capacitors and
+       the restore pair are gone. The down stage has no cascodes, because none of its nodes rises above
+       about 1.3 V. The drive adds 1.94 mA on vdd at typ (``doc/notes/cp-drive.md``).
+     - ``pump`` row pump_quiet_current at every corner: an enable edge with the PFD idle, a supply ramp
+       and up held from power-up and then released, each with no start state given to the pump. It read
+       9.1, 6.8 and 3.3 nA at typ, slow and fast (pump branch, schematic). Row stress_lv_mos.
+   * - R17
+     - The static phase error moved by 48 ps over the window at slow. The up switch nodes idled at vc,
+       the PFD's up outputs carried the coupling capacitors, and ref and fb reached the PFD through
+       different drivers and loads.
+     - high
+     - The up cascode takes its gate from a replica. Dummy gates put the same load on all four PFD
+       outputs. ref and fb reach the PFD through two equal sg13g2_buf_2 cells, and the logic divider and
+       the counter get buffers of their own (``spice/pll.sp``).
+     - ``pump`` row static_phase, with the ref and fb edges made in the bench by refbuf and by div2,
+       cml2cmos, tspc_div8 and the fb buffer at the corner: 10.5, 7.5 and 14.1 ps at typ, slow and fast
+       (pump branch, schematic). ``pumpmm`` row static_phase_mismatch at slow: 3.32 to 15.49 ps over
+       20 samples (``signoff sim`` on main after the pump merge, schematic).
+   * - R21
+     - At fast, 125 C and 1.14 V a window stage whose clock rests high leaks its floating node and
+       flips. Stage 9 rests for about 256 reference cycles, so the window closed after 103 to 106 cycles.
+     - critical
+     - Window stages w5 to w9, whose clocks rest for 54 ns or more, are static toggle flip-flops
+       (``spice/counter.sp``). The logic times every window against the logic clock and counts again
+       after a window whose done comes early, late or never. After three such windows it raises a count
+       fault and holds the preset in a fault state that the WINDOW and STATUS registers report.
+     - ``counter`` rows counter_window_fast_hot, counter_count_fast_hot (fast, 125 C, 1.71/1.14 V),
+       counter_window_slow_cold and counter_count_slow_cold (slow, -40 C,
+       1.89/1.26 V): 512 cycles and a count of 512 at both (counter branch, schematic). Logic bench cases
+       short_window_retried, short_windows_stop_the_search, done_never_comes_in_the_search and
+       done_lost_in_lock.
