@@ -25,7 +25,7 @@ xbit2 it2 it2_in vdrv 0 sg13g2_buf_1
 xbit1 it1 it1_in vdrv 0 sg13g2_buf_1
 xbit0 it0 it0_in vdrv 0 sg13g2_buf_1
 
-xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre bias
+xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre vwell bias
 
 * LOADS
 * The VCO's tail mirror and pair as drawn in vco_core, collectors on their own supply. The pair's base
@@ -33,12 +33,17 @@ xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre bias
 vpair vpair 0 {vdd}
 vmt itail itail_m 0
 xtail itail_m itail_m 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u
-xmirror tail itail_m 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u
+xtailr itail_m tailgate 0 rppd w=0.5u l=98.2u
+xtailc tailgate 0 cap_cmim w=90u l=90u
+xmirror tail tailgate 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u
 xpair1 vpair vbase tail 0 npn13G2 Nx=4
 xpair2 vpair vbase tail 0 npn13G2 Nx=4
 * estimate of the pump reference diode
 vmr iref iref_m 0
 xpump iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the VCO's varactor ladder, 40 kohm with its five decoupling caps
+xladder vwell 0 0 rppd w=0.5u l=78.2u
+xladderc vwell 0 cap_cmim w=45u l=45u
 * estimate of the centre-tap decoupling (5 pF)
 xdecap vbase 0 cap_cmim w=58u l=58u
 * estimate of the preset switch into the 35 pF integrating capacitor
@@ -60,6 +65,17 @@ meas tran vbase_0 avg v(vbase) from=14u to=15u
 meas tran itail_0 avg i(vmt) from=14u to=15u
 meas tran vbase_15 avg v(vbase) from=19u to=20u
 meas tran itail_15 avg i(vmt) from=19u to=20u
+meas tran vwell_8 avg v(vwell) from=9u to=10u
+let vwell_error = abs(v(vwell) - vwell_8)
+let vwell_band = 0.01 * vwell_8
+meas tran vwell_settled when vwell_error=vwell_band cross=last from=1u to=10u
+let t_start_vwell = vwell_settled - 1u
+meas tran vwell_15 avg v(vwell) from=19u to=20u
+meas tran vbase_down_02 find v(vbase) at=10.2u
+meas tran vbase_down_05 find v(vbase) at=10.5u
+meas tran vbase_up_02 find v(vbase) at=15.2u
+meas tran vbase_up_05 find v(vbase) at=15.5u
+meas tran itail_up_05 find i(vmt) at=15.5u
 meas tran vbase_peak max v(vbase) from=1u to=10u
 meas tran itail_peak max i(vmt) from=1u to=10u
 
@@ -77,6 +93,11 @@ let supply_vddl = -ivddl
 
 echo "RESULTS"
 print iref_pin vpre_out vbase_0 vbase_8 vbase_15 itail_0 itail_8 itail_15
+let down_error_02 = vbase_down_02 - vbase_0
+let down_error_05 = vbase_down_05 - vbase_0
+let up_error_02 = vbase_up_02 - vbase_15
+let up_error_05 = vbase_up_05 - vbase_15
+print vwell_8 vwell_15 t_start_vwell down_error_02 down_error_05 up_error_02 up_error_05 itail_up_05
 print supply_vdd supply_vddl supply_off t_start_vbase t_start_itail vbase_peak itail_peak
 .endc
 .end

@@ -32,7 +32,7 @@ def tuning_from_csv(path):
 
 def measured_tuning(corner, folder, bands, workers):
     """A tuning table of a few bands at three control voltages, from the loaded transistor VCO."""
-    from lock import Bench
+    from vco import VcoBench as Bench
     bench = Bench.outside_signoff(corner, folder / "tuning", workers)
     volts = [0.4, 0.9, 1.4]
     hertz = np.full((16, len(volts)), np.nan)

@@ -107,7 +107,7 @@ class StressBench(Bench):
 
     def bias_line(self, pins, enable="high"):
         return (f"xbias vdd 0 vddl {enable} {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} "
-                f"{' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre bias")
+                f"{' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre vwell bias")
 
     def saved(self, title, body, pll=None):
         """A deck that saves the terminals of every rated device of the IP and writes them to stress.raw."""
@@ -151,7 +151,7 @@ rcontrol vcsrc vc 100
         enable = "high" if ramp else "en"
         body = f"""{codes}
 {self.bias_line(pins, enable)}
-xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
 xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
 xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
 xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
@@ -257,7 +257,7 @@ rholdi holdi vi 10"""
         body = f"""{codes}
 {self.reference(ref_delay, stop)}
 {self.bias_line(pins)}
-xvco vdd 0 vddl tp tn cp cn vc vbase itail {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
 xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
 xdivn cn 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
 xrefbuf vddl 0 refin ref refbuf

@@ -5,7 +5,6 @@ import csv
 
 import deckrun
 import vco
-from lock import Bench
 
 
 def main():
@@ -15,7 +14,7 @@ def main():
     args = parser.parse_args()
 
     folder = deckrun.ROOT / "build/tuning" / args.corner
-    bench = Bench.outside_signoff(args.corner, folder, args.workers)
+    bench = vco.VcoBench.outside_signoff(args.corner, folder, args.workers)
     bench.bias_nodeset()
     held = vco.hold_bias(bench)
     table, _ = vco.tuning(bench, vco.BANDS, vco.grid(*vco.WINDOW, 0.25), held)

@@ -18,6 +18,7 @@ LOCK_LOW, LOCK_HIGH = 15.6e9, 16.4e9
 GAIN_STEP = 0.1
 BANDS = tuple(range(16))
 PORT_VC = 0.9
+PUSH_STEP = 0.05                        # V of vdd between the two runs of the pushing
 PLAUSIBLE = (5e9, 40e9)                 # anything outside is a failed start or a broken measurement
 
 # A 10 mA, 10 ps kick puts the tank near its final swing, so the period can be read from the
@@ -38,8 +39,47 @@ def grid(low, high, step):
 
 # DECKS
 
+def with_well_reference(text):
+    """A deck's bias and VCO instances with the bias block's vwell output wired to the VCO.
+
+    The lock bench's instance lines predate the varactor-well reference; lines that already carry
+    vwell are left alone.
+    """
+    lines = []
+    for line in text.split("\n"):
+        fields = line.split(" ; ")[0].split()
+        if fields and fields[0] == "xbias" and fields[-1] == "bias" and "vwell" not in fields:
+            if fields[-2] != "vpre":
+                raise measure.MeasureError(f"unexpected bias instance {line!r}")
+            line = line.replace(" vpre bias", " vpre vwell bias", 1)
+        elif fields and fields[0] == "xvco" and fields[-1] == "vco" and "vwell" not in fields:
+            if len(fields) != 16:
+                raise measure.MeasureError(f"unexpected VCO instance {line!r}")
+            comment = line[len(line.split(" ; ")[0]):]
+            line = " ".join(fields[:11] + ["vwell"] + fields[11:]) + comment
+        lines.append(line)
+    return "\n".join(lines)
+
+
+class VcoBench(Bench):
+    def deck(self, title, body, behavioural=False):
+        return super().deck(title, with_well_reference(body), behavioural)
+
+    def at_supply(self, vdd, name):
+        """The same bench with vdd moved, for the pushing: a copy of the header with its vdd replaced."""
+        text = Path(self.header).read_text()
+        lines = [line for line in text.splitlines() if line.strip().lower().startswith(".param vdd=")]
+        if len(lines) != 1:
+            raise measure.MeasureError(f"{self.header}: no single .param vdd line to move")
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(text.replace(lines[0], f".param vdd={vdd:g}"))
+        return type(self)(folder, str(header), self.netlist, self.corner, vdd, self.vddl, self.workers)
+
+
 def held_vco(bench, band, held):
-    """loaded_vco with the bias block's outputs held at its operating point {"vbase": V, "itail": A}.
+    """loaded_vco with the bias block's outputs held at its operating point {"vbase": V, "itail": A, "vwell": V}.
 
     The bias block doubles the cost of each transient of the loaded VCO, which the benches'
     32 to 110 transients cannot afford.
@@ -50,7 +90,9 @@ def held_vco(bench, band, held):
         raise measure.MeasureError("loaded_vco holds no single bias instance to hold")
     lines[bias[0]] = (f"vbaseheld baseheld 0 {held['vbase']:.6f}\n"
                       f"rbaseheld baseheld vbase {BASE_SOURCE} ; the bias buffer's output\n"
-                      f"iitailheld vdd itail {held['itail']:.6e} ; the tail DAC's pMOS output")
+                      f"iitailheld vdd itail {held['itail']:.6e} ; the tail DAC's pMOS output\n"
+                      f"vwellheld wellheld 0 {held['vwell']:.6f}\n"
+                      f"rwellheld wellheld vwell {BASE_SOURCE} ; the well reference's output")
     return "\n".join(lines)
 
 
@@ -70,22 +112,23 @@ vcontrol vc 0 {PORT_VC}
 op
 let vbase = v(vbase)
 let itail = i(vitail)
-echo "held $&vbase $&itail"
+let vwell = v(vwell)
+echo "held $&vbase $&itail $&vwell"
 .endc"""
     return bench.deck(f"bias operating point at band {band}", body)
 
 
 def read_held(log):
     lines = [line.split() for line in log.splitlines() if line.startswith("held ")]
-    if len(lines) != 1 or len(lines[0]) != 3:
-        raise measure.MeasureError("the bias operating point printed no single vbase and itail")
+    if len(lines) != 1 or len(lines[0]) != 4:
+        raise measure.MeasureError("the bias operating point printed no single vbase, itail and vwell")
     try:
-        vbase, itail = float(lines[0][1]), float(lines[0][2])
+        vbase, itail, vwell = (float(field) for field in lines[0][1:])
     except ValueError:
         raise measure.MeasureError(f"unparsed bias line {' '.join(lines[0])!r}") from None
-    if not (0.5 < vbase < 2.0 and 10e-6 < itail < 1e-3):
-        raise measure.MeasureError(f"implausible bias point: vbase {vbase} V, itail {itail} A")
-    return {"vbase": vbase, "itail": itail}
+    if not (0.5 < vbase < 2.0 and 10e-6 < itail < 1e-3 and 1.0 < vwell < 2.0):
+        raise measure.MeasureError(f"implausible bias point: vbase {vbase} V, itail {itail} A, vwell {vwell} V")
+    return {"vbase": vbase, "itail": itail, "vwell": vwell}
 
 
 def tuning_deck(bench, band, vcs, held=None, run=RUN):
@@ -356,6 +399,50 @@ def reach(table, bands):
     return worst
 
 
+def supply_step(vdd, step=PUSH_STEP, middle=1.80):
+    """The second supply of the pushing: step volts toward the middle of the range, up at the middle."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise measure.MeasureError(f"supply {vdd} V")
+    return round(vdd - step if vdd > middle + 1e-9 else vdd + step, 4)
+
+
+def pushing(points):
+    """Frequency pushing in Hz/V from {vdd: hz} at exactly two supplies."""
+    if len(points) != 2:
+        raise measure.MeasureError(f"pushing needs two supplies, got {sorted(points)}")
+    (v1, f1), (v2, f2) = sorted(points.items())
+    if not all(math.isfinite(value) for value in (v1, v2, f1, f2)) or not v2 - v1 > 1e-3:
+        raise measure.MeasureError(f"no pushing from {points}")
+    if not all(PLAUSIBLE[0] < hz < PLAUSIBLE[1] for hz in (f1, f2)):
+        raise measure.MeasureError(f"no oscillation at one supply: {points}")
+    return (f2 - f1) / (v2 - v1)
+
+
+def local_gain(table, band, vc):
+    """Mean K_v of the band's 0.1 V steps that end at vc, one at an end of the window and two inside it."""
+    points = table.get(band, {})
+    ends = [volts for volts in (round(vc - GAIN_STEP, 3), round(vc + GAIN_STEP, 3))
+            if WINDOW[0] - 1e-9 <= volts <= WINDOW[1] + 1e-9]
+    if vc not in points or not ends or not all(volts in points for volts in ends):
+        raise measure.MeasureError(f"band {band} has no points at {vc} V and {ends} V")
+    low, high = min(ends + [vc]), max(ends + [vc])
+    gain = (points[high] - points[low]) / (high - low)
+    if not gain > 0:
+        raise measure.MeasureError(f"band {band}: K_v of {gain / 1e6:.0f} MHz/V at {vc} V")
+    return gain
+
+
+def worst_pushing(supplies, table, band):
+    """Pushing and local K_v at every vc of {vc: {vdd: hz}}, and the vc of the largest ratio of the two.
+
+    Returns ({vc: (hz_per_volt, kv)}, vc)."""
+    if not supplies:
+        raise measure.MeasureError("no control voltage with a pushing run")
+    found = {vc: (pushing(points), local_gain(table, band, vc)) for vc, points in supplies.items()}
+    worst = max(found, key=lambda vc: (abs(found[vc][0]) / found[vc][1], vc))
+    return found, worst
+
+
 def nearest_band(table, bands, target=16e9):
     """The band whose range over the window is centred nearest the target."""
     if not bands:
@@ -428,6 +515,25 @@ def port(bench, band, vcs):
     return read_port(log, vcs)
 
 
+def supply_pushing(bench, band, vcs=(WINDOW[0], PORT_VC, WINDOW[1])):
+    """{vc: {vdd: hz}} of the loaded VCO with its bias block in place at the corner's vdd and a step away.
+
+    The bias block is not held here, because its outputs are among the paths from vdd into the tank.
+    """
+    supplies = [bench.vdd, supply_step(bench.vdd)]
+    benches = {supply: bench if supply == bench.vdd else bench.at_supply(supply, f"supply_{supply:g}")
+               for supply in supplies}
+    for other in benches.values():
+        other.nodes = dict(bench.nodes)
+    jobs = {f"push_{supply:g}": tuning_deck(other, band, list(vcs)) for supply, other in benches.items()}
+    logs = bench.run_many(jobs)
+    found = {vc: {} for vc in vcs}
+    for supply in supplies:
+        for vc, (hz, _) in read_tuning(logs[f"push_{supply:g}"], band, list(vcs)).items():
+            found[vc][supply] = hz
+    return found
+
+
 def cpu_line(clock):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime + time.process_time()
@@ -448,7 +554,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp = os.environ["SIGNOFF_TEMP"]
     name = "vcogain" if args.gain else "vco"
-    bench = Bench(Path(os.environ["SIGNOFF_DIR"]) / name, os.environ["SIGNOFF_HEADER"],
+    bench = VcoBench(Path(os.environ["SIGNOFF_DIR"]) / name, os.environ["SIGNOFF_HEADER"],
                   os.environ["SIGNOFF_NETLIST"], corner, float(os.environ["SIGNOFF_VDD"]),
                   float(os.environ["SIGNOFF_VDDL"]), args.workers)
     clock = time.time()
@@ -498,6 +604,19 @@ def main():
     print(f"port_c_pf = {farad * 1e12:.3f}")
     print(f"port_r_ohm = {ohm:.0f}")
     print(f"port_pole_mhz = {min(pole for _, _, pole in ports.values()) / 1e6:.1f}")
+
+    # PUSHING FROM VDD
+    supplies = supply_pushing(bench, band)
+    found, worst = worst_pushing(supplies, table, band)
+    for vc in sorted(supplies):
+        text = ", ".join(f"{hz / 1e9:.5f} GHz at {supply:g} V" for supply, hz in sorted(supplies[vc].items()))
+        push, gain = found[vc]
+        print(f"# band {band}, vc {vc} V, bias block in place: {text}; {push / 1e6:.1f} MHz/V against "
+              f"K_v {gain / 1e6:.0f} MHz/V")
+    push, gain = found[worst]
+    print(f"# largest share at vc {worst} V")
+    print(f"push_mhz_v = {push / 1e6:.1f}")
+    print(f"push_kv_ratio = {abs(push) / gain:.3f}")
     print(cpu_line(clock))
 
 

@@ -7,6 +7,8 @@ vsupl vddl 0 dc {vddl}
 vbs vbs 0 dc {vb}
 rbs vbs vbase 10
 iit vdd itail dc {80u+10u*it}
+vwl vwl 0 dc 1.65 ; the bias block's well reference
+rwl vwl vwell 10
 vct vctrl 0 dc {vctl} ac 1
 
 * BAND CODE
@@ -15,7 +17,7 @@ vbd2 band2 0 dc {1.2*(floor(band/4) - 2*floor(band/8))}
 vbd1 band1 0 dc {1.2*(floor(band/2) - 2*floor(band/4))}
 vbd0 band0 0 dc {1.2*(band - 2*floor(band/2))}
 
-xvco vdd 0 vddl tp tn cp cn vctrl vbase itail band3 band2 band1 band0 vco
+xvco vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco
 
 * LOADS
 * divq input through its coupling capacitor, estimate

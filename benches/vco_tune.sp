@@ -9,6 +9,8 @@ vsupl vddl 0 dc {vddl}
 vbs vbs 0 dc {vb}
 rbs vbs vbase 10
 iit vdd itail dc {80u+10u*it}
+vwl vwl 0 dc 1.65 ; the bias block's well reference
+rwl vwl vwell 10
 vct vcs 0 dc 0.9
 rct vcs vctrl 1k
 
@@ -18,7 +20,7 @@ vbd2 band2 0 dc 0
 vbd1 band1 0 dc 0
 vbd0 band0 0 dc 0
 
-xvco vdd 0 vddl tp tn cp cn vctrl vbase itail band3 band2 band1 band0 vco
+xvco vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco
 
 * LOADS
 * divq input through its coupling capacitor, estimate

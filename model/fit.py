@@ -20,16 +20,22 @@ PACKAGE = ROOT / "rtl" / "pn_coef_pkg.sv"
 COLUMNS = ("corner", "band", "vb", "it", "amp", "pn_dbc_hz")
 
 # SWEEP
-# Three bands at typ, and the band that holds 16 GHz at slow and fast, each at four base-bias codes and
-# two tail codes.
+# Band 7 at typ and the band that holds 16 GHz at slow and fast at two tail codes, for the tail
+# coefficient and the pushing, and the end bands at typ at the reset tail code. The base-bias codes
+# are closer at the top, where the collector-base junction nears forward bias and the optimum lies.
 CORNERS = ("typ", "slow", "fast")
 SWEEP = (("typ", (0, 7, 15)), ("slow", (3,)), ("fast", (12,)))
-VB_CODES = (0, 5, 10, 15)
-IT_CODES = (6, 10)
+VB_CODES = (0, 5, 9, 12, 15)
+IT_CODES = (8, 12)
+NARROW = {("typ", 0): (8,), ("typ", 15): (8,)}  # tail codes of the bands swept at one code only
 CONTROL = 0.9                           # middle of the window, where the band search leaves vc
 # A lighter ISF run than the jitter estimate's, so that the sweep fits in an hour on three processes.
-SWEEP_RUN = dict(kicks=12, spacing=9, steps=60, bias_points=8)
-SMALL_SWEEP = ((("typ", (7,)),), (0, 4, 8, 12, 15), (6, 10))
+SWEEP_RUN = dict(kicks=12, spacing=9, steps=60, bias_points=32)
+SMALL_SWEEP = ((("typ", (7,)),), VB_CODES, IT_CODES)
+
+# RESET TARGET
+RESET_IT = 8                            # tail code after reset
+TARGET_MARGIN = 1.0                     # dB above the worst corner's best prediction, over twice the fit's rms
 
 # FIXED POINT
 FRACTION = 128                          # 1/128 dB a unit
@@ -39,11 +45,13 @@ CODE_LIMITS = {"amp": 31, "it": 15, "band": 15, "vb": 15}
 
 # PEAK DETECTOR
 # Filtered detector output (pb - db) against the differential peak at the pins, and the comparator's
-# decisions, from the pkdet_typ bench. The ladder is 10.5 mV a code with code 0 one step low, but the
-# decisions of that bench sit on a slightly steeper line, so the thresholds are fitted to them.
-DETECTOR_VOLTS = (0.0, 0.293, 0.586, 0.976, 1.367)
-DETECTOR_OUTPUT = (0.0, 24.8e-3, 92.5e-3, 200.0e-3, 315.1e-3)
-DETECTOR_CODES = (3, 9, 19, 29)         # highest code with cmp = 1 at the four driven amplitudes
+# decisions at the four driven amplitudes, from the pkdet_typ bench run at each corner. The ladder is
+# 10.5 mV a code with code 0 one step low, but the decisions sit on a slightly steeper line, so the
+# thresholds are fitted to them.
+DETECTOR = {
+    "typ": dict(volts=(0.0, 0.293, 0.586, 0.976, 1.367), output=(0.0, 24.8e-3, 92.5e-3, 200.0e-3, 315.1e-3),
+                codes=(3, 9, 19, 29)),
+}
 
 
 class FitError(ValueError):
@@ -52,27 +60,35 @@ class FitError(ValueError):
 
 # AMPLITUDE CODE
 
-def threshold_line():
+def detector(corner):
+    if corner not in DETECTOR:
+        raise FitError(f"no peak-detector curve at corner {corner}")
+    return DETECTOR[corner]
+
+
+def threshold_line(corner="typ"):
     """Threshold of code c as offset + step c, by least squares through the bench's decision midpoints."""
-    midpoints = np.array(DETECTOR_CODES, dtype=float) + 0.5
-    step, offset = np.polyfit(midpoints, DETECTOR_OUTPUT[1:], 1)
+    curve = detector(corner)
+    midpoints = np.array(curve["codes"], dtype=float) + 0.5
+    step, offset = np.polyfit(midpoints, curve["output"][1:], 1)
     return float(offset), float(step)
 
 
-def detector_output(amplitude):
+def detector_output(amplitude, corner="typ"):
     if not math.isfinite(amplitude) or amplitude < 0:
         raise FitError(f"tank amplitude {amplitude} is not a peak value")
-    volts, output = DETECTOR_VOLTS, DETECTOR_OUTPUT
+    curve = detector(corner)
+    volts, output = curve["volts"], curve["output"]
     if amplitude <= volts[-1]:
         return float(np.interp(amplitude, volts, output))
     slope = (output[-1] - output[-2]) / (volts[-1] - volts[-2])
     return output[-1] + slope * (amplitude - volts[-1])
 
 
-def amplitude_code(amplitude):
+def amplitude_code(amplitude, corner="typ"):
     """Code that the 5-step search of the threshold returns: the highest code whose threshold lies below."""
-    offset, step = threshold_line()
-    level = detector_output(amplitude)
+    offset, step = threshold_line(corner)
+    level = detector_output(amplitude, corner)
     code = math.floor((level - offset) / step)
     return int(min(max(code, 0), CODE_LIMITS["amp"]))
 
@@ -176,7 +192,34 @@ def write_table(rows, path=TABLE):
                              f"{row['pn_dbc_hz']:.2f}"])
 
 
-def package_text(fixed, rms, fixed_rms, rows, sweep):
+def amp_between(rows, corner, band, it, vb):
+    """Amplitude code at any vb, linear between the simulated codes of one column and held beyond them."""
+    column = {row["vb"]: row["amp"] for row in rows
+              if row["corner"] == corner and row["band"] == band and row["it"] == it}
+    if not column:
+        raise FitError(f"no rows at {corner}, band {band}, it {it}")
+    codes = sorted(column)
+    return int(round(float(np.interp(vb, codes, [column[code] for code in codes]))))
+
+
+def reset_target(fixed, rows, margin):
+    """Reset target in 1/128 dB: the worst corner's lowest prediction at the reset tail code, plus margin.
+
+    Each corner is judged at the bands of its rows, with the amplitude codes between the simulated
+    base-bias codes taken as the logic's plant takes them.
+    """
+    best = {}
+    for corner in sorted({row["corner"] for row in rows}):
+        bands = sorted({row["band"] for row in rows if row["corner"] == corner and row["it"] == RESET_IT})
+        if not bands:
+            raise FitError(f"{corner}: no rows at the reset tail code {RESET_IT}")
+        best[corner] = min(predict_fixed(fixed, amp_between(rows, corner, band, RESET_IT, vb), RESET_IT, band, vb)
+                           for band in bands for vb in range(CODE_LIMITS["vb"] + 1))
+    worst = max(best.values())
+    return saturate(worst + math.ceil(margin * FRACTION), WORD), best
+
+
+def package_text(fixed, rms, fixed_rms, rows, sweep, target=None, margin=None):
     lines = [
         "// Phase-noise predictor coefficients, generated by model/fit.py with model/pn_table.csv.",
         f"// Fitted to {len(rows)} rows ({sweep}), rms error {rms:.2f} dB, {fixed_rms:.2f} dB in fixed point.",
@@ -186,6 +229,10 @@ def package_text(fixed, rms, fixed_rms, rows, sweep):
     for index, value in enumerate(fixed):
         sign = "-" if value < 0 else ""
         lines.append(f"  localparam logic signed [15:0] PN_COEF{index} = {sign}16'sd{abs(value)};")
+    if target is not None:
+        sign = "-" if target < 0 else ""
+        lines.append(f"  // reset target: the worst corner's lowest prediction at it = {RESET_IT}, plus {margin:.2f} dB")
+        lines.append(f"  localparam logic signed [15:0] PN_TARGET_FIT = {sign}16'sd{abs(target)};")
     lines.append("endpackage")
     return "\n".join(lines) + "\n"
 
@@ -219,28 +266,33 @@ def run_point(folder, cells, corner, band, vb, it):
     bench = noise.vco_bench(point, header, cells, corner, table["vdd"], table["params"]["vddl"], vb, it)
     result = noise.vco_noise(bench, band, CONTROL, "vco", vb_code=vb, it_code=it, **SWEEP_RUN)
     bias = noise.bias_point(bench, result.tail_volts, "bias")
-    return dict(corner=corner, band=band, vb=vb, it=it, amp=amplitude_code(result.amplitude),
+    push_well, seconds = noise.well_pushing(bench, band, CONTROL, result.frequency, "push_well")
+    return dict(corner=corner, band=band, vb=vb, it=it, amp=amplitude_code(result.amplitude, corner),
                 white_dbc_hz=result.dbc_hz(), frequency=result.frequency, amplitude=result.amplitude,
-                seconds=result.seconds + bias.pop("seconds"), **bias)
+                push_well=push_well, seconds=result.seconds + seconds + bias.pop("seconds"), **bias)
 
 
 def add_bias_noise(rows, offset=noise.OFFSET):
     """Add the bias pins' low-frequency noise to every row's white phase noise, as pn_dbc_hz.
 
-    Within each corner and band the frequency is fitted by least squares as a + b vbase + c tail, and
-    b and c (the pushing) turn the noise densities of vbase and the tail current into frequency noise.
+    The well reference's pushing is measured at every row. Within each corner the frequency is fitted by least squares as a + b vbase + c tail, with its own a
+    for every band, and b and c (the pushing) turn the noise densities of vbase and the tail current
+    into frequency noise.
     """
     groups = {}
     for row in rows:
-        groups.setdefault((row["corner"], row["band"]), []).append(row)
-    for (corner, band), members in groups.items():
-        matrix = np.array([[1.0, row["vbase_volts"], row["tail_amps"]] for row in members])
-        if len(members) < 4 or np.linalg.matrix_rank(matrix) < 3:
-            raise FitError(f"{corner} band {band}: too few independent points to fit the pushing")
+        groups.setdefault(row["corner"], []).append(row)
+    for corner, members in groups.items():
+        bands = sorted({row["band"] for row in members})
+        matrix = np.array([[float(row["band"] == band) for band in bands] + [row["vbase_volts"], row["tail_amps"]]
+                           for row in members])
+        if len(members) < len(bands) + 3 or np.linalg.matrix_rank(matrix) < len(bands) + 2:
+            raise FitError(f"{corner}: too few independent points to fit the pushing")
         hertz = np.array([row["frequency"] for row in members])
-        _, push_vbase, push_tail = np.linalg.lstsq(matrix, hertz, rcond=None)[0]
+        push_vbase, push_tail = np.linalg.lstsq(matrix, hertz, rcond=None)[0][-2:]
         for row in members:
-            frequency_noise = push_vbase ** 2 * row["vbase_density"] + push_tail ** 2 * row["tail_density"]
+            frequency_noise = push_vbase ** 2 * row["vbase_density"] + push_tail ** 2 * row["tail_density"] \
+                + row["push_well"] ** 2 * row["well_density"]
             bias = frequency_noise / offset ** 2 / 2
             row.update(push_vbase=float(push_vbase), push_tail=float(push_tail),
                        bias_dbc_hz=float(10 * math.log10(bias)),
@@ -256,8 +308,8 @@ def sweep_text(groups, vb_codes, it_codes):
 
 def sweep(folder, groups, vb_codes, it_codes, workers):
     cells = snapshot_cells(folder)
-    points = [(corner, band, vb, it) for corner, bands in groups for band in bands for it in it_codes
-              for vb in vb_codes]
+    points = [(corner, band, vb, it) for corner, bands in groups for band in bands
+              for it in NARROW.get((corner, band), it_codes) for vb in vb_codes]
     rows = []
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -283,7 +335,7 @@ def sweep(folder, groups, vb_codes, it_codes, workers):
 
 def write_points(rows, path):
     extra = ("white_dbc_hz", "bias_dbc_hz", "frequency", "amplitude", "vbase_volts", "tail_amps", "push_vbase",
-             "push_tail", "seconds")
+             "push_tail", "push_well", "vbase_density", "tail_density", "well_density", "seconds")
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS + extra)
@@ -299,10 +351,12 @@ def fit_and_write(rows, sweep_text, table=TABLE, package=PACKAGE):
     errors = [predict_fixed(fixed, row["amp"], row["it"], row["band"], row["vb"]) / FRACTION - row["pn_dbc_hz"]
               for row in rows]
     fixed_rms = float(np.sqrt(np.mean(np.square(errors))))
+    margin = max(TARGET_MARGIN, 2 * fixed_rms)
+    target, best = reset_target(fixed, rows, margin)
     write_table(rows, table)
     Path(package).parent.mkdir(parents=True, exist_ok=True)
-    Path(package).write_text(package_text(fixed, rms, fixed_rms, rows, sweep_text))
-    return coefficients, fixed, rms, fixed_rms
+    Path(package).write_text(package_text(fixed, rms, fixed_rms, rows, sweep_text, target, margin))
+    return coefficients, fixed, rms, fixed_rms, target, best
 
 
 def main():
@@ -322,11 +376,14 @@ def main():
         folder = Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         rows = sweep(folder, *spec, workers=args.workers)
-    coefficients, fixed, rms, fixed_rms = fit_and_write(rows, text)
+    coefficients, fixed, rms, fixed_rms, target, best = fit_and_write(rows, text)
     print(f"# phase-noise predictor, {noise.LABEL}")
     print(f"# sweep: {text}, {len(rows)} rows")
     for index, (value, word) in enumerate(zip(coefficients, fixed)):
         print(f"coef{index} = {value:.4f} dB, {word} in 1/128 dB")
+    for corner, value in best.items():
+        print(f"# {corner}: lowest prediction at it {RESET_IT} {value / FRACTION:.2f} dBc/Hz")
+    print(f"reset_target_dbc_hz = {target / FRACTION:.2f}")
     print(f"fit_rms_db = {rms:.3f}")
     print(f"fit_rms_fixed_db = {fixed_rms:.3f}")
     print(f"fit_minutes = {(time.time() - started) / 60:.1f}")

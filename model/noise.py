@@ -18,7 +18,7 @@ WARM_CYCLES = 20                        # tank and bias settle before the first 
 SETTLE_CYCLES = 5                       # amplitude and AM-to-PM transient after a kick
 KICK_CHARGE = 10e-15                    # about 0.03 rad, inside the linear range and well above the solver's phase noise
 KICK_WIDTH = 4e-12                      # triangle at the base, a fifteenth of a cycle
-BIAS_POINTS = 16                        # frozen points of the cycle for .noise
+BIAS_POINTS = 32                        # frozen points of the cycle for .noise, the crossings among them
 ISF_ORDER = 3                           # harmonics kept in the fitted ISF
 GAIN_SCALE = 1e12                       # rad/C carried as volts, so the weighted node stays near 1 V
 
@@ -208,8 +208,9 @@ def _bench_module():
 def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=8, it_code=8, workers=1):
     """The lock bench's loaded VCO at other base-bias and tail codes."""
     lock = _bench_module()
+    import vco
 
-    class CodedBench(lock.Bench):
+    class CodedBench(vco.VcoBench):
         def codes(self, band):
             text, pins = super().codes(band)
             for name, value in (("vb", vb_code), ("it", it_code)):
@@ -263,6 +264,30 @@ print period
 rusage time
 .endc"""
     return bench.deck(f"vco period at band {band}, vc {vc}", body)
+
+
+WELL_STEP = 0.02                        # V added to the VCO's vwell pin for the pushing from the well reference
+
+
+def with_well_step(deck, volts=WELL_STEP):
+    """A deck whose VCO takes vwell through a series source of `volts` from the bias block's output."""
+    lines = deck.split("\n")
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xvco"]]
+    if len(found) != 1:
+        raise NoiseError("the deck holds no single VCO instance")
+    fields = lines[found[0]].split(" ; ")[0].split()
+    if len(fields) != 17 or fields[11] != "vwell":
+        raise NoiseError(f"unexpected VCO instance {lines[found[0]]!r}")
+    fields[11] = "vwellvco"
+    lines[found[0]] = " ".join(fields) + f"\nvwellstep vwellvco vwell dc {volts:g}"
+    return "\n".join(lines)
+
+
+def well_pushing(bench, band, vc, frequency, name, volts=WELL_STEP):
+    """Hz/V of the VCO's frequency against its vwell pin, from a period run with the pin moved."""
+    log = bench.run_one(with_well_step(period_deck(bench, band, vc, 1 / frequency), volts), name)
+    moved = 1 / expect_values(log, "period", 1)[0]
+    return (moved - frequency) / volts, run_seconds(log)
 
 
 def isf_deck(bench, band, vc, kicks, stop, period, steps=STEPS_PER_CYCLE):
@@ -340,7 +365,13 @@ class VcoNoise:
 
 
 def cycle_points(wave, before, count=BIAS_POINTS):
-    """Node voltages at `count` evenly spaced phases of the last full cycle ending before `before`."""
+    """Node voltages at `count` evenly spaced phases of the last full cycle ending before `before`.
+
+    The phases start at the rising zero crossing of tp - tn, so an even count holds both crossings,
+    where the pair is balanced and the ISF is largest.
+    """
+    if count < 2 or count % 2:
+        raise NoiseError(f"{count} frozen points do not hold both zero crossings")
     rising = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
     rising = rising[rising < before]
     if rising.size < 2:
@@ -348,7 +379,7 @@ def cycle_points(wave, before, count=BIAS_POINTS):
     start, stop = rising[-2], rising[-1]
     points = []
     for number in range(count):
-        phase = (number + 0.5) / count
+        phase = number / count
         moment = start + phase * (stop - start)
         volts = {node: float(np.interp(moment, wave["time"], wave[f"v({node})"]))
                  for node in ("tp", "tn", "cp", "cn", "vbase")}
@@ -516,7 +547,7 @@ def pump_deck(bench, volts):
     codes, pins = bench.codes(0)
     bias_pins = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0)) + " " + " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
     body = f"""{codes}
-xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre bias
+xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre vwell bias
 xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
 rvbase vbase 0 64k noisy=0 ; estimate of the VCO's base load
 vup up 0 {{vddl}}
@@ -555,11 +586,18 @@ setplot previous
 wrdata bias_vbase_noise.dat onoise_spectrum
 noise v(ptail) vholdtail {NOISE_SWEEP}
 setplot previous
-wrdata bias_tail_noise.dat onoise_spectrum""" if spectra else ""
+wrdata bias_tail_noise.dat onoise_spectrum
+noise v(vwell) vholdtail {NOISE_SWEEP}
+setplot previous
+wrdata bias_vwell_noise.dat onoise_spectrum""" if spectra else ""
     body = f"""{codes}
-xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre bias
+xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre vwell bias
 xmd itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
-xmt tail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
+xrtf itail tailgate 0 rppd w=0.5u l=98.2u ; as in vco_core
+xctf tailgate 0 cap_cmim w=90u l=90u ; as in vco_core
+xmt tail tailgate 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
+xladder vwell 0 0 rppd w=0.5u l=78.2u ; the VCO's varactor ladder
+xladderc vwell 0 cap_cmim w=45u l=45u ; its five decoupling caps
 vsensetail tailh tail 0
 vholdtail tailh 0 dc {tail_volts:.4f} ac 1
 btail ptail 0 v = i(vsensetail)
@@ -623,7 +661,7 @@ SOURCES = {
     "refbuf": "reference buffer, 0.4 Vpp sine from 50 ohm",
     "feedback": "feedback converter (cml2cmos front end)",
     "pumps": "pumps, loop R and varactor gate resistors",
-    "bias": "bias and DACs (vbase, tail current)",
+    "bias": "bias and DACs (vbase, tail current, varactor-well reference)",
     "lanes": "lane buffer",
 }
 NOT_COVERED = ("div2 and divq latches, TSPC divider and PFD flip-flops: no frozen point was simulated for them",)
@@ -631,7 +669,7 @@ REF_SWING = 0.4
 DIV2_SWING = 0.35                       # a leg, peak to peak, 440 ohm at 0.8 mA
 DIVQ_SWING = 0.36                       # a leg, peak to peak, from the divq notes
 PUSH_STEP = 4                           # code step of the pushing runs
-JITTER_RUN = dict(kicks=20, spacing=8, steps=60, bias_points=8)
+JITTER_RUN = dict(kicks=20, spacing=8, steps=60, bias_points=32)
 
 
 @dataclass
@@ -755,10 +793,14 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
 
     def pushing_part():
         periods = {}
-        for name, bench in (("push_vb", bench_at(8 + PUSH_STEP, 8)), ("push_it", bench_at(8, 8 + PUSH_STEP))):
+        for name, bench in (("push_vb", bench_at(8 + PUSH_STEP, 8)), ("push_it", bench_at(8, 8 + PUSH_STEP)),
+                            ("push_base", base)):
             log = bench.run_one(period_deck(bench, band, vc, 1 / f_vco), name)
             seconds.append(run_seconds(log))
             periods[name] = expect_values(log, "period", 1)[0]
+        log = base.run_one(with_well_step(period_deck(base, band, vc, 1 / f_vco)), "push_well")
+        seconds.append(run_seconds(log))
+        periods["push_well"] = expect_values(log, "period", 1)[0]
         return periods
 
     def block_part():
@@ -829,10 +871,13 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
         raise NoiseError("the bias codes did not move vbase or the tail current")
     push_vb = (1 / periods["push_vb"] - vco.frequency) / (moved_vb - nominal["vbase_volts"])
     push_it = (1 / periods["push_it"] - vco.frequency) / (moved_it - nominal["tail_amps"])
+    push_well = (1 / periods["push_well"] - 1 / periods["push_base"]) / WELL_STEP
     freqs, vbase_density = read_spectrum(folder / "bias" / "bias_vbase_noise.dat")
     freqs_tail, tail_density = read_spectrum(folder / "bias" / "bias_tail_noise.dat")
+    freqs_well, well_density = read_spectrum(folder / "bias" / "bias_vwell_noise.dat")
     frequency_noise = push_vb ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs), np.log(vbase_density))) \
-        + push_it ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs_tail), np.log(tail_density)))
+        + push_it ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs_tail), np.log(tail_density))) \
+        + push_well ** 2 * np.exp(np.interp(np.log(grid), np.log(freqs_well), np.log(well_density)))
     spectra["bias"] = frequency_noise / grid ** 2 * np.abs(loop["error"]) ** 2
 
     # LANE BUFFER
@@ -849,7 +894,8 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
     estimate = JitterEstimate(values["corner"], band, vc, kv, total, shares, grid.tolist(),
                               {name: density.tolist() for name, density in spectra.items()},
                               vco.dbc_hz(), seconds, cpu)
-    estimate.details = dict(push_vb_hz_per_v=push_vb, push_tail_hz_per_a=push_it, duty=duty,
+    estimate.details = dict(push_vb_hz_per_v=push_vb, push_tail_hz_per_a=push_it, push_well_hz_per_v=push_well,
+                            duty=duty,
                             lane_amplitude_v=amplitude, vco_amplitude_v=vco.amplitude,
                             vco_frequency_hz=vco.frequency)
     import json
@@ -862,8 +908,10 @@ def bias_point(bench, tail_volts, name, offset=OFFSET):
     log = bench.run_one(bias_deck(bench, tail_volts, True), name)
     freqs, vbase = read_spectrum(bench.folder / name / "bias_vbase_noise.dat")
     freqs_tail, tail = read_spectrum(bench.folder / name / "bias_tail_noise.dat")
+    freqs_well, well = read_spectrum(bench.folder / name / "bias_vwell_noise.dat")
     return dict(vbase_volts=float(expect_values(log, "vbase_volts", 1)[0]),
                 tail_amps=float(expect_values(log, "tail_amps", 1)[0]),
                 vbase_density=float(np.exp(np.interp(math.log(offset), np.log(freqs), np.log(vbase)))),
                 tail_density=float(np.exp(np.interp(math.log(offset), np.log(freqs_tail), np.log(tail)))),
+                well_density=float(np.exp(np.interp(math.log(offset), np.log(freqs_well), np.log(well)))),
                 seconds=run_seconds(log))

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre
+.subckt bias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre vwell
 
 * LEVEL SHIFTERS
 xien enl en vddl vss sg13g2_inv_1
@@ -178,5 +178,29 @@ xrz2 z2 vpre vss rppd w=0.5u l=6u ; zero near the output pole
 xrf3 vpre fm2 vss rppd w=0.5u l=97u ; gain of 3
 xrf4 fm2 fb2 vss rppd w=0.5u l=97u ; gain of 3
 xrg2 fb2 vss vss rppd w=0.5u l=97u ; gain of 3
+
+* WELL REFERENCE
+* 1.65 V for the VCO's varactor ladder, so that the varactor steps do not follow vdd. The ladder moves
+* the VCO by about 350 MHz/V, so the set point is filtered at 145 kHz, the amplifier's tail runs at
+* 20 uA for a low input noise, and a cap across the upper divider brings the gain to 1 above 320 kHz.
+* Lower poles would hold vwell off its level for longer than the start-up allows.
+xmw vw g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA
+xrw vw vss vss rppd w=0.5u l=216u ; 110 kohm, 0.55 V, times 3 below
+xcw vw vss cap_cmim w=82u l=82u ; 10 pF, 145 kHz with xrw, settles within the start-up
+
+xmo3 t3 g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA tail
+xp3a d3 fb3 t3 t3 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; inverting input
+xp3b x3 vw t3 t3 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; non-inverting input
+xn3a d3 d3 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
+xn3b x3 d3 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
+xml3 vwell g vdd vdd sg13_hv_pmos w=1u l=2u m=240 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 120 uA pull-up, holds 1.65 V at 1.71 V in triode
+xno3 vwell x3 vss vss sg13_hv_nmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 6 x load device, about 70 uA
+xnx3 x3 enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x3 low when off
+xcc3 x3 z3 cap_cmim w=26u l=26u ; 1 pF Miller
+xrz3 z3 vwell vss rppd w=0.5u l=6u ; zero near the output pole
+xrf5 vwell fm3 vss rppd w=0.5u l=97u ; gain of 3
+xcf3 vwell fb3 cap_cmim w=58u l=58u ; 5 pF, gain near 1 above 320 kHz so the divider's noise is not tripled
+xrf6 fm3 fb3 vss rppd w=0.5u l=97u ; gain of 3
+xrg3 fb3 vss vss rppd w=0.5u l=97u ; gain of 3
 
 .ends

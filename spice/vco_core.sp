@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss vddl tp tn cp cn vctrl vbase itail band3 band2 band1 band0
+.subckt vco_core vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0
 
 * PAIR
 xq1 cp tp tail vss npn13G2 Nx=4 ; 6.4 mA peak, low V_BE spread
@@ -11,23 +11,32 @@ xcd1 cp vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 xcd2 cn vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 
 * TAIL MIRROR
+* The gate of the x48 copy sits behind a 260 kHz low pass, so the bias core's noise on itail stays
+* out of the tail. The base-bias steps of the calibration do not pass through it.
 xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; 160 uA at low overdrive
-xmt tail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=40 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; x40, saturated at 0.3 V
+xrtf itail tailgate vss rppd w=0.5u l=98.2u ; 50 kohm
+xctf tailgate vss cap_cmim w=90u l=90u ; 12 pF, pole near 260 kHz
+xmt tail tailgate vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; x48, 7.7 mA at it = 8, saturated at 0.3 V
 
 * VARACTORS
 * Five slices of pMOS varactors, each AC-coupled from the collectors. Their gates share
 * one node at vctrl, which the two sides hold as a virtual ground, and their wells sit
 * on a ladder so that the slices' steps are staggered over the window. A slice's width
 * sets its share of K_v and its coupling cap is four times its capacitance.
+* Slice 1 makes the top of the window, where its well must sit near 1.8 V, and it keeps its well at
+* vdd because no reference can reach that level at 1.71 V. The other slices hang from vwell, the bias
+* block's 1.65 V reference, on a ladder whose taps are the levels they had on vdd at typ, so that
+* their steps do not move with the supply.
 * The upper three slices are thin oxide with wells near vdd. With vctrl at 0 V their
 * gates would see the whole well level plus the swing, so a small thick pMOS per side
 * pulls the well down to about 1.1 V above vctrl. Over the window it is off wherever
 * its slice is in its step.
-xrl0 vdd tap1 vss rppd w=0.5u l=6.08u ; 20 kohm ladder, tap1 = 0.842 vdd
-xrl1 tap1 tap2 vss rppd w=0.5u l=2.77u ; tap2 = 0.77 vdd
-xrl2 tap2 tap3 vss rppd w=0.5u l=4.31u ; tap3 = 0.658 vdd
-xrl3 tap3 tap4 vss rppd w=0.5u l=6.08u ; tap4 = 0.5 vdd
-xrl4 tap4 vss vss rppd w=0.5u l=19.23u
+xrl0 vwell tap1 vss rppd w=0.5u l=6.31u ; 40 kohm ladder, tap1 = 0.919 vwell
+xrl1 tap1 tap2 vss rppd w=0.5u l=6.11u ; tap2 = 0.84 vwell
+xrl2 tap2 tap3 vss rppd w=0.5u l=9.55u ; tap3 = 0.718 vwell
+xrl3 tap3 tap4 vss rppd w=0.5u l=13.44u ; tap4 = 0.545 vwell
+xrl4 tap4 vss vss rppd w=0.5u l=42.79u
+xct0 vwell vss cap_cmim w=20u l=20u ; decoupling
 xct1 tap1 vss cap_cmim w=20u l=20u ; decoupling
 xct2 tap2 vss cap_cmim w=20u l=20u ; decoupling
 xct3 tap3 vss cap_cmim w=20u l=20u ; decoupling
@@ -37,7 +46,7 @@ xrg1 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
 xrg2 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
 xcg gate vss cap_cmim w=35.4u l=35.4u ; 1.88 pF, port near 3 pF with the slices
 
-* slice 1, step near vdd less 0.5 V
+* slice 1, step near vdd less 0.5 V, well on vdd
 xcv1p cp well1p cap_cmim w=27.72u l=27.72u
 xcv1n cn well1n cap_cmim w=27.72u l=27.72u
 xrw1p vdd well1p vss rhigh w=0.5u l=73.53u ; 200 kohm
@@ -54,8 +63,8 @@ xcv2p cp well2p cap_cmim w=21.95u l=21.95u
 xcv2n cn well2n cap_cmim w=21.95u l=21.95u
 xrw2p tap1 well2p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw2n tap1 well2n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc2p vss gate well2p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmc2n vss gate well2n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc2p vss gate well2p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc2n vss gate well2n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
 xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
 xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
 cwell2p well2p vss 34f ; estimate, n-well to substrate
@@ -66,8 +75,8 @@ xcv3p cp well3p cap_cmim w=10.95u l=10.95u
 xcv3n cn well3n cap_cmim w=10.95u l=10.95u
 xrw3p tap2 well3p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw3n tap2 well3n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc3p vss gate well3p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmc3n vss gate well3n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc3p vss gate well3p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
+xmc3n vss gate well3n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
 xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
 xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
 cwell3p well3p vss 5f ; estimate, n-well to substrate

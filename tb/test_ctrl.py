@@ -8,7 +8,7 @@ from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.loop import LoopParameters
-from tb.plant import VPRE, NoiseTable, Plant, expected_calibration, to_signed
+from tb.plant import VPRE, NoiseTable, Plant, expected_calibration, predict, to_signed
 
 # REGISTERS
 CTRL, STATUS, BAND, VBIAS, ITAIL, ICP, THR, PN_TARGET = range(8)
@@ -236,6 +236,50 @@ async def calibration_cannot_meet_target(dut, coefficients):
     assert predictions[kept] == min(predictions)
     if adjust is not fitted:
         assert 0 < kept < 15, f"the lowest prediction is at code {kept}, not inside the sweep"
+
+
+async def cold_start_at_corner(dut, corner, choose_target=None):
+    """Cold start against one corner's table with the reset coefficients, and the reset target unless
+    choose_target(coefficients, table) gives one, written before the band search ends."""
+    bench = Bench(dut)
+    bench.table = bench.plant.table = NoiseTable(os.environ["LOGIC_TABLE"], corner)
+    await bench.reset()
+    if choose_target is not None:
+        await bench.write(PN_TARGET, choose_target(await read_coefficients(bench), bench.table))
+    await bench.wait_lock()
+    band, itail = int(dut.band.value), int(dut.it.value)
+    coefficients = await read_coefficients(bench)
+    target = to_signed(await bench.read(PN_TARGET))
+    kept, failed, predictions = expected_calibration(coefficients, target, bench.table, band, itail)
+    dut._log.info("%s, band %d: predictions %s, target %d, kept vb %d, cal_fail %d", corner, band,
+                  predictions, target, int(dut.vb.value), int(dut.cal_fail.value))
+    assert int(dut.vb.value) == kept, f"vb {int(dut.vb.value)} kept, expected {kept}"
+    bench.check_locked_state()
+    return failed, predictions, target
+
+
+def beyond_reach(coefficients, table, margin=10 * 128):
+    """A target `margin` below the lowest prediction of any band and code at the table's tail codes."""
+    tails = {it for _, it in table.points}
+    best = min(predict(coefficients, table.amp(band, vb, it), it, band, vb)
+               for band in range(16) for it in tails for vb in range(16))
+    return best - margin
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["typ", "slow", "fast"])
+async def default_start_meets_reset_target(dut, corner):
+    failed, _, _ = await cold_start_at_corner(dut, corner)
+    assert not failed, f"the reset target is out of reach at {corner}"
+    assert int(dut.cal_fail.value) == 0
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["typ", "slow", "fast"])
+async def target_beyond_reach_raises_cal_fail(dut, corner):
+    failed, predictions, target = await cold_start_at_corner(dut, corner, beyond_reach)
+    assert failed and int(dut.cal_fail.value) == 1
+    assert min(predictions) - target >= 10 * 128
 
 
 # LOCK

@@ -11,7 +11,7 @@ KNOWN = (-98.0, -0.45, -0.30, 0.20, 0.15)
 
 def rows_from(coefficients, scatter=None):
     rows = []
-    points = [(amp, it, band, vb) for amp in (4, 12, 20) for it in (6, 10) for band in (0, 7, 15)
+    points = [(amp, it, band, vb) for amp in (4, 12, 20) for it in (8, 12) for band in (0, 7, 15)
               for vb in (0, 7, 15)]
     for number, (amp, it, band, vb) in enumerate(points):
         pn = coefficients[0] + coefficients[1] * amp + coefficients[2] * it + coefficients[3] * band \
@@ -115,7 +115,8 @@ def test_amplitude_code_rejects_a_bad_amplitude():
 def test_table_and_package_round_trip(tmp_path):
     table = tmp_path / "pn_table.csv"
     package = tmp_path / "pn_coef_pkg.sv"
-    coefficients, fixed, rms, fixed_rms = fit.fit_and_write(rows_from(KNOWN), "test rows", table, package)
+    coefficients, fixed, rms, fixed_rms, target, best = fit.fit_and_write(rows_from(KNOWN), "test rows", table,
+                                                                           package)
     assert fixed == [fit.to_fixed(value) for value in KNOWN]
     assert fixed_rms < 0.5 / 128 * 40
     back = fit.read_table(table)
@@ -124,6 +125,52 @@ def test_table_and_package_round_trip(tmp_path):
     assert "package pn_coef_pkg;" in text
     assert f"localparam logic signed [15:0] PN_COEF0 = -16'sd{-fixed[0]};" in text
     assert f"localparam logic signed [15:0] PN_COEF4 = 16'sd{fixed[4]};" in text
+    assert f"localparam logic signed [15:0] PN_TARGET_FIT = -16'sd{-target};" in text
+
+
+def test_committed_package_comes_from_the_committed_table(tmp_path):
+    package = tmp_path / "pn_coef_pkg.sv"
+    table = tmp_path / "pn_table.csv"
+    fit.fit_and_write(fit.read_table(), fit.sweep_text(fit.SWEEP, fit.VB_CODES, fit.IT_CODES), table, package)
+    assert package.read_bytes() == fit.PACKAGE.read_bytes()
+    assert table.read_bytes() == fit.TABLE.read_bytes()
+
+
+# RESET TARGET
+
+def target_rows():
+    """Two corners at the reset tail code; slow's amplitude peaks at vb 8, fast's rises to the top."""
+    rows = []
+    for corner, amps in (("slow", {0: 4, 8: 12, 15: 8}), ("fast", {0: 10, 8: 14, 15: 20})):
+        for vb, amp in amps.items():
+            rows.append(dict(corner=corner, band=3, vb=vb, it=fit.RESET_IT, amp=amp, pn_dbc_hz=-100.0))
+    return rows
+
+
+def test_reset_target_is_the_worst_corner_best_plus_margin():
+    fixed = [-12800, -64, 0, 0, 16]           # -100 dB, -0.5 dB an amp code, +0.125 dB a vb code
+    target, best = fit.reset_target(fixed, target_rows(), 1.0)
+    assert best["slow"] == -12800 - 64 * 12 + 16 * 8
+    assert best["fast"] == min(-12800 - 64 * fit.amp_between(target_rows(), "fast", 3, fit.RESET_IT, vb) + 16 * vb
+                               for vb in range(16))
+    assert best["slow"] > best["fast"]
+    assert target == best["slow"] + 128
+
+
+def test_reset_target_is_the_same_in_either_order():
+    fixed = [-12800, -64, 0, 0, 16]
+    assert fit.reset_target(fixed, target_rows(), 1.0) == fit.reset_target(fixed, target_rows()[::-1], 1.0)
+
+
+def test_amp_between_interpolates_and_holds_the_ends():
+    rows = target_rows()
+    assert [fit.amp_between(rows, "slow", 3, fit.RESET_IT, vb) for vb in (0, 4, 8, 12, 15)] == [4, 8, 12, 10, 8]
+
+
+def test_reset_target_needs_rows_at_the_reset_tail_code():
+    rows = [dict(row, it=fit.RESET_IT + 4) for row in target_rows()]
+    with pytest.raises(fit.FitError):
+        fit.reset_target([-12800, -64, 0, 0, 16], rows, 1.0)
 
 
 def test_garbled_table_raises():
@@ -149,19 +196,32 @@ def bias_rows():
         volts, amps = 1.05 + 0.03 * vb, 40 * (80e-6 + 10e-6 * it)
         rows.append(dict(corner="typ", band=7, vb=vb, it=it, amp=10, white_dbc_hz=-106.0,
                          frequency=16e9 - 2e7 * volts + 8e9 * amps, vbase_volts=volts, tail_amps=amps,
-                         vbase_density=1e-12, tail_density=4e-18))
+                         vbase_density=1e-12, tail_density=4e-18, push_well=-5e8, well_density=1e-16))
     return rows
 
 
 def test_bias_noise_adds_to_the_white_part():
     rows = fit.add_bias_noise(bias_rows())
-    # (2e7^2 1e-12 + 8e9^2 4e-18) / 1e12 / 2 = (400 + 256) / 2e12
-    bias = 10 * np.log10(656 / 2e12)
+    # (2e7^2 1e-12 + 8e9^2 4e-18 + 5e8^2 1e-16) / 1e12 / 2 = (400 + 256 + 25) / 2e12
+    bias = 10 * np.log10(681 / 2e12)
     for row in rows:
         assert row["push_vbase"] == pytest.approx(-2e7, rel=1e-6)
         assert row["push_tail"] == pytest.approx(8e9, rel=1e-6)
         assert row["bias_dbc_hz"] == pytest.approx(bias, abs=1e-6)
         assert row["pn_dbc_hz"] == pytest.approx(10 * np.log10(10 ** -10.6 + 10 ** (bias / 10)), abs=1e-6)
+
+
+def test_pushing_is_shared_by_the_bands_of_a_corner():
+    rows = bias_rows() + [dict(row, band=0, frequency=row["frequency"] + 1.2e9) for row in bias_rows()
+                          if row["it"] == 6]
+    for row in fit.add_bias_noise(rows):
+        assert row["push_vbase"] == pytest.approx(-2e7, rel=1e-6)
+        assert row["push_tail"] == pytest.approx(8e9, rel=1e-6)
+
+
+def test_amplitude_code_needs_the_corner_detector():
+    with pytest.raises(fit.FitError):
+        fit.amplitude_code(0.5, "nokit")
 
 
 def test_pushing_needs_both_codes_to_move():

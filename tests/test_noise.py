@@ -181,3 +181,53 @@ def test_lock_point_on_straight_tuning_lines():
     parameters = LoopParameters.planned(Tuning.linear(18.9e9, 100e6, band_step=10e6))
     with pytest.raises(noise.NoiseError):
         noise.lock_point(parameters)
+
+
+# FROZEN POINTS
+
+def sine_wave(cycles=6, steps=400, period=62.5e-12):
+    time = np.arange(cycles * steps) * period / steps
+    swing = 0.5 * np.sin(2 * math.pi * time / period + 0.3)
+    return {"time": time, "v(tp)": 1.3 + swing, "v(tn)": 1.3 - swing, "v(cp)": 1.8 - 0.2 * swing,
+            "v(cn)": 1.8 + 0.2 * swing, "v(vbase)": np.full_like(time, 1.3)}
+
+
+def test_frozen_points_hold_both_crossings():
+    wave = sine_wave()
+    points = noise.cycle_points(wave, wave["time"][-1], 32)
+    assert len(points) == 32
+    assert [point["phase"] for point in points] == pytest.approx([number / 32 for number in range(32)])
+    difference = [point["v"]["tp"] - point["v"]["tn"] for point in points]
+    assert difference[0] == pytest.approx(0.0, abs=2e-3)
+    assert difference[16] == pytest.approx(0.0, abs=2e-3)
+    assert difference[8] == pytest.approx(1.0, abs=2e-3)
+    assert difference[24] == pytest.approx(-1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("count", [0, 1, 31])
+def test_frozen_points_refuse_a_count_without_both_crossings(count):
+    wave = sine_wave()
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_points(wave, wave["time"][-1], count)
+
+
+def test_frozen_points_need_a_full_cycle():
+    wave = sine_wave()
+    with pytest.raises(noise.NoiseError):
+        noise.cycle_points(wave, wave["time"][100], 32)
+
+
+# WELL REFERENCE PUSHING
+
+def test_well_step_feeds_the_vco_through_a_series_source():
+    deck = "t\nxvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco\n.end"
+    lines = noise.with_well_step(deck, 0.02).split("\n")
+    assert lines[1] == "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwellvco low high high high vco"
+    assert lines[2] == "vwellstep vwellvco vwell dc 0.02"
+
+
+@pytest.mark.parametrize("deck", ["t\n.end", "xvco vdd 0 vddl tp tn cp cn vc vbase itail low high high high vco",
+                                  "xvco a\nxvco b"])
+def test_well_step_refuses_a_deck_without_one_wired_vco(deck):
+    with pytest.raises(noise.NoiseError):
+        noise.with_well_step(deck)

@@ -72,11 +72,13 @@ def test_read_port_refuses(log):
 
 
 def test_read_held():
-    assert vco.read_held("x\nheld 1.2913 1.6021e-04\n") == {"vbase": 1.2913, "itail": 1.6021e-4}
+    assert vco.read_held("x\nheld 1.2913 1.6021e-04 1.6465\n") == {"vbase": 1.2913, "itail": 1.6021e-4,
+                                                                  "vwell": 1.6465}
 
 
-@pytest.mark.parametrize("log", ["", "held 1.29\n", "held 1.29 abc\n", "held 0.1 1.6e-4\n",
-                                 "held 1.29 1.6e-4\nheld 1.29 1.6e-4\n"])
+@pytest.mark.parametrize("log", ["", "held 1.29\n", "held 1.29 1.6e-4\n", "held 1.29 abc 1.65\n",
+                                 "held 0.1 1.6e-4 1.65\n", "held 1.29 1.6e-4 0.2\n",
+                                 "held 1.29 1.6e-4 1.65\nheld 1.29 1.6e-4 1.65\n"])
 def test_read_held_refuses(log):
     with pytest.raises(MeasureError):
         vco.read_held(log)
@@ -242,3 +244,102 @@ def test_short_run_stops_two_cycles_after_the_last_crossing():
 
 def test_short_run_keeps_the_full_run_for_a_slow_band():
     assert vco.short_run({0.4: 12.0 * GHZ, 1.4: 12.5 * GHZ}, (1.5e-9, 6, 18))[0] == 1.5e-9
+
+
+# PUSHING FROM VDD
+
+def test_pushing_of_a_falling_frequency():
+    assert vco.pushing({1.80: 15.9990 * GHZ, 1.85: 15.9758 * GHZ}) == pytest.approx(-464e6)
+
+
+def test_pushing_is_the_same_in_either_order():
+    rising = {1.85: 16.0100 * GHZ, 1.80: 16.0000 * GHZ}
+    assert vco.pushing(rising) == pytest.approx(200e6)
+    assert vco.pushing(dict(reversed(list(rising.items())))) == pytest.approx(200e6)
+
+
+@pytest.mark.parametrize("points", [
+    {1.80: 16 * GHZ},
+    {1.80: 16 * GHZ, 1.85: 16 * GHZ, 1.90: 16 * GHZ},
+    {1.80: 16 * GHZ, 1.8001: 16.1 * GHZ},
+    {1.80: 16 * GHZ, 1.85: float("nan")},
+    {1.80: 16 * GHZ, 1.85: 0.0},
+])
+def test_pushing_refuses(points):
+    with pytest.raises(MeasureError):
+        vco.pushing(points)
+
+
+@pytest.mark.parametrize("vdd, other", [(1.80, 1.85), (1.71, 1.76), (1.89, 1.84)])
+def test_supply_step_stays_inside_the_range(vdd, other):
+    assert vco.supply_step(vdd) == pytest.approx(other)
+
+
+def test_local_gain_over_two_steps():
+    table = {6: linear_band(16 * GHZ, 500e6, [0.8, 0.9, 1.0])}
+    assert vco.local_gain(table, 6, 0.9) == pytest.approx(500e6)
+
+
+def test_local_gain_at_the_ends_of_the_window():
+    table = {6: {0.4: 16 * GHZ, 0.5: 16.04 * GHZ, 1.3: 16.5 * GHZ, 1.4: 16.53 * GHZ}}
+    assert vco.local_gain(table, 6, 0.4) == pytest.approx(400e6)
+    assert vco.local_gain(table, 6, 1.4) == pytest.approx(300e6)
+
+
+@pytest.mark.parametrize("table", [
+    {6: {0.8: 16 * GHZ, 1.0: 16.1 * GHZ}},
+    {6: {0.8: 16.1 * GHZ, 0.9: 16.05 * GHZ, 1.0: 16 * GHZ}},
+    {5: linear_band(16 * GHZ, 500e6, [0.8, 0.9, 1.0])},
+])
+def test_local_gain_refuses(table):
+    with pytest.raises(MeasureError):
+        vco.local_gain(table, 6, 0.9)
+
+
+def pushing_case():
+    table = {6: {0.4: 16 * GHZ, 0.5: 16.05 * GHZ, 0.8: 16.2 * GHZ, 0.9: 16.25 * GHZ, 1.0: 16.3 * GHZ,
+                 1.3: 16.45 * GHZ, 1.4: 16.48 * GHZ}}
+    supplies = {0.4: {1.80: 16 * GHZ, 1.85: 16.0005 * GHZ},       # +10 MHz/V against 500
+                0.9: {1.80: 16.25 * GHZ, 1.85: 16.249 * GHZ},     # -20 MHz/V against 500
+                1.4: {1.80: 16.48 * GHZ, 1.85: 16.4785 * GHZ}}    # -30 MHz/V against 300
+    return table, supplies
+
+
+def test_worst_pushing_takes_the_largest_share_of_k_v():
+    table, supplies = pushing_case()
+    found, worst = vco.worst_pushing(supplies, table, 6)
+    assert worst == 1.4
+    assert found[1.4][0] == pytest.approx(-30e6)
+    assert found[0.9] == (pytest.approx(-20e6), pytest.approx(500e6))
+    assert found[0.4][0] == pytest.approx(10e6)
+
+
+def test_worst_pushing_in_the_other_order():
+    table, supplies = pushing_case()
+    supplies[0.4] = {1.80: 16 * GHZ, 1.85: 16.002 * GHZ}        # +40 MHz/V against 500, 0.08
+    found, worst = vco.worst_pushing(dict(reversed(list(supplies.items()))), table, 6)
+    assert worst == 1.4
+    supplies[0.4] = {1.80: 16 * GHZ, 1.85: 16.003 * GHZ}        # +60 MHz/V against 500, 0.12
+    assert vco.worst_pushing(supplies, table, 6)[1] == 0.4
+
+
+def test_worst_pushing_refuses_an_empty_run():
+    table, _ = pushing_case()
+    with pytest.raises(MeasureError):
+        vco.worst_pushing({}, table, 6)
+
+
+# WELL REFERENCE
+
+def test_well_reference_is_wired_once():
+    text = ("xbias vdd 0 vddl high low low low low high low low low vbase itail iref vpre bias\n"
+            "xvco vdd 0 vddl tp tn cp cn vc vbase itail low high high high vco ; loaded")
+    wired = vco.with_well_reference(text)
+    assert wired.split("\n")[0].endswith(" vbase itail iref vpre vwell bias")
+    assert wired.split("\n")[1] == "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco ; loaded"
+    assert vco.with_well_reference(wired) == wired
+
+
+def test_well_reference_refuses_an_unknown_instance():
+    with pytest.raises(MeasureError):
+        vco.with_well_reference("xvco vdd 0 vddl tp tn cp cn vc vbase itail high vco")

@@ -1,0 +1,22 @@
+# vco varactor wells on a fixed reference
+
+The varactor wells sat on a 20 kohm ladder from vdd, so the VCO moved with the supply almost as it moved
+with vc (-464 MHz/V at typ, 0.85 of K_v). We moved the whole ladder onto vwell, a 1.65 V output of the
+bias block (a bandgap current into rppd, filtered and buffered with a gain of 3), with the taps at the
+levels that the slow corner had on vdd. 1.65 V is about the highest level the buffer holds at 1.71 V.
+
+- Pushing fell to +16 MHz/V at typ, band 7, vc 0.9 V (0.027 of K_v), bench `vcogain` by hand with two
+  workers.
+- The top of the window lost its gain. Slice 1 steps near its well less 0.5 V, so with its well at
+  1.65 V its step moved from about 1.3 V to 1.15 V. At typ, band 7, the steps from 0.4 to 1.4 V read
+  487, 533, 614, 570, 568, 623, 678, 712, 553 and 310 MHz/V, and over the locking range K_v ran from
+  286 to 719 MHz/V, a span of 2.51 against the limit of 2.
+- A slice 1 of L = 0.3 um (35 fingers a side) for a wider step did not help. At slow the span became
+  3.42 (356 to 1216 MHz/V), with the top step still at 362 MHz/V.
+
+The cause is the one recorded for the top slice's oxide stress: a slice that steps at the top of the
+window needs its well about 0.5 V above the top, near 1.8 V, and no reference reaches that at 1.71 V.
+
+We kept slice 1's well on vdd and put slices 2 to 5 on a ladder from vwell at the levels they had on vdd
+at typ. The pushing now depends on where vc sits in the window: below about 1 V slice 1 is deep in
+inversion and hardly moves with its well, and near the top of the window it carries most of K_v.
