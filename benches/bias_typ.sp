@@ -10,7 +10,7 @@ ven en_in 0 pwl(0 0 1u 0 1.0001u {vddl})
 vvb3 vb3_in 0 pwl(0 {vddl} 10u {vddl} 10.0001u 0 15u 0 15.0001u {vddl})
 vvb2 vb2_in 0 pwl(0 0 15u 0 15.0001u {vddl})
 vvb1 vb1_in 0 pwl(0 0 15u 0 15.0001u {vddl})
-vvb0 vb0_in 0 pwl(0 0 15u 0 15.0001u {vddl})
+vvb0 vb0_in 0 pwl(0 0 12u 0 12.0001u {vddl}) ; one code up at 12 us, as a calibration step
 vit3 it3_in 0 pwl(0 {vddl} 10u {vddl} 10.0001u 0 15u 0 15.0001u {vddl})
 vit2 it2_in 0 pwl(0 0 15u 0 15.0001u {vddl})
 vit1 it1_in 0 pwl(0 0 15u 0 15.0001u {vddl})
@@ -61,7 +61,8 @@ meas tran vbase_8 avg v(vbase) from=9u to=10u
 meas tran itail_8 avg i(vmt) from=9u to=10u
 meas tran ivdd avg i(vvdd) from=9u to=10u
 meas tran ivddl avg i(vvddl) from=9u to=10u
-meas tran vbase_0 avg v(vbase) from=14u to=15u
+meas tran vbase_0 avg v(vbase) from=11u to=12u
+meas tran vbase_1 avg v(vbase) from=14u to=15u
 meas tran itail_0 avg i(vmt) from=14u to=15u
 meas tran vbase_15 avg v(vbase) from=19u to=20u
 meas tran itail_15 avg i(vmt) from=19u to=20u
@@ -73,6 +74,8 @@ let t_start_vwell = vwell_settled - 1u
 meas tran vwell_15 avg v(vwell) from=19u to=20u
 meas tran vbase_down_02 find v(vbase) at=10.2u
 meas tran vbase_down_05 find v(vbase) at=10.5u
+meas tran vbase_step_02 find v(vbase) at=12.2u
+meas tran vbase_step_05 find v(vbase) at=12.5u
 meas tran vbase_up_02 find v(vbase) at=15.2u
 meas tran vbase_up_05 find v(vbase) at=15.5u
 meas tran itail_up_05 find i(vmt) at=15.5u
@@ -95,8 +98,11 @@ echo "RESULTS"
 print iref_pin vpre_out vbase_0 vbase_8 vbase_15 itail_0 itail_8 itail_15
 let down_error_02 = vbase_down_02 - vbase_0
 let down_error_05 = vbase_down_05 - vbase_0
+let step_error_02 = vbase_step_02 - vbase_1
+let step_error_05 = vbase_step_05 - vbase_1
 let up_error_02 = vbase_up_02 - vbase_15
 let up_error_05 = vbase_up_05 - vbase_15
+print vbase_1 step_error_02 step_error_05
 print vwell_8 vwell_15 t_start_vwell down_error_02 down_error_05 up_error_02 up_error_05 itail_up_05
 print supply_vdd supply_vddl supply_off t_start_vbase t_start_itail vbase_peak itail_peak
 .endc

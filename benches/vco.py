@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -68,7 +69,7 @@ class VcoBench(Bench):
     def at_supply(self, vdd, name):
         """The same bench with vdd moved, for the pushing: a copy of the header with its vdd replaced."""
         text = Path(self.header).read_text()
-        lines = [line for line in text.splitlines() if line.strip().lower().startswith(".param vdd=")]
+        lines = [line for line in text.splitlines() if re.match(r"\.param\s+vdd\s*=", line.strip(), re.IGNORECASE)]
         if len(lines) != 1:
             raise measure.MeasureError(f"{self.header}: no single .param vdd line to move")
         folder = self.folder / name

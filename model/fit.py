@@ -45,12 +45,19 @@ CODE_LIMITS = {"amp": 31, "it": 15, "band": 15, "vb": 15}
 
 # PEAK DETECTOR
 # Filtered detector output (pb - db) against the differential peak at the pins, and the comparator's
-# decisions at the four driven amplitudes, from the pkdet_typ bench run at each corner. The ladder is
-# 10.5 mV a code with code 0 one step low, but the decisions sit on a slightly steeper line, so the
-# thresholds are fitted to them.
+# decisions, from the pkdet_typ bench run at each corner. The bench's code sequence follows the binary
+# search at typ, so at slow and fast only the two smaller amplitudes are bracketed (the highest code
+# with cmp = 1 and the next one with cmp = 0). The thresholds of a corner are the line through its
+# bracketed decisions, each taken at its code plus a half.
 DETECTOR = {
     "typ": dict(volts=(0.0, 0.293, 0.586, 0.976, 1.367), output=(0.0, 24.8e-3, 92.5e-3, 200.0e-3, 315.1e-3),
-                codes=(3, 9, 19, 29)),
+                decisions=((3, 24.8e-3), (9, 92.5e-3), (19, 200.0e-3), (29, 315.1e-3))),
+    "slow": dict(volts=(0.0, 0.2934, 0.5867, 0.9777, 1.3688),
+                 output=(0.0, 18.15e-3, 79.22e-3, 182.18e-3, 293.77e-3),
+                 decisions=((3, 18.15e-3), (9, 79.22e-3))),
+    "fast": dict(volts=(0.0, 0.2924, 0.5848, 0.9746, 1.3644),
+                 output=(0.0, 29.02e-3, 100.11e-3, 209.93e-3, 326.54e-3),
+                 decisions=((3, 29.02e-3), (8, 100.11e-3))),
 }
 
 
@@ -67,10 +74,14 @@ def detector(corner):
 
 
 def threshold_line(corner="typ"):
-    """Threshold of code c as offset + step c, by least squares through the bench's decision midpoints."""
-    curve = detector(corner)
-    midpoints = np.array(curve["codes"], dtype=float) + 0.5
-    step, offset = np.polyfit(midpoints, curve["output"][1:], 1)
+    """Threshold of code c as offset + step c, by least squares through the corner's decision midpoints."""
+    decisions = detector(corner)["decisions"]
+    if len(decisions) < 2:
+        raise FitError(f"{corner}: fewer than two bracketed decisions of the peak detector")
+    midpoints = np.array([code for code, _ in decisions], dtype=float) + 0.5
+    step, offset = np.polyfit(midpoints, [level for _, level in decisions], 1)
+    if not step > 0:
+        raise FitError(f"{corner}: the detector's thresholds do not rise with the code")
     return float(offset), float(step)
 
 
@@ -253,6 +264,28 @@ def snapshot_cells(folder):
     return folder / "cells.spice"
 
 
+def resume_runs(bench):
+    """Let a bench read the log of a run already made with the same deck instead of running it again.
+
+    A sweep that stopped part way is started again on its folder, and its finished decks are not run
+    twice. A log counts when it ends with the analysis time and the deck on disk is the one asked for.
+    """
+    run = bench.run_one
+
+    def run_one(deck, name):
+        folder = bench.folder / name
+        log = folder / f"{name}.log"
+        if (folder / f"{name}.sp").is_file() and log.is_file() and (folder / f"{name}.sp").read_text() == deck:
+            text = log.read_text(errors="replace")
+            if "Total analysis time" in text and not any(line.lower().startswith(("error", "fatal"))
+                                                         for line in text.splitlines()):
+                return text
+        return run(deck, name)
+
+    bench.run_one = run_one
+    return bench
+
+
 def run_point(folder, cells, corner, band, vb, it):
     benches = str(ROOT / "benches")
     if benches not in sys.path:
@@ -263,11 +296,12 @@ def run_point(folder, cells, corner, band, vb, it):
     point.mkdir(parents=True, exist_ok=True)
     header = point / "header.spice"
     header.write_text(deckrun.header(table))
-    bench = noise.vco_bench(point, header, cells, corner, table["vdd"], table["params"]["vddl"], vb, it)
+    bench = resume_runs(noise.vco_bench(point, header, cells, corner, table["vdd"], table["params"]["vddl"], vb, it))
     result = noise.vco_noise(bench, band, CONTROL, "vco", vb_code=vb, it_code=it, **SWEEP_RUN)
     bias = noise.bias_point(bench, result.tail_volts, "bias")
     push_well, seconds = noise.well_pushing(bench, band, CONTROL, result.frequency, "push_well")
-    return dict(corner=corner, band=band, vb=vb, it=it, amp=amplitude_code(result.amplitude, corner),
+    return dict(corner=corner, band=band, vb=vb, it=it,
+                amp=amplitude_code(result.amplitude, corner) if corner in DETECTOR else None,
                 white_dbc_hz=result.dbc_hz(), frequency=result.frequency, amplitude=result.amplitude,
                 push_well=push_well, seconds=result.seconds + seconds + bias.pop("seconds"), **bias)
 
@@ -275,28 +309,55 @@ def run_point(folder, cells, corner, band, vb, it):
 def add_bias_noise(rows, offset=noise.OFFSET):
     """Add the bias pins' low-frequency noise to every row's white phase noise, as pn_dbc_hz.
 
-    The well reference's pushing is measured at every row. Within each corner the frequency is fitted by least squares as a + b vbase + c tail, with its own a
-    for every band, and b and c (the pushing) turn the noise densities of vbase and the tail current
-    into frequency noise.
+    The pushing is local, because near the LiT limit the frequency bends with vbase: the slope against
+    vbase comes from the row's own column of base-bias codes (central differences inside, one-sided at
+    the ends), and the slope against the tail current from the other tail code at the same band and
+    code, or, where there is none, the mean of the corner's bands at the nearest code that has both. The
+    well reference's pushing is measured at every row.
     """
-    groups = {}
+    columns = {}
     for row in rows:
-        groups.setdefault(row["corner"], []).append(row)
-    for corner, members in groups.items():
-        bands = sorted({row["band"] for row in members})
-        matrix = np.array([[float(row["band"] == band) for band in bands] + [row["vbase_volts"], row["tail_amps"]]
-                           for row in members])
-        if len(members) < len(bands) + 3 or np.linalg.matrix_rank(matrix) < len(bands) + 2:
-            raise FitError(f"{corner}: too few independent points to fit the pushing")
-        hertz = np.array([row["frequency"] for row in members])
-        push_vbase, push_tail = np.linalg.lstsq(matrix, hertz, rcond=None)[0][-2:]
-        for row in members:
-            frequency_noise = push_vbase ** 2 * row["vbase_density"] + push_tail ** 2 * row["tail_density"] \
-                + row["push_well"] ** 2 * row["well_density"]
-            bias = frequency_noise / offset ** 2 / 2
-            row.update(push_vbase=float(push_vbase), push_tail=float(push_tail),
-                       bias_dbc_hz=float(10 * math.log10(bias)),
-                       pn_dbc_hz=float(10 * math.log10(10 ** (row["white_dbc_hz"] / 10) + bias)))
+        columns.setdefault((row["corner"], row["band"], row["it"]), []).append(row)
+    for key, members in columns.items():
+        members.sort(key=lambda row: row["vb"])
+        if len(members) < 2:
+            raise FitError(f"{key}: one base-bias code cannot give a pushing")
+        volts = np.array([row["vbase_volts"] for row in members])
+        if np.any(np.diff(volts) <= 0):
+            raise FitError(f"{key}: vbase does not rise with the code")
+        slopes = np.gradient(np.array([row["frequency"] for row in members]), volts)
+        for row, slope in zip(members, slopes):
+            row["push_vbase"] = float(slope)
+
+    pairs = {}
+    for row in rows:
+        pairs.setdefault((row["corner"], row["band"], row["vb"]), []).append(row)
+    tails = {}
+    for (corner, band, vb), members in pairs.items():
+        if len(members) == 2:
+            low, high = sorted(members, key=lambda row: row["tail_amps"])
+            if not high["tail_amps"] > low["tail_amps"]:
+                raise FitError(f"{corner} band {band} vb {vb}: the tail codes give one current")
+            slope = (high["frequency"] - low["frequency"]) / (high["tail_amps"] - low["tail_amps"])
+            tails.setdefault((corner, vb), []).append(slope)
+            for row in members:
+                row["push_tail"] = float(slope)
+        elif len(members) > 2:
+            raise FitError(f"{corner} band {band} vb {vb}: more than two tail codes")
+    for row in rows:
+        if "push_tail" not in row:
+            codes = [vb for corner, vb in tails if corner == row["corner"]]
+            if not codes:
+                raise FitError(f"{row['corner']}: no band and code with two tail codes for the pushing")
+            nearest = min(codes, key=lambda vb: (abs(vb - row["vb"]), vb))
+            row["push_tail"] = float(np.mean(tails[(row["corner"], nearest)]))
+
+    for row in rows:
+        frequency_noise = row["push_vbase"] ** 2 * row["vbase_density"] + row["push_tail"] ** 2 * row["tail_density"] \
+            + row["push_well"] ** 2 * row["well_density"]
+        bias = frequency_noise / offset ** 2 / 2
+        row.update(bias_dbc_hz=float(10 * math.log10(bias)),
+                   pn_dbc_hz=float(10 * math.log10(10 ** (row["white_dbc_hz"] / 10) + bias)))
     return rows
 
 
@@ -330,7 +391,68 @@ def sweep(folder, groups, vb_codes, it_codes, workers):
         raise FitError(f"{len(failed)} of {len(points)} sweep points failed, first {failed[0]}")
     add_bias_noise(rows)
     write_points(rows, folder / "points.csv")
+    missing = sorted({row["corner"] for row in rows if row["amp"] is None})
+    if missing:
+        raise FitError(f"no peak-detector curve at {missing}; the points are in {folder / 'points.csv'}, "
+                       "fit them with --points once the curves are in DETECTOR")
     return rows
+
+
+BIAS_COLUMNS = ("frequency", "vbase_volts", "tail_amps", "push_well", "vbase_density", "tail_density",
+                "well_density")
+
+
+def read_points(path):
+    """Rows of a sweep's points.csv, with the amplitude code taken again from the corner's detector curve
+    and, where the file holds the bias columns, the bias part computed again."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no points file {path}")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        fields = set(reader.fieldnames or ())
+        needed = set(COLUMNS) | {"amplitude", "white_dbc_hz"}
+        if not needed <= fields:
+            raise FitError(f"{path}: columns {reader.fieldnames} lack {sorted(needed - fields)}")
+        bias = set(BIAS_COLUMNS) <= fields
+        for number, raw in enumerate(reader, start=2):
+            try:
+                row = dict(corner=raw["corner"], band=int(raw["band"]), vb=int(raw["vb"]), it=int(raw["it"]),
+                           amplitude=float(raw["amplitude"]), white_dbc_hz=float(raw["white_dbc_hz"]),
+                           pn_dbc_hz=float(raw["pn_dbc_hz"]))
+                if bias:
+                    row.update({name: float(raw[name]) for name in BIAS_COLUMNS})
+            except (TypeError, ValueError):
+                raise FitError(f"{path}: line {number} is not a point") from None
+            if not all(math.isfinite(value) for value in row.values() if isinstance(value, float)):
+                raise FitError(f"{path}: line {number} has a value that is not finite")
+            row["amp"] = amplitude_code(row["amplitude"], row["corner"])
+            rows.append(row)
+    if not rows:
+        raise FitError(f"{path}: no points")
+    return add_bias_noise(rows) if bias else rows
+
+
+def optimum_codes(rows, fixed):
+    """Lowest-noise base-bias code of every corner, band and tail code of a sweep.
+
+    Returns {(corner, band, it): (table vb, white-part vb or None, predictor vb)}; the predictor is
+    judged at every code, with the amplitude codes between the simulated ones as the logic's plant
+    takes them.
+    """
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["corner"], row["band"], row["it"]), []).append(row)
+    found = {}
+    for (corner, band, it), members in sorted(groups.items()):
+        table = min(members, key=lambda row: (row["pn_dbc_hz"], row["vb"]))["vb"]
+        white = (min(members, key=lambda row: (row["white_dbc_hz"], row["vb"]))["vb"]
+                 if all("white_dbc_hz" in row for row in members) else None)
+        predictions = [predict_fixed(fixed, amp_between(rows, corner, band, it, vb), it, band, vb)
+                       for vb in range(CODE_LIMITS["vb"] + 1)]
+        found[(corner, band, it)] = (table, white, predictions.index(min(predictions)))
+    return found
 
 
 def write_points(rows, path):
@@ -340,10 +462,13 @@ def write_points(rows, path):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS + extra)
         for row in rows:
-            writer.writerow([row[name] for name in COLUMNS + extra])
+            writer.writerow(["" if row[name] is None else row[name] for name in COLUMNS + extra])
 
 
 def fit_and_write(rows, sweep_text, table=TABLE, package=PACKAGE):
+    """Write the table, then fit the table as written, so that the package follows from the committed table."""
+    write_table(rows, table)
+    rows = read_table(table)
     coefficients, rms = least_squares(rows)
     fixed = [to_fixed(value) for value in coefficients]
     if not accumulator_fits(fixed):
@@ -353,7 +478,6 @@ def fit_and_write(rows, sweep_text, table=TABLE, package=PACKAGE):
     fixed_rms = float(np.sqrt(np.mean(np.square(errors))))
     margin = max(TARGET_MARGIN, 2 * fixed_rms)
     target, best = reset_target(fixed, rows, margin)
-    write_table(rows, table)
     Path(package).parent.mkdir(parents=True, exist_ok=True)
     Path(package).write_text(package_text(fixed, rms, fixed_rms, rows, sweep_text, target, margin))
     return coefficients, fixed, rms, fixed_rms, target, best
@@ -363,6 +487,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--small", action="store_true", help="typ, band 7 only, five vb codes at two it codes")
     parser.add_argument("--refit", action="store_true", help="fit the committed table again, no simulation")
+    parser.add_argument("--points", help="fit a sweep's points.csv again with the detector curves, no simulation")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--dir", default=str(ROOT / "build/noise/fit"))
     args = parser.parse_args()
@@ -372,6 +497,8 @@ def main():
     text = sweep_text(*spec)
     if args.refit:
         rows = read_table()
+    elif args.points:
+        rows = read_points(args.points)
     else:
         folder = Path(args.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -381,6 +508,10 @@ def main():
     print(f"# sweep: {text}, {len(rows)} rows")
     for index, (value, word) in enumerate(zip(coefficients, fixed)):
         print(f"coef{index} = {value:.4f} dB, {word} in 1/128 dB")
+    for (corner, band, it), (table, white, predicted) in optimum_codes(rows, fixed).items():
+        print(f"# optimum at {corner}, band {band}, it {it}: vb {table} in the table"
+              + ("" if white is None else f", vb {white} for the VCO's own white part")
+              + f", vb {predicted} by the predictor")
     for corner, value in best.items():
         print(f"# {corner}: lowest prediction at it {RESET_IT} {value / FRACTION:.2f} dBc/Hz")
     print(f"reset_target_dbc_hz = {target / FRACTION:.2f}")

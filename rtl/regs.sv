@@ -79,7 +79,7 @@ module regs
   localparam logic [5:0] A_LOCK_CFG  = 6'h10;
 
   // RESET VALUES
-  localparam logic signed [15:0] PN_TARGET_RESET = -16'sd13568;  // -106.0 dBc/Hz
+  localparam logic signed [15:0] PN_TARGET_RESET = PN_TARGET_FIT;  // from the fit, in pn_coef_pkg
   localparam logic [15:0]        LOCK_CFG_RESET  = 16'ha0d1;
 
   // WRITES

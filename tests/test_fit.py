@@ -228,3 +228,59 @@ def test_pushing_needs_both_codes_to_move():
     rows = [row for row in bias_rows() if row["it"] == 6]
     with pytest.raises(fit.FitError):
         fit.add_bias_noise(rows)
+
+
+# POINTS AND OPTIMUM
+
+def test_points_take_the_amplitude_code_from_the_detector():
+    rows = fit.read_points(CASES / "fit_points_short.csv")
+    assert [row["amp"] for row in rows] == [fit.amplitude_code(volts) for volts in (0.932, 1.000, 1.035)]
+    assert rows[1]["pn_dbc_hz"] == -101.0 and rows[2]["white_dbc_hz"] == -108.9
+
+
+@pytest.mark.parametrize("name", ["fit_points_garbled.csv", "fit_points_no_white.csv", "none.csv"])
+def test_points_refuse_a_broken_file(name):
+    with pytest.raises(fit.FitError):
+        fit.read_points(CASES / name)
+
+
+def test_optimum_codes_of_table_white_part_and_predictor():
+    rows = fit.read_points(CASES / "fit_points_short.csv")
+    amps = {row["vb"]: row["amp"] for row in rows}
+    assert amps[0] < amps[15]
+    # a falling amplitude term against a rising vb term: the predictor's lowest code is the last amp step
+    fixed = [-12800, -128, 0, 0, 8]
+    table, white, predicted = fit.optimum_codes(rows, fixed)[("typ", 7, 8)]
+    assert (table, white) == (9, 15)
+    predictions = [fit.predict_fixed(fixed, fit.amp_between(rows, "typ", 7, 8, vb), 8, 7, vb) for vb in range(16)]
+    assert predicted == predictions.index(min(predictions))
+    assert fit.optimum_codes(rows, [-12800, 0, 0, 0, 8])[("typ", 7, 8)][2] == 0
+    assert fit.optimum_codes(rows, [-12800, 0, 0, 0, -8])[("typ", 7, 8)][2] == 15
+
+
+def test_pushing_follows_a_bending_frequency():
+    """f = f0 - 4e9 (vbase - 1.14)^2: the slope at a code inside the column is the local derivative."""
+    rows = []
+    for it, amps in ((8, 7.7e-3), (12, 9.6e-3)):
+        for vb in (0, 5, 9, 12, 15):
+            volts = 1.14 + 0.03 * vb
+            rows.append(dict(corner="typ", band=7, vb=vb, it=it, amp=20, white_dbc_hz=-108.0,
+                             frequency=16e9 - 4e9 * (volts - 1.14) ** 2 + 1e10 * amps, vbase_volts=volts,
+                             tail_amps=amps, vbase_density=1e-13, tail_density=1e-18, push_well=0.0,
+                             well_density=1e-16))
+    pushed = {(row["it"], row["vb"]): row for row in fit.add_bias_noise([dict(row) for row in rows])}
+    for vb in (5, 9, 12):
+        assert pushed[(8, vb)]["push_vbase"] == pytest.approx(-8e9 * 0.03 * vb, rel=1e-6)
+        assert pushed[(12, vb)]["push_tail"] == pytest.approx(1e10, rel=1e-6)
+    assert pushed[(8, 12)]["bias_dbc_hz"] > pushed[(8, 5)]["bias_dbc_hz"]
+    backwards = {(row["it"], row["vb"]): row for row in fit.add_bias_noise([dict(row) for row in rows[::-1]])}
+    assert backwards[(8, 9)]["pn_dbc_hz"] == pytest.approx(pushed[(8, 9)]["pn_dbc_hz"])
+
+
+def test_each_corner_reads_its_own_detector_decisions():
+    for corner in ("typ", "slow", "fast"):
+        for code, level in fit.DETECTOR[corner]["decisions"]:
+            volts = np.interp(level, fit.DETECTOR[corner]["output"], fit.DETECTOR[corner]["volts"])
+            assert abs(fit.amplitude_code(volts, corner) - code) <= 1
+    # the same swing reads a higher code at fast, whose detector gives more output
+    assert fit.amplitude_code(0.586, "fast") != fit.amplitude_code(0.586, "slow")

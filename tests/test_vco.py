@@ -343,3 +343,20 @@ def test_well_reference_is_wired_once():
 def test_well_reference_refuses_an_unknown_instance():
     with pytest.raises(MeasureError):
         vco.with_well_reference("xvco vdd 0 vddl tp tn cp cn vc vbase itail high vco")
+
+
+@pytest.mark.parametrize("line", [".param vdd=1.8", ".PARAM vdd = 1.8", "  .param vdd =1.8"])
+def test_bench_at_another_supply_moves_only_vdd(tmp_path, line):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n{line}\n.param vddl=1.2\n")
+    bench = vco.VcoBench(tmp_path, str(header), "cells.spice", "typ", 1.8, 1.2, 1)
+    moved = bench.at_supply(1.85, "supply")
+    assert moved.vdd == 1.85
+    assert Path(moved.header).read_text() == "* typ\n.param vdd=1.85\n.param vddl=1.2\n"
+
+
+def test_bench_at_another_supply_needs_one_vdd_line(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.param vddl=1.2\n")
+    with pytest.raises(MeasureError):
+        vco.VcoBench(tmp_path, str(header), "cells.spice", "typ", 1.8, 1.2, 1).at_supply(1.85, "supply")

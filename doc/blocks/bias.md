@@ -15,12 +15,13 @@ temperature. Every current source on g is an array of one unit (hv pMOS 1u/2u, 0
 | vdd, vss | supply | 1.8 V analog and ground |
 | vddl | supply | 1.2 V, feeds only the input inverters of the level shifters |
 | en | in, 1.2 V | low turns everything off with no DC path, high starts the core |
-| vb3..vb0 | in, 1.2 V | base-bias code, vbase = 1.05 + 0.03 vb |
+| vb3..vb0 | in, 1.2 V | base-bias code, vbase = 1.14 + 0.03 vb |
 | it3..it0 | in, 1.2 V | tail code, I(itail) = (80 + 10 it) uA out of the pin |
 | vbase | out | buffered base bias for the tank centre tap |
 | itail | out | current into the VCO tail mirror input |
 | iref | out | 20 uA into the pump's reference diode |
 | vpre | out | buffered 0.90 V for the loop-filter preset |
+| vwell | out | buffered 1.65 V for the VCO's varactor-well ladder (40 kohm) |
 
 We use these building blocks:
 
@@ -28,9 +29,16 @@ We use these building blocks:
   complement. Nothing but thick-oxide MOS sees vdd.
 - The tail DAC has an 80 uA floor (160 units) and binary bits of 20 to 160 units. Each bit steers its
   current to itail or to ground.
-- The base-bias DAC drives (35 + vb) units into 20 kohm (0.35 to 0.50 V), and an amplifier with a gain of 3
+- The base-bias DAC drives (38 + vb) units into 20 kohm (0.38 to 0.53 V), and an amplifier with a gain of 3
   (rppd divider) buffers it. Its output stage is an nMOS with an 80 uA unit pull-up, which covers the
-  pair's base current.
+  pair's base current. The floor was 35 units until the VCO's tail grew to x48. With the larger swing the
+  VCO's own phase noise kept falling up to vb = 15 at it = 8, and the three extra units bring its lowest
+  point inside the range.
+- vwell is 10 units into 110 kohm (0.55 V), filtered at 145 kHz by 10 pF, and the same amplifier with a
+  gain of 3, a 20 uA tail and a 240-unit pull-up, which holds 1.65 V at 1.71 V with the pull-up in
+  triode. A 5 pF cap across the upper divider resistors brings the gain to 1 above about 320 kHz, so
+  the divider's noise is not tripled. The VCO's frequency moves by about 350 MHz/V of vwell, which is
+  why the output noise matters.
 - vpre is 10 units into 60 kohm (0.30 V) and the same amplifier with a gain of 3. Its output stage has
   twice the current because it charges 35 pF.
 - Start-up: while the core current is below about 60 % of nominal, node x stays high and a weak follower

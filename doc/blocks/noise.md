@@ -20,7 +20,9 @@ divider and the peak detector as loads), with vc forced.
   are left out (`doc/notes/noise-isf-drift.md`). The step divided by the charge is the ISF in rad/C,
   and a Fourier series of up to three harmonics is fitted to it for each node. tn and cn take the
   ISF of tp and cp half a cycle later.
-- One cycle before the first kick is sampled at 8 evenly spaced points. At each point a
+- One cycle before the first kick is sampled at 32 evenly spaced points, starting at the rising zero
+  crossing of tp - tn, so both crossings are among them. The pair is balanced there, its collector
+  noise is largest and so is the ISF, and points at (n + 0.5)/8 of a cycle missed them. At each point a
   `.noise` run holds tp, tn, cp, cn and vbase at their sampled values (`doc/notes/noise-frozen-coil.md`)
   and reads, at the carrier, the noise of the sum of the four held-node currents, each weighted by its
   ISF at that point.
@@ -28,8 +30,10 @@ divider and the peak detector as loads), with vc forced.
   density. L(f) is half of it.
 
 Only white sources are counted in this part. Low-frequency noise reaches the VCO through its bias pins
-(vbase and the tail current). That path is the bias block's `.noise` at vbase and at the output of a
-copy of the VCO's tail mirror, turned into frequency noise by the measured pushing (Hz/V and Hz/A).
+(vbase, the tail current and vwell). That path is the bias block's `.noise` at vbase, at vwell loaded by
+the varactor ladder, and at the output of a copy of the VCO's tail mirror with its gate filter, turned
+into frequency noise by the measured pushing (Hz/V and Hz/A). The pushing from vwell is read from a
+period run with 20 mV added in series with the VCO's vwell pin.
 
 ## Jitter estimate
 
@@ -46,7 +50,7 @@ same `LoopParameters`, and every source is integrated from 10 kHz to 100 MHz at 
 | feedback converter | the same for cml2cmos, driven like the divide-by-2's output (0.35 V a leg at f_vco / 4 behind 440 ohm) | one edge of eight is used; N H |
 | pumps | `.noise` of both pumps with up and dn on and vc, vi held, gated by the duty `pulse * f_ref` | each pump's own path through the filter |
 | loop R and varactor gates | 4kT R of `r`, 4kT R of `rport` behind `cport` | R between the two pump paths; gate voltage through K_v |
-| bias and DACs | `.noise` of vbase and of the tail current through a copy of the VCO's tail mirror | frequency pushing from runs at vb and it codes 4 higher, 1 / (1 + L) |
+| bias and DACs | `.noise` of vbase, of vwell and of the tail current through a copy of the VCO's tail mirror | frequency pushing from runs at vb and it codes 4 higher and with vwell 20 mV higher, 1 / (1 + L) |
 | lane buffer | `.noise` of the differential output at the balanced point, read at 8 GHz against the output amplitude of a transient | added at the output, no loop shaping |
 
 Not covered: the div2 and divq latches, the TSPC divider and the PFD's flip-flops. No frozen point was

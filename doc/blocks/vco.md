@@ -4,7 +4,16 @@ The VCO is an npn13G2 LiT pair (B. Sadhu et al., "A Linearized, Low-Phase-Noise 
 Autonomic Biasing", IEEE J. Solid-State Circuits, 2013, Section II). The bases are the tank nodes tp/tn. Each
 collector is coupled to the opposite base by Cc (about 470 fF). The collector's own capacitance to AC
 ground is now mostly the varactor slices behind their coupling caps, so Cd is cut to 24 fF. The emitters
-share a tail made by a x40 nMOS mirror of the current entering itail.
+share a tail made by a x48 nMOS mirror of the current entering itail. The mirror's gate sits behind a
+50 kohm rppd and a 12 pF cap_cmim (a pole near 260 kHz), so the bias core's noise on itail above a few
+hundred kHz stays out of the tail. The calibration steps only vbase, which does not pass through this
+filter.
+
+The tail was x40 (6.4 mA at it = 8) until the swing was raised toward the LiT limit. At 6.4 mA the pair
+was current-limited, with 0.77 V differential peak at typ and the collector-base junction never near
+forward bias, so the phase noise only improved with the base-bias code. At 7.7 mA the tank reaches
+about 1.0 V at the top codes, the collector-base junction about 0.5 V forward, and the VCO's own phase
+noise has its lowest point inside the base-bias range (see Phase noise against base bias).
 
 | port | direction | level |
 |---|---|---|
@@ -13,8 +22,9 @@ share a tail made by a x40 nMOS mirror of the current entering itail.
 | tp, tn | tank | bases, DC = vbase |
 | cp, cn | output | collectors, DC = vdd less about 10 mV |
 | vctrl | input | 0.4 to 1.4 V, frequency rises with it |
-| vbase | input | coil centre tap, 1.05 to 1.50 V, not used inside vco_core |
-| itail | input | current in, 160 uA at it = 8 gives a 6.4 mA tail |
+| vbase | input | coil centre tap, 1.14 to 1.59 V, not used inside vco_core |
+| itail | input | current in, 160 uA at it = 8 gives a 7.7 mA tail |
+| vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
 vco.sp holds vco_core with the coil (a = tp, b = tn, ct = vbase) and the choke (a = cp, b = cn, ct = vdd).
@@ -36,17 +46,22 @@ The varactor is five slices of lv pMOS, each built from single-finger units with
 gate and well resistances do not fall with ng. Every slice has its well (with source and drain) coupled to
 a collector by a cap_cmim of four times its capacitance, and every gate sits on one node, `gate`, fed from
 vctrl through two 1 kohm rppd in parallel. The two sides drive `gate` in antiphase, so it is a virtual
-ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. The wells are fed from taps of a
-20 kohm rppd ladder, which staggers the slices' steps across the window. A slice's capacitance falls as
-vctrl rises through its well level less about 0.5 V.
+ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. A slice's capacitance falls as
+vctrl rises through its well level less about 0.5 V, so the wells' levels stagger the slices' steps
+across the window.
+
+Slices 2 to 5 take their wells from taps of a 40 kohm rppd ladder on vwell, the bias block's 1.65 V
+reference, at the levels they had on vdd at typ. Their steps therefore do not move with the supply.
+Slice 1 keeps its well on vdd. It makes the top of the window, its well must sit about 0.5 V above the
+top, and no reference reaches 1.8 V from a 1.71 V supply (`doc/notes/vco-well-reference-top.md`).
 
 | slice | fingers a side (W/L) | well level | coupling cap | well feed | step at typ |
 |---|---|---|---|---|---|
 | 1 | 67 (2/0.13 um) | vdd | 1.15 pF | 200 kohm rhigh, clamped | 1.3 V |
-| 2 | 42 (2/0.13 um) | 0.842 vdd | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
-| 3 | 6 (2/0.3 um) | 0.77 vdd | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
-| 4 | 16 (2/0.3 um) | 0.658 vdd | 0.48 pF | 50 kohm rppd | 0.7 V |
-| 5 | 12 (2/0.3 um) | 0.5 vdd | 0.36 pF | 50 kohm rppd | 0.4 V |
+| 2 | 42 (2/0.13 um) | 0.919 vwell (1.52 V) | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
+| 3 | 6 (2/0.3 um) | 0.84 vwell (1.39 V) | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
+| 4 | 16 (2/0.3 um) | 0.718 vwell (1.18 V) | 0.48 pF | 50 kohm rppd | 0.7 V |
+| 5 | 12 (2/0.3 um) | 0.545 vwell (0.90 V) | 0.36 pF | 50 kohm rppd | 0.4 V |
 
 The two upper slices use the 0.13 um length for its Q above 20 and the sharp upper edge of its step, which slice 1
 needs to reach the top of the window at slow, where vdd is 1.71 V. The lower slices use L = 0.3 um, whose
@@ -54,13 +69,14 @@ capacitance moves 2.3 to 1 over a wider step, so they add less fixed capacitance
 
 A thin-oxide gate at vctrl sees its well level less vctrl. For slices 1 to 3 that would exceed 1.65 V with
 vc at 0 V, where a loop that cannot lock may leave it. Each of their wells therefore has a thick pMOS
-clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss, bulk at vdd), which holds the well about
+clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss), which holds the well about
 1.1 V above vctrl. The clamp is off wherever its slice is in its step, and its current returns to vss, so
 no DC current flows into vctrl. In a run of the bare VCO at fast, 125 C, vdd 1.89 V with the strongest
 codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage was 1.40 V, on slice 4 with
 vc at 0 V. `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
 
-Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 90 uA.
+Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 41 uA
+from vwell. The clamps of slices 2 and 3 have their bulks on vwell, and slice 1's on vdd.
 
 ## Control port
 

@@ -1,26 +1,41 @@
-# VCO phase noise set by the bias core through the tail current
+# VCO phase noise set by the bias block's outputs
 
 The first phase-noise table counted the tank's own white noise only and ran from -101 to -111 dBc/Hz at
-1 MHz. The jitter estimate at typ then showed the bias path 14 dB above it: the free-running VCO reads
-about -92 dBc/Hz at 1 MHz once the noise of vbase and of the tail current is turned into frequency
-noise by the measured pushing.
+1 MHz. The jitter estimate at typ then showed the bias path 14 dB above it: the free-running VCO read
+about -92 dBc/Hz at 1 MHz once the noise of vbase and of the tail current was turned into frequency
+noise by the measured pushing. The tail current carried 2.8 nA/rtHz at 1 MHz (typ, band 7, vb 5, it 6),
+led by the bandgap core's amplifier pair and loads (xp0a, xp0b, xn0a, xn0b) and the R2 resistors, whose
+noise sits on the gate line g that every current source of the block shares. The same core sets the
+pumps' noise through iref.
 
-- The VCO's frequency moves by 7 to 17 MHz a mA of tail current (fast to slow) and by -34 to -85 MHz a
-  volt of vbase. A larger tail current raises the amplitude and with it the collectors' mean
-  capacitance.
-- The tail current carries 2.8 nA/rtHz at 1 MHz (typ, band 7, vb 5, it 6). The `.noise` contributions
-  at the output of the VCO's tail mirror are led by the bandgap core's amplifier pair and loads
-  (xp0a, xp0b, xn0a, xn0b, about 1.1 nA/rtHz each, mostly channel thermal noise) and the R2 resistors.
-  Their noise sits on the gate line g, which every current source of the block shares, and the VCO's
-  x40 mirror carries it into the tail.
-- The same core sets the pumps' noise. With up and dn both on, the current into vc carries 520 pA/rtHz
-  at 10 kHz, led by the flicker of the core amplifier's nMOS loads, which reaches the pumps through
-  iref and does not cancel between up and dn.
-- Because the bias part grows with the tail current, the fitted predictor has positive coefficients
-  for it and vb, and the calibration cannot trade power for phase noise.
+## After the tail filter and the larger swing
 
-Fix, not built (the bias block is not part of this work): filter the lines that bias the tail DAC and
-the pump reference from g, for example an rppd and cap_cmim low pass near 10 kHz before the units'
-gates, so that the core's noise above the filter never reaches the tail or iref, and give the core
-amplifier's loads more area for lower flicker. The table and predictor must then be run again with
-`make fit`.
+The x48 tail mirror now has its gate behind 50 kohm and 12 pF, and the swing reaches the LiT limit at the
+top base-bias codes. The sweep of `make fit` (40 points, `build/noise/fit/points.csv`) gives at 1 MHz:
+
+| noise at 1 MHz | typ | slow | fast |
+|---|---|---|---|
+| tail current | 0.93 to 1.23 nA/rtHz | 0.51 to 0.64 nA/rtHz | 1.44 to 1.91 nA/rtHz |
+| vbase | 0.48 to 0.61 uV/rtHz | 0.17 to 0.33 uV/rtHz | 0.61 to 0.83 uV/rtHz |
+| vwell | 57 nV/rtHz | 33 nV/rtHz | 80 nV/rtHz |
+
+The filter took the tail from 2.8 to about 1 nA/rtHz at typ, and what is left is mostly the filter
+resistor's own noise. vbase now sets the bias part, for two reasons:
+
+- vbase carries the core's noise on g through the base-bias DAC's 20 kohm and the buffer's gain of 3.
+  The DAC's settling must fit a calibration step, so vd cannot be filtered.
+- Near the LiT limit the frequency bends with vbase. At typ, band 7, it 8 the frequency reads 15.997,
+  16.000, 15.998, 15.985 and 15.927 GHz at vb 0, 5, 9, 12 and 15, so the local pushing runs from
+  about +19 MHz/V at the bottom codes to -640 MHz/V at the top, and to -1.2 GHz/V at it 12 and at
+  slow. A straight-line fit over the codes gave -254 MHz/V and spread the top codes' pushing over the
+  bottom ones, so the table now uses the local slope of each column.
+
+With the local pushing the bias part runs from about -97 dBc/Hz at the bottom codes to -63 dBc/Hz at the
+top ones, against -104 to -112 dBc/Hz for the VCO's own white part. The total is lowest at vb 0 or 5 in
+every column, where the pair is still below saturation, and the linear predictor's base-bias
+coefficient is positive.
+
+Fix, not built: a base-bias reference with much less noise than the core's current through 20 kohm (for
+example a resistor string from a filtered reference, selected by the code, so that a code step does not
+pass through the filter), or a core amplifier of more current and area, so that vbase carries a tenth of
+its present noise. The table and predictor must then be run again with `make fit`.
