@@ -118,8 +118,8 @@ xst0o itail it0_hb st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u p
 xst0d vss it0_h st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to ground
 
 * BASE BIAS DAC
-* vd = (38 + vb) x 0.5 uA x 20 kohm, amplified by 3 below. The floor puts the top codes where the
-* collector-base junction of the VCO pair nears 0.5 V forward at typ and it = 8, the lowest phase noise.
+* vd = (38 + vb) x 0.5 uA x 20 kohm, amplified by 3 below. The floor puts the top codes where the VCO's
+* swing stops growing at it = 8, so that its lowest phase noise lies inside the range.
 xmvf vd g vdd vdd sg13_hv_pmos w=1u l=2u m=38 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.14 V floor
 xmv3 sv3 g vdd vdd sg13_hv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 240 mV step
 xsv3o vd vb3_hb sv3 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to output

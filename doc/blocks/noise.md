@@ -104,28 +104,43 @@ The spectra are plotted in `doc/plots/phase_noise_typ.png` (and `_slow`, `_fast`
 
 `make fit` (`python3 model/fit.py`) runs the VCO phase-noise estimate over a sweep, writes
 `model/pn_table.csv` and fits PN = C0 + C1 amp + C2 it + C3 band + C4 vb by least squares. It writes the
-coefficients, rounded to 1/128 dB and saturated to 16 bits, to `rtl/pn_coef_pkg.sv` and prints the rms
-error of the fit in dB. Both files are generated and are committed with the script. `--refit` fits the
-committed table again without simulating.
+coefficients, rounded to 1/128 dB and saturated to 16 bits, and the reset target to
+`rtl/pn_coef_pkg.sv`, and prints the rms error of the fit in dB and the lowest-noise base-bias code of
+every column of the sweep. The package is fitted from the table as written, so `--refit` reproduces it
+bit for bit from the committed table (a unit test checks this). Both files are generated and are
+committed with the script. `--points` fits a sweep's `points.csv` again without simulating, with the
+amplitude codes and the bias part taken again.
 
-The sweep copies the leaf blocks at its start, so every point runs the same circuits. Each point is run
-at vc 0.9 V with a lighter ISF run than the jitter estimate (12 kicks at 60 steps a cycle, 8 frozen
-points), to keep the sweep near three quarters of an hour on three processes. At typ, band 7, vb 8, it 8
-both settings gave -106.17 dBc/Hz for the white part.
+The sweep copies the leaf blocks at its start, so every point runs the same circuits. A sweep started
+again on the same folder reads the logs of the decks it already ran instead of running them twice. Each
+point is run at vc 0.9 V with a lighter ISF run than the jitter estimate (12 kicks at 60 steps a cycle)
+and 32 frozen points.
 
 | corner | bands | vb codes | it codes |
 |---|---|---|---|
-| typ | 0, 7, 15 | 0, 5, 10, 15 | 6, 10 |
-| slow | 3 | 0, 5, 10, 15 | 6, 10 |
-| fast | 12 | 0, 5, 10, 15 | 6, 10 |
+| typ | 7 | 0, 5, 9, 12, 15 | 8, 12 |
+| typ | 0, 15 | 0, 5, 9, 12, 15 | 8 |
+| slow | 3 | 0, 5, 9, 12, 15 | 8, 12 |
+| fast | 12 | 0, 5, 9, 12, 15 | 8, 12 |
+
+Band 7, 3 and 12 hold 16 GHz at typ, slow and fast, and bands 0 and 15 give the band coefficient. The
+base-bias codes are closer at the top, where the collector-base junction nears forward bias. it 8 is
+the reset code, and it 12 gives the tail coefficient and the tail pushing.
 
 The amplitude code is the code that the 5-step search of the threshold returns: the highest code whose
 threshold lies below the detector's output. The output against the differential peak of tp - tn is
-interpolated from the pkdet_typ bench (24.8, 92.5, 200.0 and 315.1 mV at 0.293, 0.586, 0.976 and
-1.367 V). The ladder's nominal step is 10.5 mV with code 0 one step low, but that bench's comparator
-decisions (codes 3, 9, 19 and 29) sit on a slightly steeper line, so the thresholds are the line
-fitted to those decisions (-14.3 mV + 11.1 mV a code). The detector was characterised at typ only, and
-the same curve is used at slow and fast.
+interpolated from the pkdet_typ bench at each corner, and the thresholds are the line through that run's
+comparator decisions that are bracketed (a code with cmp = 1 next to one with cmp = 0). The bench's code
+sequence follows the binary search at typ, so typ has four bracketed decisions and slow and fast two.
+
+| corner | detector output at 0.29, 0.59, 0.98, 1.37 V | bracketed decisions | thresholds |
+|---|---|---|---|
+| typ | 24.8, 92.5, 200.0, 315.1 mV | 3, 9, 19, 29 | -14.3 mV + 11.1 mV a code |
+| slow, 125 C | 18.2, 79.2, 182.2, 293.8 mV | 3, 9 | -17.5 mV + 10.2 mV a code |
+| fast, -40 C | 29.0, 100.1, 209.9, 326.5 mV | 3, 8 | -20.7 mV + 14.2 mV a code |
+
+At slow the run's 1 V amplitude gave cmp = 1 at code 21, two codes above the line, so the table's codes
+at slow may read two codes low at the largest swings.
 
 | table columns | meaning |
 |---|---|
@@ -133,44 +148,57 @@ the same curve is used at slow and fast.
 | amp | amplitude code |
 | pn_dbc_hz | free-running VCO, L at 1 MHz, dBc/Hz: the white part plus the bias pins' path |
 
-The bias pins' path is computed for every row from the bias deck at its codes. Within each corner and
-band, the frequency is fitted as a + b vbase + c I_tail over the eight rows, and b and c are the pushing.
-The per-row details (white part, bias part, frequency, amplitude, pushing) are written to `points.csv`
-in the run folder.
+The bias pins' path is computed for every row. The noise densities of vbase, vwell and the tail current
+come from the bias deck at the row's codes. The pushing from vwell is measured at each row. The pushing
+from vbase is the local slope of frequency against vbase in the row's column of base-bias codes, and the
+pushing from the tail current is the slope between the two tail codes at the same band and code (for
+bands 0 and 15 at typ, that of band 7). The per-row details are written to `points.csv` in the run
+folder.
 
-Run `make fit` (`python3 model/fit.py --workers 2`), 17:50 to 18:53 UTC, on the leaf blocks as they
-stood at 17:50 (the VCO of commit fd81dc4, before its varactor change). It took 62.8 minutes on two
-processes of the shared machine (load average near 14 on 8 cores). The bias pass was added after the
-sweep and was run on the same copied blocks and the same points.
+### Results
 
-The VCO has changed since. The eight points of typ, band 7 were run again (19:26 to 19:35 UTC) on the
-VCO with five staggered varactor slices: the frequency at 0.9 V fell by about 110 MHz, the amplitude
-codes rose by one or two, the white part improved by about 1 dB, and pn_dbc_hz moved by 0.2 dB or
-less, because the bias part hardly changed. The table and the package must still be made again with
-`make fit` on the current VCO.
+Run `make fit` (`python3 model/fit.py --workers 3`), 07:22 to 07:59 UTC, on the leaf blocks of this
+change, then `python3 model/fit.py --points build/noise/fit/points.csv` with the detector curves of the
+three corners. The first start stopped at 07:44 on the missing detector curves, and the second read the
+finished decks' logs. The 40 points took 112 to 209 s of ngspice analysis time each (1.6 core-hours in
+all) on three processes of the shared machine.
 
-| corner, band | f (GHz) | amp | white part | bias part | pn_dbc_hz | pushing |
-|---|---|---|---|---|---|---|
-| typ, 0 | 17.23 to 17.26 | 13 to 22 | -105.3 to -108.8 | -92.6 to -89.8 | -92.4 to -89.7 | -44 MHz/V, 9.6 MHz/mA |
-| typ, 7 | 16.01 to 16.04 | 10 to 17 | -104.5 to -107.5 | -91.1 to -88.2 | -90.9 to -88.1 | -46 MHz/V, 12.4 MHz/mA |
-| typ, 15 | 14.87 to 14.90 | 7 to 13 | -103.8 to -107.0 | -91.2 to -88.2 | -90.9 to -88.2 | -49 MHz/V, 12.2 MHz/mA |
-| slow, 3 | 15.98 to 16.03 | 7 to 12 | -101.1 to -104.4 | -91.4 to -89.2 | -91.0 to -89.0 | -85 MHz/V, 17.5 MHz/mA |
-| fast, 12 | 16.01 to 16.03 | 13 to 22 | -107.6 to -110.6 | -93.3 to -90.3 | -93.1 to -90.3 | -34 MHz/V, 7.1 MHz/mA |
+| corner, band, it | f (GHz) | amplitude | VCO white part | lowest white part at | pn_dbc_hz |
+|---|---|---|---|---|---|
+| typ, 0, 8 | 17.14 to 16.90 | 1.19 to 1.25 V | -105.2 to -109.8 | vb 5 | -97.4 to -66.0 |
+| typ, 7, 8 | 16.00 to 15.93 | 0.95 to 1.04 V | -108.0 to -108.9 | vb 12 | -96.5 to -70.9 |
+| typ, 7, 12 | 16.02 to 15.75 | 1.19 to 1.25 V | -105.4 to -110.4 | vb 5 | -88.4 to -66.2 |
+| typ, 15, 8 | 14.90 to 14.89 | 0.77 to 0.87 V | -107.2 to -108.0 | vb 15 | -93.2 to -82.8 |
+| slow, 3, 8 | 16.05 to 15.90 | 0.80 to 0.86 V | -104.9 to -105.8 | vb 12 | -97.1 to -75.8 |
+| slow, 3, 12 | 16.07 to 15.81 | 0.98 to 1.04 V | -105.5 to -107.2 | vb 5 | -88.3 to -73.3 |
+| fast, 12, 8 | 15.95 to 15.92 | 1.09 to 1.19 V | -109.8 to -111.2 | vb 12 | -93.9 to -71.2 |
+| fast, 12, 12 | 15.97 to 15.67 | 1.36 to 1.43 V | -103.5 to -112.6 | vb 5 | -89.4 to -62.5 |
 
-Phase noise in dBc/Hz at 1 MHz. The white part falls as vb and it rise (more amplitude), and the bias
-part rises with them, because the tail current and its noise grow together.
+Phase noise in dBc/Hz at 1 MHz, amplitudes differential peak, over vb 0 to 15. The VCO's own white part
+now has its lowest point inside the base-bias range in every band of the locking range at every corner
+(vb 5 to 12): the swing grows with the code until the collector-base junction conducts, and then the
+noise rises again. Band 15 at typ lies below the locking range and is still improving at vb 15.
+
+The total does not follow it. The bias part rises steeply with the code, because vbase carries 0.17 to
+0.83 uV/rtHz at 1 MHz and near the LiT limit the frequency moves by up to -1.2 GHz/V of vbase
+(`doc/notes/noise-bias-pushing.md`). pn_dbc_hz is lowest at vb 5 in three columns (typ band 7 and 15 at
+it 8, fast at it 8) and at vb 0 in the others.
 
 | coefficient | fitted | in the package (1/128 dB) |
 |---|---|---|
-| C0 | -93.07 dB | -11913 |
-| C1 (amp) | -0.205 dB a code | -26 |
-| C2 (it) | +0.605 dB a code | 77 |
-| C3 (band) | -0.008 dB a code | -1 |
-| C4 (vb) | +0.104 dB a code | 13 |
+| C0 | -125.40 dB | -16051 |
+| C1 (amp) | +1.136 dB a code | 145 |
+| C2 (it) | +1.070 dB a code | 137 |
+| C3 (band) | -0.047 dB a code | -6 |
+| C4 (vb) | +1.438 dB a code | 184 |
 
-The rms error of the fit is 0.53 dB over the 40 rows, and 0.53 dB with the rounded coefficients. A fit
-to the white part alone gave 0.45 dB.
+The rms error of the fit is 3.85 dB over the 40 rows, 3.85 dB with the rounded coefficients. A linear
+predictor in the codes cannot follow the bias part's rise, which is near zero over the lower codes and
+steep over the upper ones. Its lowest prediction is at vb 0 in every column, so the calibration keeps
+the first code, vb 0, whenever the target can be met.
 
-Note that C2 and C4 are positive. The bias part dominates every row by 12 to 17 dB, so the lowest
-base-bias code is also the quietest, and the calibration's search for the lowest-power code that meets
-the target will stop at vb 0 whenever any code meets it (`doc/notes/noise-bias-pushing.md`).
+The reset target is the worst corner's lowest prediction at it 8 (fast, -97.01 dBc/Hz; slow -99.98,
+typ -101.68) plus a margin of twice the fixed-point rms error, at least 1 dB: 7.71 dB, so PN_TARGET
+resets to -89.30 dBc/Hz (-11430). The logic cases `default_start_meets_reset_target` and
+`target_beyond_reach_raises_cal_fail` run a cold start against each corner's table (`make logic`,
+19 cases, 0 failures).

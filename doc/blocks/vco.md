@@ -12,8 +12,9 @@ filter.
 The tail was x40 (6.4 mA at it = 8) until the swing was raised toward the LiT limit. At 6.4 mA the pair
 was current-limited, with 0.77 V differential peak at typ and the collector-base junction never near
 forward bias, so the phase noise only improved with the base-bias code. At 7.7 mA the tank reaches
-about 1.0 V at the top codes, the collector-base junction about 0.5 V forward, and the VCO's own phase
-noise has its lowest point inside the base-bias range (see Phase noise against base bias).
+about 1.04 V at typ on the top codes, where its growth stops, and the VCO's own phase noise has its
+lowest point inside the base-bias range (see Amplitude against base bias, and the phase-noise table in
+`doc/blocks/noise.md`).
 
 | port | direction | level |
 |---|---|---|
@@ -86,9 +87,9 @@ the loaded VCO at the band nearest 16 GHz (schematic).
 
 | corner | band | C at 1 MHz, vc 0.9 V | R at 10 MHz, vc 0.4 / 0.9 / 1.4 V | C halves at (lowest of the three vc) |
 |---|---|---|---|---|
-| typ, 27 C | 6 | 3.00 pF | 408 / 491 / 540 ohm | 105 MHz |
-| slow, 125 C | 3 | 3.18 pF | 495 / 551 / 583 ohm | 89 MHz |
-| fast, -40 C | 11 | 2.83 pF | 306 / 425 / 512 ohm | 124 MHz |
+| typ, 27 C | 7 | 2.99 pF | 388 / 483 / 535 ohm | 106 MHz |
+| slow, 125 C | 3 | 3.19 pF | 476 / 545 / 579 ohm | 90 MHz |
+| fast, -40 C | 12 | 2.79 pF | 288 / 413 / 506 ohm | 125 MHz |
 
 The capacitance changes by less than 6 % over the window. The series R reads lower toward the bottom of
 the window, where the clamps begin to conduct.
@@ -107,20 +108,20 @@ points between them stop two cycles after the 18th crossing at the band's lowest
 
 ### Tuning range, bench `vco` (schematic)
 
-| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU |
-|---|---|---|---|---|---|
-| typ | -40 C | 14.584 | 17.495 | 366 | |
-| typ | 125 C | 14.529 | 17.339 | 282 (11, 12) | 3.5 |
-| slow | -40 C | 14.017 | 17.043 | 370 (13, 14) | 4.2 |
-| slow | 125 C | 13.940 | 16.894 | 339 (13, 14) | 2.6 |
-| fast | -40 C | 15.241 | 17.986 | 295 (11, 12) | 3.9 |
-| fast | 125 C | 15.204 | 17.863 | 232 (11, 12) | 3.2 |
+| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU | wall |
+|---|---|---|---|---|---|---|
+| typ | -40 C | 14.684 | 17.465 | 356 (11, 12) | 2.90 | 1.66 |
+| typ | 125 C | 14.611 | 17.296 | 282 (11, 12) | 2.51 | 1.44 |
+| slow | -40 C | 14.083 | 17.056 | 403 (11, 12) | 2.75 | 1.48 |
+| slow | 125 C | 13.990 | 16.873 | 362 (11, 12) | 2.25 | 1.20 |
+| fast | -40 C | 15.366 | 17.889 | 238 (0, 1) | 2.83 | 1.51 |
+| fast | 125 C | 15.305 | 17.779 | 196 (1, 2) | 2.48 | 1.33 |
 
-Frequencies are in GHz, overlaps in MHz and CPU in core-minutes of one invocation. The typ runs stopped at
-1.2 ns, the others at 1.5 ns, with the same crossings read. The typ run at -40 C printed its figures, but
-its log (with the CPU time and the pair of bands) was overwritten by the next run. Every corner covers
-15.6 to 16.4 GHz. The thinnest margin is the low end at fast and 125 C, where band 15 reaches down to
-15.20 GHz.
+Frequencies are in GHz, overlaps in MHz, CPU in core-minutes and wall time in minutes of one invocation
+of `benches/vco.py --workers 2` under the environment that signoff sets for a command bench, from
+08:22 to 08:33 UTC on the shared machine. Every corner covers 15.6 to 16.4 GHz. The thinnest margin is
+the low end at fast and -40 C, where band 15 reaches down to 15.37 GHz, 234 MHz under the limit. The
+larger tail and the fixed well levels moved the fast corner's low end up by about 100 MHz.
 
 ### Local gain over the locking range, bench `vcogain` (schematic)
 
@@ -129,41 +130,69 @@ the corner. The bench runs the window's ends from bands 6 to 8 outwards until th
 neighbours are known, then the points between that the range needs, judged by interpolating between the
 points run so far.
 
-| corner | locking bands | K_v min | K_v max | span | reach | CPU |
-|---|---|---|---|---|---|---|
-| typ, 27 C | 3 to 10 | 461 | 657 | 1.43 | 3.30 | 5.7 |
-| slow, 125 C | 0 to 6 | 471 | 733 | 1.56 | 3.30 | 7.0 |
-| fast, -40 C | 7 to 15 | 376 | 572 | 1.52 | 3.19 | 7.2 |
+| corner | locking bands | K_v min | K_v max | span | reach | CPU | wall |
+|---|---|---|---|---|---|---|---|
+| typ, 27 C | 3 to 11 | 455 | 591 | 1.30 | 3.15 | 6.28 | 3.39 |
+| slow, 125 C | 0 to 7 | 447 | 707 | 1.58 | 3.29 | 5.23 | 3.34 |
+| fast, -40 C | 8 to 15 | 293 | 534 | 1.82 | 3.04 | 7.29 | 4.45 |
 
-K_v is in MHz/V, the reach in band steps and CPU in core-minutes of one invocation. The lowest K_v lies at
-the bottom of the window at fast (band 12, 0.4 to 0.7 V), 6 % under the 400 MHz/V the loop is sized
-for. The highest lies at slow (band 0, 0.6 to 0.7 V), and the lowest at slow is the top step of bands 5
-and 6. In band 7 at typ the steps from 0.4 to 1.4 V read 475, 461, 564, 623, 525, 532, 581, 540, 566 and
-643 MHz/V. The first loop's varactor read 188 to 807 MHz/V over the same steps in a run of the bare VCO.
+K_v is in MHz/V, the reach in band steps, CPU in core-minutes and wall time in minutes of one invocation
+of `benches/vco.py --gain --workers 2` (with the pushing runs below), 08:34 to 08:43 UTC. The lowest K_v
+lies at fast in the 1.2 to 1.3 V step of the lower bands (band 15, 293 MHz/V), between slice 2's step
+on its fixed well and slice 1's on vdd, which sits 0.09 V higher at fast than at typ. That dip sets the
+span at fast, 9 % under the limit. In band 7 at typ the steps from 0.4 to 1.4 V read 462, 470, 553, 578,
+506, 524, 536, 520, 558 and 550 MHz/V.
 
 The reach is the smallest window range of a locking band over its mean distance to the adjacent bands.
 
-### Amplitude, k and current
+### Pushing from vdd, bench `vcogain` (schematic)
 
-Runs of the bare VCO (vbase 1.29 V through 10 ohm, 160 uA from a current source, divq and pkdet loads as
-two cap_cmim each, band 7, 1.6 ns from a 0.5 V differential start, read from the 18th to the 24th
-crossing) compare the staggered varactor with the first loop's. k is the tank over the collector swing.
+The bench runs the band nearest 16 GHz at vc 0.4, 0.9 and 1.4 V with the bias block in place (not held),
+at the corner's vdd and 50 mV toward the middle of the supply range, and divides each frequency change by
+the local K_v of its own run's table. Row `vco_pushing` takes the largest share.
 
-| corner | varactor | tank amplitude, vc 0.4 to 1.4 V | k | vdd current |
+| corner | band | vdd | pushing at vc 0.4 / 0.9 / 1.4 V | largest share of K_v |
 |---|---|---|---|---|
-| typ | first loop | 0.69 to 0.91 V | | 6.41 mA |
-| typ | staggered | 0.67 to 0.93 V | 1.94 to 1.85 | 6.43 mA |
-| slow | staggered | 0.55 to 0.75 V | 1.88 to 1.73 | 6.44 mA |
-| fast | staggered | 0.79 to 1.09 V | 2.25 to 2.08 | 6.44 mA |
+| typ, 27 C | 7 | 1.80 to 1.85 V | +18 / +18 / -80 MHz/V | 0.145 at 1.4 V |
+| slow, 125 C | 3 | 1.71 to 1.76 V | +94 / +140 / +128 MHz/V | 0.283 at 1.4 V |
+| fast, -40 C | 12 | 1.84 to 1.89 V | +4 / 0 / -16 MHz/V | 0.039 at 1.4 V |
 
-Amplitudes are differential peak values. The first loop's k was 2.3 to 2.1 at typ (`benches/vco_tune.sp`).
-The collectors now carry less capacitance than with the first loop's Cd and varactor, so k fell to about
-1.9 at typ, which leaves the pair more collector swing for its base swing. Putting k back at 2.2 needs about
-140 fF more Cd a side, which lowers the bank and K_v, and was not done.
+On the ladder from vdd the pushing was -464 MHz/V at typ, band 7, vc 1.03 V (0.85 of K_v). Slices 2 to 5
+no longer move with vdd. Two paths are left:
+
+- Slice 1's well is on vdd. Below about 1 V it is deep in inversion and hardly moves, and near the top of
+  the window it carries most of K_v.
+- The collectors sit at vdd through the choke, so vdd sets the collector-base bias of the pair, and near
+  the LiT limit the junction's capacitance moves with it. At slow, where vdd is lowest, this gives
+  +94 to +140 MHz/V over the whole window. A base bias referred to vdd (vdd less a coded drop) would hold
+  the collector-base bias instead, and it was not built.
+
+### Amplitude against base bias (schematic)
+
+The sweep of `make fit` runs the loaded VCO with its bias block in place at vc 0.9 V
+(`doc/blocks/noise.md`). Amplitudes are differential peak values of tp - tn over vb 0, 5, 9, 12 and
+15.
+
+| corner, band | it 8 (7.7 mA at typ) | it 12 (9.6 mA at typ) |
+|---|---|---|
+| typ, 7 | 0.954, 0.993, 1.020, 1.035, 1.040 V | 1.215, 1.249, 1.248, 1.227, 1.189 V |
+| slow, 3 | 0.803, 0.832, 0.851, 0.861, 0.839 V | 1.020, 1.042, 1.036, 1.018, 0.980 V |
+| fast, 12 | 1.087, 1.131, 1.163, 1.184, 1.194 V | 1.386, 1.428, 1.431, 1.406, 1.361 V |
+
+The amplitude stops growing, and then falls, on the upper codes, which we read as the collector-base
+junction conducting (the LiT limit). At it 8 that happens at vb 12 to 15, and at it 12 at vb 5 to 9. The
+frequency falls with it, by up to 2 GHz/V of vbase on the top codes, which is why the base bias must be
+quiet (`doc/notes/noise-bias-pushing.md`).
+
+The tail grew from 6.4 to 7.7 mA at it = 8, and the bias block's vdd current from 501 to 638 uA at typ
+(bias_typ, which includes the 41 uA of the varactor ladder now taken from vwell). The ladder's 90 uA
+no longer flows from vdd in the VCO. That is about +1.33 mA, 2.4 mW at 1.8 V, estimated from these
+figures and not read from a run of the whole IP.
 
 ## Crossings
 
-Bench `vco` was run once, outside CI, at the crossings of process, supply, temperature and passives that
+These crossings were run on the VCO before the larger tail and the well reference, and were not run
+again. Bench `vco` was run once, outside CI, at the crossings of process, supply, temperature and passives that
 the specification's ranges allow. The slow process at -40 C is the slow corner at -40 C in the table above.
 The others were run with `benches/vco.py` under headers written for them (schematic).
 

@@ -20,3 +20,17 @@ window needs its well about 0.5 V above the top, near 1.8 V, and no reference re
 We kept slice 1's well on vdd and put slices 2 to 5 on a ladder from vwell at the levels they had on vdd
 at typ. The pushing now depends on where vc sits in the window: below about 1 V slice 1 is deep in
 inversion and hardly moves with its well, and near the top of the window it carries most of K_v.
+
+- Before the base-bias floor moved up, bench `vcogain` by hand read at typ, band 7: +6, -22 and
+  -432 MHz/V at vc 0.4, 0.9 and 1.4 V (0.77 of K_v at 1.4 V), with the span 1.30 at typ and 1.86 at
+  fast.
+- With the final circuit (floor at 1.14 V) the bench read +18, +18 and -80 MHz/V at typ (0.145 of K_v),
+  +94, +140 and +128 MHz/V at slow (0.283) and +4, 0 and -16 MHz/V at fast (0.039). At slow the pushing
+  is positive over the whole window, so it does not come from slice 1. The collectors sit at vdd, and
+  with vdd at 1.71 V and vbase near 1.4 V the collector-base junction is near forward bias, so its
+  capacitance follows vdd. The higher base bias also moves this path at typ, where it now partly
+  cancels slice 1's.
+
+Left to try: a base bias referred to vdd (vdd less a coded drop), which holds the collector-base bias
+when vdd moves, and a slice 1 of the kit's thick-oxide varicap with its gate on the collector side and
+its well at vctrl, whose step lies near its gate bias and needs no level above the supply.
