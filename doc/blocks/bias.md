@@ -63,14 +63,28 @@ itail) within 1 % of their final value. The vbase peak at enable is the hold its
 |---|---|---|---|
 | iref | 20.01 uA | 17.78 uA | 22.36 uA |
 | vpre | 0.901 V | 0.900 V | 0.898 V |
-| vbase at vb = 0, 8, 15 | 1.056, 1.294, 1.503 V | 1.051, 1.286, 1.492 V | 1.053, 1.292, 1.501 V |
+| vbase at vb = 0, 8, 15 | 1.145, 1.384, 1.593 V | 1.139, 1.375, 1.553 V | 1.143, 1.382, 1.591 V |
 | itail at it = 0, 8, 15 | 80.1, 159.8, 229.6 uA | 71.1, 142.0, 204.0 uA | 89.5, 178.6, 256.5 uA |
-| vdd current, en high | 501 uA | 443 uA | 563 uA |
-| vdd current, en low | 0.33 nA | 15 nA | 0.07 nA |
+| vwell at it = 8, 15 | 1.646, 1.648 V | 1.627, 1.638 V | 1.641, 1.642 V |
+| vdd current, en high | 638 uA | 531 uA | 724 uA |
+| vdd current, en low | 0.40 nA | 19 nA | 0.09 nA |
 | vddl current | 0.4 nA | 2.1 nA | 0.4 nA |
-| en to vbase within 1 % | 1.35 us | 2.75 us | 0.93 us |
-| en to itail within 1 % | 1.13 us | 2.57 us | 0.72 us |
-| itail peak at enable | 173 uA | no overshoot | 270 uA |
+| en to vbase within 1 % | 1.45 us | 3.02 us | 0.99 us |
+| en to itail within 1 % | 1.23 us | 2.38 us | 0.97 us |
+| en to vwell within 1 % | 5.94 us | 7.19 us | 4.65 us |
+| itail peak at enable | 181 uA | no overshoot | 277 uA |
+
+The columns come from runs of bias_typ by hand (`python3 benches/hand.py benches/bias_typ.sp --corner C`)
+on this change, with vwell loaded by the ladder's 40 kohm and its caps. At slow the top code reads
+1.553 V instead of 1.59 V, because the buffer's pull-up runs out of headroom at 1.71 V, and vwell reads
+11 mV lower at it = 8 than at it = 15, as the 240-unit pull-up is in triode there. vwell is the slowest
+output at enable (the 145 kHz filter on its set point and the 5 pF across its divider). It is within
+1 % by 7.2 us at slow, before the calibration starts and after the band search has begun, where 1 % of
+vwell moves the VCO by about 6 MHz, a fifth of a count step.
+
+One calibration step (vb 0 to 1 at 12 us, about 30 mV) leaves vbase 7.0, 11.3 and 3.5 mV short of its
+final value 0.2 us later at typ, slow and fast, and 0.5, 1.8 and 0.04 mV short 0.5 us later, when the
+calibration reads the peak detector. The VCO's tail filter does not lie in this path.
 
 iref and itail move by -11 % at slow and +12 % at fast, as the rppd sheet resistance and its temperature
 coefficient move. iref times the rppd resistance stays within 0.7 % of typ at both corners. The vdd

@@ -62,40 +62,43 @@ dividers and PFD together, and 120 fs for DIVQ with LANEBUF).
 All figures are estimates from the ISF and `.noise`, on the schematic. The loop is the planned one
 (`LoopParameters.planned`: I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF, port 3 pF behind
 480 ohm, pulse 150 ps), with a tuning table measured on the loaded VCO at 0.4, 0.9 and 1.4 V in three
-bands around 16 GHz. The model bench gives its own fitted parameters at each corner instead.
+bands around 16 GHz. The model bench gives its own fitted parameters at each corner instead, and it was
+not run here, because the lock bench's instance lines do not carry vwell yet.
 
-Run `python3 benches/noise_plots.py --run --corner C --bands B` from 19:45 to 19:55 UTC, on the working
-tree with the VCO of five staggered varactor slices (vco_core as of 19:41 UTC). A run from 19:02 to
-19:21 UTC on the same VCO circuit and an earlier pump gave the same figures.
+Run `python3 benches/noise_plots.py --run --corner C --bands B --workers 2` from 08:43 to 08:56 UTC on
+this change (x48 tail behind its filter, vwell, base-bias floor at 1.14 V, 32 frozen points), 247, 259
+and 310 s of wall time at typ, slow and fast.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, vc, K_v from the table | 7, 1.028 V, 567 MHz/V | 3, 0.852 V, 631 MHz/V | 11, 0.908 V, 455 MHz/V |
-| VCO alone, white part, L at 1 MHz | -107.2 dBc/Hz | -103.6 dBc/Hz | -109.5 dBc/Hz |
-| VCO | 52 fs | 76 fs | 44 fs |
-| reference buffer | 30 fs | 40 fs | 22 fs |
-| feedback converter | 47 fs | 57 fs | 40 fs |
-| pumps, R and gate resistors | 170 fs | 147 fs | 186 fs |
-| bias and DACs | 182 fs | 191 fs | 147 fs |
+| band, vc, K_v from the table | 7, 0.877 V, 497 MHz/V | 3, 0.816 V, 563 MHz/V | 12, 0.973 V, 396 MHz/V |
+| VCO alone, white part, L at 1 MHz | -108.6 dBc/Hz | -105.0 dBc/Hz | -111.4 dBc/Hz |
+| VCO | 47 fs | 68 fs | 37 fs |
+| reference buffer | 28 fs | 38 fs | 21 fs |
+| feedback converter | 44 fs | 55 fs | 38 fs |
+| pumps, R and gate resistors | 171 fs | 132 fs | 191 fs |
+| bias and DACs | 463 fs | 655 fs | 619 fs |
 | lane buffer | 11 fs | 9 fs | 13 fs |
-| total, 10 kHz to 100 MHz | 0.261 ps rms | 0.263 ps rms | 0.246 ps rms |
-| CPU, every ngspice process of the estimate | 3.1 min | 3.1 min | 3.8 min |
+| total, 10 kHz to 100 MHz | 0.499 ps rms | 0.675 ps rms | 0.651 ps rms |
+| pushing from vbase, tail, vwell | -103 MHz/V, -20.9 MHz/mA, -350 MHz/V | -295 MHz/V, -13.8 MHz/mA, -398 MHz/V | -52 MHz/V, -36.3 MHz/mA, -348 MHz/V |
+| CPU, every ngspice process of the estimate | 3.3 min | 3.6 min | 4.1 min |
 
-An earlier run at typ on the VCO of commit fd81dc4, before the varactor change, with 24 kicks at 100
-steps a cycle and 16 frozen points, gave 0.245 ps (VCO 58 fs, pumps 170 fs, bias 156 fs) and -106.2
-dBc/Hz for the VCO alone.
+The pushing comes from runs at vb 12 and it 12 against vb 8 and it 8, and from 20 mV on vwell. The
+total is within the 1.5 ps limit at every corner, but the bias share is 8 to 11 times its 60 fs line and
+sets the in-band floor near -88 dBc/Hz from 100 kHz to 1 MHz at typ. At typ the frequency noise from
+each bias output reads:
 
-The plan's budget is about 0.3 ps of the 1.5 ps limit. The total is within it at every corner, but two
-sources are far above their lines, and both are set by the bias block's bandgap core:
+| offset | vbase | tail current | vwell |
+|---|---|---|---|
+| 10 kHz | 3.3 uV/rtHz, 338 Hz/rtHz | 18.7 nA/rtHz, 390 Hz/rtHz | 3.8 uV/rtHz, 1340 Hz/rtHz |
+| 200 kHz | 1.4 uV/rtHz, 143 Hz/rtHz | 6.0 nA/rtHz, 125 Hz/rtHz | 0.81 uV/rtHz, 284 Hz/rtHz |
+| 1 MHz | 0.57 uV/rtHz, 59 Hz/rtHz | 0.99 nA/rtHz, 21 Hz/rtHz | 57 nV/rtHz, 20 Hz/rtHz |
 
-- Pumps (147 to 186 fs against 130 fs). With both pumps on, the current noise into vc is 520 pA/rtHz at
-  10 kHz and 110 pA/rtHz at 1 MHz (typ). At 10 kHz the largest `.noise` contributions are the flicker
-  of the core amplifier's nMOS loads (xn0a, xn0b in the bias block), which reaches the pumps through
-  iref, and then the pump's own reference device. Gated at 7.5 % duty it sets the in-band floor near
-  -91 dBc/Hz at 10 kHz.
-- Bias (147 to 191 fs against 60 fs). The tail current carries about 3 nA/rtHz at 1 MHz, led by the
-  same core amplifier, and the frequency moves by 6 to 13 MHz a mA of tail current
-  (`doc/notes/noise-bias-pushing.md`).
+vwell leads below 1 MHz. It carries the bandgap core's noise on g, tripled by its buffer below the
+145 kHz filter, and the varactor ladder turns it into frequency at about 350 MHz/V, a large share of
+K_v. The varactor wells on vdd had no such term in simulation, where vdd is noiseless. vbase and the tail
+carry the same core noise (`doc/notes/noise-bias-pushing.md`). The pumps (132 to 191 fs against 130 fs)
+are set by the same core through iref, as before.
 
 The spectra are plotted in `doc/plots/phase_noise_typ.png` (and `_slow`, `_fast`).
 `python3 benches/noise_plots.py --corner C` redraws a plot from the run's `jitter.json`.

@@ -74,7 +74,7 @@ clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss), which holds 
 1.1 V above vctrl. The clamp is off wherever its slice is in its step, and its current returns to vss, so
 no DC current flows into vctrl. In a run of the bare VCO at fast, 125 C, vdd 1.89 V with the strongest
 codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage was 1.40 V, on slice 4 with
-vc at 0 V. `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
+vc at 0 V. That run predates the x48 tail and the base-bias floor of 1.14 V (the strongest codes now give 1.59 V and about 11 mA). `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
 
 Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 41 uA
 from vwell. The clamps of slices 2 and 3 have their bulks on vwell, and slice 1's on vdd.
@@ -218,3 +218,7 @@ one, and each has a note:
   ("vco varactor of short thin slices");
 - the top slice with its well at vdd and no clamp: 1.63 V on its gate at fast with vc 0.4 V and about
   2.0 V with vc at 0 V ("vco top slice oxide stress").
+
+Every well on the bias block's 1.65 V reference cut the pushing to +16 MHz/V at typ but left the top of
+the window with 286 MHz/V against a peak of 719 (span 2.51), and a wider slice 1 did not mend it, so
+slice 1's well stayed on vdd ("vco varactor wells on a fixed reference").

@@ -39,3 +39,12 @@ Fix, not built: a base-bias reference with much less noise than the core's curre
 example a resistor string from a filtered reference, selected by the code, so that a code step does not
 pass through the filter), or a core amplifier of more current and area, so that vbase carries a tenth of
 its present noise. The table and predictor must then be run again with `make fit`.
+
+## In the loop
+
+The jitter estimate (`benches/noise_plots.py --run`, 08:43 to 08:56 UTC) gives the bias and DACs 463, 655
+and 619 fs at typ, slow and fast against their 60 fs line. Below 1 MHz the largest part at typ is vwell,
+the varactor-well reference of this change, with 3.8 uV/rtHz at 10 kHz (the core's flicker on g, tripled
+by its buffer) at about 350 MHz/V. Filtering its set point harder would hold vwell off its level for longer
+than the start-up allows, so the fix is the same as for vbase: a quieter core, or a reference that does
+not carry the core's current noise.
