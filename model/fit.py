@@ -35,7 +35,7 @@ SMALL_SWEEP = ((("typ", (7,)),), VB_CODES, IT_CODES)
 
 # RESET TARGET
 RESET_IT = 8                            # tail code after reset
-TARGET_MARGIN = 1.0                     # dB above the worst corner's best prediction, over twice the fit's rms
+TARGET_MARGIN = 1.0                     # least margin in dB, or twice the fit's rms error when that is larger
 
 # FIXED POINT
 FRACTION = 128                          # 1/128 dB a unit

@@ -94,12 +94,14 @@ current includes the currents delivered to itail and iref.
 
 The stress bench (fast, 125 C, 1.89 V, schematic, it = 15, band 0) sweeps every base code with the tank
 running. The largest cycle-mean V_CE of the pair is 1.499 V at vb = 0, at the DC point before the tank
-starts, and falls by about 30 mV a code. The floor of 1.05 V therefore keeps the emitters at 0.38 V and
-the pair 0.1 V under BVCEO. The enable and supply-ramp runs give 1.36 V with the base hold.
+starts, and falls by about 30 mV a code. The floor of 1.05 V therefore kept the emitters at 0.38 V and
+the pair 0.1 V under BVCEO. The enable and supply-ramp runs give 1.36 V with the base hold. That run
+predates the floor of 1.14 V and the x48 tail. The higher floor lowers V_CE by about 90 mV at every code,
+and the stress bench was not run again here.
 
 ### Crossings
 
-One run each of bias_typ, outside CI, with headers written for the crossing (the kit's corner libraries,
+These runs predate the well reference and the base-bias floor of 1.14 V. One run each of bias_typ, outside CI, with headers written for the crossing (the kit's corner libraries,
 temperature and both supplies). The passives crossings keep tt transistors and the typ HBT.
 
 | figure | slow, -40 C | fast, 125 C, 1.71/1.14 V | typ, passives wcs | typ, passives bcs |
