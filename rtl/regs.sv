@@ -82,7 +82,7 @@ module regs
   localparam logic [5:0] A_WINDOW    = 6'h11;
 
   // RESET VALUES
-  localparam logic signed [15:0] PN_TARGET_RESET = -16'sd13568;  // -106.0 dBc/Hz
+  localparam logic signed [15:0] PN_TARGET_RESET = PN_TARGET_FIT;  // from the fit, in pn_coef_pkg
   localparam logic [15:0]        LOCK_CFG_RESET  = 16'ha0d1;
 
   // WRITES

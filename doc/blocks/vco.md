@@ -4,7 +4,17 @@ The VCO is an npn13G2 LiT pair (B. Sadhu et al., "A Linearized, Low-Phase-Noise 
 Autonomic Biasing", IEEE J. Solid-State Circuits, 2013, Section II). The bases are the tank nodes tp/tn. Each
 collector is coupled to the opposite base by Cc (about 470 fF). The collector's own capacitance to AC
 ground is now mostly the varactor slices behind their coupling caps, so Cd is cut to 24 fF. The emitters
-share a tail made by a x40 nMOS mirror of the current entering itail.
+share a tail made by a x48 nMOS mirror of the current entering itail. The mirror's gate sits behind a
+50 kohm rppd and a 12 pF cap_cmim (a pole near 260 kHz), so the bias core's noise on itail above a few
+hundred kHz stays out of the tail. The calibration steps only vbase, which does not pass through this
+filter.
+
+The tail was x40 (6.4 mA at it = 8) until the swing was raised toward the LiT limit. At 6.4 mA the pair
+was current-limited, with 0.77 V differential peak at typ and the collector-base junction never near
+forward bias, so the phase noise only improved with the base-bias code. At 7.7 mA the tank reaches
+about 1.04 V at typ on the top codes, where its growth stops, and the VCO's own phase noise has its
+lowest point inside the base-bias range (see Amplitude against base bias, and the phase-noise table in
+`doc/blocks/noise.md`).
 
 | port | direction | level |
 |---|---|---|
@@ -13,8 +23,9 @@ share a tail made by a x40 nMOS mirror of the current entering itail.
 | tp, tn | tank | bases, DC = vbase |
 | cp, cn | output | collectors, DC = vdd less about 10 mV |
 | vctrl | input | 0.4 to 1.4 V, frequency rises with it |
-| vbase | input | coil centre tap, 1.05 to 1.50 V, not used inside vco_core |
-| itail | input | current in, 160 uA at it = 8 gives a 6.4 mA tail |
+| vbase | input | coil centre tap, 1.14 to 1.59 V, not used inside vco_core |
+| itail | input | current in, 160 uA at it = 8 gives a 7.7 mA tail |
+| vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
 vco.sp holds vco_core with the coil (a = tp, b = tn, ct = vbase) and the choke (a = cp, b = cn, ct = vdd).
@@ -36,17 +47,22 @@ The varactor is five slices of lv pMOS, each built from single-finger units with
 gate and well resistances do not fall with ng. Every slice has its well (with source and drain) coupled to
 a collector by a cap_cmim of four times its capacitance, and every gate sits on one node, `gate`, fed from
 vctrl through two 1 kohm rppd in parallel. The two sides drive `gate` in antiphase, so it is a virtual
-ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. The wells are fed from taps of a
-20 kohm rppd ladder, which staggers the slices' steps across the window. A slice's capacitance falls as
-vctrl rises through its well level less about 0.5 V.
+ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. A slice's capacitance falls as
+vctrl rises through its well level less about 0.5 V, so the wells' levels stagger the slices' steps
+across the window.
+
+Slices 2 to 5 take their wells from taps of a 40 kohm rppd ladder on vwell, the bias block's 1.65 V
+reference, at the levels they had on vdd at typ. Their steps therefore do not move with the supply.
+Slice 1 keeps its well on vdd. It makes the top of the window, its well must sit about 0.5 V above the
+top, and no reference reaches 1.8 V from a 1.71 V supply (`doc/notes/vco-well-reference-top.md`).
 
 | slice | fingers a side (W/L) | well level | coupling cap | well feed | step at typ |
 |---|---|---|---|---|---|
 | 1 | 67 (2/0.13 um) | vdd | 1.15 pF | 200 kohm rhigh, clamped | 1.3 V |
-| 2 | 42 (2/0.13 um) | 0.842 vdd | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
-| 3 | 6 (2/0.3 um) | 0.77 vdd | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
-| 4 | 16 (2/0.3 um) | 0.658 vdd | 0.48 pF | 50 kohm rppd | 0.7 V |
-| 5 | 12 (2/0.3 um) | 0.5 vdd | 0.36 pF | 50 kohm rppd | 0.4 V |
+| 2 | 42 (2/0.13 um) | 0.919 vwell (1.52 V) | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
+| 3 | 6 (2/0.3 um) | 0.84 vwell (1.39 V) | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
+| 4 | 16 (2/0.3 um) | 0.718 vwell (1.18 V) | 0.48 pF | 50 kohm rppd | 0.7 V |
+| 5 | 12 (2/0.3 um) | 0.545 vwell (0.90 V) | 0.36 pF | 50 kohm rppd | 0.4 V |
 
 The two upper slices use the 0.13 um length for its Q above 20 and the sharp upper edge of its step, which slice 1
 needs to reach the top of the window at slow, where vdd is 1.71 V. The lower slices use L = 0.3 um, whose
@@ -54,13 +70,14 @@ capacitance moves 2.3 to 1 over a wider step, so they add less fixed capacitance
 
 A thin-oxide gate at vctrl sees its well level less vctrl. For slices 1 to 3 that would exceed 1.65 V with
 vc at 0 V, where a loop that cannot lock may leave it. Each of their wells therefore has a thick pMOS
-clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss, bulk at vdd), which holds the well about
+clamp (1/0.5 um, source on the well, gate on `gate`, drain at vss), which holds the well about
 1.1 V above vctrl. The clamp is off wherever its slice is in its step, and its current returns to vss, so
 no DC current flows into vctrl. In a run of the bare VCO at fast, 125 C, vdd 1.89 V with the strongest
 codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage was 1.40 V, on slice 4 with
-vc at 0 V. `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
+vc at 0 V. That run predates the x48 tail and the base-bias floor of 1.14 V (the strongest codes now give 1.59 V and about 11 mA). `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
 
-Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 90 uA.
+Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 41 uA
+from vwell. The clamps of slices 2 and 3 have their bulks on vwell, and slice 1's on vdd.
 
 ## Control port
 
@@ -70,9 +87,9 @@ the loaded VCO at the band nearest 16 GHz (schematic).
 
 | corner | band | C at 1 MHz, vc 0.9 V | R at 10 MHz, vc 0.4 / 0.9 / 1.4 V | C halves at (lowest of the three vc) |
 |---|---|---|---|---|
-| typ, 27 C | 6 | 3.00 pF | 408 / 491 / 540 ohm | 105 MHz |
-| slow, 125 C | 3 | 3.18 pF | 495 / 551 / 583 ohm | 89 MHz |
-| fast, -40 C | 11 | 2.83 pF | 306 / 425 / 512 ohm | 124 MHz |
+| typ, 27 C | 7 | 2.99 pF | 388 / 483 / 535 ohm | 106 MHz |
+| slow, 125 C | 3 | 3.19 pF | 476 / 545 / 579 ohm | 90 MHz |
+| fast, -40 C | 12 | 2.79 pF | 288 / 413 / 506 ohm | 125 MHz |
 
 The capacitance changes by less than 6 % over the window. The series R reads lower toward the bottom of
 the window, where the clamps begin to conduct.
@@ -91,20 +108,20 @@ points between them stop two cycles after the 18th crossing at the band's lowest
 
 ### Tuning range, bench `vco` (schematic)
 
-| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU |
-|---|---|---|---|---|---|
-| typ | -40 C | 14.584 | 17.495 | 366 | |
-| typ | 125 C | 14.529 | 17.339 | 282 (11, 12) | 3.5 |
-| slow | -40 C | 14.017 | 17.043 | 370 (13, 14) | 4.2 |
-| slow | 125 C | 13.940 | 16.894 | 339 (13, 14) | 2.6 |
-| fast | -40 C | 15.241 | 17.986 | 295 (11, 12) | 3.9 |
-| fast | 125 C | 15.204 | 17.863 | 232 (11, 12) | 3.2 |
+| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU | wall |
+|---|---|---|---|---|---|---|
+| typ | -40 C | 14.684 | 17.465 | 356 (11, 12) | 2.90 | 1.66 |
+| typ | 125 C | 14.611 | 17.296 | 282 (11, 12) | 2.51 | 1.44 |
+| slow | -40 C | 14.083 | 17.056 | 403 (11, 12) | 2.75 | 1.48 |
+| slow | 125 C | 13.990 | 16.873 | 362 (11, 12) | 2.25 | 1.20 |
+| fast | -40 C | 15.366 | 17.889 | 238 (0, 1) | 2.83 | 1.51 |
+| fast | 125 C | 15.305 | 17.779 | 196 (1, 2) | 2.48 | 1.33 |
 
-Frequencies are in GHz, overlaps in MHz and CPU in core-minutes of one invocation. The typ runs stopped at
-1.2 ns, the others at 1.5 ns, with the same crossings read. The typ run at -40 C printed its figures, but
-its log (with the CPU time and the pair of bands) was overwritten by the next run. Every corner covers
-15.6 to 16.4 GHz. The thinnest margin is the low end at fast and 125 C, where band 15 reaches down to
-15.20 GHz.
+Frequencies are in GHz, overlaps in MHz, CPU in core-minutes and wall time in minutes of one invocation
+of `benches/vco.py --workers 2` under the environment that signoff sets for a command bench, from
+08:22 to 08:33 UTC on the shared machine. Every corner covers 15.6 to 16.4 GHz. The thinnest margin is
+the low end at fast and -40 C, where band 15 reaches down to 15.37 GHz, 234 MHz under the limit. The
+larger tail and the fixed well levels moved the fast corner's low end up by about 100 MHz.
 
 ### Local gain over the locking range, bench `vcogain` (schematic)
 
@@ -113,41 +130,69 @@ the corner. The bench runs the window's ends from bands 6 to 8 outwards until th
 neighbours are known, then the points between that the range needs, judged by interpolating between the
 points run so far.
 
-| corner | locking bands | K_v min | K_v max | span | reach | CPU |
-|---|---|---|---|---|---|---|
-| typ, 27 C | 3 to 10 | 461 | 657 | 1.43 | 3.30 | 5.7 |
-| slow, 125 C | 0 to 6 | 471 | 733 | 1.56 | 3.30 | 7.0 |
-| fast, -40 C | 7 to 15 | 376 | 572 | 1.52 | 3.19 | 7.2 |
+| corner | locking bands | K_v min | K_v max | span | reach | CPU | wall |
+|---|---|---|---|---|---|---|---|
+| typ, 27 C | 3 to 11 | 455 | 591 | 1.30 | 3.15 | 6.28 | 3.39 |
+| slow, 125 C | 0 to 7 | 447 | 707 | 1.58 | 3.29 | 5.23 | 3.34 |
+| fast, -40 C | 8 to 15 | 293 | 534 | 1.82 | 3.04 | 7.29 | 4.45 |
 
-K_v is in MHz/V, the reach in band steps and CPU in core-minutes of one invocation. The lowest K_v lies at
-the bottom of the window at fast (band 12, 0.4 to 0.7 V), 6 % under the 400 MHz/V the loop is sized
-for. The highest lies at slow (band 0, 0.6 to 0.7 V), and the lowest at slow is the top step of bands 5
-and 6. In band 7 at typ the steps from 0.4 to 1.4 V read 475, 461, 564, 623, 525, 532, 581, 540, 566 and
-643 MHz/V. The first loop's varactor read 188 to 807 MHz/V over the same steps in a run of the bare VCO.
+K_v is in MHz/V, the reach in band steps, CPU in core-minutes and wall time in minutes of one invocation
+of `benches/vco.py --gain --workers 2` (with the pushing runs below), 08:34 to 08:43 UTC. The lowest K_v
+lies at fast in the 1.2 to 1.3 V step of the lower bands (band 15, 293 MHz/V), between slice 2's step
+on its fixed well and slice 1's on vdd, which sits 0.09 V higher at fast than at typ. That dip sets the
+span at fast, 9 % under the limit. In band 7 at typ the steps from 0.4 to 1.4 V read 462, 470, 553, 578,
+506, 524, 536, 520, 558 and 550 MHz/V.
 
 The reach is the smallest window range of a locking band over its mean distance to the adjacent bands.
 
-### Amplitude, k and current
+### Pushing from vdd, bench `vcogain` (schematic)
 
-Runs of the bare VCO (vbase 1.29 V through 10 ohm, 160 uA from a current source, divq and pkdet loads as
-two cap_cmim each, band 7, 1.6 ns from a 0.5 V differential start, read from the 18th to the 24th
-crossing) compare the staggered varactor with the first loop's. k is the tank over the collector swing.
+The bench runs the band nearest 16 GHz at vc 0.4, 0.9 and 1.4 V with the bias block in place (not held),
+at the corner's vdd and 50 mV toward the middle of the supply range, and divides each frequency change by
+the local K_v of its own run's table. Row `vco_pushing` takes the largest share.
 
-| corner | varactor | tank amplitude, vc 0.4 to 1.4 V | k | vdd current |
+| corner | band | vdd | pushing at vc 0.4 / 0.9 / 1.4 V | largest share of K_v |
 |---|---|---|---|---|
-| typ | first loop | 0.69 to 0.91 V | | 6.41 mA |
-| typ | staggered | 0.67 to 0.93 V | 1.94 to 1.85 | 6.43 mA |
-| slow | staggered | 0.55 to 0.75 V | 1.88 to 1.73 | 6.44 mA |
-| fast | staggered | 0.79 to 1.09 V | 2.25 to 2.08 | 6.44 mA |
+| typ, 27 C | 7 | 1.80 to 1.85 V | +18 / +18 / -80 MHz/V | 0.145 at 1.4 V |
+| slow, 125 C | 3 | 1.71 to 1.76 V | +94 / +140 / +128 MHz/V | 0.283 at 1.4 V |
+| fast, -40 C | 12 | 1.84 to 1.89 V | +4 / 0 / -16 MHz/V | 0.039 at 1.4 V |
 
-Amplitudes are differential peak values. The first loop's k was 2.3 to 2.1 at typ (`benches/vco_tune.sp`).
-The collectors now carry less capacitance than with the first loop's Cd and varactor, so k fell to about
-1.9 at typ, which leaves the pair more collector swing for its base swing. Putting k back at 2.2 needs about
-140 fF more Cd a side, which lowers the bank and K_v, and was not done.
+On the ladder from vdd the pushing was -464 MHz/V at typ, band 7, vc 1.03 V (0.85 of K_v). Slices 2 to 5
+no longer move with vdd. Two paths are left:
+
+- Slice 1's well is on vdd. Below about 1 V it is deep in inversion and hardly moves, and near the top of
+  the window it carries most of K_v.
+- The collectors sit at vdd through the choke, so vdd sets the collector-base bias of the pair, and near
+  the LiT limit the junction's capacitance moves with it. At slow, where vdd is lowest, this gives
+  +94 to +140 MHz/V over the whole window. A base bias referred to vdd (vdd less a coded drop) would hold
+  the collector-base bias instead, and it was not built.
+
+### Amplitude against base bias (schematic)
+
+The sweep of `make fit` runs the loaded VCO with its bias block in place at vc 0.9 V
+(`doc/blocks/noise.md`). Amplitudes are differential peak values of tp - tn over vb 0, 5, 9, 12 and
+15.
+
+| corner, band | it 8 (7.7 mA at typ) | it 12 (9.6 mA at typ) |
+|---|---|---|
+| typ, 7 | 0.954, 0.993, 1.020, 1.035, 1.040 V | 1.215, 1.249, 1.248, 1.227, 1.189 V |
+| slow, 3 | 0.803, 0.832, 0.851, 0.861, 0.839 V | 1.020, 1.042, 1.036, 1.018, 0.980 V |
+| fast, 12 | 1.087, 1.131, 1.163, 1.184, 1.194 V | 1.386, 1.428, 1.431, 1.406, 1.361 V |
+
+The amplitude stops growing, and then falls, on the upper codes, which we read as the collector-base
+junction conducting (the LiT limit). At it 8 that happens at vb 12 to 15, and at it 12 at vb 5 to 9. The
+frequency falls with it, by up to 2 GHz/V of vbase on the top codes, which is why the base bias must be
+quiet (`doc/notes/noise-bias-pushing.md`).
+
+The tail grew from 6.4 to 7.7 mA at it = 8, and the bias block's vdd current from 501 to 638 uA at typ
+(bias_typ, which includes the 41 uA of the varactor ladder now taken from vwell). The ladder's 90 uA
+no longer flows from vdd in the VCO. That is about +1.33 mA, 2.4 mW at 1.8 V, estimated from these
+figures and not read from a run of the whole IP.
 
 ## Crossings
 
-Bench `vco` was run once, outside CI, at the crossings of process, supply, temperature and passives that
+These crossings were run on the VCO before the larger tail and the well reference, and were not run
+again. Bench `vco` was run once, outside CI, at the crossings of process, supply, temperature and passives that
 the specification's ranges allow. The slow process at -40 C is the slow corner at -40 C in the table above.
 The others were run with `benches/vco.py` under headers written for them (schematic).
 
@@ -173,3 +218,7 @@ one, and each has a note:
   ("vco varactor of short thin slices");
 - the top slice with its well at vdd and no clamp: 1.63 V on its gate at fast with vc 0.4 V and about
   2.0 V with vc at 0 V ("vco top slice oxide stress").
+
+Every well on the bias block's 1.65 V reference cut the pushing to +16 MHz/V at typ but left the top of
+the window with 286 MHz/V against a peak of 719 (span 2.51), and a wider slice 1 did not mend it, so
+slice 1's well stayed on vdd ("vco varactor wells on a fixed reference").
