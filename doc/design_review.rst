@@ -251,3 +251,54 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        1.89/1.26 V): 512 cycles and a count of 512 at both (counter branch, schematic). Logic bench cases
        short_window_retried, short_windows_stop_the_search, done_never_comes_in_the_search and
        done_lost_in_lock.
+   * - R22
+     - The reset PN_TARGET (-106 dBc/Hz) lay beyond the best fitted point (-93 dBc/Hz), so every cold
+       start swept all 16 codes and raised cal_fail. The predictor's table came from the VCO before the
+       varactor change.
+     - high
+     - ``make fit`` was run on the present VCO (40 points over typ, slow and fast, 32 frozen points a
+       cycle), with an rms error of 3.85 dB. The generator writes the reset target into
+       ``rtl/pn_coef_pkg.sv``: the worst corner's lowest prediction (fast, -97.01 dBc/Hz) plus twice the
+       rms error, -89.30 dBc/Hz (``doc/blocks/noise.md``).
+     - Logic bench cases default_start_meets_reset_target (cal_fail 0 against each corner's table) and
+       target_beyond_reach_raises_cal_fail (10 dB beyond the best prediction). ``tests/test_fit.py``:
+       the generator reproduces the committed package from the committed table.
+   * - R23
+     - The tail mirror's gate came from the bias block with no filter, and the bias and DACs gave 182 fs
+       of jitter against a 60 fs line.
+     - high
+     - The x48 tail mirror's gate sits behind 50 kohm and 12 pF (a pole near 260 kHz). One base-bias code
+       step settles within 1.8 mV by 0.5 us at every corner. The tail noise fell from 2.8 to about
+       1 nA/rtHz at 1 MHz at typ. The bias share is not met: with the larger swing of R28 the pushing
+       from vbase grows to -640 MHz/V at the top codes, and the new varactor-well reference of R27
+       carries the bandgap core's flicker, so bias and DACs now give 463, 655 and 619 fs at typ, slow and
+       fast (``doc/notes/noise-bias-pushing.md``).
+     - ``benches/noise_plots.py --run`` by hand at each corner (model, an estimate from the ISF and
+       ``.noise``), and the model bench's jitter row. noise-bias-core in ``signoff/pending``.
+   * - R24
+     - The frozen points sat at (n + 0.5)/8 of a cycle, none near the zero crossings, where the ISF
+       is largest.
+     - medium
+     - ``model/noise.py`` takes ``.noise`` at 32 points a cycle, the zero crossings among them.
+     - ``tests/test_noise.py``. The model bench's jitter row and ``make fit``.
+   * - R27
+     - The varactor wells hung from a ladder on vdd, so the VCO moved with vdd at -464 MHz/V at typ,
+       0.85 of K_v.
+     - medium
+     - Slices 2 to 5 hang from vwell, a 1.65 V reference of the bias block. Slice 1's well stays on vdd,
+       because a slice that steps at the top of the window needs its well near 1.8 V, which no reference
+       reaches at 1.71 V. With it on vwell the K_v span reached 2.51. Three attempts are recorded in
+       ``doc/notes/vco-well-reference-top.md``.
+     - ``vcogain`` row vco_pushing (own row, at most a tenth of K_v): 0.145 of K_v at typ, 0.283 at slow
+       and 0.039 at fast (``vcogain`` by hand, schematic). Met at fast only, so it stands in
+       ``signoff/pending``.
+   * - R28
+     - The pair was current-limited (0.77 V differential peak at typ), phase noise only worsened with the
+       base-bias code, and the predictor's minimum sat at code 0.
+     - high
+     - The tail mirror is x48 (7.7 mA at it 8) and the base-bias DAC runs from 1.14 to 1.59 V, so the
+       top codes reach the LiT limit. The VCO's own white phase noise is now lowest at vb 5 to 12 in
+       every band of the locking range at every corner. With the bias part of R23 added, the total is
+       lowest at vb 0 or 5, and the linear predictor's minimum still sits at vb 0.
+     - ``make fit`` sweep, which prints the optimum's code in every column. cal-optimum-bias-noise in
+       ``signoff/pending``.
