@@ -1,7 +1,8 @@
 # divq
 
 divq is a master-slave divide-by-2 made of two HBT CML latches. Each latch has an npn13G2 tracking pair and an
-npn13G2 regeneration pair over a thin-oxide nMOS clock pair, with rppd loads. The master is transparent while
+npn13G2 regeneration pair over a thin-oxide nMOS clock pair, with rppd loads. A CML clock buffer, shared by
+both latches, takes the VCO's collectors and drives the four clock gates. The master is transparent while
 ckp is high and gives I. The slave is transparent while ckn is high and gives Q, so Q lags I by 90 deg. The
 master's data input is the inverted slave output.
 
@@ -12,34 +13,67 @@ master's data input is the inverted slave output.
 | ip, in | output | I, from the master |
 | qp, qn | output | Q, from the slave, 90 deg behind I |
 
-## Clock input
+## Clock buffer
 
-The collectors reach the clock-pair gates through 250 fF cap_cmim coupling capacitors. Each gate is returned
-to the bias node by a 5 kohm rppd. About 83 % of the collector swing reaches the gates. At slow the gates
-swing 0.12 V a side and the differential gate slope at the crossing is 23 mV/ps, so the pairs are steered
-softly (quad bench, slow, nominal, schematic).
+A threshold error in a clock pair moves the moment its latch switches by the error over the slope of the
+gate voltage, and I against Q with it. The collectors give only 0.15 V a side at slow, so the buffer raises
+the slope at the gates.
+
+The collectors reach the buffer's bases through 80 fF cap_cmim, and the bases are returned to their own bias
+tap by 5 kohm rppd. The buffer is a pair of two single-emitter npn13G2 units a side over an nMOS mirror tail
+of about 3.2 mA at typ (divq's current less the latches and the reference), with 290 ohm rppd loads. Its outputs reach the clock gates through 150 fF cap_cmim, and
+each gate is returned to the clock-gate tap by 5 kohm. The coupling removes the buffer's own offset, which
+is a DC term. One buffer unit 10 % larger moves I against Q by 0.03 deg.
+
+| figure | typ | slow |
+|---|---|---|
+| collector swing a side (V) | 0.175 | 0.150 |
+| buffer output swing a side (V) | 0.360 | 0.283 |
+| clock gate swing a side (V) | 0.287 | 0.229 |
+| differential gate slope at the crossing (mV/ps) | 65 | 49 |
+
+The gate slope was 23 mV/ps at slow before the buffer. It is set by the buffer current over the
+capacitance of the buffer's output node, about 37 fF, of which 26 fF is the coupling capacitor in series
+with the gates. The clock pairs are 12 um by 0.15 um, half the gate load of the earlier 24 um pairs, which
+still steer 1.6 mA with this swing. By estimate, a smaller pair gains slope but loses as much to its
+threshold sigma.
+
+The buffer unloads the collectors. An AC run of divq alone at typ and 16 GHz, driven differentially at the
+collectors, reads 21.2 fF in parallel with 1.06 mS on each collector, against 56.0 fF and 0.24 mS for the
+divq without the buffer. The VCO runs about 120 MHz higher in the same band (slow, band 3: 16.134 GHz
+against 16.013 GHz), so the quad bench's band table moved to band 4 at slow and band 12 at fast. The
+conductance is the buffer's input loss and adds to the tank's loss. The collectors swing 0.150 V a side
+at slow with it. The stress bench's capacitor that stands for the divq clock input (8 um by 8 um
+cap_cmim, about 97 fF) is now four to five times the load it stands for.
 
 ## Bias
 
-The bias is made inside the block from vdd. An rppd string (3.2 kohm and 2 kohm) feeds a diode-connected
-nMOS unit (10 um / 0.2 um) with 0.25 mA. The mirror gate sits at 0.54 V and the tap between the resistors
-(about 1.0 V, decoupled by 300 fF) biases the clock gates, which leaves about 0.32 V across each tail
-device at slow. Each tail is 7.7 units and carries about 1.7 mA at typ.
+The bias is made inside the block from vdd. An rppd string (2.4, 0.68 and 2 kohm) feeds a diode-connected
+nMOS unit (10 um by 0.2 um) with 0.25 mA. The mirror gate sits at 0.54 V. The tap above the 2 kohm biases the
+clock gates at about 1.0 V, and the tap above it biases the buffer's bases 0.17 V higher, both decoupled by
+300 fF. At fast and 125 C the buffer's base-collector junction reaches 0.40 V forward at the peak. Each
+latch tail is 7.7 units and carries about 1.7 mA at typ, and the buffer tail is 12.8 units.
 
-The reference follows vdd and the rppd corner, so the block's current moves by about -19 % at slow and +24 % at fast.
+The reference follows vdd and the rppd corner, so the block's current moves by about -21 % at slow and
++25 % at fast.
 
 ## Sizing
 
-Each latch runs 1.6 mA into 212 ohm, which gives the same 0.34 V swing as the first sizing (1 mA into
-340 ohm) with edges about 1.6 times steeper. The steeper edges are what keep the lane buffers' offsets from
-turning into duty-cycle error (see the lane buffer duty note). The clock pairs are 24 um wide so that their
-overdrive stays as it was at 1 mA. Every HBT is a single emitter (Nx=1). Every MOS device is sg13_lv_nmos. The rating check (at most 1.07 V
-on any terminal pair at fast, 1.89 V, -40 and 125 C) was made on the first sizing and has not been
-repeated.
+Each latch runs 1.6 mA into 212 ohm, which gives a 0.34 V swing with steep edges into the lane buffers.
+Every HBT is a single emitter (Nx=1). Every MOS device is sg13_lv_nmos. A clock device 2 nm longer moves I
+against Q by 0.03 deg at L = 0.15 um, so the kit's length sigma is not what limits the pairs. Wire loads of
+3 fF on the buffer outputs and on the clock gates are estimates.
 
-The first sizing's sensitivity sweep (8 to 40 GHz from a 100 ohm source) has not been repeated on this
-sizing. The quad bench divides correctly from the transistor VCO at typ, slow and fast and at every
-crossing listed below.
+Ratings at fast, 125 C and 1.89 V (quad bench with the band search, inner nodes written out, schematic):
+
+| device | worst voltage | rating |
+|---|---|---|
+| buffer npn13G2, Vce | 1.32 V peak, 0.86 V mean | 1.6 V mean |
+| buffer npn13G2, Vcb | 0.62 V | 3.8 V |
+| buffer npn13G2, reverse Veb | none (Vbe stays above 0.55 V) | 1.0 V |
+| clock pair nMOS, gate to bulk | 1.38 V | 1.65 V |
+| clock pair nMOS, Vgs, Vds, Vgd | 0.99, 0.80, 0.39 V | 1.65 V |
+| buffer tail nMOS, Vds | 0.50 V | 1.65 V |
 
 ## Mismatch
 
@@ -66,35 +100,34 @@ loads of pll.sp: both lane buffers with their lane loads, div2 with cml2cmos and
 div2 on Q, and the wire load estimates. Figures are taken over 16 output cycles from 2.5 ns, on the
 schematic.
 
-The corners were run once each by hand (`python3 benches/quad.py --corner C`, run folders under
-build/quad/cross). The slow column with mismatch is signoff's run of the 20 samples
-(`signoff sim build/cfg/quad.toml quad --corner slow`).
+The nominal columns are hand runs (`python3 benches/quad.py --corner C`). The slow column with mismatch is
+`signoff sim signoff/goulitclock.toml quad --corner slow -j 2`.
 
 | figure | typ | slow | fast | slow, 20 samples |
 |---|---|---|---|---|
-| band, VCO frequency (GHz) | 7, 15.925 | 3, 16.013 | 11, 15.997 | 3, 15.944 to 16.059 |
-| quadrature error at the lanes (deg) | 0.069 | 0.043 | 0.067 | 0.10 to 3.07, 4 samples over 2 |
-| quadrature error at divq's outputs (deg) | 0.070 | 0.043 | 0.064 | 0.05 to 2.04 |
-| lane duty cycle, lowest and highest (%) | 49.96, 50.04 | 49.95, 50.05 | 49.97, 50.03 | 48.67, 51.33 |
-| lane swing a leg, smallest (V) | 0.381 | 0.332 | 0.422 | |
+| band, VCO frequency (GHz) | 7, 16.031 | 4, 15.924 | 12, 15.939 | 4, 15.848 to 15.967 |
+| quadrature error at the lanes (deg) | 0.056 | 0.056 | 0.043 | 0.0014 to 2.67, 1 sample over 2 |
+| quadrature error at divq's outputs (deg) | 0.040 | 0.047 | 0.026 | 0.05 to 1.90 |
+| lane duty cycle, lowest and highest (%) | 49.97, 50.03 | 49.96, 50.04 | 49.98, 50.02 | 48.715, 51.285 |
+| lane swing a leg, smallest (V) | 0.360 | 0.298 | 0.412 | 0.285 to 0.309 |
 | lane common mode (V) | 1.62 | 1.55 | 1.69 | |
-| divq current (mA) | 3.69 | 3.00 | 4.56 | 2.91 to 3.12 |
-| lanebuf current, each (mA) | 5.46 | 4.54 | 6.65 | 4.42 to 4.70 |
+| divq current (mA) | 6.89 | 5.46 | 8.58 | 5.29 to 5.69 |
+| lanebuf current, each (mA) | 4.38 | 3.64 | 5.33 | 3.50 to 3.88 |
 
-The 20 samples meet the duty-cycle rows (48 to 52 %) and miss the 2 deg quadrature row. The cause and what
-was tried are in the divq quadrature note. A sample takes 48 to 69 s of CPU at slow (19.6 core-minutes for
-the 20 samples, on a loaded machine).
+At typ divq and both lane buffers draw 15.65 mA, against 14.61 mA before the clock buffer (divq 3.69 mA,
+lanebuf 5.46 mA each), so they take 1.9 mW more from 1.8 V. The 20 samples meet the duty-cycle rows and miss
+the 2 deg quadrature row in one sample. The causes and the three attempts are in the divq quadrature note.
+A sample takes 41 to 62 s of CPU at slow.
 
 ## Crossings
 
-The quad bench without mismatch was run once at each crossing of the specification's ranges, with the band
-found by the lock bench's band search (`--search`). The passives crossings keep tt transistors and HBTs.
-All four divide correctly and meet the rows with a wide margin, so the quadrature error is a matter of
-mismatch alone.
+The quad bench without mismatch was run once at each of these crossings, with the band found by the lock
+bench's band search (`--search`). The passives crossings of the earlier sizing were not repeated.
 
 | crossing | band, VCO (GHz) | quadrature error (deg) | lane duty (%) | lane swing (V) | divq, lanebuf (mA) |
 |---|---|---|---|---|---|
-| slow, -40 C | 4, 15.941 | 0.070 | 49.95 to 50.05 | 0.312 | 2.83, 4.14 |
-| fast, 125 C, 1.71 V and 1.14 V | 11, 15.975 | 0.037 | 49.97 to 50.03 | 0.382 | 4.10, 6.06 |
-| typ, passives wcs | 4, 15.907 | 0.064 | 49.96 to 50.04 | 0.382 | 3.40, 5.05 |
-| typ, passives bcs | 11, 15.949 | 0.054 | 49.97 to 50.03 | 0.377 | 4.03, 5.96 |
+| slow, -40 C | 5, 15.906 | 0.069 | 49.97 to 50.03 | 0.287 | 5.31, 3.34 |
+| fast, 125 C | 11, 16.012 | 0.045 | 49.98 to 50.02 | 0.431 | 8.81, 5.65 |
+| fast, 125 C, 1.71 V and 1.14 V | 12, 15.913 | 0.040 | 49.98 to 50.02 | 0.366 | 7.52, 4.85 |
+
+The divider starts from the operating point and divides by 2 at each of them.

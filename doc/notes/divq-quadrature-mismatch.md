@@ -7,7 +7,7 @@ about 0.05 deg, so the error is all mismatch. Three sizings have been run:
 |---|---|---|---|---|
 | first sizing: latches at 1 mA, one HBT a side in the lane buffers | up to 3.73 | 6 | | 46.64 to 53.36 |
 | attempt 2: four units a side, latches at 1.6 mA | 0.10 to 3.07 | 4 | 0.05 to 2.04 | 48.67 to 51.33 |
-| attempt 3: clock buffer, lower lane buffer loads | 0.0014 to 2.67 | 1 | 0.05 to 1.90 | 48.72 to 51.29 |
+| attempt 3: clock buffer, lower lane buffer loads | 0.0014 to 2.67 | 1 | 0.05 to 1.90 | 48.715 to 51.285 |
 
 The attempt 3 figures are from `signoff sim signoff/goulitclock.toml quad --corner slow -j 2` on the
 schematic. The standard deviation of the I-Q phase over those samples is 0.97 deg.
@@ -49,7 +49,7 @@ clock pairs, -0.90 deg from the latch HBTs and -0.07 deg from the clock buffer. 
 - Attempt 2. The same, with the divider's latches at 1.6 mA into 212 ohm and 24 um clock pairs, which
   keeps their overdrive: 3.07 deg in 20 samples. Faster latches did not help, because the clock pairs'
   offset over the gate slope does not depend on the latch.
-- Attempt 3. A CML clock buffer in divq (two npn13G2 units a side, 3.2 mA at typ, 290 ohm loads) between the
+- Attempt 3. A CML clock buffer in divq (two npn13G2 units a side, about 3.2 mA at typ, 290 ohm loads) between the
   collectors and the clock gates, and clock pairs of 12 um by 0.15 um to halve the gate load. At slow the
   gates now swing 0.23 V a side instead of 0.12 V, and the differential gate slope is 51 mV/ps instead of
   23 mV/ps. The lane buffers' first stage runs 1.6 mA into 130 ohm (was 1.25 mA into 224 ohm) and the
