@@ -12,13 +12,13 @@ four 15 fF lane inputs and 30 fF of route (90 fF).
 ## Stages
 
 The first stage is a pair of four single-emitter npn13G2 units a side at 1.6 mA into 130 ohm rppd loads, a
-0.21 V swing that still switches the output stage. Its loads hang from a shared 25 ohm rppd, which lowers
-the second stage's base level by 40 mV. This splits the forward base-collector bias between the two stages
-(see the saturation note).
+0.21 V swing that still switches the output stage. Its loads hang from a shared 25 ohm rppd, which lowers the
+second stage's base level by 40 mV. This splits the forward base-collector bias between the two stages (see
+the saturation note).
 
-The output stage is a pair of four single-emitter units a side at 2.5 mA into 144 ohm rppd loads, so the
-lane load gives a time constant of about 15 ps against the 62.5 ps half period. The tails are nMOS mirror
-units (10 um by 0.2 um for 0.25 mA) fed from a half unit (5 um) with 0.125 mA from an rppd to vdd.
+The output stage is a pair of four single-emitter units a side at 2.5 mA into 144 ohm rppd loads, so the lane
+load gives a time constant of about 15 ps against the 62.5 ps half period. The tails are nMOS mirror units (10
+um by 0.2 um for 0.25 mA) fed from a half unit (5 um) with 0.125 mA from an rppd to vdd.
 
 Both stages are built from units because the kit draws an HBT's area mismatch once an instance, 10 % at any
 Nx. With one device a side the duty cycle reached 46.6 % at slow (see the duty note).
@@ -31,12 +31,12 @@ Nx. With one device a side the duty cycle reached 46.6 % at slow (see the duty n
 
 ## Delay mismatch
 
-The two buffers' delays differ under mismatch, and that difference adds to the quadrature error. A larger
-unit adds junction capacitance to one leg of a node that charges through a load resistor, and so delays
-the edges that charge that leg. The shift scales with the node's load resistance. We cut the first stage's
-load from 224 to 130 ohm and moved current from the output stage to the first stage, which keeps the power
-lower than before. On the nominal slow netlist (hand runs of the quad bench, one unit 10 % larger) a unit moved I
-against Q as follows:
+The two buffers' delays differ under mismatch, and that difference adds to the quadrature error. A larger unit
+adds junction capacitance to one leg of a node that charges through a load resistor, and so delays the edges
+that charge that leg. The shift scales with the node's load resistance. We cut the first stage's load from 224
+to 130 ohm and moved current from the output stage to the first stage, which keeps the power lower than
+before. On the nominal slow netlist (hand runs of the quad bench, one unit 10 % larger) a unit moved I against
+Q as follows:
 
 | sizing | first-stage unit (deg) | output-stage unit (deg) |
 |---|---|---|
@@ -45,9 +45,9 @@ against Q as follows:
 | 90 ohm at 1.6 mA, output 2.5 mA into 144 ohm | -0.149 | -0.109 |
 
 About 0.07 deg of the first-stage figure appears already at divq's outputs, through the unit's base
-capacitance on ip. The 90 ohm load left the output stage short of a full switch (0.27 V lane swing at
-slow) and doubled the duty-cycle shift of an output-stage unit, so the present 130 ohm lies between the last
-two rows and was not measured on its own. Emitter degeneration (25 to 100 ohm a unit) did not change the
+capacitance on ip. The 90 ohm load left the output stage short of a full switch (0.27 V lane swing at slow)
+and doubled the duty-cycle shift of an output-stage unit, so the present 130 ohm lies between the last two
+rows and was not measured on its own. Emitter degeneration (25 to 100 ohm a unit) did not change the
 sensitivities, and it was not kept.
 
 ## Results
@@ -61,6 +61,6 @@ note, and the duty cycle is read on the differential lane outputs.
 | quadrature error at the lanes (deg) | 0.056 | 0.056 | 0.043 | 0.0014 to 2.67 |
 | lane common mode (V) | 1.62 | 1.55 | 1.69 | |
 
-The duty cycle meets 48 to 52 % in every sample. At typ each buffer draws 4.38 mA, against 5.46 mA before,
-and the saving pays for most of divq's clock buffer. At the three crossings in the divq note the lane duty
-cycle stays within 49.97 to 50.03 % and the smallest swing is 0.287 V (slow, -40 C).
+The duty cycle meets 48 to 52 % in every sample. At typ each buffer draws 4.38 mA, against 5.46 mA before, and
+the saving pays for most of divq's clock buffer. At the three crossings in the divq note the lane duty cycle
+stays within 49.97 to 50.03 % and the smallest swing is 0.287 V (slow, -40 C).

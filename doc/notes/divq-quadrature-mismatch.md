@@ -28,38 +28,38 @@ hand, one change a run, figures at the loaded lane outputs):
 | one output-stage lane buffer unit 10 % larger | -0.14 |
 | 1 fF on one leg: ip, the lane buffer's first-stage output | -0.18, -0.22 |
 
-With the kit's sigmas (threshold about 2.9 mV for a 12 um by 0.15 um device, 10 % HBT area an instance,
-about 0.5 % for these rppd loads) the clock pairs give about 0.45 deg, the lane buffers about 0.7 deg, and
-the latch HBTs and load resistors together about 0.3 deg. The threshold sensitivity was 0.15 deg/mV
-before the clock buffer (0.33 deg for one sigma of a 24 um clock device).
+With the kit's sigmas (threshold about 2.9 mV for a 12 um by 0.15 um device, 10 % HBT area an instance, about
+0.5 % for these rppd loads) the clock pairs give about 0.45 deg, the lane buffers about 0.7 deg, and the latch
+HBTs and load resistors together about 0.3 deg. The threshold sensitivity was 0.15 deg/mV before the clock
+buffer (0.33 deg for one sigma of a 24 um clock device).
 
 The lane buffers' share does not come from offset. A larger unit adds junction capacitance to one leg of a
 node that charges through a load resistor, which delays the edge that charges that leg and leaves the other
-edge in place. Emitter degeneration of 25 to 100 ohm a unit left the unit sensitivities unchanged. The
-shift scales with the node's load resistance. More units do not help, because each Nx=1 unit brings its
-own 10 % of junction capacitance.
+edge in place. Emitter degeneration of 25 to 100 ohm a unit left the unit sensitivities unchanged. The shift
+scales with the node's load resistance. More units do not help, because each Nx=1 unit brings its own 10 % of
+junction capacitance.
 
 Sample 4 is the worst (2.67 deg at the lanes, 1.85 deg at divq's outputs in the hand run of that seed).
-Putting that sample's values of one group at a time into the nominal netlist gave +0.65 deg from the
-clock pairs, -0.90 deg from the latch HBTs and -0.07 deg from the clock buffer. No single group dominates.
+Putting that sample's values of one group at a time into the nominal netlist gave +0.65 deg from the clock
+pairs, -0.90 deg from the latch HBTs and -0.07 deg from the clock buffer. No single group dominates.
 
 ## What was tried
 
 - Attempt 1. Four HBT units a side in the lane buffers: 3.03 deg in 10 samples.
-- Attempt 2. The same, with the divider's latches at 1.6 mA into 212 ohm and 24 um clock pairs, which
-  keeps their overdrive: 3.07 deg in 20 samples. Faster latches did not help, because the clock pairs'
-  offset over the gate slope does not depend on the latch.
-- Attempt 3. A CML clock buffer in divq (two npn13G2 units a side, about 3.2 mA at typ, 290 ohm loads) between the
-  collectors and the clock gates, and clock pairs of 12 um by 0.15 um to halve the gate load. At slow the
-  gates now swing 0.23 V a side instead of 0.12 V, and the differential gate slope is 51 mV/ps instead of
-  23 mV/ps. The lane buffers' first stage runs 1.6 mA into 130 ohm (was 1.25 mA into 224 ohm) and the
-  output stage 2.5 mA into 144 ohm (was 4 mA into 90 ohm) to pay for the buffer. Result in the table.
+- Attempt 2. The same, with the divider's latches at 1.6 mA into 212 ohm and 24 um clock pairs, which keeps
+  their overdrive: 3.07 deg in 20 samples. Faster latches did not help, because the clock pairs' offset over
+  the gate slope does not depend on the latch.
+- Attempt 3. A CML clock buffer in divq (two npn13G2 units a side, about 3.2 mA at typ, 290 ohm loads) between
+  the collectors and the clock gates, and clock pairs of 12 um by 0.15 um to halve the gate load. At slow the
+  gates now swing 0.23 V a side instead of 0.12 V, and the differential gate slope is 51 mV/ps instead of 23
+  mV/ps. The lane buffers' first stage runs 1.6 mA into 130 ohm (was 1.25 mA into 224 ohm) and the output
+  stage 2.5 mA into 144 ohm (was 4 mA into 90 ohm) to pay for the buffer. Result in the table.
 
 The buffer reaches 0.23 V a side and not the 0.35 V that was aimed at. The gate slope is set by the buffer
-current over the capacitance of its collector node (about 37 fF, of which 26 fF is the coupling capacitor
-in series with the gates), and a smaller clock pair gains no slope per unit of threshold sigma. About 5 mA
-would be needed for 0.1 deg a sigma from each clock device, and the power budget of divq and lanebuf allows
-about 1 mA more than attempt 2.
+current over the capacitance of its collector node (about 37 fF, of which 26 fF is the coupling capacitor in
+series with the gates), and a smaller clock pair gains no slope per unit of threshold sigma. About 5 mA would
+be needed for 0.1 deg a sigma from each clock device, and the power budget of divq and lanebuf allows about 1
+mA more than attempt 2.
 
 The row stays unmet with three recorded attempts. What is left is power: a larger clock buffer current, and
 lower load resistances (more current at the same swing) in divq's latches and the lane buffers' first stage.
