@@ -75,6 +75,12 @@ Ratings at fast, 125 C and 1.89 V (quad bench with the band search, inner nodes 
 | clock pair nMOS, Vgs, Vds, Vgd | 0.99, 0.80, 0.39 V | 1.65 V |
 | buffer tail nMOS, Vds | 0.50 V | 1.65 V |
 
+The stress bench at fast and 125 C (`signoff sim` of the stress bench with 2 workers, 9.1 minutes) runs
+divq and the lanes in its chain run, the whole loop without PFD, pumps and counter. Over that run the worst
+thin-oxide MOS reads 1.452 V, the worst thick-oxide MOS 1.894 V, and the npn13G2 reach 1.183 V Vcb, 0.020 V
+reverse Veb and 1.294 V mean Vce, all within their ratings. The bench's one missed row (1.929 V) is the
+pump's up switch, which is listed in the pending file.
+
 ## Mismatch
 
 The quad bench runs at slow with 20 mismatch samples. signoff loads the kit's mismatch sections
