@@ -39,9 +39,17 @@ edge in place. Emitter degeneration of 25 to 100 ohm a unit left the unit sensit
 scales with the node's load resistance. More units do not help, because each Nx=1 unit brings its own 10 % of
 junction capacitance.
 
-Sample 4 is the worst (2.67 deg at the lanes, 1.85 deg at divq's outputs in the hand run of that seed).
-Putting that sample's values of one group at a time into the nominal netlist gave +0.65 deg from the clock
-pairs, -0.90 deg from the latch HBTs and -0.07 deg from the clock buffer. No single group dominates.
+Sample 4 is the worst (2.67 deg at the lanes, -1.90 deg at divq's outputs in the hand run of that seed).
+We printed that sample's device values and put one group at a time into the nominal netlist (threshold
+errors as sources in series with the gates, HBT areas as Nx). This gave +0.65 deg from the clock pairs,
+-0.90 deg from the latch HBTs and -0.07 deg from the clock buffer. Latch loads of four times the area in
+that sample moved the phase by only 0.09 deg, so the load resistors are not the cause either. The groups
+add up to about -0.4 deg of the -1.90 deg, and the rest is not found yet. It may be an interaction of the
+groups, or an area factor that acts otherwise than Nx does.
+
+Note that mm_ok=0 on one instance changes the kit's random draws of every instance expanded after it (one
+latch HBT set so changed a later clock device's threshold from 1.59 to -5.03 mV). Switching a group's
+mismatch off in a sample therefore does not isolate that group, and only the value injection above does.
 
 ## What was tried
 
