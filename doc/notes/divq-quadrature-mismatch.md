@@ -22,7 +22,7 @@ hand, one change a run, figures at the loaded lane outputs):
 |---|---|
 | 3 mV in series with one clock device's gate (master tracking or hold device) | +0.23, -0.24 |
 | one clock device 2 nm longer (L = 0.15 um) | -0.03 |
-| one latch HBT 10 % larger | +0.07 |
+| one latch HBT (master data pair, xq1) 10 % larger | +0.07 |
 | one clock buffer HBT unit 10 % larger | -0.03 |
 | one latch load resistor 1 % larger (master, slave) | -0.11, +0.11 |
 | one first-stage lane buffer unit 10 % larger | -0.17 |
@@ -31,7 +31,8 @@ hand, one change a run, figures at the loaded lane outputs):
 
 With the kit's sigmas (threshold about 2.9 mV for a 12 um by 0.15 um device, 10 % HBT area an instance, about
 0.5 % for these rppd loads) the clock pairs give about 0.45 deg, the lane buffers about 0.7 deg, and the latch
-HBTs and load resistors together about 0.3 deg. The threshold sensitivity was 0.15 deg/mV before the clock
+HBTs and load resistors together about 0.3 deg. The latch figure rests on one position only, and sample 4 below suggests
+that other positions weigh more. The threshold sensitivity was 0.15 deg/mV before the clock
 buffer (0.33 deg for one sigma of a 24 um clock device).
 
 The lane buffers' share does not come from offset. A larger unit adds junction capacitance to one leg of a
