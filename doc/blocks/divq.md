@@ -34,14 +34,14 @@ against Q by 0.03 deg.
 | differential gate slope at the crossing (mV/ps) | 65 | 49 |
 
 The gate slope was 23 mV/ps at slow before the buffer. It is set by the buffer current over the capacitance of
-the buffer's output node, about 37 fF, of which 26 fF is the coupling capacitor in series with the gates. The
+the buffer's output node, by estimate from its swing about 37 fF, of which about 26 fF is the coupling capacitor in series with the gates. The
 clock pairs are 12 um by 0.15 um, half the gate load of the earlier 24 um pairs, which still steer 1.6 mA with
 this swing. By estimate, a smaller pair gains slope but loses as much to its threshold sigma.
 
 The buffer unloads the collectors. An AC run of divq alone at typ and 16 GHz, driven differentially at the
 collectors, reads 21.2 fF in parallel with 1.06 mS on each collector, against 56.0 fF and 0.24 mS for the divq
-without the buffer. The VCO runs about 120 MHz higher in the same band (slow, band 3: 16.134 GHz against
-16.013 GHz), so the quad bench's band table moved to band 4 at slow and band 12 at fast. The conductance is
+without the buffer. The VCO runs about 120 MHz higher in the same band (slow, band 3: 16.013 GHz before, 16.134 GHz with
+this buffer at a 2.8 mA tail), so the quad bench's band table moved to band 4 at slow and band 12 at fast. The conductance is
 the buffer's input loss and adds to the tank's loss. The collectors swing 0.150 V a side at slow with it. The
 stress bench's capacitor that stands for the divq clock input (8 um by 8 um cap_cmim, about 97 fF) is now four
 to five times the load it stands for.
