@@ -122,7 +122,7 @@ The nominal columns are hand runs (`python3 benches/quad.py --corner C`). The sl
 At typ divq and both lane buffers draw 15.65 mA, against 14.61 mA before the clock buffer (divq 3.69 mA,
 lanebuf 5.46 mA each), so they take 1.9 mW more from 1.8 V. The 20 samples meet the duty-cycle rows and miss
 the 2 deg quadrature row in one sample. The causes and the four attempts are in the divq quadrature note. A
-sample takes 41 to 62 s of CPU at slow.
+sample takes 41 to 62 s of CPU at slow. The 20 samples took 8.2 minutes, two at a time.
 
 ## Crossings
 
