@@ -159,13 +159,14 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - high
      - Four HBT units a side in both lane buffer stages, and the divq latches at 1.6 mA into 212 ohm
        for steeper edges.
-     - ``quad`` rows duty_low and duty_high at slow, 20 samples: 48.67 to 51.33 %.
+     - ``quad`` rows duty_low and duty_high at slow, 20 samples: 48.715 to 51.285 % after the repair of
+       R25 (quad branch, ``signoff sim`` with two workers, schematic).
    * - Q2
      - With 20 mismatch samples at slow, the quadrature error reaches 3.07 deg. divq's clock pairs get
        0.12 V a side from the collectors, so their offsets move I against Q by up to 2.04 deg, and the
        lane buffers' delay mismatch adds up to 1.8 deg.
      - high
-     - Not fixed. Two attempts are recorded in ``doc/notes/divq-quadrature-mismatch.md``.
+     - Repaired in part under R25.
      - ``quad`` row quad_error, in ``signoff/pending``.
    * - P1
      - With vi held at 0 V and dn on for most of the cycle at fast and 125 C, the integral pump's
@@ -302,3 +303,19 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        lowest at vb 0 or 5, and the linear predictor's minimum still sits at vb 0.
      - ``make fit`` sweep, which prints the optimum's code in every column. cal-optimum-bias-noise in
        ``signoff/pending``.
+   * - R25
+     - divq's clock gates swing about 0.12 V a side, so one sigma of a clock device's threshold moves I
+       against Q by 0.33 deg, and the lane buffers add 0.8 to 1.0 deg a sigma. Four of 20 samples at slow
+       exceed 2 deg.
+     - high
+     - A CML clock buffer shared by master and slave (two npn13G2 units a side, 290 ohm loads) drives
+       divq's clock pairs, now 12/0.15 um, through 150 fF. The gates swing 0.23 V a side at slow and
+       0.29 V at typ, and their slope rose from 23 to 49 mV/ps. 0.35 V a side would need about 5 mA in
+       the buffer, beyond the power budget. The lane buffers were resized (first stage 1.6 mA into
+       130 ohm, output stage 2.5 mA into 144 ohm). divq and the lane buffers draw 15.65 mA at typ
+       against 14.61 mA. What is left of the error is spread over the clock pairs, the latch HBTs and
+       the lane buffers' junction capacitances, about 0.97 deg a sigma; four attempts are recorded in
+       ``doc/notes/divq-quadrature-mismatch.md``.
+     - ``quad`` rows at slow, 20 samples: quad_error 0.0014 to 2.67 deg, one sample over 2 deg, in
+       ``signoff/pending``; duty_low and duty_high 48.715 to 51.285 % (quad branch, ``signoff sim``
+       with two workers, schematic).

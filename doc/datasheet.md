@@ -17,17 +17,22 @@ The reference passes through an AC-coupled buffer (refbuf) to the PFD, and a TSP
 lane buffer each. I also feeds the feedback chain: a CML divide-by-2 (div2), a CML-to-CMOS converter, a TSPC
 divide-by-8 and a kit buffer, which gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 
-The PFD is built of two dynamic flops with one reset, and its up and dn pulses at zero error are 94 and
-108 ps wide at typ and 123 and 143 ps at slow. The proportional pump (200 uA) feeds vc and the integral pump
-(20 uA) feeds vi. In both, the down current is steered by an nMOS pair driven straight from the PFD and the
-up current by a thin-oxide pMOS pair whose gates are AC-coupled from up and upb. Between pulses both currents
-flow into a dump node, which a replica amplifier holds at vc by trimming the up source. R (6 kohm) joins vc
+ref and fb reach the PFD through two equal kit buffers, and the counter and the logic divider have buffers
+of their own. The PFD is built of two dynamic flops with one reset, with equal loads on its four outputs,
+and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump`, schematic). The
+proportional pump (200 uA) feeds
+vc and the integral pump (20 uA) feeds vi. In both, the up and down currents are steered at the output by
+thin-oxide pairs, and each pair's gates are the resistor loads of a current-mode drive stage, so they follow
+the PFD at every instant and hold no state on charge. Between pulses both currents flow into a dump node,
+which a replica amplifier holds at vc by trimming the up source. R (6 kohm) joins vc
 to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 3.0 pF
 behind 491 ohm at typ (pole 105 MHz, `vcogain` bench).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
-biased from a resistor ladder at five levels between 0.5 vdd and vdd, and their gates share one node fed
-from vctrl, so their capacitance steps are staggered over the 0.4 to 1.4 V window. The frequency rises with
+biased at five levels, slice 1 from vdd and slices 2 to 5 from a ladder on vwell, a 1.65 V reference of the
+bias block. Their gates share one node fed from vctrl, so their capacitance steps are staggered over the
+0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC filter with a pole near
+260 kHz. The frequency rises with
 vc. Raising the band code switches in more of the bank, so the frequency falls as the band rises.
 
 ## Pins of `pll`
@@ -38,8 +43,8 @@ vc. Raising the band code switches in more of the bank, so the frequency falls a
 | refin | input | reference, 0.4 to 1.2 Vpp from 50 ohm, 487.5 to 512.5 MHz |
 | en | input | bias enable |
 | band[3:0] | input | capacitor-bank code |
-| vb[3:0] | input | base bias, vbase = 1.05 + 0.03 vb V |
-| it[3:0] | input | tail current, (80 + 10 it) uA mirrored x40 |
+| vb[3:0] | input | base bias, vbase = 1.14 + 0.03 vb V |
+| it[3:0] | input | tail current, (80 + 10 it) uA mirrored x48 |
 | icp[1:0] | input | pump trim, 0.5, 0.75, 1.0 and 1.25 of nominal (code 2 is nominal) |
 | cpen | input | pump enable |
 | preset | input | ties vc and vi to vpre (0.9 V) |
@@ -60,7 +65,9 @@ in `doc/blocks/logic.md`.
 
 After reset the logic enables the bias, presets vc and vi to vpre with the pumps off and waits 3 us. It
 then searches the band in four binary steps of a 512-cycle count and keeps the nearer of the two bands that
-bracket 512. The calibration steps the base-bias code up from 0, finds the amplitude code at each by a
+bracket 512. A window whose done comes early, late or not at all is counted again, and after three
+such windows in a row the logic raises a count fault and holds the preset in a fault state until it is
+restarted. The calibration steps the base-bias code up from 0, finds the amplitude code at each by a
 5-step search of the peak detector's threshold, evaluates the predictor PN = C0 + C1 amp + C2 it + C3 band
 + C4 vb and keeps the first code at or below PN_TARGET. If no code meets it, cal_fail is raised and the code
 with the lowest prediction is kept. One more count re-checks the band, the preset is released and the pumps
@@ -68,10 +75,13 @@ enabled, and lock is taken after two windows with counts of 511 to 513 and no ou
 the loss-of-lock and reference-loss behaviour are in `doc/blocks/logic.md`.
 
 The predictor's coefficients are fitted by least squares (`make fit`) to phase-noise estimates of the VCO
-over corners, bands and codes, and written to `rtl/pn_coef_pkg.sv`. The fit's rms error is 0.53 dB over 40
-points (`doc/blocks/noise.md`). That sweep ran on the VCO before its varactor change, and it found the bias
-core's noise setting the VCO's phase noise at 1 MHz, so the fitted vb and it terms are positive and the
-calibration keeps vb 0 whenever code 0 meets the target.
+over corners, bands and codes, and written to `rtl/pn_coef_pkg.sv` with the reset PN_TARGET. The fit ran on
+the present VCO over 40 points, with an rms error of 3.85 dB (`doc/blocks/noise.md`, model). The reset
+target is the worst corner's lowest prediction plus twice that error, -89.30 dBc/Hz, so a default start
+ends with cal_fail low at every corner's table, and cal_fail means that no code met the target. The VCO's
+own white phase noise is lowest at vb 5 to 12, but the bias block's noise rises steeply with the code near
+the LiT limit, so the fitted vb term is positive and the calibration keeps vb 0 whenever code 0 meets the
+target.
 
 ## Results
 
