@@ -55,12 +55,13 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", stops=False):
     """Run a deck in its own folder; return the log text, or raise on any failure.
 
     ngspice falls back to a transient operating point when Newton, gmin and source stepping fail,
     and that fallback drops the deck's .ic and .nodeset values. Such a run is stopped and counted
-    as a failed operating point.
+    as a failed operating point. With stops, a transient that pauses at a `stop when` condition of
+    its own control block is not a failure.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,9 +89,13 @@ def run(deck, folder, name="deck"):
     text = log_path.read_text(errors="replace")
     if "transient op started" in text.lower():
         raise fallback
+    lower = text.lower()
     bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    # every pause at a stop condition prints one interruption, at times behind a stale solver message
+    paused = lower.count("condition met: stop") if stops else 0
+    if lower.count("simulation interrupted") > paused:
+        bad.append("simulation interrupted")
     if process.returncode != 0 or bad:
         raise SimulationError(f"{folder / name}.sp failed (exit {process.returncode}): {bad[:3]}")
     return text

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
-from lock import T_REF, loop_edges  # noqa: E402
+from loop_decks import T_REF, loop_edges  # noqa: E402
 
 LOCK_RUN = ROOT / "build/signoff/goulitclock.sim.lock/spec/lock/typ/lock"
 WHOLE_RUN = ROOT / "build/whole/typ/lock"
@@ -46,12 +46,12 @@ def phase_trace(wave, vddl=1.2):
 
 
 def lock(folder, whole, target):
-    wave = measure.read_wrdata(folder / "settle/settle.dat")
+    wave = measure.read_wrdata(folder / "aid_settle/settle.dat")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     times, errors = phase_trace(wave)
     top.plot(times * 1e9, errors * 1e12, linewidth=1, label="settling run, behavioural VCO and dividers")
     if whole is not None:
-        whole_wave = measure.read_wrdata(whole / "whole/pll.dat")
+        whole_wave = measure.read_wrdata(whole / "pll_whole/pll.dat")
         whole_times, whole_errors = phase_trace(whole_wave)
         # the whole run's reference starts at another time, so both are drawn from their first edge
         top.plot((whole_times - whole_times[0] + times[0]) * 1e9, whole_errors * 1e12, linewidth=1,
@@ -59,7 +59,7 @@ def lock(folder, whole, target):
         top.legend(fontsize=7)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title("Lock at typ from a 100 ps phase error (schematic)", fontsize=10)
+    top.set_title("Lock at typ from vpre and a 100 ps phase error (schematic)", fontsize=10)
     step = max(1, wave["time"].size // 20000)
     bottom.plot(wave["time"][::step] * 1e9, wave["v(vc)"][::step], linewidth=0.5, label="vc, settling run")
     bottom.plot(wave["time"][::step] * 1e9, wave["v(vi)"][::step], linewidth=1, label="vi, settling run")
@@ -77,31 +77,7 @@ def read_columns(path):
     return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
 
 
-def model_step(folder, target):
-    """The early and late runs on transistors and the model started from their first errors."""
-    data = read_columns(folder / "model_step.csv")
-    cycles = data["cycle"]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    for name, colour in (("early", "C0"), ("late", "C1")):
-        top.plot(cycles, data[f"{name}_ps"], color=colour, marker="o", markersize=3, linewidth=1,
-                 label=f"{name} run, transistors")
-        top.plot(cycles, data[f"model_{name}_ps"], color=colour, linestyle="--", linewidth=1,
-                 label=f"{name}, model")
-    top.set_ylabel("fb - ref (ps)")
-    top.set_title("Started in lock at typ: transistors and model", fontsize=10)
-    top.legend(fontsize=7, ncol=2)
-    bottom.plot(cycles, data["early_ps"] - data["late_ps"], marker="o", markersize=3, linewidth=1,
-                label="early minus late, transistors")
-    bottom.plot(cycles, data["model_early_ps"] - data["model_late_ps"], linestyle="--", linewidth=1,
-                label="early minus late, model")
-    bottom.set_xlabel("reference cycle")
-    bottom.set_ylabel("step response (ps)")
-    bottom.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(target)
-
-
-def model_settle(folder, name, title, target):
+def model_settle(folder, name, title, heading, target):
     data = read_columns(folder / f"model_{name}.csv")
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.plot(data["cycle"] * T_REF * 1e9, data[f"{name}_ps"], linewidth=1, label=title)
@@ -110,7 +86,7 @@ def model_settle(folder, name, title, target):
     axes.axhline(0, color="0.6", linewidth=0.5)
     axes.set_xlabel("time after the first reference edge (ns)")
     axes.set_ylabel("fb - ref (ps)")
-    axes.set_title("Phase error after the step at typ", fontsize=10)
+    axes.set_title(heading, fontsize=10)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target)
@@ -118,20 +94,22 @@ def model_settle(folder, name, title, target):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--tuning", default=str(ROOT / "build/tuning/typ/tuning.csv"))
+    parser.add_argument("--tuning", default=str(ROOT / "build/tuning/typ/tuning.csv"), help="a make tuning table, or 'none'")
     parser.add_argument("--lock", default=str(LOCK_RUN))
     parser.add_argument("--whole", default=str(WHOLE_RUN), help="a make lock-whole run, or 'none'")
     args = parser.parse_args()
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
-    tuning(Path(args.tuning), out / "tuning_typ.png")
+    if args.tuning != "none":
+        tuning(Path(args.tuning), out / "tuning_typ.png")
     lock(Path(args.lock), None if args.whole == "none" else Path(args.whole), out / "lock_typ.png")
-    model_step(Path(args.lock), out / "lock_model_step_typ.png")
-    model_settle(Path(args.lock), "settle", "settling run, behavioural VCO and dividers",
-                 out / "lock_model_settle_typ.png")
+    model_settle(Path(args.lock), "settle", "settling run from vpre, behavioural VCO and dividers",
+                 "Frequency and phase step at typ", out / "lock_model_settle_typ.png")
+    model_settle(Path(args.lock), "phase", "settling run from the lock voltage, behavioural VCO and dividers",
+                 "Phase step at typ", out / "lock_model_phase_typ.png")
     if args.whole != "none" and (Path(args.whole) / "model_whole.csv").is_file():
         model_settle(Path(args.whole), "whole", "make lock-whole, every block as transistors",
-                     out / "lock_model_whole_typ.png")
+                     "Frequency and phase step at typ", out / "lock_model_whole_typ.png")
 
 
 if __name__ == "__main__":

@@ -212,3 +212,18 @@ def step_share(model, transistor, step):
     if not np.isfinite(step) or step == 0:
         raise MeasureError("the step is zero")
     return float(np.max(np.abs(model - transistor)) / abs(step))
+
+
+def response_share(model, transistor, least=150):
+    """Largest |model - transistor| over a whole response, as a share of its largest error (0..).
+
+    The response must hold `least` reference cycles or more, so that it runs until settled.
+    """
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or transistor.ndim != 1:
+        raise MeasureError("the model and transistor runs must hold the same edges")
+    if transistor.size < least:
+        raise MeasureError(f"the response holds {transistor.size} cycles, {least} needed")
+    largest = float(np.max(np.abs(transistor))) if np.all(np.isfinite(transistor)) else np.nan
+    return step_share(model, transistor, largest)

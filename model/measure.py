@@ -89,7 +89,7 @@ def worst_abs(values):
 
 # LOCK
 
-def lock_decision(errors, fb_per_ref, last=16, window=50e-12, wander=10e-12):
+def lock_decision(errors, fb_per_ref, last=16, window=30e-12, wander=10e-12):
     """Locked when the last phase errors stay inside the window and settled, one fb edge a ref cycle.
 
     Returns (locked, settled error). The settled error is the mean of the last errors.
@@ -104,6 +104,38 @@ def lock_decision(errors, fb_per_ref, last=16, window=50e-12, wander=10e-12):
     still = bool(np.ptp(tail) <= wander)
     counted = bool(np.all(fb_per_ref[-last:] == 1))
     return inside and still and counted, settled
+
+
+def ten_cycles(ref, fb, tank, vi, aim, period, cycles=10, ratio=32, count_tolerance=1,
+               aim_tolerance=20e-12):
+    """Checks of a run started in lock, from its edges and vi.
+
+    ref, fb and tank are rising edges (s), ref at the PFD; vi is (time, volts) sampled over the run,
+    and aim the first phase error (fb minus ref) that the run was placed at. Tank edges are counted
+    over the first `cycles` reference periods, vi is read at the first and the last of those ref
+    edges, and the errors of those cycles must each have an fb edge. Returns a dict with the count,
+    the errors, vi's change and the three verdicts.
+    """
+    ref = np.asarray(ref, dtype=float)
+    if ref.size < cycles + 1 or np.any(np.diff(ref) <= 0):
+        raise MeasureError(f"{ref.size} rising reference edges, {cycles + 1} needed")
+    ref = ref[:cycles + 1]
+    if not np.allclose(np.diff(ref), period, rtol=0.01):
+        raise MeasureError("the reference edges are not one period apart")
+    tank = np.asarray(tank, dtype=float)
+    count = int(np.count_nonzero((tank >= ref[0]) & (tank < ref[-1])))
+    errors = phase_errors(ref[:cycles], fb, period)
+    if errors.size != cycles:
+        raise MeasureError(f"{errors.size} of {cycles} reference edges have an fb edge")
+    times, volts = (np.asarray(item, dtype=float) for item in vi)
+    if times.size < 2 or not times[0] <= ref[0] < ref[-1] <= times[-1]:
+        raise MeasureError("vi does not cover the ten cycles")
+    change = float(np.interp(ref[-1], times, volts) - np.interp(ref[0], times, volts))
+    mean = float(np.mean(errors))
+    return dict(count=count, errors=errors, vi_change=change, mean_error=mean,
+                count_ok=abs(count - cycles * ratio) <= count_tolerance,
+                aim_ok=bool(abs(errors[0] - aim) <= aim_tolerance),
+                sign_ok=bool(mean != 0 and change * mean > 0))
 
 
 # POWER

@@ -158,3 +158,57 @@ def test_step_share():
 def test_step_share_refuses_bad_runs(model, step):
     with pytest.raises(MeasureError):
         loop_fit.step_share(model, [80.0, 70.0, 60.0], step)
+
+
+# WHOLE RESPONSE
+
+def fitted(scale=1.0):
+    """The present loop at typ, its pumps scaled."""
+    tuning = Tuning.linear(16.0e9 - 0.13 * 560e6, 560e6)
+    return LoopParameters(f_ref=500e6, ratio=32, ip_up=245e-6 * scale, ip_dn=224e-6 * scale,
+                          ii_up=23.7e-6 * scale, ii_dn=21.3e-6 * scale, pulse=87e-12, r=5.98e3, c1=80e-12,
+                          c2=0.48e-12, rport=491.0, cport=3.06e-12, tuning=tuning)
+
+
+STARTS = {"phase": (1.03, 100e-12), "frequency": (0.9, 100e-12)}
+
+
+@pytest.mark.parametrize("run", sorted(STARTS))
+def test_response_share_passes_the_same_loop(run):
+    vc, error = STARTS[run]
+    transistor = loop_fit.model_errors(fitted(), 0, vc, vc, error, 160)
+    assert loop_fit.response_share(loop_fit.model_errors(fitted(), 0, vc, vc, error, 160), transistor) < 1e-6
+
+
+@pytest.mark.parametrize("run", sorted(STARTS))
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_response_share_fails_pumps_at_half_and_twice(run, scale):
+    vc, error = STARTS[run]
+    transistor = loop_fit.model_errors(fitted(), 0, vc, vc, error, 160)
+    model = loop_fit.model_errors(fitted(scale), 0, vc, vc, error, 160)
+    assert loop_fit.response_share(model, transistor) > 0.20
+    # the worst is read in both orders
+    assert loop_fit.response_share(transistor, model) > 0.20
+
+
+def test_response_share_is_taken_over_the_largest_error():
+    transistor = np.concatenate([[100.0, -20.0, -150.0], np.zeros(150)])
+    model = transistor.copy()
+    model[1] += 30.0
+    assert loop_fit.response_share(model, transistor) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("cycles", [10, 149])
+def test_response_share_needs_a_settled_run(cycles):
+    with pytest.raises(MeasureError):
+        loop_fit.response_share(np.ones(cycles), np.ones(cycles))
+
+
+def test_response_share_refuses_a_garbled_run():
+    transistor = np.linspace(100.0, 0.0, 160)
+    with pytest.raises(MeasureError):
+        loop_fit.response_share(transistor[:-1], transistor)
+    broken = transistor.copy()
+    broken[40] = np.nan
+    with pytest.raises(MeasureError):
+        loop_fit.response_share(transistor, broken)

@@ -145,3 +145,67 @@ def test_port_rc_frequency_scale():
 def test_port_rc_refuses_other_ports(frequency, admittance):
     with pytest.raises(measure.MeasureError):
         measure.port_rc(frequency, admittance)
+
+
+# TEN CYCLES STARTED IN LOCK
+
+def edge_list(name):
+    rows = [line.split(",") for line in (CASES / name).read_text().splitlines()[1:]]
+    lists = {}
+    for signal, moment, value in rows:
+        lists.setdefault(signal, []).append((float(moment), float(value)))
+    times, volts = zip(*lists["vi"])
+    return ([t for t, _ in lists["ref"]], [t for t, _ in lists["fb"]], [t for t, _ in lists["tank"]],
+            (np.array(times), np.array(volts)))
+
+
+@pytest.mark.parametrize("tag, aim", [("early", 40e-12), ("late", -40e-12)])
+def test_ten_cycles_pass_a_working_pump(tag, aim):
+    ref, fb, tank, vi = edge_list(f"lock_edges_working_{tag}.csv")
+    result = measure.ten_cycles(ref, fb, tank, vi, aim, 2e-9)
+    assert result["count"] == pytest.approx(320, abs=1)
+    assert result["errors"][0] == pytest.approx(aim, abs=1e-12)
+    assert result["count_ok"] and result["aim_ok"] and result["sign_ok"]
+
+
+def test_ten_cycles_fail_a_stuck_pump():
+    early = measure.ten_cycles(*edge_list("lock_edges_stuck_pump_early.csv"), 40e-12, 2e-9)
+    late = measure.ten_cycles(*edge_list("lock_edges_stuck_pump_late.csv"), -40e-12, 2e-9)
+    # vi rises in both runs, so the late run moves against its own error, and the tank gains cycles
+    assert late["vi_change"] > 0 and late["mean_error"] < 0
+    assert not late["sign_ok"]
+    assert not early["count_ok"] and not late["count_ok"]
+
+
+def test_ten_cycles_catch_a_run_off_its_aim_and_a_swapped_aim():
+    ref, fb, tank, vi = edge_list("lock_edges_working_early.csv")
+    assert not measure.ten_cycles(ref, fb, tank, vi, 40e-12 + 25e-12, 2e-9)["aim_ok"]
+    assert not measure.ten_cycles(ref, fb, tank, vi, -40e-12, 2e-9)["aim_ok"]
+
+
+def test_ten_cycles_count_a_missing_tank_edge_and_a_divider_slip():
+    ref, fb, tank, vi = edge_list("lock_edges_working_early.csv")
+    inside = [edge for edge in tank if ref[0] <= edge < ref[10]]
+    fewer = [edge for edge in tank if edge not in inside[100:102]]
+    assert measure.ten_cycles(ref, fb, fewer, vi, 40e-12, 2e-9)["count"] == 318
+    assert not measure.ten_cycles(ref, fb, fewer, vi, 40e-12, 2e-9)["count_ok"]
+
+
+@pytest.mark.parametrize("cut", ["ref", "fb", "vi"])
+def test_ten_cycles_refuse_a_short_run(cut):
+    ref, fb, tank, vi = edge_list("lock_edges_working_late.csv")
+    if cut == "ref":
+        ref = ref[:8]
+    elif cut == "fb":
+        fb = fb[:5]
+    else:
+        vi = (vi[0][:5], vi[1][:5])
+    with pytest.raises(measure.MeasureError):
+        measure.ten_cycles(ref, fb, tank, vi, -40e-12, 2e-9)
+
+
+def test_lock_decision_holds_the_residual_to_30_ps():
+    ones = np.ones(20, dtype=int)
+    assert measure.lock_decision(np.full(20, -28e-12), ones)[0]
+    assert not measure.lock_decision(np.full(20, -35e-12), ones)[0]
+    assert not measure.lock_decision(np.full(20, 35e-12), ones)[0]

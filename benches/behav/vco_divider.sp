@@ -19,9 +19,10 @@ cdrift drift vss 1n
 rdrift drift vss 1e15
 
 * DIVIDED OUTPUT WITH FINITE EDGES
-* edge is the 10 to 90 % rise of the buffered divider output at the pfd, measured on transistors
-* at typ. The tanh reaches 10 and 90 % at 1.0986 times its scale. The scale is a parameter of its
-* own because a brace on a continuation line of the source was not evaluated in the subcircuit.
+* edge is the 10 to 90 % rise of the buffered divider output at the pfd, which the lock bench
+* measures on the whole transistor deck at its corner. The tanh reaches 10 and 90 % at 1.0986 times
+* its scale. The scale is a parameter of its own because a brace on a continuation line of the
+* source was not evaluated in the subcircuit.
 .param sharp = {edge * 3.14159265 * fnom / ratio / 1.0986}
 bfb raw vss v = v(vddl, vss) * (0.5 + 0.5 * tanh(sin(2 * pi * ({fnom} * (time - {tfb}) + v(drift)) / {ratio}) / {sharp}))
 rfb raw fb 200

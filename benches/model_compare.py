@@ -1,0 +1,88 @@
+"""The loop model fitted from block runs at the corner, and its comparison with the settling runs."""
+import copy
+
+import numpy as np
+
+from loop_decks import F_REF, PUMP_ERROR, RATIO, T_REF, V_START
+from model import loop_fit
+from model.loop import BANDS, LoopParameters, Tuning
+
+PUMP_VCS = [0.4, 0.9, 1.4]
+TUNING_GRID = [0.4, 0.65, 0.9, 1.15, 1.4]
+
+
+def loop_blocks(bench, vc):
+    """Pumps, PFD pulse and filter at the corner, each run on one worker at a time."""
+    single = copy.copy(bench)
+    single.workers = 1
+    currents = loop_fit.pump_charges(single.pump_rows(PUMP_VCS), PUMP_ERROR)
+    widths = single.pulse_fit(vc)
+    passive = single.filter_fit()
+    return dict(currents=currents, widths=widths, passive=passive, vpre=single.preset_level())
+
+
+def loop_parameters(blocks, vc, tuning, port, window=None):
+    pumps = loop_fit.pump_at(blocks["currents"], vc)
+    widths = blocks["widths"]
+    pulse, skew = loop_fit.pulse_and_skew(widths["up_width"], widths["dn_width"], widths["lag"])
+    leak_vc, leak_vi = loop_fit.leaks(pumps, pulse, skew, T_REF)
+    extra = {} if window is None else dict(window=window)
+    return LoopParameters(f_ref=F_REF, ratio=RATIO, ip_up=pumps["ip_up"], ip_dn=pumps["ip_dn"],
+                          ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], pulse=pulse, r=blocks["passive"]["r"],
+                          c1=blocks["passive"]["c1"], c2=blocks["passive"]["c2"], rport=port[0], cport=port[1],
+                          tuning=tuning, skew=skew, leak_vc=leak_vc, leak_vi=leak_vi,
+                          vpre=blocks["vpre"], rpreset_vc=blocks["passive"]["rpreset_vc"],
+                          rpreset_vi=blocks["passive"]["rpreset_vi"], **extra)
+
+
+def print_blocks(blocks, parameters):
+    print(f"# loop blocks: pump gains from the charge per cycle at 0 and +-{PUMP_ERROR * 1e12:.0f} ps, vc held; "
+          "pulse from refbuf, fb divider, pfd and cp; filter by AC")
+    for vc in PUMP_VCS:
+        values = blocks["currents"][vc]
+        tag = f"{vc:.1f}".replace(".", "p")
+        for name in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
+            print(f"model_{name}_ua_{tag} = {values[name] * 1e6:.2f}")
+        print(f"model_charge_vc_fc_{tag} = {values['q_vc'] * 1e15:.2f}")
+    widths = blocks["widths"]
+    print(f"model_up_width_ps = {widths['up_width'] * 1e12:.1f}")
+    print(f"model_dn_width_ps = {widths['dn_width'] * 1e12:.1f}")
+    print(f"model_pulse_ps = {parameters.pulse * 1e12:.1f}")
+    print(f"model_skew_ps = {parameters.skew * 1e12:.1f}")
+    print(f"model_leak_vc_ua = {parameters.leak_vc * 1e6:.3f}")
+    print(f"model_r_kohm = {parameters.r / 1e3:.3f}")
+    print(f"model_c1_pf = {parameters.c1 * 1e12:.2f}")
+    print(f"model_c2_pf = {parameters.c2 * 1e12:.3f}")
+    print(f"model_vpre = {parameters.vpre:.4f}")
+
+
+def band_tuning(band, fit):
+    """A table holding one band, the bench aid's quadratic law."""
+    volts = np.array(TUNING_GRID)
+    hertz = np.full((BANDS, volts.size), np.nan)
+    hertz[band] = fit["f0"] + fit["kv"] * (volts - V_START) + fit["kv2"] * (volts - V_START) ** 2
+    return Tuning(volts, hertz)
+
+
+def agreement(bench, blocks, band, fit, runs):
+    """The model against each settling run from that run's start, over its whole response.
+
+    runs: {name: (start V, errors s)}. The model starts with vc and vi at the run's start and the
+    run's first error, with the pumps taken at the middle of the run's vc span. Returns the largest
+    share over the runs and writes each comparison for the plots.
+    """
+    port = (fit["rport"], fit["cport"])
+    shares = {}
+    for name, (start, errors) in runs.items():
+        middle = 0.5 * (start + fit["v_lock"])
+        parameters = loop_parameters(blocks, middle, band_tuning(band, fit), port)
+        model = loop_fit.model_errors(parameters, band, start, start, errors[0], errors.size)
+        shares[name] = loop_fit.response_share(model, errors)
+        table = np.column_stack([np.arange(errors.size), errors * 1e12, model * 1e12])
+        np.savetxt(bench.folder / f"model_{name}.csv", table, fmt="%.4f", delimiter=",",
+                   header=f"cycle,{name}_ps,model_ps", comments="")
+        print(f"# model against the {name} run from vc {start:.4f} V and its first error, {errors.size} "
+              f"reference cycles ({errors.size * T_REF * 1e9:.0f} ns), pumps at {middle:.3f} V")
+        print(f"{name}_model_error_pct = {shares[name] * 100:.1f}")
+        print(f"{name}_model_largest_ps = {np.max(np.abs(errors)) * 1e12:.1f}")
+    return max(shares.values())

@@ -3,8 +3,8 @@
 The loop model is an edge-by-edge time-domain model of the loop in Python (`model/loop.py`), with a
 linear phase-domain form of the same loop beside it (`model/closed_form.py`). Every parameter is taken
 from short transistor runs of the blocks at the corner (`model/loop_fit.py`, decks in
-`benches/lock.py`). The model bench judges bandwidth, peaking, jitter and cold start with it, and the
-lock bench compares it with the whole transistor deck after a phase step.
+`benches/loop_decks.py`). The model bench judges bandwidth, peaking, jitter and cold start with it, and the
+lock bench compares it with the settling runs after a phase step and after a frequency step.
 
 ## Time-domain model
 
@@ -84,8 +84,10 @@ at each edge while the closed form spreads it over the cycle.
 
 ## Model bench
 
-`python3 benches/lock.py --model` (bench `model`) measures the blocks at the corner, fits the
-parameters, writes them to `loop_parameters.json` in its folder and prints the figures below.
+`python3 benches/model_bench.py` (bench `model`) measures the blocks at the corner, fits the
+parameters, writes them to `loop_parameters.json` in its folder and prints the figures below. The
+decks are built in `benches/loop_decks.py`, and the fit from the block runs is in
+`benches/model_compare.py`, which the lock bench shares.
 
 The VCO is read in 1.2 ns runs with a 10 mA kick that starts the tank near its final swing, 12 cycles
 from the sixth. At typ this reads within 3 MHz of the 3 ns runs of the lock bench, and K_v over the
@@ -104,14 +106,27 @@ both ends of the row are judged. Jitter comes from `model/noise.py` and cold sta
 
 ## Model agreement
 
-The lock bench's early and late runs start on the whole transistor deck with the reference 40 ps ahead
-of and behind the first fb edge. Both carry the same start-up of the deck and the same oscillator offset,
-so their difference is the loop's response to the phase step between them. The model is run from each
-run's first phase error at vc_start, with the pumps, pulse and filter measured at the corner and the
-oscillator offset as the warm-up measured it. `step_error_pct` is the largest difference of the model's
-and the transistors' early-minus-late errors over the run, as a share of the first difference (about
-80 ps). Each run compared alone (`step_early_alone_error_pct`, `step_late_alone_error_pct`) also holds the
-start-up of the deck, which the model does not have.
+The lock bench compares the model with two settling runs at the corner, each 152 reference cycles
+long. Both have the bench aid's oscillator and dividers (`benches/behav/vco_divider.sp`), fitted to the
+loaded VCO at the corner, with the bias, reference buffer, PFD, pumps and filter as transistors. The
+aid follows its fitted law within 2.5 ps over 150 fb edges, so the runs judge the phase path and the
+filter against the model.
+
+| run | start | what it holds |
+|---|---|---|
+| `phase` | vc and vi at the lock voltage, fb 100 ps late | a phase step |
+| `settle` | vc and vi at vpre, fb 100 ps late | a frequency step of K_v (v_lock - vpre) with the phase step |
+
+The model starts from each run's vc and vi and its first phase error, with the pumps taken at the middle
+of the run's span of vc. `step_error_pct` is the largest difference between the model's and the run's
+phase errors over the whole run, as a share of the run's largest phase error, worst of the two runs. A
+run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the fitted
+gains miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
+
+Both runs start the PFD idle, the pump's dump node at vc and the pump's up gates idle through `.ic`
+(`Bench.start_state`), and the aid's first fb edge comes in the first half period, so fb starts low
+and sets no flop in the operating point. The bench aid's fb edge is the 10 to 90 % rise of fb that the
+lock bench's warm-up measures on the whole deck at the corner.
 
 ## Results
 

@@ -34,7 +34,7 @@ fast over the same 4 ns, and the gates were idle at typ and slow too.
 ## Fix in the benches
 
 The model's pump deck and its phase-path deck now start both up pairs idle through `.ic` on the four
-gates (`Bench.cp_idle` in `benches/lock.py`), as they start the PFD idle. A run of the pump deck at the
+gates (`Bench.cp_idle` in `benches/loop_decks.py`), as they start the PFD idle. A run of the pump deck at the
 three corners and 0.4, 0.9 and 1.4 V (2026-12-20, schematic, outside signoff) then read:
 
 | corner | vc | charge at zero error, vc / vi | ip up | ip dn | ii up | ii dn |

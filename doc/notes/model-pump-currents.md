@@ -31,7 +31,7 @@ time, the charges had not settled after two cycles. At 0.9 V the charge at zero 
 two cycles and +16.1 fC after four, and 50 ps more up added under 2 fC in both, against 13 to 29 fC for
 50 ps more dn. The integral pump's 1 fC step was lost in that drift, and its up gain at 0.4 V came out
 negative, so the bench stopped. With 150 ps of error and three cycles at each (PUMP_ERROR and PUMP_REPEAT
-in `benches/lock.py`) every gain came out positive at typ:
+in `benches/loop_decks.py`) every gain came out positive at typ:
 
 | vc | ip_up | ip_dn | ii_up | ii_dn |
 |---|---|---|---|---|
