@@ -454,7 +454,11 @@ wrdata pll.dat v(xpll.ref) v(fb) v(vc) v(vi) {'v(tp) v(tn)' if save_tank else ''
                 control += [f"meas tran intovc integ i(vforcevc) from={start:.4e} to={stop:.4e}",
                             f"meas tran intovi integ i(vforcevi) from={start:.4e} to={stop:.4e}",
                             f'echo "pump {error} {vc} $&intovc $&intovi"']
-            control.append("destroy all")
+            # the widths at zero error, so the model's leak takes this deck's own pulses back
+            start = read["zero"] - 0.3e-9
+            control += [f"meas tran {signal}{edge} when v({signal})={self.vddl / 2} {edge}=1 td={start:.4e}"
+                        for signal in ("up", "dn") for edge in ("rise", "fall")]
+            control += [f'echo "width {vc} $&uprise $&upfall $&dnrise $&dnfall"', "destroy all"]
         codes, pins = self.codes(0)
         body = f"""{codes}
 {self.bias_lines(pins)}
@@ -477,15 +481,22 @@ vforcevi vi 0 0.9
         return self.deck("pump charge per cycle", body)
 
     def pump_rows(self, vcs, repeat=PUMP_REPEAT):
+        """Charges {(vc, error): (into vc, into vi)} and widths {vc: (up, dn)} at zero error."""
         log = self.run_many({"pump": self.pump_deck(vcs, repeat)})["pump"]
-        rows = {}
+        rows, widths = {}, {}
         for line in log.splitlines():
             fields = line.split()
             if len(fields) == 5 and fields[0] == "pump":
                 rows[(float(fields[2]), fields[1])] = (float(fields[3]), float(fields[4]))
-        if len(rows) != 3 * len(vcs):
-            raise measure.MeasureError(f"the pump run printed {len(rows)} of {3 * len(vcs)} charges")
-        return rows
+            elif len(fields) == 6 and fields[0] == "width":
+                uprise, upfall, dnrise, dnfall = (float(value) for value in fields[2:])
+                widths[float(fields[1])] = (upfall - uprise, dnfall - dnrise)
+        if len(rows) != 3 * len(vcs) or len(widths) != len(vcs):
+            raise measure.MeasureError(f"the pump run printed {len(rows)} of {3 * len(vcs)} charges and "
+                                       f"{len(widths)} of {len(vcs)} widths")
+        if any(not 0 < width < T_REF / 2 for pair in widths.values() for width in pair):
+            raise measure.MeasureError(f"the pump run's pulses at zero error are {widths}")
+        return rows, widths
 
     def phase_path_deck(self, ref_delay, stop, vc, step=5e-12):
         """refbuf and a TSPC divider from a 4 GHz clock into pfd and cp, each with its real loads.

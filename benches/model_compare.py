@@ -15,7 +15,10 @@ def loop_blocks(bench, vc):
     """Pumps, PFD pulse and filter at the corner, each run on one worker at a time."""
     single = copy.copy(bench)
     single.workers = 1
-    currents = loop_fit.pump_charges(single.pump_rows(PUMP_VCS), PUMP_ERROR)
+    rows, pulses = single.pump_rows(PUMP_VCS)
+    currents = loop_fit.pump_charges(rows, PUMP_ERROR)
+    for held, (up, dn) in pulses.items():
+        currents[held].update(up_width=up, dn_width=dn)
     widths = single.pulse_fit(vc)
     passive = single.filter_fit()
     return dict(currents=currents, widths=widths, passive=passive, vpre=single.preset_level())
@@ -25,7 +28,10 @@ def loop_parameters(blocks, vc, tuning, port, window=None):
     pumps = loop_fit.pump_at(blocks["currents"], vc)
     widths = blocks["widths"]
     pulse, skew = loop_fit.pulse_and_skew(widths["up_width"], widths["dn_width"], widths["lag"])
-    leak_vc, leak_vi = loop_fit.leaks(pumps, pulse, skew, T_REF)
+    # The leak is what the pump deck's charge at zero error holds beyond its own pulses, so pulse and
+    # skew come from the real ref and fb edges and do not move the leak.
+    leak_vc, leak_vi = loop_fit.leaks(pumps, *loop_fit.pulse_and_skew(pumps["up_width"], pumps["dn_width"], 0.0),
+                                      T_REF)
     extra = {} if window is None else dict(window=window)
     return LoopParameters(f_ref=F_REF, ratio=RATIO, ip_up=pumps["ip_up"], ip_dn=pumps["ip_dn"],
                           ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], pulse=pulse, r=blocks["passive"]["r"],
@@ -76,6 +82,7 @@ def agreement(bench, blocks, band, fit, runs):
     for name, (start, errors) in runs.items():
         middle = 0.5 * (start + fit["v_lock"])
         parameters = loop_parameters(blocks, middle, band_tuning(band, fit), port)
+        parameters.save(bench.folder / f"loop_parameters_{name}.json")
         model = loop_fit.model_errors(parameters, band, start, start, errors[0], errors.size)
         shares[name] = loop_fit.response_share(model, errors)
         table = np.column_stack([np.arange(errors.size), errors * 1e12, model * 1e12])

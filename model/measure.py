@@ -120,7 +120,7 @@ def ten_cycles(ref, fb, tank, vi, aim, period, cycles=10, ratio=32, count_tolera
     if ref.size < cycles + 1 or np.any(np.diff(ref) <= 0):
         raise MeasureError(f"{ref.size} rising reference edges, {cycles + 1} needed")
     ref = ref[:cycles + 1]
-    if not np.allclose(np.diff(ref), period, rtol=0.01):
+    if not np.allclose(np.diff(ref), period, rtol=0.01, atol=0.0):
         raise MeasureError("the reference edges are not one period apart")
     tank = np.asarray(tank, dtype=float)
     count = int(np.count_nonzero((tank >= ref[0]) & (tank < ref[-1])))

@@ -150,7 +150,8 @@ def test_port_rc_refuses_other_ports(frequency, admittance):
 # TEN CYCLES STARTED IN LOCK
 
 def edge_list(name):
-    rows = [line.split(",") for line in (CASES / name).read_text().splitlines()[1:]]
+    lines = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    rows = [line.split(",") for line in lines[1:]]
     lists = {}
     for signal, moment, value in rows:
         lists.setdefault(signal, []).append((float(moment), float(value)))
@@ -209,3 +210,11 @@ def test_lock_decision_holds_the_residual_to_30_ps():
     assert measure.lock_decision(np.full(20, -28e-12), ones)[0]
     assert not measure.lock_decision(np.full(20, -35e-12), ones)[0]
     assert not measure.lock_decision(np.full(20, 35e-12), ones)[0]
+
+
+def test_ten_cycles_refuse_a_garbled_reference():
+    ref, fb, tank, vi = edge_list("lock_edges_working_early.csv")
+    ref = list(ref)
+    ref[3] += 0.5e-9
+    with pytest.raises(measure.MeasureError):
+        measure.ten_cycles(ref, fb, tank, vi, 40e-12, 2e-9)

@@ -45,7 +45,7 @@ def run(aim, pump, cycles=11):
 
 def write(path, edges):
     refs, fb, tank, samples = edges
-    lines = ["signal,time_s,value"]
+    lines = ["# written by tests/cases/lock_edges.py", "signal,time_s,value"]
     lines += [f"ref,{t:.9e},1" for t in refs]
     lines += [f"fb,{t:.9e},1" for t in fb]
     lines += [f"tank,{t:.9e},1" for t in tank]
