@@ -1,9 +1,14 @@
+import dataclasses
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import loop_fit
 from model.loop import LoopParameters, Tuning
 from model.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # PUMPS
@@ -212,3 +217,31 @@ def test_response_share_refuses_a_garbled_run():
     broken[40] = np.nan
     with pytest.raises(MeasureError):
         loop_fit.response_share(transistor, broken)
+
+
+# RECORDED SETTLING RUNS
+# The lock bench at typ wrote each run's errors with the model beside them, and the parameters it fitted.
+
+RECORDED = {"phase": 1.0242, "settle": 0.9017}         # each run's starting vc and vi, V
+
+
+def recorded(name, scale=1.0):
+    data = np.loadtxt(CASES / f"lock_typ_{name}.csv", delimiter=",", skiprows=2)
+    parameters = LoopParameters.load(CASES / f"lock_typ_{name}_parameters.json")
+    parameters = dataclasses.replace(parameters, **{key: getattr(parameters, key) * scale
+                                                    for key in ("ip_up", "ip_dn", "ii_up", "ii_dn")})
+    errors = data[:, 1] * 1e-12
+    band = parameters.tuning.measured()[0]
+    model = loop_fit.model_errors(parameters, band, RECORDED[name], RECORDED[name], errors[0], errors.size)
+    return model, errors
+
+
+@pytest.mark.parametrize("name", sorted(RECORDED))
+def test_recorded_run_meets_its_fitted_model(name):
+    assert loop_fit.response_share(*recorded(name)) < 0.20
+
+
+@pytest.mark.parametrize("name", sorted(RECORDED))
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_recorded_run_fails_pumps_at_half_and_twice(name, scale):
+    assert loop_fit.response_share(*recorded(name, scale)) > 0.20

@@ -43,7 +43,7 @@ VCO's phase and wrapped to half a cycle. It is measured as the lock bench measur
 |---|---|---|
 | f_ref, ratio | 500 MHz, 32 | |
 | ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
-| leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what pulse and skew give |
+| leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what its own up and dn pulses give |
 | pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
 | window | smallest error that sets the flag | pfd alone, errors of 150 to 450 ps each way |
 | r, c1, c2 | filter, with the idle pump and the 5 fF wire estimate in C2 | AC run of cp and lf at 10 MHz, each node driven in turn |
@@ -163,14 +163,19 @@ that deck harder to solve was not checked.
 The jitter estimate at typ is led by the bias (0.161 ps), the pumps (0.093 ps), the VCO and the feedback
 chain (0.050 ps each).
 
-The lock bench's step agreement (row model_agreement) in the clean-clone CI run of 740d026 read 1.4 % at
-typ, 0.9 % at slow and 13.3 % at fast, each over 11 reference cycles after the 80 ps step between the early
-and late runs on the whole transistor deck. Each run compared alone, with the deck's own start-up in it,
-reads 9.6 to 889.9 %, because the runs do not start where the warm-up predicts (the README gives their
-first errors). The settling run against the model reads 68.7, 129.1 and 90.3 % at typ, slow and fast. At typ
-the early-minus-late step falls from 79.8 to 64.7 ps over the 10 cycles on transistors and to 65.8 ps in
-the model (`doc/plots/lock_model_step_typ.png`, drawn by `make plots` from that run). The settling run
-undershoots to about -88 ps near 90 ns, where the model started from its first error reaches about -45 ps
-near 140 ns (`doc/plots/lock_model_settle_typ.png`); the cause of that gap is not found yet. The whole transistor settling run of `make lock-whole` at typ (commit 95cf53f, README) started at
-+388.3 ps, and the model started from that error stays within 38.8 ps of it over its 126 cycles, 10.0 % of
-the first error (`doc/plots/lock_model_whole_typ.png`).
+The lock bench's comparison (row model_agreement) over the whole settling runs, from `signoff sim` of
+the lock bench on the schematic (2026-12-21):
+
+| corner | phase step | frequency and phase step from vpre | run |
+|---|---|---|---|
+| typ | 11.4 % | 14.0 % | the present code |
+| slow | 25.3 % | 17.8 % | pulse and skew read at 1.4 V instead of the lock voltage, a slip since mended; compared again with the pulse read at 0.855 V: 25.4 and 16.7 % |
+| fast | 22.0 % | 22.4 % | leak taken with the phase path's pulses; compared again with the pump deck's own pulses: 15.8 and 17.8 % |
+
+The slips and the leak are in `doc/notes/lock-settling-start.md`, and the typ runs with the model beside them are drawn in `doc/plots/lock_model_phase_typ.png` and `doc/plots/lock_model_settle_typ.png`. At slow the transistors correct faster
+than the model: the phase step crosses zero near cycle 27 on transistors and near cycle 35 in the model,
+and turns at -51.5 ps against -41.0 ps. The cause is not found, and the row stands in `signoff/pending`.
+Before the settling run got its start state, it read 68.7, 129.1 and 90.3 % at typ, slow and fast
+(clean-clone CI run of 740d026). The whole transistor settling run of `make lock-whole` at typ (commit
+95cf53f, README) started at +388.3 ps, and the model started from that error stays within 38.8 ps of it
+over its 126 cycles, 10.0 % of the first error (`doc/plots/lock_model_whole_typ.png`).

@@ -62,7 +62,15 @@ failed at slow (cycles_ok 0). Every count was 32 and the printed vi changes and 
 signs, so the failing term is the bench's demand for 20 fb windows over the two runs. The gates' `.ic` levels are guesses from vdd, not the levels that the deck
 settles to, and at slow their release moved vc by about -77 mV within the first nanosecond of the 4 ns
 run. Commit b55ccaa took that change back, so the early and late runs at fast still run with
-a stuck up current. Listed as case-lock-cycles-fast-stuck-pump in `signoff/pending`.
+a stuck up current. Listed as case-lock-cycles-fast-stuck-pump in `signoff/pending` at the time.
+
+The slow runs moved because their warm-up was another deck (pump disabled, no start state), not because
+of the gates' `.ic`. The warm-up is now the ten-cycle runs' own deck with the same start state, paused
+after its first fb edge, and every deck with the pump enabled starts the gates idle. In `signoff sim` of
+the lock bench (schematic, 2026-12-21) the warm-up's vc at fast stayed within 1.5 mV of its 0.904 V
+start, and the early and late runs started at +39.0 and -41.2 ps at fast and +39.3 and -40.6 ps at
+slow, each within 2 ps of its aim, with 320 tank edges in ten reference periods and vi moving with the
+sign of the run's own error. The case was removed from `signoff/pending`.
 
 ## Not fixed in the circuit
 

@@ -16,7 +16,7 @@ the tail of the previous pulse.
 
 The plateau currents were not what the loop sees either. At typ the up current read 19.5 uA at 0.9 V
 against 182 uA down, and the model built on it drifted away from a 100 ps step, while the settling run
-with the same pfd, cp and lf locked from it cleanly (`doc/plots/lock_model_settle_typ.png`). Three
+with the same pfd, cp and lf locked from it cleanly. Three
 cycles of 600 ps pulses move the coupling capacitors of the steering gates far from where the loop's short
 pulses keep them.
 

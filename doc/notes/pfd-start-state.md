@@ -16,21 +16,15 @@ A 6 ns run of the whole deck at typ with the PFD's and pump's inner nodes saved 
   the on gate 0.9 V above vdd (2.7 V) and holds the pump's up current off for several nanoseconds while
   the gate leaks back.
 
-Fix in the benches: the whole-deck runs of `benches/lock.py` whose pump is enabled now start the PFD idle
-through `.ic` on its flops (`Bench.pfd_idle`: xu, xd, qbu and qbd at vddl, rst at 0), and leave out the
-early reference pulse (`reference(..., reset_pulse=False)`). A rerun of the 6 ns deck at typ with these
-`.ic` terms started with up and dn low and the up steering idle, and with the pulse still in, the pulse
-set up until the first fb edge and lifted vc by about 130 mV, which is why it is left out there.
+Fix in the benches: the whole-deck runs with the pump enabled start the PFD idle through `.ic` on its
+flops (xu, xd, qbu and qbd at vddl), and the early reference pulse is gone. A rerun of the 6 ns deck at
+typ with these `.ic` terms started with up and dn low and the up steering idle.
 
-Two places keep the old start:
-
-- The warm-up, whose pump is disabled, has no `.ic` on the PFD. With it, its operating point at typ failed
-  every solver retry in the clean-clone CI run, while the same deck without it converged.
-- The settling run keeps the early reference pulse and has no `.ic` on the PFD. Its bench-aid fb starts
-  high, so the dn flop is set from the operating point whatever the `.ic` says. With the `.ic` and no
-  pulse, dn stayed on for 1.3 ns, vc fell by 115 mV, and the run at typ overshot to -150 ps and ended at
-  -50.3 ps, outside the lock rule (`build/me/locktyp`, outside CI). With the pulse, dn is cleared after
-  about 0.4 ns, as with the first PFD.
+The warm-up and the settling run first kept the old start, because the warm-up's operating point failed
+every retry with the `.ic` while its pump was disabled, and the settling run's bench-aid fb started high.
+Both now start from the same terms as every deck with the pump enabled (`Bench.start_state` in
+`benches/loop_decks.py`, `lock-settling-start.md`): the warm-up is the ten-cycle runs' own deck, and
+the aid's fb starts low.
 
 Not fixed in the IP: a PFD whose flops power up set, while the pump is enabled, still puts the up
 coupling gate above its rating and inverts the up steering for a few nanoseconds. The logic enables the
