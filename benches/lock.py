@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Closed-loop lock of the whole PLL at one corner: settling runs around the bench aid, ten cycles on transistors.
-
-Run by signoff as a command bench, or by hand through `make lock` and `make lock-whole`.
-"""
 import argparse
 import concurrent.futures
 import os
@@ -15,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from loop_decks import (EARLIEST_REF, F_VCO, PORT_FREQUENCY, RATIO, STEP, T_REF, V_START,  # noqa: E402,F401
-                        Bench, cpu_minutes, loop_edges)
+# Other benches take the deck builders and the codes from here.
+from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, IT_CODE, KICK, PORT_FREQUENCY, RATIO,  # noqa: E402,F401
+                        SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, cpu_minutes, loop_edges)
 from model import measure  # noqa: E402
 from model_compare import agreement, band_tuning, loop_blocks, loop_parameters, print_blocks  # noqa: E402
 
@@ -26,39 +23,8 @@ CYCLES = 10
 AID_FIRST_FB = 0.95e-9                  # inside the first half period, so the aid's fb starts low
 PHASE_CYCLES = 152
 # The integral path settles a frequency step with a time constant near 190 reference cycles at typ,
-# so the run from vpre needs about 500 cycles to come within a few ps of its null.
+# so the run from vpre needs about 500 cycles before its last 16 stay within 10 ps.
 SETTLE_CYCLES = 500
-BAND_SPAN = 0.3                         # fit points each side of V_START
-
-
-# VCO
-
-def band_search(bench):
-    """The band whose frequency at V_START lies nearest F_VCO; frequency falls as the band rises."""
-    low, high = 0, 15
-    measured = {}
-    while high - low > 1:
-        middle = (low + high) // 2
-        measured[middle] = bench.tuning_points([(middle, V_START)])[(middle, V_START)]
-        if measured[middle] > F_VCO:
-            low = middle
-        else:
-            high = middle
-    missing = [(band, V_START) for band in (low, high) if band not in measured]
-    measured.update({band: hertz for (band, _), hertz in bench.tuning_points(missing).items()})
-    return min((low, high), key=lambda code: abs(measured[code] - F_VCO)), measured
-
-
-def vco_fit(bench, band, at_start):
-    """Quadratic law of the loaded VCO around V_START, and the lock voltage nearest V_START."""
-    points = bench.tuning_points([(band, V_START - BAND_SPAN), (band, V_START + BAND_SPAN)])
-    points[(band, V_START)] = at_start
-    volts = np.array(sorted(vc for _, vc in points))
-    hertz = np.array([points[(band, vc)] for vc in volts])
-    kv2, kv, f0 = np.polyfit(volts - V_START, hertz, 2)
-    roots = np.roots([kv2, kv, f0 - F_VCO]).real + V_START
-    v_lock = float(roots[np.argmin(np.abs(roots - V_START))])
-    return dict(f0=f0, kv=kv, kv2=kv2, v_lock=v_lock)
 
 
 # WHOLE DECK
@@ -70,7 +36,7 @@ def warm_up(bench, band, vc, buffer_delay, name):
     """
     earliest = EARLIEST_REF + max(NUDGE, PHASE_STEP) + buffer_delay
     stop = earliest + 2 * T_REF + 1e-9
-    bench.run_one(bench.pll_deck(band, vc, stop + T_REF, stop, warm=earliest), name, stops=True)
+    bench.run_one(bench.pll_deck(band, vc, vc, stop + T_REF, stop, warm=earliest, idle=True), name, stops=True)
     wave = measure.read_wrdata(bench.folder / name / "pll.dat")
     fb = measure.crossings(wave["time"], wave["v(fb)"], bench.vddl / 2)
     fb = fb[fb > earliest]
@@ -123,8 +89,8 @@ def main():
     # BAND AND VCO FIT
     bench.bias_nodeset()
     vpre = bench.preset_level()
-    band, measured = band_search(bench)
-    fit = vco_fit(bench, band, measured[band])
+    band, _ = bench.band_search(SHORT_RUN)
+    fit = bench.fit(band, SHORT_RUN)
     v_lock = fit["v_lock"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.workers)
     blocks_job = pool.submit(loop_blocks, bench, round(v_lock, 3))
@@ -160,14 +126,15 @@ def main():
     starts = {"settle": (vpre, SETTLE_CYCLES), "phase": (v_lock, PHASE_CYCLES)}
     decks = {"aid_settle": bench.settle_deck(band, fit, vpre, ref_delay, AID_FIRST_FB, fb_edge,
                                              AID_FIRST_FB + SETTLE_CYCLES * T_REF)}
-    decks.update({f"pll_{name}": bench.pll_deck(band, v_lock, aligned(aim), stop) for name, aim in aims.items()})
+    decks.update({f"pll_{name}": bench.pll_deck(band, v_lock, v_lock, aligned(aim), stop, idle=True)
+                  for name, aim in aims.items()})
     decks["aid_phase"] = bench.settle_deck(band, fit, v_lock, ref_delay, AID_FIRST_FB, fb_edge,
                                            AID_FIRST_FB + PHASE_CYCLES * T_REF)
     jobs = {name: pool.submit(bench.run_one, deck, name) for name, deck in decks.items()}
     if args.whole:
         whole_fb, _ = warm_up(bench, band, vpre, buffer_delay, "pll_wholewarm")
-        deck = bench.pll_deck(band, vpre, whole_fb - PHASE_STEP - buffer_delay, whole_fb + args.whole_ns * 1e-9,
-                              save_tank=False)
+        deck = bench.pll_deck(band, vpre, vpre, whole_fb - PHASE_STEP - buffer_delay,
+                              whole_fb + args.whole_ns * 1e-9, save_tank=False, idle=True)
         jobs["whole"] = pool.submit(bench.run_one, deck, "pll_whole")
     for job in jobs.values():
         job.result()

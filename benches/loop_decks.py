@@ -1,4 +1,3 @@
-"""Decks of the loop and its blocks for the lock and model benches, and the runner with its solver retries."""
 import concurrent.futures
 import re
 import resource
@@ -22,8 +21,8 @@ KICK = "ikick 0 tp pulse(0 2m 0 5p 5p 10p 1) ; start-up kick, stands for the noi
 # A tenfold kick starts the tank near its final swing, so 1.2 ns reads within 3 MHz of a 3 ns run.
 # Thirty times overshoots and reads 100 MHz off.
 TUNE_KICK = "ikick 0 tp pulse(0 10m 0 5p 5p 10p 1) ; start-up kick, near the final swing"
-TUNE_STOP = 1.2e-9
-TUNE_RISES = (6, 18)
+LONG_RUN = ("vco", KICK, 3e-9, (20, 40))          # name, kick, stop, rising crossings read
+SHORT_RUN = ("tune", TUNE_KICK, 1.2e-9, (6, 18))
 PUMP_ERROR = 150e-12                    # phase error of the pump gain runs, each way
 PUMP_REPEAT = 3                         # cycles at each error of the pump gain runs
 
@@ -66,6 +65,7 @@ class Bench:
         self.vddl = vddl
         self.workers = workers
         self.nodes = {}
+        self.measured = {}
         # The whole deck's operating point at typ failed with the first three settings and converged
         # with gmin 1e-11, which is far below the 1 nS of rshunt, so its decks start there.
         self.settings = {"pll": [label for label, _ in OP_RETRIES].index("gmin 1e-11")}
@@ -126,16 +126,26 @@ class Bench:
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
         return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail {band} vco"
 
-    def reference(self, delay, stop):
+    def reference(self, delay, stop, reset_pulse=True):
         """500 MHz square reference through 50 ohm with 30 ps edges, first rising edge at `delay`.
 
         The source starts at its mean level, where the AC-coupled buffer's operating point puts its
-        input, so the first edges are squared as in steady state.
+        input, so the first edges are squared as in steady state. With reset_pulse, one early
+        reference pulse at 50 ps meets a PFD that comes out of the operating point with dn set. Decks
+        that start the PFD idle through start_state leave it out, because there it would set up until
+        the first fb edge.
         """
-        if delay < EARLIEST_REF:
-            raise measure.MeasureError(f"reference edge at {delay:.3e} s comes before {EARLIEST_REF:.2e} s")
         edge = 30e-12
-        points = [(0.0, self.vddl / 2), (edge, 0.0)]
+        middle = self.vddl / 2
+        if reset_pulse:
+            points = [(0.0, middle), (0.05e-9, middle), (0.05e-9 + edge, self.vddl), (0.3e-9, self.vddl),
+                      (0.3e-9 + edge, 0.0)]
+            earliest = 0.45e-9
+        else:
+            points = [(0.0, middle), (edge, 0.0)]
+            earliest = EARLIEST_REF
+        if delay < earliest:
+            raise measure.MeasureError(f"reference edge at {delay:.3e} s comes before {earliest:.2e} s")
         start = delay
         while start < stop:
             points += [(start, 0.0), (start + edge, self.vddl), (start + T_REF / 2, self.vddl),
@@ -191,7 +201,8 @@ class Bench:
 
     def run_many(self, jobs, stops=False):
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {name: pool.submit(self.run_one, deck, name, stops) for name, deck in jobs.items()}
+            extra = {"stops": True} if stops else {}
+            futures = {name: pool.submit(self.run_one, deck, name, **extra) for name, deck in jobs.items()}
             return {name: future.result() for name, future in futures.items()}
 
     def run_one(self, deck, name, stops=False):
@@ -286,31 +297,65 @@ xdivq vdd 0 cp cn ip in qp qn divq
 xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
 xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input"""
 
-    def tuning_decks(self, points):
-        """Short runs of the loaded VCO at forced vc: a strong kick, 12 cycles read after 6."""
+    def vco_decks(self, points, run=LONG_RUN):
+        """Runs of the loaded VCO at forced vc, from a kick, the period read between two rising crossings."""
+        prefix, kick, stop, (first, last) = run
         decks = {}
         for band, vc in points:
             body = f"""{self.loaded_vco(band)}
 vcontrol vcsrc 0 {vc}
 rcontrol vcsrc vc 100
-{TUNE_KICK}
+{kick}
 {self.nodeset()}
 .options method=trap
-.tran {STEP:.4e} {TUNE_STOP:.4e}
+.tran {STEP:.4e} {stop:.4e}
 .control
 run
-meas tran t1 when v(tp)=v(tn) rise={TUNE_RISES[0]}
-meas tran t2 when v(tp)=v(tn) rise={TUNE_RISES[1]}
-let period = (t2 - t1) / {TUNE_RISES[1] - TUNE_RISES[0]}
+meas tran t1 when v(tp)=v(tn) rise={first}
+meas tran t2 when v(tp)=v(tn) rise={last}
+let period = (t2 - t1) / {last - first}
 print 1/period
 .endc"""
-            decks[point_name(band, vc)] = self.deck(f"vco at band {band}, vc {vc}", body)
+            decks[point_name(band, vc, prefix)] = self.deck(f"vco at band {band}, vc {vc}", body)
         return decks
 
-    def tuning_points(self, points):
-        """{(band, vc): Hz} of the loaded VCO, each point run once."""
-        logs = self.run_many(self.tuning_decks(list(dict.fromkeys(points))))
-        return {name_point(name): vco_hertz(name, log) for name, log in logs.items()}
+    def tuning_points(self, points, run=SHORT_RUN):
+        """{(band, vc): Hz} of the loaded VCO; a point already read with the same run is not run again."""
+        known = self.measured.setdefault(run[0], {})
+        wanted = [point for point in dict.fromkeys(points) if point not in known]
+        logs = self.run_many(self.vco_decks(wanted, run))
+        known.update({name_point(name): vco_hertz(name, log) for name, log in logs.items()})
+        return {point: known[point] for point in points}
+
+    def vco_frequency(self, band, vcs, run=LONG_RUN):
+        return {vc: hertz for (_, vc), hertz in self.tuning_points([(band, vc) for vc in vcs], run).items()}
+
+    def band_search(self, run=LONG_RUN):
+        """The band whose frequency at V_START lies nearest F_VCO; frequency falls as the band rises."""
+        low, high = 0, 15
+        measured = {}
+        while high - low > 1:
+            middle = (low + high) // 2
+            measured[middle] = self.vco_frequency(middle, [V_START], run)[V_START]
+            if measured[middle] > F_VCO:
+                low = middle
+            else:
+                high = middle
+        for band in (low, high):
+            if band not in measured:
+                measured[band] = self.vco_frequency(band, [V_START], run)[V_START]
+        band = min((low, high), key=lambda code: abs(measured[code] - F_VCO))
+        return band, measured
+
+    def fit(self, band, run=LONG_RUN, span=0.3):
+        """Quadratic law around V_START and the lock voltage nearest it."""
+        points = self.vco_frequency(band, [V_START - span, V_START, V_START + span], run)
+        volts = np.array(sorted(points))
+        hertz = np.array([points[v] for v in volts])
+        kv2, kv, f0 = np.polyfit(volts - V_START, hertz, 2)
+        roots = np.roots([kv2, kv, f0 - F_VCO]).real + V_START
+        v_lock = float(roots[np.argmin(np.abs(roots - V_START))])
+        return dict(f0=f0, kv=kv, kv2=kv2, v_lock=v_lock, points=points)
 
     def port_deck(self, band, vc):
         """AC run of the VCO's control port at its operating point, with the loads of the VCO decks."""
@@ -343,7 +388,7 @@ print greal bimag
     def buffer_deck(self):
         """Reference buffer with its real loads, to find its delay from the start of the source's edge."""
         body = f"""{self.codes(0)[0]}
-{self.reference(1e-9, 4e-9)}
+{self.reference(1e-9, 4e-9, reset_pulse=False)}
 xrefbuf vddl 0 refin ref refbuf
 xpfd vddl 0 ref 0 up upb dn dnb 0 outwin pfd
 xlogicdiv vddl 0 ref clk_logic tspc_div8
@@ -376,7 +421,7 @@ print delay
             raise measure.MeasureError(f"the bench aid's first fb edge at {first_fb:.3e} s would start fb high")
         codes, pins = self.codes(band)
         body = f"""{codes}
-{self.reference(ref_delay, stop)}
+{self.reference(ref_delay, stop, reset_pulse=False)}
 {self.bias_lines(pins)}
 xrefbuf vddl 0 refin ref refbuf
 xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
@@ -397,11 +442,17 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi)
 .endc"""
         return self.deck("lock settling run, behavioural oscillator and dividers", body, behavioural=True)
 
-    def pll_deck(self, band, vc, ref_delay, stop, warm=None, save_tank=True):
-        """The whole transistor loop from vc and vi at `vc`, the pump enabled and started idle.
+    def pll_deck(self, band, vc, vi, ref_delay, stop, save_tank=True, pump=True, warm=None, idle=False):
+        """The whole transistor loop from vc and vi.
 
-        A warm-up is the same deck paused at the first fb edge after `warm` (s) that reaches 90 % of vddl.
+        With idle, the phase path starts from start_state, and otherwise an enabled pump's PFD alone
+        starts idle, as the other benches' decks have it. A warm-up is the same deck paused at the first
+        fb edge after `warm` (s) that reaches 90 % of vddl.
         """
+        if idle:
+            start = self.start_state(vc, "xpll.")
+        else:
+            start = self.pfd_idle("xpll.") if pump else ""
         codes, pins = self.codes(band)
         code_pins = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
         code_pins += " " + " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0))
@@ -415,12 +466,12 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi)
         else:
             run = "run"
         body = f"""{codes}
-{self.reference(ref_delay, stop)}
+{self.reference(ref_delay, stop, reset_pulse=False)}
 xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
-xpll vdd vddl 0 refin high {code_pins} high low {thr} pkclk low low low
+xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok pll
 {self.lane_loads()}
-.ic v(vc)={vc:.5f} v(vi)={vc:.5f} {self.start_state(vc, "xpll.")}
+.ic v(vc)={vc:.5f} v(vi)={vi:.5f} {start}
 {KICK}
 {self.nodeset("xpll.")}
 .options method=trap
@@ -512,7 +563,7 @@ vforcevi vi 0 0.9
             divider = "xfbdiv vddl 0 fbck fb tspc_div8"
         body = f"""{codes}
 {self.bias_lines(pins)}
-{self.reference(ref_delay, stop)}
+{self.reference(ref_delay, stop, reset_pulse=False)}
 xrefbuf vddl 0 refin ref refbuf
 xlogicdiv vddl 0 ref clk_logic tspc_div8
 vclock clocksrc 0 pulse(0 {self.vddl} 0.2n {edge} {edge} {quarter / 2 - edge:.4e} {quarter:.4e})
@@ -683,13 +734,13 @@ cwvc vc 0 5f ; estimate, as in pll
 
 # NAMES AND EDGES
 
-def point_name(band, vc):
-    return f"vco_b{band}_v{vc:.3f}".replace(".", "p")
+def point_name(band, vc, prefix="vco"):
+    return f"{prefix}_b{band}_v{vc:.3f}".replace(".", "p")
 
 
 def name_point(name):
     """Band and control voltage of a VCO deck's name, as point_name writes it."""
-    band, vc = name.removeprefix("vco_b").split("_v")
+    band, vc = name.split("_b", 1)[1].split("_v")
     return int(band), float(vc.replace("p", "."))
 
 

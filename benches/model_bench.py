@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Loop model bench at one corner: block runs, the fitted model's bandwidth, peaking, jitter and cold start."""
 import argparse
 import concurrent.futures
 import os

@@ -1,4 +1,3 @@
-"""The loop model fitted from block runs at the corner, and its comparison with the settling runs."""
 import copy
 
 import numpy as np
