@@ -322,10 +322,11 @@ print 1/period
     def tuning_points(self, points, run=SHORT_RUN):
         """{(band, vc): Hz} of the loaded VCO; a point already read with the same run is not run again."""
         known = self.measured.setdefault(run[0], {})
-        wanted = [point for point in dict.fromkeys(points) if point not in known]
+        keys = {point: (point[0], round(point[1], 3)) for point in points}
+        wanted = [key for key in dict.fromkeys(keys.values()) if key not in known]
         logs = self.run_many(self.vco_decks(wanted, run))
         known.update({name_point(name): vco_hertz(name, log) for name, log in logs.items()})
-        return {point: known[point] for point in points}
+        return {point: known[key] for point, key in keys.items()}
 
     def vco_frequency(self, band, vcs, run=LONG_RUN):
         return {vc: hertz for (_, vc), hertz in self.tuning_points([(band, vc) for vc in vcs], run).items()}
