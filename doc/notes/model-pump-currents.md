@@ -16,7 +16,7 @@ the tail of the previous pulse.
 
 The plateau currents were not what the loop sees either. At typ the up current read 19.5 uA at 0.9 V
 against 182 uA down, and the model built on it drifted away from a 100 ps step, while the settling run
-with the same pfd, cp and lf locked from it cleanly (`doc/plots/lock_model_settle_typ.png`). Three
+with the same pfd, cp and lf locked from it cleanly. Three
 cycles of 600 ps pulses move the coupling capacitors of the steering gates far from where the loop's short
 pulses keep them.
 
@@ -31,7 +31,7 @@ time, the charges had not settled after two cycles. At 0.9 V the charge at zero 
 two cycles and +16.1 fC after four, and 50 ps more up added under 2 fC in both, against 13 to 29 fC for
 50 ps more dn. The integral pump's 1 fC step was lost in that drift, and its up gain at 0.4 V came out
 negative, so the bench stopped. With 150 ps of error and three cycles at each (PUMP_ERROR and PUMP_REPEAT
-in `benches/lock.py`) every gain came out positive at typ:
+in `benches/loop_decks.py`) every gain came out positive at typ:
 
 | vc | ip_up | ip_dn | ii_up | ii_dn |
 |---|---|---|---|---|
