@@ -116,7 +116,7 @@ class Bench:
     def bias_instance(self, pins):
         vb = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0))
         it = " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
-        return f"xbias vdd 0 vddl high {vb} {it} vbase itail iref vpre bias"
+        return f"xbias vdd 0 vddl high {vb} {it} vbase itail iref vpre vwell bias"
 
     def bias_lines(self, pins):
         return (f"{self.bias_instance(pins)}\n"
@@ -124,7 +124,7 @@ class Bench:
 
     def vco_instance(self, pins):
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
-        return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail {band} vco"
+        return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {band} vco"
 
     def reference(self, delay, stop, reset_pulse=True):
         """500 MHz square reference through 50 ohm with 30 ps edges, first rising edge at `delay`.
@@ -169,7 +169,7 @@ class Bench:
     # START STATE
 
     def start_state(self, dump=None, prefix=""):
-        """.ic terms that start the PFD idle and the pump with its dump node at `dump` (V).
+        """.ic terms that start the PFD idle and the pump's dump node at `dump` (V).
 
         Without them the operating point leaves the PFD's dynamic flops near mid-supply with up and dn
         set, and the dump node far from vc, so the loop gets extra charge for tens of cycles. With
@@ -178,19 +178,7 @@ class Bench:
         terms = [self.pfd_idle(prefix)]
         if dump is not None:
             terms.append(f"v({prefix}xcp.dump)={dump:.5f}")
-        terms.append(self.cp_idle(prefix))
         return " ".join(terms)
-
-    def cp_idle(self, prefix=""):
-        """.ic terms that start the pump's AC-coupled up gates idle: output-side gates off, dump-side on.
-
-        The cross-coupled restore pairs hold either gate low, and nothing holds the low one but its
-        charge, so the operating point can land with the whole up current flowing into vc. The off
-        gates sit at the pair's source, about vdd - 0.5 V, and the on gates near bp, about vdd - 1.1 V.
-        """
-        off, on = self.vdd - 0.5, self.vdd - 1.1
-        return " ".join(f"v({prefix}xcp.{name})={level:.3g}"
-                        for name, level in (("gupon", off), ("gupoff", on), ("giupon", off), ("giupoff", on)))
 
     def pfd_idle(self, prefix=""):
         """.ic terms that start the PFD idle, both flops precharged and reset."""

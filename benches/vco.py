@@ -40,32 +40,7 @@ def grid(low, high, step):
 
 # DECKS
 
-def with_well_reference(text):
-    """A deck's bias and VCO instances with the bias block's vwell output wired to the VCO.
-
-    The lock bench's instance lines predate the varactor-well reference; lines that already carry
-    vwell are left alone.
-    """
-    lines = []
-    for line in text.split("\n"):
-        fields = line.split(" ; ")[0].split()
-        if fields and fields[0] == "xbias" and fields[-1] == "bias" and "vwell" not in fields:
-            if fields[-2] != "vpre":
-                raise measure.MeasureError(f"unexpected bias instance {line!r}")
-            line = line.replace(" vpre bias", " vpre vwell bias", 1)
-        elif fields and fields[0] == "xvco" and fields[-1] == "vco" and "vwell" not in fields:
-            if len(fields) != 16:
-                raise measure.MeasureError(f"unexpected VCO instance {line!r}")
-            comment = line[len(line.split(" ; ")[0]):]
-            line = " ".join(fields[:11] + ["vwell"] + fields[11:]) + comment
-        lines.append(line)
-    return "\n".join(lines)
-
-
 class VcoBench(Bench):
-    def deck(self, title, body, behavioural=False):
-        return super().deck(title, with_well_reference(body), behavioural)
-
     def at_supply(self, vdd, name):
         """The same bench with vdd moved, for the pushing: a copy of the header with its vdd replaced."""
         text = Path(self.header).read_text()

@@ -329,22 +329,6 @@ def test_worst_pushing_refuses_an_empty_run():
         vco.worst_pushing({}, table, 6)
 
 
-# WELL REFERENCE
-
-def test_well_reference_is_wired_once():
-    text = ("xbias vdd 0 vddl high low low low low high low low low vbase itail iref vpre bias\n"
-            "xvco vdd 0 vddl tp tn cp cn vc vbase itail low high high high vco ; loaded")
-    wired = vco.with_well_reference(text)
-    assert wired.split("\n")[0].endswith(" vbase itail iref vpre vwell bias")
-    assert wired.split("\n")[1] == "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco ; loaded"
-    assert vco.with_well_reference(wired) == wired
-
-
-def test_well_reference_refuses_an_unknown_instance():
-    with pytest.raises(MeasureError):
-        vco.with_well_reference("xvco vdd 0 vddl tp tn cp cn vc vbase itail high vco")
-
-
 @pytest.mark.parametrize("line", [".param vdd=1.8", ".PARAM vdd = 1.8", "  .param vdd =1.8"])
 def test_bench_at_another_supply_moves_only_vdd(tmp_path, line):
     header = tmp_path / "header.spice"
