@@ -73,9 +73,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
        then runs ten reference cycles on the whole transistor deck started in lock. Those two runs are
        also phase steps, which the loop model, fitted at the same corner, must follow.
-     - Rows lock_typ, lock_corners and lock_cycles at every corner, row model_agreement (1.4, 0.9 and
-       13.3 % at typ, slow and fast in the clean-clone run of 740d026). ``make lock-whole`` at typ,
-       recorded in the README.
+     - Rows lock_typ, lock_corners and lock_cycles at every corner, and row model_agreement, judged as
+       R18 and R19 describe. ``make lock-whole`` at typ, recorded in the README.
    * - R8
      - VCO pair above BVCEO at the weakest base-bias code at fast, 125 C, 1.89 V.
      - medium
@@ -150,9 +149,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        typ settled 27 ps below the settling run, whose bench aid gave a 29 ps edge.
      - high
      - A kit sg13g2_buf_4 drives fb (``spice/pll.sp``): 62, 84 and 46 ps at typ, slow and fast. The
-       bench aid takes a 62 ps edge, and the pump bench drives each corner's measured edge.
-     - ``pump`` bench at every corner. The bench aid keeps the typ edge at slow and fast, which is
-       written down in ``doc/blocks/pfd.md``.
+       bench aid and the pump bench take the edge measured at the corner (R26).
+     - ``pump`` bench at every corner, and the lock bench's settling runs.
    * - Q1
      - With 20 mismatch samples at slow, the lane buffers' HBT pairs had 9 to 16 mV of offset, which
        divq's slow edges turned into duty cycles of 46.6 to 53.4 %.
@@ -192,8 +190,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        pull-up on the output gates leaves the state within 170 ns at typ, but it costs the integral pair
        half its up gain unless its coupling grows, and then the pump deck's operating point failed at
        fast and 0.4 V. Three attempts in the note.
-     - Model bench at typ, slow and fast. case-cp-up-gate-third-state and case-lock-cycles-fast-stuck-pump
-       in ``signoff/pending``.
+     - Removed with the AC-coupled gates (R16). ``pump`` row pump_quiet_current, and the ten-cycle
+       runs' first-error and vi checks of R19 at every corner.
    * - S1
      - The transistor PFD comes out of the operating point with both flops near mid-supply. In the whole
        deck the first reference edge reset only the up flop, dn pulled vc down by 130 mV, and the
@@ -203,8 +201,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - The whole-deck runs with the pump enabled start the PFD idle through ``.ic`` on its flops and leave
        out the early reference pulse. The settling run, whose bench-aid fb starts high, keeps the pulse
        (``doc/notes/pfd-start-state.md``). A power-up of the IP with up held high is not covered.
-     - Lock bench at every corner (lock_cycles met at typ, slow and fast in the run of 740d026, though the
-       runs at typ start 290 ps after their aim). case-cp-up-held-at-start in ``signoff/pending``.
+     - Lock bench at every corner, where each ten-cycle run's first error must lie within 20 ps of its
+       aim (R19, R20). A power-up with up held high is a case of the ``pump`` bench (R16).
    * - N1
      - The bias core's noise sets the free-running VCO's phase noise at 1 MHz (12 to 17 dB above the
        tank's own), and most of the pumps' in-band noise through iref, so the predictor's vb and it
@@ -319,3 +317,40 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - ``quad`` rows at slow, 20 samples: quad_error 0.0014 to 2.67 deg, one sample over 2 deg, in
        ``signoff/pending``; duty_low and duty_high 48.715 to 51.285 % (quad branch, ``signoff sim``
        with two workers, schematic).
+   * - R18
+     - model_agreement was judged over 11 reference cycles of the early-minus-late difference, so a model
+       with no loop scored 18.9 %. The settling run overshot 40 % against the model's 1 dB of peaking,
+       because its deck gave no start state to the PFD or the pump's dump node.
+     - high
+     - The lock bench compares the model with two settling runs, a phase step from the lock voltage and
+       a frequency and phase step from vpre, over their whole length (at least 150 reference cycles, the
+       run from vpre 500), as the largest difference over the step. Every deck with the pump enabled
+       starts the PFD idle and the dump node at vc (``doc/notes/lock-settling-start.md``). The lock and
+       model benches were split into ``benches/loop_decks.py``, ``lock.py``, ``model_compare.py`` and
+       ``model_bench.py``.
+     - Row model_agreement at every corner: @AGREE@. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
+       times the fitted gains miss by more than 20 % against recorded typ runs.
+   * - R19
+     - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
+       start offset cancelled, and the fast runs passed with vc at the rail.
+     - high
+     - Each ten-cycle run must give 320 plus or minus 1 tank edges in ten reference periods, a first
+       error within 20 ps of its aim, and vi moving with the sign of its own error
+       (``model/measure.py``, ``ten_cycles``).
+     - Row lock_cycles at every corner: @CYCLES@. ``tests/test_measure.py`` with synthetic edge lists
+       (``tests/cases/lock_edges.py``): a stuck pump, a short and a garbled run fail.
+   * - R20
+     - The warm-up that placed the reference was another deck, so the runs started 289 ps off at typ.
+     - medium
+     - The warm-up is the ten-cycle runs' own deck with the same start state, paused by ``stop when``
+       after its first fb edge.
+     - The first-error check of R19.
+   * - R26
+     - Lock was accepted within 50 ps while the residuals reached -42.8 ps, the bench aid's fb edge was
+       62 ps at every corner, and the settling run started at the lock voltage.
+     - medium
+     - The bench aid takes the fb edge that the warm-up measures on the whole deck at the corner
+       (61.8 ps at typ, 83.6 ps at slow, 45.7 ps at fast, lock branch). The lock decision holds the
+       last 16 cycles of the run from vpre within 30 ps. The pump bench makes its ref and fb edges with
+       the real buffer and divider chain (R17).
+     - Rows lock_typ and lock_corners: @LOCK@.

@@ -123,8 +123,8 @@ phase errors over the whole run, as a share of the run's largest phase error, wo
 run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the fitted
 gains miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
 
-Both runs start the PFD idle, the pump's dump node at vc and the pump's up gates idle through `.ic`
-(`Bench.start_state`), and the aid's first fb edge comes in the first half period, so fb starts low
+Both runs start the PFD idle and the pump's dump node at vc through `.ic` (`Bench.start_state`); the
+pump's DC-coupled drive needs no start state, and the aid's first fb edge comes in the first half period, so fb starts low
 and sets no flop in the operating point. The bench aid's fb edge is the 10 to 90 % rise of fb that the
 lock bench's warm-up measures on the whole deck at the corner.
 

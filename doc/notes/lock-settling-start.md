@@ -18,7 +18,8 @@ the dn flop in the operating point, so an early reference pulse was needed to cl
 
 Every deck with the pump enabled now starts the phase path from one set of `.ic` terms
 (`Bench.start_state` in `benches/loop_decks.py`): the PFD's xu, xd, qbu and qbd at vddl, the dump node at
-the run's starting vc, and the pump's up gates idle. The bench aid's first fb edge comes 0.95 ns after
+the run's starting vc. Until the pump's DC-coupled drive, the pump's up gates were started idle too;
+that drive holds no state on charge, so its gates need no start state (`cp-drive.md`). The bench aid's first fb edge comes 0.95 ns after
 the start, inside the first half period, so fb starts low, and the early reference pulse is gone. The
 aid's fb edge is the 10 to 90 % rise of fb measured by the lock bench's warm-up on the whole deck at the
 corner (61.8 ps at typ), not a fixed 62 ps.
