@@ -208,22 +208,23 @@ and prints cold_start_us. The function `tb.cold_start.cold_start` returns the sa
 
 All figures come from the RTL under Icarus 13 and cocotb 2.1 against the loop model at its planned
 parameters (`LoopParameters.planned()`, straight tuning lines with band 7 at 16.0 GHz and 600 MHz/V),
-with the typ rows of the phase-noise table and the coefficients of `pn_coef_pkg` as `make fit` wrote
-them from its first small sweep (band 7 only).
+with the typ rows of the phase-noise table and the coefficients and reset target of `pn_coef_pkg` as
+`make fit` wrote them from its sweep of the present VCO (40 points over three corners).
 
 | figure | value | run |
 |---|---|---|
-| failed cases (row logic_bench) | 0 of 17 | `python3 benches/logic.py` |
-| cases (row logic_cases) | 17 | same |
+| failed cases (row logic_bench) | 0 of 23 | `signoff sim` of bench `logic` on main after the merge of the counter and VCO work |
+| cases (row logic_cases) | 23 | same |
 | outputs unknown after reset (row logic_reset) | 0 | same |
 | bench CPU time | 1.5 min | same |
-| cold start, reset release to lock | 18.19 us | `python3 tb/cold_start.py` |
-| kept codes at that cold start | band 7, vb 7, cal_fail 0 | same |
+| cold start, reset release to lock | 13.26 us | `python3 tb/cold_start.py` |
+| kept codes at that cold start | band 7, vb 0, cal_fail 0 | same |
 | reset release to lock, calibration through all 16 codes | 24.3 us | case calibration_cannot_meet_target (fitted coefficients), restarted by CTRL.START after the register writes |
 
 The cold start spent its time as follows: preset 3.04 us, band search 5.70 us (four counts),
-calibration 5.66 us (codes 0 to 7), re-check 1.44 us and acquisition 2.29 us (two windows). A search
-with the fifth count and a calibration through all 16 codes add about 1.4 and 5.6 us.
+calibration 0.74 us (code 0 meets the reset target), re-check 1.44 us and acquisition 2.28 us (two
+windows). A search with the fifth count and a calibration through all 16 codes add about 1.4 and 11 us.
+The model bench's cold_start row runs the same start at each corner's fitted parameters.
 
 Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top ctrl_top"` gives 2775 generic cells, 410 of
 them flip-flops, and no latch.
