@@ -113,27 +113,20 @@ From `signoff run` in `.ci/run` on a clean clone of commit 740d026. Limits are t
 
 ## Known limits of this release
 
-- Static phase error misses 30 ps at slow (33.6 ps at vc 1.4 V) and fast (35.0 ps at 0.4 V), and 17 of 20
-  mismatch samples at slow. The up output node idles at vc and is charged to its loaded level in every
-  pulse, and the up source runs out of headroom at 1.4 V at slow (`doc/notes/cp-up-headroom.md`).
-- Quadrature error reaches 3.07 deg in 4 of 20 mismatch samples at slow
+- Quadrature error reaches 2.67 deg in 1 of 20 mismatch samples at slow
   (`doc/notes/divq-quadrature-mismatch.md`).
-- The pump's AC-coupled up gates have a third steady state, with the output-side gate low, in which the
-  whole proportional up current flows into vc and the loop cannot lock. A simulator's operating point can
-  land there, so the model's pump decks start both up pairs idle through `.ic`. A power-up into that state
-  is not excluded yet (`doc/notes/cp-up-gate-state.md`). The lock bench's ten-cycle runs on the whole
-  deck at fast start in it, so their count and correction hold on the difference of two runs with a stuck
-  up current, not on a working pump.
-- The integral pump's thin-oxide up switch sees 1.93 V with vi held at 0 V at fast and 125 C, over its
-  1.65 V rating, and a power-up with up held high puts the up coupling gate above its rating too
-  (`doc/notes/pfd-start-state.md`).
+- The VCO's pushing from vdd is 0.145 of K_v at typ and 0.283 at slow, above the tenth we aim at. Slice 1's
+  well stays on vdd, and at slow the pair's collector-base capacitance follows vdd
+  (`doc/notes/vco-well-reference-top.md`).
+- The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 463, 655 and 619 fs of
+  jitter at typ, slow and fast, against a 60 fs line in the budget (an estimate from the ISF and
+  `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
+  prediction lies at vb 0 (`doc/notes/noise-bias-pushing.md`).
+- The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops.
 - The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
   starts them idle through `.ic`.
-- The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops. The bias
-  core's noise dominates the VCO's phase noise at 1 MHz and the pumps' in-band noise
-  (`doc/notes/noise-bias-pushing.md`).
-- The counter's window closes after 106 of 512 cycles at fast, 125 C and low supply
-  (`doc/notes/counter-window-fast-hot.md`).
+- The lock and model benches' own decks drive the PFD straight from ref and fb, without the two equal
+  buffers that `pll` puts in front of it. The whole-deck runs use `pll` itself.
 - The whole deck's operating point needs 1 Gohm node shunts, the bias block's node set and solver retries
   (`doc/notes/lock-operating-point.md`), and fails at fast above -40 C once fb drives the PFD
   (`doc/notes/stress-loop-operating-point.md`).
