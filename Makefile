@@ -31,7 +31,7 @@ tuning:
 logic:
 	signoff sim $(CONFIG) logic --corner typ
 
-# phase-noise table and predictor package over corners, bands and codes; about an hour on 3 processes
+# phase-noise table and predictor package over corners, bands and codes; about 40 minutes on 3 processes
 fit:
 	$(PYTHON) model/fit.py --workers 3
 

@@ -379,10 +379,14 @@ print greal bimag
         body = f"""{self.codes(0)[0]}
 {self.reference(1e-9, 4e-9, reset_pulse=False)}
 xrefbuf vddl 0 refin ref refbuf
-xpfd vddl 0 ref 0 up upb dn dnb 0 outwin pfd
-xlogicdiv vddl 0 ref clk_logic tspc_div8
-xcounter vddl 0 0 ref low low q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
-cwref ref 0 8f ; estimate, as in pll
+xrefpfd refp ref vddl 0 sg13g2_buf_2
+xrefaux refx ref vddl 0 sg13g2_buf_2
+xpfd vddl 0 refp 0 up upb dn dnb 0 outwin pfd
+xlogicdiv vddl 0 refx clk_logic tspc_div8
+xcounter vddl 0 0 refx low low q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
+cwref ref 0 6f ; estimate, as in pll
+cwrefp refp 0 4f ; estimate, as in pll
+cwrefx refx 0 8f ; estimate, as in pll
 .options method=trap
 .tran 2p 2.5e-9
 .control

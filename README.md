@@ -25,9 +25,13 @@ model.
 
 The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
 (I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF). The varactor is split into five staggered slices,
-so that local K_v stays within 1.6 to 1 over the locking range of every corner. The PFD is built of
-transistors, with up and dn pulses of 123 and 143 ps at zero error at slow, and both pumps switch their up
-and down currents at the output, with a replica amplifier holding the dump node at vc.
+so that local K_v stays within 2 to 1 over the locking range of every corner, and four of them have their
+wells on vwell, a reference of the bias block, not on vdd. The VCO's tail is a x48 mirror behind an RC
+filter of about 260 kHz. The PFD is built of transistors with equal loads on its four outputs, and ref and fb
+reach it through two equal kit buffers. Both pumps switch their up and down currents at the output, each
+switch pair driven by a DC-coupled current-mode stage, with a replica amplifier holding the dump node at vc.
+The counter's window stages that rest longer than about 50 ns are static, and the logic counts a window
+again when its done comes early, late or never.
 
 ## Results
 
@@ -136,7 +140,7 @@ Tests, the unit tests and then `signoff run` over the whole configuration:
 One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNER=slow` and so on),
 `make quad` (slow, 20 samples), `make stress` (fast, 125 C) and `make logic`. `make lock-whole` runs the
 whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
-`model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (about an hour on 3 processes). `make tuning`, `make
+`model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (37 minutes on 3 processes for its 40 points). `make tuning`, `make
 noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make rtl-check` synthesises the logic with
 Yosys and fails on a latch. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
 
@@ -145,7 +149,7 @@ Yosys and fails on a latch. `python3 benches/hand.py DECK --corner typ` runs any
 | folder | contents |
 |---|---|
 | spice/ | one block a file, and the levels above them (`vco.sp`, `pll.sp`) |
-| benches/ | block benches, the lock and model bench (`lock.py`), bench aids in `behav/` |
+| benches/ | block benches, the loop decks (`loop_decks.py`), the lock bench (`lock.py`), the model comparison and bench (`model_compare.py`, `model_bench.py`), bench aids in `behav/` |
 | model/ | loop model, closed form, noise estimate, predictor fit and the benches' measurements |
 | rtl/, tb/ | logic, and its cocotb bench and Icarus reset test |
 | signoff/ | configuration, locked limits copy, pending list |
