@@ -35,87 +35,76 @@ again when its done comes early, late or never.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic or the model. The figures
-come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of commit 740d026 with an
-empty HOME, on 8 cores. `.ci/run` took 53 minutes, 50 of them in `signoff run`, while `make lock-whole` ran
-on one more process beside it at the lowest priority. It ended SIGNOFF OPEN: every missed row stands in
-`signoff/pending` with its best figure.
+Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
+says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
+commit c92d1e0 with an empty HOME, on 8 cores (2026-12-21). That run took 56 minutes and ended SIGNOFF FAIL
+on two items that the commits after it mend: lock_cycles at slow, whose runs started 26 ps later than
+aimed because the deck that times the reference buffer still loaded ref with the PFD, the logic divider and
+the counter instead of the two clock buffers of `pll`, and the pending row of lock_corners, which was met at
+every corner. The rerun of the lock bench at slow with the mended deck is given below the table. Every other
+missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
-| lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | `lock`, settling run, schematic and bench aid |
-| settling residual, last 16 of 150 cycles | -35.06 ps | -24.78 ps | -42.76 ps | `lock`, settling run |
-| lock_cycles: 32 VCO cycles a reference cycle, right sign | 1 | 1 | 1 | `lock`, early and late runs, whole transistor deck |
-| model_agreement, step error | 1.4 % | 0.9 % | 13.3 % | `lock`, early minus late run against the model, 11 cycles |
-| power, both supplies, lane loads | 48.57 mW | 38.25 mW | 61.37 mW (run with a stuck up current, below) | `lock`, early run, schematic (row at typ, at most 60 mW) |
-| band found, K_v at 16 GHz | 7, 561 MHz/V | 3, 660 MHz/V | 11, 469 MHz/V | `lock`, band search and VCO fit |
-| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.58 / 14.53 GHz | 14.02 / 13.94 GHz | 15.24 / 15.20 GHz | `vco`, schematic |
-| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.49 / 17.34 GHz | 17.04 / 16.89 GHz | 17.99 / 17.86 GHz | `vco`, schematic |
-| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 366 / 282 MHz | 370 / 339 MHz | 295 / 232 MHz | `vco`, schematic |
-| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.43 (461 to 657 MHz/V) | 1.56 (471 to 733 MHz/V) | 1.52 (376 to 572 MHz/V) | `vcogain`, schematic |
-| vco_reach (own), band steps over the window | at least 2.5 | 3.30 | 3.30 | 3.19 | `vcogain`, schematic |
-| vco_port_pole (own), control port | at least 80 MHz | 105 MHz (3.00 pF) | 89 MHz (3.18 pF) | 124 MHz (2.83 pF) | `vcogain`, AC run, schematic |
-| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 23.8 ps | 33.6 ps (missed) | 35.0 ps (missed) | `pump`, schematic |
-| static_phase_mismatch (own), 20 samples | at most 30 ps | | 26.7 to 41.4 ps (missed in 17) | | `pumpmm`, schematic |
-| pulse_width (own), up and dn at zero error | 100 to 150 ps | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps | `pump`, schematic (judged at slow) |
-| ref_spur | at most -40 dBc | | -59.1 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
-| quad_error, 20 samples | at most 2 deg | | 0.10 to 3.07 deg (missed in 4) | | `quad`, schematic |
-| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.67 / 51.33 % | | `quad`, schematic |
-| bandwidth, over the locking range | 3 to 8 MHz | 4.68 to 6.22 MHz | 4.28 to 5.86 MHz | 3.50 to 5.52 MHz | `model`, closed form with fitted parameters |
-| peaking, over the locking range | at most 1.5 dB | 0.92 dB | 0.94 dB | 1.31 dB | `model`, closed form with fitted parameters |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 ps | 0.248 ps | 0.150 ps | `model`, an estimate from the ISF and `.noise` |
-| cold_start | at most 30 us | 24.96 us | 26.35 us | 24.96 us | `model`, logic RTL against the model |
-| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.93 (missed) / 2.49 V at 125 C | `stress`, schematic |
-| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.01 / 0.82 / 1.50 V at 125 C | `stress`, schematic |
-| cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.53 V at 125 C | `cpstress`, schematic |
-| logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 13 / 0 | | | `logic`, RTL in Icarus |
+| lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
+| settling residual, last 16 of 500 cycles | within 30 ps | 5.49 ps | 16.61 ps | 3.02 ps | `lock`, settling run from vpre |
+| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (319, 319; +59.3, -20.7 ps) | 0 (321, 320; +66.4, -13.4 ps), see below | 1 (319, 319; +53.9, -26.1 ps) | `lock`, ten cycles on the whole transistor deck |
+| model_agreement, largest difference over both settling runs | at most 20 % | 30.9 % | 36.8 % | 28.2 % | `lock`, model against the settling runs (missed) |
+| power, both supplies, lane loads | at most 60 mW at typ | 57.44 mW | 44.70 mW | 72.88 mW | `lock`, early run, whole transistor deck |
+| band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
+| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.70 GHz | 14.18 / 14.08 GHz | 15.47 / 15.40 GHz | `vco`, schematic |
+| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.58 / 17.43 GHz | 17.20 / 17.02 GHz | 17.98 / 17.89 GHz | `vco`, schematic |
+| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 389 / 311 MHz | 444 / 394 MHz | 193 / 193 MHz | `vco`, schematic |
+| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.29 (477 to 616 MHz/V) | 1.58 (468 to 738 MHz/V) | 1.64 (340 to 559 MHz/V) | `vcogain`, schematic |
+| vco_reach (own), band steps over the window | at least 2.5 | 3.34 | 3.45 | 3.24 | `vcogain`, schematic |
+| vco_port_pole (own), control port | at least 80 MHz | 105.8 MHz (2.99 pF) | 89.7 MHz (3.19 pF) | 124.8 MHz (2.79 pF) | `vcogain`, AC run, schematic |
+| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.059 | 0.266 (missed) | 0.557 (missed) | `vcogain`, schematic |
+| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.47 ps | 7.46 ps | 14.09 ps | `pump`, schematic |
+| static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.32 to 15.49 ps | | `pumpmm`, schematic |
+| pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
+| pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
+| ref_spur | at most -40 dBc | | -56.47 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
+| quad_error, 20 samples | at most 2 deg | | 0.066 to 2.685 deg (missed in 2) | | `quad`, schematic |
+| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.80 / 51.20 % | | `quad`, schematic |
+| bandwidth, over the locking range | 3 to 8 MHz | 4.75 to 6.07 MHz | 5.13 to 6.25 MHz | 3.34 to 5.86 MHz | `model`, closed form with fitted parameters |
+| peaking, over the locking range | at most 1.5 dB | 0.94 dB | 1.23 dB | 1.33 dB | `model`, closed form with fitted parameters |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.560 ps | 0.723 ps | 0.621 ps | `model`, an estimate from the ISF and `.noise` |
+| cold_start | at most 30 us | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
+| counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.198 / 0.997 / 1.385 V at 125 C | `stress`, schematic |
+| cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
+| logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
+
+The lock bench at slow was run again on commit @SLOWCOMMIT@ with the reference buffer's delay deck loaded
+as `pll` loads it (`signoff sim` of bench `lock`, three workers, schematic): @SLOWRESULT@
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
-same netlists (`doc/blocks/model.md`). Their pump gains are read as charge per cycle of the PFD and
-pumps, with both up pairs of the pump started idle. Without that start the operating point put the
-proportional up pair in a third steady state at typ and 0.4 V, with the whole up current flowing into vc,
-and the gains scattered (`doc/notes/cp-up-gate-state.md`, row P2 of `doc/design_review.rst`). That state is
-a fault of the pump that is not mended yet and stands in `signoff/pending`. The jitter estimate leaves out
-the div2 and divq latches, the TSPC divider and the PFD's flops.
+same netlists (`doc/blocks/model.md`). model_agreement is missed at every corner: the model reads a leak
+into vc of -3.1, -5.3 and -2.7 uA at typ, slow and fast from the pump deck's charge at zero error, about
+30 ps of offset that the settling runs do not show, and the cause in the pump's new drive was not traced.
+The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops, and the bias
+block's noise sets most of it (`doc/notes/noise-bias-pushing.md`). The reverse emitter-base voltage at fast
+and 125 C, 0.997 V against a 1.0 V rating, is met with almost no margin, and the strongest base-bias codes
+set it.
 
 The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the
-lock bench uses the two runs that the specification allows. The settling run has the behavioural
+lock bench uses the two runs that the specification allows. The settling runs have the behavioural
 oscillator and divider (`benches/behav/vco_divider.sp`), fitted at the corner to the transistor VCO and
-presenting its control port, with the bias, reference buffer, PFD, pumps and loop filter as transistors.
-The early and late runs are the whole transistor deck for ten reference cycles, with vc and vi at the lock
-voltage found on the same deck and the reference aimed 40 ps ahead of, or behind, the first fb edge of a
-warm-up run. The lock bench took 32, 35 and 38 minutes at typ, slow and fast, under its 45-minute limit.
+presenting its control port, with the bias, reference buffer, PFD, pumps and loop filter as transistors. One
+starts from vpre with a 100 ps phase error and runs 500 reference cycles, and its last 16 cycles must lie
+within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
+transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
+ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run the lock bench took 39.3,
+38.6 and 41.9 minutes at typ, slow and fast, beside the other benches, under its 60-minute limit but over
+half of it.
 
-The early and late runs land away from their aim. At slow and fast they start near +18 and -62 ps, but at
-typ near +329 and +249 ps, after the first fb edge of the warm-up, whose pump is disabled and whose PFD has no
-`.ic`. The runs with the pump enabled and the PFD started idle come out of a different operating point, and
-their first fb edge at typ comes about 290 ps later. The cause in the divider's start is not confirmed
-(`doc/notes/pfd-start-state.md`). At fast both runs drift by about -35 ps a cycle, because their operating
-point puts the pump's proportional up pair in its third steady state and the up current flows into vc
-without stop: vc runs from 0.905 V to the rail within 10 ns (`doc/notes/cp-up-gate-state.md`). The count
-and the sign of the correction are judged on the difference of the two runs, which both offsets and that
-current share, so the row holds, but the runs do not start in lock at typ and do not show a working pump at
-fast. Starting the up gates idle through `.ic` mended fast but moved the slow runs' start by about 500 ps
-and failed the row at slow, so it was taken back, and the fast case stands in `signoff/pending`.
-
-`make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. It was run
-at typ from commit 95cf53f, whose circuits and whole deck are those of the present commit:
-
-| whole transistor settling run at typ | value |
-|---|---|
-| run | `make lock-whole` from commit 95cf53f, 2026-12-21, 201.1 minutes for the 250 ns transient on one core (beside a CI run for most of it) |
-| phase error, fb minus ref, first reference cycle | +388.3 ps (aimed at +100 ps; the same start offset as the early and late runs at typ) |
-| zero crossing | after 34 reference cycles (68 ns) |
-| largest overshoot | -81.0 ps, near 124 ns |
-| last 16 cycles | -51.5 to -43.3 ps, mean -47.19 ps, still rising by about 0.5 ps a cycle |
-| locked, by the bench's rule (last 16 cycles within 50 ps and within 10 ps of each other) | 0: two of the last 16 cycles lie beyond -50 ps |
-| model from the run's first error, largest difference over 126 cycles | 10.0 % of the first error (38.8 ps) |
-
-The run had not settled by the bench's rule at 250 ns, because it started almost four times further out
-than aimed. The loop model, fitted at typ and started from the run's first error, follows it
-(`doc/plots/lock_model_whole_typ.png`); `doc/plots/lock_typ.png` draws it beside the settling run of the CI
-run of 740d026. The earlier run, from b47cf5e before the staggered varactor, the transistor PFD, the
-steered pump and the fb buffer, locked from +80.3 ps with a residual of -41.51 ps.
+`make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI, and it was
+not rerun after the pump's new drive. Its last run, at typ from commit 95cf53f with the AC-coupled pump,
+started at +388.3 ps instead of +100 ps, crossed zero after 34 reference cycles, overshot to -81.0 ps and
+ended at -51.5 to -43.3 ps after 250 ns, not locked by the bench's rule of that time (201.1 minutes on one
+core). The loop model from that run's first error stayed within 10.0 % of it.
 
 ## Set-up
 

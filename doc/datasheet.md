@@ -13,7 +13,8 @@ the same corner, and jitter is an estimate from the impulse sensitivity function
 ## Operation
 
 The reference passes through an AC-coupled buffer (refbuf) to the PFD, and a TSPC divide-by-8 of it makes the
-62.5 MHz logic clock. The VCO's collectors clock the quadrature divider (divq), whose I and Q outputs drive a
+62.5 MHz logic clock. The VCO's collectors clock the quadrature divider (divq) through a CML clock buffer shared by its master
+and slave, and its I and Q outputs drive a
 lane buffer each. I also feeds the feedback chain: a CML divide-by-2 (div2), a CML-to-CMOS converter, a TSPC
 divide-by-8 and a kit buffer, which gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 
@@ -25,8 +26,8 @@ vc and the integral pump (20 uA) feeds vi. In both, the up and down currents are
 thin-oxide pairs, and each pair's gates are the resistor loads of a current-mode drive stage, so they follow
 the PFD at every instant and hold no state on charge. Between pulses both currents flow into a dump node,
 which a replica amplifier holds at vc by trimming the up source. R (6 kohm) joins vc
-to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 3.0 pF
-behind 491 ohm at typ (pole 105 MHz, `vcogain` bench).
+to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 2.99 pF
+at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
 biased at five levels, slice 1 from vdd and slices 2 to 5 from a ladder on vwell, a 1.65 V reference of the
@@ -85,39 +86,46 @@ target.
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit 740d026. Limits are the specification's.
+From `signoff run` in `.ci/run` on a clean clone of commit c92d1e0 (2026-12-21), except where a row names
+another run. Limits are the specification's, and rows marked own are the project's.
 
 | figure | typ | slow | fast | run, source |
 |---|---|---|---|---|
-| frequency range at -40 / 125 C | 14.58 to 17.49 / 14.53 to 17.34 GHz | 14.02 to 17.04 / 13.94 to 16.89 GHz | 15.24 to 17.99 / 15.20 to 17.86 GHz | `vco`, schematic |
-| smallest band overlap at -40 / 125 C | 366 / 282 MHz | 370 / 339 MHz | 295 / 232 MHz | `vco`, schematic |
-| local K_v over the locking range | 461 to 657 MHz/V | 471 to 733 MHz/V | 376 to 572 MHz/V | `vcogain`, schematic |
-| reach over the window | 3.30 band steps | 3.30 | 3.19 | `vcogain`, schematic |
-| control port | 3.00 pF, 491 ohm, 105 MHz | 3.18 pF, 551 ohm, 89 MHz | 2.83 pF, 425 ohm, 124 MHz | `vcogain`, AC run, schematic |
-| static phase error, worst of vc 0.4, 0.9, 1.4 V | 23.8 ps | 33.6 ps | 35.0 ps | `pump`, schematic |
-| static phase error, 20 mismatch samples | | 26.7 to 41.4 ps | | `pumpmm`, schematic |
-| up and dn width at zero error | 93.7, 108.0 ps | 122.9, 143.4 ps | 70.9, 80.1 ps | `pump`, schematic |
-| reference spur at 16 GHz | | -59.1 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
-| quadrature error, 20 mismatch samples | | 0.10 to 3.07 deg | | `quad`, schematic |
-| duty cycle, 20 mismatch samples | | 48.67 to 51.33 % | | `quad`, schematic |
-| closed-loop bandwidth over the locking range | 4.68 to 6.22 MHz | 4.28 to 5.86 MHz | 3.50 to 5.52 MHz | `model`, closed form |
-| peaking over the locking range | 0.92 dB | 0.94 dB | 1.31 dB | `model`, closed form |
-| random jitter, 10 kHz to 100 MHz | 0.201 ps | 0.248 ps | 0.150 ps | `model`, estimate from the ISF and `.noise` |
-| cold start to lock | 24.96 us | 26.35 us | 24.96 us | `model`, logic RTL against the model |
-| largest thin / thick MOS voltage | | | 1.93 / 2.49 V at 125 C | `stress`, schematic |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.01, 0.82, 1.50 V at 125 C | `stress`, schematic |
-| settled and in lock, settling residual | 1, -35.06 ps | 1, -24.78 ps | 1, -42.76 ps | `lock`, settling run, schematic and bench aid |
-| 32 VCO cycles a reference cycle, correction of the right sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
-| step agreement of model and transistors | 1.4 % | 0.9 % | 13.3 % | `lock`, 11 cycles after an 80 ps step |
-| power, both supplies, all lane loads | 48.57 mW | 38.25 mW | 61.37 mW, with a stuck up current | `lock`, whole transistor deck |
+| frequency range at -40 / 125 C | 14.79 to 17.58 / 14.70 to 17.43 GHz | 14.18 to 17.20 / 14.08 to 17.02 GHz | 15.47 to 17.98 / 15.40 to 17.89 GHz | `vco`, schematic |
+| smallest band overlap at -40 / 125 C | 389 / 311 MHz | 444 / 394 MHz | 193 / 193 MHz | `vco`, schematic |
+| local K_v over the locking range | 477 to 616 MHz/V | 468 to 738 MHz/V | 340 to 559 MHz/V | `vcogain`, schematic |
+| reach over the window | 3.34 band steps | 3.45 | 3.24 | `vcogain`, schematic |
+| control port | 2.99 pF, 105.8 MHz | 3.19 pF, 89.7 MHz | 2.79 pF, 124.8 MHz | `vcogain`, AC run, schematic |
+| pushing from vdd over K_v (own) | 0.059 | 0.266 | 0.557 | `vcogain`, schematic |
+| static phase error, worst of vc 0.4, 0.9, 1.4 V | 10.47 ps | 7.46 ps | 14.09 ps | `pump`, schematic |
+| static phase error, 20 mismatch samples | | 3.32 to 15.49 ps | | `pumpmm`, schematic |
+| up and dn width at zero error | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic |
+| current into vc between pulses after enable, supply ramp and held up (own) | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
+| reference spur at 16 GHz | | -56.47 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
+| quadrature error, 20 mismatch samples | | 0.066 to 2.685 deg | | `quad`, schematic |
+| duty cycle, 20 mismatch samples | | 48.80 to 51.20 % | | `quad`, schematic |
+| counter window and count at the crossings (own) | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | `counter`, schematic |
+| closed-loop bandwidth over the locking range | 4.75 to 6.07 MHz | 5.13 to 6.25 MHz | 3.34 to 5.86 MHz | `model`, closed form |
+| peaking over the locking range | 0.94 dB | 1.23 dB | 1.33 dB | `model`, closed form |
+| random jitter, 10 kHz to 100 MHz | 0.560 ps | 0.723 ps | 0.621 ps | `model`, estimate from the ISF and `.noise` |
+| cold start to lock | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
+| largest thin / thick MOS voltage | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.198, 0.997, 1.385 V at 125 C | `stress`, schematic |
+| settled and in lock, settling residual | 1, 5.49 ps | 1, 16.61 ps | 1, 3.02 ps | `lock`, settling run from vpre, schematic and bench aid |
+| ten cycles on the whole deck, count, aim and sign | 1 | see the README | 1 | `lock`, ten cycles on the whole transistor deck |
+| model against the settling runs, largest difference | 30.9 % | 36.8 % | 28.2 % | `lock`, model and settling runs |
+| power, both supplies, all lane loads | 57.44 mW | 44.70 mW | 72.88 mW | `lock`, whole transistor deck |
 
 ## Known limits of this release
 
-- Quadrature error reaches 2.67 deg in 1 of 20 mismatch samples at slow
+- Quadrature error reaches 2.685 deg in 2 of 20 mismatch samples at slow
   (`doc/notes/divq-quadrature-mismatch.md`).
-- The VCO's pushing from vdd is 0.145 of K_v at typ and 0.283 at slow, above the tenth we aim at. Slice 1's
-  well stays on vdd, and at slow the pair's collector-base capacitance follows vdd
+- The VCO's pushing from vdd is 0.266 of K_v at slow and 0.557 at fast, above the tenth we aim at. Slice
+  1's well stays on vdd, and the pair's collector-base capacitance follows vdd
   (`doc/notes/vco-well-reference-top.md`).
+- The model misses the settling runs by 28 to 37 %, because it reads a leak into vc of about 3 to 5 uA
+  from the pump deck that the runs do not show.
+- The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
 - The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 463, 655 and 619 fs of
   jitter at typ, slow and fast, against a 60 fs line in the budget (an estimate from the ISF and
   `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
