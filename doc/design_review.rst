@@ -328,7 +328,9 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        starts the PFD idle and the dump node at vc (``doc/notes/lock-settling-start.md``). The lock and
        model benches were split into ``benches/loop_decks.py``, ``lock.py``, ``model_compare.py`` and
        ``model_bench.py``.
-     - Row model_agreement at every corner: @AGREE@. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
+     - Row model_agreement at every corner: 30.9, 36.8 and 28.2 % at typ,
+       slow and fast (CI run of c92d1e0, schematic and model), in ``signoff/pending``. The model's leak
+       into vc from the pump deck, -3.1 to -5.3 uA with the new pump drive, is the gap. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
        times the fitted gains miss by more than 20 % against recorded typ runs.
    * - R19
      - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
@@ -337,7 +339,9 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
      - Each ten-cycle run must give 320 plus or minus 1 tank edges in ten reference periods, a first
        error within 20 ps of its aim, and vi moving with the sign of its own error
        (``model/measure.py``, ``ten_cycles``).
-     - Row lock_cycles at every corner: @CYCLES@. ``tests/test_measure.py`` with synthetic edge lists
+     - Row lock_cycles at every corner: met at typ and fast in the CI run of
+       c92d1e0; at slow both runs started 26 ps late, because the deck that times the reference buffer
+       still loaded ref with the PFD and dividers, which the commit after it mends (README). ``tests/test_measure.py`` with synthetic edge lists
        (``tests/cases/lock_edges.py``): a stuck pump, a short and a garbled run fail.
    * - R20
      - The warm-up that placed the reference was another deck, so the runs started 289 ps off at typ.
@@ -353,4 +357,5 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        (61.8 ps at typ, 83.6 ps at slow, 45.7 ps at fast, lock branch). The lock decision holds the
        last 16 cycles of the run from vpre within 30 ps. The pump bench makes its ref and fb edges with
        the real buffer and divider chain (R17).
-     - Rows lock_typ and lock_corners: @LOCK@.
+     - Rows lock_typ and lock_corners: residuals 5.49, 16.61 and 3.02 ps at typ,
+       slow and fast after 500 cycles from vpre (CI run of c92d1e0, schematic and bench aid).
