@@ -354,7 +354,8 @@ the schematic. Where a row is still missed, it stands in ``signoff/pending`` wit
        62 ps at every corner, and the settling run started at the lock voltage.
      - medium
      - The bench aid takes the fb edge that the warm-up measures on the whole deck at the corner
-       (61.8 ps at typ, 83.6 ps at slow, 45.7 ps at fast, lock branch). The lock decision holds the
+       (39.5, 54.4 and 29.6 ps at typ, slow and fast in the CI run of c92d1e0, with fb driving the two
+       clock buffers of ``pll``). The lock decision holds the
        last 16 cycles of the run from vpre within 30 ps. The pump bench makes its ref and fb edges with
        the real buffer and divider chain (R17).
      - Rows lock_typ and lock_corners: residuals 5.49, 16.61 and 3.02 ps at typ,
