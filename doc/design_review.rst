@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
 C1. The first loop was reviewed in turn (R9 to R15). Row L1 comes from the whole transistor settling run of
-the repaired loop, and rows Q1, Q2, P1, P2, S1 and N1 from the benches of every block that followed. Each row
-gives the failing case, its severity, what we changed and the test or run that covers it. Figures are from
-the schematic. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
+the repaired loop, and rows Q1, Q2, P1, P2, S1 and N1 from the benches of every block that followed. A
+review of the logic, model and corners gave R16 to R28, which follow at the end. Each row gives the
+failing case, its severity, what we changed and the test or run that covers it. Figures are from the
+schematic unless a row names the model. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
