@@ -238,6 +238,38 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        cml2cmos, tspc_div8 and the fb buffer at the corner: 10.5, 7.5 and 14.1 ps at typ, slow and fast
        (pump branch, schematic). ``pumpmm`` row static_phase_mismatch at slow: 3.32 to 15.49 ps over
        20 samples (``signoff sim`` on main after the pump merge, schematic).
+   * - R18
+     - model_agreement was judged over 11 reference cycles of the early-minus-late difference, so a model
+       with no loop scored 18.9 %. The settling run overshot 40 % against the model's 1 dB of peaking,
+       because its deck gave no start state to the PFD or the pump's dump node.
+     - high
+     - The lock bench compares the model with two settling runs, a phase step from the lock voltage and
+       a frequency and phase step from vpre, over their whole length (at least 150 reference cycles, the
+       run from vpre 500), as the largest difference over the step. Every deck with the pump enabled
+       starts the PFD idle and the dump node at vc (``doc/notes/lock-settling-start.md``). The lock and
+       model benches were split into ``benches/loop_decks.py``, ``lock.py``, ``model_compare.py`` and
+       ``model_bench.py``.
+     - Row model_agreement at every corner: 30.9, 36.8 and 28.2 % at typ,
+       slow and fast (CI run of c92d1e0, schematic and model), in ``signoff/pending``. The model's leak
+       into vc from the pump deck, -3.1 to -5.3 uA with the new pump drive, is the gap. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
+       times the fitted gains miss by more than 20 % against recorded typ runs.
+   * - R19
+     - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
+       start offset cancelled, and the fast runs passed with vc at the rail.
+     - high
+     - Each ten-cycle run must give 320 plus or minus 1 tank edges in ten reference periods, a first
+       error within 20 ps of its aim, and vi moving with the sign of its own error
+       (``model/measure.py``, ``ten_cycles``).
+     - Row lock_cycles at every corner: met at typ and fast in the CI run of
+       c92d1e0; at slow both runs started 26 ps late, because the deck that times the reference buffer
+       still loaded ref with the PFD and dividers, which the commit after it mends (README). ``tests/test_measure.py`` with synthetic edge lists
+       (``tests/cases/lock_edges.py``): a stuck pump, a short and a garbled run fail.
+   * - R20
+     - The warm-up that placed the reference was another deck, so the runs started 289 ps off at typ.
+     - medium
+     - The warm-up is the ten-cycle runs' own deck with the same start state, paused by ``stop when``
+       after its first fb edge.
+     - The first-error check of R19.
    * - R21
      - At fast, 125 C and 1.14 V a window stage whose clock rests high leaks its floating node and
        flips. Stage 9 rests for about 256 reference cycles, so the window closed after 103 to 106 cycles.
@@ -281,6 +313,33 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - medium
      - ``model/noise.py`` takes ``.noise`` at 32 points a cycle, the zero crossings among them.
      - ``tests/test_noise.py``. The model bench's jitter row and ``make fit``.
+   * - R25
+     - divq's clock gates swing about 0.12 V a side, so one sigma of a clock device's threshold moves I
+       against Q by 0.33 deg, and the lane buffers add 0.8 to 1.0 deg a sigma. Four of 20 samples at slow
+       exceed 2 deg.
+     - high
+     - A CML clock buffer shared by master and slave (two npn13G2 units a side, 290 ohm loads) drives
+       divq's clock pairs, now 12/0.15 um, through 150 fF. The gates swing 0.23 V a side at slow and
+       0.29 V at typ, and their slope rose from 23 to 49 mV/ps. 0.35 V a side would need about 5 mA in
+       the buffer, beyond the power budget. The lane buffers were resized (first stage 1.6 mA into
+       130 ohm, output stage 2.5 mA into 144 ohm). divq and the lane buffers draw 15.65 mA at typ
+       against 14.61 mA. What is left of the error is spread over the clock pairs, the latch HBTs and
+       the lane buffers' junction capacitances, about 0.97 deg a sigma; four attempts are recorded in
+       ``doc/notes/divq-quadrature-mismatch.md``.
+     - ``quad`` rows at slow, 20 samples: quad_error 0.0014 to 2.67 deg, one sample over 2 deg, in
+       ``signoff/pending``; duty_low and duty_high 48.715 to 51.285 % (quad branch, ``signoff sim``
+       with two workers, schematic).
+   * - R26
+     - Lock was accepted within 50 ps while the residuals reached -42.8 ps, the bench aid's fb edge was
+       62 ps at every corner, and the settling run started at the lock voltage.
+     - medium
+     - The bench aid takes the fb edge that the warm-up measures on the whole deck at the corner
+       (39.5, 54.4 and 29.6 ps at typ, slow and fast in the CI run of c92d1e0, with fb driving the two
+       clock buffers of ``pll``). The lock decision holds the
+       last 16 cycles of the run from vpre within 30 ps. The pump bench makes its ref and fb edges with
+       the real buffer and divider chain (R17).
+     - Rows lock_typ and lock_corners: residuals 5.49, 16.61 and 3.02 ps at typ,
+       slow and fast after 500 cycles from vpre (CI run of c92d1e0, schematic and bench aid).
    * - R27
      - The varactor wells hung from a ladder on vdd, so the VCO moved with vdd at -464 MHz/V at typ,
        0.85 of K_v.
@@ -302,62 +361,3 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        lowest at vb 0 or 5, and the linear predictor's minimum still sits at vb 0.
      - ``make fit`` sweep, which prints the optimum's code in every column. cal-optimum-bias-noise in
        ``signoff/pending``.
-   * - R25
-     - divq's clock gates swing about 0.12 V a side, so one sigma of a clock device's threshold moves I
-       against Q by 0.33 deg, and the lane buffers add 0.8 to 1.0 deg a sigma. Four of 20 samples at slow
-       exceed 2 deg.
-     - high
-     - A CML clock buffer shared by master and slave (two npn13G2 units a side, 290 ohm loads) drives
-       divq's clock pairs, now 12/0.15 um, through 150 fF. The gates swing 0.23 V a side at slow and
-       0.29 V at typ, and their slope rose from 23 to 49 mV/ps. 0.35 V a side would need about 5 mA in
-       the buffer, beyond the power budget. The lane buffers were resized (first stage 1.6 mA into
-       130 ohm, output stage 2.5 mA into 144 ohm). divq and the lane buffers draw 15.65 mA at typ
-       against 14.61 mA. What is left of the error is spread over the clock pairs, the latch HBTs and
-       the lane buffers' junction capacitances, about 0.97 deg a sigma; four attempts are recorded in
-       ``doc/notes/divq-quadrature-mismatch.md``.
-     - ``quad`` rows at slow, 20 samples: quad_error 0.0014 to 2.67 deg, one sample over 2 deg, in
-       ``signoff/pending``; duty_low and duty_high 48.715 to 51.285 % (quad branch, ``signoff sim``
-       with two workers, schematic).
-   * - R18
-     - model_agreement was judged over 11 reference cycles of the early-minus-late difference, so a model
-       with no loop scored 18.9 %. The settling run overshot 40 % against the model's 1 dB of peaking,
-       because its deck gave no start state to the PFD or the pump's dump node.
-     - high
-     - The lock bench compares the model with two settling runs, a phase step from the lock voltage and
-       a frequency and phase step from vpre, over their whole length (at least 150 reference cycles, the
-       run from vpre 500), as the largest difference over the step. Every deck with the pump enabled
-       starts the PFD idle and the dump node at vc (``doc/notes/lock-settling-start.md``). The lock and
-       model benches were split into ``benches/loop_decks.py``, ``lock.py``, ``model_compare.py`` and
-       ``model_bench.py``.
-     - Row model_agreement at every corner: 30.9, 36.8 and 28.2 % at typ,
-       slow and fast (CI run of c92d1e0, schematic and model), in ``signoff/pending``. The model's leak
-       into vc from the pump deck, -3.1 to -5.3 uA with the new pump drive, is the gap. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
-       times the fitted gains miss by more than 20 % against recorded typ runs.
-   * - R19
-     - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
-       start offset cancelled, and the fast runs passed with vc at the rail.
-     - high
-     - Each ten-cycle run must give 320 plus or minus 1 tank edges in ten reference periods, a first
-       error within 20 ps of its aim, and vi moving with the sign of its own error
-       (``model/measure.py``, ``ten_cycles``).
-     - Row lock_cycles at every corner: met at typ and fast in the CI run of
-       c92d1e0; at slow both runs started 26 ps late, because the deck that times the reference buffer
-       still loaded ref with the PFD and dividers, which the commit after it mends (README). ``tests/test_measure.py`` with synthetic edge lists
-       (``tests/cases/lock_edges.py``): a stuck pump, a short and a garbled run fail.
-   * - R20
-     - The warm-up that placed the reference was another deck, so the runs started 289 ps off at typ.
-     - medium
-     - The warm-up is the ten-cycle runs' own deck with the same start state, paused by ``stop when``
-       after its first fb edge.
-     - The first-error check of R19.
-   * - R26
-     - Lock was accepted within 50 ps while the residuals reached -42.8 ps, the bench aid's fb edge was
-       62 ps at every corner, and the settling run started at the lock voltage.
-     - medium
-     - The bench aid takes the fb edge that the warm-up measures on the whole deck at the corner
-       (39.5, 54.4 and 29.6 ps at typ, slow and fast in the CI run of c92d1e0, with fb driving the two
-       clock buffers of ``pll``). The lock decision holds the
-       last 16 cycles of the run from vpre within 30 ps. The pump bench makes its ref and fb edges with
-       the real buffer and divider chain (R17).
-     - Rows lock_typ and lock_corners: residuals 5.49, 16.61 and 3.02 ps at typ,
-       slow and fast after 500 cycles from vpre (CI run of c92d1e0, schematic and bench aid).
