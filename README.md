@@ -76,8 +76,11 @@ missed row stands in `signoff/pending` with its best figure.
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
 
-The lock bench at slow was run again on commit @SLOWCOMMIT@ with the reference buffer's delay deck loaded
-as `pll` loads it (`signoff sim` of bench `lock`, three workers, schematic): @SLOWRESULT@
+The lock bench at slow was run again on commit 6fafcaf with the reference buffer's delay deck loaded
+as `pll` loads it (`signoff sim` of bench `lock`, three workers, schematic): lock_cycles 1, with first
+errors of +39.8 and -39.9 ps and 320 tank edges in both runs, vi moving by +0.72 and -0.67 mV, the
+reference buffer's delay 375.1 ps, lock 1 with a residual of 16.73 ps, power 44.69 mW, and model_agreement
+43.0 % (missed), in 16.3 minutes alone on the machine beside one other bench.
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists (`doc/blocks/model.md`). model_agreement is missed at every corner: the model reads a leak
