@@ -262,7 +262,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        (``model/measure.py``, ``ten_cycles``).
      - Row lock_cycles at every corner: met at typ and fast in the CI run of
        c92d1e0; at slow both runs started 26 ps late, because the deck that times the reference buffer
-       still loaded ref with the PFD and dividers, which the commit after it mends (README). ``tests/test_measure.py`` with synthetic edge lists
+       still loaded ref with the PFD and dividers. With that deck mended, ``signoff sim`` of the lock
+       bench at slow on 6fafcaf met it (+39.8 and -39.9 ps, 320 tank edges each). ``tests/test_measure.py`` with synthetic edge lists
        (``tests/cases/lock_edges.py``): a stuck pump, a short and a garbled run fail.
    * - R20
      - The warm-up that placed the reference was another deck, so the runs started 289 ps off at typ.

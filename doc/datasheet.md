@@ -112,7 +112,7 @@ another run. Limits are the specification's, and rows marked own are the project
 | largest thin / thick MOS voltage | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
 | npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.198, 0.997, 1.385 V at 125 C | `stress`, schematic |
 | settled and in lock, settling residual | 1, 5.49 ps | 1, 16.61 ps | 1, 3.02 ps | `lock`, settling run from vpre, schematic and bench aid |
-| ten cycles on the whole deck, count, aim and sign | 1 | see the README | 1 | `lock`, ten cycles on the whole transistor deck |
+| ten cycles on the whole deck, count, aim and sign | 1 | 1 (rerun on 6fafcaf, see the README) | 1 | `lock`, ten cycles on the whole transistor deck |
 | model against the settling runs, largest difference | 30.9 % | 36.8 % | 28.2 % | `lock`, model and settling runs |
 | power, both supplies, all lane loads | 57.44 mW | 44.70 mW | 72.88 mW | `lock`, whole transistor deck |
 
