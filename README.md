@@ -121,9 +121,10 @@ Main job, the lock bench at the typical corner:
 
     make deps lock
 
-It runs the lock bench at typ and prints its rows, including the model's step agreement. On a fresh clone
-of b55ccaa with an empty HOME it took 16 minutes, met lock_typ, lock_corners, lock_cycles,
-model_agreement (1.4 %) and power (48.57 mW), and exited 0.
+It runs the lock bench at typ and prints its rows, including the model's agreement. On a fresh clone of
+6fafcaf with an empty HOME it took 17 minutes and met lock_typ, lock_corners (residual 5.63 ps),
+lock_cycles (first errors +39.2 and -40.8 ps) and power (57.42 mW). It missed model_agreement (36.6 %),
+which stands in `signoff/pending`, so `signoff sim` and make exit with status 1.
 
 Tests, the unit tests and then `signoff run` over the whole configuration:
 
