@@ -179,37 +179,32 @@ def cycle_edge(edges, cycle, first=None, period=T_REF):
     return float(inside[0])
 
 
-def edge_10_90(time, value, low, high, after):
-    """10 to 90 % time of the first rising edge after `after`."""
+def edge_time(time, value, low, high, after, direction):
+    """10 to 90 % time of the first `direction` ("rise" or "fall") edge after `after`."""
     span = high - low
-    start = measure.crossings(time, value, low + 0.1 * span, "rise")
+    first, last = (0.1, 0.9) if direction == "rise" else (0.9, 0.1)
+    start = measure.crossings(time, value, low + first * span, direction)
     start = start[start > after]
     if start.size < 1:
-        raise PumpError("no rising edge after the given time")
-    stop = measure.crossings(time, value, low + 0.9 * span, "rise")
+        raise PumpError(f"no {direction} edge after the given time")
+    stop = measure.crossings(time, value, low + last * span, direction)
     stop = stop[stop > start[0]]
     if stop.size < 1:
-        raise PumpError("the rising edge does not reach 90 %")
+        raise PumpError(f"the {direction} edge does not reach {last:.0%}")
     return stop[0] - start[0]
+
+
+def edge_10_90(time, value, low, high, after):
+    return edge_time(time, value, low, high, after, "rise")
+
+
+def edge_90_10(time, value, low, high, after):
+    return edge_time(time, value, low, high, after, "fall")
 
 
 def mean_current(time, current, start, stop):
     """Mean of current over start to stop, from its charge."""
     return charge(time, current, start, stop) / (stop - start)
-
-
-def edge_90_10(time, value, low, high, after):
-    """90 to 10 % time of the first falling edge after `after`."""
-    span = high - low
-    start = measure.crossings(time, value, low + 0.9 * span, "fall")
-    start = start[start > after]
-    if start.size < 1:
-        raise PumpError("no falling edge after the given time")
-    stop = measure.crossings(time, value, low + 0.1 * span, "fall")
-    stop = stop[stop > start[0]]
-    if stop.size < 1:
-        raise PumpError("the falling edge does not reach 10 %")
-    return stop[0] - start[0]
 
 
 def quiet_current(time, current, pulses, start, stop, level):
