@@ -171,10 +171,7 @@ def corner_files(corner_name, temp, vdd, vddl, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run outside signoff at this corner of the locked table")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--vddl", type=float)
+    deckrun.corner_options(parser)
     args = parser.parse_args()
 
     if args.corner:

@@ -118,3 +118,11 @@ def signoff_environment(corner_name, folder):
                 SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                 SIGNOFF_CORNER=corner_name, SIGNOFF_VDD=str(corner["vdd"]),
                 SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_VDDL=str(params["vddl"]))
+
+
+def corner_options(parser):
+    """Options of a bench that can also run by hand at a corner of the locked table."""
+    parser.add_argument("--corner", help="run outside signoff at this corner of the locked table")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vddl", type=float)

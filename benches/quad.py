@@ -152,10 +152,7 @@ def hand_bench(args):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run outside signoff at this corner of the locked table")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--vddl", type=float)
+    deckrun.corner_options(parser)
     parser.add_argument("--passives", choices=["wcs", "bcs"], help="resistor and capacitor corner")
     parser.add_argument("--seed", type=int, help="draw this mismatch sample")
     parser.add_argument("--search", action="store_true", help="search the band instead of the table")
