@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import copy
 import os
 import sys
 import time
@@ -14,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 # Other benches take the deck builders and the codes from here.
 from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, IT_CODE, KICK, PORT_FREQUENCY, RATIO,  # noqa: E402,F401
                         SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, cpu_minutes, loop_edges)
-from model import measure  # noqa: E402
-from model_compare import agreement, band_tuning, loop_blocks, loop_parameters, print_blocks  # noqa: E402
+from model import loop_fit, measure  # noqa: E402
+from model_compare import agreement  # noqa: E402
 
 PHASE_STEP = 100e-12                    # first phase error of the settling runs
 NUDGE = 40e-12                          # aim of the started-in-lock runs, each way
@@ -60,12 +61,16 @@ def cycle_checks(bench, name, aim):
 
 # SETTLING
 
-def settle_errors(bench, name):
-    wave = measure.read_wrdata(bench.folder / name / "settle.dat")
+def settle_errors(bench, name, data="settle.dat"):
+    """Phase errors, lock decision and the ref edges that the errors were taken at."""
+    wave = measure.read_wrdata(bench.folder / name / data)
     ref, fb = loop_edges(wave, bench.vddl)
     errors = measure.phase_errors(ref, fb, T_REF)
+    paired = np.array([np.min(np.abs(fb - edge)) < T_REF / 2 for edge in ref]) if fb.size else np.zeros(0, bool)
+    if errors.size < 1 or not np.all(paired[:errors.size]):
+        raise measure.MeasureError(f"{name}: a ref edge inside the run has no fb edge")
     per_ref = measure.edges_per_window(fb, ref)
-    return errors, measure.lock_decision(errors, per_ref)
+    return errors, measure.lock_decision(errors, per_ref), ref[:errors.size]
 
 
 def main():
@@ -93,7 +98,9 @@ def main():
     fit = bench.fit(band, SHORT_RUN)
     v_lock = fit["v_lock"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.workers)
-    blocks_job = pool.submit(loop_blocks, bench, round(v_lock, 3))
+    single = copy.copy(bench)
+    single.workers = 1
+    filter_job = pool.submit(single.filter_fit)
     fit["rport"], fit["cport"] = bench.port_fit(band)
     buffer_delay = bench.buffer_delay()
     print(f"# vco: transistor VCO with bias, divq and pkdet loads at {corner}, vc forced, 1.2 ns runs")
@@ -131,6 +138,10 @@ def main():
     decks["aid_phase"] = bench.settle_deck(band, fit, v_lock, ref_delay, AID_FIRST_FB, fb_edge,
                                            AID_FIRST_FB + PHASE_CYCLES * T_REF)
     jobs = {name: pool.submit(bench.run_one, deck, name) for name, deck in decks.items()}
+    # each run's model takes its pumps from a charge table at the middle of the run's vc span
+    tables = {name: pool.submit(bench.charge_table, band, fit, 0.5 * (start + v_lock), AID_FIRST_FB - buffer_delay,
+                                AID_FIRST_FB, fb_edge, f"charge_{name}")
+              for name, (start, _) in starts.items()}
     if args.whole:
         whole_fb, _ = warm_up(bench, band, vpre, buffer_delay, "pll_wholewarm")
         deck = bench.pll_deck(band, vpre, vpre, whole_fb - PHASE_STEP - buffer_delay,
@@ -164,8 +175,8 @@ def main():
 
     runs = {}
     for name, (start, _) in starts.items():
-        errors, (locked, settled) = settle_errors(bench, f"aid_{name}")
-        runs[name] = (start, errors)
+        errors, (locked, settled), ref = settle_errors(bench, f"aid_{name}")
+        runs[name] = (start, errors, ref)
         print(f"# {name} run: behavioural oscillator and dividers fitted above, transistor bias, refbuf, pfd, "
               f"cp and lf; from vc {start:.4f} V, fb edge {fb_edge * 1e12:.1f} ps")
         print(f"{name}_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
@@ -180,12 +191,16 @@ def main():
     # MODEL AGAINST THE SETTLING RUNS
     # A block run that cannot be read as the model needs leaves step_error_pct unprinted, so that
     # row fails on its own and the figures above still stand.
+    passive = filter_job.result()
+    print(f"model_r_kohm = {passive['r'] / 1e3:.3f}")
+    print(f"model_c1_pf = {passive['c1'] * 1e12:.2f}")
+    print(f"model_c2_pf = {passive['c2'] * 1e12:.3f}")
     try:
-        blocks = blocks_job.result()
-        print_blocks(blocks, loop_parameters(blocks, v_lock, band_tuning(band, fit), (fit["rport"], fit["cport"])))
-        share = agreement(bench, blocks, band, fit, runs)
+        runs = {name: (start, errors, loop_fit.reference_drift(ref, T_REF), tables[name].result())
+                for name, (start, errors, ref) in runs.items()}
+        share = agreement(bench, passive, vpre, band, fit, runs)
     except measure.MeasureError as error:
-        blocks = None
+        runs = None
         print(f"# model agreement: not printed, the loop model could not be fitted: {error}")
     else:
         print("# model agreement: largest difference over the phase-step and frequency-step runs, "
@@ -194,16 +209,14 @@ def main():
     pool.shutdown()
 
     if args.whole:
-        wave = measure.read_wrdata(bench.folder / "pll_whole/pll.dat")
-        ref, fb = loop_edges(wave, vddl)
-        errors = measure.phase_errors(ref, fb, T_REF)
-        locked, settled = measure.lock_decision(errors, measure.edges_per_window(fb, ref))
+        errors, (locked, settled), ref = settle_errors(bench, "pll_whole", "pll.dat")
         print("# whole transistor settling run from vpre")
         print(f"whole_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
         print(f"whole_locked = {int(locked)}")
         print(f"whole_residual_ps = {settled * 1e12:.2f}")
-        if blocks is not None:
-            agreement(bench, blocks, band, fit, {"whole": (vpre, errors)})
+        if runs is not None:
+            agreement(bench, passive, vpre, band, fit,
+                      {"whole": (vpre, errors, loop_fit.reference_drift(ref, T_REF), runs["settle"][3])})
     print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
     print(f"bench_cpu_minutes = {cpu_minutes():.1f}")
 

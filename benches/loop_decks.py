@@ -25,6 +25,11 @@ LONG_RUN = ("vco", KICK, 3e-9, (20, 40))          # name, kick, stop, rising cro
 SHORT_RUN = ("tune", TUNE_KICK, 1.2e-9, (6, 18))
 PUMP_ERROR = 150e-12                    # phase error of the pump gain runs, each way
 PUMP_REPEAT = 3                         # cycles at each error of the pump gain runs
+# Phase errors of the charge table (fb minus ref at the PFD), swept up from the largest lead of fb
+# and dense near zero, where the PFD's widths and the slow up current bend the charge per cycle.
+CHARGE_ERRORS = [-150e-12, -80e-12, -40e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 40e-12,
+                 80e-12, 150e-12]
+CHARGE_REPEAT = 5                       # cycles at each error, the last one read, after the trim loop
 
 OP_RETRIES = [
     ("the deck as written", lambda deck: deck),
@@ -126,8 +131,10 @@ class Bench:
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
         return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {band} vco"
 
-    def reference(self, delay, stop, reset_pulse=True):
+    def reference(self, delay, stop, reset_pulse=True, shifts=()):
         """500 MHz square reference through 50 ohm with 30 ps edges, first rising edge at `delay`.
+
+        shifts moves the regular edges one by one (s, later when positive); edges beyond it keep time.
 
         The source starts at its mean level, where the AC-coupled buffer's operating point puts its
         input, so the first edges are squared as in steady state. With reset_pulse, one early
@@ -146,11 +153,12 @@ class Bench:
             earliest = EARLIEST_REF
         if delay < earliest:
             raise measure.MeasureError(f"reference edge at {delay:.3e} s comes before {earliest:.2e} s")
-        start = delay
-        while start < stop:
+        index = 0
+        while delay + index * T_REF < stop:
+            start = delay + index * T_REF + (shifts[index] if index < len(shifts) else 0.0)
             points += [(start, 0.0), (start + edge, self.vddl), (start + T_REF / 2, self.vddl),
                        (start + T_REF / 2 + edge, 0.0)]
-            start += T_REF
+            index += 1
         pwl = " ".join(f"{time:.6e} {level:g}" for time, level in points)
         return f"vrefsrc refsrc 0 pwl({pwl})\nrrefsrc refsrc refin 50"
 
@@ -404,23 +412,28 @@ print delay
             raise measure.MeasureError("the reference buffer run printed no delay")
         return float(value[-1].split("=")[1])
 
-    def settle_deck(self, band, fit, start, ref_delay, first_fb, edge, stop):
+    def settle_deck(self, band, fit, start, ref_delay, first_fb, edge, stop, shifts=()):
         """The phase path on transistors around the bench aid's oscillator and dividers.
 
         vc and vi start at `start` (V) and the aid's first fb edge comes at first_fb, which must lie in
-        the first half period so that fb starts low and sets no flop in the operating point.
+        the first half period so that fb starts low and sets no flop in the operating point. With
+        shifts, the reference edges move one by one and the aid runs at exactly F_VCO whatever vc, so
+        that each cycle's phase error is set by the source; vc still carries the loop's ripple.
         """
         if not 0 < first_fb < T_REF / 2:
             raise measure.MeasureError(f"the bench aid's first fb edge at {first_fb:.3e} s would start fb high")
         codes, pins = self.codes(band)
+        law = (F_VCO, 0.0, 0.0) if shifts else (fit["f0"], fit["kv"], fit["kv2"])
         body = f"""{codes}
-{self.reference(ref_delay, stop, reset_pulse=False)}
+{self.reference(ref_delay, stop, reset_pulse=False, shifts=shifts)}
 {self.bias_lines(pins)}
 xrefbuf vddl 0 refin ref refbuf
 xpfd vddl 0 ref fb up upb dn dnb low outwin pfd
-xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
+xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high pumpvc pumpvi cp
+vintovc pumpvc vc 0
+vintovi pumpvi vi 0
 xlf vdd vddl 0 vc vi vpre low lf
-xosc vddl 0 vc fb vco_divider f0={fit['f0']:.6e} v0={V_START} kv={fit['kv']:.6e} kv2={fit['kv2']:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={first_fb:.6e}
+xosc vddl 0 vc fb vco_divider f0={law[0]:.6e} v0={V_START} kv={law[1]:.6e} kv2={law[2]:.6e} fnom={F_VCO:.6e} ratio={RATIO} tfb={first_fb:.6e}
 + rport={fit['rport']:.6g} cport={fit['cport']:.6g} edge={edge:.4e}
 cfbload fb 0 6f ; estimate of the pfd and counter inputs
 .ic v(vc)={start:.5f} v(vi)={start:.5f} {self.start_state(start)}
@@ -431,9 +444,24 @@ cfbload fb 0 6f ; estimate of the pfd and counter inputs
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.dat v(ref) v(fb) v(vc) v(vi)
+wrdata settle.dat v(ref) v(fb) v(vc) v(vi) i(vintovc) i(vintovi) v(up) v(dn)
 .endc"""
         return self.deck("lock settling run, behavioural oscillator and dividers", body, behavioural=True)
+
+    def charge_table(self, band, fit, vc, ref_delay, first_fb, edge, name, errors=CHARGE_ERRORS,
+                     repeat=CHARGE_REPEAT):
+        """Net charge per cycle into vc and vi against the phase error, on the settling runs' own deck.
+
+        The deck starts at vc with one cycle at zero error (ref_delay puts the buffered ref edge on the
+        aid's fb edge), then holds each error for `repeat` cycles by moving the reference edges. Returns
+        charge_rows of the run.
+        """
+        plan = [0.0] + [error for error in errors for _ in range(repeat)]
+        stop = first_fb + len(plan) * T_REF
+        deck = self.settle_deck(band, fit, vc, ref_delay, first_fb, edge, stop, shifts=[-error for error in plan])
+        self.run_one(deck, name)
+        wave = measure.read_wrdata(self.folder / name / "settle.dat")
+        return dict(charge_rows(wave, first_fb, plan, repeat, self.vddl), vc=vc)
 
     def pll_deck(self, band, vc, vi, ref_delay, stop, save_tank=True, pump=True, warm=None, idle=False):
         """The whole transistor loop from vc and vi.
@@ -750,6 +778,59 @@ def loop_edges(wave, vddl):
                             vddl / 2)
     fb = measure.crossings(wave["time"], wave["v(fb)"], vddl / 2)
     return ref[ref >= EARLIEST_REF], fb
+
+
+def charge_rows(wave, first_fb, plan, repeat, vddl):
+    """The charge table of a run whose cycle k has its fb edge near first_fb + k T_REF.
+
+    plan holds the aimed error of every cycle, one settling cycle and then each error `repeat` times.
+    The last cycle of each error is read over one period from 0.6 ns before its fb edge, which holds
+    both pulses and the tail of the up current. Its error comes from the edges at the PFD and must
+    lie within 20 ps of the aim. Returns arrays errors, q_vc, q_vi, up_width and dn_width (s and C).
+    """
+    time = wave["time"]
+    ref = measure.crossings(time, wave["v(ref)"], vddl / 2)
+    fb = measure.crossings(time, wave["v(fb)"], vddl / 2)
+    if repeat < 1 or (len(plan) - 1) % repeat:
+        raise measure.MeasureError("the charge plan does not hold whole repeats")
+    rows = dict(errors=[], q_vc=[], q_vi=[], up_width=[], dn_width=[])
+    for index in range(repeat, len(plan), repeat):
+        moment = first_fb + index * T_REF
+        near_fb = fb[np.abs(fb - moment) < 0.3e-9]
+        near_ref = ref[np.abs(ref - (moment - plan[index])) < 0.3e-9]
+        if near_fb.size != 1 or near_ref.size != 1:
+            raise measure.MeasureError(f"cycle {index} of the charge run has no single ref and fb edge")
+        error = float(near_fb[0] - near_ref[0])
+        if abs(error - plan[index]) > 20e-12:
+            raise measure.MeasureError(f"cycle {index} of the charge run is at {error:.3e} s, aimed at "
+                                       f"{plan[index]:.3e} s")
+        start = near_fb[0] - 0.6e-9
+        if start + T_REF > time[-1]:
+            raise measure.MeasureError(f"the charge run ends inside cycle {index}")
+        inside = (time >= start) & (time <= start + T_REF)
+        rows["errors"].append(error)
+        for key, column in (("q_vc", "i(vintovc)"), ("q_vi", "i(vintovi)")):
+            rows[key].append(float(np.trapezoid(wave[column][inside], time[inside])))
+        for key, value in pulse_widths(wave, float(near_fb[0]), vddl).items():
+            rows[key].append(value)
+    return {key: np.array(values) for key, values in rows.items()}
+
+
+def pulse_widths(wave, moment, vddl):
+    """Widths of the up and dn pulses that rise within 0.6 ns of `moment`."""
+    time = wave["time"]
+    widths = {}
+    for name in ("up", "dn"):
+        rise = measure.crossings(time, wave[f"v({name})"], vddl / 2, "rise")
+        fall = measure.crossings(time, wave[f"v({name})"], vddl / 2, "fall")
+        rise = rise[np.abs(rise - moment) < 0.6e-9]
+        if rise.size != 1:
+            raise measure.MeasureError(f"{name} has {rise.size} pulses at the compared edges")
+        after = fall[fall > rise[0]]
+        if after.size < 1:
+            raise measure.MeasureError(f"{name} does not fall after its pulse")
+        widths[f"{name}_width"] = float(after[0] - rise[0])
+    return widths
 
 
 def cpu_minutes():

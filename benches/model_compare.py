@@ -61,6 +61,30 @@ def print_blocks(blocks, parameters):
     print(f"model_vpre = {parameters.vpre:.4f}")
 
 
+def charge_parameters(table, passive, vpre, tuning, port):
+    """The model of a settling run: pumps, PFD and extra charge from the run's charge table, filter by AC."""
+    gains, pulse, skew, (errors, extra_vc, extra_vi) = loop_fit.charge_curve(table)
+    return LoopParameters(f_ref=F_REF, ratio=RATIO, **gains, pulse=pulse, r=passive["r"], c1=passive["c1"],
+                          c2=passive["c2"], rport=port[0], cport=port[1], tuning=tuning, skew=skew,
+                          vpre=vpre, rpreset_vc=passive["rpreset_vc"], rpreset_vi=passive["rpreset_vi"],
+                          charge_errors=tuple(errors), charge_vc=tuple(extra_vc), charge_vi=tuple(extra_vi))
+
+
+def print_charges(name, table, parameters):
+    print(f"# {name} charge table at vc {table['vc']:.4f} V: net charge per cycle against the phase error, "
+          "each error held for several cycles on the run's own deck")
+    for error, into_vc, into_vi in zip(table["errors"], table["q_vc"], table["q_vi"]):
+        print(f"# {error * 1e12:8.2f} ps {into_vc * 1e15:8.2f} fC into vc {into_vi * 1e15:7.3f} fC into vi")
+    for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
+        print(f"{name}_model_{key}_ua = {getattr(parameters, key) * 1e6:.2f}")
+    print(f"{name}_model_pulse_ps = {parameters.pulse * 1e12:.1f}")
+    print(f"{name}_model_skew_ps = {parameters.skew * 1e12:.1f}")
+    into_vc, into_vi = parameters.extra_charge(0.0)
+    print(f"{name}_model_extra_vc_fc = {into_vc * 1e15:.2f}")
+    print(f"{name}_model_extra_vi_fc = {into_vi * 1e15:.3f}")
+    print(f"{name}_charge_zero_ps = {loop_fit.zero_charge_error(table) * 1e12:.2f}")
+
+
 def band_tuning(band, fit):
     """A table holding one band, the bench aid's quadratic law."""
     volts = np.array(TUNING_GRID)
@@ -69,26 +93,29 @@ def band_tuning(band, fit):
     return Tuning(volts, hertz)
 
 
-def agreement(bench, blocks, band, fit, runs):
+def agreement(bench, passive, vpre, band, fit, runs):
     """The model against each settling run from that run's start, over its whole response.
 
-    runs: {name: (start V, errors s)}. The model starts with vc and vi at the run's start and the
-    run's first error, with the pumps taken at the middle of the run's vc span. Returns the largest
-    share over the runs and writes each comparison for the plots.
+    runs: {name: (start V, errors s, reference drift s, charge table)}. The model starts with vc and vi
+    at the run's start and the run's first error, with its ref edges moved as the run's own, and its
+    pumps from the charge table taken at the middle of the run's vc span. Returns the largest share
+    over the runs and writes each comparison for the plots.
     """
     port = (fit["rport"], fit["cport"])
     shares = {}
-    for name, (start, errors) in runs.items():
-        middle = 0.5 * (start + fit["v_lock"])
-        parameters = loop_parameters(blocks, middle, band_tuning(band, fit), port)
+    for name, (start, errors, reference, table) in runs.items():
+        parameters = charge_parameters(table, passive, vpre, band_tuning(band, fit), port)
         parameters.save(bench.folder / f"loop_parameters_{name}.json")
-        model = loop_fit.model_errors(parameters, band, start, start, errors[0], errors.size)
+        print_charges(name, table, parameters)
+        model = loop_fit.model_errors(parameters, band, start, start, errors[0], errors.size, reference)
         shares[name] = loop_fit.response_share(model, errors)
-        table = np.column_stack([np.arange(errors.size), errors * 1e12, model * 1e12])
-        np.savetxt(bench.folder / f"model_{name}.csv", table, fmt="%.4f", delimiter=",",
-                   header=f"cycle,{name}_ps,model_ps", comments="")
+        table_out = np.column_stack([np.arange(errors.size), errors * 1e12, model * 1e12, reference * 1e12])
+        np.savetxt(bench.folder / f"model_{name}.csv", table_out, fmt="%.4f", delimiter=",",
+                   header=f"cycle,{name}_ps,model_ps,reference_ps", comments="")
         print(f"# model against the {name} run from vc {start:.4f} V and its first error, {errors.size} "
-              f"reference cycles ({errors.size * T_REF * 1e9:.0f} ns), pumps at {middle:.3f} V")
+              f"reference cycles ({errors.size * T_REF * 1e9:.0f} ns)")
         print(f"{name}_model_error_pct = {shares[name] * 100:.1f}")
         print(f"{name}_model_largest_ps = {np.max(np.abs(errors)) * 1e12:.1f}")
+        print(f"{name}_model_last_ps = {model[-1] * 1e12:.2f}")
+        print(f"{name}_reference_drift_ps = {reference[-1] * 1e12:.2f}")
     return max(shares.values())

@@ -125,6 +125,26 @@ class LoopParameters:
     vpre: float = 0.9                   # preset level from the bias block
     rpreset_vc: float = 20e3            # preset switch from vpre to vc
     rpreset_vi: float = 5e3             # preset switch from vpre to vi
+    # Charge per cycle that the pumps give beyond their rectangular pulses, against the phase error
+    # (fb minus ref at the PFD's inputs, s), added to vc and vi at each reset of the PFD. It holds
+    # the slow rise and tail of the up current and the PFD's widths, which move with the error.
+    charge_errors: tuple = ()
+    charge_vc: tuple = ()               # C
+    charge_vi: tuple = ()
+
+    def __post_init__(self):
+        sizes = {len(self.charge_errors), len(self.charge_vc), len(self.charge_vi)}
+        if len(sizes) != 1:
+            raise ModelError("the extra charge table's columns differ in length")
+        if len(self.charge_errors) == 1 or np.any(np.diff(self.charge_errors) <= 0):
+            raise ModelError("the extra charge table needs two or more rising phase errors")
+
+    def extra_charge(self, error):
+        """Charge into vc and vi beyond the rectangular pulses at a phase error, held beyond the table."""
+        if not len(self.charge_errors):
+            return 0.0, 0.0
+        return (float(np.interp(error, self.charge_errors, self.charge_vc)),
+                float(np.interp(error, self.charge_errors, self.charge_vi)))
 
     def frequency(self, band, volts):
         return self.tuning.frequency(band, volts)
@@ -142,6 +162,8 @@ class LoopParameters:
 
     def to_dict(self):
         data = {item.name: getattr(self, item.name) for item in fields(self) if item.name != "tuning"}
+        data.update({name: [float(value) for value in data[name]]
+                     for name in ("charge_errors", "charge_vc", "charge_vi")})
         data["tuning"] = self.tuning.to_dict()
         return data
 
@@ -156,6 +178,8 @@ class LoopParameters:
         if missing:
             raise ModelError(f"loop parameters {sorted(missing)} are missing")
         data["tuning"] = Tuning.from_dict(data["tuning"])
+        for name in ("charge_errors", "charge_vc", "charge_vi"):
+            data[name] = tuple(data.get(name, ()))
         return cls(**data)
 
     def save(self, path):
@@ -247,11 +271,12 @@ class Filter:
 class Loop:
     """The loop at one band, started with vc, vi and a phase error (fb minus ref, s) at the first ref edge.
 
-    Reference edges come at k / f_ref for k = 1, 2, ... The gate node starts at vc, the PFD idle and the
-    pumps enabled. The VCO runs from the tuning table at the gate node's voltage.
+    Reference edges come at k / f_ref for k = 1, 2, ..., each moved by its entry of `reference` (s, later
+    when positive) where given. The gate node starts at vc, the PFD idle and the pumps enabled. The VCO
+    runs from the tuning table at the gate node's voltage.
     """
 
-    def __init__(self, parameters, band, vc, vi, phase=0.0):
+    def __init__(self, parameters, band, vc, vi, phase=0.0, reference=()):
         p = parameters
         if p.ratio < 1 or p.f_ref <= 0:
             raise ModelError("ratio and f_ref must be positive")
@@ -260,6 +285,10 @@ class Loop:
         self.parameters = p
         self.band = band
         self.period = 1 / p.f_ref
+        self.reference = np.asarray(reference, dtype=float)
+        if self.reference.ndim != 1 or not np.all(np.isfinite(self.reference)) or \
+                np.any(np.abs(self.reference) >= self.period / 4):
+            raise ModelError("the reference edges must each move by under a quarter period")
         self.filters = {False: Filter(p, preset=False), True: Filter(p, preset=True)}
         self.preset_on = False
         self.vpre = 0.0
@@ -267,12 +296,13 @@ class Loop:
         self.state = np.array(x, dtype=float)
         self.time = 0.0
         self.ref_index = 0
-        first_fb = self.period + phase
+        first_fb = self.ref_time(1) + phase
         self.fb_phase = 1.0 - first_fb * self.vco_frequency() / p.ratio   # fb cycles
         self.next_fb = 1                                                    # phase of the next fb edge
         self.up = self.dn = False
         self.reset_at = np.inf
         self.first_set = None
+        self.error_at_reset = 0.0                                           # phase error of the pulse pair
         self.pending = []                                                   # (time, side) of flop inputs
         self.outwin = False
         self.fb_edges = 0
@@ -383,6 +413,9 @@ class Loop:
         setattr(self, side, True)
         if self.up and self.dn:
             self.reset_at = self.time + self.parameters.pulse
+            # back from the flops to the PFD's inputs, where the extra charge was measured
+            apart = self.time - self.first_set
+            self.error_at_reset = (apart if side == "dn" else -apart) - self.parameters.skew
             outside = self.time - self.first_set > self.parameters.window
             self.outwin |= outside
             return outside
@@ -418,9 +451,18 @@ class Loop:
                 self.up = self.dn = False
                 self.reset_at = np.inf
                 self.first_set = None
+                into_vc, into_vi = self.parameters.extra_charge(self.error_at_reset)
+                p = self.parameters
+                self.state[Filter.VC] += into_vc / p.c2
+                self.state[Filter.VI] += into_vi / p.c1
         return edges, outside
 
     # RUNS
+
+    def ref_time(self, index):
+        """Time of reference edge `index` (1, 2, ...)."""
+        moved = self.reference[index - 1] if index <= self.reference.size else 0.0
+        return index * self.period + moved
 
     def phase_error(self):
         """fb minus ref at this ref edge, s: how far the fb edge of the same index is late."""
@@ -433,7 +475,7 @@ class Loop:
         error, vc, vi, outside = (np.empty(cycles), np.empty(cycles), np.empty(cycles),
                                   np.zeros(cycles, dtype=bool))
         for k in range(cycles):
-            edges, late = self._step_to((self.ref_index + 1) * self.period)
+            edges, late = self._step_to(self.ref_time(self.ref_index + 1))
             self.fb_edges += edges
             self.ref_index += 1
             error[k], vc[k], vi[k] = self.phase_error(), self.vc, self.vi

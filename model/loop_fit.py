@@ -50,6 +50,59 @@ def leaks(pumps, pulse, skew, period):
             (pumps["q_vi"] - pumps["ii_up"] * up + pumps["ii_dn"] * dn) / period)
 
 
+def charge_curve(table):
+    """Pump gains, pulse, skew and the extra charge of the model from a charge table.
+
+    table: errors (fb minus ref at the PFD, s), q_vc and q_vi (C per cycle), up_width and dn_width (s),
+    one entry a row. The rectangular gains are the slopes from the row nearest zero error to each end
+    of the table, and the pulse and skew come from that row's widths. Whatever the rectangular pulses do not
+    give at each error becomes the extra charge, so the model meets every row of the table exactly.
+    Returns (gains dict, pulse, skew, (errors, extra into vc, extra into vi)).
+    """
+    try:
+        columns = [np.asarray(table[key], dtype=float) for key in ("errors", "q_vc", "q_vi", "up_width", "dn_width")]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the charge table lacks a column") from None
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or columns[0].size < 3:
+        raise MeasureError("the charge table needs three or more rows of equal columns")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise MeasureError("a charge table entry is not finite")
+    order = np.argsort(columns[0])
+    errors, q_vc, q_vi, up_widths, dn_widths = (column[order] for column in columns)
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("the charge table holds one error twice")
+    zero = int(np.argmin(np.abs(errors)))
+    if zero in (0, errors.size - 1):
+        raise MeasureError("the charge table does not reach both sides of zero error")
+    late, early = errors[-1] - errors[zero], errors[zero] - errors[0]
+    gains = dict(ip_up=(q_vc[-1] - q_vc[zero]) / late, ip_dn=(q_vc[zero] - q_vc[0]) / early,
+                 ii_up=(q_vi[-1] - q_vi[zero]) / late, ii_dn=(q_vi[zero] - q_vi[0]) / early)
+    for name, value in gains.items():
+        if not value > 0:
+            raise MeasureError(f"pump gain {name} of the charge table is {value:.3e} A, not a current of the "
+                               "right sign")
+    pulse, skew = pulse_and_skew(up_widths[zero], dn_widths[zero], errors[zero])
+    apart = errors + skew
+    width_up = pulse + np.maximum(apart, 0.0)
+    width_dn = pulse + np.maximum(-apart, 0.0)
+    extra_vc = q_vc - gains["ip_up"] * width_up + gains["ip_dn"] * width_dn
+    extra_vi = q_vi - gains["ii_up"] * width_up + gains["ii_dn"] * width_dn
+    return gains, pulse, skew, (errors, extra_vc, extra_vi)
+
+
+def zero_charge_error(table):
+    """Phase error at which the charge into vc and vi together crosses zero, linear between rows."""
+    errors = np.asarray(table["errors"], dtype=float)
+    total = np.asarray(table["q_vc"], dtype=float) + np.asarray(table["q_vi"], dtype=float)
+    order = np.argsort(errors)
+    errors, total = errors[order], total[order]
+    crossing = np.nonzero((total[:-1] < 0) & (total[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise MeasureError("the charge table does not cross zero exactly once")
+    k = crossing[0]
+    return float(errors[k] - total[k] * (errors[k + 1] - errors[k]) / (total[k + 1] - total[k]))
+
+
 def pump_at(currents, vc):
     """Pump currents at vc, linear between the measured control voltages and held beyond them."""
     volts = np.array(sorted(currents))
@@ -196,9 +249,26 @@ def extremes(rows):
 
 # STEP AGREEMENT
 
-def model_errors(parameters, band, vc, vi, first_error, cycles):
-    """The model's phase error at `cycles` ref edges, started at the transistor run's first error."""
-    return Loop(parameters, band, vc, vi, first_error).run(cycles).error
+def model_errors(parameters, band, vc, vi, first_error, cycles, reference=()):
+    """The model's phase error at `cycles` ref edges, started at the transistor run's first error.
+
+    reference moves the model's ref edges as the run's own moved (reference_drift).
+    """
+    return Loop(parameters, band, vc, vi, first_error, reference).run(cycles).error
+
+
+def reference_drift(edges, period):
+    """How far each ref edge of a run lies from a regular train started at its first edge (s).
+
+    The reference buffer's coupling settles during the first tens of cycles, so the edges at the PFD
+    move by several ps while the source keeps time. A missing or doubled edge is refused.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("the run has fewer than two ref edges")
+    if np.any(np.abs(np.diff(edges) - period) > period / 4):
+        raise MeasureError("the run's ref edges are not one a period")
+    return edges - edges[0] - period * np.arange(edges.size)
 
 
 def step_share(model, transistor, step):

@@ -226,3 +226,55 @@ def test_leak_moves_the_null(leak):
     error = loop.run(3000).error
     expected = -leak / F_REF / (p.ip + p.ii)
     assert np.mean(error[-50:]) == pytest.approx(expected, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("charge", [1e-15, -1e-15])
+def test_extra_charge_moves_the_null(charge):
+    p = with_port(charge_errors=(-100e-12, 100e-12), charge_vc=(charge, charge), charge_vi=(0.0, 0.0))
+    error = Loop(p, 0, 0.9, 0.9, 0.0).run(3000).error
+    # the same charge as a standing current moves the null alike
+    expected = -charge / (p.ip + p.ii)
+    assert np.mean(error[-50:]) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_extra_charge_follows_the_error():
+    # a charge that grows with the error raises the loop's gain, so the step settles faster
+    gain = 100e-6
+    p = with_port(charge_errors=(-100e-12, 100e-12), charge_vc=(-gain * 100e-12, gain * 100e-12),
+                  charge_vi=(0.0, 0.0))
+    plain = step_run(with_port(), 40)
+    stronger = step_run(p, 40)
+    assert np.all(np.abs(stronger[5:12]) < np.abs(plain[5:12]))
+    assert step_run(dataclasses.replace(p, charge_vc=(gain * 100e-12, -gain * 100e-12)), 40)[10] > plain[10]
+
+
+@pytest.mark.parametrize("changes", [dict(charge_errors=(0.0, 1e-12), charge_vc=(0.0,), charge_vi=(0.0, 0.0)),
+                                     dict(charge_errors=(1e-12, 0.0), charge_vc=(0.0, 0.0), charge_vi=(0.0, 0.0)),
+                                     dict(charge_errors=(0.0,), charge_vc=(0.0,), charge_vi=(0.0,))])
+def test_extra_charge_refuses_a_bad_table(changes):
+    with pytest.raises(ModelError):
+        with_port(**changes)
+
+
+def test_extra_charge_round_trips(tmp_path):
+    p = with_port(charge_errors=(-1e-11, 2e-11), charge_vc=(1e-15, 2e-15), charge_vi=(0.0, 3e-16))
+    p.save(tmp_path / "loop.json")
+    back = LoopParameters.load(tmp_path / "loop.json")
+    assert back.extra_charge(5e-12) == pytest.approx(p.extra_charge(5e-12))
+    assert back.extra_charge(5e-12)[0] == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_moved_reference_edges_move_the_error(shift):
+    # a reference that steps later by `shift` at the 11th edge makes that edge's error smaller by it
+    plain = Loop(with_port(), 0, 0.9, 0.9, 0.0).run(12).error
+    reference = np.where(np.arange(12) >= 10, shift, 0.0)
+    moved = Loop(with_port(), 0, 0.9, 0.9, 0.0, reference).run(12).error
+    assert moved[:10] == pytest.approx(plain[:10], abs=1e-16)
+    assert moved[10] - plain[10] == pytest.approx(-shift, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("reference", [[0.0, 0.6e-9], [0.0, np.nan], [[0.0]]])
+def test_moved_reference_refuses_a_bad_train(reference):
+    with pytest.raises(ModelError):
+        Loop(with_port(), 0, 0.9, 0.9, 0.0, reference)

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -40,3 +41,69 @@ def test_short_and_long_runs_are_told_apart(tmp_path):
 @pytest.mark.parametrize("band, vc", [(0, 0.4), (15, 1.4), (7, 0.6000000000000001)])
 def test_point_names_round_trip(band, vc):
     assert loop_decks.name_point(loop_decks.point_name(band, vc, "tune")) == (band, round(vc, 3))
+
+
+# CHARGE TABLE
+
+def pulse_train(time, starts, width, high=1.2, edge=20e-12):
+    """Trapezoid pulses of `width` (at half height) rising at `starts`."""
+    level = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time - start - width + edge / 2) / edge, 0, 1)
+        level = np.maximum(level, high * (rise - fall))
+    return level
+
+
+def charge_wave(plan, first_fb=0.95e-9, up=240e-6, dn=200e-6, pulse=90e-12, swap=False):
+    """A run that holds plan's errors, with rectangular pump currents under the PFD's pulses."""
+    time = np.arange(0, first_fb + (len(plan) + 0.5) * loop_decks.T_REF, 1e-12)
+    fb = np.array([first_fb + k * loop_decks.T_REF for k in range(len(plan))])
+    ref = fb - np.array(plan)
+    if swap:
+        ref, fb = fb, ref
+    up_start, dn_start = ref, fb
+    up_width = pulse + np.maximum(fb - ref, 0)
+    dn_width = pulse + np.maximum(ref - fb, 0)
+    up_level = sum(pulse_train(time, [s], w) for s, w in zip(up_start, up_width))
+    dn_level = sum(pulse_train(time, [s], w) for s, w in zip(dn_start, dn_width))
+    wave = {"time": time, "v(ref)": pulse_train(time, ref, 1e-9), "v(fb)": pulse_train(time, fb, 1e-9),
+            "v(up)": up_level, "v(dn)": dn_level,
+            "i(vintovc)": (up * up_level - dn * dn_level) / 1.2,
+            "i(vintovi)": (up * up_level - dn * dn_level) / 12}
+    return wave, up_width, dn_width
+
+
+PLAN = [0.0] + [error for error in (-80e-12, 0.0, 40e-12) for _ in range(2)]
+
+
+def test_charge_rows_read_each_error_once():
+    wave, up_width, dn_width = charge_wave(PLAN)
+    rows = loop_decks.charge_rows(wave, 0.95e-9, PLAN, 2, 1.2)
+    assert rows["errors"] == pytest.approx([-80e-12, 0.0, 40e-12], abs=0.05e-12)
+    expected = [240e-6 * up_width[k] - 200e-6 * dn_width[k] for k in (2, 4, 6)]
+    assert rows["q_vc"] == pytest.approx(expected, rel=1e-3)
+    assert rows["q_vi"] == pytest.approx(np.array(expected) / 10, rel=1e-3)
+    assert rows["up_width"] == pytest.approx([90e-12, 90e-12, 130e-12], abs=0.05e-12)
+    assert rows["dn_width"] == pytest.approx([170e-12, 90e-12, 90e-12], abs=0.05e-12)
+
+
+def test_charge_rows_refuse_swapped_edges():
+    wave, _, _ = charge_wave(PLAN, swap=True)
+    with pytest.raises(loop_decks.measure.MeasureError):
+        loop_decks.charge_rows(wave, 0.95e-9, PLAN, 2, 1.2)
+
+
+@pytest.mark.parametrize("garble", ["short", "no fb", "uneven plan"])
+def test_charge_rows_refuse_a_garbled_run(garble):
+    wave, _, _ = charge_wave(PLAN)
+    plan = PLAN
+    if garble == "short":
+        keep = wave["time"] < 0.95e-9 + 6.5 * loop_decks.T_REF
+        wave = {key: value[keep] for key, value in wave.items()}
+    elif garble == "no fb":
+        wave["v(fb)"] = np.where(np.abs(wave["time"] - (0.95e-9 + 4 * loop_decks.T_REF)) < 0.3e-9, 0.0, wave["v(fb)"])
+    else:
+        plan = PLAN[:-1]
+    with pytest.raises(loop_decks.measure.MeasureError):
+        loop_decks.charge_rows(wave, 0.95e-9, plan, 2, 1.2)

@@ -245,3 +245,105 @@ def test_recorded_run_meets_its_fitted_model(name):
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_recorded_run_fails_pumps_at_half_and_twice(name, scale):
     assert loop_fit.response_share(*recorded(name, scale)) > 0.20
+
+
+# CHARGE TABLE
+
+ERRORS = np.array([-150, -80, -40, -20, -10, -5, 3, 6, 10, 20, 40, 80, 150]) * 1e-12
+
+
+def rectangular(up=240e-6, dn=200e-6, pulse=90e-12, skew=-3e-12, extra=0.0, errors=ERRORS):
+    """The charge table of rectangular pumps, widths as the PFD gives them, and a charge per cycle."""
+    apart = errors + skew
+    width_up = pulse + np.maximum(apart, 0.0)
+    width_dn = pulse + np.maximum(-apart, 0.0)
+    pulses = up * width_up - dn * width_dn
+    return dict(errors=errors, q_vc=pulses + extra, q_vi=pulses / 10, up_width=width_up, dn_width=width_dn)
+
+
+def test_charge_curve_gives_rectangular_pumps_back():
+    gains, pulse, skew, (errors, extra_vc, extra_vi) = loop_fit.charge_curve(rectangular())
+    assert gains["ip_up"] == pytest.approx(240e-6)
+    assert gains["ip_dn"] == pytest.approx(200e-6)
+    assert gains["ii_up"] == pytest.approx(24e-6)
+    assert gains["ii_dn"] == pytest.approx(20e-6)
+    assert (pulse, skew) == pytest.approx((90e-12, -3e-12))
+    assert np.max(np.abs(extra_vc)) < 1e-20 and np.max(np.abs(extra_vi)) < 1e-21
+
+
+@pytest.mark.parametrize("extra", [3e-15, -3e-15])
+def test_charge_curve_keeps_a_charge_per_cycle_apart(extra):
+    gains, _, _, (_, extra_vc, _) = loop_fit.charge_curve(rectangular(extra=extra))
+    assert gains["ip_up"] == pytest.approx(240e-6)
+    assert extra_vc == pytest.approx(np.full(ERRORS.size, extra), abs=1e-20)
+
+
+def test_charge_curve_takes_a_bend_near_zero_as_extra_charge():
+    table = rectangular()
+    # the row nearest zero and the ends set the gains, so the bend lies between them
+    bend = np.where((np.abs(ERRORS) < 15e-12) & (np.abs(ERRORS - 3e-12) > 1e-13), 2e-15 * np.sign(ERRORS), 0.0)
+    table["q_vc"] = table["q_vc"] + bend
+    _, _, _, (errors, extra_vc, _) = loop_fit.charge_curve(table)
+    assert extra_vc == pytest.approx(bend, abs=1e-20)
+
+
+def test_charge_curve_scales_with_the_pump_and_reads_rows_in_any_order():
+    table = rectangular(up=480e-6, dn=400e-6)
+    order = np.random.default_rng(3).permutation(ERRORS.size)
+    shuffled = {key: np.asarray(value)[order] for key, value in table.items()}
+    gains = loop_fit.charge_curve(shuffled)[0]
+    assert (gains["ip_up"], gains["ip_dn"]) == pytest.approx((480e-6, 400e-6))
+
+
+def test_charge_curve_refuses_a_pump_of_the_wrong_sign():
+    table = rectangular()
+    table["q_vc"] = -table["q_vc"]
+    with pytest.raises(MeasureError):
+        loop_fit.charge_curve(table)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short", "one side", "twice"])
+def test_charge_curve_refuses_a_garbled_table(garble):
+    table = rectangular()
+    if garble == "missing":
+        del table["dn_width"]
+    elif garble == "nan":
+        table["q_vi"] = table["q_vi"].copy()
+        table["q_vi"][3] = np.nan
+    elif garble == "short":
+        table["q_vc"] = table["q_vc"][:-1]
+    elif garble == "one side":
+        table = rectangular(errors=ERRORS[ERRORS > 0])
+    else:
+        table = rectangular(errors=np.concatenate([ERRORS, [10e-12]]))
+    with pytest.raises(MeasureError):
+        loop_fit.charge_curve(table)
+
+
+@pytest.mark.parametrize("extra", [2e-15, -2e-15])
+def test_zero_charge_error(extra):
+    table = rectangular(up=200e-6, dn=200e-6, skew=-3e-12, extra=extra)
+    # 200 uA into vc and 20 uA into vi against the extra charge into vc alone
+    expected = -extra / 220e-6 + 3e-12
+    assert loop_fit.zero_charge_error(table) == pytest.approx(expected, abs=0.01e-12)
+    reverse = {key: np.asarray(value)[::-1] for key, value in table.items()}
+    assert loop_fit.zero_charge_error(reverse) == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_zero_charge_error_needs_a_crossing():
+    table = rectangular(extra=1e-12)
+    with pytest.raises(MeasureError):
+        loop_fit.zero_charge_error(table)
+
+
+def test_reference_drift_of_a_settling_buffer():
+    drift = np.concatenate([np.linspace(0, -10e-12, 60), np.full(40, -10e-12)])
+    edges = 1e-9 + 2e-9 * np.arange(100) + drift
+    assert loop_fit.reference_drift(edges, 2e-9) == pytest.approx(drift, abs=1e-18)
+    assert loop_fit.reference_drift(edges - 3e-12, 2e-9) == pytest.approx(drift, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [1e-9, 3e-9, 7e-9], [1e-9, 3e-9, 3.1e-9, 5e-9], [1e-9, np.nan]])
+def test_reference_drift_refuses_a_missing_edge(edges):
+    with pytest.raises(MeasureError):
+        loop_fit.reference_drift(edges, 2e-9)
