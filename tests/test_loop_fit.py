@@ -220,19 +220,22 @@ def test_response_share_refuses_a_garbled_run():
 
 
 # RECORDED SETTLING RUNS
-# The lock bench at typ wrote each run's errors with the model beside them, and the parameters it fitted.
+# The lock bench at typ wrote each run's errors with the model and the reference drift beside them,
+# and the parameters it fitted from the run's charge table.
 
-RECORDED = {"phase": 1.0242, "settle": 0.9017}         # each run's starting vc and vi, V
+RECORDED = {"phase": 0.92715, "settle": 0.90174}         # each run's starting vc and vi, V
 
 
 def recorded(name, scale=1.0):
     data = np.loadtxt(CASES / f"lock_typ_{name}.csv", delimiter=",", skiprows=2)
     parameters = LoopParameters.load(CASES / f"lock_typ_{name}_parameters.json")
-    parameters = dataclasses.replace(parameters, **{key: getattr(parameters, key) * scale
-                                                    for key in ("ip_up", "ip_dn", "ii_up", "ii_dn")})
-    errors = data[:, 1] * 1e-12
+    pump = {key: getattr(parameters, key) * scale for key in ("ip_up", "ip_dn", "ii_up", "ii_dn")}
+    pump.update({key: tuple(np.array(getattr(parameters, key)) * scale) for key in ("charge_vc", "charge_vi")})
+    parameters = dataclasses.replace(parameters, **pump)
+    errors, reference = data[:, 1] * 1e-12, data[:, 3] * 1e-12
     band = parameters.tuning.measured()[0]
-    model = loop_fit.model_errors(parameters, band, RECORDED[name], RECORDED[name], errors[0], errors.size)
+    model = loop_fit.model_errors(parameters, band, RECORDED[name], RECORDED[name], errors[0], errors.size,
+                                  reference)
     return model, errors
 
 

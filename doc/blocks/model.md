@@ -23,13 +23,16 @@ fb edge sets dn, and once both are set they clear `pulse` later. Edges that arri
 pending are lost, as they are in the flops. `skew` delays the dn flop behind its fb edge (or the up flop,
 when negative), which is how the fitted model carries the PFD's null offset. While up is set the
 proportional pump drives ip_up into vc and the integral pump ii_up into vi, and while dn is set they draw
-ip_dn and ii_dn. leak_vc and leak_vi flow whenever the pumps are enabled. The out-of-window flag is set
+ip_dn and ii_dn. leak_vc and leak_vi flow whenever the pumps are enabled. At each reset the
+pair's phase error, taken back to the PFD's inputs, picks an extra charge from the table
+`charge_errors`, `charge_vc` and `charge_vi` (linear between rows, held beyond them), which is added
+to vc and vi at once. The out-of-window flag is set
 when the second edge of a pair comes more than `window` after the first, or when the same side is set
 twice.
 
 | call | does |
 |---|---|
-| `Loop(parameters, band, vc, vi, phase)` | starts with the gate at vc, the PFD idle and the first fb edge `phase` after the first ref edge (s, fb minus ref) |
+| `Loop(parameters, band, vc, vi, phase, reference)` | starts with the gate at vc, the PFD idle and the first fb edge `phase` after the first ref edge (s, fb minus ref), and moves ref edge k by `reference[k - 1]` where given |
 | `preset(volts)` | closes the preset switches (rpreset_vc, rpreset_vi) to volts and stops the pumps |
 | `release()` | opens them, and the pumps follow the PFD from the next edge |
 | `run(cycles)` | returns, at each ref edge, the phase error (s), vc, vi and whether the flag was raised in that cycle |
@@ -44,6 +47,7 @@ VCO's phase and wrapped to half a cycle. It is measured as the lock bench measur
 | f_ref, ratio | 500 MHz, 32 | |
 | ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
 | leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what its own up and dn pulses give |
+| charge_errors, charge_vc, charge_vi | charge per cycle beyond the rectangular pulses, against the phase error | the lock bench only, from each settling run's charge table (below), which also gives that run's pump gains, pulse and skew, with no leak |
 | pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
 | window | smallest error that sets the flag | pfd alone, errors of 150 to 450 ps each way |
 | r, c1, c2 | filter, with the idle pump and the 5 fF wire estimate in C2 | AC run of cp and lf at 10 MHz, each node driven in turn |
@@ -106,27 +110,42 @@ both ends of the row are judged. Jitter comes from `model/noise.py` and cold sta
 
 ## Model agreement
 
-The lock bench compares the model with two settling runs at the corner, each 152 reference cycles
-long. Both have the bench aid's oscillator and dividers (`benches/behav/vco_divider.sp`), fitted to the
-loaded VCO at the corner, with the bias, reference buffer, PFD, pumps and filter as transistors. The
-aid follows its fitted law within 2.5 ps over 150 fb edges, so the runs judge the phase path and the
-filter against the model.
+The lock bench compares the model with two settling runs at the corner. Both have the bench aid's
+oscillator and dividers (`benches/behav/vco_divider.sp`), fitted to the loaded VCO at the corner, with
+the bias, reference buffer, PFD, pumps and filter as transistors. The aid follows its fitted law within
+2.5 ps over 150 fb edges, so the runs judge the phase path and the filter against the model.
 
-| run | start | what it holds |
-|---|---|---|
-| `phase` | vc and vi at the lock voltage, fb 100 ps late | a phase step |
-| `settle` | vc and vi at vpre, fb 100 ps late | a frequency step of K_v (v_lock - vpre) with the phase step |
+| run | start | length | what it holds |
+|---|---|---|---|
+| `phase` | vc and vi at the lock voltage, fb 100 ps late | 152 cycles | a phase step |
+| `settle` | vc and vi at vpre, fb 100 ps late | 500 cycles | a frequency step of K_v (v_lock - vpre) with the phase step |
 
-The model starts from each run's vc and vi and its first phase error, with the pumps taken at the middle
-of the run's span of vc. `step_error_pct` is the largest difference between the model's and the run's
-phase errors over the whole run, as a share of the run's largest phase error, worst of the two runs. A
-run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the fitted
-gains miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
+Each run's model takes its pumps from a charge table made on that run's own deck at the middle of the
+run's span of vc (`Bench.charge_table`). The aid runs there at exactly 16 GHz whatever vc, and the
+reference edges are moved so that fb lags ref by -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80
+and 150 ps in turn, five cycles each and in that order. The last cycle of each error is read: its
+error from the edges at the PFD and the net charge into vc and vi over one period from 0.6 ns before
+the fb edge. Holding each error for five cycles lets the replica amplifier trim the up source, as it
+does while the loop corrects, and vc on the filter carries each pulse's ripple into that trim. From
+the table (`loop_fit.charge_curve`):
 
-Both runs start the PFD idle and the pump's dump node at vc through `.ic` (`Bench.start_state`); the
-pump's DC-coupled drive needs no start state, and the aid's first fb edge comes in the first half period, so fb starts low
-and sets no flop in the operating point. The bench aid's fb edge is the 10 to 90 % rise of fb that the
-lock bench's warm-up measures on the whole deck at the corner.
+- ip_up, ii_up and ip_dn, ii_dn are the slopes from the row nearest zero error to each end,
+- pulse and skew come from that row's up and dn widths,
+- whatever these rectangular pulses do not give at each row is the extra charge, so the model meets
+  every row of the table, and there is no leak.
+
+The model starts from each run's vc and vi and its first phase error, and its ref edges move as the
+run's own did. The reference buffer's coupling settles over the first tens of cycles, so its edges at
+the PFD arrive about 10 ps earlier by the end of a run while the source keeps time
+(`loop_fit.reference_drift`). `step_error_pct` is the largest difference between the model's and the
+run's phase errors over the whole run, as a share of the run's largest phase error, worst of the two
+runs. A run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the
+fitted gains and charges miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
+
+Both runs start the PFD idle and the pump's dump node at vc through `.ic` (`Bench.start_state`), and
+the aid's first fb edge comes in the first half period, so fb starts low and sets no flop in the
+operating point. The aid's fb edge is the 10 to 90 % rise of fb that the lock bench's warm-up measures
+on the whole deck at the corner.
 
 ## Results
 

@@ -64,3 +64,10 @@ correct faster than the model: the phase step crosses zero near cycle 27 against
 -51.5 ps against -41.0 ps. The model's pump gains there come from the pump deck (200 to 206 uA up, 194 to
 198 uA down), and whether the loop sees larger gains with vc free than with vc held was not checked.
 model_agreement stays in `signoff/pending`.
+
+## After the pump's DC-coupled drive
+
+With the new drive the same comparison read 30.9, 36.8 and 28.2 % (clean-clone CI run of c92d1e0).
+The model's leak, read from the pump deck at zero error, was not a current but the leftover of
+rectangular pulses on a pump that is far from them, and the model's ref edges kept time while the
+reference buffer's delay settled during the runs. Both are mended in `model-zero-error-charge.md`.
