@@ -70,11 +70,14 @@ def charge_parameters(table, passive, vpre, tuning, port):
                           charge_errors=tuple(errors), charge_vc=tuple(extra_vc), charge_vi=tuple(extra_vi))
 
 
-def print_charges(name, table, parameters):
-    print(f"# {name} charge table at vc {table['vc']:.4f} V: net charge per cycle against the phase error, "
-          "each error held for several cycles on the run's own deck")
+def print_table(table):
+    print(f"# charge table at vc {table['vc']:.4f} V: net charge per cycle against the phase error, each "
+          "error held for several cycles on the settling runs' deck")
     for error, into_vc, into_vi in zip(table["errors"], table["q_vc"], table["q_vi"]):
         print(f"# {error * 1e12:8.2f} ps {into_vc * 1e15:8.2f} fC into vc {into_vi * 1e15:7.3f} fC into vi")
+
+
+def print_charges(name, table, parameters):
     for key in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
         print(f"{name}_model_{key}_ua = {getattr(parameters, key) * 1e6:.2f}")
     print(f"{name}_model_pulse_ps = {parameters.pulse * 1e12:.1f}")
@@ -98,12 +101,16 @@ def agreement(bench, passive, vpre, band, fit, runs):
 
     runs: {name: (start V, errors s, reference drift s, charge table)}. The model starts with vc and vi
     at the run's start and the run's first error, with its ref edges moved as the run's own, and its
-    pumps from the charge table taken at the middle of the run's vc span. Returns the largest share
-    over the runs and writes each comparison for the plots.
+    pumps from the charge table. Returns the largest share over the runs and writes each comparison
+    for the plots.
     """
     port = (fit["rport"], fit["cport"])
     shares = {}
+    printed = []
     for name, (start, errors, reference, table) in runs.items():
+        if not any(table is seen for seen in printed):
+            print_table(table)
+            printed.append(table)
         parameters = charge_parameters(table, passive, vpre, band_tuning(band, fit), port)
         parameters.save(bench.folder / f"loop_parameters_{name}.json")
         print_charges(name, table, parameters)

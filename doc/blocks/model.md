@@ -47,7 +47,7 @@ VCO's phase and wrapped to half a cycle. It is measured as the lock bench measur
 | f_ref, ratio | 500 MHz, 32 | |
 | ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
 | leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what its own up and dn pulses give |
-| charge_errors, charge_vc, charge_vi | charge per cycle beyond the rectangular pulses, against the phase error | the lock bench only, from each settling run's charge table (below), which also gives that run's pump gains, pulse and skew, with no leak |
+| charge_errors, charge_vc, charge_vi | charge per cycle beyond the rectangular pulses, against the phase error | the lock bench only, from the settling runs' charge table (below), which also gives their pump gains, pulse and skew, with no leak |
 | pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
 | window | smallest error that sets the flag | pfd alone, errors of 150 to 450 ps each way |
 | r, c1, c2 | filter, with the idle pump and the 5 fF wire estimate in C2 | AC run of cp and lf at 10 MHz, each node driven in turn |
@@ -120,8 +120,10 @@ the bias, reference buffer, PFD, pumps and filter as transistors. The aid follow
 | `phase` | vc and vi at the lock voltage, fb 100 ps late | 152 cycles | a phase step |
 | `settle` | vc and vi at vpre, fb 100 ps late | 500 cycles | a frequency step of K_v (v_lock - vpre) with the phase step |
 
-Each run's model takes its pumps from a charge table made on that run's own deck at the middle of the
-run's span of vc (`Bench.charge_table`). The aid runs there at exactly 16 GHz whatever vc, and the
+The model of both runs takes its pumps from one charge table, made on the runs' own deck with vc and
+vi starting halfway between vpre and the lock voltage (`Bench.charge_table`). Tables at the middle of
+each run's own span gave gains within 0.3 % of each other at typ and slow, so one serves both. The
+aid runs there at exactly 16 GHz whatever vc, and the
 reference edges are moved so that fb lags ref by -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80
 and 150 ps in turn, five cycles each and in that order. The last cycle of each error is read: its
 error from the edges at the PFD and the net charge into vc and vi over one period from 0.6 ns before
@@ -183,18 +185,26 @@ The jitter estimate at typ is led by the bias (0.161 ps), the pumps (0.093 ps), 
 chain (0.050 ps each).
 
 The lock bench's comparison (row model_agreement) over the whole settling runs, from `signoff sim` of
-the lock bench on the schematic (2026-12-21):
+the lock bench at commit 4b86981 with two workers, schematic (2026-12-21). That code made one charge
+table for each run, and the model reads the same with one table for both (typ, phase step: 4.7 % with
+either).
 
-| corner | phase step | frequency and phase step from vpre | run |
-|---|---|---|---|
-| typ | 11.4 % | 14.0 % | the present code |
-| slow | 25.3 % | 17.8 % | pulse and skew read at 1.4 V instead of the lock voltage, a slip since mended; compared again with the pulse read at 0.855 V: 25.4 and 16.7 % |
-| fast | 22.0 % | 22.4 % | leak taken with the phase path's pulses; compared again with the pump deck's own pulses: 15.8 and 17.8 % |
+| corner | phase step | frequency and phase step from vpre | zero of the charge table | phase step, run's residual and model's last error | from vpre, run's residual and model's last error |
+|---|---|---|---|---|---|
+| typ | 4.7 % | 4.5 % | +3.1 ps | +0.63 and -0.07 ps | +5.64 and +3.88 ps |
+| slow | 4.6 % | 5.4 % | +9.5 ps | +8.47 and +8.46 ps | +16.75 and +14.86 ps |
+| fast | 4.0 % | 3.6 % | +3.6 ps | -2.29 and -1.21 ps | +3.21 and +4.97 ps |
 
-The slips and the leak are in `doc/notes/lock-settling-start.md`, and the typ runs with the model beside them are drawn in `doc/plots/lock_model_phase_typ.png` and `doc/plots/lock_model_settle_typ.png`. At slow the transistors correct faster
-than the model: the phase step crosses zero near cycle 27 on transistors and near cycle 35 in the model,
-and turns at -51.5 ps against -41.0 ps. The cause is not found, and the row stands in `signoff/pending`.
-Before the settling run got its start state, it read 68.7, 129.1 and 90.3 % at typ, slow and fast
-(clean-clone CI run of 740d026). The whole transistor settling run of `make lock-whole` at typ (commit
-95cf53f, README) started at +388.3 ps, and the model started from that error stays within 38.8 ps of it
-over its 126 cycles, 10.0 % of the first error (`doc/plots/lock_model_whole_typ.png`).
+The typ runs with the model beside them are recorded in `tests/cases/lock_typ_phase.csv` and
+`tests/cases/lock_typ_settle.csv`, and the unit tests hold that pumps and extra charges at half and
+twice the fitted values read 41.0 and 48.9 % (phase step) and 55.8 and 56.6 % (from vpre) against
+them. The plots in `doc/plots/` still show the model of the earlier runs.
+
+Before the charge table, with the leak read from the pump deck, the comparison read 30.9, 36.8 and
+28.2 % at typ, slow and fast (clean-clone CI run of c92d1e0), and what went wrong is in
+`doc/notes/model-zero-error-charge.md`. Before the settling run got its start state, it read 68.7,
+129.1 and 90.3 % (clean-clone CI run of 740d026, `doc/notes/lock-settling-start.md`). The whole
+transistor settling run of `make lock-whole` at typ (commit 95cf53f, README) started at +388.3 ps,
+and the model of that time started from that error stays within 38.8 ps of it over its 126 cycles,
+10.0 % of the first error (`doc/plots/lock_model_whole_typ.png`). It was not compared with the charge
+table model.

@@ -46,3 +46,26 @@ first three, but that was not run within this machine's share.
 The model bench with two workers took 7.9 minutes and 10.9 core-minutes at typ (`signoff sim`,
 schematic), with no operating-point retry and its figures unchanged from the run of 740d026 (bandwidth
 4.68 to 6.22 MHz, peaking 0.92 dB, jitter 0.201 ps, cold start 24.96 us).
+
+## Charge table in place of the block runs
+
+The lock bench no longer runs the pump deck (three vc points) or the two phase-path decks. One charge
+table on the settling runs' own deck (66 reference cycles of the bench aid's deck, about 1.3
+core-minutes) now gives the model its pumps, pulse and skew, and the filter runs stay. The first version
+made one table for each settling run, at the middle of the run's own span of vc. At typ and slow the two
+tables gave gains within 0.3 % of each other, so one table halfway between vpre and the lock voltage
+now serves both runs, and the phase step at typ read 4.7 % against it as against its own.
+
+`signoff sim` of the lock bench with two workers and two tables (schematic, 2026-12-21, beside other
+runs, load about 6 on 8 cores):
+
+| corner | wall | CPU | notes |
+|---|---|---|---|
+| typ | 25.6 min | 44.6 core-minutes | no retry |
+| slow | 25.9 min | 46.0 core-minutes | both tables failed a time step with trap and ran again with gear |
+| fast | 25.4 min | 45.3 core-minutes | early 14.2, late 13.4, from vpre 9.9, phase step 2.8, each table 1.3, warm-up 0.8 minutes of wall |
+
+Most of the time goes to the two ten-cycle runs on the whole deck, which hold a 1.25 ps step over about
+21 ns each, and the settling run from vpre. The preliminary runs (bias, band search, VCO fit, port,
+buffer and warm-up) take about 2.6 minutes. With three workers, as in CI, the two ten-cycle runs and the
+settling run from vpre run together, and the bench cannot finish sooner than the longest of them.

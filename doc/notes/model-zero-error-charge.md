@@ -46,8 +46,8 @@ zero. Its slope is about 560 uA between -10 and +12 ps and 286 uA between -144 a
 
 ## Fix
 
-Each settling run's model now comes from a charge table made on that run's own deck at the middle of
-its span of vc, with the aid held at 16 GHz and the reference edges moved to hold 13 errors from -150
+The settling runs' model now comes from a charge table made on their own deck halfway between vpre and
+the lock voltage, with the aid held at 16 GHz and the reference edges moved to hold 13 errors from -150
 to +150 ps for five cycles each (`doc/blocks/model.md`). Rectangular pulses carry the slopes to the
 ends of the table, and the rest of each row's charge is added at the PFD's reset as a charge that
 depends on the error. The model's reference edges move as the run's own did. The lock bench no longer
@@ -56,6 +56,11 @@ runs the pump deck or the phase-path decks.
 With the same hand runs at typ the phase step read 6.7 % without the reference drift and 4.2 % with
 it, and the run from vpre 4.6 %. Pumps and charges at half and twice these values read 45.4 and
 51.0 % (phase step) and 59.4 and 58.9 % (from vpre).
+
+`signoff sim` of the lock bench at commit 4b86981 (two workers, one table for each run, schematic)
+then read model_agreement 4.7 % at typ, 5.4 % at slow and 4.0 % at fast, the worst of the phase step
+(4.7, 4.6 and 4.0 %) and the run from vpre (4.5, 5.4 and 3.6 %). The tables cross zero charge at
++3.1, +9.5 and +3.6 ps, and the settling residuals from vpre are +5.6, +16.8 and +3.2 ps.
 
 ## Loop gain near lock
 
