@@ -186,8 +186,8 @@ chain (0.050 ps each).
 
 The lock bench's comparison (row model_agreement) over the whole settling runs, from `signoff sim` of
 the lock bench at commit 4b86981 with two workers, schematic (2026-12-21). That code made one charge
-table for each run, and the model reads the same with one table for both (typ, phase step: 4.7 % with
-either).
+table for each run. With one table for both (commit e177fcb) the bench at slow read the same 4.6 and
+5.4 %, and the recorded phase step at typ reads 4.7 % with either table.
 
 | corner | phase step | frequency and phase step from vpre | zero of the charge table | phase step, run's residual and model's last error | from vpre, run's residual and model's last error |
 |---|---|---|---|---|---|

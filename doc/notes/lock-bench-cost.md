@@ -65,6 +65,11 @@ runs, load about 6 on 8 cores):
 | slow | 25.9 min | 46.0 core-minutes | both tables failed a time step with trap and ran again with gear |
 | fast | 25.4 min | 45.3 core-minutes | early 14.2, late 13.4, from vpre 9.9, phase step 2.8, each table 1.3, warm-up 0.8 minutes of wall |
 
+With one table (commit e177fcb, two workers, beside fewer runs) the bench at slow took 20.9 minutes and
+35.6 core-minutes: early 9.7, late 9.8, from vpre 8.9, phase step 2.8 and the table 1.4 minutes of
+wall, the table after a failed time step with trap. Why the table's deck fails with trap at slow,
+while the settling runs on the same deck do not, was not traced.
+
 Most of the time goes to the two ten-cycle runs on the whole deck, which hold a 1.25 ps step over about
 21 ns each, and the settling run from vpre. The preliminary runs (bias, band search, VCO fit, port,
 buffer and warm-up) take about 2.6 minutes. With three workers, as in CI, the two ten-cycle runs and the

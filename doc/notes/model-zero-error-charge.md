@@ -60,7 +60,8 @@ it, and the run from vpre 4.6 %. Pumps and charges at half and twice these value
 `signoff sim` of the lock bench at commit 4b86981 (two workers, one table for each run, schematic)
 then read model_agreement 4.7 % at typ, 5.4 % at slow and 4.0 % at fast, the worst of the phase step
 (4.7, 4.6 and 4.0 %) and the run from vpre (4.5, 5.4 and 3.6 %). The tables cross zero charge at
-+3.1, +9.5 and +3.6 ps, and the settling residuals from vpre are +5.6, +16.8 and +3.2 ps.
++3.1, +9.5 and +3.6 ps, and the settling residuals from vpre are +5.6, +16.8 and +3.2 ps. With one table
+for both runs (commit e177fcb) the bench at slow read 5.4 % again.
 
 ## Loop gain near lock
 
