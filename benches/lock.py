@@ -66,8 +66,8 @@ def settle_errors(bench, name, data="settle.dat"):
     wave = measure.read_wrdata(bench.folder / name / data)
     ref, fb = loop_edges(wave, bench.vddl)
     errors = measure.phase_errors(ref, fb, T_REF)
-    paired = np.array([np.min(np.abs(fb - edge)) < T_REF / 2 for edge in ref]) if fb.size else np.zeros(0, bool)
-    if errors.size < 1 or not np.all(paired[:errors.size]):
+    paired = [fb.size > 0 and np.min(np.abs(fb - edge)) < T_REF / 2 for edge in ref]
+    if errors.size < 1 or not all(paired[:errors.size]):
         raise measure.MeasureError(f"{name}: a ref edge inside the run has no fb edge")
     per_ref = measure.edges_per_window(fb, ref)
     return errors, measure.lock_decision(errors, per_ref), ref[:errors.size]
@@ -191,11 +191,11 @@ def main():
     # MODEL AGAINST THE SETTLING RUNS
     # A block run that cannot be read as the model needs leaves step_error_pct unprinted, so that
     # row fails on its own and the figures above still stand.
-    passive = filter_job.result()
-    print(f"model_r_kohm = {passive['r'] / 1e3:.3f}")
-    print(f"model_c1_pf = {passive['c1'] * 1e12:.2f}")
-    print(f"model_c2_pf = {passive['c2'] * 1e12:.3f}")
     try:
+        passive = filter_job.result()
+        print(f"model_r_kohm = {passive['r'] / 1e3:.3f}")
+        print(f"model_c1_pf = {passive['c1'] * 1e12:.2f}")
+        print(f"model_c2_pf = {passive['c2'] * 1e12:.3f}")
         table = table_job.result()
         runs = {name: (start, errors, loop_fit.reference_drift(ref, T_REF), table)
                 for name, (start, errors, ref) in runs.items()}

@@ -106,11 +106,11 @@ def agreement(bench, passive, vpre, band, fit, runs):
     """
     port = (fit["rport"], fit["cport"])
     shares = {}
-    printed = []
+    printed = set()
     for name, (start, errors, reference, table) in runs.items():
-        if not any(table is seen for seen in printed):
+        if id(table) not in printed:
             print_table(table)
-            printed.append(table)
+            printed.add(id(table))
         parameters = charge_parameters(table, passive, vpre, band_tuning(band, fit), port)
         parameters.save(bench.folder / f"loop_parameters_{name}.json")
         print_charges(name, table, parameters)
