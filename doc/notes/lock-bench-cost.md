@@ -75,7 +75,7 @@ Most of the time goes to the two ten-cycle runs on the whole deck, which hold a 
 buffer and warm-up) take about 2.6 minutes. With three workers, as in CI, the two ten-cycle runs and the
 settling run from vpre run together, and the bench cannot finish sooner than the longest of them.
 
-The model bench was not changed. At typ with two workers (`signoff sim`, commit e177fcb, schematic) it
+The model bench was not changed. At typ with two workers (`signoff sim`, commit 37bfe19, schematic) it
 took 7.2 minutes and 10.3 core-minutes, 4.1 of them in the VCO runs, 3.0 in the block runs and 3.1 in
 the jitter estimate, and its figures were those of the CI run of c92d1e0 (bandwidth 4.75 to 6.07 MHz,
 peaking 0.94 dB, jitter 0.56 ps, cold start 15.79 us).
