@@ -23,13 +23,16 @@ fb edge sets dn, and once both are set they clear `pulse` later. Edges that arri
 pending are lost, as they are in the flops. `skew` delays the dn flop behind its fb edge (or the up flop,
 when negative), which is how the fitted model carries the PFD's null offset. While up is set the
 proportional pump drives ip_up into vc and the integral pump ii_up into vi, and while dn is set they draw
-ip_dn and ii_dn. leak_vc and leak_vi flow whenever the pumps are enabled. The out-of-window flag is set
+ip_dn and ii_dn. leak_vc and leak_vi flow whenever the pumps are enabled. At each reset the
+pair's phase error, taken back to the PFD's inputs, picks an extra charge from the table
+`charge_errors`, `charge_vc` and `charge_vi` (linear between rows, held beyond them), which is added
+to vc and vi at once. The out-of-window flag is set
 when the second edge of a pair comes more than `window` after the first, or when the same side is set
 twice.
 
 | call | does |
 |---|---|
-| `Loop(parameters, band, vc, vi, phase)` | starts with the gate at vc, the PFD idle and the first fb edge `phase` after the first ref edge (s, fb minus ref) |
+| `Loop(parameters, band, vc, vi, phase, reference)` | starts with the gate at vc, the PFD idle and the first fb edge `phase` after the first ref edge (s, fb minus ref), and moves ref edge k by `reference[k - 1]` where given |
 | `preset(volts)` | closes the preset switches (rpreset_vc, rpreset_vi) to volts and stops the pumps |
 | `release()` | opens them, and the pumps follow the PFD from the next edge |
 | `run(cycles)` | returns, at each ref edge, the phase error (s), vc, vi and whether the flag was raised in that cycle |
@@ -44,6 +47,7 @@ VCO's phase and wrapped to half a cycle. It is measured as the lock bench measur
 | f_ref, ratio | 500 MHz, 32 | |
 | ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
 | leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what its own up and dn pulses give |
+| charge_errors, charge_vc, charge_vi | charge per cycle beyond the rectangular pulses, against the phase error | the lock bench only, from the settling runs' charge table (below), which also gives their pump gains, pulse and skew, with no leak |
 | pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
 | window | smallest error that sets the flag | pfd alone, errors of 150 to 450 ps each way |
 | r, c1, c2 | filter, with the idle pump and the 5 fF wire estimate in C2 | AC run of cp and lf at 10 MHz, each node driven in turn |
@@ -106,27 +110,44 @@ both ends of the row are judged. Jitter comes from `model/noise.py` and cold sta
 
 ## Model agreement
 
-The lock bench compares the model with two settling runs at the corner, each 152 reference cycles
-long. Both have the bench aid's oscillator and dividers (`benches/behav/vco_divider.sp`), fitted to the
-loaded VCO at the corner, with the bias, reference buffer, PFD, pumps and filter as transistors. The
-aid follows its fitted law within 2.5 ps over 150 fb edges, so the runs judge the phase path and the
-filter against the model.
+The lock bench compares the model with two settling runs at the corner. Both have the bench aid's
+oscillator and dividers (`benches/behav/vco_divider.sp`), fitted to the loaded VCO at the corner, with
+the bias, reference buffer, PFD, pumps and filter as transistors. The aid follows its fitted law within
+2.5 ps over 150 fb edges, so the runs judge the phase path and the filter against the model.
 
-| run | start | what it holds |
-|---|---|---|
-| `phase` | vc and vi at the lock voltage, fb 100 ps late | a phase step |
-| `settle` | vc and vi at vpre, fb 100 ps late | a frequency step of K_v (v_lock - vpre) with the phase step |
+| run | start | length | what it holds |
+|---|---|---|---|
+| `phase` | vc and vi at the lock voltage, fb 100 ps late | 152 cycles | a phase step |
+| `settle` | vc and vi at vpre, fb 100 ps late | 500 cycles | a frequency step of K_v (v_lock - vpre) with the phase step |
 
-The model starts from each run's vc and vi and its first phase error, with the pumps taken at the middle
-of the run's span of vc. `step_error_pct` is the largest difference between the model's and the run's
-phase errors over the whole run, as a share of the run's largest phase error, worst of the two runs. A
-run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the fitted
-gains miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
+The model of both runs takes its pumps from one charge table, made on the runs' own deck with vc and
+vi starting halfway between vpre and the lock voltage (`Bench.charge_table`). Tables at the middle of
+each run's own span gave gains within 0.3 % of each other at typ and slow, so one serves both. The
+aid runs there at exactly 16 GHz whatever vc, and the
+reference edges are moved so that fb lags ref by -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80
+and 150 ps in turn, five cycles each and in that order. The last cycle of each error is read: its
+error from the edges at the PFD and the net charge into vc and vi over one period from 0.6 ns before
+the fb edge. Holding each error for five cycles lets the replica amplifier trim the up source, as it
+does while the loop corrects, and vc on the filter carries each pulse's ripple into that trim. From
+the table (`loop_fit.charge_curve`):
 
-Both runs start the PFD idle and the pump's dump node at vc through `.ic` (`Bench.start_state`); the
-pump's DC-coupled drive needs no start state, and the aid's first fb edge comes in the first half period, so fb starts low
-and sets no flop in the operating point. The bench aid's fb edge is the 10 to 90 % rise of fb that the
-lock bench's warm-up measures on the whole deck at the corner.
+- ip_up, ii_up and ip_dn, ii_dn are the slopes from the row nearest zero error to each end,
+- pulse and skew come from that row's up and dn widths,
+- whatever these rectangular pulses do not give at each row is the extra charge, so the model meets
+  every row of the table, and there is no leak.
+
+The model starts from each run's vc and vi and its first phase error, and its ref edges move as the
+run's own did. The reference buffer's coupling settles over the first tens of cycles, so its edges at
+the PFD arrive about 10 ps earlier by the end of a run while the source keeps time
+(`loop_fit.reference_drift`). `step_error_pct` is the largest difference between the model's and the
+run's phase errors over the whole run, as a share of the run's largest phase error, worst of the two
+runs. A run shorter than 150 cycles is refused. The unit tests hold that pumps at half and twice the
+fitted gains and charges miss by more than 20 % in both runs (`tests/test_loop_fit.py`).
+
+Both runs start the PFD idle and the pump's dump node at vc through `.ic` (`Bench.start_state`), and
+the aid's first fb edge comes in the first half period, so fb starts low and sets no flop in the
+operating point. The aid's fb edge is the 10 to 90 % rise of fb that the lock bench's warm-up measures
+on the whole deck at the corner.
 
 ## Results
 
@@ -164,18 +185,26 @@ The jitter estimate at typ is led by the bias (0.161 ps), the pumps (0.093 ps), 
 chain (0.050 ps each).
 
 The lock bench's comparison (row model_agreement) over the whole settling runs, from `signoff sim` of
-the lock bench on the schematic (2026-12-21):
+the lock bench at commit 4b86981 with two workers, schematic (2026-12-21). That code made one charge
+table for each run. With one table for both (commit e177fcb) the bench at slow read the same 4.6 and
+5.4 %, and the recorded phase step at typ reads 4.7 % with either table.
 
-| corner | phase step | frequency and phase step from vpre | run |
-|---|---|---|---|
-| typ | 11.4 % | 14.0 % | the present code |
-| slow | 25.3 % | 17.8 % | pulse and skew read at 1.4 V instead of the lock voltage, a slip since mended; compared again with the pulse read at 0.855 V: 25.4 and 16.7 % |
-| fast | 22.0 % | 22.4 % | leak taken with the phase path's pulses; compared again with the pump deck's own pulses: 15.8 and 17.8 % |
+| corner | phase step | frequency and phase step from vpre | zero of the charge table | phase step, run's residual and model's last error | from vpre, run's residual and model's last error |
+|---|---|---|---|---|---|
+| typ | 4.7 % | 4.5 % | +3.1 ps | +0.63 and -0.07 ps | +5.64 and +3.88 ps |
+| slow | 4.6 % | 5.4 % | +9.5 ps | +8.47 and +8.46 ps | +16.75 and +14.86 ps |
+| fast | 4.0 % | 3.6 % | +3.6 ps | -2.29 and -1.21 ps | +3.21 and +4.97 ps |
 
-The slips and the leak are in `doc/notes/lock-settling-start.md`, and the typ runs with the model beside them are drawn in `doc/plots/lock_model_phase_typ.png` and `doc/plots/lock_model_settle_typ.png`. At slow the transistors correct faster
-than the model: the phase step crosses zero near cycle 27 on transistors and near cycle 35 in the model,
-and turns at -51.5 ps against -41.0 ps. The cause is not found, and the row stands in `signoff/pending`.
-Before the settling run got its start state, it read 68.7, 129.1 and 90.3 % at typ, slow and fast
-(clean-clone CI run of 740d026). The whole transistor settling run of `make lock-whole` at typ (commit
-95cf53f, README) started at +388.3 ps, and the model started from that error stays within 38.8 ps of it
-over its 126 cycles, 10.0 % of the first error (`doc/plots/lock_model_whole_typ.png`).
+The typ runs with the model beside them are recorded in `tests/cases/lock_typ_phase.csv` and
+`tests/cases/lock_typ_settle.csv`, and the unit tests hold that pumps and extra charges at half and
+twice the fitted values read 41.0 and 48.9 % (phase step) and 55.8 and 56.6 % (from vpre) against
+them. The plots in `doc/plots/` still show the model of the earlier runs.
+
+Before the charge table, with the leak read from the pump deck, the comparison read 30.9, 36.8 and
+28.2 % at typ, slow and fast (clean-clone CI run of c92d1e0), and what went wrong is in
+`doc/notes/model-zero-error-charge.md`. Before the settling run got its start state, it read 68.7,
+129.1 and 90.3 % (clean-clone CI run of 740d026, `doc/notes/lock-settling-start.md`). The whole
+transistor settling run of `make lock-whole` at typ (commit 95cf53f, README) started at +388.3 ps,
+and the model of that time started from that error stays within 38.8 ps of it over its 126 cycles,
+10.0 % of the first error (`doc/plots/lock_model_whole_typ.png`). It was not compared with the charge
+table model.
