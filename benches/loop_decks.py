@@ -23,7 +23,9 @@ KICK = "ikick 0 tp pulse(0 2m 0 5p 5p 10p 1) ; start-up kick, stands for the noi
 TUNE_KICK = "ikick 0 tp pulse(0 10m 0 5p 5p 10p 1) ; start-up kick, near the final swing"
 LONG_RUN = ("vco", KICK, 3e-9, (20, 40))          # name, kick, stop, rising crossings read
 SHORT_RUN = ("tune", TUNE_KICK, 1.2e-9, (6, 18))
-PUMP_ERROR = 150e-12                    # phase error of the pump gain runs, each way
+# The pump gain runs read the slope of the charge per cycle near lock, where the bandwidth and
+# peaking are judged. Over +-150 ps the slow up current gives about half that slope.
+PUMP_ERROR = 20e-12                     # phase error of the pump gain runs, each way
 PUMP_REPEAT = 3                         # cycles at each error of the pump gain runs
 # Phase errors of the charge table (fb minus ref at the PFD), swept up from the largest lead of fb
 # and dense near zero, where the PFD's widths and the slow up current bend the charge per cycle.
