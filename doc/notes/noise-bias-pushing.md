@@ -48,3 +48,30 @@ the varactor-well reference of this change, with 3.8 uV/rtHz at 10 kHz (the core
 by its buffer) at about 350 MHz/V. Filtering its set point harder would hold vwell off its level for longer
 than the start-up allows, so the fix is the same as for vbase: a quieter core, or a reference that does
 not carry the core's current noise.
+
+## A trial with a gate filter
+
+In a trial that was not taken into the design, the DACs, the reference mirrors and the buffers' biases sat
+on gf, a copy of g behind 50 kohm and 40 pF (`doc/notes/bias-gate-filter.md`), and the base-bias DAC ran
+four times the current into a quarter of the resistance. The bias noise deck of `model/noise.py` (schematic, typ, it 8), run by hand on the
+first bias at vb 5 and on this one at vb 8, gives:
+
+| noise | first bias, vb 5 | gate filter, vb 8 |
+|---|---|---|
+| vbase at 10 kHz, 100 kHz, 1 MHz | 3.07, 1.48, 0.537 uV/rtHz | 3.22, 0.80, 0.131 uV/rtHz |
+| tail current at 1 MHz | 0.93 nA/rtHz | 0.385 nA/rtHz |
+| vwell at 10 kHz, 100 kHz, 1 MHz | 3.84, 1.46, 0.057 uV/rtHz | 3.74, 0.69, 0.032 uV/rtHz |
+
+vbase at 1 MHz is 4.1 times lower, not the factor of ten we aimed at. What is left at 1 MHz is the buffer's
+own pair and loads and the DAC's floor units and resistor, none of which the filter reaches. Below the
+filter's pole the core's flicker still passes, but the loop suppresses that band.
+
+A hand calculation outside the project's code, with the planned loop's error transfer at K_v 497 MHz/V
+and the pushing of the last jitter estimate at typ (-103 MHz/V, -20.9 MHz/mA, -350 MHz/V), puts the bias
+share at 170 fs (vwell 124, vbase 98, tail 62 fs) for the gate filter, against 447 fs for the first bias
+by the same calculation (the estimate gave 463 fs). The tail's part was then set by the VCO's own tail
+filter resistor and mirror diode, which the bias block does not reach. The 60 fs line is therefore out
+of reach from the bias block alone. `benches/noise_plots.py` was not run on this change, and `make fit`
+did not finish (bias decks retried with 1e8 ohm shunts read vbase up to 9 % high through the filter
+resistor, `doc/notes/bias-gate-filter.md`), so the table and the predictor are still those of the first
+bias.
