@@ -45,7 +45,7 @@ VCO's phase and wrapped to half a cycle. It is measured as the lock bench measur
 | parameter | meaning | source at the corner |
 |---|---|---|
 | f_ref, ratio | 500 MHz, 32 | |
-| ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 150 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V |
+| ip_up, ip_dn, ii_up, ii_dn | pump gains | net charge per cycle with fb 20 ps late and early against zero error, pfd into cp, vc and vi held at 0.4, 0.9 and 1.4 V (the slope near lock, `doc/notes/model-small-signal-gain.md`) |
 | leak_vc, leak_vi | current between pulses | the same run's charge at zero error, less what its own up and dn pulses give |
 | charge_errors, charge_vc, charge_vi | charge per cycle beyond the rectangular pulses, against the phase error | the lock bench only, from the settling runs' charge table (below), which also gives their pump gains, pulse and skew, with no leak |
 | pulse, skew | shorter of the up and dn widths at zero error, and their difference | refbuf and a TSPC divider clocked at 4 GHz into pfd and cp |
