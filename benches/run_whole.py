@@ -10,7 +10,7 @@ import deckrun
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--whole-ns", default="250")
+    parser.add_argument("--whole-ns", default="300")
     args = parser.parse_args()
 
     folder = deckrun.ROOT / "build/whole" / args.corner
