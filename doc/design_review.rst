@@ -248,11 +248,14 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        run from vpre 500), as the largest difference over the step. Every deck with the pump enabled
        starts the PFD idle and the dump node at vc (``doc/notes/lock-settling-start.md``). The lock and
        model benches were split into ``benches/loop_decks.py``, ``lock.py``, ``model_compare.py`` and
-       ``model_bench.py``.
-     - Row model_agreement at every corner: 30.9, 36.8 and 28.2 % at typ,
-       slow and fast (CI run of c92d1e0, schematic and model), in ``signoff/pending``. The model's leak
-       into vc from the pump deck, -3.1 to -5.3 uA with the new pump drive, is the gap. ``tests/test_loop_fit.py``: pumps at 0.5 and 2
-       times the fitted gains miss by more than 20 % against recorded typ runs.
+       ``model_bench.py``. The model of the settling runs takes its gains, pulse, skew and the charge
+       beyond rectangular pulses from a charge table made on their own deck (13 errors from -150 to
+       +150 ps), and its reference edges move as the run's own did. The pump deck's leak of -3.1 to
+       -5.3 uA had been the bend of the charge per cycle near zero error, not a current
+       (``doc/notes/model-zero-error-charge.md``).
+     - Row model_agreement at every corner: 4.7, 5.4 and 4.0 % at typ, slow and fast (``signoff sim``
+       of the lock bench on 4b86981, schematic and model), CI_AGREEMENT. ``tests/test_loop_fit.py``:
+       pumps and charges at 0.5 and 2 times miss by 41 to 57 % against recorded typ runs.
    * - R19
      - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
        start offset cancelled, and the fast runs passed with vc at the rail.
@@ -305,7 +308,10 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        1 nA/rtHz at 1 MHz at typ. The bias share is not met: with the larger swing of R28 the pushing
        from vbase grows to -640 MHz/V at the top codes, and the new varactor-well reference of R27
        carries the bandgap core's flicker, so bias and DACs now give 463, 655 and 619 fs at typ, slow and
-       fast (``doc/notes/noise-bias-pushing.md``).
+       fast (``doc/notes/noise-bias-pushing.md``). A trial that put the DACs and mirrors on a copy of
+       the core's gate line behind 50 kohm and 40 pF cut vbase's noise at 1 MHz from 0.537 to
+       0.131 uV/rtHz at typ, but vbase took 5.39 us to settle at slow and 125 C against the 3 us
+       start-up step, and the trial was taken back (``doc/notes/bias-gate-filter.md``).
      - ``benches/noise_plots.py --run`` by hand at each corner (model, an estimate from the ISF and
        ``.noise``), and the model bench's jitter row. noise-bias-core in ``signoff/pending``.
    * - R24
@@ -359,6 +365,7 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - The tail mirror is x48 (7.7 mA at it 8) and the base-bias DAC runs from 1.14 to 1.59 V, so the
        top codes reach the LiT limit. The VCO's own white phase noise is now lowest at vb 5 to 12 in
        every band of the locking range at every corner. With the bias part of R23 added, the total is
-       lowest at vb 0 or 5, and the linear predictor's minimum still sits at vb 0.
+       lowest at vb 0 or 5, and the linear predictor's minimum still sits at vb 0. ``make fit`` on the
+       gate-filter trial of R23 did not finish.
      - ``make fit`` sweep, which prints the optimum's code in every column. cal-optimum-bias-noise in
        ``signoff/pending``.

@@ -103,11 +103,11 @@ with the pump enabled starts the PFD idle and the dump node at vc. In the CI run
 38.6 and 41.9 minutes at typ, slow and fast, beside the other benches, under its 60-minute limit but over
 half of it.
 
-`make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI, and it was
-not rerun after the pump's new drive. Its last run, at typ from commit 95cf53f with the AC-coupled pump,
-started at +388.3 ps instead of +100 ps, crossed zero after 34 reference cycles, overshot to -81.0 ps and
-ended at -51.5 to -43.3 ps after 250 ns, not locked by the bench's rule of that time (201.1 minutes on one
-core). The loop model from that run's first error stayed within 10.0 % of it.
+`make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
+run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
+the bench's rule and ended with a residual of 19.89 ps over its last 16 cycles (137 minutes on one core for
+the whole run, beside other work). It ran 250 ns, 126 reference cycles, while the model comparison needs
+150, so the model was not compared with it. `make lock-whole` now runs 300 ns.
 
 ## Set-up
 
