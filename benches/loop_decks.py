@@ -26,7 +26,9 @@ SHORT_RUN = ("tune", TUNE_KICK, 1.2e-9, (6, 18))
 # The pump gain runs read the slope of the charge per cycle near lock, where the bandwidth and
 # peaking are judged. Over +-150 ps the slow up current gives about half that slope.
 PUMP_ERROR = 20e-12                     # phase error of the pump gain runs, each way
-PUMP_REPEAT = 3                         # cycles at each error of the pump gain runs
+# The replica amplifier trims the up source over several cycles of a held error, and with three
+# cycles the +-20 ps gains of the integral pump read its drift, 10 uA down at typ and below zero at slow.
+PUMP_REPEAT = 5                         # cycles at each error of the pump gain runs
 # Phase errors of the charge table (fb minus ref at the PFD), swept up from the largest lead of fb
 # and dense near zero, where the PFD's widths and the slow up current bend the charge per cycle.
 CHARGE_ERRORS = [-150e-12, -80e-12, -40e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 40e-12,
