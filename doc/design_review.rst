@@ -26,7 +26,10 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - ``tests/test_loop.py``: the closed form reproduces the review's figures (3.5 and 7.1 MHz,
        1.03 dB; 5.6 and 10.3 MHz, 2.1 and 3.0 dB), and the edge-by-edge model's step response follows it
        within 1 %, failing for a pump 1.5 or 0.5 times off or swapped. Model rows bandwidth and peaking
-       at every corner.
+       at every corner, with the pump gains read at +-20 ps near lock: missed at every corner in the CI run
+       of 0a23960 (7.61 to 9.39 MHz and 2.00 dB at typ), because near lock both gains are about twice
+       the values the loop was sized for (``doc/notes/model-small-signal-gain.md``), in
+       ``signoff/pending``.
    * - R2
      - Band search leaves the target outside the varactor's reach (bands 180 MHz apart, 1.6 steps of
        reach, count resolution 62.5 MHz), so vc rails and the loop never locks.
@@ -100,7 +103,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        its frequency from the gate node, and the loop model holds the same port.
      - ``vcogain`` row vco_port_pole at every corner (105, 89 and 124 MHz). The lock bench fits the port
        at every corner. Model rows bandwidth (3.50 to 6.22 MHz over the three corners) and peaking
-       (at most 1.31 dB, at fast) in the clean-clone run of 740d026.
+       (at most 1.31 dB, at fast) in the clean-clone run of 740d026, with the pump gains of that time
+       read at +-150 ps. With the gains near lock they are missed (R1).
    * - R10
      - K_v falls to 190 to 220 MHz/V at the ends of the window in band 7 at typ, a 4.1 to 1 spread.
      - high
@@ -254,7 +258,7 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        -5.3 uA had been the bend of the charge per cycle near zero error, not a current
        (``doc/notes/model-zero-error-charge.md``).
      - Row model_agreement at every corner: 4.7, 5.4 and 4.0 % at typ, slow and fast (``signoff sim``
-       of the lock bench on 4b86981, schematic and model), CI_AGREEMENT. ``tests/test_loop_fit.py``:
+       of the lock bench on 4b86981, schematic and model), the same in the CI run of 0a23960. ``tests/test_loop_fit.py``:
        pumps and charges at 0.5 and 2 times miss by 41 to 57 % against recorded typ runs.
    * - R19
      - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the

@@ -37,20 +37,16 @@ again when its done comes early, late or never.
 
 Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
 says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
-commit c92d1e0 with an empty HOME, on 8 cores (2026-12-21). That run took 56 minutes and ended SIGNOFF FAIL
-on two items that the commits after it mend: lock_cycles at slow, whose runs started 26 ps later than
-aimed because the deck that times the reference buffer still loaded ref with the PFD, the logic divider and
-the counter instead of the two clock buffers of `pll`, and the pending row of lock_corners, which was met at
-every corner. The rerun of the lock bench at slow with the mended deck is given below the table. Every other
-missed row stands in `signoff/pending` with its best figure.
+commit 0a23960 with an empty HOME, on 8 cores (2026-12-21). That run took 34 minutes and ended SIGNOFF OPEN.
+Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
-| settling residual, last 16 of 500 cycles | within 30 ps | 5.49 ps | 16.61 ps | 3.02 ps | `lock`, settling run from vpre |
-| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (319, 319; +59.3, -20.7 ps) | 0 (321, 320; +66.4, -13.4 ps), see below | 1 (319, 319; +53.9, -26.1 ps) | `lock`, ten cycles on the whole transistor deck |
-| model_agreement, largest difference over both settling runs | at most 20 % | 30.9 % | 36.8 % | 28.2 % | `lock`, model against the settling runs (missed) |
-| power, both supplies, lane loads | at most 60 mW at typ | 57.44 mW | 44.70 mW | 72.88 mW | `lock`, early run, whole transistor deck |
+| settling residual, last 16 of 500 cycles | within 30 ps | 5.64 ps | 16.75 ps | 3.21 ps | `lock`, settling run from vpre |
+| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on the whole transistor deck |
+| model_agreement, largest difference over both settling runs | at most 20 % | 4.7 % | 5.4 % | 4.0 % | `lock`, model from the charge table against the settling runs |
+| power, both supplies, lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.86 mW | `lock`, early run, whole transistor deck |
 | band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.70 GHz | 14.18 / 14.08 GHz | 15.47 / 15.40 GHz | `vco`, schematic |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.58 / 17.43 GHz | 17.20 / 17.02 GHz | 17.98 / 17.89 GHz | `vco`, schematic |
@@ -66,9 +62,9 @@ missed row stands in `signoff/pending` with its best figure.
 | ref_spur | at most -40 dBc | | -56.47 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
 | quad_error, 20 samples | at most 2 deg | | 0.066 to 2.685 deg (missed in 2) | | `quad`, schematic |
 | duty_low / duty_high, 20 samples | 48 to 52 % | | 48.80 / 51.20 % | | `quad`, schematic |
-| bandwidth, over the locking range | 3 to 8 MHz | 4.75 to 6.07 MHz | 5.13 to 6.25 MHz | 3.34 to 5.86 MHz | `model`, closed form with fitted parameters |
-| peaking, over the locking range | at most 1.5 dB | 0.94 dB | 1.23 dB | 1.33 dB | `model`, closed form with fitted parameters |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.560 ps | 0.723 ps | 0.621 ps | `model`, an estimate from the ISF and `.noise` |
+| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 7.61 to 9.39 MHz (missed) | 7.50 to 8.97 MHz (missed) | 6.13 to 9.81 MHz (missed) | `model`, closed form with fitted parameters |
+| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 2.00 dB (missed) | 2.57 dB (missed) | 1.52 dB (missed) | `model`, closed form with fitted parameters |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.325 ps | 0.444 ps | 0.338 ps | `model`, an estimate from the ISF and `.noise` |
 | cold_start | at most 30 us | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
 | stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
@@ -76,16 +72,13 @@ missed row stands in `signoff/pending` with its best figure.
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
 
-The lock bench at slow was run again on commit 6fafcaf with the reference buffer's delay deck loaded
-as `pll` loads it (`signoff sim` of bench `lock`, three workers, schematic): lock_cycles 1, with first
-errors of +39.8 and -39.9 ps and 320 tank edges in both runs, vi moving by +0.72 and -0.67 mV, the
-reference buffer's delay 375.1 ps, lock 1 with a residual of 16.73 ps, power 44.69 mW, and model_agreement
-43.0 % (missed), in 16.3 minutes alone on the machine beside one other bench.
-
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
-same netlists (`doc/blocks/model.md`). model_agreement is missed at every corner: the model reads a leak
-into vc of -3.1, -5.3 and -2.7 uA at typ, slow and fast from the pump deck's charge at zero error, about
-30 ps of offset that the settling runs do not show, and the cause in the pump's new drive was not traced.
+same netlists (`doc/blocks/model.md`). The model of the settling runs takes its pump gains and the charge
+that rectangular pulses miss from a charge table made on the runs' own deck, because the pump's charge per
+cycle bends steeply through zero error (`doc/notes/model-zero-error-charge.md`). The model bench reads its
+pump gains at +-20 ps for the same reason, and near lock they are about twice the 200 uA and 20 uA that
+the loop was sized for, so bandwidth and peaking are missed at every corner
+(`doc/notes/model-small-signal-gain.md`).
 The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops, and the bias
 block's noise sets most of it (`doc/notes/noise-bias-pushing.md`). The reverse emitter-base voltage at fast
 and 125 C, 0.997 V against a 1.0 V rating, is met with almost no margin, and the strongest base-bias codes
@@ -99,9 +92,8 @@ starts from vpre with a 100 ps phase error and runs 500 reference cycles, and it
 within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
 transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
 ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
-with the pump enabled starts the PFD idle and the dump node at vc. In the CI run the lock bench took 39.3,
-38.6 and 41.9 minutes at typ, slow and fast, beside the other benches, under its 60-minute limit but over
-half of it.
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of 0a23960 the lock bench took
+23.3, 23.1 and 25.1 minutes at typ, slow and fast, beside the other benches, against its 60-minute limit.
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
 run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
@@ -121,10 +113,10 @@ Main job, the lock bench at the typical corner:
 
     make deps lock
 
-It runs the lock bench at typ and prints its rows, including the model's agreement. On a fresh clone of
-6fafcaf with an empty HOME it took 17 minutes and met lock_typ, lock_corners (residual 5.63 ps),
-lock_cycles (first errors +39.2 and -40.8 ps) and power (57.42 mW). It missed model_agreement (36.6 %),
-which stands in `signoff/pending`, so `signoff sim` and make exit with status 1.
+It runs the lock bench at typ and prints its rows, including the model's agreement. It was last run on its
+own on a fresh clone of 6fafcaf. In the CI run of 0a23960 the same bench at typ met lock_typ, lock_corners
+(residual 5.64 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (4.7 %) and power
+(57.42 mW) in 23.3 minutes beside the other benches.
 
 Tests, the unit tests and then `signoff run` over the whole configuration:
 

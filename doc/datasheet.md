@@ -86,7 +86,7 @@ target.
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit c92d1e0 (2026-12-21), except where a row names
+From `signoff run` in `.ci/run` on a clean clone of commit 0a23960 (2026-12-21), except where a row names
 another run. Limits are the specification's, and rows marked own are the project's.
 
 | figure | typ | slow | fast | run, source |
@@ -105,16 +105,16 @@ another run. Limits are the specification's, and rows marked own are the project
 | quadrature error, 20 mismatch samples | | 0.066 to 2.685 deg | | `quad`, schematic |
 | duty cycle, 20 mismatch samples | | 48.80 to 51.20 % | | `quad`, schematic |
 | counter window and count at the crossings (own) | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | `counter`, schematic |
-| closed-loop bandwidth over the locking range | 4.75 to 6.07 MHz | 5.13 to 6.25 MHz | 3.34 to 5.86 MHz | `model`, closed form |
-| peaking over the locking range | 0.94 dB | 1.23 dB | 1.33 dB | `model`, closed form |
-| random jitter, 10 kHz to 100 MHz | 0.560 ps | 0.723 ps | 0.621 ps | `model`, estimate from the ISF and `.noise` |
+| closed-loop bandwidth over the locking range, pump gains near lock | 7.61 to 9.39 MHz | 7.50 to 8.97 MHz | 6.13 to 9.81 MHz | `model`, closed form (missed) |
+| peaking over the locking range, pump gains near lock | 2.00 dB | 2.57 dB | 1.52 dB | `model`, closed form (missed) |
+| random jitter, 10 kHz to 100 MHz | 0.325 ps | 0.444 ps | 0.338 ps | `model`, estimate from the ISF and `.noise` |
 | cold start to lock | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
 | largest thin / thick MOS voltage | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
 | npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.198, 0.997, 1.385 V at 125 C | `stress`, schematic |
-| settled and in lock, settling residual | 1, 5.49 ps | 1, 16.61 ps | 1, 3.02 ps | `lock`, settling run from vpre, schematic and bench aid |
-| ten cycles on the whole deck, count, aim and sign | 1 | 1 (rerun on 6fafcaf, see the README) | 1 | `lock`, ten cycles on the whole transistor deck |
-| model against the settling runs, largest difference | 30.9 % | 36.8 % | 28.2 % | `lock`, model and settling runs |
-| power, both supplies, all lane loads | 57.44 mW | 44.70 mW | 72.88 mW | `lock`, whole transistor deck |
+| settled and in lock, settling residual | 1, 5.64 ps | 1, 16.75 ps | 1, 3.21 ps | `lock`, settling run from vpre, schematic and bench aid |
+| ten cycles on the whole deck, count, aim and sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
+| model against the settling runs, largest difference | 4.7 % | 5.4 % | 4.0 % | `lock`, model from the charge table and settling runs |
+| power, both supplies, all lane loads | 57.42 mW | 44.69 mW | 72.86 mW | `lock`, whole transistor deck |
 
 ## Known limits of this release
 
@@ -123,8 +123,9 @@ another run. Limits are the specification's, and rows marked own are the project
 - The VCO's pushing from vdd is 0.266 of K_v at slow and 0.557 at fast, above the tenth we aim at. Slice
   1's well stays on vdd, and the pair's collector-base capacitance follows vdd
   (`doc/notes/vco-well-reference-top.md`).
-- The model misses the settling runs by 28 to 37 %, because it reads a leak into vc of about 3 to 5 uA
-  from the pump deck that the runs do not show.
+- Near lock the pumps' gains are about twice the 200 uA and 20 uA that the loop was sized for, because the
+  up current follows its gate about 150 ps late, longer than the PFD's reset pulse. The closed-loop
+  bandwidth then reaches 9.81 MHz and the peaking 2.57 dB (`doc/notes/model-small-signal-gain.md`).
 - The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
 - The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 463, 655 and 619 fs of
   jitter at typ, slow and fast, against a 60 fs line in the budget (an estimate from the ISF and
