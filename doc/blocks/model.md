@@ -152,7 +152,9 @@ on the whole deck at the corner.
 ## Results
 
 The figures below come from the model bench in the clean-clone CI run of commit 740d026 (`signoff run`,
-bench `model` at each corner), on the schematic of every block.
+bench `model` at each corner), on the schematic of every block. They were read with the pump gains at +-150 ps.
+The model bench now reads them at +-20 ps, near lock, and its figures from the clean-clone CI run of
+0a23960 are in the README and `doc/notes/model-small-signal-gain.md`.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
