@@ -515,7 +515,7 @@ wrdata pll.dat v(xpll.ref) v(fb) v(vc) v(vi) {'v(tp) v(tn)' if save_tank else ''
         """pfd and cp with vc and vi held, `repeat` cycles each at zero error, fb PUMP_ERROR late and early.
 
         The first cycle only settles the start. The last cycle of each error gives the net charge into
-        vc and vi, after the AC-coupled steering gates have settled to it. Each vc gets its own transient.
+        vc and vi, after the replica amplifier has trimmed the up source to it. Each vc gets its own transient.
         """
         errors = [0.0] + [error for error in (0.0, PUMP_ERROR, -PUMP_ERROR) for _ in range(repeat)]
         refs = [1e-9 + index * T_REF for index in range(len(errors))]
