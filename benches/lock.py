@@ -197,9 +197,9 @@ def main():
         print(f"model_c1_pf = {passive['c1'] * 1e12:.2f}")
         print(f"model_c2_pf = {passive['c2'] * 1e12:.3f}")
         table = table_job.result()
-        runs = {name: (start, errors, loop_fit.reference_drift(ref, T_REF), table)
+        runs = {name: (start, errors, loop_fit.reference_drift(ref, T_REF))
                 for name, (start, errors, ref) in runs.items()}
-        share = agreement(bench, passive, vpre, band, fit, runs)
+        share = agreement(bench, passive, vpre, band, fit, table, runs)
     except measure.MeasureError as error:
         runs = None
         print(f"# model agreement: not printed, the loop model could not be fitted: {error}")
@@ -216,8 +216,8 @@ def main():
         print(f"whole_locked = {int(locked)}")
         print(f"whole_residual_ps = {settled * 1e12:.2f}")
         if runs is not None:
-            agreement(bench, passive, vpre, band, fit,
-                      {"whole": (vpre, errors, loop_fit.reference_drift(ref, T_REF), runs["settle"][3])})
+            agreement(bench, passive, vpre, band, fit, table,
+                      {"whole": (vpre, errors, loop_fit.reference_drift(ref, T_REF))})
     print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
     print(f"bench_cpu_minutes = {cpu_minutes():.1f}")
 

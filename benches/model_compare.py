@@ -96,22 +96,18 @@ def band_tuning(band, fit):
     return Tuning(volts, hertz)
 
 
-def agreement(bench, passive, vpre, band, fit, runs):
+def agreement(bench, passive, vpre, band, fit, table, runs):
     """The model against each settling run from that run's start, over its whole response.
 
-    runs: {name: (start V, errors s, reference drift s, charge table)}. The model starts with vc and vi
-    at the run's start and the run's first error, with its ref edges moved as the run's own, and its
-    pumps from the charge table. Returns the largest share over the runs and writes each comparison
-    for the plots.
+    runs: {name: (start V, errors s, reference drift s)}. The model takes its pumps from the charge
+    table and starts with vc and vi at the run's start and the run's first error, with its ref edges
+    moved as the run's own. Returns the largest share over the runs and writes each comparison for the
+    plots.
     """
-    port = (fit["rport"], fit["cport"])
+    print_table(table)
+    parameters = charge_parameters(table, passive, vpre, band_tuning(band, fit), (fit["rport"], fit["cport"]))
     shares = {}
-    printed = set()
-    for name, (start, errors, reference, table) in runs.items():
-        if id(table) not in printed:
-            print_table(table)
-            printed.add(id(table))
-        parameters = charge_parameters(table, passive, vpre, band_tuning(band, fit), port)
+    for name, (start, errors, reference) in runs.items():
         parameters.save(bench.folder / f"loop_parameters_{name}.json")
         print_charges(name, table, parameters)
         model = loop_fit.model_errors(parameters, band, start, start, errors[0], errors.size, reference)
