@@ -17,7 +17,7 @@ from model import measure  # noqa: E402
 T_REF = 2e-9
 WINDOW = 512
 STOP = 1.2e-6
-STEP = T_REF / 50                       # trap, 50 steps a reference cycle
+STEP = T_REF / 25                       # trap, 25 steps a reference cycle
 SETTLE = 5e-9                           # after done, before the count is read
 BITS = [f"q{index}" for index in range(10)]
 
