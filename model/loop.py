@@ -197,8 +197,9 @@ class LoopParameters:
         """
         if tuning is None:
             tuning = Tuning.linear(16.0e9 + 7 * 150e6, 600e6, band_step=150e6)
-        return cls(f_ref=500e6, ratio=32, ip_up=200e-6, ip_dn=200e-6, ii_up=20e-6, ii_dn=20e-6,
-                   pulse=150e-12, r=6e3, c1=80e-12, c2=0.5e-12, rport=480.0, cport=3.0e-12, tuning=tuning)
+        # pump gains near lock, about 2.5 times the nominal 200 and 20 uA
+        return cls(f_ref=500e6, ratio=32, ip_up=450e-6, ip_dn=450e-6, ii_up=45e-6, ii_dn=45e-6,
+                   pulse=150e-12, r=3.6e3, c1=120e-12, c2=0.5e-12, rport=480.0, cport=3.0e-12, tuning=tuning)
 
 
 # FILTER

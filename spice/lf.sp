@@ -1,23 +1,33 @@
 .subckt lf vdd vddl vss vc vi vpre preset
 
 * FILTER
-xr vc vi vss rppd w=2u l=46u ; 6 kohm, wide for matching and low 1/f
-xc1a vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1b vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1c vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1d vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1e vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1f vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1g vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1h vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1i vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1j vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1k vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1l vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1m vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1n vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1o vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
-xc1p vi vss cap_cmim w=57.7u l=57.7u ; one sixteenth of 80 pF
+* The pumps deliver about 2.5 times their nominal current per unit of phase error near lock, where
+* the up pulse is shorter than its switch delay, so R and C1 are sized for that gain.
+xr vc vi vss rppd w=2u l=27.6u ; 3.6 kohm, wide for matching and low 1/f
+xc1a vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1b vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1c vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1d vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1e vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1f vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1g vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1h vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1i vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1j vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1k vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1l vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1m vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1n vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1o vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1p vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1q vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1r vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1s vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1t vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1u vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1v vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1w vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
+xc1x vi vss cap_cmim w=57.7u l=57.7u ; one of 24, 120 pF
 xc2 vc vss cap_cmim w=18.2u l=18.2u ; 0.5 pF ripple capacitor
 
 * PRESET LEVEL SHIFTER
