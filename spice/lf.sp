@@ -38,8 +38,8 @@ xlsp1 onb on vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.
 xlsp2 on onb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.3p as=0.3p pd=2.2u ps=2.2u ; weak so a 1.14 V input flips it
 
 * PRESET SWITCHES
-xswin vi on vpre vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; about 5 kohm at 0.9 V, 0.2 us into C1
-xswip vi onb vpre vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=2.4p as=2.4p pd=9.2u ps=9.2u ; helps the nMOS near vpre
+xswin vi on vpre vss sg13_hv_nmos w=24u l=0.45u ng=4 ad=7.2p as=10.8p pd=26.4u ps=39.6u ; wide, 4 um read 29 kohm at slow, 3.5 us into C1
+xswip vi onb vpre vdd sg13_hv_pmos w=24u l=0.45u ng=4 ad=7.2p as=10.8p pd=26.4u ps=39.6u ; helps the nMOS near vpre
 xswcn vc on vpre vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; small, C2 only
 xswcp vc onb vpre vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.6p as=0.6p pd=3.2u ps=3.2u ; helps the nMOS near vpre
 .ends
