@@ -15,7 +15,9 @@ from vddl to vdd inside the block.
 
 The vi switch is a 24 um nMOS and pMOS. With 4 um the lock bench read 11.4 kohm at typ and 29.0 kohm at
 slow at 0.9 V (CI run of 0a23960), which with 120 pF would leave vi 43 % of its start away from vpre at
-the end of the logic's 3 us preset at slow. With preset low both devices of each gate are off at 0 V gate-source. The leakage was checked
+the end of the logic's 3 us preset at slow. With 24 um the filter runs of the lock bench, run by hand
+with `Bench.filter_fit` on commit 3820bc3 (schematic), read 5.0, 2.2 and 0.56 kohm at slow, typ and fast, a
+time constant of 0.66 us with C1 at slow. With preset low both devices of each gate are off at 0 V gate-source. The leakage was checked
 with vc at 0.4 V and vi at 1.4 V.
 
 R and C1 are sized for the pumps' gain near lock. There the charge per cycle is about 2.5 times as steep as
