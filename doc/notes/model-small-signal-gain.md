@@ -35,9 +35,42 @@ at zero error is 87 to 100 ps at typ. Near lock the up pulse is then shorter tha
 so a small change of width turns a large part of the up current on or off, and the charge per cycle bends
 steeply through zero. The down current's waveform near lock was not examined.
 
-## Fix, not built
+## What the pump does near lock
 
-Either the pump's up drive must follow its gate within a fraction of the reset pulse, so that the charge
-per cycle is linear through zero, or the loop must be sized for the gain near lock (less pump current or a
-smaller resistor) with the acquisition checked at the large-error gain. Both change the pump and loop rows,
-so they need the pump, lock and model benches at every corner.
+A run of the pump deck by hand at typ (pfd and cp with vc and vi held at 0.9 V, four cycles at each of 13
+errors from -150 to +150 ps) shows the cause. The down switch's gate rises to 0.85 V within about 30 ps of
+dn. The up switch's gate falls from 1.68 V with a time constant of about 50 ps, through the 1 kohm load and
+the drain of the 40 um thick-oxide cascode, and at zero error it reaches only 0.93 V before the pulse ends.
+The up cascode's source then has to charge before current reaches vc. A pulse a few ps wider therefore
+turns much more of the up current on, and the charge per cycle rises by about 500 uA per unit of error
+between -5 and +20 ps, against about 200 uA beyond +-80 ps.
+
+The pulse must stay 100 to 150 ps wide at slow, so a longer reset could not cover the up switch's delay.
+A faster up drive needs either a lower load with more tail current, about 1.8 mW against the 2.6 mW left
+under the power row at typ, or a smaller cascode, which the drive's headroom at slow does not allow.
+
+## Fix
+
+We sized the loop for the gain near lock. The zero of the filter lies far below the bandwidth, so R sets
+the bandwidth and R with C1 sets the damping, while the integral pump hardly moves either. A sweep of the
+closed form over the locking range, with the pump gains of the model bench runs at +-20 ps and 0.9 or 1.1
+times them, chose R 3.6 kohm (from 6 kohm) and C1 120 pF (from 80 pF). The vi preset switches grew from 4
+to 24 um so that C1 still presets within the logic's 3 us at slow (`doc/blocks/lf.md`).
+
+`signoff sim` of the model bench on commit 069c1a4 (schematic, closed form) then read:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| bandwidth over the locking range | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz |
+| peaking, most | 0.85 dB | 0.71 dB | 1.23 dB |
+| jitter, an estimate from the ISF and .noise | 0.489 ps | 0.668 ps | 0.516 ps |
+| cold start | 15.79 us | 15.79 us | 13.26 us |
+
+The jitter estimate rose from 0.325, 0.444 and 0.338 ps, because the narrower loop passes more of the bias
+block's low-frequency noise (`noise-bias-core` in `signoff/pending`). The lock bench at typ on the same
+commit stayed locked: settling residual 5.83 ps, model agreement 3.5 %, and the frequency-step run now
+settles without overshoot.
+
+Away from lock the loop runs at about half the gain it was sized for, so it acquires more slowly and is
+overdamped there. A pump whose charge per cycle is linear through zero would remove the difference, and
+the loop would then need its former R and C1 again.
