@@ -46,8 +46,9 @@ turns much more of the up current on, and the charge per cycle rises by about 50
 between -5 and +20 ps, against about 200 uA beyond +-80 ps.
 
 The pulse must stay 100 to 150 ps wide at slow, so a longer reset could not cover the up switch's delay.
-A faster up drive needs either a lower load with more tail current, about 1.8 mW against the 2.6 mW left
-under the power row at typ, or a smaller cascode, which the drive's headroom at slow does not allow.
+By hand estimates, neither of which was simulated, a faster up drive needs either a lower load with more
+tail current, about 1.8 mW against the 2.6 mW left under the power row at typ, or a smaller cascode, whose
+larger drop leaves the drive's pair too little headroom at slow.
 
 ## Fix
 
