@@ -22,14 +22,15 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        10.3 MHz of bandwidth and 2.1 to 3.0 dB of peaking.
      - high
      - Sized to the closed-loop -3 dB bandwidth with both pumps' charge in C1. No per-band pump code.
-       The first values left the VCO's control port out and were replaced under R9.
+       The first values left the VCO's control port out and were replaced under R9. Near lock the
+       pumps' charge per cycle is about 2.5 times as steep as their nominal currents, so R and C1 are
+       now sized for that gain: R 3.6 kohm, C1 120 pF (``doc/notes/model-small-signal-gain.md``).
      - ``tests/test_loop.py``: the closed form reproduces the review's figures (3.5 and 7.1 MHz,
        1.03 dB; 5.6 and 10.3 MHz, 2.1 and 3.0 dB), and the edge-by-edge model's step response follows it
        within 1 %, failing for a pump 1.5 or 0.5 times off or swapped. Model rows bandwidth and peaking
-       at every corner, with the pump gains read at +-20 ps near lock: missed at every corner in the CI run
-       of 0a23960 (7.61 to 9.39 MHz and 2.00 dB at typ), because near lock both gains are about twice
-       the values the loop was sized for (``doc/notes/model-small-signal-gain.md``), in
-       ``signoff/pending``.
+       at every corner, with the pump gains read at +-20 ps near lock: 4.89 to 6.60, 5.15 to 6.69 and
+       3.59 to 6.50 MHz, and at most 0.85, 0.71 and 1.23 dB at typ, slow and fast (``signoff sim`` of
+       the model bench on 069c1a4, schematic, closed form).
    * - R2
      - Band search leaves the target outside the varactor's reach (bands 180 MHz apart, 1.6 steps of
        reach, count resolution 62.5 MHz), so vc rails and the loop never locks.
@@ -104,7 +105,7 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - ``vcogain`` row vco_port_pole at every corner (105, 89 and 124 MHz). The lock bench fits the port
        at every corner. Model rows bandwidth (3.50 to 6.22 MHz over the three corners) and peaking
        (at most 1.31 dB, at fast) in the clean-clone run of 740d026, with the pump gains of that time
-       read at +-150 ps. With the gains near lock they are missed (R1).
+       read at +-150 ps. The filter is now sized for the gains near lock (R1).
    * - R10
      - K_v falls to 190 to 220 MHz/V at the ends of the window in band 7 at typ, a 4.1 to 1 spread.
      - high
