@@ -24,7 +24,9 @@ cells through kit buffers. The VCO core is not drawn yet, so every figure comes 
 model.
 
 The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
-(I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF). The varactor is split into five staggered slices,
+(I_p 200 uA, I_i 20 uA, R 3.6 kohm, C1 120 pF, C2 0.5 pF). R and C1 are sized for the pumps' gain near
+lock, about 2.5 times their nominal currents, because the up pulse there is shorter than the up switch's
+delay (`doc/notes/model-small-signal-gain.md`). The varactor is split into five staggered slices,
 so that local K_v stays within 2 to 1 over the locking range of every corner, and four of them have their
 wells on vwell, a reference of the bias block, not on vdd. The VCO's tail is a x48 mirror behind an RC
 filter of about 260 kHz. The PFD is built of transistors with equal loads on its four outputs, and ref and fb

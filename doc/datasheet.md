@@ -25,8 +25,8 @@ proportional pump (200 uA) feeds
 vc and the integral pump (20 uA) feeds vi. In both, the up and down currents are steered at the output by
 thin-oxide pairs, and each pair's gates are the resistor loads of a current-mode drive stage, so they follow
 the PFD at every instant and hold no state on charge. Between pulses both currents flow into a dump node,
-which a replica amplifier holds at vc by trimming the up source. R (6 kohm) joins vc
-to vi, C1 (80 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 2.99 pF
+which a replica amplifier holds at vc by trimming the up source. R (3.6 kohm) joins vc
+to vi, C1 (120 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 2.99 pF
 at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
@@ -123,9 +123,10 @@ another run. Limits are the specification's, and rows marked own are the project
 - The VCO's pushing from vdd is 0.266 of K_v at slow and 0.557 at fast, above the tenth we aim at. Slice
   1's well stays on vdd, and the pair's collector-base capacitance follows vdd
   (`doc/notes/vco-well-reference-top.md`).
-- Near lock the pumps' gains are about twice the 200 uA and 20 uA that the loop was sized for, because the
-  up current follows its gate about 150 ps late, longer than the PFD's reset pulse. The closed-loop
-  bandwidth then reaches 9.81 MHz and the peaking 2.57 dB (`doc/notes/model-small-signal-gain.md`).
+- Near lock the pumps' gains are about 2.5 times their nominal 200 uA and 20 uA, because the up current
+  follows its gate about 150 ps late, longer than the PFD's reset pulse. The filter is sized for the gain
+  near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
+  (`doc/notes/model-small-signal-gain.md`).
 - The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
 - The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 463, 655 and 619 fs of
   jitter at typ, slow and fast, against a 60 fs line in the budget (an estimate from the ISF and
