@@ -654,6 +654,501 @@ def sampled_jitter_density(freqs, volts_density, slope, rate, grid):
     return inband + 2 * above / rate
 
 
+# EDGE PATHS OF THE CMOS BLOCKS
+# The TSPC divider, the PFD and the kit buffers between the blocks are chains of channel-connected
+# groups, and the edge the loop uses passes through one group after another. Each group on that path is
+# frozen at the moment its output crosses mid-supply: its inputs keep their values from that moment and
+# its output is held at mid-supply by a source. The source's current I is the group's current into the
+# node at the crossing, and .noise gives the noise of that current. Noise i_n over the time tau from the
+# cause's crossing to the output's moves the node's charge by i_n tau, so the crossing by i_n tau / I.
+# Noise faster than 1/tau averages out, which the window 1 / (1 + (pi f tau)^2) stands for. TSPC nodes
+# that fall while nothing pulls them up have no trip point of their own, so a sweep to the trip point, as
+# in the reference buffer, cannot freeze them. The groups hold no device in common, so their shares add.
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUPPLIES = ("0", "vdd", "vddl", "vss", "vddb")
+EDGE_WINDOW = 300e-12                   # an input that crossed longer ago did not cause the edge
+LEAST_EDGE_CURRENT = 1e-6               # a group at its crossing that drives less is not making the edge
+
+
+@dataclass
+class Stage:
+    node: str
+    time: float
+    edge: str
+    cause: str
+    delay: float                        # from the cause's crossing to the node's, s
+    held: dict                          # every input of the group at the node's crossing, V
+    slope: float                        # V/s at the crossing
+    outputs: dict = field(default_factory=dict)     # a differential output's legs at the crossing, V
+
+
+def _subckt_lines(subckt, library=None):
+    if library is None and subckt.startswith("sg13g2_"):
+        _bench_module()
+        import deckrun
+        library = deckrun.STDCELL
+    path = Path(library) if library else ROOT / "spice" / f"{subckt}.sp"
+    if not path.is_file():
+        raise NoiseError(f"no file {path} for {subckt}")
+    lines, names = [], None
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        fields = line.lower().split()
+        if not fields or line.startswith("*"):
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == subckt:
+            names = fields[2:]
+            continue
+        if names is not None and fields[0].startswith(".ends"):
+            return names, lines
+        if names is not None:
+            lines.append(fields)
+    raise NoiseError(f"no subcircuit {subckt} in {path}")
+
+
+def transistors(subckt, instance, ports, library=None):
+    """Every transistor of a subcircuit and the kit cells in it, named as in a deck holding it as `instance`.
+
+    `ports` maps the subcircuit's port names to the deck's nodes. Each transistor is
+    (name, drain, gate, source). The subcircuit is read from `library`, or else from its own file in
+    spice/ or the kit's cell library.
+    """
+    names, lines = _subckt_lines(subckt, library)
+    ports = {key.lower(): value.lower() for key, value in ports.items()}
+    if set(ports) != set(names):
+        raise NoiseError(f"{subckt} has ports {names}, the deck gives {sorted(ports)}")
+
+    def node(local):
+        return ports[local] if local in ports else f"{instance}.{local}"
+
+    devices = []
+    for fields in lines:
+        words = [word for word in fields[1:] if "=" not in word]
+        model, pins = words[-1], [node(pin) for pin in words[:-1]]
+        name = f"{instance}.{fields[0]}"
+        if model in MOS_MODELS:
+            if len(pins) != 4:
+                raise NoiseError(f"{name}: a transistor needs four nodes")
+            devices.append((name, pins[0], pins[1], pins[2]))
+        elif model.startswith("sg13g2_"):
+            cell_names, _ = _subckt_lines(model)
+            if len(pins) != len(cell_names):
+                raise NoiseError(f"{name}: {len(pins)} nodes for the {len(cell_names)} pins of {model}")
+            devices += transistors(model, name, dict(zip(cell_names, pins)))
+        else:
+            raise NoiseError(f"{name}: no edge model for {model}")
+    return devices
+
+
+def cell(name, model, pins):
+    """A kit cell placed in the deck itself, with its pins in the kit's order."""
+    cell_names, _ = _subckt_lines(model)
+    return transistors(model, name, dict(zip(cell_names, pins)))
+
+
+def channel_group(devices, node):
+    """Transistors joined to `node` through their channels, the group's nodes and its inputs."""
+    if node in SUPPLIES:
+        raise NoiseError("a supply has no driving group")
+    nodes, members = {node}, []
+    growing = True
+    while growing:
+        growing = False
+        for device in devices:
+            if device not in members and nodes & {device[1], device[3]}:
+                members.append(device)
+                nodes |= {pin for pin in (device[1], device[3]) if pin not in SUPPLIES}
+                growing = True
+    if not members:
+        raise NoiseError(f"nothing drives {node}")
+    inputs = sorted({device[2] for device in members} - nodes - set(SUPPLIES))
+    return members, nodes, inputs
+
+
+def node_slope(wave, node, moment):
+    time, value = wave["time"], wave[f"v({node})"]
+    index = int(np.searchsorted(time, moment))
+    if not 0 < index < time.size:
+        raise NoiseError(f"{node}: its edge lies outside the run")
+    return abs(float((value[index] - value[index - 1]) / (time[index] - time[index - 1])))
+
+
+def edge_path(wave, devices, node, moment, stops, level, window=EDGE_WINDOW):
+    """Groups on the way of the edge of `node` at `moment`, back to the first node in `stops`.
+
+    Each group's cause is the input that crossed `level` last before the group's own crossing.
+    """
+    stages = []
+    while True:
+        if len(stages) > 40:
+            raise NoiseError(f"the edge path from {stages[0].node} never reached {sorted(stops)}")
+        _, _, inputs = channel_group(devices, node)
+        latest = None
+        for pin in inputs:
+            if f"v({pin})" not in wave:
+                raise NoiseError(f"the run did not write {pin}")
+            for edge in ("rise", "fall"):
+                for when in measure.crossings(wave["time"], wave[f"v({pin})"], level, edge):
+                    if moment - window < when < moment and (latest is None or when > latest[1]):
+                        latest = (pin, float(when))
+        if latest is None:
+            raise NoiseError(f"no input of {node} crossed within {window * 1e12:.0f} ps before its edge")
+        value = wave[f"v({node})"]
+        index = int(np.searchsorted(wave["time"], moment))
+        edge = "rise" if value[min(index, value.size - 1)] > value[max(index - 1, 0)] else "fall"
+        held = {pin: float(np.interp(moment, wave["time"], wave[f"v({pin})"])) for pin in inputs}
+        stages.append(Stage(node, moment, edge, latest[0], moment - latest[1], held,
+                            node_slope(wave, node, moment)))
+        if latest[0] in stops:
+            return stages
+        node, moment = latest
+        if node in (stage.node for stage in stages):
+            raise NoiseError(f"the edge path returns to {node}")
+
+
+def last_edge(wave, node, level, edge="rise"):
+    """Last crossing of a node, which must lie in the last two thirds of the run."""
+    times = measure.crossings(wave["time"], wave[f"v({node})"], level, edge)
+    times = times[times > wave["time"][-1] / 3]
+    if times.size == 0:
+        raise NoiseError(f"{node} has no settled {edge} edge")
+    return float(times[-1])
+
+
+def stage_name(node):
+    return "edge_" + re.sub(r"[^a-z0-9]+", "_", node.lower()).strip("_")
+
+
+def held_edge_deck(bench, title, circuit, held, outputs, name):
+    """.noise of the current into an edge's output, held at its crossing with the stage's inputs frozen.
+
+    `outputs` maps one node, or the two legs of a differential output (positive first), to the voltage
+    held there. The current is that into the first minus that into the second.
+    """
+    lines = [circuit]
+    for number, (pin, volts) in enumerate(sorted(held.items())):
+        lines.append(f"vheld{number} {pin} 0 dc {volts:.5f}" + (" ac 1" if number == 0 else ""))
+    terms = []
+    for number, (node, volts) in enumerate(outputs.items()):
+        lines += [f"vsense{number} {node} outheld{number} 0", f"vhold{number} outheld{number} 0 dc {volts:.5f}"]
+        terms.append(f"{'-' if number else ''}i(vsense{number})")
+    if not held or not 1 <= len(terms) <= 2:
+        raise NoiseError(f"{name}: an edge needs held inputs and one or two outputs")
+    lines.append(f"bcurrent pcurrent 0 v = {' '.join(terms)}")
+    body = "\n".join(lines) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let edge_amps = {' '.join(terms)}
+print edge_amps
+noise v(pcurrent) vheld0 {NOISE_SWEEP}
+setplot previous
+wrdata {name}.dat onoise_spectrum
+rusage time
+.endc"""
+    return bench.deck(f"{title}: {' '.join(outputs)} frozen at the crossing", body)
+
+
+def held_edge(bench, title, circuit, held, outputs, name):
+    """Current into a frozen edge's output and the density of its noise, A^2/Hz, and the run's seconds."""
+    log = bench.run_one(held_edge_deck(bench, title, circuit, held, outputs, name), name)
+    freqs, density = read_spectrum(bench.folder / name / f"{name}.dat")
+    return (freqs, density, float(expect_values(log, "edge_amps", 1)[0])), run_seconds(log)
+
+
+def stage_timing(freqs, current_density, amps, delay):
+    """Timing density of one group's crossing, s^2/Hz, from its noise current, current and delay."""
+    if abs(amps) < LEAST_EDGE_CURRENT:
+        raise NoiseError(f"the group drives {abs(amps) * 1e6:.3f} uA at its crossing, too little for an edge")
+    if not delay > 0:
+        raise NoiseError("an edge that comes before its cause")
+    freqs = np.asarray(freqs, dtype=float)
+    window = 1 / (1 + (math.pi * freqs * delay) ** 2)
+    return np.asarray(current_density, dtype=float) * (delay / amps) ** 2 * window
+
+
+def path_timing(stages, spectra):
+    """Summed timing density of a path's groups, s^2/Hz; `spectra` maps a node to (freqs, A^2/Hz, amps)."""
+    if not stages:
+        raise NoiseError("an edge path without a group")
+    freqs, total = None, None
+    for stage in stages:
+        grid, density, amps = spectra[stage.node]
+        if freqs is not None and (grid.shape != freqs.shape or np.any(grid != freqs)):
+            raise NoiseError("the groups' spectra are on different frequencies")
+        part = stage_timing(grid, density, amps, stage.delay)
+        freqs, total = grid, part if total is None else total + part
+    return freqs, total
+
+
+def written_nodes(devices):
+    return sorted({pin for device in devices for pin in device[1:]} - set(SUPPLIES))
+
+
+def fbdiv_decks(bench, frequency, swing, common):
+    """TSPC feedback divider behind the feedback converter, with the fb buffers and the PFD as loads."""
+    circuit = """xfbdiv vddl 0 fbck fbdiv tspc_div8
+xfbbuf fb fbdiv vddl 0 sg13g2_buf_4
+xfbpfd fbp fb vddl 0 sg13g2_buf_2
+xfbaux fbx fb vddl 0 sg13g2_buf_2
+xpfd vddl 0 0 fbp up upb dn dnb 0 outwin pfd
+cwfb fb 0 6f ; estimate, as in pll
+cwfbp fbp 0 4f ; estimate
+cwfbx fbx 0 6f ; estimate"""
+    devices = transistors("tspc_div8", "xfbdiv", {"vddl": "vddl", "vss": "0", "ck": "fbck", "out": "fbdiv"})
+    devices += cell("xfbbuf", "sg13g2_buf_4", ["fb", "fbdiv", "vddl", "0"])
+    devices += cell("xfbpfd", "sg13g2_buf_2", ["fbp", "fb", "vddl", "0"])
+    devices += cell("xfbaux", "sg13g2_buf_2", ["fbx", "fb", "vddl", "0"])
+    period = 1 / frequency
+    transient = f"""vdrvp drvp 0 dc {common} sin({common} {swing / 2} {frequency})
+vdrvn drvn 0 dc {common} sin({common} {-swing / 2} {frequency})
+rsrcp drvp inp 440 noisy=0 ; the divider's load resistor
+rsrcn drvn inn 440 noisy=0 ; the divider's load resistor
+xcml vdd vddl 0 inp inn fbck cml2cmos
+{circuit}
+.options method=trap
+.tran {period / 200:.4e} {20 * period:.4e} 0 {period / 200:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fbdiv_tran.dat {' '.join(f'v({node})' for node in written_nodes(devices))}
+rusage time
+.endc"""
+    return bench.deck("feedback divider edges", transient), circuit, devices
+
+
+def pfd_decks(bench, f_ref, swing, volts):
+    """PFD with the pumps as loads, ref from the reference buffer and fb through the kit's fb buffers.
+
+    fb rises with the reference's sine, so both pulses are short, as in lock. The pump runs with vc
+    and vi held.
+    """
+    _bench_module()
+    import loop_decks
+    codes, pins = bench.codes(0)
+    period = 1 / f_ref
+    fb_points = loop_decks.square_pwl([index * period for index in range(1, 4)], bench.vddl, period / 2)
+    circuit = f"""{codes}
+{bench.bias_lines(pins)}
+xrefbuf vddl 0 refin ref refbuf
+xrefpfd refp ref vddl 0 sg13g2_buf_2
+xrefaux refx ref vddl 0 sg13g2_buf_2
+xlogicdiv vddl 0 refx clk_logic tspc_div8
+xfbbuf fb fbsrc vddl 0 sg13g2_buf_4
+xfbpfd fbp fb vddl 0 sg13g2_buf_2
+xfbaux fbx fb vddl 0 sg13g2_buf_2
+xpfd vddl 0 refp fbp up upb dn dnb 0 outwin pfd
+xcp vdd vddl 0 up upb dn dnb iref {pins['icp1']} {pins['icp0']} high vc vi cp
+vholdvc vc 0 dc {volts}
+vholdvi vi 0 dc {volts}
+cwref ref 0 6f ; estimate, as in pll
+cwrefp refp 0 4f ; estimate
+cwrefx refx 0 8f ; estimate
+cwfb fb 0 6f ; estimate
+cwfbp fbp 0 4f ; estimate
+cwfbx fbx 0 6f ; estimate
+{bench.nodeset()}"""
+    ports = {"vddl": "vddl", "vss": "0", "ref": "refp", "fb": "fbp", "up": "up", "upb": "upb", "dn": "dn",
+             "dnb": "dnb", "clr": "0", "outwin": "outwin"}
+    devices = transistors("pfd", "xpfd", ports)
+    devices += cell("xrefpfd", "sg13g2_buf_2", ["refp", "ref", "vddl", "0"])
+    devices += cell("xrefaux", "sg13g2_buf_2", ["refx", "ref", "vddl", "0"])
+    transient = f"""vrefsrc refsrc 0 dc 0 sin(0 {swing / 2} {f_ref})
+rrefsrc refsrc refin 50 noisy=0
+vfbsrc fbsrc 0 pwl({fb_points})
+{circuit}
+.ic {bench.start_state(volts)}
+.options method=trap
+.tran 2p {3.5 * period:.4e} 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pfd_tran.dat {' '.join(f'v({node})' for node in written_nodes(devices))}
+rusage time
+.endc"""
+    noise_circuit = f"""vrefsrc refsrc 0 dc 0
+rrefsrc refsrc refin 50 noisy=0
+vfbsrc fbsrc 0 dc 0
+{circuit}"""
+    return bench.deck("PFD edges with the pumps", transient), noise_circuit, devices
+
+
+def run_path(bench, title, circuit, stages, level, prefix):
+    """Noise current and current of every group of a path, frozen at its crossing."""
+    spectra, seconds = {}, 0.0
+    for stage in stages:
+        name = f"{prefix}_{stage_name(stage.node)}"
+        spectra[stage.node], spent = held_edge(bench, title, circuit, stage.held, {stage.node: level}, name)
+        seconds += spent
+    return spectra, seconds
+
+
+# CML LATCHES
+# divq and div2 are frozen in the same way, one differential output at a time. At the moment it
+# crosses, both legs are held where they cross, and the clock gates or bases that switch the stage, the
+# latch that feeds it and the other latches on the same nodes keep their values, held by sources. The
+# current is that into the first leg less that into the second. A held node sets the current into the
+# output whatever its load, so each noise run holds only the blocks on the output's own nodes. The
+# operating point of divq with the lane buffers, both div2 and the TSPC divider, all held in this way,
+# failed at every solver setting, and it converged once any one of them was left out, at the same current.
+
+def latch_circuit(bench):
+    return f"""xdivq vdd 0 cp cn ip in qp qn divq
+xlanei vdd 0 ip in lip lin lanebuf
+xlaneq vdd 0 qp qn lqp lqn lanebuf
+xdiv2 vdd 0 ip in d2p d2n div2
+xdiv2dummy vdd 0 qp qn d2qp d2qn div2
+xcml vdd vddl 0 d2p d2n fbck cml2cmos
+xfbdiv vddl 0 fbck fbdiv tspc_div8
+{bench.lane_loads()}
+cwcp cp 0 8f ; estimate, as in pll
+cwcn cn 0 8f ; estimate
+cwip ip 0 10f ; estimate
+cwin in 0 10f ; estimate
+cwqp qp 0 10f ; estimate
+cwqn qn 0 10f ; estimate"""
+
+
+CML_PARTS = {
+    "divq": "xdivq vdd 0 cp cn ip in qp qn divq",
+    "lanei": "xlanei vdd 0 ip in lip lin lanebuf",
+    "laneq": "xlaneq vdd 0 qp qn lqp lqn lanebuf",
+    "div2": "xdiv2 vdd 0 ip in d2p d2n div2",
+    "dummy": "xdiv2dummy vdd 0 qp qn d2qp d2qn div2",
+    "cml": "xcml vdd vddl 0 d2p d2n fbck cml2cmos",
+}
+BUFFER_HELD = ("xdivq.gp", "xdivq.gn", "ip", "in", "qp", "qn")
+# output legs, the pair that switches them and its edge, the nodes held besides, and the blocks of the
+# noise run, from the output back
+CML_PATHS = {
+    "i": [("ip", "in", "xdivq.gp", "xdivq.gn", "rise", ("qp", "qn", "d2p", "d2n", "xdiv2.mp", "xdiv2.mn"),
+           ("divq", "lanei", "div2")),
+          ("xdivq.op", "xdivq.on", "xdivq.bp", "xdivq.bn", "rise", BUFFER_HELD, ("divq",))],
+    "q": [("qp", "qn", "xdivq.gp", "xdivq.gn", "fall",
+           ("ip", "in", "d2qp", "d2qn", "xdiv2dummy.mp", "xdiv2dummy.mn"), ("divq", "laneq", "dummy")),
+          ("xdivq.op", "xdivq.on", "xdivq.bp", "xdivq.bn", "fall", BUFFER_HELD, ("divq",))],
+    "div2": [("d2p", "d2n", "xdiv2.ckp", "xdiv2.ckn", "fall", ("ip", "in", "xdiv2.mp", "xdiv2.mn"),
+              ("div2", "cml"))],
+}
+LATCH_NODES = sorted({node for path in CML_PATHS.values() for stage in path for node in stage[:4] + stage[5]}
+                     | {"cp", "cn", "d2qp", "d2qn", "xdiv2dummy.mp", "xdiv2dummy.mn"})
+
+
+def collector_drive(wave, start, stop):
+    """Mean and peak swing of each collector over a window of a VCO run."""
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 50:
+        raise NoiseError("too few samples to read the collectors")
+    drive = {}
+    for node in ("cp", "cn"):
+        value = wave[f"v({node})"][inside]
+        drive[node] = (float(np.mean(value)), float(np.ptp(value) / 2))
+    return drive
+
+
+def latch_tran_deck(bench, frequency, drive, cycles=24, steps=100):
+    period = 1 / frequency
+    (common_p, swing_p), (common_n, swing_n) = drive["cp"], drive["cn"]
+    body = f"""vckp cp 0 dc {common_p:.5f} sin({common_p:.5f} {swing_p:.5f} {frequency:.6e})
+vckn cn 0 dc {common_n:.5f} sin({common_n:.5f} {-swing_n:.5f} {frequency:.6e})
+{latch_circuit(bench)}
+.options method=trap
+.tran {period / steps:.4e} {cycles * period:.4e} 0 {period / steps:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata latch_tran.dat {' '.join(f'v({node})' for node in LATCH_NODES)}
+rusage time
+.endc"""
+    return bench.deck("divider latches driven at the collectors' swing", body)
+
+
+def pair_crossings(wave, positive, negative, edge):
+    return measure.crossings(wave["time"], wave[f"v({positive})"] - wave[f"v({negative})"], 0.0, edge)
+
+
+def cml_path(wave, path, window=EDGE_WINDOW):
+    """Frozen points of a CML path, from the last settled rising crossing of its output back."""
+    stages, moment, previous = [], None, None
+    for number, (positive, negative, cause_p, cause_n, cause_edge, also, _) in enumerate(path):
+        if number == 0:
+            times = pair_crossings(wave, positive, negative, "rise")
+            times = times[times > wave["time"][-1] / 3]
+            if times.size == 0:
+                raise NoiseError(f"{positive} - {negative} has no settled edge")
+            moment = float(times[-1])
+        else:
+            # a buffer's crossing reaches the gates through a coupling capacitor, which may lead it a little
+            times = np.concatenate([pair_crossings(wave, positive, negative, edge) for edge in ("rise", "fall")])
+            if times.size == 0:
+                raise NoiseError(f"{positive} - {negative} never crosses")
+            moment = float(times[np.argmin(np.abs(times - previous))])
+        causes = pair_crossings(wave, cause_p, cause_n, cause_edge)
+        causes = causes[(causes < moment) & (causes > moment - window)]
+        if causes.size == 0:
+            raise NoiseError(f"{cause_p} - {cause_n} did not cross before the edge of {positive} - {negative}")
+        previous = float(causes[-1])
+
+        def at(node):
+            return float(np.interp(moment, wave["time"], wave[f"v({node})"]))
+
+        difference = {"time": wave["time"], "v(d)": wave[f"v({positive})"] - wave[f"v({negative})"]}
+        index = int(np.searchsorted(wave["time"], moment))
+        edge = "rise" if difference["v(d)"][index] > difference["v(d)"][index - 1] else "fall"
+        stages.append(Stage(f"{positive},{negative}", moment, edge, f"{cause_p},{cause_n}", moment - previous,
+                            {node: at(node) for node in (cause_p, cause_n) + also},
+                            node_slope(difference, "d", moment), {positive: at(positive), negative: at(negative)}))
+    return stages
+
+
+def latch_part(bench, frequency, drive):
+    """Frozen CML paths of divq's I and Q outputs and div2's output, with the runs' seconds."""
+    log = bench.run_one(latch_tran_deck(bench, frequency, drive), "latch_tran")
+    seconds = run_seconds(log)
+    wave = measure.read_wrdata(bench.folder / "latch_tran" / "latch_tran.dat")
+    sources = f"vckp cp 0 dc {drive['cp'][0]:.5f}\nvckn cn 0 dc {drive['cn'][0]:.5f}"
+    results = {}
+    for name, path in CML_PATHS.items():
+        stages = cml_path(wave, path)
+        spectra = {}
+        for stage, spec in zip(stages, path):
+            circuit = "\n".join([sources] + [CML_PARTS[part] for part in spec[6]])
+            spectra[stage.node], spent = held_edge(bench, f"{name} path", circuit, stage.held, stage.outputs,
+                                                   f"latch_{name}_{stage_name(stage.node)}")
+            seconds += spent
+        results[name] = dict(stages=stages, spectra=spectra, timing=path_timing(stages, spectra))
+    return results, seconds
+
+
+def edge_part(bench, f_ref, f_vco, vc):
+    """Edge paths of the TSPC divider and the PFD, the noise of their groups and the runs' seconds."""
+    level = bench.vddl / 2
+    deck, circuit, devices = fbdiv_decks(bench, f_vco / 4, DIV2_SWING, bench.vdd - DIV2_SWING / 2)
+    seconds = run_seconds(bench.run_one(deck, "fbdiv_tran"))
+    wave = measure.read_wrdata(bench.folder / "fbdiv_tran" / "fbdiv_tran.dat")
+    paths = {"tspc": (edge_path(wave, devices, "fbp", last_edge(wave, "fbp", level), {"fbck"}, level), circuit)}
+
+    deck, circuit, devices = pfd_decks(bench, f_ref, REF_SWING, vc)
+    seconds += run_seconds(bench.run_one(deck, "pfd_tran"))
+    wave = measure.read_wrdata(bench.folder / "pfd_tran" / "pfd_tran.dat")
+    # up starts with refp, which the reference buffer drives through its own kit buffer; dn starts with
+    # fbp, whose buffers belong to the divider's path above
+    paths["pfd_up"] = (edge_path(wave, devices, "up", last_edge(wave, "up", level), {"ref"}, level), circuit)
+    paths["pfd_dn"] = (edge_path(wave, devices, "dn", last_edge(wave, "dn", level), {"fbp"}, level), circuit)
+
+    results = {}
+    for name, (stages, circuit) in paths.items():
+        spectra, spent = run_path(bench, f"{name} edge", circuit, stages, level, name)
+        results[name] = dict(stages=stages, spectra=spectra, timing=path_timing(stages, spectra))
+        seconds += spent
+    return results, seconds
+
+
 # JITTER AT A CORNER
 
 SOURCES = {
@@ -663,8 +1158,14 @@ SOURCES = {
     "pumps": "pumps, loop R and varactor gate resistors",
     "bias": "bias and DACs (vbase, tail current, varactor-well reference)",
     "lanes": "lane buffer",
+    "divq": "quadrature divider, its clock buffer and latches (worse of I and Q)",
+    "div2": "divide-by-2 latch of the fb path",
+    "tspc": "TSPC divider and the fb buffers",
+    "pfd": "PFD up and dn paths and the ref buffer",
 }
-NOT_COVERED = ("div2 and divq latches, TSPC divider and PFD flip-flops: no frozen point was simulated for them",)
+NOT_COVERED = ("reference buffer's squaring stage and output inverters: only its first stage is frozen",
+               "pump's up and dn drive stages: their timing is not frozen, only the pumps' current noise is counted",
+               "counter's clock inputs on fbx and refx: only the wire estimates load them")
 REF_SWING = 0.4
 DIV2_SWING = 0.35                       # a leg, peak to peak, 440 ohm at 0.8 mA
 DIVQ_SWING = 0.36                       # a leg, peak to peak, from the divq notes
@@ -784,12 +1285,17 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
     def vco_part():
         result = vco_noise(base, band, vc, "vco", period_guess=1 / f_vco, **JITTER_RUN)
         seconds.append(result.seconds)
+        wave = measure.read_wrdata(base.folder / "vco_isf/isf.dat")
+        period = 1 / result.frequency
+        drive = collector_drive(wave, (WARM_CYCLES - 10) * period, (WARM_CYCLES - 2) * period)
+        latches, spent = latch_part(base, result.frequency, drive)
+        seconds.append(spent)
         logs = {}
         for name, bench, spectra in (("bias", base, True), ("bias_vb", bench_at(8 + PUSH_STEP, 8), False),
                                      ("bias_it", bench_at(8, 8 + PUSH_STEP), False)):
             logs[name] = bench.run_one(bias_deck(bench, result.tail_volts, spectra), name)
             seconds.append(run_seconds(logs[name]))
-        return result, logs
+        return result, logs, latches
 
     def pushing_part():
         periods = {}
@@ -813,19 +1319,23 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
         decks["pump"] = pump_deck(base, vc)
         for name, deck in decks.items():
             seconds.append(run_seconds(base.run_one(deck, name)))
+        edges, spent = edge_part(base, parameters.f_ref, f_vco, vc)
+        seconds.append(spent)
+        return edges
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, 3))) as pool:
         vco_job = pool.submit(vco_part)
-        push_job = pool.submit(pushing_part)
         block_job = pool.submit(block_part)
-        (vco, bias_logs), periods, _ = vco_job.result(), push_job.result(), block_job.result()
+        push_job = pool.submit(pushing_part)
+        (vco, bias_logs, latches), periods, edges = vco_job.result(), push_job.result(), block_job.result()
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
-    return assemble(values, parameters, band, vc, kv, f_vco, base.folder, vco, bias_logs, periods,
+    return assemble(values, parameters, band, vc, kv, f_vco, base.folder, vco, bias_logs, periods, latches, edges,
                     float(sum(seconds)), cpu)
 
 
-def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, periods, seconds, cpu=0.0):
+def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, periods, latches, edges, seconds,
+             cpu=0.0):
     """Loop-shaped phase noise of every source at the VCO, and its jitter."""
     grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 81)
     folder = Path(folder)
@@ -888,6 +1398,26 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
     at_carrier = float(np.exp(np.interp(math.log(f_vco / 2), np.log(freqs), np.log(density))))
     spectra["lanes"] = np.full_like(grid, 4 * 2 * at_carrier / amplitude ** 2)   # referred to the VCO
 
+    # DIVIDERS AND PFD
+    # The fb path uses one edge a reference cycle and reaches the output as N H. divq's I edges clock
+    # div2 and reach the output as well, each edge, with no loop shaping; the two parts are added as
+    # if unrelated, which leaves out the loop's removal of the in-band part at I. Q is not in the fb
+    # path, so the loop adds the I edges' in-band noise to Q's own.
+    def timing_at(result, rate):
+        freqs, timing = result["timing"]
+        return sampled_jitter_density(freqs, timing, 1.0, rate, grid)
+
+    output_scale = (2 * math.pi * f_vco) ** 2
+    fb_i = reference_scale * timing_at(latches["i"], parameters.f_ref)
+    outputs = {"i": output_scale * timing_at(latches["i"], f_vco) + fb_i,
+               "q": output_scale * timing_at(latches["q"], f_vco) + fb_i}
+    worse = max(outputs, key=lambda name: integrate_power_law(grid, outputs[name]))
+    spectra["divq"] = outputs[worse]
+    spectra["div2"] = reference_scale * timing_at(latches["div2"], parameters.f_ref)
+    spectra["tspc"] = reference_scale * timing_at(edges["tspc"], parameters.f_ref)
+    spectra["pfd"] = reference_scale * (timing_at(edges["pfd_up"], parameters.f_ref)
+                                        + timing_at(edges["pfd_dn"], parameters.f_ref))
+
     shares = {name: math.sqrt(integrate_power_law(grid, density)) / (2 * math.pi * f_vco) * 1e12
               for name, density in spectra.items()}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
@@ -897,10 +1427,26 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
     estimate.details = dict(push_vb_hz_per_v=push_vb, push_tail_hz_per_a=push_it, push_well_hz_per_v=push_well,
                             duty=duty,
                             lane_amplitude_v=amplitude, vco_amplitude_v=vco.amplitude,
-                            vco_frequency_hz=vco.frequency)
+                            vco_frequency_hz=vco.frequency, divq_output=worse,
+                            divq_outputs_ps={name: math.sqrt(integrate_power_law(grid, density))
+                                             / (2 * math.pi * f_vco) * 1e12 for name, density in outputs.items()},
+                            edges=edge_details(dict(latches, **edges)))
     import json
     (folder / "jitter.json").write_text(json.dumps(dict(estimate.to_dict(), details=estimate.details), indent=1))
     return estimate
+
+
+def edge_details(paths):
+    """Every frozen stage of the divider and PFD paths, for jitter.json."""
+    rows = {}
+    for name, result in paths.items():
+        rows[name] = []
+        for stage in result["stages"]:
+            freqs, density, amps = result["spectra"][stage.node]
+            rows[name].append(dict(node=stage.node, edge=stage.edge, cause=stage.cause, delay_ps=stage.delay * 1e12,
+                                   slope_v_per_ns=stage.slope * 1e-9, amps=amps,
+                                   noise_a_per_rthz_1mhz=float(np.sqrt(np.interp(1e6, freqs, density)))))
+    return rows
 
 
 def bias_point(bench, tail_volts, name, offset=OFFSET):
