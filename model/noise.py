@@ -655,20 +655,18 @@ def sampled_jitter_density(freqs, volts_density, slope, rate, grid):
 
 
 # EDGE PATHS OF THE CMOS BLOCKS
-# The TSPC divider, the PFD and the kit buffers between the blocks are chains of channel-connected
-# groups, and the edge the loop uses passes through one group after another. Each group on that path is
-# frozen at the moment its output crosses mid-supply: its inputs keep their values from that moment and
-# its output is held at mid-supply by a source. The source's current I is the group's current into the
-# node at the crossing, and .noise gives the noise of that current. Noise i_n over the time tau from the
-# cause's crossing to the output's moves the node's charge by i_n tau, so the crossing by i_n tau / I.
-# Noise faster than 1/tau averages out, which the window 1 / (1 + (pi f tau)^2) stands for. TSPC nodes
-# that fall while nothing pulls them up have no trip point of their own, so a sweep to the trip point, as
-# in the reference buffer, cannot freeze them. The groups hold no device in common, so their shares add.
+# Each channel-connected group on the edge's path is frozen where its output crosses, with its inputs
+# held at their values in the run and its output held at mid-supply. Its noise current i_n over the delay
+# tau from its cause moves the crossing by i_n tau / I, where I is the held current. TSPC nodes that fall
+# with nothing pulling them up have no trip point, so a sweep to one, as for the reference buffer, cannot
+# be used.
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUPPLIES = ("0", "vdd", "vddl", "vss", "vddb")
 EDGE_WINDOW = 300e-12                   # an input that crossed longer ago did not cause the edge
 LEAST_EDGE_CURRENT = 1e-6               # a group at its crossing that drives less is not making the edge
+LEAST_CAPACITANCE = 0.5e-15             # frozen current over the run's slope, outside which the two disagree
+MOST_CAPACITANCE = 1e-12
 
 
 @dataclass
@@ -878,6 +876,11 @@ def path_timing(stages, spectra):
         grid, density, amps = spectra[stage.node]
         if freqs is not None and (grid.shape != freqs.shape or np.any(grid != freqs)):
             raise NoiseError("the groups' spectra are on different frequencies")
+        # the frozen current is the node's capacitance times the transient's slope
+        capacitance = abs(amps) / stage.slope if stage.slope > 0 else 0.0
+        if not LEAST_CAPACITANCE < capacitance < MOST_CAPACITANCE:
+            raise NoiseError(f"{stage.node}: {abs(amps) * 1e6:.1f} uA frozen against {stage.slope * 1e-9:.1f} V/ns "
+                             f"in the run is {capacitance * 1e15:.2f} fF, so the frozen point is not its edge")
         part = stage_timing(grid, density, amps, stage.delay)
         freqs, total = grid, part if total is None else total + part
     return freqs, total
@@ -988,30 +991,12 @@ def run_path(bench, title, circuit, stages, level, prefix):
 
 
 # CML LATCHES
-# divq and div2 are frozen in the same way, one differential output at a time. At the moment it
-# crosses, both legs are held where they cross, and the clock gates or bases that switch the stage, the
-# latch that feeds it and the other latches on the same nodes keep their values, held by sources. The
-# current is that into the first leg less that into the second. A held node sets the current into the
-# output whatever its load, so each noise run holds only the blocks on the output's own nodes. The
-# operating point of divq with the lane buffers, both div2 and the TSPC divider, all held in this way,
-# failed at every solver setting, and it converged once any one of them was left out, at the same current.
-
-def latch_circuit(bench):
-    return f"""xdivq vdd 0 cp cn ip in qp qn divq
-xlanei vdd 0 ip in lip lin lanebuf
-xlaneq vdd 0 qp qn lqp lqn lanebuf
-xdiv2 vdd 0 ip in d2p d2n div2
-xdiv2dummy vdd 0 qp qn d2qp d2qn div2
-xcml vdd vddl 0 d2p d2n fbck cml2cmos
-xfbdiv vddl 0 fbck fbdiv tspc_div8
-{bench.lane_loads()}
-cwcp cp 0 8f ; estimate, as in pll
-cwcn cn 0 8f ; estimate
-cwip ip 0 10f ; estimate
-cwin in 0 10f ; estimate
-cwqp qp 0 10f ; estimate
-cwqn qn 0 10f ; estimate"""
-
+# A CML output is frozen in the same way, with both legs held where they cross and the current taken as
+# that into the first leg less that into the second. Every other latch on the same nodes is held too,
+# because a latch left free at DC sits in its balanced state and its regeneration rings in the noise run.
+# Each run holds only the blocks on the output's own nodes: divq with the lane buffers, both div2 and the
+# TSPC divider, all held in this way, failed its operating point at every solver setting, and converged
+# at the same current once any one of them was left out.
 
 CML_PARTS = {
     "divq": "xdivq vdd 0 cp cn ip in qp qn divq",
@@ -1021,6 +1006,18 @@ CML_PARTS = {
     "dummy": "xdiv2dummy vdd 0 qp qn d2qp d2qn div2",
     "cml": "xcml vdd vddl 0 d2p d2n fbck cml2cmos",
 }
+
+
+def latch_circuit(bench):
+    return "\n".join(list(CML_PARTS.values()) + ["xfbdiv vddl 0 fbck fbdiv tspc_div8", bench.lane_loads()]) + """
+cwcp cp 0 8f ; estimate, as in pll
+cwcn cn 0 8f ; estimate
+cwip ip 0 10f ; estimate
+cwin in 0 10f ; estimate
+cwqp qp 0 10f ; estimate
+cwqn qn 0 10f ; estimate"""
+
+
 BUFFER_HELD = ("xdivq.gp", "xdivq.gn", "ip", "in", "qp", "qn")
 # output legs, the pair that switches them and its edge, the nodes held besides, and the blocks of the
 # noise run, from the output back
@@ -1165,7 +1162,8 @@ SOURCES = {
 }
 NOT_COVERED = ("reference buffer's squaring stage and output inverters: only its first stage is frozen",
                "pump's up and dn drive stages: their timing is not frozen, only the pumps' current noise is counted",
-               "counter's clock inputs on fbx and refx: only the wire estimates load them")
+               "counter's clock inputs on fbx and refx: only the wire estimates load them",
+               "PFD's upb and dnb paths: only up and dn are walked")
 REF_SWING = 0.4
 DIV2_SWING = 0.35                       # a leg, peak to peak, 440 ohm at 0.8 mA
 DIVQ_SWING = 0.36                       # a leg, peak to peak, from the divq notes
@@ -1399,10 +1397,8 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
     spectra["lanes"] = np.full_like(grid, 4 * 2 * at_carrier / amplitude ** 2)   # referred to the VCO
 
     # DIVIDERS AND PFD
-    # The fb path uses one edge a reference cycle and reaches the output as N H. divq's I edges clock
-    # div2 and reach the output as well, each edge, with no loop shaping; the two parts are added as
-    # if unrelated, which leaves out the loop's removal of the in-band part at I. Q is not in the fb
-    # path, so the loop adds the I edges' in-band noise to Q's own.
+    # The I edges reach the output directly and through div2 in the fb path. Both parts are added as if
+    # unrelated, which overstates I in band, where the loop removes an error of its own fb path.
     def timing_at(result, rate):
         freqs, timing = result["timing"]
         return sampled_jitter_density(freqs, timing, 1.0, rate, grid)
@@ -1445,6 +1441,7 @@ def edge_details(paths):
             freqs, density, amps = result["spectra"][stage.node]
             rows[name].append(dict(node=stage.node, edge=stage.edge, cause=stage.cause, delay_ps=stage.delay * 1e12,
                                    slope_v_per_ns=stage.slope * 1e-9, amps=amps,
+                                   capacitance_ff=abs(amps) / stage.slope * 1e15,
                                    noise_a_per_rthz_1mhz=float(np.sqrt(np.interp(1e6, freqs, density)))))
     return rows
 

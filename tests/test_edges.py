@@ -120,6 +120,9 @@ def test_path_timing_adds_the_groups():
     _, total = noise.path_timing(stages, spectra)
     expected = sum(noise.stage_timing(freqs, np.full(9, 1e-22), 100e-6, stage.delay) for stage in stages)
     assert total == pytest.approx(expected, rel=1e-12)
+    spectra["d"] = (freqs, np.full(9, 1e-22), 10e-12)
+    with pytest.raises(noise.NoiseError, match="not its edge"):
+        noise.path_timing(stages, spectra)
     spectra["d"] = (freqs[:-1], np.full(8, 1e-22), 100e-6)
     with pytest.raises(noise.NoiseError, match="different frequencies"):
         noise.path_timing(stages, spectra)

@@ -52,10 +52,53 @@ same `LoopParameters`, and every source is integrated from 10 kHz to 100 MHz at 
 | loop R and varactor gates | 4kT R of `r`, 4kT R of `rport` behind `cport` | R between the two pump paths; gate voltage through K_v |
 | bias and DACs | `.noise` of vbase, of vwell and of the tail current through a copy of the VCO's tail mirror | frequency pushing from runs at vb and it codes 4 higher and with vwell 20 mV higher, 1 / (1 + L) |
 | lane buffer | `.noise` of the differential output at the balanced point, read at 8 GHz against the output amplitude of a transient | added at the output, no loop shaping |
+| quadrature divider (divq) | clock buffer and latch outputs frozen at their crossings, as below | I edges: each edge at the output, and through div2 in the fb path (N H). Q edges: each edge at the output, and the I edges' fb part through the loop (N H). The share is the worse of I and Q |
+| divide-by-2 (div2) | slave latch's output frozen at its crossing (the master's output has settled before the slave's clock edge, so it does not move the edge) | fb path only, because its outputs go to cml2cmos alone and the dummy on Q has open outputs; N H |
+| TSPC divider and fb buffers | every group on the way from fbck to fbp frozen at its crossing | one edge a reference cycle; N H |
+| PFD | every group from refp to up and from fbp to dn, and the ref side's kit buffer, frozen at their crossings | one edge a reference cycle on each path; N H |
 
-Not covered: the div2 and divq latches, the TSPC divider and the PFD's flip-flops. No frozen point was
-simulated for them, so the total leaves out their share (the plan budgets 120 fs for the feedback
-dividers and PFD together, and 120 fs for DIVQ with LANEBUF).
+### Divider and PFD edges
+
+The dividers and the PFD switch, so they have no operating point of their own to run `.noise` at. We
+freeze each stage at the moment its output crosses, in a short transient of the block driven as in the
+loop:
+
+- divq is driven at the collectors with the mean and swing that the VCO's ISF run reads there (0.243 V
+  a side at typ), and carries both lane buffers with their lane loads, div2, the dummy div2 and the
+  feedback converter and divider. 24 cycles at 100 steps a cycle.
+- The TSPC divider is driven by the feedback converter, which is driven like the divide-by-2's output,
+  and carries the fb buffers (sg13g2_buf_4, then two sg13g2_buf_2) and the PFD. 20 cycles of f_vco / 4 at
+  200 steps a cycle.
+- The PFD takes ref from the reference buffer, driven by the 0.4 Vpp sine from 50 ohm, through its kit
+  buffer, and fb from a square through the fb buffers, rising with the sine, so both pulses are short as
+  in lock. The pumps are its loads, with vc and vi held. 3.5 reference cycles at 2 ps steps.
+
+In each noise run the stage's inputs are held by sources at their values at the crossing, the output
+(or both legs of a CML output) is held where it crosses, and `.noise` reads the noise current into it.
+That current i_n, acting over the time tau from the crossing of the stage's cause to its own, moves the
+node's charge by i_n tau and the crossing by i_n tau / I, where I is the current into the held output.
+I equals the node's capacitance times the edge's slope in the transient, and the run fails when the two
+give a capacitance outside 0.5 fF to 1 pF. Noise faster than 1/tau averages out over the edge, which the
+window 1 / (1 + (pi f tau)^2) stands for. For white noise this gives a variance of S tau / (2 I^2), the
+charge a white current leaves on a node over tau. Edges are taken once a reference cycle in the fb path
+and at every edge at the outputs, and the noise above half that rate is aliased in, as for the reference
+buffer.
+
+A transistor-level trip point would not do here, because the TSPC stages' dynamic nodes fall with
+nothing pulling them up, and a CML latch at its crossing is held by its own regeneration, so neither
+has a DC point at the crossing. The CMOS paths are found from the transient: each channel-connected
+group's cause is the input that crossed mid-supply last before its output did, and the walk runs back
+from fbp to fbck, from up to ref and from dn to fbp. The kit cells are read from the kit's cell library,
+so each inverter of a buffer is a group of its own. The CML stages are fixed by the circuit: each
+divq latch's clock gates switch it, and the buffer's bases switch the buffer. divq's other latch and
+the div2 latches are held as well, because a latch left free at DC sits in its balanced state.
+
+Not covered: the reference buffer's squaring stage and output inverters (only its first stage is
+counted), the timing of the pump's up and down drive stages (only the pumps' current noise is counted),
+the PFD's upb and dnb paths (only up and dn are walked), and the counter's clock inputs on fbx and refx,
+which only the wire estimates load. The I output's in-band part is overstated, because its output part
+and its fb part are added as if unrelated, while the loop removes the in-band part of an error in its
+own fb path.
 
 ## Results
 
