@@ -79,19 +79,23 @@ That current i_n, acting over the time tau from the crossing of the stage's caus
 node's charge by i_n tau and the crossing by i_n tau / I, where I is the current into the held output.
 I equals the node's capacitance times the edge's slope in the transient, and the run fails when the two
 give a capacitance outside 0.5 fF to 1 pF. Noise faster than 1/tau averages out over the edge, which the
-window 1 / (1 + (pi f tau)^2) stands for. For white noise this gives a variance of S tau / (2 I^2), the
-charge a white current leaves on a node over tau. Edges are taken once a reference cycle in the fb path
-and at every edge at the outputs, and the noise above half that rate is aliased in, as for the reference
-buffer.
+window 1 / (1 + (pi f tau)^2) stands for. For a white current of density S this gives a variance of
+S tau / (2 I^2), the charge variance that the current leaves on the node over tau, divided by I^2. Edges
+are taken once a reference cycle in the fb path and at every edge at the outputs, and the noise above half
+that rate is aliased in, as for the reference buffer. Like the rest of this page, the result is an
+estimate from `.noise` at frozen points and the edge's slope, not a periodic noise analysis.
 
-A transistor-level trip point would not do here, because the TSPC stages' dynamic nodes fall with
+A trip point like the reference buffer's would not do here, because the TSPC stages' dynamic nodes fall with
 nothing pulling them up, and a CML latch at its crossing is held by its own regeneration, so neither
 has a DC point at the crossing. The CMOS paths are found from the transient: each channel-connected
 group's cause is the input that crossed mid-supply last before its output did, and the walk runs back
 from fbp to fbck, from up to ref and from dn to fbp. The kit cells are read from the kit's cell library,
 so each inverter of a buffer is a group of its own. The CML stages are fixed by the circuit: each
-divq latch's clock gates switch it, and the buffer's bases switch the buffer. divq's other latch and
-the div2 latches are held as well, because a latch left free at DC sits in its balanced state.
+divq latch's clock gates switch it, and the buffer's bases switch the buffer. The other latches on the
+same nodes are held as well, because a latch left free at DC sits in its balanced state. Each CML noise
+run holds only the blocks on its output's nodes: with divq, both lane buffers, both div2 and the TSPC
+divider in one deck the operating point failed at every solver setting, and it converged at the same
+current once any one of them was left out.
 
 Not covered: the reference buffer's squaring stage and output inverters (only its first stage is
 counted), the timing of the pump's up and down drive stages (only the pumps' current noise is counted),
@@ -145,6 +149,45 @@ are set by the same core through iref, as before.
 
 The spectra are plotted in `doc/plots/phase_noise_typ.png` (and `_slow`, `_fast`).
 `python3 benches/noise_plots.py --corner C` redraws a plot from the run's `jitter.json`.
+
+### Model bench with the divider and PFD shares
+
+Run `signoff sim signoff/goulitclock.toml model --corner typ` (2 workers) from 18:09 to 18:18 UTC on
+commit 550254f, beside one ngspice process of the hand check below. The bench took 8.5 minutes of wall
+time and 12.8 CPU minutes, against 8.2 and 11.4 in a run of the same bench before the divider and PFD
+decks were added, and the jitter estimate's own ngspice processes 5.4 CPU minutes against 3.3. The loop is the bench's own fit at typ
+(band 8, vc 0.927 V). The figures are estimates from `.noise` on the schematic.
+
+| source | typ |
+|---|---|
+| bias and DACs | 310 fs |
+| TSPC divider and fb buffers | 143 fs |
+| feedback converter | 65 fs |
+| pumps, R and gate resistors | 52 fs |
+| PFD up and dn paths and the ref side's kit buffer | 51 fs |
+| reference buffer | 41 fs |
+| VCO | 36 fs |
+| lane buffer | 10 fs |
+| div2 | 10 fs |
+| divq (Q, the worse output; I reads the same to 0.01 fs) | 9 fs |
+| total, 10 kHz to 100 MHz | 0.359 ps rms (0.325 ps without the four new sources) |
+
+The feedback converter, div2, the TSPC divider and the PFD come to 166 fs together, against the 120 fs
+line of the feedback dividers and PFD, and divq with the lane buffers to 14 fs against its 120 fs line.
+
+The TSPC path holds 12 groups from fbck to fbp. Their delays run from 33 to 49 ps and their frozen
+currents from 59 to 489 uA, 2.5 to 16 fF against the run's slopes. Most of its share is the flicker
+noise of the pMOS that pull its outputs up, which falls as 1/f up to about 10 MHz: at 1 MHz the groups
+whose output rises carry 41 to 93 pA/rtHz, against 7 to 22 pA/rtHz for those whose output falls.
+The PFD's groups switch 0.7 to 1.4 mA into 24 to 57 fF. divq's latches switch 1.69 mA in 14 ps and its
+clock buffer 3.33 mA in 7.5 ps, so at every edge they add little. div2's slave switches 0.80 mA in 12 ps.
+
+The new decks were also run by hand at slow and fast outside the model bench (the edge and latch parts
+of `model/noise.py` through `Bench.outside_signoff`, divq driven at the typ collector swing of 0.243 V a
+side), to check that their paths are found and their frozen points hold at those corners. Every path was
+found, and the capacitances read 2.4 to 75.6 fF. The timing at the fb edge, before the loop's shaping,
+read 473 fs for the TSPC path at slow and 167 fs at fast (277 fs at typ). These are not model bench
+figures, and the model bench was not run at slow or fast.
 
 ## Phase-noise table and predictor
 
