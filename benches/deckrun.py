@@ -1,9 +1,6 @@
 """Writing and running ngspice decks for the project's benches."""
-import contextlib
-import fcntl
 import os
 import subprocess
-import time
 import tomllib
 from pathlib import Path
 
@@ -12,7 +9,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
-SLOTS = ROOT / "build/slots"
 
 
 class SimulationError(RuntimeError):
@@ -59,37 +55,6 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def cores():
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
-
-
-@contextlib.contextmanager
-def core_slot(folder=None, count=None):
-    """Hold one of `count` slots (the machine's cores) for as long as the block runs.
-
-    signoff starts every bench and corner at once, each with its own workers, so without the slots
-    the benches of one checkout ran two ngspice processes a core. A slot is a lock on a file, which
-    the kernel frees when the holder exits, so a killed bench holds none.
-    """
-    folder = Path(folder or SLOTS)
-    folder.mkdir(parents=True, exist_ok=True)
-    count = count or cores()
-    while True:
-        for index in range(count):
-            handle = open(folder / f"core{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                handle.close()
-            return
-        time.sleep(0.5)
-
-
 def run(deck, folder, name="deck", stops=False):
     """Run a deck in its own folder; return the log text, or raise on any failure.
 
@@ -106,7 +71,7 @@ def run(deck, folder, name="deck", stops=False):
     log_path = folder / f"{name}.log"
     fallback = SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
                                "without the transient fallback")
-    with core_slot(), open(log_path, "w") as log, open(log_path, errors="replace") as tail:
+    with open(log_path, "w") as log, open(log_path, errors="replace") as tail:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
         seen = ""
