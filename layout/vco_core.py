@@ -129,6 +129,9 @@ def nmos(name, w, l, ng, source, drain, gate, drain_up=False, source_at=0.5, dra
     odd = strips[1::2]
     box(item.cell, "M2", odd[0].center().x - 0.145, finger / 2 - 0.15, odd[-1].center().x + 0.145, finger / 2 + 0.15)
     left, right, y_gate = gate_bar(item, fingers, finger, False)
+    tie = pcell("ptap1", w="1u", l="1u")
+    item.add(tie, strips[0].left - 2.0, finger / 2 - 0.5)
+    item.add(tie, strips[-1].right + 1.0, finger / 2 - 0.5)
 
     def along(a, b, t):
         return round((a + (b - a) * t) / 0.01) * 0.01
@@ -472,6 +475,7 @@ for net, x in lane.items():
     wire(net, "TM2", x - 1.1, min(ys) - 1.0, x + 1.1, max(ys) + 1.0)
     for y_track in ys:
         via(top, "M3", "TM2", x, y_track)
+        box(top, "M4", x - 0.2, y_track - 0.2, x + 0.2, y_track + 0.2)
 
 # PORTS
 
