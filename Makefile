@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/goulitclock.toml
+LAYOUT_CONFIG := signoff/vco_core.toml
+PDK_ROOT ?= /opt/pdk
 CORNER ?= typ
 
-.PHONY: deps test unit signoff lock lock-whole plots tuning logic cold-start rtl-check quad fit noise-plots model vco pump stress clean
+.PHONY: deps test unit signoff layout layout-signoff layout-plot lock lock-whole plots tuning logic cold-start rtl-check quad fit noise-plots model vco pump stress clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,8 +15,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
+
+# VCO core drawn from the kit's cells, and its own analog sign-off
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/vco_core.gds -r layout/vco_core.py
+
+layout-signoff: layout
+	signoff run $(LAYOUT_CONFIG)
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/vco_core.gds -rd png=doc/plots/vco_core_layout.png -r layout/plot.py
 
 # closed loop at one corner, as signoff runs it
 lock:
