@@ -143,7 +143,7 @@ def nmos(name, w, l, ng, source, drain, gate, drain_up=False, source_at=0.5, dra
     return item
 
 
-def varactor(name, fingers_count, l, well, gate):
+def varactor(name, fingers_count, l, well, gate, well_dir="up", gate_dir="down"):
     # all strips and the n-well to one top bar; gates to a bottom poly bar
     item = Item(name)
     device = pcell("pmos", w=um(2 * fingers_count), l=um(l), ng=str(fingers_count))
@@ -159,12 +159,12 @@ def varactor(name, fingers_count, l, well, gate):
     box(item.cell, "M1", x_tap + 0.08, 2.7, x_tap + 0.92, 3.4)
     well_box = device.dbbox()
     box(item.cell, "NWell", well_box.left, -0.31, well_box.right, 4.54)
-    item.pin(well, (strips[0].center().x + strips[-1].center().x) / 2 + 1.0, 2.65, "M1", "up")
-    item.pin(gate, (left + right) / 2, y_gate, "M1", "down")
+    item.pin(well, (strips[0].center().x + strips[-1].center().x) / 2 + 1.0, 2.65, "M1", well_dir)
+    item.pin(gate, (left + right) / 2, y_gate, "M1", gate_dir)
     return item
 
 
-def clamp(name, well, gate, drain, bulk):
+def clamp(name, well, gate, drain, bulk, well_dir="up", other_dir="down"):
     # thick pMOS 1/0.5 um: source on the slice's well, bulk through its own n-well tap
     item = Item(name)
     device = pcell("pmosHV", w="1u", l="0.5u", ng="1")
@@ -178,37 +178,55 @@ def clamp(name, well, gate, drain, bulk):
     tap = pcell("ntap1", w="1u", l="1u")
     item.add(tap, -3.0, 0.0)
     box(item.cell, "NWell", -3.24, -0.62, 1.8, 1.62)
-    item.pin(well, strips[0].center().x, -0.55, "M1", "up")
-    item.pin(drain, strips[1].center().x, -0.55, "M1", "down")
-    item.pin(gate, 1.7, 1.32, "M1", "up")
-    item.pin(bulk, -2.5, 0.5, "M1", "down")
+    item.pin(well, strips[0].center().x, -0.55, "M1", well_dir)
+    item.pin(drain, strips[1].center().x, -0.55, "M1", other_dir)
+    item.pin(gate, 1.7, 1.32, "M1", other_dir)
+    item.pin(bulk, -2.5, 0.5, "M1", other_dir)
     return item
 
 
-def resistor(name, kind, w, l, bottom, top_net):
+def resistor(name, kind, w, l, bottom, top_net, bottom_dir="down", top_dir="up"):
+    # an end that leaves against its side runs on a Metal1 jog 1.1 um beside the body
     item = Item(name)
     device = pcell(kind, w=um(w), l=um(l), b="0")
     item.add(device)
-    item.pin(bottom, w / 2, -0.28, "M1", "down")
-    item.pin(top_net, w / 2, l + 0.28, "M1", "up")
+    x_jog = w + 0.85
+    if bottom_dir == "up":
+        box(item.cell, "M1", 0.02, -0.43, x_jog + 0.25, -0.13)
+        item.pin(bottom, x_jog, -0.28, "M1", "up")
+    else:
+        item.pin(bottom, w / 2, -0.28, "M1", "down")
+    if top_dir == "down":
+        box(item.cell, "M1", 0.02, l + 0.13, x_jog + 0.25, l + 0.43)
+        item.pin(top_net, x_jog, l + 0.28, "M1", "down")
+    else:
+        item.pin(top_net, w / 2, l + 0.28, "M1", "up")
     return item
 
 
-def capacitor(name, w, l, top_net, bottom, top_at=0.5, bottom_at=0.5):
-    # the top plate leaves on a TopMetal1 tab above the Metal5 plate
+def capacitor(name, w, l, top_net, bottom, top_at=0.5, bottom_at=0.5, top_down=False):
+    # the top plate leaves on a TopMetal1 tab beyond the Metal5 plate, the bottom plate on the other side
     item = Item(name)
     item.add(pcell("cmim", w=um(w), l=um(l)))
     x_top = round(max(1.2, min(w - 1.2, w * top_at)) / 0.01) * 0.01
-    box(item.cell, "TM1", x_top - 0.9, l - 1.5, x_top + 0.9, l + 2.3)
-    via(item.cell, "M4", "TM1", x_top, l + 1.5)
-    item.pin(top_net, x_top, l + 1.5, "M4", "up")
     x_bottom = round(max(0.5, min(w - 0.5, w * bottom_at)) / 0.01) * 0.01
-    via(item.cell, "M4", "M5", x_bottom, -0.3)
-    item.pin(bottom, x_bottom, -0.3, "M4", "down")
+    if top_down:
+        box(item.cell, "TM1", x_top - 0.9, 1.5, x_top + 0.9, -2.3)
+        via(item.cell, "M4", "TM1", x_top, -1.5)
+        item.pin(top_net, x_top, -1.5, "M4", "down")
+        via(item.cell, "M4", "M5", x_bottom, l + 0.3)
+        item.pin(bottom, x_bottom, l + 0.3, "M4", "up")
+    else:
+        box(item.cell, "TM1", x_top - 0.9, l - 1.5, x_top + 0.9, l + 2.3)
+        via(item.cell, "M4", "TM1", x_top, l + 1.5)
+        item.pin(top_net, x_top, l + 1.5, "M4", "up")
+        via(item.cell, "M4", "M5", x_bottom, -0.3)
+        item.pin(bottom, x_bottom, -0.3, "M4", "down")
     return item
 
 
 def pair_side(name, collector, base, emitter, count):
+    # collectors up, bases and emitters down
     # npn13G2 cells at a 7.5 um pitch; bases leave on a Metal1 tab to the left
     item = Item(name)
     for i in range(count):
@@ -259,56 +277,59 @@ def mirror_net(net):
 
 
 # FLOORPLAN
-# Rows from the bottom; each has centre items and, for the tank, left items that are mirrored to the right.
+# Rows from the bottom: bank resistors, bank, pair, coupling caps, varactors, bias. Each row has centre items, left items
+# that are mirrored to the right with p and n names swapped, and far items on the left only. The tank
+# nets then stay in one channel each: tp and tn between the bank and the pair, cp and cn between the pair
+# and the coupling caps.
 
 GAP = 3.0
 rows = []
 
 
-def row(centre, left=(), gap=GAP):
-    rows.append({"centre": list(centre), "left": list(left), "gap": gap})
+def row(centre, left=(), far=(), gap=GAP, reserve=0.0):
+    # reserve: the least width of the centre group, to keep a row's pins clear of the one above
+    rows.append({"centre": list(centre), "left": list(left), "far": list(far), "gap": gap, "reserve": reserve})
 
 
-# bias: tail filter, gate cap, ladder and its decoupling
-row([
-    capacitor("ctf_a", 90, 45, "tailgate", "vss"),
-    capacitor("ctf_b", 90, 45, "tailgate", "vss"),
-    resistor("rtf", "rppd", 0.5, 98.2, "itail", "tailgate"),
-    nmos("md", 8, 0.5, 2, "vss", "itail", "itail", drain_up=True, gate_at=0.0),
-    substrate_tap("tap_bias"),
-    capacitor("cg", 35.4, 35.4, "gate", "vss"),
-    resistor("rg1", "rppd", 1.0, 3.6, "vctrl", "gate"),
-    resistor("rg2", "rppd", 1.0, 3.6, "vctrl", "gate"),
-    resistor("rl0", "rppd", 0.5, 6.31, "tap1", "vwell"),
-    resistor("rl1", "rppd", 0.5, 6.11, "tap2", "tap1"),
-    resistor("rl2", "rppd", 0.5, 9.55, "tap3", "tap2"),
-    resistor("rl3", "rppd", 0.5, 13.44, "tap4", "tap3"),
-    resistor("rl4", "rppd", 0.5, 42.79, "vss", "tap4"),
-    capacitor("ct0", 20, 20, "vwell", "vss"),
-    capacitor("ct1", 20, 20, "tap1", "vss"),
-    capacitor("ct2", 20, 20, "tap2", "vss"),
-    capacitor("ct3", 20, 20, "tap3", "vss"),
-    capacitor("ct4", 20, 20, "tap4", "vss"),
-])
-
-# band bank: switches and drivers in the centre, units mirrored about them
-bank_centre = []
+# bank bias dividers and isolation resistors, every end up into the bank's channel
+bias_left = [resistor("bx%d" % bit, "rppd", 0.5, 38.3, "bs%d" % bit, "bx%d" % bit, bottom_dir="up")
+             for bit in range(4)]
+bias_far = []
 for bit in range(4):
-    bank_centre += [
-        inverter("bi%d" % bit, "band%d" % bit, "bn%d" % bit, "vddl", "vss", a_dir="up", y_dir="down"),
-        inverter("bg%d" % bit, "bn%d" % bit, "bg%d" % bit, "vddl", "vss", a_dir="down", y_dir="up"),
-        resistor("bt%d" % bit, "rppd", 0.5, 48, "bn%d" % bit, "bs%d" % bit),
+    bias_far += [
+        resistor("bt%d" % bit, "rppd", 0.5, 48, "bs%d" % bit, "bn%d" % bit, bottom_dir="up"),
         resistor("bb%d" % bit, "rppd", 0.5, 67.2, "vss", "bs%d" % bit),
     ]
-switches = [nmos("ms%d" % bit, 14 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, "by%d" % bit, "bg%d" % bit)
+row([substrate_tap("tap_bank_bias", direction="up")], bias_left, bias_far, reserve=60.0)
+
+# band bank: switches in the centre, units mirrored about them, drivers on the left
+switches = [nmos("ms%d" % bit, 14 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, "by%d" % bit, "bg%d" % bit,
+                 drain_at=0.0 if bit % 2 else 1.0)
             for bit in range(4)]
-bank_left = []
-for bit, (w, l) in enumerate([(2.8, 3.2), (5.6, 3.2), (11.2, 3.2), (11.0, 6.4)]):
-    bank_left += [
-        capacitor("cx%d" % bit, w, l, "tp", "bx%d" % bit),
-        resistor("bx%d" % bit, "rppd", 0.5, 38.3, "bx%d" % bit, "bs%d" % bit),
+bank_left = [capacitor("cx%d" % bit, w, l, "tp", "bx%d" % bit)
+             for bit, (w, l) in enumerate([(2.8, 3.2), (5.6, 3.2), (11.2, 3.2), (11.0, 6.4)])]
+bank_far = [substrate_tap("tap_bank")]
+for bit in range(4):
+    bank_far += [
+        inverter("bi%d" % bit, "band%d" % bit, "bn%d" % bit, "vddl", "vss", a_dir="up", y_dir="down"),
+        inverter("bg%d" % bit, "bn%d" % bit, "bg%d" % bit, "vddl", "vss", a_dir="down", y_dir="up"),
     ]
-row(bank_centre + switches + [substrate_tap("tap_bank")], bank_left)
+row(switches, bank_left, bank_far)
+
+# pair, tail mirror and the divider caps
+pair_left = [
+    capacitor("cc", 17.62, 17.62, "cp", "tn"),
+    capacitor("cd", 4, 4, "cp", "vss"),
+    pair_side("q", "cp", "tp", "tail", 4),
+    nmos("mt_a", 96, 0.5, 24, "vss", "tail", "tailgate", source_at=0.0),
+    nmos("mt_b", 96, 0.5, 24, "vss", "tail", "tailgate", source_at=0.0),
+    substrate_tap("tap_pair"),
+]
+row([], pair_left)
+
+# varactor coupling caps, top plates down to cp and cn
+row([], [capacitor("cv%d" % k, side, side, "cp", "well%dp" % k, top_down=True)
+         for k, side in enumerate([27.72, 21.95, 10.95, 17.89, 15.49], 1)])
 
 # varactor slices with their well feeds and clamps
 slices = [(67, 0.13, "rhigh", 73.53, "vdd", "vdd"), (42, 0.13, "rhigh", 73.53, "tap1", "vwell"),
@@ -317,23 +338,33 @@ slices = [(67, 0.13, "rhigh", 73.53, "vdd", "vdd"), (42, 0.13, "rhigh", 73.53, "
 varactor_left = []
 for k, (count, l, kind, length, feed, clamp_bulk) in enumerate(slices, 1):
     well = "well%dp" % k
-    varactor_left.append(varactor("mv%d" % k, count, l, well, "gate"))
-    varactor_left.append(resistor("rw%d" % k, kind, 0.5, length, feed, well))
+    varactor_left.append(varactor("mv%d" % k, count, l, well, "gate", well_dir="down", gate_dir="up"))
+    varactor_left.append(resistor("rw%d" % k, kind, 0.5, length, well, feed))
     if clamp_bulk:
-        varactor_left.append(clamp("mc%d" % k, well, "gate", "vss", clamp_bulk))
+        varactor_left.append(clamp("mc%d" % k, well, "gate", "vss", clamp_bulk, well_dir="down", other_dir="up"))
 row([substrate_tap("tap_varactor", "vss")], varactor_left)
 
-# coupling and divider caps
-cap_left = [capacitor("cc", 17.62, 17.62, "cp", "tn"), capacitor("cd", 4, 4, "cp", "vss")]
-for k, side in enumerate([27.72, 21.95, 10.95, 17.89, 15.49], 1):
-    cap_left.append(capacitor("cv%d" % k, side, side, "cp", "well%dp" % k))
-row([], cap_left)
-
-# pair and tail
-tail = [nmos("mt%d" % i, 96, 0.5, 24, "vss", "tail", "tailgate", drain_up=True) for i in range(3)]
-row([substrate_tap("tap_pair")] + tail[:2], [pair_side("q", "cp", "tp", "tail", 4)] + tail[2:])
-
-# PLACEMENT
+# bias: tail filter, gate cap, ladder and its decoupling, top plates down to the varactor feeds
+row([
+    capacitor("ctf_a", 90, 45, "tailgate", "vss", top_down=True),
+    capacitor("ctf_b", 90, 45, "tailgate", "vss", top_down=True),
+    resistor("rtf", "rppd", 0.5, 98.2, "tailgate", "itail"),
+    nmos("md", 8, 0.5, 2, "vss", "itail", "itail", drain_up=True, gate_at=0.0),
+    substrate_tap("tap_bias"),
+    capacitor("cg", 35.4, 35.4, "gate", "vss", top_down=True),
+    resistor("rg1", "rppd", 1.0, 3.6, "gate", "vctrl"),
+    resistor("rg2", "rppd", 1.0, 3.6, "gate", "vctrl"),
+    resistor("rl0", "rppd", 0.5, 6.31, "tap1", "vwell", top_dir="down"),
+    resistor("rl1", "rppd", 0.5, 6.11, "tap2", "tap1", top_dir="down"),
+    resistor("rl2", "rppd", 0.5, 9.55, "tap3", "tap2", top_dir="down"),
+    resistor("rl3", "rppd", 0.5, 13.44, "tap4", "tap3", top_dir="down"),
+    resistor("rl4", "rppd", 0.5, 42.79, "vss", "tap4", top_dir="down"),
+    capacitor("ct0", 20, 20, "vwell", "vss", top_down=True),
+    capacitor("ct1", 20, 20, "tap1", "vss", top_down=True),
+    capacitor("ct2", 20, 20, "tap2", "vss", top_down=True),
+    capacitor("ct3", 20, 20, "tap3", "vss", top_down=True),
+    capacitor("ct4", 20, 20, "tap4", "vss", top_down=True),
+])
 
 TANK = {"tp", "tn", "cp", "cn"}
 POWER = {"vss", "vdd", "vddl"}
@@ -351,6 +382,7 @@ def place(channel_heights):
         items = r["centre"]
         width = sum(i.bbox().width() for i in items) + r["gap"] * max(0, len(items) - 1)
         x = -width / 2
+        width = max(width, r["reserve"])
         height = 0.0
         for item in items:
             b = item.bbox()
@@ -365,6 +397,12 @@ def place(channel_heights):
             dy = round((y - b.bottom) / 0.01) * 0.01
             placed.append((index, item, pya.DTrans(dx, dy), False))
             placed.append((index, item, pya.DTrans(pya.DTrans.M90, -dx, dy), True))
+            edge -= b.width() + r["gap"]
+            height = max(height, b.height())
+        for item in r["far"]:
+            b = item.bbox()
+            dx = round((edge - b.right) / 0.01) * 0.01
+            placed.append((index, item, pya.DTrans(dx, round((y - b.bottom) / 0.01) * 0.01), False))
             edge -= b.width() + r["gap"]
             height = max(height, b.height())
         spans.append((y, y + height))
