@@ -17,8 +17,8 @@ LAYERS = {
 KIT_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
              "TM1": "TopMetal1", "TM2": "TopMetal2"}
 SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64, "TM2": 2.0}
-PIN_PURPOSE = {"M3": (30, 2)}
-TEXT_PURPOSE = {"M3": (30, 25)}
+PIN_PURPOSE = {"M3": (30, 2), "TM2": (134, 2)}
+TEXT_PURPOSE = {"M3": (30, 25), "TM2": (134, 25)}
 
 
 def layer(name):
@@ -113,7 +113,8 @@ def gate_bar(item, fingers, y, contacts_down):
     return left, right, y + 0.35
 
 
-def nmos(name, w, l, ng, source, drain, gate, drain_up=False, source_at=0.5, drain_at=1.0, gate_at=0.5):
+def nmos(name, w, l, ng, source, drain, gate, drain_up=False, source_at=0.5, drain_at=1.0, gate_at=0.5,
+         gate_down=False):
     # even strips to a bottom M1 bar, odd strips to a middle M2 bar, gates to a top poly bar
     item = Item(name)
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
@@ -139,7 +140,13 @@ def nmos(name, w, l, ng, source, drain, gate, drain_up=False, source_at=0.5, dra
     item.pin(source, along(strips[0].center().x, strips[-1].center().x, source_at), -0.75, "M1", "down")
     item.pin(drain, along(odd[0].center().x, odd[-1].center().x, drain_at), finger / 2, "M2",
              "up" if drain_up else "down")
-    item.pin(gate, along(left + 0.2, right - 0.2, gate_at), y_gate, "M1", "up")
+    if gate_down:
+        # the gate leaves on its Metal1 bar past the last strip, clear of the drain's Metal2 bar
+        x_gate = strips[-1].right + 0.75
+        box(item.cell, "M1", right - 0.1, y_gate - 0.13, x_gate + 0.25, y_gate + 0.13)
+        item.pin(gate, x_gate, y_gate, "M1", "down")
+    else:
+        item.pin(gate, along(left + 0.2, right - 0.2, gate_at), y_gate, "M1", "up")
     return item
 
 
@@ -251,8 +258,8 @@ def inverter(name, a, y, supply, ground, a_dir="down", y_dir="up"):
     box(item.cell, "M1", 1.4, 0.0, 2.5, 0.44)
     item.pin(a, 0.45, 1.9, "M1", a_dir)
     item.pin(y, 1.0, 3.1 if y_dir == "up" else 1.0, "M1", y_dir)
-    item.pin(supply, 2.2, 4.0, "M1", "up")
-    item.pin(ground, 2.2, 0.22, "M1", "down")
+    item.pin(supply, 2.3, 4.0, "M1", "down" if a_dir == y_dir == "down" else "up")
+    item.pin(ground, 1.6, 0.22, "M1", "down")
     return item
 
 
@@ -304,15 +311,15 @@ row([substrate_tap("tap_bank_bias", direction="up")], bias_left, bias_far, reser
 
 # band bank: switches in the centre, units mirrored about them, drivers on the left
 switches = [nmos("ms%d" % bit, 14 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, "by%d" % bit, "bg%d" % bit,
-                 drain_at=0.0 if bit % 2 else 1.0)
+                 drain_at=0.0 if bit % 2 else 1.0, gate_down=True)
             for bit in range(4)]
 bank_left = [capacitor("cx%d" % bit, w, l, "tp", "bx%d" % bit)
              for bit, (w, l) in enumerate([(2.8, 3.2), (5.6, 3.2), (11.2, 3.2), (11.0, 6.4)])]
 bank_far = [substrate_tap("tap_bank")]
 for bit in range(4):
     bank_far += [
-        inverter("bi%d" % bit, "band%d" % bit, "bn%d" % bit, "vddl", "vss", a_dir="up", y_dir="down"),
-        inverter("bg%d" % bit, "bn%d" % bit, "bg%d" % bit, "vddl", "vss", a_dir="down", y_dir="up"),
+        inverter("bi%d" % bit, "band%d" % bit, "bn%d" % bit, "vddl", "vss", y_dir="down"),
+        inverter("bg%d" % bit, "bn%d" % bit, "bg%d" % bit, "vddl", "vss", y_dir="down"),
     ]
 row(switches, bank_left, bank_far)
 
@@ -371,7 +378,12 @@ POWER = {"vss", "vdd", "vddl"}
 
 
 def track_width(net):
-    return 1.5 if net in TANK else 1.0 if net in POWER else 0.5
+    return 2.0 if net in TANK else 1.0 if net in POWER else 0.5
+
+
+def track_gap(net):
+    # tank tracks are TopMetal2, which needs 2 um to the other tank track of the channel
+    return 2.2 if net in TANK else 0.6
 
 
 def place(channel_heights):
@@ -421,7 +433,7 @@ placed, row_spans, pins = place([0.0] * (len(rows) + 1))
 heights = []
 for channel in range(len(rows) + 1):
     nets = {p[0] for p in pins if p[4] == channel}
-    heights.append(2.0 + sum(track_width(n) + 0.6 for n in nets) + 1.0)
+    heights.append(2.0 + sum(track_width(n) + track_gap(n) for n in nets) + 1.0)
 placed, row_spans, pins = place(heights)
 for index, item, t, mirrored in placed:
     top.insert(pya.DCellInstArray(item.cell.cell_index(), t))
@@ -458,20 +470,28 @@ for channel in sorted(channel_nets):
     for net in sorted(nets, key=order):
         w = track_width(net)
         tracks[(channel, net)] = y_track + w / 2
-        y_track += w + 0.6
+        y_track += w + track_gap(net)
+
+def track_layer(net):
+    return "TM2" if net in TANK else "M3"
+
 
 for (channel, net), y_track in tracks.items():
     for x, py, name in channel_nets[channel][net]:
         if name == "M1":
             via(top, "M1", "M2", x, py)
+        if name in ("M1", "M2"):
             wire(net, "M2", x - 0.15, py, x + 0.15, y_track)
-            via(top, "M2", "M3", x, y_track)
-        elif name == "M2":
-            wire(net, "M2", x - 0.15, py, x + 0.15, y_track)
-            via(top, "M2", "M3", x, y_track)
+            via(top, "M2", track_layer(net), x, y_track)
+            if net in TANK:
+                box(top, "M3", x - 0.2, y_track - 0.2, x + 0.2, y_track + 0.2)
+                box(top, "M4", x - 0.2, y_track - 0.2, x + 0.2, y_track + 0.2)
         else:
             wire(net, "M4", x - 0.2, py, x + 0.2, y_track)
-            via(top, "M3", "M4", x, y_track)
+            if net in TANK:
+                via(top, "M4", "TM2", x, y_track)
+            else:
+                via(top, "M3", "M4", x, y_track)
 
 # SPINES
 # A net on more than one channel gets a TopMetal2 spine in a lane beside the rows; tank nets sit in the
@@ -499,6 +519,14 @@ for net in spanning:
         right_lanes += 1
 
 span_x = {}
+# tank stacks closer than the TopMetal1 spacing are joined on TopMetal1, so they leave no notch
+for (channel, net), y_track in tracks.items():
+    if net in TANK:
+        xs = sorted(p[0] for p in channel_nets[channel][net])
+        for a, b in zip(xs, xs[1:]):
+            if b - a < 3.6:
+                box(top, "TM1", a, y_track - 0.95, b, y_track + 0.95)
+
 for (channel, net), y_track in tracks.items():
     xs = [p[0] for p in channel_nets[channel][net]]
     if net in lane:
@@ -507,7 +535,7 @@ for (channel, net), y_track in tracks.items():
 for (channel, net), y_track in tracks.items():
     x1, x2 = span_x[(channel, net)]
     w = track_width(net)
-    wire(net, "M3", x1 - 0.5, y_track - w / 2, x2 + 0.5, y_track + w / 2)
+    wire(net, track_layer(net), x1 - 1.0, y_track - w / 2, x2 + 1.0, y_track + w / 2)
 for net, x in lane.items():
     ys = [y_track for (c, n), y_track in tracks.items() if n == net]
     wire(net, "TM2", x - 1.1, min(ys) - 1.0, x + 1.1, max(ys) + 1.0)
@@ -525,12 +553,14 @@ for net in PORTS:
         x1, x2 = span_x[(channel, net)]
         y_track = tracks[(channel, net)]
         x_label = x1 - 0.5 + 0.3
+        name = track_layer(net)
     else:
         # vbase has no device inside the core; it is drawn as a labelled Metal3 stub
         x_label, y_track = 0.0, 0.6
         wire(net, "M3", -0.5, y_track - 0.25, 0.5, y_track + 0.25)
-    top.shapes(ly.layer(*PIN_PURPOSE["M3"])).insert(pya.DBox(x_label - 0.2, y_track - 0.2, x_label + 0.2, y_track + 0.2))
-    top.shapes(ly.layer(*TEXT_PURPOSE["M3"])).insert(pya.DText(net, pya.DTrans(x_label, y_track)))
+        name = "M3"
+    top.shapes(ly.layer(*PIN_PURPOSE[name])).insert(pya.DBox(x_label - 0.2, y_track - 0.2, x_label + 0.2, y_track + 0.2))
+    top.shapes(ly.layer(*TEXT_PURPOSE[name])).insert(pya.DText(net, pya.DTrans(x_label, y_track)))
 
 # NET SPACING
 # Routing of different nets must keep the layer's spacing; the kit deck finds the rest.
