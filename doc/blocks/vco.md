@@ -206,6 +206,103 @@ The others were run with `benches/vco.py` under headers written for them (schema
 Frequencies are in GHz, overlaps in MHz and CPU in core-minutes. Every crossing covers 15.6 to 16.4 GHz
 with overlapping bands, so none needed a mend. Bench `vcogain` was not run at the crossings.
 
+## Layout
+
+The core is drawn by `layout/vco_core.py` (`make layout`, into build/gds/vco_core.gds). It places the kit's
+PCells from SG13_dev, the kit's npn13G2 cell from its device library and the kit's sg13g2_inv_1, and wires
+them itself. The coil and the choke stay pi models outside the cell.
+
+![VCO core layout](../plots/vco_core_layout.png)
+
+The plot is made from the built GDS by `layout/plot.py` (`make layout-plot`). Implants, wells, markers and
+vias are hidden in it.
+
+### Floorplan
+
+The devices sit in six rows. From the bottom they are:
+
+- the bank's dividers and isolation resistors;
+- the bank, with the switches in the centre, the units beside them and the drivers at the left;
+- the pair, the tail mirror, Cc and Cd;
+- the varactor coupling caps;
+- the varactor slices with their well resistors and clamps;
+- the bias parts (tail filter, gate cap, well ladder and its decoupling).
+
+A channel lies between two rows. Each net of a channel has one Metal3 track there, which Metal2 stubs
+reach from the Metal1 pins and Metal4 stubs from the capacitor plates. A net that is needed in more than
+one channel gets a TopMetal2 spine in a lane beside the rows. The script checks the spacing of the
+wiring of different nets on every metal before it writes the GDS, and the kit's deck checks the rest.
+
+The cell is 405.8 by 424.4 um (172,200 um2). The two 90 by 45 um halves of the 12 pF tail-filter cap
+(one 90 by 90 um cap is over the kit's largest MIM area) and the resistors of 38 to 98 um set most of it.
+
+### Symmetry and the tank wiring
+
+Every item of the tank is drawn once on the left and placed again as its mirror image about the centre
+line, with the p and n names swapped (cp and cn, tp and tn, well1p and well1n, bx and by). The two halves
+are therefore mirror images down to the stub positions. The one crossing is at Cc. Cc1 sits just left of
+the centre line with its bottom plate on tn, and Cc2, its mirror image, just right of it on tp.
+
+The rows are ordered so that each tank net stays in one channel: tp and tn between the bank and the pair,
+cp and cn between the pair and the coupling caps. No tank net needs a spine. The tank tracks are 2 um of
+TopMetal2. The two tracks of a channel lie 4.2 um apart in height, and this is the only part of the tank
+that is not mirrored. The extraction gives the two sides the same load within about 2 %.
+
+The bank units sit beside the switches, and each unit's top plate rises straight into the tp and tn
+channel above the bank row. The bank's resistors, whose 38 to 67 um bodies would otherwise set the bank
+row's height and lengthen each unit's stub, have their own row below. The switch gates and the drivers
+are wired in the channel under the bank, so the tank channel carries only tp, tn, tail and vss.
+
+| net | wiring and device parasitics in the extraction (fF) |
+|---|---|
+| tp / tn | 29.7 / 29.0 |
+| cp / cn | 45.4 / 45.9 |
+| tail | 69.2 |
+
+These are sums of the capacitors on each net in the netlist of `signoff extract` on commit 243260f. About
+2,270 um2 of each collector net is the TopMetal1 of the capacitors' top plates. Those plates lie over their
+own Metal5 bottom plates, so we expect the extraction to be pessimistic there, but this was not checked.
+
+### Extracted against schematic
+
+Bench `tank` of the analog configuration runs the core inside the coil and choke models, with the divq and
+pkdet input estimates of bench `vco_tune` as loads, at the corner's centre band (the band nearest 16 GHz
+in bench `vcogain` on the schematic) and vc 0.9 V. It reads the period over 20 cycles after 1.5 ns.
+
+| corner | band | f, schematic (GHz) | f, extracted (GHz) | shift | amplitude, schematic (V) | amplitude, extracted (V) |
+|---|---|---|---|---|---|---|
+| typ, 27 C | 7 | 16.054 | 15.762 | -1.8 % | 1.063 | 1.325 |
+| slow, 125 C | 3 | 16.092 | 15.644 | -2.8 % | 1.000 | 1.177 |
+| fast, -40 C | 12 | 16.005 | 15.834 | -1.1 % | 1.083 | 1.404 |
+
+The schematic figures are from `signoff sim signoff/vco_core.toml tank --schematic` at each corner
+(18:11 UTC), and the extracted ones from `signoff run signoff/vco_core.toml` on commit 243260f
+(18:06 UTC). The row `centre_band_frequency` holds the extracted figure between 15.6 and 16.4 GHz, the
+locking range. The centre band at mid-window is where the calibration is meant to land, so a layout load
+that takes it out of the locking range moves the band plan by more than the window's margin around it.
+The slow corner meets it by 44 MHz.
+
+The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 18 to 30 %
+larger on the extracted core. We have not found the cause, and the amplitude and stress benches were not
+run on the extracted core, so the LiT margins of the drawn core are not known yet.
+
+The tuning-range benches were not run on the extracted core. Scaling the schematic's highest frequency at
+slow and 125 C (16.873 GHz) by the slow corner's -2.8 % gives about 16.40 GHz, on the `vco_high` limit,
+so the core's layout must not replace its schematic in the loop configuration before bench `vco` has run
+on the extracted core.
+
+### Checks
+
+The kit's KLayout deck finds no error (through signoff, without density and antenna rules). The flat
+extraction matches the schematic in `signoff extract`, but the LVS of `signoff run` refuses the schematic,
+because its ten estimated n-well capacitors (cwell1p to cwell5n) are ideal elements. They must leave the
+schematic before the core's LVS can pass. Whether the extraction carries the n-well to substrate
+capacitance in their place was not checked.
+
+The configuration's planted slip (`tests/faults/bank_gate_unwired.patch`) drops the Metal1 jog from the
+switches' gate bar to their stub. Every switch gate then floats, and the deck catches the stub's lone
+Metal1 landing (M1.d).
+
 ## Design history
 
 The first loop's varactor (one thick pMOS slice with its gate at vctrl and a thin nMOS slice near 0.6 V)

@@ -1,0 +1,24 @@
+# Layout: tank wiring load
+
+The first VCO core layout oscillated at 14.442 GHz at typ in band 7 with vc at 0.9 V, against 16.054 GHz
+for the schematic in the same bench (bench `tank` of the analog configuration, extracted on commit
+9069dc9). The extraction put 112, 97, 81 and 64 fF on tp, tn, cp and cn. The rows then ran bias, bank,
+varactors, coupling caps and pair from the bottom, so tp needed three channels and cp two, joined by
+TopMetal2 spines at the edge of the block, and each bank unit's top plate climbed about 80 um of Metal4
+past the bank's tall resistors. The tracks were also 1.5 um Metal3 beside vss and the bank's gate lines.
+
+We reordered the rows (bank resistors, bank, pair, coupling caps, varactors, bias) so that tp and tn need
+only the channel between the bank and the pair, and cp and cn only the one between the pair and the caps.
+The coupling caps' top plates now leave downwards. The bank resistors moved to their own row, and the
+switch gates and drivers to the channel under the bank. Last, the tank tracks moved to 2 um TopMetal2.
+
+| step | tp / tn (fF) | cp / cn (fF) | f at typ (GHz) |
+|---|---|---|---|
+| first layout (9069dc9) | 112 / 97 | 81 / 64 | 14.442 |
+| rows reordered (not committed alone) | 50 / 45 | 43 / 46 | not run |
+| bank resistors in their own row (260892c) | 33 / 29 | 43 / 46 | 15.736 |
+| tank tracks on TopMetal2, gates out of the tank channel (33d234e) | 29.7 / 29.0 | 45.4 / 45.9 | 15.762 |
+
+The net loads are sums of the capacitors on each net in the netlist of `signoff extract`. The last
+frequency is from `signoff run` on commit 243260f, whose layout script equals 33d234e's, and the others
+from `signoff sim` of bench `tank` at typ on the layout of that step.
