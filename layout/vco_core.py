@@ -233,8 +233,8 @@ def capacitor(name, w, l, top_net, bottom, top_at=0.5, bottom_at=0.5, top_down=F
 
 
 def pair_side(name, collector, base, emitter, count):
-    # collectors up, bases and emitters down
-    # npn13G2 cells at a 7.5 um pitch; bases leave on a Metal1 tab to the left
+    # npn13G2 cells at a 7.5 um pitch, collectors up, bases and emitters down; bases leave on a Metal1 tab
+    # to the left
     item = Item(name)
     for i in range(count):
         x = 3.35 + 7.5 * i
@@ -439,8 +439,9 @@ for index, item, t, mirrored in placed:
     top.insert(pya.DCellInstArray(item.cell.cell_index(), t))
 
 # CHANNELS
-# Channel k lies under row k; every net of a channel gets one Metal3 track, reached by Metal2 stubs from
-# Metal1 pins and Metal4 stubs from the capacitor plates.
+# Channel k lies under row k. Every net of a channel gets one track, Metal3 or TopMetal2 for the tank,
+# reached by Metal2 stubs from Metal1 pins and Metal4 stubs from the capacitor plates. Nets with pins from
+# one side only take the tracks nearest that side, so their stubs cross no stub of the other side.
 
 channel_nets = {}
 for net, x, py, name, channel in pins:
@@ -459,7 +460,6 @@ tracks = {}  # (channel, net) -> y
 for channel in sorted(channel_nets):
     base = row_spans[channel - 1][1] if channel else 0.0
     nets = channel_nets[channel]
-    bottom_row = channel - 1
 
     def order(net):
         ups = sum(1 for p in nets[net] if p[1] < base)
@@ -471,6 +471,7 @@ for channel in sorted(channel_nets):
         w = track_width(net)
         tracks[(channel, net)] = y_track + w / 2
         y_track += w + track_gap(net)
+
 
 def track_layer(net):
     return "TM2" if net in TANK else "M3"
@@ -494,29 +495,13 @@ for (channel, net), y_track in tracks.items():
                 via(top, "M3", "M4", x, y_track)
 
 # SPINES
-# A net on more than one channel gets a TopMetal2 spine in a lane beside the rows; tank nets sit in the
-# lanes nearest the rows, tp and cp on the left and tn and cn mirrored on the right.
+# A net needed in more than one channel gets a TopMetal2 spine in a lane left of the rows. The tank nets
+# must stay in one channel each, because their tracks are TopMetal2 too.
 
-all_x = [t.dbbox().left for t in [top]] + [top.dbbox().right]
 half = max(abs(top.dbbox().left), abs(top.dbbox().right)) + 4.0
 spanning = sorted({net for (c, net) in tracks if sum(1 for (c2, n2) in tracks if n2 == net) > 1})
-lane = {}
-left_lanes = 0
-right_lanes = 0
-for net in sorted(spanning, key=lambda n: (n not in TANK, n)):
-    if net in ("tn", "cn"):
-        continue
-    lane[net] = -half - 5.0 * left_lanes
-    left_lanes += 1
-    if net in ("tp", "cp"):
-        partner = mirror_net(net)
-        if partner in spanning:
-            lane[partner] = -lane[net]
-            right_lanes += 1
-for net in spanning:
-    if net not in lane:
-        lane[net] = half + 5.0 * right_lanes
-        right_lanes += 1
+assert not TANK & set(spanning), "a tank net spans channels: %s" % sorted(TANK & set(spanning))
+lane = {net: -half - 5.0 * i for i, net in enumerate(spanning)}
 
 span_x = {}
 # tank stacks closer than the TopMetal1 spacing are joined on TopMetal1, so they leave no notch

@@ -296,8 +296,12 @@ on the extracted core.
 The kit's KLayout deck finds no error (through signoff, without density and antenna rules). The flat
 extraction matches the schematic in `signoff extract`, but the LVS of `signoff run` refuses the schematic,
 because its ten estimated n-well capacitors (cwell1p to cwell5n) are ideal elements. They must leave the
-schematic before the core's LVS can pass. Whether the extraction carries the n-well to substrate
-capacitance in their place was not checked.
+schematic before the core's LVS can pass. The extraction puts 12.6 fF between well1p and vss and 7.2 to
+12.0 fF on the other wells, against the schematic's estimates of 5 to 54 fF a well. Which part of it is the
+n-well junction was not checked, so the extracted core may lack some of the wells' capacitance.
+
+The pair's Nx = 4 devices are each drawn as four of the kit's Nx = 1 cells side by side, and the
+extraction merges them back into one npn13G2 with Nx = 4.
 
 The configuration's planted slip (`tests/faults/bank_gate_unwired.patch`) drops the Metal1 jog from the
 switches' gate bar to their stub. Every switch gate then floats, and the deck catches the stub's lone
