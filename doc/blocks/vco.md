@@ -282,6 +282,26 @@ locking range. The centre band at mid-window is where the calibration is meant t
 that takes it out of the locking range moves the band plan by more than the window's margin around it.
 The slow corner meets it by 44 MHz.
 
+The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
+of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.508
+GHz and 1.206 V (ngspice by hand, 18:18 UTC), under the locking range. The centre band at typ then
+misses the row, and the drawn core must lose load before its layout can stand in the loop.
+
+Hand runs of the typ schematic deck with 10 fF added to both sides of one node pair give where the load
+matters most (ngspice by hand, 18:20 UTC):
+
+| node pair | shift for 10 fF a side (MHz) |
+|---|---|
+| tp, tn | -174 |
+| cp, cn | -31 |
+| well1p, well1n | -17 |
+| tail (10 fF once) | -1 |
+
+The bases carry 29.7 and 29.0 fF of the extraction. Of tp's 21.4 fF to vss, the TopMetal1 of the bank
+units and the stack landings, the TopMetal2 track and Cc2's Metal5 bottom plate take about 7, 6 and 5.5 fF
+by the extraction rules' area and fringe coefficients (our estimate from the extracted areas and
+perimeters), and the stubs the rest.
+
 The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 18 to 30 %
 larger on the extracted core. We have not found the cause, and the amplitude and stress benches were not
 run on the extracted core, so the LiT margins of the drawn core are not known yet.
