@@ -221,12 +221,12 @@ vias are hidden in it.
 
 The devices sit in six rows. From the bottom they are:
 
-- the bank's dividers and isolation resistors;
-- the bank, with the switches in the centre, the units beside them and the drivers at the left;
-- the pair, the tail mirror, Cc and Cd;
-- the varactor coupling caps;
-- the varactor slices with their well resistors and clamps;
-- the bias parts (tail filter, gate cap, well ladder and its decoupling).
+- the bank's dividers and isolation resistors
+- the bank, with the switches in the centre, the units beside them and the drivers at the left
+- the pair, the tail mirror, Cc and Cd
+- the varactor coupling caps
+- the varactor slices with their well resistors and clamps
+- the bias parts (tail filter, gate cap, well ladder and its decoupling)
 
 A channel lies between two rows. Each net of a channel has one Metal3 track there, which Metal2 stubs
 reach from the Metal1 pins and Metal4 stubs from the capacitor plates. A net that is needed in more than
@@ -246,14 +246,14 @@ the centre line with its bottom plate on tn, and Cc2, its mirror image, just rig
 The rows are ordered so that each tank net stays in one channel: tp and tn between the bank and the pair,
 cp and cn between the pair and the coupling caps. No tank net needs a spine. The tank tracks are 2 um of
 TopMetal2. The two tracks of a channel lie 4.2 um apart in height, and this is the only part of the tank
-that is not mirrored. The extraction gives the two sides the same load within about 2 %.
+that is not mirrored. The extraction gives the two sides the same load within 3 %.
 
 The bank units sit beside the switches, and each unit's top plate rises straight into the tp and tn
 channel above the bank row. The bank's resistors, whose 38 to 67 um bodies would otherwise set the bank
 row's height and lengthen each unit's stub, have their own row below. The switch gates and the drivers
 are wired in the channel under the bank, so the tank channel carries only tp, tn, tail and vss.
 
-| net | wiring and device parasitics in the extraction (fF) |
+| net | extracted capacitance to all other nets (fF) |
 |---|---|
 | tp / tn | 29.7 / 29.0 |
 | cp / cn | 45.4 / 45.9 |
@@ -300,7 +300,7 @@ matters most (ngspice by hand, 18:20 UTC):
 The bases carry 29.7 and 29.0 fF of the extraction. Of tp's 21.4 fF to vss, the TopMetal1 of the bank
 units and the stack landings, the TopMetal2 track and Cc2's Metal5 bottom plate take about 7, 6 and 5.5 fF
 by the extraction rules' area and fringe coefficients (our estimate from the extracted areas and
-perimeters), and the stubs the rest.
+perimeters, before any shielding), and the stubs the rest.
 
 The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 18 to 30 %
 larger on the extracted core. We have not found the cause, and the amplitude and stress benches were not
