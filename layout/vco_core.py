@@ -17,8 +17,8 @@ LAYERS = {
 KIT_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
              "TM1": "TopMetal1", "TM2": "TopMetal2"}
 SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21, "TM1": 1.64, "TM2": 2.0}
-PIN_PURPOSE = {"M3": (30, 2), "TM2": (134, 2)}
-TEXT_PURPOSE = {"M3": (30, 25), "TM2": (134, 25)}
+PIN_PURPOSE = (30, 2)  # Metal3 pin
+TEXT_PURPOSE = (30, 25)  # Metal3 text
 
 
 def layer(name):
@@ -73,6 +73,7 @@ class Item:
     def __init__(self, name):
         self.cell = ly.create_cell(name)
         self.pins = []
+        self.top_aligned = False
 
     def add(self, child, x=0.0, y=0.0, rotation=0):
         self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
@@ -315,6 +316,8 @@ switches = [nmos("ms%d" % bit, 14 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, 
             for bit in range(4)]
 bank_left = [capacitor("cx%d" % bit, w, l, "tp", "bx%d" % bit)
              for bit, (w, l) in enumerate([(2.8, 3.2), (5.6, 3.2), (11.2, 3.2), (11.0, 6.4)])]
+for unit in bank_left:
+    unit.top_aligned = True
 bank_far = [substrate_tap("tap_bank")]
 for bit in range(4):
     bank_far += [
@@ -325,7 +328,7 @@ row(switches, bank_left, bank_far)
 
 # pair, tail mirror and the divider caps
 pair_left = [
-    capacitor("cc", 17.62, 17.62, "cp", "tn"),
+    capacitor("cc", 17.62, 17.62, "cn", "tp"),
     capacitor("cd", 4, 4, "cp", "vss"),
     pair_side("q", "cp", "tp", "tail", 4),
     nmos("mt_a", 96, 0.5, 24, "vss", "tail", "tailgate", source_at=0.0),
@@ -378,11 +381,11 @@ POWER = {"vss", "vdd", "vddl"}
 
 
 def track_width(net):
-    return 2.0 if net in TANK else 1.0 if net in POWER else 0.5
+    return 1.0 if net in TANK or net in POWER else 0.5
 
 
 def track_gap(net):
-    # tank tracks are TopMetal2, which needs 2 um to the other tank track of the channel
+    # a tank track keeps 2.2 um from its neighbours, which cuts its coupling to them
     return 2.2 if net in TANK else 0.6
 
 
@@ -391,32 +394,33 @@ def place(channel_heights):
     spans = []
     y = channel_heights[0]
     for index, r in enumerate(rows):
+        height = max(i.bbox().height() for i in r["centre"] + r["left"] + r["far"])
+
+        def lift(item):
+            # an item is set on the row's bottom edge, or on its top edge to keep its upper pins short
+            b = item.bbox()
+            return round(((y + height - b.top) if item.top_aligned else (y - b.bottom)) / 0.01) * 0.01
+
         items = r["centre"]
         width = sum(i.bbox().width() for i in items) + r["gap"] * max(0, len(items) - 1)
         x = -width / 2
         width = max(width, r["reserve"])
-        height = 0.0
         for item in items:
             b = item.bbox()
-            t = pya.DTrans(round((x - b.left) / 0.01) * 0.01, round((y - b.bottom) / 0.01) * 0.01)
-            placed.append((index, item, t, False))
+            placed.append((index, item, pya.DTrans(round((x - b.left) / 0.01) * 0.01, lift(item)), False))
             x += b.width() + r["gap"]
-            height = max(height, b.height())
         edge = -width / 2 - r["gap"] if items else -r["gap"] / 2
         for item in r["left"]:
             b = item.bbox()
             dx = round((edge - b.right) / 0.01) * 0.01
-            dy = round((y - b.bottom) / 0.01) * 0.01
-            placed.append((index, item, pya.DTrans(dx, dy), False))
-            placed.append((index, item, pya.DTrans(pya.DTrans.M90, -dx, dy), True))
+            placed.append((index, item, pya.DTrans(dx, lift(item)), False))
+            placed.append((index, item, pya.DTrans(pya.DTrans.M90, -dx, lift(item)), True))
             edge -= b.width() + r["gap"]
-            height = max(height, b.height())
         for item in r["far"]:
             b = item.bbox()
             dx = round((edge - b.right) / 0.01) * 0.01
-            placed.append((index, item, pya.DTrans(dx, round((y - b.bottom) / 0.01) * 0.01), False))
+            placed.append((index, item, pya.DTrans(dx, lift(item)), False))
             edge -= b.width() + r["gap"]
-            height = max(height, b.height())
         spans.append((y, y + height))
         y += height + channel_heights[index + 1]
     found = []
@@ -433,14 +437,14 @@ placed, row_spans, pins = place([0.0] * (len(rows) + 1))
 heights = []
 for channel in range(len(rows) + 1):
     nets = {p[0] for p in pins if p[4] == channel}
-    heights.append(2.0 + sum(track_width(n) + track_gap(n) for n in nets) + 1.0)
+    heights.append(2.0 + sum(track_width(n) + 2 * track_gap(n) - 0.6 for n in nets) + 1.0)
 placed, row_spans, pins = place(heights)
 for index, item, t, mirrored in placed:
     top.insert(pya.DCellInstArray(item.cell.cell_index(), t))
 
 # CHANNELS
-# Channel k lies under row k. Every net of a channel gets one track, Metal3 or TopMetal2 for the tank,
-# reached by Metal2 stubs from Metal1 pins and Metal4 stubs from the capacitor plates. Nets with pins from
+# Channel k lies under row k. Every net of a channel gets one Metal3 track, reached by Metal2 stubs from
+# Metal1 pins and Metal4 stubs from the capacitor plates. Nets with pins from
 # one side only take the tracks nearest that side, so their stubs cross no stub of the other side.
 
 channel_nets = {}
@@ -469,12 +473,10 @@ for channel in sorted(channel_nets):
     y_track = base + 2.0
     for net in sorted(nets, key=order):
         w = track_width(net)
+        if net in TANK:
+            y_track += track_gap(net) - 0.6
         tracks[(channel, net)] = y_track + w / 2
         y_track += w + track_gap(net)
-
-
-def track_layer(net):
-    return "TM2" if net in TANK else "M3"
 
 
 for (channel, net), y_track in tracks.items():
@@ -483,20 +485,14 @@ for (channel, net), y_track in tracks.items():
             via(top, "M1", "M2", x, py)
         if name in ("M1", "M2"):
             wire(net, "M2", x - 0.15, py, x + 0.15, y_track)
-            via(top, "M2", track_layer(net), x, y_track)
-            if net in TANK:
-                box(top, "M3", x - 0.2, y_track - 0.2, x + 0.2, y_track + 0.2)
-                box(top, "M4", x - 0.2, y_track - 0.2, x + 0.2, y_track + 0.2)
+            via(top, "M2", "M3", x, y_track)
         else:
             wire(net, "M4", x - 0.2, py, x + 0.2, y_track)
-            if net in TANK:
-                via(top, "M4", "TM2", x, y_track)
-            else:
-                via(top, "M3", "M4", x, y_track)
+            via(top, "M3", "M4", x, y_track)
 
 # SPINES
 # A net needed in more than one channel gets a TopMetal2 spine in a lane left of the rows. The tank nets
-# must stay in one channel each, because their tracks are TopMetal2 too.
+# must stay in one channel each, to keep their wiring short.
 
 half = max(abs(top.dbbox().left), abs(top.dbbox().right)) + 4.0
 spanning = sorted({net for (c, net) in tracks if sum(1 for (c2, n2) in tracks if n2 == net) > 1})
@@ -504,14 +500,6 @@ assert not TANK & set(spanning), "a tank net spans channels: %s" % sorted(TANK &
 lane = {net: -half - 5.0 * i for i, net in enumerate(spanning)}
 
 span_x = {}
-# tank stacks closer than the TopMetal1 spacing are joined on TopMetal1, so they leave no notch
-for (channel, net), y_track in tracks.items():
-    if net in TANK:
-        xs = sorted(p[0] for p in channel_nets[channel][net])
-        for a, b in zip(xs, xs[1:]):
-            if b - a < 3.6:
-                box(top, "TM1", a, y_track - 0.95, b, y_track + 0.95)
-
 for (channel, net), y_track in tracks.items():
     xs = [p[0] for p in channel_nets[channel][net]]
     if net in lane:
@@ -520,7 +508,7 @@ for (channel, net), y_track in tracks.items():
 for (channel, net), y_track in tracks.items():
     x1, x2 = span_x[(channel, net)]
     w = track_width(net)
-    wire(net, track_layer(net), x1 - 1.0, y_track - w / 2, x2 + 1.0, y_track + w / 2)
+    wire(net, "M3", x1 - 1.0, y_track - w / 2, x2 + 1.0, y_track + w / 2)
 for net, x in lane.items():
     ys = [y_track for (c, n), y_track in tracks.items() if n == net]
     wire(net, "TM2", x - 1.1, min(ys) - 1.0, x + 1.1, max(ys) + 1.0)
@@ -538,14 +526,12 @@ for net in PORTS:
         x1, x2 = span_x[(channel, net)]
         y_track = tracks[(channel, net)]
         x_label = x1 - 0.5 + 0.3
-        name = track_layer(net)
     else:
         # vbase has no device inside the core; it is drawn as a labelled Metal3 stub
         x_label, y_track = 0.0, 0.6
         wire(net, "M3", -0.5, y_track - 0.25, 0.5, y_track + 0.25)
-        name = "M3"
-    top.shapes(ly.layer(*PIN_PURPOSE[name])).insert(pya.DBox(x_label - 0.2, y_track - 0.2, x_label + 0.2, y_track + 0.2))
-    top.shapes(ly.layer(*TEXT_PURPOSE[name])).insert(pya.DText(net, pya.DTrans(x_label, y_track)))
+    top.shapes(ly.layer(*PIN_PURPOSE)).insert(pya.DBox(x_label - 0.2, y_track - 0.2, x_label + 0.2, y_track + 0.2))
+    top.shapes(ly.layer(*TEXT_PURPOSE)).insert(pya.DText(net, pya.DTrans(x_label, y_track)))
 
 # NET SPACING
 # Routing of different nets must keep the layer's spacing; the kit deck finds the rest.
