@@ -470,9 +470,19 @@ for channel in sorted(channel_nets):
         downs = len(nets[net]) - ups
         return (0 if downs == 0 else 2 if ups == 0 else 1, net)
 
+    def reach(net):
+        xs = [p[0] for p in nets[net]]
+        return min(xs) - 1.0, max(xs) + 1.0
+
     y_track = base + 2.0
     for net in sorted(nets, key=order):
         w = track_width(net)
+        partner = mirror_net(net)
+        if net in TANK and (channel, partner) in tracks:
+            # a tank pair whose halves do not overlap shares one height, so the channel stays mirrored
+            if reach(net)[1] + 0.5 < reach(partner)[0] or reach(partner)[1] + 0.5 < reach(net)[0]:
+                tracks[(channel, net)] = tracks[(channel, partner)]
+                continue
         if net in TANK:
             y_track += track_gap(net) - 0.6
         tracks[(channel, net)] = y_track + w / 2
