@@ -233,33 +233,37 @@ reach from the Metal1 pins and Metal4 stubs from the capacitor plates. A net tha
 one channel gets a TopMetal2 spine in a lane beside the rows. The script checks the spacing of the
 wiring of different nets on every metal before it writes the GDS, and the kit's deck checks the rest.
 
-The cell is 405.8 by 424.4 um (172,200 um2). The two 90 by 45 um halves of the 12 pF tail-filter cap
+The cell is 405.8 by 426.8 um (173,200 um2). The two 90 by 45 um halves of the 12 pF tail-filter cap
 (one 90 by 90 um cap is over the kit's largest MIM area) and the resistors of 38 to 98 um set most of it.
 
 ### Symmetry and the tank wiring
 
 Every item of the tank is drawn once on the left and placed again as its mirror image about the centre
 line, with the p and n names swapped (cp and cn, tp and tn, well1p and well1n, bx and by). The two halves
-are therefore mirror images down to the stub positions. The one crossing is at Cc. Cc1 sits just left of
-the centre line with its bottom plate on tn, and Cc2, its mirror image, just right of it on tp.
+are therefore mirror images down to the stub positions. The one crossing is at Cc. Cc2 sits just left of
+the centre line, beside the left pair whose base it drives, and its top plate crosses to cn. Cc1, its
+mirror image, sits right of the centre line. The crossing is therefore on the collector tracks, where a
+femtofarad moves the frequency about a sixth as much as on the bases (see below).
 
 The rows are ordered so that each tank net stays in one channel: tp and tn between the bank and the pair,
-cp and cn between the pair and the coupling caps. No tank net needs a spine. The tank tracks are 2 um of
-TopMetal2. The two tracks of a channel lie 4.2 um apart in height, and this is the only part of the tank
-that is not mirrored. The extraction gives the two sides the same load within 3 %.
+cp and cn between the pair and the coupling caps. No tank net needs a spine. The tank tracks are 1 um of
+Metal3 with 2.2 um to their neighbours. The tp and tn tracks share one height, one on each side of the
+centre line. The cp and cn tracks both run past the centre line to reach Cc, so they lie 4.8 um apart in
+height, and this is the only part of the tank that is not mirrored. The extraction gives the two sides
+the same load within 2 %.
 
-The bank units sit beside the switches, and each unit's top plate rises straight into the tp and tn
-channel above the bank row. The bank's resistors, whose 38 to 67 um bodies would otherwise set the bank
+The bank units sit beside the switches, set on the top edge of the bank row, so each unit's top plate
+rises straight into the tp and tn channel. The bank's resistors, whose 38 to 67 um bodies would otherwise set the bank
 row's height and lengthen each unit's stub, have their own row below. The switch gates and the drivers
 are wired in the channel under the bank, so the tank channel carries only tp, tn, tail and vss.
 
 | net | extracted capacitance to all other nets (fF) |
 |---|---|
-| tp / tn | 29.7 / 29.0 |
-| cp / cn | 45.4 / 45.9 |
-| tail | 69.2 |
+| tp / tn | 24.5 / 24.4 |
+| cp / cn | 45.8 / 45.3 |
+| tail | 72.1 |
 
-These are sums of the capacitors on each net in the netlist of `signoff extract` on commit 243260f. About
+These are sums of the capacitors on each net in the netlist of `signoff extract` on commit 49611eb. About
 2,270 um2 of each collector net is the TopMetal1 of the capacitors' top plates. Those plates lie over their
 own Metal5 bottom plates, so we expect the extraction to be pessimistic there, but this was not checked.
 
@@ -271,21 +275,21 @@ in bench `vcogain` on the schematic) and vc 0.9 V. It reads the period over 20 c
 
 | corner | band | f, schematic (GHz) | f, extracted (GHz) | shift | amplitude, schematic (V) | amplitude, extracted (V) |
 |---|---|---|---|---|---|---|
-| typ, 27 C | 7 | 16.054 | 15.762 | -1.8 % | 1.063 | 1.325 |
-| slow, 125 C | 3 | 16.092 | 15.644 | -2.8 % | 1.000 | 1.177 |
-| fast, -40 C | 12 | 16.005 | 15.834 | -1.1 % | 1.083 | 1.404 |
+| typ, 27 C | 7 | 16.054 | 15.851 | -1.3 % | 1.063 | 1.339 |
+| slow, 125 C | 3 | 16.092 | 15.734 | -2.2 % | 1.000 | 1.186 |
+| fast, -40 C | 12 | 16.005 | 15.930 | -0.5 % | 1.083 | 1.425 |
 
 The schematic figures are from `signoff sim signoff/vco_core.toml tank --schematic` at each corner
-(18:11 UTC), and the extracted ones from `signoff run signoff/vco_core.toml` on commit 243260f
-(18:06 UTC). The row `centre_band_frequency` holds the extracted figure between 15.6 and 16.4 GHz, the
-locking range. The centre band at mid-window is where the calibration is meant to land, so a layout load
+(18:11 UTC), and the extracted ones from `signoff run signoff/vco_core.toml` on commit 49611eb
+(18:31 UTC, 1.7 minutes wall for the whole run, the three corners side by side, one ngspice each).
+The row `centre_band_frequency` holds the extracted figure between 15.6 and 16.4 GHz, the locking range. The centre band at mid-window is where the calibration is meant to land, so a layout load
 that takes it out of the locking range moves the band plan by more than the window's margin around it.
-The slow corner meets it by 44 MHz.
+The slow corner meets it by 134 MHz.
 
 The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
-of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.508
-GHz and 1.206 V (ngspice by hand, 18:18 UTC), under the locking range. The centre band at typ then
-misses the row, and the drawn core must lose load before its layout can stand in the loop.
+of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.600
+GHz (15.5995) and 1.223 V (ngspice by hand, 18:33 UTC), on the lower edge of the locking range. The drawn
+core should lose more load before its layout stands in the loop.
 
 Hand runs of the typ schematic deck with 10 fF added to both sides of one node pair give where the load
 matters most (ngspice by hand, 18:20 UTC):
@@ -297,26 +301,26 @@ matters most (ngspice by hand, 18:20 UTC):
 | well1p, well1n | -17 |
 | tail (10 fF once) | -1 |
 
-The bases carry 29.7 and 29.0 fF of the extraction. Of tp's 21.4 fF to vss, the TopMetal1 of the bank
-units and the stack landings, the TopMetal2 track and Cc2's Metal5 bottom plate take about 7, 6 and 5.5 fF
-by the extraction rules' area and fringe coefficients (our estimate from the extracted areas and
-perimeters, before any shielding), and the stubs the rest.
+The bases carry 24.5 and 24.4 fF of the extraction, 16.5 fF of it to vss. By the extraction rules'
+default area and fringe coefficients, before any shielding, Cc's Metal5 bottom plate takes about 4.9 fF
+of that, the TopMetal1 of the bank units' top plates 4.6 fF, the Metal3 track 4.6 fF and the Metal2 base
+stubs 4.2 fF (our estimate from the node's extracted areas and perimeters).
 
-The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 18 to 30 %
+The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 19 to 32 %
 larger on the extracted core. We have not found the cause, and the amplitude and stress benches were not
 run on the extracted core, so the LiT margins of the drawn core are not known yet.
 
 The tuning-range benches were not run on the extracted core. Scaling the schematic's highest frequency at
-slow and 125 C (16.873 GHz) by the slow corner's -2.8 % gives about 16.40 GHz, on the `vco_high` limit,
-so the core's layout must not replace its schematic in the loop configuration before bench `vco` has run
-on the extracted core.
+slow and 125 C (16.873 GHz) by the slow corner's -2.2 % gives about 16.50 GHz, 100 MHz above the
+`vco_high` limit, and the wells' capacitance would take more. The core's layout should not replace its
+schematic in the loop configuration before bench `vco` has run on the extracted core.
 
 ### Checks
 
 The kit's KLayout deck finds no error (through signoff, without density and antenna rules). The flat
 extraction matches the schematic in `signoff extract`, but the LVS of `signoff run` refuses the schematic,
 because its ten estimated n-well capacitors (cwell1p to cwell5n) are ideal elements. They must leave the
-schematic before the core's LVS can pass. The extraction puts 12.6 fF between well1p and vss and 7.2 to
+schematic before the core's LVS can pass. The extraction puts 12.5 fF between well1p and vss and 7.1 to
 12.0 fF on the other wells, against the schematic's estimates of 5 to 54 fF a well. Which part of it is the
 n-well junction was not checked, so the extracted core may lack some of the wells' capacitance.
 

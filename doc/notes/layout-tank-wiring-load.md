@@ -18,7 +18,15 @@ switch gates and drivers to the channel under the bank. Last, the tank tracks mo
 | rows reordered (not committed alone) | 50 / 45 | 43 / 46 | not run |
 | bank resistors in their own row (260892c) | 33 / 29 | 43 / 46 | 15.736 |
 | tank tracks on TopMetal2, gates out of the tank channel (33d234e) | 29.7 / 29.0 | 45.4 / 45.9 | 15.762 |
+| tank tracks on 1 um Metal3 with 2.2 um clearance, Cc beside its base, bank units raised (4dd3850) | 24.1 / 24.4 | 45.8 / 45.3 | 15.859 |
+| tp and tn at one height (49611eb) | 24.5 / 24.4 | 45.8 / 45.3 | 15.851 |
 
-The net loads are sums of the capacitors on each net in the netlist of `signoff extract`. The last
-frequency is from `signoff run` on commit 243260f, whose layout script equals 33d234e's, and the others
-from `signoff sim` of bench `tank` at typ on the layout of that step.
+The net loads are sums of the capacitors on each net in the netlist of `signoff extract`. The frequencies
+of the last three steps are from `signoff run` (on 243260f for the third, whose layout script equals
+33d234e's), the others from `signoff sim` of bench `tank` at typ on the layout of that step.
+
+TopMetal2 saved little, because the fringe to the substrate, which is nearly the same on Metal3 and
+TopMetal2, outweighs the area term on a 2 um track, and every stub then needed a TopMetal1 landing of 1.9
+um. Hand runs of the schematic deck with 10 fF added a side showed that the bases move the frequency
+about six times as much per femtofarad as the collectors, so the crossing at Cc was moved from the base
+tracks to the collector tracks.

@@ -6,3 +6,6 @@ eight times. Each stub that reaches a tank track ends in the kit's via stack, wh
 under 1.64 um between them.
 
 The script now joins such landings with a TopMetal1 bar along the track, and the deck passes.
+
+The tank tracks later went back to Metal3 (see "Layout: tank wiring load"), and their stubs need no
+TopMetal1 landing any more.
