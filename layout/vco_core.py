@@ -10,7 +10,7 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell("vco_core")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
     "TM1": (126, 0), "TM2": (134, 0),
 }
@@ -75,8 +75,8 @@ class Item:
         self.pins = []
         self.top_aligned = False
 
-    def add(self, child, x=0.0, y=0.0, rotation=0):
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+    def add(self, child, x=0.0, y=0.0):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
 
     def pin(self, net, x, y, name, direction):
         self.pins.append((net, x, y, name, direction))

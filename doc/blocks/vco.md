@@ -230,8 +230,9 @@ The devices sit in six rows. From the bottom they are:
 
 A channel lies between two rows. Each net of a channel has one Metal3 track there, which Metal2 stubs
 reach from the Metal1 pins and Metal4 stubs from the capacitor plates. A net that is needed in more than
-one channel gets a TopMetal2 spine in a lane beside the rows. The script checks the spacing of the
-wiring of different nets on every metal before it writes the GDS, and the kit's deck checks the rest.
+one channel gets a TopMetal2 spine in a lane beside the rows. The script checks the spacing between
+the wiring of different nets on the layers it routes before it writes the GDS, and the kit's deck checks
+the rest.
 
 The cell is 405.8 by 426.8 um (173,200 um2). The two 90 by 45 um halves of the 12 pF tail-filter cap
 (one 90 by 90 um cap is over the kit's largest MIM area) and the resistors of 38 to 98 um set most of it.
