@@ -30,3 +30,7 @@ TopMetal2, outweighs the area term on a 2 um track, and every stub then needed a
 um. Hand runs of the schematic deck with 10 fF added a side showed that the bases move the frequency
 about six times as much per femtofarad as the collectors, so the crossing at Cc was moved from the base
 tracks to the collector tracks.
+
+A trial that set the pair innermost in its row, with Cc and Cd outside it and each bank unit's tab at its
+inner edge, left tp at 24.4 fF and added about 3 fF to each collector net in `signoff extract`, so it was
+taken back.
