@@ -20,8 +20,9 @@ fb, ref -> counter (512-cycle window, reference monitor) -> logic (rtl/) -> code
 Every leaf block is a hand-written SPICE subcircuit in `spice/` on the kit's devices, and `spice/pll.sp`
 joins them into the whole analog part. The control logic is synthesisable SystemVerilog in `rtl/`, run in
 cocotb against the Python loop model in `model/`. In the transistor decks the codes still come from kit tie
-cells through kit buffers. The VCO core is not drawn yet, so every figure comes from the schematic or the
-model.
+cells through kit buffers. The VCO core is drawn (`layout/vco_core.py`, from the kit's cells) and has a
+sign-off configuration of its own, `signoff/vco_core.toml`, but the loop still simulates its schematic, so
+every loop figure comes from the schematic or the model.
 
 The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
 (I_p 200 uA, I_i 20 uA, R 3.6 kohm, C1 120 pF, C2 0.5 pF). R and C1 are sized for the pumps' gain near
@@ -39,16 +40,17 @@ again when its done comes early, late or never.
 
 Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
 says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
-commit 0a23960 with an empty HOME, on 8 cores (2026-12-21). That run took 34 minutes and ended SIGNOFF OPEN.
+commit c3df98b with an empty HOME, on 8 cores (2026-12-21). That run took 38 minutes, and both configurations,
+the loop's and the drawn VCO core's, ended SIGNOFF OPEN.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
-| settling residual, last 16 of 500 cycles | within 30 ps | 5.64 ps | 16.75 ps | 3.21 ps | `lock`, settling run from vpre |
+| settling residual, last 16 of 500 cycles | within 30 ps | 5.83 ps | 18.35 ps | 3.18 ps | `lock`, settling run from vpre |
 | lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on the whole transistor deck |
-| model_agreement, largest difference over both settling runs | at most 20 % | 4.7 % | 5.4 % | 4.0 % | `lock`, model from the charge table against the settling runs |
-| power, both supplies, lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.86 mW | `lock`, early run, whole transistor deck |
+| model_agreement, largest difference over both settling runs | at most 20 % | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table against the settling runs |
+| power, both supplies, lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | `lock`, early run, whole transistor deck |
 | band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.70 GHz | 14.18 / 14.08 GHz | 15.47 / 15.40 GHz | `vco`, schematic |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.58 / 17.43 GHz | 17.20 / 17.02 GHz | 17.98 / 17.89 GHz | `vco`, schematic |
@@ -57,32 +59,34 @@ Every missed row stands in `signoff/pending` with its best figure.
 | vco_reach (own), band steps over the window | at least 2.5 | 3.34 | 3.45 | 3.24 | `vcogain`, schematic |
 | vco_port_pole (own), control port | at least 80 MHz | 105.8 MHz (2.99 pF) | 89.7 MHz (3.19 pF) | 124.8 MHz (2.79 pF) | `vcogain`, AC run, schematic |
 | vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.059 | 0.266 (missed) | 0.557 (missed) | `vcogain`, schematic |
-| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.47 ps | 7.46 ps | 14.09 ps | `pump`, schematic |
-| static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.32 to 15.49 ps | | `pumpmm`, schematic |
+| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
+| static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
 | pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
-| ref_spur | at most -40 dBc | | -56.47 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
+| ref_spur | at most -40 dBc | | -56.56 dBc | | `pump`, ripple and K_v of the VCO's netlist, schematic |
 | quad_error, 20 samples | at most 2 deg | | 0.066 to 2.685 deg (missed in 2) | | `quad`, schematic |
 | duty_low / duty_high, 20 samples | 48 to 52 % | | 48.80 / 51.20 % | | `quad`, schematic |
-| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 7.61 to 9.39 MHz (missed) | 7.50 to 8.97 MHz (missed) | 6.13 to 9.81 MHz (missed) | `model`, closed form with fitted parameters |
-| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 2.00 dB (missed) | 2.57 dB (missed) | 1.52 dB (missed) | `model`, closed form with fitted parameters |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.325 ps | 0.444 ps | 0.338 ps | `model`, an estimate from the ISF and `.noise` |
+| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz | `model`, closed form with fitted parameters |
+| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 0.85 dB | 0.71 dB | 1.23 dB | `model`, closed form with fitted parameters |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.508 ps | 0.708 ps | 0.523 ps | `model`, an estimate from the ISF and `.noise` |
 | cold_start | at most 30 us | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
 | stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
 | stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.198 / 0.997 / 1.385 V at 125 C | `stress`, schematic |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
+| vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
+| vco_core LVS | match | open: the schematic's ideal well capacitors | | | `signoff run signoff/vco_core.toml` |
+| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.851 GHz (band 7) | 15.734 GHz (band 3) | 15.930 GHz (band 12) | `tank` of `signoff/vco_core.toml`, extracted layout |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists (`doc/blocks/model.md`). The model of the settling runs takes its pump gains and the charge
 that rectangular pulses miss from a charge table made on the runs' own deck, because the pump's charge per
 cycle bends steeply through zero error (`doc/notes/model-zero-error-charge.md`). The model bench reads its
-pump gains at +-20 ps for the same reason, and near lock they are about twice the 200 uA and 20 uA that
-the loop was sized for, so bandwidth and peaking are missed at every corner
-(`doc/notes/model-small-signal-gain.md`).
-The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops, and the bias
-block's noise sets most of it (`doc/notes/noise-bias-pushing.md`). The reverse emitter-base voltage at fast
+pump gains at +-20 ps for the same reason. Near lock they are about 2.5 times the nominal 200 uA and 20 uA,
+and the filter is sized for that gain (`doc/notes/model-small-signal-gain.md`). The jitter estimate now
+counts the dividers' latches, the TSPC divider and the PFD's paths, and the bias block's noise sets most of
+it (`doc/blocks/noise.md`, `doc/notes/noise-bias-pushing.md`). The reverse emitter-base voltage at fast
 and 125 C, 0.997 V against a 1.0 V rating, is met with almost no margin, and the strongest base-bias codes
 set it.
 
@@ -94,8 +98,8 @@ starts from vpre with a 100 ps phase error and runs 500 reference cycles, and it
 within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
 transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
 ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
-with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of 0a23960 the lock bench took
-23.3, 23.1 and 25.1 minutes at typ, slow and fast, beside the other benches, against its 60-minute limit.
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of c3df98b the lock bench took
+25.3, 25.5 and 27.0 minutes at typ, slow and fast, beside the other benches, against its 60-minute limit.
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
 run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
@@ -106,7 +110,7 @@ the whole run, beside other work). It ran 250 ns, 126 reference cycles, while th
 ## Set-up
 
 The project needs `signoff`, the sign-off command of this machine's image, together with ngspice 45,
-Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, pytest,
+Icarus Verilog 13, Yosys, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, pytest,
 matplotlib and cocotb (`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. Until every part is built, CI ends with `SIGNOFF OPEN`, and everything that fails stands in
 `signoff/pending`.
@@ -116,11 +120,12 @@ Main job, the lock bench at the typical corner:
     make deps lock
 
 It runs the lock bench at typ and prints its rows, including the model's agreement. It was last run on its
-own on a fresh clone of 6fafcaf. In the CI run of 0a23960 the same bench at typ met lock_typ, lock_corners
-(residual 5.64 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (4.7 %) and power
-(57.42 mW) in 23.3 minutes beside the other benches.
+own on a fresh clone of 6fafcaf. In the CI run of c3df98b the same bench at typ met lock_typ, lock_corners
+(residual 5.83 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (3.5 %) and power
+(57.42 mW) in 25.3 minutes beside the other benches.
 
-Tests, the unit tests and then `signoff run` over the whole configuration:
+Tests, the unit tests, the VCO core's layout and then `signoff run` over both configurations, the loop's
+and the drawn core's:
 
     make deps test
 
@@ -129,7 +134,8 @@ One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNE
 whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
 `model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (37 minutes on 3 processes for its 40 points). `make tuning`, `make
 noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make rtl-check` synthesises the logic with
-Yosys and fails on a latch. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
+Yosys and fails on a latch. `make layout` writes the VCO core's GDS to `build/gds/`, `make layout-signoff`
+runs its configuration alone and `make layout-plot` redraws its plot. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
 
 ## Layout of the repository
 
@@ -138,6 +144,7 @@ Yosys and fails on a latch. `python3 benches/hand.py DECK --corner typ` runs any
 | spice/ | one block a file, and the levels above them (`vco.sp`, `pll.sp`) |
 | benches/ | block benches, the loop decks (`loop_decks.py`), the lock bench (`lock.py`), the model comparison and bench (`model_compare.py`, `model_bench.py`), bench aids in `behav/` |
 | model/ | loop model, closed form, noise estimate, predictor fit and the benches' measurements |
+| layout/ | the VCO core's layout script, its plot script and the core's bench deck |
 | rtl/, tb/ | logic, and its cocotb bench and Icarus reset test |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | datasheet, plots, design review table, block notes, design-failure notes |

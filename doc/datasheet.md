@@ -3,8 +3,9 @@
 goulitclock multiplies a 500 MHz reference by 32 to 16 GHz and delivers quadrature 8 GHz CML clocks to four
 lane samplers. It is a charge-pump PLL with separate proportional and integral pumps, a LiT LC VCO on
 npn13G2 and a 16-band capacitor bank, run by a logic block that searches the band, calibrates the VCO's base
-bias against a phase-noise predictor and watches lock. The analog part is held as schematics, and the VCO
-core's layout follows.
+bias against a phase-noise predictor and watches lock. The analog part is held as schematics. The VCO core
+is also drawn, from the kit's cells, and checked on its own (DRC, extraction and one row), but the loop is
+still simulated on its schematic.
 
 Every figure names its run and says whether it comes from the schematic or the model. Schematic figures are
 ngspice 45 runs with the kit's models, model figures come from the Python loop model fitted to block runs at
@@ -86,7 +87,7 @@ target.
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit 0a23960 (2026-12-21), except where a row names
+From `signoff run` in `.ci/run` on a clean clone of commit c3df98b (2026-12-21), except where a row names
 another run. Limits are the specification's, and rows marked own are the project's.
 
 | figure | typ | slow | fast | run, source |
@@ -97,24 +98,25 @@ another run. Limits are the specification's, and rows marked own are the project
 | reach over the window | 3.34 band steps | 3.45 | 3.24 | `vcogain`, schematic |
 | control port | 2.99 pF, 105.8 MHz | 3.19 pF, 89.7 MHz | 2.79 pF, 124.8 MHz | `vcogain`, AC run, schematic |
 | pushing from vdd over K_v (own) | 0.059 | 0.266 | 0.557 | `vcogain`, schematic |
-| static phase error, worst of vc 0.4, 0.9, 1.4 V | 10.47 ps | 7.46 ps | 14.09 ps | `pump`, schematic |
-| static phase error, 20 mismatch samples | | 3.32 to 15.49 ps | | `pumpmm`, schematic |
+| static phase error, worst of vc 0.4, 0.9, 1.4 V | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
+| static phase error, 20 mismatch samples | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
 | up and dn width at zero error | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic |
 | current into vc between pulses after enable, supply ramp and held up (own) | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
-| reference spur at 16 GHz | | -56.47 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
+| reference spur at 16 GHz | | -56.56 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
 | quadrature error, 20 mismatch samples | | 0.066 to 2.685 deg | | `quad`, schematic |
 | duty cycle, 20 mismatch samples | | 48.80 to 51.20 % | | `quad`, schematic |
 | counter window and count at the crossings (own) | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 7.61 to 9.39 MHz | 7.50 to 8.97 MHz | 6.13 to 9.81 MHz | `model`, closed form (missed) |
-| peaking over the locking range, pump gains near lock | 2.00 dB | 2.57 dB | 1.52 dB | `model`, closed form (missed) |
-| random jitter, 10 kHz to 100 MHz | 0.325 ps | 0.444 ps | 0.338 ps | `model`, estimate from the ISF and `.noise` |
+| closed-loop bandwidth over the locking range, pump gains near lock | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz | `model`, closed form |
+| peaking over the locking range, pump gains near lock | 0.85 dB | 0.71 dB | 1.23 dB | `model`, closed form |
+| random jitter, 10 kHz to 100 MHz | 0.508 ps | 0.708 ps | 0.523 ps | `model`, estimate from the ISF and `.noise` |
 | cold start to lock | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
 | largest thin / thick MOS voltage | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
 | npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.198, 0.997, 1.385 V at 125 C | `stress`, schematic |
-| settled and in lock, settling residual | 1, 5.64 ps | 1, 16.75 ps | 1, 3.21 ps | `lock`, settling run from vpre, schematic and bench aid |
+| settled and in lock, settling residual | 1, 5.83 ps | 1, 18.35 ps | 1, 3.18 ps | `lock`, settling run from vpre, schematic and bench aid |
 | ten cycles on the whole deck, count, aim and sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
-| model against the settling runs, largest difference | 4.7 % | 5.4 % | 4.0 % | `lock`, model from the charge table and settling runs |
-| power, both supplies, all lane loads | 57.42 mW | 44.69 mW | 72.86 mW | `lock`, whole transistor deck |
+| model against the settling runs, largest difference | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table and settling runs |
+| power, both supplies, all lane loads | 57.42 mW | 44.69 mW | 72.85 mW | `lock`, whole transistor deck |
+| drawn VCO core at the centre band, vc 0.9 V | 15.851 GHz, 1.339 V (band 7) | 15.734 GHz, 1.186 V (band 3) | 15.930 GHz, 1.425 V (band 12) | `tank` of `signoff/vco_core.toml`, extracted layout (frequency, tank amplitude) |
 
 ## Known limits of this release
 
@@ -128,11 +130,16 @@ another run. Limits are the specification's, and rows marked own are the project
   near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
   (`doc/notes/model-small-signal-gain.md`).
 - The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
-- The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 463, 655 and 619 fs of
-  jitter at typ, slow and fast, against a 60 fs line in the budget (an estimate from the ISF and
-  `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
+- The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 481, 659 and 511 fs of
+  jitter at typ, slow and fast in the model bench of the CI run of c3df98b, against a 60 fs line in the
+  budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
   prediction lies at vb 0 (`doc/notes/noise-bias-pushing.md`).
-- The jitter estimate leaves out the div2 and divq latches, the TSPC divider and the PFD's flops.
+- The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
+  drive timing, the PFD's upb and dnb paths and the counter's clock inputs (`doc/blocks/noise.md`).
+- The drawn VCO core passes the kit's DRC deck, and its extraction matches the schematic, but LVS refuses
+  the schematic's ten ideal well capacitors, which stand for 5 to 54 fF of varactor well against the 7.1 to
+  12.5 fF that the extraction finds. The extracted core oscillates 75 to 358 MHz below its schematic at
+  the corners' centre bands, and the loop has not been run on it (`doc/blocks/vco.md`, Layout).
 - The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
   starts them idle through `.ic`.
 - The lock and model benches' own decks drive the PFD straight from ref and fb, without the two equal
