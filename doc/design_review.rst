@@ -259,7 +259,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        -5.3 uA had been the bend of the charge per cycle near zero error, not a current
        (``doc/notes/model-zero-error-charge.md``).
      - Row model_agreement at every corner: 4.7, 5.4 and 4.0 % at typ, slow and fast (``signoff sim``
-       of the lock bench on 4b86981, schematic and model), the same in the CI run of 0a23960. ``tests/test_loop_fit.py``:
+       of the lock bench on 4b86981, schematic and model), the same in the CI run of 0a23960, and 3.5,
+       8.0 and 5.1 % with the re-sized filter in the CI run of c3df98b. ``tests/test_loop_fit.py``:
        pumps and charges at 0.5 and 2 times miss by 41 to 57 % against recorded typ runs.
    * - R19
      - lock_cycles counted VCO edges per fb period and compared the two runs, so a stuck pump and the
