@@ -687,7 +687,12 @@ def main():
         print(f"vc_ripple_fundamental_uv = {v1 * 1e6:.2f}")
         print(f"spur_dbc = {spur_dbc(gain['kv'], v1):.2f}")
     if not args.mismatch:
-        quiet_figures(bench.startup_runs())
+        # A pump or PFD whose pulses never end has no quiet window to read. The row is then left
+        # unprinted, so that it fails on its own while the figures above still stand.
+        try:
+            quiet_figures(bench.startup_runs())
+        except PumpError as error:
+            print(f"# quiet current: not measured, {error}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_minutes = {(time.time() - clock) / 60:.2f}")
     print(f"bench_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
