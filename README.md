@@ -129,6 +129,11 @@ and the drawn core's:
 
     make deps test
 
+`signoff run` also plants the faults of `tests/faults/` in copies of the project, each a patch whose first
+line says that it is a deliberate test bug, and fails unless every one is caught: a PFD reset device a tenth
+of its width (pulse_width), a loop filter resistor a tenth of its length (peaking), a lock tolerance turned
+round in the logic (logic_bench) and a bank switch gate left unwired in the core's layout (DRC).
+
 One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNER=slow` and so on),
 `make quad` (slow, 20 samples), `make stress` (fast, 125 C) and `make logic`. `make lock-whole` runs the
 whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
