@@ -40,8 +40,10 @@ again when its done comes early, late or never.
 
 Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
 says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
-commit c3df98b with an empty HOME, on 8 cores (2026-12-21). That run took 38 minutes, and both configurations,
-the loop's and the drawn VCO core's, ended SIGNOFF OPEN.
+commit cc9c4b3 with an empty HOME, on 8 cores (2026-12-21). That run took about 60 minutes (41 in the loop
+configuration's benches and 17 in its planted faults), and both configurations, the loop's and the drawn
+VCO core's, ended SIGNOFF OPEN. The run of c3df98b before it, without the two circuit faults, gave the
+same figures in 38 minutes.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
@@ -98,8 +100,9 @@ starts from vpre with a 100 ps phase error and runs 500 reference cycles, and it
 within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
 transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
 ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
-with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of c3df98b the lock bench took
-25.3, 25.5 and 27.0 minutes at typ, slow and fast, beside the other benches, against its 60-minute limit.
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of cc9c4b3 the lock bench took
+31.5, 31.1 and 33.2 minutes at typ, slow and fast, beside the other benches and the planted faults, against
+its 60-minute limit (25.3 to 27.0 minutes in the run of c3df98b).
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
 run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
@@ -120,9 +123,9 @@ Main job, the lock bench at the typical corner:
     make deps lock
 
 It runs the lock bench at typ and prints its rows, including the model's agreement. It was last run on its
-own on a fresh clone of 6fafcaf. In the CI run of c3df98b the same bench at typ met lock_typ, lock_corners
+own on a fresh clone of 6fafcaf. In the CI run of cc9c4b3 the same bench at typ met lock_typ, lock_corners
 (residual 5.83 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (3.5 %) and power
-(57.42 mW) in 25.3 minutes beside the other benches.
+(57.42 mW) in 31.5 minutes beside the other benches.
 
 Tests, the unit tests, the VCO core's layout and then `signoff run` over both configurations, the loop's
 and the drawn core's:

@@ -87,7 +87,7 @@ target.
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit c3df98b (2026-12-21), except where a row names
+From `signoff run` in `.ci/run` on a clean clone of commit cc9c4b3 (2026-12-21), except where a row names
 another run. Limits are the specification's, and rows marked own are the project's.
 
 | figure | typ | slow | fast | run, source |
@@ -131,7 +131,7 @@ another run. Limits are the specification's, and rows marked own are the project
   (`doc/notes/model-small-signal-gain.md`).
 - The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
 - The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 481, 659 and 511 fs of
-  jitter at typ, slow and fast in the model bench of the CI run of c3df98b, against a 60 fs line in the
+  jitter at typ, slow and fast in the model bench of the CI run of cc9c4b3, against a 60 fs line in the
   budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
   prediction lies at vb 0 (`doc/notes/noise-bias-pushing.md`).
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
