@@ -287,6 +287,21 @@ The row `centre_band_frequency` holds the extracted figure between 15.6 and 16.4
 that takes it out of the locking range moves the band plan by more than the window's margin around it.
 The slow corner meets it by 134 MHz.
 
+The same deck at typ, band 7, run by hand with vc at 0.8 and 1.0 V (ngspice 45, the deck and extracted
+netlist that `signoff run` wrote in the clean-clone CI run of cc9c4b3, and the schematic in its place)
+gives the gain of each:
+
+| vc | f, schematic | f, extracted | amplitude, schematic | amplitude, extracted |
+|---|---|---|---|---|
+| 0.8 V | 16.004 GHz | 15.818 GHz | 1.014 V | 1.288 V |
+| 1.0 V | 16.107 GHz | 15.875 GHz | 1.106 V | 1.384 V |
+| K_v, 0.8 to 1.0 V | 516 MHz/V | 282 MHz/V | | |
+
+The extracted core's K_v is about half the schematic's, while its frequency is only 1.3 % lower and its
+amplitude about 25 % higher. The cause has not been found. Less varactor swing would explain both, and the
+loop and the band plan are sized from the schematic's K_v, so the extracted core must not enter the loop
+until this is understood.
+
 The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
 of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.600
 GHz (15.5995) and 1.223 V (ngspice by hand, 18:33 UTC), on the lower edge of the locking range. The drawn
