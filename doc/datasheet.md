@@ -139,7 +139,9 @@ another run. Limits are the specification's, and rows marked own are the project
 - The drawn VCO core passes the kit's DRC deck, and its extraction matches the schematic, but LVS refuses
   the schematic's ten ideal well capacitors, which stand for 5 to 54 fF of varactor well against the 7.1 to
   12.5 fF that the extraction finds. The extracted core oscillates 75 to 358 MHz below its schematic at
-  the corners' centre bands, and the loop has not been run on it (`doc/blocks/vco.md`, Layout).
+  the corners' centre bands, and at typ its K_v reads 282 MHz/V against 516 on the schematic, by hand
+  runs whose difference is not yet explained. The loop has not been run on it (`doc/blocks/vco.md`,
+  Layout).
 - The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
   starts them idle through `.ic`.
 - The lock and model benches' own decks drive the PFD straight from ref and fb, without the two equal
