@@ -298,9 +298,13 @@ gives the gain of each:
 | K_v, 0.8 to 1.0 V | 516 MHz/V | 282 MHz/V | | |
 
 The extracted core's K_v is about half the schematic's, while its frequency is only 1.3 % lower and its
-amplitude about 25 % higher. The cause has not been found. Less varactor swing would explain both, and the
-loop and the band plan are sized from the schematic's K_v, so the extracted core must not enter the loop
-until this is understood.
+amplitude about 25 % higher. Magic's netlist gives every MOS device `pre_layout=0`, while the schematic
+takes the kit's default, which adds the model's own estimate of layout parasitics. The schematic run again
+by hand with `pre_layout=0` on its 22 MOS lines read 16.764 and 16.854 GHz at vc 0.8 and 1.0 V (K_v 451
+MHz/V) and amplitudes of 1.291 and 1.405 V. The switch therefore explains the amplitude and part of K_v,
+and the extraction's wiring then lowers the frequency by about 950 MHz. What takes K_v from 451 to 282 MHz/V
+was not traced. The loop and the band plan are sized from the schematic's K_v, so the extracted core must
+not enter the loop until this is understood.
 
 The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
 of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.600
