@@ -302,8 +302,12 @@ amplitude about 25 % higher. Magic's netlist gives every MOS device `pre_layout=
 takes the kit's default, which adds the model's own estimate of layout parasitics. The schematic run again
 by hand with `pre_layout=0` on its 22 MOS lines read 16.764 and 16.854 GHz at vc 0.8 and 1.0 V (K_v 451
 MHz/V) and amplitudes of 1.291 and 1.405 V. The switch therefore explains the amplitude and part of K_v,
-and the extraction's wiring then lowers the frequency by about 950 MHz. What takes K_v from 451 to 282 MHz/V
-was not traced. The loop and the band plan are sized from the schematic's K_v, so the extracted core must
+and the extraction's wiring then lowers the frequency by about 950 MHz. Two more hand runs split the rest. With every parasitic capacitor
+of the extraction taken out, its device lines alone read 16.865 and 16.933 GHz (K_v 340 MHz/V, amplitudes
+1.432 and 1.514 V), and with only the capacitors on tp, tn, cp and cn kept, 16.283 and 16.350 GHz (332
+MHz/V). About 110 MHz/V of the drop therefore lies in the extracted device lines themselves, against the
+schematic with `pre_layout=0`, and about 50 MHz/V in the capacitors on the gate and well nodes. The device
+lines were not compared one by one. The loop and the band plan are sized from the schematic's K_v, so the extracted core must
 not enter the loop until this is understood.
 
 The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
