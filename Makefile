@@ -4,7 +4,7 @@ LAYOUT_CONFIG := signoff/vco_core.toml
 PDK_ROOT ?= /opt/pdk
 CORNER ?= typ
 
-.PHONY: deps test unit signoff layout layout-signoff layout-plot lock lock-whole plots tuning logic cold-start rtl-check quad fit noise-plots model vco pump stress clean
+.PHONY: deps test unit signoff layout layout-signoff layout-plot lock lock-whole plots tuning logic flow cold-start rtl-check quad fit noise-plots model vco pump stress clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -70,6 +70,10 @@ quad:
 
 cold-start:
 	$(PYTHON) tb/cold_start.py
+
+# the logic through the kit's stock OpenROAD flow, timing, power and the kit's DRC deck; into build/flow
+flow:
+	$(PYTHON) flow/run.py --workers 2
 
 rtl-check:
 	yosys -q -p "read_slang rtl/*.sv; synth -top ctrl_top; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"

@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import pytest
+
+from flow import run as flow
+
+CASES = Path(__file__).parent / "cases"
+
+
+# TIMING REPORT
+
+def test_worst_slacks_keep_setup_and_hold_apart():
+    setup, hold = flow.worst_slacks((CASES / "flow_sta_slow.log").read_text())
+    assert setup == pytest.approx(7.0979)
+    assert hold == pytest.approx(-0.0512)
+
+
+def test_worst_slacks_in_either_order():
+    assert flow.worst_slacks("worst slack min 0.25\nworst slack max 3.5\n") == (3.5, 0.25)
+    assert flow.worst_slacks("worst slack max 0.25\nworst slack min 3.5\n") == (0.25, 3.5)
+
+
+@pytest.mark.parametrize("text", [
+    "worst slack max 7.1\n",
+    "worst slack max 7.1\nworst slack min INF_x\n",
+    "worst slack max 7.1\nworst slack max 6.0\nworst slack min 0.1\n",
+    "",
+])
+def test_worst_slacks_refuse_missing_or_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks(text)
+
+
+# ROUTE METRICS
+
+def test_route_violations_take_the_final_count():
+    text = '{"detailedroute__route__drc_errors__iter:0": 1466, "detailedroute__route__drc_errors": 3}'
+    assert flow.route_violations(text) == 3
+
+
+@pytest.mark.parametrize("text", ['{"detailedroute__route__drc_errors__iter:0": 0}',
+                                  '{"detailedroute__route__drc_errors": "0"}', '{"detailed'])
+def test_route_violations_refuse_missing_or_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(text)
+
+
+# DERATE
+
+def test_derate_is_the_smaller_of_early_and_late():
+    assert flow.derate_pct("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n") == \
+        pytest.approx(5.0)
+    assert flow.derate_pct("set_timing_derate -early 0.9000\nset_timing_derate -late 1.0250\n") == \
+        pytest.approx(2.5)
+    assert flow.derate_pct("set_timing_derate -early 0.9750\nset_timing_derate -late 1.1000\n") == \
+        pytest.approx(2.5)
+
+
+def test_derate_turned_round_reads_negative():
+    assert flow.derate_pct("set_timing_derate -early 1.05\nset_timing_derate -late 0.95\n") == \
+        pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("text", ["set_timing_derate -late 1.05\n", "create_clock -period 16\n"])
+def test_derate_refuses_a_missing_side(text):
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct(text)
+
+
+# DRC DATABASE
+
+def test_drc_errors_count_every_item():
+    assert flow.drc_errors((CASES / "flow_drc_two.lyrdb").read_text()) == 2
+    assert flow.drc_errors((CASES / "flow_drc_clean.lyrdb").read_text()) == 0
+
+
+@pytest.mark.parametrize("name", ["flow_drc_no_rules.lyrdb", "flow_drc_garbled.lyrdb"])
+def test_drc_errors_refuse_a_deck_that_ran_nothing(name):
+    with pytest.raises(flow.FlowError):
+        flow.drc_errors((CASES / name).read_text())
+
+
+# POWER REPORT
+
+def test_total_power_in_milliwatts():
+    assert flow.total_power_mw((CASES / "flow_power_typ.log").read_text()) == pytest.approx(4.72)
+
+
+@pytest.mark.parametrize("text", ["Sequential 1e-3 1e-4 1e-7 1e-3\n", "Total  3.37e-03 1.35e-03 9.33e-07 x.yz\n"])
+def test_total_power_refuses_missing_or_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.total_power_mw(text)
