@@ -19,7 +19,8 @@ fb, ref -> counter (512-cycle window, reference monitor) -> logic (rtl/) -> code
 
 Every leaf block is a hand-written SPICE subcircuit in `spice/` on the kit's devices, and `spice/pll.sp`
 joins them into the whole analog part. The control logic is synthesisable SystemVerilog in `rtl/`, run in
-cocotb against the Python loop model in `model/`. In the transistor decks the codes still come from kit tie
+cocotb against the Python loop model in `model/`, and goes through the kit's stock OpenROAD flow by
+`flow/run.py` (`doc/blocks/flow.md`). In the transistor decks the codes still come from kit tie
 cells through kit buffers. The VCO core is drawn (`layout/vco_core.py`, from the kit's cells) and has a
 sign-off configuration of its own, `signoff/vco_core.toml`, but the loop still simulates its schematic, so
 every loop figure comes from the schematic or the model.
@@ -77,6 +78,10 @@ Every missed row stands in `signoff/pending` with its best figure.
 | stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.198 / 0.997 / 1.385 V at 125 C | `stress`, schematic |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
+| flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow` by hand on 1045ba5, the routed logic and the kit's DRC deck without its density rules |
+| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow` by hand on 1045ba5, OpenSTA with the flow's parasitics |
+| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow` by hand on 1045ba5, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | open: the schematic's ideal well capacitors | | | `signoff run signoff/vco_core.toml` |
 | centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.851 GHz (band 7) | 15.734 GHz (band 3) | 15.930 GHz (band 12) | `tank` of `signoff/vco_core.toml`, extracted layout |
@@ -113,7 +118,8 @@ the whole run, beside other work). It ran 250 ns, 126 reference cycles, while th
 ## Set-up
 
 The project needs `signoff`, the sign-off command of this machine's image, together with ngspice 45,
-Icarus Verilog 13, Yosys, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, pytest,
+Icarus Verilog 13, Yosys, OpenROAD with the stock flow (ORFS) in `$FLOW_HOME`, KLayout and the IHP SG13G2 kit
+under `$PDK_ROOT`. The Python packages are numpy, pytest,
 matplotlib and cocotb (`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. Until every part is built, CI ends with `SIGNOFF OPEN`, and everything that fails stands in
 `signoff/pending`.
@@ -141,7 +147,8 @@ One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNE
 `make quad` (slow, 20 samples), `make stress` (fast, 125 C) and `make logic`. `make lock-whole` runs the
 whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
 `model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (37 minutes on 3 processes for its 40 points). `make tuning`, `make
-noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make rtl-check` synthesises the logic with
+noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make flow` runs the logic through the stock OpenROAD flow into `build/flow` (12 minutes on two
+threads). `make rtl-check` synthesises the logic with
 Yosys and fails on a latch. `make layout` writes the VCO core's GDS to `build/gds/`, `make layout-signoff`
 runs its configuration alone and `make layout-plot` redraws its plot. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
 
@@ -154,6 +161,7 @@ runs its configuration alone and `make layout-plot` redraws its plot. `python3 b
 | model/ | loop model, closed form, noise estimate, predictor fit and the benches' measurements |
 | layout/ | the VCO core's layout script, its plot script and the core's bench deck |
 | rtl/, tb/ | logic, and its cocotb bench and Icarus reset test |
+| flow/ | the logic's configuration of the stock OpenROAD flow, its constraints and the flow bench |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | datasheet, plots, design review table, block notes, design-failure notes |
 | tests/ | unit tests, their cases and the planted faults |

@@ -7,37 +7,40 @@ bias against a phase-noise predictor and watches lock. The analog part is held a
 is also drawn, from the kit's cells, and checked on its own (DRC, extraction and one row), but the loop is
 still simulated on its schematic.
 
-Every figure names its run and says whether it comes from the schematic or the model. Schematic figures are
-ngspice 45 runs with the kit's models, model figures come from the Python loop model fitted to block runs at
-the same corner, and jitter is an estimate from the impulse sensitivity function and `.noise`.
+Every figure names its run and says whether it comes from the schematic, the model or the extracted layout.
+Schematic figures are ngspice 45 runs with the kit's models, model figures come from the Python loop model
+fitted to block runs at the same corner, and extracted-layout figures come from the drawn VCO core's own
+sign-off configuration. Random jitter and phase noise are estimates from the impulse sensitivity function
+(ISF) and `.noise`, because ngspice has no periodic noise analysis.
 
 ## Operation
 
 The reference passes through an AC-coupled buffer (refbuf) to the PFD, and a TSPC divide-by-8 of it makes the
-62.5 MHz logic clock. The VCO's collectors clock the quadrature divider (divq) through a CML clock buffer shared by its master
-and slave, and its I and Q outputs drive a
-lane buffer each. I also feeds the feedback chain: a CML divide-by-2 (div2), a CML-to-CMOS converter, a TSPC
-divide-by-8 and a kit buffer, which gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
+62.5 MHz logic clock. The VCO's collectors clock the quadrature divider (divq) through a CML clock buffer
+shared by its master and slave, and its I and Q outputs drive a lane buffer each. I also feeds the feedback
+chain, which is a CML divide-by-2 (div2), a CML-to-CMOS converter, a TSPC divide-by-8 and a kit buffer and
+gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 
 ref and fb reach the PFD through two equal kit buffers, and the counter and the logic divider have buffers
 of their own. The PFD is built of two dynamic flops with one reset, with equal loads on its four outputs,
-and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump`, schematic). The
-proportional pump (200 uA) feeds
-vc and the integral pump (20 uA) feeds vi. In both, the up and down currents are steered at the output by
-thin-oxide pairs, and each pair's gates are the resistor loads of a current-mode drive stage, so they follow
-the PFD at every instant and hold no state on charge. Between pulses both currents flow into a dump node,
-which a replica amplifier holds at vc by trimming the up source. R (3.6 kohm) joins vc
-to vi, C1 (120 pF) holds vi, and vc is held by C2 (0.5 pF) together with the VCO's control port, 2.99 pF
-at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
+and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump` in the CI run of cc9c4b3,
+schematic). The proportional pump (200 uA) feeds vc and the integral pump (20 uA) feeds vi. In both, the up
+and down currents are steered at the output by thin-oxide pairs, and each pair's gates are the resistor
+loads of a current-mode drive stage, so they follow the PFD at every instant and hold no state on charge.
+Between pulses both currents flow into a dump node, which a replica amplifier holds at vc by trimming the up
+source. R (3.6 kohm) joins vc to vi, C1 (120 pF) holds vi, and vc is held by C2 (0.5 pF) together with the
+VCO's control port, 2.99 pF at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
 biased at five levels, slice 1 from vdd and slices 2 to 5 from a ladder on vwell, a 1.65 V reference of the
 bias block. Their gates share one node fed from vctrl, so their capacitance steps are staggered over the
 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC filter with a pole near
-260 kHz. The frequency rises with
-vc. Raising the band code switches in more of the bank, so the frequency falls as the band rises.
+260 kHz. The frequency rises with vc. Raising the band code switches in more of the bank, so the frequency
+falls as the band rises.
 
-## Pins of `pll`
+## Pins
+
+### `pll`, the analog part
 
 | pin | direction | function |
 |---|---|---|
@@ -59,67 +62,340 @@ vc. Raising the band code switches in more of the bank, so the frequency falls a
 | outwin, cmp | output | PFD out-of-window flag, peak-detector comparator |
 | q[9:0], done, refok | output | count, window done, reference present |
 
-Every control input takes 1.2 V CMOS levels and is level-shifted inside the block that needs it. The logic
-(`ctrl_top` in `rtl/`) drives these pins from clk_logic, and its register port, ports and register map are
-in `doc/blocks/logic.md`.
+Every control input takes 1.2 V CMOS levels and is level-shifted inside the block that needs it.
 
-## Start-up and calibration
+### `ctrl_top`, the logic's host port
 
-After reset the logic enables the bias, presets vc and vi to vpre with the pumps off and waits 3 us. It
-then searches the band in four binary steps of a 512-cycle count and keeps the nearer of the two bands that
-bracket 512. A window whose done comes early, late or not at all is counted again, and after three
-such windows in a row the logic raises a count fault and holds the preset in a fault state until it is
-restarted. The calibration steps the base-bias code up from 0, finds the amplitude code at each by a
-5-step search of the peak detector's threshold, evaluates the predictor PN = C0 + C1 amp + C2 it + C3 band
-+ C4 vb and keeps the first code at or below PN_TARGET. If no code meets it, cal_fail is raised and the code
-with the lowest prediction is kept. One more count re-checks the band, the preset is released and the pumps
-enabled, and lock is taken after two windows with counts of 511 to 513 and no out-of-window flag. Timing and
-the loss-of-lock and reference-loss behaviour are in `doc/blocks/logic.md`.
+The logic (`ctrl_top` in `rtl/`) runs on clk_logic and drives the control inputs of `pll` (en to flagclr
+above) from ports of the same name, and it reads q, done, refok, cmp and outwin back. The host sees the pins below. The register
+port is synchronous to clk_logic.
 
-The predictor's coefficients are fitted by least squares (`make fit`) to phase-noise estimates of the VCO
-over corners, bands and codes, and written to `rtl/pn_coef_pkg.sv` with the reset PN_TARGET. The fit ran on
-the present VCO over 40 points, with an rms error of 3.85 dB (`doc/blocks/noise.md`, model). The reset
-target is the worst corner's lowest prediction plus twice that error, -89.30 dBc/Hz, so a default start
-ends with cal_fail low at every corner's table, and cal_fail means that no code met the target. The VCO's
-own white phase noise is lowest at vb 5 to 12, but the bias block's noise rises steeply with the code near
-the LiT limit, so the fitted vb term is positive and the calibration keeps vb 0 whenever code 0 meets the
-target.
+| pin | direction | function |
+|---|---|---|
+| clk_logic | input | 62.5 MHz logic clock from the reference divider |
+| rst_n | input | reset, active low, asserted asynchronously and released through two flops |
+| addr[5:0] | input | register address |
+| wdata[15:0], we | input | write data and write enable, taken on the rising clock edge |
+| rdata[15:0] | output | read data, registered, one cycle after addr |
+| lock | output | lock flag |
+| cal_fail | output | no base-bias code met the phase-noise target |
+
+## Start-up sequence
+
+After reset the logic runs the PLL from the preset to lock without any register access. Every step but the
+reset is timed in cycles of clk_logic, 16 ns at a 500 MHz reference, and the cycle counts below are set by
+the RTL. The last column is the cold start of `python3 tb/cold_start.py`, the logic RTL under Icarus and
+cocotb against the model at its planned loop parameters (logic notes, Results, in `doc/blocks/logic.md`).
+
+| step | what the logic does | logic cycles | time at 62.5 MHz | cold start, planned loop (model) |
+|---|---|---|---|---|
+| reset | While rst_n is low, en is low, preset is high and cpen is low, and all three hold without a clock. The release passes two flops. | 2 after release | 32 ns | |
+| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 8 and icp 2, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
+| band search | Four binary steps of one count each, then a count of the bracketing band that is still uncounted, if any. Each band change is followed by 16 cycles of settling. | 4 or 5 counts of about 87 | 5.6 to 7.0 us | 5.70 us (four counts) |
+| calibration | vb steps up from 0. At each code the bias and detector settle for 32 cycles, a 5-step search finds the amplitude code, and the predictor is evaluated. | 44 a code, 44 to 704 | 0.7 to 11.3 us | 0.74 us (vb 0 met the target) |
+| re-check | One more count at the chosen band, which steps one band when the count is off 512 by more than the re-check tolerance. | about 87 | 1.4 us | 1.44 us |
+| lock | The preset is released and the pumps enabled. Count windows run back to back until two in a row read 511 to 513 with outwin clear. | about 71 a window | 2.3 us or more | 2.28 us (two windows) |
+
+The planned-loop cold start took 13.26 us from reset release to the lock flag. A count takes about 71
+cycles: cntclr, a gap, start, 516 reference cycles through the counter's synchroniser, window and done, and
+the done synchroniser. A good window gives the synchronised done 66 cycles after start.
+
+The model bench runs the same start at each corner, with the logic RTL against the model fitted from that
+corner's block runs. In the CI run of cc9c4b3 it read a cold start of 15.79, 15.79 and 13.26 us at typ, slow
+and fast, against the 30 us limit. The split of those runs into steps is not recorded. A fifth count in the
+search adds about 1.4 us and a calibration through all 16 codes about 11 us. In the logic bench's case
+calibration_cannot_meet_target the calibration runs through all 16 codes, and the start from CTRL.START to
+lock took 24.3 us (planned loop, model).
+
+### Band search
+
+Band codes rise as the frequency falls. The search tries bit 3 first and keeps each bit whose count is
+above 512. After four steps it holds band b, the last band counted above 512, and b + 1, one of which was
+counted at the last step. The other is counted once more unless b is 15. The band whose count is nearer 512
+is kept, and b on a tie. A count resolves 31.25 MHz of VCO frequency.
+
+### Lock and loss of lock
+
+Lock detection clears outwin with flagclr at the start of each window. Lock is taken once the number of
+windows set in LOCK_CFG (2 at reset) read, in a row, within the lock tolerance of 512 (1 at reset) with
+outwin clear.
+Once locked, a count off 512 by the loss threshold or more (2 at reset), or outwin found set at a check
+every flag period (8 cycles at reset), is a loss of lock. A loss increments the loss count in STATUS and
+restarts the sequence from the preset. If lock is not taken within 16 windows (about 18 us), the sequence
+restarts as well.
+
+### Counter faults and reference loss
+
+A window whose done comes more than one cycle early or late, or not within 132 cycles, is not used. The
+logic sets the early, late or no-done flag in WINDOW, clears the counter and counts again. After three
+failed windows of one count it raises the count fault. In SEARCH, RECHECK, ACQUIRE and LOCKED the sequencer
+then goes to FAULT, where the filter is preset, the pumps are off and lock is low, and it stays there until
+CTRL.START, manual mode or a reference loss. A fault is not counted as a loss of lock.
+
+clk_logic is derived from the reference, so it stops before refok falls. refok low sets the reference-lost
+flag without a clock, and the flag forces preset high, cpen low and lock low. When the reference returns,
+the sequencer restarts from the preset (except in manual mode), which repeats the 3 us wait.
+
+### Manual mode
+
+With CTRL.MANUAL set the sequencer stops in MANUAL, preset and cpen follow CTRL.PRESET and CTRL.CPEN, and
+the codes come from their overrides. Lock detection runs there while LOCK_EN is set, and a loss only clears
+lock. Clearing MANUAL restarts the sequence. Outside manual mode the band search and the re-check are
+skipped while BAND is overridden, and the calibration is skipped while VBIAS is overridden. An override of
+THR holds the threshold during the amplitude search, so CAL_EN should then be cleared.
+
+## Registers
+
+The host reads and writes 16-bit registers through addr, wdata and we. A read returns on rdata one cycle
+after addr. Every code register reads back the code in use. A write sets the override value in the low bits
+and its enable in bit 15, and an enabled override drives the pin whatever the sequencer does. Unlisted
+addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
+
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | bit 0 START (a write of 1 restarts from the preset, reads 0), 1 MANUAL, 2 BAND_EN, 3 CAL_EN, 4 LOCK_EN, 5 PRESET and 6 CPEN (the last two in manual mode) | 0x003c |
+| 0x01 | STATUS | r, any write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | state 0, lock 0, cal_fail 0, count 0 |
+| 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
+| 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 8 |
+| 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
+| 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
+| 0x07 | PN_TARGET | rw | bits 15:0 phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz) |
+| 0x08 | COEF0 | rw | bits 15:0 predictor constant C0, signed, 1/128 dB | -16051 |
+| 0x09 | COEF1 | rw | bits 15:0 amplitude coefficient C1, signed, 1/128 dB a code | 145 |
+| 0x0a | COEF2 | rw | bits 15:0 tail coefficient C2, signed, 1/128 dB a code | 137 |
+| 0x0b | COEF3 | rw | bits 15:0 band coefficient C3, signed, 1/128 dB a code | -6 |
+| 0x0c | COEF4 | rw | bits 15:0 base-bias coefficient C4, signed, 1/128 dB a code | 184 |
+| 0x0d | AMP | r | bits 4:0 last amplitude code | 0 |
+| 0x0e | PN_PRED | r | bits 15:0 last prediction, signed, 1/128 dB | 0 |
+| 0x0f | COUNT | r | bits 9:0 last count of the counter | 0 |
+| 0x10 | LOCK_CFG | rw | bits 2:0 lock tolerance, 5:3 loss threshold, 9:6 re-check tolerance (all in counts), 13:10 flag period (cycles, values under 4 act as 4), 15:14 lock windows | 0xa0d1 |
+| 0x11 | WINDOW | r, any write clears bits 15:8 | bits 7:0 logic cycles from start to the synchronised done in the last window (255 when done never came), 8 early, 9 late, 10 no done, 11 count fault, 15:12 retried windows (saturates at 15) | 0 |
+
+The reset values of PN_TARGET and COEF0 to COEF4 are PN_TARGET_FIT and PN_COEF0 to PN_COEF4 of
+`rtl/pn_coef_pkg.sv`, which `make fit` writes (see Calibration). The reset value of LOCK_CFG sets a lock
+tolerance of 1, a loss threshold of 2, a re-check tolerance of 3 counts, a flag period of 8 cycles and 2 lock
+windows. A write of CTRL sets all of its bits at once, so a restart that keeps the reset mode is a write of
+0x003d. Clearing BAND_EN skips the band search and the re-check, clearing CAL_EN skips the calibration, and
+clearing LOCK_EN releases the loop without lock detection (state RUN).
+
+STATUS bits 3:0 read the sequencer's state:
+
+| state | code | preset | cpen |
+|---|---|---|---|
+| PRESET | 0 | 1 | 0 |
+| SEARCH | 1 | 1 | 0 |
+| CALIBRATE | 2 | 1 | 0 |
+| RECHECK | 3 | 1 | 0 |
+| ACQUIRE | 4 | 0 | 1 |
+| LOCKED | 5 | 0 | 1 |
+| RUN (lock detection off) | 6 | 0 | 1 |
+| MANUAL | 7 | CTRL.PRESET | CTRL.CPEN |
+| FAULT | 8 | 1 | 0 |
+
+## Calibration
+
+The calibration looks for the lowest-power base-bias code whose predicted phase noise meets PN_TARGET. It
+steps vb up from 0, the lowest-power code, while the preset holds vc at vpre. At each code the logic waits
+13 cycles for the bias and 19 for the peak detector's filter, then finds the amplitude code (amp, 5 bits) by
+a binary search of thr, one pkclk pulse and one cmp reading a step. It then evaluates the predictor
+
+PN = C0 + C1 amp + C2 it + C3 band + C4 vb
+
+in integers of 1/128 dB, with it and band the codes in use. The products and their sum are formed exactly
+(24 bits) and saturated to 16 bits. The first code whose PN is at or below PN_TARGET is kept, and AMP and
+PN_PRED read that code's amplitude and prediction.
+
+### Predictor fit
+
+`make fit` runs the VCO phase-noise estimate over a sweep of 40 points at vc 0.9 V, writes the table
+`model/pn_table.csv`, fits the five coefficients by least squares and writes them, rounded to 1/128 dB, with
+the reset target to `rtl/pn_coef_pkg.sv`. The sweep covers typ bands 0, 7 and 15, slow band 3 and fast band
+12, each at vb 0, 5, 9, 12 and 15, with it 8 and 12 in bands 7, 3 and 12 and it 8 in bands 0 and 15. Each
+table entry is the free-running VCO's L at 1 MHz, its own white part plus the noise that reaches it through
+the bias pins. The figures below come from the `make fit` run recorded in the noise notes (Phase-noise table
+and predictor, in `doc/blocks/noise.md`), on the schematic, as estimates from the ISF and `.noise`.
+
+| coefficient | term | fitted | reset value (1/128 dB) |
+|---|---|---|---|
+| C0 | constant | -125.40 dB | -16051 |
+| C1 | amplitude code | +1.136 dB a code | 145 |
+| C2 | tail code | +1.070 dB a code | 137 |
+| C3 | band code | -0.047 dB a code | -6 |
+| C4 | base-bias code | +1.438 dB a code | 184 |
+
+The rms error of the fit is 3.85 dB over the 40 points. A linear predictor cannot follow the bias part of the
+noise, which stays low over the lower codes and rises steeply over the upper ones.
+
+### Reset target and its margin
+
+PN_TARGET resets to the worst corner's lowest prediction at it 8 plus a margin of twice the fit's rms error
+in fixed point. The lowest predictions are -101.68, -99.98 and -97.01 dBc/Hz at typ, slow and fast, and the
+margin is 7.71 dB, so PN_TARGET resets to -89.30 dBc/Hz (-11430). A default start therefore ends with
+cal_fail low against every corner's table. The logic bench's cases default_start_meets_reset_target and
+target_beyond_reach_raises_cal_fail run a cold start against each corner's table (`make logic`).
+
+The VCO's own white phase noise is lowest at vb 5 to 12, but the bias block's noise rises steeply with the
+code near the LiT limit, so the fitted vb term is positive and the predictor's lowest prediction lies at vb 0
+in every column of the sweep. Today the calibration therefore keeps vb 0 whenever code 0 meets the target.
+
+### Calibration failure
+
+cal_fail is raised when no base-bias code from 0 to 15 meets PN_TARGET. The logic then keeps the code with
+the lowest prediction (the lowest such code on a tie), goes on to the re-check and locks with it. The PLL
+works, but its phase noise is only the best that the predictor expects, above the target. cal_fail stays
+high until the next calibration starts, and AMP and PN_PRED then hold the values of code 15, the last one
+tried.
+
+## Loop model
+
+The loop is modelled in Python in `model/`. The model rows of the results, the logic's bench and the
+predictor fit all use it, and its parameters are fitted at each corner from short transistor runs of the
+blocks (model notes, in `doc/blocks/model.md`). The folder contains:
+
+- `loop.py` holds the edge-by-edge time-domain model of the VCO, divider, PFD, both pumps, filter and
+  control port (`Loop`), its parameters (`LoopParameters`, with `save`, `load` and the paper sizing
+  `planned`) and the tuning table (`Tuning`).
+- `closed_form.py` is the linear phase-domain loop built from the same parameters. It gives bandwidth and
+  peaking (`bandwidth_peaking`), the closed-loop response and the step response.
+- `loop_fit.py` takes the parameters from block runs (pump gains and extra charge, PFD pulse, skew and
+  window, tuning table and locking range) and compares the model with transistor runs.
+- `noise.py` makes the jitter estimate from the ISF and `.noise` (`estimate_jitter`).
+- `fit.py` runs the phase-noise sweep of `make fit`, writes its table `pn_table.csv` and fits the predictor.
+- `measure.py`, `quadrature.py` and `ratings.py` hold the measurements that the benches take from ngspice
+  waveforms (edges, phase error, lock decision, power, quadrature and duty cycle, and device voltages
+  against the kit's ratings).
+
+The model is run through these make targets:
+
+| target | runs | gives |
+|---|---|---|
+| `make model` (`CORNER=slow` and so on) | the model bench through `signoff sim`, which measures the blocks at the corner with ngspice, fits `LoopParameters` and writes them to `loop_parameters.json` in its run folder | bw_mhz (narrowest and widest point of the locking range), peaking_db, jitter_ps and cold_start_us |
+| `make cold-start` | `tb/cold_start.py`, the logic RTL from reset release to the lock flag against the model at the planned loop (run by hand, `--parameters FILE` takes a saved `loop_parameters.json` and `--corner` the phase-noise table's rows) | cold_start_us |
+| `make logic` | the Icarus reset test and the cocotb cases of the logic, with the plant in `tb/plant.py` closing the logic's loops around the model at its planned parameters | logic_bench, logic_cases, logic_reset |
+
+In the CI run of cc9c4b3 the model bench took 13.7 to 14.5 minutes a corner on three workers. The
+parameters that `make model` fits are the pump gains at fb 20 ps late and early (the slope near lock), the
+current between pulses, the PFD's pulse, skew and window, the filter's R, C1 and C2, the preset switches and
+vpre, the control port and the tuning table. The lock bench fits its own pump gains and extra charge from a
+charge table made on the settling runs' deck. The model can also be run directly from the repository root:
+
+```python
+from model import closed_form
+from model.loop import Loop, LoopParameters
+
+p = LoopParameters.planned()         # or LoopParameters.load("loop_parameters.json")
+bw_hz, peaking_db = closed_form.bandwidth_peaking(p, 600e6)   # at K_v 600 MHz/V
+loop = Loop(p, band=7, vc=0.9, vi=0.9, phase=100e-12)
+run = loop.run(500)                  # phase error, vc, vi and flag at each ref edge
+```
 
 ## Results
 
 From `signoff run` in `.ci/run` on a clean clone of commit cc9c4b3 (2026-12-21), except where a row names
-another run. Limits are the specification's, and rows marked own are the project's.
+another run. Limits are the specification's, and rows marked own are the project's. The margin is the
+distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
+Every missed row stands in `signoff/pending` with its best figure.
 
-| figure | typ | slow | fast | run, source |
-|---|---|---|---|---|
-| frequency range at -40 / 125 C | 14.79 to 17.58 / 14.70 to 17.43 GHz | 14.18 to 17.20 / 14.08 to 17.02 GHz | 15.47 to 17.98 / 15.40 to 17.89 GHz | `vco`, schematic |
-| smallest band overlap at -40 / 125 C | 389 / 311 MHz | 444 / 394 MHz | 193 / 193 MHz | `vco`, schematic |
-| local K_v over the locking range | 477 to 616 MHz/V | 468 to 738 MHz/V | 340 to 559 MHz/V | `vcogain`, schematic |
-| reach over the window | 3.34 band steps | 3.45 | 3.24 | `vcogain`, schematic |
-| control port | 2.99 pF, 105.8 MHz | 3.19 pF, 89.7 MHz | 2.79 pF, 124.8 MHz | `vcogain`, AC run, schematic |
-| pushing from vdd over K_v (own) | 0.059 | 0.266 | 0.557 | `vcogain`, schematic |
-| static phase error, worst of vc 0.4, 0.9, 1.4 V | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
-| static phase error, 20 mismatch samples | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
-| up and dn width at zero error | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic |
-| current into vc between pulses after enable, supply ramp and held up (own) | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
-| reference spur at 16 GHz | | -56.56 dBc | | `pump`, ripple with K_v of the VCO's netlist, schematic |
-| quadrature error, 20 mismatch samples | | 0.066 to 2.685 deg | | `quad`, schematic |
-| duty cycle, 20 mismatch samples | | 48.80 to 51.20 % | | `quad`, schematic |
-| counter window and count at the crossings (own) | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz | `model`, closed form |
-| peaking over the locking range, pump gains near lock | 0.85 dB | 0.71 dB | 1.23 dB | `model`, closed form |
-| random jitter, 10 kHz to 100 MHz | 0.508 ps | 0.708 ps | 0.523 ps | `model`, estimate from the ISF and `.noise` |
-| cold start to lock | 15.79 us | 15.79 us | 13.26 us | `model`, logic RTL against the model |
-| largest thin / thick MOS voltage | | | 1.517 / 2.488 V at 125 C | `stress`, schematic |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | | | 2.198, 0.997, 1.385 V at 125 C | `stress`, schematic |
-| settled and in lock, settling residual | 1, 5.83 ps | 1, 18.35 ps | 1, 3.18 ps | `lock`, settling run from vpre, schematic and bench aid |
-| ten cycles on the whole deck, count, aim and sign | 1 | 1 | 1 | `lock`, ten cycles on the whole transistor deck |
-| model against the settling runs, largest difference | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table and settling runs |
-| power, both supplies, all lane loads | 57.42 mW | 44.69 mW | 72.85 mW | `lock`, whole transistor deck |
-| drawn VCO core at the centre band, vc 0.9 V | 15.851 GHz, 1.339 V (band 7) | 15.734 GHz, 1.186 V (band 3) | 15.930 GHz, 1.425 V (band 12) | `tank` of `signoff/vco_core.toml`, extracted layout (frequency, tank amplitude) |
+| figure | limit | typ | slow | fast | margin, worst corner | run, source |
+|---|---|---|---|---|---|---|
+| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.79 to 17.58 / 14.70 to 17.43 GHz | 14.18 to 17.20 / 14.08 to 17.02 GHz | 15.47 to 17.98 / 15.40 to 17.89 GHz | 130 MHz at the low end (fast, -40 C), 620 MHz at the high end (slow, 125 C) | `vco`, schematic |
+| smallest band overlap at -40 / 125 C | at least 1 MHz | 389 / 311 MHz | 444 / 394 MHz | 193 / 193 MHz | 192 MHz (fast) | `vco`, schematic |
+| local K_v over the locking range, and its span (own) | span at most 2 | 477 to 616 MHz/V (1.29) | 468 to 738 MHz/V (1.58) | 340 to 559 MHz/V (1.64) | 0.36 (fast) | `vcogain`, schematic |
+| reach over the window (own) | at least 2.5 band steps | 3.34 band steps | 3.45 | 3.24 | 0.74 band steps (fast) | `vcogain`, schematic |
+| control port (own) | pole at least 80 MHz | 2.99 pF, 105.8 MHz | 3.19 pF, 89.7 MHz | 2.79 pF, 124.8 MHz | 9.7 MHz (slow) | `vcogain`, AC run, schematic |
+| pushing from vdd over K_v (own) | at most 0.1 | 0.059 | 0.266 | 0.557 | missed by 0.457 (fast), and by 0.166 at slow | `vcogain`, schematic |
+| static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | 15.87 ps (fast) | `pump`, schematic |
+| static phase error, 20 mismatch samples (own) | at most 30 ps | | 3.48 to 15.36 ps | | 14.64 ps (slow) | `pumpmm`, schematic |
+| up and dn width at zero error (own) | 100 to 150 ps at slow | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
+| current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | 40.91 nA (typ) | `pump`, schematic |
+| reference spur at 16 GHz | at most -40 dBc at slow | | -56.56 dBc | | 16.56 dB (slow) | `pump`, ripple with K_v of the VCO's netlist, schematic |
+| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.066 to 2.685 deg | | missed by 0.685 deg (2 of 20 samples over) | `quad`, schematic |
+| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.80 to 51.20 % | | 0.80 % at both ends | `quad`, schematic |
+| counter window and count at the crossings (own) | exactly 512 | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | met exactly | `counter`, schematic |
+| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz | 0.59 MHz (fast, narrowest point) | `model`, closed form |
+| peaking over the locking range, pump gains near lock | at most 1.5 dB | 0.85 dB | 0.71 dB | 1.23 dB | 0.27 dB (fast) | `model`, closed form |
+| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.508 ps | 0.708 ps | 0.523 ps | 0.792 ps (slow), 0.392 ps to the stretch | `model`, estimate from the ISF and `.noise` |
+| cold start to lock | at most 30 us | 15.79 us | 15.79 us | 13.26 us | 14.21 us (typ and slow) | `model`, logic RTL against the model |
+| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.517 / 2.488 V at 125 C | 0.133 / 0.812 V | `stress`, schematic |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.198, 0.997, 1.385 V at 125 C | 1.602, 0.003, 0.215 V | `stress`, schematic |
+| largest thin MOS voltage in the pump with vc and vi at a rail (own) | at most 1.65 V at fast, 125 C | | | 1.510 V at 125 C | 0.140 V | `cpstress`, schematic |
+| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, 5.83 ps | 1, 18.35 ps | 1, 3.18 ps | 11.65 ps (slow) | `lock`, settling run from vpre, schematic and bench aid |
+| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.2 and -40.8 ps) | 1 (320 and 320 edges, +39.8 and -39.9 ps) | 1 (319 and 319 edges, +38.8 and -41.1 ps) | 0 edges on the count (fast, 319), 18.8 ps on the first error (fast) | `lock`, ten cycles on the whole transistor deck, schematic |
+| model against the settling runs, largest difference | at most 20 % | 3.5 % | 8.0 % | 5.1 % | 12.0 % (slow) | `lock`, model from the charge table against the settling runs |
+| power, both supplies, all lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | 2.58 mW (typ, the only corner judged) | `lock`, whole transistor deck, schematic |
+| band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus against the model |
+| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow` by hand on 1045ba5, routed logic |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow` by hand on 1045ba5, OpenSTA with the flow's parasitics |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow` by hand on 1045ba5, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 62.14 mW | | | missed by 2.14 mW | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
+| drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
+| drawn VCO core, LVS | match | open, the schematic's ideal well capacitors | | | open | `signoff run signoff/vco_core.toml` |
+| drawn VCO core at the centre band, vc 0.9 V, frequency and tank amplitude (own) | frequency 15.6 to 16.4 GHz | 15.851 GHz, 1.339 V (band 7) | 15.734 GHz, 1.186 V (band 3) | 15.930 GHz, 1.425 V (band 12) | 134 MHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout |
+
+The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
+same netlists. Near lock the pumps' gains are about 2.5 times the nominal 200 uA and 20 uA, and the filter is
+sized for that gain. The jitter estimate counts the dividers' latches, the TSPC divider and the PFD's paths,
+and the bias block's noise sets most of it. The settling runs have the behavioural oscillator and divider of
+the bench aid, fitted at the corner to the transistor VCO and presenting its control port, with the bias,
+reference buffer, PFD, pumps and loop filter as transistors. The whole transistor settling run does not fit
+in the 30 minutes a corner that a bench may take, so the lock bench uses the two runs that the
+specification allows, these settling runs and ten cycles on the whole transistor deck.
+
+## Plots
+
+The tuning, lock and phase-noise plots were drawn from runs that predate the present loop filter (R 3.6 kohm,
+C1 120 pF), the pump's DC-coupled drive and divq's clock buffer. They show how the loop behaves, but none of
+them carries a figure of Results. `make tuning`, `make noise-plots`, `make plots` and `make layout-plot`
+redraw the plots.
+
+![Tuning curves at typ](plots/tuning_typ.png)
+
+The tuning curves of the 16 bands at typ over the 0.4 to 1.4 V window come from `make tuning` on the
+schematic, committed with e9b6c76, before the VCO's x48 tail mirror and its well reference on vwell.
+
+![Lock at typ](plots/lock_typ.png)
+
+The lock transient at typ draws the settling run of the lock bench in the CI run of 740d026 (schematic, with
+the bench aid's behavioural VCO and dividers) beside the whole transistor settling run of `make lock-whole`
+on commit 95cf53f (schematic), which started at +388.3 ps instead of the aimed +100 ps.
+
+![Phase noise by source at typ](plots/phase_noise_typ.png)
+![Phase noise by source at slow](plots/phase_noise_slow.png)
+![Phase noise by source at fast](plots/phase_noise_fast.png)
+
+The closed-loop phase noise by source at typ, slow and fast is an estimate from the ISF and `.noise` on the
+schematic, made by `python3 benches/noise_plots.py --run` at each corner and committed with b1e3041, with
+the planned loop of that time (R 6 kohm, C1 80 pF) and without the divider and PFD shares that the model
+bench now counts (totals 0.499, 0.675 and 0.651 ps, noise notes, Results, in `doc/blocks/noise.md`).
+
+![Settling run from vpre against the model at typ](plots/lock_model_settle_typ.png)
+![Phase step against the model at typ](plots/lock_model_phase_typ.png)
+
+The two settling runs of the lock bench at typ, from vpre and from the lock voltage, ran on the schematic
+with the bench aid's behavioural VCO and dividers and were recorded with commit 7ded020. The model beside
+them, started from the same state, is the fit of that time, before the charge table, and it read 14.0 and
+11.4 % off these runs.
+
+![Whole transistor settling run against the model at typ](plots/lock_model_whole_typ.png)
+
+The whole transistor settling run of `make lock-whole` at typ on commit 95cf53f (schematic, 126 cycles from
++388.3 ps) is drawn beside the model fitted at typ and started from the run's first error, which stays
+within 38.8 ps of it, 10.0 % of the first error.
+
+![VCO core layout](plots/vco_core_layout.png)
+
+The drawn VCO core (405.8 by 426.8 um, VCO notes, Layout) is plotted by `make layout-plot` from the GDS
+of `make layout`, with implants, wells, markers and vias hidden, and was last committed with b2aa806, after
+the mirrored tank channel of 49611eb. It is the drawn layout, not a simulation.
 
 ## Known limits of this release
 
+- With the logic's power added, the IP draws 62.14 mW at typ against 60 mW. The logic takes 4.72 mW at
+  10 % input activity and 2.79 mW with none, nearly all of it in its clock tree and flip-flops, because it
+  has no clock gating (`doc/blocks/flow.md`).
+- The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
 - Quadrature error reaches 2.685 deg in 2 of 20 mismatch samples at slow
   (`doc/notes/divq-quadrature-mismatch.md`).
 - The VCO's pushing from vdd is 0.266 of K_v at slow and 0.557 at fast, above the tenth we aim at. Slice

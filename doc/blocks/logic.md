@@ -55,7 +55,7 @@ read 0 and ignore writes.
 | 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 8 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
-| 0x07 | PN_TARGET | rw | phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -13568 (-106 dBc/Hz) |
+| 0x07 | PN_TARGET | rw | phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz), PN_TARGET_FIT of `pn_coef_pkg` |
 | 0x08 to 0x0c | COEF0 to COEF4 | rw | predictor coefficients, signed, 1/128 dB (C0) and 1/128 dB a code step (C1 to C4) | PN_COEF0 to PN_COEF4 of `pn_coef_pkg` |
 | 0x0d | AMP | r | last amplitude code | 0 |
 | 0x0e | PN_PRED | r | last prediction, signed, 1/128 dB | 0 |
