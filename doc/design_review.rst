@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
 C1. The first loop was reviewed in turn (R9 to R15). Row L1 comes from the whole transistor settling run of
 the repaired loop, and rows Q1, Q2, P1, P2, S1 and N1 from the benches of every block that followed. A
-review of the logic, model and corners gave R16 to R28, which follow at the end. Each row gives the
+review of the logic, model and corners gave R16 to R28, and a review of the repairs and the drawn core gave
+R29 to R43, which follow at the end. Each row gives the
 failing case, its severity, what we changed and the test or run that covers it. Figures are from the
 schematic unless a row names the model. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
 
@@ -375,3 +376,78 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        gate-filter trial of R23 did not finish.
      - ``make fit`` sweep, which prints the optimum's code in every column. cal-optimum-bias-noise in
        ``signoff/pending``.
+   * - R29
+     - The pump's output cascode sources float between pulses, so each pulse first lifts them and the charge per cycle bends through zero error (gain near lock about 2.5 times nominal).
+     - high
+     - Not made yet. Keep-alives of about 5 % on every output and dump cascode, cancelling at vc, equal up and down drive delay, and the filter sized again from the new gain.
+     - Not covered yet. The filter is sized for today's gain near lock (``doc/notes/model-small-signal-gain.md``).
+   * - R30
+     - model_agreement compares the settling runs with a model from their own deck's charge table, while the model rows come from another parameter set that no transistor run checks; both compared runs are phase steps.
+     - high
+     - Not made yet. One function builds the model's parameters from block decks for the model rows and the comparison, over a phase step and a true frequency step.
+     - Not covered yet. model_agreement is judged as before (3.5, 8.0 and 5.1 % in the CI run of cc9c4b3).
+   * - R31
+     - lock_cycles admits about 50 MHz of frequency error, and its runs start from .ic values with the tank kicked at t = 0.
+     - medium
+     - Not made yet. The row prints the frequency error of its count, and the runs start after a warm-up with reference edges.
+     - Not covered yet.
+   * - R32
+     - K_v and the band plan are taken at a fixed tail code, where the extracted core swings about 25 % more than the schematic and its K_v halves.
+     - high
+     - Not made yet. The VCO and tank benches set the tail code by the calibration's amplitude target on both netlists.
+     - Not covered yet. cell-vco_core-layout in ``signoff/pending``.
+   * - R33
+     - LVS cannot pass while ``vco_core.sp`` holds ten ideal well capacitors.
+     - medium
+     - Not made yet. The estimates move up to ``vco`` and go when the extraction replaces the schematic.
+     - Not covered yet. vco_core:lvs in ``signoff/pending``.
+   * - R34
+     - The drawn bank switches load the tank more than the schematic says (42.6 against 33.5 um2 of drain a switch).
+     - medium
+     - Not made yet. Shared drains, or the drawn areas in the schematic.
+     - Not covered yet. centre_band_frequency of ``signoff/vco_core.toml`` on the extracted core.
+   * - R35
+     - The bandgap core's thermal noise reaches the tank through vbase and vwell unfiltered.
+     - high
+     - Not made yet. A low-pass of about 4 kHz on each, bypassed by a switch until the calibration ends.
+     - Not covered yet. noise-bias-core in ``signoff/pending``.
+   * - R36
+     - The base-bias range runs past the LiT limit, and the reverse emitter-base rating is set by code 0 with the top tail code.
+     - high
+     - Not made yet. The range ends near 0.45 V of forward collector-base bias, and AMP_MAX bounds the calibration.
+     - ``stress`` row stress_hbt_veb at fast and 125 C, 0.997 V against 1.0 V in the CI run of cc9c4b3 (schematic).
+   * - R37
+     - The predictor is linear in the base-bias code and cannot place an optimum inside the range.
+     - high
+     - Not made yet. The table at 10 MHz, a hinge term and the amplitude term fitted within columns.
+     - Not covered yet. cal-optimum-bias-noise in ``signoff/pending``.
+   * - R38
+     - Supply pushing comes from the bias block's outputs and from slice 1's well on vdd.
+     - medium
+     - Not made yet. A vdd-referred base bias, bias outputs with headroom at 1.71 V, and slice 1's well off vdd.
+     - ``vcogain`` row vco_pushing, in ``signoff/pending``.
+   * - R39
+     - The calibration's logic cases cannot see a broken stop.
+     - high
+     - Not made yet. A case whose predictions fall with the code, and a planted stop fault.
+     - Not covered yet.
+   * - R40
+     - An override written during the calibration is not honoured.
+     - medium
+     - Not made yet. An override ends the calibration and clears cal_fail.
+     - Not covered yet.
+   * - R41
+     - The logic notes gave a reset target of -13568 while ``regs.sv`` resets to -11430.
+     - low
+     - The logic notes follow the RTL (-11430, -89.30 dBc/Hz).
+     - Reading of ``doc/blocks/logic.md`` against ``rtl/regs.sv`` and ``rtl/pn_coef_pkg.sv``.
+   * - R42
+     - The loop settles with a slow tail of 150 to 190 reference cycles when the lock voltage lies far from vpre.
+     - medium
+     - Not made yet. The zero is placed again when the filter is sized for the linear pump.
+     - Not covered yet.
+   * - R43
+     - The bench's lock test misses vc outside the window and misjudges a trace that crosses zero.
+     - medium
+     - Not made yet. Every last cycle within the window, edges paired by nearest edge, and vc inside 0.4 to 1.4 V.
+     - Not covered yet.
