@@ -78,9 +78,9 @@ Every missed row stands in `signoff/pending` with its best figure.
 | stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.198 / 0.997 / 1.385 V at 125 C | `stress`, schematic |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
-| flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow` by hand on 1045ba5, the routed logic and the kit's DRC deck without its density rules |
-| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow` by hand on 1045ba5, OpenSTA with the flow's parasitics |
-| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow` by hand on 1045ba5, OpenSTA estimate |
+| flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, `signoff sim` on 808907e, the routed logic and the kit's DRC deck without its density rules |
+| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow`, `signoff sim` on 808907e, OpenSTA with the flow's parasitics |
+| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, `signoff sim` on 808907e, OpenSTA estimate |
 | power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | open: the schematic's ideal well capacitors | | | `signoff run signoff/vco_core.toml` |

@@ -326,9 +326,9 @@ Every missed row stands in `signoff/pending` with its best figure.
 | power, both supplies, all lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | 2.58 mW (typ, the only corner judged) | `lock`, whole transistor deck, schematic |
 | band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus against the model |
-| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow` by hand on 1045ba5, routed logic |
-| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow` by hand on 1045ba5, OpenSTA with the flow's parasitics |
-| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow` by hand on 1045ba5, OpenSTA estimate |
+| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, `signoff sim` on 808907e, routed logic |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow`, `signoff sim` on 808907e, OpenSTA with the flow's parasitics |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow`, `signoff sim` on 808907e, OpenSTA estimate |
 | power with the logic added | at most 60 mW at typ | 62.14 mW | | | missed by 2.14 mW | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
 | drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
 | drawn VCO core, LVS | match | open, the schematic's ideal well capacitors | | | open | `signoff run signoff/vco_core.toml` |

@@ -40,8 +40,9 @@ kit's minimal deck and is not run.
 
 ## Results
 
-From `python3 flow/run.py --workers 2` by hand on 1045ba5 with the flow files of this change, alone on the
-machine: place and route in 6.6 minutes, the DRC deck in 5.0 minutes, 11.7 minutes in all.
+From `signoff sim signoff/goulitclock.toml flow` on 808907e. The same script run by hand on the same files,
+alone on the machine, gave the same figures, with place and route in 6.6 minutes on two threads and the
+DRC deck in 5.0 minutes on two workers, 11.7 minutes in all.
 
 | figure | value | limit |
 |---|---|---|
