@@ -15,7 +15,8 @@ import deckrun  # noqa: E402
 from model import noise  # noqa: E402
 from model.loop import LoopParameters, Tuning  # noqa: E402
 
-COLOURS = {"vco": "C0", "refbuf": "C1", "feedback": "C2", "pumps": "C3", "bias": "C4", "lanes": "C5"}
+COLOURS = {"vco": "C0", "refbuf": "C1", "feedback": "C2", "pumps": "C3", "bias": "C4", "lanes": "C5",
+           "divq": "C6", "div2": "C7", "tspc": "C8", "pfd": "C9"}
 
 
 def tuning_from_csv(path):
@@ -72,7 +73,7 @@ def draw(path, output):
 
     data = json.loads(Path(path).read_text())
     freqs = np.array(data["freqs"])
-    figure, axes = plt.subplots(figsize=(7, 4.5))
+    figure, axes = plt.subplots(figsize=(7, 6.5), layout="constrained")
     total = np.zeros_like(freqs)
     for name, density in data["spectra"].items():
         density = np.array(density)
@@ -86,8 +87,8 @@ def draw(path, output):
     axes.set_title(f"Closed-loop phase noise by source at {data['corner']} (estimate, ISF and .noise)")
     axes.grid(True, which="both", alpha=0.3)
     axes.set_ylim(max(-200, math.floor(np.min(noise.dbc(total)) / 10) * 10 - 40), None)
-    axes.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
+    # legend below the axes
+    figure.legend(fontsize=7, loc="outside lower center")
     figure.savefig(output, dpi=120)
     print(f"noise_plots: {output}")
 

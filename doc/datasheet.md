@@ -345,38 +345,54 @@ specification allows, these settling runs and ten cycles on the whole transistor
 
 ## Plots
 
-The tuning, lock and phase-noise plots were drawn from runs that predate the present loop filter (R 3.6 kohm,
-C1 120 pF), the pump's DC-coupled drive and divq's clock buffer. They show how the loop behaves, but none of
-them carries a figure of Results. `make tuning`, `make noise-plots`, `make plots` and `make layout-plot`
-redraw the plots.
+The tuning, lock and phase-noise plots come from runs of the present design on commit f385a3c, and its lock
+and model runs printed the same rows as the CI run of cc9c4b3 in Results. So do the two model comparisons of
+the lock bench. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
+the runs of `make tuning` and `make lock`, and `python3 benches/noise_plots.py` the phase-noise plots, with
+the options given below. `make layout-plot` redraws the layout plot.
 
 ![Tuning curves at typ](plots/tuning_typ.png)
 
-The tuning curves of the 16 bands at typ over the 0.4 to 1.4 V window come from `make tuning` on the
-schematic, committed with e9b6c76, before the VCO's x48 tail mirror and its well reference on vwell.
+The tuning curves of the 16 bands at typ over the 0.4 to 1.4 V window, in 0.25 V steps, come from
+`make tuning` on commit f385a3c (schematic, the transistor VCO with its bias block, divq and peak detector as
+loads, vc forced). They span 14.76 GHz in band 15 at 0.4 V to 17.53 GHz in band 0 at 1.4 V, and the grey
+band marks 15.6 to 16.4 GHz.
 
 ![Lock at typ](plots/lock_typ.png)
 
-The lock transient at typ draws the settling run of the lock bench in the CI run of 740d026 (schematic, with
-the bench aid's behavioural VCO and dividers) beside the whole transistor settling run of `make lock-whole`
-on commit 95cf53f (schematic), which started at +388.3 ps instead of the aimed +100 ps.
+The lock transient at typ is the settling run from vpre of `make lock`
+(`signoff sim signoff/goulitclock.toml lock --corner typ`) on commit f385a3c, drawn by
+`python3 benches/plots.py --whole none`. That run simulates the schematic of the bias, reference buffer, PFD,
+pumps and loop filter with the bench aid's behavioural VCO and dividers, fitted at typ to the transistor VCO.
+It starts at vc 0.9017 V with a first error of +106.7 ps, is locked by the bench's rule and ends with a
+residual of 5.83 ps over its last 16 of 500 cycles, while vi rises toward the lock voltage of 0.927 V. The
+plot holds the lock bench's settling run only, because no whole transistor settling run of
+`make lock-whole` was made on this commit. In the same bench the model's largest difference over both
+settling runs was 3.5 %, and the whole transistor deck's early run drew 57.42 mW.
 
 ![Phase noise by source at typ](plots/phase_noise_typ.png)
 ![Phase noise by source at slow](plots/phase_noise_slow.png)
 ![Phase noise by source at fast](plots/phase_noise_fast.png)
 
-The closed-loop phase noise by source at typ, slow and fast is an estimate from the ISF and `.noise` on the
-schematic, made by `python3 benches/noise_plots.py --run` at each corner and committed with b1e3041, with
-the planned loop of that time (R 6 kohm, C1 80 pF) and without the divider and PFD shares that the model
-bench now counts (totals 0.499, 0.675 and 0.651 ps, noise notes, Results, in `doc/blocks/noise.md`).
+The closed-loop phase noise by source at typ, slow and fast is an estimate from the ISF and `.noise`. It comes
+from both the schematic, which gives each source's noise, and the model, whose loop shapes it. At each corner
+`make model` (`signoff sim signoff/goulitclock.toml model --corner typ`, and so on) on commit f385a3c fitted
+the loop parameters to the blocks' runs, and
+`python3 benches/noise_plots.py --run --corner typ --params FILE`, with FILE the `loop_parameters.json` that
+the model run wrote in its folder under `build/signoff/`, ran the estimate again and drew the plot. The
+totals from 10 kHz to 100 MHz are 0.508, 0.708 and 0.523 ps, equal to the model runs' jitter rows. The bias
+block and its DACs give 481, 659 and 511 fs of the totals, and the TSPC divider and the fb buffers 129, 219
+and 79 fs. The same model runs put the bandwidth at 4.89 to 6.60, 5.15 to 6.69 and 3.59 to 6.50 MHz and the
+peaking at 0.85, 0.71 and 1.23 dB over the locking range.
 
 ![Settling run from vpre against the model at typ](plots/lock_model_settle_typ.png)
 ![Phase step against the model at typ](plots/lock_model_phase_typ.png)
 
-The two settling runs of the lock bench at typ, from vpre and from the lock voltage, ran on the schematic
-with the bench aid's behavioural VCO and dividers and were recorded with commit 7ded020. The model beside
-them, started from the same state, is the fit of that time, before the charge table, and it read 14.0 and
-11.4 % off these runs.
+The two settling runs of the same `make lock` at typ on commit f385a3c, from vpre and from the lock voltage,
+ran on the schematic with the bench aid's behavioural VCO and dividers, and `python3 benches/plots.py
+--tuning none --whole none` drew them. The model beside each is the one that the lock bench compares, with
+its pump gains from the charge table of the runs' own deck, started from the same state. Its largest
+difference over both runs was 3.5 % of the step.
 
 ![Whole transistor settling run against the model at typ](plots/lock_model_whole_typ.png)
 
