@@ -73,6 +73,15 @@ def drc_errors(lyrdb_text):
     return len(items.findall("item"))
 
 
+def drc_verdict(code, log_text, errors):
+    # The deck's runner logs a part that crashed and merges the others, so its verdict is checked too.
+    if "generated an exception" in log_text or code not in (0, 1):
+        raise FlowError(f"the kit's DRC deck did not run whole (exit {code})")
+    if (code == 1) != (errors > 0):
+        raise FlowError(f"the kit's DRC deck ended with exit {code} but its database holds {errors} errors")
+    return errors
+
+
 def total_power_mw(report_text):
     match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", report_text, re.M)
     if not match:
@@ -120,12 +129,12 @@ def design_rules(gds, work, workers):
     run_dir = work / "drc"
     run_dir.mkdir(exist_ok=True)
     log = work / "drc.log"
-    run([sys.executable, str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}",
-         f"--mp={workers}", "--no_density"], log)
+    code = run([sys.executable, str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}",
+                f"--mp={workers}", "--no_density"], log)
     databases = sorted(run_dir.glob("*_full.lyrdb"))
     if len(databases) != 1:
         raise FlowError(f"the kit's DRC deck left no merged database, see {log}")
-    return drc_errors(databases[0].read_text())
+    return drc_verdict(code, log.read_text(), drc_errors(databases[0].read_text()))
 
 
 def main():

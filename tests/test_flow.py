@@ -80,6 +80,22 @@ def test_drc_errors_refuse_a_deck_that_ran_nothing(name):
         flow.drc_errors((CASES / name).read_text())
 
 
+def test_drc_verdict_follows_the_database():
+    assert flow.drc_verdict(0, "Total DRC Run time: 300 seconds", 0) == 0
+    assert flow.drc_verdict(1, "Violated rules are : {'M1.b'}", 3) == 3
+
+
+@pytest.mark.parametrize("code, log, errors", [
+    (0, "antenna generated an exception: boom", 0),
+    (1, "", 0),
+    (0, "", 2),
+    (2, "", 0),
+])
+def test_drc_verdict_refuses_a_partial_or_disagreeing_run(code, log, errors):
+    with pytest.raises(flow.FlowError):
+        flow.drc_verdict(code, log, errors)
+
+
 # POWER REPORT
 
 def test_total_power_in_milliwatts():
