@@ -41,10 +41,11 @@ again when its done comes early, late or never.
 
 Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
 says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
-commit cc9c4b3 with an empty HOME, on 8 cores (2026-12-21). That run took about 60 minutes (41 in the loop
-configuration's benches and 17 in its planted faults), and both configurations, the loop's and the drawn
-VCO core's, ended SIGNOFF OPEN. The run of c3df98b before it, without the two circuit faults, gave the
-same figures in 38 minutes.
+commit a4067d8 with an empty HOME, on 8 cores with nothing else running (2026-12-21). That run took 25
+minutes (19 in the loop configuration's benches, 5 in its three planted faults and under a minute in the
+drawn core's configuration), and both configurations, the loop's and the drawn VCO core's, ended SIGNOFF
+OPEN. Every figure of the rows that cc9c4b3 already had came out the same as in its CI run, which took
+about 60 minutes on a busier machine.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
@@ -78,10 +79,10 @@ Every missed row stands in `signoff/pending` with its best figure.
 | stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.198 / 0.997 / 1.385 V at 125 C | `stress`, schematic |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
-| flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, `signoff sim` on 808907e, the routed logic and the kit's DRC deck without its density rules |
-| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow`, `signoff sim` on 808907e, OpenSTA with the flow's parasitics |
-| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, `signoff sim` on 808907e, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
+| flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
+| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow`, OpenSTA with the flow's parasitics |
+| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | goal power_with_logic_mw, 57.42 mW of `lock` and 4.72 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | open: the schematic's ideal well capacitors | | | `signoff run signoff/vco_core.toml` |
 | centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.851 GHz (band 7) | 15.734 GHz (band 3) | 15.930 GHz (band 12) | `tank` of `signoff/vco_core.toml`, extracted layout |
@@ -105,9 +106,9 @@ starts from vpre with a 100 ps phase error and runs 500 reference cycles, and it
 within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
 transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
 ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
-with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of cc9c4b3 the lock bench took
-31.5, 31.1 and 33.2 minutes at typ, slow and fast, beside the other benches and the planted faults, against
-its 60-minute limit (25.3 to 27.0 minutes in the run of c3df98b).
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of a4067d8 the lock bench took
+about 6 to 7 minutes a corner beside the other benches, against its 60-minute limit (31.1 to 33.2 minutes
+in the CI run of cc9c4b3, on a busier machine).
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
 run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
@@ -129,9 +130,9 @@ Main job, the lock bench at the typical corner:
     make deps lock
 
 It runs the lock bench at typ and prints its rows, including the model's agreement. It was last run on its
-own on a fresh clone of 6fafcaf. In the CI run of cc9c4b3 the same bench at typ met lock_typ, lock_corners
+own on a fresh clone of 6fafcaf. In the CI run of a4067d8 the same bench at typ met lock_typ, lock_corners
 (residual 5.83 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (3.5 %) and power
-(57.42 mW) in 31.5 minutes beside the other benches.
+(57.42 mW) in about 6 minutes beside the other benches.
 
 Tests, the unit tests, the VCO core's layout and then `signoff run` over both configurations, the loop's
 and the drawn core's:

@@ -23,7 +23,7 @@ gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 
 ref and fb reach the PFD through two equal kit buffers, and the counter and the logic divider have buffers
 of their own. The PFD is built of two dynamic flops with one reset, with equal loads on its four outputs,
-and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump` in the CI run of cc9c4b3,
+and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump` in the CI run of a4067d8,
 schematic). The proportional pump (200 uA) feeds vc and the integral pump (20 uA) feeds vi. In both, the up
 and down currents are steered at the output by thin-oxide pairs, and each pair's gates are the resistor
 loads of a current-mode drive stage, so they follow the PFD at every instant and hold no state on charge.
@@ -101,7 +101,7 @@ cycles: cntclr, a gap, start, 516 reference cycles through the counter's synchro
 the done synchroniser. A good window gives the synchronised done 66 cycles after start.
 
 The model bench runs the same start at each corner, with the logic RTL against the model fitted from that
-corner's block runs. In the CI run of cc9c4b3 it read a cold start of 15.79, 15.79 and 13.26 us at typ, slow
+corner's block runs. In the CI run of a4067d8 it read a cold start of 15.79, 15.79 and 13.26 us at typ, slow
 and fast, against the 30 us limit. The split of those runs into steps is not recorded. A fifth count in the
 search adds about 1.4 us and a calibration through all 16 codes about 11 us. In the logic bench's case
 calibration_cannot_meet_target the calibration runs through all 16 codes, and the start from CTRL.START to
@@ -274,7 +274,7 @@ The model is run through these make targets:
 | `make cold-start` | `tb/cold_start.py`, the logic RTL from reset release to the lock flag against the model at the planned loop (run by hand, `--parameters FILE` takes a saved `loop_parameters.json` and `--corner` the phase-noise table's rows) | cold_start_us |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic, with the plant in `tb/plant.py` closing the logic's loops around the model at its planned parameters | logic_bench, logic_cases, logic_reset |
 
-In the CI run of cc9c4b3 the model bench took 13.7 to 14.5 minutes a corner on three workers. The
+In the CI run of a4067d8 the model bench took 4.6 to 5.2 minutes a corner on three workers. The
 parameters that `make model` fits are the pump gains at fb 20 ps late and early (the slope near lock), the
 current between pulses, the PFD's pulse, skew and window, the filter's R, C1 and C2, the preset switches and
 vpre, the control port and the tuning table. The lock bench fits its own pump gains and extra charge from a
@@ -292,8 +292,8 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit cc9c4b3 (2026-12-21), except where a row names
-another run. Limits are the specification's, and rows marked own are the project's. The margin is the
+From `signoff run` in `.ci/run` on a clean clone of commit a4067d8 (2026-12-21), except where a row names
+another run. Every figure of the rows that commit cc9c4b3 already had came out the same as in its CI run. Limits are the specification's, and rows marked own are the project's. The margin is the
 distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
 Every missed row stands in `signoff/pending` with its best figure.
 
@@ -326,10 +326,10 @@ Every missed row stands in `signoff/pending` with its best figure.
 | power, both supplies, all lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | 2.58 mW (typ, the only corner judged) | `lock`, whole transistor deck, schematic |
 | band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus against the model |
-| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, `signoff sim` on 808907e, routed logic |
-| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow`, `signoff sim` on 808907e, OpenSTA with the flow's parasitics |
-| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow`, `signoff sim` on 808907e, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.14 mW | | | missed by 2.14 mW | 57.42 mW of `lock` in the CI run of cc9c4b3 and 4.72 mW of `flow` |
+| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, routed logic |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow`, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 62.14 mW | | | missed by 2.14 mW | goal power_with_logic_mw, 57.42 mW of `lock` and 4.72 mW of `flow` |
 | drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
 | drawn VCO core, LVS | match | open, the schematic's ideal well capacitors | | | open | `signoff run signoff/vco_core.toml` |
 | drawn VCO core at the centre band, vc 0.9 V, frequency and tank amplitude (own) | frequency 15.6 to 16.4 GHz | 15.851 GHz, 1.339 V (band 7) | 15.734 GHz, 1.186 V (band 3) | 15.930 GHz, 1.425 V (band 12) | 134 MHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout |
@@ -346,7 +346,7 @@ specification allows, these settling runs and ten cycles on the whole transistor
 ## Plots
 
 The tuning, lock and phase-noise plots come from runs of the present design on commit f385a3c, and its lock
-and model runs printed the same rows as the CI run of cc9c4b3 in Results. So do the two model comparisons of
+and model runs printed the same rows as the CI run of a4067d8 in Results. So do the two model comparisons of
 the lock bench. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
 the runs of `make tuning` and `make lock`, and `python3 benches/noise_plots.py` the phase-noise plots, with
 the options given below. `make layout-plot` redraws the layout plot.
@@ -423,7 +423,7 @@ the mirrored tank channel of 49611eb. It is the drawn layout, not a simulation.
   (`doc/notes/model-small-signal-gain.md`).
 - The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
 - The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 481, 659 and 511 fs of
-  jitter at typ, slow and fast in the model bench of the CI run of cc9c4b3, against a 60 fs line in the
+  jitter at typ, slow and fast in the model bench of the CI run of a4067d8, against a 60 fs line in the
   budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
   prediction lies at vb 0 (`doc/notes/noise-bias-pushing.md`).
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'

@@ -40,9 +40,9 @@ kit's minimal deck and is not run.
 
 ## Results
 
-From `signoff sim signoff/goulitclock.toml flow` on 808907e. The same script run by hand on the same files,
-alone on the machine, gave the same figures, with place and route in 6.6 minutes on two threads and the
-DRC deck in 5.0 minutes on two workers, 11.7 minutes in all.
+From the flow bench in the CI run of a4067d8, where place and route took 9.3 minutes on two threads and the
+DRC deck 4.8 minutes on two workers beside the other benches. `signoff sim` of the bench on 808907e and the
+script run by hand on the same files, alone on the machine (6.6 and 5.0 minutes), gave the same figures.
 
 | figure | value | limit |
 |---|---|---|

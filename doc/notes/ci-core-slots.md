@@ -17,5 +17,6 @@ figures are not a clean measure, but the cause was plain in the list of running 
 ## Fix
 
 The slots were taken back. Without an order of priority they lengthen the critical path, because a
-bench's first run waits as long as its last. The load of the benches stays above the cores, in
-`signoff/pending` (ci-wall-time).
+bench's first run waits as long as its last. The load of the benches stayed above the cores, and the
+clean-clone run of a4067d8, with nothing else on the machine, took 25 minutes with every bench under half
+its minutes.

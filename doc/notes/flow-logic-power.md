@@ -3,9 +3,9 @@
 ## What failed
 
 The power budget gave the logic 0.5 mW, an estimate made before the logic was synthesised. The first run of
-the logic through the stock OpenROAD flow (`signoff sim` of the flow bench on 808907e) reads 4.72 mW at the typical Liberty corner with 10 % activity on every input, from OpenSTA's
+the logic through the stock OpenROAD flow (the flow bench in the CI run of a4067d8) reads 4.72 mW at the typical Liberty corner with 10 % activity on every input, from OpenSTA's
 `report_power` on the routed netlist with the flow's parasitics. Added to the analog part's 57.42 mW at typ
-(lock bench, CI run of cc9c4b3), the IP draws 62.14 mW against the 60 mW row.
+(lock bench, same run), the IP draws 62.14 mW against the 60 mW row.
 
 ## Cause
 
