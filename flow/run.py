@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -142,8 +143,10 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args()
 
+    # A run left in the folder would look up to date to the flow's make, so every run starts empty.
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
-    work.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     began = time.time()
 
     place_and_route(work, arguments.workers)
