@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -37,6 +38,9 @@ def worst_slacks(text):
             found[kind] = float(value)
         except ValueError:
             raise FlowError(f"unreadable worst {kind} slack '{value}'") from None
+        # OpenSTA reports INF where no path is timed, which a missing clock would give
+        if not math.isfinite(found[kind]):
+            raise FlowError(f"no path timed for the worst {kind} slack ('{value}')")
     if set(found) != {"max", "min"}:
         raise FlowError("the timing report lacks a worst setup or hold slack")
     return found["max"], found["min"]
@@ -56,7 +60,10 @@ def route_violations(metrics_text):
 def derate_pct(sdc_text):
     factors = {}
     for kind, value in re.findall(r"^set_timing_derate\s+-(early|late)\s+(\S+)\s*$", sdc_text, re.M):
-        factors[kind] = float(value)
+        try:
+            factors[kind] = float(value)
+        except ValueError:
+            raise FlowError(f"unreadable {kind} derate '{value}'") from None
     if set(factors) != {"early", "late"}:
         raise FlowError("the constraints lack an early or a late derate")
     return 100.0 * min(1.0 - factors["early"], factors["late"] - 1.0)

@@ -24,6 +24,8 @@ def test_worst_slacks_in_either_order():
     "worst slack max 7.1\n",
     "worst slack max 7.1\nworst slack min INF_x\n",
     "worst slack max 7.1\nworst slack max 6.0\nworst slack min 0.1\n",
+    "worst slack max INF\nworst slack min 0.1\n",
+    "worst slack max 7.1\nworst slack min -inf\n",
     "",
 ])
 def test_worst_slacks_refuse_missing_or_garbled(text):
@@ -61,7 +63,8 @@ def test_derate_turned_round_reads_negative():
         pytest.approx(-5.0)
 
 
-@pytest.mark.parametrize("text", ["set_timing_derate -late 1.05\n", "create_clock -period 16\n"])
+@pytest.mark.parametrize("text", ["set_timing_derate -late 1.05\n", "create_clock -period 16\n",
+                                  "set_timing_derate -early 0.95\nset_timing_derate -late 1,05\n"])
 def test_derate_refuses_a_missing_side(text):
     with pytest.raises(flow.FlowError):
         flow.derate_pct(text)
