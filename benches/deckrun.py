@@ -42,10 +42,24 @@ def header(corner, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
+# The drawn blocks, whose merged extraction (make extract) stands in for the schematic in every run, as
+# the configurations' `extracted` key makes signoff do.
+DRAWN = {"vco_core": ROOT / "build/extracted/vco_core_merged.spice"}
+
+
+def leaf(name):
+    """The netlist that a run outside signoff takes for a leaf block: its extraction once drawn."""
+    path = DRAWN.get(name, ROOT / "spice" / f"{name}.sp")
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: run make extract first")
+    return path
+
+
 def cells():
     """Every block and the kit's standard cells, for runs outside signoff."""
     parts = [f".include {STDCELL}"]
-    parts += [f".include {path}" for path in sorted((ROOT / "spice").glob("*.sp"))]
+    parts += [f".include {leaf(path.stem) if path.stem in DRAWN else path}"
+              for path in sorted((ROOT / "spice").glob("*.sp"))]
     return "\n".join(parts) + "\n"
 
 
@@ -112,7 +126,7 @@ def signoff_environment(corner_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(
-        "".join(f".include {ROOT / 'spice' / name}.sp\n" for name in LEAVES))
+        "".join(f".include {leaf(name)}\n" for name in LEAVES))
     params = corner.get("params", {})
     return dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                 SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),

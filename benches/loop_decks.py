@@ -13,7 +13,20 @@ T_REF = 1 / F_REF
 RATIO = 32
 F_VCO = RATIO * F_REF
 STEP = 1 / F_VCO / 50                   # trap, 50 steps a VCO cycle
-VB_CODE, IT_CODE, ICP_CODE, THR_CODE = 8, 8, 2, 16
+
+
+def rtl_default(name, text=None):
+    """A code's reset value from its localparam in the logic's top, so that a bench runs the code the product runs."""
+    text = (deckrun.ROOT / "rtl" / "ctrl_top.sv").read_text() if text is None else text
+    found = re.findall(rf"localparam\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"rtl/ctrl_top.sv: {len(found)} localparams {name} with a decimal value, not one")
+    return int(found[0])
+
+
+# The tail code is the logic's reset code, the one at which the extracted core reaches the amplitude target.
+VB_CODE, THR_CODE = 8, 16
+IT_CODE, ICP_CODE = rtl_default("IT_DEFAULT"), rtl_default("ICP_DEFAULT")
 V_START = 0.9                           # middle of the control window
 EARLIEST_REF = 0.35e-9                  # first regular reference edge, clear of the source's first fall
 PORT_FREQUENCY = 10e6                   # where the control port is read as C behind R

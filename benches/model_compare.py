@@ -7,7 +7,9 @@ from model import loop_fit
 from model.loop import BANDS, LoopParameters, Tuning
 
 PUMP_VCS = [0.4, 0.9, 1.4]
-TUNING_GRID = [0.4, 0.65, 0.9, 1.15, 1.4]
+# 0.1 V steps over the window. The extracted core's varactor slices step sharply, and the cubic through a
+# 0.25 V grid read K_v 111 MHz/V at fast where 0.1 V steps of bench vcogain read 252 at the least.
+TUNING_GRID = [round(0.4 + 0.1 * step, 2) for step in range(11)]
 
 
 def loop_blocks(bench, vc):

@@ -394,18 +394,27 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R32
      - K_v and the band plan are taken at a fixed tail code, where the extracted core swings about 25 % more than the schematic and its K_v halves.
      - high
-     - Not made yet. The VCO and tank benches set the tail code by the calibration's amplitude target on both netlists.
-     - Not covered yet. cell-vco_core-layout in ``signoff/pending``.
+     - The schematic takes pre_layout=0 and the drawn junction areas, as the extraction does, and the
+       loop's benches simulate the extracted core. The tail code is the logic's reset code (IT_DEFAULT),
+       set to 7, where the extracted core reaches the 1.0 V amplitude target at typ. The benches read it
+       from the RTL and the tank bench prints code, amplitude and K_v on both netlists. The logic does not
+       set the code per corner, and the predictor's fit was taken at other codes (``fit-extracted-core`` in
+       ``signoff/pending``).
+     - ``tank`` of ``signoff/vco_core.toml`` (tail code, amplitude, K_v, frequency at each corner); the
+       loop's rows on the extracted core; ``tests/test_loop_decks.py`` for the code read from the RTL.
    * - R33
      - LVS cannot pass while ``vco_core.sp`` holds ten ideal well capacitors.
      - medium
-     - Not made yet. The estimates move up to ``vco`` and go when the extraction replaces the schematic.
-     - Not covered yet. vco_core:lvs in ``signoff/pending``.
+     - The ten estimates moved to ``vco.sp`` as a subcircuit reached by the wells' names inside the core.
+       The kit's Magic rules give n-well no capacitance, so they stay beside the extracted core too.
+     - LVS match in ``signoff/vco_core.toml``.
    * - R34
      - The drawn bank switches load the tank more than the schematic says (42.6 against 33.5 um2 of drain a switch).
      - medium
-     - Not made yet. Shared drains, or the drawn areas in the schematic.
-     - Not covered yet. centre_band_frequency of ``signoff/vco_core.toml`` on the extracted core.
+     - The kit's PCells already share each diffusion between two fingers (0.19 um a side), so the
+       schematic takes the drawn areas. The extracted core's range then missed the band plan, so the bank
+       units and switches are 30 % larger and the coil 0.396 nH (``doc/notes/layout-band-plan-extracted.md``).
+     - ``vco_low``, ``vco_high``, ``vco_overlap`` and ``centre_band_frequency`` on the extracted core.
    * - R35
      - The bandgap core's thermal noise reaches the tank through vbase and vwell unfiltered.
      - high

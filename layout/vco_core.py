@@ -311,11 +311,11 @@ for bit in range(4):
 row([substrate_tap("tap_bank_bias", direction="up")], bias_left, bias_far, reserve=60.0)
 
 # band bank: switches in the centre, units mirrored about them, drivers on the left
-switches = [nmos("ms%d" % bit, 14 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, "by%d" % bit, "bg%d" % bit,
+switches = [nmos("ms%d" % bit, 18.2 * 2 ** bit, 0.13, 4 * 2 ** bit, "bx%d" % bit, "by%d" % bit, "bg%d" % bit,
                  drain_at=0.0 if bit % 2 else 1.0, gate_down=True)
             for bit in range(4)]
 bank_left = [capacitor("cx%d" % bit, w, l, "tp", "bx%d" % bit)
-             for bit, (w, l) in enumerate([(2.8, 3.2), (5.6, 3.2), (11.2, 3.2), (11.0, 6.4)])]
+             for bit, (w, l) in enumerate([(3.64, 3.2), (7.28, 3.2), (14.56, 3.2), (14.3, 6.4)])]
 for unit in bank_left:
     unit.top_aligned = True
 bank_far = [substrate_tap("tap_bank")]
@@ -339,11 +339,11 @@ row([], pair_left)
 
 # varactor coupling caps, top plates down to cp and cn
 row([], [capacitor("cv%d" % k, side, side, "cp", "well%dp" % k, top_down=True)
-         for k, side in enumerate([27.72, 21.95, 10.95, 17.89, 15.49], 1)])
+         for k, side in enumerate([27.72, 21.95, 14.14, 16.13, 15.49], 1)])
 
 # varactor slices with their well feeds and clamps
-slices = [(67, 0.13, "rhigh", 73.53, "vdd", "vdd"), (42, 0.13, "rhigh", 73.53, "tap1", "vwell"),
-          (6, 0.3, "rhigh", 73.53, "tap2", "vwell"), (16, 0.3, "rppd", 96.15, "tap3", None),
+slices = [(67, 0.13, "rhigh", 73.53, "vdd", "vdd"), (42, 0.13, "rhigh", 73.53, "vwell", "vwell"),
+          (10, 0.3, "rhigh", 73.53, "tap2", "vwell"), (13, 0.3, "rppd", 96.15, "tap3", None),
           (12, 0.3, "rppd", 96.15, "tap4", None)]
 varactor_left = []
 for k, (count, l, kind, length, feed, clamp_bulk) in enumerate(slices, 1):

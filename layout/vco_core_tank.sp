@@ -1,7 +1,10 @@
-vco_core_tank: oscillation frequency of the VCO core in its coil and choke, centre band, vc 0.9 V
-.param vb=1.29 it=8
+vco_core_tank: oscillation frequency, amplitude and local gain of the VCO core in its coil and choke, centre band
+* The tail code is the logic's reset code (IT_DEFAULT in rtl/ctrl_top.sv), the one that reaches the amplitude
+* target on the extracted core; vb is the base bias at code 8.
+.param vb=1.29 it=7
 
 .options method=trap
+.csparam tailcode = {it}
 
 * SUPPLIES AND BIAS
 vsup vdd 0 dc {vdd}
@@ -23,6 +26,9 @@ vbd0 band0 0 dc {1.2*(band - 2*floor(band/2))}
 xcore vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco_core
 xtank tp tn vbase coil
 xfeed cp cn vdd choke
+* the n-well junctions that the extraction leaves out, as in vco.sp
+xwells 0 xcore.well1p xcore.well1n xcore.well2p xcore.well2n xcore.well3p xcore.well3n
++ xcore.well4p xcore.well4n xcore.well5p xcore.well5n vco_wells
 
 * LOADS
 * divq input through its coupling capacitor, estimate
@@ -38,6 +44,22 @@ xkn tn 0 cap_cmim w=1.8u l=1.8u
 .control
 set num_threads=1
 save v(tp) v(tn)
+* vc 0.8 and 1.0 V for the local gain, then the row's 0.9 V
+alter vct dc = 0.8
+tran 0.5p 3.0n 0 1.25p
+let vd = v(tp) - v(tn)
+meas tran ta when vd=0 rise=1 td=1.5n
+meas tran tb when vd=0 rise=21 td=1.5n
+let flow = 20/(tb - ta)
+set flow = "$&flow"
+alter vct dc = 1.0
+tran 0.5p 3.0n 0 1.25p
+let vd = v(tp) - v(tn)
+meas tran ta when vd=0 rise=1 td=1.5n
+meas tran tb when vd=0 rise=21 td=1.5n
+let fhigh = 20/(tb - ta)
+set fhigh = "$&fhigh"
+alter vct dc = 0.9
 tran 0.5p 3.0n 0 1.25p
 let vd = v(tp) - v(tn)
 meas tran ta when vd=0 rise=1 td=1.5n
@@ -45,7 +67,10 @@ meas tran tb when vd=0 rise=21 td=1.5n
 meas tran vdpp pp vd from=1.5n to=3.0n
 let f = 20/(tb - ta)/1e9
 let amp = vdpp/2
+let kv = ($fhigh - $flow)/0.2/1e6
 echo "f_ghz = $&f"
 echo "amp_tank_v = $&amp"
+echo "kv_mhz_per_v = $&kv"
+echo "tail_code = $&tailcode"
 .endc
 .end

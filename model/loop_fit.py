@@ -189,13 +189,16 @@ def tuning_table(points, grid, reference):
             offset, scale = np.polyval(along_offset, band), np.polyval(along_scale, band)
             extrapolated.append(band)
         row = offset + scale * shape
+        if band in fits:
+            # the fit's residual at the measured voltages, spread linearly between them, so that the
+            # row passes through every measured point without a kink at one grid step
+            measured = by_band[band]
+            volts = np.array(sorted(measured))
+            residual = np.array([measured[v] ** -2 for v in volts]) - (offset + scale * shape_at(volts))
+            row = row + np.interp(grid, volts, residual)
         if np.any(row <= 0):
             raise MeasureError(f"band {band} extrapolates to no frequency")
         hertz[band] = row ** -0.5
-        for vc, value in by_band.get(band, {}).items():
-            hit = np.nonzero(np.isclose(grid, vc))[0]
-            if hit.size and band in fits:
-                hertz[band, hit[0]] = value
     return Tuning(grid, hertz), extrapolated
 
 

@@ -205,9 +205,11 @@ def _bench_module():
     return lock
 
 
-def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=8, it_code=8, workers=1):
-    """The lock bench's loaded VCO at other base-bias and tail codes."""
+def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=None, it_code=None, workers=1):
+    """The lock bench's loaded VCO at other base-bias and tail codes (by default the lock bench's own)."""
     lock = _bench_module()
+    vb_code = lock.VB_CODE if vb_code is None else vb_code
+    it_code = lock.IT_CODE if it_code is None else it_code
     import vco
 
     class CodedBench(vco.VcoBench):
@@ -396,8 +398,11 @@ def differential_amplitude(wave, start, stop):
 
 
 def vco_noise(bench, band, vc, name, kicks=24, spacing=10, steps=STEPS_PER_CYCLE, bias_points=BIAS_POINTS,
-              vb_code=8, it_code=8, period_guess=1 / 16e9):
+              vb_code=None, it_code=None, period_guess=1 / 16e9):
     """ISF and frozen-point .noise of the loaded VCO at one band, control voltage and code set."""
+    lock = _bench_module()
+    vb_code = lock.VB_CODE if vb_code is None else vb_code
+    it_code = lock.IT_CODE if it_code is None else it_code
     log = bench.run_one(period_deck(bench, band, vc, period_guess), f"{name}_period")
     seconds = run_seconds(log)
     period = expect_values(log, "period", 1)[0]
@@ -1277,7 +1282,8 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
     def bench_at(vb, it):
         return vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], vb, it)
 
-    base = bench_at(8, 8)
+    lock = _bench_module()
+    base = bench_at(lock.VB_CODE, lock.IT_CODE)
     seconds = []
 
     def vco_part():

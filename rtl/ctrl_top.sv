@@ -33,7 +33,9 @@ module ctrl_top (
   output logic        cal_fail
 );
 
-  localparam logic [3:0] IT_DEFAULT = 4'd8;
+  // The tail code at which the extracted VCO core reaches its amplitude target, 1.0 V differential peak at
+  // typ (doc/blocks/vco.md). The benches read it from here.
+  localparam logic [3:0] IT_DEFAULT = 4'd7;
   localparam logic [1:0] ICP_DEFAULT = 2'd2;
 
   logic clk;

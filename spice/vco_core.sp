@@ -1,4 +1,8 @@
 .subckt vco_core vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0
+* The cell holds only what layout/vco_core.py draws. Every MOS line takes pre_layout=0, because the
+* drawn wiring is extracted, and the junction areas of the drawn devices (the kit's PCells share each
+* diffusion between two fingers, 0.19 um a side). The n-well junctions of the varactor slices, which the
+* kit's extraction rules leave out, are estimated one level up, in vco.sp.
 
 * PAIR
 xq1 cp tp tail vss npn13G2 Nx=4 ; 6.4 mA peak, low V_BE spread
@@ -13,10 +17,10 @@ xcd2 cn vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 * TAIL MIRROR
 * The gate of the x48 copy sits behind a 260 kHz low pass, so the bias core's noise on itail stays
 * out of the tail. The base-bias steps of the calibration do not pass through it.
-xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; 160 uA at low overdrive
+xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u pre_layout=0 ; 160 uA at low overdrive
 xrtf itail tailgate vss rppd w=0.5u l=98.2u ; 50 kohm
 xctf tailgate vss cap_cmim w=90u l=90u ; 12 pF, pole near 260 kHz
-xmt tail tailgate vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; x48, 7.7 mA at it = 8, saturated at 0.3 V
+xmt tail tailgate vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.52p as=1.62p pd=8.76u ps=9.48u pre_layout=0 ; x48, 7.7 mA at it = 8, saturated at 0.3 V
 
 * VARACTORS
 * Five slices of pMOS varactors, each AC-coupled from the collectors. Their gates share
@@ -51,71 +55,64 @@ xcv1p cp well1p cap_cmim w=27.72u l=27.72u
 xcv1n cn well1n cap_cmim w=27.72u l=27.72u
 xrw1p vdd well1p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw1n vdd well1n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc1p vss gate well1p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmc1n vss gate well1n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmv1p well1p gate well1p well1p sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; top of the window, Q above 20
-xmv1n well1n gate well1n well1n sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; top of the window, Q above 20
-cwell1p well1p vss 54f ; estimate, n-well to substrate
-cwell1n well1n vss 54f ; estimate, n-well to substrate
+xmc1p vss gate well1p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmc1n vss gate well1n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmv1p well1p gate well1p well1p sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; top of the window, Q above 20
+xmv1n well1n gate well1n well1n sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; top of the window, Q above 20
 
 * slice 2, tap1
 xcv2p cp well2p cap_cmim w=21.95u l=21.95u
 xcv2n cn well2n cap_cmim w=21.95u l=21.95u
-xrw2p tap1 well2p vss rhigh w=0.5u l=73.53u ; 200 kohm
-xrw2n tap1 well2n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc2p vss gate well2p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmc2n vss gate well2n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-cwell2p well2p vss 34f ; estimate, n-well to substrate
-cwell2n well2n vss 34f ; estimate, n-well to substrate
+xrw2p vwell well2p vss rhigh w=0.5u l=73.53u ; 200 kohm
+xrw2n vwell well2n vss rhigh w=0.5u l=73.53u ; 200 kohm
+xmc2p vss gate well2p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmc2n vss gate well2n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * slice 3, tap2
-xcv3p cp well3p cap_cmim w=10.95u l=10.95u
-xcv3n cn well3n cap_cmim w=10.95u l=10.95u
+xcv3p cp well3p cap_cmim w=14.14u l=14.14u
+xcv3n cn well3n cap_cmim w=14.14u l=14.14u
 xrw3p tap2 well3p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw3n tap2 well3n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc3p vss gate well3p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmc3n vss gate well3n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; well clamp
-xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
-xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=6 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u ; L = 0.3 um for a wider step
-cwell3p well3p vss 5f ; estimate, n-well to substrate
-cwell3n well3n vss 5f ; estimate, n-well to substrate
+xmc3p vss gate well3p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmc3n vss gate well3n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um for a wider step
+xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um for a wider step
 
 * slice 4, tap3
-xcv4p cp well4p cap_cmim w=17.89u l=17.89u
-xcv4n cn well4n cap_cmim w=17.89u l=17.89u
+xcv4p cp well4p cap_cmim w=16.13u l=16.13u
+xcv4n cn well4n cap_cmim w=16.13u l=16.13u
 xrw4p tap3 well4p vss rppd w=0.5u l=96.15u ; 50 kohm
 xrw4n tap3 well4n vss rppd w=0.5u l=96.15u ; 50 kohm
-xmv4p well4p gate well4p well4p sg13_lv_pmos w=2u l=0.3u ng=1 m=16 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-xmv4n well4n gate well4n well4n sg13_lv_pmos w=2u l=0.3u ng=1 m=16 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-cwell4p well4p vss 13f ; estimate, n-well to substrate
-cwell4n well4n vss 13f ; estimate, n-well to substrate
+xmv4p well4p gate well4p well4p sg13_lv_pmos w=2u l=0.3u ng=1 m=13 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv4n well4n gate well4n well4n sg13_lv_pmos w=2u l=0.3u ng=1 m=13 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * slice 5, tap4, bottom of the window
 xcv5p cp well5p cap_cmim w=15.49u l=15.49u
 xcv5n cn well5n cap_cmim w=15.49u l=15.49u
 xrw5p tap4 well5p vss rppd w=0.5u l=96.15u ; 50 kohm
 xrw5n tap4 well5n vss rppd w=0.5u l=96.15u ; 50 kohm
-xmv5p well5p gate well5p well5p sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-xmv5n well5n gate well5n well5n sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u
-cwell5p well5p vss 10f ; estimate, n-well to substrate
-cwell5n well5n vss 10f ; estimate, n-well to substrate
+xmv5p well5p gate well5p well5p sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv5n well5n gate well5n well5n sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * BANK
 * Switch gates swing between vss and vddl. A gate at vdd over the grounded
 * substrate would overstress the thin oxide, and a thick-oxide switch has several
 * times the on-resistance for its off capacitance. An off switch has its nodes
 * held near 0.7 V, so the tank swing never pulls them under its gate.
+* The units (17 fF) and switches are 30 % larger than in the first bank: the drawn core's fixed wiring
+* capacitance narrowed the ratio of the tuning range, which must reach 16.4 GHz at slow, 125 C and 15.6 GHz
+* at fast, -40 C (doc/blocks/vco.md, Band bank).
 xbi0 bn0 band0 vddl vss sg13g2_inv_1 ; minimum, static code
 xbg0 bg0 bn0 vddl vss sg13g2_inv_1 ; minimum, static code
 xbt0 bn0 bs0 vss rppd w=0.5u l=48u ; 25 kohm, off bias about 0.7 V
 xbb0 bs0 vss vss rppd w=0.5u l=67.2u ; 35 kohm
 xbx0 bs0 bx0 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
 xby0 bs0 by0 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xcx0 tp bx0 cap_cmim w=2.8u l=3.2u ; unit 13 fF
-xcy0 tn by0 cap_cmim w=2.8u l=3.2u ; unit 13 fF
-xms0 bx0 bg0 by0 vss sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.03p as=3.05p pd=15.2u ps=22.7u ; Q about 33 with the unit
+xcx0 tp bx0 cap_cmim w=3.64u l=3.2u ; unit 17 fF
+xcy0 tn by0 cap_cmim w=3.64u l=3.2u ; unit 17 fF
+xms0 bx0 bg0 by0 vss sg13_lv_nmos w=18.2u l=0.13u ng=4 ad=4.823p as=3.458p pd=29.42u ps=19.72u pre_layout=0 ; Q about 33 with the unit
 
 xbi1 bn1 band1 vddl vss sg13g2_inv_1 ; minimum, static code
 xbg1 bg1 bn1 vddl vss sg13g2_inv_1 ; minimum, static code
@@ -123,9 +120,9 @@ xbt1 bn1 bs1 vss rppd w=0.5u l=48u ; 25 kohm, off bias about 0.7 V
 xbb1 bs1 vss vss rppd w=0.5u l=67.2u ; 35 kohm
 xbx1 bs1 bx1 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
 xby1 bs1 by1 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xcx1 tp bx1 cap_cmim w=5.6u l=3.2u ; two units
-xcy1 tn by1 cap_cmim w=5.6u l=3.2u ; two units
-xms1 bx1 bg1 by1 vss sg13_lv_nmos w=28u l=0.13u ng=8 ad=4.06p as=5.08p pd=30.3u ps=37.9u ; two units
+xcx1 tp bx1 cap_cmim w=7.28u l=3.2u ; two units
+xcy1 tn by1 cap_cmim w=7.28u l=3.2u ; two units
+xms1 bx1 bg1 by1 vss sg13_lv_nmos w=36.4u l=0.13u ng=8 ad=8.281p as=6.916p pd=49.14u ps=39.44u pre_layout=0 ; two units
 
 xbi2 bn2 band2 vddl vss sg13g2_inv_1 ; minimum, static code
 xbg2 bg2 bn2 vddl vss sg13g2_inv_1 ; minimum, static code
@@ -133,9 +130,9 @@ xbt2 bn2 bs2 vss rppd w=0.5u l=48u ; 25 kohm, off bias about 0.7 V
 xbb2 bs2 vss vss rppd w=0.5u l=67.2u ; 35 kohm
 xbx2 bs2 bx2 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
 xby2 bs2 by2 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xcx2 tp bx2 cap_cmim w=11.2u l=3.2u ; four units
-xcy2 tn by2 cap_cmim w=11.2u l=3.2u ; four units
-xms2 bx2 bg2 by2 vss sg13_lv_nmos w=56u l=0.13u ng=16 ad=8.12p as=9.13p pd=60.6u ps=68.2u ; four units
+xcx2 tp bx2 cap_cmim w=14.56u l=3.2u ; four units
+xcy2 tn by2 cap_cmim w=14.56u l=3.2u ; four units
+xms2 bx2 bg2 by2 vss sg13_lv_nmos w=72.8u l=0.13u ng=16 ad=15.197p as=13.832p pd=88.58u ps=78.88u pre_layout=0 ; four units
 
 xbi3 bn3 band3 vddl vss sg13g2_inv_1 ; minimum, static code
 xbg3 bg3 bn3 vddl vss sg13g2_inv_1 ; minimum, static code
@@ -143,8 +140,8 @@ xbt3 bn3 bs3 vss rppd w=0.5u l=48u ; 25 kohm, off bias about 0.7 V
 xbb3 bs3 vss vss rppd w=0.5u l=67.2u ; 35 kohm
 xbx3 bs3 bx3 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
 xby3 bs3 by3 vss rppd w=0.5u l=38.3u ; 20 kohm isolation
-xcx3 tp bx3 cap_cmim w=11u l=6.4u ; eight units, trimmed for the step from code 7
-xcy3 tn by3 cap_cmim w=11u l=6.4u ; eight units, trimmed for the step from code 7
-xms3 bx3 bg3 by3 vss sg13_lv_nmos w=112u l=0.13u ng=32 ad=16.24p as=17.26p pd=121.3u ps=128.9u ; eight units
+xcx3 tp bx3 cap_cmim w=14.3u l=6.4u ; eight units, trimmed for the step from code 7
+xcy3 tn by3 cap_cmim w=14.3u l=6.4u ; eight units, trimmed for the step from code 7
+xms3 bx3 bg3 by3 vss sg13_lv_nmos w=145.6u l=0.13u ng=32 ad=29.029p as=27.664p pd=167.46u ps=157.76u pre_layout=0 ; eight units
 
 .ends vco_core

@@ -259,10 +259,9 @@ async def cold_start_at_corner(dut, corner, choose_target=None):
 
 
 def beyond_reach(coefficients, table, margin=10 * 128):
-    """A target `margin` below the lowest prediction of any band and code at the table's tail codes."""
-    tails = {it for _, it in table.points}
+    """A target `margin` below the lowest prediction of any band, base-bias code and tail code."""
     best = min(predict(coefficients, table.amp(band, vb, it), it, band, vb)
-               for band in range(16) for it in tails for vb in range(16))
+               for band in range(16) for it in range(16) for vb in range(16))
     return best - margin
 
 
@@ -477,7 +476,7 @@ async def register_override_of_every_code(dut):
     await bench.reset()
 
     # every code, one at a time, with the sequencer held in preset
-    codes = {BAND: ("band", 3), VBIAS: ("vb", 11), ITAIL: ("it", 5), ICP: ("icp", 1), THR: ("thr", 21)}
+    codes = {BAND: ("band", 3), VBIAS: ("vb", 11), ITAIL: ("it", 12), ICP: ("icp", 1), THR: ("thr", 21)}
     for address, (pin, value) in codes.items():
         await bench.write(address, OVERRIDE | value)
         await FallingEdge(dut.clk_logic)
@@ -513,7 +512,7 @@ async def register_override_of_every_code(dut):
     bands = {band for _, band, _, _ in bench.plant.counts[start:]}
     assert bands == {7}, f"bands counted {bands}"
     assert bench.plant.pkclk_pulses == pulses, "the calibration ran with vb overridden"
-    assert int(dut.vb.value) == 9 and int(dut.it.value) == 8 and int(dut.icp.value) == 2
+    assert int(dut.vb.value) == 9 and int(dut.it.value) == 7 and int(dut.icp.value) == 2
     assert await bench.read(BAND) == OVERRIDE | 7
 
     # overrides released: the codes in use come back from the sequencer

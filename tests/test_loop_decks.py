@@ -107,3 +107,45 @@ def test_charge_rows_refuse_a_garbled_run(garble):
         plan = PLAN[:-1]
     with pytest.raises(loop_decks.measure.MeasureError):
         loop_decks.charge_rows(wave, 0.95e-9, plan, 2, 1.2)
+
+
+# RESET CODES FROM THE LOGIC
+
+def test_rtl_default_reads_the_localparam():
+    text = "  localparam logic [3:0] IT_DEFAULT = 4'd5;\n  localparam logic [1:0] ICP_DEFAULT = 2'd2;\n"
+    assert loop_decks.rtl_default("IT_DEFAULT", text) == 5
+    assert loop_decks.rtl_default("ICP_DEFAULT", text) == 2
+    assert loop_decks.rtl_default("IT_DEFAULT", text.replace("4'd5", "4'd12")) == 12
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "localparam logic [3:0] IT_DEFAULT = 4'h5;",
+    "localparam logic [3:0] IT_DEFAULT = 4'd5;\nlocalparam logic [3:0] IT_DEFAULT = 4'd6;",
+    "localparam logic [3:0] IT_DEFAULTS = 4'd5;",
+])
+def test_rtl_default_fails_on_a_missing_or_garbled_localparam(text):
+    with pytest.raises(loop_decks.measure.MeasureError):
+        loop_decks.rtl_default("IT_DEFAULT", text)
+
+
+def test_the_benches_run_the_logics_reset_codes():
+    assert loop_decks.IT_CODE == loop_decks.rtl_default("IT_DEFAULT")
+    assert loop_decks.ICP_CODE == loop_decks.rtl_default("ICP_DEFAULT")
+
+
+# DRAWN BLOCKS IN RUNS OUTSIDE SIGNOFF
+
+def test_a_drawn_block_takes_its_extraction_and_fails_without_it(tmp_path, monkeypatch):
+    deckrun = loop_decks.deckrun
+    netlist = tmp_path / "vco_core_merged.spice"
+    monkeypatch.setitem(deckrun.DRAWN, "vco_core", netlist)
+    with pytest.raises(deckrun.SimulationError, match="make extract"):
+        deckrun.leaf("vco_core")
+    with pytest.raises(deckrun.SimulationError):
+        deckrun.cells()
+    netlist.write_text(".subckt vco_core\n.ends\n")
+    assert deckrun.leaf("vco_core") == netlist
+    assert deckrun.leaf("bias") == deckrun.ROOT / "spice" / "bias.sp"
+    assert f".include {netlist}\n" in deckrun.cells()
+    assert "spice/vco_core.sp" not in deckrun.cells()

@@ -108,6 +108,23 @@ def test_tuning_table_from_two_ends_of_each_band():
     assert tuning.frequency(5, 0.9) > tuning.frequency(9, 0.9)
 
 
+def test_a_measured_point_off_the_fit_bends_the_band_without_a_kink():
+    grid = [round(0.4 + 0.1 * step, 2) for step in range(11)]
+    points = {(7, vc): tank(7, vc) ** -0.5 for vc in grid}
+    points.update({(8, vc): tank(8, vc) ** -0.5 for vc in (0.4, 1.4)})
+    points[(8, 0.9)] = tank(8, 0.9) ** -0.5 + 30e6          # 30 MHz above the band's fitted shape
+    tuning, _ = loop_fit.tuning_table(points, grid, 7)
+    for vc in (0.4, 0.9, 1.4):
+        assert tuning.frequency(8, vc) == pytest.approx(points[(8, vc)], rel=1e-9)
+    # the 30 MHz is spread over each half of the window, not over the 0.1 V step beside it (300 MHz/V)
+    def error(vc):
+        true = (tank(8, vc + 1e-4) ** -0.5 - tank(8, vc - 1e-4) ** -0.5) / 2e-4
+        return tuning.gain(8, vc) - true
+    assert 20e6 < error(0.85) < 100e6 and -100e6 < error(0.95) < -20e6
+    assert error(0.55) == pytest.approx(error(0.85), abs=20e6)
+    assert error(1.25) == pytest.approx(error(0.95), abs=20e6)
+
+
 def test_tuning_table_needs_the_reference_over_the_grid():
     points = {(7, 0.4): 16e9, (7, 1.4): 16.4e9, (8, 0.4): 15.9e9, (8, 1.4): 16.3e9}
     with pytest.raises(MeasureError):

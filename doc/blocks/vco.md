@@ -16,6 +16,10 @@ about 1.04 V at typ on the top codes, where its growth stops, and the VCO's own 
 lowest point inside the base-bias range (see Amplitude against base bias, and the phase-noise table in
 `doc/blocks/noise.md`).
 
+The logic runs the tail at its reset code, 7, where the extracted core reaches the 1.0 V amplitude target
+at typ in the band nearest 16 GHz (vc 0.9 V, base bias 1.29 V). K_v falls as the swing grows, so the band
+plan, K_v and the loop are all taken at that code. The logic does not yet move the code with the corner.
+
 | port | direction | level |
 |---|---|---|
 | vdd, vss | supply | 1.8 V, 0 V |
@@ -24,22 +28,28 @@ lowest point inside the base-bias range (see Amplitude against base bias, and th
 | cp, cn | output | collectors, DC = vdd less about 10 mV |
 | vctrl | input | 0.4 to 1.4 V, frequency rises with it |
 | vbase | input | coil centre tap, 1.14 to 1.59 V, not used inside vco_core |
-| itail | input | current in, 160 uA at it = 8 gives a 7.7 mA tail |
+| itail | input | current in, 150 uA at the reset tail code 7 gives a 7.2 mA tail |
 | vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
 vco.sp holds vco_core with the coil (a = tp, b = tn, ct = vbase) and the choke (a = cp, b = cn, ct = vdd).
-The coil is 0.45 nH differential with a series loss per half of omega L / coil_q at 16 GHz and 10 fF to
+The coil is 0.396 nH differential with a series loss per half of omega L / coil_q at 16 GHz and 10 fF to
 ground at each end. The choke is 4 nH differential with Q about 8 and 3 ohm of DC resistance per half. Its
 resonance with the collector capacitance lies near 4 GHz, and the tank coil shorts the bases there.
 
 ## Band bank
 
-Each bit has two cap_cmim units, one from each tank node, joined by a thin-oxide nMOS switch (13 fF and
-14 um per unit, L = 0.13 um, Q about 33). The switch gates are driven between vss and vddl by two kit
+Each bit has two cap_cmim units, one from each tank node, joined by a thin-oxide nMOS switch (17 fF and
+18.2 um per unit, L = 0.13 um, Q about 33). The switch gates are driven between vss and vddl by two kit
 inverters. A gate at vdd would put 1.8 V on a thin-oxide gate over the grounded substrate, and a thick-oxide
 switch has several times the on-resistance for its off capacitance. A 25/35 kohm divider from the inverted
 bit biases both switch nodes at 0 V when on and at 0.7 V when off, through 20 kohm each.
+
+The units and switches are 30 % larger than in the first bank, and the coil is 0.396 nH instead of 0.45.
+The drawn wiring adds capacitance that the bank does not switch, which narrowed the tuning range until
+16.4 GHz at slow, 125 C and 15.6 GHz at fast, -40 C could not both be reached
+(`doc/notes/layout-band-plan-extracted.md`). The switches' junction areas in the schematic are the drawn
+ones. The kit's PCell already shares each diffusion between two fingers, 0.19 um a side.
 
 ## Varactors
 
@@ -51,18 +61,22 @@ ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. A slic
 vctrl rises through its well level less about 0.5 V, so the wells' levels stagger the slices' steps
 across the window.
 
-Slices 2 to 5 take their wells from taps of a 40 kohm rppd ladder on vwell, the bias block's 1.65 V
-reference, at the levels they had on vdd at typ. Their steps therefore do not move with the supply.
+Slices 2 to 5 take their wells from vwell, the bias block's 1.65 V reference, slice 2 directly and
+slices 3 to 5 from taps of a 40 kohm rppd ladder. Their steps therefore do not move with the supply.
 Slice 1 keeps its well on vdd. It makes the top of the window, its well must sit about 0.5 V above the
 top, and no reference reaches 1.8 V from a 1.71 V supply (`doc/notes/vco-well-reference-top.md`).
 
 | slice | fingers a side (W/L) | well level | coupling cap | well feed | step at typ |
 |---|---|---|---|---|---|
 | 1 | 67 (2/0.13 um) | vdd | 1.15 pF | 200 kohm rhigh, clamped | 1.3 V |
-| 2 | 42 (2/0.13 um) | 0.919 vwell (1.52 V) | 0.72 pF | 200 kohm rhigh, clamped | 1.0 V |
-| 3 | 6 (2/0.3 um) | 0.84 vwell (1.39 V) | 0.18 pF | 200 kohm rhigh, clamped | 0.9 V |
-| 4 | 16 (2/0.3 um) | 0.718 vwell (1.18 V) | 0.48 pF | 50 kohm rppd | 0.7 V |
+| 2 | 42 (2/0.13 um) | vwell (1.65 V) | 0.72 pF | 200 kohm rhigh, clamped | 1.15 V |
+| 3 | 10 (2/0.3 um) | 0.84 vwell (1.39 V) | 0.30 pF | 200 kohm rhigh, clamped | 0.9 V |
+| 4 | 13 (2/0.3 um) | 0.718 vwell (1.18 V) | 0.39 pF | 50 kohm rppd | 0.7 V |
 | 5 | 12 (2/0.3 um) | 0.545 vwell (0.90 V) | 0.36 pF | 50 kohm rppd | 0.4 V |
+
+Slices 2 to 4 were restaggered for the extracted core, whose sharper steps left K_v spans of 2.2 and 2.5
+at slow and fast (`doc/notes/vco-kv-span-extracted.md`). The ladder's first tap now feeds no slice and
+stays as the divider's upper step.
 
 The two upper slices use the 0.13 um length for its Q above 20 and the sharp upper edge of its step, which slice 1
 needs to reach the top of the window at slow, where vdd is 1.71 V. The lower slices use L = 0.3 um, whose
@@ -76,7 +90,7 @@ no DC current flows into vctrl. In a run of the bare VCO at fast, 125 C, vdd 1.8
 codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage was 1.40 V, on slice 4 with
 vc at 0 V. That run predates the x48 tail and the base-bias floor of 1.14 V (the strongest codes now give 1.59 V and about 11 mA). `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
 
-Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance. The ladder draws 41 uA
+Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance, in `vco.sp` (see Layout, Checks). The ladder draws 41 uA
 from vwell. The clamps of slices 2 and 3 have their bulks on vwell, and slice 1's on vdd.
 
 ## Control port
@@ -270,83 +284,44 @@ own Metal5 bottom plates, so we expect the extraction to be pessimistic there, b
 
 ### Extracted against schematic
 
-Bench `tank` of the analog configuration runs the core inside the coil and choke models, with the divq and
-pkdet input estimates of bench `vco_tune` as loads, at the corner's centre band (the band nearest 16 GHz
-in bench `vcogain` on the schematic) and vc 0.9 V. It reads the period over 20 cycles after 1.5 ns.
+Every bench of the loop simulates the extracted core: Magic's capacitance-only netlist through `signoff
+extract`, with its parallel fingers merged back into devices with `m` by `layout/merge_parallel.py` (`make
+extract`). Magic writes each finger as its own device, 466 in all, which made every transient about ten
+times slower, and the merged netlist simulates the same circuit (`doc/notes/layout-extraction-cost.md`).
+The schematic's MOS lines take pre_layout=0 and the drawn junction areas, as the extraction does, so the
+two netlists differ only by the extracted wiring capacitance.
 
-| corner | band | f, schematic (GHz) | f, extracted (GHz) | shift | amplitude, schematic (V) | amplitude, extracted (V) |
-|---|---|---|---|---|---|---|
-| typ, 27 C | 7 | 16.054 | 15.851 | -1.3 % | 1.063 | 1.339 |
-| slow, 125 C | 3 | 16.092 | 15.734 | -2.2 % | 1.000 | 1.186 |
-| fast, -40 C | 12 | 16.005 | 15.930 | -0.5 % | 1.083 | 1.425 |
+Bench `tank` of the analog configuration runs the core in its coil and choke, with the estimated divq and
+pkdet input loads, at the corner's centre band, tail code 7 and base bias 1.29 V. It reads the frequency
+at vc 0.9 V, the amplitude (half the peak-to-peak of tp - tn from 1.5 to 3 ns) and K_v between vc 0.8 and
+1.0 V.
 
-The schematic figures are from `signoff sim signoff/vco_core.toml tank --schematic` at each corner
-(18:11 UTC), and the extracted ones from `signoff run signoff/vco_core.toml` on commit 49611eb
-(18:31 UTC, 1.7 minutes wall for the whole run, the three corners side by side, one ngspice each).
-The row `centre_band_frequency` holds the extracted figure between 15.6 and 16.4 GHz, the locking range. The centre band at mid-window is where the calibration is meant to land, so a layout load
-that takes it out of the locking range moves the band plan by more than the window's margin around it.
-The slow corner meets it by 134 MHz.
+| corner | band | f, schematic | f, extracted | amplitude, schematic | amplitude, extracted | K_v, schematic | K_v, extracted |
+|---|---|---|---|---|---|---|---|
+| typ, 27 C | 6 | 17.250 GHz | 15.918 GHz | 1.141 V | 1.001 V | 605 MHz/V | 381 MHz/V |
+| slow, 125 C | 2 | 17.561 GHz | 15.900 GHz | 1.123 V | 0.939 V | 535 MHz/V | 420 MHz/V |
+| fast, -40 C | 11 | 16.933 GHz | 15.988 GHz | 1.121 V | 1.038 V | 544 MHz/V | 347 MHz/V |
 
-The same deck at typ, band 7, run by hand with vc at 0.8 and 1.0 V (ngspice 45, the deck and extracted
-netlist that `signoff run` wrote in the clean-clone CI run of cc9c4b3, and the schematic in its place)
-gives the gain of each:
+The extracted figures are from `signoff run signoff/vco_core.toml` and the schematic ones from `signoff sim
+signoff/vco_core.toml tank --schematic`, both on the layout and schematic of this design (2026-12-22).
+The extracted wiring lowers the frequency by 5.6 to 9.5 %, the amplitude by 7 to 16 % and K_v by 21 to
+37 %. The wiring on the bases and collectors does most of it: 10 fF on each base moved the frequency by
+about -174 MHz, and on each collector by -31 MHz, in earlier hand runs of this deck at typ.
 
-| vc | f, schematic | f, extracted | amplitude, schematic | amplitude, extracted |
-|---|---|---|---|---|
-| 0.8 V | 16.004 GHz | 15.818 GHz | 1.014 V | 1.288 V |
-| 1.0 V | 16.107 GHz | 15.875 GHz | 1.106 V | 1.384 V |
-| K_v, 0.8 to 1.0 V | 516 MHz/V | 282 MHz/V | | |
-
-The extracted core's K_v is about half the schematic's, while its frequency is only 1.3 % lower and its
-amplitude about 25 % higher. Magic's netlist gives every MOS device `pre_layout=0`, while the schematic
-takes the kit's default, which adds the model's own estimate of layout parasitics. The schematic run again
-by hand with `pre_layout=0` on its 22 MOS lines read 16.764 and 16.854 GHz at vc 0.8 and 1.0 V (K_v 451
-MHz/V) and amplitudes of 1.291 and 1.405 V. The switch therefore explains the amplitude and part of K_v,
-and the extraction's wiring then lowers the frequency by about 950 MHz. Two more hand runs split the rest. With every parasitic capacitor
-of the extraction taken out, its device lines alone read 16.865 and 16.933 GHz (K_v 340 MHz/V, amplitudes
-1.432 and 1.514 V), and with only the capacitors on tp, tn, cp and cn kept, 16.283 and 16.350 GHz (332
-MHz/V). About 110 MHz/V of the drop therefore lies in the extracted device lines themselves, against the
-schematic with `pre_layout=0`, and about 50 MHz/V in the capacitors on the gate and well nodes. The device
-lines were not compared one by one. The loop and the band plan are sized from the schematic's K_v, so the extracted core must
-not enter the loop until this is understood.
-
-The extraction may lack most of the wells' junction capacitance (see Checks). A hand run of the typ deck
-of that signoff run, with the schematic's ten well estimates added to the extracted netlist, read 15.600
-GHz (15.5995) and 1.223 V (ngspice by hand, 18:33 UTC), on the lower edge of the locking range. The drawn
-core should lose more load before its layout stands in the loop.
-
-Hand runs of the typ schematic deck with 10 fF added to both sides of one node pair give where the load
-matters most (ngspice by hand, 18:20 UTC):
-
-| node pair | shift for 10 fF a side (MHz) |
-|---|---|
-| tp, tn | -174 |
-| cp, cn | -31 |
-| well1p, well1n | -17 |
-| tail (10 fF once) | -1 |
-
-The bases carry 24.5 and 24.4 fF of the extraction, 16.5 fF of it to vss. By the extraction rules'
-default area and fringe coefficients, before any shielding, Cc's Metal5 bottom plate takes about 4.9 fF
-of that, the TopMetal1 of the bank units' top plates 4.6 fF, the Metal3 track 4.6 fF and the Metal2 base
-stubs 4.2 fF (our estimate from the node's extracted areas and perimeters).
-
-The amplitude is half the peak-to-peak of tp - tn from 1.5 to 3 ns in the same runs. It reads 19 to 32 %
-larger on the extracted core. We have not found the cause, and the amplitude and stress benches were not
-run on the extracted core, so the LiT margins of the drawn core are not known yet.
-
-The tuning-range benches were not run on the extracted core. Scaling the schematic's highest frequency at
-slow and 125 C (16.873 GHz) by the slow corner's -2.2 % gives about 16.50 GHz, 100 MHz above the
-`vco_high` limit, and the wells' capacitance would take more. The core's layout should not replace its
-schematic in the loop configuration before bench `vco` has run on the extracted core.
+Before the schematic took pre_layout=0, the kit's default added about 92 fF of fixed collector load to it,
+which kept its swing small, and the benches ran both netlists at tail code 8. The extracted core then
+swung about 25 % more than the schematic and its K_v read about half, because K_v falls as the swing
+grows. With pre_layout=0 on both and the tail code set by the amplitude target, the gap is the wiring
+alone.
 
 ### Checks
 
-The kit's KLayout deck finds no error (through signoff, without density and antenna rules). The flat
-extraction matches the schematic in `signoff extract`, but the LVS of `signoff run` refuses the schematic,
-because its ten estimated n-well capacitors (cwell1p to cwell5n) are ideal elements. They must leave the
-schematic before the core's LVS can pass. The extraction puts 12.5 fF between well1p and vss and 7.1 to
-12.0 fF on the other wells, against the schematic's estimates of 5 to 54 fF a well. Which part of it is the
-n-well junction was not checked, so the extracted core may lack some of the wells' capacitance.
+The kit's KLayout deck finds no error (through signoff, without density and antenna rules), and LVS matches
+the extracted netlist to the schematic in `signoff run signoff/vco_core.toml`. The ten n-well estimates
+left the cell for `vco.sp`, where a subcircuit reaches the wells by their names inside the core. The kit's
+Magic extraction rules give n-well no capacitance (their n-well values are marked as still to be done), so
+the estimates stand beside the extracted core too. The extraction puts only 7 to 12.5 fF of wiring on
+each well.
 
 The pair's Nx = 4 devices are each drawn as four of the kit's Nx = 1 cells side by side, and the
 extraction merges them back into one npn13G2 with Nx = 4.
