@@ -24,7 +24,7 @@ def rtl_default(name, text=None):
     return int(found[0])
 
 
-# The tail code is the logic's reset code, the one at which the extracted core reaches the amplitude target.
+# The tail code is the logic's reset code, which sets the extracted core's swing.
 VB_CODE, THR_CODE = 8, 16
 IT_CODE, ICP_CODE = rtl_default("IT_DEFAULT"), rtl_default("ICP_DEFAULT")
 V_START = 0.9                           # middle of the control window

@@ -396,7 +396,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - high
      - The schematic takes pre_layout=0 and the drawn junction areas, as the extraction does, and the
        loop's benches simulate the extracted core. The tail code is the logic's reset code (IT_DEFAULT),
-       set to 7, where the extracted core reaches the 1.0 V amplitude target at typ. The benches read it
+       set to 5, where the extracted core's swing stays under the collector-base conduction at fast
+       (``doc/notes/vco-tail-code-lit.md``). The benches read it
        from the RTL and the tank bench prints code, amplitude and K_v on both netlists. The logic does not
        set the code per corner, and the predictor's fit was taken at other codes (``fit-extracted-core`` in
        ``signoff/pending``).

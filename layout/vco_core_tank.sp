@@ -1,7 +1,6 @@
 vco_core_tank: oscillation frequency, amplitude and local gain of the VCO core in its coil and choke, centre band
-* The tail code is the logic's reset code (IT_DEFAULT in rtl/ctrl_top.sv), the one that reaches the amplitude
-* target on the extracted core; vb is the base bias at code 8.
-.param vb=1.29 it=7
+* The tail code is the logic's reset code (IT_DEFAULT in rtl/ctrl_top.sv); vb is the base bias at code 8.
+.param vb=1.29 it=5
 
 .options method=trap
 .csparam tailcode = {it}

@@ -102,7 +102,7 @@ module regs
       vb_ovr        <= 1'b0;
       vb_val        <= 4'd8;
       it_ovr        <= 1'b0;
-      it_val        <= 4'd7;
+      it_val        <= 4'd5;
       icp_ovr       <= 1'b0;
       icp_val       <= 2'd2;
       thr_ovr       <= 1'b0;

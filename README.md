@@ -22,8 +22,9 @@ joins them into the whole analog part. The control logic is synthesisable System
 cocotb against the Python loop model in `model/`, and goes through the kit's stock OpenROAD flow by
 `flow/run.py` (`doc/blocks/flow.md`). In the transistor decks the codes still come from kit tie
 cells through kit buffers. The VCO core is drawn (`layout/vco_core.py`, from the kit's cells) and has a
-sign-off configuration of its own, `signoff/vco_core.toml`, but the loop still simulates its schematic, so
-every loop figure comes from the schematic or the model.
+sign-off configuration of its own, `signoff/vco_core.toml`. Every bench of the loop simulates its
+capacitance-only extraction (`make extract`), so every figure that involves the VCO comes from the
+extracted core, with the other blocks' schematics.
 
 The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
 (I_p 200 uA, I_i 20 uA, R 3.6 kohm, C1 120 pF, C2 0.5 pF). R and C1 are sized for the pumps' gain near
@@ -31,7 +32,8 @@ lock, about 2.5 times their nominal currents, because the up pulse there is shor
 delay (`doc/notes/model-small-signal-gain.md`). The varactor is split into five staggered slices,
 so that local K_v stays within 2 to 1 over the locking range of every corner, and four of them have their
 wells on vwell, a reference of the bias block, not on vdd. The VCO's tail is a x48 mirror behind an RC
-filter of about 260 kHz. The PFD is built of transistors with equal loads on its four outputs, and ref and fb
+filter of about 260 kHz, run at the logic's reset tail code 5, which keeps the extracted core's
+collector-base junction from conducting at fast. The tank coil is a 0.396 nH pi model. The PFD is built of transistors with equal loads on its four outputs, and ref and fb
 reach it through two equal kit buffers. Both pumps switch their up and down currents at the output, each
 switch pair driven by a DC-coupled current-mode stage, with a replica amplifier holding the dump node at vc.
 The counter's window stages that rest longer than about 50 ns are static, and the logic counts a window

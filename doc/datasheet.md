@@ -32,11 +32,13 @@ source. R (3.6 kohm) joins vc to vi, C1 (120 pF) holds vi, and vc is held by C2 
 VCO's control port, 2.99 pF at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
-biased at five levels, slice 1 from vdd and slices 2 to 5 from a ladder on vwell, a 1.65 V reference of the
-bias block. Their gates share one node fed from vctrl, so their capacitance steps are staggered over the
-0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC filter with a pole near
-260 kHz. The frequency rises with vc. Raising the band code switches in more of the bank, so the frequency
-falls as the band rises.
+biased at five levels, slice 1 from vdd, slice 2 from vwell, a 1.65 V reference of the bias block, and
+slices 3 to 5 from a ladder on vwell. Their gates share one node fed from vctrl, so their capacitance steps
+are staggered over the 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC
+filter with a pole near 260 kHz, and the logic runs it at tail code 5, where the drawn core swings 0.81 to
+0.89 V differential peak over the corners. The frequency rises with vc. Raising the band code switches in more of the bank
+(17 fF units), so the frequency falls as the band rises. The tank coil and the collector choke are pi
+models outside the drawn core (0.396 nH and 4 nH differential).
 
 ## Pins
 
@@ -157,7 +159,7 @@ addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
 | 0x01 | STATUS | r, any write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | state 0, lock 0, cal_fail 0, count 0 |
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
-| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 8 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 7 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | bits 15:0 phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz) |

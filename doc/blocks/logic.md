@@ -52,7 +52,7 @@ read 0 and ignore writes.
 | 0x01 | STATUS | r, write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | |
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
-| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 8 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 7 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz), PN_TARGET_FIT of `pn_coef_pkg` |

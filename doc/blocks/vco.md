@@ -16,9 +16,11 @@ about 1.04 V at typ on the top codes, where its growth stops, and the VCO's own 
 lowest point inside the base-bias range (see Amplitude against base bias, and the phase-noise table in
 `doc/blocks/noise.md`).
 
-The logic runs the tail at its reset code, 7, where the extracted core reaches the 1.0 V amplitude target
-at typ in the band nearest 16 GHz (vc 0.9 V, base bias 1.29 V). K_v falls as the swing grows, so the band
-plan, K_v and the loop are all taken at that code. The logic does not yet move the code with the corner.
+The logic runs the tail at its reset code, 5, where the extracted core swings 0.81 to 0.89 V at the three
+corners in the band nearest 16 GHz (vc 0.9 V, base bias 1.29 V). At code 7 it reached 1.0 V at typ, but at
+fast its collector-base junction conducted (`doc/notes/vco-tail-code-lit.md`). K_v falls as the swing grows,
+so the band plan, K_v and the loop are all taken at that code. The logic does not yet move the code with
+the corner.
 
 | port | direction | level |
 |---|---|---|
@@ -28,7 +30,7 @@ plan, K_v and the loop are all taken at that code. The logic does not yet move t
 | cp, cn | output | collectors, DC = vdd less about 10 mV |
 | vctrl | input | 0.4 to 1.4 V, frequency rises with it |
 | vbase | input | coil centre tap, 1.14 to 1.59 V, not used inside vco_core |
-| itail | input | current in, 150 uA at the reset tail code 7 gives a 7.2 mA tail |
+| itail | input | current in, 130 uA at the reset tail code 5 gives a 6.2 mA tail |
 | vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
@@ -292,27 +294,31 @@ The schematic's MOS lines take pre_layout=0 and the drawn junction areas, as the
 two netlists differ only by the extracted wiring capacitance.
 
 Bench `tank` of the analog configuration runs the core in its coil and choke, with the estimated divq and
-pkdet input loads, at the corner's centre band, tail code 7 and base bias 1.29 V. It reads the frequency
+pkdet input loads, at the corner's centre band, tail code 5 and base bias 1.29 V. It reads the frequency
 at vc 0.9 V, the amplitude (half the peak-to-peak of tp - tn from 1.5 to 3 ns) and K_v between vc 0.8 and
 1.0 V.
 
 | corner | band | f, schematic | f, extracted | amplitude, schematic | amplitude, extracted | K_v, schematic | K_v, extracted |
 |---|---|---|---|---|---|---|---|
-| typ, 27 C | 6 | 17.250 GHz | 15.918 GHz | 1.141 V | 1.001 V | 605 MHz/V | 381 MHz/V |
-| slow, 125 C | 2 | 17.561 GHz | 15.900 GHz | 1.123 V | 0.939 V | 535 MHz/V | 420 MHz/V |
-| fast, -40 C | 11 | 16.933 GHz | 15.988 GHz | 1.121 V | 1.038 V | 544 MHz/V | 347 MHz/V |
+| typ, 27 C | 6 | 17.240 GHz | 15.907 GHz | 0.987 V | 0.863 V | 615 MHz/V | 387 MHz/V |
+| slow, 125 C | 2 | 17.592 GHz | 15.897 GHz | 0.985 V | 0.812 V | 686 MHz/V | 453 MHz/V |
+| fast, -40 C | 11 | 16.924 GHz | 15.979 GHz | 0.968 V | 0.894 V | 551 MHz/V | 352 MHz/V |
 
 The extracted figures are from `signoff run signoff/vco_core.toml` and the schematic ones from `signoff sim
-signoff/vco_core.toml tank --schematic`, both on the layout and schematic of this design (2026-12-22).
-The extracted wiring lowers the frequency by 5.6 to 9.5 %, the amplitude by 7 to 16 % and K_v by 21 to
+signoff/vco_core.toml tank --schematic`, both on the layout and schematic committed with this table (2026-12-22).
+The extracted wiring lowers the frequency by 5.6 to 9.6 %, the amplitude by 8 to 18 % and K_v by 34 to
 37 %. The wiring on the bases and collectors does most of it: 10 fF on each base moved the frequency by
 about -174 MHz, and on each collector by -31 MHz, in earlier hand runs of this deck at typ.
 
 Before the schematic took pre_layout=0, the kit's default added about 92 fF of fixed collector load to it,
 which kept its swing small, and the benches ran both netlists at tail code 8. The extracted core then
 swung about 25 % more than the schematic and its K_v read about half, because K_v falls as the swing
-grows. With pre_layout=0 on both and the tail code set by the amplitude target, the gap is the wiring
-alone.
+grows. With pre_layout=0 on both and one tail code, the gap is the wiring alone.
+
+At tail code 7 the extracted core reached 1.0 V at typ, but at fast its swing made the pair's
+collector-base junction conduct, vbase then pushed the frequency by about 1 GHz/V and the jitter
+estimate rose to 4.7 ps there. Tail code 5 keeps the fast corner out of that
+(`doc/notes/vco-tail-code-lit.md`).
 
 ### Checks
 

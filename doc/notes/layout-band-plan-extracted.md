@@ -25,5 +25,6 @@ inductance is a figure of the coil to be drawn, not of this layout. The margins 
 136 MHz at the bottom.
 
 The smaller coil lowers the tank's parallel resistance, so at tail code 5 the amplitude fell from 0.99 to
-0.86 V at typ (tank bench, band 6). The tail code that reaches the 1.0 V amplitude target is now 7 (1.00,
-0.94 and 1.04 V at typ, slow and fast, hand runs of the tank deck on the merged netlist).
+0.86 V at typ (tank bench, band 6). Code 7 reached 1.00, 0.94 and 1.04 V at typ, slow and fast (hand runs
+of the tank deck on the merged netlist), but was too strong at fast (`vco-tail-code-lit.md`), so the tail
+stays at code 5.
