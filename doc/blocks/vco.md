@@ -122,6 +122,11 @@ transient from a 10 mA, 10 ps kick at 50 steps a cycle with trap, and the period
 moved local K_v by up to 5 %, so we kept the later window. The window's ends run for 1.5 ns, and the
 points between them stop two cycles after the 18th crossing at the band's lowest frequency.
 
+Holding the bias outputs is optimistic where the swing is large. With the bias block in place, vbase rises
+with the rectified base current, by 87 mV at fast in band 8, and the top of the window flattens there
+(`doc/notes/vco-tail-code-lit.md`). The model bench runs its VCO points with the bias block in place, so
+its least K_v can lie under this bench's.
+
 ### Tuning range, bench `vco` (schematic)
 
 | corner | temperature | f_low | f_high | smallest overlap (bands) | CPU | wall |
