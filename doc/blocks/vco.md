@@ -127,22 +127,22 @@ with the rectified base current, by 87 mV at fast in band 8, and the top of the 
 (`doc/notes/vco-tail-code-lit.md`). The model bench runs its VCO points with the bias block in place, so
 its least K_v can lie under this bench's.
 
-### Tuning range, bench `vco` (schematic)
+### Tuning range, bench `vco` (extracted core)
 
-| corner | temperature | f_low | f_high | smallest overlap (bands) | CPU | wall |
-|---|---|---|---|---|---|---|
-| typ | -40 C | 14.684 | 17.465 | 356 (11, 12) | 2.90 | 1.66 |
-| typ | 125 C | 14.611 | 17.296 | 282 (11, 12) | 2.51 | 1.44 |
-| slow | -40 C | 14.083 | 17.056 | 403 (11, 12) | 2.75 | 1.48 |
-| slow | 125 C | 13.990 | 16.873 | 362 (11, 12) | 2.25 | 1.20 |
-| fast | -40 C | 15.366 | 17.889 | 238 (0, 1) | 2.83 | 1.51 |
-| fast | 125 C | 15.305 | 17.779 | 196 (1, 2) | 2.48 | 1.33 |
+| corner | temperature | f_low | f_high | smallest overlap |
+|---|---|---|---|---|
+| typ | -40 C | 14.788 | 17.095 | 228.5 |
+| typ | 125 C | 14.689 | 16.926 | 171.5 |
+| slow | -40 C | 14.197 | 16.659 | 263.6 |
+| slow | 125 C | 14.077 | 16.497 | 236.0 |
+| fast | -40 C | 15.446 | 17.560 | 174.5 |
+| fast | 125 C | 15.364 | 17.421 | 123.7 |
 
-Frequencies are in GHz, overlaps in MHz, CPU in core-minutes and wall time in minutes of one invocation
-of `benches/vco.py --workers 2` under the environment that signoff sets for a command bench, from
-08:22 to 08:33 UTC on the shared machine. Every corner covers 15.6 to 16.4 GHz. The thinnest margin is
-the low end at fast and -40 C, where band 15 reaches down to 15.37 GHz, 234 MHz under the limit. The
-larger tail and the fixed well levels moved the fast corner's low end up by about 100 MHz.
+Frequencies are in GHz and overlaps in MHz, from bench `vco` in the clean-clone CI run of 3485c6e (tail
+code 5), which was stopped later in its lock bench. Every corner covers 15.6 to 16.4 GHz. The thinnest
+margins are the top at slow and 125 C, 97 MHz over 16.4 GHz, and the bottom at fast and -40 C, 154 MHz
+under 15.6 GHz. On the schematic, before the core was drawn, the range at slow and 125 C had been 13.990
+to 16.873 GHz.
 
 ### Local gain over the locking range, bench `vcogain` (schematic)
 
