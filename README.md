@@ -58,9 +58,9 @@ Every missed row stands in `signoff/pending` with its best figure.
 | model_agreement, largest difference over both settling runs | at most 20 % | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table against the settling runs |
 | power, both supplies, lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | `lock`, early run, whole transistor deck |
 | band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
-| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.69 GHz | 14.20 / 14.08 GHz | 15.45 / 15.36 GHz | `vco`, extracted core |
-| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.09 / 16.93 GHz | 16.66 / 16.50 GHz | 17.56 / 17.42 GHz | `vco`, extracted core |
-| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | `vco`, extracted core |
+| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.69 GHz | 14.20 / 14.08 GHz | 15.45 / 15.36 GHz | `vco`, extracted core, CI run of 3485c6e |
+| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.09 / 16.93 GHz | 16.66 / 16.50 GHz | 17.56 / 17.42 GHz | `vco`, extracted core, CI run of 3485c6e |
+| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | `vco`, extracted core, CI run of 3485c6e |
 | vco_kv_span (own), local K_v over the locking range | at most 2 | 1.29 (477 to 616 MHz/V) | 1.58 (468 to 738 MHz/V) | 1.64 (340 to 559 MHz/V) | `vcogain`, schematic |
 | vco_reach (own), band steps over the window | at least 2.5 | 3.34 | 3.45 | 3.24 | `vcogain`, schematic |
 | vco_port_pole (own), control port | at least 80 MHz | 105.8 MHz (2.99 pF) | 89.7 MHz (3.19 pF) | 124.8 MHz (2.79 pF) | `vcogain`, AC run, schematic |
@@ -69,16 +69,16 @@ Every missed row stands in `signoff/pending` with its best figure.
 | static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
 | pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
-| ref_spur | at most -40 dBc | | -60.02 dBc (K_v 446 MHz/V) | | `pump`, ripple on the schematic, K_v of the extracted core |
+| ref_spur | at most -40 dBc | | -60.02 dBc (K_v 446 MHz/V) | | `pump`, ripple on the schematic, K_v of the extracted core, CI run of 3485c6e |
 | quad_error, 20 samples | at most 2 deg | | 0.066 to 2.685 deg (missed in 2) | | `quad`, schematic |
 | duty_low / duty_high, 20 samples | 48 to 52 % | | 48.80 / 51.20 % | | `quad`, schematic |
-| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz (missed) | `model`, closed form fitted to the extracted core's runs |
-| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | `model`, closed form fitted to the extracted core's runs |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.377 ps | 1.339 ps | 0.385 ps | `model`, an estimate from the ISF and `.noise`, extracted core |
-| cold_start | at most 30 us | 15.79 us | 15.79 us | 15.79 us | `model`, logic RTL against the model |
+| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz (missed) | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
+| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.377 ps | 1.339 ps | 0.385 ps | `model`, an estimate from the ISF and `.noise`, extracted core, CI run of 3485c6e |
+| cold_start | at most 30 us | 15.79 us | 15.79 us | 15.79 us | `model`, logic RTL against the model, CI run of 3485c6e |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
-| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, extracted core |
-| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.186 / 0.930 / 1.404 V at 125 C | `stress`, extracted core |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, extracted core, CI run of 3485c6e |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.186 / 0.930 / 1.404 V at 125 C | `stress`, extracted core, CI run of 3485c6e |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
 | flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
@@ -86,8 +86,8 @@ Every missed row stands in `signoff/pending` with its best figure.
 | logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, OpenSTA estimate |
 | power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | goal power_with_logic_mw, 57.42 mW of `lock` and 4.72 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
-| vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` |
-| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.907 GHz (band 6) | 15.897 GHz (band 2) | 15.979 GHz (band 11) | `tank` of `signoff/vco_core.toml`, extracted layout |
+| vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` on 3485c6e |
+| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.907 GHz (band 6) | 15.897 GHz (band 2) | 15.979 GHz (band 11) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists (`doc/blocks/model.md`). The model of the settling runs takes its pump gains and the charge
