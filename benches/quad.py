@@ -16,7 +16,7 @@ from model import measure, quadrature  # noqa: E402
 
 # Band nearest 16 GHz at vc 0.9 V at each corner, as the lock bench's band search finds it. It must
 # follow the oscillator, and the bench fails when the oscillator lands more than a band step away.
-BANDS = {"typ": 7, "slow": 4, "fast": 12}
+BANDS = {"typ": 6, "slow": 2, "fast": 11}
 BAND_STEP = 160e6                       # one band step; a farther miss means the table is stale
 F_TARGET = 16e9
 STOP = 5.0e-9

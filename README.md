@@ -53,18 +53,18 @@ Every missed row stands in `signoff/pending` with its best figure.
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
-| settling residual, last 16 of 500 cycles | within 30 ps | 5.83 ps | 18.35 ps | 3.18 ps | `lock`, settling run from vpre |
+| settling residual, last 16 of 500 cycles | within 30 ps | 6.19 ps | 21.85 ps | -0.44 ps | `lock`, settling run from vpre, extracted core, CI run of 5d898d7 |
 | lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on the whole transistor deck |
 | model_agreement, largest difference over both settling runs | at most 20 % | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table against the settling runs |
-| power, both supplies, lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | `lock`, early run, whole transistor deck |
+| power, both supplies, lane loads | at most 60 mW at typ | 54.62 mW | 42.52 mW | 69.12 mW | `lock`, early run, whole transistor deck, extracted core, CI run of 5d898d7 |
 | band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.69 GHz | 14.20 / 14.08 GHz | 15.45 / 15.36 GHz | `vco`, extracted core, CI run of 3485c6e |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.09 / 16.93 GHz | 16.66 / 16.50 GHz | 17.56 / 17.42 GHz | `vco`, extracted core, CI run of 3485c6e |
 | vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | `vco`, extracted core, CI run of 3485c6e |
-| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.29 (477 to 616 MHz/V) | 1.58 (468 to 738 MHz/V) | 1.64 (340 to 559 MHz/V) | `vcogain`, schematic |
-| vco_reach (own), band steps over the window | at least 2.5 | 3.34 | 3.45 | 3.24 | `vcogain`, schematic |
-| vco_port_pole (own), control port | at least 80 MHz | 105.8 MHz (2.99 pF) | 89.7 MHz (3.19 pF) | 124.8 MHz (2.79 pF) | `vcogain`, AC run, schematic |
-| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.059 | 0.266 (missed) | 0.557 (missed) | `vcogain`, schematic |
+| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.765 | 1.468 | 1.954 | `vcogain`, extracted core, CI run of 5d898d7 |
+| vco_reach (own), band steps over the window | at least 2.5 | 2.70 | 2.78 | 2.90 | `vcogain`, extracted core, CI run of 5d898d7 |
+| vco_port_pole (own), control port | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | `vcogain`, AC run, extracted core, CI run of 5d898d7 |
+| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.607 (missed) | 0.181 (missed) | 0.658 (missed) | `vcogain`, extracted core, CI run of 5d898d7 |
 | static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
 | static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
@@ -84,7 +84,7 @@ Every missed row stands in `signoff/pending` with its best figure.
 | flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
 | setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow`, OpenSTA with the flow's parasitics |
 | logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.14 mW (missed) | | | goal power_with_logic_mw, 57.42 mW of `lock` and 4.72 mW of `flow` |
+| power with the logic added | at most 60 mW at typ | 59.45 mW | | | goal power_with_logic_mw, 54.62 mW of `lock` and 4.83 mW of `flow`, CI run of 5d898d7 |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` on 3485c6e |
 | centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.907 GHz (band 6) | 15.897 GHz (band 2) | 15.979 GHz (band 11) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |
