@@ -205,11 +205,16 @@ def _bench_module():
     return lock
 
 
+def _codes(vb_code, it_code):
+    """The base-bias and tail codes given, or the lock bench's own where none is given."""
+    lock = _bench_module()
+    return (lock.VB_CODE if vb_code is None else vb_code, lock.IT_CODE if it_code is None else it_code)
+
+
 def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=None, it_code=None, workers=1):
     """The lock bench's loaded VCO at other base-bias and tail codes (by default the lock bench's own)."""
     lock = _bench_module()
-    vb_code = lock.VB_CODE if vb_code is None else vb_code
-    it_code = lock.IT_CODE if it_code is None else it_code
+    vb_code, it_code = _codes(vb_code, it_code)
     import vco
 
     class CodedBench(vco.VcoBench):
@@ -400,9 +405,7 @@ def differential_amplitude(wave, start, stop):
 def vco_noise(bench, band, vc, name, kicks=24, spacing=10, steps=STEPS_PER_CYCLE, bias_points=BIAS_POINTS,
               vb_code=None, it_code=None, period_guess=1 / 16e9):
     """ISF and frozen-point .noise of the loaded VCO at one band, control voltage and code set."""
-    lock = _bench_module()
-    vb_code = lock.VB_CODE if vb_code is None else vb_code
-    it_code = lock.IT_CODE if it_code is None else it_code
+    vb_code, it_code = _codes(vb_code, it_code)
     log = bench.run_one(period_deck(bench, band, vc, period_guess), f"{name}_period")
     seconds = run_seconds(log)
     period = expect_values(log, "period", 1)[0]
