@@ -133,12 +133,15 @@ def timing(results, corner, power=False):
 
 def design_rules(gds, work, workers):
     # The global density rules are left out: the kit's filler fills only inside a seal ring, so they hold
-    # for a whole chip, not for a block.
+    # for a whole chip, not for a block. Each part of the deck runs on one thread (the runner's
+    # --density_thr sets the threads of every part, default all cores): the maximal part crashed with
+    # signal 11 on eight threads in a loaded CI run, a race that KLayout's thread "iHP DRC causes
+    # segfaults randomly" reports, and alone it took 323 s on one thread against 306 s on eight.
     run_dir = work / "drc"
     run_dir.mkdir(exist_ok=True)
     log = work / "drc.log"
     code = run([sys.executable, str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}",
-                f"--mp={workers}", "--no_density"], log)
+                f"--mp={workers}", "--no_density", "--density_thr=1"], log)
     databases = sorted(run_dir.glob("*_full.lyrdb"))
     if len(databases) != 1:
         raise FlowError(f"the kit's DRC deck left no merged database, see {log}")
