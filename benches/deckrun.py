@@ -4,6 +4,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
@@ -70,7 +72,8 @@ def spiceinit():
 
 
 def run(deck, folder, name="deck", stops=False):
-    """Run a deck in its own folder; return the log text, or raise on any failure.
+    """Run a deck in its own folder, on a core that cores.core hands out; return the log text, or raise
+    on any failure.
 
     ngspice falls back to a transient operating point when Newton, gmin and source stepping fail,
     and that fallback drops the deck's .ic and .nodeset values. Such a run is stopped and counted
@@ -85,7 +88,7 @@ def run(deck, folder, name="deck", stops=False):
     log_path = folder / f"{name}.log"
     fallback = SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
                                "without the transient fallback")
-    with open(log_path, "w") as log, open(log_path, errors="replace") as tail:
+    with cores.core(), open(log_path, "w") as log, open(log_path, errors="replace") as tail:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
         seen = ""

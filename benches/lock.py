@@ -12,6 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import cores  # noqa: E402
+
 # Other benches take the deck builders and the codes from here.
 from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, IT_CODE, KICK, PORT_FREQUENCY, RATIO,  # noqa: E402,F401
                         SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, cpu_minutes, loop_edges)
@@ -21,6 +23,7 @@ from model_compare import agreement  # noqa: E402
 PHASE_STEP = 100e-12                    # first phase error of the settling runs
 NUDGE = 40e-12                          # aim of the started-in-lock runs, each way
 CYCLES = 10
+POWER_CYCLES = 3                        # the power run's reference cycles; the first is left out
 AID_FIRST_FB = 0.95e-9                  # inside the first half period, so the aid's fb starts low
 PHASE_CYCLES = 152
 # The integral path settles a frequency step with a time constant near 190 reference cycles at typ,
@@ -30,14 +33,15 @@ SETTLE_CYCLES = 500
 
 # WHOLE DECK
 
-def warm_up(bench, band, vc, buffer_delay, name):
+def warm_up(bench, band, vc, buffer_delay, name, counter=False):
     """The run's own deck with no reference edge, paused after its first fb edge that a reference can lead.
 
     Returns the first fb edge and its 10 to 90 % rise at the PFD.
     """
     earliest = EARLIEST_REF + max(NUDGE, PHASE_STEP) + buffer_delay
     stop = earliest + 2 * T_REF + 1e-9
-    bench.run_one(bench.pll_deck(band, vc, vc, stop + T_REF, stop, warm=earliest, idle=True), name, stops=True)
+    bench.run_one(bench.pll_deck(band, vc, vc, stop + T_REF, stop, warm=earliest, idle=True, counter=counter),
+                  name, stops=True)
     wave = measure.read_wrdata(bench.folder / name / "pll.dat")
     fb = measure.crossings(wave["time"], wave["v(fb)"], bench.vddl / 2)
     fb = fb[fb > earliest]
@@ -84,6 +88,8 @@ def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             sys.exit(f"lock: {name} is not set; run through signoff or make")
+    # the longest bench takes the spare cores first
+    cores.PRIORITY = 0
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
@@ -119,6 +125,8 @@ def main():
     first_fb, fb_edge = warm_up(bench, band, v_lock, buffer_delay, "pll_warm")
     print(f"# warm-up: the ten-cycle runs' deck at vc {v_lock:.4f} V with no reference edge, paused at its "
           "first fb edge")
+    print("# the warm-up and ten-cycle runs: every block of the IP on transistors but the counter, which the "
+          "loop does not pass through, in its place the load of its inputs (loop_decks.loop_top)")
     print(f"warm_first_fb_ns = {first_fb * 1e9:.4f}")
     print(f"fb_edge_ps = {fb_edge * 1e12:.1f}")
 
@@ -133,8 +141,15 @@ def main():
     starts = {"settle": (vpre, SETTLE_CYCLES), "phase": (v_lock, PHASE_CYCLES)}
     decks = {"aid_settle": bench.settle_deck(band, fit, vpre, ref_delay, AID_FIRST_FB, fb_edge,
                                              AID_FIRST_FB + SETTLE_CYCLES * T_REF)}
-    decks.update({f"pll_{name}": bench.pll_deck(band, v_lock, v_lock, aligned(aim), stop, idle=True)
+    decks.update({f"pll_{name}": bench.pll_deck(band, v_lock, v_lock, aligned(aim), stop, idle=True,
+                                                counter=False)
                   for name, aim in aims.items()})
+    # The power row is judged at typ: there, a run of the whole deck, the counter in place, started as
+    # the early run.
+    power_stop = first_fb + POWER_CYCLES * T_REF + 0.2e-9
+    if corner == "typ":
+        decks["pll_power"] = bench.pll_deck(band, v_lock, v_lock, aligned(NUDGE), power_stop, save_tank=False,
+                                            idle=True)
     decks["aid_phase"] = bench.settle_deck(band, fit, v_lock, ref_delay, AID_FIRST_FB, fb_edge,
                                            AID_FIRST_FB + PHASE_CYCLES * T_REF)
     jobs = {name: pool.submit(bench.run_one, deck, name) for name, deck in decks.items()}
@@ -143,7 +158,7 @@ def main():
     table_job = pool.submit(bench.charge_table, band, fit, 0.5 * (vpre + v_lock), AID_FIRST_FB - buffer_delay,
                             AID_FIRST_FB, fb_edge, "charge")
     if args.whole:
-        whole_fb, _ = warm_up(bench, band, vpre, buffer_delay, "pll_wholewarm")
+        whole_fb, _ = warm_up(bench, band, vpre, buffer_delay, "pll_wholewarm", counter=True)
         deck = bench.pll_deck(band, vpre, vpre, whole_fb - PHASE_STEP - buffer_delay,
                               whole_fb + args.whole_ns * 1e-9, save_tank=False, idle=True)
         jobs["whole"] = pool.submit(bench.run_one, deck, "pll_whole")
@@ -152,7 +167,7 @@ def main():
 
     checks = {}
     for name, aim in aims.items():
-        checks[name], wave = cycle_checks(bench, f"pll_{name}", aim)
+        checks[name], _ = cycle_checks(bench, f"pll_{name}", aim)
         result = checks[name]
         print(f"# {name}: ten cycles on transistors, ref aimed {abs(aim) * 1e12:.0f} ps "
               f"{'ahead of' if aim > 0 else 'behind'} the warm-up's first fb edge")
@@ -164,14 +179,16 @@ def main():
         print(f"cycles_{name}_count_ok = {int(result['count_ok'])}")
         print(f"cycles_{name}_aim_ok = {int(result['aim_ok'])}")
         print(f"cycles_{name}_sign_ok = {int(result['sign_ok'])}")
-        if name == "early":
-            window = (first_fb + T_REF, stop - 0.2e-9)
-            power = (measure.mean_power(wave["time"], -wave["i(vsupply)"], vdd, *window)
-                     + measure.mean_power(wave["time"], -wave["i(vlogic)"], vddl, *window))
     passed = all(result[key] for result in checks.values() for key in ("count_ok", "aim_ok", "sign_ok"))
     print(f"cycles_ok = {int(passed)}")
-    print("# power: both supplies of the IP, lane loads, from the early run on transistors")
-    print(f"power_mw = {power * 1e3:.2f}")
+    if "pll_power" in decks:
+        wave = measure.read_wrdata(bench.folder / "pll_power" / "pll.dat")
+        window = (first_fb + T_REF, power_stop - 0.2e-9)
+        power = (measure.mean_power(wave["time"], -wave["i(vsupply)"], vdd, *window)
+                 + measure.mean_power(wave["time"], -wave["i(vlogic)"], vddl, *window))
+        print(f"# power: both supplies of the IP, lane loads, the whole deck on transistors started as the "
+              f"early run, over reference cycles 2 to {POWER_CYCLES}")
+        print(f"power_mw = {power * 1e3:.2f}")
 
     runs = {}
     for name, (start, _) in starts.items():

@@ -480,12 +480,14 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi) i(vintovc) i(vintovi) v(up) v(dn)
         wave = measure.read_wrdata(self.folder / name / "settle.dat")
         return dict(charge_rows(wave, first_fb, plan, repeat, self.vddl), vc=vc)
 
-    def pll_deck(self, band, vc, vi, ref_delay, stop, save_tank=True, pump=True, warm=None, idle=False):
+    def pll_deck(self, band, vc, vi, ref_delay, stop, save_tank=True, pump=True, warm=None, idle=False,
+                 counter=True):
         """The whole transistor loop from vc and vi.
 
         With idle, the phase path starts from start_state, and otherwise an enabled pump's PFD alone
         starts idle, as the other benches' decks have it. A warm-up is the same deck paused at the first
-        fb edge after `warm` (s) that reaches 90 % of vddl.
+        fb edge after `warm` (s) that reaches 90 % of vddl. Without counter, the IP is pll_loop (see
+        loop_top).
         """
         if idle:
             start = self.start_state(vc, "xpll.")
@@ -503,11 +505,12 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi) i(vintovc) i(vintovi) v(up) v(dn)
                               f"stop when v(fb) > {0.9 * self.vddl:.4f}", "resume"])
         else:
             run = "run"
-        body = f"""{codes}
+        body = f"""{'' if counter else loop_top()}{codes}
 {self.reference(ref_delay, stop, reset_pulse=False)}
 xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
 xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
-+ lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok pll
++ lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok
++ {'pll' if counter else 'pll_loop'}
 {self.lane_loads()}
 .ic v(vc)={vc:.5f} v(vi)={vi:.5f} {start}
 {KICK}
@@ -768,6 +771,38 @@ cwvc vc 0 5f ; estimate, as in pll
         if any(not np.isfinite(value) or value <= 0 for value in result.values()):
             raise measure.MeasureError(f"the filter fit gave {result}")
         return result
+
+
+# THE LOOP WITHOUT THE COUNTER
+
+# The counter takes about a third of the whole deck's time (doc/notes/lock-whole-cost.md), and the loop
+# does not pass through it: it hangs on buffers of its own (xrefaux, xfbaux in spice/pll.sp), which stay.
+# In its place go the capacitances that an AC run of the counter alone read on its inputs at 500 MHz at
+# typ, the mean of both input levels: 11.0 fF on fb and 12.3 fF on ref, as kit capacitors of 1.5 fF/um2
+# and 40 aF/um.
+COUNTER_LOADS = {"fb": "cap_cmim w=2.66u l=2.66u ; the counter's fb inputs, 11.0 fF",
+                 "ref": "cap_cmim w=2.81u l=2.81u ; the counter's ref inputs, 12.3 fF"}
+
+
+def loop_top(text=None):
+    """spice/pll.sp as subcircuit pll_loop, its counter replaced by the load of its inputs."""
+    text = (deckrun.ROOT / "spice" / "pll.sp").read_text() if text is None else text
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+pll\s", line)]
+    ends = [index for index, line in enumerate(lines) if re.match(r"\.ends\b", line)]
+    counters = [index for index, line in enumerate(lines) if re.match(r"xcounter\s", line)]
+    if len(heads) != 1 or len(ends) != 1 or len(counters) != 1:
+        raise measure.MeasureError("spice/pll.sp needs one subcircuit pll, one .ends and one xcounter")
+    words = lines[counters[0]].split(";")[0].split()
+    # xcounter vddl vss fb ref start clr q9 ... refok counter
+    if len(words) != 20 or words[-1] != "counter":
+        raise measure.MeasureError(f"unexpected counter instance: {lines[counters[0]]}")
+    vss, fb, ref = words[2], words[3], words[4]
+    lines[counters[0]] = "\n".join([f"xcntfb {fb} {vss} {COUNTER_LOADS['fb']}",
+                                     f"xcntref {ref} {vss} {COUNTER_LOADS['ref']}"])
+    lines[heads[0]] = re.sub(r"^\.subckt\s+pll\b", ".subckt pll_loop", lines[heads[0]])
+    lines[ends[0]] = ".ends pll_loop"
+    return "\n".join(lines) + "\n"
 
 
 # NAMES AND EDGES

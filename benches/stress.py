@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import cores  # noqa: E402
 import deckrun  # noqa: E402
 import lock  # noqa: E402
 from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
@@ -341,6 +342,8 @@ def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             sys.exit(f"stress: {name} is not set; run through signoff")
+    # the second longest bench takes the spare cores that the lock bench leaves
+    cores.PRIORITY = 1
     corner = os.environ["SIGNOFF_CORNER"]
     bench = StressBench(Path(os.environ["SIGNOFF_DIR"]) / "stress", os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"], corner, float(os.environ["SIGNOFF_VDD"]),

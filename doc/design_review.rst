@@ -77,8 +77,12 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - The whole transistor loop cannot settle within 30 minutes a corner.
      - medium
      - The lock bench settles the loop with a behavioural oscillator and dividers fitted at the corner,
-       then runs ten reference cycles on the whole transistor deck started in lock. Those two runs are
-       also phase steps, which the loop model, fitted at the same corner, must follow.
+       then runs ten reference cycles on transistors started in lock: every block of the IP but the
+       counter, which the loop does not pass through and which takes about a third of the whole deck's
+       time, replaced by the load of its inputs (``loop_decks.loop_top``; at typ the runs read the same
+       to the printed digit as the whole deck, doc/notes/lock-ten-cycles-counter.md). The power row
+       takes a whole-deck run at typ. The settling runs are also phase steps, which the loop model,
+       fitted at the same corner, must follow.
      - Rows lock_typ, lock_corners and lock_cycles at every corner, and row model_agreement, judged as
        R18 and R19 describe. ``make lock-whole`` at typ, recorded in the README.
    * - R8

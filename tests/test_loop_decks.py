@@ -149,3 +149,44 @@ def test_a_drawn_block_takes_its_extraction_and_fails_without_it(tmp_path, monke
     assert deckrun.leaf("bias") == deckrun.ROOT / "spice" / "bias.sp"
     assert f".include {netlist}\n" in deckrun.cells()
     assert "spice/vco_core.sp" not in deckrun.cells()
+
+
+# THE LOOP WITHOUT THE COUNTER
+
+TOP = """* top
+.subckt pll vdd vddl vss refin q0 done
+xrefaux refx ref vddl vss sg13g2_buf_2
+xcounter vddl vss fbx refx start cntclr q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
+xpfd vddl vss refp fbp up upb dn dnb flagclr outwin pfd
+.ends pll
+"""
+
+
+def test_loop_top_replaces_the_counter_by_its_input_load():
+    text = loop_decks.loop_top(TOP)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt pll_loop vdd vddl vss refin q0 done"
+    assert lines[-1] == ".ends pll_loop"
+    assert not any(line.startswith("xcounter") for line in lines)
+    assert any(line.startswith("xcntfb fbx vss cap_cmim") for line in lines)
+    assert any(line.startswith("xcntref refx vss cap_cmim") for line in lines)
+    assert "xrefaux refx ref" in text and "xpfd vddl vss refp fbp" in text
+
+
+def test_loop_top_of_the_project_keeps_every_other_block():
+    text = loop_decks.loop_top()
+    source = (loop_decks.deckrun.ROOT / "spice" / "pll.sp").read_text()
+    instances = {line.split()[0] for line in source.splitlines() if line.startswith("x")}
+    kept = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+    assert kept == instances - {"xcounter"} | {"xcntfb", "xcntref"}
+
+
+@pytest.mark.parametrize("broken", [
+    TOP.replace("xcounter", "xcnt"),                                   # no counter
+    TOP.replace("xpfd", "xcounter vddl vss a b c d e f g h i j k l m n o p counter\nxpfd"),   # two
+    TOP.replace(" refok counter", " counter"),                          # a pin short
+    TOP.replace(".ends pll\n", ""),                                     # no end
+])
+def test_loop_top_of_a_garbled_top_fails(broken):
+    with pytest.raises(loop_decks.measure.MeasureError):
+        loop_decks.loop_top(broken)

@@ -1,0 +1,26 @@
+# CI: the benches' simulations held to the machine's cores
+
+## What failed
+
+signoff runs up to eight bench runs at once on the 8-core machine, one core each, and each bench
+started its own workers on top (lock 3, stress 3, model 3, vco 3, the flow 2), so the load stood near 15
+for most of a run. In the clean-clone `.ci/run` of f62542c the spec group took 45.7 minutes: the lock
+bench took 31.4 to 34.4 of its 60 minutes and the flow bench 30.8 of its 60, over half of each, and the
+whole run passed 50 minutes. The earlier trial of file-lock slots for every ngspice run
+(doc/notes/ci-core-slots.md) held the load to the cores but made a bench's first run wait behind the
+others' short runs, which lengthened the longest chain.
+
+## Fix
+
+`benches/cores.py` hands out the cores to every simulation that `deckrun.run` starts. A bench's first
+simulation at a time runs at once on the core that signoff gave the bench; each further one at the same
+time waits for a spare core, one that no registered bench, no spare already taken and no tool run outside
+the benches (signoff's own decks, layout checks, a hand run) is using. Waiters of a lower priority number
+go first: the lock bench 0, the stress bench 1, the others 2. The state is a folder of locked files under
+the temporary folder, shared by every process on the machine, and a file left by a process that died
+counts as free. The benches' `--workers` now set only how many runs a bench may have at once (lock 5,
+stress 4); the flow runs on one core, because its tools are counted only as tools.
+
+`tests/test_cores.py` checks the count (a bench's own tools are not counted twice, a tool of no bench
+is), the order of a first, a spare and a waiting run on two cores, the priority, a file left by a dead
+process, and a garbled file, which fails.
