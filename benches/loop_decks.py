@@ -142,7 +142,8 @@ class Bench:
 
     def bias_lines(self, pins):
         return (f"{self.bias_instance(pins)}\n"
-                "xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input")
+                "xitail itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; stands for the VCO's tail mirror input, "
+                "its diode master xmd")
 
     def vco_instance(self, pins):
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))

@@ -233,8 +233,13 @@ cwfb fb 0 6f ; estimate of the pfd input and route
 .tran 2p {stop:.4e} 0 10p"""
         return self.saved("stress: counter with its window running", body)
 
-    def pump_run(self, band, ahead, force):
-        """PFD, pumps and filter from a phase error of FAR of a period, vc and vi free or held at a rail."""
+    def pump_run(self, band, ahead, force, port):
+        """PFD, pumps and filter from a phase error of FAR of a period, vc and vi free or held at a rail.
+
+        The VCO is its control port, `port` = (R, C) from the AC run at this corner, and its tail mirror's
+        input: its own ratings with vc at a rail are the vco_vc0 and vco_vcvdd runs, and its tank would
+        hold the step near 1 ps for the whole run.
+        """
         codes, pins = self.codes(band)
         # The leading input gets one period to itself before the other starts. A pending pulse from the
         # operating point is then cleared or joined, and the PFD settles to the wanted side.
@@ -258,9 +263,10 @@ rholdi holdi vi 10"""
         body = f"""{codes}
 {self.reference(ref_delay, stop)}
 {self.bias_line(pins)}
-xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
-xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
-xdivn cn 0 cap_cmim w=8u l=8u ; estimate of the divq clock input
+xitail itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; stands for the VCO's tail mirror input, its diode master xmd
+* bench aid: the VCO's control port, as the lock bench's settling runs present it
+rport vc portgate {port[0]:.6g}
+cport portgate 0 {port[1]:.6g}
 xrefbuf vddl 0 refin ref refbuf
 vfbsrc fbsrc 0 pwl({fb_pwl})
 rfbsrc fbsrc fb 50
@@ -385,10 +391,13 @@ def main():
     later["enable"] = locking.enable_run(band, ramp=False)
     later["ramp"] = locking.enable_run(band, ramp=True)
     pumping = locking.with_codes(icp=3)
+    port = locking.port_fit(band)
+    print(f"# control port at band {band}, vc {V_START} V, 10 MHz: {port[1] * 1e12:.3f} pF behind "
+          f"{port[0]:.0f} ohm, the VCO's stand-in in the pump runs")
     for ahead in (True, False):
         for force in (None, 0, 1):
             tag = "free" if force is None else ("vc0" if force == 0 else "vcvdd")
-            later[f"pump_{'ahead' if ahead else 'behind'}_{tag}"] = pumping.pump_run(band, ahead, force)
+            later[f"pump_{'ahead' if ahead else 'behind'}_{tag}"] = pumping.pump_run(band, ahead, force, port)
     later = chosen(later, args.only)
     jobs.update({name: pool.submit(bench.run_one, run["deck"], name) for name, run in later.items()})
     runs.update(later)

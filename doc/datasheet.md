@@ -343,7 +343,10 @@ and the bias block's noise sets most of it. The settling runs have the behaviour
 the bench aid, fitted at the corner to the transistor VCO and presenting its control port, with the bias,
 reference buffer, PFD, pumps and loop filter as transistors. The whole transistor settling run does not fit
 in the 30 minutes a corner that a bench may take, so the lock bench uses the two runs that the
-specification allows, these settling runs and ten cycles on the whole transistor deck.
+specification allows, these settling runs and ten cycles on transistors. From commit 3aef445 on, the
+ten-cycle runs and their warm-up leave out the counter, which the loop does not pass through, and present
+the load of its inputs in its place (at typ they read the same to the printed digit as the whole deck,
+doc/notes/lock-ten-cycles-counter.md); the power row at typ takes a run of the whole deck.
 
 ## Plots
 
