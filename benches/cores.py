@@ -9,8 +9,9 @@ same time takes a spare core and waits while there is none. A core is spare when
 - a simulation or tool (ngspice, openroad, klayout, ...) that no registered bench started, such as
   signoff's own deck runs, its layout checks or a hand run.
 
-Waiters with a lower priority number take spare cores first, in the order they began to wait, so the
-longest bench (the lock bench) gets the cores that the others leave at the end of a run.
+Waiters with a lower priority number take spare cores first; within a priority the bench that holds
+the fewest spare cores goes first, then the longest waiting, so that the long benches (lock, model and
+stress) share the cores that the others leave.
 
 The state is a folder of locked files under the temporary folder, so that every process on the
 machine shares it and a file left by a process that died is seen as free (its lock ends with it).
@@ -27,7 +28,7 @@ from pathlib import Path
 FOLDER = Path(tempfile.gettempdir()) / "goulitclock-cores"
 TOOLS = {"ngspice", "openroad", "klayout", "magic", "netgen", "yosys", "iverilog", "vvp", "verilator"}
 POLL = 0.5                              # seconds between looks for a spare core
-PRIORITY = 2                            # a bench sets its own: the lock bench 0, the stress bench 1
+PRIORITY = 2                            # a bench sets its own: the lock, model and stress benches 0
 
 _base = threading.Lock()                # the bench's own core
 _registered = None                      # open file of this process's registration
@@ -124,11 +125,31 @@ def _register(folder):
                 _registered = _hold(folder / f"bench-{os.getpid()}")
 
 
+def _ticket(path):
+    """(priority, time, pid) of a wait or extra file, named KIND-PRIORITY-TIME-PID-N."""
+    kind, priority, stamp, pid, _ = path.name.split("-")
+    return int(priority), int(stamp), int(pid)
+
+
+def order(waiting, extras):
+    """Waiters in the order they take spare cores: by priority, then the waiter whose bench holds the
+    fewest spare cores, so that benches of one priority share them, then the longest waiting."""
+    held = {}
+    for path in extras:
+        pid = _ticket(path)[2]
+        held[pid] = held.get(pid, 0) + 1
+
+    def key(path):
+        priority, stamp, pid = _ticket(path)
+        return priority, held.get(pid, 0), stamp
+
+    return sorted(waiting, key=key)
+
+
 def _state(folder):
     benches = [path for path in folder.glob("bench-*") if _held(path)]
     extras = [path for path in folder.glob("extra-*") if _held(path)]
-    waiting = sorted((path for path in folder.glob("wait-*") if _held(path)),
-                     key=lambda path: tuple(int(part) for part in path.name.split("-")[1:3]))
+    waiting = order([path for path in folder.glob("wait-*") if _held(path)], extras)
     return {_pid_of(path) for path in benches}, len(extras), waiting
 
 

@@ -88,7 +88,7 @@ def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             sys.exit(f"lock: {name} is not set; run through signoff or make")
-    # the longest bench takes the spare cores first
+    # one of the long benches, which take spare cores first
     cores.PRIORITY = 0
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])

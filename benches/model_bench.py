@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import cores  # noqa: E402
 import deckrun  # noqa: E402
 from loop_decks import F_VCO, V_START, Bench, cpu_minutes  # noqa: E402
 from model import loop_fit, measure, noise  # noqa: E402
@@ -182,6 +183,8 @@ def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             sys.exit(f"model: {name} is not set; run through signoff or make")
+    # one of the long benches, which take spare cores first
+    cores.PRIORITY = 0
     bench = Bench(Path(os.environ["SIGNOFF_DIR"]) / "model", os.environ["SIGNOFF_HEADER"],
                   os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                   float(os.environ["SIGNOFF_VDDL"]), args.workers)

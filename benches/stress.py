@@ -348,8 +348,8 @@ def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         if not os.environ.get(name):
             sys.exit(f"stress: {name} is not set; run through signoff")
-    # the second longest bench takes the spare cores that the lock bench leaves
-    cores.PRIORITY = 1
+    # one of the long benches, which take spare cores first
+    cores.PRIORITY = 0
     corner = os.environ["SIGNOFF_CORNER"]
     bench = StressBench(Path(os.environ["SIGNOFF_DIR"]) / "stress", os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"], corner, float(os.environ["SIGNOFF_VDD"]),

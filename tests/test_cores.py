@@ -127,3 +127,23 @@ def test_a_garbled_registration_fails(tmp_path):
     with pytest.raises(ValueError):
         cores._state(tmp_path)
     handle.close()
+
+
+def test_a_bench_with_fewer_spare_cores_goes_first(tmp_path):
+    def named(kind, priority, stamp, pid):
+        path = tmp_path / f"{kind}-{priority}-{stamp}-{pid}-0"
+        path.write_text("")
+        return path
+    extras = [named("extra", 0, 1, 100), named("extra", 0, 2, 100)]
+    first = named("wait", 0, 3, 100)           # waited longest, its bench holds two
+    second = named("wait", 0, 4, 200)          # its bench holds none
+    low = named("wait", 2, 1, 300)              # a lower priority waits longest of all
+    assert cores.order([first, second, low], extras) == [second, first, low]
+    assert cores.order([low, second, first], []) == [first, second, low]
+
+
+def test_a_garbled_ticket_fails(tmp_path):
+    path = tmp_path / "wait-0-x-100-0"
+    path.write_text("")
+    with pytest.raises(ValueError):
+        cores.order([path], [])

@@ -47,16 +47,19 @@ commit a4067d8 with an empty HOME, on 8 cores with nothing else running (2026-12
 minutes (19 in the loop configuration's benches, 5 in its three planted faults and under a minute in the
 drawn core's configuration), and both configurations, the loop's and the drawn VCO core's, ended SIGNOFF
 OPEN. Every figure of the rows that cc9c4b3 already had came out the same as in its CI run, which took
-about 60 minutes on a busier machine.
+about 60 minutes on a busier machine. The newest clean-clone `.ci/run`, of 419aafb (2026-12-22, 8 cores,
+nothing else running), took 43.5 minutes with the benches' simulations held to the cores
+(`benches/cores.py`) and ended SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn core; the rows that
+name it come from that run.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
 | settling residual, last 16 of 500 cycles | within 30 ps | 6.19 ps | 21.85 ps | -0.44 ps | `lock`, settling run from vpre, extracted core, CI run of 5d898d7 |
-| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on the whole transistor deck |
-| model_agreement, largest difference over both settling runs | at most 20 % | 3.5 % | 8.0 % | 5.1 % | `lock`, model from the charge table against the settling runs |
-| power, both supplies, lane loads | at most 60 mW at typ | 54.62 mW | 42.52 mW | 69.12 mW | `lock`, early run, whole transistor deck, extracted core, CI run of 5d898d7 |
+| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (319, 319; +39.3, -40.6 ps) | 1 (320, 320; +39.7, -40.1 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs, extracted core, CI run of 419aafb |
+| model_agreement, largest difference over both settling runs | at most 20 % | 3.7 % | 7.2 % | 14.6 % | `lock`, model from the charge table against the settling runs, extracted core, CI run of 419aafb |
+| power, both supplies, lane loads | at most 60 mW at typ | 54.63 mW | not run | not run | `lock`, whole-deck power run at typ, extracted core, CI run of 419aafb (54.62 mW from the whole-deck early run in the CI run of 5d898d7; 42.52 and 69.12 mW at slow and fast there) |
 | band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.69 GHz | 14.20 / 14.08 GHz | 15.45 / 15.36 GHz | `vco`, extracted core, CI run of 3485c6e |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.09 / 16.93 GHz | 16.66 / 16.50 GHz | 17.56 / 17.42 GHz | `vco`, extracted core, CI run of 3485c6e |
@@ -70,21 +73,22 @@ Every missed row stands in `signoff/pending` with its best figure.
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
 | pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
 | ref_spur | at most -40 dBc | | -60.02 dBc (K_v 446 MHz/V) | | `pump`, ripple on the schematic, K_v of the extracted core, CI run of 3485c6e |
-| quad_error, 20 samples | at most 2 deg | | 0.066 to 2.685 deg (missed in 2) | | `quad`, schematic |
-| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.80 / 51.20 % | | `quad`, schematic |
+| quad_error, 20 samples | at most 2 deg | | 0.065 to 2.952 deg (missed in 1) | | `quad`, extracted core, CI run of 419aafb (0.066 to 2.685 deg, missed in 2, on the schematic core in the CI run of c92d1e0) |
+| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.92 / 51.08 % | | `quad`, extracted core, CI run of 419aafb |
 | bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz (missed) | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
 | peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
 | jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.377 ps | 1.339 ps | 0.385 ps | `model`, an estimate from the ISF and `.noise`, extracted core, CI run of 3485c6e |
 | cold_start | at most 30 us | 15.79 us | 15.79 us | 15.79 us | `model`, logic RTL against the model, CI run of 3485c6e |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
-| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.517 / 2.488 V at 125 C | `stress`, extracted core, CI run of 3485c6e |
-| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.186 / 0.930 / 1.404 V at 125 C | `stress`, extracted core, CI run of 3485c6e |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.514 / 2.488 V at 125 C | `stress`, extracted core, pump runs with the VCO as its control port, CI run of 419aafb |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.186 / 0.930 / 1.404 V at 125 C | `stress`, extracted core, CI run of 419aafb |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
+| lf_zero (own), the loop filter's zero 1/(2 pi R C1) | 270 to 500 kHz | 367.9 kHz | 298.5 kHz | 457.8 kHz | `lf`, AC runs of the filter alone, schematic, CI run of 419aafb |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
 | flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
-| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.098 / 0.473 / 11.11 / 0.071 ns | | | `flow`, OpenSTA with the flow's parasitics |
-| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.72 mW (missed) | | | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 59.45 mW | | | goal power_with_logic_mw, 54.62 mW of `lock` and 4.83 mW of `flow`, CI run of 5d898d7 |
+| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 6.973 / 0.480 / 11.36 / 0.082 ns | | | `flow`, OpenSTA with the flow's parasitics, CI run of 419aafb |
+| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.83 mW (missed) | | | `flow`, OpenSTA estimate, CI run of 419aafb |
+| power with the logic added | at most 60 mW at typ | 59.46 mW | | | goal power_with_logic_mw, 54.63 mW of `lock` and 4.83 mW of `flow`, CI run of 419aafb |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` on 3485c6e |
 | centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.907 GHz (band 6) | 15.897 GHz (band 2) | 15.979 GHz (band 11) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |

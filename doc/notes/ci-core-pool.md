@@ -24,3 +24,23 @@ stress 4); the flow runs on one core, because its tools are counted only as tool
 `tests/test_cores.py` checks the count (a bench's own tools are not counted twice, a tool of no bench
 is), the order of a first, a spare and a waiting run on two cores, the priority, a file left by a dead
 process, and a garbled file, which fails.
+
+## Figures
+
+The clean-clone `.ci/run` of 419aafb (2026-12-22, 8 cores, nothing else running) took 43.5 minutes: 39.2
+in the loop configuration's benches, 3.3 in its three faults and under a minute in the drawn core's
+configuration, with the load near 9 throughout. Against half their minutes:
+
+| bench | minutes | half | core-minutes |
+|---|---|---|---|
+| model typ, slow, fast | 16.5, 15.5, 18.4 | 15 | 15.8, 14.8, 17.5 |
+| lock typ, slow, fast | 18.2, 22.7, 30.4 | 30 | 32.5, 28.3, 33.8 |
+| stress | 17.3 | 20 | 14.5 |
+| flow | 27.8 (18.3 place and route, 9.5 DRC) | 30 | |
+| counter, pump, pumpmm, quad, vco, vcogain | at most 9.4, 5.1, 1.9, 0.9, 3.2, 6.8 | 15, 15, 10, 10, 10, 15 | |
+
+The model bench runs on its own core alone from the start, where every core is taken by a bench, and
+misses. Spare cores went to waiters in the order they began to wait, so the lock bench at typ took most
+of them and the bench at fast ran alone until typ and slow had ended. From the next commit a waiter
+whose bench holds fewer spare cores goes first within a priority, and the lock, model and stress benches
+share priority 0.
