@@ -47,10 +47,11 @@ commit a4067d8 with an empty HOME, on 8 cores with nothing else running (2026-12
 minutes (19 in the loop configuration's benches, 5 in its three planted faults and under a minute in the
 drawn core's configuration), and both configurations, the loop's and the drawn VCO core's, ended SIGNOFF
 OPEN. Every figure of the rows that cc9c4b3 already had came out the same as in its CI run, which took
-about 60 minutes on a busier machine. The newest clean-clone `.ci/run`, of 419aafb (2026-12-22, 8 cores,
-nothing else running), took 43.5 minutes with the benches' simulations held to the cores
-(`benches/cores.py`) and ended SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn core; the rows that
-name it come from that run.
+about 60 minutes on a busier machine. The clean-clone `.ci/run` of 419aafb (2026-12-22, 8 cores, nothing
+else running) took 43.5 minutes with the benches' simulations held to the cores (`benches/cores.py`) and
+ended SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn core; the rows that name it come from that
+run. The run of d4a0a0b, with spare cores shared between the long benches, took 38.5 minutes, and
+signoff's table of figures (spec/values.csv) came out the same as in the run of 419aafb.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |
@@ -67,7 +68,7 @@ Every missed row stands in `signoff/pending` with its best figure.
 | vco_kv_span (own), local K_v over the locking range | at most 2 | 1.765 | 1.468 | 1.954 | `vcogain`, extracted core, CI run of 5d898d7 |
 | vco_reach (own), band steps over the window | at least 2.5 | 2.70 | 2.78 | 2.90 | `vcogain`, extracted core, CI run of 5d898d7 |
 | vco_port_pole (own), control port | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | `vcogain`, AC run, extracted core, CI run of 5d898d7 |
-| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.607 (missed) | 0.181 (missed) | 0.658 (missed) | `vcogain`, extracted core, CI run of 5d898d7 |
+| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.607 (missed) | 0.181 (missed) | 0.663 (missed) | `vcogain`, extracted core, CI run of d4a0a0b (0.658 at fast in the CI run of 5d898d7) |
 | static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
 | static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |

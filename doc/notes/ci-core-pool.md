@@ -44,3 +44,9 @@ misses. Spare cores went to waiters in the order they began to wait, so the lock
 of them and the bench at fast ran alone until typ and slow had ended. From the next commit a waiter
 whose bench holds fewer spare cores goes first within a priority, and the lock, model and stress benches
 share priority 0.
+
+The clean-clone `.ci/run` of d4a0a0b (2026-12-22, 8 cores, nothing else running), with spare cores
+shared, took 38.5 minutes: 34.8 in the loop configuration's benches and 2.8 in its faults. The lock bench
+took 21.1, 19.8 and 24.1 minutes at typ, slow and fast, the stress bench 14.7, the flow 24.5 (17.4 place
+and route, 7.1 DRC) and the counter at most 9.4; the model bench took 13.7, 15.2 and 17.4 of its 30
+minutes, still over half at typ and fast (signoff/pending, ci-wall-time).
