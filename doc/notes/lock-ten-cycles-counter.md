@@ -18,8 +18,8 @@ in place, started as the early run, over its second and third reference cycles.
 
 ## Figures
 
-`signoff sim` of the lock bench at typ on the schematic of every block but the extracted VCO core,
-2026-12-22, beside two other simulations and the end of a CI run:
+`signoff sim` of the lock bench at typ on the code committed as 3aef445, the extracted VCO core and the
+schematic of every other block, 2026-12-22, beside two other simulations and the end of a CI run:
 
 | | whole deck (CI run of f62542c) | counter replaced |
 |---|---|---|

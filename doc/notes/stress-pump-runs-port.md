@@ -18,7 +18,9 @@ bias block's outputs other than itail read the same to ten digits with either (o
 
 ## Figures
 
-`signoff sim` of the stress bench at fast and 125 C, on an otherwise idle 8-core machine:
+`signoff sim` of the stress bench at fast and 125 C on the code committed as 419aafb (the extracted VCO
+core, the schematic of every other block), on an otherwise idle 8-core machine; the clean-clone CI runs
+of 419aafb and d4a0a0b gave the same rating figures:
 
 | | VCO in the pump runs (CI run of f62542c) | control port in its place |
 |---|---|---|
