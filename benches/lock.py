@@ -59,8 +59,7 @@ def cycle_checks(bench, name, aim):
     wave = measure.read_wrdata(bench.folder / name / "pll.dat")
     ref, fb = loop_edges(wave, bench.vddl)
     tank = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
-    result = measure.ten_cycles(ref, fb, tank, (wave["time"], wave["v(vi)"]), aim, T_REF, CYCLES, RATIO)
-    return result, wave
+    return measure.ten_cycles(ref, fb, tank, (wave["time"], wave["v(vi)"]), aim, T_REF, CYCLES, RATIO)
 
 
 # SETTLING
@@ -167,7 +166,7 @@ def main():
 
     checks = {}
     for name, aim in aims.items():
-        checks[name], _ = cycle_checks(bench, f"pll_{name}", aim)
+        checks[name] = cycle_checks(bench, f"pll_{name}", aim)
         result = checks[name]
         print(f"# {name}: ten cycles on transistors, ref aimed {abs(aim) * 1e12:.0f} ps "
               f"{'ahead of' if aim > 0 else 'behind'} the warm-up's first fb edge")

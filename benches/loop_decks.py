@@ -141,9 +141,7 @@ class Bench:
         return f"xbias vdd 0 vddl high {vb} {it} vbase itail iref vpre vwell bias"
 
     def bias_lines(self, pins):
-        return (f"{self.bias_instance(pins)}\n"
-                "xitail itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; stands for the VCO's tail mirror input, "
-                "its diode master xmd")
+        return f"{self.bias_instance(pins)}\n{TAIL_INPUT}"
 
     def vco_instance(self, pins):
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
@@ -772,6 +770,11 @@ cwvc vc 0 5f ; estimate, as in pll
         if any(not np.isfinite(value) or value <= 0 for value in result.values()):
             raise measure.MeasureError(f"the filter fit gave {result}")
         return result
+
+
+# The VCO's tail mirror input, for the decks that hold the bias block without the VCO.
+TAIL_INPUT = ("xitail itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; stands for the VCO's tail mirror input, "
+              "its diode master xmd")
 
 
 # THE LOOP WITHOUT THE COUNTER

@@ -20,6 +20,7 @@ import cores  # noqa: E402
 import deckrun  # noqa: E402
 import lock  # noqa: E402
 from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
+from loop_decks import TAIL_INPUT  # noqa: E402
 from model import measure, ratings  # noqa: E402
 
 IP_CELLS = set(deckrun.LEAVES) | {"vco", "pll"}
@@ -263,7 +264,7 @@ rholdi holdi vi 10"""
         body = f"""{codes}
 {self.reference(ref_delay, stop)}
 {self.bias_line(pins)}
-xitail itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; stands for the VCO's tail mirror input, its diode master xmd
+{TAIL_INPUT}
 * bench aid: the VCO's control port, as the lock bench's settling runs present it
 rport vc portgate {port[0]:.6g}
 cport portgate 0 {port[1]:.6g}
