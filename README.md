@@ -50,8 +50,8 @@ OPEN. Every figure of the rows that cc9c4b3 already had came out the same as in 
 about 60 minutes on a busier machine. The clean-clone `.ci/run` of 419aafb (2026-12-22, 8 cores, nothing
 else running) took 43.5 minutes with the benches' simulations held to the cores (`benches/cores.py`) and
 ended SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn core; the rows that name it come from that
-run. The run of d4a0a0b, with spare cores shared between the long benches, took 38.5 minutes, and
-signoff's table of figures (spec/values.csv) came out the same as in the run of 419aafb.
+run. The runs of d4a0a0b and 3ed1dee, with spare cores shared between the long benches, took 38.5 and
+36.2 minutes, and signoff's table of figures (spec/values.csv) came out the same as in the run of 419aafb.
 Every missed row stands in `signoff/pending` with its best figure.
 
 | row | limit | typ | slow | fast | run, source |

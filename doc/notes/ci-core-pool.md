@@ -50,3 +50,8 @@ shared, took 38.5 minutes: 34.8 in the loop configuration's benches and 2.8 in i
 took 21.1, 19.8 and 24.1 minutes at typ, slow and fast, the stress bench 14.7, the flow 24.5 (17.4 place
 and route, 7.1 DRC) and the counter at most 9.4; the model bench took 13.7, 15.2 and 17.4 of its 30
 minutes, still over half at typ and fast (signoff/pending, ci-wall-time).
+
+The clean-clone `.ci/run` of 3ed1dee (the same code with the tail-input stand-in in one constant) took
+36.2 minutes: lock 20.8, 18.3 and 21.4, stress 12.8, flow 22.8, counter at most 8.4, and the model bench
+11.4, 13.5 and 15.0 at slow, typ and fast, so it sits at half its minutes at fast; the spread between
+the two runs, 2.4 minutes at fast, comes from which runs share the machine with it.
