@@ -53,5 +53,5 @@ minutes, still over half at typ and fast (signoff/pending, ci-wall-time).
 
 The clean-clone `.ci/run` of 3ed1dee (the same code with the tail-input stand-in in one constant) took
 36.2 minutes: lock 20.8, 18.3 and 21.4, stress 12.8, flow 22.8, counter at most 8.4, and the model bench
-11.4, 13.5 and 15.0 at slow, typ and fast, so it sits at half its minutes at fast; the spread between
-the two runs, 2.4 minutes at fast, comes from which runs share the machine with it.
+11.4, 13.5 and 15.0 at slow, typ and fast, so it sits at half its minutes at fast. The two runs differed
+by 2.4 minutes at fast; the cause of that spread was not examined.
