@@ -1176,6 +1176,25 @@ REF_SWING = 0.4
 DIV2_SWING = 0.35                       # a leg, peak to peak, 440 ohm at 0.8 mA
 DIVQ_SWING = 0.36                       # a leg, peak to peak, from the divq notes
 PUSH_STEP = 4                           # code step of the pushing runs
+CODE_TOP = 15
+
+
+def sensitivity_codes(vb, it, step=PUSH_STEP):
+    """(vb, it) of the base run and of the two pushing runs, each moving one code from the base.
+
+    A code near the top steps down instead, so that it stays inside the DAC.
+    """
+    def moved(code):
+        return code + step if code + step <= CODE_TOP else code - step
+
+    return {"base": (vb, it), "vb": (moved(vb), it), "it": (vb, moved(it))}
+
+
+def sensitivity_benches(folder, header, netlist, values):
+    """Loaded VCO benches at the lock bench's codes and at each pushing run's codes."""
+    lock = _bench_module()
+    return {name: vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], *pair)
+            for name, pair in sensitivity_codes(lock.VB_CODE, lock.IT_CODE).items()}
 JITTER_RUN = dict(kicks=20, spacing=8, steps=60, bias_points=32)
 
 
@@ -1282,11 +1301,8 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
     if not 0.8 * target < f_vco < 1.2 * target:
         raise NoiseError(f"the tuning table gives {f_vco:.4g} Hz at band {band}, far from {target:.4g} Hz")
 
-    def bench_at(vb, it):
-        return vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], vb, it)
-
-    lock = _bench_module()
-    base = bench_at(lock.VB_CODE, lock.IT_CODE)
+    benches = sensitivity_benches(folder, header, netlist, values)
+    base = benches["base"]
     seconds = []
 
     def vco_part():
@@ -1298,15 +1314,15 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
         latches, spent = latch_part(base, result.frequency, drive)
         seconds.append(spent)
         logs = {}
-        for name, bench, spectra in (("bias", base, True), ("bias_vb", bench_at(8 + PUSH_STEP, 8), False),
-                                     ("bias_it", bench_at(8, 8 + PUSH_STEP), False)):
+        for name, bench, spectra in (("bias", base, True), ("bias_vb", benches["vb"], False),
+                                     ("bias_it", benches["it"], False)):
             logs[name] = bench.run_one(bias_deck(bench, result.tail_volts, spectra), name)
             seconds.append(run_seconds(logs[name]))
         return result, logs, latches
 
     def pushing_part():
         periods = {}
-        for name, bench in (("push_vb", bench_at(8 + PUSH_STEP, 8)), ("push_it", bench_at(8, 8 + PUSH_STEP)),
+        for name, bench in (("push_vb", benches["vb"]), ("push_it", benches["it"]),
                             ("push_base", base)):
             log = bench.run_one(period_deck(bench, band, vc, 1 / f_vco), name)
             seconds.append(run_seconds(log))
@@ -1386,8 +1402,9 @@ def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, pe
     moved_it = expect_values(bias_logs["bias_it"], "tail_amps", 1)[0]
     if moved_vb == nominal["vbase_volts"] or moved_it == nominal["tail_amps"]:
         raise NoiseError("the bias codes did not move vbase or the tail current")
-    push_vb = (1 / periods["push_vb"] - vco.frequency) / (moved_vb - nominal["vbase_volts"])
-    push_it = (1 / periods["push_it"] - vco.frequency) / (moved_it - nominal["tail_amps"])
+    # against the period run at the base codes, the same deck with one code moved
+    push_vb = (1 / periods["push_vb"] - 1 / periods["push_base"]) / (moved_vb - nominal["vbase_volts"])
+    push_it = (1 / periods["push_it"] - 1 / periods["push_base"]) / (moved_it - nominal["tail_amps"])
     push_well = (1 / periods["push_well"] - 1 / periods["push_base"]) / WELL_STEP
     freqs, vbase_density = read_spectrum(folder / "bias" / "bias_vbase_noise.dat")
     freqs_tail, tail_density = read_spectrum(folder / "bias" / "bias_tail_noise.dat")

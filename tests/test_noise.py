@@ -231,3 +231,42 @@ def test_well_step_feeds_the_vco_through_a_series_source():
 def test_well_step_refuses_a_deck_without_one_wired_vco(deck):
     with pytest.raises(noise.NoiseError):
         noise.with_well_step(deck)
+
+
+# SENSITIVITY RUNS
+
+def _changed_lines(first, second):
+    return sorted(set(first.split("\n")) ^ set(second.split("\n")))
+
+
+def _pins_of(lines):
+    """Code pins named on the bias instance lines that differ between two decks."""
+    found = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "xbias":
+            found.add(tuple(fields[5:13]))
+    return found
+
+
+@pytest.mark.parametrize("vb, it", [(8, 5), (13, 5), (2, 14), (15, 15)])
+def test_each_sensitivity_run_moves_one_code_from_the_base(vb, it):
+    codes = noise.sensitivity_codes(vb, it)
+    assert codes["base"] == (vb, it)
+    assert codes["vb"][1] == it and abs(codes["vb"][0] - vb) == noise.PUSH_STEP
+    assert codes["it"][0] == vb and abs(codes["it"][1] - it) == noise.PUSH_STEP
+    assert all(0 <= code <= noise.CODE_TOP for pair in codes.values() for code in pair)
+
+
+@pytest.mark.parametrize("moved", ["vb", "it"])
+def test_the_pushing_and_bias_decks_differ_from_their_base_in_one_code_only(tmp_path, moved):
+    values = {"corner": "typ", "vdd": 1.8, "vddl": 1.2}
+    benches = noise.sensitivity_benches(tmp_path, "header.spice", "netlist.spice", values)
+    base, other = benches["base"], benches[moved]
+    for build in (lambda b: noise.period_deck(b, 6, 0.9, 62.5e-12), lambda b: noise.bias_deck(b, 0.4)):
+        changed = _changed_lines(build(base), build(other))
+        assert changed and all(line.startswith("xbias ") for line in changed)
+        (first, second) = sorted(_pins_of(changed))
+        differing = [index for index in range(8) if first[index] != second[index]]
+        side = range(0, 4) if moved == "vb" else range(4, 8)
+        assert differing and all(index in side for index in differing)
