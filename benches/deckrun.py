@@ -1,6 +1,7 @@
 """Writing and running ngspice decks for the project's benches."""
 import os
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -71,6 +72,30 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+POLL = 0.5                              # seconds between looks at a running deck
+COST = "cost.txt"                       # core and wall seconds of a run, in its folder
+
+
+def reap(process):
+    """Core seconds of a child that has ended (its exit status set on `process`), or None while it runs."""
+    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+    if pid == 0:
+        return None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_costs(folder):
+    """{run folder: (core seconds, wall seconds)} of every run under `folder`."""
+    costs = {}
+    for path in sorted(Path(folder).rglob(COST)):
+        fields = path.read_text().split()
+        if len(fields) != 2:
+            raise SimulationError(f"{path}: garbled cost record {fields}")
+        costs[str(path.parent.relative_to(folder))] = (float(fields[0]), float(fields[1]))
+    return costs
+
+
 def run(deck, folder, name="deck", stops=False):
     """Run a deck in its own folder, on a core that cores.core hands out; return the log text, or raise
     on any failure.
@@ -89,20 +114,22 @@ def run(deck, folder, name="deck", stops=False):
     fallback = SimulationError(f"{folder / name}.sp: the operating point could not be simulated "
                                "without the transient fallback")
     with cores.core(), open(log_path, "w") as log, open(log_path, errors="replace") as tail:
+        started = time.time()
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
         seen = ""
         while True:
-            try:
-                process.wait(timeout=2)
+            used = reap(process)
+            if used is not None:
                 break
-            except subprocess.TimeoutExpired:
-                # only the text written since the last look, with a line's overlap for a split match
-                seen = seen[-80:] + tail.read()
-                if "transient op started" in seen.lower():
-                    process.kill()
-                    process.wait()
-                    raise fallback from None
+            time.sleep(POLL)
+            # only the text written since the last look, with a line's overlap for a split match
+            seen = seen[-80:] + tail.read()
+            if "transient op started" in seen.lower():
+                process.kill()
+                process.wait()
+                raise fallback from None
+        (folder / COST).write_text(f"{used:.2f} {time.time() - started:.2f}\n")
     text = log_path.read_text(errors="replace")
     if "transient op started" in text.lower():
         raise fallback
