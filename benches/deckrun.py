@@ -96,6 +96,130 @@ def run_costs(folder):
     return costs
 
 
+# INNER NODES
+# ngspice takes a node such as xcore.well1p that names no net of the instance for a new node of its own, so
+# a net renamed inside vco_core would leave the estimate on it floating. Such a deck is refused before it runs.
+
+CORE = "vco_core"
+
+
+def statements(text):
+    """Element and dot lines of a netlist with continuations joined, comments and control blocks dropped."""
+    lines = []
+    control = False
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        word = line.lower().split()[0] if line else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control or not line or line.startswith("*"):
+            continue
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def included_statements(deck, folder):
+    """Statements of a deck, less its title, and of every file that it reaches by .include, each file once."""
+    found = statements(deck.split("\n", 1)[1] if "\n" in deck else "")
+    pending = [(line, Path(folder)) for line in found]
+    seen = set()
+    while pending:
+        line, base = pending.pop()
+        words = line.split()
+        if words[0].lower() not in (".include", ".inc") or len(words) < 2:
+            continue
+        name = Path(words[1].strip("'\""))
+        candidates = [name] if name.is_absolute() else [Path(folder) / name, base / name]
+        path = next((candidate.resolve() for candidate in candidates if candidate.is_file()), None)
+        if path is None:
+            raise SimulationError(f"{name}, included by the deck, is missing")
+        if path in seen:
+            continue
+        seen.add(path)
+        more = statements(path.read_text(errors="replace"))
+        found += more
+        pending += [(statement, path.parent) for statement in more]
+    return found
+
+
+def scopes(lines):
+    """{subcircuit name: its statements} of a netlist, the top level under None, in lower case.
+
+    A second definition of a subcircuit is read into its own scope and left out, except for vco_core.
+    """
+    found = {None: []}
+    inside = []
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            if words[1] == CORE and CORE in found:
+                raise SimulationError(f"the deck defines {CORE} more than once")
+            name = words[1] if words[1] not in found else (words[1], index)
+            inside.append(name)
+            found[name] = [line.lower()]
+        elif words[0] == ".ends" and inside:
+            inside.pop()
+        else:
+            found[inside[-1] if inside else None].append(line.lower())
+    return found
+
+
+def instances(statements):
+    """(instance name, subcircuit name) of every subcircuit instance among `statements`."""
+    pairs = []
+    for line in statements:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].startswith("x") and len(words) > 1:
+            pairs.append((words[0], words[-1]))
+    return pairs
+
+
+def core_nodes(statements):
+    """Ports and nets of a vco_core definition."""
+    nodes = set(statements[0].split()[2:])
+    for line in statements[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].startswith("."):
+            nodes.update(words[1:3] if words[0][0] in "rcldvi" else words[1:5] if words[0][0] == "m"
+                         else words[1:-1])
+    return nodes
+
+
+def check_inner_nodes(deck, folder):
+    """Refuse a deck that names a node inside a vco_core instance (xcore.well1p) which its vco_core lacks.
+
+    Only the levels that the deck instantiates are read, so a deck that includes vco.sp without the VCO
+    passes without a core.
+    """
+    levels = scopes(included_statements(deck, folder))
+    reached = [None]
+    for scope in reached:
+        for _, subcircuit in instances(levels[scope]):
+            if subcircuit in levels and subcircuit not in reached:
+                reached.append(subcircuit)
+    named = set()
+    for scope in reached:
+        cores = {name for name, subcircuit in instances(levels[scope]) if subcircuit == CORE}
+        for line in levels[scope]:
+            if not line.startswith("."):
+                for word in line.split()[1:]:
+                    prefix, dot, rest = word.partition(".")
+                    if dot and prefix in cores and "=" not in word:
+                        named.add(rest)
+    if not named:
+        return
+    if CORE not in levels:
+        raise SimulationError(f"the deck names nodes inside {CORE} but holds no {CORE}")
+    missing = sorted(named - core_nodes(levels[CORE]))
+    if missing:
+        raise SimulationError(f"{CORE} has no node {', '.join(missing)}, which the deck names by its path")
+
+
 def run(deck, folder, name="deck", stops=False):
     """Run a deck in its own folder, on a core that cores.core hands out; return the log text, or raise
     on any failure.
@@ -109,6 +233,7 @@ def run(deck, folder, name="deck", stops=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
+    check_inner_nodes(deck, folder)
     env = dict(os.environ, PDK="ihp-sg13g2")
     log_path = folder / f"{name}.log"
     fallback = SimulationError(f"{folder / name}.sp: the operating point could not be simulated "

@@ -42,8 +42,6 @@ xpkdet vdd vss vddl tp tn thr4 thr3 thr2 thr1 thr0 pkclk cmp pkdet
 xcounter vddl vss fbx refx start cntclr q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok counter
 
 * WIRE LOAD ESTIMATES
-cwcp cp vss 8f ; estimate, collector to divq route
-cwcn cn vss 8f ; estimate
 cwip ip vss 10f ; estimate, divq to lane buffer and div2
 cwin in vss 10f ; estimate
 cwqp qp vss 10f ; estimate

@@ -4,6 +4,7 @@ xtank tp tn vbase coil
 xfeed cp cn vdd choke
 xwells vss xcore.well1p xcore.well1n xcore.well2p xcore.well2n xcore.well3p xcore.well3n
 + xcore.well4p xcore.well4n xcore.well5p xcore.well5n vco_wells
+xroutes vss tp tn cp cn vco_routes
 .ends vco
 
 * ESTIMATES
@@ -23,3 +24,18 @@ cwell4n well4n vss 10f ; estimate, n-well junction, 13 fingers
 cwell5p well5p vss 10f ; estimate, n-well junction, 12 fingers
 cwell5n well5n vss 10f ; estimate, n-well junction, 12 fingers
 .ends vco_wells
+
+* WIRE LOAD ESTIMATES
+* The routes that leave the drawn core, until they are drawn. The coil sits below the core on the tank axis
+* and divq (with the choke's ends) beside its right edge, level with the collector channel, each 20 um
+* outside the cell. Capacitance per length is from the kit's Magic rules (nominal, to substrate, area plus
+* both edges): 2 um TopMetal2 68.8 aF/um, 1 um Metal3 74.7 aF/um, 0.5 um Metal3 68.7 aF/um.
+.subckt vco_routes vss tp tn cp cn
+cwtp tp vss 9.6f ; estimate, tp to the coil, 140 um of 2 um TopMetal2 from the tank track down over the bank
+cwtn tn vss 9.6f ; estimate, tn to the coil, as tp
+cwtpn tp tn 1.6f ; estimate, tp beside tn over 140 um at 17.8 um, TopMetal2 sidewall 11.5 aF/um
+cwkp tp vss 1.4f ; estimate, pkdet tap from the coil route, 20 um of 0.5 um Metal3
+cwkn tn vss 1.4f ; estimate, pkdet tap, as tp
+cwcp cp vss 15.4f ; estimate, cp to divq and the choke, 206 um of 1 um Metal3 along the collector channel
+cwcn cn vss 15.4f ; estimate, cn matched to cp
+.ends vco_routes

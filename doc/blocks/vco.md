@@ -334,6 +334,12 @@ Magic extraction rules give n-well no capacitance (their n-well values are marke
 the estimates stand beside the extracted core too. The extraction puts only 7 to 12.5 fF of wiring on
 each well.
 
+The routes that leave the cell are estimated in `vco.sp` too, in subcircuit `vco_routes`, so every deck
+that holds the VCO carries them. They are tp and tn to the coil below the core (140 um of TopMetal2, 9.6 fF
+each and 1.6 fF between them, with 1.4 fF a side for the pkdet tap) and cp and cn to divq and the choke
+beside the right edge (206 um of Metal3, 15.4 fF each). The tuning table above predates them. With them the
+top at slow and 125 C reads 16.205 GHz, under 16.4 GHz (note "VCO: route loads outside the core").
+
 The pair's Nx = 4 devices are each drawn as four of the kit's Nx = 1 cells side by side, and the
 extraction merges them back into one npn13G2 with Nx = 4.
 
