@@ -30,7 +30,7 @@ IT_CODES = (8, 12)
 NARROW = {("typ", 0): (8,), ("typ", 15): (8,)}  # tail codes of the bands swept at one code only
 CONTROL = 0.9                           # middle of the window, where the band search leaves vc
 # A lighter ISF run than the jitter estimate's, so that the sweep fits in an hour on three processes.
-SWEEP_RUN = dict(kicks=12, spacing=9, steps=60, bias_points=32)
+SWEEP_RUN = dict(kicks=12, spacing=9, steps=noise.JITTER_STEPS, bias_points=32)
 SMALL_SWEEP = ((("typ", (7,)),), VB_CODES, IT_CODES)
 
 # RESET TARGET

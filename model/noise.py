@@ -13,7 +13,9 @@ BOLTZMANN = 1.380649e-23
 LABEL = "estimate from the impulse sensitivity function and .noise (ngspice has no periodic noise analysis)"
 
 # ISF RUN
-STEPS_PER_CYCLE = 100                   # trap, default of the ISF run
+JITTER_STEPS = 200                      # trap steps a cycle in every run that feeds the jitter
+FREQUENCY_STEPS = 50                    # and in every run that reads a frequency
+STEPS_PER_CYCLE = JITTER_STEPS
 WARM_CYCLES = 20                        # tank and bias settle before the first kick
 SETTLE_CYCLES = 5                       # amplitude and AM-to-PM transient after a kick
 KICK_CHARGE = 10e-15                    # about 0.03 rad, inside the linear range and well above the solver's phase noise
@@ -250,7 +252,7 @@ def _pulse_source(name, node, kicks):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def period_deck(bench, band, vc, period, steps=40):
+def period_deck(bench, band, vc, period, steps=FREQUENCY_STEPS):
     """40 cycles of the loaded VCO; the period is read over cycles 20 to 36.
 
     The pushing is the difference of two such runs, so their common error from the coarse step cancels.
@@ -479,7 +481,7 @@ cwref ref 0 8f ; estimate, as in pll"""
 rrefsrc refsrc refin 50 noisy=0
 {loads}
 .options method=trap
-.tran {period / 100:.4e} {6 * period:.4e} 0 {period / 100:.4e}
+.tran {period / JITTER_STEPS:.4e} {6 * period:.4e} 0 {period / JITTER_STEPS:.4e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -1055,7 +1057,7 @@ def collector_drive(wave, start, stop):
     return drive
 
 
-def latch_tran_deck(bench, frequency, drive, cycles=24, steps=100):
+def latch_tran_deck(bench, frequency, drive, cycles=24, steps=JITTER_STEPS):
     period = 1 / frequency
     (common_p, swing_p), (common_n, swing_n) = drive["cp"], drive["cn"]
     body = f"""vckp cp 0 dc {common_p:.5f} sin({common_p:.5f} {swing_p:.5f} {frequency:.6e})
@@ -1195,7 +1197,7 @@ def sensitivity_benches(folder, header, netlist, values):
     lock = _bench_module()
     return {name: vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], *pair)
             for name, pair in sensitivity_codes(lock.VB_CODE, lock.IT_CODE).items()}
-JITTER_RUN = dict(kicks=20, spacing=8, steps=60, bias_points=32)
+JITTER_RUN = dict(kicks=20, spacing=8, steps=JITTER_STEPS, bias_points=32)
 
 
 @dataclass

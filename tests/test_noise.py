@@ -270,3 +270,22 @@ def test_the_pushing_and_bias_decks_differ_from_their_base_in_one_code_only(tmp_
         differing = [index for index in range(8) if first[index] != second[index]]
         side = range(0, 4) if moved == "vb" else range(4, 8)
         assert differing and all(index in side for index in differing)
+
+
+# STEPS A CYCLE
+
+def _largest_step(deck):
+    fields = [line.split() for line in deck.split("\n") if line.startswith(".tran ")]
+    assert len(fields) == 1
+    return float(fields[0][4])
+
+
+@pytest.mark.parametrize("period", [62.5e-12, 2e-9])
+def test_jitter_and_frequency_runs_keep_their_steps_a_cycle(tmp_path, period):
+    bench = noise.vco_bench(tmp_path, "header.spice", "netlist.spice", "typ", 1.8, 1.2, 8, 5)
+    kicks = noise.kick_plan(period, 4, 8)
+    isf = noise.isf_deck(bench, 6, 0.9, kicks, 40 * period, period, noise.JITTER_RUN["steps"])
+    assert _largest_step(isf) == pytest.approx(period / 200, rel=1e-3)
+    assert _largest_step(noise.period_deck(bench, 6, 0.9, period)) == pytest.approx(period / 50, rel=1e-3)
+    transient, _ = noise.refbuf_decks(bench, 1 / period, 0.4)
+    assert _largest_step(transient) == pytest.approx(period / 200, rel=1e-3)
