@@ -4,6 +4,7 @@ import concurrent.futures
 import copy
 import heapq
 import itertools
+import math
 import os
 import resource
 import sys
@@ -20,18 +21,25 @@ import cores  # noqa: E402
 import deckrun  # noqa: E402
 import lock  # noqa: E402
 from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
-from loop_decks import TAIL_INPUT  # noqa: E402
+from loop_decks import TAIL_INPUT, TUNE_KICK  # noqa: E402
 from model import measure, ratings  # noqa: E402
 
 IP_CELLS = set(deckrun.LEAVES) | {"vco", "pll"}
 SWEEP_BAND = 0                          # every bank switch off: the largest swing and the most stressed switches
 STRONGEST = 15
-VCO_STOP = 3e-9
-LOOP_CYCLES = 3
+# The swing draws more base current than the bias amplifier's pull-up gives, and the amplifier's
+# slow recovery, slower the higher the base code, sets how long a VCO run's peaks keep rising. Each run
+# lasts VCO_MARGIN times the time at which its peaks last rose 2 mV in 2 ns at fast and 125 C, read at
+# base codes 0, 8 and 15 (tail code 15, vc 0.9 V) and at each vc rail, and interpolated between codes.
+VCO_SETTLED = {0: 19.0e-9, 8: 24.6e-9, 15: 40.4e-9}
+RAIL_SETTLED = {"0": 27.6e-9, "vdd": 34.4e-9}
+VCO_MARGIN = 1.2
+LOOP_CYCLES = 7                         # the chain's peaks rose under 2 mV in 2 ns from 12.1 ns
 PUMP_CYCLES = 5
 ENABLE_AT = 20e-9
 ENABLE_STOP = 3e-6
 RAMP = 1e-6
+DC_SPAN = 100e-9                        # settling span of the enable and ramp runs, 50 of their steps
 MEAN_CYCLES = 4                         # whole cycles of the tank, the 8 GHz outputs and the 4 GHz div2 alike
 FAR = 0.75                              # share of the reference period that up or dn stays on, clear of the reset
 
@@ -132,14 +140,14 @@ write stress.raw
                             + "\n.control\nset filetype=binary", 1)
         return dict(deck=deck, devices=devices)
 
-    def vco_run(self, band, vc):
+    def vco_run(self, band, vc, stop):
         body = f"""{self.loaded_vco(band)}
 vcontrol vcsrc 0 {vc}
 rcontrol vcsrc vc 100
 {KICK}
 {self.nodeset()}
 .options method=trap
-.tran {STEP:.4e} {VCO_STOP:.4e}"""
+.tran {STEP:.4e} {stop:.4e}"""
         return self.saved(f"stress: vco at band {band}, vb {self.vb}, it {self.it}, vc {vc}", body)
 
     def enable_run(self, band, ramp):
@@ -304,6 +312,16 @@ def ip_devices(deck):
     return devices
 
 
+def vco_stop(settled):
+    """Run length from a settling time, rounded up to whole nanoseconds."""
+    return 1e-9 * math.ceil(round(VCO_MARGIN * settled * 1e9, 6))
+
+
+def code_settled(vb):
+    codes = sorted(VCO_SETTLED)
+    return float(np.interp(vb, codes, [VCO_SETTLED[code] for code in codes]))
+
+
 def tank_window(wave):
     """MEAN_CYCLES periods of the tank where it oscillates, else of the nominal 16 GHz."""
     if "tp" in wave and "tn" in wave:
@@ -314,7 +332,24 @@ def tank_window(wave):
     return MEAN_CYCLES / F_VCO
 
 
+def settle_rule(name):
+    """Span and peak that a run's settling is judged on: (span, running).
+
+    The enable and ramp runs end at their DC point with 2 ns steps, so a 2 ns span holds one or two
+    points and they are judged over DC_SPAN. The counter's peaks are single edges that differ from cycle
+    to cycle with its count, so its drift is what the last reference period added to the run's peak.
+    """
+    if name in ("enable", "ramp"):
+        return DC_SPAN, False
+    if name == "counter":
+        return ratings.SETTLE_SPAN, True
+    if name.startswith(("vco_", "pump_")) or name in ("chain", "loop"):
+        return ratings.SETTLE_SPAN, False
+    raise measure.MeasureError(f"no settling rule for run {name}")
+
+
 def measure_run(bench, name, run):
+    """Worst device of each figure over the whole run, and the drift of each figure's peak."""
     wave = ratings.read_raw(bench.folder / name / "stress.raw")
     window = tank_window(wave)
     if name.startswith("pump"):
@@ -328,7 +363,20 @@ def measure_run(bench, name, run):
             if pulse == wanted and share < FAR - 0.15:
                 raise measure.MeasureError(f"{name}: {pulse} was on for {100 * share:.0f} % of the cycle, "
                                            f"not about {100 * FAR:.0f} %")
-    return ratings.worst(run["devices"], wave, window, name)
+    span, running = settle_rule(name)
+    settling = ratings.settling(run["devices"], wave, window, span, running=running)
+    return ratings.worst(run["devices"], wave, window, name), settling
+
+
+def settle_line(name, settling):
+    volts, _, figure = ratings.worst_drift({name: settling})
+    span, running = settle_rule(name)
+    times = [start for _, start in settling.values()]
+    peak = "running peak" if running else "peak"
+    line = f"# {name}: {peak} rose {1e3 * volts:+.2f} mV ({figure}) over the last {span * 1e9:g} ns"
+    if None in times:
+        return line + ", still rising"
+    return line + f", under {1e3 * ratings.SETTLE_LIMIT:g} mV from {max(times) * 1e9:.1f} ns"
 
 
 def chosen(runs, keys):
@@ -361,13 +409,17 @@ def main():
     # CODE SWEEP, ALONGSIDE THE BAND SEARCH
     bench.bias_nodeset()
     runs = {}
+    stops = {f"vco_vb{vb}": vco_stop(code_settled(vb)) for vb in range(16)}
     for vb in range(16):
-        runs[f"vco_vb{vb}"] = bench.with_codes(vb, STRONGEST).vco_run(SWEEP_BAND, V_START)
+        runs[f"vco_vb{vb}"] = bench.with_codes(vb, STRONGEST).vco_run(SWEEP_BAND, V_START, stops[f"vco_vb{vb}"])
     for rail, vc in (("0", 0.0), ("vdd", bench.vdd)):
-        runs[f"vco_vc{rail}"] = bench.vco_run(SWEEP_BAND, vc)
+        stops[f"vco_vc{rail}"] = vco_stop(RAIL_SETTLED[rail])
+        runs[f"vco_vc{rail}"] = bench.vco_run(SWEEP_BAND, vc, stops[f"vco_vc{rail}"])
     runs = chosen(runs, args.only)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=64)
-    jobs = {name: pool.submit(bench.run_one, run["deck"], name) for name, run in runs.items()}
+    # longest first, so that the last runs to start are short ones
+    jobs = {name: pool.submit(bench.run_one, runs[name]["deck"], name)
+            for name in sorted(runs, key=lambda name: -stops[name])}
 
     # The band search runs one deck at a time and goes ahead of every waiting run.
     searching = bench.with_codes(lock.VB_CODE, lock.IT_CODE)
@@ -405,7 +457,9 @@ def main():
     for job in jobs.values():
         job.result()
     pool.shutdown()
-    results = {name: measure_run(bench, name, run) for name, run in runs.items()}
+    measured = {name: measure_run(bench, name, run) for name, run in runs.items()}
+    results = {name: found for name, (found, _) in measured.items()}
+    settled = {name: settling for name, (_, settling) in measured.items()}
 
     # FIGURES
     total = ratings.merge(results.values())
@@ -420,9 +474,22 @@ def main():
     for name, result in results.items():
         print(f"# {name}: " + ", ".join(f"{figure} {result[figure][0]:.3f}" for figure in ratings.FIGURES
                                          if figure in result))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu minutes of the simulations: {(used.ru_utime + used.ru_stime) / 60:.1f}")
+
+    # SETTLING
+    for name, settling in settled.items():
+        print(settle_line(name, settling))
+    volts, run, figure = ratings.worst_drift(settled)
+    print(f"# largest rise of a peak over its run's last span: {1e3 * volts:+.2f} mV of {figure} in run {run}")
+    print(f"drift_mv = {1e3 * volts:.2f}")
+    drifting = [name for name, settling in settled.items()
+                if ratings.worst_drift({name: settling})[0] >= ratings.SETTLE_LIMIT]
+
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"bench_cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in used) / 60:.1f}")
     print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
+    if drifting:
+        sys.exit(f"stress: peaks still rising by {1e3 * ratings.SETTLE_LIMIT:g} mV or more in "
+                 + ", ".join(drifting))
 
 
 if __name__ == "__main__":

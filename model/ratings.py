@@ -238,6 +238,21 @@ def sliding_mean(time, value, window):
 
 # STRESS
 
+def device_traces(device, wave, window):
+    """Each figure of one device along the run: name to (time, volts)."""
+    volts = {terminal: node_voltage(wave, node) for terminal, node in device.nodes.items()}
+    time = wave["time"]
+    if device.kind in ("lv_mos", "hv_mos"):
+        pairs = (volts["g"] - volts["s"], volts["g"] - volts["d"], volts["d"] - volts["s"])
+        return {f"{device.kind}_max_v": (time, np.max(np.abs(pairs), axis=0))}
+    return {
+        "hbt_vcb_max_v": (time, volts["c"] - volts["b"]),
+        "hbt_veb_rev_max_v": (time, volts["e"] - volts["b"]),
+        "hbt_vce_mean_max_v": (time[time >= time[0] + window],
+                               sliding_mean(time, volts["c"] - volts["e"], window)),
+    }
+
+
 def device_stress(device, wave, window):
     """Figures of one device: name to (volts, what set it)."""
     volts = {terminal: node_voltage(wave, node) for terminal, node in device.nodes.items()}
@@ -276,3 +291,84 @@ def merge(results):
             if name not in total or entry[0] > total[name][0]:
                 total[name] = entry
     return total
+
+
+# SETTLING
+# A run's rated peak is the worst device's value of a figure over a span of the run. The run has settled
+# when the peak over its last span rises less than SETTLE_LIMIT above the peak over the span before. A
+# falling peak has settled, because each figure is the peak of the whole run and so stands above it.
+# With running set, the peak is taken from the run's start instead, so that the drift is what the last
+# span added to it.
+
+SETTLE_SPAN = 2e-9                      # one reference period, 32 tank cycles
+SETTLE_LIMIT = 2e-3
+
+
+def envelopes(devices, wave, window):
+    """Worst device's value of each figure at every time point: name to (time, volts)."""
+    if not devices:
+        raise MeasureError("no rated device to measure")
+    if "time" not in wave:
+        raise MeasureError("the waveform has no time vector")
+    found = {}
+    for device in devices:
+        for name, (time, volts) in device_traces(device, wave, window).items():
+            if name in found:
+                found[name] = (time, np.maximum(found[name][1], volts))
+            else:
+                found[name] = (time, volts)
+    return found
+
+
+def drift(time, volts, span=SETTLE_SPAN, end=None, running=False):
+    """Peak over the span ending at `end` (the run's end) less the peak over the span before it."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise MeasureError("a trace needs matching time and value vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a trace holds a value that is not finite or a time that does not rise")
+    end = time[-1] if end is None else end
+    if span <= 0 or end - 2 * span < time[0] or end > time[-1]:
+        raise MeasureError(f"two {span:.3e} s spans before {end:.3e} s do not fit in the trace")
+    start = time[0] - 1.0 if running else end - 2 * span
+    late = (time > (start if running else end - span)) & (time <= end)
+    early = (time > start) & (time <= end - span)
+    if not late.any() or not early.any():
+        raise MeasureError(f"a {span:.3e} s span before {end:.3e} s holds no time point")
+    return float(np.max(volts[late]) - np.max(volts[early]))
+
+
+def settled_from(time, volts, span=SETTLE_SPAN, limit=SETTLE_LIMIT, running=False, step=None):
+    """Earliest end time, on a grid of `step`, from which the drift stays under `limit`; None if it
+    is not under it at the run's end."""
+    time = np.asarray(time, dtype=float)
+    step = span / 20 if step is None else step
+    if drift(time, volts, span, running=running) >= limit:
+        return None
+    ends = np.arange(time[-1], time[0] + 2 * span, -step)
+    found = ends[0]
+    for end in ends:
+        if drift(time, volts, span, end, running) >= limit:
+            break
+        found = end
+    return float(found)
+
+
+def settling(devices, wave, window, span=SETTLE_SPAN, limit=SETTLE_LIMIT, running=False):
+    """Drift of each figure's peak over the run's last span: name to (volts, settled from)."""
+    return {name: (drift(time, volts, span, running=running),
+                   settled_from(time, volts, span, limit, running))
+            for name, (time, volts) in envelopes(devices, wave, window).items()}
+
+
+def worst_drift(runs):
+    """Largest rise of any figure's peak: (volts, run, figure) from run to settling()."""
+    found = None
+    for run, figures in runs.items():
+        for name, (volts, _) in figures.items():
+            if found is None or volts > found[0]:
+                found = (volts, run, name)
+    if found is None:
+        raise MeasureError("no run reported its drift")
+    return found
