@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -201,8 +200,7 @@ def main():
     print(f"count = {figures['count']}")
     print(f"# count read {figures['hold_ns']:.0f} ns after done")
     print(current[0])
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# wall {time.time() - clock:.0f} s, cpu {children.ru_utime + children.ru_stime:.0f} s, one ngspice")
+    print(deckrun.cost_lines(clock))
 
 
 if __name__ == "__main__":

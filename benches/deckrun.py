@@ -1,5 +1,6 @@
 """Writing and running ngspice decks for the project's benches."""
 import os
+import resource
 import subprocess
 import time
 import tomllib
@@ -83,6 +84,14 @@ def reap(process):
         return None
     process.returncode = os.waitstatus_to_exitcode(status)
     return usage.ru_utime + usage.ru_stime
+
+
+def cost_lines(clock):
+    """The bench's wall minutes since `clock` and its core-minutes, itself and every child, as printed figures."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return f"bench_minutes = {(time.time() - clock) / 60:.2f}\nbench_cpu_minutes = {cpu / 60:.2f}"
 
 
 def run_costs(folder):

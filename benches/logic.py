@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import deckrun  # noqa: E402
 from tb.run import BenchError, run_cases, run_reset  # noqa: E402
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")) / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    began = time.process_time()
+    began = time.time()
 
     # RESET TEST
     unknown = run_reset(work)
@@ -31,8 +32,7 @@ def main():
     print(f"reset_unknown_outputs = {unknown}")
     print(f"cases = {len(outcome)}")
     print(f"failures = {len(failed)}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {time.process_time() - began + children.ru_utime + children.ru_stime:.0f} s")
+    print(deckrun.cost_lines(began))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+import types
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cores  # noqa: E402
 import deckrun  # noqa: E402
-from loop_decks import F_VCO, V_START, Bench, cpu_minutes  # noqa: E402
+from loop_decks import F_REF, F_VCO, RATIO, V_START, Bench, cpu_minutes  # noqa: E402
 from model import loop_fit, measure, noise  # noqa: E402
 from model.loop import BANDS  # noqa: E402
 from model_compare import TUNING_GRID, loop_blocks, loop_parameters, print_blocks  # noqa: E402
@@ -106,6 +107,15 @@ def model_main(bench):
     print(f"model_port_r_ohm = {port[0]:.0f}")
     print(f"# cpu after the VCO runs: {cpu_minutes():.1f} min")
 
+    # JITTER RUNS, ALONGSIDE THE BLOCK RUNS
+    # The noise runs need only the lock point of the tuning, so they start here and the estimate is put
+    # together once the pumps and filter are known.
+    tuned = types.SimpleNamespace(ratio=RATIO, f_ref=F_REF, tuning=tuning, frequency=tuning.frequency,
+                                  gain=tuning.gain)
+    outer = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    jitter_job = outer.submit(noise.jitter_runs, bench.header, bench.netlist, folder / "noise", tuned,
+                              workers=bench.workers)
+
     # PUMPS, PFD AND FILTER
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         blocks_job = pool.submit(loop_blocks, bench, V_START)
@@ -137,8 +147,7 @@ def model_main(bench):
 
     # JITTER
     try:
-        estimate = noise.estimate_jitter(bench.header, bench.netlist, folder / "noise", parameters,
-                                         workers=bench.workers)
+        estimate = noise.assemble_runs(jitter_job.result(), parameters)
     except Exception as error:
         print(f"# jitter: the noise estimate failed: {error}")
         failures.append("jitter")
@@ -147,6 +156,7 @@ def model_main(bench):
         for name, value in sorted(estimate.shares_ps.items(), key=lambda item: -item[1]):
             print(f"# jitter share {name}: {value:.3f} ps")
         print(f"jitter_ps = {estimate.total_ps:.3f}")
+    outer.shutdown()
     print(f"# cpu after the jitter estimate: {cpu_minutes():.1f} min")
 
     # COLD START

@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import deckrun  # noqa: E402
 from lock import STEP, Bench  # noqa: E402
 from model import measure  # noqa: E402
 
@@ -510,10 +510,6 @@ def supply_pushing(bench, band, vcs=(WINDOW[0], PORT_VC, WINDOW[1])):
     return found
 
 
-def cpu_line(clock):
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = children.ru_utime + children.ru_stime + time.process_time()
-    return f"# {cpu / 60:.2f} core-minutes, {(time.time() - clock) / 60:.2f} minutes wall"
 
 
 def main():
@@ -556,7 +552,7 @@ def main():
         print(f"f_high_ghz = {most / 1e9:.4f}")
         print(f"# smallest overlap between bands {worst} and {worst + 1}")
         print(f"overlap_min_mhz = {gaps[worst] / 1e6:.1f}")
-        print(cpu_line(clock))
+        print(deckrun.cost_lines(clock))
         return
 
     # LOCAL GAIN OVER THE LOCKING RANGE
@@ -593,7 +589,7 @@ def main():
     print(f"# largest share at vc {worst} V")
     print(f"push_mhz_v = {push / 1e6:.1f}")
     print(f"push_kv_ratio = {abs(push) / gain:.3f}")
-    print(cpu_line(clock))
+    print(deckrun.cost_lines(clock))
 
 
 if __name__ == "__main__":

@@ -243,6 +243,16 @@ def kick_plan(period, count, spacing):
     return kicks
 
 
+def node_plans(period, count, spacing):
+    """The kicks of kick_plan as one run a node, each run kicking its node at the same phases."""
+    per_node = count // 2
+    plans = {}
+    for offset, node in ((0.0, "tp"), (0.5, "cp")):
+        plans[node] = [Kick((WARM_CYCLES + slot * spacing + (slot + offset) / per_node) * period, KICK_CHARGE, node)
+                       for slot in range(per_node)]
+    return plans
+
+
 def _pulse_source(name, node, kicks):
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     points = ["0 0"]
@@ -414,13 +424,21 @@ def vco_noise(bench, band, vc, name, kicks=24, spacing=10, steps=STEPS_PER_CYCLE
     if not 0.5 * period_guess < period < 2 * period_guess:
         raise NoiseError(f"{name}: period {period:.4e} s is not an oscillation near {1 / period_guess:.3g} Hz")
 
-    plan = kick_plan(period, kicks, spacing)
-    stop = plan[-1].time + (spacing + 1) * period
-    seconds += run_seconds(bench.run_one(isf_deck(bench, band, vc, plan, stop, period, steps), f"{name}_isf"))
-    wave = measure.read_wrdata(bench.folder / f"{name}_isf/isf.dat")
-    rising = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
-    rising = rising[rising > (WARM_CYCLES - 8) * period]
-    results = isf_from_crossings(rising, plan)
+    # The kicks into tp and into cp run as two decks side by side, which halves the longest run of the
+    # estimate; both decks are the same up to their first kick, so their phases agree.
+    plans = node_plans(period, kicks, spacing)
+    decks = {f"{name}_isf_{node}": isf_deck(bench, band, vc, plan, plan[-1].time + (spacing + 1) * period, period,
+                                            steps) for node, plan in plans.items()}
+    logs = bench.run_many(decks)
+    seconds += sum(run_seconds(log) for log in logs.values())
+    results = []
+    for node, plan in plans.items():
+        wave = measure.read_wrdata(bench.folder / f"{name}_isf_{node}/isf.dat")
+        rising = measure.crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0)
+        rising = rising[rising > (WARM_CYCLES - 8) * period]
+        results += isf_from_crossings(rising, plan)
+    wave = measure.read_wrdata(bench.folder / f"{name}_isf_tp/isf.dat")
+    plan = plans["tp"]
     series = {}
     for node in ("tp", "cp"):
         mine = [result for result in results if result.node == node]
@@ -1195,7 +1213,7 @@ def sensitivity_codes(vb, it, step=PUSH_STEP):
 def sensitivity_benches(folder, header, netlist, values):
     """Loaded VCO benches at the lock bench's codes and at each pushing run's codes."""
     lock = _bench_module()
-    return {name: vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], *pair)
+    return {name: vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], *pair, workers=2)
             for name, pair in sensitivity_codes(lock.VB_CODE, lock.IT_CODE).items()}
 JITTER_RUN = dict(kicks=20, spacing=8, steps=JITTER_STEPS, bias_points=32)
 
@@ -1289,6 +1307,15 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
 
     Returns a JitterEstimate with the total in ps rms and the share of every source.
     """
+    return assemble_runs(jitter_runs(header, netlist, folder, parameters, workers), parameters)
+
+
+def jitter_runs(header, netlist, folder, parameters, workers=3):
+    """Every run of the jitter estimate, at the lock point of the tuning in `parameters`.
+
+    Only the ratio, reference and tuning of `parameters` are read here, so the runs can start before
+    the pumps and filter are measured; assemble_runs takes the whole loop.
+    """
     import concurrent.futures
     import resource
 
@@ -1299,6 +1326,7 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
     band, vc = lock_point(parameters)
     kv = float(parameters.gain(band, vc))
     target = parameters.ratio * parameters.f_ref
+    f_ref = parameters.f_ref
     f_vco = float(parameters.frequency(band, vc))
     if not 0.8 * target < f_vco < 1.2 * target:
         raise NoiseError(f"the tuning table gives {f_vco:.4g} Hz at band {band}, far from {target:.4g} Hz")
@@ -1310,7 +1338,7 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
     def vco_part():
         result = vco_noise(base, band, vc, "vco", period_guess=1 / f_vco, **JITTER_RUN)
         seconds.append(result.seconds)
-        wave = measure.read_wrdata(base.folder / "vco_isf/isf.dat")
+        wave = measure.read_wrdata(base.folder / "vco_isf_tp/isf.dat")
         period = 1 / result.frequency
         drive = collector_drive(wave, (WARM_CYCLES - 10) * period, (WARM_CYCLES - 2) * period)
         latches, spent = latch_part(base, result.frequency, drive)
@@ -1336,7 +1364,7 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
 
     def block_part():
         decks = {}
-        decks["refbuf_tran"], decks["refbuf_noise"] = refbuf_decks(base, parameters.f_ref, REF_SWING)
+        decks["refbuf_tran"], decks["refbuf_noise"] = refbuf_decks(base, f_ref, REF_SWING)
         decks["cml_tran"], decks["cml_noise"] = cml2cmos_decks(base, f_vco / 4, DIV2_SWING,
                                                                 values["vdd"] - DIV2_SWING / 2)
         decks["lane_tran"], decks["lane_noise"] = lanebuf_decks(base, f_vco / 2, DIVQ_SWING,
@@ -1344,19 +1372,30 @@ def estimate_jitter(header, netlist, folder, parameters, workers=3):
         decks["pump"] = pump_deck(base, vc)
         for name, deck in decks.items():
             seconds.append(run_seconds(base.run_one(deck, name)))
-        edges, spent = edge_part(base, parameters.f_ref, f_vco, vc)
+        edges, spent = edge_part(base, f_ref, f_vco, vc)
         seconds.append(spent)
         return edges
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, 3))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         vco_job = pool.submit(vco_part)
         block_job = pool.submit(block_part)
         push_job = pool.submit(pushing_part)
         (vco, bias_logs, latches), periods, edges = vco_job.result(), push_job.result(), block_job.result()
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
-    return assemble(values, parameters, band, vc, kv, f_vco, base.folder, vco, bias_logs, periods, latches, edges,
-                    float(sum(seconds)), cpu)
+    return dict(values=values, band=band, vc=vc, kv=kv, f_vco=f_vco, folder=base.folder, vco=vco, bias_logs=bias_logs,
+                periods=periods, latches=latches, edges=edges, seconds=float(sum(seconds)), cpu=cpu)
+
+
+def assemble_runs(runs, parameters):
+    """The estimate from jitter_runs, with the loop of `parameters`, whose tuning must be the one the runs took."""
+    band, vc = lock_point(parameters)
+    if (band, vc) != (runs["band"], runs["vc"]):
+        raise NoiseError(f"the runs were made at band {runs['band']}, {runs['vc']:.3f} V and the loop locks at "
+                         f"band {band}, {vc:.3f} V")
+    return assemble(runs["values"], parameters, runs["band"], runs["vc"], runs["kv"], runs["f_vco"], runs["folder"],
+                    runs["vco"], runs["bias_logs"], runs["periods"], runs["latches"], runs["edges"], runs["seconds"],
+                    runs["cpu"])
 
 
 def assemble(values, parameters, band, vc, kv, f_vco, folder, vco, bias_logs, periods, latches, edges, seconds,

@@ -29,3 +29,11 @@ def test_run_costs_read_every_record_and_refuse_a_garbled_one(tmp_path):
     (tmp_path / "b" / deckrun.COST).write_text("3.00\n")
     with pytest.raises(deckrun.SimulationError):
         deckrun.run_costs(tmp_path)
+
+
+def test_cost_lines_give_wall_and_core_minutes_as_figures():
+    import time
+    lines = deckrun.cost_lines(time.time() - 120).splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["bench_minutes", "bench_cpu_minutes"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(2.0, abs=0.02)
+    assert 0 < float(lines[1].split(" = ")[1]) < 60
