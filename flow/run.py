@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
+import importlib.util
 import json
+import logging
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -21,6 +25,11 @@ CORNERS = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 DRC_DECK = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+DRC_PARTS = {"sg13g2_maximal": DRC_DECK.parent / "rule_decks" / "sg13g2_maximal.drc",
+             "main": DRC_DECK.parent / "ihp-sg13g2.drc"}
+THREADS = 2                             # NUM_CORES of the stock flow
+STEPS = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock tree", "4_"),
+         ("global route", "5_1_"), ("detailed route", "5_2_"), ("fill", "5_3_"), ("finish", "6_"))
 
 
 class FlowError(Exception):
@@ -100,6 +109,40 @@ def total_power_mw(report_text):
         raise FlowError(f"unreadable total power '{match.group(1)}'") from None
 
 
+def elapsed(log_text):
+    """(wall, cpu) seconds of one step of the stock flow, from the time line that ends its log."""
+    found = re.findall(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", log_text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"a step's log holds {len(found)} time lines instead of one")
+    hours, minutes, seconds, user, system = found[0]
+    return 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds), float(user) + float(system)
+
+
+def step_times(logs):
+    """{step: (wall, cpu) seconds} over the stock flow's logs, given as {file name: text}."""
+    times = {name: [0.0, 0.0] for name, _ in STEPS}
+    seen = set()
+    for file_name, text in logs.items():
+        step = next((name for name, prefix in STEPS if file_name.startswith(prefix)), None)
+        if step is None:
+            raise FlowError(f"the flow's log {file_name} belongs to no known step")
+        wall, cpu = elapsed(text)
+        times[step][0] += wall
+        times[step][1] += cpu
+        seen.add(step)
+    missing = [name for name, _ in STEPS if name not in seen]
+    if missing:
+        raise FlowError(f"the flow left no log of {', '.join(missing)}")
+    return {name: tuple(value) for name, value in times.items()}
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 # STEPS
 
 def run(command, log, environment=None):
@@ -109,10 +152,10 @@ def run(command, log, environment=None):
     return result.returncode
 
 
-def place_and_route(work, workers):
+def place_and_route(work):
     log = work / "orfs.log"
     code = run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-                f"WORK_HOME={work}", f"NUM_CORES={workers}"], log)
+                f"WORK_HOME={work}", f"NUM_CORES={THREADS}"], log)
     if code:
         raise FlowError(f"the stock flow stopped with exit {code}, see {log}")
 
@@ -131,53 +174,111 @@ def timing(results, corner, power=False):
     return text
 
 
-def design_rules(gds, work, workers):
+def load_deck_runner():
+    specification = importlib.util.spec_from_file_location("run_drc", DRC_DECK)
+    runner = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(runner)
+    return runner
+
+
+def design_rules(gds, work):
     # The global density rules are left out: the kit's filler fills only inside a seal ring, so they hold
-    # for a whole chip, not for a block. Each part of the deck runs on one thread (the runner's
-    # --density_thr sets the threads of every part, default all cores): the maximal part crashed with
-    # signal 11 on eight threads in a loaded CI run, a race that KLayout's thread "iHP DRC causes
-    # segfaults randomly" reports, and alone it took 323 s on one thread against 306 s on eight.
+    # for a whole chip, not for a block. The runner's single-process mode runs the deck's two parts, its rule
+    # tables and its maximal rule set, one after the other; here they run side by side, flat and on one
+    # thread each. The maximal part crashed with signal 11 on eight threads in a loaded CI run (KLayout's
+    # thread "iHP DRC causes segfaults randomly"), and the runner's own parallel mode starts a KLayout for
+    # each of its 37 tables. Flat, the maximal part took 199 s against 326 s deep on the routed block.
     run_dir = work / "drc"
     run_dir.mkdir(exist_ok=True)
     log = work / "drc.log"
-    code = run([sys.executable, str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}",
-                f"--mp={workers}", "--no_density", "--density_thr=1"], log)
+    runner = load_deck_runner()
+    arguments = sys.argv
+    sys.argv = [str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}", "--no_density",
+                "--density_thr=1", "--run_mode=flat"]
+    try:
+        options = runner.parse_args()
+    finally:
+        sys.argv = arguments
+    layout = str(Path(gds).resolve())
+    switches = runner.generate_klayout_switches(options, layout)
+
+    def check(name):
+        prefix = run_dir / f"{Path(layout).stem}_{switches['topcell']}_{name}"
+        report = prefix.with_suffix(".lyrdb")
+        command = (f"klayout -b -r '{DRC_PARTS[name]}' "
+                   + runner.build_switches_string({**switches, "report": report, "log": prefix.with_suffix(".log")})
+                   + f' -rd tables="{name}"')
+        began = time.time()
+        code = run(["sh", "-c", command], prefix.with_suffix(".out"))
+        if code or not report.is_file():
+            raise FlowError(f"the kit's DRC deck did not run whole ({name} ended with exit {code}, see "
+                            f"{prefix.with_suffix('.out')})")
+        return report, time.time() - began
+
+    with concurrent.futures.ThreadPoolExecutor(len(DRC_PARTS)) as pool:
+        futures = {name: pool.submit(check, name) for name in DRC_PARTS}
+        parts = {name: future.result() for name, future in futures.items()}
+
+    handler = logging.FileHandler(log, mode="w")
+    logging.getLogger().addHandler(handler)
+    logging.getLogger().setLevel(logging.INFO)
+    try:
+        code = runner.check_drc_results([report for report, _ in parts.values()], run_dir, layout, switches)
+    finally:
+        logging.getLogger().removeHandler(handler)
+        handler.close()
     databases = sorted(run_dir.glob("*_full.lyrdb"))
     if len(databases) != 1:
         raise FlowError(f"the kit's DRC deck left no merged database, see {log}")
-    return drc_verdict(code, log.read_text(), drc_errors(databases[0].read_text()))
+    errors = drc_verdict(code, log.read_text(), drc_errors(databases[0].read_text()))
+    return errors, {name: seconds for name, (_, seconds) in parts.items()}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=2)
-    arguments = parser.parse_args()
+    parser.add_argument("--workers", type=int, default=THREADS,
+                        help="kept for the bench's and the Makefile's command lines; the flow runs on two threads")
+    parser.parse_args()
+    began = time.time()
 
     # A run left in the folder would look up to date to the flow's make, so every run starts empty.
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    began = time.time()
 
-    place_and_route(work, arguments.workers)
+    # PLACE AND ROUTE
+    place_and_route(work)
+    logs = work / "logs" / "ihp-sg13g2" / "goulitclock" / "base"
     results = work / "results" / "ihp-sg13g2" / "goulitclock" / "base"
-    route_log = work / "logs" / "ihp-sg13g2" / "goulitclock" / "base" / "5_2_route.json"
-    print(f"# place and route {time.time() - began:.0f} s in {work}")
+    steps = step_times({path.name: path.read_text() for path in sorted(logs.glob("*.log"))})
+    print(f"# place and route {time.time() - began:.0f} s on {THREADS} threads in {work}")
+    for name, (wall, cpu) in steps.items():
+        print(f"# {name:15s} {wall:6.0f} s, {cpu:6.0f} cpu s")
 
-    figures = {"route_violations": route_violations(route_log.read_text()),
+    # TIMING AND POWER
+    timed = time.time()
+    figures = {"route_violations": route_violations((logs / "5_2_route.json").read_text()),
                "derate_pct": derate_pct((results / "6_final.sdc").read_text())}
     for corner in ("slow", "fast"):
         setup, hold = worst_slacks(timing(results, corner))
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
     figures["power_mw"] = total_power_mw(timing(results, "typ", power=True))
+    print(f"# static timing and power {time.time() - timed:.0f} s")
 
-    drc_began = time.time()
-    figures["drc_errors"] = design_rules(results / "6_final.gds", work, arguments.workers)
-    print(f"# kit's DRC deck without its density rules, {time.time() - drc_began:.0f} s")
+    # DESIGN RULES
+    # No core is taken from the benches' pool (benches/cores.py). It counts each tool process of a bench that
+    # holds none, both KLayout parts included, while a second core asked of it would wait behind the lock,
+    # model and stress benches until the first part ended.
+    checked = time.time()
+    figures["drc_errors"], parts = design_rules(results / "6_final.gds", work)
+    print(f"# kit's DRC deck without its density rules {time.time() - checked:.0f} s, "
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in parts.items()))
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bench_minutes = {(time.time() - began) / 60:.1f}")
+    print(f"bench_cpu_minutes = {cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

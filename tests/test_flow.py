@@ -109,3 +109,52 @@ def test_total_power_in_milliwatts():
 def test_total_power_refuses_missing_or_garbled(text):
     with pytest.raises(flow.FlowError):
         flow.total_power_mw(text)
+
+
+# STEP TIMES
+
+def test_elapsed_reads_wall_and_cpu():
+    line = "Elapsed time: 1:17.78[h:]min:sec. CPU time: user 76.75 sys 0.60 (99%). Peak memory: 253484KB.\n"
+    assert flow.elapsed("[INFO] done\n" + line) == pytest.approx((77.78, 77.35))
+    line = "Elapsed time: 1:02:03[h:]min:sec. CPU time: user 7000.5 sys 20 (190%). Peak memory: 1KB.\n"
+    assert flow.elapsed(line) == pytest.approx((3723.0, 7020.5))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Elapsed time: 0:05.84[h:]min:sec. CPU time: user x sys 0.22 (97%).\n",
+    "Elapsed time: 0:05.84[h:]min:sec. CPU time: user 5.4 sys 0.2 (97%).\n" * 2,
+])
+def test_elapsed_refuses_missing_garbled_or_doubled(text):
+    with pytest.raises(flow.FlowError):
+        flow.elapsed(text)
+
+
+def step_log(seconds, cpu):
+    return f"Elapsed time: 0:{seconds:05.2f}[h:]min:sec. CPU time: user {cpu} sys 0 (99%). Peak memory: 1KB.\n"
+
+
+def every_step():
+    return {"1_2_yosys.log": step_log(5, 5), "1_synth.log": step_log(1, 1), "2_1_floorplan.log": step_log(3, 3),
+            "3_3_place_gp.log": step_log(9, 12), "4_1_cts.log": step_log(9, 9), "5_1_grt.log": step_log(40, 77),
+            "5_2_route.log": step_log(50, 95), "5_3_fillcell.log": step_log(1, 1),
+            "6_1_merge.log": step_log(8, 8), "6_report.log": step_log(20, 20)}
+
+
+def test_step_times_sum_the_logs_of_each_step():
+    times = flow.step_times(every_step())
+    assert list(times) == [name for name, _ in flow.STEPS]
+    assert times["synthesis"] == pytest.approx((6, 6))
+    assert times["detailed route"] == pytest.approx((50, 95))
+    assert times["finish"] == pytest.approx((28, 28))
+
+
+def test_step_times_refuse_a_missing_step_or_a_stray_log():
+    logs = every_step()
+    del logs["5_2_route.log"]
+    with pytest.raises(flow.FlowError):
+        flow.step_times(logs)
+    with pytest.raises(flow.FlowError):
+        flow.step_times({**every_step(), "drc.log": step_log(1, 1)})
+    with pytest.raises(flow.FlowError):
+        flow.step_times({**every_step(), "5_2_route.log": "[ERROR DRT-0001] stopped\n"})
