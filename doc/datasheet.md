@@ -3,15 +3,17 @@
 goulitclock multiplies a 500 MHz reference by 32 to 16 GHz and delivers quadrature 8 GHz CML clocks to four
 lane samplers. It is a charge-pump PLL with separate proportional and integral pumps, a LiT LC VCO on
 npn13G2 and a 16-band capacitor bank, run by a logic block that searches the band, calibrates the VCO's base
-bias against a phase-noise predictor and watches lock. The analog part is held as schematics. The VCO core
-is also drawn, from the kit's cells, and checked on its own (DRC, extraction and one row), but the loop is
-still simulated on its schematic.
+bias against a phase-noise predictor and watches lock. The analog part is held as schematics, except the
+VCO core, which is drawn from the kit's cells. Every bench of the loop simulates the drawn core's merged
+capacitance-only extraction (`make extract`) with the other blocks' schematics. The core's schematic is the
+reference for LVS and for the tank bench's comparison.
 
 Every figure names its run and says whether it comes from the schematic, the model or the extracted layout.
-Schematic figures are ngspice 45 runs with the kit's models, model figures come from the Python loop model
-fitted to block runs at the same corner, and extracted-layout figures come from the drawn VCO core's own
-sign-off configuration. Random jitter and phase noise are estimates from the impulse sensitivity function
-(ISF) and `.noise`, because ngspice has no periodic noise analysis.
+Schematic and extracted-layout figures are ngspice 45 runs with the kit's models. A figure that involves the
+VCO comes from the extracted core unless it says otherwise, and older figures name the schematic core. Model
+figures come from the Python loop model fitted to block runs at the same corner. Random jitter and phase
+noise are estimates from the impulse sensitivity function (ISF) and `.noise`, because ngspice has no
+periodic noise analysis.
 
 ## Operation
 
@@ -29,16 +31,22 @@ and down currents are steered at the output by thin-oxide pairs, and each pair's
 loads of a current-mode drive stage, so they follow the PFD at every instant and hold no state on charge.
 Between pulses both currents flow into a dump node, which a replica amplifier holds at vc by trimming the up
 source. R (3.6 kohm) joins vc to vi, C1 (120 pF) holds vi, and vc is held by C2 (0.5 pF) together with the
-VCO's control port, 2.99 pF at typ (pole 105.8 MHz, `vcogain` in the CI run of c92d1e0, schematic).
+VCO's control port. On the schematic core the port read 2.99 pF at typ with its pole at 105.8 MHz (`vcogain`
+in the CI run of c92d1e0), and on the extracted core its pole reads 110.0 MHz at typ (`vcogain` in the CI
+run of 5d898d7).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
 biased at five levels, slice 1 from vdd, slice 2 from vwell, a 1.65 V reference of the bias block, and
 slices 3 to 5 from a ladder on vwell. Their gates share one node fed from vctrl, so their capacitance steps
 are staggered over the 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC
 filter with a pole near 260 kHz, and the logic runs it at tail code 5, where the drawn core swings 0.81 to
-0.89 V differential peak over the corners. The frequency rises with vc. Raising the band code switches in more of the bank
-(17 fF units), so the frequency falls as the band rises. The tank coil and the collector choke are pi
-models outside the drawn core (0.396 nH and 4 nH differential).
+0.89 V differential peak over the corners at the centre band (`tank` of the drawn core's configuration on
+3485c6e, extracted, without the route estimates below). The frequency rises with vc. Raising the band code
+switches in more of the bank (17 fF units), so the frequency falls as the band rises. The tank coil and the
+collector choke (4 nH differential) are pi models outside the drawn core. The routes from the core to the
+coil, to divq and the choke, and to the peak detector's taps are not drawn yet. Their estimated capacitance
+is subcircuit `vco_routes` in `spice/vco.sp`, which the `vco` level instantiates, so every deck that holds
+the VCO carries it.
 
 ## Pins
 
@@ -87,12 +95,13 @@ port is synchronous to clk_logic.
 After reset the logic runs the PLL from the preset to lock without any register access. Every step but the
 reset is timed in cycles of clk_logic, 16 ns at a 500 MHz reference, and the cycle counts below are set by
 the RTL. The last column is the cold start of `python3 tb/cold_start.py`, the logic RTL under Icarus and
-cocotb against the model at its planned loop parameters (logic notes, Results, in `doc/blocks/logic.md`).
+cocotb against the model at its planned loop parameters (logic notes, Results, in `doc/blocks/logic.md`), run
+on c81f98a, when the tail code still reset to 8.
 
 | step | what the logic does | logic cycles | time at 62.5 MHz | cold start, planned loop (model) |
 |---|---|---|---|---|
 | reset | While rst_n is low, en is low, preset is high and cpen is low, and all three hold without a clock. The release passes two flops. | 2 after release | 32 ns | |
-| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 8 and icp 2, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
+| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 5 and icp 2, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
 | band search | Four binary steps of one count each, then a count of the bracketing band that is still uncounted, if any. Each band change is followed by 16 cycles of settling. | 4 or 5 counts of about 87 | 5.6 to 7.0 us | 5.70 us (four counts) |
 | calibration | vb steps up from 0. At each code the bias and detector settle for 32 cycles, a 5-step search finds the amplitude code, and the predictor is evaluated. | 44 a code, 44 to 704 | 0.7 to 11.3 us | 0.74 us (vb 0 met the target) |
 | re-check | One more count at the chosen band, which steps one band when the count is off 512 by more than the re-check tolerance. | about 87 | 1.4 us | 1.44 us |
@@ -103,11 +112,11 @@ cycles: cntclr, a gap, start, 516 reference cycles through the counter's synchro
 the done synchroniser. A good window gives the synchronised done 66 cycles after start.
 
 The model bench runs the same start at each corner, with the logic RTL against the model fitted from that
-corner's block runs. In the CI run of a4067d8 it read a cold start of 15.79, 15.79 and 13.26 us at typ, slow
-and fast, against the 30 us limit. The split of those runs into steps is not recorded. A fifth count in the
-search adds about 1.4 us and a calibration through all 16 codes about 11 us. In the logic bench's case
-calibration_cannot_meet_target the calibration runs through all 16 codes, and the start from CTRL.START to
-lock took 24.3 us (planned loop, model).
+corner's block runs. In the CI run of 3485c6e, fitted to runs on the extracted core, it read a cold start of
+15.79 us at typ, slow and fast, against the 30 us limit. The split of those runs into steps is not recorded.
+A fifth count in the search adds about 1.4 us and a calibration through all 16 codes about 11 us. In the
+logic bench's case calibration_cannot_meet_target the calibration runs through all 16 codes, and the start
+from CTRL.START to lock took 24.3 us (planned loop, model).
 
 ### Band search
 
@@ -159,7 +168,7 @@ addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
 | 0x01 | STATUS | r, any write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | state 0, lock 0, cal_fail 0, count 0 |
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
-| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 7 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 5 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | bits 15:0 phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz) |
@@ -215,8 +224,11 @@ PN_PRED read that code's amplitude and prediction.
 the reset target to `rtl/pn_coef_pkg.sv`. The sweep covers typ bands 0, 7 and 15, slow band 3 and fast band
 12, each at vb 0, 5, 9, 12 and 15, with it 8 and 12 in bands 7, 3 and 12 and it 8 in bands 0 and 15. Each
 table entry is the free-running VCO's L at 1 MHz, its own white part plus the noise that reaches it through
-the bias pins. The figures below come from the `make fit` run recorded in the noise notes (Phase-noise table
-and predictor, in `doc/blocks/noise.md`), on the schematic, as estimates from the ISF and `.noise`.
+the bias pins. The figures below come from the `make fit` run committed with 07a972b and recorded in the
+noise notes (Phase-noise table and predictor, in `doc/blocks/noise.md`), as estimates from the ISF and
+`.noise` on the schematic core with the coil of that time. The product now runs the extracted core at tail
+code 5, which the predictor reaches only through its linear tail term. `make fit` has not been run on the
+extracted core.
 
 | coefficient | term | fitted | reset value (1/128 dB) |
 |---|---|---|---|
@@ -262,7 +274,8 @@ blocks (model notes, in `doc/blocks/model.md`). The folder contains:
   peaking (`bandwidth_peaking`), the closed-loop response and the step response.
 - `loop_fit.py` takes the parameters from block runs (pump gains and extra charge, PFD pulse, skew and
   window, tuning table and locking range) and compares the model with transistor runs.
-- `noise.py` makes the jitter estimate from the ISF and `.noise` (`estimate_jitter`).
+- `noise.py` makes the jitter estimate from the ISF and `.noise` (`estimate_jitter`, which is
+  `jitter_runs` and then `assemble_runs`).
 - `fit.py` runs the phase-noise sweep of `make fit`, writes its table `pn_table.csv` and fits the predictor.
 - `measure.py`, `quadrature.py` and `ratings.py` hold the measurements that the benches take from ngspice
   waveforms (edges, phase error, lock decision, power, quadrature and duty cycle, and device voltages
@@ -276,7 +289,10 @@ The model is run through these make targets:
 | `make cold-start` | `tb/cold_start.py`, the logic RTL from reset release to the lock flag against the model at the planned loop (run by hand, `--parameters FILE` takes a saved `loop_parameters.json` and `--corner` the phase-noise table's rows) | cold_start_us |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic, with the plant in `tb/plant.py` closing the logic's loops around the model at its planned parameters | logic_bench, logic_cases, logic_reset |
 
-In the CI run of a4067d8 the model bench took 4.6 to 5.2 minutes a corner on three workers. The
+In the CI run of 3ed1dee the model bench took 11.4, 13.5 and 15.0 minutes at slow, typ and fast on three
+workers. It now runs on four and starts its noise runs as soon as the tuning is read, beside the pump, PFD
+and filter runs. It prints bench_minutes and bench_cpu_minutes, and each ngspice run that
+`benches/deckrun.py` starts leaves its core and wall seconds in `cost.txt` in the run's folder. The
 parameters that `make model` fits are the pump gains at fb 20 ps late and early (the slope near lock), the
 current between pulses, the PFD's pulse, skew and window, the filter's R, C1 and C2, the preset switches and
 vpre, the control port and the tuning table. The lock bench fits its own pump gains and extra charge from a
@@ -294,65 +310,81 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 
 ## Results
 
-From `signoff run` in `.ci/run` on a clean clone of commit a4067d8 (2026-12-21), except where a row names
-another run. Every figure of the rows that commit cc9c4b3 already had came out the same as in its CI run. Limits are the specification's, and rows marked own are the project's. The margin is the
-distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
-Every missed row stands in `signoff/pending` with its best figure.
+Rows that name no run come from `signoff run` in `.ci/run` on a clean clone of commit a4067d8 (2026-12-21),
+and none of them involves the VCO. Every figure of those rows that commit cc9c4b3 already had came out the
+same as in its CI run. The rows that involve the VCO name the later clean-clone CI runs that made them, on
+the extracted core. Every run named here predates the VCO's route estimates (commit c957830). Limits are
+the specification's, and rows marked own are the project's. The margin is the distance from the worst
+judged corner's figure to its limit, and a row over its limit reads "missed by". Every missed row stands in
+`signoff/pending` with its best figure.
 
 | figure | limit | typ | slow | fast | margin, worst corner | run, source |
 |---|---|---|---|---|---|---|
-| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.79 to 17.58 / 14.70 to 17.43 GHz | 14.18 to 17.20 / 14.08 to 17.02 GHz | 15.47 to 17.98 / 15.40 to 17.89 GHz | 130 MHz at the low end (fast, -40 C), 620 MHz at the high end (slow, 125 C) | `vco`, schematic |
-| smallest band overlap at -40 / 125 C | at least 1 MHz | 389 / 311 MHz | 444 / 394 MHz | 193 / 193 MHz | 192 MHz (fast) | `vco`, schematic |
-| local K_v over the locking range, and its span (own) | span at most 2 | 477 to 616 MHz/V (1.29) | 468 to 738 MHz/V (1.58) | 340 to 559 MHz/V (1.64) | 0.36 (fast) | `vcogain`, schematic |
-| reach over the window (own) | at least 2.5 band steps | 3.34 band steps | 3.45 | 3.24 | 0.74 band steps (fast) | `vcogain`, schematic |
-| control port (own) | pole at least 80 MHz | 2.99 pF, 105.8 MHz | 3.19 pF, 89.7 MHz | 2.79 pF, 124.8 MHz | 9.7 MHz (slow) | `vcogain`, AC run, schematic |
-| pushing from vdd over K_v (own) | at most 0.1 | 0.059 | 0.266 | 0.557 | missed by 0.457 (fast), and by 0.166 at slow | `vcogain`, schematic |
+| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.79 to 17.09 / 14.69 to 16.93 GHz | 14.20 to 16.66 / 14.08 to 16.50 GHz | 15.45 to 17.56 / 15.36 to 17.42 GHz | 154 MHz at the low end (fast, -40 C), 97 MHz at the high end (slow, 125 C) | `vco`, extracted core, CI run of 3485c6e |
+| smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | 123 MHz (fast, 125 C) | `vco`, extracted core, CI run of 3485c6e |
+| span of local K_v over the locking range (own) | at most 2 | 1.765 | 1.468 | 1.954 | 0.046 (fast) | `vcogain`, extracted core, CI run of 5d898d7 |
+| reach over the window (own) | at least 2.5 band steps | 2.70 band steps | 2.78 | 2.90 | 0.20 band steps (typ) | `vcogain`, extracted core, CI run of 5d898d7 |
+| control port pole (own) | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | 13.2 MHz (slow) | `vcogain`, AC run, extracted core, CI run of 5d898d7 |
+| pushing from vdd over K_v (own) | at most 0.1 | 0.607 | 0.181 | 0.663 | missed by 0.563 (fast), by 0.507 at typ and by 0.081 at slow | `vcogain`, extracted core, CI run of d4a0a0b (0.658 at fast in the CI run of 5d898d7) |
 | static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | 15.87 ps (fast) | `pump`, schematic |
 | static phase error, 20 mismatch samples (own) | at most 30 ps | | 3.48 to 15.36 ps | | 14.64 ps (slow) | `pumpmm`, schematic |
 | up and dn width at zero error (own) | 100 to 150 ps at slow | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
 | current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | 40.91 nA (typ) | `pump`, schematic |
-| reference spur at 16 GHz | at most -40 dBc at slow | | -56.56 dBc | | 16.56 dB (slow) | `pump`, ripple with K_v of the VCO's netlist, schematic |
-| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.066 to 2.685 deg | | missed by 0.685 deg (2 of 20 samples over) | `quad`, schematic |
-| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.80 to 51.20 % | | 0.80 % at both ends | `quad`, schematic |
+| reference spur at 16 GHz | at most -40 dBc at slow | | -60.02 dBc (K_v 446 MHz/V) | | 20.02 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core, CI run of 3485c6e |
+| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.065 to 2.952 deg | | missed by 0.952 deg (1 of 20 samples over) | `quad`, extracted core, CI run of 419aafb |
+| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.92 to 51.08 % | | 0.92 % at both ends | `quad`, extracted core, CI run of 419aafb |
 | counter window and count at the crossings (own) | exactly 512 | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | met exactly | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 4.89 to 6.60 MHz | 5.15 to 6.69 MHz | 3.59 to 6.50 MHz | 0.59 MHz (fast, narrowest point) | `model`, closed form |
-| peaking over the locking range, pump gains near lock | at most 1.5 dB | 0.85 dB | 0.71 dB | 1.23 dB | 0.27 dB (fast) | `model`, closed form |
-| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.508 ps | 0.708 ps | 0.523 ps | 0.792 ps (slow), 0.392 ps to the stretch | `model`, estimate from the ISF and `.noise` |
-| cold start to lock | at most 30 us | 15.79 us | 15.79 us | 13.26 us | 14.21 us (typ and slow) | `model`, logic RTL against the model |
-| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.517 / 2.488 V at 125 C | 0.133 / 0.812 V | `stress`, schematic |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.198, 0.997, 1.385 V at 125 C | 1.602, 0.003, 0.215 V | `stress`, schematic |
+| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz | missed by 0.21 MHz (fast, narrowest point) | `model`, closed form fitted to runs on the extracted core, CI run of 3485c6e |
+| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | 0.04 dB (fast) | `model`, closed form fitted to runs on the extracted core, CI run of 3485c6e |
+| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | pending the next CI run | pending | pending | | `model`, estimate from the ISF and `.noise`, extracted core (below) |
+| cold start to lock | at most 30 us | 15.79 us | 15.79 us | 15.79 us | 14.21 us (every corner) | `model`, logic RTL against the model fitted to runs on the extracted core, CI run of 3485c6e |
+| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.488 V at 125 C | 0.136 / 0.812 V | `stress`, extracted core, pump runs with the VCO as its control port, CI run of 419aafb, runs of fixed length (below) |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.186, 0.930, 1.404 V at 125 C | 1.614, 0.070, 0.196 V | `stress`, extracted core, CI run of 419aafb, runs of fixed length (below) |
 | largest thin MOS voltage in the pump with vc and vi at a rail (own) | at most 1.65 V at fast, 125 C | | | 1.510 V at 125 C | 0.140 V | `cpstress`, schematic |
-| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, 5.83 ps | 1, 18.35 ps | 1, 3.18 ps | 11.65 ps (slow) | `lock`, settling run from vpre, schematic and bench aid |
-| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.2 and -40.8 ps) | 1 (320 and 320 edges, +39.8 and -39.9 ps) | 1 (319 and 319 edges, +38.8 and -41.1 ps) | 0 edges on the count (fast, 319), 18.8 ps on the first error (fast) | `lock`, ten cycles on the whole transistor deck, schematic |
-| model against the settling runs, largest difference | at most 20 % | 3.5 % | 8.0 % | 5.1 % | 12.0 % (slow) | `lock`, model from the charge table against the settling runs |
-| power, both supplies, all lane loads | at most 60 mW at typ | 57.42 mW | 44.69 mW | 72.85 mW | 2.58 mW (typ, the only corner judged) | `lock`, whole transistor deck, schematic |
-| band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic |
+| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, 6.19 ps | 1, 21.85 ps | 1, -0.44 ps | 8.15 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid, CI run of 5d898d7 |
+| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (319 and 319 edges, +39.3 and -40.6 ps) | 1 (320 and 320 edges, +39.7 and -40.1 ps) | 1 (319 and 319 edges, +38.8 and -41.1 ps) | 0 edges on the count (typ and fast, 319), 18.8 ps on the first error (fast) | `lock`, ten cycles on the whole transistor deck with the counter as the load of its inputs, extracted core, CI run of 419aafb |
+| model against the settling runs, largest difference | at most 20 % | 3.7 % | 7.2 % | 14.6 % | 5.4 % (fast) | `lock`, model from the charge table against the settling runs, extracted core, CI run of 419aafb |
+| power, both supplies, all lane loads | at most 60 mW at typ | 54.63 mW | not run | not run | 5.37 mW (typ, the only corner judged) | `lock`, whole-deck power run at typ, extracted core, CI run of 419aafb (42.52 and 69.12 mW at slow and fast from the whole-deck early runs in the CI run of 5d898d7) |
+| band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic core, CI run of a4067d8, not recorded on the extracted core |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus against the model |
-| logic through the stock OpenROAD flow, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, routed logic |
-| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.098 / 0.473 ns at slow, 11.11 / 0.071 ns at fast | | | 0.071 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
-| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.72 mW | | | missed by 4.22 mW | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.14 mW | | | missed by 2.14 mW | goal power_with_logic_mw, 57.42 mW of `lock` and 4.72 mW of `flow` |
-| drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
-| drawn VCO core, LVS | match | open, the schematic's ideal well capacitors | | | open | `signoff run signoff/vco_core.toml` |
-| drawn VCO core at the centre band, vc 0.9 V, frequency and tank amplitude (own) | frequency 15.6 to 16.4 GHz | 15.851 GHz, 1.339 V (band 7) | 15.734 GHz, 1.186 V (band 3) | 15.930 GHz, 1.425 V (band 12) | 134 MHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout |
+| logic through the kit's OpenROAD flow with the design's own track and global-route scripts, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, routed logic |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 6.973 / 0.480 ns at slow, 11.36 / 0.082 ns at fast | | | 0.082 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics, CI run of 419aafb |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.83 mW | | | missed by 4.33 mW | `flow`, OpenSTA estimate, CI run of 419aafb |
+| power with the logic added | at most 60 mW at typ | 59.46 mW | | | 0.54 mW | goal power_with_logic_mw, 54.63 mW of `lock` and 4.83 mW of `flow`, CI run of 419aafb |
+| drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout, CI run of 419aafb |
+| drawn VCO core, LVS of the extraction against the core's schematic | match | passed | | | met | `signoff run signoff/vco_core.toml`, CI run of 419aafb |
+| drawn VCO core at the centre band, vc 0.9 V, frequency and tank amplitude (own) | frequency 15.6 to 16.4 GHz | 15.907 GHz, 0.863 V (band 6) | 15.897 GHz, 0.812 V (band 2) | 15.979 GHz, 0.894 V (band 11) | 297 MHz (slow) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists. Near lock the pumps' gains are about 2.5 times the nominal 200 uA and 20 uA, and the filter is
-sized for that gain. The jitter estimate counts the dividers' latches, the TSPC divider and the PFD's paths,
-and the bias block's noise sets most of it. The settling runs have the behavioural oscillator and divider of
-the bench aid, fitted at the corner to the transistor VCO and presenting its control port, with the bias,
-reference buffer, PFD, pumps and loop filter as transistors. The whole transistor settling run does not fit
-in the 30 minutes a corner that a bench may take, so the lock bench uses the two runs that the
-specification allows, these settling runs and ten cycles on transistors. From commit 3aef445 on, the
-ten-cycle runs and their warm-up leave out the counter, which the loop does not pass through, and present
-the load of its inputs in its place (at typ they read the same to the printed digit as the whole deck,
-doc/notes/lock-ten-cycles-counter.md); the power row at typ takes a run of the whole deck.
+sized for that gain. The jitter estimate counts the dividers' latches, the TSPC divider and the PFD's paths.
+On the schematic core the bias block's noise set most of it (0.508, 0.708 and 0.523 ps in all at typ, slow
+and fast in the CI run of a4067d8). Every CI run on the extracted core before commit 3646dbc printed a jitter
+that does not hold (1.377, 1.339 and 0.385 ps in the CI run of 3485c6e). The noise estimate's base-bias
+pushing run stepped vb at a tail code of 8 while its base run used the lock bench's tail code, so it moved
+the tail as well, and both pushing runs were read against the ISF run instead of a period run at the base
+codes. Each pushing run now moves one code from the base run's codes (vb 8, tail 5) and is compared with the
+period run at those codes, and the jitter on the extracted core will come from the next CI run.
+
+The stress rows come from runs of fixed length (3 ns for the VCO runs), which ended before their peaks
+settled. The stress bench now lasts each run until its peaks settle, and its next CI run gives the settled
+figures. The flow's figures predate the routing change of commit d90bcbe.
+
+The settling runs have the behavioural oscillator and divider of the bench aid, fitted at the corner to the
+loaded VCO on the extracted core and presenting its control port, with the bias, reference buffer, PFD, pumps
+and loop filter as transistors. The whole transistor settling run does not fit in the 30 minutes a corner
+that a bench may take, so the lock bench uses the two runs that the specification allows, these settling runs
+and ten cycles on transistors. From commit 3aef445 on, the ten-cycle runs and their warm-up leave out the
+counter, which the loop does not pass through, and present the load of its inputs in its place (at typ they
+read the same to the printed digit as the whole deck, doc/notes/lock-ten-cycles-counter.md); the power row at
+typ takes a run of the whole deck.
 
 ## Plots
 
-The tuning, lock and phase-noise plots come from runs of the present design on commit f385a3c, and its lock
-and model runs printed the same rows as the CI run of a4067d8 in Results. So do the two model comparisons of
-the lock bench. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
+The tuning, lock and phase-noise plots come from runs on commit f385a3c, when the loop still ran the VCO
+core's schematic at tail code 8, and its lock and model runs printed the same rows as the CI run of
+a4067d8. So do the two model comparisons of the lock bench. The loop has since moved to the extracted core
+at tail code 5, and these plots have not been drawn again. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
 the runs of `make tuning` and `make lock`, and `python3 benches/noise_plots.py` the phase-noise plots, with
 the options given below. `make layout-plot` redraws the layout plot.
 
@@ -408,37 +440,42 @@ within 38.8 ps of it, 10.0 % of the first error.
 ![VCO core layout](plots/vco_core_layout.png)
 
 The drawn VCO core (405.8 by 426.8 um, VCO notes, Layout) is plotted by `make layout-plot` from the GDS
-of `make layout`, with implants, wells, markers and vias hidden, and was last committed with b2aa806, after
-the mirrored tank channel of 49611eb. It is the drawn layout, not a simulation.
+of `make layout`, with implants, wells, markers and vias hidden, and was last committed with 3485c6e. It is
+the drawn layout, not a simulation.
 
 ## Known limits of this release
 
-- With the logic's power added, the IP draws 62.14 mW at typ against 60 mW. The logic takes 4.72 mW at
-  10 % input activity and 2.79 mW with none, nearly all of it in its clock tree and flip-flops, because it
-  has no clock gating (`doc/blocks/flow.md`).
+- The logic takes 4.83 mW at 10 % input activity against its 0.5 mW line (CI run of 419aafb) and 2.79 mW
+  with none (CI run of a4067d8), nearly all of it in its clock tree and flip-flops, because it has no clock
+  gating (`doc/blocks/flow.md`). With it the IP draws 59.46 mW at typ, 0.54 mW under the 60 mW limit.
 - The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
-- Quadrature error reaches 2.685 deg in 2 of 20 mismatch samples at slow
-  (`doc/notes/divq-quadrature-mismatch.md`).
-- The VCO's pushing from vdd is 0.266 of K_v at slow and 0.557 at fast, above the tenth we aim at. Slice
-  1's well stays on vdd, and the pair's collector-base capacitance follows vdd
-  (`doc/notes/vco-well-reference-top.md`).
+- Quadrature error reaches 2.952 deg in 1 of 20 mismatch samples at slow on the extracted core (CI run of
+  419aafb, `doc/notes/divq-quadrature-mismatch.md`).
+- The VCO's pushing from vdd is 0.607, 0.181 and 0.663 of K_v at typ, slow and fast on the extracted core
+  (CI run of d4a0a0b), above the tenth we aim at. Slice 1's well stays on vdd, and the pair's
+  collector-base capacitance follows vdd (`doc/notes/vco-well-reference-top.md`).
+- The closed-loop bandwidth at fast is 2.79 MHz at its narrowest point, under the 3 MHz limit (model
+  fitted to runs on the extracted core, CI run of 3485c6e). The model's tuning runs hold vb 8, where vbase
+  rises with the swing and flattens the top of the window (`doc/notes/model-tuning-grid.md`).
 - Near lock the pumps' gains are about 2.5 times their nominal 200 uA and 20 uA, because the up current
   follows its gate about 150 ps late, longer than the PFD's reset pulse. The filter is sized for the gain
   near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
   (`doc/notes/model-small-signal-gain.md`).
-- The reverse emitter-base voltage at fast and 125 C reaches 0.997 V against the 1.0 V rating.
-- The bias block's noise sets the VCO's phase noise near 1 MHz: bias and DACs give 481, 659 and 511 fs of
-  jitter at typ, slow and fast in the model bench of the CI run of a4067d8, against a 60 fs line in the
-  budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias code near the LiT limit, so the predictor's lowest
-  prediction lies at vb 0 (`doc/notes/noise-bias-pushing.md`).
+- The reverse emitter-base voltage at fast and 125 C read 0.930 V against the 1.0 V rating on the extracted
+  core (CI run of 419aafb), in runs that ended before their peaks settled. The settled figure comes from
+  the next CI run.
+- On the schematic core the bias block's noise set the VCO's phase noise near 1 MHz: bias and DACs gave
+  481, 659 and 511 fs of jitter at typ, slow and fast in the model bench of the CI run of a4067d8, against
+  a 60 fs line in the budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias
+  code near the LiT limit, so the predictor's lowest prediction lies at vb 0
+  (`doc/notes/noise-bias-pushing.md`). The bias block's share on the extracted core is pending the next
+  CI run.
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
   drive timing, the PFD's upb and dnb paths and the counter's clock inputs (`doc/blocks/noise.md`).
-- The drawn VCO core passes the kit's DRC deck, and its extraction matches the schematic, but LVS refuses
-  the schematic's ten ideal well capacitors, which stand for 5 to 54 fF of varactor well against the 7.1 to
-  12.5 fF that the extraction finds. The extracted core oscillates 75 to 358 MHz below its schematic at
-  the corners' centre bands, and at typ its K_v reads 282 MHz/V against 516 on the schematic, by hand
-  runs whose difference is not yet explained. The loop has not been run on it (`doc/blocks/vco.md`,
-  Layout).
+- The routes from the drawn VCO core to the coil, the choke, divq and the peak detector are not drawn, and
+  `vco_routes` stands for them. In hand runs of the `vco` bench with these estimates the top of the tuning
+  range at slow falls under the 16.4 GHz of vco_high, and the band plan has not yet been moved for them
+  (`doc/notes/vco-route-loads.md`).
 - The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
   starts them idle through `.ic`.
 - The lock and model benches' own decks drive the PFD straight from ref and fb, without the two equal

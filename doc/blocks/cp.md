@@ -115,7 +115,9 @@ netlist of the corner (build/dev/f_typ, f_slow and f_fast). `signoff sim` of pum
 bench's command given `--workers 2` for that run only, printed the same figures and judged static_phase,
 pump_quiet_current, and at slow pulse_width and ref_spur, met (build/signoff/goulitclock.sim.pump). The fb edge comes from a run of div2, cml2cmos,
 tspc_div8 and the fb buffer in the same bench, and ref from refbuf, both through the PFD's equal buffers. The
-quiet current is the largest of the start-up cases (see the drive note).
+quiet current is the largest of the start-up cases (see the drive note). These runs were recorded with
+commit 584aaf1, when the VCO core was still simulated from its schematic. The bench now takes K_v from the
+extracted core, and in the CI run of 3485c6e it read 446 MHz/V at slow and a spur of -60.02 dBc.
 
 | ref lead at the pfd, slow, vc 0.9 V | net charge per cycle |
 |---|---|

@@ -41,7 +41,8 @@ this swing. By estimate, a smaller pair gains slope but loses as much to its thr
 The buffer unloads the collectors. An AC run of divq alone at typ and 16 GHz, driven differentially at the
 collectors, reads 21.2 fF in parallel with 1.06 mS on each collector, against 56.0 fF and 0.24 mS for the divq
 without the buffer. The VCO runs about 120 MHz higher in the same band (slow, band 3: 16.013 GHz before, 16.134 GHz with
-this buffer at a 2.8 mA tail), so the quad bench's band table moved to band 4 at slow and band 12 at fast. The conductance is
+this buffer at a 2.8 mA tail), so the quad bench's band table moved to band 4 at slow and band 12 at fast
+(on the extracted core it is 6, 2 and 11). The conductance is
 the buffer's input loss and adds to the tank's loss. The collectors swing 0.150 V a side at slow with it. The
 stress bench's capacitor that stands for the divq clock input (8 um by 8 um cap_cmim, about 97 fF) is now four
 to five times the load it stands for.
@@ -103,7 +104,10 @@ one. Only more instances average it.
 
 The quad bench drives divq from the transistor VCO (band nearest 16 GHz, vc 0.9 V through 100 ohm) with the
 loads of pll.sp: both lane buffers with their lane loads, div2 with cml2cmos and tspc_div8 on I, the dummy
-div2 on Q, and the wire load estimates. Figures are taken over 16 output cycles from 2.5 ns, on the schematic.
+div2 on Q, and wire load estimates. Figures are taken over 16 output cycles from 2.5 ns. The VCO now holds
+the extracted core, whose collector routes come with the `vco` level's `vco_routes`, and the CI figures
+at slow on it are in the datasheet (CI run of 419aafb). The figures below come from runs recorded
+with commit c04d592, on the core's schematic, with the band table of that time.
 
 The nominal columns are hand runs (`python3 benches/quad.py --corner C`). The slow column with mismatch is
 `signoff sim signoff/goulitclock.toml quad --corner slow -j 2`.

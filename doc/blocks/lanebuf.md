@@ -52,8 +52,10 @@ sensitivities, and it was not kept.
 
 ## Results
 
-The figures are from the quad bench, with divq driven by the transistor VCO. The full table is in the divq
-note, and the duty cycle is read on the differential lane outputs.
+The figures are from the quad bench, with divq driven by the transistor VCO, in runs recorded with commit
+c04d592 on the VCO core's schematic. The full table is in the divq note, and the duty cycle is read on the
+differential lane outputs. On the extracted core the quad bench read 48.92 to 51.08 % over its 20 samples
+at slow (CI run of 419aafb).
 
 | figure | typ | slow | fast | slow, 20 samples |
 |---|---|---|---|---|

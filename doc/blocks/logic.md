@@ -52,7 +52,7 @@ read 0 and ignore writes.
 | 0x01 | STATUS | r, write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | |
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
-| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 7 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 5 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz), PN_TARGET_FIT of `pn_coef_pkg` |
@@ -81,7 +81,7 @@ counts, a flag period of 8 cycles and 2 lock windows.
 ## Start-up sequence
 
 After reset the bias is enabled, the filter is preset to vpre with the pumps off, and the codes start at
-band 8, vb 8, it 8 and icp 2. The sequence then runs with the preset held until the loop is released.
+band 8, vb 8, it 5 and icp 2. The sequence then runs with the preset held until the loop is released.
 
 | step | what the logic does | logic cycles | time at 62.5 MHz |
 |---|---|---|---|
@@ -206,10 +206,11 @@ and prints cold_start_us. The function `tb.cold_start.cold_start` returns the sa
 
 ## Results
 
-All figures come from the RTL under Icarus 13 and cocotb 2.1 against the loop model at its planned
-parameters (`LoopParameters.planned()`, straight tuning lines with band 7 at 16.0 GHz and 600 MHz/V),
-with the typ rows of the phase-noise table and the coefficients and reset target of `pn_coef_pkg` as
-`make fit` wrote them from its sweep of the present VCO (40 points over three corners).
+All figures come from the RTL of c81f98a, when the tail code still reset to 8, under Icarus 13 and cocotb 2.1
+against the loop model at its planned parameters (`LoopParameters.planned()`, straight tuning lines with band
+7 at 16.0 GHz and 600 MHz/V), with the typ rows of the phase-noise table and the coefficients and reset target
+of `pn_coef_pkg` as `make fit` wrote them from its sweep of the schematic VCO core (07a972b, 40 points over
+three corners).
 
 | figure | value | run |
 |---|---|---|

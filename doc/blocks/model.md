@@ -93,20 +93,24 @@ parameters, writes them to `loop_parameters.json` in its folder and prints the f
 decks are built in `benches/loop_decks.py`, and the fit from the block runs is in
 `benches/model_compare.py`, which the lock bench shares.
 
-The VCO is read in 1.2 ns runs with a 10 mA kick that starts the tank near its final swing, 12 cycles
-from the sixth. At typ this reads within 3 MHz of the 3 ns runs of the lock bench, and K_v over the
-window within 0.3 %. We read bands 4, 8 and 12 at 0.9 V and the bands next to the nearest estimate, then the band
-nearest 16 GHz at 0.4, 0.65, 0.9, 1.15 and 1.4 V. Every band that the varactor's reach may bring into 15.6
-to 16.4 GHz is read at 0.4 and 1.4 V, and one band beyond each end of the range is read at the end that
-proves it outside. In 1/f^2 every band is the nearest band's curve scaled and shifted, fitted to its own
-points. Bands that were not read over the window are extrapolated along the code. They serve only the
-band search of the cold start and never enter bandwidth or peaking.
+The VCO is read in 1.2 ns runs with a 10 mA kick that starts the tank near its final swing, 12 cycles from
+the sixth. At typ this reads within 3 MHz of the 3 ns runs of the lock bench, and K_v over the window
+within 0.3 %. We read bands 4, 8 and 12 at 0.9 V and the bands next to the nearest estimate, then the band
+nearest 16 GHz every 0.1 V from 0.4 to 1.4 V (`doc/notes/model-tuning-grid.md`). Every band that the
+varactor's reach may bring into 15.6 to 16.4 GHz is read at 0.4 and 1.4 V, and one band beyond each end of
+the range is read at the end that proves it outside. In 1/f^2 every band is the nearest band's curve
+scaled and shifted, fitted to its own points. Bands that were not read over the window are extrapolated
+along the code. They serve only the band search of the cold start and never enter bandwidth or peaking.
 
 Bandwidth and peaking come from the closed form at every point of the locking range (every band read over
 the window and every vc in 25 mV steps whose frequency lies in 15.6 to 16.4 GHz), with local K_v from the
 table and the pumps at that vc. `bw_mhz` is printed twice, for the narrowest and the widest point, so
 both ends of the row are judged. Jitter comes from `model/noise.py` and cold start from
-`tb/cold_start.py` with the fitted parameters. A figure whose part is missing is not printed.
+`tb/cold_start.py` with the fitted parameters. The noise runs need only the lock point of the tuning, so
+they start as soon as the tuning is read, beside the pump, PFD and filter runs, and the estimate is put
+together once the loop is fitted. A figure whose part is missing is not printed. The bench ends with
+bench_minutes and bench_cpu_minutes, its wall time and the core-minutes of the bench and its ngspice
+runs, and each run leaves its own core and wall seconds in `cost.txt` in its folder.
 
 ## Model agreement
 
@@ -152,9 +156,12 @@ on the whole deck at the corner.
 ## Results
 
 The figures below come from the model bench in the clean-clone CI run of commit 740d026 (`signoff run`,
-bench `model` at each corner), on the schematic of every block. They were read with the pump gains at +-150 ps.
-The model bench now reads them at +-20 ps, near lock, and its figures from the clean-clone CI run of
-0a23960 are in the README and `doc/notes/model-small-signal-gain.md`.
+bench `model` at each corner), on the schematic of every block. They were read with the pump gains
+at +-150 ps. The model bench now reads them at +-20 ps, near lock, and its figures from the clean-clone CI
+run of 0a23960 are in `doc/notes/model-small-signal-gain.md`. Since commit 63e7bee the bench fits the loop
+to runs on the extracted VCO core. Its bandwidth, peaking and cold start there, from the CI run of
+3485c6e, are in the README and the datasheet, and its jitter there is pending the next CI run
+(`doc/blocks/noise.md`).
 
 | figure | typ | slow | fast |
 |---|---|---|---|

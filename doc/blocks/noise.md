@@ -2,24 +2,26 @@
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. Every phase-noise and
 random-jitter figure here is therefore an estimate built from two kinds of run: small charge kicks in
-one transient of the loaded transistor VCO, which give its impulse sensitivity function (ISF), and
+transients of the loaded transistor VCO, which give its impulse sensitivity function (ISF), and
 `.noise` at the bias points that the circuit passes through in its cycle. The code is in
 `model/noise.py` (jitter estimate) and `model/fit.py` (phase-noise table and predictor fit).
 
 ## VCO phase noise
 
 The VCO is the lock bench's loaded VCO (`Bench.loaded_vco`: vco with its bias block, the quadrature
-divider and the peak detector as loads), with vc forced.
+divider and the peak detector as loads), with vc forced. It holds the extracted core, and the `vco` level
+brings the route estimates of `vco_routes`.
 
-- A 40-cycle run at 40 steps a cycle gives the period.
-- One transient at 60 steps a cycle holds 20 warm-up cycles and then 20 triangular kicks of 10 fC (4 ps
-  at the base), one every 8 cycles, into tp and cp in turn, their phases spread evenly over the cycle.
-  The table's sweep below uses 12 kicks, one every 9 cycles. All
-  rising crossings of tp - tn go into one least-squares fit: a polynomial in the cycle index for the
-  slow drift of the settling bias, and one step for every kick. The five crossings after each kick
-  are left out (`doc/notes/noise-isf-drift.md`). The step divided by the charge is the ISF in rad/C,
-  and a Fourier series of up to three harmonics is fitted to it for each node. tn and cn take the
-  ISF of tp and cp half a cycle later.
+- A 40-cycle run at 50 steps a cycle gives the period.
+- Two transients at 200 steps a cycle run side by side, one kicking tp and the other cp. Each holds 20
+  warm-up cycles and then 10 triangular kicks of 10 fC (4 ps at the base), one every 8 cycles, with their
+  phases spread evenly over the cycle and those of cp between those of tp. The two decks are the same up
+  to their first kick, so their phases agree. The table's sweep below uses 12 kicks, 6 a node, one every 9
+  cycles. The rising crossings of tp - tn of each run go into one least-squares fit: a polynomial in the
+  cycle index for the slow drift of the settling bias, and one step for every kick. The five crossings
+  after each kick are left out (`doc/notes/noise-isf-drift.md`). The step divided by the charge is the ISF
+  in rad/C, and a Fourier series of up to three harmonics is fitted to it for each node. tn and cn take
+  the ISF of tp and cp half a cycle later.
 - One cycle before the first kick is sampled at 32 evenly spaced points, starting at the rising zero
   crossing of tp - tn, so both crossings are among them. The pair is balanced there, its collector
   noise is largest and so is the ISF, and points at (n + 0.5)/8 of a cycle missed them. At each point a
@@ -32,16 +34,22 @@ divider and the peak detector as loads), with vc forced.
 Only white sources are counted in this part. Low-frequency noise reaches the VCO through its bias pins
 (vbase, the tail current and vwell). That path is the bias block's `.noise` at vbase, at vwell loaded by
 the varactor ladder, and at the output of a copy of the VCO's tail mirror with its gate filter, turned
-into frequency noise by the measured pushing (Hz/V and Hz/A). The pushing from vwell is read from a
-period run with 20 mV added in series with the VCO's vwell pin.
+into frequency noise by the measured pushing (Hz/V and Hz/A). The base codes are the lock bench's, vb 8
+and the logic's reset tail code 5. The pushing from vbase and from the tail comes from two period runs,
+each moving one code by 4 from the base codes (vb 12, or tail code 9; a code above 11 steps down instead),
+and the pushing from vwell from a period run with 20 mV added in series with the VCO's vwell pin. Each is
+compared with the period run at the base codes.
 
 ## Jitter estimate
 
-`estimate_jitter(header, netlist, folder, parameters, workers)` runs every deck at one corner and
-returns a `JitterEstimate` with the total (`total_ps`), the jitter of each source (`shares_ps`) and the
-closed-loop spectra. The band and vc are where the tuning table of `parameters` reaches
-`ratio * f_ref`. The loop shaping comes from the linear loop of `model/closed_form.py`, built from the
-same `LoopParameters`, and every source is integrated from 10 kHz to 100 MHz at the VCO.
+`estimate_jitter(header, netlist, folder, parameters, workers)` runs every deck at one corner and returns
+a `JitterEstimate` with the total (`total_ps`), the jitter of each source (`shares_ps`) and the
+closed-loop spectra. It is `jitter_runs`, which reads only the ratio, reference and tuning of
+`parameters` and runs every deck, followed by `assemble_runs`, which takes the whole loop. The model
+bench starts `jitter_runs` as soon as its tuning is read, beside its pump, PFD and filter runs. The band
+and vc are where the tuning table reaches `ratio * f_ref`. The loop shaping comes from the linear loop of
+`model/closed_form.py`, built from the same `LoopParameters`, and every source is integrated from 10 kHz
+to 100 MHz at the VCO.
 
 | source | noise | how it reaches the output |
 |---|---|---|
@@ -50,7 +58,7 @@ same `LoopParameters`, and every source is integrated from 10 kHz to 100 MHz at 
 | feedback converter | the same for cml2cmos, driven like the divide-by-2's output (0.35 V a leg at f_vco / 4 behind 440 ohm) | one edge of eight is used; N H |
 | pumps | `.noise` of both pumps with up and dn on and vc, vi held, gated by the duty `pulse * f_ref` | each pump's own path through the filter |
 | loop R and varactor gates | 4kT R of `r`, 4kT R of `rport` behind `cport` | R between the two pump paths; gate voltage through K_v |
-| bias and DACs | `.noise` of vbase, of vwell and of the tail current through a copy of the VCO's tail mirror | frequency pushing from runs at vb and it codes 4 higher and with vwell 20 mV higher, 1 / (1 + L) |
+| bias and DACs | `.noise` of vbase, of vwell and of the tail current through a copy of the VCO's tail mirror | frequency pushing from the period runs above, 1 / (1 + L) |
 | lane buffer | `.noise` of the differential output at the balanced point, read at 8 GHz against the output amplitude of a transient | added at the output, no loop shaping |
 | quadrature divider (divq) | clock buffer and latch outputs frozen at their crossings, as below | I edges: each edge at the output, and through div2 in the fb path (N H). Q edges: each edge at the output, and the I edges' fb part through the loop (N H). The share is the worse of I and Q |
 | divide-by-2 (div2) | slave latch's output frozen at its crossing (the master's output has settled before the slave's clock edge, so it does not move the edge) | fb path only, because its outputs go to cml2cmos alone and the dummy on Q has open outputs; N H |
@@ -65,7 +73,7 @@ loop:
 
 - divq is driven at the collectors with the mean and swing that the VCO's ISF run reads there (0.243 V
   a side at typ), and carries both lane buffers with their lane loads, div2, the dummy div2 and the
-  feedback converter and divider. 24 cycles at 100 steps a cycle.
+  feedback converter and divider. 24 cycles at 200 steps a cycle.
 - The TSPC divider is driven by the feedback converter, which is driven like the divide-by-2's output,
   and carries the fb buffers (sg13g2_buf_4, then two sg13g2_buf_2) and the PFD. 20 cycles of f_vco / 4 at
   200 steps a cycle.
@@ -106,6 +114,18 @@ own fb path.
 
 ## Results
 
+Every CI run on the extracted core before commit 3646dbc printed a jitter that does not hold (1.377,
+1.339 and 0.385 ps at typ, slow and fast in the CI run of 3485c6e). Its base-bias pushing run stepped vb at
+a tail code of 8 while the base run took the lock bench's tail code, so it moved the tail as well, and both
+pushing runs were read against the ISF run (`doc/notes/vco-tail-code-lit.md`). The jitter on the extracted
+core at tail code 5 is pending the next CI run.
+
+The runs below were made on the schematic VCO core at tail code 8, before the route estimates, with 40
+steps a cycle in the period runs, 60 in the ISF run and 100 in the latch runs, and with the pushing read
+against the ISF run's frequency. The design has changed since.
+
+### Planned loop at three corners
+
 All figures are estimates from the ISF and `.noise`, on the schematic. The loop is the planned one
 (`LoopParameters.planned`: I_p 200 uA, I_i 20 uA, R 6 kohm, C1 80 pF, C2 0.5 pF, port 3 pF behind
 480 ohm, pulse 150 ps), with a tuning table measured on the loaded VCO at 0.4, 0.9 and 1.4 V in three
@@ -113,8 +133,8 @@ bands around 16 GHz. The model bench gives its own fitted parameters at each cor
 not run here, because the lock bench's instance lines do not carry vwell yet.
 
 Run `python3 benches/noise_plots.py --run --corner C --bands B --workers 2` from 08:43 to 08:56 UTC on
-this change (x48 tail behind its filter, vwell, base-bias floor at 1.14 V, 32 frozen points), 247, 259
-and 310 s of wall time at typ, slow and fast.
+the tree committed with b1e3041 (x48 tail behind its filter, vwell, base-bias floor at 1.14 V, 32 frozen
+points), 247, 259 and 310 s of wall time at typ, slow and fast.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -130,10 +150,10 @@ and 310 s of wall time at typ, slow and fast.
 | pushing from vbase, tail, vwell | -103 MHz/V, -20.9 MHz/mA, -350 MHz/V | -295 MHz/V, -13.8 MHz/mA, -398 MHz/V | -52 MHz/V, -36.3 MHz/mA, -348 MHz/V |
 | CPU, every ngspice process of the estimate | 3.3 min | 3.6 min | 4.1 min |
 
-The pushing comes from runs at vb 12 and it 12 against vb 8 and it 8, and from 20 mV on vwell. The
-total is within the 1.5 ps limit at every corner, but the bias share is 8 to 11 times its 60 fs line and
-sets the in-band floor near -88 dBc/Hz from 100 kHz to 1 MHz at typ. At typ the frequency noise from
-each bias output reads:
+The pushing comes from runs at vb 12 and it 12, each against the ISF run at vb 8 and it 8, and from 20 mV
+on vwell. The total is within the 1.5 ps limit at every corner, but the bias share is 8 to 11 times its
+60 fs line and sets the in-band floor near -88 dBc/Hz from 100 kHz to 1 MHz at typ. At typ the frequency
+noise from each bias output reads:
 
 | offset | vbase | tail current | vwell |
 |---|---|---|---|
@@ -202,8 +222,8 @@ amplitude codes and the bias part taken again.
 
 The sweep copies the leaf blocks at its start, so every point runs the same circuits. A sweep started
 again on the same folder reads the logs of the decks it already ran instead of running them twice. Each
-point is run at vc 0.9 V with a lighter ISF run than the jitter estimate (12 kicks at 60 steps a cycle)
-and 32 frozen points.
+point is run at vc 0.9 V with a lighter ISF run than the jitter estimate (12 kicks, at 200 steps a cycle
+like the estimate's) and 32 frozen points.
 
 | corner | bands | vb codes | it codes |
 |---|---|---|---|
@@ -213,8 +233,9 @@ and 32 frozen points.
 | fast | 12 | 0, 5, 9, 12, 15 | 8, 12 |
 
 Band 7, 3 and 12 hold 16 GHz at typ, slow and fast, and bands 0 and 15 give the band coefficient. The
-base-bias codes are closer at the top, where the collector-base junction nears forward bias. it 8 is
-the reset code, and it 12 gives the tail coefficient and the tail pushing.
+base-bias codes are closer at the top, where the collector-base junction nears forward bias. it 8 was
+the logic's reset code when the sweep was run, and it 12 gives the tail coefficient and the tail pushing.
+The logic now resets the tail to code 5, which the predictor reaches only through its tail term.
 
 The amplitude code is the code that the 5-step search of the threshold returns: the highest code whose
 threshold lies below the detector's output. The output against the differential peak of tp - tn is
@@ -246,11 +267,12 @@ folder.
 
 ### Results
 
-Run `make fit` (`python3 model/fit.py --workers 3`), 07:22 to 07:59 UTC, on the leaf blocks of this
-change, then `python3 model/fit.py --points build/noise/fit/points.csv` with the detector curves of the
-three corners. The first start stopped at 07:44 on the missing detector curves, and the second read the
-finished decks' logs. The 40 points took 112 to 209 s of ngspice analysis time each (1.6 core-hours in
-all) on three processes of the shared machine.
+Run `make fit` (`python3 model/fit.py --workers 3`), 07:22 to 07:59 UTC, on the leaf blocks of the tree
+committed with 07a972b (the schematic VCO core, 60 steps a cycle in the ISF runs), then
+`python3 model/fit.py --points build/noise/fit/points.csv` with the detector curves of the three corners.
+The first start stopped at 07:44 on the missing detector curves, and the second read the finished decks'
+logs. The 40 points took 112 to 209 s of ngspice analysis time each (1.6 core-hours in all) on three
+processes of the shared machine.
 
 | corner, band, it | f (GHz) | amplitude | VCO white part | lowest white part at | pn_dbc_hz |
 |---|---|---|---|---|---|

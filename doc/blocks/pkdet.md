@@ -5,7 +5,7 @@ The peak detector turns the tank amplitude into a DC level and compares it, once
 | port | direction | level |
 |---|---|---|
 | vdd, vddl, vss | supply | 1.8 V, 1.2 V, 0 V |
-| tp, tn | input | VCO bases, DC 1.05 to 1.5 V, up to 0.8 V single-ended peak at 16 GHz |
+| tp, tn | input | VCO bases, DC 1.14 to 1.59 V, up to 0.8 V single-ended peak at 16 GHz |
 | thr4 ... thr0 | input | 1.2 V CMOS, threshold code, MSB first |
 | clk | input | 1.2 V CMOS logic clock, 62.5 MHz |
 | cmp | output | vddl CMOS, 1 when the amplitude is above the threshold |

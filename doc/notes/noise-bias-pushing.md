@@ -1,17 +1,18 @@
 # VCO phase noise set by the bias block's outputs
 
-The first phase-noise table counted the tank's own white noise only and ran from -101 to -111 dBc/Hz at
-1 MHz. The jitter estimate at typ then showed the bias path 14 dB above it: the free-running VCO read
-about -92 dBc/Hz at 1 MHz once the noise of vbase and of the tail current was turned into frequency
-noise by the measured pushing. The tail current carried 2.8 nA/rtHz at 1 MHz (typ, band 7, vb 5, it 6),
-led by the bandgap core's amplifier pair and loads (xp0a, xp0b, xn0a, xn0b) and the R2 resistors, whose
-noise sits on the gate line g that every current source of the block shares. The same core sets the
-pumps' noise through iref.
+The first phase-noise table counted the tank's own white noise only and ran from -101 to -111 dBc/Hz
+at 1 MHz. The jitter estimate at typ then showed the bias path 14 dB above it: the free-running VCO read about
+-92 dBc/Hz at 1 MHz once the noise of vbase and of the tail current was turned into frequency noise by the
+measured pushing. The tail current carried 2.8 nA/rtHz at 1 MHz (typ, band 7, vb 5, it 6, recorded with
+commit e9b6c76), led by the bandgap core's amplifier pair and loads (xp0a, xp0b, xn0a, xn0b) and the R2
+resistors, whose noise sits on the gate line g that every current source of the block shares. The same
+core sets the pumps' noise through iref.
 
 ## After the tail filter and the larger swing
 
 The x48 tail mirror now has its gate behind 50 kohm and 12 pF, and the swing reaches the LiT limit at the
-top base-bias codes. The sweep of `make fit` (40 points, `build/noise/fit/points.csv`) gives at 1 MHz:
+top base-bias codes. The sweep of `make fit` committed with 07a972b (40 points on the schematic VCO core at
+tail codes 8 and 12, `build/noise/fit/points.csv`) gives at 1 MHz:
 
 | noise at 1 MHz | typ | slow | fast |
 |---|---|---|---|
@@ -42,19 +43,22 @@ its present noise. The table and predictor must then be run again with `make fit
 
 ## In the loop
 
-The jitter estimate (`benches/noise_plots.py --run`, 08:43 to 08:56 UTC) gives the bias and DACs 463, 655
-and 619 fs at typ, slow and fast against their 60 fs line. Below 1 MHz the largest part at typ is vwell,
-the varactor-well reference of this change, with 3.8 uV/rtHz at 10 kHz (the core's flicker on g, tripled
-by its buffer) at about 350 MHz/V. Filtering its set point harder would hold vwell off its level for longer
-than the start-up allows, so the fix is the same as for vbase: a quieter core, or a reference that does
-not carry the core's current noise.
+The jitter estimate (`benches/noise_plots.py --run`, 08:43 to 08:56 UTC on the tree committed with
+b1e3041, schematic VCO core at tail code 8) gives the bias and DACs 463, 655 and 619 fs at typ, slow and
+fast against their 60 fs line. Its vbase and tail pushing runs each moved one code from vb 8 and tail code
+8, but were read against the ISF run's frequency rather than a period run at the base codes, as the
+estimate now does. Below 1 MHz the largest part at typ is vwell, the varactor-well reference of this
+change, with 3.8 uV/rtHz at 10 kHz (the core's flicker on g, tripled by its buffer) at about 350 MHz/V.
+Filtering its set point harder would hold vwell off its level for longer than the start-up allows, so the
+fix is the same as for vbase: a quieter core, or a reference that does not carry the core's current noise.
 
 ## A trial with a gate filter
 
 In a trial that was not taken into the design, the DACs, the reference mirrors and the buffers' biases sat
 on gf, a copy of g behind 50 kohm and 40 pF (`doc/notes/bias-gate-filter.md`), and the base-bias DAC ran
-four times the current into a quarter of the resistance. The bias noise deck of `model/noise.py` (schematic, typ, it 8), run by hand on the
-first bias at vb 5 and on this one at vb 8, gives:
+four times the current into a quarter of the resistance. The bias noise deck of `model/noise.py`
+(schematic, typ, it 8), run by hand on the first bias at vb 5 and on this one at vb 8 and recorded with
+commit 99644d4, gives:
 
 | noise | first bias, vb 5 | gate filter, vb 8 |
 |---|---|---|
@@ -75,3 +79,10 @@ of reach from the bias block alone. `benches/noise_plots.py` was not run on this
 did not finish (bias decks retried with 1e8 ohm shunts read vbase up to 9 % high through the filter
 resistor, `doc/notes/bias-gate-filter.md`), so the table and the predictor are still those of the first
 bias.
+
+## On the extracted core
+
+Everything above was taken on the schematic VCO core. The loop now runs the extracted core at tail code 5,
+and `make fit` has not been run on it. The model bench's bias share on the extracted core in the CI runs
+before commit 3646dbc came from a base-bias pushing run that also moved the tail code
+(`vco-tail-code-lit.md`), and its share with one code moved a run is pending the next CI run.
