@@ -192,6 +192,25 @@ def design_rules(gds, work):
     run_dir.mkdir(exist_ok=True)
     log = work / "drc.log"
     runner = load_deck_runner()
+
+    # The runner reports through the root logger, which would otherwise print to the bench's output.
+    handler = logging.FileHandler(log, mode="w")
+    root = logging.getLogger()
+    root.addHandler(handler)
+    root.setLevel(logging.INFO)
+    try:
+        code, parts = checked_parts(runner, gds, run_dir)
+    finally:
+        root.removeHandler(handler)
+        handler.close()
+
+    databases = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(databases) != 1:
+        raise FlowError(f"the kit's DRC deck left no merged database, see {log}")
+    return drc_verdict(code, log.read_text(), drc_errors(databases[0].read_text())), parts
+
+
+def checked_parts(runner, gds, run_dir):
     arguments = sys.argv
     sys.argv = [str(DRC_DECK), f"--path={gds}", "--topcell=ctrl_top", f"--run_dir={run_dir}", "--no_density",
                 "--density_thr=1", "--run_mode=flat"]
@@ -218,20 +237,8 @@ def design_rules(gds, work):
     with concurrent.futures.ThreadPoolExecutor(len(DRC_PARTS)) as pool:
         futures = {name: pool.submit(check, name) for name in DRC_PARTS}
         parts = {name: future.result() for name, future in futures.items()}
-
-    handler = logging.FileHandler(log, mode="w")
-    logging.getLogger().addHandler(handler)
-    logging.getLogger().setLevel(logging.INFO)
-    try:
-        code = runner.check_drc_results([report for report, _ in parts.values()], run_dir, layout, switches)
-    finally:
-        logging.getLogger().removeHandler(handler)
-        handler.close()
-    databases = sorted(run_dir.glob("*_full.lyrdb"))
-    if len(databases) != 1:
-        raise FlowError(f"the kit's DRC deck left no merged database, see {log}")
-    errors = drc_verdict(code, log.read_text(), drc_errors(databases[0].read_text()))
-    return errors, {name: seconds for name, (_, seconds) in parts.items()}
+    code = runner.check_drc_results([report for report, _ in parts.values()], run_dir, layout, switches)
+    return code, {name: seconds for name, (_, seconds) in parts.items()}
 
 
 def main():
