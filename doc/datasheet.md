@@ -445,7 +445,7 @@ the drawn layout, not a simulation.
 
 ## Known limits of this release
 
-- The logic takes 4.83 mW at 10 % input activity against its 0.5 mW line (CI run of 419aafb) and 2.79 mW
+- The logic takes 4.83 mW at 10 % input activity against its 0.5 mW budget line (CI run of 419aafb) and 2.79 mW
   with none (CI run of a4067d8), nearly all of it in its clock tree and flip-flops, because it has no clock
   gating (`doc/blocks/flow.md`). With it the IP draws 59.46 mW at typ, 0.54 mW under the 60 mW limit.
 - The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
