@@ -16,7 +16,7 @@ from model import measure, quadrature  # noqa: E402
 
 # Band nearest 16 GHz at vc 0.9 V at each corner, as the lock bench's band search finds it. It must
 # follow the oscillator, and the bench fails when the oscillator lands more than a band step away.
-BANDS = {"typ": 6, "slow": 2, "fast": 11}
+BANDS = {"typ": 6, "slow": 2, "fast": 12}
 BAND_STEP = 160e6                       # one band step; a farther miss means the table is stale
 F_TARGET = 16e9
 STOP = 5.0e-9
@@ -44,8 +44,6 @@ xfbdiv vddl 0 fbck fb tspc_div8
 {bench.lane_loads()}
 
 * WIRE LOAD ESTIMATES
-cwcp cp 0 8f ; estimate, as in pll
-cwcn cn 0 8f ; estimate
 cwip ip 0 10f ; estimate
 cwin in 0 10f ; estimate
 cwqp qp 0 10f ; estimate
@@ -145,7 +143,7 @@ def hand_bench(args):
     header = folder / "header.spice"
     header.write_text(text)
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {deckrun.ROOT / 'spice' / name}.sp\n" for name in deckrun.LEAVES))
+    netlist.write_text("".join(f".include {deckrun.leaf(name)}\n" for name in deckrun.LEAVES))
     vdd = corner["vdd"] if args.vdd is None else args.vdd
     return Bench(folder, header, netlist, args.corner, vdd, corner["params"]["vddl"], 1)
 

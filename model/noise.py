@@ -1038,8 +1038,8 @@ CML_PARTS = {
 
 def latch_circuit(bench):
     return "\n".join(list(CML_PARTS.values()) + ["xfbdiv vddl 0 fbck fbdiv tspc_div8", bench.lane_loads()]) + """
-cwcp cp 0 8f ; estimate, as in pll
-cwcn cn 0 8f ; estimate
+* The VCO's own route estimates on the collectors. The deck has no tank, so the tank side is grounded.
+xroutes 0 0 0 cp cn vco_routes
 cwip ip 0 10f ; estimate
 cwin in 0 10f ; estimate
 cwqp qp 0 10f ; estimate
