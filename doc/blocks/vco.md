@@ -35,7 +35,7 @@ the corner.
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
 vco.sp holds vco_core with the coil (a = tp, b = tn, ct = vbase) and the choke (a = cp, b = cn, ct = vdd).
-The coil is 0.396 nH differential with a series loss per half of omega L / coil_q at 16 GHz and 10 fF to
+The coil is 0.381 nH differential with a series loss per half of omega L / coil_q at 16 GHz and 10 fF to
 ground at each end. The choke is 4 nH differential with Q about 8 and 3 ohm of DC resistance per half. Its
 resonance with the collector capacitance lies near 4 GHz, and the tank coil shorts the bases there.
 
@@ -47,10 +47,12 @@ inverters. A gate at vdd would put 1.8 V on a thin-oxide gate over the grounded 
 switch has several times the on-resistance for its off capacitance. A 25/35 kohm divider from the inverted
 bit biases both switch nodes at 0 V when on and at 0.7 V when off, through 20 kohm each.
 
-The units and switches are 30 % larger than in the first bank, and the coil is 0.396 nH instead of 0.45.
+The units and switches are 30 % larger than in the first bank, and the coil is 0.381 nH instead of 0.45.
 The drawn wiring adds capacitance that the bank does not switch, which narrowed the tuning range until
 16.4 GHz at slow, 125 C and 15.6 GHz at fast, -40 C could not both be reached
-(`doc/notes/layout-band-plan-extracted.md`). The switches' junction areas in the schematic are the drawn
+(`doc/notes/layout-band-plan-extracted.md`). The coil went to 0.396 nH for the drawn core, and then to
+0.381 nH when the route estimates outside the core lowered the plan by 190 to 310 MHz (note "VCO: band
+plan over the route estimates"). The switches' junction areas in the schematic are the drawn
 ones. The kit's PCell already shares each diffusion between two fingers, 0.19 um a side.
 
 ## Varactors
@@ -131,16 +133,17 @@ its least K_v can lie under this bench's.
 
 | corner | temperature | f_low | f_high | smallest overlap |
 |---|---|---|---|---|
-| typ | -40 C | 14.788 | 17.095 | 228.5 |
-| typ | 125 C | 14.689 | 16.926 | 171.5 |
-| slow | -40 C | 14.197 | 16.659 | 263.6 |
-| slow | 125 C | 14.077 | 16.497 | 236.0 |
-| fast | -40 C | 15.446 | 17.560 | 174.5 |
-| fast | 125 C | 15.364 | 17.421 | 123.7 |
+| typ | -40 C | 14.855 | 17.097 | 214.4 |
+| typ | 125 C | 14.755 | 16.934 | 160.6 |
+| slow | -40 C | 14.270 | 16.664 | 247.7 |
+| slow | 125 C | 14.149 | 16.508 | 223.4 |
+| fast | -40 C | 15.504 | 17.572 | 161.2 |
+| fast | 125 C | 15.421 | 17.430 | 115.6 |
 
-Frequencies are in GHz and overlaps in MHz, from bench `vco` in the clean-clone CI run of 3485c6e (tail
-code 5), which was stopped later in its lock bench. Every corner covers 15.6 to 16.4 GHz. The thinnest
-margins are the top at slow and 125 C, 97 MHz over 16.4 GHz, and the bottom at fast and -40 C, 154 MHz
+Frequencies are in GHz and overlaps in MHz, from hand runs of bench `vco` on commit b5ac024 (0.381 nH
+coil, route estimates, tail code 5), `benches/vco.py --workers 1` with the header and netlist of
+`deckrun.signoff_environment` at each temperature. Every corner covers 15.6 to 16.4 GHz. The thinnest
+margins are the top at slow and 125 C, 108 MHz over 16.4 GHz, and the bottom at fast and -40 C, 96 MHz
 under 15.6 GHz. On the schematic, before the core was drawn, the range at slow and 125 C had been 13.990
 to 16.873 GHz.
 
@@ -165,6 +168,19 @@ span at fast, 9 % under the limit. In band 7 at typ the steps from 0.4 to 1.4 V 
 506, 524, 536, 520, 558 and 550 MHz/V.
 
 The reach is the smallest window range of a locking band over its mean distance to the adjacent bands.
+
+On the extracted core, with the route estimates and the 0.381 nH coil, hand runs of `benches/vco.py --gain`
+on commit b5ac024 read:
+
+| corner | locking bands | K_v min | K_v max | span | reach | port pole |
+|---|---|---|---|---|---|---|
+| typ, 27 C | 2 to 11 | 276 | 498 | 1.804 | 2.66 | 110.0 MHz |
+| slow, 125 C | 0 to 6 | 359 | 532 | 1.482 | 2.74 | 93.2 MHz |
+| fast, -40 C | 7 to 15 | 225 | 453 | 2.013 | 2.83 | 129.9 MHz |
+
+The span at fast is over its limit of 2. Every band there has its lowest K_v in the 1.0 to 1.1 V step and
+its highest in the 0.7 to 0.8 V step, and the route estimates' 5 % less swing deepened that dip. No coil
+value mends it (note "VCO: band plan over the route estimates").
 
 ### Pushing from vdd, bench `vcogain` (schematic)
 
@@ -298,21 +314,20 @@ times slower, and the merged netlist simulates the same circuit (`doc/notes/layo
 The schematic's MOS lines take pre_layout=0 and the drawn junction areas, as the extraction does, so the
 two netlists differ only by the extracted wiring capacitance.
 
-Bench `tank` of the analog configuration runs the core in its coil and choke, with the estimated divq and
-pkdet input loads, at the corner's centre band, tail code 5 and base bias 1.29 V. It reads the frequency
+Bench `tank` of the analog configuration runs the core in its coil and choke, with the well and route
+estimates of `vco.sp` and the estimated divq and pkdet input loads, at the corner's centre band, tail code 5 and base bias 1.29 V. It reads the frequency
 at vc 0.9 V, the amplitude (half the peak-to-peak of tp - tn from 1.5 to 3 ns) and K_v between vc 0.8 and
 1.0 V.
 
 | corner | band | f, schematic | f, extracted | amplitude, schematic | amplitude, extracted | K_v, schematic | K_v, extracted |
 |---|---|---|---|---|---|---|---|
-| typ, 27 C | 6 | 17.240 GHz | 15.907 GHz | 0.987 V | 0.863 V | 615 MHz/V | 387 MHz/V |
-| slow, 125 C | 2 | 17.592 GHz | 15.897 GHz | 0.985 V | 0.812 V | 686 MHz/V | 453 MHz/V |
-| fast, -40 C | 11 | 16.924 GHz | 15.979 GHz | 0.968 V | 0.894 V | 551 MHz/V | 352 MHz/V |
+| typ, 27 C | 6 | 17.226 GHz | 15.947 GHz | 0.936 V | 0.820 V | 582 MHz/V | 370 MHz/V |
+| slow, 125 C | 2 | 17.559 GHz | 15.930 GHz | 0.933 V | 0.771 V | 666 MHz/V | 436 MHz/V |
+| fast, -40 C | 11 | 16.929 GHz | 16.023 GHz | 0.919 V | 0.850 V | 524 MHz/V | 336 MHz/V |
 
-The extracted figures are from `signoff run signoff/vco_core.toml` and the schematic ones from `signoff sim
-signoff/vco_core.toml tank --schematic`, both on the layout and schematic committed with this table (2026-12-22).
-The extracted wiring lowers the frequency by 5.6 to 9.6 %, the amplitude by 8 to 18 % and K_v by 34 to
-37 %. The wiring on the bases and collectors does most of it: 10 fF on each base moved the frequency by
+The extracted figures are from `signoff sim signoff/vco_core.toml tank` and the schematic ones from the
+same with `--schematic`, both on commit b5ac024 (0.381 nH coil, route estimates in the deck). The extracted
+wiring lowers the frequency by 5.4 to 9.3 %, the amplitude by 7 to 17 % and K_v by 35 to 36 %. The wiring on the bases and collectors does most of it: 10 fF on each base moved the frequency by
 about -174 MHz, and on each collector by -31 MHz, in earlier hand runs of this deck at typ.
 
 Before the schematic took pre_layout=0, the kit's default added about 92 fF of fixed collector load to it,
@@ -337,8 +352,8 @@ each well.
 The routes that leave the cell are estimated in `vco.sp` too, in subcircuit `vco_routes`, so every deck
 that holds the VCO carries them. They are tp and tn to the coil below the core (140 um of TopMetal2, 9.6 fF
 each and 1.6 fF between them, with 1.4 fF a side for the pkdet tap) and cp and cn to divq and the choke
-beside the right edge (206 um of Metal3, 15.4 fF each). The tuning table above predates them. With them the
-top at slow and 125 C reads 16.205 GHz, under 16.4 GHz (note "VCO: route loads outside the core").
+beside the right edge (206 um of Metal3, 15.4 fF each). The tuning table and the tank bench's figures
+above include them (note "VCO: route loads outside the core").
 
 The pair's Nx = 4 devices are each drawn as four of the kit's Nx = 1 cells side by side, and the
 extraction merges them back into one npn13G2 with Nx = 4.
