@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import deckrun  # noqa: E402
+from loop_decks import ICP_CODE  # noqa: E402
 from model import measure  # noqa: E402
 
 F_REF = 500e6
@@ -50,6 +51,11 @@ ZERO_CHARGE = 30e-15                    # a cycle at zero error, 20 times the st
 LEAD = 300e-12
 HELD_FROM = 10e-9
 STARTUP_HOLD = 0.9
+
+
+def icp_pins(high="vcode", code=ICP_CODE):
+    """icp1 and icp0 at the logic's reset code, high on `high` and low on ground."""
+    return " ".join(high if bit else "0" for bit in ((code >> 1) & 1, code & 1))
 
 
 class PumpError(measure.MeasureError):
@@ -283,7 +289,7 @@ vlref vlref 0 {self.vddl}
 vlpfd vlpfd 0 {self.vddl}
 vlcp vlcp 0 {self.vddl}
 vllf vllf 0 {self.vddl}
-vcode vcode 0 {self.vddl} ; icp and en from the logic
+vcode vcode 0 {self.vddl} ; en from the logic
 vbias vbias 0 {self.vdd}
 
 {self.reference()}
@@ -297,7 +303,7 @@ vbias vbias 0 {self.vdd}
 xpfd vlpfd 0 refp fbp up upb dn dnb 0 outwin pfd
 cwin outwin 0 5f ; estimate, lock detector input
 iref vbias iref 20u
-xcp vddcp vlcp 0 up upb dn dnb iref vcode 0 vcode vc vi cp
+xcp vddcp vlcp 0 up upb dn dnb iref {icp_pins()} vcode vc vi cp
 vpre vpre 0 0.9
 xlf vddlf vllf 0 vc vi vpre 0 lf
 .tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}"""
@@ -460,7 +466,7 @@ vlpfd vlpfd 0 {self.vddl}
 * PHASE PATH, VC AND VI HELD
 xpfd vlpfd 0 refp fbp up upb dn dnb 0 outwin pfd
 cwin outwin 0 5f ; estimate, lock detector input
-xcp vddcp vlcp 0 up upb dn dnb iref vlcp 0 en vc vi cp
+xcp vddcp vlcp 0 up upb dn dnb iref {icp_pins('vlcp')} en vc vi cp
 vpre vpre 0 0.9
 xlf vddlf vllf 0 vc vi vpre 0 lf
 vholdc holdc 0 {STARTUP_HOLD}

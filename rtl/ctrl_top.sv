@@ -36,7 +36,7 @@ module ctrl_top (
   // Tail code 5 keeps the drawn VCO core's swing at fast under the collector-base conduction that makes
   // vbase push the frequency by about 1 GHz/V (doc/blocks/vco.md). The benches read it from here.
   localparam logic [3:0] IT_DEFAULT = 4'd5;
-  localparam logic [1:0] ICP_DEFAULT = 2'd2;
+  localparam logic [1:0] ICP_DEFAULT = 2'd3;
 
   logic clk;
   assign clk = clk_logic;

@@ -512,7 +512,7 @@ async def register_override_of_every_code(dut):
     bands = {band for _, band, _, _ in bench.plant.counts[start:]}
     assert bands == {7}, f"bands counted {bands}"
     assert bench.plant.pkclk_pulses == pulses, "the calibration ran with vb overridden"
-    assert int(dut.vb.value) == 9 and int(dut.it.value) == 5 and int(dut.icp.value) == 2
+    assert int(dut.vb.value) == 9 and int(dut.it.value) == 5 and int(dut.icp.value) == 3
     assert await bench.read(BAND) == OVERRIDE | 7
 
     # overrides released: the codes in use come back from the sequencer
