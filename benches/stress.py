@@ -6,7 +6,6 @@ import heapq
 import itertools
 import math
 import os
-import resource
 import sys
 import threading
 import time
@@ -29,10 +28,11 @@ SWEEP_BAND = 0                          # every bank switch off: the largest swi
 STRONGEST = 15
 # The swing draws more base current than the bias amplifier's pull-up gives, and the amplifier's
 # slow recovery, slower the higher the base code, sets how long a VCO run's peaks keep rising. Each run
-# lasts VCO_MARGIN times the time at which its peaks last rose 2 mV in 2 ns at fast and 125 C, read at
-# base codes 0, 8 and 15 (tail code 15, vc 0.9 V) and at each vc rail, and interpolated between codes.
-VCO_SETTLED = {0: 19.0e-9, 8: 24.6e-9, 15: 40.4e-9}
-RAIL_SETTLED = {"0": 27.6e-9, "vdd": 34.4e-9}
+# lasts VCO_MARGIN times the time from which its peaks rose less than 2 mV in 2 ns at fast and 125 C,
+# at a base code the longest such time of that code and every lower one.
+VCO_SETTLED = [18.4e-9, 18.8e-9, 19.1e-9, 20.0e-9, 21.5e-9, 21.8e-9, 22.8e-9, 23.9e-9, 23.6e-9, 25.6e-9,
+               27.3e-9, 29.9e-9, 30.9e-9, 35.8e-9, 44.1e-9, 39.5e-9]    # base codes 0 to 15, tail 15, vc 0.9 V
+RAIL_SETTLED = {"0": 27.0e-9, "vdd": 27.3e-9}                            # base and tail codes 15
 VCO_MARGIN = 1.2
 LOOP_CYCLES = 7                         # the chain's peaks rose under 2 mV in 2 ns from 12.1 ns
 PUMP_CYCLES = 5
@@ -318,8 +318,7 @@ def vco_stop(settled):
 
 
 def code_settled(vb):
-    codes = sorted(VCO_SETTLED)
-    return float(np.interp(vb, codes, [VCO_SETTLED[code] for code in codes]))
+    return max(VCO_SETTLED[:vb + 1])
 
 
 def tank_window(wave):
@@ -444,7 +443,10 @@ def main():
     later["enable"] = locking.enable_run(band, ramp=False)
     later["ramp"] = locking.enable_run(band, ramp=True)
     pumping = locking.with_codes(icp=3)
-    port = locking.port_fit(band)
+    # The port's short AC run goes ahead of the waiting VCO runs, so that the later runs are queued early.
+    fitting = locking.with_codes()
+    fitting.priority = 0
+    port = fitting.port_fit(band)
     print(f"# control port at band {band}, vc {V_START} V, 10 MHz: {port[1] * 1e12:.3f} pF behind "
           f"{port[0]:.0f} ohm, the VCO's stand-in in the pump runs")
     for ahead in (True, False):
@@ -484,9 +486,7 @@ def main():
     drifting = [name for name, settling in settled.items()
                 if ratings.worst_drift({name: settling})[0] >= ratings.SETTLE_LIMIT]
 
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
-    print(f"bench_cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in used) / 60:.1f}")
-    print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
+    print(deckrun.cost_lines(clock))
     if drifting:
         sys.exit(f"stress: peaks still rising by {1e3 * ratings.SETTLE_LIMIT:g} mV or more in "
                  + ", ".join(drifting))

@@ -347,6 +347,8 @@ def settled_from(time, volts, span=SETTLE_SPAN, limit=SETTLE_LIMIT, running=Fals
     if drift(time, volts, span, running=running) >= limit:
         return None
     ends = np.arange(time[-1], time[0] + 2 * span, -step)
+    # the grid's last point can fall a rounding error short of two spans
+    ends = ends[ends - 2 * span >= time[0]]
     found = ends[0]
     for end in ends:
         if drift(time, volts, span, end, running) >= limit:

@@ -47,6 +47,13 @@ def test_steady_oscillation_has_no_drift():
     assert ratings.settled_from(TIME, steady) == pytest.approx(4e-9, abs=0.11e-9)
 
 
+def test_grid_that_ends_a_rounding_error_short_of_two_spans():
+    # a 16 ns run, whose 0.1 ns grid from its end lands just under 4 ns
+    time = np.linspace(0, 16e-9, 16001)
+    assert np.arange(16e-9, 4e-9, -1e-10)[-1] - 2 * 2e-9 < 0
+    assert ratings.settled_from(time, np.ones_like(time)) == pytest.approx(4.1e-9, abs=0.11e-9)
+
+
 def test_growing_swing_is_still_drifting():
     # swing 0.4 V, still growing by 2.5 mV over the last 2 ns
     amplitude = 0.4 - 2.5e-3 / (1 - np.exp(-1.0)) * np.exp(-(TIME - 10e-9) / 2e-9)
@@ -169,10 +176,12 @@ def test_worst_drift_of_nothing_raises():
 def test_vco_runs_last_the_margin_past_their_settling():
     assert stress.vco_stop(19.0e-9) == pytest.approx(23e-9)
     assert stress.vco_stop(20.0e-9) == pytest.approx(24e-9)
-    assert stress.code_settled(4) == pytest.approx(21.8e-9)
+    assert stress.code_settled(8) == pytest.approx(23.9e-9)
+    assert stress.code_settled(15) == pytest.approx(44.1e-9)
     stops = [stress.vco_stop(stress.code_settled(vb)) for vb in range(16)]
     assert stops == sorted(stops)
-    for code, settled in stress.VCO_SETTLED.items():
+    assert stops[0] == pytest.approx(23e-9) and stops[15] == pytest.approx(53e-9)
+    for code, settled in enumerate(stress.VCO_SETTLED):
         assert stops[code] >= stress.VCO_MARGIN * settled
 
 
