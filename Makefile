@@ -86,7 +86,7 @@ cold-start:
 
 # the logic through the kit's stock OpenROAD flow, timing, power and the kit's DRC deck; into build/flow
 flow:
-	$(PYTHON) flow/run.py --workers 2
+	$(PYTHON) flow/run.py
 
 rtl-check:
 	yosys -q -p "read_slang rtl/*.sv; synth -top ctrl_top; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"

@@ -243,8 +243,6 @@ def checked_parts(runner, gds, run_dir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=THREADS,
-                        help="kept for the bench's and the Makefile's command lines; the flow runs on two threads")
     parser.parse_args()
     began = time.time()
 
