@@ -96,18 +96,23 @@ def main():
                   os.environ["SIGNOFF_NETLIST"], corner, vdd, vddl, args.workers)
     clock = time.time()
 
-    # BAND AND VCO FIT
+    # BAND AND VCO FIT, WITH THE FILTER AND BUFFER RUNS ALONGSIDE
     bench.bias_nodeset()
     vpre = bench.preset_level()
-    band, _ = bench.band_search(SHORT_RUN)
-    fit = bench.fit(band, SHORT_RUN)
-    v_lock = fit["v_lock"]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.workers)
     single = copy.copy(bench)
     single.workers = 1
     filter_job = pool.submit(single.filter_fit)
-    fit["rport"], fit["cport"] = bench.port_fit(band)
-    buffer_delay = bench.buffer_delay()
+    buffer_job = pool.submit(single.buffer_delay)
+    band, _ = bench.band_search(SHORT_RUN)
+    fit = bench.fit(band, SHORT_RUN)
+    v_lock = fit["v_lock"]
+    port_job = pool.submit(single.port_fit, band)
+    buffer_delay = buffer_job.result()
+
+    # WARM-UP, WITH THE PORT RUN ALONGSIDE
+    first_fb, fb_edge = warm_up(bench, band, v_lock, buffer_delay, "pll_warm")
+    fit["rport"], fit["cport"] = port_job.result()
     print(f"# vco: transistor VCO with bias, divq and pkdet loads at {corner}, vc forced, 1.2 ns runs")
     print(f"vco_band = {band}")
     print(f"vco_f_at_vpre_ghz = {fit['f0'] / 1e9:.4f}")
@@ -120,8 +125,6 @@ def main():
     print(f"ref_buffer_delay_ps = {buffer_delay * 1e12:.1f}")
     print(f"vpre = {vpre:.4f}")
 
-    # WARM-UP, WITH THE BLOCK RUNS ALONGSIDE
-    first_fb, fb_edge = warm_up(bench, band, v_lock, buffer_delay, "pll_warm")
     print(f"# warm-up: the ten-cycle runs' deck at vc {v_lock:.4f} V with no reference edge, paused at its "
           "first fb edge")
     print("# the warm-up and ten-cycle runs: every block of the IP on transistors but the counter, which the "
