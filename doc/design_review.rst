@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, and a second reading of the plan added the pump case
 C1. The first loop was reviewed in turn (R9 to R15). Row L1 comes from the whole transistor settling run of
 the repaired loop, and rows Q1, Q2, P1, P2, S1 and N1 from the benches of every block that followed. A
-review of the logic, model and corners gave R16 to R28, and a review of the repairs and the drawn core gave
-R29 to R43, which follow at the end. Each row gives the
+review of the logic, model and corners gave R16 to R28, a review of the repairs and the drawn core gave
+R29 to R43, and a review of the drawn core in the loop, the flow and the CI gave R44 to R60, which follow
+at the end. Each row gives the
 failing case, its severity, what we changed and the test or run that covers it. Figures are from the
 schematic unless a row names the model. Where a row is still missed, it stands in ``signoff/pending`` with its best figure.
 
@@ -464,4 +465,109 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - The bench's lock test misses vc outside the window and misjudges a trace that crosses zero.
      - medium
      - Not made yet. Every last cycle within the window, edges paired by nearest edge, and vc inside 0.4 to 1.4 V.
+     - Not covered yet.
+   * - R44
+     - CI did not fit its time on another machine of the same kind: 74.5 minutes and a model bench past its
+       30 minutes, about 560 core-minutes, and the drawn core's configuration never ran.
+     - high
+     - Partly made. Every bench prints ``bench_minutes`` and ``bench_cpu_minutes`` and every ngspice run
+       records its core and wall seconds (``cost.txt``, ``benches/deckrun.py``). The model bench starts its
+       jitter runs beside its block runs and splits the ISF run in two; the lock bench runs its filter,
+       buffer and port decks beside the band search and warm-up; the flow routes on two threads and runs the
+       DRC deck's two parts side by side. The sum was not halved: the runs that the rows need (ten-cycle
+       runs, settling runs, 20 mismatch samples, the counter's whole window) set a floor near today's sum
+       (``doc/notes/ci-cost-floor.md``).
+     - The README's cost table, from the reference run of c3fc98c and the CI run on the same machine.
+       ci-wall-time in ``signoff/pending``.
+   * - R45
+     - The noise estimate's pushing runs moved the tail code with the base-bias code, so the bias share
+       and the jitter on the extracted core (1.377, 1.339 and 0.384 ps) were a bench error.
+     - high
+     - Each pushing run moves one code from the base run's codes and is read against the period run at the
+       base codes (``sensitivity_codes`` in ``model/noise.py``). The ISF, reference-buffer and latch runs
+       take 200 steps a cycle and the period runs 50.
+     - ``tests/test_noise.py``: every pushing and bias deck differs from its base deck in one code only,
+       and the steps a cycle of each run. jitter and jitter_stretch at every corner in CI.
+   * - R46
+     - The benches run a base-bias code that the calibration never keeps, where the pair is current-limited.
+     - high
+     - Not made yet. The codes come from one table of the optimum at each corner.
+     - Not covered yet.
+   * - R47
+     - Slice 1's well and the clamps' bulks sit on vdd, which sets most of the supply pushing.
+     - medium
+     - Not made yet. The feed and the bulks move to vwell.
+     - ``vcogain`` row vco_pushing, in ``signoff/pending``.
+   * - R48
+     - The reverse emitter-base rating was read at 3 ns while it still rose (0.930 V, 0.984 V at 20 ns).
+     - high
+     - Every stress run lasts until its rated peaks have settled and prints its drift; a run still
+       drifting fails (``model/ratings.py``, ``benches/stress.py``). The vbase buffer's sourcing of the
+       base current is not changed yet.
+     - ``tests/test_stress_settle.py``; the ``stress`` rows and their printed drift at fast and 125 C.
+   * - R49
+     - The decks that set the band plan left out the VCO's wire loads.
+     - medium
+     - One subcircuit of route estimates (``vco_routes`` in ``spice/vco.sp``), instanced inside ``vco``, so
+       every deck that holds the VCO carries it once. With it vco_high missed at slow (16.205 GHz at
+       125 C), so the coil is 0.381 nH (``doc/notes/vco-band-plan-routes.md``). The lower K_v at fast then
+       took the peaking to 1.54 dB, so the pumps run at code 3 (``doc/notes/loop-pump-code-routes.md``).
+       A deck that names a node missing from its ``vco_core`` fails.
+     - ``vco`` rows vco_low, vco_high and vco_overlap; ``tests/test_inner_nodes.py``; bandwidth and
+       peaking at every corner.
+   * - R50
+     - bandwidth, met on the schematic, was moved to pending when the extracted core read 2.79 MHz at fast.
+     - high
+     - With the pumps at code 3 the model bench reads 3.03 MHz at fast. The loop is not yet sized from the
+       codes that the calibration keeps, and the logic does not set the pump code from the band.
+     - ``model`` rows bandwidth and peaking at every corner.
+   * - R51
+     - The logic's power is mostly its clock tree and hold buffers.
+     - medium
+     - Not made yet.
+     - logic_power in ``signoff/pending``.
+   * - R52
+     - The routed logic has no LVS and no antenna check.
+     - low
+     - Not made yet.
+     - Not covered yet.
+   * - R53
+     - The drawn core is sprawling and not symmetric.
+     - medium
+     - Not made yet.
+     - Not covered yet.
+   * - R54
+     - The datasheet said that the loop was simulated on the core's schematic.
+     - low
+     - The datasheet and the block notes follow the design, each figure naming its run.
+     - Reading of ``doc/datasheet.md`` and ``doc/blocks/``.
+   * - R55
+     - The VCO moves with vddl at the lock point.
+     - medium
+     - Not made yet.
+     - Not covered yet.
+   * - R56
+     - The calibration stops at the first code that meets the target, so it never finds an interior optimum.
+     - high
+     - Not made yet.
+     - Not covered yet.
+   * - R57
+     - After a loss of lock the calibration would run with the base-bias filter in circuit.
+     - high
+     - Not made yet (the filter is not built).
+     - Not covered yet.
+   * - R58
+     - Gating the host registers by lock state breaks the host port.
+     - high
+     - Not made yet (no clock gating is built).
+     - Not covered yet.
+   * - R59
+     - The CI budget cannot close bench by bench as first written.
+     - high
+     - Partly made, as R44. The stress bench's settled runs are budgeted from their measured settling.
+     - The README's cost table.
+   * - R60
+     - A filtered vbase returned to ground would stop following vdd above its corner.
+     - medium
+     - Not made yet (the filter is not built).
      - Not covered yet.
