@@ -105,13 +105,7 @@ def report(bench, band, clock):
     print(f"divq_duty_q_pct = {inner['duty_q_pct']:.4f}")
     for name, value in currents.items():
         print(f"i_{name}_ma = {value * 1e3:.3f}")
-    print(f"cpu_seconds = {time.process_time() + children_cpu():.1f}")
-    print(f"bench_seconds = {time.time() - clock:.1f}")
-
-
-def children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+    print(deckrun.cost_lines(clock))
 
 
 def mismatch_header(text, seed):
