@@ -20,7 +20,7 @@ import cores  # noqa: E402
 import deckrun  # noqa: E402
 import lock  # noqa: E402
 from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
-from loop_decks import TAIL_INPUT, TUNE_KICK  # noqa: E402
+from loop_decks import TAIL_INPUT  # noqa: E402
 from model import measure, ratings  # noqa: E402
 
 IP_CELLS = set(deckrun.LEAVES) | {"vco", "pll"}
@@ -31,7 +31,7 @@ STRONGEST = 15
 # lasts VCO_MARGIN times the time from which its peaks rose less than 2 mV in 2 ns at fast and 125 C,
 # at a base code the longest such time of that code and every lower one.
 VCO_SETTLED = [18.4e-9, 18.8e-9, 19.1e-9, 20.0e-9, 21.5e-9, 21.8e-9, 22.8e-9, 23.9e-9, 23.6e-9, 25.6e-9,
-               27.3e-9, 29.9e-9, 30.9e-9, 35.8e-9, 44.1e-9, 39.5e-9]    # base codes 0 to 15, tail 15, vc 0.9 V
+               27.3e-9, 29.9e-9, 30.9e-9, 35.8e-9, 47.8e-9, 39.5e-9]    # base codes 0 to 15, tail 15, vc 0.9 V
 RAIL_SETTLED = {"0": 27.0e-9, "vdd": 27.3e-9}                            # base and tail codes 15
 VCO_MARGIN = 1.2
 LOOP_CYCLES = 7                         # the chain's peaks rose under 2 mV in 2 ns from 12.1 ns
@@ -410,7 +410,8 @@ def main():
     runs = {}
     stops = {f"vco_vb{vb}": vco_stop(code_settled(vb)) for vb in range(16)}
     for vb in range(16):
-        runs[f"vco_vb{vb}"] = bench.with_codes(vb, STRONGEST).vco_run(SWEEP_BAND, V_START, stops[f"vco_vb{vb}"])
+        coded = bench.with_codes(vb, STRONGEST)
+        runs[f"vco_vb{vb}"] = coded.vco_run(SWEEP_BAND, V_START, stops[f"vco_vb{vb}"])
     for rail, vc in (("0", 0.0), ("vdd", bench.vdd)):
         stops[f"vco_vc{rail}"] = vco_stop(RAIL_SETTLED[rail])
         runs[f"vco_vc{rail}"] = bench.vco_run(SWEEP_BAND, vc, stops[f"vco_vc{rail}"])

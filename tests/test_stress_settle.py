@@ -177,10 +177,10 @@ def test_vco_runs_last_the_margin_past_their_settling():
     assert stress.vco_stop(19.0e-9) == pytest.approx(23e-9)
     assert stress.vco_stop(20.0e-9) == pytest.approx(24e-9)
     assert stress.code_settled(8) == pytest.approx(23.9e-9)
-    assert stress.code_settled(15) == pytest.approx(44.1e-9)
+    assert stress.code_settled(15) == pytest.approx(47.8e-9)
     stops = [stress.vco_stop(stress.code_settled(vb)) for vb in range(16)]
     assert stops == sorted(stops)
-    assert stops[0] == pytest.approx(23e-9) and stops[15] == pytest.approx(53e-9)
+    assert stops[0] == pytest.approx(23e-9) and stops[15] == pytest.approx(58e-9)
     for code, settled in enumerate(stress.VCO_SETTLED):
         assert stops[code] >= stress.VCO_MARGIN * settled
 
