@@ -269,12 +269,16 @@ def device_stress(device, wave, window):
     }
 
 
-def worst(devices, wave, window, run=""):
-    """Largest figure of each kind over the devices: name to (volts, device path, pair, run)."""
+def _check_inputs(devices, wave):
     if not devices:
         raise MeasureError("no rated device to measure")
     if "time" not in wave:
         raise MeasureError("the waveform has no time vector")
+
+
+def worst(devices, wave, window, run=""):
+    """Largest figure of each kind over the devices: name to (volts, device path, pair, run)."""
+    _check_inputs(devices, wave)
     found = {}
     for device in devices:
         for name, (volts, label) in device_stress(device, wave, window).items():
@@ -306,10 +310,7 @@ SETTLE_LIMIT = 2e-3
 
 def envelopes(devices, wave, window):
     """Worst device's value of each figure at every time point: name to (time, volts)."""
-    if not devices:
-        raise MeasureError("no rated device to measure")
-    if "time" not in wave:
-        raise MeasureError("the waveform has no time vector")
+    _check_inputs(devices, wave)
     found = {}
     for device in devices:
         for name, (time, volts) in device_traces(device, wave, window).items():

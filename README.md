@@ -27,13 +27,18 @@ capacitance-only extraction (`make extract`), so every figure that involves the 
 extracted core, with the other blocks' schematics.
 
 The loop filter counts the VCO's control port, about 3 pF behind 0.5 kohm with its pole near 100 MHz
-(I_p 200 uA, I_i 20 uA, R 3.6 kohm, C1 120 pF, C2 0.5 pF). R and C1 are sized for the pumps' gain near
-lock, about 2.5 times their nominal currents, because the up pulse there is shorter than the up switch's
-delay (`doc/notes/model-small-signal-gain.md`). The varactor is split into five staggered slices,
+(R 3.6 kohm, C1 120 pF, C2 0.5 pF). The pumps run at the logic's reset code 3 (I_p 250 uA, I_i 25 uA
+nominal), because the VCO's route estimates lowered K_v at fast and code 2 left 1.54 dB of peaking there
+(`doc/notes/loop-pump-code-routes.md`). R and C1 are sized for the pumps' gain near lock, about 2.5 times
+their nominal currents, because the up pulse there is shorter than the up switch's delay
+(`doc/notes/model-small-signal-gain.md`). The varactor is split into five staggered slices,
 so that local K_v stays within 2 to 1 over the locking range of every corner, and four of them have their
 wells on vwell, a reference of the bias block, not on vdd. The VCO's tail is a x48 mirror behind an RC
 filter of about 260 kHz, run at the logic's reset tail code 5, which keeps the extracted core's
-collector-base junction from conducting at fast. The tank coil is a 0.396 nH pi model. The PFD is built of transistors with equal loads on its four outputs, and ref and fb
+collector-base junction from conducting at fast. The tank coil is a 0.381 nH pi model. Every deck that
+holds the VCO carries one set of route estimates for its collector, tank and detector routes (`vco_routes`
+in `spice/vco.sp`, `doc/notes/vco-route-loads.md`), and the coil was moved from 0.396 nH to keep the band
+plan inside the range with them (`doc/notes/vco-band-plan-routes.md`). The PFD is built of transistors with equal loads on its four outputs, and ref and fb
 reach it through two equal kit buffers. Both pumps switch their up and down currents at the output, each
 switch pair driven by a DC-coupled current-mode stage, with a replica amplifier holding the dump node at vc.
 The counter's window stages that rest longer than about 50 ns are static, and the logic counts a window
@@ -98,12 +103,12 @@ The model rows come from the closed form and the edge-by-edge model, fitted at e
 same netlists (`doc/blocks/model.md`). The model of the settling runs takes its pump gains and the charge
 that rectangular pulses miss from a charge table made on the runs' own deck, because the pump's charge per
 cycle bends steeply through zero error (`doc/notes/model-zero-error-charge.md`). The model bench reads its
-pump gains at +-20 ps for the same reason. Near lock they are about 2.5 times the nominal 200 uA and 20 uA,
-and the filter is sized for that gain (`doc/notes/model-small-signal-gain.md`). The jitter estimate now
+pump gains at +-20 ps for the same reason. Near lock they are about 2.5 times the nominal currents, and
+the filter is sized for that gain (`doc/notes/model-small-signal-gain.md`). The jitter estimate now
 counts the dividers' latches, the TSPC divider and the PFD's paths, and the bias block's noise sets most of
-it (`doc/blocks/noise.md`, `doc/notes/noise-bias-pushing.md`). The reverse emitter-base voltage at fast
-and 125 C, 0.997 V against a 1.0 V rating, is met with almost no margin, and the strongest base-bias codes
-set it.
+it (`doc/blocks/noise.md`, `doc/notes/noise-bias-pushing.md`). The stress bench judges every rating on its settled
+peak (`doc/notes/stress-settled-peaks.md`): at fast and 125 C the reverse emitter-base voltage settles at
+0.924 V against its 1.0 V rating, at base-bias code 0, where vbase sags the most.
 
 The whole transistor settling run does not fit in the 30 minutes a corner that a bench may take, so the
 lock bench uses the two runs that the specification allows. The settling runs have the behavioural
@@ -155,8 +160,8 @@ One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNE
 `make quad` (slow, 20 samples), `make stress` (fast, 125 C) and `make logic`. `make lock-whole` runs the
 whole transistor settling run (over two hours). `make fit` reruns the phase-noise sweep and writes
 `model/pn_table.csv` and `rtl/pn_coef_pkg.sv` (37 minutes on 3 processes for its 40 points). `make tuning`, `make
-noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make flow` runs the logic through the stock OpenROAD flow into `build/flow` (12 minutes on two
-threads). `make rtl-check` synthesises the logic with
+noise-plots` and `make plots` redraw the plots in `doc/plots/`. `make flow` runs the logic through the stock OpenROAD flow into `build/flow` (about 9 minutes on two
+threads, `doc/notes/flow-two-threads.md`). `make rtl-check` synthesises the logic with
 Yosys and fails on a latch. `make layout` writes the VCO core's GDS to `build/gds/`, `make layout-signoff`
 runs its configuration alone and `make layout-plot` redraws its plot. `python3 benches/hand.py DECK --corner typ` runs any block deck by hand.
 
