@@ -68,9 +68,12 @@ def test_the_latch_deck_takes_the_collector_routes_from_vco_sp(tmp_path):
     assert "xroutes 0 0 0 cp cn vco_routes" in statements(text)
 
 
-def test_a_hand_run_of_the_quad_bench_takes_the_extracted_core(tmp_path):
+def test_a_hand_run_of_the_quad_bench_takes_the_extracted_core(tmp_path, monkeypatch):
+    extracted = tmp_path / "vco_core_merged.spice"
+    extracted.write_text(".subckt vco_core\n.ends\n")
+    monkeypatch.setitem(quad.deckrun.DRAWN, "vco_core", extracted)
     args = quad.argparse.Namespace(corner="slow", passives=None, vddl=None, temp=None, vdd=None, seed=None,
-                                   dir=str(tmp_path))
+                                   dir=str(tmp_path / "run"))
     included = (quad.hand_bench(args).netlist).read_text().split()
-    assert str(quad.deckrun.leaf("vco_core")) in included
+    assert str(extracted) in included
     assert str(ROOT / "spice/vco_core.sp") not in included
