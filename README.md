@@ -46,58 +46,84 @@ again when its done comes early, late or never.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic or the model. Unless a row
-says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run` on a clean clone of
-commit a4067d8 with an empty HOME, on 8 cores with nothing else running (2026-12-21). That run took 25
-minutes (19 in the loop configuration's benches, 5 in its three planted faults and under a minute in the
-drawn core's configuration), and both configurations, the loop's and the drawn VCO core's, ended SIGNOFF
-OPEN. Every figure of the rows that cc9c4b3 already had came out the same as in its CI run, which took
-about 60 minutes on a busier machine. The clean-clone `.ci/run` of 419aafb (2026-12-22, 8 cores, nothing
-else running) took 43.5 minutes with the benches' simulations held to the cores (`benches/cores.py`) and
-ended SIGNOFF OPEN for the loop and SIGNOFF PASS for the drawn core; the rows that name it come from that
-run. The runs of d4a0a0b and 3ed1dee, with spare cores shared between the long benches, took 38.5 and
-36.2 minutes, and signoff's table of figures (spec/values.csv) came out the same as in the run of 419aafb.
-Every missed row stands in `signoff/pending` with its best figure.
+Each figure names the run that made it and whether it comes from the schematic, the extracted core or the
+model. Unless a row says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run`
+on a clean clone of commit 5d52788 with an empty HOME, on 8 cores with nothing else running (2026-12-23).
+That run took 45.5 minutes (41.6 in the loop configuration's benches, 3.0 in its three planted faults and
+under a minute in the drawn core's configuration) and exited 0: SIGNOFF OPEN for the loop, whose four
+failures (quad_error, vco_kv_span, vco_pushing and logic_power) stand in `signoff/pending`, and SIGNOFF
+PASS for the drawn core. Every figure that involves the VCO comes from the extracted core with its route
+estimates; the other blocks are schematics.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
-| settling residual, last 16 of 500 cycles | within 30 ps | 6.19 ps | 21.85 ps | -0.44 ps | `lock`, settling run from vpre, extracted core, CI run of 5d898d7 |
-| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (319, 319; +39.3, -40.6 ps) | 1 (320, 320; +39.7, -40.1 ps) | 1 (319, 319; +38.8, -41.1 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs, extracted core, CI run of 419aafb |
-| model_agreement, largest difference over both settling runs | at most 20 % | 3.7 % | 7.2 % | 14.6 % | `lock`, model from the charge table against the settling runs, extracted core, CI run of 419aafb |
-| power, both supplies, lane loads | at most 60 mW at typ | 54.63 mW | not run | not run | `lock`, whole-deck power run at typ, extracted core, CI run of 419aafb (54.62 mW from the whole-deck early run in the CI run of 5d898d7; 42.52 and 69.12 mW at slow and fast there) |
-| band found, K_v at 16 GHz | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | `lock`, band search and VCO fit |
-| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.79 / 14.69 GHz | 14.20 / 14.08 GHz | 15.45 / 15.36 GHz | `vco`, extracted core, CI run of 3485c6e |
-| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.09 / 16.93 GHz | 16.66 / 16.50 GHz | 17.56 / 17.42 GHz | `vco`, extracted core, CI run of 3485c6e |
-| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | `vco`, extracted core, CI run of 3485c6e |
-| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.765 | 1.468 | 1.954 | `vcogain`, extracted core, CI run of 5d898d7 |
-| vco_reach (own), band steps over the window | at least 2.5 | 2.70 | 2.78 | 2.90 | `vcogain`, extracted core, CI run of 5d898d7 |
-| vco_port_pole (own), control port | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | `vcogain`, AC run, extracted core, CI run of 5d898d7 |
-| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.607 (missed) | 0.181 (missed) | 0.663 (missed) | `vcogain`, extracted core, CI run of d4a0a0b (0.658 at fast in the CI run of 5d898d7) |
-| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | `pump`, schematic |
-| static_phase_mismatch (own), 20 samples | at most 30 ps | | 3.48 to 15.36 ps | | `pumpmm`, schematic |
-| pulse_width (own), up and dn at zero error | 100 to 150 ps | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | `pump`, schematic (judged at slow) |
-| pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | `pump`, schematic |
-| ref_spur | at most -40 dBc | | -60.02 dBc (K_v 446 MHz/V) | | `pump`, ripple on the schematic, K_v of the extracted core, CI run of 3485c6e |
-| quad_error, 20 samples | at most 2 deg | | 0.065 to 2.952 deg (missed in 1) | | `quad`, extracted core, CI run of 419aafb (0.066 to 2.685 deg, missed in 2, on the schematic core in the CI run of c92d1e0) |
-| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.92 / 51.08 % | | `quad`, extracted core, CI run of 419aafb |
-| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz (missed) | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
-| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | `model`, closed form fitted to the extracted core's runs, CI run of 3485c6e |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 1.377 ps | 1.339 ps | 0.385 ps | `model`, an estimate from the ISF and `.noise`, extracted core, CI run of 3485c6e |
-| cold_start | at most 30 us | 15.79 us | 15.79 us | 15.79 us | `model`, logic RTL against the model, CI run of 3485c6e |
+| settling residual, last 16 of 500 cycles | within 30 ps | -2.17 ps | 14.66 ps | 3.33 ps | `lock`, settling run from vpre |
+| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.3, -40.6 ps) | 1 (320, 320; +39.7, -40.1 ps) | 1 (319, 320; +38.9, -41.2 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs |
+| model_agreement, largest difference over both settling runs | at most 20 % | 3.4 % | 6.0 % | 4.7 % | `lock`, model from the charge table against the settling runs |
+| power, both supplies, lane loads | at most 60 mW at typ | 54.57 mW | not run | not run | `lock`, whole-deck power run at typ |
+| band found, K_v at 16 GHz | | 6, 381 MHz/V | 2, 448 MHz/V | 12, 326 MHz/V | `lock`, band search and VCO fit |
+| vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.85 / 14.75 GHz | 14.27 / 14.15 GHz | 15.50 / 15.42 GHz | `vco` |
+| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 17.10 / 16.93 GHz | 16.66 / 16.51 GHz | 17.57 / 17.43 GHz | `vco` |
+| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 214 / 161 MHz | 248 / 223 MHz | 161 / 116 MHz | `vco` |
+| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.804 | 1.482 | 2.013 (missed) | `vcogain` |
+| vco_reach (own), band steps over the window | at least 2.5 | 2.66 | 2.74 | 2.83 | `vcogain` |
+| vco_port_pole (own), control port | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | `vcogain`, AC run |
+| vco_pushing (own), pushing from vdd over K_v | at most 0.1 | 0.670 (missed) | 0.283 (missed) | 0.821 (missed) | `vcogain` |
+| static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 7.00 ps | 11.96 ps | 11.61 ps | `pump`, schematic, pumps at code 3 |
+| static_phase_mismatch (own), 20 samples | at most 30 ps | | 4.09 to 20.67 ps | | `pumpmm`, schematic |
+| pulse_width (own), up and dn at zero error | 100 to 150 ps | | 129.7, 133.2 ps | | `pump`, schematic (judged at slow) |
+| pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 4.60 nA | 13.68 nA | 6.83 nA | `pump`, schematic |
+| ref_spur | at most -40 dBc | | -59.99 dBc | | `pump`, ripple on the schematic, K_v of the extracted core |
+| quad_error, 20 samples | at most 2 deg | | 0.061 to 2.981 deg (missed in 1) | | `quad` |
+| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.90 / 51.10 % | | `quad` |
+| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.35 to 6.39 MHz | 3.63 to 6.12 MHz | 3.03 to 6.43 MHz | `model`, closed form fitted to the block runs |
+| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.09 dB | 0.88 dB | 1.37 dB | `model`, closed form fitted to the block runs |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.250 ps | 0.461 ps | 0.206 ps | `model`, an estimate from the ISF and `.noise` (bias block 0.192, 0.390 and 0.179 ps of it) |
+| cold_start | at most 30 us | 14.40 us | 15.79 us | 14.66 us | `model`, logic RTL against the model |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
-| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.514 / 2.488 V at 125 C | `stress`, extracted core, pump runs with the VCO as its control port, CI run of 419aafb |
-| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.186 / 0.930 / 1.404 V at 125 C | `stress`, extracted core, CI run of 419aafb |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.514 / 2.487 V at 125 C | `stress`, settled peaks |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 2.239 / 0.924 / 1.415 V at 125 C | `stress`, settled peaks, largest drift 0.89 mV in 2 ns |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
-| lf_zero (own), the loop filter's zero 1/(2 pi R C1) | 270 to 500 kHz | 367.9 kHz | 298.5 kHz | 457.8 kHz | `lf`, AC runs of the filter alone, schematic, CI run of 419aafb |
+| lf_zero (own), the loop filter's zero 1/(2 pi R C1) | 270 to 500 kHz | 367.9 kHz | 298.5 kHz | 457.8 kHz | `lf`, AC runs of the filter alone, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 23 / 0 | | | `logic`, RTL in Icarus |
 | flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
-| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 6.973 / 0.480 / 11.36 / 0.082 ns | | | `flow`, OpenSTA with the flow's parasitics, CI run of 419aafb |
-| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.83 mW (missed) | | | `flow`, OpenSTA estimate, CI run of 419aafb |
-| power with the logic added | at most 60 mW at typ | 59.46 mW | | | goal power_with_logic_mw, 54.63 mW of `lock` and 4.83 mW of `flow`, CI run of 419aafb |
+| setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 7.487 / 0.493 / 11.30 / 0.077 ns | | | `flow`, OpenSTA with the flow's parasitics |
+| logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 5.04 mW (missed) | | | `flow`, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 59.61 mW | | | goal power_with_logic_mw, 54.57 mW of `lock` and 5.04 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
-| vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` on 3485c6e |
-| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.907 GHz (band 6) | 15.897 GHz (band 2) | 15.979 GHz (band 11) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |
+| vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` |
+| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.947 GHz (band 6) | 15.930 GHz (band 2) | 16.023 GHz (band 11) | `tank` of `signoff/vco_core.toml`, extracted layout |
+
+vco_kv_span at fast was met (1.954 in the CI run of 5d898d7) until the VCO's route estimates went into every
+deck; it stands in `signoff/pending` with its attempts (`doc/notes/vco-band-plan-routes.md`).
+
+### CI cost
+
+Every bench prints its wall minutes and its core-minutes (itself and every child), and every ngspice run
+records its own in a `cost.txt` beside its deck. The table compares the clean-clone `.ci/run` of c3fc98c
+(2026-12-22, 63.7 minutes), run as the reference on this machine while other simulations of ours ran beside
+it (load 12 to 15), with the CI run of 5d52788 above (nothing else running). Wall minutes are the longest run of the bench.
+
+| bench | minutes | c3fc98c core-minutes | c3fc98c wall | 5d52788 core-minutes | 5d52788 wall |
+|---|---|---|---|---|---|
+| lock, 3 corners | 60 | 85.6 | 46.9 | 81.3 | 31.5 |
+| model, 3 corners | 30 | 40.3 | 18.9 | 53.7 | 21.5 |
+| vcogain, 3 corners | 30 | 22.4 | 14.7 | 19.5 | 8.3 |
+| vco, 6 runs | 20 | 16.6 | 3.3 | 18.8 | 3.6 |
+| pump, 3 corners | 30 | 9.4 | 4.7 | 10.2 | 5.4 |
+| pumpmm, 20 samples | 20 | 22.6 | 4.4 | 20.5 | 1.5 |
+| quad, 20 samples | 20 | 13.0 | about 0.7 | 14.6 | 0.9 |
+| counter, 2 windows | 30 | 14.5 | 16.8 | 13.9 | 8.2 |
+| stress | 40 | 12.5 (its simulations) | 19.2 | 66.2 | 32.5 |
+| logic | | 1.4 | | 1.5 | 1.6 |
+| flow | 60 | not printed | 43.2, one thread | 14.9 | 12.1, two threads |
+| sum | | 238 printed, about 280 with the flow | | 315 | |
+
+The sum was not halved, and the model, lock, stress and flow benches did not end within a third of their
+minutes: the jitter runs now take the 200 steps a cycle that the kit notes give and the stress runs last
+until their peaks settle, which together add about 65 core-minutes, and the runs that the rows need set a
+floor near the rest (`doc/notes/ci-cost-floor.md`, ci-wall-time in `signoff/pending`).
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists (`doc/blocks/model.md`). The model of the settling runs takes its pump gains and the charge
@@ -118,9 +144,8 @@ starts from vpre with a 100 ps phase error and runs 500 reference cycles, and it
 within 30 ps. The other is a phase step from the lock voltage. The early and late runs are the whole
 transistor deck for ten reference cycles, with vc and vi at the lock voltage and the reference aimed 40 ps
 ahead of, or behind, the first fb edge of a warm-up that is the same deck paused at that edge. Every deck
-with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of a4067d8 the lock bench took
-about 6 to 7 minutes a corner beside the other benches, against its 60-minute limit (31.1 to 33.2 minutes
-in the CI run of cc9c4b3, on a busier machine).
+with the pump enabled starts the PFD idle and the dump node at vc. In the CI run of 5d52788 the lock bench
+took 27.0 to 31.5 minutes a corner beside the other benches, against its 60-minute limit.
 
 `make lock-whole` runs the settling on the whole transistor deck instead. It is not part of CI. Its last
 run, at typ on commit b82c276 with the pump's DC-coupled drive, started from vpre at +99.3 ps, was locked by
@@ -142,9 +167,9 @@ Main job, the lock bench at the typical corner:
     make deps lock
 
 It runs the lock bench at typ and prints its rows, including the model's agreement. It was last run on its
-own on a fresh clone of 6fafcaf. In the CI run of a4067d8 the same bench at typ met lock_typ, lock_corners
-(residual 5.83 ps), lock_cycles (first errors +39.2 and -40.8 ps), model_agreement (3.5 %) and power
-(57.42 mW) in about 6 minutes beside the other benches.
+own on a fresh clone of 6fafcaf. In the CI run of 5d52788 the same bench at typ met lock_typ, lock_corners
+(residual -2.17 ps), lock_cycles (first errors +39.3 and -40.6 ps), model_agreement (3.4 %) and power
+(54.57 mW) in 31.5 minutes and 28.9 core-minutes beside the other benches.
 
 Tests, the unit tests, the VCO core's layout and then `signoff run` over both configurations, the loop's
 and the drawn core's:
@@ -153,7 +178,7 @@ and the drawn core's:
 
 `signoff run` also plants the faults of `tests/faults/` in copies of the project, each a patch whose first
 line says that it is a deliberate test bug, and fails unless every one is caught: a PFD reset device a tenth
-of its width (pulse_width), a loop filter resistor a tenth of its length (peaking), a lock tolerance turned
+of its width (pulse_width), a loop filter resistor a tenth of its length (lf_zero), a lock tolerance turned
 round in the logic (logic_bench) and a bank switch gate left unwired in the core's layout (DRC).
 
 One bench at one corner: `make model`, `make vco`, `make pump` (each with `CORNER=slow` and so on),

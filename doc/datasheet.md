@@ -26,7 +26,7 @@ gives fb at 500 MHz. An equal div2 on Q balances the I and Q loads.
 ref and fb reach the PFD through two equal kit buffers, and the counter and the logic divider have buffers
 of their own. The PFD is built of two dynamic flops with one reset, with equal loads on its four outputs,
 and its up and dn pulses at zero error are 130 and 133 ps wide at slow (`pump` in the CI run of a4067d8,
-schematic). The proportional pump (200 uA) feeds vc and the integral pump (20 uA) feeds vi. In both, the up
+schematic). The proportional pump (250 uA at the reset code 3) feeds vc and the integral pump (25 uA) feeds vi. In both, the up
 and down currents are steered at the output by thin-oxide pairs, and each pair's gates are the resistor
 loads of a current-mode drive stage, so they follow the PFD at every instant and hold no state on charge.
 Between pulses both currents flow into a dump node, which a replica amplifier holds at vc by trimming the up
@@ -101,7 +101,7 @@ on c81f98a, when the tail code still reset to 8.
 | step | what the logic does | logic cycles | time at 62.5 MHz | cold start, planned loop (model) |
 |---|---|---|---|---|
 | reset | While rst_n is low, en is low, preset is high and cpen is low, and all three hold without a clock. The release passes two flops. | 2 after release | 32 ns | |
-| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 5 and icp 2, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
+| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 5 and icp 3, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
 | band search | Four binary steps of one count each, then a count of the bracketing band that is still uncounted, if any. Each band change is followed by 16 cycles of settling. | 4 or 5 counts of about 87 | 5.6 to 7.0 us | 5.70 us (four counts) |
 | calibration | vb steps up from 0. At each code the bias and detector settle for 32 cycles, a 5-step search finds the amplitude code, and the predictor is evaluated. | 44 a code, 44 to 704 | 0.7 to 11.3 us | 0.74 us (vb 0 met the target) |
 | re-check | One more count at the chosen band, which steps one band when the count is off 512 by more than the re-check tolerance. | about 87 | 1.4 us | 1.44 us |
@@ -169,7 +169,7 @@ addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
 | 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 5 |
-| 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
+| 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 3 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | bits 15:0 phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz) |
 | 0x08 | COEF0 | rw | bits 15:0 predictor constant C0, signed, 1/128 dB | -16051 |
@@ -310,65 +310,59 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 
 ## Results
 
-Rows that name no run come from `signoff run` in `.ci/run` on a clean clone of commit a4067d8 (2026-12-21),
-and none of them involves the VCO. Every figure of those rows that commit cc9c4b3 already had came out the
-same as in its CI run. The rows that involve the VCO name the later clean-clone CI runs that made them, on
-the extracted core. Every run named here predates the VCO's route estimates (commit c957830). Limits are
-the specification's, and rows marked own are the project's. The margin is the distance from the worst
-judged corner's figure to its limit, and a row over its limit reads "missed by". Every missed row stands in
-`signoff/pending` with its best figure.
+Every row comes from `signoff run` in `.ci/run` on a clean clone of commit 5d52788 (2026-12-23, 8 cores,
+nothing else running), unless it names another run. Every figure that involves the VCO comes from the drawn
+core's extraction with its route estimates, the pumps at code 3 and the 0.381 nH coil; the other blocks are
+schematics. Limits are the specification's, and rows marked own are the project's. The margin is the
+distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
+Every missed row stands in `signoff/pending` with its best figure.
 
 | figure | limit | typ | slow | fast | margin, worst corner | run, source |
 |---|---|---|---|---|---|---|
-| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.79 to 17.09 / 14.69 to 16.93 GHz | 14.20 to 16.66 / 14.08 to 16.50 GHz | 15.45 to 17.56 / 15.36 to 17.42 GHz | 154 MHz at the low end (fast, -40 C), 97 MHz at the high end (slow, 125 C) | `vco`, extracted core, CI run of 3485c6e |
-| smallest band overlap at -40 / 125 C | at least 1 MHz | 229 / 172 MHz | 264 / 236 MHz | 175 / 124 MHz | 123 MHz (fast, 125 C) | `vco`, extracted core, CI run of 3485c6e |
-| span of local K_v over the locking range (own) | at most 2 | 1.765 | 1.468 | 1.954 | 0.046 (fast) | `vcogain`, extracted core, CI run of 5d898d7 |
-| reach over the window (own) | at least 2.5 band steps | 2.70 band steps | 2.78 | 2.90 | 0.20 band steps (typ) | `vcogain`, extracted core, CI run of 5d898d7 |
-| control port pole (own) | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | 13.2 MHz (slow) | `vcogain`, AC run, extracted core, CI run of 5d898d7 |
-| pushing from vdd over K_v (own) | at most 0.1 | 0.607 | 0.181 | 0.663 | missed by 0.563 (fast), by 0.507 at typ and by 0.081 at slow | `vcogain`, extracted core, CI run of d4a0a0b (0.658 at fast in the CI run of 5d898d7) |
-| static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 10.54 ps | 7.33 ps | 14.13 ps | 15.87 ps (fast) | `pump`, schematic |
-| static phase error, 20 mismatch samples (own) | at most 30 ps | | 3.48 to 15.36 ps | | 14.64 ps (slow) | `pumpmm`, schematic |
-| up and dn width at zero error (own) | 100 to 150 ps at slow | 97.2, 99.9 ps | 129.7, 133.2 ps | 72.6, 74.5 ps | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
-| current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 9.09 nA | 6.76 nA | 3.28 nA | 40.91 nA (typ) | `pump`, schematic |
-| reference spur at 16 GHz | at most -40 dBc at slow | | -60.02 dBc (K_v 446 MHz/V) | | 20.02 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core, CI run of 3485c6e |
-| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.065 to 2.952 deg | | missed by 0.952 deg (1 of 20 samples over) | `quad`, extracted core, CI run of 419aafb |
-| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.92 to 51.08 % | | 0.92 % at both ends | `quad`, extracted core, CI run of 419aafb |
+| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.85 to 17.10 / 14.75 to 16.93 GHz | 14.27 to 16.66 / 14.15 to 16.51 GHz | 15.50 to 17.57 / 15.42 to 17.43 GHz | 96 MHz (fast, -40 C, lowest), 108 MHz (slow, 125 C, highest) | `vco`, extracted core |
+| smallest band overlap at -40 / 125 C | at least 1 MHz | 214 / 161 MHz | 248 / 223 MHz | 161 / 116 MHz | 115 MHz (fast, 125 C) | `vco`, extracted core |
+| span of local K_v over the locking range (own) | at most 2 | 1.804 | 1.482 | 2.013 | missed by 0.013 (fast) | `vcogain`, extracted core |
+| reach over the window (own) | at least 2.5 band steps | 2.66 | 2.74 | 2.83 | 0.16 band steps (typ) | `vcogain`, extracted core |
+| control port pole (own) | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | 13.2 MHz (slow) | `vcogain`, AC run, extracted core |
+| pushing from vdd over K_v (own) | at most 0.1 | 0.670 | 0.283 | 0.821 | missed by 0.721 (fast) | `vcogain`, extracted core |
+| static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 7.00 ps | 11.96 ps | 11.61 ps | 18.04 ps (slow) | `pump`, schematic |
+| static phase error, 20 mismatch samples (own) | at most 30 ps | | 4.09 to 20.67 ps | | 9.33 ps (slow) | `pumpmm`, schematic |
+| up and dn width at zero error (own) | 100 to 150 ps at slow | | 129.7, 133.2 ps | | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
+| current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 4.60 nA | 13.68 nA | 6.83 nA | 36.32 nA (slow) | `pump`, schematic |
+| reference spur at 16 GHz | at most -40 dBc at slow | | -59.99 dBc | | 19.99 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core |
+| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.061 to 2.981 deg | | missed by 0.981 deg (1 of 20 samples over) | `quad`, extracted core |
+| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.90 to 51.10 % | | 0.90 % at both ends | `quad`, extracted core |
 | counter window and count at the crossings (own) | exactly 512 | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | met exactly | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.09 to 5.71 MHz | 3.36 to 5.63 MHz | 2.79 to 5.56 MHz | missed by 0.21 MHz (fast, narrowest point) | `model`, closed form fitted to runs on the extracted core, CI run of 3485c6e |
-| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.93 dB | 1.46 dB | 0.04 dB (fast) | `model`, closed form fitted to runs on the extracted core, CI run of 3485c6e |
-| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | pending the next CI run | pending | pending | | `model`, estimate from the ISF and `.noise`, extracted core (below) |
-| cold start to lock | at most 30 us | 15.79 us | 15.79 us | 15.79 us | 14.21 us (every corner) | `model`, logic RTL against the model fitted to runs on the extracted core, CI run of 3485c6e |
-| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.488 V at 125 C | 0.136 / 0.812 V | `stress`, extracted core, pump runs with the VCO as its control port, CI run of 419aafb, runs of fixed length (below) |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.186, 0.930, 1.404 V at 125 C | 1.614, 0.070, 0.196 V | `stress`, extracted core, CI run of 419aafb, runs of fixed length (below) |
+| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.35 to 6.39 MHz | 3.63 to 6.12 MHz | 3.03 to 6.43 MHz | 0.03 MHz (fast, narrowest point) | `model`, closed form fitted to runs on the extracted core |
+| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.09 dB | 0.88 dB | 1.37 dB | 0.13 dB (fast) | `model`, closed form fitted to runs on the extracted core |
+| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.250 ps | 0.461 ps | 0.206 ps | 1.039 ps (slow), stretch met | `model`, an estimate from the ISF and `.noise`, extracted core |
+| cold start to lock | at most 30 us | 14.40 us | 15.79 us | 14.66 us | 14.21 us (slow) | `model`, logic RTL against the model fitted to runs on the extracted core |
+| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.487 V at 125 C | 0.136 / 0.813 V | `stress`, extracted core, settled peaks |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.239, 0.924, 1.415 V at 125 C | 1.561, 0.076, 0.185 V | `stress`, extracted core, settled peaks (largest drift 0.89 mV in the last 2 ns) |
 | largest thin MOS voltage in the pump with vc and vi at a rail (own) | at most 1.65 V at fast, 125 C | | | 1.510 V at 125 C | 0.140 V | `cpstress`, schematic |
-| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, 6.19 ps | 1, 21.85 ps | 1, -0.44 ps | 8.15 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid, CI run of 5d898d7 |
-| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (319 and 319 edges, +39.3 and -40.6 ps) | 1 (320 and 320 edges, +39.7 and -40.1 ps) | 1 (319 and 319 edges, +38.8 and -41.1 ps) | 0 edges on the count (typ and fast, 319), 18.8 ps on the first error (fast) | `lock`, ten cycles on the whole transistor deck with the counter as the load of its inputs, extracted core, CI run of 419aafb |
-| model against the settling runs, largest difference | at most 20 % | 3.7 % | 7.2 % | 14.6 % | 5.4 % (fast) | `lock`, model from the charge table against the settling runs, extracted core, CI run of 419aafb |
-| power, both supplies, all lane loads | at most 60 mW at typ | 54.63 mW | not run | not run | 5.37 mW (typ, the only corner judged) | `lock`, whole-deck power run at typ, extracted core, CI run of 419aafb (42.52 and 69.12 mW at slow and fast from the whole-deck early runs in the CI run of 5d898d7) |
-| band found at 16 GHz, K_v there | | 8, 518 MHz/V | 4, 609 MHz/V | 13, 443 MHz/V | no limit | `lock`, band search and VCO fit, schematic core, CI run of a4067d8, not recorded on the extracted core |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus against the model |
-| logic through the kit's OpenROAD flow with the design's own track and global-route scripts, route violations and errors of the kit's DRC deck (density rules aside) | 0, 0 | 0, 0 | | | met | `flow`, routed logic |
-| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 6.973 / 0.480 ns at slow, 11.36 / 0.082 ns at fast | | | 0.082 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics, CI run of 419aafb |
-| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.83 mW | | | missed by 4.33 mW | `flow`, OpenSTA estimate, CI run of 419aafb |
-| power with the logic added | at most 60 mW at typ | 59.46 mW | | | 0.54 mW | goal power_with_logic_mw, 54.63 mW of `lock` and 4.83 mW of `flow`, CI run of 419aafb |
-| drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout, CI run of 419aafb |
-| drawn VCO core, LVS of the extraction against the core's schematic | match | passed | | | met | `signoff run signoff/vco_core.toml`, CI run of 419aafb |
-| drawn VCO core at the centre band, vc 0.9 V, frequency and tank amplitude (own) | frequency 15.6 to 16.4 GHz | 15.907 GHz, 0.863 V (band 6) | 15.897 GHz, 0.812 V (band 2) | 15.979 GHz, 0.894 V (band 11) | 297 MHz (slow) | `tank` of `signoff/vco_core.toml` on 3485c6e, extracted layout |
+| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, -2.17 ps | 1, 14.66 ps | 1, 3.33 ps | 15.34 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid |
+| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.3 and -40.6 ps) | 1 (320 and 320 edges, +39.7 and -40.1 ps) | 1 (319 and 320 edges, +38.9 and -41.2 ps) | met at every corner | `lock`, whole deck with the counter's input load, extracted core |
+| model against the settling runs, largest difference | at most 20 % | 3.4 % | 6.0 % | 4.7 % | 14.0 % (slow) | `lock`, model from the charge table against the settling runs |
+| power, both supplies, all lane loads | at most 60 mW at typ | 54.57 mW | not run | not run | 5.43 mW (typ, the only corner judged) | `lock`, whole deck at typ |
+| band found at 16 GHz, K_v there | | 6, 381 MHz/V | 2, 448 MHz/V | 12, 326 MHz/V | no limit | `lock`, band search and VCO fit, extracted core |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus |
+| logic through the kit's OpenROAD flow with the design's own track and global-route scripts, route violations and errors of the kit's DRC deck without its density rules | 0, 0 | 0, 0 | | | met | `flow` |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.487 / 0.493 ns at slow, 11.30 / 0.077 ns at fast | | | 0.077 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 5.04 mW | | | missed by 4.54 mW | `flow`, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 59.61 mW | | | 0.39 mW | goal power_with_logic_mw, 54.57 mW of `lock` and 5.04 mW of `flow` |
+| drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
+| drawn VCO core, LVS of the extraction against the core's schematic | match | passed | | | met | `signoff run signoff/vco_core.toml` |
+| drawn VCO core at the centre band, vc 0.9 V (own) | frequency 15.6 to 16.4 GHz | 15.947 GHz (band 6) | 15.930 GHz (band 2) | 16.023 GHz (band 11) | 0.330 GHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout with the route estimates |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
-same netlists. Near lock the pumps' gains are about 2.5 times the nominal 200 uA and 20 uA, and the filter is
-sized for that gain. The jitter estimate counts the dividers' latches, the TSPC divider and the PFD's paths.
-On the schematic core the bias block's noise set most of it (0.508, 0.708 and 0.523 ps in all at typ, slow
-and fast in the CI run of a4067d8). Every CI run on the extracted core before commit 3646dbc printed a jitter
-that does not hold (1.377, 1.339 and 0.385 ps in the CI run of 3485c6e). The noise estimate's base-bias
-pushing run stepped vb at a tail code of 8 while its base run used the lock bench's tail code, so it moved
-the tail as well, and both pushing runs were read against the ISF run instead of a period run at the base
-codes. Each pushing run now moves one code from the base run's codes (vb 8, tail 5) and is compared with the
-period run at those codes, and the jitter on the extracted core will come from the next CI run.
-
-The stress rows come from runs of fixed length (3 ns for the VCO runs), which ended before their peaks
-settled. The stress bench now lasts each run until its peaks settle, and its next CI run gives the settled
-figures. The flow's figures predate the routing change of commit d90bcbe.
+same netlists. Near lock the pumps' gains are about 2.5 times their nominal currents (250 uA and 25 uA at
+code 3), and the filter is sized for that gain. The jitter estimate counts the dividers' latches, the TSPC
+divider and the PFD's paths, and the bias block's noise sets most of it (0.192, 0.390 and 0.179 ps at typ,
+slow and fast). Every CI run on the extracted core before commit 3646dbc printed a jitter that does not hold
+(1.377, 1.339 and 0.385 ps in the CI run of 3485c6e), because the base-bias pushing run moved the tail code
+as well; each pushing run now moves one code from the base run's codes (vb 8, tail 5) and is compared with
+the period run at those codes. The stress rows come from runs that last until their rated peaks settle,
+23 to 58 ns for the VCO runs (`doc/notes/stress-settled-peaks.md`).
 
 The settling runs have the behavioural oscillator and divider of the bench aid, fitted at the corner to the
 loaded VCO on the extracted core and presenting its control port, with the bias, reference buffer, PFD, pumps
@@ -445,37 +439,37 @@ the drawn layout, not a simulation.
 
 ## Known limits of this release
 
-- The logic takes 4.83 mW at 10 % input activity against its 0.5 mW budget line (CI run of 419aafb) and 2.79 mW
+- The logic takes 5.04 mW at 10 % input activity against its 0.5 mW budget line (CI run of 5d52788) and 2.79 mW
   with none (CI run of a4067d8), nearly all of it in its clock tree and flip-flops, because it has no clock
-  gating (`doc/blocks/flow.md`). With it the IP draws 59.46 mW at typ, 0.54 mW under the 60 mW limit.
+  gating (`doc/blocks/flow.md`). With it the IP draws 59.61 mW at typ, 0.39 mW under the 60 mW limit.
 - The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
-- Quadrature error reaches 2.952 deg in 1 of 20 mismatch samples at slow on the extracted core (CI run of
-  419aafb, `doc/notes/divq-quadrature-mismatch.md`).
-- The VCO's pushing from vdd is 0.607, 0.181 and 0.663 of K_v at typ, slow and fast on the extracted core
-  (CI run of d4a0a0b), above the tenth we aim at. Slice 1's well stays on vdd, and the pair's
+- Quadrature error reaches 2.981 deg in 1 of 20 mismatch samples at slow on the extracted core (CI run of 5d52788,
+  `doc/notes/divq-quadrature-mismatch.md`).
+- The VCO's pushing from vdd is 0.670, 0.283 and 0.821 of K_v at typ, slow and fast on the extracted core
+  (CI run of 5d52788), above the tenth we aim at. Slice 1's well stays on vdd, and the pair's
   collector-base capacitance follows vdd (`doc/notes/vco-well-reference-top.md`).
-- The closed-loop bandwidth at fast is 2.79 MHz at its narrowest point, under the 3 MHz limit (model
-  fitted to runs on the extracted core, CI run of 3485c6e). The model's tuning runs hold vb 8, where vbase
-  rises with the swing and flattens the top of the window (`doc/notes/model-tuning-grid.md`).
-- Near lock the pumps' gains are about 2.5 times their nominal 200 uA and 20 uA, because the up current
+- The span of local K_v over the locking range at fast is 2.013 against the project's 2 (CI run of 5d52788), since the
+  route estimates deepened the dip between slices 2 and 1 (`doc/notes/vco-band-plan-routes.md`). The
+  closed-loop bandwidth at fast is 3.03 MHz at its narrowest point, 1 % inside the limit, with the pumps at
+  code 3 (`doc/notes/loop-pump-code-routes.md`).
+- Near lock the pumps' gains are about 2.5 times their nominal currents, because the up current
   follows its gate about 150 ps late, longer than the PFD's reset pulse. The filter is sized for the gain
   near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
   (`doc/notes/model-small-signal-gain.md`).
-- The reverse emitter-base voltage at fast and 125 C read 0.930 V against the 1.0 V rating on the extracted
-  core (CI run of 419aafb), in runs that ended before their peaks settled. The settled figure comes from
-  the next CI run.
+- The reverse emitter-base voltage at fast and 125 C settles at 0.924 V against the 1.0 V rating on the
+  extracted core (CI run of 5d52788), at base-bias code 0, because vbase sags under the pair's base current for 18 to
+  48 ns after start-up (`doc/notes/stress-settled-peaks.md`).
 - On the schematic core the bias block's noise set the VCO's phase noise near 1 MHz: bias and DACs gave
   481, 659 and 511 fs of jitter at typ, slow and fast in the model bench of the CI run of a4067d8, against
   a 60 fs line in the budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias
   code near the LiT limit, so the predictor's lowest prediction lies at vb 0
-  (`doc/notes/noise-bias-pushing.md`). The bias block's share on the extracted core is pending the next
-  CI run.
+  (`doc/notes/noise-bias-pushing.md`). On the extracted core the bias block gives 192, 390 and 179 fs
+  (CI run of 5d52788, an estimate from the ISF and `.noise`).
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
   drive timing, the PFD's upb and dnb paths and the counter's clock inputs (`doc/blocks/noise.md`).
 - The routes from the drawn VCO core to the coil, the choke, divq and the peak detector are not drawn, and
-  `vco_routes` stands for them. In hand runs of the `vco` bench with these estimates the top of the tuning
-  range at slow falls under the 16.4 GHz of vco_high, and the band plan has not yet been moved for them
-  (`doc/notes/vco-route-loads.md`).
+  `vco_routes` stands for them (`doc/notes/vco-route-loads.md`). The coil went from 0.396 to 0.381 nH
+  to keep the band plan inside the range with them (`doc/notes/vco-band-plan-routes.md`).
 - The PFD's dynamic flops come out of a simulator's operating point at mid-supply, so every loop deck
   starts them idle through `.ic`.
 - The lock and model benches' own decks drive the PFD straight from ref and fb, without the two equal

@@ -32,7 +32,7 @@ output, so no standing current reaches vc or vi between the pulses.
 | 10 | 200 uA | 20 uA |
 | 11 | 250 uA | 25 uA |
 
-Only code 2 has been run on the steered pump.
+The logic resets to code 3 (`doc/notes/loop-pump-code-routes.md`). The results below were taken at code 2; the pump bench now runs the reset code, and at code 3 it read a static phase error of 7.00, 11.96 and 11.61 ps at typ, slow and fast and a spur of -59.99 dBc at slow in the CI run of 5d52788.
 
 ## Bias and codes
 

@@ -53,7 +53,7 @@ read 0 and ignore writes.
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
 | 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 5 |
-| 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 2 |
+| 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 3 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz), PN_TARGET_FIT of `pn_coef_pkg` |
 | 0x08 to 0x0c | COEF0 to COEF4 | rw | predictor coefficients, signed, 1/128 dB (C0) and 1/128 dB a code step (C1 to C4) | PN_COEF0 to PN_COEF4 of `pn_coef_pkg` |
@@ -81,7 +81,7 @@ counts, a flag period of 8 cycles and 2 lock windows.
 ## Start-up sequence
 
 After reset the bias is enabled, the filter is preset to vpre with the pumps off, and the codes start at
-band 8, vb 8, it 5 and icp 2. The sequence then runs with the preset held until the loop is released.
+band 8, vb 8, it 5 and icp 3. The sequence then runs with the preset held until the loop is released.
 
 | step | what the logic does | logic cycles | time at 62.5 MHz |
 |---|---|---|---|

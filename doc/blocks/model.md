@@ -160,8 +160,9 @@ bench `model` at each corner), on the schematic of every block. They were read w
 at +-150 ps. The model bench now reads them at +-20 ps, near lock, and its figures from the clean-clone CI
 run of 0a23960 are in `doc/notes/model-small-signal-gain.md`. Since commit 63e7bee the bench fits the loop
 to runs on the extracted VCO core. Its bandwidth, peaking and cold start there, from the CI run of
-3485c6e, are in the README and the datasheet, and its jitter there is pending the next CI run
-(`doc/blocks/noise.md`).
+3485c6e, are in the README and the datasheet. The CI run of 5d52788, with the route estimates, the 0.381 nH coil
+and the pumps at code 3, read 3.35 to 6.39, 3.63 to 6.12 and 3.03 to 6.43 MHz, 1.09, 0.88 and 1.37 dB and a
+jitter of 0.250, 0.461 and 0.206 ps at typ, slow and fast (`doc/blocks/noise.md`).
 
 | figure | typ | slow | fast |
 |---|---|---|---|

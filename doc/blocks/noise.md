@@ -118,7 +118,9 @@ Every CI run on the extracted core before commit 3646dbc printed a jitter that d
 1.339 and 0.385 ps at typ, slow and fast in the CI run of 3485c6e). Its base-bias pushing run stepped vb at
 a tail code of 8 while the base run took the lock bench's tail code, so it moved the tail as well, and both
 pushing runs were read against the ISF run (`doc/notes/vco-tail-code-lit.md`). The jitter on the extracted
-core at tail code 5 is pending the next CI run.
+core at tail code 5, with each pushing run moving one code, reads 0.250, 0.461 and 0.206 ps at typ, slow
+and fast, the bias block 0.192, 0.390 and 0.179 ps of it (CI run of 5d52788, with the route estimates and the pumps at
+code 3; an estimate from the ISF and `.noise`).
 
 The runs below were made on the schematic VCO core at tail code 8, before the route estimates, with 40
 steps a cycle in the period runs, 60 in the ISF run and 100 in the latch runs, and with the pushing read

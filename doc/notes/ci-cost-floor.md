@@ -57,3 +57,11 @@ The jitter runs now take 200 steps a cycle and the stress runs last until their 
 core-minutes. The sum is therefore not halved, and ci-wall-time stays in `signoff/pending`. Halving needs
 fewer simulated cycles in the rows' own runs, for example a settling run that ends once settled after the
 filter's zero is placed again (the loop should then settle within about 100 reference cycles, not 500).
+
+## Figures after
+
+The clean-clone `.ci/run` of 5d52788 on the same machine, with nothing else running (2026-12-23), took 45.5
+minutes and exited 0. Its benches printed 315 core-minutes: lock 81.3, model 53.7, stress 66.2, vcogain
+19.5, pumpmm 20.5, vco 18.8, flow 14.9, quad 14.6, counter 13.9, pump 10.2 and logic 1.5. The model bench
+gained 13.4 core-minutes from the jitter's 200 steps a cycle and the stress bench 54 from its settled runs;
+the flow lost about 28 wall minutes. The README's cost table gives every bench.

@@ -85,4 +85,5 @@ bias.
 Everything above was taken on the schematic VCO core. The loop now runs the extracted core at tail code 5,
 and `make fit` has not been run on it. The model bench's bias share on the extracted core in the CI runs
 before commit 3646dbc came from a base-bias pushing run that also moved the tail code
-(`vco-tail-code-lit.md`), and its share with one code moved a run is pending the next CI run.
+(`vco-tail-code-lit.md`), and its share with one code moved a run is 192, 390 and 179 fs at typ, slow and fast (CI run of 5d52788, extracted
+core, an estimate from the ISF and `.noise`).

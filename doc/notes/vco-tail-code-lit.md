@@ -45,7 +45,8 @@ these runs and do not hold. The bandwidth and peaking come from the tuning and b
 affected.
 
 Since commit 3646dbc each pushing run moves one code from the base run's codes (vb 8, tail 5) by 4 and is
-compared with the period run at the base codes. The jitter at tail code 5 is pending the next CI run.
+compared with the period run at the base codes. At tail code 5 the jitter then reads 0.250, 0.461 and 0.206 ps at typ, slow and fast (CI run of 5d52788,
+with the route estimates and the pumps at code 3; an estimate from the ISF and `.noise`).
 
 Tail code 5 was chosen partly on those jitter figures. What still stands for it is the bandwidth at fast
 and the rise of vbase with the swing at code 7. The choice of the tail code is taken up again with the
