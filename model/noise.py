@@ -1376,7 +1376,7 @@ def jitter_runs(header, netlist, folder, parameters, workers=3):
         seconds.append(spent)
         return edges
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, 3))) as pool:
         vco_job = pool.submit(vco_part)
         block_job = pool.submit(block_part)
         push_job = pool.submit(pushing_part)
