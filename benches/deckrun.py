@@ -86,12 +86,16 @@ def reap(process):
     return usage.ru_utime + usage.ru_stime
 
 
-def cost_lines(clock):
-    """The bench's wall minutes since `clock` and its core-minutes, itself and every child, as printed figures."""
+def core_minutes():
+    """Core-minutes of this process and every child that has ended."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return f"bench_minutes = {(time.time() - clock) / 60:.2f}\nbench_cpu_minutes = {cpu / 60:.2f}"
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def cost_lines(clock):
+    """The bench's wall minutes since `clock` and its core-minutes, itself and every child, as printed figures."""
+    return f"bench_minutes = {(time.time() - clock) / 60:.2f}\nbench_cpu_minutes = {core_minutes():.2f}"
 
 
 def run_costs(folder):

@@ -13,10 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cores  # noqa: E402
+import deckrun  # noqa: E402
 
 # Other benches take the deck builders and the codes from here.
 from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, IT_CODE, KICK, PORT_FREQUENCY, RATIO,  # noqa: E402,F401
-                        SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, cpu_minutes, loop_edges)
+                        SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, loop_edges)
 from model import loop_fit, measure  # noqa: E402
 from model_compare import agreement  # noqa: E402
 
@@ -237,8 +238,7 @@ def main():
         if runs is not None:
             agreement(bench, passive, vpre, band, fit, table,
                       {"whole": (vpre, errors, loop_fit.reference_drift(ref, T_REF))})
-    print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
-    print(f"bench_cpu_minutes = {cpu_minutes():.1f}")
+    print(deckrun.cost_lines(clock))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 import concurrent.futures
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -890,6 +889,4 @@ def pulse_widths(wave, moment, vddl):
 
 
 def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    return deckrun.core_minutes()

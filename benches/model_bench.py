@@ -180,8 +180,7 @@ def model_main(bench):
             for line in lines:
                 print(line)
 
-    print(f"bench_minutes = {(time.time() - clock) / 60:.1f}")
-    print(f"bench_cpu_minutes = {cpu_minutes():.1f}")
+    print(deckrun.cost_lines(clock))
     if failures:
         sys.exit(f"model: {' and '.join(failures)} failed")
 

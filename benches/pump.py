@@ -7,7 +7,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -18,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import deckrun  # noqa: E402
-from loop_decks import ICP_CODE  # noqa: E402
+from loop_decks import ICP_CODE, bits  # noqa: E402
 from model import measure  # noqa: E402
 
 F_REF = 500e6
@@ -55,7 +54,7 @@ STARTUP_HOLD = 0.9
 
 def icp_pins(high="vcode", code=ICP_CODE):
     """icp1 and icp0 at the logic's reset code, high on `high` and low on ground."""
-    return " ".join(high if bit else "0" for bit in ((code >> 1) & 1, code & 1))
+    return " ".join(high if bit else "0" for bit in bits(code, 2))
 
 
 class PumpError(measure.MeasureError):
@@ -699,9 +698,7 @@ def main():
             quiet_figures(bench.startup_runs())
         except PumpError as error:
             print(f"# quiet current: not measured, {error}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_minutes = {(time.time() - clock) / 60:.2f}")
-    print(f"bench_cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(deckrun.cost_lines(clock))
 
 
 if __name__ == "__main__":
