@@ -230,21 +230,9 @@ def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=None, it_code=
     return CodedBench(folder, header, netlist, corner, vdd, vddl, workers)
 
 
-def kick_plan(period, count, spacing):
-    """Kicks into tp and cp in turn, their phases spread evenly over the cycle for each node."""
-    kicks = []
-    per_node = count // 2
-    for number in range(count):
-        node = ("tp", "cp")[number % 2]
-        slot = number // 2
-        phase = (slot + 0.5 * (number % 2)) / per_node
-        start = (WARM_CYCLES + number * spacing + phase) * period
-        kicks.append(Kick(start, KICK_CHARGE, node))
-    return kicks
-
-
 def node_plans(period, count, spacing):
-    """The kicks of kick_plan as one run a node, each run kicking its node at the same phases."""
+    """Kicks for one run a node, `spacing` cycles apart: tp at phases k / (count / 2) of the cycle, cp half a
+    slot later, so the two nodes' phases interleave over the cycle."""
     per_node = count // 2
     plans = {}
     for offset, node in ((0.0, "tp"), (0.5, "cp")):

@@ -283,9 +283,20 @@ def _largest_step(deck):
 @pytest.mark.parametrize("period", [62.5e-12, 2e-9])
 def test_jitter_and_frequency_runs_keep_their_steps_a_cycle(tmp_path, period):
     bench = noise.vco_bench(tmp_path, "header.spice", "netlist.spice", "typ", 1.8, 1.2, 8, 5)
-    kicks = noise.kick_plan(period, 4, 8)
+    kicks = noise.node_plans(period, 4, 8)["tp"]
     isf = noise.isf_deck(bench, 6, 0.9, kicks, 40 * period, period, noise.JITTER_RUN["steps"])
     assert _largest_step(isf) == pytest.approx(period / 200, rel=1e-3)
     assert _largest_step(noise.period_deck(bench, 6, 0.9, period)) == pytest.approx(period / 50, rel=1e-3)
     transient, _ = noise.refbuf_decks(bench, 1 / period, 0.4)
     assert _largest_step(transient) == pytest.approx(period / 200, rel=1e-3)
+
+
+def test_node_plans_give_each_node_its_own_run_with_interleaved_phases():
+    period = 62.5e-12
+    plans = noise.node_plans(period, 8, 10)
+    assert sorted(plans) == ["cp", "tp"]
+    for node, offset in (("tp", 0.0), ("cp", 0.5)):
+        kicks = plans[node]
+        assert [kick.node for kick in kicks] == [node] * 4
+        cycles = [kick.time / period - noise.WARM_CYCLES for kick in kicks]
+        assert [round(cycle, 6) for cycle in cycles] == [round(slot * 10 + (slot + offset) / 4, 6) for slot in range(4)]
