@@ -1,4 +1,4 @@
-.subckt bias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre vwell
+.subckt bias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 quiet vbase itail iref vpre vwell
 
 * LEVEL SHIFTERS
 xien enl en vddl vss sg13g2_inv_1
@@ -55,6 +55,12 @@ xnit01 it0_h it0l vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 xpit00 it0_hb it0_h vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as en shifter
 xpit01 it0_h it0_hb vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as en shifter
 
+xiqt quietl quiet vddl vss sg13g2_inv_1
+xnqt0 quiet_hb quiet vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as en shifter
+xnqt1 quiet_h quietl vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as en shifter
+xpqt0 quiet_hb quiet_h vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as en shifter
+xpqt1 quiet_h quiet_hb vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as en shifter
+
 * BANDGAP CORE
 * Current-mode core: each branch carries V_BE/R2 plus dVBE/R1, so I0 = V_bg/R2 with R2 a plain rppd.
 * R2 on the b side is 5 % short. Below diode turn-on both nodes are then not equal, and the loop drives the current up instead of resting at a low false point.
@@ -78,10 +84,10 @@ xr2d tb vss vss rppd w=0.5u l=106.7u ; 5 % short, see above
 xmo0 t0 enb_h vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 3 uA, loose
 xp0a d0 ta t0 t0 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; near weak inversion
 xp0b y tb t0 t0 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; near weak inversion
-xn0a d0 d0 vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
-xn0b y d0 vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
+xn0a d0 d0 vss vss sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; mirror load, long for a low gds
+xn0b y d0 vss vss sg13_hv_nmos w=32u l=8u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; mirror load, long for a low gds
 xcy y vss cap_cmim w=45u l=45u ; 3 pF, dominant pole
-xng g y vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 x mirror load density, y near d0
+xng g y vss vss sg13_hv_nmos w=4u l=2u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, so y and d0 leave the pair 0.35 V
 xpd g g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA diode, keeps the g pole above 3 MHz
 xpg g en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks g at vdd when off
 xny y enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds y low when off
@@ -118,49 +124,60 @@ xst0o itail it0_hb st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u p
 xst0d vss it0_h st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to ground
 
 * BASE BIAS DAC
-* vd = (38 + vb) x 0.5 uA x 20 kohm, amplified by 3 below. The floor puts the top codes where the VCO's
-* swing stops growing at it = 8, so that its lowest phase noise lies inside the range.
-xmvf vd g vdd vdd sg13_hv_pmos w=1u l=2u m=38 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.14 V floor
-xmv3 sv3 g vdd vdd sg13_hv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 240 mV step
-xsv3o vd vb3_hb sv3 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to output
-xsv3d vss vb3_h sv3 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to ground
-xmv2 sv2 g vdd vdd sg13_hv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 120 mV step
-xsv2o vd vb2_hb sv2 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to output
-xsv2d vss vb2_h sv2 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to ground
-xmv1 sv1 g vdd vdd sg13_hv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 60 mV step
-xsv1o vd vb1_hb sv1 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to output
-xsv1d vss vb1_h sv1 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to ground
-xmv0 sv0 g vdd vdd sg13_hv_pmos w=1u l=2u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 30 mV step
-xsv0o vd vb0_hb sv0 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to output
-xsv0d vss vb0_h sv0 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to ground
-xrd vd vss vss rppd w=0.5u l=39.2u ; 20 kohm
+* vbase = vdd - (12 + 15 - vb) x 5 uA x 4 kohm, so the pair's collector-base bias does not follow the
+* supply. The units that a code bit turns off go to the sink, so the code raises vbase. The 4 kohm
+* charges the filter capacitor through the bypass in 80 ns.
+xmvf sf g vdd vdd sg13_hv_pmos w=1u l=2u m=120 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.24 V below vdd at code 15
+xsvf nd vss sf vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; always on, as the bit switches
+xmv3 sv3 g vdd vdd sg13_hv_pmos w=1u l=2u m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 160 mV step
+xsv3o nd vb3_h sv3 vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to the sink
+xsv3d vss vb3_hb sv3 vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to ground
+xmv2 sv2 g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 mV step
+xsv2o nd vb2_h sv2 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to the sink
+xsv2d vss vb2_hb sv2 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to ground
+xmv1 sv1 g vdd vdd sg13_hv_pmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 40 mV step
+xsv1o nd vb1_h sv1 vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; to the sink
+xsv1d vss vb1_hb sv1 vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; to ground
+xmv0 sv0 g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 mV step
+xsv0o nd vb0_h sv0 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to the sink
+xsv0d vss vb0_hb sv0 vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; to ground
+xnd nd nd vss vss sg13_hv_nmos w=16u l=8u m=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; sink diode, 60 to 135 uA, long so that the sink's gds keeps vbase off vdd
+xns vr nd vss vss sg13_hv_nmos w=16u l=8u m=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; sink, 1:1
+xrv vdd vr vss rppd w=2u l=30.8u ; 4 kohm
+xndo nd enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the sink off when off
 
-* base bias amplifier
-* The output is an nMOS with a fixed pMOS pull-up, so that the first stage drives an nMOS gate. A pMOS output device would pull its gate up to near the pair's tail at 125 C.
-xmo1 t1 g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA tail
-xp1a d1 fb1 t1 t1 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; inverting input
-xp1b x1 vd t1 t1 sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; non-inverting input
-xn1a d1 d1 vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
-xn1b x1 d1 vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
-xml1 vbase g vdd vdd sg13_hv_pmos w=1u l=2u m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 uA pull-up, covers the base current
-xno1 vbase x1 vss vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 x load device, about 40 uA
-xnx1 x1 enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x1 low when off
-xcc1 x1 z1 cap_cmim w=26u l=26u ; 1 pF Miller
-xrz1 z1 vbase vss rppd w=0.5u l=6u ; zero near the output pole
-xrf1 vbase fm1 vss rppd w=0.5u l=97u ; gain of 3
-xrf2 fm1 fb1 vss rppd w=0.5u l=97u ; gain of 3
-xrg1 fb1 sg1 vss rppd w=0.5u l=96.5u ; gain of 3 with the switch below
-xsg1 sg1 en_h vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.3 kohm, opens the divider when off
+* base bias filter
+* 2 Mohm and 20 pF to vdd, 4 kHz, so the bandgap core's noise stays out of the tank while vbase follows
+* the collectors' supply at every frequency. The bypass is closed while quiet is low, so a code settles
+* within a calibration step.
+xrbf vr vf vss rhigh w=0.5u l=617u ; 2 Mohm
+xcbf vf vdd cap_cmim w=115u l=115u ; 20 pF
+xsbf vr quiet_h vf vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; bypass, about 1.4 kohm
+
+* base bias buffer
+* A follower with a pMOS output, so it sources the pair's base current at the top tail code. The nMOS
+* pair's common mode follows vdd with vbase, so it keeps its headroom at 1.71 V.
+xnt1 t1 nb vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA tail, slews the output gate at 7 V/us
+xn1a y1 vf t1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; non-inverting input
+xn1b d1 vbase t1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; inverting input
+xp1b d1 d1 vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror load
+xp1a y1 d1 vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror load
+xpo1 vbase y1 vdd vdd sg13_hv_pmos w=10u l=0.5u m=40 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; output, sources up to 0.5 mA
+xnb1 vbase nb vss vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA bleed keeps the output on
+xcc1 y1 z1 cap_cmim w=63u l=63u ; 6 pF Miller, for the 30 pF output
+xrz1 z1 vbase vss rppd w=0.5u l=2u ; about 1 kohm, zero near the output pole
+xco1 vbase vdd cap_cmim w=141u l=141u ; 30 pF to vdd, carries the base current while the output slews at enable
+xpy1 y1 en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the output off when off
 
 * base held high
-* While en is low or the start-up is active, vbase is held at vdd and x1 is held low. The tail current then
-* never flows with the pair's emitters near ground, where its V_CE would pass BVCEO, and an idle pair sees
-* no more than its V_BE of leakage. Off, the open divider leaves vbase no DC path to ground.
+* While en is low or the start-up is active, vbase is held at vdd and the buffer's output is off. The tail
+* current then never flows with the pair's emitters near ground, where its V_CE would pass BVCEO, and an
+* idle pair sees no more than its V_BE of leakage.
 xpxb xb x vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up flag inverted
 xnxb xb x vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; start-up flag inverted
 xphf vbase en_h vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds vbase at vdd when off
 xphs vbase xb vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds vbase at vdd during start-up
-xnxs x1 x vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x1 low during start-up
+xpys y1 xb vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the output off during start-up
 
 * PRESET VOLTAGE
 xmp vp g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA
@@ -182,26 +199,35 @@ xrg2 fb2 vss vss rppd w=0.5u l=97u ; gain of 3
 
 * WELL REFERENCE
 * 1.65 V for the VCO's varactor ladder, so that the varactor steps do not follow vdd. The ladder moves
-* the VCO by about 350 MHz/V, so the set point is filtered at 145 kHz, the amplifier's tail runs at
-* 20 uA for a low input noise, and a cap across the upper divider brings the gain to 1 above 320 kHz.
-* Lower poles would hold vwell off its level for longer than the start-up allows.
-xmw vw g vdd vdd sg13_hv_pmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5 uA
-xrw vw vss vss rppd w=0.5u l=216u ; 110 kohm, 0.55 V, times 3 below
-xcw vw vss cap_cmim w=82u l=82u ; 10 pF, 145 kHz with xrw, settles within the start-up
+* the VCO by about 350 MHz/V, so the set point is filtered at 4 kHz while quiet is high, the amplifier's
+* tail runs at 20 uA for a low input noise, and a cap across the upper divider brings the gain to 1 above
+* 320 kHz. The output is a pMOS that the amplifier drives into triode at 1.71 V, where a fixed pull-up
+* would leave vwell following the supply.
+* The set point sits at 1.1 V with a gain of 1.5, so that the amplifier has an nMOS pair and a pMOS mirror
+* load. Its output then rests at vdd less a pMOS gate voltage and follows vdd without an input error,
+* which a ground-referred load cannot do for a pMOS output.
+xmw vws g vdd vdd sg13_hv_pmos w=1u l=2u m=200 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 50 uA with xmw2, charges the filter through the bypass in 0.7 us
+xmw2 vw g vws vdd sg13_hv_pmos w=1u l=2u m=200 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stacked units, so that the copy's gds at 0.6 V is near the core's at 1.1 V
+xrw vw vss vss rppd w=0.5u l=42.77u ; 22 kohm, 1.1 V, times 1.5 below
+xcw vw vss cap_cmim w=82u l=82u ; 10 pF, decouples the set point
+xrwf vw vwf vss rhigh w=0.5u l=617u ; 2 Mohm, with 20 pF 4 kHz while quiet is high
+xcwf vwf vss cap_cmim w=115u l=115u ; 20 pF
+xswf vw quiet_h vwf vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; bypass, wide for the 1.1 V level
+xswn vw quiet_hb vwf vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass below 0.6 V, where the pMOS is off
 
-xmo3 t3 g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA tail
-xp3a d3 fb3 t3 t3 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; inverting input
-xp3b x3 vw t3 t3 sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; non-inverting input
-xn3a d3 d3 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
-xn3b x3 d3 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
-xml3 vwell g vdd vdd sg13_hv_pmos w=1u l=2u m=240 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 120 uA pull-up, holds 1.65 V at 1.71 V in triode
-xno3 vwell x3 vss vss sg13_hv_nmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 6 x load device, about 70 uA
-xnx3 x3 enb_h vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds x3 low when off
+xnt3 t3 nb vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA tail
+xn3a d3 fb3 t3 vss sg13_hv_nmos w=40u l=4u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; inverting input
+xn3b x3 vwf t3 vss sg13_hv_nmos w=40u l=4u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; non-inverting input
+xp3a d3 d3 vdd vdd sg13_hv_pmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; mirror load, long for the gain that the output's triode asks
+xp3b x3 d3 vdd vdd sg13_hv_pmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; mirror load, long for the gain that the output's triode asks
+xpo3 vwell x3 vdd vdd sg13_hv_pmos w=10u l=0.5u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; output, 60 mV of headroom at 1.71 V
+xnb3 vwell nb vss vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA bleed keeps the output on
+xpx3 x3 en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the output off when off
 xcc3 x3 z3 cap_cmim w=26u l=26u ; 1 pF Miller
 xrz3 z3 vwell vss rppd w=0.5u l=6u ; zero near the output pole
-xrf5 vwell fm3 vss rppd w=0.5u l=97u ; gain of 3
-xcf3 vwell fb3 cap_cmim w=58u l=58u ; 5 pF, gain near 1 above 320 kHz so the divider's noise is not tripled
-xrf6 fm3 fb3 vss rppd w=0.5u l=97u ; gain of 3
-xrg3 fb3 vss vss rppd w=0.5u l=97u ; gain of 3
+xrf5 vwell fb3 vss rppd w=0.5u l=97u ; gain of 1.5
+xcf3 vwell fb3 cap_cmim w=82u l=82u ; 10 pF, gain near 1 above 320 kHz so the divider's noise is not raised
+xrf6 fb3 fm3 vss rppd w=0.5u l=97u ; gain of 1.5
+xrg3 fm3 vss vss rppd w=0.5u l=97u ; gain of 1.5
 
 .ends

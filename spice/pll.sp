@@ -1,9 +1,9 @@
-.subckt pll vdd vddl vss refin en band3 band2 band1 band0 vb3 vb2 vb1 vb0 it3 it2 it1 it0
+.subckt pll vdd vddl vss refin en band3 band2 band1 band0 vb3 vb2 vb1 vb0 it3 it2 it1 it0 quiet
 + icp1 icp0 cpen preset thr4 thr3 thr2 thr1 thr0 pkclk start cntclr flagclr
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok
 
 * BIAS
-xbias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 vbase itail iref vpre vwell bias
+xbias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 quiet vbase itail iref vpre vwell bias
 
 * OSCILLATOR
 xvco vdd vss vddl tp tn cp cn vc vbase itail vwell band3 band2 band1 band0 vco

@@ -15,9 +15,10 @@ temperature. Every current source on g is an array of one unit (hv pMOS 1u/2u, 0
 | vdd, vss | supply | 1.8 V analog and ground |
 | vddl | supply | 1.2 V, feeds only the input inverters of the level shifters |
 | en | in, 1.2 V | low turns everything off with no DC path, high starts the core |
-| vb3..vb0 | in, 1.2 V | base-bias code, vbase = 1.14 + 0.03 vb |
+| vb3..vb0 | in, 1.2 V | base-bias code, vbase = vdd - 0.54 + 0.02 vb |
 | it3..it0 | in, 1.2 V | tail code, I(itail) = (80 + 10 it) uA out of the pin |
-| vbase | out | buffered base bias for the tank centre tap |
+| quiet | in, 1.2 V | high puts the base-bias and well filters in circuit, low closes their bypass |
+| vbase | out | buffered base bias for the tank centre tap, referred to vdd |
 | itail | out | current into the VCO tail mirror input |
 | iref | out | 20 uA into the pump's reference diode |
 | vpre | out | buffered 0.90 V for the loop-filter preset |
@@ -29,66 +30,58 @@ We use these building blocks:
   complement. Nothing but thick-oxide MOS sees vdd.
 - The tail DAC has an 80 uA floor (160 units) and binary bits of 20 to 160 units. Each bit steers its
   current to itail or to ground.
-- The base-bias DAC drives (38 + vb) units into 20 kohm (0.38 to 0.53 V), and an amplifier with a gain of 3
-  (rppd divider) buffers it. Its output stage is an nMOS with an 80 uA unit pull-up, which covers the
-  pair's base current. The floor was 35 units until the VCO's tail grew to x48. With the larger swing the
-  VCO's own phase noise kept falling up to vb = 15 at it = 8, and the three extra units bring its lowest
-  point inside the range.
-- vwell is 10 units into 110 kohm (0.55 V), filtered at 145 kHz by 10 pF, and the same amplifier with a
-  gain of 3, a 20 uA tail and a 240-unit pull-up, which holds 1.65 V at 1.71 V with the pull-up in
-  triode. A 5 pF cap across the upper divider resistors brings the gain to 1 above about 320 kHz, so
-  the divider's noise is not tripled. The VCO's frequency moves by about 350 MHz/V of vwell, which is
-  why the output noise matters.
+- The base-bias DAC sinks (27 - vb) units of 5 uA from a 4 kohm rppd to vdd, so the level lies
+  0.24 V below vdd at code 15 and 0.54 V at code 0, in 20 mV steps. Each bit's units go to the sink
+  when the bit is low, so the code raises vbase. The pair's collector-base bias then stays with its
+  collectors, which the choke feeds from vdd, and the step is a resistor ratio times V_bg at every corner.
+- 2 Mohm of rhigh and 20 pF of cap_cmim to vdd filter the DAC's level at 4 kHz, so the bandgap core's
+  noise stays out of the tank while vbase still follows vdd above the filter's corner. A 20u/0.5u thick
+  pMOS bypasses the resistor while quiet is low, in the preset, band search and calibration states and
+  for 1 us after a VBIAS write, and the 4 kohm charges the capacitor through it within a calibration step.
+- The vbase buffer is a follower with a pMOS output (400u/0.5u), so it sources the pair's base current,
+  which rises with the swing. Its nMOS input pair sits at vbase's common mode, which follows vdd, so it
+  keeps its headroom at 1.71 V. A 10 uA bleed keeps the output on with the VCO off, and 10 pF from vbase
+  to vdd takes the swing's fast base current, with a 3 pF Miller capacitor for the loop.
+- vwell is 50 units into 22 kohm (0.55 V), then the same kind of 4 kHz filter and bypass to ground, and an
+  amplifier with a gain of 3 and a 20 uA tail. Its output is a pMOS that the amplifier drives into triode
+  at 1.71 V, where the earlier fixed pull-up let vwell follow the supply, with a 10 uA bleed. A 5 pF cap
+  across the upper divider resistors brings the gain to 1 above about 320 kHz, so the divider's noise is
+  not tripled. The VCO's frequency moves by about 350 MHz/V of vwell, which is why the output noise
+  matters.
 - vpre is 10 units into 60 kohm (0.30 V) and the same amplifier with a gain of 3. Its output stage has
   twice the current because it charges 35 pF.
 - Start-up: while the core current is below about 60 % of nominal, node x stays high and a weak follower
-  lifts y. An enable of 0 parks g at vdd and holds y, x, nb, x1 and x2 low.
-- Base hold: vbase is pulled to vdd while en is low and while x is high, and x1 is held low while x is
-  high. The tail current therefore arrives with the pair's emitters already high, and the amplifier takes
-  vbase down to its code only once the core runs. An nMOS switch at the foot of the gain divider opens
-  when en is low, so the held vbase has no DC path to ground. The switch (about 0.3 kohm) is counted in
-  the divider's lower leg.
+  lifts y. An enable of 0 parks g at vdd, holds y, x, nb and x2 low and turns the vbase and vwell outputs off.
+- Base hold: vbase is pulled to vdd while en is low and while x is high, and the buffer's output is held
+  off meanwhile. The tail current therefore arrives with the pair's emitters already high, and the buffer
+  takes vbase down to its code only once the core runs.
 
 ## Results
 
-From the schematic, benches/bias_typ.sp, nominal codes vb = it = 8 unless stated. The bench loads the
-block with the VCO's own tail mirror and pair (collectors on a separate supply, so the pair's base
-current is the vbase load), 5 pF on vbase (estimate), an lv nMOS diode on iref, and an hv nMOS switch and
-35 pF on vpre. Every control pin is driven through a standard-cell buffer.
-
-All columns are from runs of the block with the base hold. Start-up is the time from en to vbase (and
-itail) within 1 % of their final value. The vbase peak at enable is the hold itself (vdd).
+From the bias bench (`benches/bias.sp`) in the CI run of e8774dc, schematic. The bench loads the block with
+the VCO's own tail mirror and pair (collectors on a separate supply, so the pair's base current is the
+vbase load), an lv nMOS diode on iref, the varactor ladder on vwell, and an hv nMOS switch and 35 pF on vpre.
+Every control pin is driven through a standard-cell buffer. The codes are vb = 8 and it = 8 unless stated,
+and quiet stays low until 17 us. Start-up is the time from en to each output within 1 % of its level.
 
 | figure | typ | slow, 125 C | fast, -40 C |
 |---|---|---|---|
-| iref | 20.01 uA | 17.78 uA | 22.36 uA |
-| vpre | 0.901 V | 0.900 V | 0.898 V |
-| vbase at vb = 0, 8, 15 | 1.145, 1.384, 1.593 V | 1.139, 1.375, 1.553 V | 1.143, 1.382, 1.591 V |
-| itail at it = 0, 8, 15 | 80.1, 159.8, 229.6 uA | 71.1, 142.0, 204.0 uA | 89.5, 178.6, 256.5 uA |
-| vwell at it = 8, 15 | 1.646, 1.648 V | 1.627, 1.638 V | 1.641, 1.642 V |
-| vdd current, en high | 638 uA | 531 uA | 724 uA |
-| vdd current, en low | 0.40 nA | 19 nA | 0.09 nA |
-| vddl current | 0.4 nA | 2.1 nA | 0.4 nA |
-| en to vbase within 1 % | 1.45 us | 3.02 us | 0.99 us |
-| en to itail within 1 % | 1.23 us | 2.38 us | 0.97 us |
-| en to vwell within 1 % | 5.94 us | 7.19 us | 4.65 us |
-| itail peak at enable | 181 uA | no overshoot | 277 uA |
+| iref | 20.02 uA | 18.00 uA | 22.30 uA |
+| vpre | 0.902 V | 0.911 V | 0.896 V |
+| vbase at vb = 0, 8, 15 | 1.262, 1.422, 1.563 V | 1.170, 1.330, 1.471 V | 1.354, 1.514, 1.654 V |
+| itail at it = 0, 8, 15 | 80.1, 159.9, 229.7 uA | 72.0, 143.8, 206.6 uA | 89.2, 178.1, 255.9 uA |
+| vwell | 1.646 V | 1.661 V | 1.635 V |
+| vdd current, en high | 796 uA | 735 uA | 880 uA |
+| vdd current, en low | 0.41 nA | 22 nA | 0.09 nA |
+| en to vbase, itail, vwell within 1 % | 1.66, 1.14, 3.62 us | 1.78, 1.66, 4.46 us | 1.29, 0.94, 2.68 us |
+| vbase short of its level 0.5 us after a one-code step, bypass closed | 1.41 mV | 0.22 mV | 0.40 mV |
+| vbase step when the bypass opens | 1.65 mV | 1.77 mV | 1.94 mV |
+| vwell and vdd - vbase against vdd (50 mV step) | 0.0085, 0.0055 V/V | 0.0129, 0.0072 V/V | 0.0085, 0.0048 V/V |
 
-The columns come from runs of bias_typ by hand (`python3 benches/hand.py benches/bias_typ.sp --corner C`)
-on this change, with vwell loaded by the ladder's 40 kohm and its caps. At slow the top code reads
-1.553 V instead of 1.59 V, because the buffer's pull-up runs out of headroom at 1.71 V, and vwell reads
-11 mV lower at it = 8 than at it = 15, as the 240-unit pull-up is in triode there. vwell is the slowest
-output at enable (the 145 kHz filter on its set point and the 5 pF across its divider). It is within
-1 % by 7.2 us at slow, before the calibration starts and after the band search has begun, where 1 % of
-vwell moves the VCO by about 6 MHz, a fifth of a count step.
-
-One calibration step (vb 0 to 1 at 12 us, about 30 mV) leaves vbase 7.0, 11.3 and 3.5 mV short of its
-final value 0.2 us later at typ, slow and fast, and 0.5, 1.8 and 0.04 mV short 0.5 us later, when the
-calibration reads the peak detector. The VCO's tail filter does not lie in this path.
-
-iref and itail move by -11 % at slow and +12 % at fast, as the rppd sheet resistance and its temperature
-coefficient move. iref times the rppd resistance stays within 0.7 % of typ at both corners. The vdd
-current includes the currents delivered to itail and iref.
+vbase follows vdd: the three corners' levels at a code differ by their vdd less the DAC's drop, 0.38 V at
+vb = 8. The calibration reads the peak detector 0.5 us after each code step, so a step is within a tenth of
+a code by then (row bias_code_step_error). Under twice the largest base current of the stress bench's code
+grid (308 uA at fast and 125 C) vbase drops by 4.1 mV at DC (row vbase_sag, stress bench alone on 0f58f0c).
 
 ### Ratings of the VCO pair
 
