@@ -14,6 +14,7 @@ module bias_cal (
   input  logic signed [15:0] coef3,
   input  logic signed [15:0] coef4,
   input  logic signed [15:0] pn_target,
+  input  logic [4:0]         amp_max,
   input  logic               cmp,
 
   output logic [3:0]         vb,
@@ -39,6 +40,7 @@ module bias_cal (
   logic signed [23:0] acc;
   logic signed [15:0] pn_min;
   logic [3:0] vb_min;
+  logic [4:0] excess_min;
 
   // PREDICTOR TERMS
   // The code terms are summed while the bias settles, the amplitude term last.
@@ -64,24 +66,37 @@ module bias_cal (
     else                        acc_sat = 16'(acc);
   end
 
+  // CODE CHOICE
+  // A code above AMP_MAX never meets the target. The fallback code is the lowest prediction among the
+  // codes within AMP_MAX, or the lowest amplitude code when every code is above it.
+  logic       amp_ok, better;
+  logic [4:0] excess;
+
+  always_comb begin
+    amp_ok = result <= amp_max;
+    excess = amp_ok ? 5'd0 : result - amp_max;
+    better = excess < excess_min || (excess == excess_min && acc_sat < pn_min);
+  end
+
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      finished  <= 1'b0;
-      timer     <= '0;
-      bit_index <= '0;
-      result    <= '0;
-      term      <= '0;
-      acc       <= '0;
-      pn_min    <= 16'sh7fff;
-      vb_min    <= '0;
-      vb        <= 4'd8;
-      thr       <= '0;
-      pkclk     <= 1'b0;
-      amp       <= '0;
-      pn_pred   <= '0;
-      cal_fail  <= 1'b0;
+      state      <= IDLE;
+      finished   <= 1'b0;
+      timer      <= '0;
+      bit_index  <= '0;
+      result     <= '0;
+      term       <= '0;
+      acc        <= '0;
+      pn_min     <= 16'sh7fff;
+      vb_min     <= '0;
+      excess_min <= '1;
+      vb         <= 4'd8;
+      thr        <= '0;
+      pkclk      <= 1'b0;
+      amp        <= '0;
+      pn_pred    <= '0;
+      cal_fail   <= 1'b0;
     end else if (abort) begin
       state    <= IDLE;
       finished <= 1'b0;
@@ -92,14 +107,15 @@ module bias_cal (
       case (state)
         IDLE: begin
           if (start) begin
-            vb       <= '0;
-            cal_fail <= 1'b0;
-            pn_min   <= 16'sh7fff;
-            vb_min   <= '0;
-            acc      <= 24'(coef0);
-            term     <= 2'd1;
-            timer    <= 6'(WAIT_CYCLES - 1);
-            state    <= WAIT;
+            vb         <= '0;
+            cal_fail   <= 1'b0;
+            pn_min     <= 16'sh7fff;
+            vb_min     <= '0;
+            excess_min <= '1;
+            acc        <= 24'(coef0);
+            term       <= 2'd1;
+            timer      <= 6'(WAIT_CYCLES - 1);
+            state      <= WAIT;
           end
         end
 
@@ -148,16 +164,17 @@ module bias_cal (
 
         CHOOSE: begin
           pn_pred <= acc_sat;
-          if (acc_sat < pn_min) begin
-            pn_min <= acc_sat;
-            vb_min <= vb;
+          if (better) begin
+            pn_min     <= acc_sat;
+            vb_min     <= vb;
+            excess_min <= excess;
           end
 
-          if (acc_sat <= pn_target) begin
+          if (amp_ok && acc_sat <= pn_target) begin
             finished <= 1'b1;
             state    <= IDLE;
           end else if (vb == 4'd15) begin
-            vb       <= (acc_sat < pn_min) ? vb : vb_min;
+            vb       <= better ? vb : vb_min;
             cal_fail <= 1'b1;
             finished <= 1'b1;
             state    <= IDLE;

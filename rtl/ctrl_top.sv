@@ -11,6 +11,7 @@ module ctrl_top (
   output logic [1:0]  icp,
   output logic        cpen,
   output logic        preset,
+  output logic        quiet,
   output logic [4:0]  thr,
   output logic        pkclk,
   output logic        start,
@@ -33,9 +34,9 @@ module ctrl_top (
   output logic        cal_fail
 );
 
-  // Tail code 5 keeps the drawn VCO core's swing at fast under the collector-base conduction that makes
-  // vbase push the frequency by about 1 GHz/V (doc/blocks/vco.md). The benches read it from here.
-  localparam logic [3:0] IT_DEFAULT = 4'd5;
+  // Tail code 8 is the operating table's at every corner (model/operating_codes.csv), where the base-bias
+  // range holds the phase-noise optimum with the pair in its LiT range.
+  localparam logic [3:0] IT_DEFAULT = 4'd8;
   localparam logic [1:0] ICP_DEFAULT = 2'd3;
 
   logic clk;
@@ -90,11 +91,11 @@ module ctrl_top (
   assign ref_lost_s = lost_pipe[1];
 
   // REGISTERS
-  logic restart, manual, band_en, cal_en, lock_en, manual_preset, manual_cpen, loss_clear;
+  logic restart, manual, band_en, cal_en, lock_en, manual_preset, manual_cpen, loss_clear, vbias_write;
   logic band_ovr, vb_ovr, it_ovr, icp_ovr, thr_ovr;
   logic [3:0] band_val, vb_val, it_val;
   logic [1:0] icp_val;
-  logic [4:0] thr_val;
+  logic [4:0] thr_val, amp_max;
   logic signed [15:0] pn_target, coef0, coef1, coef2, coef3, coef4;
   logic [15:0] lock_cfg;
 
@@ -123,6 +124,7 @@ module ctrl_top (
     .manual_cpen   (manual_cpen),
     .loss_clear    (loss_clear),
     .window_clear  (window_clear),
+    .vbias_write   (vbias_write),
     .band_ovr      (band_ovr),
     .band_val      (band_val),
     .vb_ovr        (vb_ovr),
@@ -133,6 +135,7 @@ module ctrl_top (
     .icp_val       (icp_val),
     .thr_ovr       (thr_ovr),
     .thr_val       (thr_val),
+    .amp_max       (amp_max),
     .pn_target     (pn_target),
     .coef0         (coef0),
     .coef1         (coef1),
@@ -180,9 +183,12 @@ module ctrl_top (
     .vb_ovr             (vb_ovr),
     .ref_lost_s         (ref_lost_s),
     .loss_clear         (loss_clear),
+    .vbias_write        (vbias_write),
+    .vb                 (vb),
     .en                 (en),
     .preset             (seq_preset),
     .cpen               (seq_cpen),
+    .quiet              (quiet),
     .ref_lost_clear     (ref_lost_clear),
     .abort              (abort),
     .band_search_start  (band_search_start),
@@ -246,6 +252,7 @@ module ctrl_top (
     .coef3     (coef3),
     .coef4     (coef4),
     .pn_target (pn_target),
+    .amp_max   (amp_max),
     .cmp       (cmp),
     .vb        (cal_vb),
     .thr       (cal_thr),

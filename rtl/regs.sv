@@ -21,6 +21,7 @@ module regs
   output logic               manual_cpen,
   output logic               loss_clear,     // one cycle, from any write of STATUS
   output logic               window_clear,   // one cycle, from any write of WINDOW
+  output logic               vbias_write,    // any write of VBIAS, not registered
 
   // OVERRIDES
   output logic               band_ovr,
@@ -33,6 +34,7 @@ module regs
   output logic [1:0]         icp_val,
   output logic               thr_ovr,
   output logic [4:0]         thr_val,
+  output logic [4:0]         amp_max,
 
   // PREDICTOR AND LOCK SETTINGS
   output logic signed [15:0] pn_target,
@@ -80,10 +82,12 @@ module regs
   localparam logic [5:0] A_COUNT     = 6'h0f;
   localparam logic [5:0] A_LOCK_CFG  = 6'h10;
   localparam logic [5:0] A_WINDOW    = 6'h11;
+  localparam logic [5:0] A_AMP_MAX   = 6'h12;
 
   // RESET VALUES
   localparam logic signed [15:0] PN_TARGET_RESET = PN_TARGET_FIT;  // from the fit, in pn_coef_pkg
   localparam logic [15:0]        LOCK_CFG_RESET  = 16'ha0d1;
+  localparam logic [4:0]         AMP_MAX_RESET   = 5'd31;    // the largest code, so no code is skipped
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -114,6 +118,7 @@ module regs
       coef3         <= PN_COEF3;
       coef4         <= PN_COEF4;
       lock_cfg      <= LOCK_CFG_RESET;
+      amp_max       <= AMP_MAX_RESET;
     end else begin
       restart    <= we && addr == A_CTRL && wdata[0];
       loss_clear   <= we && addr == A_STATUS;
@@ -141,11 +146,15 @@ module regs
           A_COEF3:     coef3     <= wdata;
           A_COEF4:     coef4     <= wdata;
           A_LOCK_CFG:  lock_cfg  <= wdata;
+          A_AMP_MAX:   amp_max   <= wdata[4:0];
           default: ;
         endcase
       end
     end
   end
+
+  // The sequencer takes this on the edge that loads the new code, so the filter bypass closes with it.
+  assign vbias_write = we && addr == A_VBIAS;
 
   // READS
   logic [15:0] read_mux;
@@ -170,6 +179,7 @@ module regs
       A_COUNT:     read_mux = {6'd0, count};
       A_LOCK_CFG:  read_mux = lock_cfg;
       A_WINDOW:    read_mux = window_status;
+      A_AMP_MAX:   read_mux = {11'd0, amp_max};
       default:     read_mux = 16'd0;
     endcase
   end

@@ -15,11 +15,14 @@ module seq (
   input  logic       vb_ovr,
   input  logic       ref_lost_s,
   input  logic       loss_clear,
+  input  logic       vbias_write,
+  input  logic [3:0] vb,             // base-bias code in use
 
   // ANALOG CONTROLS
   output logic       en,
   output logic       preset,
   output logic       cpen,
+  output logic       quiet,
   output logic       ref_lost_clear,
 
   // BLOCKS
@@ -62,6 +65,8 @@ module seq (
   // twice a good window
   localparam int COUNT_TIMEOUT = 132;
   localparam int COUNT_TRIES   = 3;
+  // 1 us with the bias filters bypassed after a base-bias code is written
+  localparam int QUIET_HOLD    = 63;
 
   typedef enum logic [3:0] {
     PRESET    = 4'd0,
@@ -187,6 +192,36 @@ module seq (
   end
 
   assign state_code = state;
+
+  // BIAS FILTER BYPASS
+  // A code that moves outside a calibration step, as when a failed calibration falls back to its best
+  // code, holds the bypass as a write does, so vbase is not left to settle through the filter.
+  logic [5:0] quiet_timer;
+  logic [3:0] vb_last;
+  logic       vb_moved, bypass_state;
+
+  always_comb begin
+    vb_moved = vb != vb_last && next != CALIBRATE;
+    case (next)
+      PRESET, SEARCH, CALIBRATE, FAULT: bypass_state = 1'b1;
+      default:                          bypass_state = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      quiet       <= 1'b0;
+      quiet_timer <= '0;
+      vb_last     <= 4'd8;
+    end else begin
+      vb_last <= vb;
+
+      if (vbias_write || vb_moved) quiet_timer <= 6'(QUIET_HOLD - 1);
+      else if (quiet_timer != 0)   quiet_timer <= quiet_timer - 1'b1;
+
+      quiet <= !(bypass_state || vbias_write || vb_moved || quiet_timer != 0);
+    end
+  end
 
   // COUNT WINDOW
   // One cycle of cntclr, a gap, one cycle of start, then done through its synchroniser.

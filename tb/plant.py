@@ -14,6 +14,7 @@ WINDOW = 512
 COUNT_SYNC = 3            # ref cycles from start to the window, through the counter's synchroniser
 DONE_DELAY = 2            # ref cycles from the window's end to done
 PKDET_DELAY = 300e-9      # bias and detector settling seen by the comparator
+BYPASS_SETTLE = 200e-9    # vbase settling with the filters bypassed, as the calibration allows
 REFOK_FALL_NS = 36        # 18 fb cycles without a reference edge
 REFOK_RISE_NS = 4
 LSB_DB = 1 / 128
@@ -105,15 +106,21 @@ def predict(coefficients, amp, itail, band, vbase):
     return max(-32768, min(32767, total))
 
 
-def expected_calibration(coefficients, target, table, band, itail):
-    """(vb kept, cal_fail, predictions by code) for a calibration from code 0 upward."""
-    predictions = []
+def expected_calibration(coefficients, target, table, band, itail, amp_max=31):
+    """(vb kept, cal_fail, predictions by code) for a calibration from code 0 upward.
+
+    A code whose amplitude code is above amp_max never meets the target. Without a code that does, the
+    lowest prediction within amp_max is kept, or the lowest amplitude code if every code is above it.
+    """
+    predictions, amps = [], []
     for vb in range(16):
-        pn = predict(coefficients, table.amp(band, vb, itail), itail, band, vb)
+        amp = table.amp(band, vb, itail)
+        pn = predict(coefficients, amp, itail, band, vb)
         predictions.append(pn)
-        if pn <= target:
+        amps.append(amp)
+        if amp <= amp_max and pn <= target:
             return vb, False, predictions
-    best = min(range(16), key=lambda code: (predictions[code], code))
+    best = min(range(16), key=lambda code: (max(0, amps[code] - amp_max), predictions[code], code))
     return best, True, predictions
 
 
@@ -164,6 +171,12 @@ class Plant:
         self.cmp = 0
         self.pkclk_pulses = 0
         self.cal_band = None
+
+        # bias filters: every base-bias code change must come with quiet low and settle before it rises
+        self.quiet = 0
+        self.vb_last = None
+        self.vb_moved_at = -1.0
+        self.bypass_faults = []
 
         self.counts = []
 
@@ -241,6 +254,7 @@ class Plant:
         start = self.read("start")
         cntclr = self.read("cntclr")
         flagclr = self.read("flagclr")
+        quiet = self.read("quiet")
 
         # LOOP SETTINGS
         loop = self.loop
@@ -290,6 +304,18 @@ class Plant:
                 self.counts.append((self.started_at, band, count, loop.preset_on))
         if self.done_at is not None and self.ref >= self.done_at:
             self.done = True
+
+        # BIAS FILTERS
+        now = self.time_s()
+        if self.vb_last is not None and vb != self.vb_last:
+            self.vb_moved_at = now
+            if quiet:
+                self.bypass_faults.append(f"vb {self.vb_last} to {vb} with the filters in at cycle {self.cycles}")
+        if quiet and not self.quiet and now - self.vb_moved_at < BYPASS_SETTLE:
+            self.bypass_faults.append(f"filters in {(now - self.vb_moved_at) * 1e9:.0f} ns after vb moved, "
+                                      f"at cycle {self.cycles}")
+        self.quiet = quiet
+        self.vb_last = vb
 
         # PEAK DETECTOR
         codes = (band, vb, it)

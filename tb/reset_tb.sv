@@ -13,7 +13,7 @@ module reset_tb;
   logic [15:0] wdata = '0;
   logic        we = 1'b0;
 
-  logic        en, cpen, preset, pkclk, start, cntclr, flagclr, lock, cal_fail;
+  logic        en, cpen, preset, quiet, pkclk, start, cntclr, flagclr, lock, cal_fail;
   logic [3:0]  band, vb, it;
   logic [1:0]  icp;
   logic [4:0]  thr;
@@ -22,7 +22,7 @@ module reset_tb;
   ctrl_top dut (.*);
 
   // OUTPUT CHECK
-  localparam int OUTPUTS = 15;
+  localparam int OUTPUTS = 16;
   logic [OUTPUTS-1:0] unknown;
   logic [OUTPUTS-1:0] seen = '0;
   int checks = 0;
@@ -43,6 +43,7 @@ module reset_tb;
     unknown[12] = (^rdata)    === 1'bx;
     unknown[13] = (^lock)     === 1'bx;
     unknown[14] = (^cal_fail) === 1'bx;
+    unknown[15] = (^quiet)    === 1'bx;
   end
 
   task automatic check(input string phase);

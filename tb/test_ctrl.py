@@ -2,6 +2,7 @@ import dataclasses
 import json
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
@@ -13,9 +14,11 @@ from tb.plant import VPRE, NoiseTable, Plant, expected_calibration, predict, to_
 # REGISTERS
 CTRL, STATUS, BAND, VBIAS, ITAIL, ICP, THR, PN_TARGET = range(8)
 COEF0, COEF1, COEF2, COEF3, COEF4, AMP, PN_PRED, COUNT, LOCK_CFG = range(8, 17)
+AMP_MAX = 0x12
 OVERRIDE = 0x8000
 CTRL_RESET = 0x003c                    # band search, calibration, lock detection, manual preset
-STATE_LOCKED = 5
+STATE_PRESET, STATE_SEARCH, STATE_CALIBRATE, STATE_RECHECK, STATE_ACQUIRE, STATE_LOCKED = range(6)
+STATE_MANUAL, STATE_FAULT = 7, 8
 
 COLD_START_LIMIT = 30e-6
 
@@ -106,6 +109,7 @@ class Bench:
         vc = self.plant.loop.vc
         assert 0.4 <= vc <= 1.4, f"vc {vc:.3f} V outside the window"
         assert int(self.dut.preset.value) == 0 and int(self.dut.cpen.value) == 1
+        assert not self.plant.bypass_faults, "; ".join(self.plant.bypass_faults[:3])
 
 
 def coefficients_from(values):
@@ -157,15 +161,23 @@ async def band_search_band_edges(dut, target):
 
 # CALIBRATION
 
-async def calibrate(bench, choose_target, adjust):
-    """Cold start with coefficients written through their registers and a target chosen from the predictions."""
+async def calibrate(bench, choose_target, adjust, amp_max=None, itail=None):
+    """Cold start with coefficients written through their registers and a target chosen from the predictions.
+
+    amp_max and itail, when given, are written to AMP_MAX and as an ITAIL override first.
+    """
     dut = bench.dut
     await bench.reset()
     (band,) = bench.nearest_bands(32 * bench.parameters.f_ref)
+    if itail is not None:
+        await bench.write(ITAIL, OVERRIDE | itail)
+    if amp_max is not None:
+        await bench.write(AMP_MAX, amp_max)
     itail = int(dut.it.value)
+    limit = 31 if amp_max is None else amp_max
     coefficients = adjust(await read_coefficients(bench), band, itail)
     target = choose_target(expected_calibration(coefficients, -32768, bench.table, band, itail)[2])
-    kept, failed, predictions = expected_calibration(coefficients, target, bench.table, band, itail)
+    kept, failed, predictions = expected_calibration(coefficients, target, bench.table, band, itail, limit)
     for index, value in enumerate(coefficients):
         await bench.write(COEF0 + index, value)
     await bench.write(PN_TARGET, target)
@@ -198,6 +210,11 @@ def fitted(coefficients, band, itail):
 
 def one_db_worse(coefficients, band, itail):
     return [coefficients[0] + 128] + coefficients[1:]
+
+
+def falling(coefficients, band, itail):
+    """A base-bias term that outweighs one amplitude step, so the predictions fall with every code."""
+    return coefficients[:4] + [-400]
 
 
 def interior_minimum(table):
@@ -236,6 +253,37 @@ async def calibration_cannot_meet_target(dut, coefficients):
     assert predictions[kept] == min(predictions)
     if adjust is not fitted:
         assert 0 < kept < 15, f"the lowest prediction is at code {kept}, not inside the sweep"
+
+
+# tail override, AMP_MAX, coefficients and target; at tail code 12 the amplitude codes run 25, 26 (codes 3
+# to 10), 25 and 24, and at the reset tail code 18, 19 and 20
+AMP_MAX_CASES = {
+    "met past the skipped codes": (12, 25, falling, lambda values: values[4]),
+    "missed": (None, 18, falling, lambda values: min(values) - 1),
+    "every code above": (12, 20, fitted, lambda values: min(values) - 1),
+}
+
+
+@cocotb.test()
+@cocotb.parametrize(case=list(AMP_MAX_CASES))
+async def calibration_skips_codes_above_amp_max(dut, case):
+    itail, amp_max, adjust, choose_target = AMP_MAX_CASES[case]
+    bench = Bench(dut)
+    kept, failed, _ = await calibrate(bench, choose_target, adjust, amp_max, itail)
+    band, it = int(dut.band.value), int(dut.it.value)
+    amps = [bench.table.amp(band, vb, it) for vb in range(16)]
+    coefficients = await read_coefficients(bench)
+    target = to_signed(await bench.read(PN_TARGET))
+    unbounded = expected_calibration(coefficients, target, bench.table, band, it)[0]
+    dut._log.info("amplitude codes %s, AMP_MAX %d, kept vb %d, %d without the bound", amps, amp_max, kept,
+                  unbounded)
+    assert await bench.read(AMP_MAX) == amp_max
+    assert amps[unbounded] > amp_max, "the case would keep a code within AMP_MAX without the bound"
+    if case == "every code above":
+        assert failed and amps[kept] == min(amps)
+    else:
+        assert amps[kept] <= amp_max, f"vb {kept} kept with amplitude code {amps[kept]}"
+        assert failed == (case == "missed")
 
 
 async def cold_start_at_corner(dut, corner, choose_target=None):
@@ -333,12 +381,186 @@ async def counts_511_and_513(dut):
     assert (await bench.read(STATUS)) >> 8 == 1
 
 
+# BIAS FILTERS
+
+BYPASSED_STATES = {STATE_PRESET, STATE_SEARCH, STATE_CALIBRATE, STATE_FAULT}
+QUIET_HOLD = 63                        # logic cycles, 1 us at 62.5 MHz
+
+
+def level(signal):
+    value = signal.value
+    return int(value) if value.is_resolvable else str(value)
+
+
+class Trace:
+    """rst_n, state, quiet, lock and vb at every falling edge of clk_logic."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.samples = []
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk_logic)
+            self.samples.append(SimpleNamespace(rst_n=level(dut.rst_n), state=level(dut.u_seq.state_code),
+                                                quiet=level(dut.quiet), lock=level(dut.lock), vb=level(dut.vb)))
+
+    def mark(self):
+        return len(self.samples)
+
+
+def check_quiet_follows_state(samples):
+    """quiet low in reset and in the preset, search, calibration and fault states, high in the others."""
+    for index, sample in enumerate(samples):
+        expected = int(sample.rst_n == 1 and sample.state not in BYPASSED_STATES)
+        assert sample.quiet == expected, f"quiet {sample.quiet} in state {sample.state} at sample {index}"
+
+
+def states_in(samples):
+    """The states in the order they were entered."""
+    order = []
+    for sample in samples:
+        if not order or order[-1] != sample.state:
+            order.append(sample.state)
+    return order
+
+
+async def quiet_hold(bench, trace, address, data, settle=100):
+    """Write a register, wait, and return the length of the first run of quiet low after the write."""
+    begun = trace.mark()
+    await bench.write(address, data)
+    for _ in range(settle):
+        await FallingEdge(bench.dut.clk_logic)
+    levels = [sample.quiet for sample in trace.samples[begun:]]
+    if 0 not in levels:
+        return 0
+    first = levels.index(0)
+    assert first <= 2, f"quiet fell {first} samples after the write"
+    length = levels[first:].index(1) if 1 in levels[first:] else len(levels) - first
+    assert all(level == 1 for level in levels[first + length:]), "quiet fell again after the hold"
+    return length
+
+
+def check_hold(bench, length):
+    assert QUIET_HOLD <= length <= QUIET_HOLD + 2, f"quiet low for {length} cycles after a VBIAS write"
+    assert length * bench.plant.period >= 1e-6
+
+
+@cocotb.test()
+async def quiet_through_cold_start(dut):
+    bench = Bench(dut)
+    trace = Trace(dut)
+    cocotb.start_soon(trace.run())
+    await bench.reset()
+    await bench.wait_lock()
+    # the state follows the lock flag by a cycle
+    for _ in range(4):
+        await FallingEdge(dut.clk_logic)
+    samples = trace.samples
+    in_reset = [sample for sample in samples if sample.rst_n == 0]
+    order = states_in(samples)
+    first_high = next(index for index, sample in enumerate(samples) if sample.quiet == 1)
+    calibrating = sum(sample.state == STATE_CALIBRATE for sample in samples)
+    dut._log.info("%d samples in reset, states %s, quiet high from sample %d, %d in the calibration",
+                  len(in_reset), order, first_high, calibrating)
+    assert len(in_reset) >= 3 and all(sample.quiet == 0 for sample in in_reset)
+    assert order[:5] == [STATE_PRESET, STATE_SEARCH, STATE_CALIBRATE, STATE_RECHECK, STATE_ACQUIRE]
+    assert order[-1] == STATE_LOCKED
+    assert samples[first_high].state == STATE_RECHECK and samples[first_high - 1].state == STATE_CALIBRATE
+    assert calibrating >= 40, "the calibration did not run"
+    check_quiet_follows_state(samples)
+    bench.check_locked_state()
+
+
+@cocotb.test()
+async def quiet_after_loss_of_lock(dut):
+    bench = Bench(dut)
+    trace = Trace(dut)
+    cocotb.start_soon(trace.run())
+    kept, failed, _ = await calibrate(bench, lambda values: values[6], falling)
+    assert kept == 6 and not failed
+
+    lost = trace.mark()
+    bench.plant.set_reference(dataclasses.replace(bench.parameters, f_ref=510e6))
+    bench.parameters = bench.plant.parameters
+    await bench.wait_for(lambda: not bench.locked(), 2e-6, "loss of lock")
+    await bench.wait_lock()
+    after = trace.samples[lost:]
+    order = states_in(after)
+    codes = [sample.vb for sample in after if sample.state == STATE_CALIBRATE]
+    dut._log.info("states after the step %s, vb %d at the loss, %d to %d in the calibration, %d kept",
+                  order, after[0].vb, codes[0], codes[-1], int(dut.vb.value))
+    assert after[0].vb == 6
+    assert order[:6] == [STATE_LOCKED, STATE_PRESET, STATE_SEARCH, STATE_CALIBRATE, STATE_RECHECK,
+                         STATE_ACQUIRE]
+    assert 0 in codes, "the new calibration did not start from code 0"
+    check_quiet_follows_state(trace.samples)
+    assert (await bench.read(STATUS)) >> 8 == 1
+    bench.check_locked_state()
+
+
+@cocotb.test()
+async def quiet_hold_on_vbias_writes_in_lock(dut):
+    bench = Bench(dut)
+    trace = Trace(dut)
+    await bench.reset([(CTRL, CTRL_RESET & ~0x08)])
+    await bench.wait_lock()
+    cocotb.start_soon(trace.run())
+    code = int(dut.vb.value)
+    for _ in range(10):
+        await FallingEdge(dut.clk_logic)
+    assert int(dut.quiet.value) == 1, "quiet low in lock"
+
+    # a new code, the same word again, the override released, and a write elsewhere
+    moved = await quiet_hold(bench, trace, VBIAS, OVERRIDE | (code + 3))
+    assert int(dut.vb.value) == code + 3
+    repeated = await quiet_hold(bench, trace, VBIAS, OVERRIDE | (code + 3))
+    released = await quiet_hold(bench, trace, VBIAS, 0)
+    assert int(dut.vb.value) == code
+    elsewhere = await quiet_hold(bench, trace, PN_TARGET, await bench.read(PN_TARGET))
+    dut._log.info("quiet low for %d, %d and %d cycles after the VBIAS writes, %d after another write",
+                  moved, repeated, released, elsewhere)
+    for length in (moved, repeated, released):
+        check_hold(bench, length)
+    assert elsewhere == 0, "quiet fell on a write of another register"
+    assert all(sample.lock == 1 and sample.state == STATE_LOCKED for sample in trace.samples), "lock dropped"
+    bench.check_locked_state()
+
+
+@cocotb.test()
+async def quiet_hold_on_vbias_write_in_manual_mode(dut):
+    bench = Bench(dut)
+    trace = Trace(dut)
+    await bench.reset([(CTRL, 0x0042 | 0x10)])
+    await bench.wait_for(lambda: state(dut) == STATE_MANUAL, 1e-6, "manual mode")
+    cocotb.start_soon(trace.run())
+    for _ in range(10):
+        await FallingEdge(dut.clk_logic)
+    assert all(sample.quiet == 1 for sample in trace.samples), "quiet low in manual mode"
+
+    length = await quiet_hold(bench, trace, VBIAS, OVERRIDE | 5)
+    dut._log.info("quiet low for %d cycles after the VBIAS write in manual mode", length)
+    check_hold(bench, length)
+    assert int(dut.vb.value) == 5
+    assert all(sample.state == STATE_MANUAL for sample in trace.samples)
+
+    # leaving manual mode restarts the sequence, with the calibration skipped under the override
+    left = trace.mark()
+    await bench.write(CTRL, CTRL_RESET & ~0x08)
+    await bench.wait_for(lambda: state(dut) == STATE_SEARCH, 4e-6, "the band search")
+    await bench.wait_lock()
+    after = trace.samples[left:]
+    assert states_in(after)[:3] == [STATE_MANUAL, STATE_PRESET, STATE_SEARCH]
+    check_quiet_follows_state(after)
+    bench.check_locked_state()
+
+
 # COUNTER FAULTS
 
 WINDOW = 0x11
 WINDOW_CYCLES = 66                     # logic cycles from start to the synchronised done
 EARLY, LATE, NO_DONE, FAULT = 0x100, 0x200, 0x400, 0x800
-STATE_FAULT = 8
 SHORT = 106                            # reference cycles of a window cut by a leaking stage
 FOREVER = 1 << 30
 
@@ -512,8 +734,14 @@ async def register_override_of_every_code(dut):
     bands = {band for _, band, _, _ in bench.plant.counts[start:]}
     assert bands == {7}, f"bands counted {bands}"
     assert bench.plant.pkclk_pulses == pulses, "the calibration ran with vb overridden"
-    assert int(dut.vb.value) == 9 and int(dut.it.value) == 5 and int(dut.icp.value) == 3
+    assert int(dut.vb.value) == 9 and int(dut.it.value) == 8 and int(dut.icp.value) == 3
     assert await bench.read(BAND) == OVERRIDE | 7
+
+    # AMP_MAX holds five bits
+    assert await bench.read(AMP_MAX) == 31
+    await bench.write(AMP_MAX, 0xffe7)
+    assert await bench.read(AMP_MAX) == 7
+    await bench.write(AMP_MAX, 31)
 
     # overrides released: the codes in use come back from the sequencer
     await bench.write(BAND, 0)

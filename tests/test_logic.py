@@ -103,6 +103,22 @@ def test_failed_calibration_keeps_the_first_of_equal_predictions():
     assert (kept, failed) == (0, True)
 
 
+# amplitude codes 2 vb, so AMP_MAX 9 allows codes 0 to 4
+@pytest.mark.parametrize("target, amp_max, kept, failed", [(-95, 31, 5, False),
+                                                          (-95, 9, 4, True),
+                                                          (-45, 9, 3, False),
+                                                          (-1000, 12, 6, True)])
+def test_calibration_skips_codes_above_amp_max(target, amp_max, kept, failed):
+    table = Amplitudes([2 * vb for vb in range(16)])
+    assert expected_calibration([0, -10, 0, 0, 0], target, table, 7, 8, amp_max)[:2] == (kept, failed)
+
+
+def test_calibration_above_amp_max_everywhere_keeps_the_lowest_amplitude():
+    table = Amplitudes([20, 19, 18, 18, 21] + [22] * 11)
+    kept, failed, _ = expected_calibration([0, 0, 0, 0, -1], -1000, table, 7, 8, 10)
+    assert (kept, failed) == (3, True)
+
+
 # PLANT COUNTER FAULTS
 
 class Level(int):
@@ -114,7 +130,7 @@ class Pins:
 
     def __init__(self, **levels):
         for name in ("band", "vb", "it", "thr", "pkclk", "start", "cntclr", "flagclr", "q", "done", "refok",
-                     "cmp", "outwin"):
+                     "cmp", "outwin", "quiet"):
             setattr(self, name, SimpleNamespace(value=Level(levels.get(name, 0))))
         self.preset = SimpleNamespace(value=Level(1))
 
@@ -154,6 +170,27 @@ def test_plant_window_that_ends_early():
     count, cycles = one_window(plant, pins)
     assert abs(count - normal * 106 / 512) <= 1
     assert cycles == 13
+
+
+def bypass_run(plant, pins, levels):
+    """Step the plant through (vb, quiet) pairs, one a logic cycle."""
+    for vb, quiet in levels:
+        pins.vb.value, pins.quiet.value = Level(vb), Level(quiet)
+        plant.step()
+    return plant.bypass_faults
+
+
+def test_plant_accepts_a_code_settled_with_the_filters_bypassed():
+    plant, pins = plant_at_vpre()
+    assert bypass_run(plant, pins, [(8, 1), (8, 0), (3, 0)] + [(3, 0)] * 12 + [(3, 1)] * 5) == []
+
+
+@pytest.mark.parametrize("levels, fault", [([(8, 1), (3, 1)], "vb 8 to 3 with the filters in"),
+                                           ([(8, 0), (3, 0), (3, 1)], "filters in 16 ns after vb moved")])
+def test_plant_records_a_code_moved_with_the_filters_in(levels, fault):
+    plant, pins = plant_at_vpre()
+    faults = bypass_run(plant, pins, levels)
+    assert len(faults) == 1 and faults[0].startswith(fault)
 
 
 def test_plant_window_without_done():

@@ -28,6 +28,7 @@ cycle.
 | icp[1:0] | out | pump code in use |
 | cpen | out | pump enable |
 | preset | out | loop-filter preset to vpre |
+| quiet | out | bias filters in circuit (high) or bypassed (low), registered |
 | thr[4:0], pkclk | out | peak-detector threshold and comparator clock |
 | start, cntclr | out | counter window start (one cycle) and clear (one cycle) |
 | flagclr | out | clears the PFD's out-of-window flag |
@@ -62,21 +63,37 @@ read 0 and ignore writes.
 | 0x0f | COUNT | r | last count of the counter | 0 |
 | 0x10 | LOCK_CFG | rw | bits 2:0 lock tolerance, 5:3 loss threshold, 9:6 re-check tolerance (counts), 13:10 flag period (cycles, at least 4), 15:14 lock windows | 0xa0d1 |
 | 0x11 | WINDOW | r, write clears bits 15:8 | bits 7:0 logic cycles from start to the synchronised done in the last window (255 when done never came), 8 early, 9 late, 10 no done, 11 count fault, 15:12 retried windows (saturates at 15) | 0 |
+| 0x12 | AMP_MAX | rw | bits 4:0 largest amplitude code that the calibration may keep | 31 |
 
 The reset value of LOCK_CFG sets a lock tolerance of 1, a loss threshold of 2, a re-check tolerance of 3
-counts, a flag period of 8 cycles and 2 lock windows.
+counts, a flag period of 8 cycles and 2 lock windows. AMP_MAX resets to the largest code, so no code is
+skipped until a bound from the device ratings is written. The phase-noise table's amplitude codes reach 26
+at typ, 21 at slow and 25 at fast.
 
-| state | code | preset | cpen |
-|---|---|---|---|
-| PRESET | 0 | 1 | 0 |
-| SEARCH | 1 | 1 | 0 |
-| CALIBRATE | 2 | 1 | 0 |
-| RECHECK | 3 | 1 | 0 |
-| ACQUIRE | 4 | 0 | 1 |
-| LOCKED | 5 | 0 | 1 |
-| RUN (lock detection off) | 6 | 0 | 1 |
-| MANUAL | 7 | CTRL.PRESET | CTRL.CPEN |
-| FAULT | 8 | 1 | 0 |
+| state | code | preset | cpen | quiet |
+|---|---|---|---|---|
+| PRESET | 0 | 1 | 0 | 0 |
+| SEARCH | 1 | 1 | 0 | 0 |
+| CALIBRATE | 2 | 1 | 0 | 0 |
+| RECHECK | 3 | 1 | 0 | 1 |
+| ACQUIRE | 4 | 0 | 1 | 1 |
+| LOCKED | 5 | 0 | 1 | 1 |
+| RUN (lock detection off) | 6 | 0 | 1 | 1 |
+| MANUAL | 7 | CTRL.PRESET | CTRL.CPEN | 1 |
+| FAULT | 8 | 1 | 0 | 0 |
+
+## Bias filters
+
+quiet controls the bypass switches of the base-bias and well-reference filters in the bias block. It is
+low in reset and in PRESET, SEARCH, CALIBRATE and FAULT, so every restart and every loss of lock runs its
+calibration with the filters bypassed and each code settles within its 13 cycles. It rises on the edge
+that leaves these states, which after a calibration is the edge that enters RECHECK.
+
+Any write of VBIAS, of its value or of its override enable, pulls quiet low on the edge that loads the
+write and holds it low for at least 63 cycles (1.01 us), in every state including LOCKED and MANUAL. The
+hold is also started when the base-bias code in use moves outside a calibration step. This covers a
+failed calibration, which moves vb back to its best code on its last cycle, so vbase is not left to
+settle through the filter. Writes of other registers leave quiet alone.
 
 ## Start-up sequence
 
@@ -113,7 +130,8 @@ PN = C0 + C1 amp + C2 it + C3 band + C4 vb
 in integers, with amp the 5-bit amplitude code and the 4-bit codes in use. The products and their sum
 are formed exactly (24 bits) and saturated to 16 bits. The code terms are added while the bias settles,
 so only the amplitude term follows the search. The first code whose PN is at or below PN_TARGET is kept,
-because the sweep starts at the lowest-power code.
+because the sweep starts at the lowest-power code. A code whose amplitude code is above AMP_MAX is skipped,
+so it never meets the target and is kept only as the fallback described below.
 
 ### Re-check and lock
 
@@ -130,10 +148,11 @@ taken within 16 windows (about 18 us) the sequence restarts as well.
 ## Calibration failure
 
 cal_fail is raised when no base-bias code from 0 to 15 meets PN_TARGET. The logic then keeps the code
-with the lowest prediction (the lowest such code on a tie), goes on to the re-check and locks with it. The
-PLL works, but its phase noise is only the best that the predictor expects, above the target. cal_fail
-stays high until the next calibration starts. AMP and PN_PRED then hold the values of code 15, the last
-one tried.
+with the lowest prediction among those within AMP_MAX (the lowest such code on a tie), goes on to the
+re-check and locks with it. If every code is above AMP_MAX, the code with the lowest amplitude code is
+kept, and among equal amplitude codes the one with the lowest prediction. The PLL works, but its phase
+noise is only the best that the predictor expects, above the target. cal_fail stays high until the next
+calibration starts. AMP and PN_PRED then hold the values of code 15, the last one tried.
 
 ## Counter faults
 
@@ -179,7 +198,9 @@ plant in `tb/plant.py`. The plant closes the logic's loops around the loop model
 its planned parameters. It counts fb edges of the model over the counter's window, sets cmp from the
 amplitude code of the phase-noise table and the threshold on each rising pkclk edge (with the
 codes of 0.3 us earlier), and sets outwin from the model's out-of-window flag. For the counter-fault cases it can end
-chosen windows early, end every window early, or leave done low.
+chosen windows early, end every window early, or leave done low. It also records each change of vb made
+while quiet is high and each rise of quiet within 0.2 us of a change of vb. Every case that checks the
+locked state fails on such a record.
 
 | case | what is checked |
 |---|---|
@@ -194,11 +215,16 @@ chosen windows early, end every window early, or leave done low.
 | short windows stop the search | every window ends after 106 cycles: FAULT within 10 us and held for 200 cycles, preset high, cpen and lock low, WINDOW reads early, fault and two retries; after the counter is mended, CTRL.START gives lock and a clean WINDOW |
 | done never comes in the search | FAULT within 15 us with the no-done flag and a window length of 255, then the same restart |
 | done lost in lock | one window without done is counted again with lock held; done lost for good drops lock and gives FAULT with the loss-of-lock count still 0, then the same restart |
-| register override of every code | band, vb, it, icp and thr follow their overrides and read back, coefficients, target and LOCK_CFG read back, manual mode, sequence with band and vb forced |
+| calibration under AMP_MAX | tail code 12 and AMP_MAX 25 with falling predictions: codes 3 to 10 skipped and code 11 kept, where code 4 would meet the target; tail code 5 and AMP_MAX 18 with a target out of reach: code 2 kept instead of 15, cal_fail raised; AMP_MAX 20 under every code: code 14 (amplitude code 24) kept instead of 0 |
+| quiet through a cold start | quiet low in reset and in PRESET, SEARCH and CALIBRATE, high from the first cycle of RECHECK through lock |
+| quiet after a loss of lock | lock at vb 6, reference stepped to 510 MHz: quiet low through the new preset, search and calibration (which starts again at code 0), high from RECHECK through lock |
+| quiet on VBIAS writes in lock | a new code, the same word again and the override released: quiet low for 63 to 65 cycles each time, then high, lock and LOCKED held; a write of PN_TARGET leaves quiet high |
+| quiet on a VBIAS write in manual mode | quiet high in MANUAL, low for 63 to 65 cycles after the write, state kept; leaving manual mode gives quiet low through the restart |
+| register override of every code | band, vb, it, icp and thr follow their overrides and read back, coefficients, target, LOCK_CFG and AMP_MAX (5 bits) read back, manual mode, sequence with band and vb forced |
 
 The reset test (`tb/reset_tb.sv`) holds rst_n low from power-up with no clock, then for four clock
 cycles, then runs 640 cycles after release while addr steps through every register. It counts the
-outputs that were ever x or z.
+outputs, quiet among them, that were ever x or z.
 
 `tb/cold_start.py` runs the RTL from reset release to the lock flag with the register defaults against
 the model at one set of `LoopParameters` (`--parameters FILE`, JSON as `LoopParameters.save` writes it)
@@ -227,5 +253,9 @@ calibration 0.74 us (code 0 meets the reset target), re-check 1.44 us and acquis
 windows). A search with the fifth count and a calibration through all 16 codes add about 1.4 and 11 us.
 The model bench's cold_start row runs the same start at each corner's fitted parameters.
 
-Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top ctrl_top"` gives 2775 generic cells, 410 of
-them flip-flops, and no latch.
+The quiet output, its hold and AMP_MAX came after those runs. With them, `python3 benches/logic.py`
+passes all 30 cases with no output unknown after reset, in 1.9 min of CPU time, and `python3
+tb/cold_start.py` still gives 13.264 us with band 7, vb 0 and cal_fail 0.
+
+Synthesis with `yosys -p "read_slang rtl/*.sv; synth -top ctrl_top"` gives 2910 generic cells, 431 of
+them flip-flops, and no latch (2767 and 410 before quiet and AMP_MAX).
