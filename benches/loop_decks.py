@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import deckrun
+from model import codes as operating_codes
 from model import measure
 
 F_REF = 500e6
@@ -23,9 +24,8 @@ def rtl_default(name, text=None):
     return int(found[0])
 
 
-# The tail code is the logic's reset code, which sets the extracted core's swing.
-VB_CODE, THR_CODE = 8, 16
-IT_CODE, ICP_CODE = rtl_default("IT_DEFAULT"), rtl_default("ICP_DEFAULT")
+THR_CODE = 16
+ICP_CODE = rtl_default("ICP_DEFAULT")
 V_START = 0.9                           # middle of the control window
 EARLIEST_REF = 0.35e-9                  # first regular reference edge, clear of the source's first fall
 PORT_FREQUENCY = 10e6                   # where the control port is read as C behind R
@@ -50,7 +50,7 @@ CHARGE_REPEAT = 5                       # cycles at each error, the last one rea
 OP_RETRIES = [
     ("the deck as written", lambda deck: deck),
     ("rshunt 1e10", lambda deck: deck.replace(".options rshunt=1e9", ".options rshunt=1e10")),
-    ("rshunt 1e8", lambda deck: deck.replace(".options rshunt=1e9", ".options rshunt=1e8")),
+    ("rshunt 1e8", lambda deck: deck.replace(".options rshunt=1e9", ".options rshunt=1e8")),  # not with bias
     ("gmin 1e-11", lambda deck: deck.replace("\n.end\n", "\n.options gmin=1e-11\n.end\n")),
     ("no nodeset", lambda deck: "\n".join(line for line in deck.split("\n")
                                            if not line.startswith(".nodeset"))),
@@ -62,6 +62,35 @@ TRAN_RETRIES = [
     ("gear and 5 ps steps", lambda deck: re.sub(r"(\.tran \S+ \S+ 0 )\S+", r"\g<1>5p",
                                                 deck.replace(".options method=trap", ".options method=gear"))),
 ]
+
+
+# The bias block's filter nodes sit behind megohm resistors, where a 1e8 ohm shunt reads the bias
+# level several percent wrong, so decks that hold the block skip these steps.
+SHUNTING = {"rshunt 1e8"}
+BIAS_HOLDERS = {"bias", "pll", "pll_loop"}
+
+
+def holds_bias(deck):
+    """True when a deck instances the bias block, directly or through pll or pll_loop."""
+    lines = []
+    for line in deck.split("\n"):
+        text = line.split(";")[0].strip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].lower() in BIAS_HOLDERS:
+            return True
+    return False
+
+
+def retries_for(deck, order=OP_RETRIES):
+    """The operating-point ladder for a deck, without the shunting steps where it holds the bias block."""
+    if not holds_bias(deck):
+        return list(order)
+    return [(label, change) for label, change in order if label not in SHUNTING]
 
 
 def bits(value, width):
@@ -127,8 +156,9 @@ class Bench:
             "xlow low low_raw vddb 0 sg13g2_buf_2",
         ]
         level = {1: "high", 0: "low"}
+        vb, it = operating_codes.at(self.corner)
         pins = {}
-        for name, value, width in (("band", band, 4), ("vb", VB_CODE, 4), ("it", IT_CODE, 4),
+        for name, value, width in (("band", band, 4), ("vb", vb, 4), ("it", it, 4),
                                    ("icp", ICP_CODE, 2), ("thr", THR_CODE, 5)):
             for index, bit in zip(reversed(range(width)), bits(value, width)):
                 pins[f"{name}{index}"] = level[bit]
@@ -137,7 +167,7 @@ class Bench:
     def bias_instance(self, pins):
         vb = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0))
         it = " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
-        return f"xbias vdd 0 vddl high {vb} {it} vbase itail iref vpre vwell bias"
+        return f"xbias vdd 0 vddl high {vb} {it} high vbase itail iref vpre vwell bias"
 
     def bias_lines(self, pins):
         return f"{self.bias_instance(pins)}\n{TAIL_INPUT}"
@@ -229,7 +259,7 @@ class Bench:
         """
         family = name.rsplit("_", 1)[0]
         first = self.settings.get(family, 0)
-        order = OP_RETRIES[first:] + OP_RETRIES[:first]
+        order = retries_for(deck, OP_RETRIES[first:] + OP_RETRIES[:first])
         failure = None
         tried = set()
         for label, change in order:
@@ -506,7 +536,7 @@ wrdata settle.dat v(ref) v(fb) v(vc) v(vi) i(vintovc) i(vintovi) v(up) v(dn)
         body = f"""{'' if counter else loop_top()}{codes}
 {self.reference(ref_delay, stop, reset_pulse=False)}
 xpkclk pkclk clk_logic vddb 0 sg13g2_buf_1
-xpll vdd vddl 0 refin high {code_pins} {'high' if pump else 'low'} low {thr} pkclk low low low
+xpll vdd vddl 0 refin high {code_pins} high {'high' if pump else 'low'} low {thr} pkclk low low low
 + lip lin lqp lqn fb clk_logic vc vi tp tn outwin cmp q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done refok
 + {'pll' if counter else 'pll_loop'}
 {self.lane_loads()}

@@ -1,6 +1,7 @@
 vco_core_tank: oscillation frequency, amplitude and local gain of the VCO core in its coil and choke, centre band
-* The tail code is the logic's reset code (IT_DEFAULT in rtl/ctrl_top.sv); vb is the base bias at code 8.
-.param vb=1.29 it=5
+* vbcode and it come from the corner's params (signoff/vco_core.toml, written from the operating table).
+* Nominal base bias of the DAC, below vdd by 12 units and one more for each code under 15, 5 uA into 4 kohm each.
+.param vb={vdd - (27 - vbcode)*5u*4k}
 
 .options method=trap
 .csparam tailcode = {it}

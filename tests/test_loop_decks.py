@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop_decks  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 
 def fake_bench(tmp_path, kv=500e6):
     """A bench whose VCO runs are answered from a straight tuning line, and which counts them."""
@@ -129,9 +131,99 @@ def test_rtl_default_fails_on_a_missing_or_garbled_localparam(text):
         loop_decks.rtl_default("IT_DEFAULT", text)
 
 
-def test_the_benches_run_the_logics_reset_codes():
-    assert loop_decks.IT_CODE == loop_decks.rtl_default("IT_DEFAULT")
+def test_the_benches_run_the_logics_reset_pump_code():
     assert loop_decks.ICP_CODE == loop_decks.rtl_default("ICP_DEFAULT")
+
+
+# OPERATING CODES
+
+def _code_lines(deck):
+    return [line for line in deck.split("\n") if line.startswith(("xtie", "xhigh ", "xlow ", "xbias ", "xvco "))]
+
+
+def test_the_vco_deck_at_typ_keeps_its_code_lines(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_decks.operating_codes, "TABLE", CASES / "operating_codes_good.csv")
+    bench = loop_decks.Bench(tmp_path, "header", "netlist", "typ", 1.8, 1.2, 1)
+    deck = bench.vco_decks([(7, 0.9)])["vco_b7_v0p900"]
+    assert _code_lines(deck) == [
+        "xtiehi high_raw vddb 0 sg13g2_tiehi",
+        "xtielo low_raw vddb 0 sg13g2_tielo",
+        "xhigh high high_raw vddb 0 sg13g2_buf_2",
+        "xlow low low_raw vddb 0 sg13g2_buf_2",
+        "xbias vdd 0 vddl high high low low low low high low high high vbase itail iref vpre vwell bias",
+        "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco",
+    ]
+
+
+@pytest.mark.parametrize("corner, vb, it", [("typ", 8, 5), ("slow", 11, 3), ("fast", 2, 14)])
+def test_each_bench_takes_the_codes_of_its_own_corner(tmp_path, monkeypatch, corner, vb, it):
+    monkeypatch.setattr(loop_decks.operating_codes, "TABLE", CASES / "operating_codes_good.csv")
+    _, pins = loop_decks.Bench(tmp_path, "header", "netlist", corner, 1.8, 1.2, 1).codes(0)
+    level = {"high": 1, "low": 0}
+    assert sum(level[pins[f"vb{index}"]] << index for index in range(4)) == vb
+    assert sum(level[pins[f"it{index}"]] << index for index in range(4)) == it
+
+
+def test_a_bench_at_a_corner_without_codes_fails(tmp_path):
+    with pytest.raises(loop_decks.measure.MeasureError):
+        loop_decks.Bench(tmp_path, "header", "netlist", "hot", 1.8, 1.2, 1).codes(0)
+
+
+# OPERATING POINT RETRIES
+
+def _labels(deck):
+    return [label for label, _ in loop_decks.retries_for(deck)]
+
+
+def test_decks_that_hold_the_bias_block_are_never_shunted_at_1e8(tmp_path):
+    bench = loop_decks.Bench(tmp_path, "header", "netlist", "typ", 1.8, 1.2, 1)
+    holders = {"vco": bench.vco_decks([(7, 0.9)])["vco_b7_v0p900"], "filter": bench.filter_deck("vc"),
+               "pll": bench.pll_deck(7, 0.9, 0.9, 1e-9, 10e-9),
+               "pll_loop": bench.pll_deck(7, 0.9, 0.9, 1e-9, 10e-9, counter=False)}
+    for name, deck in holders.items():
+        assert loop_decks.holds_bias(deck), name
+        assert _labels(deck) == ["the deck as written", "rshunt 1e10", "gmin 1e-11", "no nodeset"], name
+
+
+def test_decks_without_the_bias_block_keep_the_whole_ladder(tmp_path):
+    bench = loop_decks.Bench(tmp_path, "header", "netlist", "typ", 1.8, 1.2, 1)
+    for deck in (bench.window_deck([0.0, 10e-12]), bench.buffer_deck()):
+        assert not loop_decks.holds_bias(deck)
+        assert _labels(deck) == [label for label, _ in loop_decks.OP_RETRIES]
+        assert "rshunt 1e8" in _labels(deck)
+
+
+@pytest.mark.parametrize("line, held", [
+    ("xbias vdd 0 vddl high low low low low low low low low high vbase itail iref vpre vwell bias", True),
+    ("xbias vdd 0 vddl high\n+ vbase itail iref vpre vwell bias ; the bias block", True),
+    ("xpll vdd vddl 0 refin\n+ lip lin fb\n+ pll_loop", True),
+    ("xu1 a b BIAS", True),
+    ("xbias_probe vbase 0 sg13g2_buf_1", False),
+    ("* xbias vdd 0 bias", False),
+    ("rbias vbase 0 1k ; bias", False),
+    (".subckt bias vdd vss\n.ends bias", False),
+    ("xcp vdd vddl 0 up upb dn dnb iref low high high vc vi cp", False),
+])
+def test_bias_holders_are_told_by_their_instance_lines(line, held):
+    assert loop_decks.holds_bias(f"title\n{line}\n.end\n") == held
+
+
+def test_a_shunted_retry_is_left_out_even_when_the_family_starts_past_it(tmp_path, monkeypatch):
+    bench = loop_decks.Bench(tmp_path, "header", "netlist", "typ", 1.8, 1.2, 1)
+    tried = []
+
+    def run(attempt, folder, name, stops=False):
+        tried.append(attempt)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text("")
+        raise loop_decks.deckrun.SimulationError("operating point could not be simulated")
+
+    monkeypatch.setattr(loop_decks.deckrun, "run", run)
+    bench.settings["filter"] = [label for label, _ in loop_decks.OP_RETRIES].index("rshunt 1e10")
+    with pytest.raises(loop_decks.deckrun.SimulationError):
+        bench.run_one(bench.filter_deck("vc"), "filter_vc")
+    assert tried and not any(".options rshunt=1e8" in attempt for attempt in tried)
+    assert any(".options rshunt=1e10" in attempt for attempt in tried)
 
 
 # DRAWN BLOCKS IN RUNS OUTSIDE SIGNOFF
