@@ -338,13 +338,13 @@ pair_left = [
 row([], pair_left)
 
 # varactor coupling caps, top plates down to cp and cn
-row([], [capacitor("cv%d" % k, side, side, "cp", "well%dp" % k, top_down=True)
-         for k, side in enumerate([27.72, 21.95, 14.14, 16.13, 15.49], 1)])
+row([], [capacitor("cv%d" % k, w, l, "cp", "well%dp" % k, top_down=True)
+         for k, (w, l) in enumerate([(40.49, 40.49), (32.24, 32.24), (14.14, 14.14), (14.14, 14.14), (14.14, 14.14)], 1)])
 
 # varactor slices with their well feeds and clamps
-slices = [(67, 0.13, "rhigh", 73.53, "vdd", "vdd"), (42, 0.13, "rhigh", 73.53, "vwell", "vwell"),
-          (10, 0.3, "rhigh", 73.53, "tap2", "vwell"), (13, 0.3, "rppd", 96.15, "tap3", None),
-          (12, 0.3, "rppd", 96.15, "tap4", None)]
+slices = [(64, 0.13, "rhigh", 73.53, "vwell", "vwell"), (41, 0.13, "rhigh", 73.53, "vwell", "vwell"),
+          (10, 0.3, "rhigh", 73.53, "tap2", "vwell"), (10, 0.3, "rppd", 96.15, "tap3", None),
+          (10, 0.3, "rppd", 96.15, "tap4", None)]
 varactor_left = []
 for k, (count, l, kind, length, feed, clamp_bulk) in enumerate(slices, 1):
     well = "well%dp" % k
@@ -365,10 +365,10 @@ row([
     resistor("rg1", "rppd", 1.0, 3.6, "gate", "vctrl"),
     resistor("rg2", "rppd", 1.0, 3.6, "gate", "vctrl"),
     resistor("rl0", "rppd", 0.5, 6.31, "tap1", "vwell", top_dir="down"),
-    resistor("rl1", "rppd", 0.5, 6.11, "tap2", "tap1", top_dir="down"),
-    resistor("rl2", "rppd", 0.5, 9.55, "tap3", "tap2", top_dir="down"),
-    resistor("rl3", "rppd", 0.5, 13.44, "tap4", "tap3", top_dir="down"),
-    resistor("rl4", "rppd", 0.5, 42.79, "vss", "tap4", top_dir="down"),
+    resistor("rl1", "rppd", 0.5, 10.5, "tap2", "tap1", top_dir="down"),
+    resistor("rl2", "rppd", 0.5, 9.0, "tap3", "tap2", top_dir="down"),
+    resistor("rl3", "rppd", 0.5, 10.94, "tap4", "tap3", top_dir="down"),
+    resistor("rl4", "rppd", 0.5, 41.45, "vss", "tap4", top_dir="down"),
     capacitor("ct0", 20, 20, "vwell", "vss", top_down=True),
     capacitor("ct1", 20, 20, "tap1", "vss", top_down=True),
     capacitor("ct2", 20, 20, "tap2", "vss", top_down=True),
@@ -529,6 +529,7 @@ for net, x in lane.items():
 # PORTS
 
 PORTS = "vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0".split()
+stubs = 0
 for net in PORTS:
     found = [(c, n) for (c, n) in tracks if n == net]
     if found:
@@ -537,9 +538,10 @@ for net in PORTS:
         y_track = tracks[(channel, net)]
         x_label = x1 - 0.5 + 0.3
     else:
-        # vbase has no device inside the core; it is drawn as a labelled Metal3 stub
-        x_label, y_track = 0.0, 0.6
-        wire(net, "M3", -0.5, y_track - 0.25, 0.5, y_track + 0.25)
+        # vbase and vdd have no device inside the core; each is drawn as a labelled Metal3 stub
+        x_label, y_track = 3.0 * stubs, 0.6
+        stubs += 1
+        wire(net, "M3", x_label - 0.5, y_track - 0.25, x_label + 0.5, y_track + 0.25)
     top.shapes(ly.layer(*PIN_PURPOSE)).insert(pya.DBox(x_label - 0.2, y_track - 0.2, x_label + 0.2, y_track + 0.2))
     top.shapes(ly.layer(*TEXT_PURPOSE)).insert(pya.DText(net, pya.DTrans(x_label, y_track)))
 

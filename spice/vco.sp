@@ -13,16 +13,16 @@ xroutes vss tp tn cp cn vco_routes
 * beside the schematic and the extracted core alike: 0.8 fF a finger, which the kit's deep n-well junction
 * coefficients (70 aF/um2 and 471 aF/um at 0 V) give within 10 % for slice 1's drawn well (170 um2, 80 um).
 .subckt vco_wells vss well1p well1n well2p well2n well3p well3n well4p well4n well5p well5n
-cwell1p well1p vss 54f ; estimate, n-well junction, 67 fingers
-cwell1n well1n vss 54f ; estimate, n-well junction, 67 fingers
-cwell2p well2p vss 34f ; estimate, n-well junction, 42 fingers
-cwell2n well2n vss 34f ; estimate, n-well junction, 42 fingers
+cwell1p well1p vss 51f ; estimate, n-well junction, 64 fingers
+cwell1n well1n vss 51f ; estimate, n-well junction, 64 fingers
+cwell2p well2p vss 33f ; estimate, n-well junction, 41 fingers
+cwell2n well2n vss 33f ; estimate, n-well junction, 41 fingers
 cwell3p well3p vss 8f ; estimate, n-well junction, 10 fingers
 cwell3n well3n vss 8f ; estimate, n-well junction, 10 fingers
-cwell4p well4p vss 10f ; estimate, n-well junction, 13 fingers
-cwell4n well4n vss 10f ; estimate, n-well junction, 13 fingers
-cwell5p well5p vss 10f ; estimate, n-well junction, 12 fingers
-cwell5n well5n vss 10f ; estimate, n-well junction, 12 fingers
+cwell4p well4p vss 8f ; estimate, n-well junction, 10 fingers
+cwell4n well4n vss 8f ; estimate, n-well junction, 10 fingers
+cwell5p well5p vss 8f ; estimate, n-well junction, 10 fingers
+cwell5n well5n vss 8f ; estimate, n-well junction, 10 fingers
 .ends vco_wells
 
 * WIRE LOAD ESTIMATES

@@ -26,20 +26,24 @@ xmt tail tailgate vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.52p as=1.62p p
 * Five slices of pMOS varactors, each AC-coupled from the collectors. Their gates share
 * one node at vctrl, which the two sides hold as a virtual ground, and their wells sit
 * on a ladder so that the slices' steps are staggered over the window. A slice's width
-* sets its share of K_v and its coupling cap is four times its capacitance.
-* Slice 1 makes the top of the window, where its well must sit near 1.8 V, and it keeps its well at
-* vdd because no reference can reach that level at 1.71 V. The other slices hang from vwell, the bias
-* block's 1.65 V reference, on a ladder whose taps are the levels they had on vdd at typ, so that
-* their steps do not move with the supply.
+* sets its share of K_v.
+* Every well feed and clamp bulk hangs from vwell, the bias block's 1.65 V reference, or a tap of its
+* ladder, and never from vdd, so the slices' steps do not move with the supply.
+* Slices 1 and 2 share vwell and make the top of the window, where no well can sit higher, so the
+* tail of their step past 1.3 V sets the K_v span. Their coupling caps are about 13 times their
+* capacitance, against about 4 for the lower slices, because the wider well swing stretches their
+* step up to 1.4 V. Slices 3 to 5 sit low enough that their steps stay clear of 1.1 to 1.3 V, where
+* the top slices peak.
 * The upper three slices are thin oxide with wells near vdd. With vctrl at 0 V their
 * gates would see the whole well level plus the swing, so a small thick pMOS per side
 * pulls the well down to about 1.1 V above vctrl. Over the window it is off wherever
 * its slice is in its step.
+* tap1 feeds no slice; it stays as a spare level between vwell and tap2.
 xrl0 vwell tap1 vss rppd w=0.5u l=6.31u ; 40 kohm ladder, tap1 = 0.919 vwell
-xrl1 tap1 tap2 vss rppd w=0.5u l=6.11u ; tap2 = 0.84 vwell
-xrl2 tap2 tap3 vss rppd w=0.5u l=9.55u ; tap3 = 0.718 vwell
-xrl3 tap3 tap4 vss rppd w=0.5u l=13.44u ; tap4 = 0.545 vwell
-xrl4 tap4 vss vss rppd w=0.5u l=42.79u
+xrl1 tap1 tap2 vss rppd w=0.5u l=10.5u ; tap2 = 0.785 vwell
+xrl2 tap2 tap3 vss rppd w=0.5u l=9.0u ; tap3 = 0.670 vwell
+xrl3 tap3 tap4 vss rppd w=0.5u l=10.94u ; tap4 = 0.530 vwell
+xrl4 tap4 vss vss rppd w=0.5u l=41.45u
 xct0 vwell vss cap_cmim w=20u l=20u ; decoupling
 xct1 tap1 vss cap_cmim w=20u l=20u ; decoupling
 xct2 tap2 vss cap_cmim w=20u l=20u ; decoupling
@@ -50,25 +54,25 @@ xrg1 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
 xrg2 vctrl gate vss rppd w=1u l=3.6u ; 1 kohm, two in parallel
 xcg gate vss cap_cmim w=35.4u l=35.4u ; 1.88 pF, port near 3 pF with the slices
 
-* slice 1, step near vdd less 0.5 V, well on vdd
-xcv1p cp well1p cap_cmim w=27.72u l=27.72u
-xcv1n cn well1n cap_cmim w=27.72u l=27.72u
-xrw1p vdd well1p vss rhigh w=0.5u l=73.53u ; 200 kohm
-xrw1n vdd well1n vss rhigh w=0.5u l=73.53u ; 200 kohm
-xmc1p vss gate well1p vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
-xmc1n vss gate well1n vdd sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
-xmv1p well1p gate well1p well1p sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; top of the window, Q above 20
-xmv1n well1n gate well1n well1n sg13_lv_pmos w=2u l=0.13u ng=1 m=67 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; top of the window, Q above 20
+* slice 1, well on vwell
+xcv1p cp well1p cap_cmim w=40.49u l=40.49u ; 13 times the slice, for the well swing
+xcv1n cn well1n cap_cmim w=40.49u l=40.49u ; 13 times the slice, for the well swing
+xrw1p vwell well1p vss rhigh w=0.5u l=73.53u ; 200 kohm
+xrw1n vwell well1n vss rhigh w=0.5u l=73.53u ; 200 kohm
+xmc1p vss gate well1p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmc1n vss gate well1n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
+xmv1p well1p gate well1p well1p sg13_lv_pmos w=2u l=0.13u ng=1 m=64 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.13 um, the longest C-V tail toward 1.4 V, Q above 20
+xmv1n well1n gate well1n well1n sg13_lv_pmos w=2u l=0.13u ng=1 m=64 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.13 um, the longest C-V tail toward 1.4 V, Q above 20
 
-* slice 2, tap1
-xcv2p cp well2p cap_cmim w=21.95u l=21.95u
-xcv2n cn well2n cap_cmim w=21.95u l=21.95u
+* slice 2, well on vwell
+xcv2p cp well2p cap_cmim w=32.24u l=32.24u ; 13 times the slice, for the well swing
+xcv2n cn well2n cap_cmim w=32.24u l=32.24u ; 13 times the slice, for the well swing
 xrw2p vwell well2p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw2n vwell well2n vss rhigh w=0.5u l=73.53u ; 200 kohm
 xmc2p vss gate well2p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
 xmc2n vss gate well2n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
-xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
-xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=42 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv2p well2p gate well2p well2p sg13_lv_pmos w=2u l=0.13u ng=1 m=41 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv2n well2n gate well2n well2n sg13_lv_pmos w=2u l=0.13u ng=1 m=41 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * slice 3, tap2
 xcv3p cp well3p cap_cmim w=14.14u l=14.14u
@@ -77,24 +81,24 @@ xrw3p tap2 well3p vss rhigh w=0.5u l=73.53u ; 200 kohm
 xrw3n tap2 well3n vss rhigh w=0.5u l=73.53u ; 200 kohm
 xmc3p vss gate well3p vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
 xmc3n vss gate well3n vwell sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u pre_layout=0 ; well clamp
-xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um for a wider step
-xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um for a wider step
+xmv3p well3p gate well3p well3p sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um, five times the C step of a 0.13 um finger
+xmv3n well3n gate well3n well3n sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0 ; L = 0.3 um, five times the C step of a 0.13 um finger
 
 * slice 4, tap3
-xcv4p cp well4p cap_cmim w=16.13u l=16.13u
-xcv4n cn well4n cap_cmim w=16.13u l=16.13u
+xcv4p cp well4p cap_cmim w=14.14u l=14.14u
+xcv4n cn well4n cap_cmim w=14.14u l=14.14u
 xrw4p tap3 well4p vss rppd w=0.5u l=96.15u ; 50 kohm
 xrw4n tap3 well4n vss rppd w=0.5u l=96.15u ; 50 kohm
-xmv4p well4p gate well4p well4p sg13_lv_pmos w=2u l=0.3u ng=1 m=13 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
-xmv4n well4n gate well4n well4n sg13_lv_pmos w=2u l=0.3u ng=1 m=13 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv4p well4p gate well4p well4p sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv4n well4n gate well4n well4n sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * slice 5, tap4, bottom of the window
-xcv5p cp well5p cap_cmim w=15.49u l=15.49u
-xcv5n cn well5n cap_cmim w=15.49u l=15.49u
+xcv5p cp well5p cap_cmim w=14.14u l=14.14u
+xcv5n cn well5n cap_cmim w=14.14u l=14.14u
 xrw5p tap4 well5p vss rppd w=0.5u l=96.15u ; 50 kohm
 xrw5n tap4 well5n vss rppd w=0.5u l=96.15u ; 50 kohm
-xmv5p well5p gate well5p well5p sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
-xmv5n well5n gate well5n well5n sg13_lv_pmos w=2u l=0.3u ng=1 m=12 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv5p well5p gate well5p well5p sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
+xmv5n well5n gate well5n well5n sg13_lv_pmos w=2u l=0.3u ng=1 m=10 rfmode=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u pre_layout=0
 
 * BANK
 * Switch gates swing between vss and vddl. A gate at vdd over the grounded
