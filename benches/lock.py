@@ -16,8 +16,8 @@ import cores  # noqa: E402
 import deckrun  # noqa: E402
 
 # Other benches take the deck builders and the codes from here.
-from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, IT_CODE, KICK, PORT_FREQUENCY, RATIO,  # noqa: E402,F401
-                        SHORT_RUN, STEP, T_REF, V_START, VB_CODE, Bench, bits, loop_edges)
+from loop_decks import (EARLIEST_REF, F_VCO, ICP_CODE, KICK, PORT_FREQUENCY, RATIO, SHORT_RUN,  # noqa: E402,F401
+                        STEP, T_REF, V_START, Bench, bits, loop_edges)
 from model import loop_fit, measure  # noqa: E402
 from model_compare import agreement  # noqa: E402
 

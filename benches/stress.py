@@ -21,18 +21,22 @@ import deckrun  # noqa: E402
 import lock  # noqa: E402
 from lock import KICK, STEP, T_REF, V_START, F_VCO, Bench, bits  # noqa: E402
 from loop_decks import TAIL_INPUT  # noqa: E402
-from model import measure, ratings  # noqa: E402
+from model import codes as operating_codes  # noqa: E402
+from model import measure, noise, ratings  # noqa: E402
 
 IP_CELLS = set(deckrun.LEAVES) | {"vco", "pll"}
 SWEEP_BAND = 0                          # every bank switch off: the largest swing and the most stressed switches
 STRONGEST = 15
-# The swing draws more base current than the bias amplifier's pull-up gives, and the amplifier's
-# slow recovery, slower the higher the base code, sets how long a VCO run's peaks keep rising. Each run
-# lasts VCO_MARGIN times the time from which its peaks rose less than 2 mV in 2 ns at fast and 125 C,
-# at a base code the longest such time of that code and every lower one.
-VCO_SETTLED = [18.4e-9, 18.8e-9, 19.1e-9, 20.0e-9, 21.5e-9, 21.8e-9, 22.8e-9, 23.9e-9, 23.6e-9, 25.6e-9,
-               27.3e-9, 29.9e-9, 30.9e-9, 35.8e-9, 47.8e-9, 39.5e-9]    # base codes 0 to 15, tail 15, vc 0.9 V
-RAIL_SETTLED = {"0": 27.0e-9, "vdd": 27.3e-9}                            # base and tail codes 15
+# The sweep runs the corners of the base-bias and tail code space and a coarse grid between, on which
+# every rated peak must be monotonic in each code, so the corners bound the codes the logic can reach.
+GRID = (0, 5, 10, 15)
+MONOTONIC_SLACK = 5e-3                  # V a peak may turn back between grid codes, over its 2 mV settling
+# The swing's base current pulls vbase down at first, and the buffer, which slews against 30 pF at
+# enable, takes it back over some tens of nanoseconds, so the runs with the larger tail currents settle
+# later. At fast and 125 C the peaks rose less than 2 mV in 2 ns from 4.3 to 9.8 ns at tail codes 0 and
+# 5, and from 30.2 and 30.8 ns at tail code 15 (base codes 15 and 10). Each run lasts VCO_MARGIN times
+# the settling time of its tail code; the rail runs are at tail code 15.
+VCO_SETTLED = {0: 12.0e-9, 5: 12.0e-9, 10: 31.0e-9, 15: 31.0e-9}
 VCO_MARGIN = 1.2
 LOOP_CYCLES = 7                         # the chain's peaks rose under 2 mV in 2 ns from 12.1 ns
 PUMP_CYCLES = 5
@@ -41,6 +45,8 @@ ENABLE_STOP = 3e-6
 RAMP = 1e-6
 DC_SPAN = 100e-9                        # settling span of the enable and ramp runs, 50 of their steps
 MEAN_CYCLES = 4                         # whole cycles of the tank, the 8 GHz outputs and the 4 GHz div2 alike
+BASE_METER = "vbasemeter"
+BASE_MARGIN = 2                         # the DC load run draws twice the largest base current of the VCO runs
 FAR = 0.75                              # share of the reference period that up or dn stays on, clear of the reset
 
 
@@ -115,9 +121,37 @@ class StressBench(Bench):
 
     # DECKS
 
-    def bias_line(self, pins, enable="high"):
+    def bias_instance(self, pins):
+        """The bias block with vbase through a 0 V source, whose current the VCO runs save."""
+        line = super().bias_instance(pins)
+        if line.count(" vbase ") != 1:
+            raise measure.MeasureError(f"no single vbase pin in {line}")
+        return line.replace(" vbase ", " vbase_pin ") + f"\n{BASE_METER} vbase_pin vbase 0 ; base current"
+
+    def base_load_run(self, current):
+        """vbase of the bias block alone with no load and with `current` (A) drawn from it, at this code."""
+        codes, pins = self.codes(SWEEP_BAND)
+        body = f"""{codes}
+{self.bias_lines(pins)}
+xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
+iload vbase 0 dc 0
+.control
+op
+let base_unloaded = v(vbase)
+print base_unloaded
+alter iload dc = {current:.6e}
+op
+let base_loaded = v(vbase)
+print base_loaded
+.endc"""
+        log = self.run_one(self.deck(f"stress: vbase at vb {self.vb}, it {self.it} under {current:.3e} A", body),
+                           f"base_load_vb{self.vb}")
+        return tuple(float(noise.expect_values(log, key, 1)[0]) for key in ("base_unloaded", "base_loaded"))
+
+    def bias_line(self, pins, enable="high", quiet="high"):
+        """The bias block; quiet low (filters bypassed) in the enable and ramp runs, as after a reset."""
         return (f"xbias vdd 0 vddl {enable} {' '.join(pins[f'vb{i}'] for i in (3, 2, 1, 0))} "
-                f"{' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} vbase itail iref vpre vwell bias")
+                f"{' '.join(pins[f'it{i}'] for i in (3, 2, 1, 0))} {quiet} vbase itail iref vpre vwell bias")
 
     def saved(self, title, body, pll=None):
         """A deck that saves the terminals of every rated device of the IP and writes them to stress.raw."""
@@ -136,6 +170,8 @@ write stress.raw
         devices = ip_devices(deck)
         saves = [f".save v({node})" for node in ratings.nodes_of(devices)]
         saves += [".save v(tp) v(tn)"]
+        if f"\n{BASE_METER} " in deck:
+            saves += [f".save v(vbase) i({BASE_METER})"]
         deck = deck.replace("\n.control\nset filetype=binary", "\n" + "\n".join(saves)
                             + "\n.control\nset filetype=binary", 1)
         return dict(deck=deck, devices=devices)
@@ -160,7 +196,7 @@ rcontrol vcsrc vc 100
         codes, pins = self.codes(band)
         enable = "high" if ramp else "en"
         body = f"""{codes}
-{self.bias_line(pins, enable)}
+{self.bias_line(pins, enable, quiet='low')}
 xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
 xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
 xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
@@ -317,8 +353,25 @@ def vco_stop(settled):
     return 1e-9 * math.ceil(round(VCO_MARGIN * settled * 1e9, 6))
 
 
-def code_settled(vb):
-    return max(VCO_SETTLED[:vb + 1])
+def monotonic_misses(grid, slack=MONOTONIC_SLACK):
+    """Every line of the code grid along which a rated peak turns back by more than `slack` (V).
+
+    grid maps (vb, it) to {figure: volts} at every pair of GRID; the answer lists
+    (figure, "vb" or "it", the other code held, the peaks along the line).
+    """
+    misses = []
+    figures = sorted({figure for values in grid.values() for figure in values})
+    for figure in figures:
+        for moving in ("vb", "it"):
+            for held in GRID:
+                pairs = [(code, held) if moving == "vb" else (held, code) for code in GRID]
+                if any(pair not in grid or figure not in grid[pair] for pair in pairs):
+                    raise measure.MeasureError(f"the code grid has no {figure} at every {moving} with the other at {held}")
+                line = [grid[pair][figure] for pair in pairs]
+                steps = np.diff(line)
+                if not (np.all(steps >= -slack) or np.all(steps <= slack)):
+                    misses.append((figure, moving, held, line))
+    return misses
 
 
 def tank_window(wave):
@@ -367,6 +420,28 @@ def measure_run(bench, name, run):
     return ratings.worst(run["devices"], wave, window, name), settling
 
 
+def late_mean(wave, key, window):
+    """Time average of one saved vector over the last `window` (s) of the run."""
+    if key not in wave:
+        raise measure.MeasureError(f"the run saved no {key}")
+    time_points, values = wave["time"], wave[key]
+    late = time_points >= time_points[-1] - window
+    if np.count_nonzero(late) < 3 or window <= 0:
+        raise measure.MeasureError(f"too few points of {key} in the last {window:.3e} s")
+    return float(np.trapezoid(values[late], time_points[late]) / (time_points[late][-1] - time_points[late][0]))
+
+
+def base_sag(wave, window):
+    """vbase at the run's operating point less its time average over the last `window` (s)."""
+    late = late_mean(wave, "vbase", window)
+    return float(wave["vbase"][0]) - late
+
+
+def base_current(wave, window):
+    """Time average of the current out of vbase over the last `window` (s), in A."""
+    return late_mean(wave, f"i({BASE_METER})", window)
+
+
 def settle_line(name, settling):
     volts, _, figure = ratings.worst_drift({name: settling})
     span, running = settle_rule(name)
@@ -408,12 +483,15 @@ def main():
     # CODE SWEEP, ALONGSIDE THE BAND SEARCH
     bench.bias_nodeset()
     runs = {}
-    stops = {f"vco_vb{vb}": vco_stop(code_settled(vb)) for vb in range(16)}
-    for vb in range(16):
-        coded = bench.with_codes(vb, STRONGEST)
-        runs[f"vco_vb{vb}"] = coded.vco_run(SWEEP_BAND, V_START, stops[f"vco_vb{vb}"])
+    stops, grid_codes = {}, {}
+    for vb in GRID:
+        for it in GRID:
+            name = f"vco_vb{vb}_it{it}"
+            grid_codes[name] = (vb, it)
+            stops[name] = vco_stop(VCO_SETTLED[it])
+            runs[name] = bench.with_codes(vb, it).vco_run(SWEEP_BAND, V_START, stops[name])
     for rail, vc in (("0", 0.0), ("vdd", bench.vdd)):
-        stops[f"vco_vc{rail}"] = vco_stop(RAIL_SETTLED[rail])
+        stops[f"vco_vc{rail}"] = vco_stop(VCO_SETTLED[STRONGEST])
         runs[f"vco_vc{rail}"] = bench.vco_run(SWEEP_BAND, vc, stops[f"vco_vc{rail}"])
     runs = chosen(runs, args.only)
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=64)
@@ -422,11 +500,12 @@ def main():
             for name in sorted(runs, key=lambda name: -stops[name])}
 
     # The band search runs one deck at a time and goes ahead of every waiting run.
-    searching = bench.with_codes(lock.VB_CODE, lock.IT_CODE)
+    base_vb, base_it = operating_codes.at(corner)
+    searching = bench.with_codes(base_vb, base_it)
     searching.priority = 0
     if args.band is None:
         band, measured = searching.band_search()
-        print(f"# band search at vb {lock.VB_CODE}, it {lock.IT_CODE}, vc {V_START} V: "
+        print(f"# band search at vb {base_vb}, it {base_it}, vc {V_START} V: "
               + ", ".join(f"band {code} {hertz / 1e9:.3f} GHz" for code, hertz in sorted(measured.items())))
     else:
         band = args.band
@@ -434,7 +513,7 @@ def main():
     print(f"band = {band}")
 
     # ENABLE, LOOP AND PUMP
-    locking = bench.with_codes(lock.VB_CODE, lock.IT_CODE)
+    locking = bench.with_codes(base_vb, base_it)
     if args.loop:
         later = {"loop": locking.loop_run(band)}
     else:
@@ -461,6 +540,12 @@ def main():
         job.result()
     pool.shutdown()
     measured = {name: measure_run(bench, name, run) for name, run in runs.items()}
+    sags, drawn = {}, {}
+    for name in runs:
+        if name in grid_codes:
+            wave = ratings.read_raw(bench.folder / name / "stress.raw")
+            sags[name] = base_sag(wave, tank_window(wave))
+            drawn[name] = base_current(wave, tank_window(wave))
     results = {name: found for name, (found, _) in measured.items()}
     settled = {name: settling for name, (_, settling) in measured.items()}
 
@@ -477,6 +562,35 @@ def main():
     for name, result in results.items():
         print(f"# {name}: " + ", ".join(f"{figure} {result[figure][0]:.3f}" for figure in ratings.FIGURES
                                          if figure in result))
+
+    # MONOTONIC OVER THE CODE GRID
+    grid = {grid_codes[name]: {figure: results[name][figure][0] for figure in ratings.FIGURES
+                               if figure in results[name]} for name in grid_codes if name in results}
+    if len(grid) == len(GRID) ** 2:
+        misses = monotonic_misses(grid)
+        for figure, moving, held, line in misses:
+            other = "it" if moving == "vb" else "vb"
+            print(f"# {figure} turns back along {moving} {'/'.join(map(str, GRID))} at {other} {held}: "
+                  + ", ".join(f"{volts:.3f}" for volts in line))
+        print(f"# every rated peak monotonic in each code over the grid {GRID}: {'yes' if not misses else 'no'}")
+        print(f"monotonic = {0 if misses else 1}")
+
+    # BASE BIAS UNDER THE SWING
+    # A run ends once its peaks settle, while the buffer is still taking vbase back from the swing's
+    # first base current, so the sag is judged on the buffer alone at DC with twice the largest current.
+    if sags:
+        for name in sags:
+            print(f"# {name}: base current {1e6 * drawn[name]:.1f} uA, vbase {1e3 * sags[name]:+.2f} mV "
+                  f"below its operating point over the last cycles")
+        worst = max(drawn, key=lambda name: drawn[name])
+        if drawn[worst] <= 0:
+            raise measure.MeasureError(f"vbase sank {1e6 * drawn[worst]:.1f} uA in {worst}, not the pair's base current")
+        load = BASE_MARGIN * drawn[worst]
+        unloaded, loaded = bench.with_codes(*grid_codes[worst]).base_load_run(load)
+        print(f"# largest base current of the code grid: {1e6 * drawn[worst]:.1f} uA in run {worst}; "
+              f"vbase {unloaded:.4f} V unloaded, {loaded:.4f} V with {1e6 * load:.1f} uA drawn at DC")
+        print(f"base_current_ua = {1e6 * drawn[worst]:.1f}")
+        print(f"vbase_sag_mv = {1e3 * (unloaded - loaded):.2f}")
 
     # SETTLING
     for name, settling in settled.items():

@@ -1,25 +1,50 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
+import numbers
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import deckrun  # noqa: E402
 from lock import STEP, Bench  # noqa: E402
-from model import measure  # noqa: E402
+from model import codes as operating_codes  # noqa: E402
+from model import fit, measure, noise  # noqa: E402
 
 WINDOW = (0.4, 1.4)
 LOCK_LOW, LOCK_HIGH = 15.6e9, 16.4e9
 GAIN_STEP = 0.1
 BANDS = tuple(range(16))
 PORT_VC = 0.9
-PUSH_STEP = 0.05                        # V of vdd between the two runs of the pushing
+PUSH_STEP = 0.05                        # V of a supply between the two runs of the pushing
+SUPPLY_MIDDLE = {"vdd": 1.80, "vddl": 1.20}
+PUSH_VCS = (WINDOW[0], PORT_VC, WINDOW[1])
+LOGIC_SOURCE = "vlogic vddl 0 {vddl}"
+PUSHED = ("vdd", "vddl")
+
+# PUSHING AT 1 MHZ
+RIPPLE = 1e6                            # a power of ten, the last point of the AC run's decade sweep from 1 Hz
+RIPPLE_NODES = {"vbase": "vbase", "tailgate": "xvco.xcore.tailgate", "vwell": "vwell", "vdd": "vdd",
+                "vddl": "vddl"}
+RIPPLE_SOURCES = {"vdd": "vsupply", "vddl": "vlogic"}
+# vc 0.4 V is left out to keep the estimate near 3 core-minutes a corner. With it the 30 held runs come to
+# about 4 core-minutes at fast on a loaded machine, an estimate from the ten runs at vc 1.4 V, and at fast
+# the DC runs push least at vc 0.4 V.
+RIPPLE_VCS = (PORT_VC, WINDOW[1])
+# The sensitivities are centred differences of two runs a step each side of the held point. At fast, vc 1.4 V,
+# one-sided tail steps of -10, -2, +2 and +10 % read -1780, -3740, -4830 and -6710 MHz/V on the tail gate.
+NODE_STEP = 0.01                        # V each way on vbase, vwell, vdd and vddl
+TAIL_STEP = 0.03                        # fraction of the held tail current each way
+MOVED_ALONE = 0.05                      # largest move of another node, as a fraction of the stepped node's
 PLAUSIBLE = (5e9, 40e9)                 # anything outside is a failed start or a broken measurement
 
 # A 10 mA, 10 ps kick puts the tank near its final swing, so the period can be read from the
@@ -28,6 +53,14 @@ PLAUSIBLE = (5e9, 40e9)                 # anything outside is a failed start or 
 KICK = "ikick 0 tp pulse(0 10m 0 5p 5p 10p 1) ; start-up kick, near the final swing"
 RUN = (1.5e-9, 6, 18)                   # stop, first and last rising crossing, down to 13 GHz
 BASE_SOURCE = 10                        # ohm, vbase held at the bias block's operating point
+
+# BASE-BIAS CURVE
+PN_OFFSET = 10e6                        # outside the loop's bandwidth, where the calibration's predictor is read
+PN_RUN = fit.SWEEP_RUN
+# Four coarse codes and the walk to the exact minimum take 5 to 9 points of 1.6 to 1.9 core-minutes, 7 on
+# most curves; a step of 3 takes 7 to 9, 8 on most.
+COARSE_STEP = 5
+AMPLITUDE_CYCLES = 8                    # cycles before the first kick, where the estimate reads the amplitude
 
 
 def grid(low, high, step):
@@ -41,17 +74,51 @@ def grid(low, high, step):
 # DECKS
 
 class VcoBench(Bench):
-    def at_supply(self, vdd, name):
-        """The same bench with vdd moved, for the pushing: a copy of the header with its vdd replaced."""
-        text = Path(self.header).read_text()
-        lines = [line for line in text.splitlines() if re.match(r"\.param\s+vdd\s*=", line.strip(), re.IGNORECASE)]
-        if len(lines) != 1:
-            raise measure.MeasureError(f"{self.header}: no single .param vdd line to move")
+    slots = None
+    logic_pin = None
+
+    def deck(self, title, body, behavioural=False):
+        text = super().deck(title, body, behavioural)
+        if self.logic_pin is None:
+            return text
+        if text.count(LOGIC_SOURCE) != 1:
+            raise measure.MeasureError(f"the deck holds no single {LOGIC_SOURCE!r} to move")
+        return text.replace(LOGIC_SOURCE, f"vlogic vddl 0 {self.logic_pin:g}")
+
+    def run_one(self, deck, name, stops=False):
+        # One semaphore is shared by every bench of a run, so that the noise runs beside the tuning
+        # runs keep the whole run to its workers.
+        if self.slots is None:
+            return super().run_one(deck, name, stops)
+        with self.slots:
+            return super().run_one(deck, name, stops)
+
+    def at_supply(self, volts, name, supply="vdd"):
+        """The same bench with vdd or vddl moved, for the pushing.
+
+        vdd moves in a copy of the header. vddl moves at the IP's own pin only: the tie cells and
+        buffers that stand for the logic stay on vddb at the corner's vddl.
+        """
+        if supply not in SUPPLY_MIDDLE:
+            raise measure.MeasureError(f"no supply {supply!r} to move")
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(text.replace(lines[0], f".param vdd={vdd:g}"))
-        return type(self)(folder, str(header), self.netlist, self.corner, vdd, self.vddl, self.workers)
+        header, vdd, vddl = self.header, self.vdd, self.vddl
+        if supply == "vdd":
+            text = Path(self.header).read_text()
+            lines = [line for line in text.splitlines()
+                     if re.match(r"\.param\s+vdd\s*=", line.strip(), re.IGNORECASE)]
+            if len(lines) != 1:
+                raise measure.MeasureError(f"{self.header}: no single .param vdd line to move")
+            header = folder / "header.spice"
+            header.write_text(text.replace(lines[0], f".param vdd={volts:g}"))
+            vdd = volts
+        else:
+            vddl = volts
+        other = type(self)(folder, str(header), self.netlist, self.corner, vdd, vddl, self.workers)
+        other.slots = self.slots
+        other.logic_pin = volts if supply == "vddl" else self.logic_pin
+        return other
 
 
 def held_vco(bench, band, held):
@@ -60,7 +127,12 @@ def held_vco(bench, band, held):
     The bias block doubles the cost of each transient of the loaded VCO, which the benches'
     32 to 110 transients cannot afford.
     """
-    lines = bench.loaded_vco(band).split("\n")
+    return hold_outputs(bench.loaded_vco(band), held)
+
+
+def hold_outputs(deck, held):
+    """A loaded VCO's text with its bias instance replaced by sources at `held`, as held_vco gives it."""
+    lines = deck.split("\n")
     bias = [index for index, line in enumerate(lines) if line.startswith("xbias ")]
     if len(bias) != 1:
         raise measure.MeasureError("loaded_vco holds no single bias instance to hold")
@@ -72,16 +144,19 @@ def held_vco(bench, band, held):
     return "\n".join(lines)
 
 
-def bias_deck(bench, band):
-    """Operating point of the loaded VCO at vc 0.9 V, with the tail current read through a 0 V source."""
-    text = bench.loaded_vco(band)
+def metered_tail(text):
+    """A loaded VCO's text whose VCO takes its tail current through a 0 V source, vitail."""
     marker = " vbase itail "
     vco_lines = [line for line in text.split("\n") if line.startswith("xvco ")]
     if len(vco_lines) != 1 or marker not in vco_lines[0]:
         raise measure.MeasureError("loaded_vco holds no single VCO instance fed from vbase and itail")
-    text = text.replace(vco_lines[0], vco_lines[0].replace(marker, " vbase itailvco ") +
+    return text.replace(vco_lines[0], vco_lines[0].replace(marker, " vbase itailvco ") +
                         "\nvitail itail itailvco 0")
-    body = f"""{text}
+
+
+def bias_deck(bench, band):
+    """Operating point of the loaded VCO at vc 0.9 V, with the tail current read through a 0 V source."""
+    body = f"""{metered_tail(bench.loaded_vco(band))}
 vcontrol vc 0 {PORT_VC}
 {bench.nodeset()}
 .control
@@ -98,10 +173,15 @@ def read_held(log):
     lines = [line.split() for line in log.splitlines() if line.startswith("held ")]
     if len(lines) != 1 or len(lines[0]) != 4:
         raise measure.MeasureError("the bias operating point printed no single vbase, itail and vwell")
+    return held_point(lines[0][1:])
+
+
+def held_point(fields):
+    """{"vbase": V, "itail": A, "vwell": V} from three printed numbers, refused outside a plausible bias point."""
     try:
-        vbase, itail, vwell = (float(field) for field in lines[0][1:])
+        vbase, itail, vwell = (float(field) for field in fields)
     except ValueError:
-        raise measure.MeasureError(f"unparsed bias line {' '.join(lines[0])!r}") from None
+        raise measure.MeasureError(f"unparsed bias point {' '.join(fields)!r}") from None
     if not (0.5 < vbase < 2.0 and 10e-6 < itail < 1e-3 and 1.0 < vwell < 2.0):
         raise measure.MeasureError(f"implausible bias point: vbase {vbase} V, itail {itail} A, vwell {vwell} V")
     return {"vbase": vbase, "itail": itail, "vwell": vwell}
@@ -383,7 +463,7 @@ def supply_step(vdd, step=PUSH_STEP, middle=1.80):
 
 
 def pushing(points):
-    """Frequency pushing in Hz/V from {vdd: hz} at exactly two supplies."""
+    """Frequency pushing in Hz/V from {supply volts: hz} at exactly two supplies."""
     if len(points) != 2:
         raise measure.MeasureError(f"pushing needs two supplies, got {sorted(points)}")
     (v1, f1), (v2, f2) = sorted(points.items())
@@ -419,6 +499,39 @@ def worst_pushing(supplies, table, band):
     return found, worst
 
 
+def worst_share(shares):
+    """Key of the largest |pushing| over K_v in {key: (hz_per_volt, kv)}; of equal shares the larger key."""
+    if not shares:
+        raise measure.MeasureError("no pushing to judge")
+    for key, (push, gain) in shares.items():
+        if not (math.isfinite(push) and math.isfinite(gain) and gain > 0):
+            raise measure.MeasureError(f"{key}: pushing {push} against K_v {gain}")
+    return max(shares, key=lambda key: (abs(shares[key][0]) / shares[key][1], key))
+
+
+def worst_over_supplies(pushings, table, band, supplies=PUSHED, vcs=PUSH_VCS):
+    """worst_pushing of each supply of {supply: {vc: {volts: hz}}}, every supply at every vc.
+
+    Returns ({supply: {vc: (hz_per_volt, kv)}}, {supply: its worst vc}, (supply, vc) of the largest share
+    of K_v over them all)."""
+    if sorted(pushings) != sorted(supplies):
+        raise measure.MeasureError(f"pushing from {sorted(pushings)}, expected {sorted(supplies)}")
+    found, worst = {}, {}
+    for supply in supplies:
+        missing = [vc for vc in vcs if vc not in pushings[supply]]
+        if missing or len(pushings[supply]) != len(vcs):
+            raise measure.MeasureError(f"pushing from {supply} at vc {sorted(pushings[supply])}, expected {list(vcs)}")
+        found[supply], worst[supply] = worst_pushing(pushings[supply], table, band)
+    overall = worst_share({(supply, vc): found[supply][vc] for supply in supplies for vc in vcs})
+    return found, worst, overall
+
+
+def core_minutes(bench, prefix):
+    """Core-minutes of the bench's runs whose folder names start with `prefix`."""
+    costs = deckrun.run_costs(bench.folder)
+    return sum(core for name, (core, _) in costs.items() if name.startswith(prefix)) / 60
+
+
 def nearest_band(table, bands, target=16e9):
     """The band whose range over the window is centred nearest the target."""
     if not bands:
@@ -448,13 +561,15 @@ def short_run(points, run=RUN):
     return min(stop, (last + 2) / (0.97 * lowest)), first, last
 
 
-def gain_sweep(bench, low=LOCK_LOW, high=LOCK_HIGH, held=None, start=(6, 7, 8)):
+def gain_sweep(bench, low=LOCK_LOW, high=LOCK_HIGH, held=None, start=(6, 7, 8), on_bands=None):
     """Local K_v in 0.1 V steps over the locking range of the bench's corner.
 
     The window's ends are run from the `start` bands outwards until the locking bands and their
     neighbours are known, then the points between that the locking range needs. Returns the tuning
     table, the locking bands and the steps as gain_steps gives them. With `held` (from hold_bias)
-    the bias block's outputs are held at its operating point.
+    the bias block's outputs are held at its operating point. `on_bands` is called with a copy of
+    the window's ends and the locking bands once they are known, so that other runs can start
+    beside the points between.
     """
     table = {}
     remaining = list(start)
@@ -463,6 +578,8 @@ def gain_sweep(bench, low=LOCK_LOW, high=LOCK_HIGH, held=None, start=(6, 7, 8)):
         table.update({band: dict(points) for band, points in ends.items()})
         remaining = probe_order(table, table, low, high)
     bands = locking_bands(table, low, high)
+    if on_bands is not None:
+        on_bands({band: dict(points) for band, points in table.items()}, bands)
     vcs = grid(*WINDOW, GAIN_STEP)
     needed = needed_points(table, bands, vcs, low, high)
     rounds = 0
@@ -491,25 +608,331 @@ def port(bench, band, vcs):
     return read_port(log, vcs)
 
 
-def supply_pushing(bench, band, vcs=(WINDOW[0], PORT_VC, WINDOW[1])):
-    """{vc: {vdd: hz}} of the loaded VCO with its bias block in place at the corner's vdd and a step away.
+def supply_pushing(bench, band, vcs=PUSH_VCS):
+    """{supply: {vc: {volts: hz}}} of the loaded VCO with its bias block in place, from one run at the
+    corner's supplies and one for each of vdd and vddl moved a step with the other left where it is.
 
-    The bias block is not held here, because its outputs are among the paths from vdd into the tank.
+    The bias block is not held here, because its outputs are among the paths from either supply into the tank.
     """
-    supplies = [bench.vdd, supply_step(bench.vdd)]
-    benches = {supply: bench if supply == bench.vdd else bench.at_supply(supply, f"supply_{supply:g}")
-               for supply in supplies}
-    for other in benches.values():
+    base = f"push_{bench.vdd:g}"
+    jobs = {base: tuning_deck(bench, band, list(vcs))}
+    moved = {}
+    for supply in PUSHED:
+        nominal = getattr(bench, supply)
+        volts = supply_step(nominal, middle=SUPPLY_MIDDLE[supply])
+        name, folder = (f"push_{volts:g}", f"supply_{volts:g}") if supply == "vdd" else \
+            (f"push_vddl_{volts:g}", f"logic_{volts:g}")
+        other = bench.at_supply(volts, folder, supply)
         other.nodes = dict(bench.nodes)
-    jobs = {f"push_{supply:g}": tuning_deck(other, band, list(vcs)) for supply, other in benches.items()}
+        jobs[name] = tuning_deck(other, band, list(vcs))
+        moved[supply] = (nominal, volts, name)
     logs = bench.run_many(jobs)
-    found = {vc: {} for vc in vcs}
-    for supply in supplies:
-        for vc, (hz, _) in read_tuning(logs[f"push_{supply:g}"], band, list(vcs)).items():
-            found[vc][supply] = hz
+    at_corner = read_tuning(logs[base], band, list(vcs))
+    found = {}
+    for supply, (nominal, volts, name) in moved.items():
+        points = read_tuning(logs[name], band, list(vcs))
+        found[supply] = {vc: {nominal: at_corner[vc][0], volts: points[vc][0]} for vc in vcs}
     return found
 
 
+# PUSHING AT 1 MHZ
+# An estimate from the AC transfer and DC sensitivities: the AC transfer at 1 MHz from each supply to
+# every node that reaches the VCO, with the bias block and VCO at their DC point and the tank not
+# oscillating, times the frequency's sensitivity to that node, taken from held runs that step one node
+# each way. A transient of a 1 MHz ripple on a 16 GHz tank would take microseconds at 50 steps a cycle.
+
+def ripple_deck(bench, band, vcs):
+    """Operating point and AC transfer from vdd and from vddl to each of RIPPLE_NODES at 1 Hz and RIPPLE,
+    at each vc, of the loaded VCO with its bias block in place."""
+    last = round(math.log10(RIPPLE))
+    if not math.isclose(10 ** last, RIPPLE):
+        raise measure.MeasureError(f"ripple frequency {RIPPLE:g} Hz is not a power of ten")
+    control = []
+    for vc in vcs:
+        control += [
+            f"alter vcontrol dc = {vc}",
+            "op",
+            "let vbase = v(vbase)",
+            "let itail = i(vitail)",
+            "let vwell = v(vwell)",
+            f'echo "point {vc} $&vbase $&itail $&vwell"',
+            "destroy all",
+        ]
+        for supply, source in RIPPLE_SOURCES.items():
+            control += [f"alter {other} acmag = 0" for name, other in RIPPLE_SOURCES.items() if name != supply]
+            control += [
+                f"alter {source} acmag = 1",
+                f"ac dec 1 1 {RIPPLE:g}",
+                "let f0 = frequency[0]",
+                f"let f1 = frequency[{last}]",
+            ]
+            for label, node in RIPPLE_NODES.items():
+                control += [
+                    f"let hr = real(v({node}))",
+                    f"let hi = imag(v({node}))",
+                    "let r0 = hr[0]",
+                    "let i0 = hi[0]",
+                    f"let r1 = hr[{last}]",
+                    f"let i1 = hi[{last}]",
+                    f'echo "ripple {vc} {supply} {label} $&f0 $&f1 $&r0 $&i0 $&r1 $&i1"',
+                ]
+            control.append("destroy all")
+    body = f"""{metered_tail(bench.loaded_vco(band))}
+vcontrol vc 0 {vcs[0]}
+{bench.nodeset()}
+.control
+{chr(10).join(control)}
+.endc"""
+    return bench.deck(f"supply transfer at band {band}", body)
+
+
+def read_ripple(log, vcs, supplies=tuple(RIPPLE_SOURCES), nodes=tuple(RIPPLE_NODES)):
+    """Bias point and transfers of a ripple deck's log: ({vc: held point}, {vc: {supply: {node: (at 1 Hz,
+    at RIPPLE)}}}), the transfers complex."""
+    points, transfers = {}, {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["point"]:
+            if len(fields) != 5:
+                raise measure.MeasureError(f"unparsed bias point line {line!r}")
+            vc = float(fields[1])
+            if vc in points:
+                raise measure.MeasureError(f"vc {vc}: bias point printed twice")
+            points[vc] = held_point(fields[2:])
+        elif fields[:1] == ["ripple"]:
+            if len(fields) != 10:
+                raise measure.MeasureError(f"unparsed transfer line {line!r}")
+            try:
+                vc, low, high, r0, i0, r1, i1 = (float(fields[index]) for index in (1, 4, 5, 6, 7, 8, 9))
+            except ValueError:
+                raise measure.MeasureError(f"unparsed transfer line {line!r}") from None
+            supply, node = fields[2], fields[3]
+            if supply not in supplies or node not in nodes:
+                raise measure.MeasureError(f"transfer from {supply} to {node} in the log")
+            if not (math.isclose(low, 1.0) and math.isclose(high, RIPPLE)):
+                raise measure.MeasureError(f"transfer read at {low:g} and {high:g} Hz, not 1 and {RIPPLE:g} Hz")
+            if not all(math.isfinite(value) for value in (r0, i0, r1, i1)):
+                raise measure.MeasureError(f"vc {vc}: transfer from {supply} to {node} is not finite")
+            found = transfers.setdefault(vc, {}).setdefault(supply, {})
+            if node in found:
+                raise measure.MeasureError(f"vc {vc}: transfer from {supply} to {node} printed twice")
+            found[node] = (complex(r0, i0), complex(r1, i1))
+    for vc in vcs:
+        if vc not in points:
+            raise measure.MeasureError(f"vc {vc}: no bias point in the transfer run")
+        for supply in supplies:
+            missing = [node for node in nodes if node not in transfers.get(vc, {}).get(supply, {})]
+            if missing:
+                raise measure.MeasureError(f"vc {vc}: no transfer from {supply} to {missing}")
+    if sorted(points) != sorted(vcs) or sorted(transfers) != sorted(vcs):
+        raise measure.MeasureError(f"transfer run printed vc {sorted(points)}, expected {sorted(vcs)}")
+    return points, transfers
+
+
+def stepped_deck(bench, band, vc, held, run=RUN):
+    """A held tuning run at one vc that first prints the operating point of every node of RIPPLE_NODES.
+
+    The frequency is printed again to 12 digits, because echo keeps 6, 100 kHz at 16 GHz, about what
+    a 10 mV step of vddl moves it.
+    """
+    deck = tuning_deck(bench, band, [vc], held, run)
+    names = list(RIPPLE_NODES.values())
+    lines = ["set numdgt=12", "op"] + [f"let node{index} = v({node})" for index, node in enumerate(names)]
+    lines += [f'echo "nodes {vc} ' + " ".join(f"$&node{index}" for index in range(len(names))) + '"',
+              "destroy all"]
+    tune = [line for line in deck.split("\n") if line.startswith('echo "tune ')]
+    if deck.count("\n.control\n") != 1 or len(tune) != 1:
+        raise measure.MeasureError("the tuning deck holds no single control block and frequency line")
+    deck = deck.replace(tune[0], f"{tune[0]}\nlet stepped_hz = hz\nprint stepped_hz")
+    return deck.replace("\n.control\n", "\n.control\n" + "\n".join(lines) + "\n")
+
+
+def read_stepped(log, band, vc):
+    """Frequency of a stepped deck's log to the printed 12 digits, checked against its tuning line."""
+    coarse = read_tuning(log, band, [vc])[vc][0]
+    hz = float(noise.expect_values(log, "stepped_hz", 1)[0])
+    if not math.isclose(hz, coarse, rel_tol=1e-5):
+        raise measure.MeasureError(f"vc {vc}: stepped run printed {hz:g} Hz and {coarse:g} Hz")
+    return hz
+
+
+def read_nodes(log, vc, nodes=tuple(RIPPLE_NODES)):
+    """{node: volts} that a stepped deck printed at its operating point."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("nodes ")]
+    if len(lines) != 1 or len(lines[0]) != len(nodes) + 2:
+        raise measure.MeasureError(f"vc {vc}: the stepped run printed no single line of {len(nodes)} nodes")
+    try:
+        printed, values = float(lines[0][1]), [float(field) for field in lines[0][2:]]
+    except ValueError:
+        raise measure.MeasureError(f"vc {vc}: unparsed node line {' '.join(lines[0])!r}") from None
+    if printed != vc or not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"vc {vc}: node line {' '.join(lines[0])!r}")
+    return dict(zip(nodes, values))
+
+
+def node_sensitivities(runs, nodes=tuple(RIPPLE_NODES), alone=MOVED_ALONE):
+    """Hz/V of the frequency against each node, from {node: (run, run)} of runs (hz, {node: volts}) a step
+    each side of the held point, in either order; the other nodes must move less than `alone` of the node's move."""
+    missing = [node for node in nodes if node not in runs]
+    if missing or len(runs) != len(nodes):
+        raise measure.MeasureError(f"stepped runs of {sorted(runs)}, expected {sorted(nodes)}")
+    found = {}
+    for node in nodes:
+        if len(runs[node]) != 2:
+            raise measure.MeasureError(f"{node}: {len(runs[node])} stepped runs, not two")
+        (low_hz, low), (high_hz, high) = runs[node]
+        if sorted(low) != sorted(nodes) or sorted(high) != sorted(nodes):
+            raise measure.MeasureError(f"{node}: runs printed {sorted(low)} and {sorted(high)}")
+        moves = {name: high[name] - low[name] for name in nodes}
+        if not abs(moves[node]) > 1e-4:
+            raise measure.MeasureError(f"the runs of {node} moved it by {moves[node] * 1e3:.3f} mV")
+        others = [name for name, move in moves.items() if name != node and abs(move) > alone * abs(moves[node])]
+        if others:
+            raise measure.MeasureError(f"the runs of {node} also moved {others}")
+        if not all(math.isfinite(value) and PLAUSIBLE[0] < value < PLAUSIBLE[1] for value in (low_hz, high_hz)):
+            raise measure.MeasureError(f"{node}: no frequency ({low_hz:g} and {high_hz:g} Hz)")
+        found[node] = (high_hz - low_hz) / moves[node]
+    return found
+
+
+def ripple_pushing(sensitivities, transfers):
+    """Complex Hz/V of the frequency against a supply: the sum over nodes of the node's sensitivity times the
+    supply's transfer to it."""
+    if not transfers or sorted(sensitivities) != sorted(transfers):
+        raise measure.MeasureError(f"sensitivities of {sorted(sensitivities)}, transfers to {sorted(transfers)}")
+    total = 0j
+    for node, transfer in transfers.items():
+        value = sensitivities[node] * complex(transfer)
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise measure.MeasureError(f"{node}: sensitivity {sensitivities[node]} times transfer {transfer}")
+        total += value
+    return total
+
+
+def ripple_runs(bench, band, vcs=RIPPLE_VCS, run=RUN):
+    """Transfers, sensitivities and pushing at 1 Hz and RIPPLE from each supply at each vc:
+    ({vc: {supply: {node: (h_dc, h_ripple)}}}, {vc: {node: hz_per_volt}}, {vc: {supply: (dc, ripple)}})."""
+    log = bench.run_many({"ripple_ac": ripple_deck(bench, band, list(vcs))})["ripple_ac"]
+    points, transfers = read_ripple(log, list(vcs))
+    sides = {"down": -1, "up": 1}
+    moved = {(supply, side): bench.at_supply(round(getattr(bench, supply) + sign * NODE_STEP, 4),
+                                             f"ripple_{supply}_{side}", supply)
+             for supply in PUSHED for side, sign in sides.items()}
+    jobs = {}
+    for vc in vcs:
+        held = points[vc]
+        for side, sign in sides.items():
+            steps = {"vbase": (bench, dict(held, vbase=held["vbase"] + sign * NODE_STEP)),
+                     "tailgate": (bench, dict(held, itail=held["itail"] * (1 + sign * TAIL_STEP))),
+                     "vwell": (bench, dict(held, vwell=held["vwell"] + sign * NODE_STEP))}
+            steps.update({supply: (moved[(supply, side)], held) for supply in PUSHED})
+            for node, (other, point) in steps.items():
+                jobs[(vc, node, side)] = (f"ripple_{node}_{side}_{vc:g}", stepped_deck(other, band, vc, point, run))
+    logs = bench.run_many({name: deck for name, deck in jobs.values()})
+    sensitivities, pushings = {}, {}
+    for vc in vcs:
+        runs = {node: tuple((read_stepped(logs[jobs[(vc, node, side)][0]], band, vc),
+                             read_nodes(logs[jobs[(vc, node, side)][0]], vc)) for side in sides)
+                for node in RIPPLE_NODES}
+        sensitivities[vc] = node_sensitivities(runs)
+        pushings[vc] = {}
+        for supply in RIPPLE_SOURCES:
+            paths = transfers[vc][supply]
+            pushings[vc][supply] = tuple(
+                ripple_pushing(sensitivities[vc], {node: pair[index] for node, pair in paths.items()})
+                for index in (0, 1))
+    return transfers, sensitivities, pushings
+
+
+# PHASE NOISE AGAINST BASE BIAS
+
+def coarse_codes(top=operating_codes.CODE_TOP, step=COARSE_STEP):
+    """Base-bias codes from 0 in equal steps, with the top code always among them."""
+    codes = list(range(0, top + 1, step))
+    return codes if codes[-1] == top else codes + [top]
+
+
+def best_code(curve, coarse, top=operating_codes.CODE_TOP):
+    """Lowest code of a {code: dBc/Hz} curve, and its neighbours inside 0..top that the curve lacks.
+
+    Returns (best, wanted); best is exact once wanted is empty. Of equal values the lower code wins,
+    the one further from forward collector-base bias.
+    """
+    if not curve:
+        raise measure.MeasureError("no phase noise against base-bias code")
+    missing = [code for code in coarse if code not in curve]
+    if missing:
+        raise measure.MeasureError(f"no phase noise at base-bias codes {missing}")
+    for code, value in curve.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= top:
+            raise measure.MeasureError(f"base-bias code {code!r} lies outside 0 to {top}")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise measure.MeasureError(f"base-bias code {code}: phase noise {value!r}")
+    best = min(curve, key=lambda code: (curve[code], code))
+    wanted = [code for code in (best - 1, best + 1) if 0 <= code <= top and code not in curve]
+    return best, wanted
+
+
+def search_codes(run, coarse, top=operating_codes.CODE_TOP):
+    """Best code from `run(codes)` -> {code: dBc/Hz}: the coarse codes, then the neighbours of the lowest
+    until both are known. Returns (best, curve)."""
+    curve = {}
+    wanted = list(coarse)
+    while wanted:
+        found = run(wanted)
+        if sorted(found) != sorted(wanted):
+            raise measure.MeasureError(f"asked for base-bias codes {wanted}, the runs gave {sorted(found)}")
+        curve.update(found)
+        best, wanted = best_code(curve, coarse, top)
+    return best, curve
+
+
+def collector_base_peak(wave, start, stop):
+    """Largest forward collector-base voltage of the pair over a window: base tp over collector cp, tn over cn."""
+    for name in ("time", "v(tp)", "v(tn)", "v(cp)", "v(cn)"):
+        if name not in wave:
+            raise measure.MeasureError(f"the run wrote no {name}")
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 50:
+        raise measure.MeasureError("too few samples to read the collector-base peak")
+    return float(max(np.max(wave["v(tp)"][inside] - wave["v(cp)"][inside]),
+                     np.max(wave["v(tn)"][inside] - wave["v(cn)"][inside])))
+
+
+def noise_point(bench, band, code, it, run=PN_RUN):
+    """Phase noise at PN_OFFSET, frequency, amplitude and collector-base peak of the loaded VCO at one
+    base-bias code, from the ISF and frozen-point .noise estimate with the bias block's outputs held at
+    their operating point at that code."""
+    coded = noise.vco_bench(bench.folder / f"pn_vb{code}", bench.header, bench.netlist, bench.corner, bench.vdd,
+                            bench.vddl, code, it, workers=2)
+    coded.slots = bench.slots
+    coded.nodes = dict(bench.nodes)
+    held = hold_bias(coded, band)
+    plain = coded.loaded_vco
+    coded.loaded_vco = lambda number: hold_outputs(plain(number), held)
+    result = noise.vco_noise(coded, band, PORT_VC, "vco", vb_code=code, it_code=it, **run)
+    period = 1 / result.frequency
+    warm_end = noise.node_plans(period, run["kicks"], run["spacing"])["tp"][0].time - noise.KICK_WIDTH
+    wave = measure.read_wrdata(coded.folder / "vco_isf_tp" / "isf.dat")
+    return dict(dbc=result.dbc_hz(PN_OFFSET), hz=result.frequency, amplitude=result.amplitude, vbase=held["vbase"],
+                collector_base=collector_base_peak(wave, warm_end - AMPLITUDE_CYCLES * period, warm_end))
+
+
+def noise_curve(bench, band):
+    """Phase noise against base-bias code at the operating table's tail code, searched to the exact best code."""
+    vb, it = operating_codes.at(bench.corner)
+    points = {}
+
+    def run(codes):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=bench.workers) as pool:
+            jobs = {code: pool.submit(noise_point, bench, band, code, it) for code in codes}
+            points.update({code: job.result() for code, job in jobs.items()})
+        return {code: points[code]["dbc"] for code in codes}
+
+    best, _ = search_codes(run, coarse_codes())
+    costs = deckrun.run_costs(bench.folder)
+    seconds = sum(core for name, (core, _) in costs.items() if name.startswith("pn_vb"))
+    return dict(band=band, vb=vb, it=it, best=best, points=points, minutes=seconds / 60)
 
 
 def main():
@@ -529,6 +952,7 @@ def main():
     bench = VcoBench(Path(os.environ["SIGNOFF_DIR"]) / name, os.environ["SIGNOFF_HEADER"],
                   os.environ["SIGNOFF_NETLIST"], corner, float(os.environ["SIGNOFF_VDD"]),
                   float(os.environ["SIGNOFF_VDDL"]), args.workers)
+    bench.slots = threading.BoundedSemaphore(args.workers)
     clock = time.time()
     bench.bias_nodeset()
     held = hold_bias(bench)
@@ -556,7 +980,22 @@ def main():
         return
 
     # LOCAL GAIN OVER THE LOCKING RANGE
-    table, bands, steps = gain_sweep(bench, held=held)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    curve_job = {}
+
+    def start_curve(ends, bands):
+        curve_job["band"] = nearest_band(ends, bands)
+        curve_job["future"] = pool.submit(noise_curve, bench, curve_job["band"])
+
+    try:
+        gain_rows(bench, held, start_curve, curve_job)
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
+    print(deckrun.cost_lines(clock))
+
+
+def gain_rows(bench, held, start_curve, curve_job):
+    table, bands, steps = gain_sweep(bench, held=held, on_bands=start_curve)
     print(f"# locking range: bands {bands} between {LOCK_LOW / 1e9:g} and {LOCK_HIGH / 1e9:g} GHz")
     for band, v1, v2, f1, f2, kv in steps:
         print(f"# band {band:2d} {v1:.1f}-{v2:.1f} V: {f1 / 1e9:.4f} to {f2 / 1e9:.4f} GHz, {kv / 1e6:.0f} MHz/V")
@@ -577,19 +1016,62 @@ def main():
     print(f"port_r_ohm = {ohm:.0f}")
     print(f"port_pole_mhz = {min(pole for _, _, pole in ports.values()) / 1e6:.1f}")
 
-    # PUSHING FROM VDD
-    supplies = supply_pushing(bench, band)
-    found, worst = worst_pushing(supplies, table, band)
-    for vc in sorted(supplies):
-        text = ", ".join(f"{hz / 1e9:.5f} GHz at {supply:g} V" for supply, hz in sorted(supplies[vc].items()))
-        push, gain = found[vc]
-        print(f"# band {band}, vc {vc} V, bias block in place: {text}; {push / 1e6:.1f} MHz/V against "
-              f"K_v {gain / 1e6:.0f} MHz/V")
-    push, gain = found[worst]
-    print(f"# largest share at vc {worst} V")
+    # PUSHING FROM VDD AND VDDL
+    pushings = supply_pushing(bench, band)
+    found, worst, (supply, vc) = worst_over_supplies(pushings, table, band)
+    for name in PUSHED:
+        for point in sorted(pushings[name]):
+            text = ", ".join(f"{hz / 1e9:.5f} GHz at {volts:g} V" for volts, hz in sorted(pushings[name][point].items()))
+            push, gain = found[name][point]
+            print(f"# band {band}, vc {point} V, {name} moved, bias block in place: {text}; {push / 1e6:.1f} MHz/V "
+                  f"against K_v {gain / 1e6:.0f} MHz/V")
+    for name in PUSHED:
+        push, gain = found[name][worst[name]]
+        print(f"# largest share from {name} at vc {worst[name]} V")
+        print(f"push_{name}_mhz_v = {push / 1e6:.1f}")
+        print(f"push_{name}_kv_ratio = {abs(push) / gain:.3f}")
+    push, gain = found[supply][vc]
+    print(f"# largest share of both supplies from {supply} at vc {vc} V; the vddl run took "
+          f"{core_minutes(bench, 'push_vddl_'):.2f} core-minutes")
     print(f"push_mhz_v = {push / 1e6:.1f}")
     print(f"push_kv_ratio = {abs(push) / gain:.3f}")
-    print(deckrun.cost_lines(clock))
+
+    # PUSHING AT 1 MHZ
+    transfers, sensitivities, ripples = ripple_runs(bench, band, run=short_run(table[band]))
+    shares = {}
+    for point in RIPPLE_VCS:
+        gain = local_gain(table, band, point)
+        text = ", ".join(f"{node} {value / 1e6:.1f}" for node, value in sensitivities[point].items())
+        print(f"# band {band}, vc {point} V, bias outputs held, one node stepped each way: {text} MHz/V")
+        for name in RIPPLE_SOURCES:
+            at_dc, at_ripple = ripples[point][name]
+            text = ", ".join(f"{node} {abs(pair[1]):.3f} at {math.degrees(np.angle(pair[1])):+.0f} deg"
+                             for node, pair in transfers[point][name].items())
+            print(f"# band {band}, vc {point} V, {name} at {RIPPLE / 1e6:g} MHz: {text}; {abs(at_ripple) / 1e6:.1f} "
+                  f"MHz/V against K_v {gain / 1e6:.0f} MHz/V; the same sum at 1 Hz {at_dc.real / 1e6:.1f} MHz/V, "
+                  f"the DC runs' 50 mV step {found[name][point][0] / 1e6:.1f} MHz/V")
+            shares[(name, point)] = (abs(at_ripple), gain)
+    supply, vc = worst_share(shares)
+    print(f"# an estimate from the AC transfer and the DC sensitivities, without the loop's suppression; largest "
+          f"share at {RIPPLE / 1e6:g} MHz from {supply} at vc {vc} V; {core_minutes(bench, 'ripple_'):.2f} core-minutes")
+    print(f"push_1mhz_mhz_v = {shares[(supply, vc)][0] / 1e6:.1f}")
+    print(f"push_1mhz_kv_ratio = {shares[(supply, vc)][0] / shares[(supply, vc)][1]:.3f}")
+
+    # PHASE NOISE AGAINST BASE BIAS
+    if band != curve_job["band"]:
+        raise measure.MeasureError(f"the noise runs took band {curve_job['band']} from the window's ends, "
+                                   f"and the whole table puts band {band} nearest 16 GHz")
+    curve = curve_job["future"].result()
+    print(f"# phase noise at {PN_OFFSET / 1e6:g} MHz of the VCO's own devices (ISF and frozen-point .noise) at "
+          f"band {band}, vc {PORT_VC} V, tail code {curve['it']}, bias block held at each code's operating point; "
+          f"the table keeps vb {curve['vb']}")
+    for code, point in sorted(curve["points"].items()):
+        print(f"# vb {code:2d}: {point['dbc']:.2f} dBc/Hz, vbase {point['vbase']:.4f} V, {point['hz'] / 1e9:.4f} GHz, "
+              f"{point['amplitude']:.3f} V differential peak, collector-base peak {point['collector_base']:+.3f} V")
+    print(f"# {len(curve['points'])} codes in {curve['minutes']:.2f} core-minutes")
+    print(f"pn_best_code = {curve['best']}")
+    print(f"pn_best_offset = {curve['best'] - curve['vb']}")
+    print(f"pn_best_dbc = {curve['points'][curve['best']]['dbc']:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 vco_port: control-port admittance of the LiT VCO at its operating point
-.param vb=1.29 it=5 band=7 vctl=0.9
+.param vb={vdd-0.38} it=5 band=7 vctl=0.9
 
 * SUPPLIES AND BIAS
 vsup vdd 0 dc {vdd}

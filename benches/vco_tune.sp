@@ -1,5 +1,5 @@
 vco_tune: band and control-voltage tuning of the LiT VCO
-.param vb=1.29 it=5
+.param vb={vdd-0.38} it=5
 
 .options method=trap
 

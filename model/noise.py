@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import codes as operating_codes
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -207,16 +208,16 @@ def _bench_module():
     return lock
 
 
-def _codes(vb_code, it_code):
-    """The base-bias and tail codes given, or the lock bench's own where none is given."""
-    lock = _bench_module()
-    return (lock.VB_CODE if vb_code is None else vb_code, lock.IT_CODE if it_code is None else it_code)
+def _codes(corner, vb_code, it_code):
+    """The base-bias and tail codes given, or the corner's operating codes where none is given."""
+    vb, it = operating_codes.at(corner)
+    return (vb if vb_code is None else vb_code, it if it_code is None else it_code)
 
 
 def vco_bench(folder, header, netlist, corner, vdd, vddl, vb_code=None, it_code=None, workers=1):
-    """The lock bench's loaded VCO at other base-bias and tail codes (by default the lock bench's own)."""
+    """The lock bench's loaded VCO at other base-bias and tail codes (by default the corner's operating codes)."""
     lock = _bench_module()
-    vb_code, it_code = _codes(vb_code, it_code)
+    vb_code, it_code = _codes(corner, vb_code, it_code)
     import vco
 
     class CodedBench(vco.VcoBench):
@@ -405,7 +406,7 @@ def differential_amplitude(wave, start, stop):
 def vco_noise(bench, band, vc, name, kicks=24, spacing=10, steps=STEPS_PER_CYCLE, bias_points=BIAS_POINTS,
               vb_code=None, it_code=None, period_guess=1 / 16e9):
     """ISF and frozen-point .noise of the loaded VCO at one band, control voltage and code set."""
-    vb_code, it_code = _codes(vb_code, it_code)
+    vb_code, it_code = _codes(bench.corner, vb_code, it_code)
     log = bench.run_one(period_deck(bench, band, vc, period_guess), f"{name}_period")
     seconds = run_seconds(log)
     period = expect_values(log, "period", 1)[0]
@@ -563,7 +564,7 @@ def pump_deck(bench, volts):
     codes, pins = bench.codes(0)
     bias_pins = " ".join(pins[f"vb{i}"] for i in (3, 2, 1, 0)) + " " + " ".join(pins[f"it{i}"] for i in (3, 2, 1, 0))
     body = f"""{codes}
-xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre vwell bias
+xbias vdd 0 vddl high {bias_pins} high vbase itail iref vpre vwell bias
 xitail itail itail 0 0 sg13_lv_nmos w=4u l=0.5u ; stands for the VCO's tail mirror input
 rvbase vbase 0 64k noisy=0 ; estimate of the VCO's base load
 vup up 0 {{vddl}}
@@ -607,7 +608,7 @@ noise v(vwell) vholdtail {NOISE_SWEEP}
 setplot previous
 wrdata bias_vwell_noise.dat onoise_spectrum""" if spectra else ""
     body = f"""{codes}
-xbias vdd 0 vddl high {bias_pins} vbase itail iref vpre vwell bias
+xbias vdd 0 vddl high {bias_pins} high vbase itail iref vpre vwell bias
 xmd itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
 xrtf itail tailgate 0 rppd w=0.5u l=98.2u ; as in vco_core
 xctf tailgate 0 cap_cmim w=90u l=90u ; as in vco_core
@@ -1199,10 +1200,9 @@ def sensitivity_codes(vb, it, step=PUSH_STEP):
 
 
 def sensitivity_benches(folder, header, netlist, values):
-    """Loaded VCO benches at the lock bench's codes and at each pushing run's codes."""
-    lock = _bench_module()
+    """Loaded VCO benches at the corner's operating codes and at each pushing run's codes."""
     return {name: vco_bench(folder, header, netlist, values["corner"], values["vdd"], values["vddl"], *pair, workers=2)
-            for name, pair in sensitivity_codes(lock.VB_CODE, lock.IT_CODE).items()}
+            for name, pair in sensitivity_codes(*operating_codes.at(values["corner"])).items()}
 JITTER_RUN = dict(kicks=20, spacing=8, steps=JITTER_STEPS, bias_points=32)
 
 

@@ -258,9 +258,30 @@ def test_each_sensitivity_run_moves_one_code_from_the_base(vb, it):
     assert all(0 <= code <= noise.CODE_TOP for pair in codes.values() for code in pair)
 
 
+def _bias_codes(deck):
+    """(vb, it) on the single bias instance line of a deck."""
+    lines = [line.split() for line in deck.split("\n") if line.startswith("xbias ")]
+    assert len(lines) == 1
+    bits = [{"high": 1, "low": 0}[pin] for pin in lines[0][5:13]]
+    return tuple(int("".join(map(str, part)), 2) for part in (bits[:4], bits[4:]))
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_the_base_run_takes_its_corners_codes_and_each_pushing_run_moves_one(tmp_path, monkeypatch, corner):
+    monkeypatch.setattr(noise.operating_codes, "TABLE", CASES / "operating_codes_good.csv")
+    vb, it = {"typ": (8, 5), "slow": (11, 3), "fast": (2, 14)}[corner]
+    values = {"corner": corner, "vdd": 1.8, "vddl": 1.2}
+    benches = noise.sensitivity_benches(tmp_path, "header.spice", "netlist.spice", values)
+    found = {name: _bias_codes(noise.period_deck(bench, 6, 0.9, 62.5e-12)) for name, bench in benches.items()}
+    assert found == noise.sensitivity_codes(vb, it)
+    assert found["base"] == (vb, it)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 @pytest.mark.parametrize("moved", ["vb", "it"])
-def test_the_pushing_and_bias_decks_differ_from_their_base_in_one_code_only(tmp_path, moved):
-    values = {"corner": "typ", "vdd": 1.8, "vddl": 1.2}
+def test_the_pushing_and_bias_decks_differ_from_their_base_in_one_code_only(tmp_path, monkeypatch, moved, corner):
+    monkeypatch.setattr(noise.operating_codes, "TABLE", CASES / "operating_codes_good.csv")
+    values = {"corner": corner, "vdd": 1.8, "vddl": 1.2}
     benches = noise.sensitivity_benches(tmp_path, "header.spice", "netlist.spice", values)
     base, other = benches["base"], benches[moved]
     for build in (lambda b: noise.period_deck(b, 6, 0.9, 62.5e-12), lambda b: noise.bias_deck(b, 0.4)):

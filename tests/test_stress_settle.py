@@ -170,13 +170,40 @@ def test_worst_drift_of_nothing_raises():
 def test_vco_runs_last_the_margin_past_their_settling():
     assert stress.vco_stop(19.0e-9) == pytest.approx(23e-9)
     assert stress.vco_stop(20.0e-9) == pytest.approx(24e-9)
-    assert stress.code_settled(8) == pytest.approx(23.9e-9)
-    assert stress.code_settled(15) == pytest.approx(47.8e-9)
-    stops = [stress.vco_stop(stress.code_settled(vb)) for vb in range(16)]
-    assert stops == sorted(stops)
-    assert stops[0] == pytest.approx(23e-9) and stops[15] == pytest.approx(58e-9)
-    for code, settled in enumerate(stress.VCO_SETTLED):
-        assert stops[code] >= stress.VCO_MARGIN * settled
+    assert set(stress.VCO_SETTLED) == set(stress.GRID)
+    for settled in stress.VCO_SETTLED.values():
+        assert stress.vco_stop(settled) >= stress.VCO_MARGIN * settled
+
+
+def code_grid(peak):
+    """{(vb, it): {"hbt_veb_rev_max_v": peak(vb, it)}} over the stress grid."""
+    return {(vb, it): {"hbt_veb_rev_max_v": peak(vb, it)} for vb in stress.GRID for it in stress.GRID}
+
+
+def test_a_grid_falling_in_vb_and_rising_in_it_is_monotonic():
+    assert stress.monotonic_misses(code_grid(lambda vb, it: 0.9 - 0.01 * vb + 0.004 * it)) == []
+
+
+def test_a_peak_that_turns_back_is_named():
+    def peak(vb, it):
+        return 0.9 - 0.01 * vb + (0.08 if (vb, it) == (5, 10) else 0.0)
+    misses = stress.monotonic_misses(code_grid(peak))
+    assert {(figure, moving, held) for figure, moving, held, _ in misses} == {
+        ("hbt_veb_rev_max_v", "vb", 10), ("hbt_veb_rev_max_v", "it", 5)}
+
+
+def test_a_turn_within_the_slack_passes_and_past_it_fails():
+    def peak(turn):
+        return lambda vb, it: {0: 0.80, 5: 0.85, 10: 0.85 - turn, 15: 0.90}[vb]
+    assert stress.monotonic_misses(code_grid(peak(0.004))) == []
+    assert len(stress.monotonic_misses(code_grid(peak(0.02)))) == len(stress.GRID)
+
+
+def test_a_grid_with_a_hole_raises():
+    grid = code_grid(lambda vb, it: 0.5)
+    del grid[(15, 0)]
+    with pytest.raises(MeasureError):
+        stress.monotonic_misses(grid)
 
 
 @pytest.mark.parametrize("name, rule", [
@@ -200,3 +227,52 @@ def test_settle_line_names_a_run_still_rising():
     settled["hbt_veb_rev_max_v"] = (2.4e-3, None)
     assert stress.settle_line("vco_vb0", settled).endswith("+2.40 mV (hbt_veb_rev_max_v) over the last 2 ns, "
                                                             "still rising")
+
+
+# BASE BIAS SAG
+
+def sagging_base(sag, start=1.5):
+    """vbase that falls by `sag` over the first 4 ns and then ripples at 32 GHz about its new level."""
+    fall = sag * np.minimum(TIME / 4e-9, 1.0)
+    return {"time": TIME, "vbase": start - fall + 0.02 * np.sin(2 * np.pi * 2 * TANK * TIME)}
+
+
+@pytest.mark.parametrize("sag", [0.004, 0.012, -0.003])
+def test_sag_is_the_operating_point_less_the_late_mean(sag):
+    assert stress.base_sag(sagging_base(sag), 4 / TANK) == pytest.approx(sag, abs=2e-4)
+
+
+def test_sag_reads_the_last_window_and_not_the_fall():
+    wave = sagging_base(0.010)
+    assert stress.base_sag(wave, 4 / TANK) == pytest.approx(0.010, abs=2e-4)
+    assert stress.base_sag(wave, 11e-9) < 0.0095
+
+
+def test_sag_needs_vbase():
+    wave = sagging_base(0.01)
+    del wave["vbase"]
+    with pytest.raises(MeasureError):
+        stress.base_sag(wave, 4 / TANK)
+
+
+def test_sag_needs_points_in_its_window():
+    with pytest.raises(MeasureError):
+        stress.base_sag(sagging_base(0.01), 0.0)
+
+
+def metered(mean, ripple=40e-6):
+    wave = sagging_base(0.0)
+    wave["i(vbasemeter)"] = mean * np.minimum(TIME / 4e-9, 1.0) + ripple * np.sin(2 * np.pi * 2 * TANK * TIME)
+    return wave
+
+
+@pytest.mark.parametrize("mean", [25e-6, 60e-6])
+def test_base_current_is_the_late_mean(mean):
+    assert stress.base_current(metered(mean), 4 / TANK) == pytest.approx(mean, rel=0.01)
+
+
+def test_base_current_needs_its_meter():
+    wave = metered(25e-6)
+    del wave["i(vbasemeter)"]
+    with pytest.raises(MeasureError):
+        stress.base_current(wave, 4 / TANK)
