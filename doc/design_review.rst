@@ -424,13 +424,21 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R35
      - The bandgap core's thermal noise reaches the tank through vbase and vwell unfiltered.
      - high
-     - Not made yet. A low-pass of about 4 kHz on each, bypassed by a switch until the calibration ends.
-     - Not covered yet. noise-bias-core in ``signoff/pending``.
+     - A 4 kHz filter (2 Mohm of rhigh, 20 pF of cap_cmim) on the DAC's level for vbase and on vwell's set
+       point, each bypassed by a thick pMOS while the logic's quiet output is low (``spice/bias.sp``,
+       ``doc/notes/bias-vdd-referred-base.md``). Near the LiT limit the tail current's noise now sets most
+       of the bias share (``doc/notes/vco-lit-operating-point.md``).
+     - ``bias`` rows bias_code_step_error and bias_bypass_step; phase noise by source in ``model`` (bias
+       share in ``signoff/pending``, noise-bias-core).
    * - R36
      - The base-bias range runs past the LiT limit, and the reverse emitter-base rating is set by code 0 with the top tail code.
      - high
-     - Not made yet. The range ends near 0.45 V of forward collector-base bias, and AMP_MAX bounds the calibration.
-     - ``stress`` row stress_hbt_veb at fast and 125 C, 0.997 V against 1.0 V in the CI run of cc9c4b3 (schematic).
+     - The base-bias range is vdd less 0.54 to 0.24 V, placed from sweeps so that the phase-noise
+       minimum lies inside it with the junction 0.33 to 0.42 V forward (``doc/notes/vco-lit-operating-point.md``).
+       AMP_MAX (0x12) bounds the amplitude code that the calibration keeps. The stress bench runs the
+       corners of the base-bias and tail code space and a coarse grid between.
+     - ``stress`` rows on the 4 by 4 code grid at fast and 125 C, stress_monotonic; ``vcogain`` row
+       vco_pn_optimum_inside; the logic cases for AMP_MAX.
    * - R37
      - The predictor is linear in the base-bias code and cannot place an optimum inside the range.
      - high
@@ -439,8 +447,10 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R38
      - Supply pushing comes from the bias block's outputs and from slice 1's well on vdd.
      - medium
-     - Not made yet. A vdd-referred base bias, bias outputs with headroom at 1.71 V, and slice 1's well off vdd.
-     - ``vcogain`` row vco_pushing, in ``signoff/pending``.
+     - vbase is referred to vdd, the bias block's copies and vwell hold within 1 %/V and 0.02 V/V of vdd
+       (``doc/notes/bias-supply-rejection.md``), and slice 1's well is on vwell.
+     - ``bias`` supply rows; ``vcogain`` rows vco_pushing and vco_pushing_1mhz (in ``signoff/pending``
+       where missed).
    * - R39
      - The calibration's logic cases cannot see a broken stop.
      - high
@@ -492,21 +502,21 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R46
      - The benches run a base-bias code that the calibration never keeps, where the pair is current-limited.
      - high
-     - Not made yet. The codes come from one table of the optimum at each corner.
-     - Not covered yet.
+     - One table of operating codes (``model/operating_codes.csv``) that every bench reads, with each
+       corner's base-bias code of lowest phase noise and its tail code.
+     - ``vcogain`` rows vco_pn_optimum_inside and vco_pn_table_code at every corner; ``tests/test_codes.py``.
    * - R47
      - Slice 1's well and the clamps' bulks sit on vdd, which sets most of the supply pushing.
      - medium
-     - Not made yet. The feed and the bulks move to vwell.
-     - ``vcogain`` row vco_pushing, in ``signoff/pending``.
+     - Slice 1's well feed and every clamp's bulk are on vwell, in the schematic and the drawn core.
+     - ``vcogain`` rows vco_pushing and vco_kv_span; the drawn core's LVS.
    * - R48
      - The reverse emitter-base rating was read at 3 ns while it still rose (0.930 V, 0.984 V at 20 ns).
      - high
      - Every stress run lasts until its rated peaks have settled and prints its drift; a run still
-       drifting fails (``model/ratings.py``, ``benches/stress.py``). The vbase buffer's sourcing of the
-       base current is not changed yet.
-     - ``tests/test_stress_settle.py``; the ``stress`` rows and their printed drift at fast and 125 C
-       (reverse emitter-base 0.924 V settled, largest drift 0.89 mV in 2 ns, CI run of 5d52788).
+       drifting fails. The vbase buffer is a follower with a pMOS output, which sources the base current.
+     - ``tests/test_stress_settle.py``; the ``stress`` rows, their printed drift, and vbase_sag (the DC
+       drop under twice the largest base current of the code grid).
    * - R49
      - The decks that set the band plan left out the VCO's wire loads.
      - medium
@@ -520,9 +530,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R50
      - bandwidth, met on the schematic, was moved to pending when the extracted core read 2.79 MHz at fast.
      - high
-     - With the pumps at code 3 the model bench reads 3.35 to 6.39, 3.63 to 6.12 and 3.03 to 6.43 MHz at
-       typ, slow and fast (CI run of 5d52788, extracted core). The loop is not yet sized from the
-       codes that the calibration keeps, and the logic does not set the pump code from the band.
+     - Met again at the operating table's codes with the restaggered slices, without a per-band pump code:
+       3.05 to 6.94, 3.03 to 5.71 and 3.34 to 7.23 MHz, peaking 1.15, 0.99 and 1.28 dB (CI run of e8774dc).
      - ``model`` rows bandwidth and peaking at every corner.
    * - R51
      - The logic's power is mostly its clock tree and hold buffers.
@@ -547,8 +556,9 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R55
      - The VCO moves with vddl at the lock point.
      - medium
-     - Not made yet.
-     - Not covered yet.
+     - vddl's pushing is measured beside vdd's. Its path is the core's own vddl pin (the bank drivers),
+       as the bias outputs take under 1e-4 V/V from vddl. The path is not removed yet.
+     - ``vcogain`` row vco_pushing (worst of vdd and vddl), in ``signoff/pending``.
    * - R56
      - The calibration stops at the first code that meets the target, so it never finds an interior optimum.
      - high
@@ -557,8 +567,11 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R57
      - After a loss of lock the calibration would run with the base-bias filter in circuit.
      - high
-     - Not made yet (the filter is not built).
-     - Not covered yet.
+     - The logic's quiet output is low in the preset, search, calibration and fault states, after every
+       restart, and for 1 us after a VBIAS write or a move of the code (``rtl/seq.sv``).
+     - Logic cases: cold start, loss of lock at a non-zero code, VBIAS writes while locked and in manual
+       mode; the plant refuses a code moved with the filters in; ``bias`` row bias_code_step_error and its
+       planted fault.
    * - R58
      - Gating the host registers by lock state breaks the host port.
      - high
@@ -567,10 +580,13 @@ schematic unless a row names the model. Where a row is still missed, it stands i
    * - R59
      - The CI budget cannot close bench by bench as first written.
      - high
-     - Partly made, as R44. The stress bench's settled runs are budgeted from their measured settling.
-     - The README's cost table.
+     - The stress bench runs the corners of the base-bias and tail code space and a coarse grid between
+       (16 VCO runs, as many as the base-bias sweep it replaced), each run as long as its tail code's peaks
+       take to settle; the README's cost table records each bench.
+     - The README's cost table; stress_runs and stress_monotonic.
    * - R60
      - A filtered vbase returned to ground would stop following vdd above its corner.
      - medium
-     - Not made yet (the filter is not built).
-     - Not covered yet.
+     - vbase's filter capacitor and a 10 pF output capacitor return to vdd; vwell's filter returns to vss.
+     - ``bias`` row bias_base_supply; ``vcogain`` row vco_pushing_1mhz, an estimate from the AC transfer
+       and the DC sensitivities.

@@ -36,12 +36,13 @@ in the CI run of c92d1e0), and on the extracted core its pole reads 110.0 MHz at
 run of 5d898d7).
 
 The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-coupled to the collectors and
-biased at five levels, slice 1 from vdd, slice 2 from vwell, a 1.65 V reference of the bias block, and
-slices 3 to 5 from a ladder on vwell. Their gates share one node fed from vctrl, so their capacitance steps
+biased at five levels, slices 1 and 2 from vwell, a 1.65 V reference of the bias block, and slices 3 to 5
+from a ladder on vwell, so none hangs on vdd. Their gates share one node fed from vctrl, so their capacitance steps
 are staggered over the 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC
-filter with a pole near 260 kHz, and the logic runs it at tail code 5, where the drawn core swings 0.81 to
-0.89 V differential peak over the corners at the centre band (`tank` of the drawn core's configuration on
-3485c6e, extracted, without the route estimates below). The frequency rises with vc. Raising the band code
+filter with a pole near 260 kHz. The VCO runs at the codes of one operating table: tail code 8 (10 at
+slow) and the base-bias code of lowest phase noise at 10 MHz, where the pair's collector-base junction
+peaks 0.33 to 0.42 V forward (hand sweeps on the extracted core, `doc/notes/vco-lit-operating-point.md`).
+The base bias is referred to vdd, so that junction's bias does not follow the supply. The frequency rises with vc. Raising the band code
 switches in more of the bank (17 fF units), so the frequency falls as the band rises. The tank coil and the
 collector choke (4 nH differential) are pi models outside the drawn core. The routes from the core to the
 coil, to divq and the choke, and to the peak detector's taps are not drawn yet. Their estimated capacitance
@@ -58,7 +59,8 @@ the VCO carries it.
 | refin | input | reference, 0.4 to 1.2 Vpp from 50 ohm, 487.5 to 512.5 MHz |
 | en | input | bias enable |
 | band[3:0] | input | capacitor-bank code |
-| vb[3:0] | input | base bias, vbase = 1.14 + 0.03 vb V |
+| vb[3:0] | input | base bias, vbase = vdd - 0.54 + 0.02 vb V |
+| quiet | input | high puts the base-bias and well filters in circuit, low closes their bypass |
 | it[3:0] | input | tail current, (80 + 10 it) uA mirrored x48 |
 | icp[1:0] | input | pump trim, 0.5, 0.75, 1.0 and 1.25 of nominal (code 2 is nominal) |
 | cpen | input | pump enable |
@@ -168,7 +170,7 @@ addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
 | 0x01 | STATUS | r, any write clears the loss count | bits 3:0 state, 4 lock, 5 cal_fail, 6 refok, 7 reference lost, 15:8 loss-of-lock count (saturates at 255) | state 0, lock 0, cal_fail 0, count 0 |
 | 0x02 | BAND | rw | bits 3:0 band in use, bit 15 override enable | 8 |
 | 0x03 | VBIAS | rw | bits 3:0 base-bias code in use, bit 15 override enable | 8 |
-| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 5 |
+| 0x04 | ITAIL | rw | bits 3:0 tail code in use, bit 15 override enable | 8 |
 | 0x05 | ICP | rw | bits 1:0 pump code in use, bit 15 override enable | 3 |
 | 0x06 | THR | rw | bits 4:0 threshold code in use, bit 15 override enable | 0 |
 | 0x07 | PN_TARGET | rw | bits 15:0 phase-noise target, signed, 1/128 dB (dBc/Hz at 1 MHz) | -11430 (-89.30 dBc/Hz) |
@@ -182,6 +184,7 @@ addresses read 0 and ignore writes. The map below follows `rtl/regs.sv`.
 | 0x0f | COUNT | r | bits 9:0 last count of the counter | 0 |
 | 0x10 | LOCK_CFG | rw | bits 2:0 lock tolerance, 5:3 loss threshold, 9:6 re-check tolerance (all in counts), 13:10 flag period (cycles, values under 4 act as 4), 15:14 lock windows | 0xa0d1 |
 | 0x11 | WINDOW | r, any write clears bits 15:8 | bits 7:0 logic cycles from start to the synchronised done in the last window (255 when done never came), 8 early, 9 late, 10 no done, 11 count fault, 15:12 retried windows (saturates at 15) | 0 |
+| 0x12 | AMP_MAX | rw | bits 4:0 largest amplitude code that the calibration may keep | 31 |
 
 The reset values of PN_TARGET and COEF0 to COEF4 are PN_TARGET_FIT and PN_COEF0 to PN_COEF4 of
 `rtl/pn_coef_pkg.sv`, which `make fit` writes (see Calibration). The reset value of LOCK_CFG sets a lock
@@ -310,59 +313,65 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 
 ## Results
 
-Every row comes from `signoff run` in `.ci/run` on a clean clone of commit 5d52788 (2026-12-23, 8 cores,
-nothing else running), unless it names another run. Every figure that involves the VCO comes from the drawn
-core's extraction with its route estimates, the pumps at code 3 and the 0.381 nH coil; the other blocks are
-schematics. Limits are the specification's, and rows marked own are the project's. The margin is the
+Every row comes from `signoff run` in `.ci/run` on a clean clone of commit e8774dc (2026-12-23, 8 cores,
+nothing else running), unless it names another run. That run ended before the drawn core's configuration,
+because its stress runs stopped before their peaks settled, so the stress rows come from the stress bench
+alone on 0f58f0c and the drawn core's rows from `signoff run signoff/vco_core.toml` by hand on d602ea7.
+Every figure that involves the VCO comes from the drawn core's extraction with its route estimates, at the
+operating table's codes (vb 8, 13 and 5, tail code 8), the pumps at code 3 and the 0.381 nH coil; the other
+blocks are schematics. Limits are the specification's, and rows marked own are the project's. The margin is the
 distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
 Every missed row stands in `signoff/pending` with its best figure.
 
 | figure | limit | typ | slow | fast | margin, worst corner | run, source |
 |---|---|---|---|---|---|---|
-| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.85 to 17.10 / 14.75 to 16.93 GHz | 14.27 to 16.66 / 14.15 to 16.51 GHz | 15.50 to 17.57 / 15.42 to 17.43 GHz | 96 MHz (fast, -40 C, lowest), 108 MHz (slow, 125 C, highest) | `vco`, extracted core |
-| smallest band overlap at -40 / 125 C | at least 1 MHz | 214 / 161 MHz | 248 / 223 MHz | 161 / 116 MHz | 115 MHz (fast, 125 C) | `vco`, extracted core |
-| span of local K_v over the locking range (own) | at most 2 | 1.804 | 1.482 | 2.013 | missed by 0.013 (fast) | `vcogain`, extracted core |
-| reach over the window (own) | at least 2.5 band steps | 2.66 | 2.74 | 2.83 | 0.16 band steps (typ) | `vcogain`, extracted core |
-| control port pole (own) | at least 80 MHz | 110.0 MHz | 93.2 MHz | 129.9 MHz | 13.2 MHz (slow) | `vcogain`, AC run, extracted core |
-| pushing from vdd over K_v (own) | at most 0.1 | 0.670 | 0.283 | 0.821 | missed by 0.721 (fast) | `vcogain`, extracted core |
+| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.86 to 16.99 / 14.77 to 16.85 GHz | 14.29 to 16.61 / 14.17 to 16.43 GHz | 15.50 to 17.34 / 15.42 to 17.27 GHz | 98 MHz (fast, -40 C, lowest), 33 MHz (slow, 125 C, highest) | `vco`, extracted core |
+| smallest band overlap at -40 / 125 C | at least 1 MHz | 187 / 135 MHz | 211 / 181 MHz | 58 / 62 MHz | 57 MHz (fast, -40 C) | `vco`, extracted core |
+| span of local K_v over the locking range (own) | at most 2 | 1.933 | 1.578 | 1.996 | 0.004 (fast) | `vcogain`, extracted core |
+| reach over the window (own) | at least 2.5 band steps | 2.58 | 2.54 | 2.88 | 0.04 band steps (slow) | `vcogain`, extracted core |
+| control port pole (own) | at least 80 MHz | 110.2 MHz | 93.3 MHz | 130.9 MHz | 13.3 MHz (slow) | `vcogain`, AC run, extracted core |
+| pushing from vdd and vddl over K_v, worst of vc 0.4, 0.9, 1.4 V (own) | at most 0.1 | 0.113 | 0.123 | 0.155 | missed by 0.055 (fast) | `vcogain`, extracted core |
+| pushing with a 1 MHz ripple over K_v (own) | at most 0.1 | 0.256 | 0.199 | 0.433 | missed by 0.333 (fast) | `vcogain`, an estimate from the AC transfer and the DC sensitivities |
+| best base-bias code of phase noise at 10 MHz, and its distance from the table's (own) | 1 to 14, within 1 | 9, +1 | 13, 0 | 7, +2 | missed by 1 code (fast) | `vcogain`, the VCO's own noise from the ISF and `.noise` |
 | static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 7.00 ps | 11.96 ps | 11.61 ps | 18.04 ps (slow) | `pump`, schematic |
 | static phase error, 20 mismatch samples (own) | at most 30 ps | | 4.09 to 20.67 ps | | 9.33 ps (slow) | `pumpmm`, schematic |
 | up and dn width at zero error (own) | 100 to 150 ps at slow | | 129.7, 133.2 ps | | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
 | current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 4.60 nA | 13.68 nA | 6.83 nA | 36.32 nA (slow) | `pump`, schematic |
-| reference spur at 16 GHz | at most -40 dBc at slow | | -59.99 dBc | | 19.99 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core |
-| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.061 to 2.981 deg | | missed by 0.981 deg (1 of 20 samples over) | `quad`, extracted core |
-| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.90 to 51.10 % | | 0.90 % at both ends | `quad`, extracted core |
+| reference spur at 16 GHz | at most -40 dBc at slow | | -61.44 dBc | | 21.44 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core |
+| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.015 to 2.316 deg | | missed by 0.316 deg (2 of 20 samples over) | `quad`, extracted core |
+| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.13 to 51.87 % | | 0.13 % at both ends | `quad`, extracted core |
 | counter window and count at the crossings (own) | exactly 512 | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | met exactly | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.35 to 6.39 MHz | 3.63 to 6.12 MHz | 3.03 to 6.43 MHz | 0.03 MHz (fast, narrowest point) | `model`, closed form fitted to runs on the extracted core |
-| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.09 dB | 0.88 dB | 1.37 dB | 0.13 dB (fast) | `model`, closed form fitted to runs on the extracted core |
-| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.250 ps | 0.461 ps | 0.206 ps | 1.039 ps (slow), stretch met | `model`, an estimate from the ISF and `.noise`, extracted core |
-| cold start to lock | at most 30 us | 14.40 us | 15.79 us | 14.66 us | 14.21 us (slow) | `model`, logic RTL against the model fitted to runs on the extracted core |
-| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.487 V at 125 C | 0.136 / 0.813 V | `stress`, extracted core, settled peaks |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 2.239, 0.924, 1.415 V at 125 C | 1.561, 0.076, 0.185 V | `stress`, extracted core, settled peaks (largest drift 0.89 mV in the last 2 ns) |
+| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.05 to 6.94 MHz | 3.03 to 5.71 MHz | 3.34 to 7.23 MHz | 0.03 MHz (slow, narrowest point) | `model`, closed form fitted to runs on the extracted core |
+| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.99 dB | 1.28 dB | 0.22 dB (fast) | `model`, closed form fitted to runs on the extracted core |
+| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.369 ps | 0.483 ps | 0.535 ps | 0.965 ps (fast), stretch met | `model`, an estimate from the ISF and `.noise`, extracted core |
+| cold start to lock | at most 30 us | 14.66 us | 15.79 us | 15.79 us | 14.21 us (slow) | `model`, logic RTL against the model fitted to runs on the extracted core |
+| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.072 V at 125 C | 0.136 / 1.228 V | `stress` alone on 0f58f0c, extracted core, settled peaks over the 4 by 4 code grid |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 1.830, 0.749, 1.298 V at 125 C | 1.970, 0.251, 0.302 V | `stress` alone on 0f58f0c, extracted core, settled peaks (largest drift 1.51 mV in the last 2 ns) |
+| vbase's DC drop under twice the largest base current (own) | at most 10 mV at fast, 125 C | | | 4.11 mV | 5.89 mV | `stress` alone on 0f58f0c |
 | largest thin MOS voltage in the pump with vc and vi at a rail (own) | at most 1.65 V at fast, 125 C | | | 1.510 V at 125 C | 0.140 V | `cpstress`, schematic |
-| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, -2.17 ps | 1, 14.66 ps | 1, 3.33 ps | 15.34 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid |
+| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, -0.98 ps | 1, 16.00 ps | 1, 5.38 ps | 14.00 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid |
 | ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.3 and -40.6 ps) | 1 (320 and 320 edges, +39.7 and -40.1 ps) | 1 (319 and 320 edges, +38.9 and -41.2 ps) | met at every corner | `lock`, whole deck with the counter's input load, extracted core |
-| model against the settling runs, largest difference | at most 20 % | 3.4 % | 6.0 % | 4.7 % | 14.0 % (slow) | `lock`, model from the charge table against the settling runs |
-| power, both supplies, all lane loads | at most 60 mW at typ | 54.57 mW | not run | not run | 5.43 mW (typ, the only corner judged) | `lock`, whole deck at typ |
-| band found at 16 GHz, K_v there | | 6, 381 MHz/V | 2, 448 MHz/V | 12, 326 MHz/V | no limit | `lock`, band search and VCO fit, extracted core |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 23, 0 | | | met, 18 cases above the least | `logic`, RTL in Icarus |
+| model against the settling runs, largest difference | at most 20 % | | 7 % at worst (slow) | | 13 % (slow) | `lock`, model from the charge table against the settling runs |
+| power, both supplies, all lane loads | at most 60 mW at typ | 57.93 mW | not run | not run | 2.07 mW (typ, the only corner judged) | `lock`, whole deck at typ |
+| operating codes, vb and tail | | 8, 8 | 13, 8 | 5, 8 | no limit | `model/operating_codes.csv` |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 30, 0 | | | met, 25 cases above the least | `logic`, RTL in Icarus |
 | logic through the kit's OpenROAD flow with the design's own track and global-route scripts, route violations and errors of the kit's DRC deck without its density rules | 0, 0 | 0, 0 | | | met | `flow` |
-| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 7.487 / 0.493 ns at slow, 11.30 / 0.077 ns at fast | | | 0.077 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
-| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 5.04 mW | | | missed by 4.54 mW | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 59.61 mW | | | 0.39 mW | goal power_with_logic_mw, 54.57 mW of `lock` and 5.04 mW of `flow` |
+| setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 5.885 / 0.488 ns at slow, 11.28 / 0.081 ns at fast | | | 0.081 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
+| logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.71 mW | | | missed by 4.21 mW | `flow`, OpenSTA estimate |
+| power with the logic added | at most 60 mW at typ | 62.64 mW | | | missed by 2.64 mW | goal power_with_logic_mw, 57.93 mW of `lock` and 4.71 mW of `flow` |
 | drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
 | drawn VCO core, LVS of the extraction against the core's schematic | match | passed | | | met | `signoff run signoff/vco_core.toml` |
-| drawn VCO core at the centre band, vc 0.9 V (own) | frequency 15.6 to 16.4 GHz | 15.947 GHz (band 6) | 15.930 GHz (band 2) | 16.023 GHz (band 11) | 0.330 GHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout with the route estimates |
+| drawn VCO core at the centre band, vc 0.9 V (own) | frequency 15.6 to 16.4 GHz | | 15.83 GHz at worst | | 0.23 GHz | `tank` of `signoff/vco_core.toml` by hand on d602ea7, extracted layout with the route estimates |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists. Near lock the pumps' gains are about 2.5 times their nominal currents (250 uA and 25 uA at
 code 3), and the filter is sized for that gain. The jitter estimate counts the dividers' latches, the TSPC
-divider and the PFD's paths, and the bias block's noise sets most of it (0.192, 0.390 and 0.179 ps at typ,
+divider and the PFD's paths, and the bias block's noise sets most of it (0.336, 0.423 and 0.523 ps at typ,
 slow and fast). Every CI run on the extracted core before commit 3646dbc printed a jitter that does not hold
 (1.377, 1.339 and 0.385 ps in the CI run of 3485c6e), because the base-bias pushing run moved the tail code
-as well; each pushing run now moves one code from the base run's codes (vb 8, tail 5) and is compared with
-the period run at those codes. The stress rows come from runs that last until their rated peaks settle,
-23 to 58 ns for the VCO runs (`doc/notes/stress-settled-peaks.md`).
+as well; each pushing run now moves one code from the base run's codes (the operating table's) and is
+compared with the period run at those codes. The stress rows come from runs that last until their rated
+peaks settle, on a 4 by 4 grid of base-bias and tail codes (`doc/notes/stress-settled-peaks.md`).
 
 The settling runs have the behavioural oscillator and divider of the bench aid, fitted at the corner to the
 loaded VCO on the extracted core and presenting its control port, with the bias, reference buffer, PFD, pumps
@@ -439,32 +448,27 @@ the drawn layout, not a simulation.
 
 ## Known limits of this release
 
-- The logic takes 5.04 mW at 10 % input activity against its 0.5 mW budget line (CI run of 5d52788) and 2.79 mW
-  with none (CI run of a4067d8), nearly all of it in its clock tree and flip-flops, because it has no clock
-  gating (`doc/blocks/flow.md`). With it the IP draws 59.61 mW at typ, 0.39 mW under the 60 mW limit.
+- The logic takes 4.71 mW at 10 % input activity against its 0.5 mW budget line (CI run of e8774dc), nearly
+  all of it in its clock tree and flip-flops, because it has no clock gating (`doc/blocks/flow.md`). With it
+  the IP draws 62.64 mW at typ, over the 60 mW limit, since tail code 8 takes the analog part from 54.57 to
+  57.93 mW.
 - The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
-- Quadrature error reaches 2.981 deg in 1 of 20 mismatch samples at slow on the extracted core (CI run of 5d52788,
-  `doc/notes/divq-quadrature-mismatch.md`).
-- The VCO's pushing from vdd is 0.670, 0.283 and 0.821 of K_v at typ, slow and fast on the extracted core
-  (CI run of 5d52788), above the tenth we aim at. Slice 1's well stays on vdd, and the pair's
-  collector-base capacitance follows vdd (`doc/notes/vco-well-reference-top.md`).
-- The span of local K_v over the locking range at fast is 2.013 against the project's 2 (CI run of 5d52788), since the
-  route estimates deepened the dip between slices 2 and 1 (`doc/notes/vco-band-plan-routes.md`). The
-  closed-loop bandwidth at fast is 3.03 MHz at its narrowest point, 1 % inside the limit, with the pumps at
-  code 3 (`doc/notes/loop-pump-code-routes.md`).
+- Quadrature error reaches 2.316 deg in 2 of 20 mismatch samples at slow on the extracted core (CI run of
+  e8774dc, `doc/notes/divq-quadrature-mismatch.md`).
+- The VCO's pushing is 0.113, 0.123 and 0.155 of K_v at typ, slow and fast, the worst of vdd and vddl at vc
+  0.4, 0.9 and 1.4 V (CI run of e8774dc), above the tenth we aim at. vddl reaches the tank through the
+  bank switches' gate drivers, and at 1 MHz the tail gate and vwell pass vdd's ripple (an estimate from the
+  AC transfer, 0.199 to 0.433 of K_v).
+- At fast the phase-noise curve against the base-bias code is within 0.08 dB from code 4 to 7, so its best
+  code (7 in the CI run of e8774dc) lies two codes from the table's 5, which keeps the K_v span under 2.
 - Near lock the pumps' gains are about 2.5 times their nominal currents, because the up current
   follows its gate about 150 ps late, longer than the PFD's reset pulse. The filter is sized for the gain
   near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
   (`doc/notes/model-small-signal-gain.md`).
-- The reverse emitter-base voltage at fast and 125 C settles at 0.924 V against the 1.0 V rating on the
-  extracted core (CI run of 5d52788), at base-bias code 0, because vbase sags under the pair's base current for 18 to
-  48 ns after start-up (`doc/notes/stress-settled-peaks.md`).
-- On the schematic core the bias block's noise set the VCO's phase noise near 1 MHz: bias and DACs gave
-  481, 659 and 511 fs of jitter at typ, slow and fast in the model bench of the CI run of a4067d8, against
-  a 60 fs line in the budget (an estimate from the ISF and `.noise`). It rises steeply with the base-bias
-  code near the LiT limit, so the predictor's lowest prediction lies at vb 0
-  (`doc/notes/noise-bias-pushing.md`). On the extracted core the bias block gives 192, 390 and 179 fs
-  (CI run of 5d52788, an estimate from the ISF and `.noise`).
+- The bias block's share of the jitter is 0.336, 0.423 and 0.523 ps at typ, slow and fast (model bench in
+  the CI run of e8774dc, an estimate from the ISF and `.noise`), against a 60 fs line in the budget. At the
+  LiT optimum the frequency moves with the tail current, and the bandgap core's noise reaches the tail
+  through the VCO's 260 kHz tail filter (`doc/notes/vco-lit-operating-point.md`).
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
   drive timing, the PFD's upb and dnb paths and the counter's clock inputs (`doc/blocks/noise.md`).
 - The routes from the drawn VCO core to the coil, the choke, divq and the peak detector are not drawn, and

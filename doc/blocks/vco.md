@@ -16,11 +16,25 @@ about 1.04 V at typ on the top codes, where its growth stops, and the VCO's own 
 lowest point inside the base-bias range (see Amplitude against base bias, and the phase-noise table in
 `doc/blocks/noise.md`).
 
-The logic runs the tail at its reset code, 5, where the extracted core swings 0.81 to 0.89 V at the three
-corners in the band nearest 16 GHz (vc 0.9 V, base bias 1.29 V). At code 7 it reached 1.0 V at typ, but at
-fast its collector-base junction conducted (`doc/notes/vco-tail-code-lit.md`). K_v falls as the swing grows,
-so the band plan, K_v and the loop are all taken at that code. The logic does not yet move the code with
-the corner.
+The VCO runs at the codes of the operating table (`model/operating_codes.csv`), which every bench reads:
+tail code 8 and a base-bias code within one of the lowest phase noise at 10 MHz in the band nearest 16 GHz
+(8, 13 and 5 at typ, slow and fast).
+The base bias is referred to vdd (vbase = vdd - 0.54 V + 20 mV a code), so the pair's collector-base
+bias stays with its collectors. We placed the range from hand sweeps of vbase held below vdd on the
+extracted core (the VCO's own noise from the ISF and `.noise`, band nearest 16 GHz, vc 0.9 V):
+
+| corner, tail code | vdd - vbase at the optimum | swing there | collector-base peak | phase noise at 10 MHz |
+|---|---|---|---|---|
+| typ, 8 | 0.375 V | 1.01 V | +0.39 V | -129.7 dBc/Hz |
+| slow, 8 | 0.27 V | 0.84 V | +0.36 V | -126.2 dBc/Hz |
+| slow, 11 | 0.42 V | 0.97 V | +0.34 V | -127.5 dBc/Hz |
+| fast, 8 | 0.44 V | 1.15 V | +0.42 V | -132.3 dBc/Hz |
+
+The minimum is interior at tail codes 8 and 11 at every corner, with the junction 0.33 to 0.42 V forward
+there, while at codes 3 and 5 the noise still falls at the top of the range. The curve is steeper toward
+small vdd - vbase, where the junction conducts and the swing stops growing. At slow, code 8 puts the
+optimum near the top of the range, and the table keeps code 13 there. The vcogain bench prints the curve
+against the code at each corner and its best code (rows vco_pn_optimum_inside and vco_pn_table_code).
 
 | port | direction | level |
 |---|---|---|
@@ -29,8 +43,8 @@ the corner.
 | tp, tn | tank | bases, DC = vbase |
 | cp, cn | output | collectors, DC = vdd less about 10 mV |
 | vctrl | input | 0.4 to 1.4 V, frequency rises with it |
-| vbase | input | coil centre tap, 1.14 to 1.59 V, not used inside vco_core |
-| itail | input | current in, 130 uA at the reset tail code 5 gives a 6.2 mA tail |
+| vbase | input | coil centre tap, vdd less 0.24 to 0.54 V, not used inside vco_core |
+| itail | input | current in, 160 uA at tail code 8 gives a 7.7 mA tail |
 | vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
 
@@ -65,25 +79,28 @@ ground for the tank, and a 1.88 pF cap_cmim holds it for the common mode. A slic
 vctrl rises through its well level less about 0.5 V, so the wells' levels stagger the slices' steps
 across the window.
 
-Slices 2 to 5 take their wells from vwell, the bias block's 1.65 V reference, slice 2 directly and
-slices 3 to 5 from taps of a 40 kohm rppd ladder. Their steps therefore do not move with the supply.
-Slice 1 keeps its well on vdd. It makes the top of the window, its well must sit about 0.5 V above the
-top, and no reference reaches 1.8 V from a 1.71 V supply (`doc/notes/vco-well-reference-top.md`).
+Every slice takes its well from vwell, the bias block's 1.65 V reference, slices 1 and 2 directly and
+slices 3 to 5 from taps of a 40 kohm rppd ladder, so no step moves with the supply. No well can sit
+above vwell, so slices 1 and 2 make the top of the window from the upper tail of their step, and their
+coupling caps are about 13 times their capacitance instead of 4, which lets the well swing with nearly
+the whole collector swing and stretches that step up to 1.4 V (`doc/notes/vco-slice-restagger.md`).
 
-| slice | fingers a side (W/L) | well level | coupling cap | well feed | step at typ |
-|---|---|---|---|---|---|
-| 1 | 67 (2/0.13 um) | vdd | 1.15 pF | 200 kohm rhigh, clamped | 1.3 V |
-| 2 | 42 (2/0.13 um) | vwell (1.65 V) | 0.72 pF | 200 kohm rhigh, clamped | 1.15 V |
-| 3 | 10 (2/0.3 um) | 0.84 vwell (1.39 V) | 0.30 pF | 200 kohm rhigh, clamped | 0.9 V |
-| 4 | 13 (2/0.3 um) | 0.718 vwell (1.18 V) | 0.39 pF | 50 kohm rppd | 0.7 V |
-| 5 | 12 (2/0.3 um) | 0.545 vwell (0.90 V) | 0.36 pF | 50 kohm rppd | 0.4 V |
+| slice | fingers a side (W/L) | well level | coupling cap | well feed |
+|---|---|---|---|---|
+| 1 | 64 (2/0.13 um) | vwell (1.65 V) | 2.46 pF | 200 kohm rhigh, clamped |
+| 2 | 41 (2/0.13 um) | vwell (1.65 V) | 1.56 pF | 200 kohm rhigh, clamped |
+| 3 | 10 (2/0.3 um) | 0.785 vwell (1.30 V) | 0.30 pF | 200 kohm rhigh, clamped |
+| 4 | 10 (2/0.3 um) | 0.670 vwell (1.11 V) | 0.30 pF | 50 kohm rppd |
+| 5 | 10 (2/0.3 um) | 0.530 vwell (0.87 V) | 0.30 pF | 50 kohm rppd |
 
-Slices 2 to 4 were restaggered for the extracted core, whose sharper steps left K_v spans of 2.2 and 2.5
-at slow and fast (`doc/notes/vco-kv-span-extracted.md`). The ladder's first tap now feeds no slice and
-stays as the divider's upper step.
+Slice 1's well was on vdd until it set most of the supply pushing: 0.894 of K_v at fast, tail code 5,
+with the vdd-referred base bias of be720a2, against 0.011 with only its well and its clamps' bulks moved
+to vwell (vcogain at fast by hand on both trees). With both top slices on vwell, the 1.3 to 1.4 V step fell to 220 to 250 MHz/V and the span
+passed 2 at typ and slow, which the larger coupling caps, the lower taps and the smaller lower slices
+restored. The ladder's first tap feeds no slice and stays as the divider's upper step.
 
-The two upper slices use the 0.13 um length for its Q above 20 and the sharp upper edge of its step, which slice 1
-needs to reach the top of the window at slow, where vdd is 1.71 V. The lower slices use L = 0.3 um, whose
+The two upper slices use the 0.13 um length for its Q above 20 and the longest tail of its step toward zero
+gate-to-well voltage, which the top of the window rests on. The lower slices use L = 0.3 um, whose
 capacitance moves 2.3 to 1 over a wider step, so they add less fixed capacitance.
 
 A thin-oxide gate at vctrl sees its well level less vctrl. For slices 1 to 3 that would exceed 1.65 V with
@@ -95,7 +112,7 @@ codes (vbase 1.5 V, 230 uA, band 0) the largest thin-oxide gate-to-well voltage 
 vc at 0 V. That run predates the x48 tail and the base-bias floor of 1.14 V (the strongest codes now give 1.59 V and about 11 mA). `benches/stress.py` runs the same cases on the loaded VCO, and it was not run here.
 
 Each well has an estimated 0.8 fF a finger of n-well to substrate capacitance, in `vco.sp` (see Layout, Checks). The ladder draws 41 uA
-from vwell. The clamps of slices 2 and 3 have their bulks on vwell, and slice 1's on vdd.
+from vwell. The clamps of slices 1 to 3 have their bulks on vwell.
 
 ## Control port
 
