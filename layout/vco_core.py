@@ -212,6 +212,20 @@ def resistor(name, kind, w, l, bottom, top_net, bottom_dir="down", top_dir="up")
     return item
 
 
+def resistor_chain(name, kind, w, l, pieces, pitch, bottom, top_net):
+    # pieces side by side, joined at alternate ends by Metal1 straps; an odd count ends at the top
+    item = Item(name)
+    device = pcell(kind, w=um(w), l=um(l), b="0")
+    for i in range(pieces):
+        item.add(device, i * pitch)
+    for i in range(pieces - 1):
+        y = l + 0.28 if i % 2 == 0 else -0.28
+        box(item.cell, "M1", i * pitch + 0.02, y - 0.13, (i + 1) * pitch + w - 0.02, y + 0.13)
+    item.pin(bottom, w / 2, -0.28, "M1", "down")
+    item.pin(top_net, (pieces - 1) * pitch + w / 2, l + 0.28, "M1", "up")
+    return item
+
+
 def capacitor(name, w, l, top_net, bottom, top_at=0.5, bottom_at=0.5, top_down=False):
     # the top plate leaves on a TopMetal1 tab beyond the Metal5 plate, the bottom plate on the other side
     item = Item(name)
@@ -354,11 +368,14 @@ for k, (count, l, kind, length, feed, clamp_bulk) in enumerate(slices, 1):
         varactor_left.append(clamp("mc%d" % k, well, "gate", "vss", clamp_bulk, well_dir="down", other_dir="up"))
 row([substrate_tap("tap_varactor", "vss")], varactor_left)
 
-# bias: tail filter, gate cap, ladder and its decoupling, top plates down to the varactor feeds
+# bias: tail filter and its bypass, gate cap, ladder and its decoupling, top plates down to the varactor feeds
 row([
     capacitor("ctf_a", 90, 45, "tailgate", "vss", top_down=True),
     capacitor("ctf_b", 90, 45, "tailgate", "vss", top_down=True),
-    resistor("rtf", "rppd", 0.5, 98.2, "tailgate", "itail"),
+    # a 2.7 um pitch keeps the ladder's stubs clear of the varactor row's
+    resistor_chain("rtf", "rhigh", 0.5, 36, 5, 2.7, "tailgate", "itail"),
+    nmos("mb", 10, 0.13, 2, "tailgate", "itail", "bypass", drain_up=True, gate_down=True),
+    inverter("ib", "quiet", "bypass", "vddl", "vss", a_dir="up", y_dir="down"),
     nmos("md", 8, 0.5, 2, "vss", "itail", "itail", drain_up=True, gate_at=0.0),
     substrate_tap("tap_bias"),
     capacitor("cg", 35.4, 35.4, "gate", "vss", top_down=True),
@@ -506,6 +523,9 @@ for (channel, net), y_track in tracks.items():
 
 half = max(abs(top.dbbox().left), abs(top.dbbox().right)) + 4.0
 spanning = sorted({net for (c, net) in tracks if sum(1 for (c2, n2) in tracks if n2 == net) > 1})
+
+# tailgate keeps the inner lane, beside its filter cap, with vss between it and every other spine
+spanning.sort(key=lambda net: (net != "tailgate", net != "vss"))
 assert not TANK & set(spanning), "a tank net spans channels: %s" % sorted(TANK & set(spanning))
 lane = {net: -half - 5.0 * i for i, net in enumerate(spanning)}
 
@@ -528,7 +548,7 @@ for net, x in lane.items():
 
 # PORTS
 
-PORTS = "vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0".split()
+PORTS = "vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet".split()
 stubs = 0
 for net in PORTS:
     found = [(c, n) for (c, n) in tracks if n == net]

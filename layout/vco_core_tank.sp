@@ -23,9 +23,12 @@ vbd2 band2 0 dc {1.2*(floor(band/4) - 2*floor(band/8))}
 vbd1 band1 0 dc {1.2*(floor(band/2) - 2*floor(band/4))}
 vbd0 band0 0 dc {1.2*(band - 2*floor(band/2))}
 
+* SEQUENCER
+vqt quiet 0 dc {vddl} ; quiet high, the tail filter in, as in lock
+
 * The vco level of vco.sp written out, its well and route estimates from vco.sp's own subcircuits.
 * Signoff refuses a deck that does not instance vco_core itself, so the level cannot be instanced whole.
-xcore vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco_core
+xcore vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet vco_core
 xtank tp tn vbase coil
 xfeed cp cn vdd choke
 xwells 0 xcore.well1p xcore.well1n xcore.well2p xcore.well2n xcore.well3p xcore.well3n

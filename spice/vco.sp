@@ -1,5 +1,5 @@
-.subckt vco vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0
-xcore vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco_core
+.subckt vco vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet
+xcore vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet vco_core
 xtank tp tn vbase coil
 xfeed cp cn vdd choke
 xwells vss xcore.well1p xcore.well1n xcore.well2p xcore.well2n xcore.well3p xcore.well3n

@@ -1,4 +1,4 @@
-.subckt vco_core vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0
+.subckt vco_core vdd vss vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet
 * The cell holds only what layout/vco_core.py draws. Every MOS line takes pre_layout=0, because the
 * drawn wiring is extracted, and the junction areas of the drawn devices (the kit's PCells share each
 * diffusion between two fingers, 0.19 um a side). The n-well junctions of the varactor slices, which the
@@ -15,11 +15,22 @@ xcd1 cp vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 xcd2 cn vss cap_cmim w=4u l=4u ; Cd, what the varactor coupling caps leave of it
 
 * TAIL MIRROR
-* The gate of the x48 copy sits behind a 260 kHz low pass, so the bias core's noise on itail stays
-* out of the tail. The base-bias steps of the calibration do not pass through it.
+* The gate of the x48 copy sits behind a low pass near 25 kHz, so that neither the bias core's noise on
+* itail nor the filter resistor's own noise reaches the tail in the loop's band. The base-bias steps of the
+* calibration do not pass through it. Its time constant is 6 to 8 us, so a switch shorts the resistor while
+* quiet is low (preset, band search, calibration, fault and the 63 cycles after each base-bias write or
+* code move), and the tail then follows itail within 1 us.
+* The x48 copy's gate current (0.2 to 1.1 nA) drops 0.2 to 0.55 mV across the resistor, so the tail current
+* falls by 0.1 to 0.5 % over some tens of us after quiet goes high.
 xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u pre_layout=0 ; 160 uA at low overdrive
-xrtf itail tailgate vss rppd w=0.5u l=98.2u ; 50 kohm
-xctf tailgate vss cap_cmim w=90u l=90u ; 12 pF, pole near 260 kHz
+xrtf1 itail filter1 vss rhigh w=0.5u l=36u ; five in series, 510 kohm at fast, each under the cap's height
+xrtf2 filter1 filter2 vss rhigh w=0.5u l=36u
+xrtf3 filter2 filter3 vss rhigh w=0.5u l=36u
+xrtf4 filter3 filter4 vss rhigh w=0.5u l=36u
+xrtf5 filter4 tailgate vss rhigh w=0.5u l=36u
+xctf tailgate vss cap_cmim w=90u l=90u ; 12 pF, pole 20 to 29 kHz
+xmb itail bypass tailgate vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u pre_layout=0 ; bypass, 4.8 kohm at vddl 1.08 V with both ends at 0.6 V, moves tailgate about 0.5 mV as it opens at fast
+xib bypass quiet vddl vss sg13g2_inv_1 ; minimum, as the bank drivers
 xmt tail tailgate vss vss sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.52p as=1.62p pd=8.76u ps=9.48u pre_layout=0 ; x48, 7.7 mA at it = 8, saturated at 0.3 V
 
 * VARACTORS
