@@ -109,17 +109,26 @@ xmr iref g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * TAIL CURRENT DAC
 * Switched units here and in the base bias DAC steer to ground when off rather than being cut off, so that no node floats and the operating point converges.
-xmtf itail g vdd vdd sg13_hv_pmos w=1u l=2u m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 uA floor
-xmt3 st3 g vdd vdd sg13_hv_pmos w=1u l=2u m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 uA
+* The units' gates sit on gt, g behind 200 kohm and 10 pF to vdd (80 kHz), so that the bandgap core's noise,
+* which the VCO's own 260 kHz tail filter passes in the loop's band, stays out of the tail current. Tail
+* steps switch units at the outputs and do not pass the filter. The bypass is closed while quiet is low, so
+* gt follows g at enable and after every restart. A slower pole would leave the tail current off its DC
+* value for tens of microseconds after a supply step, while the core's loop corrects g.
+xrtg g gt vss rhigh w=0.5u l=61.7u ; 200 kohm
+xctg gt vdd cap_cmim w=82u l=82u ; 10 pF to vdd, so the units' gates follow the supply as g does
+xstg g quiet_h gt vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass, small for a small step at gt when it opens
+xptg gt en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks gt at vdd when off, as g
+xmtf itail gt vdd vdd sg13_hv_pmos w=1u l=2u m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 uA floor
+xmt3 st3 gt vdd vdd sg13_hv_pmos w=1u l=2u m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 80 uA
 xst3o itail it3_hb st3 vdd sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to output
 xst3d vss it3_h st3 vdd sg13_hv_pmos w=20u l=0.5u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to ground
-xmt2 st2 g vdd vdd sg13_hv_pmos w=1u l=2u m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 40 uA
+xmt2 st2 gt vdd vdd sg13_hv_pmos w=1u l=2u m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 40 uA
 xst2o itail it2_hb st2 vdd sg13_hv_pmos w=20u l=0.5u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to output
 xst2d vss it2_h st2 vdd sg13_hv_pmos w=20u l=0.5u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to ground
-xmt1 st1 g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA
+xmt1 st1 gt vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 20 uA
 xst1o itail it1_hb st1 vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to output
 xst1d vss it1_h st1 vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; to ground
-xmt0 st0 g vdd vdd sg13_hv_pmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
+xmt0 st0 gt vdd vdd sg13_hv_pmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
 xst0o itail it0_hb st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to output
 xst0d vss it0_h st0 vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; to ground
 
@@ -158,13 +167,13 @@ xsbf vr quiet_h vf vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40
 * A follower with a pMOS output, so it sources the pair's base current at the top tail code. The nMOS
 * pair's common mode follows vdd with vbase, so it keeps its headroom at 1.71 V.
 xnt1 t1 nb vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA tail, slews the output gate at 7 V/us
-xn1a y1 vf t1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; non-inverting input
-xn1b d1 vbase t1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; inverting input
+xn1a y1 vf t1 vss sg13_hv_nmos w=40u l=1u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; non-inverting input, wide for the gm of weak inversion and a low input noise
+xn1b d1 vbase t1 vss sg13_hv_nmos w=40u l=1u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; inverting input, as xn1a
 xp1b d1 d1 vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror load
 xp1a y1 d1 vdd vdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror load
 xpo1 vbase y1 vdd vdd sg13_hv_pmos w=10u l=0.5u m=40 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; output, sources up to 0.5 mA
 xnb1 vbase nb vss vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA bleed keeps the output on
-xcc1 y1 z1 cap_cmim w=63u l=63u ; 6 pF Miller, for the 30 pF output
+xcc1 y1 z1 cap_cmim w=77u l=77u ; 9 pF Miller, for the 30 pF output and the wide pair's gm
 xrz1 z1 vbase vss rppd w=0.5u l=2u ; about 1 kohm, zero near the output pole
 xco1 vbase vdd cap_cmim w=141u l=141u ; 30 pF to vdd, carries the base current while the output slews at enable
 xpy1 y1 en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the output off when off
@@ -200,8 +209,8 @@ xrg2 fb2 vss vss rppd w=0.5u l=97u ; gain of 3
 * WELL REFERENCE
 * 1.65 V for the VCO's varactor ladder, so that the varactor steps do not follow vdd. The ladder moves
 * the VCO by about 350 MHz/V, so the set point is filtered at 4 kHz while quiet is high, the amplifier's
-* tail runs at 20 uA for a low input noise, and a cap across the upper divider brings the gain to 1 above
-* 320 kHz. The output is a pMOS that the amplifier drives into triode at 1.71 V, where a fixed pull-up
+* tail runs at 20 uA for a low input noise behind its own filter, and a cap across the upper divider brings
+* the gain to 1 above 160 kHz. The output is a pMOS that the amplifier drives into triode at 1.71 V, where a fixed pull-up
 * would leave vwell following the supply.
 * The set point sits at 1.1 V with a gain of 1.5, so that the amplifier has an nMOS pair and a pMOS mirror
 * load. Its output then rests at vdd less a pMOS gate voltage and follows vdd without an input error,
@@ -215,7 +224,11 @@ xcwf vwf vss cap_cmim w=115u l=115u ; 20 pF
 xswf vw quiet_h vwf vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; bypass, wide for the 1.1 V level
 xswn vw quiet_hb vwf vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass below 0.6 V, where the pMOS is off
 
-xnt3 t3 nb vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA tail
+* The amplifier's tail takes nb through its own 160 kHz low pass: the pair passes part of its tail
+* current's noise to the single-ended output, and nb carries the core's.
+xrn3 nb nbw vss rhigh w=0.5u l=61.7u ; 200 kohm
+xcn3 nbw vss cap_cmim w=58u l=58u ; 5 pF, settles in a microsecond at enable
+xnt3 t3 nbw vss vss sg13_hv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA tail; more leaves the output too little gain at 1.71 V
 xn3a d3 fb3 t3 vss sg13_hv_nmos w=40u l=4u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; inverting input
 xn3b x3 vwf t3 vss sg13_hv_nmos w=40u l=4u m=2 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; non-inverting input
 xp3a d3 d3 vdd vdd sg13_hv_pmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; mirror load, long for the gain that the output's triode asks
@@ -226,7 +239,7 @@ xpx3 x3 en_h vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xcc3 x3 z3 cap_cmim w=26u l=26u ; 1 pF Miller
 xrz3 z3 vwell vss rppd w=0.5u l=6u ; zero near the output pole
 xrf5 vwell fb3 vss rppd w=0.5u l=97u ; gain of 1.5
-xcf3 vwell fb3 cap_cmim w=82u l=82u ; 10 pF, gain near 1 above 320 kHz so the divider's noise is not raised
+xcf3 vwell fb3 cap_cmim w=115u l=115u ; 20 pF, gain near 1 above 160 kHz so the divider's noise is not raised
 xrf6 fb3 fm3 vss rppd w=0.5u l=97u ; gain of 1.5
 xrg3 fm3 vss vss rppd w=0.5u l=97u ; gain of 1.5
 
