@@ -35,7 +35,13 @@ xbias vdd 0 vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 quiet vbase itail iref vpre 
 vpair vpair 0 {vdd}
 vmt itail itail_m 0
 xtail itail_m itail_m 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u
-xtailr itail_m tailgate 0 rppd w=0.5u l=98.2u
+xtailr1 itail_m filter1 0 rhigh w=0.5u l=36u
+xtailr2 filter1 filter2 0 rhigh w=0.5u l=36u
+xtailr3 filter2 filter3 0 rhigh w=0.5u l=36u
+xtailr4 filter3 filter4 0 rhigh w=0.5u l=36u
+xtailr5 filter4 tailgate 0 rhigh w=0.5u l=36u
+xtailb itail_m tail_bypass tailgate 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xtaili tail_bypass quiet vddl 0 sg13g2_inv_1
 xtailc tailgate 0 cap_cmim w=90u l=90u
 xmirror tail tailgate 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u
 xpair1 vpair vbase tail 0 npn13G2 Nx=4

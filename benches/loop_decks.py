@@ -174,7 +174,7 @@ class Bench:
 
     def vco_instance(self, pins):
         band = " ".join(pins[f"band{i}"] for i in (3, 2, 1, 0))
-        return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {band} vco"
+        return f"xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {band} high vco"  # quiet high, as the bias block's
 
     def reference(self, delay, stop, reset_pulse=True, shifts=()):
         """500 MHz square reference through 50 ohm with 30 ps edges, first rising edge at `delay`.

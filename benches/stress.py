@@ -197,7 +197,7 @@ rcontrol vcsrc vc 100
         enable = "high" if ramp else "en"
         body = f"""{codes}
 {self.bias_line(pins, enable, quiet='low')}
-xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} vco
+xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell {' '.join(pins[f'band{i}'] for i in (3, 2, 1, 0))} low vco
 xpkdet vdd 0 vddl tp tn {' '.join(pins[f'thr{i}'] for i in (4, 3, 2, 1, 0))} low cmp pkdet
 xiref iref iref 0 0 sg13_lv_nmos w=2u l=1u ; stands for the pump's reference input
 xdivp cp 0 cap_cmim w=8u l=8u ; estimate of the divq clock input

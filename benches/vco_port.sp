@@ -17,7 +17,8 @@ vbd2 band2 0 dc {1.2*(floor(band/4) - 2*floor(band/8))}
 vbd1 band1 0 dc {1.2*(floor(band/2) - 2*floor(band/4))}
 vbd0 band0 0 dc {1.2*(band - 2*floor(band/2))}
 
-xvco vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 vco
+vqt quiet 0 dc {vddl} ; quiet high, the VCO's tail filter in, as in lock
+xvco vdd 0 vddl tp tn cp cn vctrl vbase itail vwell band3 band2 band1 band0 quiet vco
 
 * LOADS
 * divq input through its coupling capacitor, estimate

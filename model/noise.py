@@ -284,7 +284,7 @@ def with_well_step(deck, volts=WELL_STEP):
     if len(found) != 1:
         raise NoiseError("the deck holds no single VCO instance")
     fields = lines[found[0]].split(" ; ")[0].split()
-    if len(fields) != 17 or fields[11] != "vwell":
+    if len(fields) != 18 or fields[11] != "vwell":
         raise NoiseError(f"unexpected VCO instance {lines[found[0]]!r}")
     fields[11] = "vwellvco"
     lines[found[0]] = " ".join(fields) + f"\nvwellstep vwellvco vwell dc {volts:g}"
@@ -610,8 +610,13 @@ wrdata bias_vwell_noise.dat onoise_spectrum""" if spectra else ""
     body = f"""{codes}
 xbias vdd 0 vddl high {bias_pins} high vbase itail iref vpre vwell bias
 xmd itail itail 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
-xrtf itail tailgate 0 rppd w=0.5u l=98.2u ; as in vco_core
+xrtf1 itail filter1 0 rhigh w=0.5u l=36u ; as in vco_core
+xrtf2 filter1 filter2 0 rhigh w=0.5u l=36u ; as in vco_core
+xrtf3 filter2 filter3 0 rhigh w=0.5u l=36u ; as in vco_core
+xrtf4 filter3 filter4 0 rhigh w=0.5u l=36u ; as in vco_core
+xrtf5 filter4 tailgate 0 rhigh w=0.5u l=36u ; as in vco_core
 xctf tailgate 0 cap_cmim w=90u l=90u ; as in vco_core
+xmb itail 0 tailgate 0 sg13_lv_nmos w=10u l=0.13u ng=2 ; vco_core's bypass, open while quiet is high
 xmt tail tailgate 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=48 ad=1.16p as=2.32p pd=8.6u ps=17.2u ; as in vco_core
 xladder vwell 0 0 rppd w=0.5u l=78.2u ; the VCO's varactor ladder
 xladderc vwell 0 cap_cmim w=45u l=45u ; its five decoupling caps

@@ -6,7 +6,7 @@
 xbias vdd vss vddl en vb3 vb2 vb1 vb0 it3 it2 it1 it0 quiet vbase itail iref vpre vwell bias
 
 * OSCILLATOR
-xvco vdd vss vddl tp tn cp cn vc vbase itail vwell band3 band2 band1 band0 vco
+xvco vdd vss vddl tp tn cp cn vc vbase itail vwell band3 band2 band1 band0 quiet vco
 
 * QUADRATURE AND LANES
 xdivq vdd vss cp cn ip in qp qn divq

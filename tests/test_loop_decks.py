@@ -151,7 +151,7 @@ def test_the_vco_deck_at_typ_keeps_its_code_lines(tmp_path, monkeypatch):
         "xhigh high high_raw vddb 0 sg13g2_buf_2",
         "xlow low low_raw vddb 0 sg13g2_buf_2",
         "xbias vdd 0 vddl high high low low low low high low high high vbase itail iref vpre vwell bias",
-        "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco",
+        "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high high vco",
     ]
 
 

@@ -220,9 +220,9 @@ def test_frozen_points_need_a_full_cycle():
 # WELL REFERENCE PUSHING
 
 def test_well_step_feeds_the_vco_through_a_series_source():
-    deck = "t\nxvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high vco\n.end"
+    deck = "t\nxvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high high vco\n.end"
     lines = noise.with_well_step(deck, 0.02).split("\n")
-    assert lines[1] == "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwellvco low high high high vco"
+    assert lines[1] == "xvco vdd 0 vddl tp tn cp cn vc vbase itail vwellvco low high high high high vco"
     assert lines[2] == "vwellstep vwellvco vwell dc 0.02"
 
 
