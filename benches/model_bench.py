@@ -156,6 +156,7 @@ def model_main(bench):
         for name, value in sorted(estimate.shares_ps.items(), key=lambda item: -item[1]):
             print(f"# jitter share {name}: {value:.3f} ps")
         print(f"jitter_ps = {estimate.total_ps:.3f}")
+        print(f"jitter_bias_ps = {estimate.shares_ps['bias']:.3f}")
     outer.shutdown()
     print(f"# cpu after the jitter estimate: {cpu_minutes():.1f} min")
 
