@@ -223,7 +223,7 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - Not fixed. A low-pass on the tail and pump reference lines and larger core amplifier loads are
        proposed in ``doc/notes/noise-bias-pushing.md``.
      - ``model/noise.py`` estimate at typ, slow and fast (0.246 to 0.263 ps outside CI), ``make fit``
-       (rms error 0.53 dB). noise-bias-core in ``signoff/pending``.
+       (rms error 0.53 dB). The bias share is now the row ``jitter_bias`` (R35), in ``signoff/pending``.
    * - R16
      - The pump's AC-coupled up gates hold their state on charge. An enable edge with the PFD idle left
        160 uA flowing into vc for about 200 ns, and the same state started the fast ten-cycle runs with
@@ -325,7 +325,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        0.131 uV/rtHz at typ, but vbase took 5.39 us to settle at slow and 125 C against the 3 us
        start-up step, and the trial was taken back (``doc/notes/bias-gate-filter.md``).
      - ``benches/noise_plots.py --run`` by hand at each corner (model, an estimate from the ISF and
-       ``.noise``), and the model bench's jitter row. noise-bias-core in ``signoff/pending``.
+       ``.noise``), the model bench's jitter row and its row ``jitter_bias`` (at most 60 fs), which stands
+       in ``signoff/pending`` after three attempts (``doc/notes/bias-noise-share.md``).
    * - R24
      - The frozen points sat at (n + 0.5)/8 of a cycle, none near the zero crossings, where the ISF
        is largest.
@@ -427,9 +428,13 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - A 4 kHz filter (2 Mohm of rhigh, 20 pF of cap_cmim) on the DAC's level for vbase and on vwell's set
        point, each bypassed by a thick pMOS while the logic's quiet output is low (``spice/bias.sp``,
        ``doc/notes/bias-vdd-referred-base.md``). Near the LiT limit the tail current's noise now sets most
-       of the bias share (``doc/notes/vco-lit-operating-point.md``).
-     - ``bias`` rows bias_code_step_error and bias_bypass_step; phase noise by source in ``model`` (bias
-       share in ``signoff/pending``, noise-bias-core).
+       of the bias share (``doc/notes/vco-lit-operating-point.md``). The tail DAC's gates now sit behind
+       an 80 kHz filter with the same bypass, vwell's and vbase's amplifiers are quieter, and the VCO's tail
+       filter is 510 to 580 kohm of rhigh with a switch that quiet controls (``doc/notes/bias-noise-share.md``,
+       ``doc/notes/vco-tail-filter-bypass.md``): the bias share at fast fell from 0.523 to 0.075 ps (model
+       bench at fast outside CI).
+     - ``bias`` rows bias_code_step_error, bias_bypass_step and bias_itail_supply; the model bench's row
+       ``jitter_bias`` (at most 60 fs), in ``signoff/pending`` after three attempts.
    * - R36
      - The base-bias range runs past the LiT limit, and the reverse emitter-base rating is set by code 0 with the top tail code.
      - high

@@ -60,7 +60,7 @@ the VCO carries it.
 | en | input | bias enable |
 | band[3:0] | input | capacitor-bank code |
 | vb[3:0] | input | base bias, vbase = vdd - 0.54 + 0.02 vb V |
-| quiet | input | high puts the base-bias and well filters in circuit, low closes their bypass |
+| quiet | input | high puts the base-bias, well and tail-gate filters of the bias block and the VCO's tail filter in circuit, low closes their bypass |
 | it[3:0] | input | tail current, (80 + 10 it) uA mirrored x48 |
 | icp[1:0] | input | pump trim, 0.5, 0.75, 1.0 and 1.25 of nominal (code 2 is nominal) |
 | cpen | input | pump enable |

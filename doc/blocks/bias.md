@@ -17,7 +17,7 @@ temperature. Every current source on g is an array of one unit (hv pMOS 1u/2u, 0
 | en | in, 1.2 V | low turns everything off with no DC path, high starts the core |
 | vb3..vb0 | in, 1.2 V | base-bias code, vbase = vdd - 0.54 + 0.02 vb |
 | it3..it0 | in, 1.2 V | tail code, I(itail) = (80 + 10 it) uA out of the pin |
-| quiet | in, 1.2 V | high puts the base-bias and well filters in circuit, low closes their bypass |
+| quiet | in, 1.2 V | high puts the base-bias, well and tail-gate filters in circuit, low closes their bypass |
 | vbase | out | buffered base bias for the tank centre tap, referred to vdd |
 | itail | out | current into the VCO tail mirror input |
 | iref | out | 20 uA into the pump's reference diode |
@@ -29,7 +29,10 @@ We use these building blocks:
 - Level shifters are cross-coupled hv pMOS over hv nMOS pull-downs, with a sg13g2_inv_1 on vddl for the
   complement. Nothing but thick-oxide MOS sees vdd.
 - The tail DAC has an 80 uA floor (160 units) and binary bits of 20 to 160 units. Each bit steers its
-  current to itail or to ground.
+  current to itail or to ground. The units' gates sit on gt, the core's g behind 200 kohm of rhigh and
+  10 pF to vdd (80 kHz), so that the core amplifier's noise stays out of the tail current in the loop's
+  band; a 4u/0.5u thick pMOS bypasses the resistor while quiet is low. A tail step switches units at the
+  outputs and does not pass the filter. The VCO's own tail filter, behind itail, is in `doc/blocks/vco.md`.
 - The base-bias DAC sinks (27 - vb) units of 5 uA from a 4 kohm rppd to vdd, so the level lies
   0.24 V below vdd at code 15 and 0.54 V at code 0, in 20 mV steps. Each bit's units go to the sink
   when the bit is low, so the code raises vbase. The pair's collector-base bias then stays with its
@@ -39,15 +42,18 @@ We use these building blocks:
   pMOS bypasses the resistor while quiet is low, in the preset, band search and calibration states and
   for 1 us after a VBIAS write, and the 4 kohm charges the capacitor through it within a calibration step.
 - The vbase buffer is a follower with a pMOS output (400u/0.5u), so it sources the pair's base current,
-  which rises with the swing. Its nMOS input pair sits at vbase's common mode, which follows vdd, so it
-  keeps its headroom at 1.71 V. A 10 uA bleed keeps the output on with the VCO off, and 10 pF from vbase
-  to vdd takes the swing's fast base current, with a 3 pF Miller capacitor for the loop.
-- vwell is 50 units into 22 kohm (0.55 V), then the same kind of 4 kHz filter and bypass to ground, and an
-  amplifier with a gain of 3 and a 20 uA tail. Its output is a pMOS that the amplifier drives into triode
-  at 1.71 V, where the earlier fixed pull-up let vwell follow the supply, with a 10 uA bleed. A 5 pF cap
-  across the upper divider resistors brings the gain to 1 above about 320 kHz, so the divider's noise is
-  not tripled. The VCO's frequency moves by about 350 MHz/V of vwell, which is why the output noise
-  matters.
+  which rises with the swing. Its nMOS input pair (40u/1u, two fingers a side, 20 uA tail) sits at vbase's
+  common mode, which follows vdd, so it keeps its headroom at 1.71 V; the wide pair runs near weak
+  inversion for a low input noise. A 10 uA bleed keeps the output on with the VCO off, and 30 pF from vbase
+  to vdd takes the swing's fast base current, with a 9 pF Miller capacitor and a 1 kohm zero for the loop.
+- vwell is 50 uA (two stacked copies of 200 units) into 22 kohm (1.1 V), then a 2 Mohm, 20 pF filter (4 kHz) with a thick pMOS and
+  nMOS bypass, and an amplifier with a gain of 1.5 (nMOS pair, pMOS mirror load, 20 uA tail that takes nb
+  through its own 200 kohm and 5 pF). Its output is a pMOS that the amplifier drives into triode at
+  1.71 V, where a fixed pull-up would let vwell follow the supply, with a 10 uA bleed. A 20 pF cap across
+  the upper divider resistor brings the gain to 1 above about 160 kHz, so the divider's noise is not
+  raised. The VCO's frequency moves by about 280 to 380 MHz/V of vwell, which is why the output noise
+  matters; a wider pair or a 40 uA tail lowered the noise further but left the amplifier too little gain
+  at 1.71 V (`doc/notes/bias-noise-share.md`).
 - vpre is 10 units into 60 kohm (0.30 V) and the same amplifier with a gain of 3. Its output stage has
   twice the current because it charges 35 pF.
 - Start-up: while the core current is below about 60 % of nominal, node x stays high and a weak follower

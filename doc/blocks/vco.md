@@ -4,10 +4,15 @@ The VCO is an npn13G2 LiT pair (B. Sadhu et al., "A Linearized, Low-Phase-Noise 
 Autonomic Biasing", IEEE J. Solid-State Circuits, 2013, Section II). The bases are the tank nodes tp/tn. Each
 collector is coupled to the opposite base by Cc (about 470 fF). The collector's own capacitance to AC
 ground is now mostly the varactor slices behind their coupling caps, so Cd is cut to 24 fF. The emitters
-share a tail made by a x48 nMOS mirror of the current entering itail. The mirror's gate sits behind a
-50 kohm rppd and a 12 pF cap_cmim (a pole near 260 kHz), so the bias core's noise on itail above a few
-hundred kHz stays out of the tail. The calibration steps only vbase, which does not pass through this
-filter.
+share a tail made by a x48 nMOS mirror of the current entering itail. The mirror's gate sits behind
+510 to 580 kohm of rhigh (five pieces in series) and a 12 pF cap_cmim, a pole of 20 to 29 kHz, so neither
+the bias core's noise on itail nor the filter resistor's own noise reaches the tail in the loop's band.
+A 10/0.13 um nMOS, driven through a minimum inverter from the quiet pin, shorts the resistor while quiet
+is low (preset, band search, calibration, fault, and 63 cycles after each base-bias write or code move),
+so the tail follows itail within 0.04 to 0.11 us then (`doc/notes/vco-tail-filter-bypass.md`). When quiet
+rises the tail current drops by about 0.4 % at fast, from the switch's charge and the copy's gate current
+through the resistor. The calibration steps only vbase, which does not pass through this filter. An
+earlier 50 kohm rppd (260 kHz) passed its own thermal noise to the tail (`doc/notes/bias-noise-share.md`).
 
 The tail was x40 (6.4 mA at it = 8) until the swing was raised toward the LiT limit. At 6.4 mA the pair
 was current-limited, with 0.77 V differential peak at typ and the collector-base junction never near
@@ -47,6 +52,7 @@ against the code at each corner and its best code (rows vco_pn_optimum_inside an
 | itail | input | current in, 160 uA at tail code 8 gives a 7.7 mA tail |
 | vwell | input | 1.65 V from the bias block, top of the varactor-well ladder, 41 uA |
 | band3..band0 | input | 1.2 V CMOS, frequency falls as the code rises |
+| quiet | input | 1.2 V CMOS from the logic, low closes the tail filter's bypass |
 
 vco.sp holds vco_core with the coil (a = tp, b = tn, ct = vbase) and the choke (a = cp, b = cn, ct = vdd).
 The coil is 0.381 nH differential with a series loss per half of omega L / coil_q at 16 GHz and 10 fF to

@@ -33,11 +33,11 @@ place of the free-text pending entry.
    the cap across the divider's upper leg is 20 pF (gain near 1 from 160 kHz). vwell's noise at 1 MHz at
    typ: 2.76e-8 to 1.87e-8 V/rtHz. vbase's pair is four times wider (40/1 um, two fingers) for the gm of
    weak inversion, with 9 pF of Miller cap to hold its phase margin: 2.72e-8 to 2.09e-8 V/rtHz at slow,
-   code 13. Tried and not kept: a 40 uA tail for vwell's pair (1.54e-8, but bias_well_supply read -0.06
-   V/V at slow, also with an output device twice as wide), a 25 kohm divider (the same miss at slow), and
-   the Miller cap of vwell's amplifier returned to vdd for its 1 MHz supply rejection (0.051 to 0.013 V/V,
-   but the loop's phase margin went negative at every corner, from a loop-gain run broken at the inverting
-   input).
+   code 13. Tried and not kept: a 40 uA tail for vwell's pair (1.54e-8, but bias_well_supply read -0.056
+   to -0.06 V/V at slow against at most 0.02, with a 25 or 50 kohm divider and with an output device twice
+   as wide), and the Miller cap of vwell's amplifier returned to vdd for its 1 MHz supply rejection (0.051 to 0.013 V/V,
+   but the loop's phase margin went to -13 to -26 deg at typ and fast, from a loop-gain run broken at the
+   inverting input; doc/notes/vco-pushing-1mhz.md).
 3. **VCO tail filter with a bypass** (`spice/vco_core.sp`, `layout/vco_core.py`,
    doc/notes/vco-tail-filter-bypass.md). The filter resistor is 510 to 580 kohm of rhigh, the pole 20 to
    29 kHz, and a switch that quiet controls shorts it from enable until the calibration ends.

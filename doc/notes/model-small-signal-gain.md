@@ -68,7 +68,7 @@ to 24 um so that C1 still presets within the logic's 3 us at slow (`doc/blocks/l
 | cold start | 15.79 us | 15.79 us | 13.26 us |
 
 The jitter estimate rose from 0.325, 0.444 and 0.338 ps, because the narrower loop passes more of the bias
-block's low-frequency noise (`noise-bias-core` in `signoff/pending`). The lock bench at typ on the same
+block's low-frequency noise (then `noise-bias-core` in `signoff/pending`, now the row `jitter_bias`). The lock bench at typ on the same
 commit stayed locked: settling residual 5.83 ps, model agreement 3.5 %, and the frequency-step run now
 settles without overshoot.
 
