@@ -109,8 +109,8 @@ xmr iref g vdd vdd sg13_hv_pmos w=1u l=2u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * TAIL CURRENT DAC
 * Switched units here and in the base bias DAC steer to ground when off rather than being cut off, so that no node floats and the operating point converges.
-* The units' gates sit on gt, g behind 200 kohm and 10 pF to vdd (80 kHz), so that the bandgap core's noise,
-* which the VCO's own 260 kHz tail filter passes in the loop's band, stays out of the tail current. Tail
+* The units' gates sit on gt, g behind 200 kohm and 10 pF to vdd (80 kHz), so that the bandgap core's noise
+* stays out of the tail current in the loop's band, ahead of the VCO's own 20 to 29 kHz tail filter. Tail
 * steps switch units at the outputs and do not pass the filter. The bypass is closed while quiet is low, so
 * gt follows g at enable and after every restart. A slower pole would leave the tail current off its DC
 * value for tens of microseconds after a supply step, while the core's loop corrects g.
