@@ -48,84 +48,82 @@ again when its done comes early, late or never.
 
 Each figure names the run that made it and whether it comes from the schematic, the extracted core or the
 model. Unless a row says otherwise, the figures come from `signoff run signoff/goulitclock.toml` in `.ci/run`
-on a clean clone of commit e8774dc with an empty HOME, on 8 cores with nothing else running (2026-12-23).
-That run took about 48 minutes and ended SIGNOFF FAIL for the loop: its stress bench stopped because the
-peaks of nine VCO runs still rose at 23 ns, while vbase's new 30 pF came back from the swing's first base
-current, so the drawn core's configuration did not run. The stress rows below come from a run of the
-stress bench alone on 0f58f0c, whose runs at tail codes 10 and 15 last 38 ns. The other failures
-(quad_error, vco_pushing, vco_pushing_1mhz, vco_pn_table_code, logic_power, the power goal, and stress_monotonic in the stress run) stand in
-`signoff/pending`. Every figure that involves the VCO comes from the extracted core with its route
-estimates; the other blocks are schematics.
+on a clean clone of commit 2657ea6 with an empty HOME, on 8 cores with nothing else running (2026-12-23).
+That run took 47 minutes and ended SIGNOFF OPEN for the loop, with every failure (vco_pushing,
+vco_pushing_1mhz, vco_pn_table_code at fast, stress_monotonic, jitter_bias, logic_power and the power goal)
+standing in `signoff/pending`, and SIGNOFF PASS for the drawn core. Every figure that involves the VCO comes
+from the extracted core with its route estimates; the other blocks are schematics.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | lock_typ, lock_corners: settled and in lock | 1 | 1 | 1 | 1 | `lock`, settling run from vpre, schematic and bench aid |
-| settling residual, last 16 of 500 cycles | within 30 ps | -0.98 ps | 16.00 ps | 5.38 ps | `lock`, settling run from vpre |
-| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.3, -40.6 ps) | 1 (320, 320; +39.7, -40.1 ps) | 1 (319, 320; +38.9, -41.2 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs |
-| model_agreement, largest difference over both settling runs | at most 20 % | 3.4 % | 6.0 % | 4.7 % | `lock`, model from the charge table against the settling runs |
-| power, both supplies, lane loads | at most 60 mW at typ | 57.93 mW | not run | not run | `lock`, whole-deck power run at typ, tail code 8 |
-| operating codes (vb, it) | | 8, 8 | 13, 8 | 5, 8 | `model/operating_codes.csv`, read by every bench |
+| settling residual, last 16 of 500 cycles | within 30 ps | -0.57 ps | 15.79 ps | 5.55 ps | `lock`, settling run from vpre |
+| lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.9, -41.2 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs |
+| model_agreement, largest difference over both settling runs | at most 20 % | 3.4 % | 6.9 % | 5.3 % | `lock`, model from the charge table against the settling runs |
+| power, both supplies, lane loads | at most 60 mW at typ | 57.74 mW | not run | not run | `lock`, whole-deck power run at typ, vb 9, tail code 8 |
+| operating codes (vb, it) | | 9, 8 | 13, 8 | 5, 8 | `model/operating_codes.csv`, read by every bench |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.86 / 14.77 GHz | 14.29 / 14.17 GHz | 15.50 / 15.42 GHz | `vco` |
-| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 16.99 / 16.85 GHz | 16.61 / 16.43 GHz | 17.34 / 17.27 GHz | `vco` |
-| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 187 / 135 MHz | 211 / 181 MHz | 58 / 62 MHz | `vco` |
-| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.933 | 1.578 | 1.996 | `vcogain` |
-| vco_reach (own), band steps over the window | at least 2.5 | 2.58 | 2.54 | 2.88 | `vcogain` |
-| vco_port_pole (own), control port | at least 80 MHz | 110.2 MHz | 93.3 MHz | 130.9 MHz | `vcogain`, AC run |
-| vco_pushing (own), worst of vdd and vddl over K_v | at most 0.1 | 0.113 (missed) | 0.123 (missed) | 0.155 (missed) | `vcogain` |
-| vco_pushing_1mhz (own), 1 MHz ripple | at most 0.1 | 0.256 (missed) | 0.199 (missed) | 0.433 (missed) | `vcogain`, an estimate from the AC transfer and DC sensitivities |
-| vco_pn_optimum_inside / vco_pn_table_code (own), best base-bias code of phase noise at 10 MHz | 1 to 14 / within 1 of the table | 9 / +1 | 13 / 0 | 7 / +2 (missed) | `vcogain`, the VCO's own noise from the ISF and `.noise` |
+| vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 16.99 / 16.84 GHz | 16.62 / 16.44 GHz | 17.36 / 17.28 GHz | `vco` |
+| vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 190 / 132 MHz | 212 / 183 MHz | 77 / 67 MHz | `vco` |
+| vco_kv_span (own), local K_v over the locking range | at most 2 | 1.948 | 1.595 | 1.865 | `vcogain` |
+| vco_reach (own), band steps over the window | at least 2.5 | 2.57 | 2.55 | 2.97 | `vcogain` |
+| vco_port_pole (own), control port | at least 80 MHz | 110.0 MHz | 93.1 MHz | 130.6 MHz | `vcogain`, AC run |
+| vco_pushing (own), worst of vdd and vddl over K_v | at most 0.1 | 0.128 (missed) | 0.109 (missed) | 0.125 (missed) | `vcogain` |
+| vco_pushing_1mhz (own), 1 MHz ripple | at most 0.1 | 0.191 (missed) | 0.202 (missed) | 0.166 (missed) | `vcogain`, an estimate from the AC transfer and DC sensitivities |
+| vco_pn_optimum_inside / vco_pn_table_code (own), best base-bias code of phase noise at 10 MHz | 1 to 14 / within 1 of the table | 10 / +1 | 13 / 0 | 7 / +2 (missed) | `vcogain`, the VCO's own noise from the ISF and `.noise` |
 | static_phase, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 7.00 ps | 11.96 ps | 11.61 ps | `pump`, schematic, pumps at code 3 |
 | static_phase_mismatch (own), 20 samples | at most 30 ps | | 4.09 to 20.67 ps | | `pumpmm`, schematic |
 | pulse_width (own), up and dn at zero error | 100 to 150 ps | | 129.7, 133.2 ps | | `pump`, schematic (judged at slow) |
 | pump_quiet_current (own), after enable, supply ramp and held up | at most 50 nA | 4.60 nA | 13.68 nA | 6.83 nA | `pump`, schematic |
-| ref_spur | at most -40 dBc | | -61.44 dBc | | `pump`, ripple on the schematic, K_v of the extracted core |
-| quad_error, 20 samples | at most 2 deg | | 0.015 to 2.316 deg (missed in 2) | | `quad` |
-| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.13 / 51.87 % | | `quad` |
-| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.05 to 6.94 MHz | 3.03 to 5.71 MHz | 3.34 to 7.23 MHz | `model`, closed form fitted to the block runs |
-| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.99 dB | 1.28 dB | `model`, closed form fitted to the block runs |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.369 ps | 0.483 ps | 0.535 ps | `model`, an estimate from the ISF and `.noise` (bias block 0.336, 0.423 and 0.523 ps of it) |
-| cold_start | at most 30 us | 14.66 us | 15.79 us | 15.79 us | `model`, logic RTL against the model |
+| ref_spur | at most -40 dBc | | -61.24 dBc | | `pump`, ripple on the schematic, K_v of the extracted core |
+| quad_error, 20 samples | at most 2 deg | | 0.133 to 1.775 deg | | `quad` |
+| duty_low / duty_high, 20 samples | 48 to 52 % | | 48.21 / 51.79 % | | `quad` |
+| bandwidth, over the locking range, pump gains near lock | 3 to 8 MHz | 3.03 to 7.01 MHz | 3.07 to 5.82 MHz | 3.45 to 7.37 MHz | `model`, closed form fitted to the block runs |
+| peaking, over the locking range, pump gains near lock | at most 1.5 dB | 1.16 dB | 0.99 dB | 1.25 dB | `model`, closed form fitted to the block runs |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.165 ps | 0.247 ps | 0.134 ps | `model`, an estimate from the ISF and `.noise` |
+| jitter_bias (own), the bias block's share | at most 0.06 ps | 0.064 ps (missed) | 0.079 ps (missed) | 0.075 ps (missed) | `model`, an estimate from the ISF and `.noise` |
+| cold_start | at most 30 us | 14.40 us | 15.79 us | 15.79 us | `model`, logic RTL against the model |
 | counter_window and counter_count (own), fast 125 C 1.71/1.14 V and slow -40 C 1.89/1.26 V | exactly 512 | | 512, 512 (slow, -40 C) | 512, 512 (fast, 125 C) | `counter`, schematic |
-| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.514 / 2.072 V at 125 C | `stress` alone on 0f58f0c, settled peaks over the 4 by 4 code grid |
-| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 1.830 / 0.749 / 1.298 V at 125 C | `stress` alone on 0f58f0c, settled peaks, largest drift 1.51 mV in 2 ns |
-| stress_monotonic / vbase_sag (own) | 1 / at most 10 mV | | | 0 (missed) / 4.11 mV at 125 C | `stress` alone on 0f58f0c |
+| stress_lv_mos / stress_hv_mos | 1.65 / 3.3 V | | | 1.514 / 2.049 V at 125 C | `stress`, settled peaks over the 4 by 4 code grid |
+| stress_hbt_vcb / veb / vce | 3.8 / 1.0 / 1.6 V | | | 1.826 / 0.745 / 1.464 V at 125 C | `stress`, settled peaks, largest drift 1.67 mV |
+| stress_monotonic / vbase_sag (own) | 1 / at most 10 mV | | | 0 (missed) / 3.31 mV at 125 C | `stress` |
 | cp_rail_stress (own), pump with vc and vi at a rail | at most 1.65 V | | | 1.510 V at 125 C | `cpstress`, schematic |
 | lf_zero (own), the loop filter's zero 1/(2 pi R C1) | 270 to 500 kHz | 367.9 kHz | 298.5 kHz | 457.8 kHz | `lf`, AC runs of the filter alone, schematic |
 | logic_bench / logic_cases / logic_reset | 0 / at least 5 / 0 | 0 / 30 / 0 | | | `logic`, RTL in Icarus |
 | flow_route / flow_drc | 0 / 0 | 0 / 0 | | | `flow`, the routed logic and the kit's DRC deck without its density rules |
 | setup_slow / hold_slow / setup_fast / hold_fast, 5 % derate | at least 0 ns | 5.885 / 0.488 / 11.28 / 0.081 ns | | | `flow`, OpenSTA with the flow's parasitics |
 | logic_power (own), typ Liberty, 10 % input activity | at most 0.5 mW | 4.71 mW (missed) | | | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.64 mW (missed) | | | goal power_with_logic_mw, 57.93 mW of `lock` and 4.71 mW of `flow` |
+| power with the logic added | at most 60 mW at typ | 62.45 mW (missed) | | | goal power_with_logic_mw, 57.74 mW of `lock` and 4.71 mW of `flow` |
 | vco_core DRC, kit's KLayout deck | no errors | passed | | | `signoff run signoff/vco_core.toml`, drawn layout |
 | vco_core LVS | match | passed | | | `signoff run signoff/vco_core.toml` |
-| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.947 GHz (band 6) | 15.930 GHz (band 2) | 16.023 GHz (band 11) | `tank` of `signoff/vco_core.toml`, extracted layout |
+| centre_band_frequency (own), extracted core at the centre band and vc 0.9 V | 15.6 to 16.4 GHz | 15.920 GHz (band 6) | 15.850 GHz (band 2) | 15.997 GHz (band 11) | `tank` of `signoff/vco_core.toml`, extracted layout |
 
-vco_kv_span is met again at every corner with the restaggered varactor slices (`doc/notes/vco-slice-restagger.md`).
+vco_kv_span is met at every corner with the restaggered varactor slices (`doc/notes/vco-slice-restagger.md`). The bias block's share of the jitter fell from 0.336, 0.423 and 0.523 ps (CI run of df9245f) to 0.064, 0.079 and 0.075 ps with the filters of `doc/notes/bias-noise-share.md`, and quad_error, missed there, is met.
 
 ### CI cost
 
 Every bench prints its wall minutes and its core-minutes (itself and every child), and every ngspice run
 records its own in a `cost.txt` beside its deck. The table compares the clean-clone `.ci/run` of c3fc98c
 (2026-12-22, 63.7 minutes), run as the reference on this machine while other simulations of ours ran beside
-it (load 12 to 15), with the CI runs of 5d52788 and of e8774dc above (nothing else running). Wall minutes are the longest run of the bench. In e8774dc the vcogain bench also runs its phase-noise curve against the base-bias code (about 13 core-minutes a corner) and the pushing from vddl and at 1 MHz, and its stress runs ended early; with the runs that settle (0f58f0c) the stress bench alone took 53.4 core-minutes and 10.0 minutes.
+it (load 12 to 15), with the CI runs of 5d52788, of e8774dc and of 2657ea6 above (nothing else running). Wall minutes are the longest run of the bench. In e8774dc the vcogain bench also runs its phase-noise curve against the base-bias code (about 13 core-minutes a corner) and the pushing from vddl and at 1 MHz, and its stress runs ended early; with the runs that settle (0f58f0c) the stress bench alone took 53.4 core-minutes and 10.0 minutes.
 
-| bench | minutes | c3fc98c core-minutes | c3fc98c wall | 5d52788 core-minutes | 5d52788 wall | e8774dc core-minutes | e8774dc wall |
-|---|---|---|---|---|---|---|---|
-| lock, 3 corners | 60 | 85.6 | 46.9 | 81.3 | 31.5 | 77.5 | 29.9 |
-| model, 3 corners | 30 | 40.3 | 18.9 | 53.7 | 21.5 | 51.2 | 20.1 |
-| vcogain, 3 corners | 30 | 22.4 | 14.7 | 19.5 | 8.3 | 65.6 | 15.7 |
-| vco, 6 runs | 20 | 16.6 | 3.3 | 18.8 | 3.6 | 15.6 | 3.1 |
-| pump, 3 corners | 30 | 9.4 | 4.7 | 10.2 | 5.4 | 9.7 | 5.4 |
-| pumpmm, 20 samples | 20 | 22.6 | 4.4 | 20.5 | 1.5 | 18.9 | 1.4 |
-| quad, 20 samples | 20 | 13.0 | about 0.7 | 14.6 | 0.9 | 14.9 | 1.0 |
-| counter, 2 windows | 30 | 14.5 | 16.8 | 13.9 | 8.2 | 12.5 | 7.2 |
-| stress | 40 | 12.5 (its simulations) | 19.2 | 66.2 | 32.5 | 44.2 (runs cut short); 53.4 alone on 0f58f0c | 28.1; 10.0 alone |
-| logic | | 1.4 | | 1.5 | 1.6 | 1.7 | 1.7 |
-| flow | 60 | not printed | 43.2, one thread | 14.9 | 12.1, two threads | 12.3 | 10.1, two threads |
-| sum | | 238 printed, about 280 with the flow | | 315 | | 324 |  |
+| bench | minutes | c3fc98c core-minutes | c3fc98c wall | 5d52788 core-minutes | 5d52788 wall | e8774dc core-minutes | e8774dc wall | 2657ea6 core-minutes | 2657ea6 wall |
+|---|---|---|---|---|---|---|---|---|---|
+| lock, 3 corners | 60 | 85.6 | 46.9 | 81.3 | 31.5 | 77.5 | 29.9 | 73.0 | 25.1 |
+| model, 3 corners | 30 | 40.3 | 18.9 | 53.7 | 21.5 | 51.2 | 20.1 | 48.3 | 19.3 |
+| vcogain, 3 corners | 30 | 22.4 | 14.7 | 19.5 | 8.3 | 65.6 | 15.7 | 64.0 | 15.7 |
+| vco, 6 runs | 20 | 16.6 | 3.3 | 18.8 | 3.6 | 15.6 | 3.1 | 14.7 | 3.0 |
+| pump, 3 corners | 30 | 9.4 | 4.7 | 10.2 | 5.4 | 9.7 | 5.4 | 8.4 | 4.6 |
+| pumpmm, 20 samples | 20 | 22.6 | 4.4 | 20.5 | 1.5 | 18.9 | 1.4 | 18.2 | 1.4 |
+| quad, 20 samples | 20 | 13.0 | about 0.7 | 14.6 | 0.9 | 14.9 | 1.0 | 12.7 | 0.7 |
+| counter, 2 windows | 30 | 14.5 | 16.8 | 13.9 | 8.2 | 12.5 | 7.2 | 11.9 | 7.4 |
+| stress | 40 | 12.5 (its simulations) | 19.2 | 66.2 | 32.5 | 44.2 (runs cut short); 53.4 alone on 0f58f0c | 28.1; 10.0 alone | 51.1 | 28.9 |
+| logic | | 1.4 | | 1.5 | 1.6 | 1.7 | 1.7 | 1.6 | 1.6 |
+| flow | 60 | not printed | 43.2, one thread | 14.9 | 12.1, two threads | 12.3 | 10.1, two threads | 11.9 | 10.1, two threads |
+| sum | | 238 printed, about 280 with the flow | | 315 | | 324 |  | 316 |  |
 
-The sum was not halved, and the model, lock, stress and flow benches did not end within a third of their
-minutes: the jitter runs now take the 200 steps a cycle that the kit notes give and the stress runs last
+The sum was not halved, and in 2657ea6 the lock (25.1 of 60), model (19.3 of 30), vcogain (15.7 of 30) and
+stress (28.9 of 40) benches did not end within a third of their minutes: the jitter runs now take the 200 steps a cycle that the kit notes give and the stress runs last
 until their peaks settle, which together add about 65 core-minutes, and the runs that the rows need set a
 floor near the rest (`doc/notes/ci-cost-floor.md`, ci-wall-time in `signoff/pending`).
 

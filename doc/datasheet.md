@@ -39,8 +39,8 @@ The varactor is five thin-oxide pMOS slices on each side. Their wells are AC-cou
 biased at five levels, slices 1 and 2 from vwell, a 1.65 V reference of the bias block, and slices 3 to 5
 from a ladder on vwell, so none hangs on vdd. Their gates share one node fed from vctrl, so their capacitance steps
 are staggered over the 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC
-filter with a pole near 260 kHz. The VCO runs at the codes of one operating table: tail code 8 (10 at
-slow) and the base-bias code of lowest phase noise at 10 MHz, where the pair's collector-base junction
+filter with a pole of 20 to 29 kHz, which a switch shorts while quiet is low (doc/notes/vco-tail-filter-bypass.md).
+The VCO runs at the codes of one operating table: tail code 8 and the base-bias code of lowest phase noise at 10 MHz, where the pair's collector-base junction
 peaks 0.33 to 0.42 V forward (hand sweeps on the extracted core, `doc/notes/vco-lit-operating-point.md`).
 The base bias is referred to vdd, so that junction's bias does not follow the supply. The frequency rises with vc. Raising the band code
 switches in more of the bank (17 fF units), so the frequency falls as the band rises. The tank coil and the
@@ -313,61 +313,62 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 
 ## Results
 
-Every row comes from `signoff run` in `.ci/run` on a clean clone of commit e8774dc (2026-12-23, 8 cores,
-nothing else running), unless it names another run. That run ended before the drawn core's configuration,
-because its stress runs stopped before their peaks settled, so the stress rows come from the stress bench
-alone on 0f58f0c and the drawn core's rows from `signoff run signoff/vco_core.toml` by hand on d602ea7.
-Every figure that involves the VCO comes from the drawn core's extraction with its route estimates, at the
-operating table's codes (vb 8, 13 and 5, tail code 8), the pumps at code 3 and the 0.381 nH coil; the other
-blocks are schematics. Limits are the specification's, and rows marked own are the project's. The margin is the
-distance from the worst judged corner's figure to its limit, and a row over its limit reads "missed by".
-Every missed row stands in `signoff/pending` with its best figure.
+Every row comes from `signoff run` in `.ci/run` on a clean clone of commit 2657ea6 (2026-12-23, 8 cores,
+nothing else of ours running, 47 minutes), unless it names another run. That run ended SIGNOFF OPEN for the
+loop and SIGNOFF PASS for the drawn core. Every figure that involves the VCO comes from the drawn core's
+extraction with its route estimates, at the operating table's codes (vb 9, 13 and 5, tail code 8), the pumps
+at code 3 and the 0.381 nH coil; the other blocks are schematics. Limits are the specification's, and rows
+marked own are the project's. The margin is the distance from the worst judged corner's figure to its limit,
+and a row over its limit reads "missed by". Every missed row stands in `signoff/pending` with its best figure.
 
 | figure | limit | typ | slow | fast | margin, worst corner | run, source |
 |---|---|---|---|---|---|---|
-| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.86 to 16.99 / 14.77 to 16.85 GHz | 14.29 to 16.61 / 14.17 to 16.43 GHz | 15.50 to 17.34 / 15.42 to 17.27 GHz | 98 MHz (fast, -40 C, lowest), 33 MHz (slow, 125 C, highest) | `vco`, extracted core |
-| smallest band overlap at -40 / 125 C | at least 1 MHz | 187 / 135 MHz | 211 / 181 MHz | 58 / 62 MHz | 57 MHz (fast, -40 C) | `vco`, extracted core |
-| span of local K_v over the locking range (own) | at most 2 | 1.933 | 1.578 | 1.996 | 0.004 (fast) | `vcogain`, extracted core |
-| reach over the window (own) | at least 2.5 band steps | 2.58 | 2.54 | 2.88 | 0.04 band steps (slow) | `vcogain`, extracted core |
-| control port pole (own) | at least 80 MHz | 110.2 MHz | 93.3 MHz | 130.9 MHz | 13.3 MHz (slow) | `vcogain`, AC run, extracted core |
-| pushing from vdd and vddl over K_v, worst of vc 0.4, 0.9, 1.4 V (own) | at most 0.1 | 0.113 | 0.123 | 0.155 | missed by 0.055 (fast) | `vcogain`, extracted core |
-| pushing with a 1 MHz ripple over K_v (own) | at most 0.1 | 0.256 | 0.199 | 0.433 | missed by 0.333 (fast) | `vcogain`, an estimate from the AC transfer and the DC sensitivities |
-| best base-bias code of phase noise at 10 MHz, and its distance from the table's (own) | 1 to 14, within 1 | 9, +1 | 13, 0 | 7, +2 | missed by 1 code (fast) | `vcogain`, the VCO's own noise from the ISF and `.noise` |
+| frequency range at -40 / 125 C | lowest at most 15.6 GHz, highest at least 16.4 GHz | 14.86 to 16.99 / 14.77 to 16.84 GHz | 14.29 to 16.62 / 14.17 to 16.44 GHz | 15.50 to 17.36 / 15.42 to 17.28 GHz | 99 MHz (fast, -40 C, lowest), 39 MHz (slow, 125 C, highest) | `vco`, extracted core |
+| smallest band overlap at -40 / 125 C | at least 1 MHz | 190 / 132 MHz | 212 / 183 MHz | 77 / 67 MHz | 65.8 MHz (fast, 125 C) | `vco`, extracted core |
+| span of local K_v over the locking range (own) | at most 2 | 1.948 | 1.595 | 1.865 | 0.052 (typ) | `vcogain`, extracted core |
+| reach over the window (own) | at least 2.5 band steps | 2.57 | 2.55 | 2.97 | 0.05 band steps (slow) | `vcogain`, extracted core |
+| control port pole (own) | at least 80 MHz | 110.0 MHz | 93.1 MHz | 130.6 MHz | 13.1 MHz (slow) | `vcogain`, AC run, extracted core |
+| pushing from vdd and vddl over K_v, worst of vc 0.4, 0.9, 1.4 V (own) | at most 0.1 | 0.128 | 0.109 | 0.125 | missed by 0.028 (typ) | `vcogain`, extracted core |
+| pushing with a 1 MHz ripple over K_v (own) | at most 0.1 | 0.191 | 0.202 | 0.166 | missed by 0.102 (slow) | `vcogain`, an estimate from the AC transfer and the DC sensitivities |
+| best base-bias code of phase noise at 10 MHz, and its distance from the table's (own) | 1 to 14, within 1 | 10, +1 | 13, 0 | 7, +2 | missed by 1 code (fast) | `vcogain`, the VCO's own noise from the ISF and `.noise` |
 | static phase error, worst of vc 0.4, 0.9, 1.4 V | at most 30 ps | 7.00 ps | 11.96 ps | 11.61 ps | 18.04 ps (slow) | `pump`, schematic |
 | static phase error, 20 mismatch samples (own) | at most 30 ps | | 4.09 to 20.67 ps | | 9.33 ps (slow) | `pumpmm`, schematic |
 | up and dn width at zero error (own) | 100 to 150 ps at slow | | 129.7, 133.2 ps | | 16.8 ps (slow, the only corner judged) | `pump`, schematic |
 | current into vc between pulses after enable, supply ramp and held up (own) | at most 50 nA | 4.60 nA | 13.68 nA | 6.83 nA | 36.32 nA (slow) | `pump`, schematic |
-| reference spur at 16 GHz | at most -40 dBc at slow | | -61.44 dBc | | 21.44 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core |
-| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.015 to 2.316 deg | | missed by 0.316 deg (2 of 20 samples over) | `quad`, extracted core |
-| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.13 to 51.87 % | | 0.13 % at both ends | `quad`, extracted core |
+| reference spur at 16 GHz | at most -40 dBc at slow | | -61.24 dBc | | 21.24 dB (slow) | `pump`, ripple on the schematic with K_v of the extracted core |
+| quadrature error, 20 mismatch samples | at most 2 deg at slow | | 0.133 to 1.775 deg | | 0.225 deg (sample 18) | `quad`, extracted core |
+| duty cycle, 20 mismatch samples | 48 to 52 % at slow | | 48.21 to 51.79 % | | 0.21 % at both ends | `quad`, extracted core |
 | counter window and count at the crossings (own) | exactly 512 | | 512, 512 at -40 C, 1.89/1.26 V | 512, 512 at 125 C, 1.71/1.14 V | met exactly | `counter`, schematic |
-| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.05 to 6.94 MHz | 3.03 to 5.71 MHz | 3.34 to 7.23 MHz | 0.03 MHz (slow, narrowest point) | `model`, closed form fitted to runs on the extracted core |
-| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.15 dB | 0.99 dB | 1.28 dB | 0.22 dB (fast) | `model`, closed form fitted to runs on the extracted core |
-| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.369 ps | 0.483 ps | 0.535 ps | 0.965 ps (fast), stretch met | `model`, an estimate from the ISF and `.noise`, extracted core |
-| cold start to lock | at most 30 us | 14.66 us | 15.79 us | 15.79 us | 14.21 us (slow) | `model`, logic RTL against the model fitted to runs on the extracted core |
-| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.072 V at 125 C | 0.136 / 1.228 V | `stress` alone on 0f58f0c, extracted core, settled peaks over the 4 by 4 code grid |
-| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 1.830, 0.749, 1.298 V at 125 C | 1.970, 0.251, 0.302 V | `stress` alone on 0f58f0c, extracted core, settled peaks (largest drift 1.51 mV in the last 2 ns) |
-| vbase's DC drop under twice the largest base current (own) | at most 10 mV at fast, 125 C | | | 4.11 mV | 5.89 mV | `stress` alone on 0f58f0c |
+| closed-loop bandwidth over the locking range, pump gains near lock | 3 to 8 MHz | 3.03 to 7.01 MHz | 3.07 to 5.82 MHz | 3.45 to 7.37 MHz | 0.03 MHz (typ, narrowest point) | `model`, closed form fitted to runs on the extracted core |
+| peaking over the locking range, pump gains near lock | at most 1.5 dB | 1.16 dB | 0.99 dB | 1.25 dB | 0.25 dB (fast) | `model`, closed form fitted to runs on the extracted core |
+| random jitter, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.1 ps) | 0.165 ps | 0.247 ps | 0.134 ps | 1.253 ps (slow), stretch met | `model`, an estimate from the ISF and `.noise`, extracted core |
+| the bias block's share of that jitter (own) | at most 0.06 ps | 0.064 ps | 0.079 ps | 0.075 ps | missed by 0.019 ps (slow) | `model`, an estimate from the ISF and `.noise`, extracted core |
+| cold start to lock | at most 30 us | 14.40 us | 15.79 us | 15.79 us | 14.21 us (slow and fast) | `model`, logic RTL against the model fitted to runs on the extracted core |
+| largest thin / thick MOS voltage | 1.65 / 3.3 V at fast, 125 C | | | 1.514 / 2.049 V at 125 C | 0.136 / 1.251 V | `stress`, extracted core, settled peaks over the 4 by 4 code grid |
+| npn13G2 V_CB, reverse V_EB, mean V_CE | 3.8, 1.0, 1.6 V at fast, 125 C | | | 1.826, 0.745, 1.464 V at 125 C | 1.974, 0.255, 0.136 V | `stress`, extracted core, settled peaks (largest drift 1.67 mV) |
+| vbase's DC drop under twice the largest base current (own) | at most 10 mV at fast, 125 C | | | 3.31 mV | 6.69 mV | `stress` |
 | largest thin MOS voltage in the pump with vc and vi at a rail (own) | at most 1.65 V at fast, 125 C | | | 1.510 V at 125 C | 0.140 V | `cpstress`, schematic |
-| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, -0.98 ps | 1, 16.00 ps | 1, 5.38 ps | 14.00 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid |
-| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.3 and -40.6 ps) | 1 (320 and 320 edges, +39.7 and -40.1 ps) | 1 (319 and 320 edges, +38.9 and -41.2 ps) | met at every corner | `lock`, whole deck with the counter's input load, extracted core |
-| model against the settling runs, largest difference | at most 20 % | | 7 % at worst (slow) | | 13 % (slow) | `lock`, model from the charge table against the settling runs |
-| power, both supplies, all lane loads | at most 60 mW at typ | 57.93 mW | not run | not run | 2.07 mW (typ, the only corner judged) | `lock`, whole deck at typ |
-| operating codes, vb and tail | | 8, 8 | 13, 8 | 5, 8 | no limit | `model/operating_codes.csv` |
+| settled and in lock, settling residual over the last 16 of 500 cycles | 1, residual within 30 ps | 1, -0.57 ps | 1, 15.79 ps | 1, 5.55 ps | 14.21 ps (slow) | `lock`, settling run from vpre, extracted core with the bench aid |
+| ten cycles on the whole deck, tank edges and first errors of the early and late runs against an aim of +-40 ps, vi with the sign | 1, with 320 +- 1 edges and first errors within 20 ps of the aim | 1 (320 and 320 edges, +39.2 and -40.8 ps) | 1 (320 and 320 edges, +39.8 and -39.9 ps) | 1 (319 and 319 edges, +38.9 and -41.2 ps) | met at every corner | `lock`, whole deck with the counter's input load, extracted core |
+| model against the settling runs, largest difference | at most 20 % | 3.4 % | 6.9 % | 5.3 % | 13.1 % (slow) | `lock`, model from the charge table against the settling runs |
+| power, both supplies, all lane loads | at most 60 mW at typ | 57.74 mW | not run | not run | 2.26 mW (typ, the only corner judged) | `lock`, whole deck at typ |
+| operating codes, vb and tail | | 9, 8 | 13, 8 | 5, 8 | no limit | `model/operating_codes.csv` |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 5, 0 | 0, 30, 0 | | | met, 25 cases above the least | `logic`, RTL in Icarus |
 | logic through the kit's OpenROAD flow with the design's own track and global-route scripts, route violations and errors of the kit's DRC deck without its density rules | 0, 0 | 0, 0 | | | met | `flow` |
 | setup / hold slack of the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns | 5.885 / 0.488 ns at slow, 11.28 / 0.081 ns at fast | | | 0.081 ns (hold, fast) | `flow`, OpenSTA with the flow's parasitics |
 | logic power at the typical Liberty corner, 10 % input activity (own) | at most 0.5 mW | 4.71 mW | | | missed by 4.21 mW | `flow`, OpenSTA estimate |
-| power with the logic added | at most 60 mW at typ | 62.64 mW | | | missed by 2.64 mW | goal power_with_logic_mw, 57.93 mW of `lock` and 4.71 mW of `flow` |
+| power with the logic added | at most 60 mW at typ | 62.45 mW | | | missed by 2.45 mW | goal power_with_logic_mw, 57.74 mW of `lock` and 4.71 mW of `flow` |
 | drawn VCO core, DRC with the kit's KLayout deck | no errors | passed | | | met | `signoff run signoff/vco_core.toml`, drawn layout |
 | drawn VCO core, LVS of the extraction against the core's schematic | match | passed | | | met | `signoff run signoff/vco_core.toml` |
-| drawn VCO core at the centre band, vc 0.9 V (own) | frequency 15.6 to 16.4 GHz | | 15.83 GHz at worst | | 0.23 GHz | `tank` of `signoff/vco_core.toml` by hand on d602ea7, extracted layout with the route estimates |
+| drawn VCO core at the centre band, vc 0.9 V (own) | frequency 15.6 to 16.4 GHz | 15.92 GHz | 15.85 GHz | 16.00 GHz | 0.25 GHz (slow) | `tank` of `signoff/vco_core.toml`, extracted layout with the route estimates |
 
 The model rows come from the closed form and the edge-by-edge model, fitted at each corner to runs of the
 same netlists. Near lock the pumps' gains are about 2.5 times their nominal currents (250 uA and 25 uA at
 code 3), and the filter is sized for that gain. The jitter estimate counts the dividers' latches, the TSPC
-divider and the PFD's paths, and the bias block's noise sets most of it (0.336, 0.423 and 0.523 ps at typ,
-slow and fast). Every CI run on the extracted core before commit 3646dbc printed a jitter that does not hold
+divider and the PFD's paths. The bias block's share fell from 0.336, 0.423 and 0.523 ps at typ, slow and
+fast (CI run of df9245f) to 0.064, 0.079 and 0.075 ps with the tail DAC's gate filter, quieter vbase and
+vwell amplifiers and the VCO's slower tail filter (`doc/notes/bias-noise-share.md`), still over its 60 fs
+line; the TSPC divider now gives the largest share at every corner (0.124, 0.202 and 0.080 ps). Every CI run on the extracted core before commit 3646dbc printed a jitter that does not hold
 (1.377, 1.339 and 0.385 ps in the CI run of 3485c6e), because the base-bias pushing run moved the tail code
 as well; each pushing run now moves one code from the base run's codes (the operating table's) and is
 compared with the period run at those codes. The stress rows come from runs that last until their rated
@@ -442,33 +443,35 @@ within 38.8 ps of it, 10.0 % of the first error.
 
 ![VCO core layout](plots/vco_core_layout.png)
 
-The drawn VCO core (405.8 by 426.8 um, VCO notes, Layout) is plotted by `make layout-plot` from the GDS
-of `make layout`, with implants, wells, markers and vias hidden, and was last committed with 3485c6e. It is
-the drawn layout, not a simulation.
+The drawn VCO core (436.4 by 390.2 um with the tail filter's bypass, `doc/notes/vco-tail-filter-bypass.md`)
+is plotted by `make layout-plot` from the GDS of `make layout`, with implants, wells, markers and vias
+hidden, and was redrawn from the layout of commit c07fb88 onward. It is the drawn layout, not a simulation.
 
 ## Known limits of this release
 
-- The logic takes 4.71 mW at 10 % input activity against its 0.5 mW budget line (CI run of e8774dc), nearly
+- The logic takes 4.71 mW at 10 % input activity against its 0.5 mW budget line (CI run of 2657ea6), nearly
   all of it in its clock tree and flip-flops, because it has no clock gating (`doc/blocks/flow.md`). With it
-  the IP draws 62.64 mW at typ, over the 60 mW limit, since tail code 8 takes the analog part from 54.57 to
-  57.93 mW.
+  the IP draws 62.45 mW at typ, over the 60 mW limit, since tail code 8 takes the analog part from 54.57 to
+  57.74 mW.
 - The logic's DRC figure leaves out the kit's global density rules, which a chip meets with its fill.
-- Quadrature error reaches 2.316 deg in 2 of 20 mismatch samples at slow on the extracted core (CI run of
-  e8774dc, `doc/notes/divq-quadrature-mismatch.md`).
-- The VCO's pushing is 0.113, 0.123 and 0.155 of K_v at typ, slow and fast, the worst of vdd and vddl at vc
-  0.4, 0.9 and 1.4 V (CI run of e8774dc), above the tenth we aim at. vddl reaches the tank through the
-  bank switches' gate drivers, and at 1 MHz the tail gate and vwell pass vdd's ripple (an estimate from the
-  AC transfer, 0.199 to 0.433 of K_v).
-- At fast the phase-noise curve against the base-bias code is within 0.08 dB from code 4 to 7, so its best
-  code (7 in the CI run of e8774dc) lies two codes from the table's 5, which keeps the K_v span under 2.
+- The VCO's pushing is 0.128, 0.109 and 0.125 of K_v at typ, slow and fast, the worst of vdd and vddl at vc
+  0.4, 0.9 and 1.4 V (CI run of 2657ea6), above the tenth we aim at. vddl reaches the tank through the
+  bank switches' gate drivers, and at 1 MHz the tail gate (through the x48 copy's drain-gate capacitance)
+  and vwell pass vdd's ripple (an estimate from the AC transfer, 0.166 to 0.202 of K_v,
+  `doc/notes/vco-pushing-1mhz.md`).
+- At fast the phase-noise curve against the base-bias code is within about 0.1 dB from code 4 to 7, so its
+  best code (7 in the CI run of 2657ea6) lies two codes from the table's 5, which keeps the K_v span under 2
+  (code 6 read 2.013, `doc/notes/vco-pn-table-code.md`).
 - Near lock the pumps' gains are about 2.5 times their nominal currents, because the up current
   follows its gate about 150 ps late, longer than the PFD's reset pulse. The filter is sized for the gain
   near lock, so away from lock the loop runs at about half its bandwidth and acquires more slowly
   (`doc/notes/model-small-signal-gain.md`).
-- The bias block's share of the jitter is 0.336, 0.423 and 0.523 ps at typ, slow and fast (model bench in
-  the CI run of e8774dc, an estimate from the ISF and `.noise`), against a 60 fs line in the budget. At the
-  LiT optimum the frequency moves with the tail current, and the bandgap core's noise reaches the tail
-  through the VCO's 260 kHz tail filter (`doc/notes/vco-lit-operating-point.md`).
+- The bias block's share of the jitter is 0.064, 0.079 and 0.075 ps at typ, slow and fast (model bench in
+  the CI run of 2657ea6, an estimate from the ISF and `.noise`), against a 60 fs line in the budget. At the
+  LiT optimum the frequency moves with the tail current, and the VCO's tail filter resistor and tail copy
+  and vwell's amplifier set what is left (`doc/notes/bias-noise-share.md`).
+- When quiet rises after the calibration, the VCO's tail current drops by about 0.4 % at fast, a frequency
+  step of about 2 to 3 MHz that the loop follows (`doc/notes/vco-tail-filter-bypass.md`).
 - The jitter estimate leaves out the reference buffer's squaring stage and output inverters, the pumps'
   drive timing, the PFD's upb and dnb paths and the counter's clock inputs (`doc/blocks/noise.md`).
 - The routes from the drawn VCO core to the coil, the choke, divq and the peak detector are not drawn, and

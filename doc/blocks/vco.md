@@ -294,8 +294,10 @@ one channel gets a TopMetal2 spine in a lane beside the rows. The script checks 
 the wiring of different nets on the layers it routes before it writes the GDS, and the kit's deck checks
 the rest.
 
-The cell is 405.8 by 426.8 um (173,200 um2). The two 90 by 45 um halves of the 12 pF tail-filter cap
-(one 90 by 90 um cap is over the kit's largest MIM area) and the resistors of 38 to 98 um set most of it.
+The cell is 436.4 by 390.2 um (170,281 um2, since the tail filter's five rhigh pieces, bypass switch and
+inverter; 405.8 by 426.8 um before, `doc/notes/vco-tail-filter-bypass.md`). The two 90 by 45 um halves of
+the 12 pF tail-filter cap (one 90 by 90 um cap is over the kit's largest MIM area) and the resistors of 36
+to 96 um set most of it.
 
 ### Symmetry and the tank wiring
 
