@@ -177,7 +177,8 @@ schematic unless a row names the model. Where a row is still missed, it stands i
        lane buffers' delay mismatch adds up to 1.8 deg.
      - high
      - Repaired in part under R25.
-     - ``quad`` row quad_error, in ``signoff/pending``.
+     - ``quad`` row quad_error: 0.133 to 1.775 deg over 20 samples at slow, met in the clean-clone CI run of
+       2657ea6 (2.316 deg in the CI run of df9245f, before the bias and tail-filter changes of that run).
    * - P1
      - With vi held at 0 V and dn on for most of the cycle at fast and 125 C, the integral pump's
        thin-oxide up switch sees 1.93 V from gate to drain. Its AC-coupled gate is restored to the up
@@ -509,7 +510,9 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - high
      - One table of operating codes (``model/operating_codes.csv``) that every bench reads, with each
        corner's base-bias code of lowest phase noise and its tail code.
-     - ``vcogain`` rows vco_pn_optimum_inside and vco_pn_table_code at every corner; ``tests/test_codes.py``.
+     - ``vcogain`` rows vco_pn_optimum_inside and vco_pn_table_code at every corner (best codes 10, 13 and 7
+       against the table's 9, 13 and 5 in the CI run of 2657ea6; fast in ``signoff/pending``,
+       ``doc/notes/vco-pn-table-code.md``); ``tests/test_codes.py``.
    * - R47
      - Slice 1's well and the clamps' bulks sit on vdd, which sets most of the supply pushing.
      - medium
@@ -536,7 +539,7 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - bandwidth, met on the schematic, was moved to pending when the extracted core read 2.79 MHz at fast.
      - high
      - Met again at the operating table's codes with the restaggered slices, without a per-band pump code:
-       3.05 to 6.94, 3.03 to 5.71 and 3.34 to 7.23 MHz, peaking 1.15, 0.99 and 1.28 dB (CI run of e8774dc).
+       3.03 to 7.01, 3.07 to 5.82 and 3.45 to 7.37 MHz, peaking 1.16, 0.99 and 1.25 dB (CI run of 2657ea6).
      - ``model`` rows bandwidth and peaking at every corner.
    * - R51
      - The logic's power is mostly its clock tree and hold buffers.
@@ -594,4 +597,5 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - medium
      - vbase's filter capacitor and a 10 pF output capacitor return to vdd; vwell's filter returns to vss.
      - ``bias`` row bias_base_supply; ``vcogain`` row vco_pushing_1mhz, an estimate from the AC transfer
-       and the DC sensitivities.
+       and the DC sensitivities (0.191, 0.202 and 0.166 in the CI run of 2657ea6, in ``signoff/pending``
+       with three attempts, ``doc/notes/vco-pushing-1mhz.md``).
