@@ -65,13 +65,15 @@ TRAN_RETRIES = [
 
 
 # The bias block's filter nodes sit behind megohm resistors, where a 1e8 ohm shunt reads the bias
-# level several percent wrong, so decks that hold the block skip these steps.
+# level several percent wrong, and so does the VCO's tail filter (510 to 580 kohm, the tail current
+# about 20 % low at fast with quiet high, doc/notes/vco-tail-filter-bypass.md), so decks that hold
+# either block skip these steps.
 SHUNTING = {"rshunt 1e8"}
-BIAS_HOLDERS = {"bias", "pll", "pll_loop"}
+BIAS_HOLDERS = {"bias", "pll", "pll_loop", "vco"}
 
 
 def holds_bias(deck):
-    """True when a deck instances the bias block, directly or through pll or pll_loop."""
+    """True when a deck instances the bias block or the VCO, directly or through pll or pll_loop."""
     lines = []
     for line in deck.split("\n"):
         text = line.split(";")[0].strip()

@@ -198,6 +198,8 @@ def test_decks_without_the_bias_block_keep_the_whole_ladder(tmp_path):
     ("xbias vdd 0 vddl high\n+ vbase itail iref vpre vwell bias ; the bias block", True),
     ("xpll vdd vddl 0 refin\n+ lip lin fb\n+ pll_loop", True),
     ("xu1 a b BIAS", True),
+    ("xvco vdd 0 vddl tp tn cp cn vc vbase itail vwell low high high high high vco", True),
+    ("xvco_probe tp 0 sg13g2_buf_1", False),
     ("xbias_probe vbase 0 sg13g2_buf_1", False),
     ("* xbias vdd 0 bias", False),
     ("rbias vbase 0 1k ; bias", False),
