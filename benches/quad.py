@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -120,6 +121,25 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
+def redrawn_header(text, offset):
+    """A mismatch header with every sample's seed moved by `offset`, its other options kept."""
+    if offset < 1:
+        raise ValueError(f"a second draw needs a positive seed offset, not {offset}")
+    lines = text.splitlines()
+    if not any(line.startswith(".lib") and line.endswith("_mismatch") for line in lines):
+        raise ValueError("the header loads no mismatch section, so there is nothing to draw")
+    found = [index for index, line in enumerate(lines) if re.match(r"\.option\s.*\bseed=", line)]
+    if len(found) != 1:
+        raise ValueError(f"the header has {len(found)} seed options, not one")
+    line = lines[found[0]]
+    match = re.search(r"\bseed=(\d+)(?=\s|$)", line)
+    if not match:
+        raise ValueError(f"unreadable seed option: {line}")
+    seed = int(match.group(1)) + offset
+    lines[found[0]] = line[:match.start()] + f"seed={seed}" + line[match.end():]
+    return "\n".join(lines) + "\n"
+
+
 def hand_bench(args):
     """A bench outside signoff, at a corner of the locked table with its conditions changed."""
     corner = dict(deckrun.corner_table()[args.corner])
@@ -148,6 +168,8 @@ def main():
     parser.add_argument("--passives", choices=["wcs", "bcs"], help="resistor and capacitor corner")
     parser.add_argument("--seed", type=int, help="draw this mismatch sample")
     parser.add_argument("--search", action="store_true", help="search the band instead of the table")
+    parser.add_argument("--seed-offset", type=int, default=0,
+                        help="draw the mismatch with signoff's seed plus this, a second fixed draw")
     parser.add_argument("--dir", default="build/quad/hand")
     args = parser.parse_args()
     clock = time.time()
@@ -158,8 +180,14 @@ def main():
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
             if not os.environ.get(name):
                 sys.exit(f"quad: {name} is not set; run through signoff or give --corner")
-        bench = Bench(Path(os.environ["SIGNOFF_DIR"]) / "quad", os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "quad"
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        if args.seed_offset:
+            folder.mkdir(parents=True, exist_ok=True)
+            text = redrawn_header(header.read_text(), args.seed_offset)
+            header = folder / "header_redrawn.spice"
+            header.write_text(text)
+        bench = Bench(folder, header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"]), 1)
 
     bench.bias_nodeset()

@@ -1,6 +1,12 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import quad  # noqa: E402
 from model import quadrature
 from model.measure import MeasureError
 
@@ -162,3 +168,44 @@ def test_division_ratio_of_a_known_clock():
     assert quadrature.division_ratio(clock, PERIOD, 40) == pytest.approx(2.0, rel=1e-9)
     with pytest.raises(MeasureError):
         quadrature.division_ratio(clock[:10], PERIOD, 40)
+
+
+# SECOND MISMATCH DRAW
+
+MISMATCH_HEADER = """* slow sample 7
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerHBT.lib hbt_wcs_mismatch
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=7 reltol=1e-3
+.temp 125
+"""
+
+
+def test_redraw_moves_only_the_seed():
+    lines = quad.redrawn_header(MISMATCH_HEADER, 1000).splitlines()
+    assert lines[4] == ".option seed=1007 reltol=1e-3"
+    assert lines[:4] + lines[5:] == MISMATCH_HEADER.splitlines()[:4] + MISMATCH_HEADER.splitlines()[5:]
+
+
+def test_redraw_of_two_samples_stays_apart():
+    first = quad.redrawn_header(MISMATCH_HEADER, 1000)
+    second = quad.redrawn_header(MISMATCH_HEADER.replace("seed=7 ", "seed=8 "), 1000)
+    assert "seed=1007 " in first and "seed=1008 " in second
+
+
+@pytest.mark.parametrize("header", [
+    MISMATCH_HEADER.replace(".option seed=7 reltol=1e-3\n", ""),
+    MISMATCH_HEADER.replace("seed=7", "seed=x7"),
+    MISMATCH_HEADER + ".option seed=9\n",
+    MISMATCH_HEADER.replace("_mismatch", ""),
+    "",
+])
+def test_redraw_of_a_garbled_header_raises(header):
+    with pytest.raises(ValueError):
+        quad.redrawn_header(header, 1000)
+
+
+@pytest.mark.parametrize("offset", [0, -5])
+def test_redraw_needs_a_positive_offset(offset):
+    with pytest.raises(ValueError):
+        quad.redrawn_header(MISMATCH_HEADER, offset)
