@@ -179,6 +179,11 @@ schematic unless a row names the model. Where a row is still missed, it stands i
      - Repaired in part under R25.
      - ``quad`` row quad_error: 0.133 to 1.775 deg over 20 samples at slow, met in the clean-clone CI run of
        2657ea6 (2.316 deg in the CI run of df9245f, before the bias and tail-filter changes of that run).
+   * - Q3
+     - quad_error met on one draw only: a second draw read 2.996 deg.
+     - high
+     - One-stage AC-coupled lane buffers; doubled clock-buffer tail.
+     - ``quad``, ``quad2`` at slow: 1.715, 1.951 deg.
    * - P1
      - With vi held at 0 V and dn on for most of the cycle at fast and 125 C, the integral pump's
        thin-oxide up switch sees 1.93 V from gate to drain. Its AC-coupled gate is restored to the up

@@ -9,20 +9,20 @@ xcbb bbias vss cap_cmim w=14u l=14u ; 300 fF holds the buffer bias
 xcbias ckbias vss cap_cmim w=14u l=14u ; 300 fF holds the bias against clock feedthrough
 
 * CLOCK BUFFER
-* The collectors swing only 0.15 V a side at slow. The buffer steepens the clock at the gates, so
+* The collectors swing only 0.2 V a side at slow. The buffer steepens the clock at the gates, so
 * each clock pair's threshold error moves I against Q by less. Its own offset is a DC term that the
 * output coupling capacitors remove.
 xcip ckp bp cap_cmim w=7.3u l=7.3u ; 80 fF passes 85 % of the collector swing
 xcin ckn bn cap_cmim w=7.3u l=7.3u ; 80 fF passes 85 % of the collector swing
 xrbp bp bbias vss rppd w=0.5u l=9.3u ; 5 kohm, corner far below 16 GHz
 xrbn bn bbias vss rppd w=0.5u l=9.3u ; 5 kohm, corner far below 16 GHz
-xqb1 on bp eb vss npn13G2 Nx=1 ; two units a side, 1.5 mA each when switched at typ
-xqb2 on bp eb vss npn13G2 Nx=1 ; two units a side, 1.5 mA each when switched at typ
-xqb3 op bn eb vss npn13G2 Nx=1 ; two units a side, 1.5 mA each when switched at typ
-xqb4 op bn eb vss npn13G2 Nx=1 ; two units a side, 1.5 mA each when switched at typ
-xmb eb nbias vss vss sg13_lv_nmos w=128u l=0.2u ng=16 ad=24.3p as=26.9p pd=135u ps=152u ; 12.8 units, the tail current sets the gate slope
-xrlp vdd op vss rppd w=3u l=3.2u ; 290 ohm keeps the collectors above the bases at slow
-xrln vdd on vss rppd w=3u l=3.2u ; 290 ohm keeps the collectors above the bases at slow
+xqb1 on bp eb vss npn13G2 Nx=1 ; two units a side, 3 mA each when switched at typ
+xqb2 on bp eb vss npn13G2 Nx=1 ; two units a side, 3 mA each when switched at typ
+xqb3 op bn eb vss npn13G2 Nx=1 ; two units a side, 3 mA each when switched at typ
+xqb4 op bn eb vss npn13G2 Nx=1 ; two units a side, 3 mA each when switched at typ
+xmb eb nbias vss vss sg13_lv_nmos w=256u l=0.2u ng=32 ad=48.6p as=51p pd=268u ps=285u ; 25.6 units, the tail current sets the gate slope
+xrlp vdd op vss rppd w=3u l=2.48u ; 230 ohm, the largest swing that keeps the collectors near the bases at 125 C
+xrln vdd on vss rppd w=3u l=2.48u ; 230 ohm, the largest swing that keeps the collectors near the bases at 125 C
 cwop op vss 3f ; estimate, buffer to coupling capacitors
 cwon on vss 3f ; estimate
 

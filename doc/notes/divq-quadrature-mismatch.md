@@ -1,79 +1,80 @@
 # divq and lanebuf: quadrature error under mismatch at the slow corner
 
-The quad bench at slow with 20 mismatch samples misses the 2 deg quadrature row. The nominal netlist reads
-about 0.05 deg, so the error is all mismatch. Four sizings have been run:
+## What failed
 
-| sizing | quadrature error, 20 samples (deg) | over 2 deg | at divq's outputs (deg) | duty cycle (%) |
+The quad row (20 mismatch samples at slow) was met on one draw of samples only. With the clock buffer's 3 mA
+tail and the two-stage lane buffers, signoff's draw (seeds 1 to 20) read at most 1.775 deg in the CI runs of
+4411f5d and 2657ea6, while the same circuit had read 2.32 to 2.98 deg in earlier CI runs, and a second draw
+(seeds 1001 to 1020, the quad2 bench, `signoff sim` on 0a6abda's circuit) read 2.996 deg with 5 samples over
+2 deg. The I-Q phase spread 0.87 and 1.57 deg a sigma over the two draws. The duty cycle held in both
+(48.21 to 51.79 %).
+
+Earlier sizings, each on one draw of 20 samples at slow on the core's schematic:
+
+| sizing | quadrature error (deg) | over 2 deg | at divq's outputs (deg) | duty cycle (%) |
 |---|---|---|---|---|
 | first sizing: latches at 1 mA, one HBT a side in the lane buffers | up to 3.73 | 6 | | 46.64 to 53.36 |
-| attempt 2: four units a side, latches at 1.6 mA | 0.10 to 3.07 | 4 | 0.05 to 2.04 | 48.67 to 51.33 |
-| attempt 3: clock buffer, lower lane buffer loads | 0.0014 to 2.67 | 1 | 0.05 to 1.90 | 48.715 to 51.285 |
-| attempt 4: attempt 3 with two units for every latch HBT | 0.08 to 2.31 | 2 | 0.01 to 1.45 | 48.73 to 51.27 |
+| four units a side in both lane buffer stages, latches at 1.6 mA | 0.10 to 3.07 | 4 | 0.05 to 2.04 | 48.67 to 51.33 |
+| clock buffer (3 mA tail, 290 ohm), lower lane buffer loads | 0.0014 to 2.67 | 1 | 0.05 to 1.90 | 48.715 to 51.285 |
+| the same with two units for every latch HBT | 0.08 to 2.31 | 2 | 0.01 to 1.45 | 48.73 to 51.27 |
 
-The attempt 3 and 4 figures are from `signoff sim signoff/goulitclock.toml quad --corner slow -j 2` on the
-schematic. The standard deviation of the I-Q phase over those samples is 0.97 deg for attempt 3.
+## Cause
 
-## Where the error comes from
+We moved one device at a time on the nominal slow netlist (hand runs of the quad bench's deck on the extracted
+core, band 2) by one sigma of the kit's mismatch: 10 % of an HBT's area (as Nx), the threshold sigma of
+3.9 mV over the root of a MOS device's area in um2, and 1.5 % over the root of an rppd's area. Each shift
+times the number of like devices gives that group's share of the I-Q phase's sigma:
 
-We measured one-device sensitivities on the nominal slow netlist with the attempt 3 sizing (quad bench by
-hand, one change a run, figures at the loaded lane outputs):
+| group | devices | one device (deg) | sigma (deg) |
+|---|---|---|---|
+| lane buffer first-stage units | 16 | 0.151 | 0.61 |
+| divq regeneration pairs | 4 | 0.250 | 0.50 |
+| divq clock pairs | 4 | 0.248 | 0.50 |
+| lane buffer output-stage units | 16 | 0.117 | 0.47 |
+| div2 and its dummy, clock HBTs | 8 | 0.069 | 0.19 |
+| divq tracking pairs, latch loads, lane loads, buffer units | | | 0.18 together |
 
-| change | I-Q phase shift (deg) |
-|---|---|
-| 3 mV in series with one clock device's gate (master tracking or hold device) | +0.23, -0.24 |
-| one clock device 2 nm longer (L = 0.15 um) | -0.03 |
-| one latch HBT (master data pair, xq1) 10 % larger | +0.07 |
-| one clock buffer HBT unit 10 % larger | -0.03 |
-| one latch load resistor 1 % larger (master, slave) | -0.11, +0.11 |
-| one first-stage lane buffer unit 10 % larger | -0.17 |
-| one output-stage lane buffer unit 10 % larger | -0.14 |
-| 1 fF on one leg: ip, the lane buffer's first-stage output | -0.18, -0.22 |
+They add to 1.07 deg a sigma. Every HBT figure is junction capacitance, not offset: with the kit's HBT copied
+and only the area's capacitance terms scaled, a regeneration unit moved the phase by 0.233 of its 0.256 deg,
+and a 3.3 mV source in series with its base moved it by 0.012 deg. A regeneration unit's share is mostly its
+base-collector capacitance, which sits between ip and in, and 1 fF between ip and in moves I against Q by
+0.68 deg. The latches are limited by the clock at slow: neither their load resistors (212 to 160 ohm), their
+current (1.6 to 2.4 mA), emitter degeneration of the regeneration pairs (50 to 150 ohm) nor a tap for their
+bases on the load resistors lowered the regeneration pairs' share, and each of them was taken back.
 
-With the kit's sigmas (threshold about 2.9 mV for a 12 um by 0.15 um device, 10 % HBT area an instance, about
-0.5 % for these rppd loads) the clock pairs give about 0.45 deg, the lane buffers about 0.7 deg, and the latch
-HBTs and load resistors together about 0.3 deg. The latch figure rests on one position only, and sample 4 below suggests
-that other positions weigh more. The threshold sensitivity was 0.15 deg/mV before the clock
-buffer (0.33 deg for one sigma of a 24 um clock device).
+The lane buffers' units add capacitance to divq's outputs and to the first stage's 130 ohm outputs, and
+their number is set by the duty cycle, because each unit fewer raises the pairs' offset. The two stages were
+needed because the output stage's bases sat at divq's level, near vdd.
 
-The lane buffers' share does not come from offset. A larger unit adds junction capacitance to one leg of a
-node that charges through a load resistor, which delays the edge that charges that leg and leaves the other
-edge in place. Emitter degeneration of 25 to 100 ohm a unit left the unit sensitivities unchanged. The shift
-scales with the node's load resistance. More units do not help, because each Nx=1 unit brings its own 10 % of
-junction capacitance.
+## Fix
 
-Sample 4 is the worst (2.67 deg at the lanes, -1.90 deg at divq's outputs in the hand run of that seed).
-We printed that sample's device values and cancelled one group at a time in that sample (threshold errors
-by sources in series with the gates, HBT areas by Nx = 1/area). The clock pairs gave -0.74 deg, the latch
-HBTs -0.91 deg, and the same values put into the nominal netlist gave -0.07 deg for the clock buffer. Latch
-loads of four times the area moved the phase by only 0.09 deg. The groups add up to the whole error, and
-the latch HBTs are the largest share in this sample: the master's data pair reads 1.17 against 0.94 and
-the slave's hold pair 1.01 against 0.86.
+- lanebuf is one stage of two units a side (2.5 mA, 158 ohm) whose bases take divq's outputs through 150 fF
+  and sit 0.45 V below vdd, so no second stage is needed to keep the pair out of saturation. The lane units'
+  share falls to 0.21 deg a sigma, and each buffer draws 2.0 mA less at typ.
+- divq's clock buffer has twice the tail (about 6 mA at typ) with 230 ohm loads. The clock gates swing 0.37 V
+  a side at slow against 0.26 V, the clock pairs' share falls to 0.32 deg and the regeneration pairs' to
+  0.53 deg.
 
-Note that mm_ok=0 on one instance changes the kit's random draws of every instance expanded after it (one
-latch HBT set so changed a later clock device's threshold from 1.59 to -5.03 mV). Switching a group's
-mismatch off in a sample therefore does not isolate that group, and only cancelling the printed values does.
+By the same one-device runs the fixed circuit spreads 0.70 deg a sigma. `signoff sim` of quad and quad2 at
+slow reads 0.042 to 1.715 deg over the first draw and 0.025 to 1.951 deg over the second (sigma 0.72 and
+0.90 deg), with duty cycles of 48.52 to 51.48 %.
 
-## What was tried
+Tried and taken back on the way (hand runs of both draws through the bench's deck):
 
-- Attempt 1. Four HBT units a side in the lane buffers: 3.03 deg in 10 samples.
-- Attempt 2. The same, with the divider's latches at 1.6 mA into 212 ohm and 24 um clock pairs, which keeps
-  their overdrive: 3.07 deg in 20 samples. Faster latches did not help, because the clock pairs' offset over
-  the gate slope does not depend on the latch.
-- Attempt 3. A CML clock buffer in divq (two npn13G2 units a side, about 3.2 mA at typ, 290 ohm loads) between
-  the collectors and the clock gates, and clock pairs of 12 um by 0.15 um to halve the gate load. At slow the
-  gates now swing 0.23 V a side instead of 0.12 V, and the differential gate slope is 49 mV/ps instead of 23
-  mV/ps. The lane buffers' first stage runs 1.6 mA into 130 ohm (was 1.25 mA into 224 ohm) and the output
-  stage 2.5 mA into 144 ohm (was 4 mA into 90 ohm) to pay for the buffer. Result in the table.
-- Attempt 4. Attempt 3 with each latch HBT split into two single-emitter units at 0.8 mA each, to average
-  the latch HBTs' area error: 0.08 to 2.31 deg with 2 samples over 2 deg, 0.01 to 1.45 deg at divq's
-  outputs, and a standard deviation of the I-Q phase of 1.14 deg. It was not better than attempt 3 and
-  was taken back.
+| change, on top of the one-stage lane buffer | first draw (deg) | second draw (deg) |
+|---|---|---|
+| clock buffer tail doubled, 290 ohm loads | 1.616 | 1.903 |
+| the same with 145 ohm loads | 1.971 | 2.474 |
+| the same with 200 ohm loads | 1.799 | 2.102 |
+| the same with 230 ohm loads (kept) | 1.716 | 1.950 |
 
-The buffer reaches 0.23 V a side and not the 0.35 V that was aimed at. The gate slope is set by the buffer
-current over the capacitance of its collector node (about 37 fF, of which 26 fF is the coupling capacitor in
-series with the gates), and a smaller clock pair gains no slope per unit of threshold sigma. About 5 mA would
-be needed for 0.1 deg a sigma from each clock device, and the power budget of divq and lanebuf allows about 1
-mA more than attempt 2.
+The 290 ohm loads put the buffer's base-collector junction 0.56 V forward at slow, so they were not kept.
+Three units a side in the lane buffer lowered the duty cycle's spread and raised the phase's, and a third
+buffer unit a side left the phase's spread unchanged and loaded the collectors more.
 
-The row stays unmet with four recorded attempts, and the sizing of attempt 3 is kept. What is left is power: a larger clock buffer current, and
-lower load resistances (more current at the same swing) in divq's latches and the lane buffers' first stage.
+## What is left
+
+The margin to 2 deg is about 0.05 deg on the second draw. The regeneration pairs' base-collector capacitance
+is now three fifths of the variance, and more clock swing is held by the buffer's headroom. Further steps
+are power in the clock buffer with a lower base bias for it, and the div2 and dummy input coupling, whose
+share is 0.20 deg.
