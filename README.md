@@ -34,8 +34,8 @@ their nominal currents, because the up pulse there is shorter than the up switch
 (`doc/notes/model-small-signal-gain.md`). The varactor is split into five staggered slices,
 so that local K_v stays within 2 to 1 over the locking range of every corner, and four of them have their
 wells on vwell, a reference of the bias block, not on vdd. The VCO's tail is a x48 mirror behind an RC
-filter of about 260 kHz, run at the logic's reset tail code 5, which keeps the extracted core's
-collector-base junction from conducting at fast. The tank coil is a 0.381 nH pi model. Every deck that
+filter of 20 to 29 kHz, which a switch shorts while quiet is low, run at the logic's reset tail code 8.
+The tank coil is a 0.381 nH pi model. Every deck that
 holds the VCO carries one set of route estimates for its collector, tank and detector routes (`vco_routes`
 in `spice/vco.sp`, `doc/notes/vco-route-loads.md`), and the coil was moved from 0.396 nH to keep the band
 plan inside the range with them (`doc/notes/vco-band-plan-routes.md`). The PFD is built of transistors with equal loads on its four outputs, and ref and fb
@@ -61,7 +61,7 @@ from the extracted core with its route estimates; the other blocks are schematic
 | lock_cycles: 320 +- 1 tank edges, first error within 20 ps of +-40 ps, vi with the sign | 1 | 1 (320, 320; +39.2, -40.8 ps) | 1 (320, 320; +39.8, -39.9 ps) | 1 (319, 319; +38.9, -41.2 ps) | `lock`, ten cycles on transistors with the counter as the load of its inputs |
 | model_agreement, largest difference over both settling runs | at most 20 % | 3.4 % | 6.9 % | 5.3 % | `lock`, model from the charge table against the settling runs |
 | power, both supplies, lane loads | at most 60 mW at typ | 57.74 mW | not run | not run | `lock`, whole-deck power run at typ, vb 9, tail code 8 |
-| operating codes (vb, it) | | 9, 8 | 13, 8 | 5, 8 | `model/operating_codes.csv`, read by every bench |
+| operating codes (vb, it) | | 9, 8 | 13, 8 | 5, 8 | `model/operating_codes.csv`: the codes every bench runs at; the calibration at its reset target keeps vb 0 instead |
 | vco_low, lowest frequency at -40 / 125 C | at most 15.6 GHz | 14.86 / 14.77 GHz | 14.29 / 14.17 GHz | 15.50 / 15.42 GHz | `vco` |
 | vco_high, highest frequency at -40 / 125 C | at least 16.4 GHz | 16.99 / 16.84 GHz | 16.62 / 16.44 GHz | 17.36 / 17.28 GHz | `vco` |
 | vco_overlap, smallest band overlap at -40 / 125 C | at least 1 MHz | 190 / 132 MHz | 212 / 183 MHz | 77 / 67 MHz | `vco` |

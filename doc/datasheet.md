@@ -40,8 +40,8 @@ biased at five levels, slices 1 and 2 from vwell, a 1.65 V reference of the bias
 from a ladder on vwell, so none hangs on vdd. Their gates share one node fed from vctrl, so their capacitance steps
 are staggered over the 0.4 to 1.4 V window. The tail is a x48 mirror of itail whose gate sits behind an RC
 filter with a pole of 20 to 29 kHz, which a switch shorts while quiet is low (doc/notes/vco-tail-filter-bypass.md).
-The VCO runs at the codes of one operating table: tail code 8 and the base-bias code of lowest phase noise at 10 MHz, where the pair's collector-base junction
-peaks 0.33 to 0.42 V forward (hand sweeps on the extracted core, `doc/notes/vco-lit-operating-point.md`).
+The benches run the VCO at the codes of one operating table (tail code 8 and the base-bias code of lowest phase noise at 10 MHz), where the pair's collector-base junction
+peaks 0.33 to 0.42 V forward (hand sweeps on the extracted core, `doc/notes/vco-lit-operating-point.md`). The calibration at its reset target keeps base-bias code 0 instead (Calibration).
 The base bias is referred to vdd, so that junction's bias does not follow the supply. The frequency rises with vc. Raising the band code
 switches in more of the bank (17 fF units), so the frequency falls as the band rises. The tank coil and the
 collector choke (4 nH differential) are pi models outside the drawn core. The routes from the core to the
@@ -103,7 +103,7 @@ on c81f98a, when the tail code still reset to 8.
 | step | what the logic does | logic cycles | time at 62.5 MHz | cold start, planned loop (model) |
 |---|---|---|---|---|
 | reset | While rst_n is low, en is low, preset is high and cpen is low, and all three hold without a clock. The release passes two flops. | 2 after release | 32 ns | |
-| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 5 and icp 3, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
+| bias enable and preset wait | en rises on the next edge. vc and vi are preset to vpre with the pumps off, the codes start at band 8, vb 8, it 8 and icp 3, and the logic waits for C1 to reach vpre. | 188 | 3.0 us | 3.04 us |
 | band search | Four binary steps of one count each, then a count of the bracketing band that is still uncounted, if any. Each band change is followed by 16 cycles of settling. | 4 or 5 counts of about 87 | 5.6 to 7.0 us | 5.70 us (four counts) |
 | calibration | vb steps up from 0. At each code the bias and detector settle for 32 cycles, a 5-step search finds the amplitude code, and the predictor is evaluated. | 44 a code, 44 to 704 | 0.7 to 11.3 us | 0.74 us (vb 0 met the target) |
 | re-check | One more count at the chosen band, which steps one band when the count is off 512 by more than the re-check tolerance. | about 87 | 1.4 us | 1.44 us |
@@ -230,7 +230,7 @@ table entry is the free-running VCO's L at 1 MHz, its own white part plus the no
 the bias pins. The figures below come from the `make fit` run committed with 07a972b and recorded in the
 noise notes (Phase-noise table and predictor, in `doc/blocks/noise.md`), as estimates from the ISF and
 `.noise` on the schematic core with the coil of that time. The product now runs the extracted core at tail
-code 5, which the predictor reaches only through its linear tail term. `make fit` has not been run on the
+code 8, which the predictor reaches only through its linear tail term. `make fit` has not been run on the
 extracted core.
 
 | coefficient | term | fitted | reset value (1/128 dB) |
@@ -316,8 +316,8 @@ run = loop.run(500)                  # phase error, vc, vi and flag at each ref 
 Every row comes from `signoff run` in `.ci/run` on a clean clone of commit 2657ea6 (2026-12-23, 8 cores,
 nothing else of ours running, 47 minutes), unless it names another run. That run ended SIGNOFF OPEN for the
 loop and SIGNOFF PASS for the drawn core. Every figure that involves the VCO comes from the drawn core's
-extraction with its route estimates, at the operating table's codes (vb 9, 13 and 5, tail code 8), the pumps
-at code 3 and the 0.381 nH coil; the other blocks are schematics. Limits are the specification's, and rows
+extraction with its route estimates, at the operating table's codes (vb 9, 13 and 5, tail code 8), which the logic keeps only by override; at its reset target the calibration keeps vb 0. The pumps run
+at code 3, the coil is the 0.381 nH one, and the other blocks are schematics. Limits are the specification's, and rows
 marked own are the project's. The margin is the distance from the worst judged corner's figure to its limit,
 and a row over its limit reads "missed by". Every missed row stands in `signoff/pending` with its best figure.
 
@@ -387,8 +387,8 @@ typ takes a run of the whole deck.
 
 The tuning, lock and phase-noise plots come from runs on commit f385a3c, when the loop still ran the VCO
 core's schematic at tail code 8, and its lock and model runs printed the same rows as the CI run of
-a4067d8. So do the two model comparisons of the lock bench. The loop has since moved to the extracted core
-at tail code 5, and these plots have not been drawn again. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
+a4067d8. So do the two model comparisons of the lock bench. The loop has since moved to the extracted core,
+and these plots have not been drawn again. The whole transistor comparison still comes from an older run, named with it. `python3 benches/plots.py` draws the tuning and lock plots from
 the runs of `make tuning` and `make lock`, and `python3 benches/noise_plots.py` the phase-noise plots, with
 the options given below. `make layout-plot` redraws the layout plot.
 

@@ -98,7 +98,7 @@ settle through the filter. Writes of other registers leave quiet alone.
 ## Start-up sequence
 
 After reset the bias is enabled, the filter is preset to vpre with the pumps off, and the codes start at
-band 8, vb 8, it 5 and icp 3. The sequence then runs with the preset held until the loop is released.
+band 8, vb 8, it 8 and icp 3. The sequence then runs with the preset held until the loop is released.
 
 | step | what the logic does | logic cycles | time at 62.5 MHz |
 |---|---|---|---|

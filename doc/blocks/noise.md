@@ -34,8 +34,8 @@ brings the route estimates of `vco_routes`.
 Only white sources are counted in this part. Low-frequency noise reaches the VCO through its bias pins
 (vbase, the tail current and vwell). That path is the bias block's `.noise` at vbase, at vwell loaded by
 the varactor ladder, and at the output of a copy of the VCO's tail mirror with its gate filter, turned
-into frequency noise by the measured pushing (Hz/V and Hz/A). The base codes are the lock bench's, vb 8
-and the logic's reset tail code 5. The pushing from vbase and from the tail comes from two period runs,
+into frequency noise by the measured pushing (Hz/V and Hz/A). The base codes are the corner's operating
+codes (`model/operating_codes.csv`). The pushing from vbase and from the tail comes from two period runs,
 each moving one code by 4 from the base codes (vb 12, or tail code 9; a code above 11 steps down instead),
 and the pushing from vwell from a period run with 20 mV added in series with the VCO's vwell pin. Each is
 compared with the period run at the base codes.
