@@ -23,7 +23,7 @@ lowest point inside the base-bias range (see Amplitude against base bias, and th
 
 The VCO runs at the codes of the operating table (`model/operating_codes.csv`), which every bench reads:
 tail code 8 and a base-bias code within one of the lowest phase noise at 10 MHz in the band nearest 16 GHz
-(9, 13 and 5 at typ, slow and fast; typ moved from 8 to 9 when the quieter tail filter moved its optimum to 10, `doc/notes/vco-pn-table-code.md`).
+(10, 13 and 5 at typ, slow and fast; typ moved from 8 to 9 when the quieter tail filter moved its optimum to 10, and to 10 when divq's stronger clock buffer moved it to 11, `doc/notes/vco-pn-table-code.md`).
 The base bias is referred to vdd (vbase = vdd - 0.54 V + 20 mV a code), so the pair's collector-base
 bias stays with its collectors. We placed the range from hand sweeps of vbase held below vdd on the
 extracted core (the VCO's own noise from the ISF and `.noise`, band nearest 16 GHz, vc 0.9 V):

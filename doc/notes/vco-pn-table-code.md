@@ -26,9 +26,15 @@ binding row at fast.
    rose from 0.069 to 0.128 and vco_pushing_1mhz from 0.116 to 0.191, both rows already missed at other
    corners and standing in `signoff/pending`. The table takes 9 at typ, since the operating point is to
    sit at the phase-noise optimum.
+6. divq's clock buffer with twice its tail loads the collectors more, and the tank's swing fell by 2 to 4 %.
+   In the clean-clone CI run of 5705cb5 the best codes read 11, 14 and 6 against the table's 9, 13 and 5
+   (+2 at typ, +1 at slow and fast); the typ curve lay within 0.03 dB from code 9 to 11. With the table at
+   10 at typ (`signoff sim` of vcogain at typ on 3597028) the row read +1, vco_kv_span 1.959 and vco_reach
+   2.58 (1.886 and 2.62 at code 9), while vco_pushing rose from 0.131 to 0.179 and vco_pushing_1mhz from
+   0.169 to 0.236. The table takes 10 at typ.
 
 ## Open
 
-The row stands in `signoff/pending` for fast. A fix needs either a curve whose optimum is sharper than the
-estimate's spread (a tail code with a deeper optimum) or a K_v span with room at the top of the window,
-so that the table can follow the optimum at fast.
+In the clean-clone CI run of 3597028 the row is met at every corner (best codes 11, 14 and 6 against the
+table's 10, 13 and 5), each at the edge of its window. The curve stays flat near its optimum, so a small
+change of the design can move the best code by two again.
